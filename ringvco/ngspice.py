@@ -1,0 +1,109 @@
+"""Run ngspice decks with the kit's .spiceinit, in parallel, failing loudly.
+
+Every run happens in its own directory under build/sim/<name>/ with a copy of the
+kit's .spiceinit, PDK=ihp-sg13g2, and `set num_threads=1` (one process per core).
+A run that errors, does not converge or writes no data raises SimError naming the
+reason and the log file; nothing is silently returned.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import env
+from .paths import BUILD
+
+SIM_DIR = BUILD / "sim"
+FATAL = re.compile(r"(^Error|error on line|Fatal|singular matrix|timestep too small|"
+                   r"could not find|unknown subckt|no such|can't find|not found)", re.I | re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def prepare(name: str) -> Path:
+    d = SIM_DIR / name
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(env.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", d / ".spiceinit")
+    return d
+
+
+def run(deck: str, name: str, outputs: tuple[str, ...] = (), timeout: float = 3000) -> Path:
+    """Write `deck` to build/sim/<name>/deck.sp, run ngspice -b, check outputs exist."""
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH")
+    d = prepare(name)
+    for o in outputs:
+        (d / o).unlink(missing_ok=True)
+    (d / "deck.sp").write_text(deck)
+    t0 = time.time()
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env.sim_env(),
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name}: ngspice timed out after {timeout:.0f} s") from e
+    log = p.stdout + p.stderr
+    (d / "ngspice.log").write_text(log)
+    bad = [m.group(0) for m in FATAL.finditer(log)]
+    missing = [o for o in outputs if not (d / o).is_file() or (d / o).stat().st_size == 0]
+    if p.returncode != 0 or missing or bad:
+        tail = "\n".join(l for l in log.splitlines() if FATAL.search(l))[-1500:] or log[-1500:]
+        raise SimError(f"{name}: ngspice failed (rc={p.returncode}, missing outputs {missing}, "
+                       f"errors {sorted(set(bad))[:4]}); log {d/'ngspice.log'}\n{tail}")
+    (d / "walltime").write_text(f"{time.time()-t0:.2f}\n")
+    return d
+
+
+def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
+             n: int | None = None) -> dict[str, Path]:
+    """Run (deck, name, outputs) jobs in parallel, one ngspice per core, with progress."""
+    n = n or workers()
+    out, errors = {}, []
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        futs = {ex.submit(run, deck, name, outs): name for deck, name, outs in jobs}
+        for i, f in enumerate(as_completed(futs), 1):
+            name = futs[f]
+            try:
+                out[name] = f.result()
+            except SimError as e:
+                errors.append(str(e))
+            print(f"[{label}] {i}/{len(jobs)} done ({name}) {time.time()-t0:.0f} s", file=sys.stderr,
+                  flush=True)
+    if errors:
+        raise SimError(f"{len(errors)} of {len(jobs)} runs failed:\n" + "\n".join(errors))
+    return out
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """Read a file written with `set wr_singlescale; set wr_vecnames; wrdata`."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SimError(f"{path}: empty wrdata file")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in l.split()] for l in lines[1:] if l.strip()])
+    except ValueError as e:
+        raise SimError(f"{path}: unparsable wrdata ({e})") from e
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) == 0:
+        raise SimError(f"{path}: wrdata shape {data.shape} does not match header {names}")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path}: non-finite values in simulation output")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+# first lines of every .control block
+CONTROL_HEAD = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
