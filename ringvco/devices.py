@@ -37,6 +37,7 @@ class Device:
     cgg: float           # F/um at mid-swing
     cdd: float           # F/um, off device, drain at VDD/2
     gm_id_mid: float     # 1/V, gm/Id at |Vgs| = VDD/2, |Vds| = VDD
+    lam: float           # 1/V, channel-length modulation at |Vgs| = VDD/2 from Id(VDD) vs Id(VDD/2), L = 0.13 um
     vgs: list            # |Vgs| grid of the saturation sweep
     ids: list            # A/um on that grid
 
@@ -79,11 +80,17 @@ let cddp = -imag(i(vdp2))/(2*pi*{F_AC})
 wrdata cdd.txt cddn cddp
 dc vgn 0 {v} 0.005
 wrdata nsat.txt -i(vdn)
+alter vdn dc = {v/2}
+dc vgn 0 {v} 0.005
+wrdata nhalf.txt -i(vdn)
 alter vdn dc = 0.05
 dc vgn 0 {v} 0.005
 wrdata nlin.txt -i(vdn)
 dc vgp 0 {-v} -0.005
 wrdata psat.txt i(vdp)
+alter vdp dc = {-v/2}
+dc vgp 0 {-v} -0.005
+wrdata phalf.txt i(vdp)
 alter vdp dc = -0.05
 dc vgp 0 {-v} -0.005
 wrdata plin.txt i(vdp)
@@ -113,8 +120,11 @@ def _extract(kind, d, vdd) -> Device:
     cdd = abs(float(list(read_wrdata(d / "cdd.txt").values())[1 if kind == "n" else 2][0]))
     gm = np.gradient(ids, vg)
     j = int(np.argmin(abs(vg - vdd / 2)))
+    idh = np.abs(list(read_wrdata(d / f"{kind}half.txt").values())[1])
+    lam = float((ids[j] / idh[j] - 1) / (vdd / 2))
     dev = Device(kind, vt, float(ids[-1]) / W_REF, float(np.exp(lnk)) / W_REF, float(alpha),
-                 cgg / W_REF, cdd / W_REF, float(gm[j] / ids[j]), vg.tolist(), (ids / W_REF).tolist())
+                 cgg / W_REF, cdd / W_REF, float(gm[j] / ids[j]), lam, vg.tolist(),
+                 (ids / W_REF).tolist())
     for k, val in asdict(dev).items():
         if isinstance(val, float) and not np.isfinite(val):
             raise SimError(f"device {kind}: extracted {k} is not finite")
@@ -127,7 +137,7 @@ def extract(corner_names=None, force=False) -> dict[str, dict[str, Device]]:
     corner_names = corner_names or list(allc)
     DEV_DIR.mkdir(parents=True, exist_ok=True)
     todo = [n for n in corner_names if force or not (DEV_DIR / f"{n}.json").is_file()]
-    outs = ("cgg.txt", "cdd.txt", "nsat.txt", "nlin.txt", "psat.txt", "plin.txt")
+    outs = ("cgg.txt", "cdd.txt", "nsat.txt", "nlin.txt", "psat.txt", "plin.txt", "nhalf.txt", "phalf.txt")
     if todo:
         dirs = run_many([(_deck(allc[n]), f"devices_{n}", outs) for n in todo], label="devices")
         for n in todo:
@@ -155,5 +165,16 @@ if __name__ == "__main__":
     for cn, devs in extract(force=True).items():
         for k, d in devs.items():
             print(f"{cn} {k}: Vt={d.vt:.3f} V Idsat={d.idsat*1e6:.0f} uA/um alpha={d.alpha:.2f} "
-                  f"Cgg={d.cgg*1e15:.2f} fF/um Cdd={d.cdd*1e15:.2f} fF/um gm/Id(VDD/2)={d.gm_id_mid:.1f}")
+                  f"Cgg={d.cgg*1e15:.2f} fF/um Cdd={d.cdd*1e15:.2f} fF/um gm/Id(VDD/2)={d.gm_id_mid:.1f} lambda={d.lam:.2f}/V")
     print(mismatch_coefficients())
+
+
+def sheet_resistance(section: str, kind: str = "rppd") -> float:
+    """Sheet resistance (ohm/sq) of a resistor type in a cornerRES.lib section."""
+    f = env.kit_dir() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    txt = f.read_text()
+    m = re.search(rf"\.LIB {section}\b(.*?)\.ENDL", txt, re.S | re.I)
+    if not m:
+        raise SimError(f"cornerRES.lib has no section {section}")
+    v = re.search(rf"rsh_{kind}\s*=\s*([0-9.eE+-]+)", m.group(1))
+    return float(v.group(1))

@@ -1,0 +1,54 @@
+# ADRO ringvco tile.  `make` builds and checks everything that exists; `make test` is CI.
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+export PDK := ihp-sg13g2
+export PYTHONDONTWRITEBYTECODE := 1
+PYTHON_SYS ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+TOOLS := ngspice xschem magic klayout netgen yosys
+
+.PHONY: all help venv setup-check devices model spec check test clean
+
+help:           ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
+
+all: check      ## set up, extract devices, run the model, write the table, check it (default)
+
+$(STAMP): requirements.txt
+	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python >= 3.11 needed"' \
+	  || { echo "ERROR: $(PYTHON_SYS) is not Python >= 3.11" >&2; exit 1; }
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+venv: $(STAMP)  ## create .venv from the pinned requirements.txt
+
+setup-check:    ## check tools and $PDK_ROOT/ihp-sg13g2 (stops naming what is missing)
+	@missing=""; for t in $(TOOLS); do command -v $$t >/dev/null || missing="$$missing $$t"; done; \
+	 if [ -n "$$missing" ]; then echo "ERROR: missing tool(s):$$missing" >&2; exit 1; fi
+	@if [ -z "$$PDK_ROOT" ]; then echo "ERROR: PDK_ROOT is not set (export PDK_ROOT=<dir holding ihp-sg13g2>)" >&2; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" ]; then \
+	  echo "ERROR: PDK_ROOT=$$PDK_ROOT has no ihp-sg13g2 kit ($$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice missing)" >&2; exit 1; fi
+	@echo "set-up ok: $(TOOLS); kit $$PDK_ROOT/ihp-sg13g2; PDK=$(PDK)"
+
+devices: $(STAMP) setup-check   ## extract device parameters per corner from the kit models
+	$(PY) -m ringvco.devices
+
+model: $(STAMP) setup-check     ## hand analysis: prints assumptions, writes build/results/model.csv
+	$(PY) -m ringvco.model
+
+spec: model     ## (re)write spec/spec.csv (brief figures, limits, model predictions)
+	$(PY) -m ringvco.spec
+
+check: spec     ## hold measurements against the table; writes reports/spec_check.md
+	$(PY) -m ringvco.check --source model --corners full
+
+test: spec      ## the CI check (pytest; prints N passed, N failed)
+	@start=$$(date +%s); \
+	 $(PY) -m pytest -q -rA tests --durations=10; rc=$$?; \
+	 echo "make test wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
+
+clean:          ## remove built files (build/, .venv stays)
+	rm -rf build

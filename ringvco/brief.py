@@ -1,0 +1,68 @@
+"""The brief's targets, typed once (statement of work, requirement 2 and 5).
+
+Every row here becomes a row of spec/spec.csv and is never dropped. `brief_min/max`
+are the customer's figures; rows whose limit the brief does not give carry a
+derived limit and its reason in `origin` (written once, from hand analysis).
+`sources` lists which measurements the row needs: model (hand analysis),
+schematic, mc (Monte Carlo), pex (post-layout). `corners`: 'all' = every corner of
+spec/corners.csv, '-' = corner-independent, or an explicit list.
+"""
+from __future__ import annotations
+
+NA = ""
+
+# id, block, parameter, conditions, unit, brief_min, brief_max, corners, sources, origin
+ROWS = [
+    ("CORE_BAND", "core", "Trim codes whose tuning band covers 2400-2480 MHz",
+     "Vtune 0.3-0.9 V, 16 codes", "codes", 1, NA, "all", "model schematic pex", "brief"),
+    ("CORE_OVERLAP", "core", "Adjacent trim-band overlap, worst adjacent pair",
+     "overlap=(f_hi(k)-f_lo(k+1))/(f_hi(k)-f_lo(k)), Vtune 0.3-0.9 V", "%", 30, NA, "all",
+     "model schematic pex", "brief"),
+    ("CORE_FINE", "core", "Fine tuning range f(0.9 V)-f(0.3 V), worst usable code",
+     "codes whose band touches 2400-2480 MHz", "MHz", 100, NA, "all", "model schematic pex", "brief"),
+    ("CORE_KVCO_RATIO", "core", "KVCO max/min over Vtune 0.3-0.9 V, worst usable code",
+     "df/dVtune at 7 points, codes whose band touches 2400-2480 MHz", "ratio", NA, 2, "all", "model schematic pex", "brief"),
+    ("CORE_IDD", "core", "Core supply current at 2.44 GHz",
+     "centring code, Vtune for 2440 MHz, incl. bias", "mA", NA, 1.5, "all",
+     "model schematic pex", "brief"),
+    ("CORE_PUSH", "core", "Supply pushing |df/dVDD| at 2.44 GHz",
+     "VDD +-50 mV around the corner supply, centring code", "GHz/V", NA, 1.5, "all",
+     "model schematic pex", "brief"),
+    ("CORE_START_RAMP", "core", "Start-up from a plain supply ramp (no kick)",
+     "periods until amplitude within 5 % and period within 1 % of final", "periods", NA, 100,
+     "all", "model schematic pex", "brief"),
+    ("CORE_START_EVEN", "core", "Start-up from the forced even-mode state (all p=n)",
+     "same criterion as CORE_START_RAMP", "periods", NA, 100, "all", "model schematic pex",
+     "brief (start-up limit applied to the even-mode start, issue 3)"),
+    ("CORE_PHASE_RMS", "core", "Phase-spacing error rms in Monte Carlo",
+     "rms over all runs and all 8 spacings of (spacing - 45 deg), mismatch sections", "deg",
+     NA, 1.5, "tt,ss", "model mc", "brief"),
+    ("CORE_PN", "core", "Phase noise at 1 MHz offset",
+     "f0 = 2.44 GHz, single-sideband L(f)", "dBc/Hz", NA, -85, "all", "model schematic pex",
+     "brief"),
+    ("CORE_AREA", "core", "Core area (ring, Vtune path, trim DAC, bias, guard ring)",
+     "layout bounding box", "um2", NA, 3000, "-", "model pex", "brief"),
+    ("DIV_RATIO", "div4", "Divide-by-4 ratio over the whole tuning range",
+     "input 2.0-3.0 GHz from one ring phase", "ratio", 4, 4, "all", "schematic pex", "brief"),
+    ("DIV_FMAX", "div4", "Divide-by-4 maximum toggle frequency", "one ring phase drive", "GHz",
+     NA, NA, "all", "schematic pex",
+     "derived min 2.98 GHz: band top 2480 MHz plus 20 % margin for corners and trim overshoot"),
+    ("DIV_IDD", "div4", "Divide-by-4 supply current", "at 2.44 GHz input", "mA", NA, NA, "all",
+     "model schematic pex",
+     "derived max 0.3 mA: hand estimate 4 nodes x 10 fF x 1.2 V x 2.44 GHz = 0.12 mA, x2.5 margin"),
+    ("BUF_SWING", "buf50", "Output swing into external 50 ohm", "at the divided frequency, pad C included",
+     "mVpp", 200, NA, "all", "model schematic pex", "brief"),
+    ("BUF_IDD", "buf50", "Output buffer supply current", "driving 50 ohm", "mA", NA, 6, "all",
+     "model schematic pex", "brief"),
+    ("MUX_SEL", "amux", "Nodes brought to the test pad and read within 1 %",
+     "Vtune, trim DAC output, bias; selected by register bits", "nodes", 3, 3, "all",
+     "schematic pex", "brief"),
+    ("MUX_FSHIFT", "amux", "Ring frequency shift when the mux is switched onto a node",
+     "centring code, 2.44 GHz", "MHz", NA, NA, "all", "schematic pex",
+     "derived max 1 MHz: half of one 2 MHz BLE channel; the mux must not pull the loop"),
+    ("REG_FUNC", "treg", "Serial trim register shift-in, latch and reset tests passed (RTL and gate level)",
+     "sg13g2_stdcell netlist", "pass", 1, 1, "-", "schematic", "brief"),
+]
+
+# derived limits (for rows whose brief figure is empty): id -> (min, max)
+DERIVED = {"DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}

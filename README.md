@@ -1,0 +1,78 @@
+# ADRO ringvco: multiphase ring-VCO test tile on IHP SG13G2
+
+A 4-stage differential current-starved ring oscillator with 8 equally spaced phases for a
+2400-2480 MHz BLE synthesizer (1.2 V `sg13_lv_nmos`/`sg13_lv_pmos`), with its periphery
+(divide-by-4, 50-ohm buffer, analog test mux, serial trim register, IO pads) to follow.
+The customer's brief is the contract; the specification table `spec/spec.csv` states it.
+
+## Two commands
+
+```sh
+make         # set up (.venv from requirements.txt), check tools/kit, run everything, check the table
+make test    # the CI check (.ci/run calls exactly this); ends with "N passed, N failed"
+```
+
+`make help` lists every target. Needs on PATH: ngspice, xschem, magic, klayout, netgen,
+yosys; and `PDK_ROOT` pointing at a directory holding `ihp-sg13g2`. The Makefile sets
+`PDK=ihp-sg13g2` itself (these machines default to sky130A) and stops with a message naming
+whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
+`requirements.txt` and installed into `.venv` by `make`.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `spec/spec.csv` | the specification table: brief figure, limit, revision/reason, corners, sources, model prediction per corner |
+| `spec/corners.csv` | the corner set (defined once, with reasons) |
+| `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `model` (hand analysis), `brief` (brief targets), `spec` (table writer), `check` (spec checker) |
+| `reports/spec_check.md` | the checker's last report (committed) |
+| `tests/` | pytest: model vs ngspice, checker planted faults, set-up check; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
+| `xschem/`, `sim/`, `layout/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, Magic layout, DRC/LVS/PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
+
+## Flow (data flows one way)
+
+brief (`ringvco/brief.py`) -> model (`make model`, device parameters extracted from the kit
+by ngspice at every corner) -> table (`make spec`) -> measurements (`build/results/<source>.csv`,
+rows `id,corner,source,value`; source = model | schematic | mc | pex) -> checker (`make check`,
+exits non-zero on any FAIL or missing measurement) -> `reports/spec_check.md`.
+
+## Specification table status
+
+DRAFT. The limits equal the brief's figures. They are revised once, at the first
+milestone (core oscillator benches running), each with a written reason from the hand
+analysis, and then frozen. The brief's figure is always printed beside the limit.
+
+## Corner set
+
+| corner | devices | resistors | T | VDD | role |
+|---|---|---|---|---|---|
+| tt | mos_tt | res_typ | 27 C | 1.20 V | nominal (CI) |
+| ss | mos_ss | res_wcs | 125 C | 1.08 V | slowest, sets the band top (CI) |
+| ff | mos_ff | res_bcs | -40 C | 1.32 V | fastest, sets the band bottom and current (CI) |
+| sf, fs | mos_sf / mos_fs | res_typ | 27 C | 1.20 V | n/p skew: phase spacing, duty cycle (full runs) |
+
+## Tool versions checked
+
+| tool | brief names | checked with |
+|---|---|---|
+| xschem | 3.4 | 3.4.7 |
+| ngspice | 45 | 45 |
+| Magic | 8.3 | 8.3.629 |
+| KLayout | 0.30 | 0.30.8 |
+| netgen | - | 1.5.321 |
+| Yosys | - | 0.69 |
+| IHP SG13G2 kit | - | ihp-sg13g2 0.3.0 as installed in `$PDK_ROOT` |
+| Python | 3.11 | 3.11.7; numpy 2.2.6, scipy 1.15.3, pandas 2.2.3, matplotlib 3.10.3, pytest 8.3.5 |
+
+Every package the brief names was available; none was substituted.
+
+## Known limitations (plainly)
+
+- Only the hand-analysis model exists so far: every figure in `reports/spec_check.md` is a
+  model prediction (source `model`), not a simulation of the oscillator.
+- The model's phase-noise figure (Hajimiri-Lee, white noise only) has about 1 dB of margin
+  to -85 dBc/Hz at the current design size; phase noise is the row that sets the core current.
+- The model's pushing counts only the ring current source's output conductance; the
+  reference and V-to-I converter's supply sensitivity are measured later in schematic.
+- The periphery rows (divider, buffer, mux, register) have hand estimates at most; their
+  circuits are not drawn yet.
