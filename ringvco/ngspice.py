@@ -68,10 +68,11 @@ def run(deck: str, name: str, outputs: tuple[str, ...] = (), timeout: float = 30
 
 
 def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
-             n: int | None = None) -> dict[str, Path]:
-    """Run (deck, name, outputs) jobs in parallel, one ngspice per core, with progress."""
+             n: int | None = None, fail_fast: bool = True):
+    """Run (deck, name, outputs) jobs in parallel, one ngspice per core, with progress.
+    fail_fast: raise SimError listing every failed run; otherwise return (dirs, {name: error})."""
     n = n or workers()
-    out, errors = {}, []
+    out, errors, errmap = {}, [], {}
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=n) as ex:
         futs = {ex.submit(run, deck, name, outs): name for deck, name, outs in jobs}
@@ -81,8 +82,11 @@ def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
                 out[name] = f.result()
             except SimError as e:
                 errors.append(str(e))
+                errmap[name] = str(e)
             print(f"[{label}] {i}/{len(jobs)} done ({name}) {time.time()-t0:.0f} s", file=sys.stderr,
                   flush=True)
+    if not fail_fast:
+        return out, errmap
     if errors:
         raise SimError(f"{len(errors)} of {len(jobs)} runs failed:\n" + "\n".join(errors))
     return out

@@ -1,0 +1,244 @@
+"""Core oscillator benches (ngspice), measurements and results rows.
+
+    python -m ringvco.benches [--corners ci|full|tt,ss] [--form short|full] [--dut FILE]
+
+The device under test is the xschem netlist of `vco_core` (built from xschem/vco_core.sch
+and its hierarchy), connected by port NAME, so extra test ports stay as named nodes.
+Every phase drives the same representative load: the input of an inverter
+(nmos 0.5/0.13, pmos 1.0/0.13, the size of the divider/mux input) on a separate supply,
+so the core current excludes the loads.
+
+Benches per corner (one ngspice process per job, `nproc` in parallel):
+  tune_<c>_<code>  VDD ramp 0->VDD in 1 ns, Vtune staircase 0.3..0.9 V (7 steps); frequency
+                   and current in the last 2/3 of each step (settling checked)
+  op_<c>           centring code, Vtune for 2440 MHz (interpolated): all 8 phases (spacing,
+                   order), core current, then VDD -50 mV / +50 mV steps (pushing)
+  ramp_<c>         start-up from a plain VDD ramp (no kick), centring code, Vtune 0.6 V
+  even_<c>         start-up from the forced even-mode state: every p and n held at the same
+                   voltage by .ic through the operating point, then released
+Results go to build/results/schematic.csv (id,corner,source,value); a failed measurement
+is written as 'FAILED: <reason>' so the checker fails it by name.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import corners as C
+from .measure import PHASES, MeasureError, frequency, mean_current, phase_spacing, startup_periods
+from .model import F_C, F_HI, F_LO, band_metrics
+from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
+from .paths import BUILD, RESULTS
+
+VT_STEPS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+FORMS = {  # step length per Vtune point, first-step start-up allowance, time step
+    "short": dict(t_step=2.4e-9, t_first=5e-9, dt=5e-12, t_start=40e-9),
+    "full": dict(t_step=4e-9, t_first=8e-9, dt=2e-12, t_start=60e-9),
+}
+LOAD = ("XLN{i} lo{i} {n} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
+        "XLP{i} lo{i} {n} vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1\n")
+
+
+def ports_of(dut: Path, name="vco_core"):
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", dut.read_text(), re.M | re.I)
+    if not m:
+        raise SimError(f"{dut}: no .subckt {name}")
+    return m.group(1).split()
+
+
+def _bits(code, vdd):
+    return "".join(f"VB{b} b{b} 0 {vdd if (code >> b) & 1 else 0}\n" for b in range(4))
+
+
+def _common(c: C.Corner, dut: Path, code: int, vdd_src: str, vt_src: str) -> str:
+    ports = ports_of(dut)
+    loads = "".join(LOAD.format(i=i, n=n) for i, n in enumerate(PHASES))
+    return (f"* ring VCO bench, corner {c.name}, code {code}\n{c.lib_lines()}"
+            f".include {dut}\n{vdd_src}\nVDDL vddl 0 {c.vdd}\n{vt_src}\n{_bits(code, c.vdd)}"
+            f"XDUT {' '.join(ports)} vco_core\n{loads}")
+
+
+def deck_tune(c, dut, code, form):
+    F = FORMS[form]
+    pts, t = [f"0 {VT_STEPS[0]}"], F["t_first"]
+    for v in VT_STEPS[1:]:
+        pts += [f"{t:.4g} {VT_STEPS[VT_STEPS.index(v)-1]}", f"{t+0.1e-9:.4g} {v}"]
+        t += F["t_step"]
+    vt = f"VT vtune 0 pwl({' '.join(pts)})"
+    s = _common(c, dut, code, f"VDD vdd 0 pwl(0 0 1n {c.vdd})", vt)
+    return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t:.4g}\n"
+                f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
+                f"wrdata tune.txt d1 idd v(vtune)\n.endc\n.end\n")
+
+
+def deck_op(c, dut, code, vt, form):
+    F = FORMS[form]
+    t1, t2 = F["t_first"] + 8e-9, F["t_first"] + 8e-9 + 2 * F["t_step"]
+    vdd = (f"VDD vdd 0 pwl(0 0 1n {c.vdd} {t1:.4g} {c.vdd} {t1+0.1e-9:.4g} {c.vdd-0.05} "
+           f"{t1+F['t_step']:.4g} {c.vdd-0.05} {t1+F['t_step']+0.1e-9:.4g} {c.vdd+0.05})")
+    s = _common(c, dut, code, vdd, f"VT vtune 0 {vt:.4f}")
+    sv = " ".join(f"v({p})" for p in PHASES)
+    return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t2+F['t_step']:.4g}\n"
+                f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
+                f"wrdata op.txt d1 idd {sv}\n.endc\n.end\n")
+
+
+def deck_start(c, dut, code, mode, form):
+    F = FORMS[form]
+    if mode == "ramp":
+        s = _common(c, dut, code, f"VDD vdd 0 pwl(0 0 1n {c.vdd})", "VT vtune 0 0.6")
+        tran = f"tran {F['dt']} {F['t_start']:.4g}"
+    else:  # even mode: every phase held at the same voltage through the operating point
+        s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", "VT vtune 0 0.6")
+        s += ".ic " + " ".join(f"v({p})={c.vdd/3:.3f}" for p in PHASES) + "\n"
+        tran = f"tran {F['dt']} {F['t_start']:.4g}"
+    return s + (f".control\n{CONTROL_HEAD}{tran}\nlet d1 = v(p1)-v(n1)\nlinearize\n"
+                f"wrdata start.txt d1\n.endc\n.end\n")
+
+
+def _step_windows(form):
+    F = FORMS[form]
+    out, t = [], F["t_first"]
+    out.append((F["t_first"] - 2 / 3 * F["t_step"], F["t_first"]))
+    for _ in VT_STEPS[1:]:
+        out.append((t + F["t_step"] / 3, t + F["t_step"]))
+        t += F["t_step"]
+    return out
+
+
+def measure_tune(d: Path, form):
+    w = read_wrdata(d / "tune.txt")
+    t, x, i = w["time"], w["d1"], w["idd"]
+    f, cur, settle = [], [], []
+    for a, b in _step_windows(form):
+        f.append(frequency(t, x, a, b))
+        mid = (a + b) / 2
+        fa, fb = frequency(t, x, a, mid, 1), frequency(t, x, mid, b, 1)
+        settle.append(abs(fb / fa - 1))
+        cur.append(mean_current(t, i, a, b))
+    return np.array(f), np.array(cur), max(settle)
+
+
+def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "schematic.csv",
+        source="schematic", tag=""):
+    t0 = time.time()
+    if dut is None:
+        from .cells import build_netlist
+        dut = build_netlist()
+    allc = C.load()
+    cns = C.names(corner_sel)
+    rows, detail = [], {}
+    # 1. tuning curves
+    jobs = [(deck_tune(allc[c], dut, k, form), f"tune{tag}_{c}_{k}", ("tune.txt",))
+            for c in cns for k in range(16)]
+    dirs, errs = run_many(jobs, label="tune", fail_fast=False)
+    tune = {}
+    for c in cns:
+        fs, cs, problems = [], [], []
+        for k in range(16):
+            name = f"tune{tag}_{c}_{k}"
+            try:
+                if name not in dirs:
+                    raise MeasureError(errs.get(name, "simulation failed"))
+                f, cur, st = measure_tune(dirs[name], form)
+                fs.append(f); cs.append(cur)
+                if st > 0.01:
+                    print(f"WARNING {name}: frequency not settled within a step ({st*100:.1f} %)",
+                          file=sys.stderr)
+            except MeasureError as e:
+                problems.append(f"code {k}: {e}")
+        if problems:
+            msg = "FAILED: " + "; ".join(problems)[:200]
+            print(f"ERROR tuning {c}: {msg}", file=sys.stderr)
+            for rid in ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD",
+                        "CORE_PUSH", "CORE_START_RAMP", "CORE_START_EVEN"):
+                rows.append((rid, c, source, msg))
+            continue
+        f, cur = np.array(fs), np.array(cs)
+        cover, overlap, fine, ratio, centre = band_metrics(np.array(VT_STEPS), f)
+        fc = f[centre]
+        if not fc[0] <= F_C <= fc[-1]:
+            vt_c = 0.6
+            print(f"WARNING {c}: code {centre} does not contain 2440 MHz; op at Vtune 0.6 V",
+                  file=sys.stderr)
+        else:
+            vt_c = float(np.interp(F_C, fc, VT_STEPS))
+        tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c)
+        rows += [("CORE_BAND", c, source, cover), ("CORE_OVERLAP", c, source, f"{overlap:.4g}"),
+                 ("CORE_FINE", c, source, f"{fine:.4g}"), ("CORE_KVCO_RATIO", c, source, f"{ratio:.4g}")]
+    # 2. operating point (phases, current, pushing) and start-up, at the centring code
+    jobs = []
+    for c, tu in tune.items():
+        jobs += [(deck_op(allc[c], dut, tu["centre"], tu["vt_c"], form), f"op{tag}_{c}", ("op.txt",)),
+                 (deck_start(allc[c], dut, tu["centre"], "ramp", form), f"ramp{tag}_{c}", ("start.txt",)),
+                 (deck_start(allc[c], dut, tu["centre"], "even", form), f"even{tag}_{c}", ("start.txt",))]
+    dirs, errs = run_many(jobs, label="op/start", fail_fast=False)
+    F = FORMS[form]
+    for c, tu in tune.items():
+        def get(rid, fn):
+            try:
+                name = {"op": f"op{tag}_{c}", "ramp": f"ramp{tag}_{c}", "even": f"even{tag}_{c}"}[fn[0]]
+                if name not in dirs:
+                    raise MeasureError(errs.get(name, "simulation failed"))
+                v = fn[1](dirs[name])
+                rows.append((rid, c, source, f"{v:.5g}"))
+                return v
+            except (MeasureError, SimError) as e:
+                rows.append((rid, c, source, f"FAILED: {str(e)[:150]}"))
+                print(f"ERROR {rid} {c}: {e}", file=sys.stderr)
+        t1 = F["t_first"] + 8e-9
+
+        def op_meas(d):
+            w = read_wrdata(d / "op.txt")
+            t = w["time"]
+            sp, ok = phase_spacing(t, w, t1 - 5e-9, t1)
+            f0 = frequency(t, w["d1"], t1 - 5e-9, t1)
+            fm = frequency(t, w["d1"], t1 + F["t_step"] / 3, t1 + F["t_step"])
+            fp = frequency(t, w["d1"], t1 + F["t_step"] * 4 / 3, t1 + 2 * F["t_step"])
+            tu.update(spacing=sp.tolist(), order_ok=ok, f_op=f0,
+                      i_op=mean_current(t, w["idd"], t1 - 5e-9, t1),
+                      push=(fp - fm) / 0.1 / 1e9)
+            if not ok:
+                raise MeasureError(f"phase order wrong: spacings {np.round(sp, 1).tolist()}")
+            return tu["i_op"] * 1e3
+
+        get("CORE_IDD", ("op", op_meas))
+        if "push" in tu:
+            rows.append(("CORE_PUSH", c, source, f"{abs(tu['push']):.5g}"))
+        else:
+            rows.append(("CORE_PUSH", c, source, "FAILED: op bench failed"))
+        get("CORE_START_RAMP", ("ramp", lambda d: startup_periods(
+            *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 1e-9)))
+        get("CORE_START_EVEN", ("even", lambda d: startup_periods(
+            *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 0.0)))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    mode = "a" if out.is_file() and tag else "w"
+    with open(out, mode, newline="") as fh:
+        w = csv.writer(fh)
+        if mode == "w":
+            w.writerow(["id", "corner", "source", "value"])
+        w.writerows(rows)
+    (BUILD / f"bench_detail{tag}.json").write_text(json.dumps(tune, indent=1))
+    print(f"benches ({form}, corners {','.join(cns)}): {len(rows)} rows -> {out}; "
+          f"wall time {time.time()-t0:.0f} s", file=sys.stderr)
+    return rows, tune
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corners", default="ci")
+    ap.add_argument("--form", default="short", choices=list(FORMS))
+    a = ap.parse_args(argv)
+    run(a.corners, a.form)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
