@@ -9,8 +9,9 @@ Every phase drives the same representative load: the input of an inverter
 so the core current excludes the loads.
 
 Benches per corner (one ngspice process per job, `nproc` in parallel):
-  tune_<c>_<code>  VDD ramp 0->VDD in 1 ns, Vtune staircase 0.3..0.9 V (7 steps); frequency
-                   and current in the last 2/3 of each step (settling checked)
+  tune_<c>_<code>  VDD at DC (bias from the operating point); ring start, then a Vtune
+                   staircase (short: 0.3/0.6/0.9 V, full: 0.3..0.9 V in 0.1 V); frequency and
+                   current in the last t_meas of each step (settling checked)
   op_<c>           centring code, Vtune for 2440 MHz (interpolated): all 8 phases (spacing,
                    order), core current, then VDD -50 mV / +50 mV steps (pushing)
   ramp_<c>         start-up from a plain VDD ramp (no kick), centring code, Vtune 0.6 V
@@ -38,9 +39,14 @@ from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
 VT_STEPS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
-FORMS = {  # step length per Vtune point, first-step start-up allowance, time step
-    "short": dict(t_step=2.4e-9, t_first=5e-9, dt=5e-12, t_start=40e-9),
-    "full": dict(t_step=4e-9, t_first=8e-9, dt=2e-12, t_start=60e-9),
+# Settling measured at tt (code 7, Vtune step 0.3 -> 0.6 V): the ring-source mirror gates
+# (vbpt, vbpc) recover with tau ~ 5 ns, so a step needs ~15 ns to settle within 0.3 %,
+# and the start from the (even-mode) operating point ~25 ns.
+FORMS = {
+    "short": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=15e-9, t_meas=5e-9, dt=5e-12,
+                  t_op=25e-9, t_start=50e-9),
+    "full": dict(vt=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9], t_first=30e-9, t_step=15e-9,
+                 t_meas=6e-9, dt=5e-12, t_op=30e-9, t_start=80e-9),
 }
 LOAD = ("XLN{i} lo{i} {n} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
         "XLP{i} lo{i} {n} vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1\n")
@@ -57,33 +63,52 @@ def _bits(code, vdd):
     return "".join(f"VB{b} b{b} 0 {vdd if (code >> b) & 1 else 0}\n" for b in range(4))
 
 
-def _common(c: C.Corner, dut: Path, code: int, vdd_src: str, vt_src: str) -> str:
-    ports = ports_of(dut)
+KICK = ".ic v(p1)=0 v(n1)={v:.3f}\n"   # bench-only start for tuning/op runs (not start-up benches)
+START_SEED = 1                          # mismatch seed of the start-up benches
+
+
+def _common(c: C.Corner, dut: Path, code: int, vdd_src: str, vt_src: str,
+            mismatch: bool = False) -> str:
+    ports = ["0" if p == "vss" else p for p in ports_of(dut)]
     loads = "".join(LOAD.format(i=i, n=n) for i, n in enumerate(PHASES))
-    return (f"* ring VCO bench, corner {c.name}, code {code}\n{c.lib_lines()}"
+    return (f"* ring VCO bench, corner {c.name}, code {code}\n{c.lib_lines(mismatch)}"
             f".include {dut}\n{vdd_src}\nVDDL vddl 0 {c.vdd}\n{vt_src}\n{_bits(code, c.vdd)}"
             f"XDUT {' '.join(ports)} vco_core\n{loads}")
 
 
+def vt_points(form):
+    return FORMS[form]["vt"]
+
+
 def deck_tune(c, dut, code, form):
+    """One transient per (corner, code): the DC operating point sets the bias exactly, the
+    ring starts (t_first), then Vtune steps through the form's points, t_step each.  The
+    frequency and current are measured in the last t_meas of each step."""
     F = FORMS[form]
-    pts, t = [f"0 {VT_STEPS[0]}"], F["t_first"]
-    for v in VT_STEPS[1:]:
-        pts += [f"{t:.4g} {VT_STEPS[VT_STEPS.index(v)-1]}", f"{t+0.1e-9:.4g} {v}"]
+    vts = F["vt"]
+    pts, t = [f"0 {vts[0]}"], F["t_first"]
+    for j in range(1, len(vts)):
+        pts += [f"{t:.4g} {vts[j-1]}", f"{t+0.1e-9:.4g} {vts[j]}"]
         t += F["t_step"]
-    vt = f"VT vtune 0 pwl({' '.join(pts)})"
-    s = _common(c, dut, code, f"VDD vdd 0 pwl(0 0 1n {c.vdd})", vt)
+    s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 pwl({' '.join(pts)})")
+    s += KICK.format(v=0.7 * c.vdd)
     return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t:.4g}\n"
                 f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
-                f"wrdata tune.txt d1 idd v(vtune)\n.endc\n.end\n")
+                f"wrdata tune.txt d1 idd\n.endc\n.end\n")
+
+
+def _windows(form):
+    F = FORMS[form]
+    ends = [F["t_first"] + j * F["t_step"] for j in range(len(F["vt"]))]
+    return [(e - F["t_meas"], e) for e in ends]
 
 
 def deck_op(c, dut, code, vt, form):
     F = FORMS[form]
-    t1, t2 = F["t_first"] + 8e-9, F["t_first"] + 8e-9 + 2 * F["t_step"]
-    vdd = (f"VDD vdd 0 pwl(0 0 1n {c.vdd} {t1:.4g} {c.vdd} {t1+0.1e-9:.4g} {c.vdd-0.05} "
+    t1, t2 = F["t_op"], F["t_op"] + 2 * F["t_step"]
+    vdd = (f"VDD vdd 0 pwl(0 {c.vdd} {t1:.4g} {c.vdd} {t1+0.1e-9:.4g} {c.vdd-0.05} "
            f"{t1+F['t_step']:.4g} {c.vdd-0.05} {t1+F['t_step']+0.1e-9:.4g} {c.vdd+0.05})")
-    s = _common(c, dut, code, vdd, f"VT vtune 0 {vt:.4f}")
+    s = _common(c, dut, code, vdd, f"VT vtune 0 {vt:.4f}") + KICK.format(v=0.7 * c.vdd)
     sv = " ".join(f"v({p})" for p in PHASES)
     return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t2+F['t_step']:.4g}\n"
                 f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
@@ -92,36 +117,28 @@ def deck_op(c, dut, code, vt, form):
 
 def deck_start(c, dut, code, mode, form):
     F = FORMS[form]
+    # The nominal netlist is exactly p/n symmetric, and a simulator then stays on the
+    # even-mode equilibrium forever; silicon always has mismatch.  The start-up benches
+    # therefore use the kit's mismatch models with a fixed seed (the minimum physical
+    # asymmetry) and no kick; Monte Carlo repeats them over seeds.
     if mode == "ramp":
-        s = _common(c, dut, code, f"VDD vdd 0 pwl(0 0 1n {c.vdd})", "VT vtune 0 0.6")
-        tran = f"tran {F['dt']} {F['t_start']:.4g}"
+        s = _common(c, dut, code, f"VDD vdd 0 pwl(0 0 1n {c.vdd})", "VT vtune 0 0.6", True)
     else:  # even mode: every phase held at the same voltage through the operating point
-        s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", "VT vtune 0 0.6")
+        s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", "VT vtune 0 0.6", True)
         s += ".ic " + " ".join(f"v({p})={c.vdd/3:.3f}" for p in PHASES) + "\n"
-        tran = f"tran {F['dt']} {F['t_start']:.4g}"
+    tran = f"setseed {START_SEED}\nreset\ntran {F['dt']} {F['t_start']:.4g}"
     return s + (f".control\n{CONTROL_HEAD}{tran}\nlet d1 = v(p1)-v(n1)\nlinearize\n"
                 f"wrdata start.txt d1\n.endc\n.end\n")
-
-
-def _step_windows(form):
-    F = FORMS[form]
-    out, t = [], F["t_first"]
-    out.append((F["t_first"] - 2 / 3 * F["t_step"], F["t_first"]))
-    for _ in VT_STEPS[1:]:
-        out.append((t + F["t_step"] / 3, t + F["t_step"]))
-        t += F["t_step"]
-    return out
 
 
 def measure_tune(d: Path, form):
     w = read_wrdata(d / "tune.txt")
     t, x, i = w["time"], w["d1"], w["idd"]
     f, cur, settle = [], [], []
-    for a, b in _step_windows(form):
+    for a, b in _windows(form):
         f.append(frequency(t, x, a, b))
         mid = (a + b) / 2
-        fa, fb = frequency(t, x, a, mid, 1), frequency(t, x, mid, b, 1)
-        settle.append(abs(fb / fa - 1))
+        settle.append(abs(frequency(t, x, mid, b, 1) / frequency(t, x, a, mid, 1) - 1))
         cur.append(mean_current(t, i, a, b))
     return np.array(f), np.array(cur), max(settle)
 
@@ -162,14 +179,15 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
                 rows.append((rid, c, source, msg))
             continue
         f, cur = np.array(fs), np.array(cs)
-        cover, overlap, fine, ratio, centre = band_metrics(np.array(VT_STEPS), f)
+        vts = FORMS[form]["vt"]
+        cover, overlap, fine, ratio, centre = band_metrics(np.array(vts), f)
         fc = f[centre]
         if not fc[0] <= F_C <= fc[-1]:
             vt_c = 0.6
             print(f"WARNING {c}: code {centre} does not contain 2440 MHz; op at Vtune 0.6 V",
                   file=sys.stderr)
         else:
-            vt_c = float(np.interp(F_C, fc, VT_STEPS))
+            vt_c = float(np.interp(F_C, fc, vts))
         tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c)
         rows += [("CORE_BAND", c, source, cover), ("CORE_OVERLAP", c, source, f"{overlap:.4g}"),
                  ("CORE_FINE", c, source, f"{fine:.4g}"), ("CORE_KVCO_RATIO", c, source, f"{ratio:.4g}")]
@@ -193,17 +211,18 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             except (MeasureError, SimError) as e:
                 rows.append((rid, c, source, f"FAILED: {str(e)[:150]}"))
                 print(f"ERROR {rid} {c}: {e}", file=sys.stderr)
-        t1 = F["t_first"] + 8e-9
+        t1 = F["t_op"]
 
         def op_meas(d):
             w = read_wrdata(d / "op.txt")
             t = w["time"]
-            sp, ok = phase_spacing(t, w, t1 - 5e-9, t1)
-            f0 = frequency(t, w["d1"], t1 - 5e-9, t1)
-            fm = frequency(t, w["d1"], t1 + F["t_step"] / 3, t1 + F["t_step"])
-            fp = frequency(t, w["d1"], t1 + F["t_step"] * 4 / 3, t1 + 2 * F["t_step"])
+            tm = F["t_meas"]
+            sp, ok = phase_spacing(t, {p: w[f"v({p})"] for p in PHASES}, t1 - tm, t1)
+            f0 = frequency(t, w["d1"], t1 - tm, t1)
+            fm = frequency(t, w["d1"], t1 + F["t_step"] - tm, t1 + F["t_step"])
+            fp = frequency(t, w["d1"], t1 + 2 * F["t_step"] - tm, t1 + 2 * F["t_step"])
             tu.update(spacing=sp.tolist(), order_ok=ok, f_op=f0,
-                      i_op=mean_current(t, w["idd"], t1 - 5e-9, t1),
+                      i_op=mean_current(t, w["idd"], t1 - tm, t1),
                       push=(fp - fm) / 0.1 / 1e9)
             if not ok:
                 raise MeasureError(f"phase order wrong: spacings {np.round(sp, 1).tolist()}")

@@ -1,0 +1,172 @@
+"""The core's xschem schematics and symbols, written from ringvco.design.CORE.
+
+    python -m ringvco.cells        # rewrite xschem/*.sch, *.sym and netlist vco_core
+
+Hierarchy: vco_core -> {vref, trimdac, vtoi, ring -> 4 x stage}.  Only kit devices
+(sg13_lv_nmos, sg13_lv_pmos, rhigh); no ideal element.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from .design import CORE as D
+from .paths import BUILD
+from .xschem import Schematic, netlist
+
+NSYM, PSYM, RSYM = "sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym", "sg13g2_pr/rhigh.sym"
+
+
+def _f(x):
+    return f"{x:.4g}u"
+
+
+def nmos(s, name, d, g, src, b, w, l, ng=1, m=1):
+    s.add(NSYM, f"name={name} l={_f(l)} w={_f(w)} ng={ng} m={m} model=sg13_lv_nmos spiceprefix=X",
+          dict(D=d, G=g, S=src, B=b))
+
+
+def pmos(s, name, d, g, src, b, w, l, ng=1, m=1):
+    s.add(PSYM, f"name={name} l={_f(l)} w={_f(w)} ng={ng} m={m} model=sg13_lv_pmos spiceprefix=X",
+          dict(D=d, G=g, S=src, B=b))
+
+
+def rhigh(s, name, p, m_, w, l, body="vss"):
+    s.add(RSYM, f"name={name} w={w:g}e-6 l={l:g}e-6 model=rhigh body={body} spiceprefix=X b=0 m=1",
+          dict(P=p, M=m_))
+
+
+def inv(s, name, out, inp, wn, wp, L, top="vr"):
+    nmos(s, f"MN{name}", out, inp, "vss", "vss", wn, L)
+    pmos(s, f"MP{name}", out, inp, top, top, wp, L)
+
+
+def stage():
+    s = Schematic("stage", ports=[("inp", "in"), ("inn", "in"), ("skp", "in"), ("skn", "in"),
+                                  ("vbpc", "in"), ("vbpt", "in"), ("outp", "out"), ("outn", "out"),
+                                  ("vr", "inout"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Delay stage: main inverters (inp->outn, inn->outp), negative-skew feed-forward "
+              "inverters from two stages back (skp->outn, skn->outp), cross-coupled latch; "
+              "PMOS current sources (trim part MSC, tune part MST) feed the ring rail vr")
+    L, wn, wp, k, q = D["L"], D["wn"], D["wp"], D["ff"], D["latch"]
+    pmos(s, "MSC", "vr", "vbpc", "vdd", "vdd", D["wsc"], D["lsrc"], D["ngsc"])
+    pmos(s, "MST", "vr", "vbpt", "vdd", "vdd", D["wst"], D["lsrc"], D["ngst"])
+    inv(s, "1", "outn", "inp", wn, wp, L)
+    inv(s, "2", "outp", "inn", wn, wp, L)
+    inv(s, "3", "outn", "skp", wn * k, wp * k, L)
+    inv(s, "4", "outp", "skn", wn * k, wp * k, L)
+    inv(s, "5", "outn", "outp", wn * q, wp * q, L)
+    inv(s, "6", "outp", "outn", wn * q, wp * q, L)
+    return s
+
+
+def ring():
+    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
+    s = Schematic("ring", ports=[("vbpc", "in"), ("vbpt", "in")] + [(x, "out") for x in P + N]
+                  + [("vr", "inout"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment("4 differential stages, wrap-around crossed; rail decoupling MOS capacitor MCR. "
+              "Exactly p/n symmetric: no even-mode breaker (a one-sided breaker skewed the "
+              "phases by up to 1.1 deg); mismatch and noise leave the even mode")
+
+    def src(j):
+        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
+    for i in range(4):
+        a, b = src(i - 1), src(i - 2)
+        s.add("stage.sym", f"name=x{i+1}",
+              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbpc="vbpc", vbpt="vbpt",
+                   outp=P[i], outn=N[i], vr="vr", vdd="vdd", vss="vss"))
+    nmos(s, "MCR", "vss", "vr", "vss", "vss", D["wcr"], D["lcr"], D["ngcr"])
+    return s
+
+
+def vref():
+    s = Schematic("vref", ports=[("vbn", "out"), ("vbpr", "out"), ("y", "out"),
+                                 ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Self-biased reference I = Vgs(MR1)/R_ref (rhigh), start-up MS1-MS3, "
+              "supply-pushing compensation (VDD-Vgs)/R_c subtracted 1:ncm from the DAC diode")
+    nmos(s, "MR1", "y", "x", "vss", "vss", D["wr1"], D["lr1"])
+    nmos(s, "MR2", "vbpr", "y", "x", "vss", D["wr2"], D["lr2"])
+    rhigh(s, "RREF", "x", "vss", D["rw"], D["rref_l"])
+    pmos(s, "MP1", "vbpr", "vbpr", "vdd", "vdd", D["wpr"], D["lpr"])
+    pmos(s, "MP2", "y", "vbpr", "vdd", "vdd", D["wpr"], D["lpr"])
+    pmos(s, "MP3", "vbn", "vbpr", "vdd", "vdd", D["wpr"], D["lpr"])
+    nmos(s, "MND", "vbn", "vbn", "vss", "vss", D["wnd"], D["lu"])
+    rhigh(s, "RC", "vdd", "nc", D["rw"], D["rc_l"])
+    nmos(s, "MNC1", "nc", "nc", "vss", "vss", D["wnc"], D["lu"], 1, D["ncm"])
+    nmos(s, "MNC2", "vbn", "nc", "vss", "vss", D["wnc"], D["lu"])
+    pmos(s, "MS3", "s", "vss", "vdd", "vdd", 0.3, 3.0)
+    nmos(s, "MS2", "s", "y", "vss", "vss", 0.5, 0.5)
+    nmos(s, "MS1", "vbpr", "s", "vss", "vss", 1.0, 0.5)
+    return s
+
+
+def trimdac():
+    s = Schematic("trimdac", ports=[("vbn", "in"), ("vcas", "in"), ("b0", "in"), ("b1", "in"),
+                                    ("b2", "in"), ("b3", "in"), ("iout", "out"),
+                                    ("vdd", "inout"), ("vss", "inout")])
+    s.comment("4-bit binary current DAC: base leg (nbase units, always on) + legs 1,2,4,8 units "
+              "with series NMOS switches driven by the bits, common cascode MCAS")
+    nmos(s, "MCAS", "iout", "vcas", "ic", "vss", D["wcas"], D["lcas"])
+    nmos(s, "MB", "ic", "vbn", "vss", "vss", D["wu"], D["lu"], 1, D["nbase"])
+    for b in range(4):
+        m = 2 ** b
+        nmos(s, f"ML{b}", f"d{b}", "vbn", "vss", "vss", D["wu"], D["lu"], 1, m)
+        nmos(s, f"MSW{b}", "ic", f"b{b}", f"d{b}", "vss", D["wsw"], 0.13, 1, m)
+    return s
+
+
+def vtoi():
+    s = Schematic("vtoi", ports=[("vtune", "in"), ("vbpr", "in"), ("iout", "out"),
+                                 ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Vtune-to-current: divider Vtune/2, PMOS-input OTA forces it across R_t through "
+              "MT: I = Vtune/(2 R_t); MOS compensation capacitor MCC")
+    rhigh(s, "RD1", "vtune", "vh", D["rw"], D["rdiv_l"])
+    rhigh(s, "RD2", "vh", "vss", D["rw"], D["rdiv_l"])
+    pmos(s, "MTL", "tail", "vbpr", "vdd", "vdd", D["wtail"], D["lpr"])
+    pmos(s, "MPA", "da", "vh", "tail", "vdd", D["wota_p"], D["lota"])
+    pmos(s, "MPB", "og", "st", "tail", "vdd", D["wota_p"], D["lota"])
+    nmos(s, "MNA", "da", "da", "vss", "vss", D["wota_n"], D["lota"])
+    nmos(s, "MNB", "og", "da", "vss", "vss", D["wota_n"], D["lota"])
+    nmos(s, "MCC", "vss", "og", "vss", "vss", D["wcc"], D["lcc"])
+    nmos(s, "MT", "iout", "og", "st", "vss", D["wmt"], D["lmt"])
+    rhigh(s, "RT", "st", "vss", D["rw"], D["rt_l"])
+    return s
+
+
+def vco_core():
+    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
+    s = Schematic("vco_core", ports=[("vtune", "in"), ("b0", "in"), ("b1", "in"), ("b2", "in"),
+                                     ("b3", "in")] + [(x, "out") for x in P + N]
+                  + [("vbpc", "out"), ("vbpt", "out"), ("vr", "out"),
+                     ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Ring VCO core: reference, trim DAC, V-to-I, mirror diodes, ring. "
+              "Test ports: vbpc (trim DAC output, as PMOS gate), vbpt (tune bias), vr (ring rail)")
+    s.add("vref.sym", "name=xref", dict(vbn="vbn", vbpr="vbpr", y="vcas", vdd="vdd", vss="vss"))
+    s.add("trimdac.sym", "name=xdac", dict(vbn="vbn", vcas="vcas", b0="b0", b1="b1", b2="b2",
+                                           b3="b3", iout="vbpc", vdd="vdd", vss="vss"))
+    s.add("vtoi.sym", "name=xv2i", dict(vtune="vtune", vbpr="vbpr", iout="vbpt", vdd="vdd", vss="vss"))
+    pmos(s, "MDC", "vbpc", "vbpc", "vdd", "vdd", D["wdc"], D["lsrc"], D["ngdc"])
+    pmos(s, "MDT", "vbpt", "vbpt", "vdd", "vdd", D["wdt"], D["lsrc"], D["ngdt"])
+    s.add("ring.sym", "name=xring", dict(vbpc="vbpc", vbpt="vbpt", vr="vr", vdd="vdd", vss="vss",
+                                         **{x: x for x in P + N}))
+    return s
+
+
+CELLS = [stage, ring, vref, trimdac, vtoi, vco_core]
+
+
+def write_all():
+    for c in CELLS:
+        c().write()
+
+
+def build_netlist(lvs: bool = False) -> Path:
+    """Write the schematics and netlist vco_core (whole hierarchy) into build/."""
+    write_all()
+    return netlist("vco_core", lvs=lvs)
+
+
+if __name__ == "__main__":
+    p = build_netlist()
+    print(f"wrote xschem/*.sch, *.sym; netlist {p}", file=sys.stderr)
+    print(p.read_text())
