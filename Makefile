@@ -8,13 +8,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys
+# rows whose schematic measurement method is not built yet (phase noise: issue 4)
+PENDING := CORE_PN
+# rows whose only evidence so far is the hand model (no simulation method yet)
+MODEL_ROWS := CORE_PHASE_RMS,CORE_PN,CORE_AREA,DIV_IDD,BUF_SWING,BUF_IDD
 
-.PHONY: all help venv setup-check devices model spec check test clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full check test clean
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
-all: check      ## set up, extract devices, run the model, write the table, check it (default)
+all: check      ## set up, model, table, schematics, benches, spec check (default)
 
 $(STAMP): requirements.txt
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python >= 3.11 needed"' \
@@ -42,10 +46,20 @@ model: $(STAMP) setup-check     ## hand analysis: prints assumptions, writes bui
 spec: model     ## (re)write spec/spec.csv (brief figures, limits, model predictions)
 	$(PY) -m ringvco.spec
 
-check: spec     ## hold measurements against the table; writes reports/spec_check.md
-	$(PY) -m ringvco.check --source model --corners full
+netlist: $(STAMP) setup-check   ## write xschem schematics from ringvco.design and netlist them
+	$(PY) -m ringvco.cells > /dev/null
 
-test: spec      ## the CI check (pytest; prints N passed, N failed)
+sim: netlist    ## core benches, short form, CI corners -> build/results/schematic.csv
+	$(PY) -m ringvco.benches --corners ci --form short
+
+sim-full: netlist       ## core benches, full form (7 Vtune points), every corner
+	$(PY) -m ringvco.benches --corners full --form full
+
+check: spec sim ## hold model and schematic results against the table; reports/spec_check.md
+	$(PY) -m ringvco.check --source model --corners full --ids $(MODEL_ROWS) --report reports/spec_check_model.md
+	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending $(PENDING)
+
+test: spec sim ## the CI check: benches (short, CI corners), then pytest; "N passed, N failed"
 	@start=$$(date +%s); \
 	 $(PY) -m pytest -q -rA tests --durations=10; rc=$$?; \
 	 echo "make test wall time: $$(( $$(date +%s) - start )) s"; exit $$rc

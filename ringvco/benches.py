@@ -175,7 +175,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             msg = "FAILED: " + "; ".join(problems)[:200]
             print(f"ERROR tuning {c}: {msg}", file=sys.stderr)
             for rid in ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD",
-                        "CORE_PUSH", "CORE_START_RAMP", "CORE_START_EVEN"):
+                        "CORE_PUSH", "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN"):
                 rows.append((rid, c, source, msg))
             continue
         f, cur = np.array(fs), np.array(cs)
@@ -187,7 +187,10 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             print(f"WARNING {c}: code {centre} does not contain 2440 MHz; op at Vtune 0.6 V",
                   file=sys.stderr)
         else:
-            vt_c = float(np.interp(F_C, fc, vts))
+            # quadratic through the centring code's points (the curve is convex), root in range
+            co = np.polyfit(vts, fc - F_C, 2)
+            r = [x.real for x in np.roots(co) if abs(x.imag) < 1e-12 and vts[0] <= x.real <= vts[-1]]
+            vt_c = float(r[0]) if r else float(np.interp(F_C, fc, vts))
         tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c)
         rows += [("CORE_BAND", c, source, cover), ("CORE_OVERLAP", c, source, f"{overlap:.4g}"),
                  ("CORE_FINE", c, source, f"{fine:.4g}"), ("CORE_KVCO_RATIO", c, source, f"{ratio:.4g}")]
@@ -226,13 +229,15 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
                       push=(fp - fm) / 0.1 / 1e9)
             if not ok:
                 raise MeasureError(f"phase order wrong: spacings {np.round(sp, 1).tolist()}")
+            tu["phase_rms"] = float(np.sqrt(np.mean((sp - 45.0) ** 2)))
             return tu["i_op"] * 1e3
 
         get("CORE_IDD", ("op", op_meas))
-        if "push" in tu:
-            rows.append(("CORE_PUSH", c, source, f"{abs(tu['push']):.5g}"))
-        else:
-            rows.append(("CORE_PUSH", c, source, "FAILED: op bench failed"))
+        for rid, key in (("CORE_PUSH", "push"), ("CORE_PHASE_NOM", "phase_rms")):
+            if key in tu:
+                rows.append((rid, c, source, f"{abs(tu[key]):.5g}"))
+            else:
+                rows.append((rid, c, source, "FAILED: op bench failed"))
         get("CORE_START_RAMP", ("ramp", lambda d: startup_periods(
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 1e-9)))
         get("CORE_START_EVEN", ("even", lambda d: startup_periods(
@@ -261,3 +266,18 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def op_point(corner: str, dut: Path, code: int, vt: float, form="short", tag="opx"):
+    """Run only the operating-point bench; returns dict(f, i, spacing, phase_rms, push)."""
+    c = C.load()[corner]
+    F = FORMS[form]
+    dirs = run_many([(deck_op(c, dut, code, vt, form), f"{tag}_{corner}", ("op.txt",))], label=tag)
+    w = read_wrdata(dirs[f"{tag}_{corner}"] / "op.txt")
+    t, t1, tm = w["time"], F["t_op"], F["t_meas"]
+    sp, ok = phase_spacing(t, {p: w[f"v({p})"] for p in PHASES}, t1 - tm, t1)
+    fm = frequency(t, w["d1"], t1 + F["t_step"] - tm, t1 + F["t_step"])
+    fp = frequency(t, w["d1"], t1 + 2 * F["t_step"] - tm, t1 + 2 * F["t_step"])
+    return dict(f=frequency(t, w["d1"], t1 - tm, t1), i=mean_current(t, w["idd"], t1 - tm, t1),
+                spacing=sp.tolist(), order_ok=ok, phase_rms=float(np.sqrt(np.mean((sp - 45) ** 2))),
+                push=(fp - fm) / 0.1 / 1e9)

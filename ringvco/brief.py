@@ -37,6 +37,11 @@ ROWS = [
     ("CORE_PHASE_RMS", "core", "Phase-spacing error rms in Monte Carlo",
      "rms over all runs and all 8 spacings of (spacing - 45 deg), mismatch sections", "deg",
      NA, 1.5, "tt,ss", "model mc", "brief"),
+    ("CORE_PHASE_NOM", "core", "Phase-spacing error rms without mismatch (deterministic part)",
+     "rms of the 8 (spacing - 45 deg) from rising mid-level crossings, centring code, 2.44 GHz",
+     "deg", NA, NA, "all", "schematic pex",
+     "derived max 1.5 deg: the deterministic part cannot exceed the brief's whole rms budget; "
+     "also catches a mis-sized stage without Monte Carlo"),
     ("CORE_PN", "core", "Phase noise at 1 MHz offset",
      "f0 = 2.44 GHz, single-sideband L(f)", "dBc/Hz", NA, -85, "all", "model schematic pex",
      "brief"),
@@ -65,4 +70,4 @@ ROWS = [
 ]
 
 # derived limits (for rows whose brief figure is empty): id -> (min, max)
-DERIVED = {"DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}
+DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}

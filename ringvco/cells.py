@@ -2,7 +2,7 @@
 
     python -m ringvco.cells        # rewrite xschem/*.sch, *.sym and netlist vco_core
 
-Hierarchy: vco_core -> {vref, trimdac, vtoi, ring -> 4 x stage}.  Only kit devices
+Hierarchy: vco_core -> {vref, trimdac, vtoi, repbias, ring -> 4 x stage}.  Only kit devices
 (sg13_lv_nmos, sg13_lv_pmos, rhigh); no ideal element.
 """
 from __future__ import annotations
@@ -43,14 +43,13 @@ def inv(s, name, out, inp, wn, wp, L, top="vr"):
 
 def stage():
     s = Schematic("stage", ports=[("inp", "in"), ("inn", "in"), ("skp", "in"), ("skn", "in"),
-                                  ("vbpc", "in"), ("vbpt", "in"), ("outp", "out"), ("outn", "out"),
+                                  ("vbp", "in"), ("outp", "out"), ("outn", "out"),
                                   ("vr", "inout"), ("vdd", "inout"), ("vss", "inout")])
     s.comment("Delay stage: main inverters (inp->outn, inn->outp), negative-skew feed-forward "
               "inverters from two stages back (skp->outn, skn->outp), cross-coupled latch; "
-              "PMOS current sources (trim part MSC, tune part MST) feed the ring rail vr")
+              "PMOS current source MSRC (gate vbp) feeds the ring rail vr")
     L, wn, wp, k, q = D["L"], D["wn"], D["wp"], D["ff"], D["latch"]
-    pmos(s, "MSC", "vr", "vbpc", "vdd", "vdd", D["wsc"], D["lsrc"], D["ngsc"])
-    pmos(s, "MST", "vr", "vbpt", "vdd", "vdd", D["wst"], D["lsrc"], D["ngst"])
+    pmos(s, "MSRC", "vr", "vbp", "vdd", "vdd", D["wsrc"], D["lsrc"], D["ngsrc"])
     inv(s, "1", "outn", "inp", wn, wp, L)
     inv(s, "2", "outp", "inn", wn, wp, L)
     inv(s, "3", "outn", "skp", wn * k, wp * k, L)
@@ -62,7 +61,7 @@ def stage():
 
 def ring():
     P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
-    s = Schematic("ring", ports=[("vbpc", "in"), ("vbpt", "in")] + [(x, "out") for x in P + N]
+    s = Schematic("ring", ports=[("vbp", "in")] + [(x, "out") for x in P + N]
                   + [("vr", "inout"), ("vdd", "inout"), ("vss", "inout")])
     s.comment("4 differential stages, wrap-around crossed; rail decoupling MOS capacitor MCR. "
               "Exactly p/n symmetric: no even-mode breaker (a one-sided breaker skewed the "
@@ -73,7 +72,7 @@ def ring():
     for i in range(4):
         a, b = src(i - 1), src(i - 2)
         s.add("stage.sym", f"name=x{i+1}",
-              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbpc="vbpc", vbpt="vbpt",
+              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbp="vbp",
                    outp=P[i], outn=N[i], vr="vr", vdd="vdd", vss="vss"))
     nmos(s, "MCR", "vss", "vr", "vss", "vss", D["wcr"], D["lcr"], D["ngcr"])
     return s
@@ -133,26 +132,43 @@ def vtoi():
     return s
 
 
+def repbias():
+    s = Schematic("repbias", ports=[("vbn", "in"), ("vr", "in"), ("vbp", "inout"), ("x", "out"),
+                                    ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Replica bias (regulated-cascode diode): MREF (gate vbp) and cascode MC carry the "
+              "reference current sunk at vbp by the trim DAC and the V-to-I; the OTA drives MC's "
+              "gate so that MREF's drain x equals the ring rail vr. MREF and the ring sources then "
+              "share Vgs and Vds: the ring current is 16 x the reference at any VDD")
+    pmos(s, "MREF", "x", "vbp", "vdd", "vdd", D["wref"], D["lsrc"], D["ngref"])
+    pmos(s, "MC", "vbp", "gc", "x", "vdd", D["wcas_r"], 0.13, D["ngref"])
+    # 5T OTA: diode side input vr, output side input x -> gc falls when x > vr (x follows gc)
+    nmos(s, "MIA", "da", "vr", "tl", "vss", D["wrin"], D["lrin"])
+    nmos(s, "MIB", "gc", "x", "tl", "vss", D["wrin"], D["lrin"])
+    pmos(s, "MLA", "da", "da", "vdd", "vdd", D["wrld"], D["lrld"])
+    pmos(s, "MLB", "gc", "da", "vdd", "vdd", D["wrld"], D["lrld"])
+    nmos(s, "MTL", "tl", "vbn", "vss", "vss", D["wrtl"], D["lrtl"])
+    return s
+
+
 def vco_core():
     P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
     s = Schematic("vco_core", ports=[("vtune", "in"), ("b0", "in"), ("b1", "in"), ("b2", "in"),
                                      ("b3", "in")] + [(x, "out") for x in P + N]
-                  + [("vbpc", "out"), ("vbpt", "out"), ("vr", "out"),
+                  + [("vbp", "out"), ("x", "out"), ("vr", "out"),
                      ("vdd", "inout"), ("vss", "inout")])
-    s.comment("Ring VCO core: reference, trim DAC, V-to-I, mirror diodes, ring. "
-              "Test ports: vbpc (trim DAC output, as PMOS gate), vbpt (tune bias), vr (ring rail)")
+    s.comment("Ring VCO core: reference, trim DAC and V-to-I sinking at vbp, replica bias, "
+              "ring. Test ports: vbp (ring source gate), x (reference drain), vr (ring rail)")
     s.add("vref.sym", "name=xref", dict(vbn="vbn", vbpr="vbpr", y="vcas", vdd="vdd", vss="vss"))
     s.add("trimdac.sym", "name=xdac", dict(vbn="vbn", vcas="vcas", b0="b0", b1="b1", b2="b2",
-                                           b3="b3", iout="vbpc", vdd="vdd", vss="vss"))
-    s.add("vtoi.sym", "name=xv2i", dict(vtune="vtune", vbpr="vbpr", iout="vbpt", vdd="vdd", vss="vss"))
-    pmos(s, "MDC", "vbpc", "vbpc", "vdd", "vdd", D["wdc"], D["lsrc"], D["ngdc"])
-    pmos(s, "MDT", "vbpt", "vbpt", "vdd", "vdd", D["wdt"], D["lsrc"], D["ngdt"])
-    s.add("ring.sym", "name=xring", dict(vbpc="vbpc", vbpt="vbpt", vr="vr", vdd="vdd", vss="vss",
+                                           b3="b3", iout="vbp", vdd="vdd", vss="vss"))
+    s.add("vtoi.sym", "name=xv2i", dict(vtune="vtune", vbpr="vbpr", iout="vbp", vdd="vdd", vss="vss"))
+    s.add("repbias.sym", "name=xrep", dict(vbn="vbn", x="x", vr="vr", vbp="vbp", vdd="vdd", vss="vss"))
+    s.add("ring.sym", "name=xring", dict(vbp="vbp", vr="vr", vdd="vdd", vss="vss",
                                          **{x: x for x in P + N}))
     return s
 
 
-CELLS = [stage, ring, vref, trimdac, vtoi, vco_core]
+CELLS = [stage, ring, vref, trimdac, vtoi, repbias, vco_core]
 
 
 def write_all():

@@ -114,8 +114,12 @@ def render(lines, errs, status, sources, corner_sel):
                    f"{lim(l['min'], l['max'])} | {lim(l['brief_min'], l['brief_max'])} | {mar} | "
                    f"{l['verdict']} |")
     npass = sum(l["verdict"] == "PASS" for l in lines)
-    nfail = len(lines) - npass + len(errs)
+    npend = sum(l["verdict"] == "PENDING" for l in lines)
+    nfail = len(lines) - npass - npend + len(errs)
     out += [""] + [f"- TABLE ERROR: {e}" for e in errs]
+    if npend:
+        out += ["", f"PENDING (not checked, measurement method not built yet): {npend} row/corner(s): "
+                    + ", ".join(sorted({l['id'] for l in lines if l['verdict'] == 'PENDING'}))]
     out += ["", f"**{npass} passed, {nfail} failed**", ""]
     return "\n".join(out), npass, nfail
 
@@ -127,6 +131,10 @@ def main(argv=None):
     ap.add_argument("--blocks", default="", help="comma list of blocks (default: all)")
     ap.add_argument("--results", nargs="*", default=None,
                     help="results CSVs (default: build/results/<source>.csv)")
+    ap.add_argument("--ids", default="", help="comma list of row ids to check (default: all)")
+    ap.add_argument("--pending", default="",
+                    help="comma list of row ids whose measurement method is not built yet: shown "
+                         "as PENDING (never as PASS) and listed in the report")
     ap.add_argument("--spec", default=str(SPEC_CSV))
     ap.add_argument("--report", default=str(REPORTS / "spec_check.md"))
     a = ap.parse_args(argv)
@@ -140,7 +148,21 @@ def main(argv=None):
     results = load_results(files)
     blocks = set(b for b in a.blocks.split(",") if b)
     errs = integrity(rows)
-    lines = evaluate(rows, results, a.source, corner_sel, blocks)
+    ids = set(i for i in a.ids.split(",") if i)
+    bad_ids = ids - {r["id"] for r in rows}
+    if bad_ids:
+        errs.append(f"--ids names unknown rows {sorted(bad_ids)}")
+    lines = evaluate([r for r in rows if not ids or r["id"] in ids], results, a.source,
+                     corner_sel, blocks)
+    pending = set(p for p in a.pending.split(",") if p)
+    unknown = pending - {r["id"] for r in rows}
+    if unknown:
+        errs.append(f"--pending names unknown rows {sorted(unknown)}")
+    for l in lines:
+        if l["id"] in pending:
+            if l["value"] is not None:
+                errs.append(f"{l['id']}: marked pending but measured; drop it from --pending")
+            l["verdict"], l["note"] = "PENDING", "method not built yet"
     if not lines:
         errs.append("no spec row selected: nothing was checked")
     md, npass, nfail = render(lines, errs, status, a.source, corner_sel)
@@ -148,7 +170,7 @@ def main(argv=None):
     for l in lines:
         val = f"{l['value']:.4g}" if l["value"] is not None else l["note"]
         mar = f"{l['margin']:+.3g}" if l["margin"] is not None else ""
-        print(f"{l['verdict']:4} {l['id']:<{w}} {l['corner']:>3} {l['source']:<9} {val:>12} {l['unit']:<8}"
+        print(f"{l['verdict']:7} {l['id']:<{w}} {l['corner']:>3} {l['source']:<9} {val:>12} {l['unit']:<8}"
               f" limit [{_fmt(l['min'])},{_fmt(l['max'])}] brief [{_fmt(l['brief_min'])},"
               f"{_fmt(l['brief_max'])}] margin {mar}")
     for e in errs:

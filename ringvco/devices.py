@@ -6,6 +6,8 @@ reference nmos and pmos (W = 1 um, L = 0.13 um, ng = 1, pre_layout = 1 as in sch
   * DC Id(Vgs) at |Vds| = 50 mV -> threshold by maximum-gm linear extrapolation
   * AC at 1 GHz, |Vgs| = |Vds| = VDD/2 -> gate capacitance Cgg per um of width
   * AC at 1 GHz, Vgs = 0, |Vds| = VDD/2 -> drain capacitance Cdd per um of width
+  * DC Id(Vgs) of a 4/1 um nmos at Vds = VDD/2 (the reference's long device: its threshold is
+    far lower than at L = 0.13 um, the halo-implant reverse short-channel effect)
 Mismatch coefficients (A_VT, A_beta) are read from the kit's sg13g2_moslv_mismatch.lib.
 Results are cached in build/devices/<corner>.json.
 """
@@ -62,6 +64,9 @@ XMP dp gp 0 0 sg13_lv_pmos w={W_REF}u l={L_REF}u ng=1 m=1
 VDN2 dn2 0 dc {v/2} ac 0
 VGN2 gn2 0 0
 XMN2 dn2 gn2 0 0 sg13_lv_nmos w={W_REF}u l={L_REF}u ng=1 m=1
+VDL dl 0 {v/2}
+VGL gl 0 0
+XML dl gl 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 VDP2 dp2 0 dc {-v/2} ac 0
 VGP2 gp2 0 0
 XMP2 dp2 gp2 0 0 sg13_lv_pmos w={W_REF}u l={L_REF}u ng=1 m=1
@@ -86,6 +91,8 @@ wrdata nhalf.txt -i(vdn)
 alter vdn dc = 0.05
 dc vgn 0 {v} 0.005
 wrdata nlin.txt -i(vdn)
+dc vgl 0 {v} 0.005
+wrdata nlong.txt -i(vdl)
 dc vgp 0 {-v} -0.005
 wrdata psat.txt i(vdp)
 alter vdp dc = {-v/2}
@@ -137,16 +144,19 @@ def extract(corner_names=None, force=False) -> dict[str, dict[str, Device]]:
     corner_names = corner_names or list(allc)
     DEV_DIR.mkdir(parents=True, exist_ok=True)
     todo = [n for n in corner_names if force or not (DEV_DIR / f"{n}.json").is_file()]
-    outs = ("cgg.txt", "cdd.txt", "nsat.txt", "nlin.txt", "psat.txt", "plin.txt", "nhalf.txt", "phalf.txt")
+    outs = ("cgg.txt", "cdd.txt", "nsat.txt", "nlin.txt", "psat.txt", "plin.txt", "nhalf.txt", "phalf.txt", "nlong.txt")
     if todo:
         dirs = run_many([(_deck(allc[n]), f"devices_{n}", outs) for n in todo], label="devices")
         for n in todo:
             devs = {k: asdict(_extract(k, dirs[f"devices_{n}"], allc[n].vdd)) for k in ("n", "p")}
+            lg = read_wrdata(dirs[f"devices_{n}"] / "nlong.txt")
+            devs["n_long"] = {"vgs": np.abs(list(lg.values())[0]).tolist(),
+                              "ids": np.abs(list(lg.values())[1]).tolist()}
             (DEV_DIR / f"{n}.json").write_text(json.dumps(devs))
     res = {}
     for n in corner_names:
         raw = json.loads((DEV_DIR / f"{n}.json").read_text())
-        res[n] = {k: Device(**v) for k, v in raw.items()}
+        res[n] = {k: (Device(**v) if k in ("n", "p") else v) for k, v in raw.items()}
     return res
 
 

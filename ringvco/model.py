@@ -68,10 +68,10 @@ ASSUMPTIONS = [
     f"charge conservation f = I/(8 C V_R (1+s_c)), crowbar overhead s_c = {S_CROWBAR}",
     "stage speed: t_d = C (V_R/2) / I_eff, I_eff = (1-latch) I_ramp + ff I_full (kit curves)",
     "node C = next main + ff + latch gate caps + own drain caps + c_load + c_wire (extracted per um)",
-    "I = I_off + code*I_u + Vtune/R_vi (ideal V-to-I here; the schematic's converter is measured)",
+    "I = 16 (I_u (7+code) + Vtune/(2 R_t)); I_u = (Vgs/R_ref - (VDD-Vgs)/(4 R_c)) W_u/W_d",
     f"phase noise: Hajimiri-Lee ring expression, eta = {ETA}, gamma = {GAMMA_SC:.2f}, white noise only",
     "mismatch: Pelgrom with the kit's A_VT, A_beta; spacing error = 45 deg * sigma(t_d)/t_d",
-    "pushing: only through the current source output conductance lambda(L)",
+    "pushing: replica bias removes the source conductance term; residual lambda(L)/10 assumed",
     "start-up: linear growth from sqrt(kT/C) at rate sigma, +3 time constants to settle",
 ]
 
@@ -83,7 +83,19 @@ class ModelError(RuntimeError):
 class Ring:
     def __init__(self, corner: C.Corner, dev: dict, d=DESIGN):
         self.c, self.n, self.p, self.d = corner, dev["n"], dev["p"], d
-        self.r_scale = D.sheet_resistance(corner.res) / D.sheet_resistance("res_typ")
+        self.r_scale = (D.sheet_resistance(corner.res, "rhigh")
+                        / D.sheet_resistance("res_typ", "rhigh"))
+        # reference: I_ref = Vgs(MR1, 4/1 um)/R_ref solved on the extracted long-device curve,
+        # minus the supply compensation (VDD - Vgs_c)/R_c/ncm, mirrored by dac_ratio per DAC
+        # unit, times the ring ratio
+        lg = dev["n_long"]
+        vg, idl = np.array(lg["vgs"]), np.array(lg["ids"])
+        rr = d["r_ref"] * self.r_scale
+        vgs = brentq(lambda v: np.interp(v, vg, idl) - v / rr, 0.05, corner.vdd - 0.05)
+        i_ref = vgs / rr
+        vgs_c = vgs   # the compensation diode (1/1 um, ~2 uA) sits near the same Vgs
+        i_comp = (corner.vdd - vgs_c) / (d["r_c"] * self.r_scale) / d["ncm"]
+        self.i_unit = (i_ref - i_comp) * d["dac_ratio"] * d["ring_ratio"]
         wn, wp, ff, la = d["wn"], d["wp"], d["ff"], d["latch"]
         cg = self.n.cgg * wn + self.p.cgg * wp
         cd = self.n.cdd * wn + self.p.cdd * wp
@@ -127,7 +139,8 @@ class Ring:
 
     def current(self, code, vtune):
         d = self.d
-        return d["i_off"] + code * d["i_unit"] + vtune / (d["r_vi"] * self.r_scale)
+        i_tune = vtune / (2 * d["r_t"] * self.r_scale)
+        return d["ring_ratio"] * i_tune + (d["nbase"] + code) * self.i_unit
 
     def freq(self, code, vtune):
         """Frequency; 0.0 where the model's ring is below its minimum current (no oscillation
@@ -177,7 +190,7 @@ def predict(corner: C.Corner, dev, d=DESIGN, mm=None):
     vr = ring.vr(i_c)
     idd = i_c * (1 + d["bias_overhead"])
     # pushing via the current source output conductance
-    lam = 0.5 * (dev["p"].lam) * 0.13 / d["l_mirror"]
+    lam = 0.1 * 0.5 * (dev["p"].lam) * 0.13 / d["l_mirror"]   # replica-biased: ~1/10 left
     dfdi = (ring.freq_i(i_c * 1.01) - ring.freq_i(i_c * 0.99)) / (0.02 * i_c)
     push = abs(dfdi * i_c * lam) / 1e9
     # start-up from the linear model at mid-rail of V_R
@@ -209,18 +222,39 @@ def predict(corner: C.Corner, dev, d=DESIGN, mm=None):
                 CORE_PHASE_RMS=phase_rms, fom=fom, vr=vr, i_c=i_c, c_node=ring.c_node)
 
 
-def area_um2(d=DESIGN):
-    """Core area estimate: device footprints x routing factor + resistor + guard ring."""
-    L = d["L"]
-    fp = lambda w, l: (w + 0.6) * (l + 0.9)
-    per_half = (fp(d["wn"], L) + fp(d["wp"], L)) * (1 + 1 + 1)  # main, ff, latch cells
-    ring = 8 * per_half
-    r_sq = d["r_vi"] / 260.0                 # rppd squares at 0.5 um width
-    res = r_sq * 0.5 * 0.5 * 3 + 10
-    dac = 15 * fp(2.0, d["l_mirror"]) + 20   # 15 unit legs + switches
-    core = (ring + res + dac) * 3.0           # routing / spacing factor 3
-    side = math.sqrt(core)
-    return (side + 2 * 1.5) ** 2              # 1.5 um guard ring each side
+def device_list():
+    """(cell multiplicity, kind, w, l, m) of every device, from the schematic generators."""
+    import re as _re
+    from . import cells
+    mult = {"stage": 4, "ring": 1, "vref": 1, "trimdac": 1, "vtoi": 1, "repbias": 1, "vco_core": 1}
+    out = []
+    for gen in cells.CELLS:
+        sch = gen()
+        for it in sch.items:
+            m = _re.match(r"C \{(\S+)\} \S+ \S+ \S+ \S+ \{(.*)\}", it)
+            if not m or "sg13g2_pr" not in m.group(1):
+                continue
+            props = dict(kv.split("=", 1) for kv in m.group(2).split() if "=" in kv)
+            unit = 1e-6 if "e-6" in props["w"] else 1.0
+            w = float(props["w"].rstrip("u").replace("e-6", "")) * (1 if unit == 1.0 else 1)
+            l = float(props["l"].rstrip("u").replace("e-6", ""))
+            out.append((mult[sch.name], m.group(1).split("/")[-1][:-4], w, l,
+                        int(props.get("m", 1)), int(props.get("ng", 1))))
+    return out
+
+
+def area_um2():
+    """Core area estimate: each transistor (W/ng + 0.6) x ng (L + 0.5) + 0.5 um of diffusion,
+    contacts and spacing, each resistor (l + 1.2) x (w + 1.0), times a routing factor 2.0,
+    plus a 1.5 um guard ring around a square."""
+    a = 0.0
+    for k, kind, w, l, m, ng in device_list():
+        if kind.startswith("sg13_"):
+            a += k * m * (w / ng + 0.6) * (ng * (l + 0.5) + 0.5)
+        else:
+            a += k * m * (l + 1.2) * (w + 1.0)
+    side = math.sqrt(a * 2.0)
+    return (side + 2 * 1.5) ** 2
 
 
 def buffer_prediction(corner, i_out=5e-3, i_pre=0.5e-3):

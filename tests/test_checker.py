@@ -1,5 +1,6 @@
 """The spec checker must fail on planted faults made from the real table and results."""
 import csv
+import re
 import shutil
 
 import pytest
@@ -44,7 +45,7 @@ def test_planted_out_of_limit_fails(real, capsys):
             row[3] = "1.51"          # 10 uA above the 1.5 mA limit
     csv.writer(open(r, "w", newline="")).writerows(rows)
     assert _check(s, r, tmp) == 1
-    assert "FAIL CORE_IDD" in capsys.readouterr().out
+    assert re.search(r"^FAIL\s+CORE_IDD\s+ss", capsys.readouterr().out, re.M)
 
 
 def test_missing_measurement_fails(real, capsys):
@@ -89,10 +90,20 @@ def test_every_brief_row_in_real_table():
     assert check.integrity(rows) == []
 
 
+MODEL_ROWS = "CORE_PHASE_RMS,CORE_PN,CORE_AREA,DIV_IDD,BUF_SWING,BUF_IDD"
+
+
 def test_model_predictions_meet_the_table():
-    """The spec checker on the model's own predictions (the measurements until the
-    oscillator exists) over the full corner set."""
+    """The spec checker on the model's predictions for the rows that have no simulation
+    method yet (the core's other rows are measured on the schematic)."""
     if not (RESULTS / "model.csv").is_file():
         pytest.skip("run `make model` first")
-    assert check.main(["--source", "model", "--corners", "full",
+    assert check.main(["--source", "model", "--corners", "full", "--ids", MODEL_ROWS,
                        "--report", str(RESULTS / "spec_check_test.md")]) == 0
+
+
+def test_pending_row_is_not_a_pass_and_cannot_hide_a_measurement(real, capsys):
+    s, r, tmp = real
+    # pending on a measured row is an error (a pending flag must not hide a result)
+    assert _check(s, r, tmp, "--pending", "CORE_PN") == 1
+    assert "marked pending but measured" in capsys.readouterr().out

@@ -5,19 +5,18 @@ V {}
 S {}
 E {}
 T {4 differential stages, wrap-around crossed; rail decoupling MOS capacitor MCR. Exactly p/n symmetric: no even-mode breaker (a one-sided breaker skewed the phases by up to 1.1 deg); mismatch and noise leave the even mode} -300 -200 0 0 0.3 0.3 {}
-C {ipin.sym} -300 0 0 0 {name=p0 lab=vbpc}
-C {ipin.sym} -300 30 0 0 {name=p1 lab=vbpt}
-C {opin.sym} -300 60 0 0 {name=p2 lab=p1}
-C {opin.sym} -300 90 0 0 {name=p3 lab=p2}
-C {opin.sym} -300 120 0 0 {name=p4 lab=p3}
-C {opin.sym} -300 150 0 0 {name=p5 lab=p4}
-C {opin.sym} -300 180 0 0 {name=p6 lab=n1}
-C {opin.sym} -300 210 0 0 {name=p7 lab=n2}
-C {opin.sym} -300 240 0 0 {name=p8 lab=n3}
-C {opin.sym} -300 270 0 0 {name=p9 lab=n4}
-C {iopin.sym} -300 300 0 0 {name=p10 lab=vr}
-C {iopin.sym} -300 330 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -300 360 0 0 {name=p12 lab=vss}
+C {ipin.sym} -300 0 0 0 {name=p0 lab=vbp}
+C {opin.sym} -300 30 0 0 {name=p1 lab=p1}
+C {opin.sym} -300 60 0 0 {name=p2 lab=p2}
+C {opin.sym} -300 90 0 0 {name=p3 lab=p3}
+C {opin.sym} -300 120 0 0 {name=p4 lab=p4}
+C {opin.sym} -300 150 0 0 {name=p5 lab=n1}
+C {opin.sym} -300 180 0 0 {name=p6 lab=n2}
+C {opin.sym} -300 210 0 0 {name=p7 lab=n3}
+C {opin.sym} -300 240 0 0 {name=p8 lab=n4}
+C {iopin.sym} -300 270 0 0 {name=p9 lab=vr}
+C {iopin.sym} -300 300 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 330 0 0 {name=p11 lab=vss}
 C {stage.sym} 0 0 0 0 {name=x1}
 N -100.0 0.0 -120.0 0.0 {lab=n4}
 C {lab_pin.sym} -120.0 0.0 0 1 {name=l1_0 sig_type=std_logic lab=n4}
@@ -27,20 +26,18 @@ N -100.0 40.0 -120.0 60.0 {lab=n3}
 C {lab_pin.sym} -120.0 60.0 0 1 {name=l1_2 sig_type=std_logic lab=n3}
 N -100.0 60.0 -120.0 80.0 {lab=p3}
 C {lab_pin.sym} -120.0 80.0 0 1 {name=l1_3 sig_type=std_logic lab=p3}
-N -100.0 80.0 -120.0 100.0 {lab=vbpc}
-C {lab_pin.sym} -120.0 100.0 0 1 {name=l1_4 sig_type=std_logic lab=vbpc}
-N -100.0 100.0 -120.0 120.0 {lab=vbpt}
-C {lab_pin.sym} -120.0 120.0 0 1 {name=l1_5 sig_type=std_logic lab=vbpt}
+N -100.0 80.0 -120.0 100.0 {lab=vbp}
+C {lab_pin.sym} -120.0 100.0 0 1 {name=l1_4 sig_type=std_logic lab=vbp}
 N 100.0 0.0 120.0 0.0 {lab=p1}
-C {lab_pin.sym} 120.0 0.0 0 0 {name=l1_6 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 120.0 0.0 0 0 {name=l1_5 sig_type=std_logic lab=p1}
 N 100.0 20.0 120.0 40.0 {lab=n1}
-C {lab_pin.sym} 120.0 40.0 0 0 {name=l1_7 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 120.0 40.0 0 0 {name=l1_6 sig_type=std_logic lab=n1}
 N 100.0 40.0 120.0 60.0 {lab=vr}
-C {lab_pin.sym} 120.0 60.0 0 0 {name=l1_8 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 120.0 60.0 0 0 {name=l1_7 sig_type=std_logic lab=vr}
 N 100.0 60.0 120.0 80.0 {lab=vdd}
-C {lab_pin.sym} 120.0 80.0 0 0 {name=l1_9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120.0 80.0 0 0 {name=l1_8 sig_type=std_logic lab=vdd}
 N 100.0 80.0 120.0 100.0 {lab=vss}
-C {lab_pin.sym} 120.0 100.0 0 0 {name=l1_10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120.0 100.0 0 0 {name=l1_9 sig_type=std_logic lab=vss}
 C {stage.sym} 260 0 0 0 {name=x2}
 N 160.0 0.0 140.0 0.0 {lab=p1}
 C {lab_pin.sym} 140.0 0.0 0 1 {name=l2_0 sig_type=std_logic lab=p1}
@@ -50,20 +47,18 @@ N 160.0 40.0 140.0 60.0 {lab=n4}
 C {lab_pin.sym} 140.0 60.0 0 1 {name=l2_2 sig_type=std_logic lab=n4}
 N 160.0 60.0 140.0 80.0 {lab=p4}
 C {lab_pin.sym} 140.0 80.0 0 1 {name=l2_3 sig_type=std_logic lab=p4}
-N 160.0 80.0 140.0 100.0 {lab=vbpc}
-C {lab_pin.sym} 140.0 100.0 0 1 {name=l2_4 sig_type=std_logic lab=vbpc}
-N 160.0 100.0 140.0 120.0 {lab=vbpt}
-C {lab_pin.sym} 140.0 120.0 0 1 {name=l2_5 sig_type=std_logic lab=vbpt}
+N 160.0 80.0 140.0 100.0 {lab=vbp}
+C {lab_pin.sym} 140.0 100.0 0 1 {name=l2_4 sig_type=std_logic lab=vbp}
 N 360.0 0.0 380.0 0.0 {lab=p2}
-C {lab_pin.sym} 380.0 0.0 0 0 {name=l2_6 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 380.0 0.0 0 0 {name=l2_5 sig_type=std_logic lab=p2}
 N 360.0 20.0 380.0 40.0 {lab=n2}
-C {lab_pin.sym} 380.0 40.0 0 0 {name=l2_7 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 380.0 40.0 0 0 {name=l2_6 sig_type=std_logic lab=n2}
 N 360.0 40.0 380.0 60.0 {lab=vr}
-C {lab_pin.sym} 380.0 60.0 0 0 {name=l2_8 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 380.0 60.0 0 0 {name=l2_7 sig_type=std_logic lab=vr}
 N 360.0 60.0 380.0 80.0 {lab=vdd}
-C {lab_pin.sym} 380.0 80.0 0 0 {name=l2_9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380.0 80.0 0 0 {name=l2_8 sig_type=std_logic lab=vdd}
 N 360.0 80.0 380.0 100.0 {lab=vss}
-C {lab_pin.sym} 380.0 100.0 0 0 {name=l2_10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380.0 100.0 0 0 {name=l2_9 sig_type=std_logic lab=vss}
 C {stage.sym} 520 0 0 0 {name=x3}
 N 420.0 0.0 400.0 0.0 {lab=p2}
 C {lab_pin.sym} 400.0 0.0 0 1 {name=l3_0 sig_type=std_logic lab=p2}
@@ -73,20 +68,18 @@ N 420.0 40.0 400.0 60.0 {lab=p1}
 C {lab_pin.sym} 400.0 60.0 0 1 {name=l3_2 sig_type=std_logic lab=p1}
 N 420.0 60.0 400.0 80.0 {lab=n1}
 C {lab_pin.sym} 400.0 80.0 0 1 {name=l3_3 sig_type=std_logic lab=n1}
-N 420.0 80.0 400.0 100.0 {lab=vbpc}
-C {lab_pin.sym} 400.0 100.0 0 1 {name=l3_4 sig_type=std_logic lab=vbpc}
-N 420.0 100.0 400.0 120.0 {lab=vbpt}
-C {lab_pin.sym} 400.0 120.0 0 1 {name=l3_5 sig_type=std_logic lab=vbpt}
+N 420.0 80.0 400.0 100.0 {lab=vbp}
+C {lab_pin.sym} 400.0 100.0 0 1 {name=l3_4 sig_type=std_logic lab=vbp}
 N 620.0 0.0 640.0 0.0 {lab=p3}
-C {lab_pin.sym} 640.0 0.0 0 0 {name=l3_6 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 640.0 0.0 0 0 {name=l3_5 sig_type=std_logic lab=p3}
 N 620.0 20.0 640.0 40.0 {lab=n3}
-C {lab_pin.sym} 640.0 40.0 0 0 {name=l3_7 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 640.0 40.0 0 0 {name=l3_6 sig_type=std_logic lab=n3}
 N 620.0 40.0 640.0 60.0 {lab=vr}
-C {lab_pin.sym} 640.0 60.0 0 0 {name=l3_8 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 640.0 60.0 0 0 {name=l3_7 sig_type=std_logic lab=vr}
 N 620.0 60.0 640.0 80.0 {lab=vdd}
-C {lab_pin.sym} 640.0 80.0 0 0 {name=l3_9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640.0 80.0 0 0 {name=l3_8 sig_type=std_logic lab=vdd}
 N 620.0 80.0 640.0 100.0 {lab=vss}
-C {lab_pin.sym} 640.0 100.0 0 0 {name=l3_10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640.0 100.0 0 0 {name=l3_9 sig_type=std_logic lab=vss}
 C {stage.sym} 780 0 0 0 {name=x4}
 N 680.0 0.0 660.0 0.0 {lab=p3}
 C {lab_pin.sym} 660.0 0.0 0 1 {name=l4_0 sig_type=std_logic lab=p3}
@@ -96,21 +89,19 @@ N 680.0 40.0 660.0 60.0 {lab=p2}
 C {lab_pin.sym} 660.0 60.0 0 1 {name=l4_2 sig_type=std_logic lab=p2}
 N 680.0 60.0 660.0 80.0 {lab=n2}
 C {lab_pin.sym} 660.0 80.0 0 1 {name=l4_3 sig_type=std_logic lab=n2}
-N 680.0 80.0 660.0 100.0 {lab=vbpc}
-C {lab_pin.sym} 660.0 100.0 0 1 {name=l4_4 sig_type=std_logic lab=vbpc}
-N 680.0 100.0 660.0 120.0 {lab=vbpt}
-C {lab_pin.sym} 660.0 120.0 0 1 {name=l4_5 sig_type=std_logic lab=vbpt}
+N 680.0 80.0 660.0 100.0 {lab=vbp}
+C {lab_pin.sym} 660.0 100.0 0 1 {name=l4_4 sig_type=std_logic lab=vbp}
 N 880.0 0.0 900.0 0.0 {lab=p4}
-C {lab_pin.sym} 900.0 0.0 0 0 {name=l4_6 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 900.0 0.0 0 0 {name=l4_5 sig_type=std_logic lab=p4}
 N 880.0 20.0 900.0 40.0 {lab=n4}
-C {lab_pin.sym} 900.0 40.0 0 0 {name=l4_7 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 900.0 40.0 0 0 {name=l4_6 sig_type=std_logic lab=n4}
 N 880.0 40.0 900.0 60.0 {lab=vr}
-C {lab_pin.sym} 900.0 60.0 0 0 {name=l4_8 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 900.0 60.0 0 0 {name=l4_7 sig_type=std_logic lab=vr}
 N 880.0 60.0 900.0 80.0 {lab=vdd}
-C {lab_pin.sym} 900.0 80.0 0 0 {name=l4_9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900.0 80.0 0 0 {name=l4_8 sig_type=std_logic lab=vdd}
 N 880.0 80.0 900.0 100.0 {lab=vss}
-C {lab_pin.sym} 900.0 100.0 0 0 {name=l4_10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MCR l=5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900.0 100.0 0 0 {name=l4_9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MCR l=5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1060.0 -30.0 1080.0 -50.0 {lab=vss}
 C {lab_pin.sym} 1080.0 -50.0 0 0 {name=l5_0 sig_type=std_logic lab=vss}
 N 1020.0 0.0 1000.0 0.0 {lab=vr}

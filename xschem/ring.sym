@@ -11,11 +11,8 @@ B 4 -80 -20 80 220 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
 T {@name} -70 225 0 0 0.25 0.25 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vbpc dir=in}
-T {vbpc} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vbpt dir=in}
-T {vbpt} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbp dir=in}
+T {vbp} -75 -6 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=p1 dir=out}
 T {p1} 75 -6 0 1 0.2 0.2 {}

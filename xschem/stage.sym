@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 100 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 125 0 0 0.25 0.25 {}
+T {@name} -70 105 0 0 0.25 0.25 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 T {inp} -75 -6 0 0 0.2 0.2 {}
@@ -23,11 +23,8 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=skn dir=in}
 T {skn} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vbpc dir=in}
-T {vbpc} -75 74 0 0 0.2 0.2 {}
-L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vbpt dir=in}
-T {vbpt} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbp dir=in}
+T {vbp} -75 74 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=outp dir=out}
 T {outp} 75 -6 0 1 0.2 0.2 {}

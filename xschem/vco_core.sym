@@ -50,11 +50,11 @@ L 4 80 140 100 140 {}
 B 5 97.5 137.5 102.5 142.5 {name=n4 dir=out}
 T {n4} 75 134 0 1 0.2 0.2 {}
 L 4 80 160 100 160 {}
-B 5 97.5 157.5 102.5 162.5 {name=vbpc dir=out}
-T {vbpc} 75 154 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=vbp dir=out}
+T {vbp} 75 154 0 1 0.2 0.2 {}
 L 4 80 180 100 180 {}
-B 5 97.5 177.5 102.5 182.5 {name=vbpt dir=out}
-T {vbpt} 75 174 0 1 0.2 0.2 {}
+B 5 97.5 177.5 102.5 182.5 {name=x dir=out}
+T {x} 75 174 0 1 0.2 0.2 {}
 L 4 80 200 100 200 {}
 B 5 97.5 197.5 102.5 202.5 {name=vr dir=out}
 T {vr} 75 194 0 1 0.2 0.2 {}

@@ -83,7 +83,7 @@ N 20.0 250.0 40.0 270.0 {lab=st}
 C {lab_pin.sym} 40.0 270.0 0 0 {name=l9_2 sig_type=std_logic lab=st}
 N 20.0 220.0 40.0 220.0 {lab=vss}
 C {lab_pin.sym} 40.0 220.0 0 0 {name=l9_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 260 220 0 0 {name=RT w=0.5e-6 l=12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 260 220 0 0 {name=RT w=0.5e-6 l=11.25e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 260.0 190.0 260.0 170.0 {lab=st}
 C {lab_pin.sym} 260.0 170.0 0 0 {name=l10_0 sig_type=std_logic lab=st}
 N 260.0 250.0 260.0 270.0 {lab=vss}

@@ -1,0 +1,64 @@
+"""PNG plots of the core benches (from build/bench_detail.json and the start-up runs)."""
+from __future__ import annotations
+
+import json
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import corners as C  # noqa: E402
+from .benches import FORMS  # noqa: E402
+from .ngspice import SIM_DIR, read_wrdata  # noqa: E402
+from .paths import BUILD, DOCS  # noqa: E402
+
+
+def tuning(form="short", out=DOCS / "core_tuning.png"):
+    det = json.loads((BUILD / "bench_detail.json").read_text())
+    vt = FORMS[form]["vt"]
+    fig, axs = plt.subplots(1, len(det), figsize=(4.2 * len(det), 4), sharey=True)
+    axs = np.atleast_1d(axs)
+    allc = C.load()
+    for ax, (c, tu) in zip(axs, det.items()):
+        f = np.array(tu["f"]) / 1e9
+        for k in range(len(f)):
+            ax.plot(vt, f[k], "o-" if k == tu["centre"] else "-", lw=2 if k == tu["centre"] else 0.8,
+                    color="C3" if k == tu["centre"] else "C0")
+            ax.annotate(str(k), (vt[-1], f[k][-1]), fontsize=6)
+        ax.axhspan(2.40, 2.48, color="0.85")
+        k = allc[c]
+        ax.set_title(f"{c}: {k.mos}/{k.res}, {k.temp_c:g} C, {k.vdd:g} V\ncentring code {tu['centre']}",
+                     fontsize=9)
+        ax.set_xlabel("Vtune [V]")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("f [GHz] (codes 0..15; band 2400-2480 MHz shaded)")
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+    return out
+
+
+def startup(out=DOCS / "core_startup.png", tag=""):
+    det = json.loads((BUILD / "bench_detail.json").read_text())
+    fig, axs = plt.subplots(2, 1, figsize=(9, 5.5), sharex=True)
+    for i, mode in enumerate(("ramp", "even")):
+        for c in det:
+            d = SIM_DIR / f"{mode}{tag}_{c}" / "start.txt"
+            if d.is_file():
+                w = read_wrdata(d)
+                axs[i].plot(w["time"] * 1e9, w["d1"], lw=0.5, label=c)
+        axs[i].set_ylabel("v(p1)-v(n1) [V]")
+        axs[i].set_title("start-up from a 1 ns VDD ramp (no kick)" if mode == "ramp" else
+                         "start-up from the forced even mode (all p = n = VDD/3)", fontsize=9)
+        axs[i].legend(fontsize=7, loc="lower right")
+        axs[i].grid(alpha=0.3)
+    axs[1].set_xlabel("t [ns] (centring code, Vtune 0.6 V, kit mismatch models seed 1)")
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+    return out
+
+
+if __name__ == "__main__":
+    print(tuning(), startup())
