@@ -31,7 +31,7 @@ class SimError(RuntimeError):
 
 
 def workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def prepare(name: str) -> Path:
