@@ -35,7 +35,7 @@ def read(path=SPEC_CSV):
     if not path.is_file():
         raise SpecError(f"{path} does not exist: run `make spec`")
     lines = path.read_text().splitlines()
-    status = lines[0].lstrip("# ").strip() if lines and lines[0].startswith("#") else ""
+    status = lines[0].rsplit("status:", 1)[-1].strip() if lines and lines[0].startswith("#") else ""
     rows = list(csv.DictReader(l for l in lines if not l.startswith("#")))
     missing = [c for c in BASE_COLS if rows and c not in rows[0]]
     if missing:

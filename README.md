@@ -24,7 +24,9 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 |---|---|
 | `spec/spec.csv` | the specification table: brief figure, limit, revision/reason, corners, sources, model prediction per corner |
 | `spec/corners.csv` | the corner set (defined once, with reasons) |
-| `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `model` (hand analysis), `brief` (brief targets), `spec` (table writer), `check` (spec checker) |
+| `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `faults` (planted faults), `brief` (brief targets), `spec` (table writer), `check` (spec checker), `report`, `plots` |
+| `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
+| `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `reports/spec_check.md` | the checker's last report (committed) |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `layout/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, Magic layout, DRC/LVS/PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
@@ -32,15 +34,19 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 ## Flow (data flows one way)
 
 brief (`ringvco/brief.py`) -> model (`make model`, device parameters extracted from the kit
-by ngspice at every corner) -> table (`make spec`) -> measurements (`build/results/<source>.csv`,
+by ngspice at every corner) -> table (`make spec`) -> sizes (`ringvco/design.py`) -> xschem
+schematics and netlist (`make netlist`) -> benches (`make sim`, `make sim-full`) ->
+measurements (`build/results/<source>.csv`,
 rows `id,corner,source,value`; source = model | schematic | mc | pex) -> checker (`make check`,
 exits non-zero on any FAIL or missing measurement) -> `reports/spec_check.md`.
 
 ## Specification table status
 
-DRAFT. The limits equal the brief's figures. They are revised once, at the first
-milestone (core oscillator benches running), each with a written reason from the hand
-analysis, and then frozen. The brief's figure is always printed beside the limit.
+FROZEN at milestone 1 (2026-12-16). With the core benches running, every limit was compared
+with the hand analysis and the schematic results (`reports/model_vs_schematic.md`) and
+confirmed unchanged; the reason for each row is in its `reason` column. The limits do not
+move again. The brief's figure is always printed beside the limit. One derived row was added
+(CORE_PHASE_NOM, the deterministic part of the phase-spacing budget); no row was dropped.
 
 ## Corner set
 
@@ -68,11 +74,14 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- Only the hand-analysis model exists so far: every figure in `reports/spec_check.md` is a
-  model prediction (source `model`), not a simulation of the oscillator.
-- The model's phase-noise figure (Hajimiri-Lee, white noise only) has about 1 dB of margin
-  to -85 dBc/Hz at the current design size; phase noise is the row that sets the core current.
-- The model's pushing counts only the ring current source's output conductance; the
-  reference and V-to-I converter's supply sensitivity are measured later in schematic.
-- The periphery rows (divider, buffer, mux, register) have hand estimates at most; their
-  circuits are not drawn yet.
+- Core at schematic level only. Phase noise is PENDING: the checker shows it as such and
+  never counts it as passed; the trnoise/Welch method is the next issue. Monte Carlo,
+  layout, extraction and the periphery are not done yet.
+- `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
+  the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
+  noise, area, and the periphery hand figures).
+- `make sim-full` (seven Vtune points, all five corners) exists but was not run this session.
+- The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
+  residual or the bias-limited start-up; `docs/core_design.md` says why.
+- CI (`make test`) runs the short benches at tt/ss/ff: about 3.5 min on 8 cores. On 2 cores it
+  is measured by `.ci/run` itself: it prints the wall time at the end.

@@ -1,0 +1,132 @@
+# Core oscillator: design report (schematic level)
+
+All figures below are ngspice 45 simulations of the xschem netlist (`make sim`, short form:
+Vtune 0.3/0.6/0.9 V, 5 ps step) unless marked *hand*. Corners (spec/corners.csv):
+tt = mos_tt/res_typ/27 C/1.20 V, ss = mos_ss/res_wcs/125 C/1.08 V, ff = mos_ff/res_bcs/-40 C/1.32 V.
+No mismatch except where stated (start-up benches: kit `_mismatch` sections, seed 1).
+Full per-row numbers: `reports/spec_check.md` (schematic), `reports/model_vs_schematic.md`.
+
+## Topology
+
+A 4-stage differential ring whose eight nodes p1..p4, n1..n4 are 45 deg apart. Each stage
+(xschem/stage.sch) drives both outputs with a main inverter from the previous stage, a
+negative-skew feed-forward inverter (ratio 1.0) from two stages back, and a cross-coupled
+latch (ratio 0.3). The wrap-around is crossed. All inverter PMOS sources and wells sit on one
+ring rail `vr`.
+
+The ring is *current-fed*: four PMOS current sources (one per stage, common gate `vbp`) feed
+`vr`, and the rail sets its own voltage (0.7-0.95 V). Charge conservation gives
+f = I / (8 C_node V_R (1+s)). V_R depends only on device speed, so f(I) hardly moves with the
+corner. This is why ss reaches 2.44 GHz, and it gives 60-70 % trim-band overlap at every corner.
+
+Bias chain (xschem/vco_core.sch):
+
+- **Reference** (`vref`): a self-biased I = Vgs/R_ref (rhigh) with a start-up leg, plus a
+  supply compensation (VDD-Vgs)/R_c that is subtracted 1:4.
+- **Trim DAC** (`trimdac`): a 7-unit base leg plus binary legs 1, 2, 4 and 8 units, each with
+  an NMOS switch, under a common cascode.
+- **Vtune-to-current** (`vtoi`): Vtune/2 from a resistor divider. A PMOS-input OTA forces it
+  across R_t through an NMOS, so I = Vtune/(2 R_t). The divider is there because a PMOS input
+  cannot take 0.9 V at VDD = 1.08 V.
+- **Replica bias** (`repbias`): the DAC and the V-to-I sink their currents at `vbp`. There the
+  reference MREF (the same finger as the ring sources, ratio 16) and a cascode MC form a
+  regulated diode. An OTA drives MC's gate so that MREF's drain `x` equals the ring rail `vr`.
+  MREF and the ring sources then share Vgs *and* Vds, so the ring current is 16 x I_ref even
+  when the sources are in triode at ss (0.15-0.2 V headroom).
+
+### How the topology avoids the failures seen in the first probe
+
+| seen in the naive probe | here |
+|---|---|
+| f saturated above Vtune ~0.6 V | Tuning is in the current domain: the V-to-I is linear, and the ring's f(I) is only mildly sublinear. KVCO max/min is 1.08-1.14 (short form). |
+| trim moved f only +-1-3 % | The trim is a current DAC into the same rail current: about 105 MHz per code, with 16 codes spanning 1.5-3.4 GHz. |
+| ss peaked near 2.0 GHz | Feed-forward inverters (ratio 1) plus the self-setting rail: ss reaches 3.0 GHz. |
+| even-mode lock with a weak latch | Latch ratio 0.3 together with feed-forward. From the forced even mode, the ring leaves within 17-19 periods (mismatch seed 1). |
+| supply pushing +1.9..+2.7 GHz/V | The replica bias removes the source-conductance term: 0.35 / 1.00 / 0.70 GHz/V at tt / ss / ff. |
+
+Two design steps on the way, measured and dropped:
+
+- **One-sided even-mode breaker.** The first sizing had a 0.15/0.13 NMOS pulling p1 down from
+  n1. It skewed the spacings by up to 1.1 deg (43.9 to 46.1 deg at tt); an AND-gated version
+  was worse (40 to 50 deg). The nominal ring is now exactly p/n symmetric (spacing error
+  0.002-0.005 deg rms). That leaves the even mode to mismatch, as in silicon, so the start-up
+  benches use the kit's mismatch models (seed 1) and no kick.
+- **Separate trim/tune mirrors without a replica.** These gave a pushing of 1.82 GHz/V at ss
+  (source Vds 0.18 V). A first replica with the OTA on the source gate was unstable once the
+  OTA was made faster (a second pole at x, near 20 MHz). The regulated-cascode form above has
+  its dominant pole at the cascode gate and is stable at every corner run.
+
+## Sizes (ringvco/design.py, the one place)
+
+| block | devices (W/L in um) |
+|---|---|
+| stage (x4) | main n 2/0.13, p 3/0.13; feed-forward same; latch n 0.6, p 0.9 /0.13; source 104/0.2 (12 fingers) |
+| ring | rail MOS capacitor 10/5 |
+| repbias | MREF 26/0.2 (3 f), MC 26/0.13, OTA in 0.5/1, load 2/0.5, tail 16/1 |
+| vref | MR1, MR2 4/1; PMOS 4/1; R_ref rhigh 0.5x16; R_c rhigh 0.5x35 |
+| trimdac | unit 2.475/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
+| vtoi | divider rhigh 2 x 0.5x20, R_t rhigh 0.5x11.25, OTA 4/0.5 + 2/0.5, MT 10/0.5, C 4/4 |
+| load per phase (bench) | inverter n 0.5/0.13, p 1/0.13 on its own supply (divider/mux input) |
+
+## Results (schematic, short form)
+
+| row | tt | ss | ff | limit (brief) |
+|---|---|---|---|---|
+| codes covering 2400-2480 MHz | 2 | 2 | 3 | >= 1 (1) |
+| worst adjacent overlap | 68 % | 64 % | 70 % | >= 30 % (30) |
+| fine range, worst usable code | 325 MHz | 246 MHz | 391 MHz | >= 100 (100) |
+| KVCO max/min (3 points) | 1.14 | 1.11 | 1.08 | <= 2 (2) |
+| core current at 2.46 GHz | 0.72 mA | 0.75 mA | 0.70 mA | <= 1.5 (1.5) |
+| pushing | 0.35 GHz/V | 1.00 GHz/V | 0.70 GHz/V | <= 1.5 (1.5) |
+| start-up from a 1 ns VDD ramp | 78 | 81 | 67 periods | <= 100 (100) |
+| start-up from the even mode | 16.5 | 18.6 | 16.8 periods | <= 100 (100) |
+| nominal spacing error rms | 0.002 deg | 0.005 deg | 0.001 deg | <= 1.5 (derived) |
+
+The centring codes are 7 / 8 / 4, with Vtune 0.54 / 0.56 / 0.56 V. The op bench's frequency is
+2.46 / 2.47 / 2.46 GHz: a quadratic fit through three tuning points misses 2.44 GHz by about
+1 %. Start-up is counted until the amplitude is within 5 % and the period within 1 % of their
+final values. The ramp count is dominated by the reference starting, 6-11 ns after the ramp,
+and by the 1 % settling of the mirror gates (tau about 5 ns). The amplitude itself is up within
+about 3 periods (docs/core_startup.png).
+
+![tuning](core_tuning.png)
+![start-up](core_startup.png)
+
+## Hand analysis vs simulation (reports/model_vs_schematic.md)
+
+- **Ring speed and current at a fixed rail** (tests/test_model_vs_ngspice.py): f is within
+  +8..+11 % and I within 1 % at tt, ss and ff. A first model that used the saturated drive for
+  all three inverters came out 71 % fast; the ramped-input average current fixed it.
+- **Trim step.** The model first used Vt(L = 0.13 um) = 0.55 V for the reference and predicted
+  I_ref 4x too high. The 4/1 um reference device sits at Vgs = 0.30 V: in this process the
+  long-channel threshold is far lower (the halo implants raise it only at short L). The model
+  now solves I = Vgs/R on the extracted 4/1 um curve. It still puts the band about 0.5 GHz
+  high (code 0 at 0.3 V: 2.06 GHz by hand vs 1.52 GHz simulated at tt), because the DAC
+  output sits at vbp (~0.6 V) and the compensation diode's Vgs differs; not yet resolved.
+- **Current at 2.44 GHz**: 0.62 mA by hand vs 0.72 mA simulated (+17 %). The hand figure omits
+  the OTAs and the reference branches beyond a 15 % overhead.
+- **Pushing**: the hand model assumes the replica leaves a tenth of the source-conductance
+  term (0.03 GHz/V); the simulation gives 0.35-1.0 GHz/V. The residual is the triode matching
+  of MREF vs the ring sources at ss, the x-vr offset of the OTA (about 50 mV at ss) and the
+  reference's own VDD term. The hand model does not capture it.
+- **Start-up**: the ring's linear growth (4-7 periods by hand) is not what limits start-up.
+  The bias and mirror settling is (tens of periods), and the hand model has no term for it.
+- **Phase noise and phase spacing in Monte Carlo**: hand figures only so far. Phase noise is
+  -86 dBc/Hz by Hajimiri-Lee at 0.55 mA, only 1 dB of margin, so this row sets the current.
+  Spacing is 1.0-1.3 deg rms by Pelgrom. Both are to be measured by the methods of issue 4.
+
+## Known limitations (plainly)
+
+- The phase-noise row is PENDING at schematic level: no transient-noise method exists yet.
+- Monte Carlo (phase-spacing rms, even-mode lock over seeds) is not run yet.
+- The full form (`make sim-full`: seven Vtune points, all five corners) was not run in this
+  session.
+- `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
+  A charge-pump loop filter will not accept that. Phase 2 needs a high-impedance Vtune input,
+  for example a PMOS-input OTA on a level-shifted copy.
+- The planted fault from the brief ("one stage's tail at half width") does not apply literally.
+  The four ring sources feed one shared rail, so a stage's own source does not set that
+  stage's delay. The CI fault halves one stage's main inverters instead, and the check fails
+  it: 3.6 deg rms.
+- The ss tuning curves compress at the top codes (source headroom); the codes used at 2.44 GHz
+  are unaffected.
