@@ -13,7 +13,8 @@ PENDING := CORE_PN
 # rows whose only evidence so far is the hand model (no simulation method yet)
 MODEL_ROWS := CORE_PHASE_RMS,CORE_PN,CORE_AREA,DIV_IDD,BUF_SWING,BUF_IDD
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full check test clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean
+MC_RUNS ?= 500
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -54,6 +55,10 @@ sim: netlist    ## core benches, short form, CI corners -> build/results/schemat
 
 sim-full: netlist       ## core benches, full form (7 Vtune points), every corner
 	$(PY) -m ringvco.benches --corners full --form full
+
+mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/results/mc.csv + histogram
+	$(PY) -m ringvco.mc --runs $(MC_RUNS) --corners tt,ss --plot
+	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
 check: spec sim ## hold model and schematic results against the table; reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids $(MODEL_ROWS) --report reports/spec_check_model.md

@@ -115,10 +115,39 @@ about 3 periods (docs/core_startup.png).
   -86 dBc/Hz by Hajimiri-Lee at 0.55 mA, only 1 dB of margin, so this row sets the current.
   Spacing is 1.0-1.3 deg rms by Pelgrom. Both are to be measured by the methods of issue 4.
 
+## Monte Carlo (first run, `ringvco.mc`, 30 seeds each, seeds 1-30)
+
+Kit `_mismatch` sections, start from the forced even mode, centring code and Vtune of each
+corner, spacing measured 25-30 ns:
+
+| corner | spacing error rms | worst | 99th pct | f mean / sd | I mean | even-mode start, worst |
+|---|---|---|---|---|---|---|
+| tt | **1.81 deg (FAIL, limit 1.5)** | 4.96 deg | 4.76 deg | 2.412 GHz / 82 MHz | 0.70 mA | 18.2 periods |
+| ss | 1.48 deg | 4.12 deg | 3.71 deg | 2.430 GHz / 61 MHz | 0.74 mA | 22.2 periods |
+
+![mc](core_mc_phase.png)
+
+All 60 seeds left the even mode. The phase-spacing row fails at tt. The hand estimate
+(Pelgrom on Vt and beta: 1.17 deg) is 35 % low. Disabling mismatch device by device (6 seeds):
+
+- without mismatch on the main and feed-forward inverters: 0.30 deg;
+- without mismatch on the latch: 1.61 deg.
+
+So the main and feed-forward inverters set it. Doubling every ring width, which doubles the
+current, gave 1.53 deg over 12 seeds instead of the 1.05 deg Pelgrom scaling predicts. The
+kit draws an absolute dL (sigma 2 nm) and dW (4 nm) per instance, not scaled by area. At
+L = 0.13 um that is a 1.5 % drive error per device, and widening does not average it away.
+The hand model omits this term: that is the 35 %. Fixing it needs longer ring devices (the
+dL term falls as 1/L) at the cost of speed at ss, and is the next design step (issue 4 / core
+revision). The table is not relaxed for it.
+
 ## Known limitations (plainly)
 
+- Monte Carlo phase-spacing rms fails at tt (1.81 deg, limit 1.5); see above. `make mc`
+  runs it; it is not yet in CI because CI would not land with a known failing row. The next
+  issue adds it with the fix.
+
 - The phase-noise row is PENDING at schematic level: no transient-noise method exists yet.
-- Monte Carlo (phase-spacing rms, even-mode lock over seeds) is not run yet.
 - The full form (`make sim-full`: seven Vtune points, all five corners) was not run in this
   session.
 - `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
