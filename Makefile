@@ -65,9 +65,7 @@ check: spec sim ## hold model and schematic results against the table; reports/s
 	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending $(PENDING)
 
 test: spec sim ## the CI check: benches (short, CI corners), then pytest; "N passed, N failed"
-	@start=$$(date +%s); \
-	 $(PY) -m pytest -q -rA tests --durations=10; rc=$$?; \
-	 echo "make test wall time: $$(( $$(date +%s) - start )) s"; exit $$rc
+	$(PY) -m pytest -q -rA tests --durations=10
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

@@ -156,6 +156,6 @@ revision). The table is not relaxed for it.
 - The planted fault from the brief ("one stage's tail at half width") does not apply literally.
   The four ring sources feed one shared rail, so a stage's own source does not set that
   stage's delay. The CI fault halves one stage's main inverters instead, and the check fails
-  it: 3.6 deg rms.
+  it: 3.7 deg rms.
 - The ss tuning curves compress at the top codes (source headroom); the codes used at 2.44 GHz
   are unaffected.
