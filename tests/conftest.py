@@ -11,10 +11,17 @@ import time
 _T0 = time.time()
 
 
+_COUNTS = {}
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
-    """Closing lines for CI: wall time, then exactly 'N passed, N failed'."""
     st = terminalreporter.stats
-    npass = len(st.get("passed", []))
-    nfail = len(st.get("failed", [])) + len(st.get("error", []))
-    terminalreporter.write_line(f"pytest wall time: {time.time() - _T0:.0f} s")
-    terminalreporter.write_line(f"{npass} passed, {nfail} failed")
+    _COUNTS["passed"] = len(st.get("passed", []))
+    _COUNTS["failed"] = len(st.get("failed", [])) + len(st.get("error", []))
+
+
+def pytest_unconfigure(config):
+    """Closing lines for CI, after pytest's own summary: wall time, then 'N passed, N failed'."""
+    if _COUNTS:
+        print(f"pytest wall time: {time.time() - _T0:.0f} s")
+        print(f"{_COUNTS['passed']} passed, {_COUNTS['failed']} failed")
