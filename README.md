@@ -80,7 +80,8 @@ Every package the brief names was available; none was substituted.
 - `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
   the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
   noise, area, and the periphery hand figures).
-- `make sim-full` (seven Vtune points, all five corners) exists but was not run this session.
+- `make sim-full` (seven Vtune points, all five corners) passes every core row; it took
+  13 min on 6 cores and is not part of CI.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
 - CI (`make test`) runs the short benches at tt/ss/ff: about 3.5 min on 8 cores. On 2 cores it

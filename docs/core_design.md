@@ -82,7 +82,21 @@ Two design steps on the way, measured and dropped:
 | start-up from the even mode | 16.5 | 18.6 | 16.8 periods | <= 100 (100) |
 | nominal spacing error rms | 0.002 deg | 0.005 deg | 0.001 deg | <= 1.5 (derived) |
 
-The centring codes are 7 / 8 / 4, with Vtune 0.54 / 0.56 / 0.56 V. The op bench's frequency is
+Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners; `reports/spec_check_full.md`): every core row passes at every corner.
+
+| row | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| codes covering the band | 2 | 2 | 3 | 3 | 3 |
+| overlap [%] | 69.6 | 67.1 | 71.2 | 66.0 | 72.9 |
+| fine range [MHz] | 342 | 270 | 403 | 341 | 347 |
+| KVCO max/min (7 points) | 1.19 | 1.28 | 1.12 | 1.17 | 1.21 |
+| core current [mA] | 0.717 | 0.746 | 0.697 | 0.722 | 0.716 |
+| pushing [GHz/V] | 0.39 | 1.01 | 0.75 | 0.40 | 0.41 |
+| start-up, ramp [periods] | 76.9 | 85.4 | 67.5 | 74.7 | 75.8 |
+| start-up, even mode [periods] | 16.4 | 18.6 | 16.8 | 16.8 | 17.2 |
+| nominal spacing error [deg rms] | 0.001 | 0.002 | 0.0004 | 0.002 | 0.001 |
+
+The plots below are from the full form. The centring codes of the short form are 7 / 8 / 4, with Vtune 0.54 / 0.56 / 0.56 V. The op bench's frequency is
 2.46 / 2.47 / 2.46 GHz: a quadratic fit through three tuning points misses 2.44 GHz by about
 1 %. Start-up is counted until the amplitude is within 5 % and the period within 1 % of their
 final values. The ramp count is dominated by the reference starting, 6-11 ns after the ramp,
@@ -148,8 +162,6 @@ revision). The table is not relaxed for it.
   issue adds it with the fix.
 
 - The phase-noise row is PENDING at schematic level: no transient-noise method exists yet.
-- The full form (`make sim-full`: seven Vtune points, all five corners) was not run in this
-  session.
 - `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
   A charge-pump loop filter will not accept that. Phase 2 needs a high-impedance Vtune input,
   for example a PMOS-input OTA on a level-shifted copy.
