@@ -84,5 +84,6 @@ Every package the brief names was available; none was substituted.
   13 min on 6 cores and is not part of CI.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
-- CI (`make test`) runs the short benches at tt/ss/ff: about 3.5 min on 8 cores. On 2 cores it
-  is measured by `.ci/run` itself: it prints the wall time at the end.
+- CI (`make test`) runs the short benches at tt/ss/ff, then pytest. A clean clone took
+  12 min 41 s on 2 cores (taskset, 2026-12-16): benches 634 s, pytest 84 s, venv set-up the
+  rest. `.ci/run` prints both wall times and ends with `N passed, N failed`.
