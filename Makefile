@@ -8,10 +8,6 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys
-# rows whose schematic measurement method is not built yet (phase noise: issue 4)
-PENDING := CORE_PN
-# rows whose only evidence so far is the hand model (no simulation method yet)
-MODEL_ROWS := CORE_PHASE_RMS,CORE_PN,CORE_AREA,DIV_IDD,BUF_SWING,BUF_IDD
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean
 MC_RUNS ?= 500
@@ -61,8 +57,8 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/r
 	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
 check: spec sim ## hold model and schematic results against the table; reports/spec_check.md
-	$(PY) -m ringvco.check --source model --corners full --ids $(MODEL_ROWS) --report reports/spec_check_model.md
-	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending $(PENDING)
+	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
+	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending auto
 
 test: spec sim ## the CI check: benches (short, CI corners), then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10

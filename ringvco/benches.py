@@ -33,12 +33,12 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from .design import PHASE_LOAD
 from .measure import PHASES, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .model import F_C, F_HI, F_LO, band_metrics
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
-VT_STEPS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 # Settling measured at tt (code 7, Vtune step 0.3 -> 0.6 V): the ring-source mirror gates
 # (vbpt, vbpc) recover with tau ~ 5 ns, so a step needs ~15 ns to settle within 0.3 %,
 # and the start from the (even-mode) operating point ~25 ns.
@@ -48,8 +48,8 @@ FORMS = {
     "full": dict(vt=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9], t_first=30e-9, t_step=15e-9,
                  t_meas=6e-9, dt=5e-12, t_op=30e-9, t_start=80e-9),
 }
-LOAD = ("XLN{i} lo{i} {n} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
-        "XLP{i} lo{i} {n} vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1\n")
+LOAD = (f"XLN{{i}} lo{{i}} {{n}} 0 0 sg13_lv_nmos w={PHASE_LOAD['wn']}u l={PHASE_LOAD['l']}u ng=1 m=1\n"
+        f"XLP{{i}} lo{{i}} {{n}} vddl vddl sg13_lv_pmos w={PHASE_LOAD['wp']}u l={PHASE_LOAD['l']}u ng=1 m=1\n")
 
 
 def ports_of(dut: Path, name="vco_core"):

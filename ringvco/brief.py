@@ -71,3 +71,10 @@ ROWS = [
 
 # derived limits (for rows whose brief figure is empty): id -> (min, max)
 DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}
+
+# Rows whose simulation method is not built yet, per source: the checker shows them as
+# PENDING (never PASS) and errors if one of them is measured.
+PENDING = {"schematic": ("CORE_PN",), "pex": (), "mc": (), "model": ()}
+
+# Rows whose only evidence is still the hand model (checked against source `model`).
+MODEL_ONLY = ("CORE_PHASE_RMS", "CORE_PN", "CORE_AREA", "DIV_IDD", "BUF_SWING", "BUF_IDD")

@@ -29,10 +29,14 @@ def _fmt(x):
     return "" if x is None else f"{x:g}"
 
 
-def integrity(rows):
+def integrity(rows, status=""):
     """Problems with the table itself: dropped rows, changed brief figures, no limit."""
     errs = []
     ids = {r["id"]: r for r in rows}
+    if "FROZEN" in status:
+        unset = [r["id"] for r in rows if not (r["revised"] or "").strip()]
+        if unset:
+            errs.append(f"table FROZEN but rows without a milestone record: {unset}")
     for b in brief.ROWS:
         rid, bmin, bmax = b[0], S._num(b[5]), S._num(b[6])
         if rid not in ids:
@@ -46,6 +50,13 @@ def integrity(rows):
             errs.append(f"{rid}: no limit (a check that cannot fail)")
         if (r["revised"] or "").strip() and not (r["reason"] or "").strip():
             errs.append(f"{rid}: revised without a written reason")
+        # milestone 1 confirmed every limit unchanged: a confirmed row must still hold the
+        # brief's figure (or its derived limit written once in ringvco.brief)
+        if (r["revised"] or "").startswith("confirmed unchanged"):
+            dmin, dmax = brief.DERIVED.get(rid, (b[5], b[6]))
+            if r["min"] != S._num(dmin) or r["max"] != S._num(dmax):
+                errs.append(f"{rid}: limit [{r['min']},{r['max']}] differs from the frozen "
+                            f"[{S._num(dmin)},{S._num(dmax)}] confirmed at milestone 1")
     return errs
 
 
@@ -131,9 +142,10 @@ def main(argv=None):
     ap.add_argument("--blocks", default="", help="comma list of blocks (default: all)")
     ap.add_argument("--results", nargs="*", default=None,
                     help="results CSVs (default: build/results/<source>.csv)")
-    ap.add_argument("--ids", default="", help="comma list of row ids to check (default: all)")
+    ap.add_argument("--ids", default="", help="comma list of row ids to check, or 'model-only' (default: all)")
     ap.add_argument("--pending", default="",
-                    help="comma list of row ids whose measurement method is not built yet: shown "
+                    help="'auto' (ringvco.brief.PENDING) or a comma list of row ids whose "
+                         "measurement method is not built yet: shown "
                          "as PENDING (never as PASS) and listed in the report")
     ap.add_argument("--spec", default=str(SPEC_CSV))
     ap.add_argument("--report", default=str(REPORTS / "spec_check.md"))
@@ -147,14 +159,17 @@ def main(argv=None):
     files = a.results if a.results is not None else [RESULTS / f"{s}.csv" for s in a.source]
     results = load_results(files)
     blocks = set(b for b in a.blocks.split(",") if b)
-    errs = integrity(rows)
-    ids = set(i for i in a.ids.split(",") if i)
+    errs = integrity(rows, status)
+    ids = set(brief.MODEL_ONLY) if a.ids == "model-only" else set(i for i in a.ids.split(",") if i)
     bad_ids = ids - {r["id"] for r in rows}
     if bad_ids:
         errs.append(f"--ids names unknown rows {sorted(bad_ids)}")
     lines = evaluate([r for r in rows if not ids or r["id"] in ids], results, a.source,
                      corner_sel, blocks)
-    pending = set(p for p in a.pending.split(",") if p)
+    if a.pending == "auto":
+        pending = set(x for src in a.source for x in brief.PENDING.get(src, ()))
+    else:
+        pending = set(p for p in a.pending.split(",") if p)
     unknown = pending - {r["id"] for r in rows}
     if unknown:
         errs.append(f"--pending names unknown rows {sorted(unknown)}")

@@ -39,11 +39,12 @@ DESIGN = {
     "L": CORE["L"], "wn": CORE["wn"], "wp": CORE["wp"], "ff": CORE["ff"], "latch": CORE["latch"],
     "c_load": 2e-15,       # F, gate of the PHASE_LOAD inverter (~1.5 fF/um x 1.5 um)
     "c_wire": 0.5e-15,     # F, phase wiring estimate
-    # ring current = RING_RATIO * (I_dac + Vtune / (2 R_t)); rhigh resistors (ohm at typical)
+    # ring current = RING_RATIO * (I_dac + Vtune / (2 R_t)); rhigh resistors in squares (the
+    # model multiplies by the kit's sheet resistance of each corner)
     "ring_ratio": RING_RATIO,
-    "r_t": 1360.0 * CORE["rt_l"] / CORE["rw"],
-    "r_ref": 1360.0 * CORE["rref_l"] / CORE["rw"],
-    "r_c": 1360.0 * CORE["rc_l"] / CORE["rw"],
+    "sq_t": CORE["rt_l"] / CORE["rw"],
+    "sq_ref": CORE["rref_l"] / CORE["rw"],
+    "sq_c": CORE["rc_l"] / CORE["rw"],
     "dac_ratio": CORE["wu"] / CORE["wnd"], "ncm": CORE["ncm"], "nbase": CORE["nbase"],
     "l_mirror": CORE["lsrc"], "bias_overhead": 0.15,
 }

@@ -83,18 +83,17 @@ class ModelError(RuntimeError):
 class Ring:
     def __init__(self, corner: C.Corner, dev: dict, d=DESIGN):
         self.c, self.n, self.p, self.d = corner, dev["n"], dev["p"], d
-        self.r_scale = (D.sheet_resistance(corner.res, "rhigh")
-                        / D.sheet_resistance("res_typ", "rhigh"))
+        self.rsh = D.sheet_resistance(corner.res, "rhigh")   # ohm/sq at this corner
         # reference: I_ref = Vgs(MR1, 4/1 um)/R_ref solved on the extracted long-device curve,
         # minus the supply compensation (VDD - Vgs_c)/R_c/ncm, mirrored by dac_ratio per DAC
         # unit, times the ring ratio
         lg = dev["n_long"]
         vg, idl = np.array(lg["vgs"]), np.array(lg["ids"])
-        rr = d["r_ref"] * self.r_scale
+        rr = d["sq_ref"] * self.rsh
         vgs = brentq(lambda v: np.interp(v, vg, idl) - v / rr, 0.05, corner.vdd - 0.05)
         i_ref = vgs / rr
         vgs_c = vgs   # the compensation diode (1/1 um, ~2 uA) sits near the same Vgs
-        i_comp = (corner.vdd - vgs_c) / (d["r_c"] * self.r_scale) / d["ncm"]
+        i_comp = (corner.vdd - vgs_c) / (d["sq_c"] * self.rsh) / d["ncm"]
         self.i_unit = (i_ref - i_comp) * d["dac_ratio"] * d["ring_ratio"]
         wn, wp, ff, la = d["wn"], d["wp"], d["ff"], d["latch"]
         cg = self.n.cgg * wn + self.p.cgg * wp
@@ -139,7 +138,7 @@ class Ring:
 
     def current(self, code, vtune):
         d = self.d
-        i_tune = vtune / (2 * d["r_t"] * self.r_scale)
+        i_tune = vtune / (2 * d["sq_t"] * self.rsh)
         return d["ring_ratio"] * i_tune + (d["nbase"] + code) * self.i_unit
 
     def freq(self, code, vtune):

@@ -1,5 +1,6 @@
 """The spec checker must fail on planted faults made from the real table and results."""
 import csv
+import io
 import re
 import shutil
 
@@ -90,15 +91,12 @@ def test_every_brief_row_in_real_table():
     assert check.integrity(rows) == []
 
 
-MODEL_ROWS = "CORE_PHASE_RMS,CORE_PN,CORE_AREA,DIV_IDD,BUF_SWING,BUF_IDD"
-
-
 def test_model_predictions_meet_the_table():
     """The spec checker on the model's predictions for the rows that have no simulation
     method yet (the core's other rows are measured on the schematic)."""
     if not (RESULTS / "model.csv").is_file():
         pytest.skip("run `make model` first")
-    assert check.main(["--source", "model", "--corners", "full", "--ids", MODEL_ROWS,
+    assert check.main(["--source", "model", "--corners", "full", "--ids", "model-only",
                        "--report", str(RESULTS / "spec_check_test.md")]) == 0
 
 
@@ -107,3 +105,20 @@ def test_pending_row_is_not_a_pass_and_cannot_hide_a_measurement(real, capsys):
     # pending on a measured row is an error (a pending flag must not hide a result)
     assert _check(s, r, tmp, "--pending", "CORE_PN") == 1
     assert "marked pending but measured" in capsys.readouterr().out
+
+
+def test_moved_frozen_limit_fails(real, capsys):
+    """Planted: a confirmed (frozen) limit relaxed in the table must fail the table check."""
+    s, r, tmp = real
+    txt = s.read_text()
+    lines = txt.splitlines()
+    for i, l in enumerate(lines):
+        if l.startswith("CORE_PUSH,"):
+            f = next(csv.reader([l]))
+            f[8] = "1.6"   # max 1.5 -> 1.6
+            buf = io.StringIO()
+            csv.writer(buf, lineterminator="").writerow(f)
+            lines[i] = buf.getvalue()
+    s.write_text("\n".join(lines) + "\n")
+    assert _check(s, r, tmp) == 1
+    assert "CORE_PUSH: limit" in capsys.readouterr().out

@@ -15,7 +15,9 @@ import pytest
 from ringvco import corners as C
 from ringvco import devices as D
 from ringvco import model as M
-from ringvco import netlist
+from ringvco.benches import ports_of
+from ringvco.cells import build_netlist
+from ringvco.measure import PHASES
 from ringvco.ngspice import CONTROL_HEAD, read_wrdata, run
 
 TT = C.load()["tt"]
@@ -51,12 +53,18 @@ def test_ring_speed_and_current_against_ngspice(cn):
     corner = C.load()[cn]
     dev = D.extract([cn])[cn]
     ring = M.Ring(corner, dev)
-    loads = "".join(f"C{n} {n} 0 {M.DESIGN['c_load']}\n" for n in netlist.P + netlist.N)
+    # the real xschem ring; its current sources are switched off (vbp = vdd) and the rail is
+    # driven by an ideal bench source, so the ring runs at a known V_R
+    dut = build_netlist()
+    ports = {"vbp": "vdd", "vr": "vr", "vdd": "vdd", "vss": "0"}
+    conn = " ".join(ports.get(p, p) for p in ports_of(dut, "ring"))
+    loads = "".join(f"C{n} {n} 0 {M.DESIGN['c_load']}\n" for n in PHASES)
     deck = f"""* ring at fixed rail
 {corner.lib_lines()}
-{netlist.ring_subckt()}
+.include {dut}
 VR vr 0 {vr}
-X1 p1 p2 p3 p4 n1 n2 n3 n4 vr 0 hm_ring
+VDD vdd 0 {corner.vdd}
+X1 {conn} ring
 {loads}
 .ic v(p1)=0 v(n1)={vr} v(p2)=0 v(n2)={vr}
 .control

@@ -50,12 +50,9 @@ move again. The brief's figure is always printed beside the limit. One derived r
 
 ## Corner set
 
-| corner | devices | resistors | T | VDD | role |
-|---|---|---|---|---|---|
-| tt | mos_tt | res_typ | 27 C | 1.20 V | nominal (CI) |
-| ss | mos_ss | res_wcs | 125 C | 1.08 V | slowest, sets the band top (CI) |
-| ff | mos_ff | res_bcs | -40 C | 1.32 V | fastest, sets the band bottom and current (CI) |
-| sf, fs | mos_sf / mos_fs | res_typ | 27 C | 1.20 V | n/p skew: phase spacing, duty cycle (full runs) |
+Defined once in `spec/corners.csv` (devices, resistor/capacitor corner, temperature, supply
+and the reason for each): tt, ss/125 C/1.08 V and ff/-40 C/1.32 V in CI, sf and fs in the
+full runs.
 
 ## Tool versions checked
 

@@ -108,9 +108,12 @@ about 3 periods (docs/core_startup.png).
 
 ## Hand analysis vs simulation (reports/model_vs_schematic.md)
 
-- **Ring speed and current at a fixed rail** (tests/test_model_vs_ngspice.py): f is within
-  +8..+11 % and I within 1 % at tt, ss and ff. A first model that used the saturated drive for
-  all three inverters came out 71 % fast; the ramped-input average current fixed it.
+- **Ring speed and current at a fixed rail** (tests/test_model_vs_ngspice.py, the xschem
+  `ring` with its sources off and V_R = 0.9 V from a bench source, no mismatch): the model is
+  +16 / +13 / +20 % on f and +11 / +8 / +14 % on I at tt / ss / ff. An earlier, smaller
+  sizing (wn 0.5 um) agreed to +8..+11 %; why the error grows with the present sizes (wn 2 um)
+  is not yet found. ff sits at the 20 % tolerance. A first model that used the saturated drive for all three inverters came out
+  71 % fast; the ramped-input average current fixed it.
 - **Trim step.** The model first used Vt(L = 0.13 um) = 0.55 V for the reference and predicted
   I_ref 4x too high. The 4/1 um reference device sits at Vgs = 0.30 V: in this process the
   long-channel threshold is far lower (the halo implants raise it only at short L). The model
