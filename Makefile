@@ -9,8 +9,9 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test layout drc lvs clean
 MC_RUNS ?= 500
+LAYOUT_CELLS ?= stage ring
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -62,6 +63,15 @@ check: spec sim ## hold model and schematic results against the table; reports/s
 
 test: spec sim ## the CI check: benches (short, CI corners), then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
+
+layout: $(STAMP) setup-check ## Magic layout of the core cells -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png
+	$(PY) -m ringvco.layout
+
+drc: layout     ## KLayout DRC (kit deck, no density) of each layout cell + Magic DRC; fails on any violation
+	$(PY) -m ringvco.verify drc $(LAYOUT_CELLS)
+
+lvs: layout     ## KLayout LVS (kit deck, deep) vs the xschem LVS netlist, plus finger counts; fails on mismatch
+	$(PY) -m ringvco.verify lvs $(LAYOUT_CELLS)
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

@@ -1,0 +1,424 @@
+"""Magic layout generators of the core cells, sizes read from ringvco.design.CORE.
+
+    python -m ringvco.layout [stage ring ...]      # -> build/layout/<cell>.{tcl,mag,gds}
+
+Every cell is a Magic Tcl script written here (build/layout/<cell>.tcl, sourcing the
+committed helper procs layout/lib.tcl) and run by Magic with the kit's magicrc.  Kit
+devices come only from the kit's Magic generators (magic::gencell_makecell); this module
+adds taps, wells, wiring and pin labels.  Two Magic runs per cell: the first generates each
+device variant once and saves it, so its geometry (contact columns, gate bar, wells) can be
+read back; the second places the devices and draws the wiring around that geometry.  A size
+change in design.py therefore moves the wiring with it.
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import env
+from .design import CORE as D
+from .paths import BUILD, ROOT
+
+OUT = BUILD / "layout"
+LIB_TCL = ROOT / "layout" / "lib.tcl"
+GRID = 0.005          # Magic internal grid (um)
+UNIT = 0.005          # .mag file unit (magscale 1 2) in um
+
+# routing rules used here (kit values, with margin where noted)
+M2W = 0.26            # metal2 strap width (via1 0.19 + enclosure)
+M3W = 0.26            # metal3 track width
+PAD = 0.30            # metal1 pad side around a via1 on a gate bar
+TRACK_PITCH = 0.50
+WGRID = 0.01          # finger width grid of the kit generator (gate centred on 5 nm)
+
+
+def g(x: float) -> float:
+    """Snap to the internal grid."""
+    return round(round(x / GRID) * GRID, 4)
+
+
+def magicrc() -> Path:
+    return env.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def run_magic(script: Path, cwd: Path) -> str:
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                       cwd=cwd, capture_output=True, text=True, env=env.sim_env(), timeout=600)
+    if p.returncode != 0:
+        raise RuntimeError(f"magic {script.name} failed rc={p.returncode}:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    return p.stdout
+
+
+# ---------------------------------------------------------------- device variants
+@dataclass(frozen=True)
+class Dev:
+    kind: str          # sg13_lv_nmos | sg13_lv_pmos
+    w: float           # width per finger (um)
+    l: float
+    nf: int = 1
+    gate: str = "top"  # gate contact row: top | bot
+
+    @property
+    def key(self) -> str:
+        return f"{self.kind}_w{self.w:g}_l{self.l:g}_nf{self.nf}_{self.gate}".replace(".", "p")
+
+    def args(self) -> str:
+        topc, botc = (1, 0) if self.gate == "top" else (0, 1)
+        return (f"w {self.w:g} l {self.l:g} nf {self.nf} m 1 guard 0 conn_gates 1 "
+                f"viasrc 0 viadrn 0 viagate 0 topc {topc} botc {botc}")
+
+
+def finger_split(w_total: float, ng: int) -> list[tuple[int, float]]:
+    """ng fingers summing exactly to w_total on the 5 nm grid: [(nf, w_finger), ...].
+
+    The kit generator centres the gate, so a finger width is drawn on a 10 nm grid (WGRID).
+    When w_total/ng is off that grid (104 um / 12 = 8.6667 um), n_hi fingers are drawn one
+    step wider than the rest (8 x 8.67 + 4 x 8.66 = 104.00 um); the wider fingers are
+    split between both ends so the device stays mirror symmetric.  The finger count stays ng.
+    """
+    n_units = round(w_total / WGRID)
+    if abs(n_units * WGRID - w_total) > 1e-9:
+        raise ValueError(f"W={w_total} um is off the {WGRID} um grid")
+    lo, n_hi = divmod(n_units, ng)
+    w_lo, w_hi = g(lo * WGRID), g((lo + 1) * WGRID)
+    n_lo = ng - n_hi
+    if n_hi == 0:
+        return [(ng, w_lo)]
+    if n_hi % 2 == 0:
+        return [(n_hi // 2, w_hi), (n_lo, w_lo), (n_hi // 2, w_hi)]
+    if n_lo % 2 == 0:
+        return [(n_lo // 2, w_lo), (n_hi, w_hi), (n_lo // 2, w_lo)]
+    return [(n_lo, w_lo), (n_hi, w_hi)]
+
+
+def wdraw(w: float) -> float:
+    """A single-finger width as the generator draws it; refuse one it cannot draw exactly."""
+    if abs(round(w / WGRID) * WGRID - w) > 1e-9:
+        raise ValueError(f"W={w} um is off the {WGRID} um finger-width grid of the kit generator")
+    return g(w)
+
+
+def _rects(text: str) -> dict[str, list[tuple[float, float, float, float]]]:
+    out, layer = {}, None
+    for ln in text.splitlines():
+        m = re.match(r"<< (\S+) >>", ln)
+        if m:
+            layer = m.group(1)
+            continue
+        if ln.startswith("rect ") and layer:
+            x1, y1, x2, y2 = (int(v) * UNIT for v in ln.split()[1:5])
+            out.setdefault(layer, []).append((round(x1, 4), round(y1, 4), round(x2, 4), round(y2, 4)))
+    return out
+
+
+def _bbox(rs):
+    return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+
+
+@dataclass
+class Geom:
+    cols: list            # metal1 over each S/D contact column, left to right (x1,y1,x2,y2)
+    gbar: tuple           # metal1 gate bar
+    diff: tuple           # active bbox
+    well: tuple | None    # nwell bbox (pmos)
+
+    @property
+    def xext(self) -> float:
+        return max(abs(self.cols[0][0]), abs(self.cols[-1][2]), abs(self.diff[0]), abs(self.diff[2]))
+
+
+def parse_geom(mag: Path) -> Geom:
+    r = _rects(mag.read_text())
+    diffc = sorted(r.get("ndiffc", []) + r.get("pdiffc", []))
+    m1 = r["metal1"]
+    cols = []
+    for c in diffc:
+        ov = [m for m in m1 if m[0] <= c[2] and m[2] >= c[0] and m[1] < c[3] and m[3] > c[1]]
+        cols.append(_bbox(ov + [c]))
+    pc = _bbox(r["polycont"])
+    gb = _bbox([m for m in m1 if m[1] >= pc[1] - 1e-6 and m[3] <= pc[3] + 1e-6] + [pc])
+    diff = _bbox(r.get("ndiff", []) + r.get("pdiff", []))
+    well = _bbox(r["nwell"]) if "nwell" in r else None
+    return Geom(cols, gb, diff, well)
+
+
+def make_geoms(devs: list[Dev]) -> dict[Dev, Geom]:
+    """Generate each device variant once with the kit generator and read its geometry back."""
+    gdir = OUT / "geom"
+    gdir.mkdir(parents=True, exist_ok=True)
+    lines = [f"source {LIB_TCL}"]
+    for d in devs:
+        lines += [f"set c [device {d.kind} {d.args()}]", "load $c", f"save {d.key}"]
+    lines.append("quit -noprompt")
+    s = gdir / "geom.tcl"
+    s.write_text("\n".join(lines) + "\n")
+    run_magic(s, gdir)
+    return {d: parse_geom(gdir / f"{d.key}.mag") for d in devs}
+
+
+# ---------------------------------------------------------------- cell script builder
+@dataclass
+class Cell:
+    name: str
+    lines: list = field(default_factory=list)
+    ndev: int = 0
+
+    def tcl(self, s: str):
+        self.lines.append(s)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((g(x1), g(x2)))
+        y1, y2 = sorted((g(y1), g(y2)))
+        self.lines.append(f"rect {layer} {x1} {y1} {x2} {y2}")
+
+    def cut(self, typ, x, y):
+        self.lines.append(f"cut {typ} {g(x)} {g(y)}")
+
+    def pin(self, name, layer, x1, y1, x2, y2):
+        self.lines.append(f"pin {name} {layer} {g(x1)} {g(y1)} {g(x2)} {g(y2)}")
+
+    def place(self, dev: Dev, name: str, x: float, y: float):
+        self.lines.append(f"place $dev({dev.key}) {name} {g(x)} {g(y)}")
+
+    def script(self, devs: list[Dev], subcells=()) -> str:
+        head = [f"source {LIB_TCL}", "drc off"]
+        for d in devs:
+            head.append(f"set dev({d.key}) [device {d.kind} {d.args()}]")
+        for sc in subcells:
+            head.append(f"load {sc}")
+        head += [f"load {self.name}", "select clear"]
+        tail = ["select top cell", "drc on", "drc style drc(full)", "drc check", "drc catchup",
+                "set n [drc list count total]", 'puts "MAGIC_DRC_COUNT $n"',
+                "drc listall why", "writeall force", f"load {self.name}",
+                f"gds write {self.name}.gds", "quit -noprompt"]
+        return "\n".join(head + self.lines + tail) + "\n"
+
+
+def build(cell: Cell, devs: list[Dev], subcells=()) -> dict:
+    OUT.mkdir(parents=True, exist_ok=True)
+    s = OUT / f"{cell.name}.tcl"
+    for f in (OUT / f"{cell.name}.mag", OUT / f"{cell.name}.gds"):
+        f.unlink(missing_ok=True)        # Magic would load and add to a stale cell
+    s.write_text(cell.script(devs, subcells))
+    t0 = time.time()
+    log = run_magic(s, OUT)
+    (OUT / f"{cell.name}.magic.txt").write_text(log)
+    m = re.search(r"MAGIC_DRC_COUNT (\d+)", log)
+    return {"cell": cell.name, "magic_drc": int(m.group(1)) if m else -1,
+            "gds": OUT / f"{cell.name}.gds", "seconds": round(time.time() - t0, 1)}
+
+
+# ---------------------------------------------------------------- the stage
+def stage_plan():
+    """Device columns of the stage, left to right: (name, N size, P size, drain side, gate net,
+    drain net).  Mirror symmetric about the centre line: every p-side device has its n-side
+    twin at the mirrored position (inp<->inn, skp<->skn, outn<->outp)."""
+    L, wn, wp, k, q = D["L"], D["wn"], D["wp"], D["ff"], D["latch"]
+    return [
+        ("D1", wn, wp, +1, None, None),                    # dummy gate poly (no device)
+        ("5", wn * q, wp * q, +1, "outp", "outn"),         # latch
+        ("3", wn * k, wp * k, +1, "skp", "outn"),          # feed-forward
+        ("1", wn, wp, +1, "inp", "outn"),                  # main
+        ("2", wn, wp, -1, "inn", "outp"),
+        ("4", wn * k, wp * k, -1, "skn", "outp"),
+        ("6", wn * q, wp * q, -1, "outn", "outp"),
+        ("D2", wn, wp, -1, None, None),
+    ]
+
+
+def stage_devs() -> tuple[list[Dev], Dev, Dev]:
+    L = D["L"]
+    devs = []
+    for _, w_n, w_p, *_ in stage_plan():
+        devs += [Dev("sg13_lv_nmos", wdraw(w_n), L, 1, "top"), Dev("sg13_lv_pmos", wdraw(w_p), L, 1, "bot")]
+    src = [Dev("sg13_lv_pmos", wf, D["lsrc"], nf, "bot") for nf, wf in finger_split(D["wsrc"], D["ngsrc"])]
+    uniq = list(dict.fromkeys(devs + src))
+    return uniq, src, None
+
+
+def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -> Cell:
+    """mutate: planted faults for tests, e.g. {'size': ('1', 'n', 1.5)} (device 1's NMOS
+    drawn 1.5x wide)."""
+    mutate = mutate or {}
+    L = D["L"]
+    c = Cell(name)
+    plan = stage_plan()
+    _, src, _ = stage_devs()
+    ndev = lambda w: Dev("sg13_lv_nmos", wdraw(w), L, 1, "top")
+    pdev = lambda w: Dev("sg13_lv_pmos", wdraw(w), L, 1, "bot")
+
+    # column pitch from the widest device of the rows (plus the gate pad beside the bar)
+    gs = [geo[ndev(p[1])] for p in plan] + [geo[pdev(p[2])] for p in plan]
+    cx = abs(gs[0].cols[0][0] + gs[0].cols[0][2]) / 2          # S/D column centre offset
+    ext = max(max(G.xext for G in gs), cx + PAD / 2)
+    pitch = g(max(1.2, 2 * ext + 0.35))
+    margin = g(ext + 0.5)
+    xs = [g(margin + i * pitch) for i in range(len(plan))]
+    width = g(xs[-1] + margin)
+
+    # y reference: NMOS gate bar tops at y=0; PMOS gate bar bottoms at yPg
+    gbh = gs[0].gbar[3] - gs[0].gbar[1]
+    n_pad_top = -gbh + PAD
+    yT = [g(n_pad_top + 0.45), g(n_pad_top + 0.45 + TRACK_PITCH)]      # outn, outp tracks (M3)
+    p_pad_bot = yT[1] + 0.40
+    yPg = g(p_pad_bot + PAD - gbh)                                       # P gate bar bottom
+    track = {"outn": yT[0], "outp": yT[1]}
+
+    n_geo, p_geo = {}, {}
+    for (nm, w_n, w_p, s, gnet, dnet), x in zip(plan, xs):
+        if mutate.get("size") and mutate["size"][0] == nm:
+            if mutate["size"][1] == "n":
+                w_n *= mutate["size"][2]
+            else:
+                w_p *= mutate["size"][2]
+        dn, dp = ndev(w_n), pdev(w_p)
+        if dn not in geo or dp not in geo:
+            geo.update(make_geoms([d for d in (dn, dp) if d not in geo]))
+        Gn, Gp = geo[dn], geo[dp]
+        yn = -Gn.gbar[3]
+        yp = yPg - Gp.gbar[1]
+        n_geo[nm], p_geo[nm] = (Gn, x, yn), (Gp, x, yp)
+        if gnet is None:
+            # dummy column: gate poly only (no diffusion), at the device pitch, so the end
+            # devices see the same poly neighbourhood as the inner ones.  Not a transistor:
+            # the schematic has no dummies, and the kit LVS keeps shorted devices.
+            for G, y in ((Gn, yn), (Gp, yp)):
+                c.rect("poly", x - L / 2, G.diff[1] + y - 0.18, x + L / 2, G.diff[3] + y + 0.18)
+            continue
+        c.place(dn, f"MN{nm}", x, yn)
+        c.place(dp, f"MP{nm}", x, yp)
+
+    # rails
+    n_bot = min(G.cols[0][1] + y for G, x, y in n_geo.values())
+    vss_top = g(n_bot - 0.40)
+    vss = (vss_top - 0.60, vss_top)
+    p_top = max(G.cols[0][3] + y for G, x, y in p_geo.values())
+    vr_bot = g(p_top + 0.40)
+    vr = (vr_bot, vr_bot + 0.60)
+    # substrate tap under the vss rail, n-well tap under the vr rail
+    c.rect("psubdiff", 0.3, vss[0] + 0.05, width - 0.3, vss[1] - 0.05)
+    c.rect("psubdiffcont", 0.4, vss[0] + 0.15, width - 0.4, vss[1] - 0.15)
+    c.rect("metal1", 0, vss[0], width, vss[1])
+    c.rect("nsubdiff", 0.3, vr[0] + 0.05, width - 0.3, vr[1] - 0.05)
+    c.rect("nsubdiffcont", 0.4, vr[0] + 0.15, width - 0.4, vr[1] - 0.15)
+    c.rect("metal1", 0, vr[0], width, vr[1])
+    p_well_bot = min(G.well[1] + y for G, x, y in p_geo.values())
+    vr_well = (g(p_well_bot), g(vr[1] + 0.35))
+    c.rect("nwell", 0, vr_well[0], width, vr_well[1])
+
+    for (nm, w_n, w_p, s, gnet, dnet), x in zip(plan, xs):
+        Gn, _, yn = n_geo[nm]
+        Gp, _, yp = p_geo[nm]
+        if gnet is None:
+            continue
+        # source (rail side) columns: N down to vss, P up to vr
+        ncols = [(C[0] + x, C[1] + yn, C[2] + x, C[3] + yn) for C in Gn.cols]
+        pcols = [(C[0] + x, C[1] + yp, C[2] + x, C[3] + yp) for C in Gp.cols]
+        # drain column = the one on side s (s=+1: right)
+        nd, ns = (ncols[-1], ncols[0]) if s > 0 else (ncols[0], ncols[-1])
+        pd, ps = (pcols[-1], pcols[0]) if s > 0 else (pcols[0], pcols[-1])
+        c.rect("metal1", ns[0], vss[1] - 0.1, ns[2], ns[1] + 0.1)
+        c.rect("metal1", ps[0], ps[3] - 0.1, ps[2], vr[0] + 0.1)
+        ngb = (Gn.gbar[0] + x, Gn.gbar[1] + yn, Gn.gbar[2] + x, Gn.gbar[3] + yn)
+        pgb = (Gp.gbar[0] + x, Gp.gbar[1] + yp, Gp.gbar[2] + x, Gp.gbar[3] + yp)
+        # gate: pads with via1 on both gate bars, metal2 strap between them
+        gx = x - s * cx
+        ny = ngb[1] + PAD / 2
+        py = pgb[3] - PAD / 2
+        c.rect("metal1", gx - PAD / 2, ngb[1], gx + PAD / 2, ngb[1] + PAD)
+        c.rect("metal1", gx - PAD / 2, pgb[3] - PAD, gx + PAD / 2, pgb[3])
+        c.cut("via1", gx, ny)
+        c.cut("via1", gx, py)
+        c.rect("metal2", gx - M2W / 2, ny - 0.15, gx + M2W / 2, py + 0.15)
+        # drain: via1 near the channel end of each drain column, metal2 strap N -> P
+        dx = (nd[0] + nd[2]) / 2
+        dny = nd[3] - 0.15
+        dpy = pd[1] + 0.15
+        c.cut("via1", dx, dny)
+        c.cut("via1", dx, dpy)
+        c.rect("metal2", dx - M2W / 2, dny - 0.15, dx + M2W / 2, dpy + 0.15)
+        c.cut("via2", dx, track[dnet])
+        if gnet in track:
+            c.cut("via2", gx, track[gnet])
+        else:
+            ly = (n_pad_top + yT[0]) / 2
+            c.pin(gnet, "metal2", gx - 0.1, ly - 0.1, gx + 0.1, ly + 0.1)
+    for net, y in track.items():
+        c.rect("metal3", xs[1] - pitch / 2, y - M3W / 2, xs[-2] + pitch / 2, y + M3W / 2)
+        c.pin(net, "metal3", xs[1] - pitch / 2, y - 0.1, xs[1] - pitch / 2 + 0.2, y + 0.1)
+
+    # ---- ring current source MSRC in its own n-well (bulk vdd), gate vbp, drains -> vr
+    msrc_gap = 1.9                                   # NW.b1: 1.8 um between wells of other nets
+    sw_bot = vr_well[1] + msrc_gap
+    vbp_h = 0.30
+    # segments of MSRC side by side (see finger_split), bottom of their wells at sw_bot + 0.2
+    seg_x, segs, xcur = [], [], 0.0
+    for i, d in enumerate(src):
+        Gs = geo[d]
+        if i:
+            xcur += -Gs.cols[0][0] + 0.30
+        seg_x.append(xcur)
+        xcur += Gs.cols[-1][2]
+    x0 = g(width / 2 - (seg_x[0] + geo[src[0]].cols[0][0] + xcur) / 2)
+    scols, sgbs = [], []          # (column rect, is_source)
+    for i, (d, sx) in enumerate(zip(src, seg_x)):
+        Gs = geo[d]
+        xsrc = g(x0 + sx)
+        ys = g(sw_bot + 0.2 - Gs.well[1])
+        c.place(d, f"MSRC_{i}", xsrc, ys)
+        scols += [((C[0] + xsrc, C[1] + ys, C[2] + xsrc, C[3] + ys), j % 2 == 0)
+                  for j, C in enumerate(Gs.cols)]
+        sgbs.append((Gs.gbar[0] + xsrc, Gs.gbar[1] + ys, Gs.gbar[2] + xsrc, Gs.gbar[3] + ys))
+    sgb = sgbs[0]
+    vdd_bot = g(max(C[3] for C, _ in scols) + 0.40)
+    vdd = (vdd_bot, vdd_bot + 0.60)
+    c.rect("nwell", 0, sw_bot, width, vdd[1] + 0.35)
+    c.rect("nsubdiff", 0.3, vdd[0] + 0.05, width - 0.3, vdd[1] - 0.05)
+    c.rect("nsubdiffcont", 0.4, vdd[0] + 0.15, width - 0.4, vdd[1] - 0.15)
+    c.rect("metal1", 0, vdd[0], width, vdd[1])
+    vbp = (g(sgb[3] - vbp_h), sgb[3])
+    c.rect("metal1", 0, vbp[0], width, vbp[1])
+    for col, is_src in scols:
+        if is_src:              # source columns up to vdd
+            c.rect("metal1", col[0], col[3] - 0.1, col[2], vdd[0] + 0.1)
+        else:                   # odd columns: drain, metal2 down to the vr rail
+            dx = (col[0] + col[2]) / 2
+            c.cut("via1", dx, col[1] + 0.15)
+            c.cut("via1", dx, (vr[0] + vr[1]) / 2)
+            c.rect("metal2", dx - M2W / 2, (vr[0] + vr[1]) / 2 - 0.15, dx + M2W / 2, col[1] + 0.3)
+
+    for net, (y1, y2), lay in (("vss", vss, "metal1"), ("vr", vr, "metal1"),
+                               ("vdd", vdd, "metal1"), ("vbp", vbp, "metal1")):
+        c.pin(net, lay, 0.05, y1 + 0.02, 0.25, y2 - 0.02)
+    c.geom = dict(width=width, xs=xs, pitch=pitch, track=track, vss=vss, vr=vr, vdd=vdd, vbp=vbp)
+    return c
+
+
+def build_stage(name="stage", mutate=None) -> dict:
+    devs, _, _ = stage_devs()
+    geo = make_geoms(devs)
+    c = draw_stage(geo, name, mutate)
+    used = sorted({d for d in geo}, key=lambda d: d.key)
+    res = build(c, used)
+    res["geom"] = c.geom
+    return res
+
+
+CELLS = {"stage": build_stage}
+
+
+def main(argv=None) -> int:
+    names = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
+    for n in names:
+        r = CELLS[n]()
+        print(f"{n}: {r['gds']} (magic DRC errors: {r['magic_drc']}, {r['seconds']} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

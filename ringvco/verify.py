@@ -1,0 +1,219 @@
+"""KLayout DRC and LVS of the generated layout cells with the kit's decks.
+
+    python -m ringvco.verify drc stage [ring]    # run_drc.py --no_density; exit 1 on any violation
+    python -m ringvco.verify lvs stage [ring]    # run_lvs.py deep mode vs the xschem LVS netlist
+
+The kit's LVS script exits 0 on a mismatch, so the verdict is read from its log; this
+script exits non-zero unless the log says the netlists match.  The kit deck compares total
+W and L of merged parallel fingers, not the finger count, so the finger count (ng) of
+every schematic device is checked here as well, from the kit's extracted netlist before
+simplification (one device per finger) -- see finger_check().
+Results: build/verify/<cell>/{drc,lvs}/ and a one-line verdict on stdout.
+"""
+from __future__ import annotations
+
+import collections
+import os
+import re
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from . import env
+from .paths import BUILD
+
+VDIR = BUILD / "verify"
+
+
+def _kit_script(kind: str) -> Path:
+    return env.kit_dir() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
+
+
+def _python() -> str:
+    """The Python that has klayout, pandas and docopt for the kit scripts."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+def rdb_counts(rdb: Path) -> dict[str, int]:
+    root = ET.parse(rdb).getroot()
+    c = collections.Counter()
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        c[it.find("category").text.strip("'\"")] += 1
+    return dict(c)
+
+
+def drc(gds: Path, cell: str, run_dir: Path | None = None) -> dict:
+    run_dir = run_dir or VDIR / cell / "drc"
+    if run_dir.exists():
+        for f in run_dir.glob("*"):
+            f.unlink()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
+                        f"--run_dir={run_dir}", "--no_density"],
+                       capture_output=True, text=True, env=env.sim_env())
+    (run_dir / "run.txt").write_text(p.stdout + p.stderr)
+    rdbs = sorted(run_dir.glob("*.lyrdb"))
+    if not rdbs:
+        raise RuntimeError(f"DRC of {cell} produced no results database (rc={p.returncode}):\n"
+                           f"{(p.stdout + p.stderr)[-2000:]}")
+    counts = {}
+    for r in rdbs:
+        for k, v in rdb_counts(r).items():
+            counts[k] = counts.get(k, 0) + v
+    ok = not counts and p.returncode == 0
+    return {"cell": cell, "ok": ok, "violations": counts, "rc": p.returncode,
+            "seconds": round(time.time() - t0, 1), "rdb": [str(r) for r in rdbs]}
+
+
+def _spice(text: str) -> dict:
+    """{subckt: (pins, [M (d,g,s,b,model,params)], [X (nets, subckt)])}, continuations joined."""
+    lines, out, cur = [], {}, None
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.startswith("*"):
+            lines.append(ln)
+    for ln in lines:
+        t = ln.split()
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = out.setdefault(t[1], ([x for x in t[2:] if "=" not in x], [], []))
+        elif k.startswith(".ends"):
+            cur = None
+        elif cur is not None and k[0] == "m":
+            par = dict(x.lower().split("=", 1) for x in t[6:] if "=" in x)
+            cur[1].append((t[1:5], t[5], par))
+        elif cur is not None and k[0] == "x":
+            nets = [x for x in t[1:] if "=" not in x]
+            cur[2].append((nets[:-1], nets[-1]))
+    return out
+
+
+def _val(v: str) -> float:
+    v = v.strip().lower()
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v) * 1e6
+
+
+def finger_counts(text: str, top: str) -> dict:
+    """Fingers per (model, L, gate, {source, drain}, bulk), flattened from `top`: a device
+    counts ng*m fingers (schematic) or one per M line (unsimplified extraction)."""
+    ckts = _spice(text)
+    counts: dict = {}
+
+    def walk(name, netmap, path):
+        pins, ms, xs = ckts[name]
+        n = lambda x: netmap.get(x, f"{path}{x}")
+        for (d, gt, src, b), model, par in ms:
+            key = ("_".join(model.split("_")[:3]),
+                   round(_val(par["l"]), 4), n(gt), frozenset((n(d), n(src))), n(b))
+            fingers = int(float(par.get("ng", 1))) * int(float(par.get("m", 1)))
+            counts[key] = counts.get(key, 0) + fingers
+        for i, (nets, sub) in enumerate(xs):
+            if sub in ckts:
+                sp = ckts[sub][0]
+                walk(sub, {p: n(x) for p, x in zip(sp, nets)}, f"{path}x{i}/")
+    walk(top, {}, "")
+    return counts
+
+
+def finger_check(gds: Path, cell: str, netlist: Path, run_dir: Path) -> list[str]:
+    """Compare the finger count of every schematic device (ng*m) with the layout's, from the
+    kit's extraction without simplification (the kit compare merges parallel fingers and
+    checks total W and L only).  Returns the differences (empty = every ng matches)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*"):
+        if f.is_file():
+            f.unlink()
+    subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
+                    f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep",
+                    "--net_only", "--no_simplify"], capture_output=True, text=True, env=env.sim_env())
+    ext = run_dir / f"{cell}_extracted.cir"
+    if not ext.is_file():
+        return ["no unsimplified extraction written"]
+    lay = finger_counts(ext.read_text(), cell)
+    sch = finger_counts(netlist.read_text(), cell)
+    diffs = []
+    for k in sorted(set(lay) | set(sch), key=str):
+        if lay.get(k, 0) != sch.get(k, 0):
+            model, L, gt, sd, b = k
+            diffs.append(f"{model} L={L} G={gt} S/D={sorted(sd)} B={b}: schematic "
+                         f"{sch.get(k, 0)} finger(s), layout {lay.get(k, 0)}")
+    return diffs
+
+
+def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
+        fingers_too: bool = True) -> dict:
+    run_dir = run_dir or VDIR / cell / "lvs"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*"):
+        if f.is_file():
+            f.unlink()
+    t0 = time.time()
+    p = subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
+                        f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"],
+                       capture_output=True, text=True, env=env.sim_env())
+    log = p.stdout + p.stderr
+    for f in run_dir.glob("*.log"):
+        log += f.read_text(errors="replace")
+    (run_dir / "run.txt").write_text(log)
+    match = "Congratulations! Netlists match" in log
+    mismatch = "Netlists don't match" in log
+    ok = match and not mismatch
+    verdict = "match" if ok else ("MISMATCH" if mismatch else "NO VERDICT (tool failed)")
+    fingers = finger_check(gds, cell, netlist, run_dir / "fingers") if fingers_too else []
+    if fingers:
+        ok = False
+        verdict += "; FINGER COUNT (ng) MISMATCH: " + "; ".join(fingers)
+    elif fingers_too:
+        verdict += "; finger counts (ng) match"
+    return {"cell": cell, "ok": ok, "rc": p.returncode, "seconds": round(time.time() - t0, 1),
+            "verdict": verdict, "fingers": fingers}
+
+
+def magic_drc_count(cell: str) -> int:
+    """Magic's own DRC count, written by the cell script when the layout was generated."""
+    log = BUILD / "layout" / f"{cell}.magic.txt"
+    m = re.search(r"MAGIC_DRC_COUNT (\d+)", log.read_text()) if log.is_file() else None
+    return int(m.group(1)) if m else -1
+
+
+def _stage_netlist(cell: str) -> Path:
+    from .cells import write_all
+    from .xschem import netlist
+    write_all()
+    return netlist(cell, lvs=True)
+
+
+def main(argv=None) -> int:
+    argv = argv if argv is not None else sys.argv[1:]
+    if len(argv) < 2 or argv[0] not in ("drc", "lvs"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    what, cells = argv[0], argv[1:]
+    bad = 0
+    for cell in cells:
+        gds = BUILD / "layout" / f"{cell}.gds"
+        if not gds.is_file():
+            print(f"{cell}: {gds} missing (run `make layout` first)", file=sys.stderr)
+            return 2
+        if what == "drc":
+            r = drc(gds, cell)
+            v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
+            print(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
+            n = magic_drc_count(cell)
+            print(f"Magic DRC {cell}: {'CLEAN' if n == 0 else 'FAIL'} ({n} error(s), drc(full) style)")
+            r["ok"] = r["ok"] and n == 0
+        else:
+            r = lvs(gds, cell, _stage_netlist(cell))
+            print(f"LVS {cell}: {r['verdict']} ({r['seconds']} s)")
+        bad += not r["ok"]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
