@@ -264,12 +264,15 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     # y reference: NMOS gate bar tops at y=0; PMOS gate bar bottoms at yPg
     gbh = gs[0].gbar[3] - gs[0].gbar[1]
     n_pad_top = -gbh + PAD
-    yT = [g(n_pad_top + 0.45), g(n_pad_top + 0.45 + TRACK_PITCH)]      # outn, outp tracks (M3)
+    # channel rows (metal3): input landing pads, then the outn and outp tracks
+    y_in = g(n_pad_top + 0.40)
+    yT = [g(y_in + TRACK_PITCH), g(y_in + 2 * TRACK_PITCH)]
     p_pad_bot = yT[1] + 0.40
     yPg = g(p_pad_bot + PAD - gbh)                                       # P gate bar bottom
     track = {"outn": yT[0], "outp": yT[1]}
 
     n_geo, p_geo = {}, {}
+    inputs = {}
     for (nm, w_n, w_p, s, gnet, dnet), x in zip(plan, xs):
         if mutate.get("size") and mutate["size"][0] == nm:
             if mutate["size"][1] == "n":
@@ -346,8 +349,11 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
         if gnet in track:
             c.cut("via2", gx, track[gnet])
         else:
-            ly = (n_pad_top + yT[0]) / 2
-            c.pin(gnet, "metal2", gx - 0.1, ly - 0.1, gx + 0.1, ly + 0.1)
+            # input: metal3 landing pad on the gate strap (the ring drops metal4 onto it)
+            c.cut("via2", gx, y_in)
+            c.rect("metal3", gx - 0.30, y_in - M3W / 2, gx + 0.30, y_in + M3W / 2)
+            c.pin(gnet, "metal3", gx - 0.1, y_in - 0.1, gx + 0.1, y_in + 0.1)
+            inputs[gnet] = (g(gx), y_in)
     for net, y in track.items():
         c.rect("metal3", xs[1] - pitch / 2, y - M3W / 2, xs[-2] + pitch / 2, y + M3W / 2)
         c.pin(net, "metal3", xs[1] - pitch / 2, y - 0.1, xs[1] - pitch / 2 + 0.2, y + 0.1)
@@ -395,7 +401,9 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     for net, (y1, y2), lay in (("vss", vss, "metal1"), ("vr", vr, "metal1"),
                                ("vdd", vdd, "metal1"), ("vbp", vbp, "metal1")):
         c.pin(net, lay, 0.05, y1 + 0.02, 0.25, y2 - 0.02)
-    c.geom = dict(width=width, xs=xs, pitch=pitch, track=track, vss=vss, vr=vr, vdd=vdd, vbp=vbp)
+    c.geom = dict(width=width, xs=xs, pitch=pitch, track=track, vss=vss, vr=vr, vdd=vdd, vbp=vbp,
+                  inputs=inputs, outputs={"outn": (xs[1], yT[0]), "outp": (xs[-2], yT[1])},
+                  top=g(vdd[1] + 0.35), chan_top=yT[1])
     return c
 
 
@@ -409,7 +417,108 @@ def build_stage(name="stage", mutate=None) -> dict:
     return res
 
 
-CELLS = {"stage": build_stage}
+# ---------------------------------------------------------------- the ring
+PHASES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
+
+
+def ring_conn():
+    """Stage port -> ring net, as ringvco.cells.ring() connects them."""
+    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
+
+    def src(j):
+        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
+    out = []
+    for i in range(4):
+        a, b = src(i - 1), src(i - 2)
+        out.append(dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], outp=P[i], outn=N[i]))
+    return out
+
+
+def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
+    """4 stages abutted (rails vss, vr, vdd, vbp run through).  Phase routing, identical for
+    every phase node: one metal3 track of the full ring width in a bus below the stages
+    (tracks at one pitch, a vss shield track beyond each outer track, so every track has a
+    neighbour on both sides at the same spacing), and three metal4 drops (its source stage
+    output and the two inputs it drives), each drop spanning from the lowest bus track to
+    the top of the stage channel, with one via3 at the bus and one via3 at the stage pin.
+    Hence per node: same track length, same drop count and lengths, same layers and vias."""
+    c = Cell(name)
+    W = sg["width"]
+    for i in range(4):
+        c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
+    ring_w = 4 * W
+    vss = sg["vss"]
+    # bus: shield, 8 phase tracks, shield (metal3, below the vss rail)
+    ytop = g(vss[0] - 0.55)
+    ys = [g(ytop - k * TRACK_PITCH) for k in range(len(PHASES) + 2)]
+    shields, tracks = [ys[0], ys[-1]], dict(zip(PHASES, ys[1:-1]))
+    x_l, x_r = 0.3, ring_w - 0.3
+    for y in ys:
+        c.rect("metal3", x_l, y - M3W / 2, x_r, y + M3W / 2)
+    for net, y in tracks.items():
+        c.pin(net, "metal3", x_l + 0.05, y - 0.1, x_l + 0.25, y + 0.1)
+    # shields to vss: metal2 strap at the left end, via1 on the rail, via2 on each shield
+    xs_ = 0.5
+    c.cut("via1", xs_, (vss[0] + vss[1]) / 2)
+    c.rect("metal2", xs_ - M2W / 2, ys[-1] - 0.15, xs_ + M2W / 2, (vss[0] + vss[1]) / 2 + 0.15)
+    for y in shields:
+        c.cut("via2", xs_, y)
+    # drops
+    drop_bot = g(min(tracks.values()) - 0.15)
+    drop_top = g(sg["chan_top"] + 0.15)
+    lengths = {}
+    for i, conn in enumerate(ring_conn()):
+        x0 = i * W
+        pins = {**{k: sg["inputs"][k] for k in ("inp", "inn", "skp", "skn")}, **sg["outputs"]}
+        for port, net in conn.items():
+            px, py = pins[port]
+            x = g(x0 + px)
+            c.rect("metal4", x - 0.1, drop_bot, x + 0.1, drop_top)
+            c.cut("via3", x, py)
+            c.cut("via3", x, tracks[net])
+            lengths.setdefault(net, []).append(round(drop_top - drop_bot, 3))
+    # ring rail decoupling MCR (gate vr, drain/source/bulk vss), right of stage 4
+    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+    G = geo[mcr]
+    xm = g(ring_w + 1.3 - G.diff[0])
+    ym = g(vss[1] + 0.4 - G.cols[0][1])
+    c.place(mcr, "MCR", xm, ym)
+    cols = [(C[0] + xm, C[1] + ym, C[2] + xm, C[3] + ym) for C in G.cols]
+    right = g(max(C[2] for C in cols) + 0.6)
+    # vss rail and its substrate tap carried on under MCR
+    c.rect("psubdiff", ring_w - 0.3 + 0.6, vss[0] + 0.05, right - 0.3, vss[1] - 0.05)
+    c.rect("psubdiffcont", ring_w + 0.4, vss[0] + 0.15, right - 0.4, vss[1] - 0.15)
+    c.rect("metal1", ring_w - 0.2, vss[0], right, vss[1])
+    for C in cols:
+        c.rect("metal1", C[0], vss[1] - 0.1, C[2], C[1] + 0.1)
+    gb = (G.gbar[0] + xm, G.gbar[1] + ym, G.gbar[2] + xm, G.gbar[3] + ym)
+    # gate: metal1 bar extended left past the diffusion, via1, metal2 down to the vr rail
+    vr = sg["vr"]
+    xg = g(ring_w + 0.45)
+    c.rect("metal1", xg - PAD / 2, gb[1], gb[0] + 0.1, gb[1] + PAD)
+    c.cut("via1", xg, gb[1] + PAD / 2)
+    c.rect("metal2", xg - M2W / 2, (vr[0] + vr[1]) / 2 - 0.15, xg + M2W / 2, gb[1] + PAD / 2 + 0.15)
+    c.rect("metal1", ring_w - 0.2, vr[0], xg + PAD / 2, vr[1])
+    c.cut("via1", xg, (vr[0] + vr[1]) / 2)
+    # ring-level port labels on small shapes over the stage rails
+    for net, (y1, y2) in (("vss", vss), ("vr", vr), ("vdd", sg["vdd"]), ("vbp", sg["vbp"])):
+        c.rect("metal1", 0.0, y1, 0.3, y2)
+        c.pin(net, "metal1", 0.05, y1 + 0.02, 0.25, y2 - 0.02)
+    c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks)
+    return c, mcr
+
+
+def build_ring(name="ring") -> dict:
+    st = build_stage()
+    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+    geo = make_geoms([mcr])
+    c, mcr = draw_ring(st["geom"], geo, name)
+    res = build(c, [mcr], subcells=["stage"])
+    res["geom"] = c.geom
+    return res
+
+
+CELLS = {"stage": build_stage, "ring": build_ring}
 
 
 def main(argv=None) -> int:
