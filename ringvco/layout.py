@@ -521,11 +521,30 @@ def build_ring(name="ring") -> dict:
 CELLS = {"stage": build_stage, "ring": build_ring}
 
 
+def png(cell: str, out: Path, width_px: int = 1600) -> Path:
+    """Picture of build/layout/<cell>.gds with the kit's layer properties (klayout -zz)."""
+    lyp = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    p = subprocess.run(["klayout", "-zz", "-rd", f"gds={OUT / (cell + '.gds')}", "-rd", f"png={out}",
+                        "-rd", f"lyp={lyp}", "-rd", f"w={width_px}", "-r", str(ROOT / "layout" / "png.py")],
+                       capture_output=True, text=True, env=env.sim_env(), timeout=300)
+    if p.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"klayout picture of {cell} failed: {p.stderr[-1500:]}")
+    return out
+
+
 def main(argv=None) -> int:
-    names = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
+    args = argv if argv is not None else sys.argv[1:]
+    pictures = "--no-png" not in args
+    names = [a for a in args if not a.startswith("--")] or list(CELLS)
     for n in names:
         r = CELLS[n]()
         print(f"{n}: {r['gds']} (magic DRC errors: {r['magic_drc']}, {r['seconds']} s)")
+        if n == "ring":
+            L = r["geom"]["drop_lengths"]
+            print(f"  phase routing: track length {r['geom']['track_length']} um each; drops per node: "
+                  + ", ".join(f"{k} {len(v)}x{v[0]}" for k, v in sorted(L.items())))
+        if pictures:
+            print(f"  picture {png(n, ROOT / 'docs' / f'layout_{n}.png')}")
     return 0
 
 

@@ -22,7 +22,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from . import env
-from .paths import BUILD
+from .paths import BUILD, ROOT
 
 VDIR = BUILD / "verify"
 
@@ -45,7 +45,7 @@ def rdb_counts(rdb: Path) -> dict[str, int]:
     return dict(c)
 
 
-def drc(gds: Path, cell: str, run_dir: Path | None = None) -> dict:
+def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = ()) -> dict:
     run_dir = run_dir or VDIR / cell / "drc"
     if run_dir.exists():
         for f in run_dir.glob("*"):
@@ -53,7 +53,7 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
-                        f"--run_dir={run_dir}", "--no_density"],
+                        f"--run_dir={run_dir}", "--no_density", *[f"--table={t}" for t in tables]],
                        capture_output=True, text=True, env=env.sim_env())
     (run_dir / "run.txt").write_text(p.stdout + p.stderr)
     rdbs = sorted(run_dir.glob("*.lyrdb"))
@@ -175,6 +175,27 @@ def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
             "verdict": verdict, "fingers": fingers}
 
 
+def klayout_script(script: str, **params) -> str:
+    """Run a committed layout/<script> in KLayout batch mode (pya); return its stdout."""
+    cmd = ["klayout", "-b"]
+    for k, v in params.items():
+        cmd += ["-rd", f"{k}={v}"]
+    cmd += ["-r", str(ROOT / "layout" / script)]
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env.sim_env(), timeout=300)
+    if p.returncode != 0:
+        raise RuntimeError(f"klayout {script} failed: {p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return p.stdout
+
+
+def phase_routing(gds: Path, cell: str = "ring") -> dict:
+    """Measure each phase node's routing in the ring's top cell from the GDS (see
+    layout/phase_routing.py): {net: {track_len, track_w, drops, vias_per_drop, gap_above,
+    gap_below}} in um, so equality is checked, not assumed."""
+    import json
+    out = klayout_script("phase_routing.py", gds=gds, cell=cell)
+    return json.loads(out.strip().splitlines()[-1])
+
+
 def magic_drc_count(cell: str) -> int:
     """Magic's own DRC count, written by the cell script when the layout was generated."""
     log = BUILD / "layout" / f"{cell}.magic.txt"
@@ -211,6 +232,19 @@ def main(argv=None) -> int:
         else:
             r = lvs(gds, cell, _stage_netlist(cell))
             print(f"LVS {cell}: {r['verdict']} ({r['seconds']} s)")
+            if cell == "ring":
+                pr = phase_routing(gds)
+                sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
+                        v["gap_above"], v["gap_below"]) for v in pr.values()}
+                same = len(pr) == 8 and len(sig) == 1
+                v = next(iter(pr.values())) if pr else {}
+                print(f"Phase routing ring: {'MATCHED' if same else 'NOT MATCHED'} over {len(pr)} nodes "
+                      f"(track {v.get('track_len')} um x {v.get('track_w')} um, drops {v.get('drops')} um, "
+                      f"metal3 gaps {v.get('gap_below')}/{v.get('gap_above')} um)")
+                if not same:
+                    for k, x in sorted(pr.items()):
+                        print(f"  {k}: {x}")
+                r["ok"] = r["ok"] and same
         bad += not r["ok"]
     return 1 if bad else 0
 

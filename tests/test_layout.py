@@ -1,0 +1,60 @@
+"""Layout of the stage: kit DRC and LVS clean, and both checks catch planted faults made at
+test time from the real generated layout (a mis-sized transistor; two poly shapes moved
+below minimum spacing).  Also: the ring's phase routing is measured equal for all nodes.
+Runtime about 40 s (DRC 15-18 s, LVS 4-8 s each)."""
+import pytest
+
+from ringvco import layout, verify
+from ringvco.xschem import netlist
+from ringvco.cells import write_all
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    write_all()
+    r = layout.build_stage()
+    r["netlist"] = netlist("stage", lvs=True)
+    r["tmp"] = tmp_path_factory.mktemp("layout")
+    return r
+
+
+def test_stage_drc_clean(stage):
+    r = verify.drc(stage["gds"], "stage")
+    assert r["ok"], r["violations"]
+    assert stage["magic_drc"] == 0
+
+
+def test_stage_lvs_match(stage):
+    r = verify.lvs(stage["gds"], "stage", stage["netlist"])
+    assert r["ok"], r["verdict"]
+    assert r["fingers"] == []
+
+
+def test_lvs_catches_missized_device(stage):
+    bad = stage["tmp"] / "stage_missized.gds"
+    x1 = stage["geom"]["xs"][3]             # column of MN1/MP1 (main inverter of inp)
+    out = verify.klayout_script("plant_fault.py", gds=stage["gds"], out=bad, cell="stage",
+                                fault="size", x=x1, dy=0.1)
+    assert "MISSIZED" in out
+    r = verify.lvs(bad, "stage", stage["netlist"], run_dir=stage["tmp"] / "lvs_bad",
+                   fingers_too=False)
+    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+
+
+def test_drc_catches_poly_spacing(stage):
+    bad = stage["tmp"] / "stage_poly.gds"
+    out = verify.klayout_script("plant_fault.py", gds=stage["gds"], out=bad, cell="stage", fault="poly")
+    assert "-> 0.100 um" in out
+    r = verify.drc(bad, "stage", run_dir=stage["tmp"] / "drc_bad", tables=("gatpoly",))
+    assert not r["ok"]
+    assert "Gat.b" in r["violations"], r["violations"]
+
+
+def test_ring_phase_routing_matched():
+    r = layout.build_ring()
+    pr = verify.phase_routing(r["gds"])
+    assert sorted(pr) == sorted(layout.PHASES)
+    sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
+            v["gap_above"], v["gap_below"]) for v in pr.values()}
+    assert len(sig) == 1, pr
+    assert all(len(v["drops"]) == 3 for v in pr.values())
