@@ -12,7 +12,6 @@ change in design.py therefore moves the wiring with it.
 """
 from __future__ import annotations
 
-import math
 import re
 import subprocess
 import sys

@@ -32,8 +32,13 @@ def _kit_script(kind: str) -> Path:
 
 
 def _python() -> str:
-    """The Python that has klayout, pandas and docopt for the kit scripts."""
-    return os.environ.get("PYTHON_EXE") or sys.executable
+    """The Python that has klayout, pandas and docopt for the kit scripts ($PYTHON_EXE)."""
+    py = os.environ.get("PYTHON_EXE") or sys.executable
+    p = subprocess.run([py, "-c", "import klayout.db, pandas, docopt"], capture_output=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"{py} cannot import klayout, pandas and docopt, which the kit's "
+                           "run_drc.py/run_lvs.py need: set PYTHON_EXE to a Python that has them")
+    return py
 
 
 def rdb_counts(rdb: Path) -> dict[str, int]:

@@ -58,3 +58,13 @@ def test_ring_phase_routing_matched():
             v["gap_above"], v["gap_below"]) for v in pr.values()}
     assert len(sig) == 1, pr
     assert all(len(v["drops"]) == 3 for v in pr.values())
+
+
+def test_finger_count_check_catches_ng(stage):
+    """The kit compare merges fingers (total W only); our finger check must see ng."""
+    bad = stage["tmp"] / "stage_ng6.spice"
+    txt = stage["netlist"].read_text()
+    assert " ng=12 " in txt
+    bad.write_text(txt.replace(" ng=12 ", " ng=6 "))
+    diffs = verify.finger_check(stage["gds"], "stage", bad, stage["tmp"] / "fingers_bad")
+    assert len(diffs) == 1 and "schematic 6 finger(s), layout 12" in diffs[0], diffs

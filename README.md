@@ -28,8 +28,9 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `reports/spec_check.md` | the checker's last report (committed) |
-| `tests/` | pytest: model vs ngspice, checker planted faults, set-up check; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
-| `xschem/`, `sim/`, `layout/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, Magic layout, DRC/LVS/PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
+| `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners; `make layout drc lvs`; see `docs/layout.md` |
+| `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
+| `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
 ## Flow (data flows one way)
 
@@ -71,9 +72,10 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- Core at schematic level only. Phase noise is PENDING: the checker shows it as such and
-  never counts it as passed; the trnoise/Welch method is the next issue. Monte Carlo,
-  layout, extraction and the periphery are not done yet.
+- Core verified at schematic level only (no extracted simulation yet). Phase noise is PENDING: the checker shows it as such and
+  never counts it as passed; the trnoise/Welch method is the next issue. Layout exists
+  for `stage` and `ring` only (DRC and LVS clean, `docs/layout.md`); the other core cells,
+  extraction and the periphery are not done yet.
 - `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
   the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
   noise, area, and the periphery hand figures).
