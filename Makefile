@@ -7,9 +7,10 @@ PYTHON_SYS ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-TOOLS := ngspice xschem magic klayout netgen yosys
+TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean \
+        rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
 MC_RUNS ?= 500
 
 help:           ## list the targets
@@ -62,6 +63,36 @@ check: spec sim ## hold model and schematic results against the table; reports/s
 
 test: spec sim ## the CI check: benches (short, CI corners), then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
+
+# ---- serial trim register (rtl/, digital/trimreg/; docs/trim_register.md)
+REG_GDS := build/treg/orfs/results/ihp-sg13g2/trimreg/base/6_final.gds
+
+rtl-sim: $(STAMP) setup-check   ## trim register: RTL simulation of the self-checking bench (Icarus)
+	$(PY) -m ringvco.trimreg rtl-sim
+
+synth: $(STAMP) setup-check     ## trim register: Yosys onto the kit's sg13g2_stdcell -> build/treg/trimreg_syn.v
+	$(PY) -m ringvco.trimreg synth
+
+gl-sim: synth   ## trim register: the same bench on the synthesised (and, if built, routed) netlist
+	$(PY) -m ringvco.trimreg gl-sim
+
+reg-func: $(STAMP) setup-check  ## trim register: rtl-sim + synth + gl-sim -> REG_FUNC in build/results/treg.csv
+	$(PY) -m ringvco.trimreg func
+
+reg-check: reg-func     ## trim register: hold REG_FUNC against the table; reports/spec_check_treg.md
+	$(PY) -m ringvco.check --source schematic --blocks treg --results build/results/treg.csv --report reports/spec_check_treg.md
+
+$(REG_GDS): rtl/trimreg.v $(wildcard digital/trimreg/*) | $(STAMP)
+	$(PY) -m ringvco.trimreg pnr
+
+reg-pnr: $(REG_GDS)     ## trim register: place and route with OpenROAD-flow-scripts ($$FLOW_HOME) -> build/treg/orfs
+	@echo "routed macro: $(REG_GDS)"
+
+reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck, no density) on the routed GDS
+	$(PY) -m ringvco.trimreg drc
+
+reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
+	$(PY) -m ringvco.trimreg lvs
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

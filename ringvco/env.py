@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 PDK = "ihp-sg13g2"
-TOOLS = ("ngspice", "xschem", "magic", "klayout", "netgen", "yosys")
+TOOLS = ("ngspice", "xschem", "magic", "klayout", "netgen", "yosys", "iverilog", "vvp")
 
 
 class SetupError(RuntimeError):

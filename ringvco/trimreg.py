@@ -1,0 +1,312 @@
+"""Serial trim register (rtl/trimreg.v): simulation, synthesis, PnR, DRC, LVS.
+
+    python -m ringvco.trimreg rtl-sim | synth | gl-sim | pnr | drc | lvs | func
+
+rtl-sim  Icarus Verilog, RTL + self-checking bench rtl/tb_trimreg.v
+synth    Yosys onto sg13g2_stdcell (kit liberty, by reference) -> build/treg/trimreg_syn.v
+gl-sim   the same bench on the synthesised netlist (kit cell Verilog models, by reference);
+         after `pnr` also on the routed netlist 6_final.v
+pnr      OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2 platform, kit cell views by
+         reference; digital/trimreg/config.mk) -> build/treg/orfs/...
+drc      kit KLayout deck run_drc.py (full deck, density off: a macro, not a tile)
+lvs      kit KLayout deck run_lvs.py against the routed netlist (decaps and fillers
+         included); the deck exits 0 on mismatch, so the verdict is read from its log
+func     rtl-sim + synth + gl-sim, then writes REG_FUNC to build/results/treg.csv
+
+Every step prints one verdict line, appends its wall time to build/treg/timings.csv and
+exits 1 when it fails.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import env
+from .paths import BUILD, RESULTS, ROOT
+
+RTL = ROOT / "rtl" / "trimreg.v"
+TB = ROOT / "rtl" / "tb_trimreg.v"
+TOP = "trimreg"
+CFG_DIR = ROOT / "digital" / "trimreg"
+OUT = BUILD / "treg"
+ORFS_WORK = OUT / "orfs"
+ORFS_RES = ORFS_WORK / "results" / "ihp-sg13g2" / TOP / "base"
+SYN_NETLIST = OUT / "trimreg_syn.v"
+TIMINGS = OUT / "timings.csv"
+PASS_RE = re.compile(r"^TB RESULT: PASS (\d+) checks", re.M)
+CORES = 2          # at most two cores for the PnR and the decks
+
+
+class StepError(RuntimeError):
+    pass
+
+
+def kit_sc() -> Path:
+    return env.kit_dir() / "libs.ref" / "sg13g2_stdcell"
+
+
+def liberty() -> Path:
+    return kit_sc() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def cell_models() -> list[Path]:
+    v = kit_sc() / "verilog"
+    return [v / "sg13g2_stdcell.v", v / "sg13g2_udp.v"]
+
+
+def _cpus():
+    """Two CPUs of this process's affinity set (the PnR and the decks stay on them)."""
+    cpus = sorted(os.sched_getaffinity(0))[:CORES]
+    return lambda: os.sched_setaffinity(0, cpus)
+
+
+def _run(args, log: Path, cwd=None, extra_env=None, limit=False):
+    log.parent.mkdir(parents=True, exist_ok=True)
+    e = env.sim_env()
+    e.update(extra_env or {})
+    with open(log, "w") as fh:
+        p = subprocess.run([str(a) for a in args], cwd=cwd, env=e, stdout=fh,
+                           stderr=subprocess.STDOUT, text=True,
+                           preexec_fn=_cpus() if limit else None)
+    return p.returncode, log.read_text(errors="replace")
+
+
+def record(step: str, seconds: float, verdict: str):
+    OUT.mkdir(parents=True, exist_ok=True)
+    new = not TIMINGS.is_file()
+    with open(TIMINGS, "a", newline="") as fh:
+        w = csv.writer(fh)
+        if new:
+            w.writerow(["step", "seconds", "verdict", "date"])
+        w.writerow([step, f"{seconds:.1f}", verdict, time.strftime("%Y-%m-%d %H:%M")])
+
+
+# ---------------------------------------------------------------- simulation
+def simulate(sources, tag: str, gate_level: bool) -> tuple[bool, str]:
+    """Compile and run the bench with Icarus; True when the bench prints its PASS line."""
+    d = OUT / "sim" / tag
+    d.mkdir(parents=True, exist_ok=True)
+    vvp = d / "tb.vvp"
+    models = cell_models() if gate_level else []
+    rc, txt = _run(["iverilog", "-g2005", "-o", vvp, *sources, TB, *models], d / "compile.log")
+    if rc != 0 or not vvp.is_file():
+        return False, f"iverilog failed (log {d / 'compile.log'})"
+    rc, txt = _run(["vvp", "-n", vvp], d / "sim.log", cwd=d)
+    m = PASS_RE.search(txt)
+    last = [l for l in txt.splitlines() if l.startswith("TB RESULT")]
+    if rc != 0 or not m or "FAIL " in txt:
+        return False, (last[-1] if last else f"no result line (log {d / 'sim.log'})")
+    return True, last[-1]
+
+
+# ---------------------------------------------------------------- synthesis
+def synthesize(rtl: Path = RTL, out: Path = SYN_NETLIST) -> Path:
+    lib = liberty()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    stat = out.with_suffix(".stat.txt")
+    script = (f"read_verilog {rtl}; synth -top {TOP} -flatten; dfflibmap -liberty {lib}; "
+              f"abc -liberty {lib}; opt_clean -purge; "
+              f"hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; "
+              f"opt_clean -purge; tee -q -o {stat} stat -liberty {lib}; "
+              f"write_verilog -noattr -noexpr -nohex -nodec {out}")
+    rc, txt = _run(["yosys", "-q", "-p", script], out.with_suffix(".yosys.log"))
+    if rc != 0 or not out.is_file():
+        raise StepError(f"yosys failed (log {out.with_suffix('.yosys.log')})")
+    net = out.read_text()
+    generic = sorted(set(re.findall(r"^\s*(\\?\$_\w+)", net, re.M)))
+    if generic:
+        raise StepError(f"unmapped generic cells left in {out}: {generic}")
+    cells = re.findall(r"^\s*(sg13g2_\w+)\s", net, re.M)
+    if not cells:
+        raise StepError(f"no sg13g2 cell in {out}")
+    return out
+
+
+def plant_netlist_fault(src: Path, dst: Path) -> str:
+    """Planted fault: swap the D connections of the first two flip-flops whose D nets
+    differ (two wires crossed in the netlist). Returns a description."""
+    net = src.read_text()
+    flops = list(re.finditer(r"sg13g2_df\w+\s+(\S+)\s*\((.*?)\);", net, re.S))
+    pairs = [(f, re.search(r"\.D\(([^)]*)\)", f.group(2))) for f in flops]
+    pairs = [(f, d) for f, d in pairs if d]
+    for i in range(len(pairs)):
+        for j in range(i + 1, len(pairs)):
+            (fa, da), (fb, db) = pairs[i], pairs[j]
+            if da.group(1) != db.group(1):
+                a0, b0 = fa.start(2) + da.start(1), fb.start(2) + db.start(1)
+                a1, b1 = a0 + len(da.group(1)), b0 + len(db.group(1))
+                out = net[:a0] + db.group(1) + net[a1:b0] + da.group(1) + net[b1:]
+                dst.write_text(out)
+                return f"D of {fa.group(1)} ({da.group(1)}) swapped with D of {fb.group(1)} ({db.group(1)})"
+    raise StepError("no two flip-flops with different D nets")
+
+
+# ---------------------------------------------------------------- place and route
+def flow_home() -> Path:
+    fh = os.environ.get("FLOW_HOME", "")
+    if not fh or not (Path(fh) / "platforms" / "ihp-sg13g2").is_dir():
+        raise StepError("FLOW_HOME must point at OpenROAD-flow-scripts' flow/ directory "
+                        "(with platforms/ihp-sg13g2)")
+    return Path(fh)
+
+
+def pnr() -> Path:
+    fh = flow_home()
+    if ORFS_WORK.exists():
+        shutil.rmtree(ORFS_WORK)
+    ORFS_WORK.mkdir(parents=True)
+    args = ["make", "-C", fh, f"DESIGN_CONFIG={CFG_DIR / 'config.mk'}", f"REPO={ROOT}",
+            f"WORK_HOME={ORFS_WORK}", f"NUM_CORES={CORES}", "finish"]
+    rc, txt = _run(args, ORFS_WORK / "flow.log", limit=True)
+    gds = ORFS_RES / "6_final.gds"
+    if rc != 0 or not gds.is_file():
+        raise StepError(f"ORFS failed (log {ORFS_WORK / 'flow.log'})")
+    return gds
+
+
+def macro_summary() -> str:
+    """Die size, cell count and worst slack of the routed macro (from ORFS outputs)."""
+    out = []
+    d = re.search(r"DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", (ORFS_RES / "6_final.def").read_text())
+    if d:
+        x0, y0, x1, y1 = (int(v) / 1000 for v in d.groups())
+        out.append(f"die {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    rpt = ORFS_WORK / "reports" / "ihp-sg13g2" / TOP / "base" / "6_finish.rpt"
+    if rpt.is_file():
+        m = re.search(r"worst slack max ([-\d.]+)", rpt.read_text())
+        if m:
+            out.append(f"worst setup slack {m.group(1)} ns")
+    return ", ".join(out)
+
+
+# ---------------------------------------------------------------- DRC / LVS
+def _gds() -> Path:
+    gds = ORFS_RES / "6_final.gds"
+    if not gds.is_file():
+        raise StepError(f"{gds} missing: run `make reg-pnr` first")
+    return gds
+
+
+def _python_klayout() -> str:
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+def drc(gds: Path | None = None, run_dir: Path = OUT / "drc") -> tuple[bool, str]:
+    gds = gds or _gds()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    rc, txt = _run([_python_klayout(), deck, f"--path={gds}", f"--topcell={TOP}",
+                    f"--run_dir={run_dir}", "--no_density"], run_dir.parent / "drc.log", limit=True)
+    # verdict: the markers in every report database the deck wrote, and its exit code
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    n = sum(f.read_text(errors="replace").count("<item>") for f in dbs)
+    ok = rc == 0 and dbs and n == 0 and "DRC Check Passed" in txt
+    return bool(ok), (f"{n} violation marker(s) in {len(dbs)} report(s), deck exit {rc}" if dbs
+                      else f"no DRC report written (log {run_dir.parent / 'drc.log'})")
+
+
+def lvs_schematic(run_dir: Path) -> Path:
+    """Routed netlist as CDL (every placed instance, decaps/fillers included) + kit CDL."""
+    masters = kit_sc() / "cdl" / "sg13g2_stdcell.cdl"
+    top = run_dir / "top.cdl"
+    rc, _ = _run(["openroad", "-no_init", "-exit", CFG_DIR / "cdl.tcl"], run_dir / "cdl.log",
+                 extra_env=dict(ODB=str(ORFS_RES / "6_final.odb"), CDL_MASTERS=str(masters),
+                                CDL_OUT=str(top)))
+    if rc != 0 or not top.is_file():
+        raise StepError(f"write_cdl failed (log {run_dir / 'cdl.log'})")
+    cdl = run_dir / f"{TOP}.cdl"
+    cdl.write_text(top.read_text() + "\n" + masters.read_text())
+    return cdl
+
+
+def lvs(gds: Path | None = None, cdl: Path | None = None,
+        run_dir: Path = OUT / "lvs") -> tuple[bool, str]:
+    gds = gds or _gds()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cdl = cdl or lvs_schematic(run_dir)
+    deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    rc, txt = _run([_python_klayout(), deck, f"--layout={gds}", f"--netlist={cdl}",
+                    f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"],
+                   run_dir / "run.log", limit=True)
+    m = re.search(r"Outcome\s*\|\s*Comparison mode: (PASS|FAIL)[^|]*", txt)
+    verdict = m.group(0).split(":", 1)[1].strip() if m else "no outcome line"
+    # the deck exits 0 on a mismatch: only its PASS outcome counts
+    return bool(m and m.group(1) == "PASS" and rc == 0), verdict
+
+
+# ---------------------------------------------------------------- results for the checker
+def write_result(rtl_ok: bool, gl_ok: bool, path: Path = RESULTS / "treg.csv"):
+    """REG_FUNC (source schematic, corner '-'): 1 when RTL and gate-level benches pass."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["id", "corner", "source", "value"])
+        w.writerow(["REG_FUNC", "-", "schematic", 1 if (rtl_ok and gl_ok) else 0])
+    return path
+
+
+# ---------------------------------------------------------------- CLI
+def _step(name, fn):
+    t0 = time.time()
+    try:
+        ok, msg = fn()
+    except StepError as e:
+        ok, msg = False, str(e)
+    dt = time.time() - t0
+    record(name, dt, "PASS" if ok else "FAIL")
+    print(f"{'PASS' if ok else 'FAIL'} {name}: {msg} ({dt:.1f} s)")
+    return ok
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=["rtl-sim", "synth", "gl-sim", "pnr", "drc", "lvs", "func"])
+    a = ap.parse_args(argv)
+
+    def rtl_sim():
+        return simulate([RTL], "rtl", False)
+
+    def synth():
+        n = synthesize()
+        area = re.search(r"Chip area for module .*?: ([\d.]+)", n.with_suffix(".stat.txt").read_text())
+        return True, f"{n.relative_to(ROOT)}" + (f", cell area {float(area.group(1)):.0f} um2" if area else "")
+
+    def gl_sim():
+        if not SYN_NETLIST.is_file():
+            raise StepError(f"{SYN_NETLIST} missing: run `make synth` first")
+        ok, msg = simulate([SYN_NETLIST], "gl", True)
+        msg = f"synthesised netlist: {msg}"
+        routed = ORFS_RES / "6_final.v"
+        if routed.is_file() and routed.stat().st_mtime >= RTL.stat().st_mtime:
+            ok2, msg2 = simulate([routed], "gl_routed", True)
+            ok, msg = ok and ok2, f"{msg}; routed netlist 6_final.v: {msg2}"
+        return ok, msg
+
+    def do_pnr():
+        pnr()
+        return True, f"{ORFS_RES.relative_to(ROOT)}/6_final.gds, {macro_summary()}"
+
+    steps = {"rtl-sim": rtl_sim, "synth": synth, "gl-sim": gl_sim, "pnr": do_pnr,
+             "drc": lambda: drc(), "lvs": lambda: lvs()}
+    if a.step == "func":
+        r = _step("rtl-sim", rtl_sim)
+        s = _step("synth", synth)
+        g = s and _step("gl-sim", gl_sim)
+        p = write_result(r, g)
+        print(f"REG_FUNC = {1 if (r and g) else 0} -> {p.relative_to(ROOT)}")
+        return 0 if (r and g) else 1
+    return 0 if _step(a.step, steps[a.step]) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+"""Serial trim register: RTL and gate-level benches pass, planted faults are caught,
+and REG_FUNC is written so the spec checker reads it.
+
+Fast (a few seconds): Icarus + Yosys only. The routed-macro checks (DRC/LVS, with a
+planted LVS fault) run only when `make reg-pnr` has built the macro; they are make
+targets, not CI (PnR ~80 s, DRC ~30 s, LVS ~6 s on 2 cores).
+"""
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from ringvco import trimreg as T
+
+FAULTS = ROOT / "build" / "treg" / "faults"
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return T.synthesize(T.RTL, FAULTS.parent / "test_syn.v")
+
+
+def test_rtl_bench_passes():
+    ok, msg = T.simulate([T.RTL], "test_rtl", gate_level=False)
+    assert ok, msg
+
+
+def test_synthesis_uses_only_kit_cells(netlist):
+    import re
+    cells = set(re.findall(r"^\s*(sg13g2_\w+)\s", netlist.read_text(), re.M))
+    lib = T.liberty()
+    assert str(lib).startswith(str(T.env.kit_dir())), "liberty must come from the kit"
+    libtext = lib.read_text()
+    missing = [c for c in cells if f"cell ({c})" not in libtext and f'cell ("{c}")' not in libtext]
+    assert cells and not missing, missing
+    assert any(c.startswith("sg13g2_df") for c in cells), "no flip-flop mapped"
+
+
+def test_gate_level_bench_passes(netlist):
+    ok, msg = T.simulate([netlist], "test_gl", gate_level=True)
+    assert ok, msg
+
+
+def test_planted_rtl_fault_latch_strobe_ignored():
+    """Shadow register clocked by sclk instead of the sen load strobe: the trim would
+    move while a frame is shifted. The bench must fail."""
+    FAULTS.mkdir(parents=True, exist_ok=True)
+    src = T.RTL.read_text()
+    old = "always @(negedge sen or negedge rst_n)"
+    assert src.count(old) == 1, "fault site not found in rtl/trimreg.v"
+    bad = FAULTS / "trimreg_no_strobe.v"
+    bad.write_text(src.replace(old, "always @(posedge sclk or negedge rst_n)"))
+    ok, msg = T.simulate([bad], "fault_rtl", gate_level=False)
+    assert not ok, f"planted RTL fault not caught: {msg}"
+    assert "FAIL" in msg
+
+
+def test_planted_netlist_fault_crossed_wires(netlist):
+    """Two flip-flop D inputs swapped in the synthesised netlist: the bench must fail."""
+    FAULTS.mkdir(parents=True, exist_ok=True)
+    bad = FAULTS / "trimreg_syn_crossed.v"
+    what = T.plant_netlist_fault(netlist, bad)
+    assert bad.read_text() != netlist.read_text()
+    ok, msg = T.simulate([bad], "fault_gl", gate_level=True)
+    assert not ok, f"planted netlist fault ({what}) not caught: {msg}"
+
+
+def _check(results):
+    return subprocess.run([sys.executable, "-m", "ringvco.check", "--source", "schematic",
+                           "--blocks", "treg", "--results", str(results),
+                           "--report", str(results.with_suffix(".md"))],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_reg_func_result_is_read_by_the_checker(tmp_path):
+    good = T.write_result(True, True, tmp_path / "treg.csv")
+    p = _check(good)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "PASS    REG_FUNC" in p.stdout
+    bad = T.write_result(True, False, tmp_path / "treg_bad.csv")
+    p = _check(bad)
+    assert p.returncode == 1 and "FAIL    REG_FUNC" in p.stdout, p.stdout
+
+
+routed = pytest.mark.skipif(not (T.ORFS_RES / "6_final.gds").is_file(),
+                            reason="routed macro not built (make reg-pnr); DRC/LVS are make targets")
+
+
+@routed
+def test_routed_macro_lvs_passes_and_planted_short_fails():
+    run = FAULTS / "lvs_good"
+    ok, msg = T.lvs(run_dir=run)
+    assert ok, msg
+    # planted fault: one instance's output tied to VSS in the schematic netlist
+    cdl = (run / f"{T.TOP}.cdl").read_text().splitlines()
+    for i, line in enumerate(cdl):
+        if line.startswith("X") and line.rstrip().endswith("sg13g2_inv_1"):
+            f = line.split()
+            f[1] = "VSS"        # inv_1 pins: Y A VDD VSS
+            cdl[i] = " ".join(f)
+            break
+    else:
+        pytest.fail("no sg13g2_inv_1 instance in the routed netlist")
+    bad = FAULTS / "trimreg_short.cdl"
+    bad.write_text("\n".join(cdl) + "\n")
+    ok, msg = T.lvs(cdl=bad, run_dir=FAULTS / "lvs_bad")
+    assert not ok, f"planted LVS fault not caught: {msg}"
