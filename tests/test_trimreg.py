@@ -106,3 +106,19 @@ def test_routed_macro_lvs_passes_and_planted_short_fails():
     bad.write_text("\n".join(cdl) + "\n")
     ok, msg = T.lvs(cdl=bad, run_dir=FAULTS / "lvs_bad")
     assert not ok, f"planted LVS fault not caught: {msg}"
+
+
+@routed
+def test_routed_macro_drc_passes_and_planted_width_fails():
+    ok, msg = T.drc(run_dir=FAULTS / "drc_good")
+    assert ok, msg
+    # planted fault: a 0.10 um Metal1 square (below the minimum width) in the macro's corner
+    bad = FAULTS / "trimreg_m1_width.gds"
+    script = (f"import klayout.db as db\n"
+              f"ly = db.Layout(); ly.read({str(T.ORFS_RES / '6_final.gds')!r})\n"
+              f"top = ly.cell({T.TOP!r}); l = ly.layer(8, 0)\n"
+              f"top.shapes(l).insert(db.DBox(0.3, 0.3, 0.4, 0.4))\n"
+              f"ly.write({str(bad)!r})\n")
+    subprocess.run([T._python_klayout(), "-c", script], check=True)
+    ok, msg = T.drc(gds=bad, run_dir=FAULTS / "drc_bad")
+    assert not ok, f"planted DRC fault not caught: {msg}"

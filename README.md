@@ -13,7 +13,7 @@ make test    # the CI check (.ci/run calls exactly this); ends with "N passed, N
 ```
 
 `make help` lists every target. Needs on PATH: ngspice, xschem, magic, klayout, netgen,
-yosys; and `PDK_ROOT` pointing at a directory holding `ihp-sg13g2`. The Makefile sets
+yosys, iverilog/vvp; and `PDK_ROOT` pointing at a directory holding `ihp-sg13g2`. The Makefile sets
 `PDK=ihp-sg13g2` itself (these machines default to sky130A) and stops with a message naming
 whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 `requirements.txt` and installed into `.venv` by `make`.
@@ -27,9 +27,19 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `faults` (planted faults), `brief` (brief targets), `spec` (table writer), `check` (spec checker), `report`, `plots` |
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
+| `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
 | `reports/spec_check.md` | the checker's last report (committed) |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `layout/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, Magic layout, DRC/LVS/PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
+
+## Serial trim register
+
+`make rtl-sim`, `make synth`, `make gl-sim` (Icarus + Yosys onto the kit's sg13g2_stdcell,
+by reference; under a second), `make reg-func` / `make reg-check` (writes and checks
+`REG_FUNC` from `build/results/treg.csv`). The routed macro needs OpenROAD and
+OpenROAD-flow-scripts (`FLOW_HOME` = its `flow/` directory): `make reg-pnr` (~1 min),
+`make reg-drc` (~25 s), `make reg-lvs` (~5 s); not part of `make test`. Details and the
+measured times: `docs/trim_register.md`.
 
 ## Flow (data flows one way)
 
@@ -64,6 +74,8 @@ full runs.
 | KLayout | 0.30 | 0.30.8 |
 | netgen | - | 1.5.321 |
 | Yosys | - | 0.69 |
+| Icarus Verilog | - | 13.0 |
+| OpenROAD-flow-scripts | - | as installed in `$FLOW_HOME` (ihp-sg13g2 platform; kit cell views used instead of the platform's copies) |
 | IHP SG13G2 kit | - | ihp-sg13g2 0.3.0 as installed in `$PDK_ROOT` |
 | Python | 3.11 | 3.11.7; numpy 2.2.6, scipy 1.15.3, pandas 2.2.3, matplotlib 3.10.3, pytest 8.3.5 |
 
