@@ -16,7 +16,7 @@ MC_RUNS ?= 500
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
-all: check      ## set up, model, table, schematics, benches, spec check (default)
+all: check reg-check    ## set up, model, table, schematics, benches, spec check, trim register check (default)
 
 $(STAMP): requirements.txt
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python >= 3.11 needed"' \
@@ -85,10 +85,10 @@ reg-check: reg-func     ## trim register: hold REG_FUNC against the table; repor
 $(REG_GDS): rtl/trimreg.v $(wildcard digital/trimreg/*) | $(STAMP)
 	$(PY) -m ringvco.trimreg pnr
 
-reg-pnr: $(REG_GDS)     ## trim register: place and route with OpenROAD-flow-scripts ($$FLOW_HOME) -> build/treg/orfs
+reg-pnr: $(REG_GDS)     ## trim register: place and route with OpenROAD-flow-scripts (FLOW_HOME) -> build/treg/orfs
 	@echo "routed macro: $(REG_GDS)"
 
-reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck, no density) on the routed GDS
+reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck + antenna, no density) on the routed GDS
 	$(PY) -m ringvco.trimreg drc
 
 reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
