@@ -1,9 +1,9 @@
 """Serial trim register: RTL and gate-level benches pass, planted faults are caught,
 and REG_FUNC is written so the spec checker reads it.
 
-Fast (a few seconds): Icarus + Yosys only. The routed-macro checks (DRC/LVS, with a
-planted LVS fault) run only when `make reg-pnr` has built the macro; they are make
-targets, not CI (PnR ~80 s, DRC ~30 s, LVS ~6 s on 2 cores).
+RTL/gate level: a few seconds (Icarus + Yosys). The routed-macro checks (DRC/LVS with
+planted faults) need the macro of `make reg-pnr`, which `make test` builds first
+(PnR ~80 s, DRC ~30 s, LVS ~6 s on 2 cores); a missing macro fails, it is not skipped.
 """
 import subprocess
 import sys
@@ -83,8 +83,14 @@ def test_reg_func_result_is_read_by_the_checker(tmp_path):
     assert p.returncode == 1 and "FAIL    REG_FUNC" in p.stdout, p.stdout
 
 
-routed = pytest.mark.skipif(not (T.ORFS_RES / "6_final.gds").is_file(),
-                            reason="routed macro not built (make reg-pnr); DRC/LVS are make targets")
+@pytest.fixture(autouse=False)
+def _routed_macro():
+    # `make test` builds the macro first (reg-pnr); a missing macro is a failure, not a skip
+    gds = T.ORFS_RES / "6_final.gds"
+    assert gds.is_file(), f"routed macro {gds} not built: run `make reg-pnr` (make test does)"
+
+
+routed = pytest.mark.usefixtures("_routed_macro")
 
 
 @routed
