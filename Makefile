@@ -9,7 +9,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc check test clean
 MC_RUNS ?= 500
 
 help:           ## list the targets
@@ -51,6 +51,12 @@ sim: netlist    ## core benches, short form, CI corners -> build/results/schemat
 
 sim-full: netlist       ## core benches, full form (7 Vtune points), every corner
 	$(PY) -m ringvco.benches --corners full --form full
+
+pn-short: sim   ## phase noise, short form, CI corners -> build/results/schematic_pn.csv
+	$(PY) -m ringvco.pnbench --corners ci --form short
+
+pn: sim         ## phase noise, full form (long records, Welch + jitter, mapping check), CI corners
+	$(PY) -m ringvco.pnbench --corners ci --form full --out build/results/schematic_pn_full.csv
 
 mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/results/mc.csv + histogram
 	$(PY) -m ringvco.mc --runs $(MC_RUNS) --corners tt,ss --plot
