@@ -486,7 +486,7 @@ def sens_netlist(dut: Path, dv: float, out: Path):
 
 def deck_sens(c, dut, code, vt, extra="", t_set=25e-9, t_meas=10e-9):
     s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {vt:.4f}") + KICK.format(v=0.7 * c.vdd)
-    return s + extra + (f".control\n{CONTROL_HEAD}tran 2p {t_set + t_meas:.4g} {t_set:.4g}\n"
+    return s + extra + (f".control\n{CONTROL_HEAD}tran 5p {t_set + t_meas:.4g} {t_set:.4g}\n"
                         f"let d1 = v(p1)-v(n1)\nlinearize\nwrdata f.txt d1\n.endc\n.end\n")
 
 
@@ -617,6 +617,10 @@ def run(corner_sel="ci", form="short", out=RESULTS / "schematic_pn.csv", tag="",
     summ = summary(m, results, form, time.time() - t0, t_map)
     (RESULTS / f"pn_{form}{tag}.json").write_text(json.dumps(summ, indent=1))
     print_summary(summ)
+    try:
+        plot(RESULTS / f"pn_{form}{tag}.json", BUILD / "pn" / f"phase_noise_{form}{tag}.png")
+    except Exception as e:          # a plot problem must not hide the numbers
+        print(f"WARNING plot: {e}", file=sys.stderr)
     return summ
 
 
@@ -666,16 +670,64 @@ def print_summary(s):
             print(f"   linearity: spread of L-20logK over K: {r['lin_spread_db']}")
 
 
+def L_curve(rc, f):
+    """Composite L(f) [dBc/Hz] of one corner from a summary: white-device part along f^-2
+    from the transient (jitter conversion) plus the quasi-static terms at each f."""
+    e = rc["est"][str(rc.get("k_main", 1.0))] if str(rc.get("k_main", 1.0)) in rc["est"] else \
+        next(iter(rc["est"].values()))
+    lw = e["L_jitter"] - 20 * np.log10(f / F_OFF)
+    qs = np.array([L_quasistatic(dict(classes=rc["classes"], vbp=rc["vbp"]), x)[0] for x in f])
+    return 10 * np.log10(10 ** (lw / 10) + 10 ** (qs / 10)), lw, qs, e
+
+
+def fom(L, f0, p_w, df=F_OFF):
+    return float(-L + 20 * np.log10(f0 / df) - 10 * np.log10(p_w / 1e-3))
+
+
+def plot(summary_json=RESULTS / "pn_short.json", png=DOCS / "phase_noise.png"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    s = json.loads(Path(summary_json).read_text())
+    f = np.logspace(4, 8.5, 91)
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for (c, rc), col in zip(s["corners"].items(), ("k", "b", "r", "g", "m")):
+        tot, lw, qs, e = L_curve(rc, f)
+        ax.semilogx(f, tot, col + "-", label=f"{c}: total")
+        ax.semilogx(f, lw, col + ":", lw=1, label=f"{c}: white device noise (transient)")
+        ax.semilogx(f, qs, col + "--", lw=1, label=f"{c}: flicker + bias (quasi-static)")
+        fw, Lw = np.array(e["f"]), np.array(e["L"])
+        m = (fw > 0) & (fw <= 10 ** 8.5)
+        if m.any():
+            ax.semilogx(fw[m], Lw[m], col + ".", ms=4)
+    ax.axhline(-85, color="gray", lw=0.8)
+    ax.axvline(F_OFF, color="gray", lw=0.8)
+    ax.text(1.1e4, -84, "spec -85 dBc/Hz at 1 MHz", fontsize=8, color="gray")
+    ax.set_xlabel("offset [Hz]")
+    ax.set_ylabel("L(f) [dBc/Hz]")
+    ax.set_title(f"Ring VCO core, schematic, 2.44 GHz ({s['form']} form)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, ncol=1)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=120)
+    return png
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="ci")
     ap.add_argument("--form", default="short", choices=list(FORMS))
     ap.add_argument("--map-only", action="store_true")
+    ap.add_argument("--plot", action="store_true", help="only redraw docs/phase_noise.png from the json")
     ap.add_argument("--dt", type=float, help="override the form's step (= trnoise NT)")
     ap.add_argument("--t-rec", type=float, help="override the record length [s]")
     ap.add_argument("--tag", default="", help="suffix of run names and of the json summary")
     ap.add_argument("--out", default=str(RESULTS / "schematic_pn.csv"))
     a = ap.parse_args(argv)
+    if a.plot:
+        print(plot(RESULTS / f"pn_{a.form}{a.tag}.json"))
+        return 0
     if a.map_only:
         m = noise_map(C.names(a.corners), a.form)
         for c, r in m.items():

@@ -71,8 +71,10 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- Core at schematic level only. Phase noise is PENDING: the checker shows it as such and
-  never counts it as passed; the trnoise/Welch method is the next issue. Monte Carlo,
+- Core at schematic level only. Phase noise is still PENDING in the checker (it is never
+  counted as passed). `make pn-short` (ringvco.pnbench, docs/phase_noise.md) measures
+  L(1 MHz) of about -62 dBc/Hz at tt/ss/ff, 23 dB over the limit, dominated by the noise of
+  the ring bias vbp. The full-form cross-check (`make pn`) has not been run yet. Monte Carlo,
   layout, extraction and the periphery are not done yet.
 - `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
   the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
