@@ -318,8 +318,11 @@ def verify_psd(d: Path, f_nz, s_nz, nperseg=2 ** 14):
         m = (f >= lo) & (f < hi)
         mn = (f_nz >= lo) & (f_nz < hi)
         ref = np.mean(np.interp(f[m], f_nz, s_nz))
+        # statistical spread of the band mean: dof ~ 2 B T (Hann, 50 % overlap)
+        dof = 2 * (hi - lo) * (t[-1] - t[0])
         out.append(dict(band=(lo, hi), welch=float(np.mean(s[m])), noise=float(ref),
-                        diff_db=float(10 * np.log10(np.mean(s[m]) / ref)), bins=int(m.sum())))
+                        diff_db=float(10 * np.log10(np.mean(s[m]) / ref)), bins=int(m.sum()),
+                        sigma_db=float(10 / np.log(10) * np.sqrt(2 / dof))))
     return out
 
 

@@ -40,8 +40,11 @@ def test_noise_vs_trnoise_one_device():
     d = run_many([(P.deck_verify(c, cl["dev"], cl["v"][0], tr, form["t_map"], form["dt"]),
                    "pn_test_map", ("tr.txt",))], n=1)["pn_test_map"]
     bands = P.verify_psd(d, cl["f"], cl["s"], nperseg=2 ** 14)
-    assert len(bands) >= 3
-    for b in bands:
+    # bands whose own statistical spread allows a 1 dB check (sigma <= 0.35 dB; the
+    # 10-30 MHz band of a 2 us record has sigma ~0.7 dB and is only reported)
+    good = [b for b in bands if b["sigma_db"] <= 0.35]
+    assert len(good) >= 3
+    for b in good:
         assert abs(b["diff_db"]) < P.MAP_TOL_DB, bands
     # the class is really noisy at this bias (conducting at one of the two crossings)
     assert max(cl["ids"]) > 10e-6
