@@ -84,10 +84,12 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- Core verified at schematic level only (no extracted simulation yet). Phase noise is PENDING: the checker shows it as such and
-  never counts it as passed; the trnoise/Welch method is the next issue. Layout exists
-  for `stage` and `ring` only (DRC and LVS clean, `docs/layout.md`); the other core cells,
-  extraction and the periphery are not done yet.
+- Core verified at schematic level only (no extracted simulation yet). Layout exists for
+  `stage` and `ring` only (DRC and LVS clean, `docs/layout.md`).
+- Phase noise is still PENDING in the checker (it is never counted as passed).
+  `make pn-short` (ringvco.pnbench, docs/phase_noise.md) measures L(1 MHz) of about
+  -62 dBc/Hz at tt/ss/ff, 23 dB over the limit, dominated by the noise of the ring bias vbp.
+  The full-form cross-check (`make pn`) has not been run yet.
 - `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
   the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
   noise, area, and the periphery hand figures).
