@@ -26,9 +26,19 @@ proc device {kind args} {
     return [magic::gencell_makecell sg13g2::$kind {*}$args]
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orient 0}} {
     select clear
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {$orient == 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
     identify $name
     select clear
+}
+
+# net name label without a port (names an internal net for the extraction)
+proc netlabel {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
 }

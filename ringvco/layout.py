@@ -181,8 +181,9 @@ class Cell:
     def pin(self, name, layer, x1, y1, x2, y2):
         self.lines.append(f"pin {name} {layer} {g(x1)} {g(y1)} {g(x2)} {g(y2)}")
 
-    def place(self, dev: Dev, name: str, x: float, y: float):
-        self.lines.append(f"place $dev({dev.key}) {name} {g(x)} {g(y)}")
+    def place(self, dev: Dev, name: str, x: float, y: float, orient: str = "0"):
+        o = "" if orient == "0" else f" {orient}"
+        self.lines.append(f"place $dev({dev.key}) {name} {g(x)} {g(y)}{o}")
 
     def script(self, devs: list[Dev], subcells=()) -> str:
         head = [f"source {LIB_TCL}", "drc off"]
@@ -193,7 +194,7 @@ class Cell:
         head += [f"load {self.name}", "select clear"]
         tail = ["select top cell", "drc on", "drc style drc(full)", "drc check", "drc catchup",
                 "set n [drc list count total]", 'puts "MAGIC_DRC_COUNT $n"',
-                "drc listall why", "writeall force", f"load {self.name}",
+                "puts \"MAGIC_DRC_WHY [drc listall why]\"", "writeall force", f"load {self.name}",
                 f"gds write {self.name}.gds", "quit -noprompt"]
         return "\n".join(head + self.lines + tail) + "\n"
 
@@ -518,6 +519,15 @@ def build_ring(name="ring") -> dict:
 
 
 CELLS = {"stage": build_stage, "ring": build_ring}
+
+
+def build_analog(name: str) -> dict:
+    from .alayout import build_cell
+    return build_cell(name)
+
+
+for _n in ("vref", "trimdac", "vtoi", "repbias"):
+    CELLS[_n] = (lambda n=_n: build_analog(n))
 
 
 def png(cell: str, out: Path, width_px: int = 1600) -> Path:

@@ -130,4 +130,26 @@ def netlist(cell: str, lvs: bool = False, outdir: Path | None = None) -> Path:
         raise RuntimeError(f"xschem netlist of {cell} failed (rc={p.returncode}):\n{p.stderr[-1500:]}")
     if "ERROR" in p.stderr or "not found" in p.stderr.lower():
         raise RuntimeError(f"xschem netlist of {cell}: {p.stderr[-1500:]}")
+    if lvs:
+        out.write_text(_lvs_res_values(out.read_text()))
     return out
+
+
+def _lvs_res_values(text: str) -> str:
+    """The kit rhigh symbol's LVS line carries its value as an expr_eng(...) expression,
+    which the kit LVS reader cannot parse (it then takes the expression as the device class
+    and no layout resistor matches).  The reader ignores a poly resistor's value and
+    compares W and L, so the expression is replaced by 0."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    out = []
+    for ln in lines:
+        if ln[:1] in "Rr" and "expr_eng(" in ln and "$SUB=" in ln:
+            a, b = ln.index("expr_eng("), ln.index("$SUB=")
+            ln = ln[:a] + "0 " + ln[b:]
+        out.append(ln)
+    return "\n".join(out) + "\n"

@@ -1,0 +1,544 @@
+"""Layouts of the bias cells (vref, trimdac, vtoi, repbias), sizes from ringvco.design.CORE.
+
+Same flow as the stage (ringvco.layout): kit generators for every device (sg13_lv_nmos,
+sg13_lv_pmos, rhigh), a Magic Tcl script per cell, two Magic runs (geometry read back from
+the generated devices, then placement and wiring).  One floorplan for all four cells, from
+bottom to top:
+
+    resistor row (rhigh, turned horizontal; poly dummy strips above and below)
+    vss rail over a p-substrate tap
+    NMOS row (gate bars on top)
+    routing channel: one metal3 track per net
+    PMOS row (gate bars at the bottom) in one vdd n-well
+    vdd rail over an n-well tap
+
+Wiring rules (the same in every cell): a source/drain column on the row's rail net goes to
+the rail in metal1; every other column gets a via1 at its channel end and a metal2 stub to
+its net's track (via2).  A gate gets a metal1 pad left of the device (or joins the gate bar
+of its left neighbour when both share the gate net and size), via1 and a metal2 stub.
+Resistor heads reach their track through a via stack and a metal4 drop.  Where an NMOS
+stub and a PMOS stub of different nets would meet (same x), the NMOS net's track is put
+below the PMOS net's track; the track order is solved for that (and the PMOS row shifted
+if no order exists).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .design import CORE as D
+from .layout import (Cell, Dev, Geom, M2W, M3W, PAD, build, finger_split, g,
+                     make_geoms, wdraw, OUT)
+
+NM, PM = "sg13_lv_nmos", "sg13_lv_pmos"
+TRACK_PITCH = 0.60    # channel track pitch (stub ends of different nets 0.3 apart)
+STUB_CLEAR = 0.50      # metal2 stubs of different nets closer than this in x must not overlap in y
+
+
+@dataclass
+class Inst:
+    name: str
+    dev: Dev
+    cols: list           # net of each source/drain column, left to right
+    gate: str
+    row: str             # n | p
+
+
+@dataclass
+class Res:
+    name: str
+    l: float
+    p: str
+    m: str
+
+
+def mos(row, name, w, l, s, g_, d, flip=False):
+    kind = NM if row == "n" else PM
+    dev = Dev(kind, wdraw(w), l, 1, "top" if row == "n" else "bot")
+    return Inst(name, dev, [d, s] if flip else [s, d], g_, row)
+
+
+def mos_split(row, name, w_total, l, ng, s, g_, d):
+    """ng fingers as single-finger generator instances, widths as finger_split (the same
+    split as the ring's MSRC, so a replica finger is the same drawn finger)."""
+    out, k = [], 0
+    for nf, wf in finger_split(w_total, ng):
+        for _ in range(nf):
+            out.append(mos(row, f"{name}_{k}", wf, l, s, g_, d, flip=k % 2 == 1))
+            k += 1
+    return out
+
+
+# ---------------------------------------------------------------- cell contents
+def plan_vref():
+    L1 = D["lu"]
+    n = [mos("n", "MS1", 1.0, 0.5, "vss", "s", "vbpr"),
+         mos("n", "MS2", 0.5, 0.5, "vss", "y", "s"),
+         mos("n", "MR2", D["wr2"], D["lr2"], "x", "y", "vbpr"),
+         mos("n", "MR1", D["wr1"], D["lr1"], "vss", "x", "y", flip=True),
+         mos("n", "MND", D["wnd"], L1, "vss", "vbn", "vbn")]
+    # compensation mirror 1:ncm: MNC2 in the middle of the MNC1 units (common centroid)
+    k = D["ncm"]
+    units = [mos("n", f"MNC1_{i}", D["wnc"], L1, "vss", "nc", "nc") for i in range(k)]
+    mid = [mos("n", "MNC2", D["wnc"], L1, "vss", "nc", "vbn")]
+    n += units[:k // 2] + mid + units[k // 2:]
+    p = [mos("p", "MP1", D["wpr"], D["lpr"], "vdd", "vbpr", "vbpr"),
+         mos("p", "MP2", D["wpr"], D["lpr"], "vdd", "vbpr", "y"),
+         mos("p", "MP3", D["wpr"], D["lpr"], "vdd", "vbpr", "vbn"),
+         mos("p", "MS3", 0.3, 3.0, "vdd", "vss", "s")]
+    r = [Res("RREF", D["rref_l"], "x", "vss"), Res("RC", D["rc_l"], "vdd", "nc")]
+    ports = ["vbn", "vbpr", "y"]
+    return n, p, r, ports, {}
+
+
+def dac_order():
+    """Interdigitated, common-centroid order of the DAC unit devices (1-D, mirror symmetric):
+    every leg with an even unit count sits in mirror pairs; the odd base leg and the single
+    LSB unit share the centre pair."""
+    legs = {"B": D["nbase"], "0": 1, "1": 2, "2": 4, "3": 8}
+    n = sum(legs.values())
+    half = []
+    pairs = {k: v // 2 for k, v in legs.items()}
+    # spread each leg's pairs over the half row (largest legs first, evenly)
+    slots = n // 2 - 1
+    seq = [None] * slots
+    for leg in sorted(pairs, key=lambda k: -pairs[k]):
+        cnt = pairs[leg]
+        if not cnt:
+            continue
+        free = [i for i, s in enumerate(seq) if s is None]
+        step = len(free) / cnt
+        for j in range(cnt):
+            seq[free[int(j * step)]] = leg
+    assert None not in seq, seq
+    half = seq
+    centre = ["B", "0"]
+    order = half + centre + half[::-1]
+    assert sorted(order) == sorted(k for k, v in legs.items() for _ in range(v))
+    return order
+
+
+def unit_width():
+    """DAC unit width as drawn.  CORE['wu'] = 2.475 um is off the kit generator's 10 nm
+    finger-width grid; the nearest drawable width is used and the difference is reported
+    (LVS then flags W; the fix is a design-side wu on the grid)."""
+    w = D["wu"]
+    wd = round(round(w / 0.01) * 0.01, 3)
+    return wd, abs(wd - w) > 1e-9
+
+
+def plan_trimdac():
+    (w, off), l = unit_width(), D["lu"]
+    if off:
+        print(f"WARNING trimdac: wu={D['wu']} um is off the 10 nm generator grid; drawn {w} um "
+              "(LVS will report the W difference)")
+    n = []
+    cnt = {}
+    for leg in dac_order():
+        i = cnt[leg] = cnt.get(leg, -1) + 1
+        if leg == "B":
+            n.append(mos("n", f"MB_{i}", w, l, "vss", "vbn", "ic"))
+        else:
+            n.append(mos("n", f"ML{leg}_{i}", w, l, "vss", "vbn", f"d{leg}"))
+    n.append(mos("n", "MCAS", D["wcas"], D["lcas"], "ic", "vcas", "iout"))
+    for b in range(4):
+        n += [mos("n", f"MSW{b}_{i}", D["wsw"], 0.13, f"d{b}", f"b{b}", "ic", flip=i % 2 == 1)
+              for i in range(2 ** b)]
+    return n, [], [], ["vbn", "vcas", "b0", "b1", "b2", "b3", "iout"], {"dummies": (0, len(dac_order()))}
+
+
+def plan_vtoi():
+    n = [mos("n", "MNA", D["wota_n"], D["lota"], "vss", "da", "da"),
+         mos("n", "MNB", D["wota_n"], D["lota"], "vss", "da", "og", ),
+         mos("n", "MT", D["wmt"], D["lmt"], "st", "og", "iout"),
+         mos("n", "MCC", D["wcc"], D["lcc"], "vss", "og", "vss")]
+    p = [mos("p", "MPA", D["wota_p"], D["lota"], "tail", "vh", "da", flip=True),
+         mos("p", "MTL", D["wtail"], D["lpr"], "vdd", "vbpr", "tail"),
+         mos("p", "MPB", D["wota_p"], D["lota"], "tail", "st", "og")]
+    r = [Res("RD1", D["rdiv_l"], "vtune", "vh"), Res("RD2", D["rdiv_l"], "vh", "vss"),
+         Res("RT", D["rt_l"], "st", "vss")]
+    return n, p, r, ["vtune", "vbpr", "iout"], {}
+
+
+def plan_repbias():
+    n = [mos("n", "MIA", D["wrin"], D["lrin"], "tl", "vr", "da"),
+         mos("n", "MTL", D["wrtl"], D["lrtl"], "vss", "vbn", "tl"),
+         mos("n", "MIB", D["wrin"], D["lrin"], "tl", "x", "gc", flip=True)]
+    p = (mos_split("p", "MREF", D["wref"], D["lsrc"], D["ngref"], "vdd", "vbp", "x")
+         + mos_split("p", "MC", D["wcas_r"], 0.13, D["ngref"], "x", "gc", "vbp")
+         + [mos("p", "MLA", D["wrld"], D["lrld"], "vdd", "da", "da"),
+            mos("p", "MLB", D["wrld"], D["lrld"], "vdd", "da", "gc")])
+    return n, p, [], ["vbn", "vr", "vbp", "x"], {}
+
+
+PLANS = {"vref": plan_vref, "trimdac": plan_trimdac, "vtoi": plan_vtoi, "repbias": plan_repbias}
+
+
+# ---------------------------------------------------------------- placement and wiring
+def _order_tracks(nets, cons):
+    """Topological order (bottom to top) of the channel nets under 'a below b' constraints;
+    None if cyclic."""
+    nets = list(nets)
+    below = {n: set() for n in nets}
+    for a, b in cons:
+        below[b].add(a)
+    out = []
+    while nets:
+        ready = [n for n in nets if not (below[n] - set(out))]
+        if not ready:
+            return None
+        out.append(ready[0])
+        nets.remove(ready[0])
+    return out
+
+
+def _place_row(insts, geo, x0, gap=0.45):
+    """x of each instance (left to right) and its gate-pad x (None when it joins its left
+    neighbour's gate bar)."""
+    xs, pads, x = [], [], x0
+    prev = None
+    for it in insts:
+        G = geo[it.dev]
+        left = min(G.cols[0][0], G.diff[0])
+        join = prev is not None and prev.gate == it.gate and prev.dev == it.dev
+        if join:
+            xi = x - left + gap
+            pads.append(None)
+        else:
+            padx = g(x + gap + 0.15)
+            xi = padx + 0.45 + 0.15 - left
+            pads.append(padx)
+        xi = g(xi)
+        xs.append(xi)
+        x = xi + max(G.cols[-1][2], G.diff[2])
+        prev = it
+    return xs, pads, x
+
+
+def draw_cell(name, geo, rgeo, mutate=None):
+    n, p, res, ports, opts = PLANS[name]()
+    c = Cell(name)
+    stubs = []            # (net, x, y_from, side) side n: stub goes up, p: goes down
+    m1 = lambda *r: c.rect("metal1", *r)
+    x_start = 1.2
+    xn, padn, xn_end = _place_row(n, geo, x_start)
+    # N row: gate bar tops at y = 0
+    ny = {it.name: g(-geo[it.dev].gbar[3]) for it in n}
+    if opts.get("dummies"):
+        pass
+    n_bot = min(geo[it.dev].cols[0][1] + ny[it.name] for it in n)
+    vss = (g(n_bot - 1.0), g(n_bot - 0.4))
+
+    def n_dev(it, x, padx, y):
+        G = geo[it.dev]
+        c.place(it.dev, it.name, x, y)
+        for col, net in zip(G.cols, it.cols):
+            X1, Y1, X2, Y2 = col[0] + x, col[1] + y, col[2] + x, col[3] + y
+            if net == "vss":
+                m1(X1, vss[1] - 0.1, X2, Y1 + 0.1)
+            else:
+                if Y2 - Y1 < 0.5:        # short column: metal1 extended away from the gate
+                    Y1 = Y2 - 0.5
+                    m1(X1, Y1, X2, Y2)
+                cx, cy = (X1 + X2) / 2, Y2 - 0.15 if Y2 - Y1 >= 0.5 else (Y1 + Y2) / 2
+                c.cut("via1", cx, cy)
+                stubs.append((net, g(cx), cy, "n"))
+        gb = (G.gbar[0] + x, G.gbar[1] + y, G.gbar[2] + x, G.gbar[3] + y)
+        return gb
+
+    def gate_pad(gb, padx, net, side):
+        if side == "n":
+            m1(padx - PAD / 2, gb[1], gb[0] + 0.1, gb[1] + PAD)
+            cy = gb[1] + PAD / 2
+        else:
+            m1(padx - PAD / 2, gb[3] - PAD, gb[0] + 0.1, gb[3])
+            cy = gb[3] - PAD / 2
+        c.cut("via1", padx, cy)
+        stubs.append((net, g(padx), cy, side))
+
+    prev_gb = None
+    for it, x, padx in zip(n, xn, padn):
+        gb = n_dev(it, x, padx, ny[it.name])
+        if padx is None:
+            m1(prev_gb[2] - 0.1, gb[1], gb[0] + 0.1, gb[3])
+        else:
+            gate_pad(gb, padx, it.gate, "n")
+        prev_gb = gb
+    if opts.get("dummies"):
+        # gate-poly dummies at the pitch of the unit row, both ends (no diffusion: the
+        # schematic has no dummy transistors and the kit LVS keeps shorted ones)
+        a, b = opts["dummies"]
+        G = geo[n[a].dev]
+        pitch = xn[a + 1] - xn[a]
+        for xd in (xn[a] - pitch, xn[b - 1] + pitch):
+            y = ny[n[a].name]
+            c.rect("poly", xd - n[a].dev.l / 2, G.diff[1] + y - 0.18, xd + n[a].dev.l / 2,
+                   G.diff[3] + y + 0.18)
+    n_top = max(max(gb[3] for gb in [(0, 0, 0, 0.0)]), 0.0) + 0.14   # pads reach 0.14 above bar top
+
+    # P row geometry (placed after the track order is known)
+    nets_n = {s[0] for s in stubs}
+    # resistor stack below the vss rail: each rhigh as k equal series segments (turned
+    # horizontal, one per row, linked head to head in metal1: a snake of kit devices that
+    # the kit LVS merges in series), poly dummy strips above and below the stack
+    rrow, r_term = [], []           # (seg dev, name, xc, y); (net, head x, head y)
+    links, jogs = [], []
+    if res:
+        j = 0
+        for ri, r in enumerate(res):
+            k, lseg = rgeo[r.l]["k"], rgeo[r.l]["lseg"]
+            hx = rgeo[r.l]["head"]
+            xc = g(x_start + 1.0 + 1.8 * ri + rgeo[r.l]["half"])
+            ys = []
+            for i in range(k):
+                y = g(vss[0] - 1.3 - (j + 1) * RPITCH)
+                j += 1
+                rrow.append((rgeo[r.l]["dev"], f"{r.name}_{i}" if k > 1 else r.name, xc, y, rgeo[r.l]["half"]))
+                ys.append(y)
+            r_term.append((r.p, g(xc - hx), ys[0]))
+            for i in range(k - 1):
+                side = 1 if i % 2 == 0 else -1
+                links.append((g(xc + side * hx), ys[i], ys[i + 1]))
+            if k % 2 == 0:     # both ends on the left: jog the second one 0.9 um outwards
+                jogs.append((g(xc - hx - 0.9), g(xc - hx), ys[-1]))
+                r_term.append((r.m, g(xc - hx - 0.9), ys[-1]))
+            else:
+                r_term.append((r.m, g(xc + hx), ys[-1]))
+        r_right = max(xc + half for _, _, xc, _, half in rrow) + 0.5
+        txs = sorted(x for _, x, _ in r_term)
+        assert all(b_ - a_ > 0.6 for a_, b_ in zip(txs, txs[1:])), f"{name}: resistor drops too close {txs}"
+    else:
+        r_right = 0
+    r_stubs = [(net, x) for net, x, _ in r_term if net != "vss"]
+
+    pxs0, padp0, xp_end0 = _place_row(p, geo, x_start) if p else ([], [], 0)
+    # PMOS stub candidates relative to the row (x only) to solve the track order
+    def p_stub_xs(dx):
+        out = []
+        for it, x, padx in zip(p, pxs0, padp0):
+            G = geo[it.dev]
+            for col, net in zip(G.cols, it.cols):
+                if net != "vdd":
+                    out.append((net, g((col[0] + col[2]) / 2 + x + dx)))
+            if padx is not None:
+                out.append((it.gate, g(padx + dx)))
+        return out
+
+    rail_nets = {"vss", "vdd"}
+    need_vss = any(s[0] == "vss" for s in p_stub_xs(0)) or any(n_ == "vss" for n_, _ in r_stubs)
+    need_vdd = any(s[0] == "vdd" for s in stubs) or any(n_ == "vdd" for n_, _ in r_stubs)
+    vss_x = g(x_start - 0.55)
+    best = None
+    for k in range(0, 80):
+        dx = round(k * 0.1, 2)
+        pst = p_stub_xs(dx)
+        xp_end = xp_end0 + dx
+        right = max(xn_end, xp_end, r_right) + 0.8
+        vdd_x = g(right - 0.3)
+        nst = [(s[0], s[1]) for s in stubs] + ([("vss", vss_x)] if need_vss else [])
+        pst2 = pst + ([("vdd", vdd_x)] if need_vdd else [])
+        cons = set()
+        for a, xa in nst:
+            for b, xb in pst2:
+                if a != b and abs(xa - xb) < STUB_CLEAR:
+                    cons.add((a, b))
+        # metal4 resistor drops vs nothing else on metal4 in the cell
+        nets = sorted({s[0] for s in nst} | {s[0] for s in pst2} | {s[0] for s in r_stubs})
+        order = _order_tracks(nets, cons)
+        if order is not None:
+            best = (dx, order, right, vdd_x)
+            break
+    if best is None:
+        raise RuntimeError(f"{name}: no track order found")
+    dx, order, right, vdd_x = best
+    y_tr0 = g(0.14 + 0.45)
+    track = {net: g(y_tr0 + i * TRACK_PITCH) for i, net in enumerate(order)}
+    y_top_tr = max(track.values()) if track else y_tr0
+
+    # n stubs up to their tracks
+    for net, x, y, side in list(stubs):
+        c.rect("metal2", x - M2W / 2, y - 0.15, x + M2W / 2, track[net] + 0.15)
+        c.cut("via2", x, track[net])
+
+    # ---- P row: gate bar bottoms at yPg
+    pst_all = []
+    yPg = g(y_top_tr + 0.45 + 0.14)
+    p_rows = []
+    vdd = None
+    if p:
+        py = {it.name: g(yPg - geo[it.dev].gbar[1]) for it in p}
+        p_top = max(geo[it.dev].cols[0][3] + py[it.name] for it in p)
+        vdd = (g(p_top + 0.4), g(p_top + 1.0))
+        prev_gb = None
+        for it, x0, padx in zip(p, pxs0, padp0):
+            x = g(x0 + dx)
+            G = geo[it.dev]
+            y = py[it.name]
+            c.place(it.dev, it.name, x, y)
+            for col, net in zip(G.cols, it.cols):
+                X1, Y1, X2, Y2 = col[0] + x, col[1] + y, col[2] + x, col[3] + y
+                if net == "vdd":
+                    m1(X1, Y2 - 0.1, X2, vdd[0] + 0.1)
+                else:
+                    if Y2 - Y1 < 0.5:    # short column: metal1 extended away from the gate
+                        Y2 = Y1 + 0.5
+                        m1(X1, Y1, X2, Y2)
+                    cx, cy = (X1 + X2) / 2, Y1 + 0.15
+                    c.cut("via1", cx, cy)
+                    pst_all.append((net, g(cx), cy))
+            gb = (G.gbar[0] + x, G.gbar[1] + y, G.gbar[2] + x, G.gbar[3] + y)
+            if padx is None:
+                m1(prev_gb[2] - 0.1, gb[1], gb[0] + 0.1, gb[3])
+            else:
+                pxx = g(padx + dx)
+                m1(pxx - PAD / 2, gb[3] - PAD, gb[0] + 0.1, gb[3])
+                c.cut("via1", pxx, gb[3] - PAD / 2)
+                pst_all.append((it.gate, pxx, gb[3] - PAD / 2))
+            prev_gb = gb
+        for net, x, y in pst_all:
+            c.rect("metal2", x - M2W / 2, track[net] - 0.15, x + M2W / 2, y + 0.15)
+            c.cut("via2", x, track[net])
+        well_bot = min(geo[it.dev].well[1] + py[it.name] for it in p)
+        c.rect("nwell", 0, g(well_bot), right, vdd[1] + 0.35)
+        c.rect("nsubdiff", 0.3, vdd[0] + 0.05, right - 0.3, vdd[1] - 0.05)
+        c.rect("nsubdiffcont", 0.4, vdd[0] + 0.15, right - 0.4, vdd[1] - 0.15)
+        m1(0, vdd[0], right, vdd[1])
+    # vss rail and its substrate tap
+    c.rect("psubdiff", 0.3, vss[0] + 0.05, right - 0.3, vss[1] - 0.05)
+    c.rect("psubdiffcont", 0.4, vss[0] + 0.15, right - 0.4, vss[1] - 0.15)
+    m1(0, vss[0], right, vss[1])
+    # rail nets needed in the channel: margin stubs to the rails
+    if need_vss:
+        c.cut("via1", vss_x, (vss[0] + vss[1]) / 2)
+        c.rect("metal2", vss_x - M2W / 2, (vss[0] + vss[1]) / 2 - 0.15, vss_x + M2W / 2, track["vss"] + 0.15)
+        c.cut("via2", vss_x, track["vss"])
+        pst_all.append(("vss", vss_x, None))
+    if need_vdd:
+        if vdd is None:
+            raise RuntimeError("vdd track without a PMOS row")
+        c.cut("via1", vdd_x, (vdd[0] + vdd[1]) / 2)
+        c.rect("metal2", vdd_x - M2W / 2, track["vdd"] - 0.15, vdd_x + M2W / 2, (vdd[0] + vdd[1]) / 2 + 0.15)
+        c.cut("via2", vdd_x, track["vdd"])
+        pst_all.append(("vdd", vdd_x, None))
+    # resistors: segments, links, heads to their nets
+    m4 = []
+    for dev, nm, xc, y, half in rrow:
+        c.place(dev, nm, xc, y, orient="90")
+    for _, _, xc, y, half in rrow:       # head pads: metal1/metal2 enclosure of the contact bar
+        for xh in (xc - half + 0.19, xc + half - 0.19):
+            m1(xh - 0.3, y - 0.3, xh + 0.3, y + 0.3)
+            c.rect("metal2", xh - 0.25, y - 0.25, xh + 0.25, y + 0.25)
+    for x, y1, y2 in links:
+        m1(x - 0.145, y2 - 0.23, x + 0.145, y1 + 0.23)
+    for x1, x2, y in jogs:
+        m1(x1 - 0.2, y - 0.2, x2, y + 0.2)
+        c.cut("via1", x1, y)
+    for net, xh, ry in r_term:
+        c.rect("metal2", xh - 0.2, ry - 0.2, xh + 0.2, ry + 0.2)
+        c.cut("via2", xh, ry)
+        c.rect("metal3", xh - 0.2, ry - 0.2, xh + 0.2, ry + 0.2)
+        c.cut("via3", xh, ry)
+        if net == "vss":            # down the stack onto the vss rail
+            yr = (vss[0] + vss[1]) / 2
+            c.rect("metal4", xh - 0.15, ry - 0.2, xh + 0.15, yr + 0.2)
+            c.cut("via3", xh, yr)
+            c.rect("metal3", xh - 0.2, yr - 0.2, xh + 0.2, yr + 0.2)
+            c.cut("via2", xh, yr)
+            c.rect("metal2", xh - 0.2, yr - 0.2, xh + 0.2, yr + 0.2)
+            c.cut("via1", xh, yr)
+        else:
+            c.rect("metal4", xh - 0.15, ry - 0.2, xh + 0.15, track[net] + 0.2)
+            c.rect("metal3", xh - 0.2, track[net] - M3W / 2, xh + 0.2, track[net] + M3W / 2)
+            c.cut("via3", xh, track[net])
+        m4.append(g(xh))
+    if rrow:
+        lmax = max(half for *_, half in rrow)
+        xl = min(xc - half for _, _, xc, _, half in rrow)
+        xr = max(xc + half for _, _, xc, _, half in rrow)
+        for yd in (rrow[0][3] + RPITCH, rrow[-1][3] - RPITCH):
+            c.rect("poly", xl, yd - D["rw"] / 2, xr, yd + D["rw"] / 2)
+    # tracks
+    all_x = {}
+    for net, x, *_ in stubs + [(s[0], s[1]) for s in pst_all]:
+        all_x.setdefault(net, []).append(x)
+    for net, _ in r_stubs:
+        pass
+    for net, xh in r_stubs:
+        all_x.setdefault(net, []).append(g(xh))
+    spans = {}
+    for net, y in track.items():
+        xs_ = all_x[net]
+        x1, x2 = min(xs_) - 0.3, max(xs_) + 0.3
+        if net in ports and x2 - x1 < 1.2:
+            x2 = x1 + 1.2
+        c.rect("metal3", x1, y - M3W / 2, x2, y + M3W / 2)
+        spans[net] = (g(x1), g(x2))
+    for net in track:             # internal nets named too (the finger check compares by name)
+        if net not in ports and net not in ("vss", "vdd"):
+            x1, _ = spans[net]
+            y = track[net]
+            c.tcl(f"netlabel {net} metal3 {g(x1 + 0.05)} {g(y - 0.1)} {g(x1 + 0.25)} {g(y + 0.1)}")
+    for net in ports:
+        x1, _ = spans[net]
+        y = track[net]
+        c.pin(net, "metal3", x1 + 0.05, y - 0.1, x1 + 0.25, y + 0.1)
+    c.pin("vss", "metal1", 0.05, vss[0] + 0.02, 0.25, vss[1] - 0.02)
+    if vdd:
+        c.pin("vdd", "metal1", 0.05, vdd[0] + 0.02, 0.25, vdd[1] - 0.02)
+    else:
+        # a cell without PMOS (trimdac) has vdd in its port list but no vdd device: an
+        # unconnected label only
+        pass
+    bottom = (rrow[-1][3] - RPITCH - 0.5) if rrow else vss[0]
+    top = (vdd[1] + 0.35) if vdd else (y_top_tr + 0.5)
+    c.geom = dict(track=track, spans=spans, m4=m4, vss=vss, vdd=vdd, right=right,
+                  bottom=g(bottom), top=g(top), ports=ports)
+    return c
+
+
+RPITCH = 1.5          # resistor row pitch
+LSEG_MAX = 12.0       # longest resistor segment
+
+
+def rhigh_geom(l):
+    """rhigh split into k equal series segments (each on the generator's 10 nm grid), turned
+    by 90 degrees in the cell: head (via) centre offset and poly half length of a segment,
+    as the kit generator draws them (poly end l/2 + 0.43, head via l/2 + 0.24)."""
+    k = 1
+    while True:
+        lseg = l / k
+        if lseg <= LSEG_MAX and abs(round(lseg / 0.01) * 0.01 - lseg) < 1e-9:
+            break
+        k += 1
+    lseg = round(lseg, 3)
+    return {"k": k, "lseg": lseg, "half": g(lseg / 2 + 0.43), "head": g(lseg / 2 + 0.24),
+            "dev": RDev(lseg)}
+
+
+def build_cell(name, mutate=None):
+    n, p, res, _, _ = PLANS[name]()
+    devs = list(dict.fromkeys(it.dev for it in n + p))
+    geo = make_geoms(devs)
+    rgeo = {}
+    for r in res:
+        rgeo[r.l] = rhigh_geom(r.l)
+    c = draw_cell(name, geo, rgeo, mutate)
+    res_ = build(c, devs + list(dict.fromkeys(v["dev"] for v in rgeo.values())))
+    if res:
+        from .verify import klayout_script
+        klayout_script("fix_rhigh.py", gds=res_["gds"])
+    res_["geom"] = c.geom
+    return res_
+
+
+@dataclass(frozen=True)
+class RDev:
+    l: float
+    w: float = D["rw"]
+    kind: str = "rhigh"
+
+    @property
+    def key(self):
+        return f"rhigh_w{self.w:g}_l{self.l:g}".replace(".", "p")
+
+    def args(self):
+        return f"w {self.w:g} l {self.l:g} m 1 nx 1 guard 0 snake 0"
