@@ -41,6 +41,7 @@ class Inst:
     cols: list           # net of each source/drain column, left to right
     gate: str
     row: str             # n | p
+    pre_gap: float = 0.0  # extra space left of the instance (room for dummy gates)
 
 
 @dataclass
@@ -143,6 +144,8 @@ def plan_trimdac():
     for b in range(4):
         n += [mos("n", f"MSW{b}_{i}", D["wsw"], 0.13, f"d{b}", f"b{b}", "ic", flip=i % 2 == 1)
               for i in range(2 ** b)]
+    n[0].pre_gap = 1.0          # room for the dummy gates at both ends of the unit row
+    n[len(dac_order())].pre_gap = 1.0 + 0.6
     return n, [], [], ["vbn", "vcas", "b0", "b1", "b2", "b3", "iout"], {"dummies": (0, len(dac_order()))}
 
 
@@ -198,6 +201,7 @@ def _place_row(insts, geo, x0, gap=0.45):
     prev = None
     for it in insts:
         G = geo[it.dev]
+        x += it.pre_gap
         left = min(G.cols[0][0], G.diff[0])
         join = prev is not None and prev.gate == it.gate and prev.dev == it.dev
         if join:
