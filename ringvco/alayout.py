@@ -472,8 +472,8 @@ def draw_cell(name, geo, rgeo, mutate=None):
     for net, y in track.items():
         xs_ = all_x[net]
         x1, x2 = min(xs_) - 0.3, max(xs_) + 0.3
-        if net in ports and x2 - x1 < 1.2:
-            x2 = x1 + 1.2
+        if net in ports:        # port tracks run the cell width (drop anywhere at the top level)
+            x1, x2 = min(x1, 0.4), max(x2, right - 0.4)
         c.rect("metal3", x1, y - M3W / 2, x2, y + M3W / 2)
         spans[net] = (g(x1), g(x2))
     for net in track:             # internal nets named too (the finger check compares by name)
@@ -546,3 +546,185 @@ class RDev:
 
     def args(self):
         return f"w {self.w:g} l {self.l:g} m 1 nx 1 guard 0 snake 0"
+
+
+# ---------------------------------------------------------------- vco_core
+CORE_CELLS_TOP = ["ring", "vref", "repbias"]       # above the bus, drops go down
+CORE_CELLS_BOT = ["trimdac", "vtoi"]               # below the bus, drops go up
+# top-level net of each cell port (as ringvco.cells.vco_core connects them)
+CORE_CONN = {
+    "vref": {"vbn": "vbn", "vbpr": "vbpr", "y": "vcas"},
+    "trimdac": {"vbn": "vbn", "vcas": "vcas", "iout": "vbp", "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3"},
+    "vtoi": {"vtune": "vtune", "vbpr": "vbpr", "iout": "vbp"},
+    "repbias": {"vbn": "vbn", "vr": "vr", "vbp": "vbp", "x": "x"},
+}
+BUS_NETS = ["vss", "vbn", "vcas", "vbpr", "vbp", "vr", "vdd"]
+GUARD_W = 0.8            # p+ guard ring: psubdiff width
+GUARD_GAP = 1.5          # guard ring inner edge to the core's cells
+
+
+def _bbox(gds, cell):
+    import json
+    from .verify import klayout_script
+    return json.loads(klayout_script("bbox.py", gds=gds, cell=cell).strip().splitlines()[-1])["bbox"]
+
+
+def build_core(name="vco_core", mutate=None):
+    """mutate: planted faults for tests: {'no_guard': True} draws no guard ring."""
+    from .layout import build_stage, build_ring
+    mutate = mutate or {}
+    st = build_stage()
+    rg = build_ring()
+    cells = {n: build_cell(n) for n in ("vref", "trimdac", "vtoi", "repbias")}
+    bb = {n: _bbox(cells[n]["gds"], n) for n in cells}
+    bb["ring"] = _bbox(rg["gds"], "ring")
+    c = Cell(name)
+    m4w = 0.3
+    # ---- ring rails: metal1 stubs to the left, via stacks at x < 0
+    sg = st["geom"]
+    ring_x0 = 5.0                       # room left of the ring for its rail drops
+    rails = {"vss": sg["vss"], "vr": sg["vr"], "vdd": sg["vdd"], "vbp": sg["vbp"]}
+    # row placement
+    gap = 2.0
+    n_bus = len(BUS_NETS)
+    bus_pitch = 0.8
+    # top row: bottoms aligned at y_top_row; bottom row: tops aligned at y_bot_row
+    y_bot_row = 0.0
+    y_bus0 = y_bot_row + 1.5
+    bus = {net: g(y_bus0 + i * bus_pitch) for i, net in enumerate(BUS_NETS)}
+    y_top_row = g(max(bus.values()) + 1.5)
+    offs = {}
+    x = ring_x0
+    for n in CORE_CELLS_TOP:
+        b = bb[n]
+        offs[n] = (g(x - b[0]), g(y_top_row - b[1]))
+        x = x + (b[2] - b[0]) + gap
+    x = ring_x0 + 1.2
+    for n in CORE_CELLS_BOT:
+        b = bb[n]
+        offs[n] = (g(x - b[0]), g(y_bot_row - b[3]))
+        x = x + (b[2] - b[0]) + gap
+    for n, (ox, oy) in offs.items():
+        c.tcl(f"place {n} x_{n} {ox} {oy}")
+    drops = {}          # net -> list of x
+    used = []           # (x, net) of every top-level metal4 drop
+
+    def stack(x, y, top="metal4"):
+        """via stack metal1 -> metal4 at (x, y)"""
+        c.cut("via1", x, y)
+        c.rect("metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        c.cut("via2", x, y)
+        c.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        c.cut("via3", x, y)
+        c.rect("metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def drop(net, x, y_from):
+        yb = bus[net]
+        c.rect("metal4", x - m4w / 2, min(y_from, yb) - 0.2, x + m4w / 2, max(y_from, yb) + 0.2)
+        c.cut("via4", x, yb)
+        drops.setdefault(net, []).append(g(x))
+        used.append((g(x), net))
+
+    # ring rails
+    ox, oy = offs["ring"]
+    for k, (net, (y1, y2)) in enumerate(rails.items()):
+        xs_ = g(ox - 1.0 - 0.9 * k)
+        ym = g(oy + (y1 + y2) / 2)
+        c.rect("metal1", xs_ - 0.3, oy + y1, ox + 0.3, oy + y2)
+        stack(xs_, ym)
+        drop(net, xs_, ym)
+    # phase outputs: labels on small metal3 shapes over the ring's track ends
+    for net, y in rg["geom"]["tracks"].items():
+        c.rect("metal3", ox + 0.3, oy + y - 0.13, ox + 0.8, oy + y + 0.13)
+        c.pin(net, "metal3", ox + 0.35, oy + y - 0.1, ox + 0.55, oy + y + 0.1)
+    # ---- analog cells: rails and ports
+    def clear(x, net):
+        return all(abs(x - u) > 0.6 or un == net for u, un in used)
+
+    for n in ("vref", "trimdac", "vtoi", "repbias"):
+        G = cells[n]["geom"]
+        ox, oy = offs[n]
+        # rails: metal1 stubs out of the cell's left edge (no tap contact under the stack)
+        for net in ("vss", "vdd"):
+            r = G[net]
+            if r is None:
+                continue
+            ok = [g(ox - 0.5 - 0.1 * i) for i in range(12) if clear(g(ox - 0.5 - 0.1 * i), net)]
+            if not ok:
+                raise RuntimeError(f"vco_core: no room for the {n} {net} rail drop")
+            xs_ = ok[0]
+            ym = g(oy + (r[0] + r[1]) / 2)
+            c.rect("metal1", xs_ - 0.3, oy + r[0], ox + 0.3, oy + r[1])
+            stack(xs_, ym)
+            drop(net, xs_, ym)
+    for n in ("vref", "trimdac", "vtoi", "repbias"):
+        G = cells[n]["geom"]
+        ox, oy = offs[n]
+        busy = list(G["m4"])
+        for port, net in CORE_CONN[n].items():
+            y = G["track"][port]
+            x1, x2 = G["spans"][port]
+            if net in BUS_NETS:
+                # a drop x on the track, clear of the cell's own metal4 and other drops
+                cand = [round(x1 + 0.3 + 0.05 * i, 3) for i in range(int((x2 - x1 - 0.6) / 0.05) + 1)]
+                ok = [xc for xc in cand if all(abs(xc - b) > 0.8 for b in busy) and clear(ox + xc, net)]
+                if not ok:
+                    raise RuntimeError(f"vco_core: no drop position for {n}.{port}")
+                xc = ok[len(ok) // 2]
+                busy.append(xc)
+                c.cut("via3", g(ox + xc), g(oy + y))
+                c.rect("metal3", ox + xc - 0.2, oy + y - 0.13, ox + xc + 0.2, oy + y + 0.13)
+                drop(net, g(ox + xc), g(oy + y))
+            else:
+                # core port served by one cell only: label on a top-level shape over its track
+                c.rect("metal3", ox + x1, oy + y - 0.13, ox + x1 + 0.5, oy + y + 0.13)
+                c.pin(net, "metal3", ox + x1 + 0.05, oy + y - 0.1, ox + x1 + 0.25, oy + y + 0.1)
+    # ---- bus (metal5)
+    for net, y in bus.items():
+        xs_ = drops[net]
+        c.rect("metal5", min(xs_) - 0.3, y - 0.2, max(xs_) + 0.3, y + 0.2)
+    for net in ("vbn", "vcas", "vbpr"):      # internal nets named (finger check)
+        x0 = min(drops[net]) - 0.25
+        c.tcl(f"netlabel {net} metal5 {g(x0)} {g(bus[net] - 0.1)} {g(x0 + 0.2)} {g(bus[net] + 0.1)}")
+    for net in ("vbp", "vr"):
+        c.pin(net, "metal5", min(drops[net]) - 0.25, bus[net] - 0.1, min(drops[net]) - 0.05, bus[net] + 0.1)
+    # ---- bounding box of the cells and the guard ring around them
+    xs1 = [offs[n][0] + bb[n][0] for n in offs] + [min(min(v) for v in drops.values()) - 0.5]
+    xs2 = [offs[n][0] + bb[n][2] for n in offs]
+    ys1 = [offs[n][1] + bb[n][1] for n in offs]
+    ys2 = [offs[n][1] + bb[n][3] for n in offs]
+    X1, X2, Y1, Y2 = min(xs1) - GUARD_GAP, max(xs2) + GUARD_GAP, min(ys1) - GUARD_GAP, max(ys2) + GUARD_GAP
+    X1, X2, Y1, Y2 = g(X1), g(X2), g(Y1), g(Y2)
+    gw = GUARD_W
+    if not mutate.get("no_guard"):
+        for (a, b_, cc, d) in ((X1 - gw, Y1 - gw, X2 + gw, Y1), (X1 - gw, Y2, X2 + gw, Y2 + gw),
+                               (X1 - gw, Y1, X1, Y2), (X2, Y1, X2 + gw, Y2)):
+            c.rect("psubdiff", a, b_, cc, d)
+            c.rect("metal1", a, b_, cc, d)
+        # contacts: one continuous cut region per side (Magic splits it into cuts)
+        h = 0.2
+        for (a, b_, cc, d) in ((X1 - gw + h, Y1 - gw + h, X2 + gw - h, Y1 - h),
+                               (X1 - gw + h, Y2 + h, X2 + gw - h, Y2 + gw - h),
+                               (X1 - gw + h, Y1 - h, X1 - h, Y2 + h),
+                               (X2 + h, Y1 - h, X2 + gw - h, Y2 + h)):
+            c.rect("psubdiffcont", a, b_, cc, d)
+        # tie to vss: the ring's vss rail stub carried on to the guard ring
+        ox, oy = offs["ring"]
+        y1, y2 = rails["vss"]
+        c.rect("metal1", X1 - 0.1, oy + y1, ox - 1.0 + 0.3, oy + y2)
+    c.pin("vss", "metal1", X1 - gw + 0.05 if not mutate.get("no_guard") else offs["ring"][0] - 1.25,
+          offs["ring"][1] + rails["vss"][0] + 0.02,
+          (X1 - gw + 0.25) if not mutate.get("no_guard") else offs["ring"][0] - 1.05,
+          offs["ring"][1] + rails["vss"][1] - 0.02)
+    ox, oy = offs["ring"]
+    y1, y2 = rails["vdd"]
+    xv = g(ox - 1.0 - 0.9 * 2)
+    c.pin("vdd", "metal1", xv - 0.25, oy + y1 + 0.02, xv - 0.05, oy + y2 - 0.02)
+    outer = (g(X1 - gw), g(Y1 - gw), g(X2 + gw), g(Y2 + gw))
+    c.geom = dict(outer=outer, inner=(X1, Y1, X2, Y2), offs=offs, bus=bus)
+    res = build(c, [], subcells=["stage", "ring", "vref", "trimdac", "vtoi", "repbias"])
+    from .verify import klayout_script
+    klayout_script("fix_rhigh.py", gds=res["gds"])
+    res["geom"] = c.geom
+    res["area_um2"] = round((outer[2] - outer[0]) * (outer[3] - outer[1]), 1)
+    return res

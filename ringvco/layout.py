@@ -530,6 +530,14 @@ for _n in ("vref", "trimdac", "vtoi", "repbias"):
     CELLS[_n] = (lambda n=_n: build_analog(n))
 
 
+def build_core() -> dict:
+    from .alayout import build_core as bc
+    return bc()
+
+
+CELLS["vco_core"] = build_core
+
+
 def png(cell: str, out: Path, width_px: int = 1600) -> Path:
     """Picture of build/layout/<cell>.gds with the kit's layer properties (klayout -zz)."""
     lyp = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
@@ -539,6 +547,30 @@ def png(cell: str, out: Path, width_px: int = 1600) -> Path:
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"klayout picture of {cell} failed: {p.stderr[-1500:]}")
     return out
+
+
+def write_area(gds: Path, cell: str = "vco_core") -> float:
+    """Bounding-box area of the core (guard ring included) from the GDS, written as the row
+    CORE_AREA,-,layout,<um2> of build/results/layout.csv (rows id,corner,source,value, as
+    schematic.csv; other rows of the file are kept)."""
+    import csv
+    import json
+    from .paths import RESULTS
+    from .verify import klayout_script
+    b = json.loads(klayout_script("bbox.py", gds=gds, cell=cell).strip().splitlines()[-1])["bbox"]
+    area = round((b[2] - b[0]) * (b[3] - b[1]), 1)
+    f = RESULTS / "layout.csv"
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    rows = []
+    if f.is_file():
+        with open(f, newline="") as fh:
+            rows = [r for r in csv.DictReader(fh) if r["id"] != "CORE_AREA"]
+    rows.append({"id": "CORE_AREA", "corner": "-", "source": "layout", "value": f"{area:g}"})
+    with open(f, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=["id", "corner", "source", "value"])
+        w.writeheader()
+        w.writerows(rows)
+    return area
 
 
 def main(argv=None) -> int:
@@ -552,6 +584,9 @@ def main(argv=None) -> int:
             L = r["geom"]["drop_lengths"]
             print(f"  phase routing: track length {r['geom']['track_length']} um each; drops per node: "
                   + ", ".join(f"{k} {len(v)}x{v[0]}" for k, v in sorted(L.items())))
+        if n == "vco_core":
+            a = write_area(r["gds"])
+            print(f"  CORE_AREA {a} um2 (bounding box incl. guard ring) -> build/results/layout.csv")
         if pictures:
             print(f"  picture {png(n, ROOT / 'docs' / f'layout_{n}.png')}")
     return 0

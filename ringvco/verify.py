@@ -118,10 +118,14 @@ def finger_counts(text: str, top: str) -> dict:
                    round(_val(par["l"]), 4), n(gt), frozenset((n(d), n(src))), n(b))
             fingers = int(float(par.get("ng", 1))) * int(float(par.get("m", 1)))
             counts[key] = counts.get(key, 0) + fingers
-        for i, (nets, sub) in enumerate(xs):
+        seen: dict = {}
+        for nets, sub in xs:
             if sub in ckts:
+                # internal nets named by subcircuit type and occurrence (instance names and
+                # order differ between schematic and extraction)
+                k = seen[sub] = seen.get(sub, -1) + 1
                 sp = ckts[sub][0]
-                walk(sub, {p: n(x) for p, x in zip(sp, nets)}, f"{path}x{i}/")
+                walk(sub, {p: n(x) for p, x in zip(sp, nets)}, f"{path}{sub}{k}/")
     walk(top, {}, "")
     return counts
 
