@@ -9,9 +9,9 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test layout drc lvs clean
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc check test layout drc lvs guard-check clean
 MC_RUNS ?= 500
-LAYOUT_CELLS ?= stage ring
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -72,6 +72,9 @@ drc: layout     ## KLayout DRC (kit deck, no density) of each layout cell + Magi
 
 lvs: layout     ## KLayout LVS (kit deck, deep) vs the xschem LVS netlist, plus finger counts; fails on mismatch
 	$(PY) -m ringvco.verify lvs $(LAYOUT_CELLS)
+
+guard-check: layout ## vco_core: closed p+ guard ring (contacts, metal1) around the core, tied to vss
+	$(PY) -m ringvco.verify guard vco_core
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

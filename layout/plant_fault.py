@@ -1,4 +1,5 @@
-# klayout -b -rd gds=IN -rd out=OUT -rd cell=stage -rd fault=size|poly [-rd x=UM -rd dy=UM] -r layout/plant_fault.py
+# klayout -b -rd gds=IN -rd out=OUT -rd cell=stage -rd fault=size|poly|short|open|noguard|untie
+#         [-rd x=UM -rd dy=UM] [-rd a=vtune -rd b=vdd] -r layout/plant_fault.py
 # Planted faults for the layout tests, made from the real generated layout:
 #   size: the NMOS device instance at x (um) gets its own copy of its kit cell with the
 #         Activ extended by dy (um) at the bottom, under the existing gate poly end cap:
@@ -39,6 +40,72 @@ elif fault == "poly":
     lo.transform(pya.Trans(0, mv))
     hi.transform(pya.Trans(0, -(gap - want - mv)))
     print(f"POLY gap {gap * dbu:.3f} -> {(hi.bbox().bottom - lo.bbox().top) * dbu:.3f} um")
+elif fault == "short":
+    # net a shorted to net b: a via stack from the label of a (metal3) and from the label
+    # of b (metal1) up to TopMetal1, and a TopMetal1 strap between them
+    def label_pt(name):
+        for ln, dt in ((30, 25), (8, 25), (67, 25), (30, 0), (8, 0)):
+            li = ly.find_layer(ln, dt)
+            if li is None:
+                continue
+            for sh in top.shapes(li).each():
+                if sh.is_text() and sh.text.string == name:
+                    return sh.text.x, sh.text.y, ln
+        raise ValueError(f"no label {name}")
+    stack = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)]
+    pts = []
+    for name in (a, b):
+        x0, y0, ln = label_pt(name)
+        start = [l for l, _ in stack].index(ln)
+        for l, d in stack[start:]:
+            h = 900 if l in (125, 126) else (100 if l in (19, 29, 49, 66) else 250)
+            if l == 125:
+                h = 210
+            top.shapes(ly.layer(l, d)).insert(pya.Box(x0 - h, y0 - h, x0 + h, y0 + h))
+        pts.append((x0, y0))
+    (xa, ya), (xb, yb) = pts
+    tm = ly.layer(126, 0)
+    top.shapes(tm).insert(pya.Box(min(xa, xb) - 900, ya - 900, max(xa, xb) + 900, ya + 900))
+    top.shapes(tm).insert(pya.Box(xb - 900, min(ya, yb) - 900, xb + 900, max(ya, yb) + 900))
+    print(f"SHORT {a} -> {b}: TopMetal1 strap from ({xa * dbu:.2f},{ya * dbu:.2f}) to ({xb * dbu:.2f},{yb * dbu:.2f})")
+elif fault == "open":
+    # a net opened: the top-level via4 of the rightmost bus drop is removed (that drop is a
+    # cell port's only link to its bus track)
+    v4 = ly.find_layer(66, 0)
+    shapes = sorted(top.shapes(v4).each(), key=lambda s: s.bbox().center().x)
+    victim = shapes[-1]
+    c = victim.bbox().center()
+    top.shapes(v4).erase(victim)
+    print(f"OPEN via4 at ({c.x * dbu:.2f},{c.y * dbu:.2f}) removed")
+elif fault in ("noguard", "untie"):
+    outer = top.bbox_per_layer(ly.find_layer(1, 0))      # the guard ring's diffusion
+    m1 = ly.find_layer(8, 0)
+    if fault == "noguard":
+        # the guard ring deleted: top-level Activ, pSD, Cont and its metal1 (shapes on the
+        # outer boundary of the cell)
+        n = 0
+        for ln in (1, 14, 6):
+            li = ly.find_layer(ln, 0)
+            if li is not None:
+                n += top.shapes(li).size()
+                top.shapes(li).clear()
+        ring_m1 = [s for s in top.shapes(m1).each()
+                   if s.bbox().left == outer.left or s.bbox().right == outer.right
+                   or s.bbox().bottom == outer.bottom or s.bbox().top == outer.top]
+        for s in ring_m1:
+            top.shapes(m1).erase(s)
+        print(f"NOGUARD removed {n} diffusion/implant/contact and {len(ring_m1)} metal1 shape(s)")
+    else:
+        # the metal1 tie from the guard ring to the vss rail removed (ring stays, floating)
+        # (Magic writes metal1 as strips: the tie is a strip from the ring's outer edge)
+        xin = outer.left + int(round(0.8 / dbu))             # guard ring width 0.8 um
+        ties = [s for s in top.shapes(m1).each() if s.bbox().left <= xin
+                and xin + 1000 < s.bbox().right < outer.center().x and s.bbox().height() < 2000]
+        for s in ties:
+            b = s.bbox()
+            top.shapes(m1).erase(s)
+            top.shapes(m1).insert(pya.Box(b.left, b.bottom, min(b.right, xin), b.top))
+        print(f"UNTIE removed {len(ties)} metal1 tie(s)")
 else:
     raise ValueError(fault)
 ly.write(out)

@@ -712,10 +712,11 @@ def build_core(name="vco_core", mutate=None):
         ox, oy = offs["ring"]
         y1, y2 = rails["vss"]
         c.rect("metal1", X1 - 0.1, oy + y1, ox - 1.0 + 0.3, oy + y2)
-    c.pin("vss", "metal1", X1 - gw + 0.05 if not mutate.get("no_guard") else offs["ring"][0] - 1.25,
-          offs["ring"][1] + rails["vss"][0] + 0.02,
-          (X1 - gw + 0.25) if not mutate.get("no_guard") else offs["ring"][0] - 1.05,
-          offs["ring"][1] + rails["vss"][1] - 0.02)
+    # vss port label on the ring's vss rail stub (not on the guard ring: the guard check
+    # must see the ring tied to vss through metal, not by its own label)
+    ox, oy = offs["ring"]
+    y1, y2 = rails["vss"]
+    c.pin("vss", "metal1", ox - 0.6, oy + y1 + 0.02, ox - 0.4, oy + y2 - 0.02)
     ox, oy = offs["ring"]
     y1, y2 = rails["vdd"]
     xv = g(ox - 1.0 - 0.9 * 2)

@@ -2,6 +2,7 @@
 
     python -m ringvco.verify drc stage [ring]    # run_drc.py --no_density; exit 1 on any violation
     python -m ringvco.verify lvs stage [ring]    # run_lvs.py deep mode vs the xschem LVS netlist
+    python -m ringvco.verify guard vco_core      # guard ring closed, contacted, metal1, on vss
 
 The kit's LVS script exits 0 on a mismatch, so the verdict is read from its log; this
 script exits non-zero unless the log says the netlists match.  The kit deck compares total
@@ -205,6 +206,17 @@ def phase_routing(gds: Path, cell: str = "ring") -> dict:
     return json.loads(out.strip().splitlines()[-1])
 
 
+def guard_check(gds: Path, cell: str = "vco_core", net: str = "vss") -> dict:
+    """Guard-ring check (layout/guard_check.py): a closed p+ tap ring with contacts all along
+    it and a closed metal1 ring encloses the core and is on net `net`."""
+    import json
+    t0 = time.time()
+    out = klayout_script("guard_check.py", gds=gds, cell=cell, net=net).strip().splitlines()
+    res = json.loads(out[-2])
+    res.update(ok=out[-1] == "GUARD OK", verdict=out[-1], seconds=round(time.time() - t0, 1))
+    return res
+
+
 def magic_drc_count(cell: str) -> int:
     """Magic's own DRC count, written by the cell script when the layout was generated."""
     log = BUILD / "layout" / f"{cell}.magic.txt"
@@ -221,7 +233,7 @@ def _stage_netlist(cell: str) -> Path:
 
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
-    if len(argv) < 2 or argv[0] not in ("drc", "lvs"):
+    if len(argv) < 2 or argv[0] not in ("drc", "lvs", "guard"):
         print(__doc__, file=sys.stderr)
         return 2
     what, cells = argv[0], argv[1:]
@@ -231,7 +243,11 @@ def main(argv=None) -> int:
         if not gds.is_file():
             print(f"{cell}: {gds} missing (run `make layout` first)", file=sys.stderr)
             return 2
-        if what == "drc":
+        if what == "guard":
+            r = guard_check(gds, cell)
+            print(f"Guard ring {cell}: {r['verdict']} ({r['seconds']} s) "
+                  f"{ {k: v for k, v in r.items() if k not in ('ok', 'verdict', 'seconds')} }")
+        elif what == "drc":
             r = drc(gds, cell)
             v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
             print(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
@@ -241,6 +257,12 @@ def main(argv=None) -> int:
         else:
             r = lvs(gds, cell, _stage_netlist(cell))
             print(f"LVS {cell}: {r['verdict']} ({r['seconds']} s)")
+            if cell in ("trimdac", "vco_core") and not r["ok"]:
+                from .alayout import unit_width
+                w, off = unit_width()
+                if off:
+                    print(f"  note: the DAC unit is drawn {w} um wide (CORE['wu'] is off the kit "
+                          "generator's 10 nm grid); the kit compare flags that W")
             if cell == "ring":
                 pr = phase_routing(gds)
                 sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),

@@ -68,3 +68,81 @@ def test_finger_count_check_catches_ng(stage):
     bad.write_text(txt.replace(" ng=12 ", " ng=6 "))
     diffs = verify.finger_check(stage["gds"], "stage", bad, stage["tmp"] / "fingers_bad")
     assert len(diffs) == 1 and "schematic 6 finger(s), layout 12" in diffs[0], diffs
+
+
+# ---------------------------------------------------------------- vco_core (issue 5, part 2)
+# Runtime of this part: ~45 s (layout ~12 s, LVS with finger check ~15 s, two faulted LVS
+# ~7 s each, guard checks ~2 s each).
+from ringvco import alayout
+from ringvco.design import CORE
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    write_all()
+    r = alayout.build_core()
+    tmp = tmp_path_factory.mktemp("core")
+    # the schematic's DAC unit width (2.475 um) is off the kit generator's 10 nm grid; the
+    # layout draws the nearest width, so the faults are judged against a netlist with that
+    # drawn width (the W difference itself is the xfail test below)
+    w, _ = alayout.unit_width()
+    txt = netlist("vco_core", lvs=True).read_text()
+    drawn = tmp / "vco_core_drawn.spice"
+    drawn.write_text(txt.replace(f" w={CORE['wu']:.4g}u ", f" w={w:.4g}u "))
+    r.update(tmp=tmp, netlist=drawn)
+    return r
+
+
+def _plant(core, fault, **kw):
+    bad = core["tmp"] / f"vco_core_{fault}.gds"
+    out = verify.klayout_script("plant_fault.py", gds=core["gds"], out=bad, cell="vco_core",
+                                fault=fault, **kw)
+    return bad, out
+
+
+def test_core_lvs_match(core):
+    assert core["magic_drc"] == 0
+    r = verify.lvs(core["gds"], "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs")
+    assert r["ok"], r["verdict"]
+
+
+def test_core_guard_ring_ok(core):
+    r = verify.guard_check(core["gds"])
+    assert r["ok"] and r["ring"] and r["contacts"] and r["metal1"] and r["tied"], r
+
+
+def test_lvs_catches_vtune_shorted_to_vdd(core):
+    bad, out = _plant(core, "short", a="vtune", b="vdd")
+    assert "SHORT vtune -> vdd" in out
+    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs_short",
+                   fingers_too=False)
+    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+
+
+def test_lvs_catches_open_net(core):
+    bad, out = _plant(core, "open")
+    assert "OPEN via4" in out
+    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs_open",
+                   fingers_too=False)
+    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+
+
+def test_guard_check_catches_deleted_ring(core):
+    bad, out = _plant(core, "noguard")
+    assert "NOGUARD" in out
+    r = verify.guard_check(bad)
+    assert not r["ok"] and not r["ring"], r
+
+
+def test_guard_check_catches_untied_ring(core):
+    bad, out = _plant(core, "untie")
+    assert "UNTIE removed 1" in out
+    r = verify.guard_check(bad)
+    assert not r["ok"] and r["ring"] and not r["tied"], r
+
+
+@pytest.mark.xfail(strict=True, reason="CORE['wu']=2.475 um is off the kit generator's 10 nm "
+                   "finger grid: the DAC units are drawn 2.48 um; design-side fix pending")
+def test_dac_unit_width_drawable():
+    w, off = alayout.unit_width()
+    assert not off
