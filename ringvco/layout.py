@@ -216,26 +216,41 @@ def build(cell: Cell, devs: list[Dev], subcells=()) -> dict:
 # ---------------------------------------------------------------- the stage
 def stage_plan():
     """Device columns of the stage, left to right: (name, N size, P size, drain side, gate net,
-    drain net).  Mirror symmetric about the centre line: every p-side device has its n-side
-    twin at the mirrored position (inp<->inn, skp<->skn, outn<->outp)."""
+    drain net, L).  Mirror symmetric about the centre line: every p-side device has its n-side
+    twin at the mirrored position (inp<->inn, skp<->skn, outn<->outp).
+
+    Follows two design keys when ringvco.design.CORE has them: 'nsplit' (main and
+    feed-forward inverters as nsplit parallel devices of W/nsplit each, one column per
+    device, names 1_1, 1_2, ...; widths split on the generator grid as finger_split does)
+    and 'llatch' (latch L; its W scaled by llatch/L so that W/L stays at the latch ratio)."""
     L, wn, wp, k, q = D["L"], D["wn"], D["wp"], D["ff"], D["latch"]
-    return [
-        ("D1", wn, wp, +1, None, None),                    # dummy gate poly (no device)
-        ("5", wn * q, wp * q, +1, "outp", "outn"),         # latch
-        ("3", wn * k, wp * k, +1, "skp", "outn"),          # feed-forward
-        ("1", wn, wp, +1, "inp", "outn"),                  # main
-        ("2", wn, wp, -1, "inn", "outp"),
-        ("4", wn * k, wp * k, -1, "skn", "outp"),
-        ("6", wn * q, wp * q, -1, "outn", "outp"),
-        ("D2", wn, wp, -1, None, None),
-    ]
+    ns = int(D.get("nsplit", 1))
+    ll = D.get("llatch", L)
+    ql = q * ll / L
+
+    def split(nm, w_n, w_p, s, gnet, dnet):
+        if ns == 1:
+            return [(nm, w_n, w_p, s, gnet, dnet, L)]
+        wns = [w for nf, w in finger_split(round(w_n, 4), ns) for _ in range(nf)]
+        wps = [w for nf, w in finger_split(round(w_p, 4), ns) for _ in range(nf)]
+        return [(f"{nm}_{i + 1}", a, b, s, gnet, dnet, L) for i, (a, b) in enumerate(zip(wns, wps))]
+
+    left = ([("D1", wn, wp, +1, None, None, L),                      # dummy gate poly (no device)
+             ("5", wn * ql, wp * ql, +1, "outp", "outn", ll)]         # latch
+            + split("3", wn * k, wp * k, +1, "skp", "outn")           # feed-forward
+            + split("1", wn, wp, +1, "inp", "outn"))                  # main
+    right = (split("2", wn, wp, -1, "inn", "outp")[::-1]
+             + split("4", wn * k, wp * k, -1, "skn", "outp")[::-1]
+             + [("6", wn * ql, wp * ql, -1, "outn", "outp", ll),
+                ("D2", wn, wp, -1, None, None, L)])
+    return left + right
 
 
 def stage_devs() -> tuple[list[Dev], Dev, Dev]:
-    L = D["L"]
     devs = []
-    for _, w_n, w_p, *_ in stage_plan():
-        devs += [Dev("sg13_lv_nmos", wdraw(w_n), L, 1, "top"), Dev("sg13_lv_pmos", wdraw(w_p), L, 1, "bot")]
+    for _, w_n, w_p, _, _, _, l in stage_plan():
+        devs += [Dev("sg13_lv_nmos", wdraw(round(w_n, 4)), l, 1, "top"),
+                 Dev("sg13_lv_pmos", wdraw(round(w_p, 4)), l, 1, "bot")]
     src = [Dev("sg13_lv_pmos", wf, D["lsrc"], nf, "bot") for nf, wf in finger_split(D["wsrc"], D["ngsrc"])]
     uniq = list(dict.fromkeys(devs + src))
     return uniq, src, None
@@ -249,11 +264,11 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     c = Cell(name)
     plan = stage_plan()
     _, src, _ = stage_devs()
-    ndev = lambda w: Dev("sg13_lv_nmos", wdraw(w), L, 1, "top")
-    pdev = lambda w: Dev("sg13_lv_pmos", wdraw(w), L, 1, "bot")
+    ndev = lambda w, l=L: Dev("sg13_lv_nmos", wdraw(round(w, 4)), l, 1, "top")
+    pdev = lambda w, l=L: Dev("sg13_lv_pmos", wdraw(round(w, 4)), l, 1, "bot")
 
     # column pitch from the widest device of the rows (plus the gate pad beside the bar)
-    gs = [geo[ndev(p[1])] for p in plan] + [geo[pdev(p[2])] for p in plan]
+    gs = [geo[ndev(p[1], p[6])] for p in plan] + [geo[pdev(p[2], p[6])] for p in plan]
     cx = abs(gs[0].cols[0][0] + gs[0].cols[0][2]) / 2          # S/D column centre offset
     ext = max(max(G.xext for G in gs), cx + PAD / 2)
     pitch = g(max(1.2, 2 * ext + 0.35))
@@ -273,13 +288,13 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
 
     n_geo, p_geo = {}, {}
     inputs = {}
-    for (nm, w_n, w_p, s, gnet, dnet), x in zip(plan, xs):
+    for (nm, w_n, w_p, s, gnet, dnet, l), x in zip(plan, xs):
         if mutate.get("size") and mutate["size"][0] == nm:
             if mutate["size"][1] == "n":
                 w_n *= mutate["size"][2]
             else:
                 w_p *= mutate["size"][2]
-        dn, dp = ndev(w_n), pdev(w_p)
+        dn, dp = ndev(w_n, l), pdev(w_p, l)
         if dn not in geo or dp not in geo:
             geo.update(make_geoms([d for d in (dn, dp) if d not in geo]))
         Gn, Gp = geo[dn], geo[dp]
@@ -291,7 +306,7 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
             # devices see the same poly neighbourhood as the inner ones.  Not a transistor:
             # the schematic has no dummies, and the kit LVS keeps shorted devices.
             for G, y in ((Gn, yn), (Gp, yp)):
-                c.rect("poly", x - L / 2, G.diff[1] + y - 0.18, x + L / 2, G.diff[3] + y + 0.18)
+                c.rect("poly", x - l / 2, G.diff[1] + y - 0.18, x + l / 2, G.diff[3] + y + 0.18)
             continue
         c.place(dn, f"MN{nm}", x, yn)
         c.place(dp, f"MP{nm}", x, yp)
@@ -314,7 +329,8 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     vr_well = (g(p_well_bot), g(vr[1] + 0.35))
     c.rect("nwell", 0, vr_well[0], width, vr_well[1])
 
-    for (nm, w_n, w_p, s, gnet, dnet), x in zip(plan, xs):
+    pads: dict = {}
+    for (nm, w_n, w_p, s, gnet, dnet, l), x in zip(plan, xs):
         Gn, _, yn = n_geo[nm]
         Gp, _, yp = p_geo[nm]
         if gnet is None:
@@ -354,6 +370,10 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
             c.rect("metal3", gx - 0.30, y_in - M3W / 2, gx + 0.30, y_in + M3W / 2)
             c.pin(gnet, "metal3", gx - 0.1, y_in - 0.1, gx + 0.1, y_in + 0.1)
             inputs[gnet] = (g(gx), y_in)
+            pads.setdefault(gnet, []).append(g(gx))
+    for gnet, pxs in pads.items():      # split devices of one input: their pads joined
+        if len(pxs) > 1:
+            c.rect("metal3", min(pxs) - 0.30, y_in - M3W / 2, max(pxs) + 0.30, y_in + M3W / 2)
     for net, y in track.items():
         c.rect("metal3", xs[1] - pitch / 2, y - M3W / 2, xs[-2] + pitch / 2, y + M3W / 2)
         c.pin(net, "metal3", xs[1] - pitch / 2, y - 0.1, xs[1] - pitch / 2 + 0.2, y + 0.1)

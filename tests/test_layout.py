@@ -146,3 +146,40 @@ def test_guard_check_catches_untied_ring(core):
 def test_dac_unit_width_drawable():
     w, off = alayout.unit_width()
     assert not off
+
+
+def _split_netlist(txt, ns, llatch, L):
+    """The stage LVS netlist as the design lead's split stage would be: main and ff
+    inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch with W scaled."""
+    import re
+    out = []
+    for ln in txt.splitlines():
+        m = re.match(r"(M M[NP])([1-6]) (.*) w=([\d.]+)u l=([\d.]+)u (.*)$", ln.replace("MM", "M M", 1))
+        if not m:
+            out.append(ln)
+            continue
+        pre, k, nets, w, l, rest = m.groups()
+        pre = pre.replace(" ", "")
+        w = float(w)
+        if k in "1234":
+            out += [f"{pre}{k}_{i + 1} {nets} w={w / ns:.4g}u l={l}u {rest}" for i in range(ns)]
+        else:
+            out.append(f"{pre}{k} {nets} w={w * llatch / L:.4g}u l={llatch:g}u {rest}")
+    return "\n".join(out) + "\n"
+
+
+def test_stage_follows_nsplit_llatch(stage, monkeypatch):
+    """The stage generator follows CORE['nsplit'] and CORE['llatch'] (design lead's pending
+    stage change): a check copy with nsplit=2, llatch=0.26 is LVS and finger clean against
+    the split netlist.  Runtime ~12 s."""
+    from ringvco.design import CORE
+    monkeypatch.setitem(CORE, "nsplit", 2)
+    monkeypatch.setitem(CORE, "llatch", 0.26)
+    r = layout.build_stage(name="stage_split")
+    assert r["magic_drc"] == 0
+    net = stage["tmp"] / "stage_split.spice"
+    txt = stage["netlist"].read_text().replace(".subckt stage ", ".subckt stage_split ")
+    net.write_text(_split_netlist(txt, 2, 0.26, CORE["L"]))
+    assert "MMN1_2 " in net.read_text() and "l=0.26u" in net.read_text()
+    v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split")
+    assert v["ok"], v["verdict"]
