@@ -52,8 +52,11 @@ class Res:
     m: str
 
 
-def mos(row, name, w, l, s, g_, d, flip=False):
-    kind = NM if row == "n" else PM
+def mos(row, name, w, l, s, g_, d, flip=False, kind=None):
+    """row n: lower row (gate bars up, to the channel); row p: upper row (gate bars down).
+    The upper row holds PMOS (vdd rail, n-well) or, in a cell without PMOS, NMOS (second
+    vss rail)."""
+    kind = kind or (NM if row == "n" else PM)
     dev = Dev(kind, wdraw(w), l, 1, "top" if row == "n" else "bot")
     return Inst(name, dev, [d, s] if flip else [s, d], g_, row)
 
@@ -128,25 +131,35 @@ def unit_width():
 
 
 def plan_trimdac():
+    """Unit array in two rows facing the channel (lower row gates up, upper row gates down),
+    11 units each: the upper row is the lower row's point mirror (dac_order is mirror
+    symmetric), so every leg's centroid is the array centre (2-D common centroid) except
+    the centre pair, which holds one base unit and the single LSB unit.  Gate-poly dummies
+    at both ends of both unit rows.  Cascode and bit switches follow the units."""
     (w, off), l = unit_width(), D["lu"]
     if off:
         print(f"WARNING trimdac: wu={D['wu']} um is off the 10 nm generator grid; drawn {w} um "
               "(LVS will report the W difference)")
-    n = []
+    order = dac_order()
+    half = len(order) // 2
+    rows = {"n": [], "p": []}
     cnt = {}
-    for leg in dac_order():
+    for k, leg in enumerate(order):
+        row = "n" if k < half else "p"
         i = cnt[leg] = cnt.get(leg, -1) + 1
-        if leg == "B":
-            n.append(mos("n", f"MB_{i}", w, l, "vss", "vbn", "ic"))
-        else:
-            n.append(mos("n", f"ML{leg}_{i}", w, l, "vss", "vbn", f"d{leg}"))
+        net = "ic" if leg == "B" else f"d{leg}"
+        nm = f"MB_{i}" if leg == "B" else f"ML{leg}_{i}"
+        rows[row].append(mos(row, nm, w, l, "vss", "vbn", net, kind=NM))
+    n, p = rows["n"], rows["p"]
     n.append(mos("n", "MCAS", D["wcas"], D["lcas"], "ic", "vcas", "iout"))
     for b in range(4):
-        n += [mos("n", f"MSW{b}_{i}", D["wsw"], 0.13, f"d{b}", f"b{b}", "ic", flip=i % 2 == 1)
-              for i in range(2 ** b)]
-    n[0].pre_gap = 1.0          # room for the dummy gates at both ends of the unit row
-    n[len(dac_order())].pre_gap = 1.0 + 0.6
-    return n, [], [], ["vbn", "vcas", "b0", "b1", "b2", "b3", "iout"], {"dummies": (0, len(dac_order()))}
+        row = "p" if b == 3 else "n"
+        rows[row] += [mos(row, f"MSW{b}_{i}", D["wsw"], 0.13, f"d{b}", f"b{b}", "ic",
+                          flip=i % 2 == 1, kind=NM) for i in range(2 ** b)]
+    n[0].pre_gap = p[0].pre_gap = 1.0      # room for the dummy gates at both ends
+    n[half].pre_gap = p[len(order) - half].pre_gap = 1.0 + 0.6
+    dummies = [("n", 0, half), ("p", 0, len(order) - half)]
+    return n, p, [], ["vbn", "vcas", "b0", "b1", "b2", "b3", "iout"], {"dummies": dummies}
 
 
 def plan_vtoi():
@@ -227,8 +240,6 @@ def draw_cell(name, geo, rgeo, mutate=None):
     xn, padn, xn_end = _place_row(n, geo, x_start)
     # N row: gate bar tops at y = 0
     ny = {it.name: g(-geo[it.dev].gbar[3]) for it in n}
-    if opts.get("dummies"):
-        pass
     n_bot = min(geo[it.dev].cols[0][1] + ny[it.name] for it in n)
     vss = (g(n_bot - 1.0), g(n_bot - 0.4))
 
@@ -267,16 +278,20 @@ def draw_cell(name, geo, rgeo, mutate=None):
         else:
             gate_pad(gb, padx, it.gate, "n")
         prev_gb = gb
-    if opts.get("dummies"):
+
+    def dummies(row, insts, xs_, ys_):
         # gate-poly dummies at the pitch of the unit row, both ends (no diffusion: the
         # schematic has no dummy transistors and the kit LVS keeps shorted ones)
-        a, b = opts["dummies"]
-        G = geo[n[a].dev]
-        pitch = xn[a + 1] - xn[a]
-        for xd in (xn[a] - pitch, xn[b - 1] + pitch):
-            y = ny[n[a].name]
-            c.rect("poly", xd - n[a].dev.l / 2, G.diff[1] + y - 0.18, xd + n[a].dev.l / 2,
-                   G.diff[3] + y + 0.18)
+        for r_, a, b in opts.get("dummies", []):
+            if r_ != row:
+                continue
+            G = geo[insts[a].dev]
+            pitch = xs_[a + 1] - xs_[a]
+            for xd in (xs_[a] - pitch, xs_[b - 1] + pitch):
+                y = ys_[insts[a].name]
+                c.rect("poly", xd - insts[a].dev.l / 2, G.diff[1] + y - 0.18, xd + insts[a].dev.l / 2,
+                       G.diff[3] + y + 0.18)
+    dummies("n", n, xn, ny)
     n_top = max(max(gb[3] for gb in [(0, 0, 0, 0.0)]), 0.0) + 0.14   # pads reach 0.14 above bar top
 
     # P row geometry (placed after the track order is known)
@@ -316,12 +331,17 @@ def draw_cell(name, geo, rgeo, mutate=None):
 
     pxs0, padp0, xp_end0 = _place_row(p, geo, x_start) if p else ([], [], 0)
     # PMOS stub candidates relative to the row (x only) to solve the track order
+    kinds = {it.dev.kind for it in p}
+    if len(kinds) > 1:
+        raise ValueError(f"{name}: upper row mixes NMOS and PMOS")
+    prail = "vss" if kinds == {NM} else "vdd"      # rail net of the upper row
+
     def p_stub_xs(dx):
         out = []
         for it, x, padx in zip(p, pxs0, padp0):
             G = geo[it.dev]
             for col, net in zip(G.cols, it.cols):
-                if net != "vdd":
+                if net != prail:
                     out.append((net, g((col[0] + col[2]) / 2 + x + dx)))
             if padx is not None:
                 out.append((it.gate, g(padx + dx)))
@@ -359,19 +379,23 @@ def draw_cell(name, geo, rgeo, mutate=None):
     y_top_tr = max(track.values()) if track else y_tr0
 
     # n stubs up to their tracks
+    m2stubs = []                        # (net, x, y1, y2) of every stub
     for net, x, y, side in list(stubs):
         c.rect("metal2", x - M2W / 2, y - 0.15, x + M2W / 2, track[net] + 0.15)
         c.cut("via2", x, track[net])
+        m2stubs.append((net, x, y - 0.15, track[net] + 0.15))
 
     # ---- P row: gate bar bottoms at yPg
     pst_all = []
     yPg = g(y_top_tr + 0.45 + 0.14)
     p_rows = []
-    vdd = None
+    vdd = trail = None
     if p:
         py = {it.name: g(yPg - geo[it.dev].gbar[1]) for it in p}
         p_top = max(geo[it.dev].cols[0][3] + py[it.name] for it in p)
-        vdd = (g(p_top + 0.4), g(p_top + 1.0))
+        trail = (g(p_top + 0.4), g(p_top + 1.0))
+        if prail == "vdd":
+            vdd = trail
         prev_gb = None
         for it, x0, padx in zip(p, pxs0, padp0):
             x = g(x0 + dx)
@@ -380,8 +404,8 @@ def draw_cell(name, geo, rgeo, mutate=None):
             c.place(it.dev, it.name, x, y)
             for col, net in zip(G.cols, it.cols):
                 X1, Y1, X2, Y2 = col[0] + x, col[1] + y, col[2] + x, col[3] + y
-                if net == "vdd":
-                    m1(X1, Y2 - 0.1, X2, vdd[0] + 0.1)
+                if net == prail:
+                    m1(X1, Y2 - 0.1, X2, trail[0] + 0.1)
                 else:
                     if Y2 - Y1 < 0.5:    # short column: metal1 extended away from the gate
                         Y2 = Y1 + 0.5
@@ -401,16 +425,32 @@ def draw_cell(name, geo, rgeo, mutate=None):
         for net, x, y in pst_all:
             c.rect("metal2", x - M2W / 2, track[net] - 0.15, x + M2W / 2, y + 0.15)
             c.cut("via2", x, track[net])
-        well_bot = min(geo[it.dev].well[1] + py[it.name] for it in p)
-        c.rect("nwell", 0, g(well_bot), right, vdd[1] + 0.35)
-        c.rect("nsubdiff", 0.3, vdd[0] + 0.05, right - 0.3, vdd[1] - 0.05)
-        c.rect("nsubdiffcont", 0.4, vdd[0] + 0.15, right - 0.4, vdd[1] - 0.15)
-        m1(0, vdd[0], right, vdd[1])
+            m2stubs.append((net, x, track[net] - 0.15, y + 0.15))
+    # stubs of one net closer than a metal2 space: bridged where they overlap (M2.b)
+    for i, (na, xa, a1, a2) in enumerate(m2stubs):
+        for nb, xb, b1, b2 in m2stubs[i + 1:]:
+            if na == nb and 0 < abs(xa - xb) < STUB_CLEAR and min(a2, b2) > max(a1, b1):
+                c.rect("metal2", min(xa, xb), max(a1, b1), max(xa, xb), min(a2, b2))
+        dummies("p", p, [g(x0 + dx) for x0 in pxs0], py)
+        if prail == "vdd":
+            well_bot = min(geo[it.dev].well[1] + py[it.name] for it in p)
+            c.rect("nwell", 0, g(well_bot), right, vdd[1] + 0.35)
+            c.rect("nsubdiff", 0.3, vdd[0] + 0.05, right - 0.3, vdd[1] - 0.05)
+            c.rect("nsubdiffcont", 0.4, vdd[0] + 0.15, right - 0.4, vdd[1] - 0.15)
+        else:
+            c.rect("psubdiff", 0.3, trail[0] + 0.05, right - 0.3, trail[1] - 0.05)
+            c.rect("psubdiffcont", 0.4, trail[0] + 0.15, right - 0.4, trail[1] - 0.15)
+        m1(0, trail[0], right, trail[1])
     # vss rail and its substrate tap
     c.rect("psubdiff", 0.3, vss[0] + 0.05, right - 0.3, vss[1] - 0.05)
     c.rect("psubdiffcont", 0.4, vss[0] + 0.15, right - 0.4, vss[1] - 0.15)
     m1(0, vss[0], right, vss[1])
     # rail nets needed in the channel: margin stubs to the rails
+    if trail is not None and prail == "vss":       # upper vss rail tied to the lower one
+        for yv in ((vss[0] + vss[1]) / 2, (trail[0] + trail[1]) / 2):
+            c.cut("via1", vss_x, yv)
+        c.rect("metal2", vss_x - M2W / 2, (vss[0] + vss[1]) / 2 - 0.15, vss_x + M2W / 2,
+               (trail[0] + trail[1]) / 2 + 0.15)
     if need_vss:
         c.cut("via1", vss_x, (vss[0] + vss[1]) / 2)
         c.rect("metal2", vss_x - M2W / 2, (vss[0] + vss[1]) / 2 - 0.15, vss_x + M2W / 2, track["vss"] + 0.15)
@@ -493,7 +533,7 @@ def draw_cell(name, geo, rgeo, mutate=None):
         # unconnected label only
         pass
     bottom = (rrow[-1][3] - RPITCH - 0.5) if rrow else vss[0]
-    top = (vdd[1] + 0.35) if vdd else (y_top_tr + 0.5)
+    top = (trail[1] + 0.35) if trail else (y_top_tr + 0.5)
     c.geom = dict(track=track, spans=spans, m4=m4, vss=vss, vdd=vdd, right=right,
                   bottom=g(bottom), top=g(top), ports=ports)
     return c
@@ -549,8 +589,8 @@ class RDev:
 
 
 # ---------------------------------------------------------------- vco_core
-CORE_CELLS_TOP = ["ring", "vref", "repbias"]       # above the bus, drops go down
-CORE_CELLS_BOT = ["trimdac", "vtoi"]               # below the bus, drops go up
+CORE_CELLS_TOP = ["ring", "vref"]                  # above the bus, drops go down
+CORE_CELLS_BOT = ["trimdac", "vtoi", "repbias"]    # below the bus, drops go up
 # top-level net of each cell port (as ringvco.cells.vco_core connects them)
 CORE_CONN = {
     "vref": {"vbn": "vbn", "vbpr": "vbpr", "y": "vcas"},
