@@ -28,7 +28,7 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `reports/spec_check.md` | the checker's last report (committed) |
-| `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners; `make layout drc lvs`; see `docs/layout.md` |
+| `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
@@ -74,8 +74,9 @@ Every package the brief names was available; none was substituted.
 
 - Core verified at schematic level only (no extracted simulation yet). Phase noise is PENDING: the checker shows it as such and
   never counts it as passed; the trnoise/Welch method is the next issue. Layout exists
-  for `stage` and `ring` only (DRC and LVS clean, `docs/layout.md`); the other core cells,
-  extraction and the periphery are not done yet.
+  for every core cell and `vco_core` with its guard ring (`docs/layout.md`): all DRC clean;
+  LVS clean except the DAC unit width (`wu` off the generator grid); core area 7255 um2 is
+  over the 3000 um2 limit. Extraction and the periphery are not done yet.
 - `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
   the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
   noise, area, and the periphery hand figures).

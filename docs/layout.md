@@ -1,22 +1,43 @@
-# Core layout (issue 5, first part): stage and ring
+# Core layout (issue 5): stage, ring, bias cells and vco_core
 
-Status 2026-12-16: `stage` and `ring` are generated from `ringvco/design.py`, and both are
-kit-DRC clean, Magic-DRC clean and LVS-clean against their xschem LVS netlists. W, L and the
-finger count (ng) of every device match. The other core cells (vref, trimdac, vtoi, repbias,
-vco_core) have no layout yet.
+Status 2026-12-16: every core cell has a generated layout: `stage`, `ring`, `vref`, `trimdac`,
+`vtoi`, `repbias` and the whole `vco_core` (with a p+ guard ring). All are kit-DRC clean
+(`--no_density`) and Magic-DRC clean. `stage`, `ring`, `vref`, `vtoi` and `repbias` are
+LVS-clean against their xschem LVS netlists, with W, L and the finger count (ng) of every
+device matching. `trimdac` and `vco_core` fail LVS on one parameter only: the DAC unit
+width. `CORE['wu']` = 2.475 um is off the kit generator's 10 nm finger grid, so the unit is
+drawn 2.48 um wide (details below). With the drawn width in the netlist, both match,
+fingers included.
+
+The core's bounding box, guard ring included, is **7255 um2 (93.7 x 77.4 um)**. The
+CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not work").
 
 ![stage](layout_stage.png)
 ![ring](layout_ring.png)
 
+| vref | trimdac | vtoi | repbias |
+|---|---|---|---|
+| ![vref](layout_vref.png) | ![trimdac](layout_trimdac.png) | ![vtoi](layout_vtoi.png) | ![repbias](layout_repbias.png) |
+
+![vco_core](layout_vco_core.png)
+
 ## Commands
 
 ```sh
-make layout   # build/layout/<cell>.{tcl,mag,gds} + docs/layout_<cell>.png   (~2 s per cell + ~2 s per picture)
-make drc      # kit run_drc.py --no_density, per cell, plus Magic drc(full); exit 1 on any violation
-make lvs      # kit run_lvs.py --run_mode=deep vs xschem LVS netlist + finger-count check; exit 1 on mismatch
-make drc LAYOUT_CELLS=stage      # one cell only (default: stage ring)
+make layout   # build/layout/<cell>.{tcl,mag,gds} + docs/layout_<cell>.png; CORE_AREA -> build/results/layout.csv  (~50 s, all cells)
+make drc      # kit run_drc.py --no_density, per cell, plus Magic drc(full); exit 1 on any violation  (~2 min, all cells)
+make lvs      # kit run_lvs.py --run_mode=deep vs xschem LVS netlist + finger-count check; exit 1 on mismatch  (~70 s)
+make guard-check   # vco_core: closed p+ guard ring, contacted, metal1, tied to vss  (~2 s after layout)
+make drc LAYOUT_CELLS=vtoi       # one cell only (default: stage ring vref trimdac vtoi repbias vco_core)
+.venv/bin/python -m ringvco.layout vtoi --no-png                 # one layout, no picture
 .venv/bin/python -m pytest -q tests/test_layout.py
 ```
+
+`build/results/layout.csv` has the row `CORE_AREA,-,layout,<um2>`, in the same
+`id,corner,source,value` form as `schematic.csv`. The spec row CORE_AREA lists the
+sources `model pex`, not `layout`, so `ringvco.check` does not yet read this row. Adding
+`layout` to the row's sources (and to `check.SOURCES`) is the spec owner's decision; the
+spec table is frozen.
 
 The kit scripts need `klayout`, `pandas` and `docopt` in `$PYTHON_EXE` (these machines set it).
 Without it, `ringvco.verify` stops with an error that says so.
@@ -28,7 +49,7 @@ Without it, `ringvco.verify` stops with an error that says so.
   kit's magicrc. Every transistor comes from the kit generator
   (`magic::gencell_makecell sg13g2::sg13_lv_nmos|pmos`, `guard 0 conn_gates 1`, no
   generator vias). No kit cell is copied into the repo.
-- Each cell takes two Magic runs. The first generates each device variant once and saves it,
+- Each cell takes two Magic runs (resistors: kit `rhigh` generator, see the bias cells). The first generates each device variant once and saves it,
   so that Python can read back its geometry: contact columns, gate bar, active, well. The
   second run places the devices and draws the taps, wells, wiring and pin labels around
   that geometry. Sizes come only from `ringvco.design.CORE`. A check copy with L 0.13->0.15,
@@ -84,21 +105,156 @@ track length and width, drop lengths, vias per drop, metal3 gaps); they do not j
 it. MCR (10/5 um) sits right of stage 4: gate to the vr rail (metal2), drain, source and bulk
 to the vss rail, whose substrate tap continues under it.
 
+### stage: pending design keys `nsplit` and `llatch`
+
+`stage_plan()` follows two keys if `ringvco.design.CORE` has them; the design lead's
+working copy of design.py on main already has both. With `nsplit`, the main and
+feed-forward inverters become nsplit parallel single-finger columns of W/nsplit each,
+named 1_1, 1_2, and so on. The widths are split on the generator grid, as finger_split
+does. The input pads of one input are joined in metal3. With `llatch`, the latch gets
+L = llatch and W scaled by llatch/L, so W/L stays at the latch ratio. Without the keys,
+or with nsplit=1 and llatch=L, the stage is unchanged.
+
+This is assumed, not checked against a schematic: main's cells.py does not split yet. The
+test builds a check copy (nsplit=2, llatch=0.26) and checks it with LVS and the finger
+check. The reference is the current stage netlist, rewritten the same way: MN1 becomes
+MN1_1 and MN1_2 at W/2, and the latch gets L=0.26 and 2x W. If the design lead splits
+differently, for example each split device at full W, `split()` in `stage_plan` needs
+the same change.
+
+Note: W = wn*latch*llatch/L must lie on the 10 nm grid. With llatch=0.2, W is 0.923 um,
+which the generator cannot draw (it stops with an error).
+
+### bias cells: vref, trimdac, vtoi, repbias (`ringvco/alayout.py`)
+
+All four cells use one generator, `draw_cell`, and share one floorplan. From bottom to
+top:
+
+1. Resistor stack.
+2. vss rail over a p-substrate tap.
+3. Lower device row: NMOS, gate bars up.
+4. Routing channel: one metal3 track per net, 0.6 um pitch.
+5. Upper device row: gate bars down. It holds PMOS in one vdd n-well under a vdd rail
+   with an n-well tap. In trimdac, which has no PMOS, it holds NMOS on a second vss rail,
+   tied to the first with metal2.
+
+Wiring rules, the same in every cell:
+- A source/drain column on its row's rail net goes to the rail in metal1.
+- Every other column gets a via1 at its channel end and a metal2 stub to its net's track.
+- A gate gets a metal1 pad left of its device, a via1 and a stub. A gate joins its left
+  neighbour's gate bar instead when both devices share size and gate net, as in the DAC
+  unit rows.
+- Where a lower-row stub and an upper-row stub of different nets would overlap at one x,
+  the lower net's track goes below the upper net's track. The track order is a
+  topological sort of these constraints; if the constraints form a cycle, the upper row
+  is shifted until they do not.
+- Stubs of one net closer than a metal2 space are bridged.
+- Internal nets are labelled (not as ports) so that the finger check can match them by
+  name.
+
+Resistors (kit `rhigh` generator):
+- Each resistor is split into k equal series segments of at most 12 um, each on the 10 nm
+  grid: RREF 2 x 8, RC 4 x 8.75, RD1 and RD2 2 x 10 each, RT 1 x 11.25 um.
+- The segments are turned horizontal, one per row at 1.5 um pitch, and linked head to
+  head in metal1. The kit LVS merges them in series, and they compare as one resistor of
+  the schematic's L.
+- Terminals reach their tracks through a via stack and a metal4 drop. A vss terminal's
+  drop goes down the stack onto the vss rail.
+- Dummies: a poly strip (the resistor width, no contacts, no rhigh marker) above and
+  below each stack. It is not a device, so LVS does not see it. The segments are each
+  other's neighbours.
+
+Two fixes around the kit flow were needed:
+- **rhigh layers**: Magic 8.3.629's GDS writer leaves out nSD (7/0) and EXTBLOCK (111/0)
+  over kit rhigh cells, and in larger cells pSD (14/0) too. The kit LVS recognises rhigh
+  as PolyRes AND EXTBLOCK AND pSD AND nSD AND SalBlock, so without them no resistor is
+  extracted. `layout/fix_rhigh.py` adds the missing layers to every `rhigh_*` cell after
+  the GDS write. Each is the resistor poly grown by 0.18 um, as the kit's cifout rules
+  draw them. Kit DRC is clean with them.
+- **rhigh in the LVS netlist**: the kit symbol's LVS line writes its value as an
+  `expr_eng(...)` expression. The kit LVS reader cannot parse it and takes the
+  expression as the device class, so no layout resistor matches.
+  `ringvco.xschem.netlist(lvs=True)` replaces the expression with 0. The reader ignores
+  a poly resistor's value and compares W and L.
+
+Per cell, at the current sizes:
+- **vref (26.8 x 28.2 um)**:
+  - NMOS row: MS1, MS2, MR2, MR1, MND, then the compensation mirror as MNC1 x2, MNC2,
+    MNC1 x2 (common centroid, 1:4).
+  - PMOS row: MP1-MP3 side by side (same size, same orientation), then MS3.
+  - Resistors: RREF, RC.
+- **trimdac (42.0 x 20.7 um)**:
+  - The 22 unit devices form two rows of 11, facing the channel. Lower row: `3B32B323B1B`;
+    upper row: `01B323B23B3` (B = base leg, 0-3 = bit legs). The upper row is the point
+    mirror of the lower one, so each leg's centroid is the array centre (2-D common
+    centroid). The exception is the centre pair, which has to hold one base unit and the
+    single LSB unit.
+  - All units have the same orientation and a shared, joined gate bar (vbn). Gate-poly
+    dummies sit at both ends of both unit rows.
+  - MCAS and the b0-b2 switches follow the lower row; the eight b3 switches follow the
+    upper row.
+- **vtoi (19.2 x 36.7 um)**:
+  - NMOS row: MNA, MNB (the mirror pair side by side), MT, MCC.
+  - PMOS row: MPA, MTL, MPB, with the input pair on both sides of the tail.
+  - Resistors: RD1, RD2 (divider, equal segments), RT.
+- **repbias (18.4 x 32.3 um)**:
+  - MREF is drawn as the ring sources' finger: 3 single-finger kit devices of
+    8.67/8.66/8.67 um at L=0.2, the same finger_split as MSRC, so a replica finger is
+    the same drawn finger as a ring-source finger.
+  - MC (3 fingers, L=0.13) follows, then the OTA load pair MLA/MLB. The NMOS row holds
+    MIA, the tail MTL (16 um, single finger), and MIB.
+
+### vco_core (93.7 x 77.4 um, 7255 um2 with the guard ring)
+
+- **Floorplan**: ring and vref sit above a metal5 bus; trimdac, vtoi and repbias sit
+  below it.
+- **Bus**: one horizontal metal5 track per shared net (vss, vbn, vcas, vbpr, vbp, vr,
+  vdd).
+- **Drops**: every cell port on a shared net drops in metal4 from its channel track to
+  its bus track.
+  - A drop's x is chosen clear of the cell's own metal4 (resistor drops) and of every
+    other drop, by at least 0.6 um (0.8 um from the cell's own metal4).
+  - Each cell's rails leave its left edge in metal1, to via stacks and drops outside the
+    cell.
+  - The ring's four rails (vss, vr, vdd, vbp) drop the same way, left of the ring.
+- **Ports**: vtune, b0-b3 and x are labelled on their cell's track. p1..n4 are labelled
+  on the ring's phase tracks, vbp and vr on the bus, and vss and vdd on the ring's rail
+  stubs.
+- **Guard ring**: closed p+ (psubdiff, 0.8 um wide), 1.5 um outside the cells. Contacts
+  run all along it, under a closed metal1 ring. It is tied to vss by the ring's vss rail
+  stub, carried on in metal1 to the guard ring. The vss label is on the rail stub, not on
+  the guard ring, so the guard check has to find a metal path to vss.
+- **N-well ties**: every n-well has its own tap under its vdd (or vr) rail.
+- **CORE_AREA**: the bounding box of the GDS, guard ring included. `make layout` writes
+  it to `build/results/layout.csv`.
+
 ## Checks and what they prove
 
-| check | how | stage | ring |
-|---|---|---|---|
-| kit DRC (main + extra rules, no density) | `run_drc.py --no_density`, violations read from the .lyrdb | 0 violations, 15-20 s | 0 violations, 16-18 s |
-| Magic DRC | `drc style drc(full)` count, written at generation | 0 | 0 |
-| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match (hierarchical: stage x4 + MCR) |
-| finger count (ng) | kit extraction with `--net_only --no_simplify`, fingers counted per (model, L, G, {S,D}, B) against ng*m of the schematic | match | match |
-| phase routing | `layout/phase_routing.py` on the ring GDS | - | equal for all 8 nodes |
+| check | how | stage | ring | vref | trimdac | vtoi | repbias | vco_core |
+|---|---|---|---|---|---|---|---|---|
+| kit DRC (main + extra, no density) | `run_drc.py --no_density`, violations read from the .lyrdb | 0, 16 s | 0, 18 s | 0, 21 s | 0, 17 s | 0, 20 s | 0, 18 s | 0, 32 s |
+| Magic DRC | `drc(full)` count, written at generation | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match | match | **W of the DAC units** (2.48 drawn vs 2.475); match with the drawn W | match | match | **same W only**; match with the drawn W |
+| finger count (ng) | kit extraction `--net_only --no_simplify`, fingers per (model, L, G, {S,D}, B) vs ng*m | match | match | match | match | match | match | match |
+| LVS + fingers, time | | 7 s | 10 s | 10 s | 12 s | 11 s | 11 s | 13 s |
+| phase routing | `layout/phase_routing.py` on the ring GDS | - | equal, 8 nodes | - | - | - | - | - |
+| guard ring | `layout/guard_check.py` (`make guard-check`) | - | - | - | - | - | - | OK, 2 s |
+
+The guard check (KLayout Python) passes only if four things hold:
+1. A closed p+ tap ring (Activ AND pSD, outside any n-well) exists whose opening
+   encloses every other Activ, GatPoly and NWell shape.
+2. The ring's contacts, each grown by 0.5 um, still form a closed loop around the core:
+   there is no stretch of more than ~1 um without a contact.
+3. Metal1 over the ring forms a closed loop.
+4. That metal1 is on the net labelled vss. This is found by layout-to-netlist extraction
+   over metal1-metal5 and their vias, not by a label on the ring.
 
 The finger check exists because the kit LVS merges parallel fingers and compares only
 total W and L. It costs ~3 s per cell, and `make lvs` runs it.
 
-`tests/test_layout.py` (6 tests, 40-55 s on this machine; the times vary by +-30 % with
-load):
+`tests/test_layout.py` (13 tests + 1 xfail, ~2 min on this machine: stage part ~45 s,
+nsplit check ~10 s, vco_core part ~65 s of which ~25 s is building the core; the times
+vary by +-30 % with load):
 - DRC of the stage is clean, and Magic DRC is 0.
 - LVS of the stage matches, including finger counts.
 - Planted mis-sized device: the test takes the generated GDS and gives MN1 its own copy of
@@ -110,13 +266,65 @@ load):
 - Planted ng=6 in the schematic netlist: the finger check reports 6 vs 12. The kit compare
   alone passes this case.
 - Ring phase routing is equal for all 8 nodes.
+- The stage follows nsplit/llatch: the check copy (nsplit=2, llatch=0.26) is LVS and
+  finger clean.
+- vco_core matches, fingers included. This runs against the LVS netlist with the DAC
+  unit at its drawn width, 2.48 um (see below), so that each fault test fails only
+  because of its fault.
+- vco_core guard check passes.
+- Planted Vtune-VDD short: a via stack from the vtune label and one from the vdd label
+  go up to TopMetal1, joined by a TopMetal1 strap. LVS reports MISMATCH.
+- Planted open net: the top-level via4 of the rightmost bus drop (a cell port's only
+  link to its bus track) is removed. LVS reports MISMATCH.
+- Planted guard ring deletion: the top-level Activ, pSD and contacts are removed, plus
+  the ring's metal1. The guard check fails: no ring.
+- Planted untied ring: the metal1 tie from the guard ring to the vss rail is removed. The
+  guard check fails: the ring's net is not vss.
+- xfail (strict): the DAC unit width is drawable. It turns into a failure (XPASS) once
+  the design side moves `wu` onto the grid, and the workaround in the core fixture can
+  then go.
 
 The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode).
 
 ## What does not work yet, or is only partly done
 
-- **No layout yet** for vref, trimdac, vtoi, repbias and vco_core. There is no
-  extraction/PEX, no density/fill (cells only), no antenna check, and no LEF.
+- **CORE_AREA fails: 7255 um2 against a 3000 um2 limit (2.4x).** Breakdown:
+  - The cells' own bounding boxes sum to 4255 um2: ring 1329, trimdac 871, vref 757,
+    vtoi 706, repbias 593.
+  - The rest is bus, drops, the packing of five cells of unequal height into two rows,
+    and the 1.5 um gap + 0.8 um guard ring.
+  - Even perfect packing would be ~4700 um2 with these cells.
+
+  To reach 3000 um2, the cells themselves must shrink. The biggest levers:
+  - Single-finger devices up to 16 um tall (repbias MTL 16/1, vtoi MT 10/0.5, MTL 8/1,
+    trimdac MCAS 8/0.3) set the row heights. Folding them needs ng>1 in the schematic (a
+    design decision), or rotated devices in the generator.
+  - The resistor stacks, 1.5 um per 8-12 um segment.
+  - One metal3 track per net at 0.6 um pitch; tracks of nets that do not overlap in x
+    could share one y.
+
+  The hand model's 2500 um2 estimate (device footprints x2) is far from this layout. The
+  spec owner should know that the limit is at risk.
+- **trimdac / vco_core LVS fail on the DAC unit W only.** `CORE['wu']` = 2.475 um, but the
+  kit generator draws finger widths on a 10 nm grid, so the unit is drawn 2.48 um (+0.2 %).
+  The kit compare flags that; every other parameter and all connectivity match, as the
+  drawn-width netlist shows. A design-side fix is `wu` on the grid, 2.47 or 2.48 um; it
+  scales the DAC step by -0.2 % / +0.2 %.
+- **No dummy transistors.** All dummies are gate-poly (stage, DAC unit rows) or poly
+  strips (resistors); none has diffusion. Diffusion dummies would be real transistors, which
+  the kit LVS keeps. The design lead would have to add them to cells.py: in particular 2
+  dummy units at each end of both DAC unit rows (4 in all), tied off (G=S=vss, D=ic or
+  vss), and a latch-size dummy in the stage.
+- **Resistor dummies are poly strips without the rhigh implants.** An rhigh dummy with
+  the marker layers would extract as a resistor (floating or shorted), which the schematic
+  does not have.
+- **The rhigh layer fix is a post-processing step.** The GDS that Magic writes is not
+  LVS-usable for rhigh without `layout/fix_rhigh.py`. Magic's own view of the cell does
+  not have those layers, so they are checked only by the kit DRC.
+- **Not done**: extraction/PEX of the new cells, density/fill, antenna check, LEF, and
+  a placement optimiser (the floorplan is fixed in `CORE_CELLS_TOP/BOT`).
+- **`make layout` builds stage, ring and the four cells twice**: once on their own, and
+  once again inside vco_core (~50 s in all).
 - **Dummies are gate-poly only.** The stage has dummy gate stripes at the row ends, at the
   device pitch, with no diffusion under them. A dummy transistor with all terminals on the
   rail fails the kit LVS, because the kit LVS keeps shorted devices and the schematic has
@@ -133,5 +341,5 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
 - **The PMOS finger widths are split.** MSRC's 12 fingers are 8.67/8.66 um (see above), a
   0.1 % finger-to-finger difference. A design-side alternative is a wsrc that divides by 12
   on the 10 nm grid.
-- **The stage is built twice.** `make drc lvs` rebuilds the layout first (~4 s), and
-  `build_ring` rebuilds the stage.
+- **The stage is built several times.** `make drc lvs` rebuilds the layout first (~50 s
+  with vco_core), `build_ring` rebuilds the stage, and `build_core` rebuilds everything.
