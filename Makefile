@@ -9,10 +9,10 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc check test \
-        layout drc lvs clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test \
+        layout drc lvs guard-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
 MC_RUNS ?= 500
-LAYOUT_CELLS ?= stage ring
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -109,6 +109,9 @@ reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck + antenna, 
 
 reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
 	$(PY) -m ringvco.trimreg lvs
+
+guard-check: layout ## vco_core: closed p+ guard ring (contacts, metal1) around the core, tied to vss
+	$(PY) -m ringvco.verify guard vco_core
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

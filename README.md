@@ -29,7 +29,7 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
 | `reports/spec_check.md` | the checker's last report (committed) |
-| `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners; `make layout drc lvs`; see `docs/layout.md` |
+| `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
@@ -85,7 +85,9 @@ Every package the brief names was available; none was substituted.
 ## Known limitations (plainly)
 
 - Core verified at schematic level only (no extracted simulation yet). Layout exists for
-  `stage` and `ring` only (DRC and LVS clean, `docs/layout.md`).
+  every core cell and `vco_core` with its guard ring (`docs/layout.md`): all DRC clean; LVS
+  clean with sizes and fingers. Core area 7255 um2 is over the 3000 um2 limit (FAIL, see
+  docs/layout.md). Extraction is not done yet.
 - Phase noise is still PENDING in the checker (it is never counted as passed).
   `make pn-short` (ringvco.pnbench, docs/phase_noise.md) measures L(1 MHz) of about
   -62 dBc/Hz at tt/ss/ff, 23 dB over the limit, dominated by the noise of the ring bias vbp.
