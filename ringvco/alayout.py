@@ -122,9 +122,8 @@ def dac_order():
 
 
 def unit_width():
-    """DAC unit width as drawn.  CORE['wu'] = 2.475 um is off the kit generator's 10 nm
-    finger-width grid; the nearest drawable width is used and the difference is reported
-    (LVS then flags W; the fix is a design-side wu on the grid)."""
+    """DAC unit width as drawn: the nearest width on the kit generator's 10 nm finger grid,
+    and whether CORE['wu'] is off that grid (LVS would then flag W; a test guards it)."""
     w = D["wu"]
     wd = round(round(w / 0.01) * 0.01, 3)
     return wd, abs(wd - w) > 1e-9

@@ -22,7 +22,7 @@ from . import corners as C
 from . import spec as S
 from .paths import REPORTS, RESULTS, SPEC_CSV
 
-SOURCES = ("model", "schematic", "mc", "pex")
+SOURCES = ("model", "schematic", "mc", "layout", "pex")
 
 
 def _fmt(x):

@@ -23,7 +23,7 @@ CORE = {
     # ---- supply-pushing compensation: (VDD - Vgs)/R_c mirrored 1:ncm, subtracted from the DAC ref
     "rc_l": 35.0, "wnc": 1.0, "ncm": 4,
     # ---- trim DAC: base leg nbase units + binary legs 1,2,4,8 with series switches, cascode
-    "wu": 2.475, "lu": 1.0, "nbase": 7, "wnd": 4.0, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
+    "wu": 2.48, "lu": 1.0, "nbase": 7, "wnd": 4.0, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
     # ---- Vtune-to-current: divider Vtune/2, PMOS-input OTA forcing it on R_t via an NMOS
     "rdiv_l": 20.0, "rt_l": 11.25,
     "wota_p": 4.0, "lota": 0.5, "wota_n": 2.0, "wtail": 8.0, "wmt": 10.0, "lmt": 0.5,

@@ -141,9 +141,8 @@ def test_guard_check_catches_untied_ring(core):
     assert not r["ok"] and r["ring"] and not r["tied"], r
 
 
-@pytest.mark.xfail(strict=True, reason="CORE['wu']=2.475 um is off the kit generator's 10 nm "
-                   "finger grid: the DAC units are drawn 2.48 um; design-side fix pending")
 def test_dac_unit_width_drawable():
+    """CORE['wu'] must lie on the kit generator's 10 nm finger grid (else LVS fails on W)."""
     w, off = alayout.unit_width()
     assert not off
 

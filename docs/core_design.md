@@ -64,7 +64,7 @@ Two design steps on the way, measured and dropped:
 | ring | rail MOS capacitor 10/5 |
 | repbias | MREF 26/0.2 (3 f), MC 26/0.13, OTA in 0.5/1, load 2/0.5, tail 16/1 |
 | vref | MR1, MR2 4/1; PMOS 4/1; R_ref rhigh 0.5x16; R_c rhigh 0.5x35 |
-| trimdac | unit 2.475/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
+| trimdac | unit 2.48/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
 | vtoi | divider rhigh 2 x 0.5x20, R_t rhigh 0.5x11.25, OTA 4/0.5 + 2/0.5, MT 10/0.5, C 4/4 |
 | load per phase (bench) | inverter n 0.5/0.13, p 1/0.13 on its own supply (divider/mux input) |
 

@@ -2,12 +2,10 @@
 
 Status 2026-12-16: every core cell has a generated layout: `stage`, `ring`, `vref`, `trimdac`,
 `vtoi`, `repbias` and the whole `vco_core` (with a p+ guard ring). All are kit-DRC clean
-(`--no_density`) and Magic-DRC clean. `stage`, `ring`, `vref`, `vtoi` and `repbias` are
-LVS-clean against their xschem LVS netlists, with W, L and the finger count (ng) of every
-device matching. `trimdac` and `vco_core` fail LVS on one parameter only: the DAC unit
-width. `CORE['wu']` = 2.475 um is off the kit generator's 10 nm finger grid, so the unit is
-drawn 2.48 um wide (details below). With the drawn width in the netlist, both match,
-fingers included.
+(`--no_density`) and Magic-DRC clean. Every cell is LVS-clean against its xschem LVS netlist, with W, L and the finger count
+(ng) of every device matching. (The DAC unit width was first 2.475 um, off the kit
+generator's 10 nm finger grid; the design now uses `wu` = 2.48 um, +0.2 % DAC step, and a
+test keeps `wu` on the grid.)
 
 The core's bounding box, guard ring included, is **7255 um2 (93.7 x 77.4 um)**. The
 CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not work").
@@ -234,7 +232,7 @@ Per cell, at the current sizes:
 |---|---|---|---|---|---|---|---|---|
 | kit DRC (main + extra, no density) | `run_drc.py --no_density`, violations read from the .lyrdb | 0, 16 s | 0, 18 s | 0, 21 s | 0, 17 s | 0, 20 s | 0, 18 s | 0, 32 s |
 | Magic DRC | `drc(full)` count, written at generation | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match | match | **W of the DAC units** (2.48 drawn vs 2.475); match with the drawn W | match | match | **same W only**; match with the drawn W |
+| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match | match | match (after wu = 2.48) | match | match | match (after wu = 2.48) |
 | finger count (ng) | kit extraction `--net_only --no_simplify`, fingers per (model, L, G, {S,D}, B) vs ng*m | match | match | match | match | match | match | match |
 | LVS + fingers, time | | 7 s | 10 s | 10 s | 12 s | 11 s | 11 s | 13 s |
 | phase routing | `layout/phase_routing.py` on the ring GDS | - | equal, 8 nodes | - | - | - | - | - |
@@ -305,11 +303,8 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
 
   The hand model's 2500 um2 estimate (device footprints x2) is far from this layout. The
   spec owner should know that the limit is at risk.
-- **trimdac / vco_core LVS fail on the DAC unit W only.** `CORE['wu']` = 2.475 um, but the
-  kit generator draws finger widths on a 10 nm grid, so the unit is drawn 2.48 um (+0.2 %).
-  The kit compare flags that; every other parameter and all connectivity match, as the
-  drawn-width netlist shows. A design-side fix is `wu` on the grid, 2.47 or 2.48 um; it
-  scales the DAC step by -0.2 % / +0.2 %.
+- (Fixed) trimdac / vco_core LVS failed on the DAC unit W only while `wu` was 2.475 um,
+  off the generator's 10 nm grid; `wu` is now 2.48 um.
 - **No dummy transistors.** All dummies are gate-poly (stage, DAC unit rows) or poly
   strips (resistors); none has diffusion. Diffusion dummies would be real transistors, which
   the kit LVS keeps. The design lead would have to add them to cells.py: in particular 2
