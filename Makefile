@@ -10,14 +10,14 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test \
-        layout drc lvs guard-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
+        layout drc lvs guard-check area-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
-all: check reg-check    ## set up, model, table, schematics, benches, spec check, trim register check (default)
+all: check reg-check drc lvs guard-check reg-drc reg-lvs area-check ## everything: benches, spec check, register, layout DRC/LVS/guard, area (default)
 
 $(STAMP): requirements.txt
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python >= 3.11 needed"' \
@@ -60,8 +60,15 @@ pn-short: sim   ## phase noise, short form, CI corners -> build/results/schemati
 pn: sim         ## phase noise, full form (long records, Welch + jitter, mapping check), CI corners
 	$(PY) -m ringvco.pnbench --corners ci --form full --out build/results/schematic_pn_full.csv
 
+MC_CI_RUNS := 30
+
+mc-ci: sim      ## Monte Carlo, CI form: $(MC_CI_RUNS) fixed seeds at tt and ss -> build/results/mc.csv, spur forecast
+	$(PY) -m ringvco.mc --runs $(MC_CI_RUNS) --corners tt,ss
+	$(PY) -m ringvco.spur
+
 mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/results/mc.csv + histogram
 	$(PY) -m ringvco.mc --runs $(MC_RUNS) --corners tt,ss --plot
+	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
 check: spec sim ## hold model and schematic results against the table; reports/spec_check.md
@@ -112,6 +119,9 @@ reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs i
 
 guard-check: layout ## vco_core: closed p+ guard ring (contacts, metal1) around the core, tied to vss
 	$(PY) -m ringvco.verify guard vco_core
+
+area-check: layout ## hold the measured core area (CORE_AREA) against the table; reports/spec_check_layout.md
+	$(PY) -m ringvco.check --source layout --ids CORE_AREA --results build/results/layout.csv --report reports/spec_check_layout.md
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build
