@@ -75,7 +75,7 @@ check: spec sim ## hold model and schematic results against the table; reports/s
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending auto
 
-test: spec sim reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
+test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
 
 layout: $(STAMP) setup-check ## Magic layout of the core cells -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png

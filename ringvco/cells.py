@@ -10,7 +10,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .design import CORE as D
+from .design import CORE as D, latch_widths
 from .paths import BUILD
 from .xschem import Schematic, netlist
 
@@ -54,8 +54,9 @@ def stage():
     inv(s, "2", "outp", "inn", wn, wp, L)
     inv(s, "3", "outn", "skp", wn * k, wp * k, L)
     inv(s, "4", "outp", "skn", wn * k, wp * k, L)
-    inv(s, "5", "outn", "outp", wn * q, wp * q, L)
-    inv(s, "6", "outp", "outn", wn * q, wp * q, L)
+    ll, (wln, wlp) = D["llatch"], latch_widths()   # latch at its own L (design.latch_widths)
+    inv(s, "5", "outn", "outp", wln, wlp, ll)
+    inv(s, "6", "outp", "outn", wln, wlp, ll)
     return s
 
 

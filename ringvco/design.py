@@ -6,12 +6,16 @@ the benches and (later) the layout generators read them too.  Units: um unless n
 CORE = {
     # ---- delay stage (each single-ended half): main inverter, negative-skew feed-forward
     # inverter from two stages back (ratio ff), cross-coupled latch inverter (ratio latch)
-    "L": 0.13, "wn": 2.0, "wp": 3.0, "ff": 1.0, "latch": 0.3,
+    # L = 0.15 (was 0.13): Monte Carlo phase spacing is set by sigma(Vt)/Vov of the ring
+    # inverters; the longer channel runs the ring at a higher rail (more Vov) at 2.44 GHz.
+    # Longer still (0.18) failed the ss corner's headroom (pushing, band); docs/core_design.md
+    "L": 0.15, "wn": 2.0, "wp": 3.0, "ff": 1.0, "latch": 0.25,
+    "llatch": 0.13,     # latch L (minimum: least load on the phase nodes); its W scales with llatch/L
     # ---- ring current source per stage (gate vbp) feeding the shared ring rail vr, and the
     # replica reference MREF (same finger, ratio 4*wsrc/wref = 16) whose drain the OTA holds
     # at vr through cascode MC, so reference and ring sources share Vgs AND Vds
-    "wsrc": 104.0, "ngsrc": 12, "lsrc": 0.2,
-    "wref": 26.0, "ngref": 3,
+    "wsrc": 144.0, "ngsrc": 12, "lsrc": 0.2,
+    "wref": 36.0, "ngref": 3,
     # ---- replica OTA (NMOS input, PMOS mirror load, tail from vbn)
     "wrin": 0.5, "lrin": 1.0, "wrld": 2.0, "lrld": 0.5, "wrtl": 16.0, "lrtl": 1.0,
     "wcas_r": 26.0,                    # replica cascode MC (L = 0.13)
@@ -23,12 +27,23 @@ CORE = {
     # ---- supply-pushing compensation: (VDD - Vgs)/R_c mirrored 1:ncm, subtracted from the DAC ref
     "rc_l": 35.0, "wnc": 1.0, "ncm": 4,
     # ---- trim DAC: base leg nbase units + binary legs 1,2,4,8 with series switches, cascode
-    "wu": 2.48, "lu": 1.0, "nbase": 7, "wnd": 4.0, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
+    "wu": 3.1, "lu": 1.0, "nbase": 7, "wnd": 4.0, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
     # ---- Vtune-to-current: divider Vtune/2, PMOS-input OTA forcing it on R_t via an NMOS
     "rdiv_l": 20.0, "rt_l": 11.25,
     "wota_p": 4.0, "lota": 0.5, "wota_n": 2.0, "wtail": 8.0, "wmt": 10.0, "lmt": 0.5,
     "wcc": 4.0, "lcc": 4.0,
 }
+
+def on_grid(w: float, g: float = 0.01) -> float:
+    """A width on the kit device generators' 10 nm grid (what the layout can draw)."""
+    return round(round(w / g) * g, 3)
+
+
+def latch_widths() -> tuple[float, float]:
+    """Latch (n, p) widths: W/L = latch ratio x main W/L at L = llatch, on the 10 nm grid."""
+    s = CORE["latch"] * CORE["llatch"] / CORE["L"]
+    return on_grid(CORE["wn"] * s), on_grid(CORE["wp"] * s)
+
 
 # Representative load on every phase (divider / mux input), used by the benches.
 PHASE_LOAD = {"wn": 0.5, "wp": 1.0, "l": 0.13}

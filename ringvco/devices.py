@@ -1,7 +1,7 @@
 """Device parameters extracted from the kit models with small ngspice runs, per corner.
 
 For each corner (devices, temperature, supply from spec/corners.csv) one deck runs, for a
-reference nmos and pmos (W = 1 um, L = 0.13 um, ng = 1, pre_layout = 1 as in schematics):
+reference nmos and pmos (W = 1 um, L = the ring's CORE["L"], ng = 1, pre_layout = 1 as in schematics):
   * DC Id(Vgs) at |Vds| = VDD   -> saturation current, gm, alpha-power fit Id = K (Vgs-Vt)^a
   * DC Id(Vgs) at |Vds| = 50 mV -> threshold by maximum-gm linear extrapolation
   * AC at 1 GHz, |Vgs| = |Vds| = VDD/2 -> gate capacitance Cgg per um of width
@@ -9,7 +9,7 @@ reference nmos and pmos (W = 1 um, L = 0.13 um, ng = 1, pre_layout = 1 as in sch
   * DC Id(Vgs) of a 4/1 um nmos at Vds = VDD/2 (the reference's long device: its threshold is
     far lower than at L = 0.13 um, the halo-implant reverse short-channel effect)
 Mismatch coefficients (A_VT, A_beta) are read from the kit's sg13g2_moslv_mismatch.lib.
-Results are cached in build/devices/<corner>.json.
+Results are cached in build/devices/<corner>_L<L>.json.
 """
 from __future__ import annotations
 
@@ -22,10 +22,11 @@ import numpy as np
 from . import corners as C
 from . import env
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
+from .design import CORE
 from .paths import BUILD
 
 DEV_DIR = BUILD / "devices"
-W_REF, L_REF = 1.0, 0.13  # um
+W_REF, L_REF = 1.0, CORE["L"]  # um: the ring inverters' channel length (design.CORE)
 F_AC = 1e9
 
 
@@ -143,7 +144,7 @@ def extract(corner_names=None, force=False) -> dict[str, dict[str, Device]]:
     allc = C.load()
     corner_names = corner_names or list(allc)
     DEV_DIR.mkdir(parents=True, exist_ok=True)
-    todo = [n for n in corner_names if force or not (DEV_DIR / f"{n}.json").is_file()]
+    todo = [n for n in corner_names if force or not (DEV_DIR / f"{n}_L{L_REF:g}.json").is_file()]
     outs = ("cgg.txt", "cdd.txt", "nsat.txt", "nlin.txt", "psat.txt", "plin.txt", "nhalf.txt", "phalf.txt", "nlong.txt")
     if todo:
         dirs = run_many([(_deck(allc[n]), f"devices_{n}", outs) for n in todo], label="devices")
@@ -152,10 +153,10 @@ def extract(corner_names=None, force=False) -> dict[str, dict[str, Device]]:
             lg = read_wrdata(dirs[f"devices_{n}"] / "nlong.txt")
             devs["n_long"] = {"vgs": np.abs(list(lg.values())[0]).tolist(),
                               "ids": np.abs(list(lg.values())[1]).tolist()}
-            (DEV_DIR / f"{n}.json").write_text(json.dumps(devs))
+            (DEV_DIR / f"{n}_L{L_REF:g}.json").write_text(json.dumps(devs))
     res = {}
     for n in corner_names:
-        raw = json.loads((DEV_DIR / f"{n}.json").read_text())
+        raw = json.loads((DEV_DIR / f"{n}_L{L_REF:g}.json").read_text())
         res[n] = {k: (Device(**v) if k in ("n", "p") else v) for k, v in raw.items()}
     return res
 

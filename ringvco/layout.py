@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import env
-from .design import CORE as D
+from .design import CORE as D, latch_widths
 from .paths import BUILD, ROOT
 
 OUT = BUILD / "layout"
@@ -226,7 +226,7 @@ def stage_plan():
     L, wn, wp, k, q = D["L"], D["wn"], D["wp"], D["ff"], D["latch"]
     ns = int(D.get("nsplit", 1))
     ll = D.get("llatch", L)
-    ql = q * ll / L
+    wln, wlp = latch_widths()
 
     def split(nm, w_n, w_p, s, gnet, dnet):
         if ns == 1:
@@ -236,12 +236,12 @@ def stage_plan():
         return [(f"{nm}_{i + 1}", a, b, s, gnet, dnet, L) for i, (a, b) in enumerate(zip(wns, wps))]
 
     left = ([("D1", wn, wp, +1, None, None, L),                      # dummy gate poly (no device)
-             ("5", wn * ql, wp * ql, +1, "outp", "outn", ll)]         # latch
+             ("5", wln, wlp, +1, "outp", "outn", ll)]         # latch
             + split("3", wn * k, wp * k, +1, "skp", "outn")           # feed-forward
             + split("1", wn, wp, +1, "inp", "outn"))                  # main
     right = (split("2", wn, wp, -1, "inn", "outp")[::-1]
              + split("4", wn * k, wp * k, -1, "skn", "outp")[::-1]
-             + [("6", wn * ql, wp * ql, -1, "outn", "outp", ll),
+             + [("6", wln, wlp, -1, "outn", "outp", ll),
                 ("D2", wn, wp, -1, None, None, L)])
     return left + right
 

@@ -36,7 +36,7 @@ sigma_Vt = A_VT/sqrt(WL) and sigma_beta = A_beta/sqrt(WL) (kit coefficients), we
 by gm/Id at the operating point; the spacing rms error is 45 deg * sigma(t_d)/t_d.
 
 Supply pushing: VDD only reaches the ring through the current source's output
-conductance: dI/dVDD = I * lambda(L) with lambda scaled as 0.13/L from the extracted
+conductance: dI/dVDD = I * lambda(L) with lambda scaled as L_REF/L from the extracted
 value; df/dVDD = (df/dI) * dI/dVDD.
 """
 from __future__ import annotations
@@ -189,7 +189,7 @@ def predict(corner: C.Corner, dev, d=DESIGN, mm=None):
     vr = ring.vr(i_c)
     idd = i_c * (1 + d["bias_overhead"])
     # pushing via the current source output conductance
-    lam = 0.1 * 0.5 * (dev["p"].lam) * 0.13 / d["l_mirror"]   # replica-biased: ~1/10 left
+    lam = 0.1 * 0.5 * (dev["p"].lam) * D.L_REF / d["l_mirror"]   # replica-biased: ~1/10 left
     dfdi = (ring.freq_i(i_c * 1.01) - ring.freq_i(i_c * 0.99)) / (0.02 * i_c)
     push = abs(dfdi * i_c * lam) / 1e9
     # start-up from the linear model at mid-rail of V_R

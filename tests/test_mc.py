@@ -15,3 +15,19 @@ def test_same_seed_same_numbers():
     assert ra["spacing"] == rb["spacing"] and ra["f"] == rb["f"]
     _, c = mc.run(1, ("tt",), 8, dut=dut, tag="mcrep_c", write=False)
     assert c["tt"]["runs"][0]["spacing"] != ra["spacing"], "a different seed must draw differently"
+
+
+def test_ci_monte_carlo_meets_phase_rms_row():
+    """`make mc-ci` (30 fixed seeds at tt and ss) -> build/results/mc.csv; the checker judges
+    CORE_PHASE_RMS (and fails on a missing, failed or NaN result)."""
+    import subprocess
+    import sys
+    from ringvco.paths import RESULTS
+    from conftest import ROOT
+    res = RESULTS / "mc.csv"
+    assert res.is_file(), "no build/results/mc.csv: `make mc-ci` (make test runs it) first"
+    r = subprocess.run([sys.executable, "-m", "ringvco.check", "--source", "mc", "--corners", "tt,ss",
+                        "--ids", "CORE_PHASE_RMS", "--report", str(BUILD / "spec_check_mc_ci.md")],
+                       cwd=ROOT, capture_output=True, text=True)
+    print(r.stdout[-1500:], r.stderr[-1500:])
+    assert r.returncode == 0, "CORE_PHASE_RMS fails in the CI Monte Carlo"

@@ -29,7 +29,7 @@ def test_gm_against_ngspice():
 {TT.lib_lines()}
 VD d 0 0.6
 VG g 0 0.75
-XM d g 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=2 m=1
+XM d g 0 0 sg13_lv_nmos w=2.4u l={D.L_REF}u ng=2 m=1
 .control
 {CONTROL_HEAD}
 dc vg 0.74 0.76 0.01

@@ -11,7 +11,7 @@ C {iopin.sym} -300 60 0 0 {name=p2 lab=vbp}
 C {opin.sym} -300 90 0 0 {name=p3 lab=x}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 150 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=0.2u w=26u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=0.2u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20.0 30.0 40.0 50.0 {lab=x}
 C {lab_pin.sym} 40.0 50.0 0 0 {name=l1_0 sig_type=std_logic lab=x}
 N -20.0 0.0 -40.0 0.0 {lab=vbp}

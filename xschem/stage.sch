@@ -15,7 +15,7 @@ C {opin.sym} -300 180 0 0 {name=p6 lab=outn}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=vr}
 C {iopin.sym} -300 240 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 270 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC l=0.2u w=104u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRC l=0.2u w=144u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20.0 30.0 40.0 50.0 {lab=vr}
 C {lab_pin.sym} 40.0 50.0 0 0 {name=l1_0 sig_type=std_logic lab=vr}
 N -20.0 0.0 -40.0 0.0 {lab=vbp}
@@ -24,7 +24,7 @@ N 20.0 -30.0 40.0 -50.0 {lab=vdd}
 C {lab_pin.sym} 40.0 -50.0 0 0 {name=l1_2 sig_type=std_logic lab=vdd}
 N 20.0 0.0 40.0 0.0 {lab=vdd}
 C {lab_pin.sym} 40.0 0.0 0 0 {name=l1_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MN1 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280.0 -30.0 300.0 -50.0 {lab=outn}
 C {lab_pin.sym} 300.0 -50.0 0 0 {name=l2_0 sig_type=std_logic lab=outn}
 N 240.0 0.0 220.0 0.0 {lab=inp}
@@ -33,7 +33,7 @@ N 280.0 30.0 300.0 50.0 {lab=vss}
 C {lab_pin.sym} 300.0 50.0 0 0 {name=l2_2 sig_type=std_logic lab=vss}
 N 280.0 0.0 300.0 0.0 {lab=vss}
 C {lab_pin.sym} 300.0 0.0 0 0 {name=l2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=0.15u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540.0 30.0 560.0 50.0 {lab=outn}
 C {lab_pin.sym} 560.0 50.0 0 0 {name=l3_0 sig_type=std_logic lab=outn}
 N 500.0 0.0 480.0 0.0 {lab=inp}
@@ -42,7 +42,7 @@ N 540.0 -30.0 560.0 -50.0 {lab=vr}
 C {lab_pin.sym} 560.0 -50.0 0 0 {name=l3_2 sig_type=std_logic lab=vr}
 N 540.0 0.0 560.0 0.0 {lab=vr}
 C {lab_pin.sym} 560.0 0.0 0 0 {name=l3_3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 800.0 -30.0 820.0 -50.0 {lab=outp}
 C {lab_pin.sym} 820.0 -50.0 0 0 {name=l4_0 sig_type=std_logic lab=outp}
 N 760.0 0.0 740.0 0.0 {lab=inn}
@@ -51,7 +51,7 @@ N 800.0 30.0 820.0 50.0 {lab=vss}
 C {lab_pin.sym} 820.0 50.0 0 0 {name=l4_2 sig_type=std_logic lab=vss}
 N 800.0 0.0 820.0 0.0 {lab=vss}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2 l=0.15u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1060.0 30.0 1080.0 50.0 {lab=outp}
 C {lab_pin.sym} 1080.0 50.0 0 0 {name=l5_0 sig_type=std_logic lab=outp}
 N 1020.0 0.0 1000.0 0.0 {lab=inn}
@@ -60,7 +60,7 @@ N 1060.0 -30.0 1080.0 -50.0 {lab=vr}
 C {lab_pin.sym} 1080.0 -50.0 0 0 {name=l5_2 sig_type=std_logic lab=vr}
 N 1060.0 0.0 1080.0 0.0 {lab=vr}
 C {lab_pin.sym} 1080.0 0.0 0 0 {name=l5_3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN3 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320.0 -30.0 1340.0 -50.0 {lab=outn}
 C {lab_pin.sym} 1340.0 -50.0 0 0 {name=l6_0 sig_type=std_logic lab=outn}
 N 1280.0 0.0 1260.0 0.0 {lab=skp}
@@ -69,7 +69,7 @@ N 1320.0 30.0 1340.0 50.0 {lab=vss}
 C {lab_pin.sym} 1340.0 50.0 0 0 {name=l6_2 sig_type=std_logic lab=vss}
 N 1320.0 0.0 1340.0 0.0 {lab=vss}
 C {lab_pin.sym} 1340.0 0.0 0 0 {name=l6_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP3 l=0.15u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580.0 30.0 1600.0 50.0 {lab=outn}
 C {lab_pin.sym} 1600.0 50.0 0 0 {name=l7_0 sig_type=std_logic lab=outn}
 N 1540.0 0.0 1520.0 0.0 {lab=skp}
@@ -78,7 +78,7 @@ N 1580.0 -30.0 1600.0 -50.0 {lab=vr}
 C {lab_pin.sym} 1600.0 -50.0 0 0 {name=l7_2 sig_type=std_logic lab=vr}
 N 1580.0 0.0 1600.0 0.0 {lab=vr}
 C {lab_pin.sym} 1600.0 0.0 0 0 {name=l7_3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MN4 l=0.15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1840.0 -30.0 1860.0 -50.0 {lab=outp}
 C {lab_pin.sym} 1860.0 -50.0 0 0 {name=l8_0 sig_type=std_logic lab=outp}
 N 1800.0 0.0 1780.0 0.0 {lab=skn}
@@ -87,7 +87,7 @@ N 1840.0 30.0 1860.0 50.0 {lab=vss}
 C {lab_pin.sym} 1860.0 50.0 0 0 {name=l8_2 sig_type=std_logic lab=vss}
 N 1840.0 0.0 1860.0 0.0 {lab=vss}
 C {lab_pin.sym} 1860.0 0.0 0 0 {name=l8_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MP4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MP4 l=0.15u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20.0 250.0 40.0 270.0 {lab=outp}
 C {lab_pin.sym} 40.0 270.0 0 0 {name=l9_0 sig_type=std_logic lab=outp}
 N -20.0 220.0 -40.0 220.0 {lab=skn}
@@ -96,7 +96,7 @@ N 20.0 190.0 40.0 170.0 {lab=vr}
 C {lab_pin.sym} 40.0 170.0 0 0 {name=l9_2 sig_type=std_logic lab=vr}
 N 20.0 220.0 40.0 220.0 {lab=vr}
 C {lab_pin.sym} 40.0 220.0 0 0 {name=l9_3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MN5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MN5 l=0.13u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280.0 190.0 300.0 170.0 {lab=outn}
 C {lab_pin.sym} 300.0 170.0 0 0 {name=l10_0 sig_type=std_logic lab=outn}
 N 240.0 220.0 220.0 220.0 {lab=outp}
@@ -105,7 +105,7 @@ N 280.0 250.0 300.0 270.0 {lab=vss}
 C {lab_pin.sym} 300.0 270.0 0 0 {name=l10_2 sig_type=std_logic lab=vss}
 N 280.0 220.0 300.0 220.0 {lab=vss}
 C {lab_pin.sym} 300.0 220.0 0 0 {name=l10_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MP5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MP5 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540.0 250.0 560.0 270.0 {lab=outn}
 C {lab_pin.sym} 560.0 270.0 0 0 {name=l11_0 sig_type=std_logic lab=outn}
 N 500.0 220.0 480.0 220.0 {lab=outp}
@@ -114,7 +114,7 @@ N 540.0 190.0 560.0 170.0 {lab=vr}
 C {lab_pin.sym} 560.0 170.0 0 0 {name=l11_2 sig_type=std_logic lab=vr}
 N 540.0 220.0 560.0 220.0 {lab=vr}
 C {lab_pin.sym} 560.0 220.0 0 0 {name=l11_3 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MN6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MN6 l=0.13u w=0.43u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 800.0 190.0 820.0 170.0 {lab=outp}
 C {lab_pin.sym} 820.0 170.0 0 0 {name=l12_0 sig_type=std_logic lab=outp}
 N 760.0 220.0 740.0 220.0 {lab=outn}
@@ -123,7 +123,7 @@ N 800.0 250.0 820.0 270.0 {lab=vss}
 C {lab_pin.sym} 820.0 270.0 0 0 {name=l12_2 sig_type=std_logic lab=vss}
 N 800.0 220.0 820.0 220.0 {lab=vss}
 C {lab_pin.sym} 820.0 220.0 0 0 {name=l12_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MP6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MP6 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1060.0 250.0 1080.0 270.0 {lab=outp}
 C {lab_pin.sym} 1080.0 270.0 0 0 {name=l13_0 sig_type=std_logic lab=outp}
 N 1020.0 220.0 1000.0 220.0 {lab=outn}
