@@ -17,7 +17,7 @@ LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
 
-all: check reg-check drc lvs guard-check reg-drc reg-lvs area-check ## everything: benches, spec check, register, layout DRC/LVS/guard, area (default)
+all: drc lvs guard-check reg-drc reg-lvs check ## everything: benches, spec check, register, layout DRC/LVS/guard, area (default)
 
 $(STAMP): requirements.txt
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "Python >= 3.11 needed"' \
@@ -71,9 +71,11 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/r
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim ## hold model and schematic results against the table; reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout ## every measured row against the table (schematic, phase noise, MC, register, area); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
-	$(PY) -m ringvco.check --source schematic --corners ci --blocks core --pending auto
+	$(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg \
+	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
+	            build/results/layout.csv build/results/treg.csv
 
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10

@@ -142,7 +142,7 @@ def main(argv=None):
     ap.add_argument("--blocks", default="", help="comma list of blocks (default: all)")
     ap.add_argument("--results", nargs="*", default=None,
                     help="results CSVs (default: build/results/<source>.csv)")
-    ap.add_argument("--ids", default="", help="comma list of row ids to check, or 'model-only' (default: all)")
+    ap.add_argument("--ids", default="", help="comma list of row ids to check, 'model-only' or 'bench' (default: all)")
     ap.add_argument("--pending", default="",
                     help="'auto' (ringvco.brief.PENDING) or a comma list of row ids whose "
                          "measurement method is not built yet: shown "
@@ -160,7 +160,8 @@ def main(argv=None):
     results = load_results(files)
     blocks = set(b for b in a.blocks.split(",") if b)
     errs = integrity(rows, status)
-    ids = set(brief.MODEL_ONLY) if a.ids == "model-only" else set(i for i in a.ids.split(",") if i)
+    named = {"model-only": brief.MODEL_ONLY, "bench": brief.BENCH_ROWS}
+    ids = set(named[a.ids]) if a.ids in named else set(i for i in a.ids.split(",") if i)
     bad_ids = ids - {r["id"] for r in rows}
     if bad_ids:
         errs.append(f"--ids names unknown rows {sorted(bad_ids)}")

@@ -28,7 +28,7 @@ def nominal():
 
 def test_schematic_results_meet_the_table():
     assert check.main(["--source", "schematic", "--corners", "ci", "--blocks", "core",
-                       "--pending", "auto",
+                       "--ids", "bench",
                        "--report", str(RESULTS / "check_schematic_test.md")]) == 0
 
 
@@ -48,6 +48,6 @@ def test_half_width_stage_is_caught(nominal, tmp_path, capsys, devices, label):
     f = tmp_path / "schematic.csv"
     csv.writer(open(f, "w", newline="")).writerows(rows)
     rc = check.main(["--source", "schematic", "--corners", "ci", "--blocks", "core",
-                     "--pending", "auto", "--results", str(f), "--report", str(tmp_path / "rep.md")])
+                     "--ids", "bench", "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
     assert rc == 1 and re.search(r"^FAIL\s+CORE_PHASE_NOM\s+tt", out, re.M), out
