@@ -150,50 +150,64 @@ def _set(body, dev, **kv):
 
 
 def v_vref4(text):
-    """V1: reference currents x4 at the same DAC output (CORE keys only):
-    rref_l 16->4, wr1/wr2 4->16, wnd 4->16, rc_l 35->8.75, wnc 1->4, wpr 4->8, wtail 8->4."""
+    """V1: reference-branch currents x4 at the same DAC output.  Widths are multiplied with
+    m (same finger as today: the kit's Vth depends on W, a wider single finger shifted the
+    DAC ratio by -20 %): MR1, MR2 m=4; RREF l 16->4 um; MP1-3 w 4->8 um; MND m=3 (its current
+    rises only 3.2x: MR1's Vgs falls); RC l 35->8.75 um; MNC1 m 4->16, MNC2 m 1->4; vtoi
+    tail MTL w 8->4 um (same tail current)."""
     def vref(b):
         b = _set(b, "XRREF", l="4e-6")
-        b = _set(b, "XMR1", w="16u")
-        b = _set(b, "XMR2", w="16u")
+        b = _set(b, "XMR1", m="4")
+        b = _set(b, "XMR2", m="4")
         for d in ("XMP1", "XMP2", "XMP3"):
             b = _set(b, d, w="8u")
-        b = _set(b, "XMND", w="16u")
+        b = _set(b, "XMND", m="3")
         b = _set(b, "XRC", l="8.75e-6")
-        b = _set(b, "XMNC1", w="4u")
-        b = _set(b, "XMNC2", w="4u")
+        b = _set(b, "XMNC1", m="16")
+        b = _set(b, "XMNC2", m="4")
         return b
     text = _sub_in(text, "vref", vref)
     return _sub_in(text, "vtoi", lambda b: _set(b, "XMTL", w="4u"))
 
 
-FILT = dict(wcf=20.0, lcf=5.0, wby=2.0, wpr=0.3, lpr=1.0)
+# PMOS capacitor: short fingers (L 0.5 um): its channel resistance is in series with the
+# capacitance and its thermal noise appears on vbpf (a 20 x 20 um device gave 12 nV/rtHz)
+FILT = dict(wcf=600.0, lcf=0.5, ngcf=60, wby=2.0, wpr=0.3, lpr=120.0, wreft=4.0, lreft=1.0)
+FILT_BIG = dict(FILT, wcf=1600.0, ngcf=160, lpr=200.0)
+FILT_SK = dict(FILT, wsk=1.0, lsk=0.5, t_sink=12e-9)
 
 
-def v_filter(text, split_tune=True, t_off=None):
-    """V2: the ring-source gate vbpf is fed from the replica's vbp through a pseudo-resistor
-    (PMOS, gate at vbp: Vgs ~ 0, off) in parallel with a start-up bypass switch (PMOS, gate
+def v_filter(text, split_tune=True, t_off=None, F=None):
+    """V2: the ring-source gate vbpf is fed from the replica's vbp through a MOS resistor
+    (long PMOS in triode, gate at VSS, several MOhm) in parallel with a start-up bypass switch (PMOS, gate
     `en`: 0 = on during start-up, VDD = off), and a PMOS capacitor to VDD.
     split_tune: the V-to-I output no longer sinks at vbp but at its own diode MREFT (gate vbpt,
-    one finger of MREF) driving a ring source MSRCT (16 fingers) on the rail vr, so Vtune
+    W/L = 4/1, strong inversion) driving a ring source MSRCT (16 x, same L) on the rail vr, so Vtune
     reaches the ring unfiltered.  `en`: VDD (static, switch off) or, with t_off, 0 until t_off."""
-    F = FILT
+    F = F or FILT
 
     def core(b):
         b, n = re.subn(r"^(xring\s+)vbp(\s)", r"\1vbpf\2", b, count=1, flags=re.M | re.I)
         assert n == 1
         add = [f"XMBY vbpf en vbp vdd sg13_lv_pmos w={F['wby']}u l=0.13u ng=1 m=1",
-               f"XMPR vbpf vbp vbp vdd sg13_lv_pmos w={F['wpr']}u l={F['lpr']}u ng=1 m=1",
-               f"XMCF vdd vbpf vdd vdd sg13_lv_pmos w={F['wcf']}u l={F['lcf']}u ng=1 m=1"]
+               f"XMPR vbpf 0 vbp vdd sg13_lv_pmos w={F['wpr']}u l={F['lpr']}u ng=1 m=1",
+               f"XMCF vdd vbpf vdd vdd sg13_lv_pmos w={F['wcf']:g}u l={F['lcf']}u ng={F['ngcf']} m=1"]
         if t_off is None:
             add.append("VEN en vdd dc 0")
         else:
             add.append(f"BEN en 0 v = v(vdd) * u(time - {t_off:g})")
+        if F.get("wsk"):
+            # start-up slew assist: NMOS sink on vbpf while enb is high (first t_sink); the
+            # filter capacitor (to VDD) otherwise follows the supply ramp up and only the
+            # reference current (~37 uA) pulls it back down
+            add.append(f"XMSK vbpf enb 0 0 sg13_lv_nmos w={F['wsk']}u l={F['lsk']}u ng=1 m=1")
+            add.append("VENB enb 0 dc 0" if t_off is None else
+                       f"BENB enb 0 v = v(vdd) * (1 - u(time - {F['t_sink']:g}))")
         if split_tune:
             b, n = re.subn(r"^(xv2i\s+\S+\s+\S+\s+)vbp(\s)", r"\1vbpt\2", b, count=1, flags=re.M | re.I)
             assert n == 1
-            add += ["XMREFT vbpt vbpt vdd vdd sg13_lv_pmos w=8.6667u l=0.2u ng=1 m=1",
-                    "XMSRCT vr vbpt vdd vdd sg13_lv_pmos w=138.67u l=0.2u ng=16 m=1"]
+            add += [f"XMREFT vbpt vbpt vdd vdd sg13_lv_pmos w={F['wreft']}u l={F['lreft']}u ng=1 m=1",
+                    f"XMSRCT vr vbpt vdd vdd sg13_lv_pmos w={16 * F['wreft']:g}u l={F['lreft']}u ng=8 m=1"]
         return b + "\n".join(add) + "\n"
     return _sub_in(text, "vco_core", core)
 
@@ -204,6 +218,8 @@ VARIANTS = {
     "filt": lambda t, **k: v_filter(t, True, k.get("t_off")),
     "filt_tunefilt": lambda t, **k: v_filter(t, False, k.get("t_off")),
     "filt_vref4": lambda t, **k: v_filter(v_vref4(t), True, k.get("t_off")),
+    "filt_big": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_BIG),
+    "filt_sk": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_SK),
 }
 
 
@@ -214,7 +230,7 @@ def variant_netlist(name, tag="", **kw):
 
 
 GATES = {"base": ["vbp"], "vref4": ["vbp"], "filt": ["vbpf", "vbpt"], "filt_tunefilt": ["vbpf"],
-         "filt_vref4": ["vbpf", "vbpt"]}
+         "filt_vref4": ["vbpf", "vbpt"], "filt_big": ["vbpf", "vbpt"]}
 
 
 def deck_vnoise(c, nl, code, vt, node, dev=False):
@@ -247,13 +263,14 @@ def deck_clean2(c, nl, code, vt, t_set=25e-9, t_meas=10e-9):
                 f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\nwrdata f.txt d1 idd\n.endc\n.end\n")
 
 
-def study(variant, corner="tt", f_off=1e6, dv=2e-3):
+def study(variant, corner="tt", f_off=1e6, dv=2e-3, code=None):
     """L(1 MHz) of the bias part of `variant` at `corner` by the quasi-static method:
     .noise of each ring-source gate node (DC point) x (df/dv_node)^2 from +-dv clean
     transients; plus f0 and core current of the clean run."""
     from .measure import frequency
     c = C.load()[corner]
-    code, vt = centring(corner)
+    code0, vt = centring(corner)
+    code = code0 if code is None else code
     base = VARIANTS[variant](_dut().read_text())
     nl = OUT / f"vco_core_{variant}.spice"
     nl.write_text(base)
@@ -287,7 +304,7 @@ def study(variant, corner="tt", f_off=1e6, dv=2e-3):
                                top=contrib[:8], groups=_groups(contrib, dfdv, f_off), op=opv,
                                f=f[::5].tolist(), S=S[::5].tolist())
     out["L_bias"] = float(10 * np.log10(tot))
-    (OUT / f"study_{variant}_{corner}.json").write_text(json.dumps(out, indent=1))
+    (OUT / f"study_{variant}_{corner}_c{code}.json").write_text(json.dumps(out, indent=1))
     return out
 
 
@@ -327,6 +344,98 @@ def _opv(path):
     return out
 
 
+T_OFF = 30e-9       # start-up bypass opens here (inside the 50 ns start-up window on purpose)
+
+
+def start(variants, cns=("tt", "ss"), form="short"):
+    """Start-up benches (ringvco.benches.deck_start: plain VDD ramp and forced even mode, kit
+    mismatch seed 1, Vtune 0.6 V, centring code) on variant netlists; the filter variants
+    open their bypass at T_OFF.  Also the frequency just before T_OFF and at the end."""
+    from .benches import deck_start, FORMS as BF
+    from .measure import frequency, startup_periods
+    allc = C.load()
+    jobs, keys = [], []
+    for v in variants:
+        nl = OUT / f"vco_core_{v}_start.spice"
+        nl.write_text(VARIANTS[v](_dut().read_text(), t_off=T_OFF))
+        for c in cns:
+            code, _ = centring(c)
+            for mode in ("ramp", "even"):
+                name = f"pnb_start_{v}_{c}_{mode}"
+                jobs.append((deck_start(allc[c], nl, code, mode, form), name, ("start.txt",)))
+                keys.append((v, c, mode, name))
+    d, errs = run_many(jobs, label="start", n=NPAR, fail_fast=False)
+    out = {}
+    for v, c, mode, name in keys:
+        if name not in d:
+            out[f"{v}/{c}/{mode}"] = dict(error=errs.get(name, "failed")[:300])
+            continue
+        w = read_wrdata(d[name] / "start.txt")
+        t, x = w["time"], w["d1"]
+        r = {}
+        try:
+            r["periods"] = float(startup_periods(t, x, 1e-9 if mode == "ramp" else 0.0))
+        except Exception as e:          # the measurement names its reason
+            r["periods"] = f"FAILED: {e}"
+        try:
+            r["f_before_off"] = frequency(t, x, T_OFF - 8e-9, T_OFF)
+            r["f_end"] = frequency(t, x, t[-1] - 8e-9, t[-1])
+        except Exception as e:
+            r["f_err"] = str(e)
+        out[f"{v}/{c}/{mode}"] = r
+        print(v, c, mode, r)
+    (OUT / "start.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+def osc_vs_dc(corner="tt", di=0.5e-6):
+    """vbp noise while oscillating vs at the even-mode DC point, quasi-static: the chain's
+    noise reaches vbp as a current into the replica node (DAC, V-to-I) or through MREF/OTA;
+    the low-frequency transfer dvbp/dI of a DC current sunk at vbp is compared between an
+    oscillating run (kick) and a run that stays at the symmetric DC point (no kick; the
+    nominal netlist is exactly p/n symmetric).  Also the mean node voltages of both."""
+    c = C.load()[corner]
+    code, vt = centring(corner)
+    dut = _dut()
+    jobs = []
+    for osc in (True, False):
+        for sg in (1, -1, 0):
+            s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {vt:.4f}")
+            s += f"ISNK vbp 0 dc {sg * di:g}\n" + (KICK.format(v=0.7 * c.vdd) if osc else "")
+            # the DC case is the operating point itself (a transient without kick also
+            # starts from numerical asymmetry)
+            an = "tran 5p 35n 25n" if osc else "op"
+            s += (f".control\n{CONTROL_HEAD}{an}\nlet d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\n"
+                  f"{'linearize' if osc else ''}\nwrdata f.txt d1 v(vbp) v(vr) v(x) v(xdut.vbn) idd\n.endc\n.end\n")
+            jobs.append((s, f"pnb_odc_{corner}_{'osc' if osc else 'dc'}_{sg}", ("f.txt",)))
+    d = run_many(jobs, label="osc vs dc", n=NPAR)
+    out = {}
+    for osc in ("osc", "dc"):
+        w = {sg: read_wrdata(d[f"pnb_odc_{corner}_{osc}_{sg}"] / "f.txt") for sg in (1, -1, 0)}
+        m = {k: float(np.mean(w[0][k])) for k in ("v(vbp)", "v(vr)", "v(x)", "v(xdut.vbn)", "idd")}
+        m["amp_d1"] = float(np.ptp(w[0]["d1"]))
+        m["dvbp_dI"] = float((np.mean(w[1]["v(vbp)"]) - np.mean(w[-1]["v(vbp)"])) / (2 * di))
+        out[osc] = m
+    out["ratio_db"] = float(20 * np.log10(abs(out["osc"]["dvbp_dI"] / out["dc"]["dvbp_dI"])))
+    (OUT / f"osc_vs_dc_{corner}.json").write_text(json.dumps(out, indent=1))
+    print(json.dumps(out, indent=1))
+    return out
+
+
+def push(variants, corner="tt"):
+    from .benches import op_point
+    code, vt = centring(corner)
+    out = {}
+    for v in variants:
+        nl = OUT / f"vco_core_{v}.spice"
+        nl.write_text(VARIANTS[v](_dut().read_text()))
+        r = op_point(corner, nl, code, vt, tag=f"pnb_op_{v}")
+        out[v] = dict(f=r["f"], i=r["i"], push=r["push"], phase_rms=r["phase_rms"])
+        print(v, out[v])
+    (OUT / f"push_{corner}.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
 def cmd_vbponly(a):
     allc = C.load()
     c = a.corner
@@ -353,9 +462,24 @@ def main(argv=None):
     p = sp.add_parser("study")
     p.add_argument("variant", choices=list(VARIANTS))
     p.add_argument("--corner", default="tt")
+    p.add_argument("--code", type=int)
+    p = sp.add_parser("start")
+    p.add_argument("variants", nargs="+", choices=list(VARIANTS))
+    p = sp.add_parser("oscdc")
+    p = sp.add_parser("push")
+    p.add_argument("variants", nargs="+", choices=list(VARIANTS))
     a = ap.parse_args(argv)
+    if a.cmd == "oscdc":
+        osc_vs_dc()
+        return 0
+    if a.cmd == "push":
+        push(a.variants)
+        return 0
+    if a.cmd == "start":
+        start(a.variants)
+        return 0
     if a.cmd == "study":
-        r = study(a.variant, a.corner)
+        r = study(a.variant, a.corner, code=a.code)
         print(json.dumps({k: v for k, v in r.items() if k != "gates"}, indent=1))
         for g, x in r["gates"].items():
             print(g, f"dfdv {x['dfdv']/1e9:.2f} GHz/V  {x['nV']:.2f} nV/rtHz  L {x['L']:.1f}", x["op"])
