@@ -172,6 +172,15 @@ def v_vref4(text):
 
 # PMOS capacitor: short fingers (L 0.5 um): its channel resistance is in series with the
 # capacitance and its thermal noise appears on vbpf (a 20 x 20 um device gave 12 nV/rtHz)
+def v_ota(text):
+    """Replica-OTA loads MLA/MLB: wrld 2->4 um, lrld 0.5->2 um (gm/I lower, flicker area x8)."""
+    def rep(b):
+        for d in ("XMLA", "XMLB"):
+            b = _set(b, d, w="4u", l="2u")
+        return b
+    return _sub_in(text, "repbias", rep)
+
+
 FILT = dict(wcf=600.0, lcf=0.5, ngcf=60, wby=2.0, wpr=0.3, lpr=120.0, wreft=4.0, lreft=1.0)
 FILT_BIG = dict(FILT, wcf=1600.0, ngcf=160, lpr=200.0)
 FILT_SK = dict(FILT, wsk=1.0, lsk=0.5, t_sink=12e-9)
@@ -218,6 +227,7 @@ VARIANTS = {
     "filt": lambda t, **k: v_filter(t, True, k.get("t_off")),
     "filt_tunefilt": lambda t, **k: v_filter(t, False, k.get("t_off")),
     "filt_vref4": lambda t, **k: v_filter(v_vref4(t), True, k.get("t_off")),
+    "vref4_ota": lambda t, **k: v_ota(v_vref4(t)),
     "filt_big": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_BIG),
     "filt_sk": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_SK),
 }
@@ -229,7 +239,7 @@ def variant_netlist(name, tag="", **kw):
     return out
 
 
-GATES = {"base": ["vbp"], "vref4": ["vbp"], "filt": ["vbpf", "vbpt"], "filt_tunefilt": ["vbpf"],
+GATES = {"base": ["vbp"], "vref4": ["vbp"], "vref4_ota": ["vbp"], "filt": ["vbpf", "vbpt"], "filt_tunefilt": ["vbpf"],
          "filt_vref4": ["vbpf", "vbpt"], "filt_big": ["vbpf", "vbpt"]}
 
 
@@ -347,7 +357,7 @@ def _opv(path):
 T_OFF = 30e-9       # start-up bypass opens here (inside the 50 ns start-up window on purpose)
 
 
-def start(variants, cns=("tt", "ss"), form="short"):
+def start(variants, cns=("tt", "ss"), form="short", codes=None):
     """Start-up benches (ringvco.benches.deck_start: plain VDD ramp and forced even mode, kit
     mismatch seed 1, Vtune 0.6 V, centring code) on variant netlists; the filter variants
     open their bypass at T_OFF.  Also the frequency just before T_OFF and at the end."""
@@ -359,7 +369,7 @@ def start(variants, cns=("tt", "ss"), form="short"):
         nl = OUT / f"vco_core_{v}_start.spice"
         nl.write_text(VARIANTS[v](_dut().read_text(), t_off=T_OFF))
         for c in cns:
-            code, _ = centring(c)
+            code = (codes or {}).get(c, centring(c)[0])
             for mode in ("ramp", "even"):
                 name = f"pnb_start_{v}_{c}_{mode}"
                 jobs.append((deck_start(allc[c], nl, code, mode, form), name, ("start.txt",)))
@@ -384,7 +394,7 @@ def start(variants, cns=("tt", "ss"), form="short"):
             r["f_err"] = str(e)
         out[f"{v}/{c}/{mode}"] = r
         print(v, c, mode, r)
-    (OUT / "start.json").write_text(json.dumps(out, indent=1))
+    (OUT / f"start_{'_'.join(variants)}.json").write_text(json.dumps(out, indent=1))
     return out
 
 
@@ -465,6 +475,7 @@ def main(argv=None):
     p.add_argument("--code", type=int)
     p = sp.add_parser("start")
     p.add_argument("variants", nargs="+", choices=list(VARIANTS))
+    p.add_argument("--codes", help="e.g. tt=4,ss=5 (default: centring codes of the base design)")
     p = sp.add_parser("oscdc")
     p = sp.add_parser("push")
     p.add_argument("variants", nargs="+", choices=list(VARIANTS))
@@ -476,7 +487,8 @@ def main(argv=None):
         push(a.variants)
         return 0
     if a.cmd == "start":
-        start(a.variants)
+        start(a.variants, codes={k: int(v) for k, v in (x.split("=") for x in a.codes.split(","))}
+              if a.codes else None)
         return 0
     if a.cmd == "study":
         r = study(a.variant, a.corner, code=a.code)
