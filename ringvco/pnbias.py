@@ -181,6 +181,41 @@ def v_ota(text):
     return _sub_in(text, "repbias", rep)
 
 
+def v_ratio8(text):
+    """Ring/reference ratio 16 -> 8 at the same ring current: replica MREF and its cascode MC
+    doubled (wref 26->52, ngref 3->6, wcas_r 26->52), DAC output doubled (every unit
+    leg m x2, i.e. nbase 7->14 and legs 2,4,8,16; wcas 8->16), V-to-I doubled (rt_l 11.25->5.625, wmt 10->20)."""
+    def rep(b):
+        b = _set(b, "XMREF", w="52u", ng="6")
+        return _set(b, "XMC", w="52u", ng="6")
+
+    def dac(b):
+        # doubled with m (same unit width: the kit's Vth depends on W)
+        b = _set(b, "XMB", m="14")
+        for k in range(4):
+            b = _set(b, f"XML{k}", m=str(2 ** (k + 1)))
+            b = _set(b, f"XMSW{k}", m=str(2 ** (k + 1)))
+        return _set(b, "XMCAS", w="16u")
+
+    def v2i(b):
+        b = _set(b, "XRT", l="5.625e-6")
+        return _set(b, "XMT", w="20u")
+    text = _sub_in(text, "repbias", rep)
+    text = _sub_in(text, "trimdac", dac)
+    return _sub_in(text, "vtoi", v2i)
+
+
+def v_lpr2(text):
+    """Reference PMOS mirror MP1-3 (and the V-to-I tail MTL, same CORE keys wpr/lpr):
+    W/L 8/1 -> 16/2 um (same W/L, area x4: flicker / 4)."""
+    def vref(b):
+        for d in ("XMP1", "XMP2", "XMP3"):
+            b = _set(b, d, w="16u", l="2u")
+        return b
+    text = _sub_in(text, "vref", vref)
+    return _sub_in(text, "vtoi", lambda b: _set(b, "XMTL", w="8u", l="2u"))
+
+
 FILT = dict(wcf=600.0, lcf=0.5, ngcf=60, wby=2.0, wpr=0.3, lpr=120.0, wreft=4.0, lreft=1.0)
 FILT_BIG = dict(FILT, wcf=1600.0, ngcf=160, lpr=200.0)
 FILT_SK = dict(FILT, wsk=1.0, lsk=0.5, t_sink=12e-9)
@@ -228,6 +263,8 @@ VARIANTS = {
     "filt_tunefilt": lambda t, **k: v_filter(t, False, k.get("t_off")),
     "filt_vref4": lambda t, **k: v_filter(v_vref4(t), True, k.get("t_off")),
     "vref4_ota": lambda t, **k: v_ota(v_vref4(t)),
+    "vref4_ota_r8": lambda t, **k: v_ratio8(v_ota(v_vref4(t))),
+    "vref4_ota_lp": lambda t, **k: v_lpr2(v_ota(v_vref4(t))),
     "filt_big": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_BIG),
     "filt_sk": lambda t, **k: v_filter(t, True, k.get("t_off"), FILT_SK),
 }
@@ -239,7 +276,7 @@ def variant_netlist(name, tag="", **kw):
     return out
 
 
-GATES = {"base": ["vbp"], "vref4": ["vbp"], "vref4_ota": ["vbp"], "filt": ["vbpf", "vbpt"], "filt_tunefilt": ["vbpf"],
+GATES = {"base": ["vbp"], "vref4": ["vbp"], "vref4_ota": ["vbp"], "vref4_ota_lp": ["vbp"], "vref4_ota_r8": ["vbp"], "filt": ["vbpf", "vbpt"], "filt_tunefilt": ["vbpf"],
          "filt_vref4": ["vbpf", "vbpt"], "filt_big": ["vbpf", "vbpt"]}
 
 
