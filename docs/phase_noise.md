@@ -282,19 +282,22 @@ in the filter variants the bypass opens at 30 ns. The pushing is `benches.op_poi
 | today (base) | ss (125 C, 1.08 V) | 8 | 2.468 | 0.752 | -61.6 | 81.2 / 18.6 | - |
 | **V1 vref4_ota** | tt | 4 | 2.444 | 0.793 | **-67.4** | **44.2 / 18.6** | -0.06 |
 | **V1 vref4_ota** | ss | 5 | 2.432 | 0.807 | **-68.3** | **48.2 / 16.8** | 1.07 |
+| today (base) | ff (-40 C, 1.32 V) | 4 | 2.457 | 0.700 | -63.3 | - | - |
+| **V1 vref4_ota** | ff | 2 | 2.486 | 0.803 | **-67.9** | not run | not run |
 | V1 without the OTA change (vref4) | tt / ss | 4 / 5 | 2.456 / 2.483 | 0.797 / 0.829 | -66.2 / -65.2 | (code 7/8: 50.0 / 18.8, 49.3 / 17.1) | - |
 | V1 + ratio 16 -> 8 (vref4_ota_r8) | tt | 4 | 2.460 | 0.836 | -68.4 | not run | not run |
 | V1 + MP1-3 16/2 (vref4_ota_lp) | tt | 4 | 2.435 | 0.789 | -67.9 | not run | not run |
 | V2 filt (filter + bypass + split tune) | tt | 7 | 2.250 | 0.650 | -80.3 (vbpf -83.1, tune -83.6) | 58.9* / 62.5 | **2.62 (fails 1.5)** |
 | V2 filt | ss | 8 | 2.225 | 0.663 | -82.1 (vbpf -85.8, tune -84.5) | **FAILED** / 48.5 | - |
-| V2 filt_big (1600 um^2, R x1.7) | tt | 7 | 1.958 | 0.557 | -82.5 (vbpf -91.7, tune -83.0) | **FAILED** / 52.7 | - |
+| V2 filt_big (capacitor 1600/0.5 um = 800 um^2 of gate, R 0.3/200 um) | tt | 7 | 1.958 | 0.557 | -82.5 (vbpf -91.7, tune -83.0) | **FAILED** / 52.7 | - |
 
 \* The tt ramp "58.9 periods" is not a pass. The frequency at 50 ns was still 1.50 GHz against
 2.25 GHz in steady state, because vbpf had not reached its target when the bypass opened.
 The criterion measures against the end of the record.
 
 **V1 "vref4_ota"** (reference currents x4 at the same DAC output, plus the replica-OTA loads).
-It uses only kit devices, and every change is a CORE key or a multiplier m in `cells.py`:
+It uses only kit devices. Every change is a CORE key, or a multiplier m that `cells.py` must
+expose: MR1/MR2, MND and MNC2 have no m key today.
 
 - vref:
   - RREF `rref_l` 16 -> 4 um;
@@ -303,17 +306,20 @@ It uses only kit devices, and every change is a CORE key or a multiplier m in `c
   - MP1-MP3 `wpr` 4 -> 8 um;
   - MND m = 3 (4/1 finger). Its current rises only 3.2x, because MR1's Vgs falls;
   - RC `rc_l` 35 -> 8.75 um;
-  - MNC1 m 4 -> 16 (i.e. `ncm` = 4 kept as the ratio, with MNC2 m 1 -> 4).
+  - MNC1 m 4 -> 16 (`ncm` 4 -> 16) and MNC2 m 1 -> 4. MNC2 has no m key today; `wnc`
+    cannot be used, for the same Vth-vs-W reason.
 - vtoi: tail MTL `wtail` 8 -> 4 um (same tail current, since `wpr` doubled).
 - repbias: MLA, MLB `wrld` 2 -> 4 um, `lrld` 0.5 -> 2 um.
-- Centring code 7 -> 4 at tt, 8 -> 5 at ss: the trim DAC then sits lower in its range. The
-  spread of the centring codes over the corners should be re-checked by `make sim`.
+- Centring code 7 -> 4 at tt, 8 -> 5 at ss, 4 -> 2 at ff: the trim DAC then sits lower in its
+  range, only 2 codes from the bottom at ff. Lowering `nbase` (7 -> about 4) should
+  re-centre it. That was not simulated, and the band and overlap rows must be re-run
+  (`make sim`).
 - Cost:
   - current: +72 uA at tt (0.793 mA; limit 1.5 mA);
   - area: gate area about +50 um^2, i.e. about +100 um^2 with the x2 routing factor of the
     CORE_AREA estimate (2503 -> about 2600 um^2; limit 3000).
 - Start-up improves (ramp 78 -> 44 periods at tt).
-- L_bias gains **5.5 dB at tt, 6.7 dB at ss**. The total at 1 MHz, power sum with the
+- L_bias gains **5.5 dB at tt, 6.7 dB at ss, 4.6 dB at ff**. The total at 1 MHz, power sum with the
   unchanged ring terms (white -89.0, device flicker -77.4 at tt), is about **-67.0 dBc/Hz at
   tt** (today -61.8). That is still 18 dB from -85.
 - Going further by sizing gives little: ratio 8 buys +1.0 dB for +43 uA, and a 4x PMOS mirror
@@ -324,7 +330,7 @@ It uses only kit devices, and every change is a CORE key or a multiplier m in `c
 
 - a triode PMOS resistor (0.3/120 um, gate at VSS, about 10.8 MOhm from the simulator's gds);
 - a PMOS start-up bypass (2/0.13 um, gate `en`);
-- a PMOS capacitor to VDD (600/0.5 um, 60 fingers, about 2.5 pF).
+- a PMOS capacitor to VDD (600/0.5 um, 60 fingers, 300 um^2 of gate, about 2.5 pF).
 
 The V-to-I has its own diode MREFT (4/1 um) and a 16x ring source MSRCT (64/1 um). Findings:
 
@@ -365,7 +371,7 @@ The V-to-I has its own diode MREFT (4/1 um) and a 16x ring source MSRCT (64/1 um
 - **Even with an ideal bias, the ring devices' own flicker (-77.4 dBc/Hz at tt) fails -85.**
   Longer L on the ring inverters and sources remains necessary (section "Not done").
 - **Not verified:**
-  - V1 at ff and at the full corner set;
+  - V1's start-up and pushing at ff, and V1 at the sf/fs corners;
   - V1's band coverage, overlap and fine range (`make sim` with the change);
   - Monte Carlo of the new m-scaled mirrors;
   - the layout area (estimate only);
@@ -374,4 +380,4 @@ The V-to-I has its own diode MREFT (4/1 um) and a 16x ring source MSRCT (64/1 um
     measured);
   - the filter's start-up timer and its layout;
   - the 1-3 MHz point of B1 is one Welch bin (about +-1 dB statistical);
-  - ff for every variant.
+  - ff for the filter variants.
