@@ -513,6 +513,7 @@ def main(argv=None):
     p = sp.add_parser("start")
     p.add_argument("variants", nargs="+", choices=list(VARIANTS))
     p.add_argument("--codes", help="e.g. tt=4,ss=5 (default: centring codes of the base design)")
+    p.add_argument("--corners", default="tt,ss")
     p = sp.add_parser("oscdc")
     p = sp.add_parser("push")
     p.add_argument("variants", nargs="+", choices=list(VARIANTS))
@@ -524,7 +525,7 @@ def main(argv=None):
         push(a.variants)
         return 0
     if a.cmd == "start":
-        start(a.variants, codes={k: int(v) for k, v in (x.split("=") for x in a.codes.split(","))}
+        start(a.variants, cns=tuple(a.corners.split(",")), codes={k: int(v) for k, v in (x.split("=") for x in a.codes.split(","))}
               if a.codes else None)
         return 0
     if a.cmd == "study":

@@ -279,11 +279,11 @@ in the filter variants the bypass opens at 30 ns. The pushing is `benches.op_poi
 | variant | corner (T, VDD) | code | f0 [GHz] | I_core [mA] | L_bias(1 MHz) | start ramp / even [periods] | push [GHz/V] |
 |---|---|---|---|---|---|---|---|
 | today (base) | tt (27 C, 1.20 V) | 7 | 2.461 | 0.721 | -61.9 | 78.2 / 16.5 | 0.35 |
-| today (base) | ss (125 C, 1.08 V) | 8 | 2.468 | 0.752 | -61.6 | 81.2 / 18.6 | - |
+| today (base) | ss (125 C, 1.08 V) | 8 | 2.468 | 0.752 | -61.6 | 81.2 / 18.6 | 1.00 |
 | **V1 vref4_ota** | tt | 4 | 2.444 | 0.793 | **-67.4** | **44.2 / 18.6** | -0.06 |
 | **V1 vref4_ota** | ss | 5 | 2.432 | 0.807 | **-68.3** | **48.2 / 16.8** | 1.07 |
-| today (base) | ff (-40 C, 1.32 V) | 4 | 2.457 | 0.700 | -63.3 | - | - |
-| **V1 vref4_ota** | ff | 2 | 2.486 | 0.803 | **-67.9** | not run | not run |
+| today (base) | ff (-40 C, 1.32 V) | 4 | 2.457 | 0.700 | -63.3 | - | 0.70 |
+| **V1 vref4_ota** | ff | 2 | 2.486 | 0.803 | **-67.9** | 39.3 / 19.8 | 0.26 |
 | V1 without the OTA change (vref4) | tt / ss | 4 / 5 | 2.456 / 2.483 | 0.797 / 0.829 | -66.2 / -65.2 | (code 7/8: 50.0 / 18.8, 49.3 / 17.1) | - |
 | V1 + ratio 16 -> 8 (vref4_ota_r8) | tt | 4 | 2.460 | 0.836 | -68.4 | not run | not run |
 | V1 + MP1-3 16/2 (vref4_ota_lp) | tt | 4 | 2.435 | 0.789 | -67.9 | not run | not run |
@@ -350,7 +350,7 @@ The V-to-I has its own diode MREFT (4/1 um) and a 16x ring source MSRCT (64/1 um
 ### B4. Recommendation and what was not verified
 
 - **Adopt V1 (vref4_ota) now.** The exact changes are listed above. It gives 5.5-6.7 dB on
-  L_bias (tt/ss) for +72 uA, and start-up and pushing remain within limits at tt and ss.
+  L_bias (tt/ss/ff) for +72 uA (tt). Start-up and pushing stay within limits at tt, ss and ff.
   It does **not** close the gap: about -67 dBc/Hz total vs -85.
 - **The -95 dBc/Hz bias target is not reachable within CORE_IDD by sizing.** The white noise
   of a single 37 uA replica already exceeds it by 18 dB. It needs a filter after the replica,
@@ -371,7 +371,7 @@ The V-to-I has its own diode MREFT (4/1 um) and a 16x ring source MSRCT (64/1 um
 - **Even with an ideal bias, the ring devices' own flicker (-77.4 dBc/Hz at tt) fails -85.**
   Longer L on the ring inverters and sources remains necessary (section "Not done").
 - **Not verified:**
-  - V1's start-up and pushing at ff, and V1 at the sf/fs corners;
+  - V1 at the sf/fs corners and at other temperatures or supplies;
   - V1's band coverage, overlap and fine range (`make sim` with the change);
   - Monte Carlo of the new m-scaled mirrors;
   - the layout area (estimate only);
