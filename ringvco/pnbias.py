@@ -1,11 +1,14 @@
 """Bias (vbp) noise study: validation of the quasi-static figure and remedies.
 
-    python -m ringvco.pnbias vbponly [--t-rec 2e-6]   # task 1: only the vbp noise injected
-    python -m ringvco.pnbias vbpnoise <variant> [--corner tt]   # .noise of the ring gate
-    python -m ringvco.pnbias start <variant>            # start-up benches of a variant
+    python -m ringvco.pnbias vbponly [--t-rec 2e-6]          # only the vbp noise injected (B1)
+    python -m ringvco.pnbias oscdc                           # vbp transfer oscillating vs DC (B1)
+    python -m ringvco.pnbias study <variant> [--corner tt] [--code N]   # L_bias (B3)
+    python -m ringvco.pnbias start <variant>... [--corners tt,ss] [--codes tt=4,ss=5]
+    python -m ringvco.pnbias push <variant>...                # pushing at the centring point
 
 Variants are run-time netlist post-processes of build/netlist/vco_core.spice (design.py and
 cells.py are not changed); see VARIANTS and docs/phase_noise.md "Bias-noise remedies".
+Needs build/bench_detail.json (`make sim`) and build/results/pn_short.json (`make pn-short`).
 """
 from __future__ import annotations
 
