@@ -11,7 +11,7 @@ Full per-row numbers: `reports/spec_check.md` (schematic), `reports/model_vs_sch
 A 4-stage differential ring whose eight nodes p1..p4, n1..n4 are 45 deg apart. Each stage
 (xschem/stage.sch) drives both outputs with a main inverter from the previous stage, a
 negative-skew feed-forward inverter (ratio 1.0) from two stages back, and a cross-coupled
-latch (ratio 0.3). The wrap-around is crossed. All inverter PMOS sources and wells sit on one
+latch (ratio 0.25, at minimum L). The wrap-around is crossed. All inverter PMOS sources and wells sit on one
 ring rail `vr`.
 
 The ring is *current-fed*: four PMOS current sources (one per stage, common gate `vbp`) feed
@@ -41,7 +41,7 @@ Bias chain (xschem/vco_core.sch):
 | f saturated above Vtune ~0.6 V | Tuning is in the current domain: the V-to-I is linear, and the ring's f(I) is only mildly sublinear. KVCO max/min is 1.08-1.14 (short form). |
 | trim moved f only +-1-3 % | The trim is a current DAC into the same rail current: about 105 MHz per code, with 16 codes spanning 1.5-3.4 GHz. |
 | ss peaked near 2.0 GHz | Feed-forward inverters (ratio 1) plus the self-setting rail: ss reaches 3.0 GHz. |
-| even-mode lock with a weak latch | Latch ratio 0.3 together with feed-forward. From the forced even mode, the ring leaves within 17-19 periods (mismatch seed 1). |
+| even-mode lock with a weak latch | Latch ratio 0.25 together with feed-forward. From the forced even mode, the ring leaves within 22 periods at tt/ss/ff (mismatch seed 1) and within 25.4 periods in every one of 60 Monte Carlo seeds. |
 | supply pushing +1.9..+2.7 GHz/V | The replica bias removes the source-conductance term: 0.35 / 1.00 / 0.70 GHz/V at tt / ss / ff. |
 
 Two design steps on the way, measured and dropped:
@@ -60,29 +60,36 @@ Two design steps on the way, measured and dropped:
 
 | block | devices (W/L in um) |
 |---|---|
-| stage (x4) | main n 2/0.13, p 3/0.13; feed-forward same; latch n 0.6, p 0.9 /0.13; source 104/0.2 (12 fingers) |
+| stage (x4) | main n 2/0.15, p 3/0.15; feed-forward same; latch n 0.43, p 0.65 /0.13 (ratio 0.25 in W/L); source 144/0.2 (12 fingers) |
 | ring | rail MOS capacitor 10/5 |
-| repbias | MREF 26/0.2 (3 f), MC 26/0.13, OTA in 0.5/1, load 2/0.5, tail 16/1 |
+| repbias | MREF 36/0.2 (3 f), MC 26/0.13, OTA in 0.5/1, load 2/0.5, tail 16/1 |
 | vref | MR1, MR2 4/1; PMOS 4/1; R_ref rhigh 0.5x16; R_c rhigh 0.5x35 |
-| trimdac | unit 2.48/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
+| trimdac | unit 3.1/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
 | vtoi | divider rhigh 2 x 0.5x20, R_t rhigh 0.5x11.25, OTA 4/0.5 + 2/0.5, MT 10/0.5, C 4/4 |
 | load per phase (bench) | inverter n 0.5/0.13, p 1/0.13 on its own supply (divider/mux input) |
 
 ## Results (schematic, short form)
 
+Core revision 2 (ring L 0.15 um, latch 0.25, sources 144 um; see "Monte Carlo" for why).
+`make sim`, 2026-12-16:
+
 | row | tt | ss | ff | limit (brief) |
 |---|---|---|---|---|
-| codes covering 2400-2480 MHz | 2 | 2 | 3 | >= 1 (1) |
-| worst adjacent overlap | 68 % | 64 % | 70 % | >= 30 % (30) |
-| fine range, worst usable code | 325 MHz | 246 MHz | 391 MHz | >= 100 (100) |
-| KVCO max/min (3 points) | 1.14 | 1.11 | 1.08 | <= 2 (2) |
-| core current at 2.46 GHz | 0.72 mA | 0.75 mA | 0.70 mA | <= 1.5 (1.5) |
-| pushing | 0.35 GHz/V | 1.00 GHz/V | 0.70 GHz/V | <= 1.5 (1.5) |
-| start-up from a 1 ns VDD ramp | 78 | 81 | 67 periods | <= 100 (100) |
-| start-up from the even mode | 16.5 | 18.6 | 16.8 periods | <= 100 (100) |
-| nominal spacing error rms | 0.002 deg | 0.005 deg | 0.001 deg | <= 1.5 (derived) |
+| codes covering 2400-2480 MHz | 2 | 2 | 2 | >= 1 (1) |
+| worst adjacent overlap | 57 % | 52 % | 61 % | >= 30 % (30) |
+| fine range, worst usable code | 307 MHz | 201 MHz | 370 MHz | >= 100 (100) |
+| KVCO max/min (3 points) | 1.18 | 1.17 | 1.12 | <= 2 (2) |
+| core current at 2.44 GHz | 0.73 mA | 0.77 mA | 0.71 mA | <= 1.5 (1.5) |
+| pushing | 0.48 GHz/V | **1.33 GHz/V** | 0.86 GHz/V | <= 1.5 (1.5) |
+| start-up from a 1 ns VDD ramp | 69 | **97.6** | 61 periods | <= 100 (100) |
+| start-up from the even mode | 22.0 | 21.7 | 22.2 periods | <= 100 (100) |
+| nominal spacing error rms | 0.0005 deg | 0.002 deg | 0.0005 deg | <= 1.5 (derived) |
 
-Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners; `reports/spec_check_full.md`): every core row passes at every corner.
+Margins are thin at ss: pushing 11 %, start-up from the ramp 2.4 %. Revision 1 (L 0.13) had
+1.00 GHz/V and 81 periods there; the longer ring devices need a higher rail, which leaves the
+ss sources less headroom (see the trade-off table below).
+
+Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners; `reports/spec_check_full.md`). The table below is revision 1 (L 0.13) until the full form is rerun; see `reports/spec_check_full.md` for the current run.
 
 | row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -132,39 +139,86 @@ about 3 periods (docs/core_startup.png).
   -86 dBc/Hz by Hajimiri-Lee at 0.55 mA, only 1 dB of margin, so this row sets the current.
   Spacing is 1.0-1.3 deg rms by Pelgrom. Both are to be measured by the methods of issue 4.
 
-## Monte Carlo (first run, `ringvco.mc`, 30 seeds each, seeds 1-30)
+## Monte Carlo (`ringvco.mc`; CI: `make mc-ci`, 30 seeds; full: `make mc`, 500 seeds)
 
-Kit `_mismatch` sections, start from the forced even mode, centring code and Vtune of each
-corner, spacing measured 25-30 ns:
+Kit `_mismatch` sections (`setseed N; reset`, one ngspice process per seed), start from the
+forced even mode, centring code and Vtune of each corner, spacing measured 25-30 ns. Row
+CORE_PHASE_RMS = rms over all runs and all 8 spacings of (spacing - 45 deg). Revision 2,
+seeds 1-30, 2026-12-16:
 
 | corner | spacing error rms | worst | 99th pct | f mean / sd | I mean | even-mode start, worst |
 |---|---|---|---|---|---|---|
-| tt | **1.81 deg (FAIL, limit 1.5)** | 4.96 deg | 4.76 deg | 2.412 GHz / 82 MHz | 0.70 mA | 18.2 periods |
-| ss | 1.48 deg | 4.12 deg | 3.71 deg | 2.430 GHz / 61 MHz | 0.74 mA | 22.2 periods |
+| tt, 27 C, 1.20 V | **1.42 deg** (PASS, limit 1.5, margin 5 %) | 4.05 deg | 3.56 deg | 2.427 GHz / 71 MHz | 0.72 mA | 24.3 periods |
+| ss, 125 C, 1.08 V | 1.24 deg (PASS) | 3.39 deg | 3.09 deg | 2.431 GHz / 56 MHz | 0.75 mA | 25.4 periods |
+| ff, -40 C, 1.32 V (not a row corner; checked by hand) | **1.64 deg (would FAIL)** | 4.99 deg | 4.24 deg | 2.419 GHz / 76 MHz | 0.69 mA | 23.9 periods |
+
+Revision 1 (L 0.13 um) gave 1.81 deg at tt (FAIL) and 1.48 deg at ss.
 
 ![mc](core_mc_phase.png)
 
-All 60 seeds left the even mode. The phase-spacing row fails at tt. The hand estimate
-(Pelgrom on Vt and beta: 1.17 deg) is 35 % low. Disabling mismatch device by device (6 seeds):
+### What sets the phase error, and the trade-off study
 
-- without mismatch on the main and feed-forward inverters: 0.30 deg;
-- without mismatch on the latch: 1.61 deg.
+The first explanation (revision 1 report: the kit's absolute per-instance dL of 2 nm, not
+area-scaled) was **wrong**: drawing each main and feed-forward inverter as two separate
+devices (two independent dL draws, same area) left it at 1.80 deg (16 seeds). What does move
+it is the ring rail: the delay error of a node is about sigma(Vt)/Vov of its inverters, and
+in a current-fed ring Vov is set by how high the rail must sit to pass the current at
+2.44 GHz. Longer channels (or narrower devices at the same frequency) raise the rail and
+cut the error almost 2x; they also eat the ss corner's headroom (VDD 1.08 V minus the
+source's Vdsat), which shows up as pushing and as a band that no longer reaches 2.48 GHz.
 
-So the main and feed-forward inverters set it. Doubling every ring width, which doubles the
-current, gave 1.53 deg over 12 seeds instead of the 1.05 deg Pelgrom scaling predicts. The
-kit draws an absolute dL (sigma 2 nm) and dW (4 nm) per instance, not scaled by area. At
-L = 0.13 um that is a 1.5 % drive error per device, and widening does not average it away.
-The hand model omits this term: that is the 35 %. Fixing it needs longer ring devices (the
-dL term falls as 1/L) at the cost of speed at ss, and is the next design step (issue 4 / core
-revision). The table is not relaxed for it.
+Variants (tt MC over seeds 1-16 unless noted; benches short form; ss = 125 C, 1.08 V):
+
+| variant | ring L | inverters n/p | latch | sources | MC tt rms | ss pushing | ss codes covering | ss ramp start | I tt |
+|---|---|---|---|---|---|---|---|---|---|
+| rev. 1 | 0.13 | 2/3 | 0.30 | 104 | 1.81 (30 seeds) | 1.00 | 2 | 81 | 0.72 |
+| split inverters x2 | 0.13 | 2x(1/1.5) | 0.30 | 104 | 1.80 | 1.19 | 2 | 79 | 0.74 |
+| latch at L 0.26 | 0.13 | 2x(1/1.5) | 0.30 @0.26 | 104 | 1.43 | 2.11 | 0 | 58 | 1.06 |
+| L 0.18, W scaled | 0.18 | 2.77/4.15 | 0.30 | 104 | 0.95 | - | 0 (top 2.05 GHz) | 55 | 1.00 |
+| L 0.18 | 0.18 | 2/3 | 0.30 | 150 | 0.98 | 3.76 | 0 | 63 | 0.92 |
+| L 0.18, W scaled | 0.18 | 2.77/4.15 | 0.30 | 170 | 0.91 | 3.56 | 0 | 70 | 1.19 |
+| L 0.18, narrow | 0.18 | 1.5/2.25 | 0.30 | 135 | 1.12 | 3.41 | 1 | 76 | 0.67 |
+| L 0.18, source L 0.13 | 0.18 | 2/3 | 0.30 | 150/0.13 | 1.04 | 2.86 | 1 (fine 96 MHz) | 71 | 0.82 |
+| L 0.15 | 0.15 | 2/3 | 0.30 | 125 | 1.36 | 1.63 | 2 | 85 | 0.75 |
+| L 0.15, DAC up | 0.15 | 2/3 | 0.30 | 156 | 1.36 | 1.50 | 1 | 95 | 0.76 |
+| **rev. 2** | 0.15 | 2/3 | 0.25 @0.13 | 144 | 1.38 (1.42 over 30) | 1.33 | 2 | 97.6 | 0.73 |
+
+(The L 0.15 and 0.18 variants had the latch at L 0.13 with W scaled to keep its ratio, as
+revision 2 has.) Revision 2 is the only point found where every core row passes at tt/ss/ff;
+its margins are thin (MC tt 5 %, ss pushing 11 %, ss ramp start 2.4 %) and ff fails the
+phase row. The way out of the trade-off is more headroom for the ring at ss: a regulator
+(pass device in triode with loop gain) instead of saturated sources, or the ring's NMOS side
+starved too so that the rail can sit higher. Both are topology changes for the next revision.
+The phase-switching divider will also want the phases calibrated (Fonseca's ch. II proposes two
+calibration schemes), given the spur forecast below.
+
+### Fractional-spur forecast for the phase-switching divider (`ringvco.spur`)
+
+Fonseca's divider-output method (ch. II sec. 5): the 8 measured phase positions of each
+Monte Carlo run are picked in the order a phase-switching divider with fractional step s/8
+picks them (s = 1..7), repeated, Fourier-transformed; a sideband is |X_m| (small-angle PM),
+in-band (no loop filtering). Worst spur over s of each run, 30 runs:
+
+| corner | median | 99th pct | worst |
+|---|---|---|---|
+| tt | -39.8 dBc | -30.8 dBc | -30.8 dBc |
+| ss | -40.0 dBc | -32.0 dBc | -31.8 dBc |
+
+These are far above a BLE synthesiser's spur budget (Fonseca's table: < -70 dBc): uncorrected
+8-phase switching with these phase errors needs either phase calibration or a loop bandwidth
+well below the spur offsets (f_ref/8 .. f_ref/2). This is a forecast for phase 2, not a row
+of this tile.
 
 ## Known limitations (plainly)
 
-- Monte Carlo phase-spacing rms fails at tt (1.81 deg, limit 1.5); see above. `make mc`
-  runs it; it is not yet in CI because CI would not land with a known failing row. The next
-  issue adds it with the fix.
-
-- The phase-noise row is PENDING at schematic level: no transient-noise method exists yet.
+- Monte Carlo phase spacing passes at tt (1.42 deg) and ss (1.24 deg) with thin margin and
+  would fail at ff (1.64 deg, not a corner of the row). CI runs 30 seeds at tt and ss.
+- Phase noise FAILS by about 20 dB: L(1 MHz) about -62 dBc/Hz (revision 1; docs/phase_noise.md),
+  set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
+  not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
+  fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
+- Core area FAILS: 7255 um2 against 3000 um2 (docs/layout.md).
+- Margins at ss: pushing 1.33 GHz/V (limit 1.5), start-up from the ramp 97.6 periods (limit 100).
 - `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
   A charge-pump loop filter will not accept that. Phase 2 needs a high-impedance Vtune input,
   for example a PMOS-input OTA on a level-shifted copy.
