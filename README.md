@@ -39,8 +39,8 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 by reference; under a second), `make reg-func` / `make reg-check` (writes and checks
 `REG_FUNC` from `build/results/treg.csv`). The routed macro needs OpenROAD and
 OpenROAD-flow-scripts (`FLOW_HOME` = its `flow/` directory): `make reg-pnr` (~1 min),
-`make reg-drc` (~25 s), `make reg-lvs` (~5 s); not part of `make test`. Details and the
-measured times: `docs/trim_register.md`.
+`make reg-drc` (~25 s), `make reg-lvs` (~5 s); `make test` builds the macro and its tests
+run DRC/LVS on it with planted faults. Details and the measured times: `docs/trim_register.md`.
 
 ## Flow (data flows one way)
 
@@ -48,7 +48,7 @@ brief (`ringvco/brief.py`) -> model (`make model`, device parameters extracted f
 by ngspice at every corner) -> table (`make spec`) -> sizes (`ringvco/design.py`) -> xschem
 schematics and netlist (`make netlist`) -> benches (`make sim`, `make sim-full`) ->
 measurements (`build/results/<source>.csv`,
-rows `id,corner,source,value`; source = model | schematic | mc | pex) -> checker (`make check`,
+rows `id,corner,source,value`; source = model | schematic | mc | layout | pex) -> checker (`make check`,
 exits non-zero on any FAIL or missing measurement) -> `reports/spec_check.md`.
 
 ## Specification table status
@@ -82,23 +82,30 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
+## Status of the table (core and register; `make check` -> `reports/spec_check.md`)
+
+| row | status | where |
+|---|---|---|
+| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); thin at ss: pushing 1.33 (1.5), ramp start 97.6 (100) periods | docs/core_design.md |
+| CORE_PHASE_RMS | PASS: tt 1.42 deg, ss 1.24 deg (limit 1.5; 30 seeds); ff 1.64 deg would fail | docs/core_design.md |
+| CORE_PN | **FAIL**: about -62 dBc/Hz (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
+| CORE_AREA | **FAIL**: 7255 um2 (limit 3000) | docs/layout.md |
+| REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
+| divider, buffer, mux rows | not built yet (issue 6) | - |
+
 ## Known limitations (plainly)
 
+- `make` ends non-zero while a row fails: today CORE_PN and CORE_AREA (above). Everything
+  else (benches, layout, DRC/LVS, register macro) has run by then.
 - Core verified at schematic level only (no extracted simulation yet). Layout exists for
-  every core cell and `vco_core` with its guard ring (`docs/layout.md`): all DRC clean; LVS
-  clean with sizes and fingers. Core area 7255 um2 is over the 3000 um2 limit (FAIL, see
-  docs/layout.md). Extraction is not done yet.
-- Phase noise is still PENDING in the checker (it is never counted as passed).
-  `make pn-short` (ringvco.pnbench, docs/phase_noise.md) measures L(1 MHz) of about
-  -62 dBc/Hz at tt/ss/ff, 23 dB over the limit, dominated by the noise of the ring bias vbp.
-  The full-form cross-check (`make pn`) has not been run yet.
-- `make check` holds the core rows against schematic results at tt/ss/ff, and holds against
-  the model only the rows that have no simulation method yet (Monte Carlo phase rms, phase
-  noise, area, and the periphery hand figures).
-- `make sim-full` (seven Vtune points, all five corners) passes every core row; it took
-  13 min on 6 cores and is not part of CI.
+  every core cell and `vco_core` with its guard ring (`docs/layout.md`): DRC clean, LVS
+  clean with sizes and fingers, guard ring checked.
+- Phase noise: `make pn-short` (ringvco.pnbench) measures the white part by transient noise
+  and the slow part (device flicker, bias noise) quasi-statically; a direct 2 us run with the
+  bias noise alone agreed within 0.6 dB. The full form (`make pn`, hours) has not been run.
+  CI runs the noise-mapping test, not the short form (which fails the row).
+- The phase-noise fix needs a bias architecture change (no sizing closes 23 dB;
+  docs/phase_noise.md, "Bias-noise remedies"). The area needs a denser floorplan and folded
+  bias devices.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
-- CI (`make test`) runs the short benches at tt/ss/ff, then pytest. A clean clone took
-  12 min 41 s on 2 cores (taskset, 2026-12-16): benches 634 s, pytest 84 s, venv set-up the
-  rest. `.ci/run` prints both wall times and ends with `N passed, N failed`.
