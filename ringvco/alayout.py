@@ -31,6 +31,7 @@ from .layout import (Cell, Dev, Geom, M2W, M3W, PAD, build, finger_split, g,
 
 NM, PM = "sg13_lv_nmos", "sg13_lv_pmos"
 TRACK_PITCH = 0.60    # channel track pitch (stub ends of different nets 0.3 apart)
+V2_PITCH = 0.40        # via2 0.19 + spacing 0.21
 STUB_CLEAR = 0.50      # metal2 stubs of different nets closer than this in x must not overlap in y
 
 
@@ -379,9 +380,18 @@ def draw_cell(name, geo, rgeo, mutate=None):
 
     # n stubs up to their tracks
     m2stubs = []                        # (net, x, y1, y2) of every stub
+    v2 = {}                             # net -> x of its via2 cuts on its track
+
+    def stub_via2(net, x):
+        # two stubs of one net closer than a via2 pitch share one via2 (V2.b); their metal2
+        # is bridged below
+        if all(abs(x - xo) >= V2_PITCH for xo in v2.get(net, [])):
+            c.cut("via2", x, track[net])
+            v2.setdefault(net, []).append(x)
+
     for net, x, y, side in list(stubs):
         c.rect("metal2", x - M2W / 2, y - 0.15, x + M2W / 2, track[net] + 0.15)
-        c.cut("via2", x, track[net])
+        stub_via2(net, x)
         m2stubs.append((net, x, y - 0.15, track[net] + 0.15))
 
     # ---- P row: gate bar bottoms at yPg
@@ -423,7 +433,7 @@ def draw_cell(name, geo, rgeo, mutate=None):
             prev_gb = gb
         for net, x, y in pst_all:
             c.rect("metal2", x - M2W / 2, track[net] - 0.15, x + M2W / 2, y + 0.15)
-            c.cut("via2", x, track[net])
+            stub_via2(net, x)
             m2stubs.append((net, x, track[net] - 0.15, y + 0.15))
     # stubs of one net closer than a metal2 space: bridged where they overlap (M2.b)
     for i, (na, xa, a1, a2) in enumerate(m2stubs):

@@ -33,6 +33,7 @@ M2W = 0.26            # metal2 strap width (via1 0.19 + enclosure)
 M3W = 0.26            # metal3 track width
 PAD = 0.30            # metal1 pad side around a via1 on a gate bar
 TRACK_PITCH = 0.50
+M1_AREA = 0.09        # metal1 minimum area (M1.d), um2
 WGRID = 0.01          # finger width grid of the kit generator (gate centred on 5 nm)
 
 
@@ -358,6 +359,13 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
         dx = (nd[0] + nd[2]) / 2
         dny = nd[3] - 0.15
         dpy = pd[1] + 0.15
+        # a narrow device's drain column is short: extend its metal1 away from the gate bar
+        # to the minimum area (M1.d) with the via1 end enclosure (V1.c1) kept
+        for col, up in ((nd, False), (pd, True)):
+            hmin = M1_AREA / (col[2] - col[0]) + 0.02
+            if col[3] - col[1] < hmin:
+                y1, y2 = (col[1], col[1] + hmin) if up else (col[3] - hmin, col[3])
+                c.rect("metal1", col[0], y1, col[2], y2)
         c.cut("via1", dx, dny)
         c.cut("via1", dx, dpy)
         c.rect("metal2", dx - M2W / 2, dny - 0.15, dx + M2W / 2, dpy + 0.15)

@@ -82,9 +82,9 @@ def core(tmp_path_factory):
     write_all()
     r = alayout.build_core()
     tmp = tmp_path_factory.mktemp("core")
-    # the schematic's DAC unit width (2.475 um) is off the kit generator's 10 nm grid; the
-    # layout draws the nearest width, so the faults are judged against a netlist with that
-    # drawn width (the W difference itself is the xfail test below)
+    # the faults are judged against a netlist with the DAC unit width the layout draws
+    # (the nearest 10 nm grid width; the same as CORE['wu'] while that is on the grid,
+    # which test_dac_unit_width_drawable holds)
     w, _ = alayout.unit_width()
     txt = netlist("vco_core", lvs=True).read_text()
     drawn = tmp / "vco_core_drawn.spice"
@@ -147,10 +147,13 @@ def test_dac_unit_width_drawable():
     assert not off
 
 
-def _split_netlist(txt, ns, llatch, L):
+def _split_netlist(txt, ns, llatch):
     """The stage LVS netlist as the design lead's split stage would be: main and ff
-    inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch with W scaled."""
+    inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch with the widths
+    design.latch_widths() gives for it (W/L at the latch ratio, on the 10 nm grid)."""
     import re
+    from ringvco.design import latch_widths
+    wl = dict(zip("NP", latch_widths()))
     out = []
     for ln in txt.splitlines():
         m = re.match(r"(M M[NP])([1-6]) (.*) w=([\d.]+)u l=([\d.]+)u (.*)$", ln.replace("MM", "M M", 1))
@@ -163,7 +166,7 @@ def _split_netlist(txt, ns, llatch, L):
         if k in "1234":
             out += [f"{pre}{k}_{i + 1} {nets} w={w / ns:.4g}u l={l}u {rest}" for i in range(ns)]
         else:
-            out.append(f"{pre}{k} {nets} w={w * llatch / L:.4g}u l={llatch:g}u {rest}")
+            out.append(f"{pre}{k} {nets} w={wl[pre[-1]]:.4g}u l={llatch:g}u {rest}")
     return "\n".join(out) + "\n"
 
 
@@ -178,7 +181,7 @@ def test_stage_follows_nsplit_llatch(stage, monkeypatch):
     assert r["magic_drc"] == 0
     net = stage["tmp"] / "stage_split.spice"
     txt = stage["netlist"].read_text().replace(".subckt stage ", ".subckt stage_split ")
-    net.write_text(_split_netlist(txt, 2, 0.26, CORE["L"]))
+    net.write_text(_split_netlist(txt, 2, 0.26))
     assert "MMN1_2 " in net.read_text() and "l=0.26u" in net.read_text()
     v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split")
     assert v["ok"], v["verdict"]

@@ -1,14 +1,23 @@
 # Core layout (issue 5): stage, ring, bias cells and vco_core
 
-Status 2026-12-16: every core cell has a generated layout: `stage`, `ring`, `vref`, `trimdac`,
+Status 2026-12-16 (after the core revision): every core cell has a generated layout: `stage`, `ring`, `vref`, `trimdac`,
 `vtoi`, `repbias` and the whole `vco_core` (with a p+ guard ring). All are kit-DRC clean
 (`--no_density`) and Magic-DRC clean. Every cell is LVS-clean against its xschem LVS netlist, with W, L and the finger count
-(ng) of every device matching. (The DAC unit width was first 2.475 um, off the kit
-generator's 10 nm finger grid; the design now uses `wu` = 2.48 um, +0.2 % DAC step, and a
-test keeps `wu` on the grid.)
+(ng) of every device matching. A test keeps the DAC unit width `wu` on the kit
+generator's 10 nm finger grid.
 
-The core's bounding box, guard ring included, is **7255 um2 (93.7 x 77.4 um)**. The
-CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not work").
+Core revision (design.py on main: ring L 0.13 -> 0.15, latch 0.25 at its own L `llatch` =
+0.13 with widths from `design.latch_widths()` = 0.43/0.65 um, wsrc 104 -> 144 um, wref
+26 -> 36 um, wu 2.48 -> 3.1 um): the generators read the new sizes unchanged except for
+two wiring fixes the new sizes exposed. (1) The latch's narrow drain columns (0.43 um
+device) were below the metal1 minimum area (M1.d) and the via1 end enclosure (V1.c1); a
+short drain column is now extended away from the gate bar to the minimum area. (2) In
+repbias (and so vco_core) the wider MREF fingers put two stubs of one net 0.24-0.27 um
+apart, each with its own via2 (V2.b); stubs of one net closer than a via2 pitch now share
+one via2 (their metal2 is bridged, as before).
+
+The core's bounding box, guard ring included, is **7365 um2 (92.1 x 80.0 um)** (was 7255 um2 before
+the core revision). The CORE_AREA limit is 3000 um2, so the core is **2.5x over it** (see "What does not work").
 
 ![stage](layout_stage.png)
 ![ring](layout_ring.png)
@@ -54,13 +63,14 @@ Without it, `ringvco.verify` stops with an error that says so.
   lsrc 0.2->0.25 and latch 0.3->0.35 was generated and came out DRC, LVS and finger clean
   without any change to the layout code.
 - Widths: the kit generator centres the gate, so it draws each finger width on a 10 nm grid.
-  A width it cannot draw exactly stops the generator with an error. MSRC (104 um, ng=12)
-  would need 8.6667 um per finger, so it is drawn as 12 fingers in three abutting generator
-  instances: 4 x 8.67 + 4 x 8.66 + 4 x 8.67 = 104.00 um. The wider fingers sit at both ends,
-  so the device stays symmetric. This is needed because the kit LVS compares W strictly:
-  12 x 8.67 = 104.04 um failed.
+  A width it cannot draw exactly stops the generator with an error. MSRC (now 144 um,
+  ng=12) divides into 12 x 12 um and is one generator instance. A total that does not
+  divide on the grid (the earlier 104 um: 8.6667 um per finger; today MC, 26 um / 3) is
+  drawn as abutting generator instances, e.g. 4 x 8.67 + 4 x 8.66 + 4 x 8.67 = 104.00 um
+  (`finger_split`). The wider fingers sit at both ends, so the device stays symmetric. This
+  is needed because the kit LVS compares W strictly: 12 x 8.67 = 104.04 um failed.
 
-### stage (10.2 x 22.3 um bounding box at the current sizes)
+### stage (10.2 x 25.6 um bounding box at the current sizes)
 
 From bottom to top:
 - vss rail (metal1 over a p-substrate tap strip).
@@ -79,7 +89,8 @@ and each transistor is one finger, as in the schematic (ng=1).
 
 In each column:
 - gate: a metal2 strap joins the N and P gate bars;
-- drain: a metal2 strap runs from N drain to P drain;
+- drain: a metal2 strap runs from N drain to P drain (a drain column shorter than the
+  metal1 minimum area allows, as on the 0.43 um latch NMOS, is extended away from the gate);
 - output: a via2 drops onto the `outn`/`outp` track;
 - input: a metal3 pad (input ports).
 
@@ -87,10 +98,10 @@ Pins are labelled with the schematic port names: inp inn skp skn on metal3 pads,
 on metal3 tracks, vbp vr vdd vss on the metal1 rails. The rails run the full cell width, so
 abutted stages connect.
 
-### ring (4 stages abutted + MCR, 48.4 x 27.5 um bounding box)
+### ring (4 stages abutted + MCR, 48.5 x 30.8 um bounding box)
 
 The phase routing is the same for every phase node (p1..p4, n1..n4):
-- One metal3 track of the full ring width (40.24 um) in a bus below the stages. The bus has
+- One metal3 track of the full ring width (40.32 um) in a bus below the stages. The bus has
   8 tracks at 0.5 um pitch, with a vss shield track beyond each outer track, so every track
   has a metal3 neighbour at 0.24 um on both sides.
 - Three metal4 drops, one each to the source stage output, the next stage's inp/inn and
@@ -105,23 +116,25 @@ to the vss rail, whose substrate tap continues under it.
 
 ### stage: pending design keys `nsplit` and `llatch`
 
-`stage_plan()` follows two keys if `ringvco.design.CORE` has them; the design lead's
-working copy of design.py on main already has both. With `nsplit`, the main and
+`stage_plan()` follows two keys if `ringvco.design.CORE` has them; design.py on main
+has `llatch` (0.13, against the ring's L = 0.15), not yet `nsplit`. With `nsplit`, the main and
 feed-forward inverters become nsplit parallel single-finger columns of W/nsplit each,
 named 1_1, 1_2, and so on. The widths are split on the generator grid, as finger_split
 does. The input pads of one input are joined in metal3. With `llatch`, the latch gets
-L = llatch and W scaled by llatch/L, so W/L stays at the latch ratio. Without the keys,
+L = llatch and the widths of `design.latch_widths()`: W scaled by llatch/L, so W/L stays
+at the latch ratio, rounded to the 10 nm grid. Without the keys,
 or with nsplit=1 and llatch=L, the stage is unchanged.
 
 This is assumed, not checked against a schematic: main's cells.py does not split yet. The
 test builds a check copy (nsplit=2, llatch=0.26) and checks it with LVS and the finger
 check. The reference is the current stage netlist, rewritten the same way: MN1 becomes
-MN1_1 and MN1_2 at W/2, and the latch gets L=0.26 and 2x W. If the design lead splits
+MN1_1 and MN1_2 at W/2, and the latch gets L=0.26 and the widths `latch_widths()` gives
+for it (0.87/1.3 um). If the design lead splits
 differently, for example each split device at full W, `split()` in `stage_plan` needs
 the same change.
 
-Note: W = wn*latch*llatch/L must lie on the 10 nm grid. With llatch=0.2, W is 0.923 um,
-which the generator cannot draw (it stops with an error).
+The latch W is rounded to the 10 nm grid by `latch_widths()` (schematic and layout use the
+same rounded value), so any llatch is drawable.
 
 ### bias cells: vref, trimdac, vtoi, repbias (`ringvco/alayout.py`)
 
@@ -146,7 +159,8 @@ Wiring rules, the same in every cell:
   the lower net's track goes below the upper net's track. The track order is a
   topological sort of these constraints; if the constraints form a cycle, the upper row
   is shifted until they do not.
-- Stubs of one net closer than a metal2 space are bridged.
+- Stubs of one net closer than a metal2 space are bridged; if they are also closer than a
+  via2 pitch (0.40 um), they share one via2 on the track.
 - Internal nets are labelled (not as ports) so that the finger check can match them by
   name.
 
@@ -181,7 +195,7 @@ Per cell, at the current sizes:
     MNC1 x2 (common centroid, 1:4).
   - PMOS row: MP1-MP3 side by side (same size, same orientation), then MS3.
   - Resistors: RREF, RC.
-- **trimdac (42.0 x 20.7 um)**:
+- **trimdac (42.0 x 21.3 um)**:
   - The 22 unit devices form two rows of 11, facing the channel. Lower row: `3B32B323B1B`;
     upper row: `01B323B23B3` (B = base leg, 0-3 = bit legs). The upper row is the point
     mirror of the lower one, so each leg's centroid is the array centre (2-D common
@@ -195,14 +209,14 @@ Per cell, at the current sizes:
   - NMOS row: MNA, MNB (the mirror pair side by side), MT, MCC.
   - PMOS row: MPA, MTL, MPB, with the input pair on both sides of the tail.
   - Resistors: RD1, RD2 (divider, equal segments), RT.
-- **repbias (18.4 x 32.3 um)**:
-  - MREF is drawn as the ring sources' finger: 3 single-finger kit devices of
-    8.67/8.66/8.67 um at L=0.2, the same finger_split as MSRC, so a replica finger is
-    the same drawn finger as a ring-source finger.
-  - MC (3 fingers, L=0.13) follows, then the OTA load pair MLA/MLB. The NMOS row holds
+- **repbias (16.8 x 35.6 um)**:
+  - MREF is drawn as the ring sources' finger: 3 single-finger kit devices of 12 um at
+    L=0.2, the same finger_split as MSRC, so a replica finger is the same drawn finger as
+    a ring-source finger.
+  - MC (3 fingers of 8.67/8.66/8.67 um, L=0.13) follows, then the OTA load pair MLA/MLB. The NMOS row holds
     MIA, the tail MTL (16 um, single finger), and MIB.
 
-### vco_core (93.7 x 77.4 um, 7255 um2 with the guard ring)
+### vco_core (92.1 x 80.0 um, 7365 um2 with the guard ring)
 
 - **Floorplan**: ring and vref sit above a metal5 bus; trimdac, vtoi and repbias sit
   below it.
@@ -230,11 +244,11 @@ Per cell, at the current sizes:
 
 | check | how | stage | ring | vref | trimdac | vtoi | repbias | vco_core |
 |---|---|---|---|---|---|---|---|---|
-| kit DRC (main + extra, no density) | `run_drc.py --no_density`, violations read from the .lyrdb | 0, 16 s | 0, 18 s | 0, 21 s | 0, 17 s | 0, 20 s | 0, 18 s | 0, 32 s |
+| kit DRC (main + extra, no density) | `run_drc.py --no_density`, violations read from the .lyrdb | 0, 11 s | 0, 15 s | 0, 10 s | 0, 9 s | 0, 10 s | 0, 9 s | 0, 18 s |
 | Magic DRC | `drc(full)` count, written at generation | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match | match | match (after wu = 2.48) | match | match | match (after wu = 2.48) |
+| kit LVS | `run_lvs.py --run_mode=deep`; verdict parsed from the log (the tool exits 0 on mismatch) | match | match | match | match | match | match | match |
 | finger count (ng) | kit extraction `--net_only --no_simplify`, fingers per (model, L, G, {S,D}, B) vs ng*m | match | match | match | match | match | match | match |
-| LVS + fingers, time | | 7 s | 10 s | 10 s | 12 s | 11 s | 11 s | 13 s |
+| LVS + fingers, time | | 6 s | 6 s | 6 s | 6 s | 6 s | 6 s | 7 s |
 | phase routing | `layout/phase_routing.py` on the ring GDS | - | equal, 8 nodes | - | - | - | - | - |
 | guard ring | `layout/guard_check.py` (`make guard-check`) | - | - | - | - | - | - | OK, 2 s |
 
@@ -250,9 +264,9 @@ The guard check (KLayout Python) passes only if four things hold:
 The finger check exists because the kit LVS merges parallel fingers and compares only
 total W and L. It costs ~3 s per cell, and `make lvs` runs it.
 
-`tests/test_layout.py` (13 tests + 1 xfail, ~2 min on this machine: stage part ~45 s,
-nsplit check ~10 s, vco_core part ~65 s of which ~25 s is building the core; the times
-vary by +-30 % with load):
+`tests/test_layout.py` (14 tests, ~80 s on this machine after the core revision: stage part
+~30 s, nsplit check ~8 s, vco_core part ~40 s of which ~18 s is building the core; the
+times vary by +-30 % with load):
 - DRC of the stage is clean, and Magic DRC is 0.
 - LVS of the stage matches, including finger counts.
 - Planted mis-sized device: the test takes the generated GDS and gives MN1 its own copy of
@@ -266,9 +280,9 @@ vary by +-30 % with load):
 - Ring phase routing is equal for all 8 nodes.
 - The stage follows nsplit/llatch: the check copy (nsplit=2, llatch=0.26) is LVS and
   finger clean.
-- vco_core matches, fingers included. This runs against the LVS netlist with the DAC
-  unit at its drawn width, 2.48 um (see below), so that each fault test fails only
-  because of its fault.
+- vco_core matches, fingers included (against the LVS netlist with the DAC unit at its
+  drawn width, which equals `wu` while `wu` is on the grid), so that each fault test
+  fails only because of its fault.
 - vco_core guard check passes.
 - Planted Vtune-VDD short: a via stack from the vtune label and one from the vdd label
   go up to TopMetal1, joined by a TopMetal1 strap. LVS reports MISMATCH.
@@ -278,20 +292,18 @@ vary by +-30 % with load):
   the ring's metal1. The guard check fails: no ring.
 - Planted untied ring: the metal1 tie from the guard ring to the vss rail is removed. The
   guard check fails: the ring's net is not vss.
-- xfail (strict): the DAC unit width is drawable. It turns into a failure (XPASS) once
-  the design side moves `wu` onto the grid, and the workaround in the core fixture can
-  then go.
+- The DAC unit width `wu` is drawable (on the 10 nm grid).
 
 The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode).
 
 ## What does not work yet, or is only partly done
 
-- **CORE_AREA fails: 7255 um2 against a 3000 um2 limit (2.4x).** Breakdown:
-  - The cells' own bounding boxes sum to 4255 um2: ring 1329, trimdac 871, vref 757,
-    vtoi 706, repbias 593.
+- **CORE_AREA fails: 7365 um2 against a 3000 um2 limit (2.5x).** Breakdown:
+  - The cells' own bounding boxes sum to 4449 um2: ring 1492, trimdac 897, vref 757,
+    vtoi 706, repbias 597 (before the core revision: 4255, ring 1329).
   - The rest is bus, drops, the packing of five cells of unequal height into two rows,
     and the 1.5 um gap + 0.8 um guard ring.
-  - Even perfect packing would be ~4700 um2 with these cells.
+  - Even perfect packing would be ~4900 um2 with these cells.
 
   To reach 3000 um2, the cells themselves must shrink. The biggest levers:
   - Single-finger devices up to 16 um tall (repbias MTL 16/1, vtoi MT 10/0.5, MTL 8/1,
@@ -304,7 +316,7 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
   The hand model's 2500 um2 estimate (device footprints x2) is far from this layout. The
   spec owner should know that the limit is at risk.
 - (Fixed) trimdac / vco_core LVS failed on the DAC unit W only while `wu` was 2.475 um,
-  off the generator's 10 nm grid; `wu` is now 2.48 um.
+  off the generator's 10 nm grid; `wu` is now 3.1 um, on the grid.
 - **No dummy transistors.** All dummies are gate-poly (stage, DAC unit rows) or poly
   strips (resistors); none has diffusion. Diffusion dummies would be real transistors, which
   the kit LVS keeps. The design lead would have to add them to cells.py: in particular 2
@@ -324,7 +336,7 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
   device pitch, with no diffusion under them. A dummy transistor with all terminals on the
   rail fails the kit LVS, because the kit LVS keeps shorted devices and the schematic has
   no dummies. True diffusion dummies need the design lead to add them to `cells.stage()`.
-  The latch devices (0.6/0.9 um) sit at the inner row ends and have no dummy of their own
+  The latch devices (0.43/0.65 um at L=0.13) sit at the inner row ends and have no dummy of their own
   width.
 - **The stage is not perfectly p/n symmetric.** Every device pair is mirror-symmetric, but
   the `outn` track lies 0.5 um below the `outp` track in the channel, so the two output
@@ -333,8 +345,8 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
   neighbour.** The identity of the neighbouring tracks differs. Each drop's local
   surroundings inside its stage are mirror images: an inp drop vs an inn drop. Every node
   has the same mix of one output drop, one main-input drop and one skew-input drop.
-- **The PMOS finger widths are split.** MSRC's 12 fingers are 8.67/8.66 um (see above), a
-  0.1 % finger-to-finger difference. A design-side alternative is a wsrc that divides by 12
-  on the 10 nm grid.
+- **Some finger widths are split.** MSRC (144 um / 12) and MREF (36 um / 3) now divide on
+  the grid (12 um fingers). MC in repbias (26 um / 3) is still 8.67/8.66/8.67 um, a 0.1 %
+  finger-to-finger difference; a wcas_r that divides by 3 on the grid would remove it.
 - **The stage is built several times.** `make drc lvs` rebuilds the layout first (~50 s
   with vco_core), `build_ring` rebuilds the stage, and `build_core` rebuilds everything.
