@@ -88,7 +88,7 @@ Every package the brief names was available; none was substituted.
 |---|---|---|
 | CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); thin at ss: pushing 1.33 (1.5), ramp start 97.6 (100) periods | docs/core_design.md |
 | CORE_PHASE_RMS | PASS: tt 1.42 deg, ss 1.24 deg (limit 1.5; 30 seeds); ff 1.64 deg would fail | docs/core_design.md |
-| CORE_PN | **FAIL**: about -62 dBc/Hz (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
+| CORE_PN | **FAIL**: -63.2 / -63.0 / -64.2 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7255 um2 (limit 3000) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | divider, buffer, mux rows | not built yet (issue 6) | - |

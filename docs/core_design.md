@@ -213,7 +213,7 @@ of this tile.
 
 - Monte Carlo phase spacing passes at tt (1.42 deg) and ss (1.24 deg) with thin margin and
   would fail at ff (1.64 deg, not a corner of the row). CI runs 30 seeds at tt and ss.
-- Phase noise FAILS by about 20 dB: L(1 MHz) about -62 dBc/Hz (revision 1; docs/phase_noise.md),
+- Phase noise FAILS by about 20 dB: L(1 MHz) -63.2 / -63.0 / -64.2 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
   set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
   not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
   fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
