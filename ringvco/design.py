@@ -63,3 +63,15 @@ DESIGN = {
     "dac_ratio": CORE["wu"] / CORE["wnd"], "ncm": CORE["ncm"], "nbase": CORE["nbase"],
     "l_mirror": CORE["lsrc"], "bias_overhead": 0.15,
 }
+
+# ---- 50-ohm output buffer (issue 6; docs/buf50.md): tapered CMOS inverter chain into a
+# source-terminated CMOS output stage (inverter + series rppd resistor) driving the pad.
+# Output resistance R_out = R_s + R_on is sized for the swing into the external 50 ohm
+# (AC coupled) and the current budget; widths in um, L in um, rppd w/l in um.
+BUF = {
+    "L": 0.13,
+    "wn1": 2.0, "wp1": 4.0,                 # stage 1 (load on the divider's driver)
+    "wn2": 8.0, "wp2": 16.0, "ng2": 2,      # stage 2 (taper x4)
+    "wno": 32.0, "wpo": 64.0, "ngo": 8, "ngpo": 16,   # output inverter (taper x4)
+    "rs_w": 4.0, "rs_l": 0.5, "rs_m": 1,    # series rppd resistor (source termination)
+}
