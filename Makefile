@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test \
-        layout drc lvs guard-check area-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
+        layout drc lvs guard-check area-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
 
@@ -124,6 +124,10 @@ guard-check: layout ## vco_core: closed p+ guard ring (contacts, metal1) around 
 
 area-check: layout ## hold the measured core area (CORE_AREA) against the table; reports/spec_check_layout.md
 	$(PY) -m ringvco.check --source layout --ids CORE_AREA --results build/results/layout.csv --report reports/spec_check_layout.md
+
+buf-sim: $(STAMP) setup-check ## 50-ohm output buffer: schematic + bench at CI corners -> build/results/buf50.csv, checked
+	$(PY) -m ringvco.bufbench --corners ci
+	$(PY) -m ringvco.check --source schematic --blocks buf50 --results build/results/buf50.csv --report build/results/spec_check_buf50.md
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

@@ -53,7 +53,7 @@ def deck(c: C.Corner, dut: Path, tag: str = "") -> str:
 .lib cornerDIO.lib {dio}
 .include {kit}/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {kit}/sg13g2_io/spice/sg13g2_io.spi
-.include {dut}
+.include {Path(dut).resolve()}
 .option rshunt=1e12
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}

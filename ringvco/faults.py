@@ -36,3 +36,21 @@ def half_width(src: Path, dst: Path, devices=("XMN1", "XMP1", "XMN2", "XMP2"), i
         raise FaultError(f"instance {instance} of {subckt} not found")
     dst.write_text(txt)
     return dst
+
+
+def scale_width(src: Path, dst: Path, devices, factor: float, subckt: str = "buf50") -> Path:
+    """Copy netlist `src` to `dst` with the named devices of `subckt` at `factor` x width
+    (fingers kept: the per-finger width scales too)."""
+    txt = src.read_text()
+    m = re.search(rf"^\.subckt {subckt}\b.*?^\.ends\b", txt, re.M | re.S | re.I)
+    if not m:
+        raise FaultError(f"{src}: no .subckt {subckt}")
+    block = m.group(0)
+    for d in devices:
+        block, k = re.subn(rf"^({d} .*?)w=([0-9.]+)u",
+                           lambda mm: f"{mm.group(1)}w={float(mm.group(2)) * factor:g}u",
+                           block, flags=re.M)
+        if k != 1:
+            raise FaultError(f"device {d} not found once in {subckt}")
+    dst.write_text(txt.replace(m.group(0), block))
+    return dst
