@@ -27,7 +27,7 @@ spectrum analyser).
 ## Hand analysis (tt, VDD 1.2 V, 27 C)
 
 R_on comes from one DC operating point of the kit models with 50 ohm to VDD/2
-(build/sim style deck, tt): R_S = 49.9 ohm (260 ohm/sq x 0.125 sq + heads),
+(a one-off ngspice deck at tt, not committed: input static, output loaded by 50 ohm to VDD/2): R_S = 49.9 ohm (260 ohm/sq x 0.125 sq + heads),
 R_on,p = 35 ohm, R_on,n = 22 ohm.
 
 | quantity | hand | sim (tt) |
