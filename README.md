@@ -92,7 +92,8 @@ Every package the brief names was available; none was substituted.
 | CORE_PN | **FAIL**: -63.2 / -63.0 / -64.2 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7255 um2 (limit 3000) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
-| divider, buffer, mux rows | not built yet (issue 6) | - |
+| BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; no layout yet | docs/buf50.md |
+| divider, mux rows | not built yet (issue 6) | - |
 
 ## Known limitations (plainly)
 
