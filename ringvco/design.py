@@ -25,9 +25,11 @@ CORE = {
     "wr1": 4.0, "lr1": 1.0, "wr2": 4.0, "lr2": 1.0, "wpr": 4.0, "lpr": 1.0,
     "rref_l": 16.0, "rw": 0.5,
     # ---- supply-pushing compensation: (VDD - Vgs)/R_c mirrored 1:ncm, subtracted from the DAC ref
-    "rc_l": 35.0, "wnc": 1.0, "ncm": 4,
+    "rc_l": 35.0, "wnc": 0.7, "ncm": 4,
+    # ---- trim DAC (unit, diode MND and MNC at L = lu = 0.7: the diode node vbn drives every
+    # unit gate and was the slowest pole of start-up at L = 1, ~10 ns at ss; docs/core_design.md)
     # ---- trim DAC: base leg nbase units + binary legs 1,2,4,8 with series switches, cascode
-    "wu": 3.1, "lu": 1.0, "nbase": 7, "wnd": 4.0, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
+    "wu": 2.17, "lu": 0.7, "nbase": 7, "wnd": 2.8, "wsw": 0.5, "wcas": 8.0, "lcas": 0.3,
     # ---- Vtune-to-current: divider Vtune/2, PMOS-input OTA forcing it on R_t via an NMOS
     "rdiv_l": 20.0, "rt_l": 11.25,
     "wota_p": 4.0, "lota": 0.5, "wota_n": 2.0, "wtail": 8.0, "wmt": 10.0, "lmt": 0.5,
