@@ -9,7 +9,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
-.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test \
+.PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
         layout drc lvs guard-check area-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core
@@ -53,6 +53,12 @@ sim: netlist    ## core benches, short form, CI corners -> build/results/schemat
 
 sim-full: netlist       ## core benches, full form (7 Vtune points), every corner
 	$(PY) -m ringvco.benches --corners full --form full
+
+div-sim: $(STAMP) setup-check ## divide-by-4: schematic, bench at CI corners -> build/results/div4.csv, then its spec check
+	$(PY) -m ringvco.div4 > /dev/null
+	$(PY) -m ringvco.divbench --corners ci
+	$(PY) -m ringvco.check --source schematic --corners ci --blocks div4 --results build/results/div4.csv \
+	  --report build/results/check_div4.md
 
 pn-short: sim   ## phase noise, short form, CI corners -> build/results/schematic_pn.csv
 	$(PY) -m ringvco.pnbench --corners ci --form short

@@ -63,3 +63,23 @@ DESIGN = {
     "dac_ratio": CORE["wu"] / CORE["wnd"], "ncm": CORE["ncm"], "nbase": CORE["nbase"],
     "l_mirror": CORE["lsrc"], "bias_overhead": 0.15,
 }
+
+# Divide-by-4 (issue 6): input buffer (the PHASE_LOAD inverter, so the ring phase that feeds
+# the divider sees the same load as every other phase), two TSPC divide-by-2 stages (9-device
+# positive-edge D flip-flop with D = its own inverted output), an inverter between the stages
+# and an output inverter.  All L = 0.13 (minimum: speed and least clock load).
+# TSPC device names: stage 1 MP1 (D) / MP2 (clk) / MN1 (D) -> x; stage 2 MP3 (clk) -> y,
+# MN2 (x) over MN3 (clk); stage 3 MP4 (y) -> qb, MN4 (clk) over MN5 (y).  docs/div4.md
+DIV = {
+    "l": 0.13,
+    "buf_wn": PHASE_LOAD["wn"], "buf_wp": PHASE_LOAD["wp"],   # input buffer = phase load
+    # restoring inverter after the buffer: the ring phase swings 0..VR (0.7-0.95 V), not 0..VDD,
+    # so the buffer's output low stays at 0.3-0.5 V (its PMOS is never off); a weak-NMOS
+    # inverter (high threshold, between that low and VDD) restores a rail-to-rail clock
+    "rst_wn": 0.3, "rst_wp": 1.0,
+    "wp1": 0.6, "wp2": 0.6, "wn1": 0.3,        # TSPC stage 1
+    "wp3": 0.5, "wn2": 0.6, "wn3": 0.6,        # TSPC stage 2 (clocked precharge + stack)
+    "wp4": 0.8, "wn4": 0.6, "wn5": 0.6,        # TSPC stage 3 (output)
+    "mid_wn": 0.5, "mid_wp": 1.0,              # inverter between the stages (clock of FF2)
+    "out_wn": 0.5, "out_wp": 1.0,              # output inverter
+}

@@ -36,3 +36,26 @@ def half_width(src: Path, dst: Path, devices=("XMN1", "XMP1", "XMN2", "XMP2"), i
         raise FaultError(f"instance {instance} of {subckt} not found")
     dst.write_text(txt)
     return dst
+
+
+def open_feedback(src: Path, dst: Path, instance="xff1", subckt="tspc_div2",
+                  devices=("XMP1", "XMN1"), tie="vdd") -> Path:
+    """Divide-by-4 fault: copy `subckt` as `<subckt>_fault` with the flip-flop's D input
+    (gates of `devices`, normally its own output qb) tied to `tie` (feedback opened), and
+    point one divider instance at it."""
+    txt = src.read_text()
+    m = re.search(rf"^\.subckt {subckt}\b.*?^\.ends\b.*?$", txt, re.M | re.S | re.I)
+    if not m:
+        raise FaultError(f"{src}: no .subckt {subckt}")
+    block = m.group(0)
+    faulty = re.sub(rf"^\.subckt {subckt}\b", f".subckt {subckt}_fault", block, flags=re.M | re.I)
+    for d in devices:     # X<name> d g s b model ...: replace the gate (3rd field)
+        faulty, k = re.subn(rf"^({d} \S+ )qb( )", rf"\g<1>{tie}\2", faulty, flags=re.M)
+        if k != 1:
+            raise FaultError(f"device {d} with gate qb not found once in {subckt}")
+    txt = txt.replace(block, block + "\n" + faulty)
+    txt, k = re.subn(rf"^({instance} .*) {subckt}\s*$", rf"\1 {subckt}_fault", txt, flags=re.M)
+    if k != 1:
+        raise FaultError(f"instance {instance} of {subckt} not found")
+    dst.write_text(txt)
+    return dst

@@ -1,0 +1,51 @@
+"""Divide-by-4 (issue 6): short bench at the CI corners (2.44 GHz and the DIV_FMAX limit
+point, 3.0 GHz), judged by the spec checker; a planted fault made by script at test time
+(flip-flop 1's feedback opened: its D input tied to VDD) must make DIV_RATIO fail."""
+import csv
+import re
+
+import pytest
+
+from ringvco import check, div4, divbench
+from ringvco.faults import open_feedback
+
+FREQS = [2.44, 3.0]     # IDD point, and the first sweep point above the 2.98 GHz limit
+
+
+def _check(f, tmp_path):
+    return check.main(["--source", "schematic", "--corners", "ci", "--blocks", "div4",
+                       "--results", str(f), "--report", str(tmp_path / "rep.md")])
+
+
+@pytest.fixture(scope="module")
+def dut():
+    return div4.build_netlist()
+
+
+@pytest.fixture(scope="module")
+def nominal(dut, tmp_path_factory):
+    out = tmp_path_factory.mktemp("div") / "div4.csv"
+    rows, _ = divbench.run("ci", dut, out, freqs=FREQS, tag="test", n=2)
+    return out, rows
+
+
+def test_nominal_meets_the_table(nominal, tmp_path, capsys):
+    out, _ = nominal
+    rc = _check(out, tmp_path)
+    assert rc == 0, capsys.readouterr().out
+
+
+def test_open_feedback_is_caught(dut, nominal, tmp_path, capsys):
+    out, rows = nominal
+    bad = open_feedback(dut, tmp_path / "fault.spice")
+    frows, _ = divbench.run("tt", bad, tmp_path / "fault.csv", freqs=FREQS, tag="fault", n=2)
+    merged = [r for r in rows if r[1] != "tt"] + list(frows)
+    f = tmp_path / "merged.csv"
+    with open(f, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["id", "corner", "source", "value"])
+        w.writerows(merged)
+    capsys.readouterr()
+    rc = _check(f, tmp_path)
+    o = capsys.readouterr().out
+    assert rc == 1 and re.search(r"^FAIL\s+DIV_RATIO\s+tt", o, re.M), o
