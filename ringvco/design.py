@@ -73,10 +73,15 @@ DESIGN = {
 DIV = {
     "l": 0.13,
     "buf_wn": PHASE_LOAD["wn"], "buf_wp": PHASE_LOAD["wp"],   # input buffer = phase load
-    # restoring inverter after the buffer: the ring phase swings 0..VR (0.7-0.95 V), not 0..VDD,
-    # so the buffer's output low stays at 0.3-0.5 V (its PMOS is never off); a weak-NMOS
-    # inverter (high threshold, between that low and VDD) restores a rail-to-rail clock
-    "rst_wn": 0.3, "rst_wp": 1.0,
+    # restoring stage after the buffer: the ring phase swings 0..VR_high (0.77-0.89 V), not
+    # 0..VDD, so the buffer's output low is a ratioed level (0.35-0.6 V, its PMOS never turns
+    # off) that moves with the corner.  A static inverter threshold cannot sit between that low
+    # and VDD at every corner (ff fails), so the buffer output is AC-coupled (MIM cap) into an
+    # inverter self-biased at its own threshold by a long-channel feedback pair, then sharpened
+    "cc_w": 4.5, "cc_l": 4.5,                  # coupling cap_cmim (about 30 fF)
+    "sb_wn": 0.5, "sb_wp": 1.0,                # self-biased inverter
+    "fb_w": 0.15, "fb_l": 4.0,                 # feedback NMOS (gate VDD) + PMOS (gate VSS)
+    "shp_wn": 0.5, "shp_wp": 1.0,              # sharpening inverter -> clk
     "wp1": 0.6, "wp2": 0.6, "wn1": 0.3,        # TSPC stage 1
     "wp3": 0.5, "wn2": 0.6, "wn3": 0.6,        # TSPC stage 2 (clocked precharge + stack)
     "wp4": 0.8, "wn4": 0.6, "wn5": 0.6,        # TSPC stage 3 (output)

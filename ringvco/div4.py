@@ -4,7 +4,7 @@
 
 Kept apart from ringvco.cells.CELLS so the core's schematics and netlist are unchanged.
 Hierarchy: div4 -> input buffer, 2 x tspc_div2, inter-stage and output inverters.
-Only kit devices (sg13_lv_nmos, sg13_lv_pmos); no ideal element.
+Only kit devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim); no ideal element.
 """
 from __future__ import annotations
 
@@ -14,6 +14,8 @@ from pathlib import Path
 from .cells import inv, nmos, pmos
 from .design import DIV as D
 from .xschem import Schematic, netlist
+
+CSYM = "sg13g2_pr/cap_cmim.sym"
 
 CELLS_DIV = []
 
@@ -49,11 +51,16 @@ def tspc_div2():
 @_cell
 def div4():
     s = Schematic("div4", ports=[("in", "in"), ("out", "out"), ("vdd", "inout"), ("vss", "inout")])
-    s.comment("Divide-by-4: input buffer (the phase-load inverter), restoring inverter, TSPC /2, inverter, "
+    s.comment("Divide-by-4: input buffer (the phase-load inverter), AC-coupled self-biased inverter, sharpening inverter, TSPC /2, inverter, "
               "TSPC /2, output inverter. out = in / 4")
     L = D["l"]
     inv(s, "BUF", "bo", "in", D["buf_wn"], D["buf_wp"], L, top="vdd")
-    inv(s, "RST", "clk", "bo", D["rst_wn"], D["rst_wp"], L, top="vdd")
+    s.add(CSYM, f"name=CC model=cap_cmim w={D['cc_w']:g}e-6 l={D['cc_l']:g}e-6 m=1 spiceprefix=X",
+          dict(c0="bo", c1="g"))
+    inv(s, "SB", "so", "g", D["sb_wn"], D["sb_wp"], L, top="vdd")
+    nmos(s, "MNFB", "so", "vdd", "g", "vss", D["fb_w"], D["fb_l"])
+    pmos(s, "MPFB", "so", "vss", "g", "vdd", D["fb_w"], D["fb_l"])
+    inv(s, "SHP", "clk", "so", D["shp_wn"], D["shp_wp"], L, top="vdd")
     s.add("tspc_div2.sym", "name=xff1", dict(clk="clk", qb="q1", vdd="vdd", vss="vss"))
     inv(s, "MID", "clk2", "q1", D["mid_wn"], D["mid_wp"], L, top="vdd")
     s.add("tspc_div2.sym", "name=xff2", dict(clk="clk2", qb="q2", vdd="vdd", vss="vss"))

@@ -15,9 +15,9 @@ its current is -i(VDD) averaged over whole output periods.  Output load 10 fF (b
 
 Per corner: one transient per input frequency; 'ratio' = input rising edges counted between the first and last
 output rising edge of the window, per output period (after 8 input periods of settling); a frequency passes
-when that is 4 within 1 % AND the output swings rail to rail (>= 80 % VDD).
+when that is exactly 4, the output period is 4 input periods within 1 % AND the output swings rail to rail (>= 80 % VDD).
 DIV_RATIO = the worst ratio over 2.0..3.0 GHz (0.25 GHz steps); DIV_FMAX = the highest input
-frequency of the 2.0..6.0 GHz sweep below which every point passes; DIV_IDD at 2.44 GHz.
+frequency of the 2.0..6.0 GHz sweep (0.125 GHz steps to 4 GHz, then 0.5 GHz) below which every point passes; DIV_IDD at 2.44 GHz.
 """
 from __future__ import annotations
 
@@ -36,7 +36,8 @@ from .paths import BUILD, RESULTS
 
 RAIL = {"tt": 0.83, "ss": 0.89, "ff": 0.77, "sf": 0.83, "fs": 0.83}   # ring phase high level, V
 F_RATIO = [2.0, 2.25, 2.5, 2.75, 3.0]
-F_SWEEP = [round(2.0 + 0.25 * i, 2) for i in range(17)]        # 2.0 .. 6.0 GHz
+F_SWEEP = ([round(2.0 + 0.125 * i, 3) for i in range(17)]      # 2.0 .. 4.0 GHz, fine
+           + [4.5, 5.0, 5.5, 6.0])                            # .. 6.0 GHz, coarse
 F_IDD = 2.44
 EDGE = 0.30                # 0-100 % edge time / period (trapezoid, 50 % duty)
 N_SETTLE, N_MEAS = 8, 48                                       # input periods
@@ -81,7 +82,7 @@ def measure(d: Path, f_ghz: float, vdd: float, vr: float) -> dict:
     # counted ratio: input rising edges per output period over whole output periods
     n_win = int(np.sum((ein >= eout[0]) & (ein < eout[-1]))) if len(eout) >= 2 else 0
     ratio_c = n_win / (len(eout) - 1) if len(eout) >= 2 else float("inf")
-    ok = abs(ratio_f - 4) < 0.04 and swing >= 0.8 * vdd and len(eout) >= 4
+    ok = ratio_c == 4 and abs(ratio_f - 4) < 0.04 and swing >= 0.8 * vdd and len(eout) >= 4
     # input edge at the divider: 10-90 % rise time of ph
     return dict(f=f_ghz, n_in=len(ein), n_out=len(eout), ratio=ratio_c, ratio_f=ratio_f, swing=swing,
                 idd=i_avg, ok=bool(ok), ph_min=float(ph[m].min()), ph_max=float(ph[m].max()))

@@ -7,19 +7,28 @@ CI corners and runs the checker on `build/results/div4.csv`. Test: `tests/test_d
 
 ## Topology
 
-ring phase -> **input buffer** (the PHASE_LOAD inverter, n 0.5/0.13, p 1.0/0.13 on VDD: exactly
-the load the core benches put on every phase) -> **restoring inverter** (n 0.3, p 1.0) -> clk ->
-**TSPC /2** -> inverter -> **TSPC /2** -> output inverter. Each TSPC stage is the 9-device
-positive-edge D flip-flop (stage 1 p-p-n, stage 2 precharged y, stage 3 output) with D = its own
-output qb. Every device is a kit `sg13_lv` device at L = 0.13 um; no ideal element.
+ring phase -> **input buffer** (the PHASE_LOAD inverter: n 0.5/0.13, p 1.0/0.13 on VDD, which
+is exactly the load the core benches put on every phase) -> **coupling MIM cap** (`cap_cmim`
+4.5 x 4.5 um, about 30 fF) -> **self-biased inverter** (n 0.5, p 1.0; a long-channel feedback
+pair, n + p 0.15/4 with gates at VDD/VSS, holds its input at its own threshold) ->
+**sharpening inverter** -> clk -> **TSPC /2** -> inverter -> **TSPC /2** -> output inverter.
+Each TSPC stage is the 9-device positive-edge D flip-flop (stage 1 p-p-n, stage 2 with y
+precharged, stage 3 output), with D = its own output qb. All MOS devices are kit `sg13_lv` at
+L = 0.13 um except the feedback pair. There is no ideal element.
 
-Why the restoring inverter: a ring phase does **not** swing to VDD. The ring is current-fed and
+Why the restoring front end: a ring phase does **not** swing to VDD. The ring is current-fed and
 its inverters sit on the ring rail, so a phase swings 0..VR. Measured on the core's own
 operating-point bench at 2.44 GHz (`op_<corner>`, v(p1)): VR_high = 0.83 / 0.89 / 0.77 V at
-tt / ss / ff, with 10-90 % rise times of 100-105 ps. A VDD-supplied inverter driven that way never
-turns its PMOS off. Its output low is only 0.35-0.5 V (tt), and at 1.2 V a plain second inverter
-does not see that as a low. The restoring inverter has a weak NMOS, which puts its threshold
-between that low and VDD.
+tt / ss / ff, with 10-90 % rise times of 100-105 ps. A VDD-supplied inverter driven that way
+never turns its PMOS off. Its output low is a ratioed level (0.35-0.6 V) that moves with the
+corner, and at 1.2 V a plain second inverter does not see it as a low.
+
+First version (commit 1): a static restoring inverter with a weak NMOS (n 0.3, p 1.0), whose
+threshold sat between that low and VDD. It passed tt and ss, with fmax 3.5 GHz at both. It
+failed ff (VDD 1.32 V, phase high 0.77 V), dividing only up to 2.44 GHz. A sweep of the
+restoring inverter's sizes ((0.15-1.0) x (1.0-3.0) um) found no size that passes every
+corner. AC coupling removes the DC level of the buffer's output, so the next stage switches at
+its own threshold at every corner.
 
 ## Bench (`ringvco/divbench.py`)
 
@@ -46,42 +55,54 @@ clock. At ss (slow devices, 125 C, 1.08 V) delays grow by about 1.6x, giving abo
 the ring's reduced swing, the input conditioning (a buffer whose output low is a ratioed level,
 with slow edges) is expected to set the limit, not the flip-flop.
 
-*Current* (C V f). At f_in, the buffer output (about 3 fF) and clk (clock gates 2.3 um plus
-drains, about 4 fF) switch. At f_in/2, FF1's internal nodes (about 12 fF) and clk2 (about 4 fF)
-switch. At f_in/4, FF2 (about 12 fF) and the output (10 fF load plus 2 fF) switch. C_eff is
-7 + 8 + 6 = about 21 fF, and 21 fF x 1.2 V x 2.44 GHz = 61 uA. The buffer's PMOS conducts
-through the high phase (its Vgs is VR_high - VDD = -0.37 V) and the restoring inverter's NMOS
-through the ratioed low, which adds about 10-20 uA of crowbar current. The estimate is about
-75 uA at tt. The spec model's 0.117 mA (4 nodes x 10 fF) is conservative.
+*Current* (C V f; written for the first version before it was simulated). At f_in, the buffer
+output (about 3 fF) and clk (clock gates 2.3 um plus drains, about 4 fF) switch. At f_in/2,
+FF1's internal nodes (about 12 fF) and clk2 (about 4 fF) switch. At f_in/4, FF2 (about 12 fF)
+and the output (10 fF load plus 2 fF) switch. C_eff is 7 + 8 + 6 = about 21 fF, and
+21 fF x 1.2 V x 2.44 GHz = 61 uA. About 10-20 uA of crowbar current comes on top: the
+buffer's PMOS conducts through the high phase (its Vgs is VR_high - VDD = -0.37 V). The
+estimate is about 75 uA; simulation gave 73 uA at tt. The AC-coupled version (estimate revised
+*after* its first simulation, so not an independent prediction) adds two nodes at f_in (g, so:
+about 6 fF, +18 uA). Its self-biased inverter also conducts class-A around its threshold, since
+its input swings about 0.7 V around the threshold instead of rail to rail. Simulation gives
+98 uA at tt. The spec model's 0.117 mA (4 nodes x 10 fF) still bounds it at tt and ss, and
+nearly at ff (0.116 mA at 1.32 V).
 
-## Results (schematic, CI corners; `make div-sim`, 54 runs, 64 s on 2 cores)
+## Results (schematic, CI corners; `make div-sim`: 66 runs, 81 s on 2 cores)
 
-| corner | T, VDD, phase high | DIV_RATIO 2.0-3.0 GHz | DIV_FMAX (GHz) | DIV_IDD @2.44 GHz (mA) |
+| corner | T, VDD, phase high | DIV_RATIO 2.0-3.0 GHz | DIV_FMAX (GHz; min 2.98) | DIV_IDD @2.44 GHz (mA; max 0.3) |
 |---|---|---|---|---|
-| tt | 27 C, 1.20 V, 0.83 V | 4 | 3.5 (limit 2.98) PASS | 0.073 (max 0.3) PASS |
-| ss | 125 C, 1.08 V, 0.89 V | 4 | 3.5 PASS | 0.064 PASS |
-| ff | -40 C, 1.32 V, 0.77 V | **FAIL** (no output at 2.5-3.0 GHz) | **2.44 FAIL** | 0.079 PASS |
+| tt | 27 C, 1.20 V, 0.83 V | 4 PASS | 4.0 PASS | 0.098 PASS |
+| ss | 125 C, 1.08 V, 0.89 V | 4 PASS | 3.0 PASS (margin 0.02: 3.125 fails) | 0.085 PASS |
+| ff | -40 C, 1.32 V, 0.77 V | 4 PASS | 5.0 PASS | 0.116 PASS |
 
-Hand vs simulation: the current matches (75 uA estimated, 73 uA at tt). For speed, the same
-divider driven rail to rail (0..VDD) reaches 5.0 GHz at tt, 3.0 GHz at ss and more than 6 GHz
-at ff. That is close to the estimate at tt, but ss is slower than estimated (3.0 vs 3.5 GHz).
-With the ring's swing, the input conditioning sets fmax, as expected. At ff it fails outright:
-VDD is at its highest (1.32 V) and the phase at its lowest (0.77 V), so the buffer's output low
-never drops under the restoring inverter's threshold fast enough above 2.44 GHz.
+The first version, at the same corners, gave 3.5 / 3.5 / **2.44** GHz and 0.073 / 0.064 /
+0.079 mA, and its ff ratio failed.
+
+Hand vs simulation. Current: the estimates above agree within a few %. Speed: driven rail to
+rail (0..VDD), the flip-flops alone reach 5.0 GHz at tt, 3.0 GHz at ss and more than 6 GHz at
+ff. The estimate was about 5.5-6 GHz at tt and 3.5 GHz at ss, so ss came out about 15 % slower
+than the 1.6x derating assumed. With the ring's swing, the front end sets fmax, as expected.
+At ss and 3.25 GHz, the buffer output's slow edges (60-90 ps) leave the self-biased stage's
+output swinging only 0.3-0.93 V, and the clock stops toggling.
 
 ## What does not work / open
 
-- **ff fails DIV_RATIO and DIV_FMAX.** This is an architectural problem, not a matter of sizing.
-  A VDD-supplied static inverter cannot take a 0..0.77 V input at VDD = 1.32 V. The ratioed
-  restoring inverter was swept: (n, p) = (0.3, 1.5), (0.2, 1.5), (0.3, 1.0), (1.0, 1.0),
-  (0.5, 3.0). The best, (0.3, 1.0), reaches 2.44 GHz at ff. Candidates for the fix: an
-  AC-coupled, self-biased (resistive-feedback) input inverter, or a level shifter whose
-  reference is the ring rail `vr`. Both change what the phase sees (not exactly the PHASE_LOAD
-  inverter any more) or need the vr port, so the core owners must decide.
-- The same issue applies to **every** other phase load. The core benches load the phases with
-  VDD-supplied inverters, and any later block (mux) that takes a phase at VDD will meet it.
+- **ss fmax margin is thin.** 3.0 GHz against a 2.98 GHz minimum (0.7 %); the 3.125 GHz point
+  fails. The limit is the tiny PHASE_LOAD-sized buffer driving the coupling node with reduced
+  swing. Tried without gain: 1.5x flip-flop widths, 2x stack devices, a skewed or larger
+  sharpening inverter, and a two-inverter taper (all 3.0 GHz or worse at ss). Options: a larger
+  first buffer (the phase then sees more load than the others, so all phase loads would grow
+  with it), or a clocked-rail front end.
+- The reduced phase swing applies to **every** phase load. The core benches load the phases
+  with VDD-supplied inverters, and any later block (such as the mux) that takes a phase at VDD
+  meets it too.
 - The input source is a trapezoid with the ring's measured swing and edge rate, not the ring
-  itself. A closed-loop check (core + divider on one phase) is still to be done.
-- Only the CI corners were run (sf/fs not run). The flip-flop is dynamic: a very low input
-  frequency, or a stopped ring, leaves qb floating. That is fine at 2 GHz and above, but not
-  characterised below.
+  itself. A closed-loop check (core plus divider on one phase) is still to be done. Phase
+  high levels come from the core op bench (v(p1) max); they were not re-extracted here.
+- The self-biased node settles with R_fb x C (a few ns). The bench starts from the operating
+  point (already biased) and settles 8 input periods. Start-up of the ring into the divider
+  has not been checked.
+- Only the CI corners were run (not sf/fs). The flip-flops are dynamic: below about 1 GHz, or
+  with the ring stopped, qb floats. That region is not characterised.
+- No layout. The MIM cap (4.5 x 4.5 um) is the largest device.
