@@ -93,7 +93,9 @@ output swinging only 0.3-0.93 V, and the clock stops toggling.
   swing. Tried without gain: 1.5x flip-flop widths, 2x stack devices, a skewed or larger
   sharpening inverter, and a two-inverter taper (all 3.0 GHz or worse at ss). Options: a larger
   first buffer (the phase then sees more load than the others, so all phase loads would grow
-  with it), or a clocked-rail front end.
+  with it), or a clocked-rail front end. Smaller follow-on stages also failed: a self-biased
+  inverter of 0.3/0.6 or 0.4/0.8 fails at 3.0 GHz. A 3.5 x 3.5 um coupling cap gains one
+  step (3.125 GHz at ss) and was not adopted without tt/ff re-runs.
 - The reduced phase swing applies to **every** phase load. The core benches load the phases
   with VDD-supplied inverters, and any later block (such as the mux) that takes a phase at VDD
   meets it too.
@@ -101,7 +103,9 @@ output swinging only 0.3-0.93 V, and the clock stops toggling.
   itself. A closed-loop check (core plus divider on one phase) is still to be done. Phase
   high levels come from the core op bench (v(p1) max); they were not re-extracted here.
 - The self-biased node settles with R_fb x C (a few ns). The bench starts from the operating
-  point (already biased) and settles 8 input periods. Start-up of the ring into the divider
+  point (already biased) and settles 8 input periods. A check with 60 settling plus 60
+  measured periods, at 2.0 and 3.0 GHz and all three corners, gives the same ratio and IDD
+  (within 1 %). Start-up of the ring into the divider
   has not been checked.
 - Only the CI corners were run (not sf/fs). The flip-flops are dynamic: below about 1 GHz, or
   with the ring stopped, qb floats. That region is not characterised.
