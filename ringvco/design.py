@@ -77,3 +77,28 @@ BUF = {
     "wno": 32.0, "wpo": 64.0, "ngo": 8, "ngpo": 16,   # output inverter (taper x4)
     "rs_w": 4.0, "rs_l": 0.5, "rs_m": 1,    # series rppd resistor (source termination)
 }
+
+# Divide-by-4 (issue 6): input buffer (the PHASE_LOAD inverter, so the ring phase that feeds
+# the divider sees the same load as every other phase), two TSPC divide-by-2 stages (9-device
+# positive-edge D flip-flop with D = its own inverted output), an inverter between the stages
+# and an output inverter.  All L = 0.13 (minimum: speed and least clock load).
+# TSPC device names: stage 1 MP1 (D) / MP2 (clk) / MN1 (D) -> x; stage 2 MP3 (clk) -> y,
+# MN2 (x) over MN3 (clk); stage 3 MP4 (y) -> qb, MN4 (clk) over MN5 (y).  docs/div4.md
+DIV = {
+    "l": 0.13,
+    "buf_wn": PHASE_LOAD["wn"], "buf_wp": PHASE_LOAD["wp"],   # input buffer = phase load
+    # restoring stage after the buffer: the ring phase swings 0..VR_high (0.77-0.89 V), not
+    # 0..VDD, so the buffer's output low is a ratioed level (0.35-0.6 V, its PMOS never turns
+    # off) that moves with the corner.  A static inverter threshold cannot sit between that low
+    # and VDD at every corner (ff fails), so the buffer output is AC-coupled (MIM cap) into an
+    # inverter self-biased at its own threshold by a long-channel feedback pair, then sharpened
+    "cc_w": 4.5, "cc_l": 4.5,                  # coupling cap_cmim (about 30 fF)
+    "sb_wn": 0.5, "sb_wp": 1.0,                # self-biased inverter
+    "fb_w": 0.15, "fb_l": 4.0,                 # feedback NMOS (gate VDD) + PMOS (gate VSS)
+    "shp_wn": 0.5, "shp_wp": 1.0,              # sharpening inverter -> clk
+    "wp1": 0.6, "wp2": 0.6, "wn1": 0.3,        # TSPC stage 1
+    "wp3": 0.5, "wn2": 0.6, "wn3": 0.6,        # TSPC stage 2 (clocked precharge + stack)
+    "wp4": 0.8, "wn4": 0.6, "wn5": 0.6,        # TSPC stage 3 (output)
+    "mid_wn": 0.5, "mid_wp": 1.0,              # inverter between the stages (clock of FF2)
+    "out_wn": 0.5, "out_wp": 1.0,              # output inverter
+}

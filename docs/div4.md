@@ -1,0 +1,112 @@
+# Divide-by-4 (issue 6)
+
+`ringvco/div4.py` writes `xschem/div4.sch` and `xschem/tspc_div2.sch` (and symbols) from the
+`DIV` dict in `ringvco/design.py`; they are kept out of `ringvco.cells.CELLS`, so the core's
+schematics and netlist are unchanged. `make div-sim` netlists, runs `ringvco/divbench.py` at the
+CI corners and runs the checker on `build/results/div4.csv`. Test: `tests/test_div4.py`.
+
+## Topology
+
+ring phase -> **input buffer** (the PHASE_LOAD inverter: n 0.5/0.13, p 1.0/0.13 on VDD, which
+is exactly the load the core benches put on every phase) -> **coupling MIM cap** (`cap_cmim`
+4.5 x 4.5 um, about 30 fF) -> **self-biased inverter** (n 0.5, p 1.0; a long-channel feedback
+pair, n + p 0.15/4 with gates at VDD/VSS, holds its input at its own threshold) ->
+**sharpening inverter** -> clk -> **TSPC /2** -> inverter -> **TSPC /2** -> output inverter.
+Each TSPC stage is the 9-device positive-edge D flip-flop (stage 1 p-p-n, stage 2 with y
+precharged, stage 3 output), with D = its own output qb. All MOS devices are kit `sg13_lv` at
+L = 0.13 um except the feedback pair. There is no ideal element.
+
+Why the restoring front end: a ring phase does **not** swing to VDD. The ring is current-fed and
+its inverters sit on the ring rail, so a phase swings 0..VR. Measured on the core's own
+operating-point bench at 2.44 GHz (`op_<corner>`, v(p1)): VR_high = 0.83 / 0.89 / 0.77 V at
+tt / ss / ff, with 10-90 % rise times of 100-105 ps. A VDD-supplied inverter driven that way
+never turns its PMOS off. Its output low is a ratioed level (0.35-0.6 V) that moves with the
+corner, and at 1.2 V a plain second inverter does not see it as a low.
+
+First version (commit 1): a static restoring inverter with a weak NMOS (n 0.3, p 1.0), whose
+threshold sat between that low and VDD. It passed tt and ss, with fmax 3.5 GHz at both. It
+failed ff (VDD 1.32 V, phase high 0.77 V), dividing only up to 2.44 GHz. A sweep of the
+restoring inverter's sizes ((0.15-1.0) x (1.0-3.0) um) found no size that passes every
+corner. AC coupling removes the DC level of the buffer's output, so the next stage switches at
+its own threshold at every corner.
+
+## Bench (`ringvco/divbench.py`)
+
+The input is an ideal trapezoid from 0 to VR_high of the corner, with 50 % duty. Each edge
+(0-100 %) takes 0.30 of the period: 123 ps at 2.44 GHz, about 98 ps 10-90 %, which matches the ring's measured
+edges. It goes straight into the divider input. This is the ring's swing and edge rate, but
+not its exact waveform. The edge time scales with the period, as a ring's does. The output
+drives 10 fF. The divider has its own VDD source; IDD = -i(VDD), averaged over whole output
+periods, buffer included. One transient runs per frequency: 8 input periods of settling, then
+48 periods measured.
+Ratio = input rising edges counted over whole output periods. A point passes when the ratio is 4
+within 1 % and the output swings at least 80 % of VDD. DIV_RATIO = the worst ratio over 2.0-3.0 GHz (0.25 GHz steps).
+DIV_FMAX = the highest frequency of the 2.0..6.0 GHz sweep (0.25 GHz steps) below which every
+point passes. DIV_IDD is taken at 2.44 GHz.
+
+## Hand analysis (before simulation)
+
+*Speed.* The TSPC critical path has two parts. In the high phase of clk, y discharges through the
+2-stack (MN2/MN3) and then qb moves (MP4, or the MN4/MN5 stack): about 2 x 35 ps (a stacked
+FO2 gate at 1.2 V in this process, with an FO2 inverter at about 20-25 ps). In the low phase, x must
+follow the new qb through the MP1/MP2 stack: about 45 ps. Adding the clock buffer edges, a
+half period of about 80-90 ps is enough, so fmax is about 5.5-6 GHz at tt with a rail-to-rail
+clock. At ss (slow devices, 125 C, 1.08 V) delays grow by about 1.6x, giving about 3.5 GHz. With
+the ring's reduced swing, the input conditioning (a buffer whose output low is a ratioed level,
+with slow edges) is expected to set the limit, not the flip-flop.
+
+*Current* (C V f; written for the first version before it was simulated). At f_in, the buffer
+output (about 3 fF) and clk (clock gates 2.3 um plus drains, about 4 fF) switch. At f_in/2,
+FF1's internal nodes (about 12 fF) and clk2 (about 4 fF) switch. At f_in/4, FF2 (about 12 fF)
+and the output (10 fF load plus 2 fF) switch. C_eff is 7 + 8 + 6 = about 21 fF, and
+21 fF x 1.2 V x 2.44 GHz = 61 uA. About 10-20 uA of crowbar current comes on top: the
+buffer's PMOS conducts through the high phase (its Vgs is VR_high - VDD = -0.37 V). The
+estimate is about 75 uA; simulation gave 73 uA at tt. The AC-coupled version (estimate revised
+*after* its first simulation, so not an independent prediction) adds two nodes at f_in (g, so:
+about 6 fF, +18 uA). Its self-biased inverter also conducts class-A around its threshold, since
+its input swings about 0.7 V around the threshold instead of rail to rail. Simulation gives
+98 uA at tt. The spec model's 0.117 mA (4 nodes x 10 fF) still bounds it at tt and ss, and
+nearly at ff (0.116 mA at 1.32 V).
+
+## Results (schematic, CI corners; `make div-sim`: 66 runs, 81 s on 2 cores)
+
+| corner | T, VDD, phase high | DIV_RATIO 2.0-3.0 GHz | DIV_FMAX (GHz; min 2.98) | DIV_IDD @2.44 GHz (mA; max 0.3) |
+|---|---|---|---|---|
+| tt | 27 C, 1.20 V, 0.83 V | 4 PASS | 4.0 PASS | 0.098 PASS |
+| ss | 125 C, 1.08 V, 0.89 V | 4 PASS | 3.0 PASS (margin 0.02: 3.125 fails) | 0.085 PASS |
+| ff | -40 C, 1.32 V, 0.77 V | 4 PASS | 5.0 PASS | 0.116 PASS |
+
+The first version, at the same corners, gave 3.5 / 3.5 / **2.44** GHz and 0.073 / 0.064 /
+0.079 mA, and its ff ratio failed.
+
+Hand vs simulation. Current: the estimates above agree within a few %. Speed: driven rail to
+rail (0..VDD), the flip-flops alone reach 5.0 GHz at tt, 3.0 GHz at ss and more than 6 GHz at
+ff. The estimate was about 5.5-6 GHz at tt and 3.5 GHz at ss, so ss came out about 15 % slower
+than the 1.6x derating assumed. With the ring's swing, the front end sets fmax, as expected.
+At ss and 3.25 GHz, the buffer output's slow edges (60-90 ps) leave the self-biased stage's
+output swinging only 0.3-0.93 V, and the clock stops toggling.
+
+## What does not work / open
+
+- **ss fmax margin is thin.** 3.0 GHz against a 2.98 GHz minimum (0.7 %); the 3.125 GHz point
+  fails. The limit is the tiny PHASE_LOAD-sized buffer driving the coupling node with reduced
+  swing. Tried without gain: 1.5x flip-flop widths, 2x stack devices, a skewed or larger
+  sharpening inverter, and a two-inverter taper (all 3.0 GHz or worse at ss). Options: a larger
+  first buffer (the phase then sees more load than the others, so all phase loads would grow
+  with it), or a clocked-rail front end. Smaller follow-on stages also failed: a self-biased
+  inverter of 0.3/0.6 or 0.4/0.8 fails at 3.0 GHz. A 3.5 x 3.5 um coupling cap gains one
+  step (3.125 GHz at ss) and was not adopted without tt/ff re-runs.
+- The reduced phase swing applies to **every** phase load. The core benches load the phases
+  with VDD-supplied inverters, and any later block (such as the mux) that takes a phase at VDD
+  meets it too.
+- The input source is a trapezoid with the ring's measured swing and edge rate, not the ring
+  itself. A closed-loop check (core plus divider on one phase) is still to be done. Phase
+  high levels come from the core op bench (v(p1) max); they were not re-extracted here.
+- The self-biased node settles with R_fb x C (a few ns). The bench starts from the operating
+  point (already biased) and settles 8 input periods. A check with 60 settling plus 60
+  measured periods, at 2.0 and 3.0 GHz and all three corners, gives the same ratio and IDD
+  (within 1 %). Start-up of the ring into the divider
+  has not been checked.
+- Only the CI corners were run (not sf/fs). The flip-flops are dynamic: below about 1 GHz, or
+  with the ring stopped, qb floats. That region is not characterised.
+- No layout. The MIM cap (4.5 x 4.5 um) is the largest device.
