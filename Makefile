@@ -77,11 +77,11 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/r
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim ## every measured row against the table (schematic, phase noise, MC, register, area); reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim ## every measured row against the table (schematic, phase noise, MC, register, area); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
-	$(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50 \
+	$(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4 \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
-	            build/results/layout.csv build/results/treg.csv build/results/buf50.csv
+	            build/results/layout.csv build/results/treg.csv build/results/buf50.csv build/results/div4.csv
 
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10

@@ -93,7 +93,8 @@ Every package the brief names was available; none was substituted.
 | CORE_AREA | **FAIL**: 7255 um2 (limit 3000) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; no layout yet | docs/buf50.md |
-| divider, mux rows | not built yet (issue 6) | - |
+| DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; no layout yet | docs/div4.md |
+| MUX_SEL, MUX_FSHIFT | not built yet (issue 6) | - |
 
 ## Known limitations (plainly)
 
