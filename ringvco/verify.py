@@ -251,6 +251,10 @@ def main(argv=None) -> int:
             r = drc(gds, cell)
             v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
             print(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
+            if not r["ok"] and not r["violations"]:
+                log = Path(r["rdb"][0]).parent / "run.txt" if r["rdb"] else None
+                tail = log.read_text()[-1500:] if log and log.is_file() else ""
+                print(f"  kit DRC exited {r['rc']} without violations; its log ends:\n{tail}")
             n = magic_drc_count(cell)
             print(f"Magic DRC {cell}: {'CLEAN' if n == 0 else 'FAIL'} ({n} error(s), drc(full) style)")
             r["ok"] = r["ok"] and n == 0
