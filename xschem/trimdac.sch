@@ -23,7 +23,7 @@ N 20.0 30.0 40.0 50.0 {lab=ic}
 C {lab_pin.sym} 40.0 50.0 0 0 {name=l1_2 sig_type=std_logic lab=ic}
 N 20.0 0.0 40.0 0.0 {lab=vss}
 C {lab_pin.sym} 40.0 0.0 0 0 {name=l1_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MB l=1u w=3.1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MB l=0.7u w=2.17u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 N 280.0 -30.0 300.0 -50.0 {lab=ic}
 C {lab_pin.sym} 300.0 -50.0 0 0 {name=l2_0 sig_type=std_logic lab=ic}
 N 240.0 0.0 220.0 0.0 {lab=vbn}
@@ -32,7 +32,7 @@ N 280.0 30.0 300.0 50.0 {lab=vss}
 C {lab_pin.sym} 300.0 50.0 0 0 {name=l2_2 sig_type=std_logic lab=vss}
 N 280.0 0.0 300.0 0.0 {lab=vss}
 C {lab_pin.sym} 300.0 0.0 0 0 {name=l2_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=ML0 l=1u w=3.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=ML0 l=0.7u w=2.17u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 540.0 -30.0 560.0 -50.0 {lab=d0}
 C {lab_pin.sym} 560.0 -50.0 0 0 {name=l3_0 sig_type=std_logic lab=d0}
 N 500.0 0.0 480.0 0.0 {lab=vbn}
@@ -50,7 +50,7 @@ N 800.0 30.0 820.0 50.0 {lab=d0}
 C {lab_pin.sym} 820.0 50.0 0 0 {name=l4_2 sig_type=std_logic lab=d0}
 N 800.0 0.0 820.0 0.0 {lab=vss}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l4_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=ML1 l=1u w=3.1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=ML1 l=0.7u w=2.17u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 1060.0 -30.0 1080.0 -50.0 {lab=d1}
 C {lab_pin.sym} 1080.0 -50.0 0 0 {name=l5_0 sig_type=std_logic lab=d1}
 N 1020.0 0.0 1000.0 0.0 {lab=vbn}
@@ -68,7 +68,7 @@ N 1320.0 30.0 1340.0 50.0 {lab=d1}
 C {lab_pin.sym} 1340.0 50.0 0 0 {name=l6_2 sig_type=std_logic lab=d1}
 N 1320.0 0.0 1340.0 0.0 {lab=vss}
 C {lab_pin.sym} 1340.0 0.0 0 0 {name=l6_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=ML2 l=1u w=3.1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=ML2 l=0.7u w=2.17u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 1580.0 -30.0 1600.0 -50.0 {lab=d2}
 C {lab_pin.sym} 1600.0 -50.0 0 0 {name=l7_0 sig_type=std_logic lab=d2}
 N 1540.0 0.0 1520.0 0.0 {lab=vbn}
@@ -86,7 +86,7 @@ N 1840.0 30.0 1860.0 50.0 {lab=d2}
 C {lab_pin.sym} 1860.0 50.0 0 0 {name=l8_2 sig_type=std_logic lab=d2}
 N 1840.0 0.0 1860.0 0.0 {lab=vss}
 C {lab_pin.sym} 1860.0 0.0 0 0 {name=l8_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=ML3 l=1u w=3.1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=ML3 l=0.7u w=2.17u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 20.0 190.0 40.0 170.0 {lab=d3}
 C {lab_pin.sym} 40.0 170.0 0 0 {name=l9_0 sig_type=std_logic lab=d3}
 N -20.0 220.0 -40.0 220.0 {lab=vbn}

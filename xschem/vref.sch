@@ -60,7 +60,7 @@ N 1320.0 -30.0 1340.0 -50.0 {lab=vdd}
 C {lab_pin.sym} 1340.0 -50.0 0 0 {name=l6_2 sig_type=std_logic lab=vdd}
 N 1320.0 0.0 1340.0 0.0 {lab=vdd}
 C {lab_pin.sym} 1340.0 0.0 0 0 {name=l6_3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MND l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MND l=0.7u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580.0 -30.0 1600.0 -50.0 {lab=vbn}
 C {lab_pin.sym} 1600.0 -50.0 0 0 {name=l7_0 sig_type=std_logic lab=vbn}
 N 1540.0 0.0 1520.0 0.0 {lab=vbn}
@@ -74,7 +74,7 @@ N 1820.0 -30.0 1820.0 -50.0 {lab=vdd}
 C {lab_pin.sym} 1820.0 -50.0 0 0 {name=l8_0 sig_type=std_logic lab=vdd}
 N 1820.0 30.0 1820.0 50.0 {lab=nc}
 C {lab_pin.sym} 1820.0 50.0 0 0 {name=l8_1 sig_type=std_logic lab=nc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=0.7u w=0.7u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 20.0 190.0 40.0 170.0 {lab=nc}
 C {lab_pin.sym} 40.0 170.0 0 0 {name=l9_0 sig_type=std_logic lab=nc}
 N -20.0 220.0 -40.0 220.0 {lab=nc}
@@ -83,7 +83,7 @@ N 20.0 250.0 40.0 270.0 {lab=vss}
 C {lab_pin.sym} 40.0 270.0 0 0 {name=l9_2 sig_type=std_logic lab=vss}
 N 20.0 220.0 40.0 220.0 {lab=vss}
 C {lab_pin.sym} 40.0 220.0 0 0 {name=l9_3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 220 0 0 {name=MNC2 l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280.0 190.0 300.0 170.0 {lab=vbn}
 C {lab_pin.sym} 300.0 170.0 0 0 {name=l10_0 sig_type=std_logic lab=vbn}
 N 240.0 220.0 220.0 220.0 {lab=nc}
