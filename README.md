@@ -87,10 +87,10 @@ Every package the brief names was available; none was substituted.
 
 | row | status | where |
 |---|---|---|
-| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); thin at ss: pushing 1.33 (1.5), ramp start 97.6 (100) periods | docs/core_design.md |
+| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); thin at ss: pushing 1.44 GHz/V (1.5), one code covers the band | docs/core_design.md |
 | CORE_PHASE_RMS | PASS: tt 1.42 deg, ss 1.24 deg (limit 1.5; 30 seeds); ff 1.64 deg would fail | docs/core_design.md |
-| CORE_PN | **FAIL**: -63.2 / -63.0 / -64.2 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
-| CORE_AREA | **FAIL**: 7255 um2 (limit 3000) | docs/layout.md |
+| CORE_PN | **FAIL**: -63.3 / -63.3 / -64.0 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp | docs/phase_noise.md |
+| CORE_AREA | **FAIL**: 7101 um2 (limit 3000) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; no layout yet | docs/buf50.md |
 | DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; no layout yet | docs/div4.md |

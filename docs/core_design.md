@@ -64,30 +64,41 @@ Two design steps on the way, measured and dropped:
 | ring | rail MOS capacitor 10/5 |
 | repbias | MREF 36/0.2 (3 f), MC 26/0.13, OTA in 0.5/1, load 2/0.5, tail 16/1 |
 | vref | MR1, MR2 4/1; PMOS 4/1; R_ref rhigh 0.5x16; R_c rhigh 0.5x35 |
-| trimdac | unit 3.1/1 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
+| trimdac | unit 2.17/0.7, diode 2.8/0.7 (base 7, legs 1/2/4/8), switches 0.5/0.13, cascode 8/0.3 |
 | vtoi | divider rhigh 2 x 0.5x20, R_t rhigh 0.5x11.25, OTA 4/0.5 + 2/0.5, MT 10/0.5, C 4/4 |
 | load per phase (bench) | inverter n 0.5/0.13, p 1/0.13 on its own supply (divider/mux input) |
 
 ## Results (schematic, short form)
 
-Core revision 2 (ring L 0.15 um, latch 0.25, sources 144 um; see "Monte Carlo" for why).
-`make sim`, 2026-12-16:
+Core revision 2 (ring L 0.15 um, latch 0.25, sources 144 um, DAC at L 0.7; see "Monte Carlo"
+and "Start-up" for why). `make sim`, 2026-12-16:
 
 | row | tt | ss | ff | limit (brief) |
 |---|---|---|---|---|
-| codes covering 2400-2480 MHz | 2 | 2 | 2 | >= 1 (1) |
+| codes covering 2400-2480 MHz | 2 | 1 | 3 | >= 1 (1) |
 | worst adjacent overlap | 57 % | 52 % | 61 % | >= 30 % (30) |
-| fine range, worst usable code | 307 MHz | 201 MHz | 370 MHz | >= 100 (100) |
-| KVCO max/min (3 points) | 1.18 | 1.17 | 1.12 | <= 2 (2) |
-| core current at 2.44 GHz | 0.73 mA | 0.77 mA | 0.71 mA | <= 1.5 (1.5) |
-| pushing | 0.48 GHz/V | **1.33 GHz/V** | 0.86 GHz/V | <= 1.5 (1.5) |
-| start-up from a 1 ns VDD ramp | 69 | **97.6** | 61 periods | <= 100 (100) |
-| start-up from the even mode | 22.0 | 21.7 | 22.2 periods | <= 100 (100) |
-| nominal spacing error rms | 0.0005 deg | 0.002 deg | 0.0005 deg | <= 1.5 (derived) |
+| fine range, worst usable code | 306 MHz | 195 MHz | 367 MHz | >= 100 (100) |
+| KVCO max/min (3 points) | 1.18 | 1.15 | 1.11 | <= 2 (2) |
+| core current at 2.44 GHz | 0.74 mA | 0.77 mA | 0.71 mA | <= 1.5 (1.5) |
+| pushing | 0.45 GHz/V | **1.44 GHz/V** | 0.79 GHz/V | <= 1.5 (1.5) |
+| start-up from a 1 ns VDD ramp | 77 | 66 | 66 periods | <= 100 (100) |
+| start-up from the even mode | 20.2 | 19.8 | 21.2 periods | <= 100 (100) |
+| nominal spacing error rms | 0.002 deg | 0.002 deg | 0.001 deg | <= 1.5 (derived) |
 
-Margins are thin at ss: pushing 11 %, start-up from the ramp 2.4 %. Revision 1 (L 0.13) had
-1.00 GHz/V and 81 periods there; the longer ring devices need a higher rail, which leaves the
-ss sources less headroom (see the trade-off table below).
+The pushing margin at ss is thin (4 %): revision 1 (L 0.13) had 1.00 GHz/V there; the longer
+ring devices need a higher rail, which leaves the ss sources less headroom (trade-off table
+below).
+
+### Start-up: the slow pole was the DAC diode
+
+With the DAC at L = 1 um (unit 3.1 um), the full-form ramp start at ss was 123 periods (FAIL;
+the short form's shorter record had shown 97.6, because its "final" window sat inside a slow
+tail). The frequency settled exponentially with tau about 10 ns after the reference started
+(about 11 ns). Probing the bias nodes (ss, code 5) showed every node settling with that tau,
+led by the DAC gate vbn; changing the replica OTA, the rail decap or the vtoi compensation
+moved it by under 5 %. vbn drives 22 unit gates (about 0.6 pF at L = 1) from a diode of small
+gm. The DAC at L = 0.7 (unit 2.17, diode 2.8, MNC 0.7: same W/L, half the gate area) starts
+in 64 periods at ss in the full form, for codes 3 to 6 alike.
 
 Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners; `reports/spec_check_full.md`). The table below is revision 1 (L 0.13) until the full form is rerun; see `reports/spec_check_full.md` for the current run.
 
@@ -148,9 +159,9 @@ seeds 1-30, 2026-12-16:
 
 | corner | spacing error rms | worst | 99th pct | f mean / sd | I mean | even-mode start, worst |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.20 V | **1.42 deg** (PASS, limit 1.5, margin 5 %) | 4.05 deg | 3.56 deg | 2.427 GHz / 71 MHz | 0.72 mA | 24.3 periods |
-| ss, 125 C, 1.08 V | 1.24 deg (PASS) | 3.39 deg | 3.09 deg | 2.431 GHz / 56 MHz | 0.75 mA | 25.4 periods |
-| ff, -40 C, 1.32 V (not a row corner; checked by hand) | **1.64 deg (would FAIL)** | 4.99 deg | 4.24 deg | 2.419 GHz / 76 MHz | 0.69 mA | 23.9 periods |
+| tt, 27 C, 1.20 V | **1.42 deg** (PASS, limit 1.5, margin 5 %) | 4.06 deg | 3.56 deg | 2.420 GHz / 91 MHz | 0.72 mA | 22.9 periods |
+| ss, 125 C, 1.08 V | 1.24 deg (PASS) | 3.40 deg | 3.08 deg | 2.431 GHz / 66 MHz | 0.76 mA | 22.5 periods |
+| ff, -40 C, 1.32 V (not a row corner; run once, revision 2a) | **1.64 deg (would FAIL)** | 4.99 deg | 4.24 deg | 2.419 GHz / 76 MHz | 0.69 mA | 23.9 periods |
 
 Revision 1 (L 0.13 um) gave 1.81 deg at tt (FAIL) and 1.48 deg at ss.
 
@@ -181,12 +192,13 @@ Variants (tt MC over seeds 1-16 unless noted; benches short form; ss = 125 C, 1.
 | L 0.18, source L 0.13 | 0.18 | 2/3 | 0.30 | 150/0.13 | 1.04 | 2.86 | 1 (fine 96 MHz) | 71 | 0.82 |
 | L 0.15 | 0.15 | 2/3 | 0.30 | 125 | 1.36 | 1.63 | 2 | 85 | 0.75 |
 | L 0.15, DAC up | 0.15 | 2/3 | 0.30 | 156 | 1.36 | 1.50 | 1 | 95 | 0.76 |
-| **rev. 2** | 0.15 | 2/3 | 0.25 @0.13 | 144 | 1.38 (1.42 over 30) | 1.33 | 2 | 97.6 | 0.73 |
+| rev. 2a (DAC at L 1) | 0.15 | 2/3 | 0.25 @0.13 | 144 | 1.38 (1.42 over 30) | 1.33 | 2 | 97.6 (full form 123) | 0.73 |
+| **rev. 2** (DAC at L 0.7) | 0.15 | 2/3 | 0.25 @0.13 | 144 | 1.42 over 30 | 1.44 | 1 | 66 (full form 64) | 0.74 |
 
 (The L 0.15 and 0.18 variants had the latch at L 0.13 with W scaled to keep its ratio, as
-revision 2 has.) Revision 2 is the only point found where every core row passes at tt/ss/ff;
-its margins are thin (MC tt 5 %, ss pushing 11 %, ss ramp start 2.4 %) and ff fails the
-phase row. The way out of the trade-off is more headroom for the ring at ss: a regulator
+revision 2 has.) Revision 2 is the only point found where every core bench and Monte Carlo row passes at
+tt/ss/ff; its margins are thin (MC tt 5 %, ss pushing 4 %, one code covering the band at ss)
+and ff fails the phase row. The way out of the trade-off is more headroom for the ring at ss: a regulator
 (pass device in triode with loop gain) instead of saturated sources, or the ring's NMOS side
 starved too so that the rail can sit higher. Both are topology changes for the next revision.
 The phase-switching divider will also want the phases calibrated (Fonseca's ch. II proposes two
@@ -201,7 +213,7 @@ in-band (no loop filtering). Worst spur over s of each run, 30 runs:
 
 | corner | median | 99th pct | worst |
 |---|---|---|---|
-| tt | -39.8 dBc | -30.8 dBc | -30.8 dBc |
+| tt | -39.8 dBc | -30.9 dBc | -30.8 dBc |
 | ss | -40.0 dBc | -32.0 dBc | -31.8 dBc |
 
 These are far above a BLE synthesiser's spur budget (Fonseca's table: < -70 dBc): uncorrected
@@ -213,12 +225,12 @@ of this tile.
 
 - Monte Carlo phase spacing passes at tt (1.42 deg) and ss (1.24 deg) with thin margin and
   would fail at ff (1.64 deg, not a corner of the row). CI runs 30 seeds at tt and ss.
-- Phase noise FAILS by about 20 dB: L(1 MHz) -63.2 / -63.0 / -64.2 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
+- Phase noise FAILS by about 20 dB: L(1 MHz) -63.3 / -63.3 / -64.0 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
   set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
   not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
   fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
-- Core area FAILS: 7255 um2 against 3000 um2 (docs/layout.md).
-- Margins at ss: pushing 1.33 GHz/V (limit 1.5), start-up from the ramp 97.6 periods (limit 100).
+- Core area FAILS: 7101 um2 against 3000 um2 (docs/layout.md).
+- Margins at ss: pushing 1.44 GHz/V (limit 1.5); one trim code covers 2400-2480 MHz (limit >= 1).
 - `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
   A charge-pump loop filter will not accept that. Phase 2 needs a high-impedance Vtune input,
   for example a PMOS-input OTA on a level-shifted copy.

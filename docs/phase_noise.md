@@ -14,9 +14,9 @@ also fail: about -77 dBc/Hz.** CORE_PN stays in `ringvco.brief.PENDING`: the cro
 against a direct all-sources Welch measurement (full form) has not been run yet (see
 "Not done").
 
-**Core revision 2** (ring L 0.15 um, latch 0.25, sources 144 um; `make pn-short`,
-2026-12-16, centring code and Vtune of `make sim`): L(1 MHz) = **-63.2 dBc/Hz at tt
-(27 C, 1.20 V), -63.0 at ss (125 C, 1.08 V), -64.2 at ff (-40 C, 1.32 V)**, still about
+**Core revision 2** (ring L 0.15 um, latch 0.25, sources 144 um, DAC at L 0.7; `make pn-short`,
+2026-12-16, centring code and Vtune of `make sim`): L(1 MHz) = **-63.3 dBc/Hz at tt
+(27 C, 1.20 V), -63.3 at ss (125 C, 1.08 V), -64.0 at ff (-40 C, 1.32 V)**, still about
 21 dB over the limit; the vbp bias term still dominates (vbp 17 nV/rtHz white at tt, but
 df/dvbp rose to -35.5 GHz/V with the wider sources). The tables below are revision 1.
 
