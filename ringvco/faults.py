@@ -53,6 +53,9 @@ def scale_width(src: Path, dst: Path, devices, factor: float, subckt: str = "buf
         if k != 1:
             raise FaultError(f"device {d} not found once in {subckt}")
     dst.write_text(txt.replace(m.group(0), block))
+    return dst
+
+
 def open_feedback(src: Path, dst: Path, instance="xff1", subckt="tspc_div2",
                   devices=("XMP1", "XMN1"), tie="vdd") -> Path:
     """Divide-by-4 fault: copy `subckt` as `<subckt>_fault` with the flip-flop's D input
