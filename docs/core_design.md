@@ -100,23 +100,28 @@ moved it by under 5 %. vbn drives 22 unit gates (about 0.6 pF at L = 1) from a d
 gm. The DAC at L = 0.7 (unit 2.17, diode 2.8, MNC 0.7: same W/L, half the gate area) starts
 in 64 periods at ss in the full form, for codes 3 to 6 alike.
 
-Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners; `reports/spec_check_full.md`). The table below is revision 1 (L 0.13) until the full form is rerun; see `reports/spec_check_full.md` for the current run.
+Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners,
+revision 2, 2026-12-16; `reports/spec_check_full.md`): every bench row passes at every corner.
 
 | row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| codes covering the band | 2 | 2 | 3 | 3 | 3 |
-| overlap [%] | 69.6 | 67.1 | 71.2 | 66.0 | 72.9 |
-| fine range [MHz] | 342 | 270 | 403 | 341 | 347 |
-| KVCO max/min (7 points) | 1.19 | 1.28 | 1.12 | 1.17 | 1.21 |
-| core current [mA] | 0.717 | 0.746 | 0.697 | 0.722 | 0.716 |
-| pushing [GHz/V] | 0.39 | 1.01 | 0.75 | 0.40 | 0.41 |
-| start-up, ramp [periods] | 76.9 | 85.4 | 67.5 | 74.7 | 75.8 |
-| start-up, even mode [periods] | 16.4 | 18.6 | 16.8 | 16.8 | 17.2 |
-| nominal spacing error [deg rms] | 0.001 | 0.002 | 0.0004 | 0.002 | 0.001 |
+| codes covering the band | 2 | 2 | 3 | 2 | 2 |
+| overlap [%] | 60.0 | 56.7 | 62.3 | 55.3 | 64.4 |
+| fine range [MHz] | 324 | 216 | 381 | 319 | 324 |
+| KVCO max/min (7 points) | 1.24 | 1.35 | 1.16 | 1.23 | 1.27 |
+| core current [mA] | 0.733 | 0.767 | 0.709 | 0.737 | 0.727 |
+| pushing [GHz/V] | 0.53 | **1.43** | 0.87 | 0.51 | 0.60 |
+| start-up, ramp [periods] | 79.3 | 64.4 | 66.3 | 76.3 | 83.0 |
+| start-up, even mode [periods] | 20.2 | 19.8 | 21.2 | 19.5 | 22.0 |
+| nominal spacing error [deg rms] | 0.002 | 0.001 | 0.001 | 0.002 | 0.001 |
 
-The plots below are from the full form. The centring codes of the short form are 7 / 8 / 4, with Vtune 0.54 / 0.56 / 0.56 V. The op bench's frequency is
-2.46 / 2.47 / 2.46 GHz: a quadratic fit through three tuning points misses 2.44 GHz by about
-1 %. Start-up is counted until the amplitude is within 5 % and the period within 1 % of their
+The plots below are from the full form. Centring codes (full form) are 3 / 5 / 1 / 2 / 5 at
+tt / ss / ff / sf / fs, with Vtune 0.68 / 0.53 / 0.59 / 0.67 / 0.53 V; the op bench's frequency
+is 2.449-2.453 GHz (the fit through the tuning points misses 2.44 GHz by up to 0.5 %). The
+band now sits in the lower trim codes (the ring current grew with the wider sources), and at
+ss the codes above 8 crowd together near 3.0 GHz (source headroom): the upper half of the
+trim range is spare at every corner except ff, where code 1 centres and code 0 still covers
+2.10-2.50 GHz. Start-up is counted until the amplitude is within 5 % and the period within 1 % of their
 final values. The ramp count is dominated by the reference starting, 6-11 ns after the ramp,
 and by the 1 % settling of the mirror gates (tau about 5 ns). The amplitude itself is up within
 about 3 periods (docs/core_startup.png).
