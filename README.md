@@ -110,5 +110,13 @@ Every package the brief names was available; none was substituted.
 - The phase-noise fix needs a bias architecture change (no sizing closes 23 dB;
   docs/phase_noise.md, "Bias-noise remedies"). The area needs a denser floorplan and folded
   bias devices.
+- CI (`make test`): short benches at tt/ss/ff, Monte Carlo 30 seeds at tt/ss with the spur
+  forecast, the register macro (PnR), then pytest: model vs ngspice, checker planted faults,
+  the core planted fault, MC same-seed repeat and the phase row, the noise mapping, the spur
+  method, layout DRC/LVS/guard ring with six planted layout faults, register RTL/gate level/
+  DRC/LVS with planted faults, buffer and divider rows with their planted faults. A clean
+  clone on 2 cores (taskset -c 0,1, 2026-12-16) took 19 min 49 s (73 passed, 0 failed; pytest 312 s); `.ci/run` ends with
+  `N passed, N failed`. CI does not run the phase-noise short form (it fails CORE_PN) nor the
+  area check (it fails CORE_AREA); `make check` does.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
