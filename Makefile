@@ -68,14 +68,14 @@ pn: sim         ## phase noise, full form (long records, Welch + jitter, mapping
 
 MC_CI_RUNS := 30
 
-mc-ci: sim      ## Monte Carlo, CI form: $(MC_CI_RUNS) fixed seeds at tt and ss -> build/results/mc.csv, spur forecast
-	$(PY) -m ringvco.mc --runs $(MC_CI_RUNS) --corners tt,ss
+mc-ci: sim      ## Monte Carlo, CI form: $(MC_CI_RUNS) fixed seeds at the row's corners (tt, ss) -> build/results/mc.csv, spur forecast
+	$(PY) -m ringvco.mc --runs $(MC_CI_RUNS)
 	$(PY) -m ringvco.spur
 
-mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at tt and ss -> build/results/mc.csv + histogram
-	$(PY) -m ringvco.mc --runs $(MC_RUNS) --corners tt,ss --plot
+mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (tt, ss) -> build/results/mc.csv + histogram
+	$(PY) -m ringvco.mc --runs $(MC_RUNS) --plot
 	$(PY) -m ringvco.spur
-	$(PY) -m ringvco.check --source mc --corners tt,ss --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
+	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
 check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim ## every measured row against the table (schematic, phase noise, MC, register, area); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md

@@ -34,6 +34,7 @@ import numpy as np
 
 from . import corners as C
 from .design import PHASE_LOAD
+from .brief import BENCH_ROWS
 from .measure import PHASES, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .model import F_C, F_HI, F_LO, band_metrics
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
@@ -174,8 +175,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
         if problems:
             msg = "FAILED: " + "; ".join(problems)[:200]
             print(f"ERROR tuning {c}: {msg}", file=sys.stderr)
-            for rid in ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD",
-                        "CORE_PUSH", "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN"):
+            for rid in BENCH_ROWS:
                 rows.append((rid, c, source, msg))
             continue
         f, cur = np.array(fs), np.array(cs)

@@ -46,7 +46,7 @@ ROWS = [
      "f0 = 2.44 GHz, single-sideband L(f)", "dBc/Hz", NA, -85, "all", "model schematic pex",
      "brief"),
     ("CORE_AREA", "core", "Core area (ring, Vtune path, trim DAC, bias, guard ring)",
-     "layout bounding box", "um2", NA, 3000, "-", "model layout", "brief"),
+     "layout bounding box", "um2", NA, 3000, "-", "model layout pex", "brief"),
     ("DIV_RATIO", "div4", "Divide-by-4 ratio over the whole tuning range",
      "input 2.0-3.0 GHz from one ring phase", "ratio", 4, 4, "all", "schematic pex", "brief"),
     ("DIV_FMAX", "div4", "Divide-by-4 maximum toggle frequency", "one ring phase drive", "GHz",

@@ -113,6 +113,13 @@ def run(runs=30, corners=("tt", "ss"), seed0=1, dut: Path | None = None, tag="mc
     return rows, res
 
 
+def row_corners(rid="CORE_PHASE_RMS") -> tuple[str, ...]:
+    """The corners the table names for the Monte Carlo row (one place: spec/spec.csv)."""
+    from . import spec as S
+    _, rows = S.read(S.SPEC_CSV)
+    return tuple(next(r for r in rows if r["id"] == rid)["corners"].split(","))
+
+
 def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
     import matplotlib
     matplotlib.use("Agg")
@@ -134,11 +141,12 @@ def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--runs", type=int, default=30)
-    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--corners", default=None,
+                    help="comma list (default: the corners of the CORE_PHASE_RMS row in spec/spec.csv)")
     ap.add_argument("--seed0", type=int, default=1)
     ap.add_argument("--plot", action="store_true")
     a = ap.parse_args(argv)
-    rows, res = run(a.runs, tuple(a.corners.split(",")), a.seed0)
+    rows, res = run(a.runs, tuple(a.corners.split(",")) if a.corners else row_corners(), a.seed0)
     if a.plot:
         histogram(res)
     return 0

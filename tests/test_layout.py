@@ -111,18 +111,13 @@ def test_core_guard_ring_ok(core):
     assert r["ok"] and r["ring"] and r["contacts"] and r["metal1"] and r["tied"], r
 
 
-def test_lvs_catches_vtune_shorted_to_vdd(core):
-    bad, out = _plant(core, "short", a="vtune", b="vdd")
-    assert "SHORT vtune -> vdd" in out
-    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs_short",
-                   fingers_too=False)
-    assert not r["ok"] and "MISMATCH" in r["verdict"], r
-
-
-def test_lvs_catches_open_net(core):
-    bad, out = _plant(core, "open")
-    assert "OPEN via4" in out
-    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs_open",
+@pytest.mark.parametrize("fault,kw,mark", [("short", dict(a="vtune", b="vdd"), "SHORT vtune -> vdd"),
+                                           ("open", {}, "OPEN via4")])
+def test_lvs_catches_planted_short_and_open(core, fault, kw, mark):
+    """Vtune shorted to VDD, and a net opened (one bus via removed): LVS must fail."""
+    bad, out = _plant(core, fault, **kw)
+    assert mark in out
+    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / f"lvs_{fault}",
                    fingers_too=False)
     assert not r["ok"] and "MISMATCH" in r["verdict"], r
 

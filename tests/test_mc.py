@@ -26,8 +26,31 @@ def test_ci_monte_carlo_meets_phase_rms_row():
     from conftest import ROOT
     res = RESULTS / "mc.csv"
     assert res.is_file(), "no build/results/mc.csv: `make mc-ci` (make test runs it) first"
-    r = subprocess.run([sys.executable, "-m", "ringvco.check", "--source", "mc", "--corners", "tt,ss",
+    r = subprocess.run([sys.executable, "-m", "ringvco.check", "--source", "mc", "--corners", "full",
                         "--ids", "CORE_PHASE_RMS", "--report", str(BUILD / "spec_check_mc_ci.md")],
                        cwd=ROOT, capture_output=True, text=True)
     print(r.stdout[-1500:], r.stderr[-1500:])
     assert r.returncode == 0, "CORE_PHASE_RMS fails in the CI Monte Carlo"
+
+
+def test_monte_carlo_catches_a_missized_stage(tmp_path, capsys):
+    """Planted fault (brief): one stage mis-sized (its main inverters at half width; the
+    shared-rail topology has no per-stage tail, see docs/core_design.md) must push the Monte
+    Carlo phase statistic past its limit and make the checker fail CORE_PHASE_RMS."""
+    import csv
+    import json
+    from ringvco import check
+    from ringvco.faults import half_width
+    from ringvco.paths import RESULTS
+    dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp_path / "fault.spice")
+    rows, res = mc.run(3, ("tt",), 1, dut=dut, tag="mcfault", write=False)
+    print(f"fault: MC spacing error rms over 3 seeds {res['tt'].get('rms')}")
+    f = tmp_path / "mc.csv"
+    with open(f, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["id", "corner", "source", "value"])
+        w.writerows(rows)
+    rc = check.main(["--source", "mc", "--corners", "tt", "--ids", "CORE_PHASE_RMS",
+                     "--results", str(f), "--report", str(tmp_path / "rep.md")])
+    out = capsys.readouterr().out
+    assert rc == 1 and "FAIL    CORE_PHASE_RMS" in out, out
