@@ -40,15 +40,24 @@ from .model import F_C, F_HI, F_LO, band_metrics
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
-# Settling measured at tt (code 7, Vtune step 0.3 -> 0.6 V): the ring-source mirror gates
-# (vbpt, vbpc) recover with tau ~ 5 ns, so a step needs ~15 ns to settle within 0.3 %,
-# and the start from the (even-mode) operating point ~25 ns.
+# Settling (revision 2, measured 2026-12-16 with 4 ns frequency windows): after a Vtune or
+# VDD step the replica bias loop (ring-source gate vbp, ~3 pF) recovers with tau ~ 5 ns at tt
+# and ~ 8 ns at ss; with the sources near triode (ss) the ring rail's own response slows it.
+# A Vtune step is within 0.1-0.2 % after 20 ns.  A VDD step first moves f 2-3x the wrong way
+# round (the ring rail follows VDD through the sources before the bias loop corrects it), and
+# is within 0.1 % only after ~40 ns: the static pushing |df/dVDD| therefore needs t_push;
+# measured after 15 ns it read 1.44 GHz/V at ss for a static 0.56.  Both benches check that
+# the frequency has stopped moving (measure_tune: warning; the operating point: a failed row).
 FORMS = {
-    "short": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=15e-9, t_meas=5e-9, dt=5e-12,
-                  t_op=25e-9, t_start=50e-9),
-    "full": dict(vt=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9], t_first=30e-9, t_step=15e-9,
-                 t_meas=6e-9, dt=5e-12, t_op=30e-9, t_start=80e-9),
+    "short": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=20e-9, t_meas=5e-9, dt=5e-12,
+                  t_op=25e-9, t_push=50e-9, t_start=50e-9),
+    "full": dict(vt=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9], t_first=30e-9, t_step=20e-9,
+                 t_meas=6e-9, dt=5e-12, t_op=30e-9, t_push=60e-9, t_start=80e-9),
 }
+SETTLE_TUNE = 0.003     # relative change between the halves of a tuning window (warning)
+SETTLE_PUSH = 0.001     # relative change between the last two t_meas windows of a VDD step
+
+
 LOAD = (f"XLN{{i}} lo{{i}} {{n}} 0 0 sg13_lv_nmos w={PHASE_LOAD['wn']}u l={PHASE_LOAD['l']}u ng=1 m=1\n"
         f"XLP{{i}} lo{{i}} {{n}} vddl vddl sg13_lv_pmos w={PHASE_LOAD['wp']}u l={PHASE_LOAD['l']}u ng=1 m=1\n")
 
@@ -132,15 +141,37 @@ def _windows(form):
 
 
 def deck_op(c, dut, code, vt, form):
+    """Operating point at the corner supply (phases, current), then VDD - 50 mV and VDD +
+    50 mV, t_push each, for the static pushing."""
     F = FORMS[form]
-    t1, t2 = F["t_op"], F["t_op"] + 2 * F["t_step"]
+    t1, tp = F["t_op"], F["t_push"]
     vdd = (f"VDD vdd 0 pwl(0 {c.vdd} {t1:.4g} {c.vdd} {t1+0.1e-9:.4g} {c.vdd-0.05} "
-           f"{t1+F['t_step']:.4g} {c.vdd-0.05} {t1+F['t_step']+0.1e-9:.4g} {c.vdd+0.05})")
+           f"{t1+tp:.4g} {c.vdd-0.05} {t1+tp+0.1e-9:.4g} {c.vdd+0.05})")
     s = _common(c, dut, code, vdd, f"VT vtune 0 {vt:.4f}") + KICK.format(v=0.7 * c.vdd)
     sv = " ".join(f"v({p})" for p in PHASES)
-    return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t2+F['t_step']:.4g}\n"
+    return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t1+2*tp:.4g}\n"
                 f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
                 f"wrdata op.txt d1 idd {sv}\n.endc\n.end\n")
+
+
+def measure_op(w, form):
+    """f, I and phase spacing at the corner supply, and the static pushing from the ends of
+    the two VDD steps.  When a step's frequency is still moving, push is None and push_error
+    says why (the pushing row then fails by name; the other rows stand)."""
+    F = FORMS[form]
+    t, t1, tp, tm = w["time"], F["t_op"], F["t_push"], F["t_meas"]
+    sp, ok = phase_spacing(t, {p: w[f"v({p})"] for p in PHASES}, t1 - tm, t1)
+    f_end, err = [], None
+    for end in (t1 + tp, t1 + 2 * tp):
+        a = frequency(t, w["d1"], end - tm, end)
+        b = frequency(t, w["d1"], end - 2 * tm, end - tm)
+        if abs(a / b - 1) > SETTLE_PUSH:
+            err = (f"frequency still moving at the end of a VDD step ({(a / b - 1) * 100:+.2f} % "
+                   f"in {tm * 1e9:g} ns, limit {SETTLE_PUSH * 100:g} %)")
+        f_end.append(a)
+    return dict(spacing=sp.tolist(), order_ok=ok, f_op=frequency(t, w["d1"], t1 - tm, t1),
+                i_op=mean_current(t, w["idd"], t1 - tm, t1),
+                push=None if err else (f_end[1] - f_end[0]) / 0.1 / 1e9, push_error=err)
 
 
 def deck_start(c, dut, code, mode, form):
@@ -175,7 +206,7 @@ def measure_tune(d: Path, form):
         cur.append(mean_current(t, i, a, b))
     fin = [v for v in settle if v == v]
     worst = max(fin) if fin else float("nan")
-    if len(fin) < len(settle) and not worst > 0.01:
+    if len(fin) < len(settle) and not worst > SETTLE_TUNE:
         worst = float("nan")             # some step unchecked and none seen unsettled
     return np.array(f), np.array(cur), worst
 
@@ -203,7 +234,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
                     raise MeasureError(errs.get(name, "simulation failed"))
                 f, cur, st = measure_tune(dirs[name], form)
                 fs.append(f); cs.append(cur)
-                if st > 0.01:
+                if st > SETTLE_TUNE:
                     print(f"WARNING {name}: frequency not settled within a step ({st*100:.1f} %)",
                           file=sys.stderr)
                 elif st != st:
@@ -253,30 +284,22 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             except (MeasureError, SimError) as e:
                 rows.append((rid, c, source, f"FAILED: {str(e)[:150]}"))
                 print(f"ERROR {rid} {c}: {e}", file=sys.stderr)
-        t1 = F["t_op"]
 
         def op_meas(d):
-            w = read_wrdata(d / "op.txt")
-            t = w["time"]
-            tm = F["t_meas"]
-            sp, ok = phase_spacing(t, {p: w[f"v({p})"] for p in PHASES}, t1 - tm, t1)
-            f0 = frequency(t, w["d1"], t1 - tm, t1)
-            fm = frequency(t, w["d1"], t1 + F["t_step"] - tm, t1 + F["t_step"])
-            fp = frequency(t, w["d1"], t1 + 2 * F["t_step"] - tm, t1 + 2 * F["t_step"])
-            tu.update(spacing=sp.tolist(), order_ok=ok, f_op=f0,
-                      i_op=mean_current(t, w["idd"], t1 - tm, t1),
-                      push=(fp - fm) / 0.1 / 1e9)
-            if not ok:
-                raise MeasureError(f"phase order wrong: spacings {np.round(sp, 1).tolist()}")
-            tu["phase_rms"] = float(np.sqrt(np.mean((sp - 45.0) ** 2)))
+            tu.update(measure_op(read_wrdata(d / "op.txt"), form))
+            if not tu["order_ok"]:
+                raise MeasureError(f"phase order wrong: spacings {np.round(tu['spacing'], 1).tolist()}")
+            tu["phase_rms"] = float(np.sqrt(np.mean((np.array(tu["spacing"]) - 45.0) ** 2)))
             return tu["i_op"] * 1e3
 
         get("CORE_IDD", ("op", op_meas))
         for rid, key in (("CORE_PUSH", "push"), ("CORE_PHASE_NOM", "phase_rms")):
-            if key in tu:
+            if tu.get(key) is not None:
                 rows.append((rid, c, source, f"{abs(tu[key]):.5g}"))
             else:
-                rows.append((rid, c, source, "FAILED: op bench failed"))
+                why = tu.get("push_error") if key == "push" and "f_op" in tu else "op bench failed"
+                rows.append((rid, c, source, f"FAILED: {why}"))
+                print(f"ERROR {rid} {c}: {why}", file=sys.stderr)
         get("CORE_START_RAMP", ("ramp", lambda d: startup_periods(
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 1e-9)))
         get("CORE_START_EVEN", ("even", lambda d: startup_periods(
@@ -318,11 +341,8 @@ def op_point(corner: str, dut: Path, code: int, vt: float, form="short", tag="op
     c = C.load()[corner]
     F = FORMS[form]
     dirs = run_many([(deck_op(c, dut, code, vt, form), f"{tag}_{corner}", ("op.txt",))], label=tag)
-    w = read_wrdata(dirs[f"{tag}_{corner}"] / "op.txt")
-    t, t1, tm = w["time"], F["t_op"], F["t_meas"]
-    sp, ok = phase_spacing(t, {p: w[f"v({p})"] for p in PHASES}, t1 - tm, t1)
-    fm = frequency(t, w["d1"], t1 + F["t_step"] - tm, t1 + F["t_step"])
-    fp = frequency(t, w["d1"], t1 + 2 * F["t_step"] - tm, t1 + 2 * F["t_step"])
-    return dict(f=frequency(t, w["d1"], t1 - tm, t1), i=mean_current(t, w["idd"], t1 - tm, t1),
-                spacing=sp.tolist(), order_ok=ok, phase_rms=float(np.sqrt(np.mean((sp - 45) ** 2))),
-                push=(fp - fm) / 0.1 / 1e9)
+    m = measure_op(read_wrdata(dirs[f"{tag}_{corner}"] / "op.txt"), form)
+    sp = np.array(m["spacing"])
+    return dict(f=m["f_op"], i=m["i_op"], spacing=m["spacing"], order_ok=m["order_ok"],
+                phase_rms=float(np.sqrt(np.mean((sp - 45) ** 2))), push=m["push"],
+                push_error=m["push_error"])

@@ -1,0 +1,52 @@
+"""The operating-point bench measures the static pushing only from settled frequencies.
+
+Synthetic waveforms (no simulation): a ring whose frequency follows the bench's VDD steps.
+Settled steps give the pushing exactly; a step still recovering at its end (the replica bias
+loop's tail, as seen at ss with 15 ns steps) must not give a number.
+"""
+import numpy as np
+
+from ringvco import benches as B
+from ringvco.measure import PHASES
+
+FORM = "short"
+
+
+def _wave(f_of_t):
+    F = B.FORMS[FORM]
+    t = np.arange(0.0, F["t_op"] + 2 * F["t_push"], 1e-12)
+    ph = 2 * np.pi * np.cumsum(f_of_t(t)) * 1e-12
+    w = {"time": t, "d1": np.sin(ph), "idd": np.full_like(t, -1e-3)}
+    for k, p in enumerate(PHASES):          # p1..p4, n1..n4 at 45 deg steps
+        w[f"v({p})"] = 0.5 + 0.4 * np.sin(ph - np.pi / 4 * k)
+    return w
+
+
+def _steps(f0, push, tau):
+    """f = f0 at the corner supply, f0 -/+ push*50 mV after the steps, approached with tau."""
+    F = B.FORMS[FORM]
+    t1, tp = F["t_op"], F["t_push"]
+
+    def f(t):
+        out = np.full_like(t, f0)
+        for start, target, prev in ((t1, f0 - push * 0.05, f0), (t1 + tp, f0 + push * 0.05,
+                                                                  f0 - push * 0.05)):
+            m = t >= start
+            out[m] = target + (prev - target) * np.exp(-(t[m] - start) / tau)
+        return out
+    return f
+
+
+def test_settled_steps_give_the_static_pushing():
+    m = B.measure_op(_wave(_steps(2.44e9, 0.8e9, 5e-9)), FORM)
+    assert m["push_error"] is None
+    assert abs(m["push"] - 0.8) < 0.01
+    assert abs(m["f_op"] / 2.44e9 - 1) < 1e-3
+
+
+def test_unsettled_step_gives_no_pushing():
+    # tau 40 ns: the frequency still moves ~10 % of the step within the last 5 ns window
+    m = B.measure_op(_wave(_steps(2.44e9, 0.8e9, 40e-9)), FORM)
+    assert m["push"] is None
+    assert "still moving" in m["push_error"]
+    assert abs(m["f_op"] / 2.44e9 - 1) < 1e-3      # the other rows stand

@@ -71,23 +71,54 @@ Two design steps on the way, measured and dropped:
 ## Results (schematic, short form)
 
 Core revision 2 (ring L 0.15 um, latch 0.25, sources 144 um, DAC at L 0.7; see "Monte Carlo"
-and "Start-up" for why). `make sim`, 2026-12-16:
+and "Start-up" for why). `make sim`, 2026-12-16, with the settled pushing bench (below);
+tt = mos_tt/27 C/1.20 V, ss = mos_ss/125 C/1.08 V, ff = mos_ff/-40 C/1.32 V:
 
 | row | tt | ss | ff | limit (brief) |
 |---|---|---|---|---|
-| codes covering 2400-2480 MHz | 2 | 1 | 3 | >= 1 (1) |
-| worst adjacent overlap | 57 % | 52 % | 61 % | >= 30 % (30) |
-| fine range, worst usable code | 306 MHz | 195 MHz | 367 MHz | >= 100 (100) |
-| KVCO max/min (3 points) | 1.18 | 1.15 | 1.11 | <= 2 (2) |
-| core current at 2.44 GHz | 0.74 mA | 0.77 mA | 0.71 mA | <= 1.5 (1.5) |
-| pushing | 0.45 GHz/V | **1.44 GHz/V** | 0.79 GHz/V | <= 1.5 (1.5) |
+| codes covering 2400-2480 MHz | 2 | 2 | 3 | >= 1 (1) |
+| worst adjacent overlap | 60 % | 56 % | 62 % | >= 30 % (30) |
+| fine range, worst usable code | 323 MHz | 211 MHz | 382 MHz | >= 100 (100) |
+| KVCO max/min (3 points) | 1.05 | 1.07 | 1.02 | <= 2 (2) |
+| core current at 2.44 GHz | 0.73 mA | 0.77 mA | 0.71 mA | <= 1.5 (1.5) |
+| pushing (static) | 0.30 GHz/V | 0.52 GHz/V | 0.22 GHz/V | <= 1.5 (1.5) |
 | start-up from a 1 ns VDD ramp | 77 | 66 | 66 periods | <= 100 (100) |
 | start-up from the even mode | 20.2 | 19.8 | 21.2 periods | <= 100 (100) |
-| nominal spacing error rms | 0.002 deg | 0.002 deg | 0.001 deg | <= 1.5 (derived) |
+| nominal spacing error rms | 0.002 deg | 0.001 deg | 0.005 deg | <= 1.5 (derived) |
 
-The pushing margin at ss is thin (4 %): revision 1 (L 0.13) had 1.00 GHz/V there; the longer
-ring devices need a higher rail, which leaves the ss sources less headroom (trade-off table
-below).
+### Pushing: the bench had measured the bias loop's transient, not the static pushing
+
+Until 2026-12-16 the operating-point bench stepped VDD by -50 mV and +50 mV for 15 ns each and
+took the frequency in the last 5 ns of each step. That read 0.45 / 1.44 / 0.79 GHz/V at
+tt / ss / ff (the figures in older reports). Probing the bias nodes with 4 ns frequency windows and
+80 ns steps (revision 2, centring codes, `python -m ringvco.benches` decks, 5 ps step) showed
+why:
+
+- A VDD step first moves the ring rail vr with VDD through the sources, and f with it. At ss,
+  VDD -50 mV takes f from 2.471 to 2.318 GHz.
+- The replica loop then brings the ring current back. It recovers with tau of about 8 ns at ss
+  and 5 ns at tt: 2.366, 2.387, 2.399, 2.406 ... 2.421 GHz, settled within 0.1 % after about
+  40 ns.
+- After 15 ns about 15 % of the excursion is still there. The 15 ns bench therefore read 2.6
+  times the static pushing at ss: 1.44 GHz/V against 0.56 GHz/V settled.
+
+The brief's row is the static pushing |df/dVDD|. The bench now holds each VDD step for
+`t_push` (50 ns in the short form, 60 ns in the full form). It takes the pushing only when the frequency in
+the last 5 ns agrees with the 5 ns before within 0.1 %. Otherwise CORE_PUSH fails by name,
+"frequency still moving" (`benches.measure_op`; planted in `tests/test_bench_settling.py`
+with a 40 ns recovery). With settled steps the sign at tt and ff is negative (f falls with VDD,
+the compensation term (VDD - Vgs)/R_c slightly over-corrects): -0.30 / +0.52 / +0.22 GHz/V.
+The row holds |df/dVDD|.
+
+The same tail affected the tuning steps less: after a Vtune step f is within 0.1-0.2 % at
+20 ns (15 ns before). The tuning step is now 20 ns. Its settling warning fires above 0.3 %
+(it was 1 %). Codes 0-2 at ss still warn at 0.3-0.5 %: the slowest bias current. Code 0 at ss
+reads 1.913 GHz at 20 ns against 1.917 GHz settled.
+
+The fast part of the response, the 150 MHz dip in the first nanoseconds after a 50 mV step, is
+the VCO's sensitivity to supply noise above the bias loop's bandwidth (about 20-30 MHz). The
+brief has no row for it and it is not checked. It matters for the PLL's supply-noise budget,
+and that is written down for the PLL issue.
 
 ### Start-up: the slow pole was the DAC diode
 
@@ -110,7 +141,7 @@ revision 2, 2026-12-16; `reports/spec_check_full.md`): every bench row passes at
 | fine range [MHz] | 324 | 216 | 381 | 319 | 324 |
 | KVCO max/min (7 points) | 1.24 | 1.35 | 1.16 | 1.23 | 1.27 |
 | core current [mA] | 0.733 | 0.767 | 0.709 | 0.737 | 0.727 |
-| pushing [GHz/V] | 0.53 | **1.43** | 0.87 | 0.51 | 0.60 |
+| pushing [GHz/V], 15 ns steps (transient, superseded) | 0.53 | 1.43 | 0.87 | 0.51 | 0.60 |
 | start-up, ramp [periods] | 79.3 | 64.4 | 66.3 | 76.3 | 83.0 |
 | start-up, even mode [periods] | 20.2 | 19.8 | 21.2 | 19.5 | 22.0 |
 | nominal spacing error [deg rms] | 0.002 | 0.001 | 0.001 | 0.002 | 0.001 |
@@ -183,7 +214,9 @@ in a current-fed ring Vov is set by how high the rail must sit to pass the curre
 cut the error almost 2x; they also eat the ss corner's headroom (VDD 1.08 V minus the
 source's Vdsat), which shows up as pushing and as a band that no longer reaches 2.48 GHz.
 
-Variants (tt MC over seeds 1-16 unless noted; benches short form; ss = 125 C, 1.08 V):
+Variants (tt MC over seeds 1-16 unless noted; benches short form; ss = 125 C, 1.08 V; their
+pushing column is from the 15 ns steps, i.e. the bias loop's transient, not the static
+pushing; see "Pushing"):
 
 | variant | ring L | inverters n/p | latch | sources | MC tt rms | ss pushing | ss codes covering | ss ramp start | I tt |
 |---|---|---|---|---|---|---|---|---|---|
@@ -235,7 +268,9 @@ of this tile.
   not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
   fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
 - Core area FAILS: 7101 um2 against 3000 um2 (docs/layout.md).
-- Margins at ss: pushing 1.44 GHz/V (limit 1.5); one trim code covers 2400-2480 MHz (limit >= 1).
+- Margins at ss: pushing 0.52 GHz/V static (limit 1.5; the 1.44 GHz/V quoted before
+  2026-12-16 was the bias loop's transient, see "Pushing"); two trim codes cover 2400-2480 MHz
+  at ss in the 20 ns tuning bench (limit >= 1).
 - `vtoi`'s resistor divider draws Vtune/(40 kohm) from the Vtune node (about 15 uA at 0.6 V).
   A charge-pump loop filter will not accept that. Phase 2 needs a high-impedance Vtune input,
   for example a PMOS-input OTA on a level-shifted copy.
