@@ -1,9 +1,98 @@
 # Core revision 3: sizing study with a realistic wire load on the phase nodes
 
-Status (2026-12-16): **no sizing found that passes the brief's rows with 10 fF of wire per
-phase node.** Nothing in `ringvco/design.py` CORE was changed; the revision-2 sizes stay.
-What the study adds: a bench-only wire load (`--cwire`), a hand scaling, ten simulated
-variants, and the per-node capacitance a layout must reach for the revision-2 core to pass.
+Status (2026-12-16, second pass): **no sizing passes every core row with 10 fF of wire per
+phase node.** The first pass below blamed the ss pushing. That was wrong: its pushing was
+the replica loop's transient after a 15 ns supply step, not the static pushing (the bench is
+fixed; docs/core_design.md, "Pushing"). With settled steps the pushing passes with margin.
+The binding rows are now the ss band (ring speed at the rail) and the Monte Carlo phase
+spacing. Nothing in `ringvco/design.py` CORE was changed; the revision-2 sizes stay.
+
+## Second pass: settled pushing (2026-12-16)
+
+Short form, CI corners: tt = mos_tt/res_typ/27 C/1.20 V, ss = mos_ss/res_wcs/125 C/1.08 V,
+ff = mos_ff/res_bcs/-40 C/1.32 V. Pushing held 50 ns per supply step. Monte Carlo: seeds
+1-30, started from the even mode, at each variant's own centring code and Vtune. Values are
+tt / ss / ff. FAIL is in bold.
+
+| variant | wire, p-n share | band codes | fine MHz | IDD mA | PUSH GHz/V | ramp start | MC rms tt / ss [deg] |
+|---|---|---|---|---|---|---|---|
+| rev. 2 (2/3, L 0.15, latch 0.25, wsrc 144) | 0 | 2 / 2 / 3 | 323 / 211 / 382 | 0.73 / 0.77 / 0.71 | 0.30 / 0.52 / 0.22 | 77 / 66 / 66 | 1.42 / 1.24 (earlier run) |
+| rev. 2 | 8 fF, 0.2 | 1 / **0** / 2 | 218 / **53** / 282 | 1.00 / 1.04 / 0.95 | 0.25 / (no ss code) / 0.15 | 78 / 45 / 67 | - |
+| C2: 3/4.5, L 0.15, latch 0.25, wsrc 288, wref 48 | 10 fF, 0.4 | 1 / **0** / 2 | 223 / **55** / 286 | 1.38 / 1.49 / 1.30 | 0.26 / (no ss code) / 0.02 | 84 / 69 / 71 | - |
+| J: 3/4.5, L 0.13, latch 0.18, wsrc 360, wref 60 | 10 fF, 0.4 | 1 / 1 / 2 | 264 / 160 / 329 | 1.23 / 1.31 / 1.18 | 0.32 / 1.00 / 0.22 | 66 / 96 / 62 | first pass: 10 of 30 seeds stuck in the even mode |
+| J25k: J with latch 0.25 | 10 fF, 0.2 | 1 / 1 / 2 | 261 / 162 / 325 | 1.25 / 1.33 / 1.19 | 0.32 / 0.99 / 0.22 | 65 / 94 / 60 | **1.67** / 1.33 |
+| L25k: 4/6, L 0.13, latch 0.25, wsrc 288, wref 36 | 10 fF, 0.2 | 2 / 1 / 3 | 287 / 201 / 357 | 1.48 / **1.58** / 1.42 | 0.35 / 0.55 / 0.20 | 77 / 93 / 52 | **1.59** / 1.25 |
+
+"No ss code": no code holds 2440 MHz at ss, so the bench falls back to its top code. Its
+pushing there (2.9-3.1 GHz/V) is the ring at the supply limit, not a centring point. All
+variants keep the nominal phase error under 0.004 deg. None stuck in the even mode with
+latch 0.25.
+
+What this says:
+
+- **Pushing is not binding.** With the settled bench, every variant that covers the band
+  pushes 0.2-1.0 GHz/V.
+- **At L = 0.13 every bench row passes at 10 fF (J, J25k), but the Monte Carlo row fails at
+  tt:** 1.67 deg at 3/4.5 um and 1.59 deg at 4/6 um, against 1.5. The 4/6 um sizing also
+  exceeds IDD at ss (1.58 mA). Closing the phase row at L = 0.13 would need about twice the
+  gate area again: more current and more node capacitance.
+- **At L = 0.15** (revision 2 passes the phase row there) the ss band is the limit. C2
+  (3/4.5 um, 10 fF) tops out at 2.436-2.492 GHz at code 15 and covers no code. Revision 2
+  at 8 fF (p-n share 0.2) tops out at 2.34-2.39 GHz.
+
+### The replica loop in triode (why the ss top is lower than the stage allows)
+
+Probe: ss, J at 10 fF, code 8, Vtune 0.7 V. The replica OTA held x (the reference drain)
+9-44 mV off the ring rail vr, and the offset moved with VDD. There are two reasons:
+
+1. **Positive feedback through vr.** A rise in x lowers MREF's Vds. vbp then falls to keep
+   the reference current, the ring current rises and vr rises after x. With the sources in
+   triode, vr follows x by k = 24 g_ds / (24 g_ds + g_ring), about 0.85. The loop gain is
+   therefore the OTA's gain times (1 - k).
+2. **Headroom.** The OTA's output gc must sit at x - Vsg(MC), about 0.45 V at ss. Its tail
+   sits at vr - Vgs(input), 0.35-0.45 V. The output device MIB is then near triode and the
+   gain collapses.
+
+With an ideal high-gain OTA in its place (bench-only behavioural source, experiment only,
+80 ns steps), the static pushing at ss fell from 1.12 to -0.37 GHz/V for J. C2's ss top
+(code 15, Vtune 0.9 V) rose from 2.50 to 2.70 GHz, because vr rose from 1.010 to 1.046 V.
+
+**Two-stage prototype** (not adopted; the patch is described here, not in the repo). The
+circuit: NMOS pair 2/1 um; PMOS mirror 8/0.5 um; a PMOS common-source second stage 16/0.5 um
+with a 16/1 um sink from vbn; a Miller NMOS capacitor 4/4 um with 2 um of rhigh in series.
+It held x within 1-13 mV of vr. The results:
+
+- C2's ss top rose to 2.60 GHz.
+- Revision 2's static pushing became -0.02 / -0.40 / +0.34 GHz/V at ss / tt / ff.
+- It fails on recovery. The structure forces x >= vbp, because MC's drain is vbp. Wherever
+  vr < vbp (tt low codes, ff), the OTA rails (gc = 0 V, o1 near VDD). After a Vtune step
+  out of that region it took about 50 ns to recover (tt, code 0). With a smaller Miller
+  capacitor or more current it recovered faster but overshot by 4-8 % (ff, code 10).
+- A replica that keeps regulating there needs a different structure. Options: the OTA
+  driving vbp directly (range 0.5-0.95 V; a single stage is stable into the 3 pF gate
+  load), or a level shift between MC's drain and vbp. Not built.
+
+### Layout probe: latch pair at the stage centre (not adopted)
+
+The idea: move the latch devices to the middle of the stage so that outp and outn run side
+by side over two columns only. Result: p1-n1 coupling fell from 11.45 to 10.36 fF. But the
+ring's metal4 drops now cross more stage wiring. The effective (phase-weighted) wire
+capacitance rose from 42.8 to 44.9 fF (C-only extraction). Most of the node capacitance
+is the 40 um phase bus. Its p_i and n_i tracks are neighbours (PHASES order p1, n1, p2, ...):
+8.6 fF per neighbour. The stage's own 7.9 fF is second.
+
+### Next steps this points to
+
+1. Floorplan: a 2 x 2 ring (stages 1-2 above and 4-3 mirrored below a central channel). This
+   shortens every phase track from 4 to about 1-2 stage widths, with no p_i/n_i neighbours.
+   Estimate: 12-17 fF effective per node against 43-45 today. Not drawn.
+2. A replica that regulates in triode without railing (above): worth about 4-8 % of ss top.
+3. With both, an L = 0.15 sizing between revision 2 and C2 may cover the band at ss. This is
+   a hand estimate only: C2's ss top moves from 2.49 to about 2.6-2.7 GHz at 10 fF with a
+   good replica.
+
+The first pass follows unchanged. **Its pushing figures are the transient ones**, and so is
+its conclusion that pushing binds.
 
 ## Why
 
