@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4
 
@@ -77,13 +77,13 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (t
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core and buffer); reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex div-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer and divider); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	rc=0; $(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4,amux \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
 	            build/results/layout.csv build/results/treg.csv build/results/buf50.csv build/results/div4.csv \
 	            build/results/amux.csv || rc=1; \
-	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; exit $$rc
+	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; $(DIV_PEX_CHECK) || rc=1; exit $$rc
 
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
@@ -138,6 +138,8 @@ PEX_CHECK = $(PY) -m ringvco.check --source pex --ids bench --corners ci --resul
 	  --report reports/spec_check_pex.md
 BUF_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks buf50 --results build/results/buf50_pex.csv \
 	  --report build/results/spec_check_buf50_pex.md
+DIV_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks div4 --corners ci --results build/results/div4_pex.csv \
+	  --report build/results/spec_check_div4_pex.md
 
 pex-check: pex  ## hold the extracted core's bench rows against the table -> reports/spec_check_pex.md
 	$(PEX_CHECK)
@@ -155,6 +157,10 @@ buf-sim: $(STAMP) setup-check ## 50-ohm output buffer: schematic + bench at CI c
 buf-pex: layout ## 50-ohm buffer: Magic RC extraction of the layout + bench at CI corners -> build/results/buf50_pex.csv (source pex)
 	$(PY) -m ringvco.pex sim buf50 --corners ci
 	$(BUF_PEX_CHECK)
+
+div-pex: layout ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv (source pex), checked
+	$(PY) -m ringvco.pex sim div4 --corners ci
+	$(DIV_PEX_CHECK)
 
 build/bench_detail.json: # the core's centring point (make sim), only when missing
 	$(MAKE) sim

@@ -1,6 +1,6 @@
 """Divide-by-4 bench (issue 6): ratio over 2.0-3.0 GHz, maximum toggle frequency, current.
 
-    python -m ringvco.divbench [--corners ci|full|tt,ss] [--dut FILE] [--out CSV]
+    python -m ringvco.divbench [--corners ci|full|tt,ss] [--dut FILE] [--out CSV] [--source pex]
 
 Device under test: the xschem netlist of `div4` (build/netlist/div4.spice).
 Ring-like drive (bench only): an ideal trapezoid 0..VR, 50 % duty, each edge (0-100 %) a
@@ -78,6 +78,12 @@ def measure(d: Path, f_ghz: float, vdd: float, vr: float) -> dict:
         fout = (len(eout) - 1) / (eout[-1] - eout[0])
     else:
         i_avg, fout = float("nan"), 0.0
+    # the same current over whole input periods (defined also when the output stops)
+    if len(ein) >= 2:
+        k = (t >= ein[0]) & (t <= ein[-1])
+        i_in = float(np.trapezoid(idd[k], t[k]) / (ein[-1] - ein[0]))
+    else:
+        i_in = float("nan")
     ratio_f = f_ghz * 1e9 / fout if fout else float("inf")
     # counted ratio: input rising edges per output period over whole output periods
     n_win = int(np.sum((ein >= eout[0]) & (ein < eout[-1]))) if len(eout) >= 2 else 0
@@ -85,7 +91,7 @@ def measure(d: Path, f_ghz: float, vdd: float, vr: float) -> dict:
     ok = ratio_c == 4 and abs(ratio_f - 4) < 0.04 and swing >= 0.8 * vdd and len(eout) >= 4
     # input edge at the divider: 10-90 % rise time of ph
     return dict(f=f_ghz, n_in=len(ein), n_out=len(eout), ratio=ratio_c, ratio_f=ratio_f, swing=swing,
-                idd=i_avg, ok=bool(ok), ph_min=float(ph[m].min()), ph_max=float(ph[m].max()))
+                idd=i_avg, idd_in=i_in, ok=bool(ok), ph_min=float(ph[m].min()), ph_max=float(ph[m].max()))
 
 
 def jobs_for(corner_names, dut, freqs, tag=""):
@@ -100,7 +106,7 @@ def jobs_for(corner_names, dut, freqs, tag=""):
 
 
 def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.csv",
-        freqs=None, tag="", n=None):
+        freqs=None, tag="", n=None, source="schematic"):
     dut = dut or BUILD / "netlist" / "div4.spice"
     names = C.names(corner_sel)
     cs = C.load()
@@ -125,13 +131,13 @@ def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.cs
             fmax = f
         bad = [f for f in F_RATIO if f in r and not r[f]["ok"]]
         fin = [x for x in rr if np.isfinite(x)]
-        rows.append(("DIV_RATIO", cn, "schematic",
+        rows.append(("DIV_RATIO", cn, source,
                      f"FAILED: no/partial output at {bad} GHz" if bad and len(fin) < len(rr)
                      else f"{worst:.5g}"))
-        rows.append(("DIV_FMAX", cn, "schematic",
+        rows.append(("DIV_FMAX", cn, source,
                      f"{fmax:.4g}" if fmax is not None else "FAILED: fails at 2.0 GHz"))
         if F_IDD in r:
-            rows.append(("DIV_IDD", cn, "schematic", f"{r[F_IDD]['idd']*1e3:.5g}"))
+            rows.append(("DIV_IDD", cn, source, f"{r[F_IDD]['idd']*1e3:.5g}"))
         detail[cn] = dict(temp=cs[cn].temp_c, vdd=cs[cn].vdd, vr=RAIL[cn], fmax=fmax,
                           points={str(f): v for f, v in r.items()})
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -156,8 +162,9 @@ def main(argv=None):
     ap.add_argument("--corners", default="ci")
     ap.add_argument("--dut", type=Path)
     ap.add_argument("--out", type=Path, default=RESULTS / "div4.csv")
+    ap.add_argument("--source", default="schematic", help="source column of the rows (pex for an extracted netlist)")
     a = ap.parse_args(argv)
-    run(a.corners, a.dut, a.out)
+    run(a.corners, a.dut, a.out, tag="" if a.source == "schematic" else f"_{a.source}", source=a.source)
     return 0
 
 

@@ -4,6 +4,7 @@
     python -m ringvco.pex sim [vco_core] [--corners ci]   # core benches on the extracted netlist
                                                   #   -> build/results/pex.csv (source pex)
     python -m ringvco.pex sim buf50 [--corners ci]  # 50-ohm buffer bench -> build/results/buf50_pex.csv
+    python -m ringvco.pex sim div4 [--corners ci]   # divide-by-4 bench -> build/results/div4_pex.csv
 
 Extraction (Magic, kit magicrc): the cell is flattened (hierarchical extresist leaves device
 terminals floating), then `extract do resistance; extract all; ext2sim; extresist all;
@@ -240,6 +241,10 @@ def schematic_netlist(cell: str) -> Path:
     if not p.is_file():
         if cell == "buf50":
             from .buf50 import build_netlist
+        elif cell == "div4":
+            from .div4 import build_netlist
+        elif cell == "amux":
+            from .amux import build_netlist
         else:
             from .cells import build_netlist
         build_netlist()
@@ -258,6 +263,11 @@ def sim(corner_sel="ci", form="short", cell="vco_core"):
                             "--out", str(RESULTS / "buf50_pex.csv"), "--source", "pex"])
         if rc:
             raise PexError(f"buf50 bench on the extracted netlist failed (rc={rc})")
+        return
+    if cell == "div4":
+        from . import divbench
+        (RESULTS / "div4_pex.csv").unlink(missing_ok=True)
+        divbench.run(corner_sel, dut, RESULTS / "div4_pex.csv", tag="_pex", source="pex")
         return
     if cell != "vco_core":
         raise PexError(f"no bench on the extracted netlist of {cell} yet")

@@ -64,3 +64,17 @@ def test_ngspice_singular_matrix_only_when_unresolved():
     assert fatal_errors("Warning: singular matrix:  check node x\n") != []
     assert fatal_errors(ok + "Warning: singular matrix:  check node y\n") != []
     assert fatal_errors(ok + "Error: timestep too small\n") != []
+
+
+def test_div4_extraction():
+    """div4 (with its two tspc_div2, flattened): the schematic's ports and device count
+    (12 own + 2 x 9 flip-flop MOS + the coupling cap), one copy of each capacitance.  Uses
+    the layout test_layout_periphery built (built here if missing); about 1 s."""
+    out = pex.extract("div4")
+    text = out.read_text()
+    sch = pex.schematic_netlist("div4").read_text()
+    assert pex._ports(text, "div4") == pex._ports(sch, "div4")
+    devs = [l.split() for l in text.splitlines() if l[:1] in ("X", "x")]
+    assert sum("cap_cmim" in d for d in devs) == 1
+    assert sum(d[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for d in devs if len(d) > 5) == 30
+    assert pex.duplicate_caps(text) == []

@@ -110,4 +110,60 @@ output swinging only 0.3-0.93 V, and the clock stops toggling.
 - Only the CI corners were run (not sf/fs). The flip-flops are dynamic: below about 1 GHz, or
   with the ring stopped, qb floats. That region is not characterised.
 - Layout: `div4` with two `tspc_div2`, 36.9 x 31.5 um with its guard ring, kit DRC/LVS clean
-  (docs/layout.md, "div4"). Not extracted: no `pex` rows for the DIV rows yet.
+  (docs/layout.md, "div4"). **Extracted, it does not divide at any CI corner** (next section).
+
+## Post-layout (extracted layout, `make div-pex`)
+
+`make div-pex` extracts `build/layout/div4.mag` through `ringvco/pex.py`, the same path as
+buf50 and the core: flattened (both `tspc_div2` instances), Magic RC with every coupling
+and ground capacitance and every wire/contact resistance, extresist's duplicate distributed
+capacitances dropped, ports checked against the schematic.  The netlist holds 30 MOS, the
+`cap_cmim` (4.5 x 4.5 um, as drawn) and 307 R / 115 C (0.123 pF in all).  The same bench
+(`ringvco/divbench.py`, 66 runs) then runs on it with source `pex` ->
+`build/results/div4_pex.csv`, held by `make check` (`DIV_PEX_CHECK`).  Run time 4 min on 2
+cores (the schematic bench took 3 min 8 s in the same session, on a shared machine).
+
+Result: **every DIV row FAILs with source pex (0 passed, 9 failed)**.  The extracted divider
+gives 0-2 output edges in 48 input periods at every frequency from 2.0 to 6.0 GHz, at all
+three corners.  No spec limit was changed.
+
+| corner (T, VDD, phase high) | DIV_FMAX schematic | DIV_FMAX extracted | DIV_RATIO schematic / extracted | DIV_IDD @2.44 GHz schematic (row) | supply current @2.44 GHz, whole input periods: schematic / extracted |
+|---|---|---|---|---|---|
+| tt (27 C, 1.20 V, 0.83 V) | 4.0 GHz PASS | none: fails at 2.0 GHz | 4 / no output | 0.0981 mA | 98.3 uA / 47.6 uA |
+| ss (125 C, 1.08 V, 0.89 V) | 3.0 GHz PASS | none: fails at 2.0 GHz | 4 / no output | 0.0849 mA | 75.0 uA / 31.3 uA |
+| ff (-40 C, 1.32 V, 0.77 V) | 5.0 GHz PASS | none: fails at 2.0 GHz | 4 / no output | 0.1157 mA | 116.0 uA / 80.9 uA |
+
+The DIV_IDD row averages over whole *output* periods, so it is `nan` (and FAILs) on the
+extracted divider, which has no output periods.  The last column averages over whole input
+periods instead (a diagnostic, no row): the extracted divider draws less because its
+flip-flops stop toggling.  (At ss the two schematic definitions differ by 12 %, 75.0 vs
+84.9 uA; not investigated.)
+
+Where it fails (tt, 2.44 GHz, node swings over the measured window):
+
+| node | schematic | extracted |
+|---|---|---|
+| bo (input buffer output) | 0.21-1.23 V | 0.90-1.25 V |
+| g (self-biased inverter input) | -0.01-0.88 V | 0.43-0.76 V |
+| so | 0.07-1.16 V, 48 crossings | 0.27-1.05 V, 18 crossings |
+| clk | 48 rising crossings | 3 |
+
+The front end loses its swing.  The PHASE_LOAD-sized buffer (n 0.5, p 1.0 um) drives the
+coupling cap, and its output low is a ratioed level (its PMOS is not off at a 0.83 V input)
+that now has to move much more capacitance.  Extracted capacitance per node (sum of every
+C touching the node, Magic): bo 13.0 fF, g 12.4 fF (4.3 fF to vss, 2.3 fF to in, 2.3 fF to
+clk2, 1.5 fF to bo), in 10.2 fF, clk 20.0 fF, q1 20.2 fF, clk2 20.0 fF, q2 18.9 fF, out 9.5 fF
+(bench load of 10 fF comes on top).  Most of it is the routing: the parent-routed nets bo,
+g, clk, q1, clk2, q2 are metal3 tracks run the full cell width, the flip-flop nets go on
+through metal4 drops to a metal5 bus, and the cap's top plate is bridged in TopMetal2.
+Two one-off checks at tt, 27 C, 1.20 V, 2.44 GHz (the bench deck, the extracted netlist
+with capacitor lines removed; not in the repo): with **every** extracted C removed (the
+resistors kept) the extracted divider divides (12 output edges in the window, bo
+0.23-1.23 V, as the schematic); with only the C on bo removed it still fails (bo 0.67-1.26 V,
+g 0.35-0.80 V).  So the wiring capacitance on bo **and** g together (the coupling cap
+divides the swing by Cc / (Cc + C_g)) is the cause, not a connectivity error.
+
+Not done: a layout or sizing change.  Candidates: route bo and g as short local wires
+next to the cap (not full-width tracks), keep `in` away from g, put the cap next to the
+input buffer, and/or a stronger first buffer (which loads the phase more, see above).  The
+ss fmax margin of the schematic (0.02 GHz) already said the front end has no reserve.
