@@ -12,7 +12,7 @@ TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
         layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex
 MC_RUNS ?= 500
-LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -88,7 +88,7 @@ check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-p
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
 
-layout: $(STAMP) setup-check ## Magic layout of the core cells, buf50 and div4 -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png
+layout: $(STAMP) setup-check ## Magic layout of the core cells, buf50, div4 and amux -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png
 	$(PY) -m ringvco.layout
 
 drc: layout     ## KLayout DRC (kit deck, no density) of each layout cell + Magic DRC; fails on any violation
@@ -144,8 +144,8 @@ DIV_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks div4 --corners ci -
 pex-check: pex  ## hold the extracted core's bench rows against the table -> reports/spec_check_pex.md
 	$(PEX_CHECK)
 
-guard-check: layout ## vco_core, buf50, div4: closed p+ guard ring (contacts, metal1) around the block, tied to vss
-	$(PY) -m ringvco.verify guard vco_core buf50 div4
+guard-check: layout ## vco_core, buf50, div4, amux: closed p+ guard ring (contacts, metal1) around the block, tied to vss
+	$(PY) -m ringvco.verify guard vco_core buf50 div4 amux
 
 area-check: layout ## hold the measured core area (CORE_AREA) against the table; reports/spec_check_layout.md
 	$(PY) -m ringvco.check --source layout --ids CORE_AREA --results build/results/layout.csv --report reports/spec_check_layout.md

@@ -247,9 +247,12 @@ def draw_cell(name, geo, rgeo, mutate=None):
                            if C[3] - C[1] < 0.5])
     vss = (g(n_bot - 1.0), g(n_bot - 0.4))
 
+    placed = {}            # instance name -> (x, y) of its placement (tests plant faults by it)
+
     def n_dev(it, x, padx, y):
         G = geo[it.dev]
         c.place(it.dev, it.name, x, y)
+        placed[it.name] = (x, y)
         for col, net in zip(G.cols, it.cols):
             X1, Y1, X2, Y2 = col[0] + x, col[1] + y, col[2] + x, col[3] + y
             if net == "vss":
@@ -415,6 +418,7 @@ def draw_cell(name, geo, rgeo, mutate=None):
             G = geo[it.dev]
             y = py[it.name]
             c.place(it.dev, it.name, x, y)
+            placed[it.name] = (x, y)
             for col, net in zip(G.cols, it.cols):
                 X1, Y1, X2, Y2 = col[0] + x, col[1] + y, col[2] + x, col[3] + y
                 if net == prail:
@@ -550,7 +554,7 @@ def draw_cell(name, geo, rgeo, mutate=None):
     bottom = (rrow[-1][3] - RPITCH - 0.5) if rrow else vss[0]
     top = (trail[1] + 0.35) if trail else (y_top_tr + 0.5)
     c.geom = dict(track=track, spans=spans, m4=m4, vss=vss, vdd=vdd, right=right,
-                  bottom=g(bottom), top=g(top), ports=ports)
+                  bottom=g(bottom), top=g(top), ports=ports, placed=placed)
     return c
 
 

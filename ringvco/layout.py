@@ -608,6 +608,14 @@ for _n in ("buf50", "tspc_div2", "div4"):
     CELLS[_n] = (lambda n=_n: _periphery(n))
 
 
+def build_amux() -> dict:
+    from .amuxlayout import build_amux as ba
+    return ba()
+
+
+CELLS["amux"] = build_amux
+
+
 def png(cell: str, out: Path, width_px: int = 1600) -> Path:
     """Picture of build/layout/<cell>.gds with the kit's layer properties (klayout -zz)."""
     lyp = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"

@@ -235,6 +235,9 @@ def _stage_netlist(cell: str) -> Path:
     elif cell in ("div4", "tspc_div2"):
         from .div4 import write_all as write_div
         write_div()
+    elif cell == "amux":
+        from .amux import amux
+        amux().write()
     else:
         from .cells import write_all
         write_all()

@@ -34,10 +34,11 @@ the core revision). The CORE_AREA limit is 3000 um2, so the core is **2.5x over 
 make layout   # build/layout/<cell>.{tcl,mag,gds} + docs/layout_<cell>.png; CORE_AREA -> build/results/layout.csv  (~50 s, all cells)
 make drc      # kit run_drc.py --no_density, per cell, plus Magic drc(full); exit 1 on any violation  (~2 min, all cells)
 make lvs      # kit run_lvs.py --run_mode=deep vs xschem LVS netlist + finger-count check; exit 1 on mismatch  (~70 s)
-make guard-check   # vco_core, buf50, div4: closed p+ guard ring, contacted, metal1, tied to vss  (~3 s each after layout)
+make guard-check   # vco_core, buf50, div4, amux: closed p+ guard ring, contacted, metal1, tied to vss  (~3 s each after layout)
 make buf-pex       # buf50: Magic RC extraction + bench at tt/ss/ff -> build/results/buf50_pex.csv (~40 s)
 .venv/bin/python -m pytest -q tests/test_layout_periphery.py   # buf50/div4 DRC, LVS, guard, planted faults
-make drc LAYOUT_CELLS=vtoi       # one cell only (default: stage ring vref trimdac vtoi repbias vco_core buf50 div4)
+.venv/bin/python -m pytest -q tests/test_layout_amux.py        # amux DRC, LVS, guard, planted fault
+make drc LAYOUT_CELLS=vtoi       # one cell only (default: stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux)
 .venv/bin/python -m ringvco.layout vtoi --no-png                 # one layout, no picture
 .venv/bin/python -m pytest -q tests/test_layout.py
 ```
@@ -361,7 +362,35 @@ guard ring OK for both blocks, and the buffer's wiring capacity against 5 mA.
 - div4 is not dense (1162 um2). It packs the device rows, bus, flip-flops and the cap as
   the core does. A second pass could put the cap above the flip-flops.
 - Neither block has dummies. The output stage's outer fingers see no neighbour.
-- RC extraction: buf50 only (docs/buf50.md, "Extracted layout"). div4 is not extracted.
+- RC extraction: buf50 (docs/buf50.md, "Extracted layout") and div4 (docs/div4.md,
+  "Post-layout": it stops dividing at every CI corner, from its routing capacitance).
+
+### amux (`ringvco/amuxlayout.py`, `build_amux`)
+
+The analog test mux, 33 devices as `ringvco.amux` names them, drawn by the bias-cell
+generator (`alayout.draw_cell`): NMOS row over the vss rail, a metal3 channel with one
+track per net, PMOS row under the vdd rail in one n-well.  Left to right in both rows:
+s0/s1 inverters, the three NAND2 (series NMOS pair) with their enable inverters, the NOR2
+(series PMOS pair) of the off line, then the three transmission gates (MNTk under MPTk) and
+the shunt MSH.  Port tracks (s0, s1, in1-3, aout) run the cell width with the pin at the left
+end.  Closed p+ guard ring (`alayout.guard_ring`, 1.2 um from the contents), tied to vss by
+the rail carried on to it in metal1.  `LAYOUT_CELLS` and `make guard-check` include it.
+
+| cell | bounding box (guard ring included) | area | kit DRC | Magic DRC | kit LVS + fingers | guard check |
+|---|---|---|---|---|---|---|
+| amux | 40.9 x 21.9 um | 894 um2 | 0, ~49 s | 0 | match, ~36 s | OK |
+
+![amux](layout_amux.png)
+
+Tests (`tests/test_layout_amux.py`, 4 tests, 70 s on 2 cores, `taskset -c 6,7`, shared
+machine): kit DRC and Magic DRC clean, LVS + fingers clean (the netlist line of MNT2 checked
+for W/L), guard ring OK, and a planted fault made at test time from the generated GDS:
+the channel-2 transmission gate's NMOS MNT2 gets its own copy of its kit cell with Activ
+0.1 um longer (W 1.0 -> 1.1 um): LVS MISMATCH.
+
+Limits: the channel is tall (one track per net, 20 tracks) and the analog inputs run next
+to the decoder tracks; those are static during a reading (the select bits are DC), so that
+coupling only matters while switching.  No dummies beside the transmission gates.
 
 ## Checks and what they prove
 
