@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex mux-pex
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
@@ -77,13 +77,13 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (t
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex div-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer and divider); reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex div-pex mux-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	rc=0; $(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4,amux \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
 	            build/results/layout.csv build/results/treg.csv build/results/buf50.csv build/results/div4.csv \
 	            build/results/amux.csv || rc=1; \
-	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; $(DIV_PEX_CHECK) || rc=1; exit $$rc
+	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; $(DIV_PEX_CHECK) || rc=1; $(MUX_PEX_CHECK) || rc=1; exit $$rc
 
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
@@ -140,6 +140,8 @@ BUF_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks buf50 --results bui
 	  --report build/results/spec_check_buf50_pex.md
 DIV_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks div4 --corners ci --results build/results/div4_pex.csv \
 	  --report build/results/spec_check_div4_pex.md
+MUX_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks amux --corners ci --results build/results/amux_pex.csv \
+	  --report build/results/spec_check_amux_pex.md
 
 pex-check: pex  ## hold the extracted core's bench rows against the table -> reports/spec_check_pex.md
 	$(PEX_CHECK)
@@ -168,6 +170,10 @@ build/bench_detail.json: # the core's centring point (make sim), only when missi
 mux-sim: $(STAMP) setup-check build/bench_detail.json ## analog test mux: schematic + bench with the core at its centring point, CI corners -> build/results/amux.csv, checked
 	$(PY) -m ringvco.muxbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks amux --results build/results/amux.csv --report build/results/spec_check_amux.md
+
+mux-pex: layout build/bench_detail.json ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) at CI corners -> build/results/amux_pex.csv (source pex), checked
+	$(PY) -m ringvco.pex sim amux --corners ci
+	$(MUX_PEX_CHECK)
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build

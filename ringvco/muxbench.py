@@ -1,7 +1,7 @@
 """Analog test mux bench (ngspice): node read-back at the pad, ring frequency shift, Ron,
 off-leakage and settling.
 
-    python -m ringvco.muxbench [--corners ci|full|tt,ss] [--dut FILE] [--core FILE] [--out FILE]
+    python -m ringvco.muxbench [--corners ci|full|tt,ss] [--dut FILE] [--core FILE] [--out FILE] [--source pex]
 
 Device under test: the xschem netlist of `amux` (ringvco.amux), driven by the REAL core
 netlist `vco_core` (ringvco.cells) at its centring point (centring code and Vtune for
@@ -274,15 +274,15 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
     return res
 
 
-def write_rows(res: dict, path: Path):
+def write_rows(res: dict, path: Path, source: str = "schematic"):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["id", "corner", "source", "value"])
         for c, r in res.items():
-            w.writerow(["MUX_SEL", c, "schematic", str(r["mux_sel"])])
+            w.writerow(["MUX_SEL", c, source, str(r["mux_sel"])])
             if "mux_fshift" in r:
-                w.writerow(["MUX_FSHIFT", c, "schematic", f"{r['mux_fshift']:.5g}"])
+                w.writerow(["MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"])
 
 
 def report(res: dict) -> str:
@@ -314,6 +314,7 @@ def main(argv=None):
     ap.add_argument("--dut", default=None)
     ap.add_argument("--core", default=None)
     ap.add_argument("--out", default=str(RESULTS / "amux.csv"))
+    ap.add_argument("--source", default="schematic", help="source column of the rows (pex for an extracted netlist)")
     a = ap.parse_args(argv)
     from .amux import build_netlist
     dut = Path(a.dut) if a.dut else build_netlist()
@@ -324,13 +325,15 @@ def main(argv=None):
         core = core_netlist()
     t0 = time.time()
     try:
-        res = run(C.names(a.corners), dut, core)
+        res = run(C.names(a.corners), dut, core,
+                  tag="mux" if a.source == "schematic" else f"mux_{a.source}")
     except (MuxBenchError, SimError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 1
     print(report(res))
-    write_rows(res, Path(a.out))
-    (BUILD / "amux_detail.json").write_text(json.dumps(res, indent=1))
+    write_rows(res, Path(a.out), a.source)
+    detail = "amux_detail.json" if a.source == "schematic" else f"amux_{a.source}_detail.json"
+    (BUILD / detail).write_text(json.dumps(res, indent=1))
     print(f"wrote {a.out} ({time.time()-t0:.1f} s)", file=sys.stderr)
     return 0
 

@@ -5,6 +5,7 @@
                                                   #   -> build/results/pex.csv (source pex)
     python -m ringvco.pex sim buf50 [--corners ci]  # 50-ohm buffer bench -> build/results/buf50_pex.csv
     python -m ringvco.pex sim div4 [--corners ci]   # divide-by-4 bench -> build/results/div4_pex.csv
+    python -m ringvco.pex sim amux [--corners ci]   # test mux bench (with the core) -> build/results/amux_pex.csv
 
 Extraction (Magic, kit magicrc): the cell is flattened (hierarchical extresist leaves device
 terminals floating), then `extract do resistance; extract all; ext2sim; extresist all;
@@ -263,6 +264,15 @@ def sim(corner_sel="ci", form="short", cell="vco_core"):
                             "--out", str(RESULTS / "buf50_pex.csv"), "--source", "pex"])
         if rc:
             raise PexError(f"buf50 bench on the extracted netlist failed (rc={rc})")
+        return
+    if cell == "amux":
+        from . import muxbench
+        if not (BUILD / "bench_detail.json").is_file():
+            raise PexError("build/bench_detail.json missing (make sim): the mux bench needs the core's centring point")
+        rc = muxbench.main(["--corners", corner_sel, "--dut", str(dut),
+                            "--out", str(RESULTS / "amux_pex.csv"), "--source", "pex"])
+        if rc:
+            raise PexError(f"amux bench on the extracted netlist failed (rc={rc})")
         return
     if cell == "div4":
         from . import divbench

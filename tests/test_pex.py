@@ -78,3 +78,16 @@ def test_div4_extraction():
     assert sum("cap_cmim" in d for d in devs) == 1
     assert sum(d[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for d in devs if len(d) > 5) == 30
     assert pex.duplicate_caps(text) == []
+
+
+def test_amux_extraction():
+    """amux (flattened): the schematic's ports in the schematic's order (the mux bench
+    instances it positionally), its 33 MOS, one copy of each capacitance.  Uses the layout
+    test_layout_amux built (built here if missing); about 1 s."""
+    out = pex.extract("amux")
+    text = out.read_text()
+    sch = pex.schematic_netlist("amux").read_text()
+    assert pex._ports(text, "amux") == pex._ports(sch, "amux")
+    devs = [l.split() for l in text.splitlines() if l[:1] in ("X", "x")]
+    assert sum(d[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for d in devs if len(d) > 5) == 33
+    assert pex.duplicate_caps(text) == []

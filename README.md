@@ -28,12 +28,12 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
-| `ringvco/amux.py`, `ringvco/muxbench.py`, `docs/amux.md` | analog test mux (Vtune, trim DAC output vbp, ring rail vr to the analog pad; decoded from `mux_sel`): schematic from `design.MUX`, bench with the real core and the kit pad netlist, `make mux-sim`, `tests/test_amux.py` |
+| `ringvco/amux.py`, `ringvco/muxbench.py`, `ringvco/amuxlayout.py`, `docs/amux.md` | analog test mux (Vtune, trim DAC output vbp, ring rail vr to the analog pad; decoded from `mux_sel`): schematic from `design.MUX`, bench with the real core and the kit pad netlist, `make mux-sim`, `tests/test_amux.py` |
 | `ringvco/buf50.py`, `ringvco/bufbench.py`, `docs/buf50.md` | 50-ohm output buffer (source-terminated CMOS driver): schematic from `design.BUF`, bench with the kit pad netlist, `make buf-sim`, `tests/test_buf50.py` |
 | `reports/spec_check.md` | the checker's last report (committed) |
 | `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
-| `ringvco/playout.py` | layouts of `buf50` and `div4` (with `tspc_div2`), same flow; `tests/test_layout_periphery.py`; see `docs/layout.md` ("Periphery") |
-| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50` and `div4`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`; `tests/test_pex.py` |
+| `ringvco/playout.py`, `ringvco/amuxlayout.py` | layouts of `buf50`, `div4` (with `tspc_div2`) and `amux`, same flow; `tests/test_layout_periphery.py`, `tests/test_layout_amux.py`; see `docs/layout.md` ("Periphery") |
+| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4` and `amux`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex`; `tests/test_pex.py` |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
@@ -97,7 +97,7 @@ Every package the brief names was available; none was substituted.
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
 | DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff; the wiring on the front end's nodes (bo 13 fF, g 12 fF) takes the swing | docs/div4.md |
-| MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); no layout yet | docs/amux.md |
+| MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); layout DRC/LVS clean; PASS extracted layout (pex, `make mux-pex`): 3/3 nodes, worst shift 0.009/0.143/0.009 MHz | docs/amux.md, docs/layout.md |
 
 ## Known limitations (plainly)
 

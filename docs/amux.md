@@ -257,9 +257,46 @@ Ron/settling runs, to stay within the CI budget.  `pytest tests/test_amux.py` to
 That is 7 runs of 60 ns of the core, about 4 run-lengths on 2 cores.  It was not timed on
 an idle 2-core CI machine, and it may exceed the 3-minute aim there.
 
+## Layout and extracted mux (`make mux-pex`)
+
+Layout: `ringvco/amuxlayout.py`, 40.9 x 21.9 um with its guard ring, kit DRC (no density)
+and Magic DRC clean, kit LVS clean with W/L/ng, guard ring tied to vss (docs/layout.md,
+"amux"; picture `docs/layout_amux.png`; tests `tests/test_layout_amux.py`).
+
+`make mux-pex` extracts it through `ringvco/pex.py` (flattened Magic RC as for buf50/div4:
+33 MOS, 302 R, 154 C, 0.158 pF in all, ports in the schematic's order) and runs the same
+bench (`ringvco/muxbench.py --dut build/pex/amux_rc.spice --source pex`, the real core at
+its centring point, kit pad) -> `build/results/amux_pex.csv`, held by `make check`
+(`MUX_PEX_CHECK`).  Run time 17 min (bench 1007 s) on 2 cores of the shared machine; the
+schematic bench, rerun in the same session, took 754 s and reproduced the table above.
+Extracted capacitance on the mux's nets (sum of every C on the net, Magic): in1 15.1 fF,
+in2 (vbp) 16.1 fF, in3 (vr) 16.1 fF, aout 26.6 fF; the decoder nets 7-21 fF.  They are small against the pad (0.85 pF) and the nodes' own
+capacitance (vbp ~1.2 pF of ring-source gates).
+
+Both rows PASS on the extracted layout at every CI corner (`build/results/spec_check_amux_pex.md`: 6 passed):
+
+| corner (T, VDD) | MUX_SEL schematic / extracted | worst read error schematic / extracted | MUX_FSHIFT schematic / extracted (limit 1 MHz) | Ron at vbp schematic / extracted | settle into pad, vbp, schematic / extracted |
+|---|---|---|---|---|---|
+| tt (27 C, 1.20 V) | 3 / 3 | -0.0003 % / -0.0002 % | 0.018 / 0.009 MHz (vbp) | 5.01 / 5.01 kohm | 18.4 / 19.3 ns |
+| ss (125 C, 1.08 V) | 3 / 3 | +0.0031 % / +0.0036 % | 0.127 / 0.143 MHz (vbp) | 8.69 / 8.69 kohm | 32.4 / 33.9 ns |
+| ff (-40 C, 1.32 V) | 3 / 3 | 0.0000 % / 0.0000 % | 0.0035 (vr) / 0.0090 (vbp) MHz | 2.87 / 2.87 kohm | 10.6 / 11.1 ns |
+
+Per-node shifts (extracted; schematic in brackets), MHz: tt vtune -0.0048 (-0.0049), vbp
++0.0093 (+0.0176), vr -0.0062 (-0.0036); ss -0.0448 (-0.0457), -0.1431 (-0.1272), -0.0399
+(-0.0384); ff -0.0007 (-0.0008), +0.0090 (+0.0015), +0.0023 (+0.0035).  The differences
+(at most 0.016 MHz, ss vbp) are inside the stated resolution of the shift (+-0.01 MHz at
+tt/ff, +-0.06 MHz at ss), so the layout changes no figure that this bench can resolve.
+The extracted mux settles 0.4-1.4 ns slower into the pad (its wiring capacitance on aout
+and the inputs); Ron is unchanged within 0.01 kohm.  The currents the nodes supply change by
+a few hundred pA at most (e.g. ss vbp on: -2.50 nA extracted, -2.20 nA schematic; tt vr on:
+-188 pA, +43 pA), probably because the extracted junction areas of the transmission gates' drains and
+sources differ from the pre-layout estimate, and at these levels leakage sets the currents.
+
 ## Not done / limits
 
-- No layout, LVS or PEX of the mux.  The `pex` source of both rows stays unmeasured.
+- The mux is laid out and extracted as a cell; its wiring to the core's nodes and to the
+  pad in the tile is not drawn yet (no tile), so that wire's capacitance and leakage are not
+  in the extracted figures.
 - Only the CI corners (tt, ss, ff) were run.
 - The switching transient with the real core (charge sharing with the pad, above) is hand
   analysis only.
