@@ -378,11 +378,11 @@ the rail carried on to it in metal1.  `LAYOUT_CELLS` and `make guard-check` incl
 
 | cell | bounding box (guard ring included) | area | kit DRC | Magic DRC | kit LVS + fingers | guard check |
 |---|---|---|---|---|---|---|
-| amux | 40.9 x 21.9 um | 894 um2 | 0, ~49 s | 0 | match, ~36 s | OK |
+| amux | 40.9 x 21.9 um | 894 um2 | 0, 21 s (49 s with a bench running beside it) | 0 | match, 11 s (36 s) | OK |
 
 ![amux](layout_amux.png)
 
-Tests (`tests/test_layout_amux.py`, 4 tests, 70 s on 2 cores, `taskset -c 6,7`, shared
+Tests (`tests/test_layout_amux.py`, 4 tests, 49 s on 2 cores, `taskset -c 6,7`, shared
 machine): kit DRC and Magic DRC clean, LVS + fingers clean (the netlist line of MNT2 checked
 for W/L), guard ring OK, and a planted fault made at test time from the generated GDS:
 the channel-2 transmission gate's NMOS MNT2 gets its own copy of its kit cell with Activ
