@@ -10,9 +10,9 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex mux-pex
 MC_RUNS ?= 500
-LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -77,18 +77,18 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (t
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core and buffer); reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex div-pex mux-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	rc=0; $(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4,amux \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
 	            build/results/layout.csv build/results/treg.csv build/results/buf50.csv build/results/div4.csv \
 	            build/results/amux.csv || rc=1; \
-	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; exit $$rc
+	$(PEX_CHECK) || rc=1; $(BUF_PEX_CHECK) || rc=1; $(DIV_PEX_CHECK) || rc=1; $(MUX_PEX_CHECK) || rc=1; exit $$rc
 
 test: spec sim mc-ci reg-pnr ## the CI check: benches (short, CI corners), trim-register macro, then pytest; "N passed, N failed"
 	$(PY) -m pytest -q -rA tests --durations=10
 
-layout: $(STAMP) setup-check ## Magic layout of the core cells, buf50 and div4 -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png
+layout: $(STAMP) setup-check ## Magic layout of the core cells, buf50, div4 and amux -> build/layout/<cell>.{mag,gds}, docs/layout_<cell>.png
 	$(PY) -m ringvco.layout
 
 drc: layout     ## KLayout DRC (kit deck, no density) of each layout cell + Magic DRC; fails on any violation
@@ -138,12 +138,16 @@ PEX_CHECK = $(PY) -m ringvco.check --source pex --ids bench --corners ci --resul
 	  --report reports/spec_check_pex.md
 BUF_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks buf50 --results build/results/buf50_pex.csv \
 	  --report build/results/spec_check_buf50_pex.md
+DIV_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks div4 --corners ci --results build/results/div4_pex.csv \
+	  --report build/results/spec_check_div4_pex.md
+MUX_PEX_CHECK = $(PY) -m ringvco.check --source pex --blocks amux --corners ci --results build/results/amux_pex.csv \
+	  --report build/results/spec_check_amux_pex.md
 
 pex-check: pex  ## hold the extracted core's bench rows against the table -> reports/spec_check_pex.md
 	$(PEX_CHECK)
 
-guard-check: layout ## vco_core, buf50, div4: closed p+ guard ring (contacts, metal1) around the block, tied to vss
-	$(PY) -m ringvco.verify guard vco_core buf50 div4
+guard-check: layout ## vco_core, buf50, div4, amux: closed p+ guard ring (contacts, metal1) around the block, tied to vss
+	$(PY) -m ringvco.verify guard vco_core buf50 div4 amux
 
 area-check: layout ## hold the measured core area (CORE_AREA) against the table; reports/spec_check_layout.md
 	$(PY) -m ringvco.check --source layout --ids CORE_AREA --results build/results/layout.csv --report reports/spec_check_layout.md
@@ -156,12 +160,20 @@ buf-pex: layout ## 50-ohm buffer: Magic RC extraction of the layout + bench at C
 	$(PY) -m ringvco.pex sim buf50 --corners ci
 	$(BUF_PEX_CHECK)
 
+div-pex: layout ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv (source pex), checked
+	$(PY) -m ringvco.pex sim div4 --corners ci
+	$(DIV_PEX_CHECK)
+
 build/bench_detail.json: # the core's centring point (make sim), only when missing
 	$(MAKE) sim
 
 mux-sim: $(STAMP) setup-check build/bench_detail.json ## analog test mux: schematic + bench with the core at its centring point, CI corners -> build/results/amux.csv, checked
 	$(PY) -m ringvco.muxbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks amux --results build/results/amux.csv --report build/results/spec_check_amux.md
+
+mux-pex: layout build/bench_detail.json ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) at CI corners -> build/results/amux_pex.csv (source pex), checked
+	$(PY) -m ringvco.pex sim amux --corners ci
+	$(MUX_PEX_CHECK)
 
 clean:          ## remove built files (build/, .venv stays)
 	rm -rf build
