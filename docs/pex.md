@@ -81,20 +81,23 @@ C line deleted, through `benches.deck_tune` at tt, code 7; it is not a make targ
 
 | row (limit) | tt schematic | tt pex | ss schematic | ss pex | ff schematic | ff pex |
 |---|---|---|---|---|---|---|
-| CORE_BAND (>= 1 code) | 2 | 0 | 1 | 0 | 3 | 0 |
-| CORE_OVERLAP (>= 30 %) | 57.4 | 55.1 | 52 | 48 | 61 | 59.8 |
-| CORE_FINE (>= 100 MHz) | 306 | 85.4 | 195 | 23.8 | 367 | 119 |
-| CORE_KVCO_RATIO (<= 2) | 1.18 | 1.46 | 1.15 | 1.17 | 1.11 | 1.33 |
-| CORE_IDD (<= 1.5 mA) | 0.741 | 1.26 | 0.774 | 1.03 | 0.714 | 1.41 |
-| CORE_PUSH (<= 1.5 GHz/V) | 0.451 | 0.9 | 1.44 | 1.95 | 0.793 | 0.524 |
+| CORE_BAND (>= 1 code) | 2 | 0 | 2 | 0 | 3 | 0 |
+| CORE_OVERLAP (>= 30 %) | 60.0 | 59.0 | 55.5 | 53.6 | 62.5 | 62.2 |
+| CORE_FINE (>= 100 MHz) | 323 | 94.8 | 211 | 26.6 | 382 | 128 |
+| CORE_KVCO_RATIO (<= 2) | 1.05 | 1.20 | 1.07 | 1.00 | 1.02 | 1.13 |
+| CORE_IDD (<= 1.5 mA) | 0.733 | 1.26 | 0.766 | 1.03 | 0.708 | 1.41 |
+| CORE_PUSH (<= 1.5 GHz/V) | 0.303 | 0.024 | 0.518 | 1.63 | 0.220 | 0.311 |
 | CORE_START_RAMP (<= 100 periods) | 77.5 | 56.9 | 65.5 | 38.7 | 66.3 | 56.4 |
 | CORE_START_EVEN (<= 100 periods) | 20.2 | 10.6 | 19.8 | 3.32 | 21.2 | 10.1 |
-| CORE_PHASE_NOM (<= 1.5 deg) | 0.00192 | 3.71 | 0.00158 | 3.66 | 0.000864 | 3.59 |
+| CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 3.71 | 0.0012 | 3.66 | 0.0048 | 3.59 |
 | f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 0.79 / 1.49 | 1.87 / 3.02 | 0.74 / 1.22 | 2.29 / 4.15 | 0.93 / 1.72 |
 
 Conditions: short form (Vtune 0.3 / 0.6 / 0.9 V, 5 ps step), tt = mos_tt/27 C/1.20 V,
 ss = mos_ss/res_wcs/125 C/1.08 V, ff = mos_ff/res_bcs/-40 C/1.32 V; start-up benches with the
-kit mismatch models, seed 1. Schematic figures from `make sim` on the same revision.
+kit mismatch models, seed 1. Schematic figures from `make sim` on the same revision. Both
+columns were rerun on 2026-12-16 with the settled pushing bench (supply steps held 50 ns,
+tuning steps 20 ns; docs/core_design.md, "Pushing"). The earlier 15 ns steps had given
+0.45 / 1.44 / 0.79 GHz/V (schematic) and 0.90 / 1.95 / 0.52 GHz/V (pex).
 `make pex-check`: 18 passed, 9 failed (`reports/spec_check_pex.md`): CORE_BAND at every corner,
 CORE_FINE at tt/ss, CORE_PUSH at ss, CORE_PHASE_NOM at every corner.
 
