@@ -34,9 +34,13 @@ M3W = 0.26            # metal3 track width
 PAD = 0.30            # metal1 pad side around a via1 on a gate bar
 TRACK_PITCH = 0.50    # stage channel: input pad row -> outn -> outp track pitch
 # Phase bus below the ring: every phase track is 40 um long and at the minimum metal3 space
-# its two neighbours each added 8.6 fF (Magic extraction, sidewall ~215 aF/um at 0.24 um):
-# half of the 31 fF that the layout put on each phase node (docs/layout.md, "Extracted").
+# each neighbour adds 8.6 fF (Magic extraction, sidewall ~215 aF/um at 0.24 um).  With phase
+# tracks as neighbours (p_i beside n_i) that was half of the 31 fF per node, weighted up to
+# 2x by the opposite swing, and unequal between the outer and inner tracks (3.7 deg phase
+# error after extraction).  Since 2026-12-16 vss shields separate every two tracks
+# (docs/pex.md, "Shielded phase bus").
 BUS_PITCH = 0.50
+SHIELD_EVERY_TRACK = True   # False only as a planted fault in tests/test_layout.py
 M1_AREA = 0.09        # metal1 minimum area (M1.d), um2
 WGRID = 0.01          # finger width grid of the kit generator (gate centred on 5 nm)
 
@@ -498,8 +502,8 @@ def ring_conn():
 def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
     """4 stages abutted (rails vss, vr, vdd, vbp run through).  Phase routing, identical for
     every phase node: one metal3 track of the full ring width in a bus below the stages
-    (tracks at one pitch, a vss shield track beyond each outer track, so every track has a
-    neighbour on both sides at the same spacing), and three metal4 drops (its source stage
+    (tracks at one pitch, a vss shield track between every two phase tracks and beyond the
+    outer ones, so every track has vss on both sides at the same spacing), and three metal4 drops (its source stage
     output and the two inputs it drives), each drop spanning from the lowest bus track to
     the top of the stage channel, with one via3 at the bus and one via3 at the stage pin.
     Hence per node: same track length, same drop count and lengths, same layers and vias."""
@@ -509,10 +513,18 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
         c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
     ring_w = 4 * W
     vss = sg["vss"]
-    # bus: shield, 8 phase tracks, shield (metal3, below the vss rail)
+    # bus (metal3, below the vss rail): a vss shield between every two phase tracks and
+    # beyond the outer ones, so every phase track has vss on both sides.  Phase tracks as
+    # neighbours loaded each node by the phase difference to its neighbours: p_i next to n_i
+    # counts twice (opposite swing), and the outer tracks, with one shield neighbour, saw
+    # less than the inner ones.  Shielded, every node sees the same load, and less of it.
     ytop = g(vss[0] - 0.55)
-    ys = [g(ytop - k * BUS_PITCH) for k in range(len(PHASES) + 2)]
-    shields, tracks = [ys[0], ys[-1]], dict(zip(PHASES, ys[1:-1]))
+    if SHIELD_EVERY_TRACK:
+        ys = [g(ytop - k * BUS_PITCH) for k in range(2 * len(PHASES) + 1)]
+        shields, tracks = ys[0::2], dict(zip(PHASES, ys[1::2]))
+    else:       # planted fault (tests): the pre-2026-12-16 bus, shields only at the ends
+        ys = [g(ytop - k * BUS_PITCH) for k in range(len(PHASES) + 2)]
+        shields, tracks = [ys[0], ys[-1]], dict(zip(PHASES, ys[1:-1]))
     x_l, x_r = 0.3, ring_w - 0.3
     for y in ys:
         c.rect("metal3", x_l, y - M3W / 2, x_r, y + M3W / 2)

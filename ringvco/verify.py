@@ -203,10 +203,21 @@ def klayout_script(script: str, **params) -> str:
 def phase_routing(gds: Path, cell: str = "ring") -> dict:
     """Measure each phase node's routing in the ring's top cell from the GDS (see
     layout/phase_routing.py): {net: {track_len, track_w, drops, vias_per_drop, gap_above,
-    gap_below}} in um, so equality is checked, not assumed."""
+    gap_below, phase_above, phase_below}} in um, so equality is checked, not assumed.
+    phase_above/below: the neighbouring track is another phase node (not a shield)."""
     import json
     out = klayout_script("phase_routing.py", gds=gds, cell=cell)
     return json.loads(out.strip().splitlines()[-1])
+
+
+def phase_routing_matched(pr: dict) -> bool:
+    """Every phase node: the same track, drops and gaps, and a shield (not another phase
+    node) on both sides of its track."""
+    sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
+            v["gap_above"], v["gap_below"]) for v in pr.values()}
+    shielded = all(v.get("phase_above") is False and v.get("phase_below") is False
+                   for v in pr.values())
+    return len(pr) == 8 and len(sig) == 1 and shielded
 
 
 def guard_check(gds: Path, cell: str = "vco_core", net: str = "vss") -> dict:
@@ -282,9 +293,7 @@ def main(argv=None) -> int:
                           "generator's 10 nm grid); the kit compare flags that W")
             if cell == "ring":
                 pr = phase_routing(gds)
-                sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
-                        v["gap_above"], v["gap_below"]) for v in pr.values()}
-                same = len(pr) == 8 and len(sig) == 1
+                same = phase_routing_matched(pr)
                 v = next(iter(pr.values())) if pr else {}
                 print(f"Phase routing ring: {'MATCHED' if same else 'NOT MATCHED'} over {len(pr)} nodes "
                       f"(track {v.get('track_len')} um x {v.get('track_w')} um, drops {v.get('drops')} um, "

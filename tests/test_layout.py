@@ -54,10 +54,19 @@ def test_ring_phase_routing_matched():
     r = layout.build_ring()
     pr = verify.phase_routing(r["gds"])
     assert sorted(pr) == sorted(layout.PHASES)
-    sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
-            v["gap_above"], v["gap_below"]) for v in pr.values()}
-    assert len(sig) == 1, pr
+    assert verify.phase_routing_matched(pr), pr
     assert all(len(v["drops"]) == 3 for v in pr.values())
+
+
+def test_phase_routing_check_catches_unshielded_bus(monkeypatch):
+    """Planted fault: the bus without shields between the phase tracks (p_i beside n_i, the
+    outer tracks with a shield on one side only) must fail the matched-routing check."""
+    monkeypatch.setattr(layout, "SHIELD_EVERY_TRACK", False)
+    r = layout.build_ring(name="ring_noshield")
+    pr = verify.phase_routing(r["gds"], cell="ring_noshield")
+    assert sorted(pr) == sorted(layout.PHASES)
+    assert not verify.phase_routing_matched(pr)
+    assert any(v["phase_above"] or v["phase_below"] for v in pr.values())
 
 
 def test_finger_count_check_catches_ng(stage):

@@ -152,3 +152,35 @@ pad and its 50-ohm load, and the layout's own capacitance is small beside them.
 - The divide-by-4 and the analog mux are not extracted (the mux has no layout).
 - Phase noise and Monte Carlo on the extracted core: not run (the core fails its band first).
 - Only the short form at tt/ss/ff; sf/fs and the full form not run after extraction.
+
+## Shielded phase bus (2026-12-16)
+
+**Cause of the 3.7 deg phase error: the bus's neighbour pattern.** The bus had its phase
+tracks in the order p1, n1, p2, n2, ... with a vss shield beyond each outer track. A track's
+Miller-weighted load from a neighbour is (1 - cos dphi) times its coupling: 2x for its own
+complement, 1.71x for the 135 deg neighbour, 1x for a shield. So the inner tracks carried
+3.71 neighbour units and the outer tracks (p1, n4) 3.0.
+
+Now a vss shield runs between every two phase tracks (`ringvco/layout.py`,
+SHIELD_EVERY_TRACK). Every node has vss on both sides. The same pitch is kept, so the bus is
+4 um taller: the core grows from 7101 to 7411 um2. The matched-routing check now also requires
+a shield on both sides of every track. `tests/test_layout.py` plants the old bus and the
+check fails.
+
+| C-only extraction, p1 | before | shielded |
+|---|---|---|
+| total [fF] | 30.8 | 32.3 |
+| to n1 [fF] | 11.45 | 3.97 (3.3 of it inside the stage) |
+| to vss [fF] | 10.2 | 18.3 |
+| effective, (1 - cos dphi) weighted [fF] | 42.8 | 36.6 |
+| spread of the 8 totals | 1.2 % | 1.2 % |
+
+One-off check on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, through
+`benches.op_point`; the full `make pex` rerun is below when done):
+
+- phase spacings 45.17, 45.04, 45.07, 45.01, 45.24, 44.53, 45.23, 44.70 deg;
+- spacing error 0.24 deg rms (3.71 deg before; limit 1.5);
+- f = 1.765 GHz, up 17 % from 1.51 GHz;
+- pushing 0.03 GHz/V.
+
+The band is still far away: 1.77 GHz at the top code against 2.40-2.48 GHz.
