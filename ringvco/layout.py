@@ -37,9 +37,10 @@ TRACK_PITCH = 0.50    # stage channel: input pad row -> outn -> outp track pitch
 # each neighbour adds 8.6 fF (Magic extraction, sidewall ~215 aF/um at 0.24 um).  With phase
 # tracks as neighbours (p_i beside n_i) that was half of the 31 fF per node, weighted up to
 # 2x by the opposite swing, and unequal between the outer and inner tracks (3.7 deg phase
-# error after extraction).  Since 2026-12-16 vss shields separate every two tracks
-# (docs/pex.md, "Shielded phase bus").
-BUS_PITCH = 0.50
+# error after extraction).  Since 2026-12-16 vss shields separate every two tracks, at a
+# 0.8 um pitch (0.54 um gaps): effective node C 42.8 -> 36.6 fF (shields, 0.5 um) -> 29.1 fF
+# (0.8 um), for +310 and +426 um2 of core (docs/pex.md, "Shielded phase bus").
+BUS_PITCH = 0.80
 SHIELD_EVERY_TRACK = True   # False only as a planted fault in tests/test_layout.py
 M1_AREA = 0.09        # metal1 minimum area (M1.d), um2
 WGRID = 0.01          # finger width grid of the kit generator (gate centred on 5 nm)

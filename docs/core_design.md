@@ -267,7 +267,7 @@ of this tile.
   set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
   not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
   fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
-- Core area FAILS: 7411 um2 against 3000 um2 (docs/layout.md; 7101 before the shielded phase bus).
+- Core area FAILS: 7838 um2 against 3000 um2 (docs/layout.md; 7101 before the shielded phase bus).
 - Margins at ss: pushing 0.52 GHz/V static (limit 1.5; the 1.44 GHz/V quoted before
   2026-12-16 was the bias loop's transient, see "Pushing"); two trim codes cover 2400-2480 MHz
   at ss in the 20 ns tuning bench (limit >= 1).

@@ -16,7 +16,7 @@ repbias (and so vco_core) the wider MREF fingers put two stubs of one net 0.24-0
 apart, each with its own via2 (V2.b); stubs of one net closer than a via2 pitch now share
 one via2 (their metal2 is bridged, as before).
 
-The core's bounding box, guard ring included, is **7411 um2 (88.8 x 83.5 um)** (2026-12-16, with the shielded phase bus; 7101 um2 before it, docs/pex.md "Shielded phase bus"; 7255 um2 before
+The core's bounding box, guard ring included, is **7838 um2 (88.8 x 88.3 um)** (2026-12-16, with the shielded phase bus; 7101 um2 before it, docs/pex.md "Shielded phase bus"; 7255 um2 before
 the core revision). The CORE_AREA limit is 3000 um2, so the core is **2.5x over it** (see "What does not work").
 
 ![stage](layout_stage.png)
@@ -219,7 +219,7 @@ Per cell, at the current sizes:
   - MC (3 fingers of 8.67/8.66/8.67 um, L=0.13) follows, then the OTA load pair MLA/MLB. The NMOS row holds
     MIA, the tail MTL (16 um, single finger), and MIB.
 
-### vco_core (88.8 x 83.5 um, 7411 um2 with the guard ring)
+### vco_core (88.8 x 88.3 um, 7838 um2 with the guard ring)
 
 - **Floorplan**: ring and vref sit above a metal5 bus; trimdac, vtoi and repbias sit
   below it.

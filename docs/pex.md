@@ -163,24 +163,31 @@ complement, 1.71x for the 135 deg neighbour, 1x for a shield. So the inner track
 
 Now a vss shield runs between every two phase tracks (`ringvco/layout.py`,
 SHIELD_EVERY_TRACK). Every node has vss on both sides. The same pitch is kept, so the bus is
-4 um taller: the core grows from 7101 to 7411 um2. The matched-routing check now also requires
+4 um taller at the 0.5 um pitch (7101 to 7411 um2); at the adopted 0.8 um pitch the core is
+7838 um2. The matched-routing check now also requires
 a shield on both sides of every track. `tests/test_layout.py` plants the old bus and the
 check fails.
 
-| C-only extraction, p1 | before | shielded |
-|---|---|---|
-| total [fF] | 30.8 | 32.3 |
-| to n1 [fF] | 11.45 | 3.97 (3.3 of it inside the stage) |
-| to vss [fF] | 10.2 | 18.3 |
-| effective, (1 - cos dphi) weighted [fF] | 42.8 | 36.6 |
-| spread of the 8 totals | 1.2 % | 1.2 % |
+| C-only extraction, p1 | before | shielded, 0.5 um pitch | shielded, 0.8 um pitch (adopted) |
+|---|---|---|---|
+| total [fF] | 30.8 | 32.3 | 24.9 |
+| to n1 [fF] | 11.45 | 3.97 (3.3 of it inside the stage) | 4.13 |
+| to vss [fF] | 10.2 | 18.3 | 9.6 |
+| effective, (1 - cos dphi) weighted [fF] | 42.8 | 36.6 | 29.1 |
+| spread of the 8 totals | 1.2 % | 1.2 % | 1.6 % |
+| core area [um2] | 7101 | 7411 | 7838 |
 
-One-off check on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, through
+At the 0.8 um pitch the drops are longer (17.6 um against 9.6 um) because the bus is taller.
+What is left of the phase-weighted part (17.6 of 29.1 fF) is the stage's own outp/outn
+coupling (3.3 fF, counted twice) and neighbouring drops of other nodes (about 1-2.4 fF each).
+
+One-off checks on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, through
 `benches.op_point`; the full `make pex` rerun is below when done):
 
-- phase spacings 45.17, 45.04, 45.07, 45.01, 45.24, 44.53, 45.23, 44.70 deg;
-- spacing error 0.24 deg rms (3.71 deg before; limit 1.5);
-- f = 1.765 GHz, up 17 % from 1.51 GHz;
-- pushing 0.03 GHz/V.
+| | before | shielded, 0.5 um | shielded, 0.8 um |
+|---|---|---|---|
+| f [GHz] | 1.51 | 1.765 | 1.963 |
+| spacing error [deg rms] (limit 1.5) | 3.71 | 0.24 | 0.27 |
+| pushing [GHz/V] | - | 0.03 | 0.04 |
 
 The band is still far away: 1.77 GHz at the top code against 2.40-2.48 GHz.
