@@ -104,12 +104,14 @@ Every package the brief names was available; none was substituted.
 - `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, every core bench row
   after extraction and every DIV row after extraction (above). Everything else (benches, layout, DRC/LVS, register macro) has run
   by then.
-- **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`): each phase node
-  carries ~31 fF of layout wiring (a 40 um phase bus at minimum metal3 space with shield tracks,
-  plus ~8 fF inside the stage), more than its ~29 fF of devices; the hand estimate of this
-  slow-down (0.41x) matches the simulation (0.40x). The layout is DRC clean, LVS clean with sizes
-  and fingers, guard ring checked (`docs/layout.md`). Widening the bus pitch alone (measured)
-  only reaches 22 fF per node.
+- **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The phase bus
+  now has a vss shield between every two tracks at a 0.8 um pitch. That cut the effective
+  (phase-weighted) wiring per phase node from 42.8 to 29.1 fF, still about as much as the
+  node's ~29 fF of devices. It also removed the 3.7 deg deterministic phase error: the bus's
+  outer tracks had been lighter loaded than the inner ones (0.27 deg rms after the change,
+  tt, top code). The ring reaches 1.96 GHz at the top code (tt, Vtune 0.6 V; 1.51 GHz
+  before). The 2400-2480 MHz band is not reached. The layout is DRC clean, LVS clean with
+  sizes and fingers, and the guard ring is checked (`docs/layout.md`).
 - Phase noise: `make pn-short` (ringvco.pnbench) measures the white part by transient noise
   and the slow part (device flicker, bias noise) quasi-statically; a direct 2 us run with the
   bias noise alone agreed within 0.6 dB. Device flicker is gate-referred (ringvco.pngate study,
@@ -132,11 +134,15 @@ Every package the brief names was available; none was substituted.
   pytest 944 s); the 2-core time was not re-measured. `.ci/run` ends with
   `N passed, N failed`. CI does not run the phase-noise short form (it fails CORE_PN), the
   area check (it fails CORE_AREA) nor the extracted-core benches (they fail); `make check` does.
-- What that means for the design (`docs/core_rev3_study.md`): the benches take a bench-only wire load (`--cwire FF`,
-  `design.BENCH_WIRE`, default 0). With 10 fF per node, no sizing studied passes ss pushing
-  within IDD 1.5 mA, and revision 2 needs a layout of ≲ 3 fF per node (≲ 1 fF for its pushing
-  margin), far below the 8-12 fF a compact floorplan might reach. The fix is a topology change
-  that gives the ring more headroom at ss (a regulated rail, or the NMOS side starved too):
-  core revision 3, not started.
+- What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
+  a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
+  - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the
+    pushing passes with margin, so it does not bind.
+  - At 10 fF per node, L = 0.13 um sizings pass every bench row but fail the tt Monte Carlo
+    phase row (1.59-1.67 deg).
+  - L = 0.15 um sizings miss the ss band.
+  - Levers found: the replica OTA loses gain with the sources in triode (an ideal OTA lifts
+    the ss band top by 8 %); a 2 x 2 ring floorplan (estimate 12-17 fF effective per node).
+  - Core revision 3 is not started.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
