@@ -83,6 +83,10 @@ is the 40 um phase bus. Its p_i and n_i tracks are neighbours (PHASES order p1, 
 
 ### Next steps this points to
 
+Done since (docs/pex.md, "Shielded phase bus"): a vss shield between every two bus tracks
+at a 0.8 um pitch. The effective wiring is now 29.1 fF per node, from 42.8, and the
+deterministic phase error is gone. The next steps below remain.
+
 1. Floorplan: a 2 x 2 ring (stages 1-2 above and 4-3 mirrored below a central channel). This
    shortens every phase track from 4 to about 1-2 stage widths, with no p_i/n_i neighbours.
    Estimate: 12-17 fF effective per node against 43-45 today. Not drawn.
