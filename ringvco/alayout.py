@@ -529,9 +529,10 @@ def draw_cell(name, geo, rgeo, mutate=None):
     for net, y in track.items():
         xs_ = all_x[net]
         x1, x2 = min(xs_) - 0.3, max(xs_) + 0.3
-        if net in ports or net in opts.get("wide", ()):
+        if (net in ports and not opts.get("short_ports")) or net in opts.get("wide", ()):
             # port tracks (and nets the parent routes: opts 'wide', labelled but not pins)
-            # run the cell width (drop anywhere at the top level)
+            # run the cell width (drop anywhere at the top level); opts 'short_ports': port
+            # tracks span only their own stubs (the parent lands on them where they are)
             x1, x2 = min(x1, 0.4), max(x2, right - 0.4)
         c.rect("metal3", x1, y - M3W / 2, x2, y + M3W / 2)
         spans[net] = (g(x1), g(x2))

@@ -18,10 +18,11 @@ DC current-density rule (sg13g2_tech.lef DCCURRENTDENSITY AVERAGE: Metal1 1 mA/u
 Metal2-5 2 mA/um, Via1-4 0.4 mA per cut) for I_OUT_DESIGN.
 
 tspc_div2 and div4: the bias-cell generator (ringvco.alayout.draw_cell: NMOS row, metal3
-channel tracks, PMOS row), with two plans added here.  div4 is hierarchical as its
-schematic: its own devices (input buffer, self-biased inverter with its feedback pair,
-sharpening, inter-stage and output inverters) drawn by draw_cell, two tspc_div2
-instances below a metal5 bus, and the cap_cmim coupling capacitor right of the devices.
+channel tracks, PMOS row), with two plans added here; every track spans only its own
+stubs.  div4 is hierarchical as its schematic: its own devices (input buffer, self-biased
+inverter with its feedback pair, sharpening, inter-stage and output inverters) drawn by
+draw_cell, the two tspc_div2 side by side right under them (one metal4 drop per signal,
+no bus), and the cap_cmim coupling capacitor right above the input buffer.
 Each block has a closed p+ guard ring tied to vss.
 """
 from __future__ import annotations
@@ -278,7 +279,7 @@ def plan_tspc_div2():
          mos("p", "MP2", DV["wp2"], L, "a", "clk", "x"),
          mos("p", "MP3", DV["wp3"], L, "vdd", "clk", "y"),
          mos("p", "MP4", DV["wp4"], L, "vdd", "y", "qb")]
-    return n, p, [], ["clk", "qb"], {}
+    return n, p, [], ["clk", "qb"], {"short_ports": True}
 
 
 def _mid_gate(it):
@@ -291,8 +292,8 @@ def _mid_gate(it):
 def plan_div4():
     """div4's own devices (ringvco.div4.div4 without the two tspc_div2 and the cap):
     input buffer, self-biased inverter and its feedback pair, sharpening, inter-stage and
-    output inverters.  The nets the parent cell routes (to the cap and the flip-flops) get
-    full-width tracks ('wide'), labelled but not pins."""
+    output inverters, in signal order.  Every track (ports too) spans only its own stubs
+    ('short_ports'); the parent lands its drops on them where they are."""
     L = DV["l"]
     n = [mos("n", "MNBUF", DV["buf_wn"], L, "vss", "in", "bo"),
          mos("n", "MNSB", DV["sb_wn"], L, "vss", "g", "so"),
@@ -306,7 +307,7 @@ def plan_div4():
          mos("p", "MPSHP", DV["shp_wp"], L, "vdd", "so", "clk"),
          mos("p", "MPMID", DV["mid_wp"], L, "vdd", "q1", "clk2"),
          mos("p", "MPOUT", DV["out_wp"], L, "vdd", "q2", "out")]
-    return n, p, [], ["in", "out"], {"wide": ["bo", "g", "clk", "q1", "clk2", "q2"]}
+    return n, p, [], ["in", "out"], {"short_ports": True}
 
 
 alayout.PLANS["tspc_div2"] = plan_tspc_div2
@@ -322,13 +323,21 @@ def _bbox(gds, cell):
     return json.loads(klayout_script("bbox.py", gds=gds, cell=cell).strip().splitlines()[-1])["bbox"]
 
 
-DIV_BUS = ["vss", "vdd", "clk", "q1", "clk2", "q2"]
 FF_CONN = {"xff1": {"clk": "clk", "qb": "q1"}, "xff2": {"clk": "clk2", "qb": "q2"}}
+FF_GAP = 1.0       # between the two flip-flops (n-well space)
+ROW_GAP = 1.2      # devices' vss rail to the flip-flops' n-well
+M4W = 0.30         # metal4 drop width
+M4_CLEAR = 2.0     # centre distance of metal4 drops of different nets (less coupling)
 
 
 def build_div4(name="div4", mutate=None):
-    """div4's devices (draw_cell), two tspc_div2 below a metal5 bus, the cap right of the
-    devices.  mutate: {'no_guard': True} draws no guard ring (tests)."""
+    """Compact floorplan (docs/div4.md, "Layout"): div4's own devices in one row (input
+    buffer, self-biased inverter + feedback pair, sharpening, inter-stage, output inverter,
+    left to right, N and P of a stage in one column), the two tspc_div2 side by side right
+    under it, the coupling cap right above the input buffer / self-biased inverter.  Every
+    signal between the blocks is a short metal4 drop between the two tracks it joins (no
+    bus, no full-width track); the rails are joined by metal1/metal2 straps left of the
+    cells.  mutate: {'no_guard': True} draws no guard ring (tests)."""
     mutate = mutate or {}
     ff = build_tspc_div2()
     fb = _bbox(ff["gds"], "tspc_div2")
@@ -339,114 +348,111 @@ def build_div4(name="div4", mutate=None):
     c = alayout.draw_cell(name, geo, {})
     G = c.geom
     right, bottom, top = G["right"], G["bottom"], G["top"]
-    m4w = 0.3
+    m3w = 0.26
 
-    def stack(x, y):                     # via stack metal1 -> metal4 at (x, y)
-        c.rect("metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        c.cut("via1", x, y)
-        c.rect("metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        c.cut("via2", x, y)
-        c.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    # ---- flip-flops: one row right under the devices, left edges from x = 0
+    ffw = fb[2] - fb[0]
+    oy = g(bottom - ROW_GAP - fb[3])
+    offs = {"xff1": (g(-fb[0]), oy), "xff2": (g(-fb[0] + ffw + FF_GAP), oy)}
+    for inst, (ox, oy_) in offs.items():
+        c.tcl(f"place tspc_div2 {inst} {ox} {oy_}")
+    # rails between the two flip-flops: metal1 bridges over the gap
+    x_r1, x_l2 = g(offs["xff1"][0] + fg["right"]), g(offs["xff2"][0])
+    for y1, y2 in (fg["vss"], fg["vdd"]):
+        c.rect("metal1", x_r1 - 0.3, oy + y1, x_l2 + 0.3, oy + y2)
+    # rails to the devices' rails: metal2 straps left of the cells, metal1 stubs, via1
+    xv, xd = -0.7, -1.5                      # vss strap, vdd strap (x centres)
+    for net, xs_, rails in (("vss", xv, [(0.0, G["vss"]), (oy, fg["vss"])]),
+                            ("vdd", xd, [(0.0, G["vdd"]), (oy, fg["vdd"])])):
+        ys = []
+        for oy_, (y1, y2) in rails:
+            c.rect("metal1", xs_ - 0.25, oy_ + y1, 0.3, oy_ + y2)
+            ym = g(oy_ + (y1 + y2) / 2)
+            c.cut("via1", xs_, ym)
+            ys.append(ym)
+        c.rect("metal2", xs_ - 0.25, min(ys) - 0.35, xs_ + 0.25, max(ys) + 0.35)
+
+    used = []                                # metal4 drops: (x, y_lo, y_hi)
+
+    def clear(x, ylo, yhi):
+        return all(abs(x - u) >= M4_CLEAR or yhi < a - 0.5 or ylo > b + 0.5 for u, a, b in used)
+
+    def land(x, y, span):
+        """via3 on a metal3 track at (x, y); the track is extended to x if x is outside it."""
+        x1, x2 = span
+        if x - 0.2 < x1 or x + 0.2 > x2:
+            c.rect("metal3", min(x1, x - 0.2), y - m3w / 2, max(x2, x + 0.2), y + m3w / 2)
+        c.rect("metal3", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
         c.cut("via3", x, y)
+        c.rect("metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    # ---- bus (metal5) below the devices, flip-flops below the bus
-    bus_pitch = 0.8
-    y_bus0 = g(bottom - 1.5)
-    bus = {net: g(y_bus0 - i * bus_pitch) for i, net in enumerate(DIV_BUS)}
-    y_ff_top = g(min(bus.values()) - 1.5)
-    offs = {}
-    x = 2.5                              # room left of x1 for the device rails' drops
-    for inst in FF_CONN:
-        offs[inst] = (g(x - fb[0]), g(y_ff_top - fb[3]))
-        x += (fb[2] - fb[0]) + 2.0
-    for inst, (ox, oy) in offs.items():
-        c.tcl(f"place tspc_div2 {inst} {ox} {oy}")
-    drops, used = {}, []
+    def m4drop(x, y1, y2):
+        c.rect("metal4", x - M4W / 2, min(y1, y2) - 0.2, x + M4W / 2, max(y1, y2) + 0.2)
+        used.append((g(x), min(y1, y2), max(y1, y2)))
 
-    def clear(x, net):
-        return all(abs(x - u) > 0.6 or un == net for u, un in used)
-
-    def drop(net, x, y_from):
-        yb = bus[net]
-        c.rect("metal4", x - m4w / 2, min(y_from, yb) - 0.2, x + m4w / 2, max(y_from, yb) + 0.2)
-        c.cut("via4", x, yb)
-        c.rect("metal4", x - 0.2, yb - 0.2, x + 0.2, yb + 0.2)
-        drops.setdefault(net, []).append(g(x))
-        used.append((g(x), net))
-
-    # rails of the devices and of each flip-flop: metal1 stub out of the left edge, via stack, drop
-    rails = [(0.0, 0.0, "vss", G["vss"]), (0.0, 0.0, "vdd", G["vdd"])]
-    for inst, (ox, oy) in offs.items():
-        rails += [(ox, oy, "vss", fg["vss"]), (ox, oy, "vdd", fg["vdd"])]
-    for ox, oy, net, (y1, y2) in rails:
-        ok = [g(ox + fb[0] - 0.5 - 0.1 * i) if ox else g(-0.5 - 0.1 * i) for i in range(20)]
-        ok = [xx for xx in ok if clear(xx, net)]
-        xs_ = ok[0]
-        ym = g(oy + (y1 + y2) / 2)
-        c.rect("metal1", xs_ - 0.3, oy + y1, (ox if ox else 0.0) + 0.3, oy + y2)
-        stack(xs_, ym)
-        drop(net, xs_, ym)
-    # signal drops: device tracks down to the bus, flip-flop tracks up to it
-    ports = [(0.0, 0.0, net, G) for net in ("clk", "q1", "clk2", "q2")]
-    for inst, (ox, oy) in offs.items():
-        ports += [(ox, oy, FF_CONN[inst][pt], dict(track={net: fg["track"][pt]}, spans={net: fg["spans"][pt]}))
-                  for pt, net in ((pt, FF_CONN[inst][pt]) for pt in ("clk", "qb"))]
-    for ox, oy, net, GG in ports:
-        y = GG["track"][net]
-        x1, x2 = GG["spans"][net]
-        cand = [round(x1 + 0.4 + 0.05 * i, 3) for i in range(int((x2 - x1 - 0.8) / 0.05) + 1)]
-        ok = [xc for xc in cand if clear(ox + xc, net)]
-        if not ok:
+    # ---- device track <-> flip-flop track: one metal4 drop each, at the x that needs the
+    # least metal3 extension (inside the flip-flop's own cell)
+    links = []
+    for inst, (ox, oy_) in offs.items():
+        for pt, net in FF_CONN[inst].items():
+            fs = (g(ox + fg["spans"][pt][0]), g(ox + fg["spans"][pt][1]))
+            links.append((net, G["track"][net], G["spans"][net], g(oy_ + fg["track"][pt]), fs, ox))
+    for net, yd, ds, yf, fs, ox in links:
+        a = (ds[0] + 0.3, ds[1] - 0.3)       # stub range of the device track
+        b = (fs[0] + 0.3, fs[1] - 0.3)
+        lo, hi = g(ox + 0.6), g(ox + ffw - 0.6)
+        cand = [g(lo + 0.05 * i) for i in range(int((hi - lo) / 0.05) + 1)]
+        dist = lambda x, r: max(0.0, r[0] - x, x - r[1])
+        cand = [x for x in cand if clear(x, yf, yd)]
+        if not cand:
             raise RuntimeError(f"div4: no drop position for {net}")
-        xc = ok[len(ok) // 2]
-        c.cut("via3", g(ox + xc), g(oy + y))
-        c.rect("metal3", ox + xc - 0.2, oy + y - 0.13, ox + xc + 0.2, oy + y + 0.13)
-        drop(net, g(ox + xc), g(oy + y))
-    for net, y in bus.items():
-        xs_ = drops[net]
-        c.rect("metal5", min(xs_) - 0.3, y - 0.2, max(xs_) + 0.3, y + 0.2)
+        x = min(cand, key=lambda x: (round(dist(x, a) + dist(x, b), 3), abs(x - (a[0] + a[1]) / 2)))
+        land(x, yd, ds)
+        land(x, yf, fs)
+        m4drop(x, yf, yd)
 
-    # ---- coupling cap (kit cap_cmim): bottom plate (metal5) -> g, top plate -> bo through a
-    # TopVia2/TopMetal2 bridge (TopMetal1 may not leave the MIM area: MIM.e)
+    # ---- coupling cap (kit cap_cmim) above the devices: bottom plate (metal5) -> g through a
+    # metal5 tab right of the plate; top plate -> bo through a TopVia2/TopMetal2 bridge to an
+    # exit left of the plate (TopMetal1 may not leave the MIM area: MIM.e); each goes down a
+    # metal4 drop onto its own device track
     cap = KitDev("cap_cmim", DV["cc_w"], DV["cc_l"])
     hw = DV["cc_w"] / 2
     plate = hw + 0.6                         # metal5 bottom plate half size (generator)
-    xc = g(right + 1.5 + 1.6 + plate)
-    yc = g(max((bottom + top) / 2, bottom + plate + 0.5))
+    ex_d, tab_d = plate + 1.5 + 1.3, plate + 0.9   # exit / tab centre from the cap centre
+    bo_mid = sum(G["spans"]["bo"]) / 2
+    g_lo, g_hi = G["spans"]["g"][0] + 0.3, G["spans"]["g"][1] - 0.3
+    xc = g(max(bo_mid + ex_d, g_lo - tab_d))
+    xe, xg = g(xc - ex_d), g(xc + tab_d)
+    yc = g(top + 0.8 + max(plate, 1.6))
     c.place(cap, "CC", xc, yc)
-    # top plate: TopMetal1 on the Vmim area, TopVia2 up, TopMetal2 strap to an exit right of
-    # the cap, back down TopVia2 - TopMetal1 - TopVia1 - Metal5 - Via4 - Metal4 - Via3
     vm = hw - 0.2
     c.rect("metal6", xc - vm, yc - vm, xc + vm, yc + vm)
     c.rect("via6", xc - 1.0, yc - 1.0, xc + 1.0, yc + 1.0)
-    xe = g(xc + plate + 1.5 + 1.3)
-    c.rect("metal7", xc - 1.6, yc - 1.6, xe + 1.6, yc + 1.6)
+    c.rect("metal7", xe - 1.6, yc - 1.6, xc + 1.6, yc + 1.6)
     c.rect("via6", xe - 1.0, yc - 1.0, xe + 1.0, yc + 1.0)
     c.rect("metal6", xe - 1.3, yc - 1.3, xe + 1.3, yc + 1.3)
     c.rect("via5", xe - 0.6, yc - 0.6, xe + 0.6, yc + 0.6)
     c.rect("metal5", xe - 0.9, yc - 0.9, xe + 0.9, yc + 0.9)
-    # bottom plate: a metal5 tab left of the plate, Via4 0.8 um clear of the MIM (MIM.i)
-    xg = g(xc - plate - 0.9)
-    c.rect("metal5", xg - 0.35, yc - 0.5, xc - plate + 0.1, yc + 0.5)
-    for net, xv in (("bo", xe), ("g", xg)):
+    c.rect("metal5", xc + plate - 0.1, yc - 0.5, xg + 0.35, yc + 0.5)
+    for net, xv_ in (("bo", xe), ("g", xg)):
         yt = G["track"][net]
-        c.cut("via4", xv, yc)
-        c.rect("metal4", xv - m4w / 2, min(yc, yt) - 0.2, xv + m4w / 2, max(yc, yt) + 0.2)
-        c.rect("metal4", xv - 0.2, yc - 0.2, xv + 0.2, yc + 0.2)
-        c.cut("via3", xv, yt)
-        x1, x2 = G["spans"][net]
-        c.rect("metal3", x2 - 0.3, yt - 0.13, xv + 0.2, yt + 0.13)
+        if not clear(xv_, yt, yc):
+            raise RuntimeError(f"div4: cap drop of {net} at x={xv_} collides")
+        c.cut("via4", xv_, yc)
+        c.rect("metal4", xv_ - 0.2, yc - 0.2, xv_ + 0.2, yc + 0.2)
+        land(xv_, yt, G["spans"][net])
+        m4drop(xv_, yt, yc)
     # ---- guard ring around everything, tied to the devices' vss rail stub
-    X1 = min(min(v) for v in drops.values()) - 0.5 - GUARD_GAP
-    X2 = max(xe + 1.6, offs["xff2"][0] + fb[2]) + GUARD_GAP
-    Y1 = y_ff_top - (fb[3] - fb[1]) - GUARD_GAP
-    Y2 = max(top, yc + plate) + GUARD_GAP
+    X1 = min(xd - 0.25, xe - 1.6) - GUARD_GAP
+    X2 = max(right, offs["xff2"][0] + fb[2], xg + 0.35, xc + 1.6) + GUARD_GAP
+    Y1 = oy + fb[1] - GUARD_GAP
+    Y2 = max(top, yc + max(plate, 1.6)) + GUARD_GAP
     if not mutate.get("no_guard"):
         guard_ring(c, X1, Y1, X2, Y2)
         y1, y2 = G["vss"]
-        c.rect("metal1", X1 - 0.1, y1, min(drops["vss"]) + 0.3, y2)
+        c.rect("metal1", X1 - 0.1, y1, xv, y2)
     c.geom = dict(outer=(g(X1 - GUARD_W), g(Y1 - GUARD_W), g(X2 + GUARD_W), g(Y2 + GUARD_W)),
-                  bus=bus, offs=offs, cap=(xc, yc), track=G["track"])
+                  offs=offs, cap=(xc, yc), track=G["track"], drops=used)
     res = build(c, devs + [cap], subcells=["tspc_div2"])
     res["geom"] = c.geom
     return res

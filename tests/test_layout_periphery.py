@@ -92,8 +92,8 @@ def test_div4_guard_ring(div):
 
 
 def test_lvs_catches_open_net_in_divider(div):
-    """The rightmost top-level via4 (the only link from the coupling cap's top plate,
-    through its TopMetal2 bridge, to the input buffer's output bo) is removed: LVS must
+    """The rightmost top-level via4 (the only link from the coupling cap's bottom plate,
+    through its Metal5 tab, to the self-biased inverter's input g) is removed: LVS must
     fail."""
     bad = div["tmp"] / "div4_open.gds"
     out = verify.klayout_script("plant_fault.py", gds=div["gds"], out=bad, cell="div4", fault="open")

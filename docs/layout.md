@@ -256,7 +256,7 @@ sizes. Each has a closed p+ guard ring tied to vss, and `layout/guard_check.py` 
 | cell | bounding box (guard ring included) | area | kit DRC | Magic DRC | kit LVS + fingers | guard check |
 |---|---|---|---|---|---|---|
 | buf50 | 26.5 x 25.9 um | 685 um2 | 0, ~35 s | 0 | match, ~13 s | OK |
-| div4 (with 2 x tspc_div2) | 36.9 x 31.5 um | 1162 um2 | 0, ~40 s | 0 | match, ~23 s | OK |
+| div4 (with 2 x tspc_div2) | 30.9 x 32.2 um | 996 um2 | 0 | 0 | match | OK |
 | tspc_div2 (subcell, no ring of its own) | 12.1 x 9.0 um | 108 um2 | 0 | 0 | match | - |
 
 | buf50 | div4 |
@@ -318,22 +318,31 @@ every `rppd_*` cell.
 - **tspc_div2**: the bias-cell generator (`alayout.draw_cell`) with a new plan.
   - NMOS row: MN3, MN2, MN1, MN5, MN4. PMOS row: MP1, MP2, MP3, MP4.
   - The internal nets a, b, c, x and y are labelled metal3 tracks; clk and qb are pins.
-- **div4** is hierarchical, like its schematic:
-  - Its own 12 devices are drawn by `draw_cell` with a plan: the input buffer, the
-    self-biased inverter and its 0.15/4 feedback pair, and the sharpening, inter-stage and
-    output inverters.
-  - The nets the parent routes (bo, g, clk, q1, clk2, q2) get full-width tracks that are
-    labelled but are not pins (new plan option `wide`).
-  - Below the devices: a metal5 bus (vss, vdd, clk, q1, clk2, q2), with the two tspc_div2
-    instances below it. Metal4 drops join the tracks and rails to the bus, as in vco_core.
-- **Coupling cap CC** (kit `cap_cmim`, 4.5 x 4.5 um) sits right of the devices.
-  - Bottom plate (Metal5) -> g: through a Metal5 tab, with Via4 0.9 um clear of the MIM
-    (MIM.i).
+  - Every track, the pins' included, spans only its own stubs (plan option
+    `short_ports`): no full-width track.
+- **div4** is hierarchical, like its schematic (compact floorplan, second version):
+  - Its own 12 devices are drawn by `draw_cell` with a plan, in signal order left to
+    right: the input buffer, the self-biased inverter and its 0.15/4 feedback pair, and the
+    sharpening, inter-stage and output inverters (N and P of one stage in one column).
+    Every track (in, out, bo, g, so, clk, q1, clk2, q2) spans only its stubs.
+  - The two tspc_div2 sit side by side right under the devices (1.2 um gap), their rails
+    bridged in metal1; the rails reach the devices' rails through two metal2 straps left of
+    the cells (vss, vdd).
+  - clk, q1, clk2 and q2 each go down one metal4 drop from the device track straight
+    onto the flip-flop's track (at the x that needs the least metal3 extension, drops of
+    different nets at least 2 um apart). No bus; no metal5 on a signal net except the cap.
+- **Coupling cap CC** (kit `cap_cmim`, 4.5 x 4.5 um) sits right above the input buffer and
+  the self-biased inverter.
+  - Bottom plate (Metal5) -> g: through a Metal5 tab right of the plate, with Via4 0.9 um
+    clear of the MIM (MIM.i), and one metal4 drop onto the g track.
   - Top plate -> bo: TopMetal1 may not leave the MIM area (Magic MIM.e: TopMetal1 beyond
     the Vmim is "unrelated" TopMetal1 within 0.6 um of the MIM). So the top plate goes up
     through a TopVia2 (2 x 2 um) to a TopMetal2 strap (3.2 um wide). It comes back down
-    right of the cap through TopVia2, TopMetal1, TopVia1, Metal5, Via4 and Metal4 to the bo
-    track.
+    left of the cap through TopVia2, TopMetal1, TopVia1, Metal5, Via4 and one Metal4 drop to
+    the bo track.
+  - The first version (full-width tracks, a metal5 bus, the cap right of the devices,
+    36.9 x 31.5 um) put 13 fF on bo and 20 fF on each clock/flip-flop net; this one puts
+    7 fF on bo and 9-10.6 fF on them (docs/div4.md, "Post-layout").
 - **Feedback pair** (W 0.15 um, L 4 um): at this size the kit generator's gate contact row
   ends 0.145 um from the source/drain contact metal (M1.b 0.18 um), even in the generator
   cell alone.
@@ -352,18 +361,18 @@ every `rppd_*` cell.
 | test | fault, made at test time from the generated GDS | result |
 |---|---|---|
 | buf50 output device mis-sized | MNO gets its own copy of its kit cell, with Activ 0.1 um longer under all 8 fingers (W 32 -> 32.8 um) | LVS MISMATCH |
-| div4 net opened | the rightmost top-level Via4 (the only link from CC's top plate to bo) removed | LVS MISMATCH |
+| div4 net opened | the rightmost top-level Via4 (the only link from CC's bottom plate, through its Metal5 tab, to g) removed | LVS MISMATCH |
 
 The other tests: kit DRC (full deck, no density) and Magic DRC clean, LVS + fingers clean,
 guard ring OK for both blocks, and the buffer's wiring capacity against 5 mA.
 
 ### Not done / limits
 
-- div4 is not dense (1162 um2). It packs the device rows, bus, flip-flops and the cap as
-  the core does. A second pass could put the cap above the flip-flops.
+- div4 (996 um2) leaves the area right of the cap empty; the cap could move there only at
+  the cost of longer bo/g wiring.
 - Neither block has dummies. The output stage's outer fingers see no neighbour.
 - RC extraction: buf50 (docs/buf50.md, "Extracted layout") and div4 (docs/div4.md,
-  "Post-layout": it stops dividing at every CI corner, from its routing capacitance).
+  "Post-layout": it still does not divide at the CI corners with the compact layout).
 
 ### amux (`ringvco/amuxlayout.py`, `build_amux`)
 
