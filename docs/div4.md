@@ -109,8 +109,9 @@ output swinging only 0.3-0.93 V, and the clock stops toggling.
   has not been checked.
 - Only the CI corners were run (not sf/fs). The flip-flops are dynamic: below about 1 GHz, or
   with the ring stopped, qb floats. That region is not characterised.
-- Layout: `div4` with two `tspc_div2`, 36.9 x 31.5 um with its guard ring, kit DRC/LVS clean
-  (docs/layout.md, "div4"). **Extracted, it does not divide at any CI corner** (next section).
+- Layout: `div4` with two `tspc_div2`, 30.9 x 32.2 um with its guard ring (second, compact
+  version; the first was 36.9 x 31.5 um), kit DRC/LVS clean (docs/layout.md, "div4").
+  **Extracted, it still does not divide at any CI corner** (next section).
 
 ## Post-layout (extracted layout, `make div-pex`)
 
@@ -122,6 +123,8 @@ capacitances dropped, ports checked against the schematic.  The netlist holds 30
 (`ringvco/divbench.py`, 66 runs) then runs on it with source `pex` ->
 `build/results/div4_pex.csv`, held by `make check` (`DIV_PEX_CHECK`).  Run time 4 min on 2
 cores (the schematic bench took 3 min 8 s in the same session, on a shared machine).
+
+### First layout (36.9 x 31.5 um: full-width tracks, metal5 bus)
 
 Result: **every DIV row FAILs with source pex (0 passed, 9 failed)**.  The extracted divider
 gives 0-2 output edges in 48 input periods at every frequency from 2.0 to 6.0 GHz, at all
@@ -163,7 +166,121 @@ resistors kept) the extracted divider divides (12 output edges in the window, bo
 g 0.35-0.80 V).  So the wiring capacitance on bo **and** g together (the coupling cap
 divides the swing by Cc / (Cc + C_g)) is the cause, not a connectivity error.
 
-Not done: a layout or sizing change.  Candidates: route bo and g as short local wires
-next to the cap (not full-width tracks), keep `in` away from g, put the cap next to the
-input buffer, and/or a stronger first buffer (which loads the phase more, see above).  The
-ss fmax margin of the schematic (0.02 GHz) already said the front end has no reserve.
+### Second layout: compact, short local wiring
+
+`ringvco/playout.py` now draws div4 compactly (docs/layout.md, "div4"): every track spans
+only its own stubs (ports too), no metal5 bus, the two flip-flops right under the devices with
+one metal4 drop per signal (drops of different nets 2 um apart), and the cap right above the
+input buffer and the self-biased inverter. Sizes unchanged.  Kit DRC (no density) and Magic
+DRC clean, kit LVS with sizes clean, guard ring OK, the planted open (now the g tab's Via4)
+caught (`tests/test_layout_periphery.py`, 4 div4 tests passed).  Extraction: 30 MOS + the
+cap, 304 R / 105 C, 0.076 pF in all (was 0.123 pF).
+
+Extracted capacitance per node (fF; sum of every C touching the node, `pex.node_caps`):
+
+| node | first layout | compact layout |
+|---|---|---|
+| in (divider input, on the ring phase) | 10.2 | 1.8 |
+| bo | 13.0 | 7.1 (4.8 to vss, 1.3 to g) |
+| g | 12.4 | 7.7 (3.9 to vss, 1.3 to bo, 1.3 to vdd) |
+| so | 6.7 | 5.6 |
+| clk | 20.0 | 10.4 (4.5 to vss, 3.6 to q1) |
+| q1 | 20.2 | 10.6 |
+| clk2 | 20.0 | 9.0 |
+| q2 | 18.9 | 9.0 |
+| out (bench 10 fF on top) | 9.5 | 1.8 |
+| xff1.x / xff1.y | - | 5.0 / 4.5 |
+
+Bench on the extracted compact layout (`python -m ringvco.pex sim div4 --corners ci`, then
+the checker as `make div-pex` runs it; 66 runs, 218 s on 2 cores):
+
+| corner (T, VDD, phase high) | DIV_FMAX schematic | DIV_FMAX extracted | DIV_RATIO 2.0-3.0 GHz schematic / extracted | DIV_IDD @2.44 GHz schematic / extracted | output edges at 2.44 GHz (48 input periods), extracted | supply current over whole input periods @2.44 GHz, extracted |
+|---|---|---|---|---|---|---|
+| tt (27 C, 1.20 V, 0.83 V) | 4.0 GHz PASS | fails at 2.0 GHz | 4 / no output (FAIL) | 0.0981 mA / nan (FAIL) | 0 | 53.0 uA |
+| ss (125 C, 1.08 V, 0.89 V) | 3.0 GHz PASS | fails at 2.0 GHz | 4 / no output (FAIL) | 0.0849 mA / nan (FAIL) | 0 (output stuck, swing 0.01 V) | 32.5 uA |
+| ff (-40 C, 1.32 V, 0.77 V) | 5.0 GHz PASS | fails at 2.0 GHz | 4 / 5.7 at 2.0 GHz, none from 2.75 GHz (FAIL) | 0.1157 mA / 0.112 mA | 2 | 116.0 uA |
+
+Schematic column re-run in this state (`make div-sim`, same sizes).  The checker passes 1 of
+9 pex rows: DIV_IDD at ff (0.112 mA), which is meaningless there, since it is averaged over
+the 2 output periods of a divider that counts 13, not 4.  No limit was changed.
+
+Where it fails now (tt, 27 C, 1.20 V, 2.44 GHz, extracted compact layout, swing over the
+measured window / rising crossings of VDD/2 in 48 input periods): bo 0.84-1.22 V / 0,
+g 0.45-0.73 V, so 0.46-0.80 V, clk 0.00-1.08 V / 22, q1 4, clk2 1.  The front end still
+loses most of its swing, and the clock that comes out is not clean enough for the flip-flops.
+
+### Why the layout alone does not do it (probes at the bench's corner conditions)
+
+One-off runs with the bench deck (`divbench.deck`/`measure`, same drive and pass rule) at
+the points named; not in the repo:
+
+- First-layout extracted netlist with every capacitor scaled by k (tt 2.0/4.0, ss 2.0/3.0,
+  ff 2.0/3.0 GHz): k = 0.5 fails all six, k = 0.25 all but ff 2.0; k = 0.1 passes tt 2.0, ss 2.0,
+  ff 2.0/3.0 and fails ss 3.0 and tt 4.0; k = 0 passes all six.  Even a tenth of the
+  first layout's wiring breaks the ss point DIV_FMAX needs (3.0 GHz against 2.98 GHz).
+- Compact-layout extracted netlist (an intermediate version with drops 0.6 um apart, clk
+  11.8 fF), at tt/ss/ff 2.0 and 3.0 GHz: the C on bo and g removed, only tt 2.0 and ff 2.0
+  pass; the C on bo, g and so removed, only ff 2.0 passes (tt 2.0 counts 3.9).  The
+  flip-flop side fails too, not only the front end.
+- Schematic with grounded capacitors added (tt/ss/ff 2.0 and 3.0 GHz): 8 fF on clk alone, or
+  8 fF on q1, or 8 + 8 fF on clk2/q2, or 3 + 3 fF on the flip-flops' x/y each fail only
+  ss 3.0 (which the schematic passes with no margin); all of the flip-flop-side loads of
+  the compact layout together (clk 10, q1 10, clk2 9, q2 9, x 5, y 4.5, a 1.5, b 1.4,
+  c 2 fF) also fail ss 2.0 and tt 3.0.  At ss 2.0 the clock is then nearly rail to rail
+  (0.0-1.05 V) but q1 toggles 11 times where it should toggle 24: flip-flop 1 itself misses
+  edges with these loads.  The front-end loads alone (bo 7, g 7.7, so 5.5 fF) fail ss 2.0,
+  ss 3.0 and tt 3.0; halved (bo 4, g 4, so 3 fF) they still fail ss 3.0.
+
+A layout cannot take the clock and flip-flop nets far below 5-10 fF: each spans the
+flip-flop it clocks, at the generator's device and track pitch.  Hence step 2.
+
+### Sizing (step 2): tried, not adopted
+
+Schematic with the compact layout's wiring added as grounded capacitors ("wiring": bo 7,
+g 6, so 4.5, clk 10, q1 10, clk2 9, q2 9, x 5, y 4.5, a 1.5, b 1.4, c 2 fF), bench points
+as named:
+
+- Hand analysis of the feedback pair: at W/L 0.15/4 each device's channel (0.6 um2, some
+  5-9 fF of gate oxide, estimate) is inverted (NMOS: gate at VDD, channel at the ~0.55 V
+  bias) and hangs about half of it on g and half on so, as much as the wiring, on the two
+  nodes with the least drive.  The coupling high-pass only needs R_fb >> 1 / (2 pi 2 GHz
+  (Cc + C_g)), about 2 kOhm, which an L = 1 um device still gives many times over.
+  Simulated (schematic, no added wiring; tt/ss/ff 2.0 and 3.0, ss 3.25 GHz): with L = 1 um
+  (or 0.5 um) all pass, including ss 3.25 GHz (at L = 4 um ss fails from 3.125 GHz).
+- Flip-flops about 2x wider (MN1 0.6, MP1/MP2 1.2, MN2/MN3 1.2, MP3 1.0, MP4 1.6, MN4/MN5
+  1.2 um), sharpening and inter-stage inverters 1.0/2.0 um, flip-flop-side wiring only:
+  tt 3.0, ss 2.0 and ff 3.0 pass, ss 3.0 fails; with the feedback pair at L = 1 um too, tt
+  and ff 2.0/3.0 and ss 2.0 pass, ss 3.0 fails.  With the clock inverters at 1.5/3.0 um,
+  ss 3.0 fails in the front end (so reaches VDD/2 in 33 of 48 periods, clk in 15).
+- The same (2x flip-flops, clock inverters 1.0/2.0, feedback L = 1 um) with the full
+  wiring: ss 2.0, ss 3.0 and tt 3.0 fail (ff 3.0 too at 0.5/1.0), with the self-biased inverter at 0.5/1.0 or
+  1.0/2.0 um; and still with the front-end wiring cut to 3 fF on each of bo, g and so
+  (also bo 5 / g 3 and bo 3 / g 5 fF).
+- Flip-flops as designed, full wiring: self-biased inverter 1.0/2.0 with feedback L 1 or 2
+  um; 0.75/1.5 with sharpening 1.0/2.0 and L 1; 1.0/2.0 with sharpening 1.5/3.0,
+  inter-stage 1.0/2.0 and L 1; L 2 with sharpening and inter-stage 1.0/2.0: each fails
+  ss 2.0, ss 3.0, ff 3.0 and tt 3.0 (some tt 2.0 too).  A 6.5 x 6.5 um coupling cap with
+  the front-end wiring only fails the same points as the 4.5 x 4.5 um one (bo 7, g 7.7,
+  so 5.5 fF), and adds ss 2.0 with bo 4, g 4, so 3 fF.
+- On the extracted compact layout itself: sharpening and inter-stage inverters 1.0/2.0
+  (rebuilt and re-extracted) fail every point at tt/ss/ff 2.0 and 3.0.
+
+So no sizing of the existing topology found here meets DIV_FMAX at ss with realistic
+wiring.  The reason is the front end: a PHASE_LOAD-sized inverter (n 0.5, p 1.0) whose
+PMOS never turns off (phase high 0.77-0.89 V) has to move C_bo + C_g through the coupling
+cap, and a single self-biased inverter plus one sharpening inverter has too little gain at
+3 GHz and 125 C to restore a 0.3 V swing at g to a clean clock.  Nothing was committed to
+`ringvco/design.py`: the sizes are as in "Results".
+
+### Open (for the next step)
+
+- A front-end topology change, not a sizing: e.g. one more gain stage between the
+  self-biased inverter and the clock (the divider does not care about the clock's
+  polarity), or a self-biased stage that is not loaded by a long-channel feedback pair;
+  then the flip-flops about 2x wider (above) for their own wiring.  The input load stays
+  the PHASE_LOAD inverter.
+- The feedback pair at L 1 um is worth adopting with that change (schematic ss 3.25 GHz
+  passes, see above); it also shortens the layout's g and so wiring.
+- The bench's DIV_IDD row is averaged over output periods, so it reads a finite,
+  passing value when the divider counts wrong (ff, extracted).  It is not gated on the
+  ratio; left as it is.
