@@ -262,6 +262,11 @@ as named:
   ss 2.0, ss 3.0, ff 3.0 and tt 3.0 (some tt 2.0 too).  A 6.5 x 6.5 um coupling cap with
   the front-end wiring only fails the same points as the 4.5 x 4.5 um one (bo 7, g 7.7,
   so 5.5 fF), and adds ss 2.0 with bo 4, g 4, so 3 fF.
+- A grid of 36 (coupling cap 3.5 or 4.5 um square; self-biased inverter 0.3/0.6,
+  0.5/1.0 or 0.75/1.5; feedback L 0.5 or 1 um; sharpening 0.5/1.0, 0.75/1.5 or 1.0/2.0;
+  each with the 2x flip-flops and inter-stage 1.0/2.0), full wiring, at ss 2.0, ss 3.0 and
+  tt 3.0 GHz: every one fails all three.  (The same script with the design's sizes and no
+  added wiring passes all three, as `make div-sim` does.)
 - On the extracted compact layout itself: sharpening and inter-stage inverters 1.0/2.0
   (rebuilt and re-extracted) fail every point at tt/ss/ff 2.0 and 3.0.
 
