@@ -94,6 +94,17 @@ def measure(d: Path, f_ghz: float, vdd: float, vr: float) -> dict:
                 idd=i_avg, idd_in=i_in, ok=bool(ok), ph_min=float(ph[m].min()), ph_max=float(ph[m].max()))
 
 
+def idd_value(pt: dict) -> str:
+    """DIV_IDD cell of the results table: the current (mA) only when the divider divides
+    by 4 at that frequency; a divider counting wrong (or not at all) has no valid current."""
+    idd = pt.get("idd", float("nan"))
+    if not pt.get("ok"):
+        return f"FAILED: no divide-by-4 at {F_IDD:g} GHz (ratio {pt.get('ratio', float('nan')):.3g})"
+    if not np.isfinite(idd):
+        return f"FAILED: current not measured at {F_IDD:g} GHz"
+    return f"{idd*1e3:.5g}"
+
+
 def jobs_for(corner_names, dut, freqs, tag=""):
     cs = C.load()
     jobs, meta = [], {}
@@ -137,7 +148,7 @@ def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.cs
         rows.append(("DIV_FMAX", cn, source,
                      f"{fmax:.4g}" if fmax is not None else "FAILED: fails at 2.0 GHz"))
         if F_IDD in r:
-            rows.append(("DIV_IDD", cn, source, f"{r[F_IDD]['idd']*1e3:.5g}"))
+            rows.append(("DIV_IDD", cn, source, idd_value(r[F_IDD])))
         detail[cn] = dict(temp=cs[cn].temp_c, vdd=cs[cn].vdd, vr=RAIL[cn], fmax=fmax,
                           points={str(f): v for f, v in r.items()})
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -49,3 +49,13 @@ def test_open_feedback_is_caught(dut, nominal, tmp_path, capsys):
     rc = _check(f, tmp_path)
     o = capsys.readouterr().out
     assert rc == 1 and re.search(r"^FAIL\s+DIV_RATIO\s+tt", o, re.M), o
+
+
+def test_idd_row_needs_a_working_divider():
+    """Planted: a divider counting 13 instead of 4 (seen on the extracted layout at ff) must
+    not report its current as DIV_IDD; a working one does."""
+    from ringvco import divbench
+    assert divbench.idd_value({"ok": True, "ratio": 4.0, "idd": 1.0e-4}) == "0.1"
+    bad = divbench.idd_value({"ok": False, "ratio": 13.0, "idd": 1.12e-4})
+    assert bad.startswith("FAILED") and "13" in bad
+    assert divbench.idd_value({"ok": True, "ratio": 4.0, "idd": float("nan")}).startswith("FAILED")
