@@ -91,7 +91,7 @@ Every package the brief names was available; none was substituted.
 | row | status | where |
 |---|---|---|
 | CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction**: the layout adds ~31 fF of wiring to each phase node and the ring runs at 0.4x its schematic frequency (tt, Vtune 0.6 V: 0.79-1.49 GHz over the 16 codes; `make pex-check` 18 passed, 9 failed: band, fine range at tt/ss, pushing at ss (1.63 GHz/V, measured at the top code because no code reaches the band), and a 3.6-3.7 deg deterministic phase error at every corner); no code reaches 2400 MHz at any corner | docs/core_design.md, docs/pex.md |
-| CORE_PHASE_RMS | PASS: tt 1.42 deg, ss 1.24 deg (limit 1.5; 30 seeds); ff 1.64 deg would fail | docs/core_design.md |
+| CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
@@ -101,7 +101,7 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, every core bench row
+- `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds, `make mc`; `make check` runs the 30-seed CI form, which passes), every core bench row
   after extraction and every DIV row after extraction (above). Everything else (benches, layout, DRC/LVS, register macro) has run
   by then.
 - **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The phase bus

@@ -201,6 +201,22 @@ seeds 1-30, 2026-12-16:
 
 Revision 1 (L 0.13 um) gave 1.81 deg at tt (FAIL) and 1.48 deg at ss.
 
+**500 seeds (`make mc`, seeds 1-500, 2026-12-16): the row FAILS at tt.** The 30-seed figure
+was optimistic: an rms from 30 x 8 spacings carries about +-9 % (one sigma), one from
+500 x 8 about +-2 %.
+
+| corner | spacing error rms | worst | 99th pct | f mean / sd | I mean | even-mode start, worst |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.20 V | **1.548 deg (FAIL, limit 1.5)** | 6.73 deg | 4.01 deg | 2.415 GHz / 100 MHz | 0.718 mA | 23.3 periods |
+| ss, 125 C, 1.08 V | 1.351 deg (PASS) | 5.97 deg | 3.46 deg | 2.419 GHz / 78 MHz | 0.752 mA | 23.5 periods |
+
+Spur forecast from the same runs (`ringvco.spur`): worst in-band fractional spur at tt has a
+median of -37.8 dBc, a 99th percentile of -28.8 dBc and a worst case of -28.2 dBc. At ss:
+-39.1 / -29.8 / -29.0 dBc. `reports/spec_check_mc.md`. The histogram below is from these
+500-seed runs. CI keeps 30 seeds, and at tt it passes a row that the 500-seed run fails.
+The next core revision needs the phase error down by at least 5 % at tt, and by more for
+margin: more gate area, or more Vov in the ring inverters (docs/core_rev3_study.md).
+
 ![mc](core_mc_phase.png)
 
 ### What sets the phase error, and the trade-off study
@@ -261,8 +277,9 @@ of this tile.
 
 ## Known limitations (plainly)
 
-- Monte Carlo phase spacing passes at tt (1.42 deg) and ss (1.24 deg) with thin margin and
-  would fail at ff (1.64 deg, not a corner of the row). CI runs 30 seeds at tt and ss.
+- Monte Carlo phase spacing FAILS at tt over 500 seeds (1.548 deg, limit 1.5) and passes at ss
+  (1.351 deg). The 30-seed CI run (1.42 / 1.24 deg) passes both. ff would fail (1.64 deg, 30
+  seeds; not a corner of the row).
 - Phase noise FAILS by about 20 dB: L(1 MHz) -63.3 / -63.3 / -64.0 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
   set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
   not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
