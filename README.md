@@ -128,10 +128,12 @@ Every package the brief names was available; none was substituted.
   DRC/LVS with planted faults, buffer and divider rows with their planted faults, buf50/div4
   layouts (DRC, LVS, guard ring, wiring capacity, two planted faults), the analog mux rows with
   its planted fault, and the core extraction (ports, one copy of each capacitance, equal
-  phase-node load, a planted lost port). A clean clone on 2 cores (taskset -c 0,1, earlier on
-  2026-12-16, before these additions) took 19 min 49 s (73 tests); with them, a clean clone on
-  this shared 8-core machine under load took 33 min 19 s wall, 72 min CPU (91 passed, 0 failed;
-  pytest 944 s); the 2-core time was not re-measured. `.ci/run` ends with
+  phase-node load, a planted lost port). A clean clone on 2 cores (taskset -c 4,5, 2026-12-16, commit 7370060,
+  with the 50 ns pushing steps and 20 ns tuning steps, the amux layout and the extraction
+  tests) took 42 min 48 s wall, 67 min CPU, 100 passed, 0 failed (pytest 1090 s), while the
+  other six cores of the machine were busy with simulations. That is under the 60-minute budget,
+  with about 17 min to spare. Later commits add two tests of under 40 s together.
+  `.ci/run` ends with
   `N passed, N failed`. CI does not run the phase-noise short form (it fails CORE_PN), the
   area check (it fails CORE_AREA) nor the extracted-core benches (they fail); `make check` does.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
