@@ -101,20 +101,23 @@ Pins are labelled with the schematic port names: inp inn skp skn on metal3 pads,
 on metal3 tracks, vbp vr vdd vss on the metal1 rails. The rails run the full cell width, so
 abutted stages connect.
 
-### ring (4 stages abutted + MCR, 48.5 x 30.8 um bounding box)
+### ring (4 stages abutted + MCR)
 
 The phase routing is the same for every phase node (p1..p4, n1..n4):
 - One metal3 track of the full ring width (40.32 um) in a bus below the stages. The bus has
-  8 tracks at 0.5 um pitch, with a vss shield track beyond each outer track, so every track
-  has a metal3 neighbour at 0.24 um on both sides.
+  a vss shield track between every two phase tracks and beyond the outer ones, at a 0.8 um
+  pitch (2026-12-16; it had been 8 adjacent tracks at 0.5 um). Every phase track therefore
+  has a vss neighbour at 0.54 um on both sides. The extracted effect is in docs/pex.md,
+  "Shielded phase bus": the 3.7 deg deterministic phase error is gone.
 - Three metal4 drops, one each to the source stage output, the next stage's inp/inn and
-  the skp/skn of the stage after that. Every drop is 9.62 um and runs from the lowest bus
+  the skp/skn of the stage after that. Every drop is 17.62 um and runs from the lowest bus
   track to the top of the stage channel.
 - Two via3 per drop.
 
 `make lvs` and `tests/test_layout.py` measure this from the GDS (`layout/phase_routing.py`:
-track length and width, drop lengths, vias per drop, metal3 gaps); they do not just assume
-it. MCR (10/5 um) sits right of stage 4: gate to the vr rail (metal2), drain, source and bulk
+track length and width, drop lengths, vias per drop, metal3 gaps, and whether each
+neighbouring track is a shield); they do not just assume it. `tests/test_layout.py` plants
+the unshielded bus and the check fails. MCR (10/5 um) sits right of stage 4: gate to the vr rail (metal2), drain, source and bulk
 to the vss rail, whose substrate tap continues under it.
 
 ### stage: pending design keys `nsplit` and `llatch`
