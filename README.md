@@ -90,7 +90,7 @@ Every package the brief names was available; none was substituted.
 
 | row | status | where |
 |---|---|---|
-| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction**: the layout adds ~31 fF of wiring to each phase node and the ring runs at 0.4x its schematic frequency (tt, Vtune 0.6 V: 0.79-1.49 GHz over the 16 codes; `make pex-check` 18 passed, 9 failed: band, fine range at tt/ss, pushing at ss (1.63 GHz/V, measured at the top code because no code reaches the band), and a 3.6-3.7 deg deterministic phase error at every corner); no code reaches 2400 MHz at any corner | docs/core_design.md, docs/pex.md |
+| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (`make pex-check` 22 passed, 5 failed): band at every corner (no code reaches 2400 MHz: top code 1.95 / 1.59 / 2.24 GHz at Vtune 0.6 V), fine range at ss, pushing at ss (2.1 GHz/V, at the fallback top code where the ring is supply-limited). The layout puts 29 fF of effective wiring on each phase node (shielded bus); the phase error after extraction is 0.27 deg rms | docs/core_design.md, docs/pex.md |
 | CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |

@@ -79,32 +79,47 @@ C line deleted, through `benches.deck_tune` at tt, code 7; it is not a make targ
 
 ## Results: schematic vs extracted (short form, CI corners)
 
+Shielded phase bus at a 0.8 um pitch (layout since 2026-12-16, "Shielded phase bus" below),
+`make pex` with the settled pushing bench:
+
 | row (limit) | tt schematic | tt pex | ss schematic | ss pex | ff schematic | ff pex |
 |---|---|---|---|---|---|---|
-| CORE_BAND (>= 1 code) | 2 | 0 | 2 | 0 | 3 | 0 |
-| CORE_OVERLAP (>= 30 %) | 60.0 | 59.0 | 55.5 | 53.6 | 62.5 | 62.2 |
-| CORE_FINE (>= 100 MHz) | 323 | 94.8 | 211 | 26.6 | 382 | 128 |
-| CORE_KVCO_RATIO (<= 2) | 1.05 | 1.20 | 1.07 | 1.00 | 1.02 | 1.13 |
+| CORE_BAND (>= 1 code) | 2 | **0** | 2 | **0** | 3 | **0** |
+| CORE_OVERLAP (>= 30 %) | 60.0 | 58.9 | 55.5 | 53.5 | 62.5 | 62.1 |
+| CORE_FINE (>= 100 MHz) | 323 | 123 | 211 | **34.2** | 382 | 165 |
+| CORE_KVCO_RATIO (<= 2) | 1.05 | 1.21 | 1.07 | 1.02 | 1.02 | 1.14 |
 | CORE_IDD (<= 1.5 mA) | 0.733 | 1.26 | 0.766 | 1.03 | 0.708 | 1.41 |
-| CORE_PUSH (<= 1.5 GHz/V) | 0.303 | 0.024 | 0.518 | 1.63 | 0.220 | 0.311 |
-| CORE_START_RAMP (<= 100 periods) | 77.5 | 56.9 | 65.5 | 38.7 | 66.3 | 56.4 |
-| CORE_START_EVEN (<= 100 periods) | 20.2 | 10.6 | 19.8 | 3.32 | 21.2 | 10.1 |
-| CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 3.71 | 0.0012 | 3.66 | 0.0048 | 3.59 |
-| f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 0.79 / 1.49 | 1.87 / 3.02 | 0.74 / 1.22 | 2.29 / 4.15 | 0.93 / 1.72 |
+| CORE_PUSH (<= 1.5 GHz/V) | 0.303 | 0.036 | 0.518 | **2.11** | 0.220 | 0.399 |
+| CORE_START_RAMP (<= 100 periods) | 77.5 | 72.6 | 65.5 | 54.9 | 66.3 | 69.4 |
+| CORE_START_EVEN (<= 100 periods) | 20.2 | 14.4 | 19.8 | 7.44 | 21.2 | 12.8 |
+| CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 0.271 | 0.0012 | 0.276 | 0.0048 | 0.268 |
+| f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 1.04 / 1.95 | 1.87 / 3.02 | 0.98 / 1.59 | 2.29 / 4.15 | 1.22 / 2.24 |
+
+`make pex-check`: **22 passed, 5 failed** (`reports/spec_check_pex.md`): CORE_BAND at every
+corner, CORE_FINE at ss, CORE_PUSH at ss. That was 18 passed, 9 failed with the unshielded
+bus: the phase error (3.6-3.7 deg) and the tt fine range now pass.
+
+Before the shielded bus (same benches, 2026-12-16):
+
+| row | tt pex | ss pex | ff pex |
+|---|---|---|---|
+| CORE_BAND | 0 | 0 | 0 |
+| CORE_FINE [MHz] | 94.8 | 26.6 | 128 |
+| CORE_PUSH [GHz/V] | 0.024 | 1.63 | 0.311 |
+| CORE_PHASE_NOM [deg] | 3.71 | 3.66 | 3.59 |
+| f at Vtune 0.6 V, code 0 / 15 [GHz] | 0.79 / 1.49 | 0.74 / 1.22 | 0.93 / 1.72 |
 
 Conditions: short form (Vtune 0.3 / 0.6 / 0.9 V, 5 ps step), tt = mos_tt/27 C/1.20 V,
 ss = mos_ss/res_wcs/125 C/1.08 V, ff = mos_ff/res_bcs/-40 C/1.32 V; start-up benches with the
-kit mismatch models, seed 1. Schematic figures from `make sim` on the same revision. Both
-columns were rerun on 2026-12-16 with the settled pushing bench (supply steps held 50 ns,
-tuning steps 20 ns; docs/core_design.md, "Pushing"). The earlier 15 ns steps had given
-0.45 / 1.44 / 0.79 GHz/V (schematic) and 0.90 / 1.95 / 0.52 GHz/V (pex).
-`make pex-check`: 18 passed, 9 failed (`reports/spec_check_pex.md`): CORE_BAND at every corner,
-CORE_FINE at tt/ss, CORE_PUSH at ss, CORE_PHASE_NOM at every corner.
+kit mismatch models, seed 1. Schematic figures from `make sim` on the same revision. The
+bench holds supply steps 50 ns and tuning steps 20 ns (docs/core_design.md, "Pushing"); the
+first extracted table of this report used 15 ns steps (pushing 0.90 / 1.95 / 0.52 GHz/V).
 
 **Read with care:** no code contains 2440 MHz after extraction, so the operating-point rows
 (IDD, pushing, phase spacing) and the start-up rows are measured at the code the bench falls
-back to (15, the top) and Vtune 0.6 V, i.e. at 1.51 / 1.22 / 1.74 GHz (tt/ss/ff), not at
-2.44 GHz. The IDD there (1.03-1.41 mA) says a 2.44 GHz ring with this wiring would need well
+back to (15, the top) and Vtune 0.6 V, i.e. at 1.95 / 1.59 / 2.24 GHz (tt/ss/ff; 1.51 / 1.22 /
+1.74 GHz with the unshielded bus), not at 2.44 GHz. The ss pushing there is the ring at its
+supply limit. The IDD there (1.03-1.41 mA) says a 2.44 GHz ring with this wiring would need well
 over the 1.5 mA limit (f scales with I at fixed C).
 
 ![schematic vs extracted](pex_tuning.png)
