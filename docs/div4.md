@@ -277,6 +277,30 @@ cap, and a single self-biased inverter plus one sharpening inverter has too litt
 3 GHz and 125 C to restore a 0.3 V swing at g to a clean clock.  Nothing was committed to
 `ringvco/design.py`: the sizes are as in "Results".
 
+### A third front end: tried through extraction, not adopted
+
+A second tapered sharpening inverter (s2 -> clk, 2.0/4.0 um), flip-flops at 2x width, the
+inter-stage inverter at 1.0/2.0 um, and the self-bias feedback pair at L 1 um instead of 4 um.
+The input buffer stayed PHASE_LOAD. It was laid out DRC/LVS clean. Figures are schematic /
+extracted, `make div-sim` / `make div-pex`, 66 runs each:
+
+| corner | DIV_FMAX [GHz] | DIV_RATIO | DIV_IDD at 2.44 GHz [mA] |
+|---|---|---|---|
+| tt, 27 C, 1.20 V | 4.5 / **2.0** | 4 / fails 2.25-3.0 GHz | 0.207 / none (counts 6.33) |
+| ss, 125 C, 1.08 V | 3.25 / **fails at 2.0** | 4 / no output | 0.177 / none |
+| ff, -40 C, 1.32 V | 5.0 / **2.625** | 4 / worst 6.14 | 0.240 / **0.370** (limit 0.3) |
+
+At schematic level the ss margin grew from 0.02 to 0.27 GHz, for twice the current. After
+extraction it still fails.
+
+The reason is the self-biased inverter's gain with its wiring, about 0.8-1.0 at ss: at
+2.0 GHz g swings 0.40 V and so 0.31 V. The hand estimate asks for a gain of about 10 from g
+to clk at 3 GHz, about 2.2 per stage. Stages after a stage with gain below one cannot make
+that up. The next front end therefore needs gain in the first stage, not width in the clock
+tree. Candidates, none built: a self-biased stage with a current-source bias, a sense-amplifier
+clock restorer, or a larger input buffer. The larger buffer would load every ring phase
+alike, so it is a core change.
+
 ### Open (for the next step)
 
 - A front-end topology change, not a sizing: e.g. one more gain stage between the

@@ -197,7 +197,7 @@ What is left of the phase-weighted part (17.6 of 29.1 fF) is the stage's own out
 coupling (3.3 fF, counted twice) and neighbouring drops of other nodes (about 1-2.4 fF each).
 
 One-off checks on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, through
-`benches.op_point`; the full `make pex` rerun is below when done):
+`benches.op_point`; the full `make pex` run is in "Results" above):
 
 | | before | shielded, 0.5 um | shielded, 0.8 um |
 |---|---|---|---|
