@@ -87,6 +87,24 @@ Done since (docs/pex.md, "Shielded phase bus"): a vss shield between every two b
 at a 0.8 um pitch. The effective wiring is now 29.1 fF per node, from 42.8, and the
 deterministic phase error is gone. The next steps below remain.
 
+Where the 29.1 fF of p1 sits now. C-only extraction, effective = coupling x (1 - cos dphi);
+the stage part is from the stage-cell extraction (outp couples to outn 3.29, to inn 0.81 and
+to skn 0.80 fF, and to vss 1.41 and vr 1.51 fF):
+
+| part | to quiet nets [fF] | to other phases, effective [fF] | sum [fF] |
+|---|---|---|---|
+| inside the stage | 2.9 | 8.8 (6.6 of it outp-outn) | 11.7 |
+| bus tracks and drops | 8.6 | 8.8 (drops side by side: n3 2.4, p3 2.3, n2 1.3 raw) | 17.4 |
+
+So a 2 x 2 floorplan that only halves the track length gains about 4 fF. The bus is shielded
+now, and the three 17.6 um drops per node are the larger outside term. Two options remove
+most of it: a bus directly over the stages (drops become via stacks, with a metal4 vss plane
+between the bus and the stage wiring), or drops between vss shields without crossing the
+metal3 bus. Neither has been drawn. Inside the stage, the outp/outn tracks at 0.5 um
+(3.3 fF) are the largest single term. A shield between them was tried: it cut p1-n1 from
+4.13 to 3.03 fF, but the taller channel lengthened every drop, and the effective total did
+not fall (29.1 -> 29.4 fF). Not adopted.
+
 1. Floorplan: a 2 x 2 ring (stages 1-2 above and 4-3 mirrored below a central channel). This
    shortens every phase track from 4 to about 1-2 stage widths, with no p_i/n_i neighbours.
    Estimate: 12-17 fF effective per node against 43-45 today. Not drawn.
