@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex mux-sim div-pex mux-pex
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex buf-pex-sim div-pex-sim mux-pex-sim mux-sim div-pex mux-pex
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
@@ -77,7 +77,7 @@ mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (t
 	$(PY) -m ringvco.spur
 	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex div-pex mux-pex ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
+check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex-sim div-pex-sim mux-pex-sim ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	rc=0; $(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4,amux \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \
@@ -156,12 +156,16 @@ buf-sim: $(STAMP) setup-check ## 50-ohm output buffer: schematic + bench at CI c
 	$(PY) -m ringvco.bufbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks buf50 --results build/results/buf50.csv --report build/results/spec_check_buf50.md
 
-buf-pex: layout ## 50-ohm buffer: Magic RC extraction of the layout + bench at CI corners -> build/results/buf50_pex.csv (source pex)
+buf-pex-sim: layout ## 50-ohm buffer: Magic RC extraction of the layout + bench at CI corners -> build/results/buf50_pex.csv (source pex)
 	$(PY) -m ringvco.pex sim buf50 --corners ci
+
+buf-pex: buf-pex-sim ## buf-pex-sim, then its rows held against the table (fails on a failing row)
 	$(BUF_PEX_CHECK)
 
-div-pex: layout ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv (source pex), checked
+div-pex-sim: layout ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv (source pex)
 	$(PY) -m ringvco.pex sim div4 --corners ci
+
+div-pex: div-pex-sim ## div-pex-sim, then its rows held against the table (fails on a failing row)
 	$(DIV_PEX_CHECK)
 
 build/bench_detail.json: # the core's centring point (make sim), only when missing
@@ -171,8 +175,10 @@ mux-sim: $(STAMP) setup-check build/bench_detail.json ## analog test mux: schema
 	$(PY) -m ringvco.muxbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks amux --results build/results/amux.csv --report build/results/spec_check_amux.md
 
-mux-pex: layout build/bench_detail.json ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) at CI corners -> build/results/amux_pex.csv (source pex), checked
+mux-pex-sim: layout build/bench_detail.json ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) at CI corners -> build/results/amux_pex.csv (source pex)
 	$(PY) -m ringvco.pex sim amux --corners ci
+
+mux-pex: mux-pex-sim ## mux-pex-sim, then its rows held against the table (fails on a failing row)
 	$(MUX_PEX_CHECK)
 
 clean:          ## remove built files (build/, .venv stays)
