@@ -33,7 +33,7 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `reports/spec_check.md` | the checker's last report (committed) |
 | `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
 | `ringvco/playout.py`, `ringvco/amuxlayout.py` | layouts of `buf50`, `div4` (with `tspc_div2`) and `amux`, same flow; `tests/test_layout_periphery.py`, `tests/test_layout_amux.py`; see `docs/layout.md` ("Periphery") |
-| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4` and `amux`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex`; `tests/test_pex.py` |
+| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4` and `amux`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex` (each fails on its own failing rows; `make check` runs their `-sim` halves and reports every block); `tests/test_pex.py` |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
@@ -96,7 +96,7 @@ Every package the brief names was available; none was substituted.
 | CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
-| DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff; the wiring on the front end's nodes (bo 13 fF, g 12 fF) takes the swing | docs/div4.md |
+| DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end is on branch div2, not adopted. | docs/div4.md |
 | MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); layout DRC/LVS clean; PASS extracted layout (pex, `make mux-pex`): 3/3 nodes, worst shift 0.009/0.143/0.009 MHz | docs/amux.md, docs/layout.md |
 
 ## Known limitations (plainly)
