@@ -96,7 +96,7 @@ Every package the brief names was available; none was substituted.
 | CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
-| DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end is on branch div2, not adopted. | docs/div4.md |
+| DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end (docs/div4.md) also fails after extraction; not adopted. | docs/div4.md |
 | MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); layout DRC/LVS clean; PASS extracted layout (pex, `make mux-pex`): 3/3 nodes, worst shift 0.009/0.143/0.009 MHz | docs/amux.md, docs/layout.md |
 
 ## Known limitations (plainly)
