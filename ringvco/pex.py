@@ -254,25 +254,23 @@ def schematic_netlist(cell: str) -> Path:
     return p
 
 
+CLI_BENCH = {"buf50": "bufbench", "amux": "muxbench"}   # cell -> bench module with main(argv)
+
+
 def sim(corner_sel="ci", form="short", cell="vco_core"):
     dut = OUT / f"{cell}_rc.spice"
     if not dut.is_file():
         dut = extract(cell)
-    if cell == "buf50":
-        from . import bufbench
-        rc = bufbench.main(["--corners", corner_sel, "--dut", str(dut),
-                            "--out", str(RESULTS / "buf50_pex.csv"), "--source", "pex"])
-        if rc:
-            raise PexError(f"buf50 bench on the extracted netlist failed (rc={rc})")
-        return
-    if cell == "amux":
-        from . import muxbench
-        if not (BUILD / "bench_detail.json").is_file():
+    if cell in CLI_BENCH:
+        # benches with a command line: the same call on the extracted netlist, source pex
+        if cell == "amux" and not (BUILD / "bench_detail.json").is_file():
             raise PexError("build/bench_detail.json missing (make sim): the mux bench needs the core's centring point")
-        rc = muxbench.main(["--corners", corner_sel, "--dut", str(dut),
-                            "--out", str(RESULTS / "amux_pex.csv"), "--source", "pex"])
+        import importlib
+        bench = importlib.import_module(f".{CLI_BENCH[cell]}", __package__)
+        rc = bench.main(["--corners", corner_sel, "--dut", str(dut),
+                         "--out", str(RESULTS / f"{cell}_pex.csv"), "--source", "pex"])
         if rc:
-            raise PexError(f"amux bench on the extracted netlist failed (rc={rc})")
+            raise PexError(f"{cell} bench on the extracted netlist failed (rc={rc})")
         return
     if cell == "div4":
         from . import divbench

@@ -4,50 +4,37 @@ rppd / cap_cmim sizes, guard ring closed and tied to vss, the buffer's output wi
 sized for its current, and one planted fault per block, made at test time from the real
 generated layout (buffer output NMOS drawn wider -> LVS fails; a divider net opened ->
 LVS fails).  Runtime 126 s on 2 cores (taskset -c 0,1; the two kit DRC runs ~30 s each)."""
+import blocks
 import pytest
 
 from ringvco import playout, verify
 from ringvco.buf50 import buf50
 from ringvco.design import BUF
 from ringvco.div4 import write_all as write_div
-from ringvco.xschem import netlist
 
 
 @pytest.fixture(scope="module")
 def buf(tmp_path_factory):
-    buf50().write()
-    r = playout.build_buf50()
-    r["netlist"] = netlist("buf50", lvs=True)
-    r["tmp"] = tmp_path_factory.mktemp("buf50")
-    return r
+    return blocks.build(tmp_path_factory, "buf50", lambda: buf50().write(), playout.build_buf50)
 
 
 @pytest.fixture(scope="module")
 def div(tmp_path_factory):
-    write_div()
-    r = playout.build_div4()
-    r["netlist"] = netlist("div4", lvs=True)
-    r["tmp"] = tmp_path_factory.mktemp("div4")
-    return r
+    return blocks.build(tmp_path_factory, "div4", write_div, playout.build_div4)
 
 
 def test_buf50_drc_clean(buf):
-    assert buf["magic_drc"] == 0
-    r = verify.drc(buf["gds"], "buf50", run_dir=buf["tmp"] / "drc")
-    assert r["ok"], r["violations"]
+    blocks.assert_drc_clean(buf)
 
 
 def test_buf50_lvs_match(buf):
     txt = buf["netlist"].read_text()
     assert "rppd" in txt and f"w={BUF['rs_w']:g}e-6 l={BUF['rs_l']:g}e-6" in txt
-    r = verify.lvs(buf["gds"], "buf50", buf["netlist"], run_dir=buf["tmp"] / "lvs")
-    assert r["ok"], r["verdict"]
-    assert r["fingers"] == []
+    blocks.assert_lvs_match(buf)
 
 
 def test_buf50_guard_ring(buf):
-    r = verify.guard_check(buf["gds"], "buf50")
-    assert r["ok"] and r["tied"], r
+    blocks.assert_guard_ring(buf)
 
 
 def test_buf50_output_wiring_carries_current(buf):
@@ -74,21 +61,16 @@ def test_lvs_catches_missized_output_device(buf):
 
 
 def test_div4_drc_clean(div):
-    assert div["magic_drc"] == 0
-    r = verify.drc(div["gds"], "div4", run_dir=div["tmp"] / "drc")
-    assert r["ok"], r["violations"]
+    blocks.assert_drc_clean(div)
 
 
 def test_div4_lvs_match(div):
     assert "cap_cmim" in div["netlist"].read_text()
-    r = verify.lvs(div["gds"], "div4", div["netlist"], run_dir=div["tmp"] / "lvs")
-    assert r["ok"], r["verdict"]
-    assert r["fingers"] == []
+    blocks.assert_lvs_match(div)
 
 
 def test_div4_guard_ring(div):
-    r = verify.guard_check(div["gds"], "div4")
-    assert r["ok"] and r["tied"], r
+    blocks.assert_guard_ring(div)
 
 
 def test_lvs_catches_open_net_in_divider(div):
