@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex buf-pex-sim div-pex-sim mux-pex-sim mux-sim div-pex mux-pex
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean mc-sim rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex buf-pex-sim div-pex-sim mux-pex-sim mux-sim div-pex mux-pex
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
@@ -51,8 +51,10 @@ netlist: $(STAMP) setup-check   ## write xschem schematics from ringvco.design a
 sim: netlist    ## core benches, short form, CI corners -> build/results/schematic.csv
 	$(PY) -m ringvco.benches --corners ci --form short
 
-sim-full: netlist       ## core benches, full form (7 Vtune points), every corner
-	$(PY) -m ringvco.benches --corners full --form full
+sim-full: netlist       ## core benches, full form (7 Vtune points), every corner -> build/results/schematic_full.csv, reports/spec_check_full.md
+	$(PY) -m ringvco.benches --corners full --form full --out build/results/schematic_full.csv
+	$(PY) -m ringvco.check --source schematic --corners full --blocks core --ids bench \
+	  --results build/results/schematic_full.csv --report reports/spec_check_full.md
 
 div-sim: $(STAMP) setup-check ## divide-by-4: schematic, bench at CI corners -> build/results/div4.csv, then its spec check
 	$(PY) -m ringvco.div4 > /dev/null
@@ -72,12 +74,14 @@ mc-ci: sim      ## Monte Carlo, CI form: $(MC_CI_RUNS) fixed seeds at the row's 
 	$(PY) -m ringvco.mc --runs $(MC_CI_RUNS)
 	$(PY) -m ringvco.spur
 
-mc: sim         ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (tt, ss) -> build/results/mc.csv + histogram
+mc-sim: sim     ## Monte Carlo mismatch, $(MC_RUNS) runs at the row's corners (tt, ss) -> build/results/mc.csv + histogram, spur forecast
 	$(PY) -m ringvco.mc --runs $(MC_RUNS) --plot
 	$(PY) -m ringvco.spur
+
+mc: mc-sim      ## mc-sim, then CORE_PHASE_RMS against the table -> reports/spec_check_mc.md
 	$(PY) -m ringvco.check --source mc --corners full --ids CORE_PHASE_RMS --report reports/spec_check_mc.md
 
-check: spec sim pn-short mc-ci reg-func layout buf-sim div-sim mux-sim pex buf-pex-sim div-pex-sim mux-pex-sim ## every measured row against the table (schematic, phase noise, MC, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
+check: spec sim pn-short mc-sim reg-func layout buf-sim div-sim mux-sim pex buf-pex-sim div-pex-sim mux-pex-sim ## every measured row against the table (schematic, phase noise, MC at $(MC_RUNS) runs, register, area, extracted core, buffer, divider and mux); reports/spec_check.md
 	$(PY) -m ringvco.check --source model --corners full --ids model-only --report reports/spec_check_model.md
 	rc=0; $(PY) -m ringvco.check --source schematic --source mc --source layout --corners ci --blocks core,treg,buf50,div4,amux \
 	  --results build/results/schematic.csv build/results/schematic_pn.csv build/results/mc.csv \

@@ -211,6 +211,25 @@ def measure_tune(d: Path, form):
     return np.array(f), np.array(cur), worst
 
 
+# Rows whose conditions are "at 2.44 GHz" (spec/spec.csv): without a trim code whose band
+# holds 2440 MHz the op bench runs at the nearest code and Vtune 0.6 V, and what it measures
+# there (a lower current at a lower frequency, say) is not the row's quantity.
+AT_F_C = ("CORE_IDD", "CORE_PUSH", "CORE_PHASE_NOM")
+
+
+def off_centre(rows: list, corner: str, source: str, tu: dict) -> list:
+    """Turn the AT_F_C rows of `corner` into named FAILs when no code holds 2440 MHz; the
+    figure measured at the fallback point stays in the message for diagnosis."""
+    if tu.get("centred", True):
+        return rows
+    fc = tu["f"][tu["centre"]]
+    why = (f"FAILED: no trim code holds 2440 MHz (nearest, code {tu['centre']}: "
+           f"{min(fc)/1e9:.3f}-{max(fc)/1e9:.3f} GHz); at that code, Vtune {tu['vt_c']:g} V it reads ")
+    return [(rid, cn, src, why + str(v)) if (cn == corner and src == source and rid in AT_F_C
+                                             and not str(v).startswith("FAILED")) else (rid, cn, src, v)
+            for rid, cn, src, v in rows]
+
+
 def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "schematic.csv",
         source="schematic", tag=""):
     t0 = time.time()
@@ -252,16 +271,17 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
         vts = FORMS[form]["vt"]
         cover, overlap, fine, ratio, centre = band_metrics(np.array(vts), f)
         fc = f[centre]
-        if not fc[0] <= F_C <= fc[-1]:
+        centred = bool(fc[0] <= F_C <= fc[-1])
+        if not centred:
             vt_c = 0.6
-            print(f"WARNING {c}: code {centre} does not contain 2440 MHz; op at Vtune 0.6 V",
-                  file=sys.stderr)
+            print(f"WARNING {c}: code {centre} does not contain 2440 MHz; op at Vtune 0.6 V; "
+                  f"{', '.join(AT_F_C)} FAIL (not measurable at 2440 MHz)", file=sys.stderr)
         else:
             # quadratic through the centring code's points (the curve is convex), root in range
             co = np.polyfit(vts, fc - F_C, 2)
             r = [x.real for x in np.roots(co) if abs(x.imag) < 1e-12 and vts[0] <= x.real <= vts[-1]]
             vt_c = float(r[0]) if r else float(np.interp(F_C, fc, vts))
-        tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c)
+        tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c, centred=centred)
         rows += [("CORE_BAND", c, source, cover), ("CORE_OVERLAP", c, source, f"{overlap:.4g}"),
                  ("CORE_FINE", c, source, f"{fine:.4g}"), ("CORE_KVCO_RATIO", c, source, f"{ratio:.4g}")]
     # 2. operating point (phases, current, pushing) and start-up, at the centring code
@@ -304,6 +324,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 1e-9)))
         get("CORE_START_EVEN", ("even", lambda d: startup_periods(
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 0.0)))
+        rows = off_centre(rows, c, source, tu)
     out.parent.mkdir(parents=True, exist_ok=True)
     mode = "a" if out.is_file() and tag else "w"
     with open(out, mode, newline="") as fh:
@@ -326,9 +347,11 @@ def main(argv=None):
                          f"(default design.BENCH_WIRE: {BENCH_WIRE['c_wire']*1e15:g} fF)")
     ap.add_argument("--kcouple", type=float, default=None,
                     help=f"share of it between p_i and n_i (default {BENCH_WIRE['k_couple']:g})")
+    ap.add_argument("--out", type=Path, default=RESULTS / "schematic.csv",
+                    help="results file (default build/results/schematic.csv)")
     a = ap.parse_args(argv)
     set_wire(None if a.cwire is None else a.cwire * 1e-15, a.kcouple)
-    run(a.corners, a.form)
+    run(a.corners, a.form, out=a.out)
     return 0
 
 

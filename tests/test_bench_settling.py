@@ -50,3 +50,26 @@ def test_unsettled_step_gives_no_pushing():
     assert m["push"] is None
     assert "still moving" in m["push_error"]
     assert abs(m["f_op"] / 2.44e9 - 1) < 1e-3      # the other rows stand
+
+
+def test_rows_at_2440_fail_without_a_centring_code():
+    """Planted: an extracted-like ring whose top code stops at 1.95 GHz.  The op bench then runs
+    at the nearest code; its current, pushing and phase error are not the rows' figures at
+    2.44 GHz and must FAIL by name, not pass on a lower current."""
+    from ringvco import check, spec
+    f_top = [1.80e9, 1.87e9, 1.95e9]
+    tu = dict(f=[f_top] * 16, centre=15, vt_c=0.6, centred=False)
+    rows = [("CORE_IDD", "tt", "pex", "1.256"), ("CORE_PUSH", "tt", "pex", "0.036"),
+            ("CORE_PHASE_NOM", "tt", "pex", "0.27"), ("CORE_START_RAMP", "tt", "pex", "72.6"),
+            ("CORE_IDD", "ss", "pex", "1.0")]
+    out = B.off_centre(rows, "tt", "pex", tu)
+    got = {(r, cn): v for r, cn, _, v in out}
+    for rid in B.AT_F_C:
+        assert got[(rid, "tt")].startswith("FAILED: no trim code holds 2440 MHz"), got[(rid, "tt")]
+    assert got[("CORE_START_RAMP", "tt")] == "72.6" and got[("CORE_IDD", "ss")] == "1.0"
+    _, srows = spec.read(spec.SPEC_CSV)
+    lines = check.evaluate([r for r in srows if r["id"] in B.AT_F_C],
+                           {(r, cn, s): v for r, cn, s, v in out}, ["pex"], ["tt"])
+    assert lines and all(ln["verdict"] == "FAIL" for ln in lines), lines
+    # a centred corner is untouched
+    assert B.off_centre(rows, "tt", "pex", dict(tu, centred=True)) == rows
