@@ -101,7 +101,7 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds, `make mc`; `make check` runs the 30-seed CI form, which passes), every core bench row
+- `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds; `make check` holds the row at `MC_RUNS`, 500 by default, through `make mc-sim`; CI runs the 30-seed form, which passes), every core bench row
   after extraction and every DIV row after extraction (above). Everything else (benches, layout, DRC/LVS, register macro) has run
   by then.
 - **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The phase bus
