@@ -219,6 +219,49 @@ margin: more gate area, or more Vov in the ring inverters (docs/core_rev3_study.
 
 ![mc](core_mc_phase.png)
 
+### Which devices the phase error comes from (mismatch by device group)
+
+`python -m ringvco.mcgroups` (study, no row reads it) runs the Monte Carlo deck of
+`ringvco.mc` with the kit's mismatch switched off (`mm_ok=0`) on every instance outside one
+group. Revision 2, tt (mos_tt_mismatch, 27 C, 1.20 V), code 3, Vtune 0.680 V (the full-form
+centring point), seeds 1-24 per group, forced even-mode start, 2026-12-16, 29 min on 2 cores:
+
+| group (per stage; all four stages) | spacing error rms [deg] | 16-84 % (bootstrap over seeds) | share of the summed variance |
+|---|---|---|---|
+| all devices | 1.440 | 1.35-1.53 | - |
+| main inverter NMOS MN1/MN2 (2/0.15 um) | 0.362 | 0.34-0.38 | 5 % |
+| main inverter PMOS MP1/MP2 (3/0.15 um) | 0.548 | 0.51-0.58 | 12 % |
+| feed-forward NMOS MN3/MN4 (2/0.15 um) | 0.846 | 0.79-0.90 | 28 % |
+| **feed-forward PMOS MP3/MP4 (3/0.15 um)** | **1.154** | 1.07-1.23 | **52 %** |
+| latch MN5/MN6, MP5/MP6 (0.43/0.65 x 0.13 um) | 0.290 | 0.27-0.31 | 3 % |
+| everything else (ring sources, bias, DAC, V-to-I, resistors) | 0.092 | 0.08-0.10 | 0 % |
+| sqrt of the sum of the parts' squares | 1.604 | | |
+
+The parts add up to 1.60 deg against 1.44 deg with every device on: within the two
+intervals' spread (each rms of 24 x 8 spacings carries about 6 %). The all-devices figure
+agrees with the 500-seed `make mc` result (1.548 deg, code and Vtune of the short form).
+The kit's draws with `mm_ok=0` elsewhere are not the same sample as the all-devices run of
+the same seed (the per-seed sum of the parts misses the all-devices errors by 2.6 deg rms),
+so the groups are independent samples and only their variances are compared.
+
+**The feed-forward inverters carry 80 % of the variance, and their PMOS alone half; the
+main inverters 17 %, the latch 3 %, the bias nothing** (the ring sources feed one shared
+rail, as the planted-fault note below says). The hand expectation had been the opposite
+(Pelgrom on all inverters alike, main and feed-forward the same size). Why, qualitatively:
+the feed-forward input comes from two stages back, 90 deg ahead of the output. It crosses
+its threshold while the output still sits at its rail, so the feed-forward device is the
+one that starts each output transition, and it does so near threshold, where its current
+(and so the start of the edge) is most sensitive to a Vt or mobility offset. The main
+inverter's input arrives 45 deg later, when the edge is already under way and that device
+is in stronger inversion. The PMOS feed-forward device starts every rising edge from 0 V
+with the lowest overdrive in the ring (its source sits on the rail vr, 0.8-0.9 V).
+
+For the next revision this moves the budget: area spent on the main inverters or the latch
+buys little; the feed-forward pair, and its PMOS first, is where gate area (or a larger
+overdrive at its switching moment) reduces the error. Not yet tried: a study with only the
+feed-forward devices enlarged (their gate capacitance loads the node two stages back, so
+the speed cost must be measured with the wire load of the layout).
+
 ### What sets the phase error, and the trade-off study
 
 The first explanation (revision 1 report: the kit's absolute per-instance dL of 2 nm, not
