@@ -21,7 +21,10 @@ its inverters sit on the ring rail, so a phase swings 0..VR. Measured on the cor
 operating-point bench at 2.44 GHz (`op_<corner>`, v(p1)): VR_high = 0.83 / 0.89 / 0.77 V at
 tt / ss / ff, with 10-90 % rise times of 100-105 ps. A VDD-supplied inverter driven that way
 never turns its PMOS off. Its output low is a ratioed level (0.35-0.6 V) that moves with the
-corner, and at 1.2 V a plain second inverter does not see it as a low.
+corner, and at 1.2 V a plain second inverter does not see it as a low. (Corrected in "Fourth
+step" below: measured DC, the PMOS is off at tt and ss and leaks 12 uA at ff; the low level
+seen in transients is the slow fall of the input NMOS, which sinks only about 45 uA with the
+phase on its gate, not a DC ratio.)
 
 First version (commit 1): a static restoring inverter with a weak NMOS (n 0.3, p 1.0), whose
 threshold sat between that low and VDD. It passed tt and ss, with fmax 3.5 GHz at both. It
@@ -301,15 +304,295 @@ tree. Candidates, none built: a self-biased stage with a current-source bias, a 
 clock restorer, or a larger input buffer. The larger buffer would load every ring phase
 alike, so it is a core change.
 
+### Fourth step: hand analysis first, then a two-phase front end with the wiring on the bench (not adopted, not laid out)
+
+The brief for this step: a front end with real gain at 3 GHz at ss with realistic wiring, the
+phase load kept equal to PHASE_LOAD, the option of taking the two complementary phases p1 and
+n1, and the wiring added to the schematic bench before anything is laid out.  Everything
+below is reproduced by `python -m ringvco.divstudy dc|fronts|wiring|ffclock|power|swing|c2mos|ffcaps`
+(`ringvco/divstudy.py`: candidate netlists written in Python from `design.PHASE_LOAD` and
+`design.DIV`, kit `sg13_lv` devices only, ideal trapezoids 0..VR on p1 and on n1 = p1 half a
+period later, the `divbench` edge, VR and pass rule).  The wiring is bench-only grounded
+capacitors at the compact layout's extracted values (table in "Second layout", rounded):
+front-end links 3 fF each (x, y, s1), clk 10, q1 10, clk2 9, q2 9, and inside each flip-flop
+x 5, y 4.5, a 1.5, b 1.4, c 2 fF.  `design.DIV`, `ringvco/div4.py` and the layout are
+**unchanged** by this step; `tests/test_divstudy.py` holds the study's two structural claims
+(each phase sees exactly the PHASE_LOAD devices; the wiring scales and is absent at 0).
+
+#### What the phase-load devices can deliver (measured first)
+
+DC currents of the PHASE_LOAD devices (n 0.5 / p 1.0 um, L 0.13) at the phase's levels,
+|Vds| = VDD/2 (`divstudy dc`):
+
+| corner | VDD | VR (phase high) | NMOS, Vgs = VR | NMOS, Vgs = VDD | PMOS, Vgs = VR - VDD | PMOS, Vgs = -VDD |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 1.20 | 0.83 | 46.4 uA | 165 uA | 0.34 uA | 173 uA |
+| ss, 125 C | 1.08 | 0.89 | 46.7 uA | 88.7 uA | 0.01 uA | 100 uA |
+| ff, -40 C | 1.32 | 0.77 | 43.8 uA | 271 uA | 11.8 uA | 299 uA |
+
+**Correction to "Topology" above.**  The PHASE_LOAD inverter's PMOS *does* turn off at the phase
+high at tt and ss (0.34 uA and 0.01 uA); only at ff does it leak (11.8 uA against the NMOS's
+43.8 uA).  Its DC output low is therefore close to 0 V at every corner.  The 0.35-0.6 V "low
+level" seen in the earlier transients is dynamic: the NMOS, with only the phase's 0.77-0.89 V
+on its gate, sinks 44-47 uA at every corner, whereas the PMOS pulls up with 100-300 uA.  The
+output falls 2-7x slower than it rises and does not reach its low within a half period.  The
+real limit of the first stage is this 45 uA, not a ratio.
+
+#### Hand analysis (before picking the topology)
+
+*Stage 1 (fixed by the phase-load rule).* At 3 GHz the half period is 167 ps and the phase
+edge takes 100 ps (0.30 T).  The NMOS conducts from about half-way up the edge, so about
+110 ps remain before the next edge.  Half of that (55 ps) is what the first node can take if
+the later stages and the flip-flop are to have the rest.  With 47 uA (ss) and a fall of
+VDD/2 = 0.54 V, the first node may carry at most 47 uA x 55 ps / 0.54 V = **4.8 fF**.  The
+PHASE_LOAD drains (about 1 fF) and 3 fF of wiring leave **under 1 fF for the next stage, i.e. about
+0.6 um of gate** (the PHASE_LOAD's 1.5 um of gate is about 2 fF, `design.DESIGN`).  Small-signal, the same stage has gm of about 2 I / Vov, about
+2 x 47 uA / 0.45 V = 0.2 mS, and its gain-bandwidth into 5 fF is 0.2 mS / (2 pi 5 fF) =
+6.4 GHz, a gain of about 2 at 3 GHz.  The old bo -> cap -> g path (7 fF on bo, 7.7 fF on g,
+the coupling divider Cc / (Cc + Cg) of about 0.8) gives well below that, consistent with the
+gain of about 1 measured in the third step.
+
+*Later stages.* Four stages (the stage-1 node, two inverters, the flip-flop's first internal
+node) share the half period, about 40 ps each.  A stage driving C needs I >= C x 0.54 V / 40 ps
+(13.5 uA per fF), or, small-signal, gm / (2 pi C) >= 2.5 x 3 GHz (47 uS per fF).
+- Front-end link, light (3 fF wiring + about 1.5 fF of gate + drains, about 6 fF): 80 uA,
+  gm 0.3 mS, so an inverter of about 0.45 / 0.9 um (a 0.4 um NMOS gives 71 uA at ss, from
+  88.7 uA per 0.5 um).
+- Front-end link into the clock driver (s1: 3 fF + a 1.2/2.4 gate + drains, about 9 fF):
+  125 uA, so a 0.7 / 1.4 um inverter.  That inverter's own gate is about 3 fF, which the
+  stage-1 node cannot carry: the taper needs one more stage than the stage-1 budget allows.
+- clk (10 fF wiring, the flip-flop's four clock gates, the driver's drains; about 19 fF with
+  2x flip-flops): 260 uA, so a 1.5 / 3.0 um driver (266 uA at ss).
+- Inside the flip-flop, y and qb carry 4.5 and 10 fF of wiring on top of their devices
+  (about 7 and 16 fF in all).  At 1x (0.6 um stacks, about 55-60 uA at ss through the
+  two-high stack) they take 60-150 ps, more than their share.  The flip-flops need about 2-3x
+  width, and the clock load grows with them.
+
+*Current (C V f; the DIV_IDD limit is 0.3 mA at 2.44 GHz).* The limit corresponds to
+0.3 mA / (1.32 V x 2.44 GHz) = **93 fF switched per input period at ff**.  The helper
+candidate below, counted node by node with full wiring and 2x flip-flops, switches:
+- at the input frequency: x 6.3, y 4.5, s1 9.2 and clk 19.3 fF (39 fF);
+- at half of it: flip-flop 1's internal nodes and q1, 42 fF, and clk2, 18 fF (30 fF
+  equivalent);
+- at a quarter: flip-flop 2, q2 and out, about 48 fF (12 fF equivalent).
+
+That is about 81 fF-equivalent: 237 uA at tt and **261 uA at ff** before any crowbar current.
+The wiring makes up 19 + 17 + 6 = 42 fF of it.  So by hand the budget is nearly spent by C V f
+alone.
+
+*Choice.* Stage 1 is fixed and weak, so gain must come from what follows it.  Its slow edge
+(the fall) must be helped, and its node must stay under about 5 fF.  Taking p1 and n1 gives two
+complementary stage-1 outputs, x (from p1) and y (from n1).  Each one's fast edge (the PMOS
+rise) coincides with the other's slow edge.  A cross-coupled NMOS pair on x/y (a "helper",
+W 0.2 um) lets each fast rise pull the other node down.  The helper adds 0.2 um of gate per
+node and holds the low node at 0 V (rail to rail; swings below).  The cost is crowbar current
+while the PMOS of the rising side fights the helper.  The other candidates named in the brief
+were not taken further:
+- *A PMOS-input pair* was not built.  It is class A.  With the 40 ps per stage above, each
+  pair needs a tail of at least the 80-125 uA of the stage it replaces, all the time.  Two
+  such stages (the pair, then a differential-to-single-ended stage) come to 160-250 uA.  The
+  back end (clock driver, flip-flops, inverters) draws 130-230 uA at ff 2.44 GHz without and
+  with wiring (current split below) on top of that: 290-480 uA against 300 uA.
+- *A cross-coupled restorer (DCVS-like)*, made of the PHASE_LOAD inverters themselves with
+  their PMOS sources fed through a cross-coupled PMOS pair (1.0 um), was simulated (table
+  below).  It gives no output at any point.  Each phase's 45 uA NMOS has to pull its node
+  down against the still-on pull-up before the pair flips, and it does not do so within a
+  half period.
+
+#### The two-phase front end with the helper
+
+p1 -> PHASE_LOAD inverter -> x; n1 -> PHASE_LOAD inverter -> y; NMOS HX (x to vss, gate y) and
+HY (y to vss, gate x), W 0.2 um; x -> inverter 0.4/0.8 -> s1 -> inverter 1.2/2.4 -> clk;
+flip-flops at 2x the `design.DIV` widths; inter-stage inverter 1.0/2.0; output inverter as
+designed.
+
+**Phase load.** p1 and n1 each drive exactly the gates of one PHASE_LOAD inverter (n 0.5 /
+p 1.0 um, L 0.13, PMOS source on VDD), as the core benches assume for all 8 phases.  So the
+core's load does not change.  The divider now uses two of the eight phase loads instead of one,
+and the other six phases keep PHASE_LOAD inverters as dummies, as the core benches already
+model.  The two stage-1 outputs are not loaded alike (x also drives the chain, y only the
+helper).  That changes only the Miller part of each phase's gate-drain overlap, which was not
+quantified.
+
+Full compact-layout wiring (`divstudy fronts`; current over whole output periods):
+
+| candidate | ss 3.0 GHz | ss 3.25 | tt 3.0 | ff 3.0 | tt 2.44 | ff 2.44 |
+|---|---|---|---|---|---|---|
+| PHASE_LOAD on p1 only, no helper, chain 0.3/0.6-0.6/1.2-1.5/3.0 | no output | no output | no output | no output | no output | no output |
+| p1/n1 + helper 0.2, chain 0.4/0.8-1.2/2.4 | no output | no output | ratio 8 | ok, 436 uA | ok, 295 uA | ok, **367 uA** |
+| p1/n1 + helper 0.2, chain 0.3/0.6-0.6/1.2-1.5/3.0 | no output | no output | no output | ok, 479 uA | ok, 326 uA | ok, 402 uA |
+| p1/n1 + helper 0.3, chain 0.5/1.0-1.5/3.0 | no output | no output | ratio 5.25 | ok, 472 uA | ok, 316 uA | ok, 397 uA |
+| p1/n1, PMOS sources through a cross-coupled PMOS 1.0 um (DCVS-like), chain 0.4/0.8-1.2/2.4 | no output | no output | no output | no output | no output | no output |
+
+Swings over the measured window (`divstudy swing`, full wiring):
+
+| candidate | tt 2.44 GHz | ss 3.0 GHz |
+|---|---|---|
+| no helper, chain from x only | x 0.27-1.22 V, below VDD/2 for 108 of 410 ps; s1 0-0.59 V; clk stuck | x 0.24-1.12 V, 107 of 333 ps; s1 0-0.32 V; clk stuck |
+| p1/n1 + helper 0.2 | x 0.02-1.22 V, 167 of 410 ps; s1 0-1.09 V; clk and q1 rail to rail | x 0.07-1.09 V, 136 of 333 ps; **s1 0.01-0.66 V**; clk 0.97-1.11 V (stuck high) |
+
+Without the helper, the slow fall leaves a narrow low pulse on x (26 % of the period), which
+the chain loses.  With the helper, x and y run rail to rail at ss 3.0 GHz with nearly
+symmetric edges.  The stage-1 problem is solved.  The next failing node is s1: the 0.4/0.8
+inverter drives about 9 fF, which needs the 0.7/1.4 um inverter from the hand analysis.  A
+larger first chain inverter (0.5/1.0, the helper 0.3 row of the table above) loads x instead,
+and it fails too.  Behind the front end, the flip-flops with their wiring do not keep up at
+ss either (the ideal-clock runs below), and the current is over the limit at ff.
+
+The same helper front end against a wiring scale factor (every bench capacitor above times the
+factor; `divstudy wiring`):
+
+| flip-flops, wiring | ss 3.0 GHz | ss 3.25 | tt 3.0 | ff 3.0 | tt 2.44 | ff 2.44 (DIV_IDD) |
+|---|---|---|---|---|---|---|
+| 2x, x0 (schematic) | ok, 173 uA | ok, 183 uA | ok, 218 uA | ok, 275 uA | ok, 181 uA | ok, 232 uA |
+| 2x, x0.15 | ok, 188 uA | ratio 6 | ok, 239 uA | ok, 300 uA | ok, 199 uA | ok, 253 uA |
+| 2x, x0.25 | ok, 192 uA | ratio 8 | ok, 253 uA | ok, 317 uA | ok, 211 uA | ok, 267 uA |
+| 2x, x0.5 | ratio 14.5 | no output | ok, 286 uA | ok, 358 uA | ok, 241 uA | ok, 301 uA |
+| 2x, x1 (compact layout) | no output | no output | ratio 8 | ok, 436 uA | ok, 295 uA | ok, 367 uA |
+| 1x, x0 (schematic) | ok, 125 uA | ok, 133 uA | ok, 161 uA | ok, 210 uA | ok, 135 uA | ok, 180 uA |
+| 1x, x0.15 | ok, 141 uA | ratio 5.5 | ok, 183 uA | ok, 236 uA | ok, 153 uA | ok, 201 uA |
+| 1x, x0.25 | ratio 6 | ratio 8 | ok, 197 uA | ok, 253 uA | ok, 165 uA | ok, 214 uA |
+| 1x, x0.5 | ratio 16 | no output | ok, 229 uA | ok, 294 uA | ok, 194 uA | ok, 248 uA |
+| 1x, x1 | no output | no output | ratio 12 | ok, 369 uA | ok, 244 uA | ok, 314 uA |
+
+Without wiring, the helper front end has real margin, unlike the design as committed: with the
+`design.DIV` flip-flops (1x) it divides at ss 3.25 GHz (the committed design fails from
+3.125 GHz) for 180 uA at ff 2.44 GHz.  With wiring, ss 3.0 GHz passes only up to about a
+quarter of the compact layout's wiring with 2x flip-flops (0.15x with 1x), and ss 3.25 GHz
+already fails at 0.15x.  The compact layout is at 1x.  These are spot points, not the
+checker's DIV_FMAX sweep (every point from 2.0 GHz up).  A pass here is necessary for the
+row, not sufficient; the full sweep at 0.15x and 0.25x is under "Why nothing was laid out".
+
+The flip-flops alone, clocked by an ideal 0..VDD trapezoid with sharp edges (0.12 T), full
+wiring (`divstudy ffclock`):
+
+| flip-flops, inter-stage inverter | ss 3.0 GHz | ss 3.5 | tt 4.0 | ff 4.0 |
+|---|---|---|---|---|
+| 1x, 0.5/1.0 (as designed) | no output | no output | no output | ok, 185 uA |
+| 2x, 0.5/1.0 | no output | no output | ok, 199 uA | ok, 250 uA |
+| 2x, 1.0/2.0 | ratio 16.5 | no output | ok, 218 uA | ok, 263 uA |
+| 3x, 1.0/2.0 | ok, 176 uA | ratio 17 | ok, 278 uA | ok, 319 uA |
+
+So with the compact layout's wiring **the flip-flops by themselves need 3x width to toggle at
+ss 3.0 GHz, even with a perfect clock**.  That costs 176 uA at ss 3.0 GHz (1.08 V) before any
+front end or clock driver.
+
+Supply current split, helper front end with 2x flip-flops, 2.44 GHz (`divstudy power`;
+separate supplies; averaged over the measured window; "front end" = x, y and the first chain
+inverter):
+
+| case | total | front end | clock driver | flip-flop 1 | inter-stage + output inverters | flip-flop 2 |
+|---|---|---|---|---|---|---|
+| tt, full wiring | 295 uA | 92 | 60 | 71 | 37 | 34 |
+| ff, full wiring | **367 uA** | 135 | 70 | 82 | 42 | 38 |
+| tt, no wiring | 181 uA | 66 | 32 | 40 | 24 | 18 |
+| ff, no wiring | 232 uA | 103 | 37 | 45 | 27 | 20 |
+
+**Hand vs simulation.**
+- *Current.* The hand C V f figure with full wiring is 237 uA at tt and 261 uA at ff; the
+  simulation gives 295 and 367 uA, 24 % and 41 % more.  The difference is current the C V f
+  count leaves out:
+  - the helper stage's crowbar (the rising side's PMOS fights the helper until the other
+    side has fallen).  The front-end supply carries 92 uA at tt against the 59 uA C V f of x,
+    y and s1.
+  - short-circuit current in the flip-flops and the clock driver.
+  - at ff, the PHASE_LOAD PMOS leak (11.8 uA per phase while it is high).
+- *Stage 1.* The estimate (at most 4.8 fF on the first node) is borne out.  With about
+  5.5 fF (3 fF wiring, a 0.3/0.6 gate, drains) and no helper, x falls to only 0.27 V within a
+  half period at tt 2.44 GHz.
+- *s1.* The estimate that s1 needs about 125 uA (a 0.7/1.4 um inverter, not 0.4/0.8) is borne
+  out: s1 swings only 0.01-0.66 V at ss 3.0 GHz.
+- *Flip-flop.* The hand budget of about 40 ps per stage predicted that 1x flip-flops fail with
+  their wiring.  The ideal-clock runs show that even 2x is not enough at ss.
+
+One more structure, to take the clock chain and its 19 fF clk node out: x and y clock a
+C2MOS master-slave divide-by-2 directly, as complementary clocks.  It is a clocked inverter
+qb -> m, transparent while x is high; a clocked inverter m -> q, transparent while y is high;
+and an inverter q -> qb.  Each of x and y carries one NMOS and one PMOS clock gate, so the two
+are loaded alike.  The second divide-by-2 stays a TSPC (`divstudy c2mos`; wiring: x, y, m,
+qb 3 fF, q 5, clk2 9, q2 9, the stack nodes 0.5 fF each; flip-flop internal as above):
+
+| candidate | ss 3.0 GHz | ss 3.25 | tt 3.0 | ff 3.0 | tt 2.44 | ff 2.44 |
+|---|---|---|---|---|---|---|
+| C2MOS 0.5/1.0, helper 0.2, no wiring | ok, 86 uA | ok, 91 uA | ok, 115 uA | ok, 159 uA | ok, 97 uA | ok, 138 uA |
+| C2MOS 0.5/1.0, helper 0.2, wiring x0.25 (TSPC 1x) | ratio 5.5 | ratio 8 | ok, 134 uA | ok, 181 uA | ok, 114 uA | ok, 157 uA |
+| C2MOS 0.5/1.0, helper 0.2, wiring x0.25 (TSPC 2x, MID 1.0/2.0) | ratio 6.5 | ratio 8 | ok, 150 uA | ok, 206 uA | ok, 131 uA | ok, 179 uA |
+| C2MOS 0.5/1.0, helper 0.2, wiring x0.5 (TSPC 2x, MID 1.0/2.0) | ratio 8 | ratio 10 | ratio 4.78 | ok, 229 uA | ok, 146 uA | ok, 196 uA |
+| C2MOS 0.5/1.0, helper 0.2, full wiring (TSPC 2x, MID 1.0/2.0) | ratio 12 | ratio 15.5 | ratio 5.5 | ratio 4.56 | ratio 4.89 | ok, 232 uA |
+| C2MOS 0.7/1.4, helper 0.25, full wiring (TSPC 2x, MID 1.0/2.0) | ratio 12 | ratio 14 | ratio 6 | ok, 297 uA | ok, 188 uA | ok, 253 uA |
+| C2MOS 0.3/0.6, no helper, full wiring | ratio 19.5 | ratio 24 | ratio 15 | no output | ratio 10.5 | ratio 13.3 |
+
+Without wiring this is the lightest divider found: 97 uA at tt and 138 uA at ff (2.44 GHz),
+and it still divides at ss 3.25 GHz.  With wiring it fails at ss, even at 0.25x, where the
+helper front end with 2x TSPC flip-flops passes ss 3.0 GHz.  The clock gates, 1.5 um per
+clock node, sit on the stage-1 nodes, which the hand analysis allows under 1 fF of extra
+load.  Its advantage is current only (179 uA at ff at 0.25x wiring, against 267 uA).
+
+#### Why nothing was laid out
+
+The brief's gate was not to lay out a circuit that cannot work with its wiring.  No candidate
+met DIV_FMAX at ss with the compact layout's wiring, and none met DIV_IDD at ff with it: the
+best gives 367 uA against the 300 uA limit and divides at ss 3.0 GHz only at a quarter of
+that wiring or less.  The extracted divider would fail as the present one does, so no layout was drawn.
+The figures that bind the next step:
+- **Wiring.** The helper front end with 2x flip-flops meets ss 3.0 GHz and the ff current
+  (267 uA) only at **0.25x the compact layout's wiring**.  That is about 0.75 fF per
+  front-end link, 2.5 fF on clk and q1, and about 1.2 fF on each flip-flop internal node.
+  The full DIV-row sweep of `divbench` (`divstudy rows`; every point from 2.0 GHz up)
+  confirms it:
+
+  | wiring | corner | DIV_RATIO | DIV_FMAX | DIV_IDD at 2.44 GHz |
+  |---|---|---|---|---|
+  | x0.25 | tt | 4 | 4.0 GHz | 0.211 mA |
+  | x0.25 | ss | 4 | **3.0 GHz** (limit 2.98: 0.02 margin, as the present schematic) | 0.170 mA |
+  | x0.25 | ff | 4 | 5.0 GHz | **0.267 mA** |
+  | x0.15 | tt | 4 | 4.0 GHz | 0.199 mA |
+  | x0.15 | ss | 4 | 3.125 GHz | 0.160 mA |
+  | x0.15 | ff | 4 | 5.5 GHz | 0.253 mA |
+
+  So 0.25x is the most wiring this candidate tolerates, with the same thin ss margin as the
+  present schematic; 0.15x buys one sweep step.  The generator style (metal2 stubs, metal3
+  channel tracks, metal4 drops between the device row and the flip-flop row) cannot get
+  there.  The `tspc_div2` cell *alone* (Magic capacitance-only extraction of
+  `build/layout/tspc_div2.mag`, same set-up as `ringvco.pex`; `divstudy ffcaps`) already
+  carries clk 5.0, qb 4.6, x 3.6, y 3.6, a 1.2, b 1.1 and c 1.5 fF.  That is about half of
+  the 10 fF on clk and q1 in div4, and about 3x the 0.25x target on x and y.  Reaching it
+  needs a standard-cell-like flip-flop with poly/metal1 local routing, and the clock driver
+  abutting flip-flop 1 (its clk net inside one cell, not a drop).
+- **Current.** Even without wiring, the front end takes 103 uA at ff (44 % of the total).  A
+  second helper-style stage, or sizes beyond those above, would break DIV_IDD before fixing
+  DIV_FMAX.  Helper widths of 0.15-0.4 um were tried in exploratory runs that are not in the
+  study script, with other chains and 2x flip-flops.  None passed ss 3.0 GHz with full wiring.
+  0.2 um drew the least current for the same passes (0.3 um: table above).
+- **Phase load.** A stronger first stage (a bigger input inverter) would need every ring
+  phase loaded alike.  With the core's band already missed after extraction (README), that
+  is not available.
+
+#### State at the end of the fourth step (re-run, design and layout unchanged)
+
+`make div-sim` (66 runs, 237 s on 3 cores) and `make div-pex` (layout rebuilt, extracted,
+66 runs, 207 s on 3 cores), CI corners:
+
+| corner | DIV_FMAX schematic / extracted | DIV_RATIO 2.0-3.0 GHz schematic / extracted | DIV_IDD at 2.44 GHz schematic / extracted |
+|---|---|---|---|
+| tt, 27 C, 1.20 V | 4.0 GHz PASS / fails at 2.0 GHz | 4 / no output | 0.0981 mA PASS / no divide-by-4 (no output) |
+| ss, 125 C, 1.08 V | 3.0 GHz PASS / fails at 2.0 GHz | 4 / no output | 0.0849 mA PASS / no divide-by-4 (output stuck) |
+| ff, -40 C, 1.32 V | 5.0 GHz PASS / fails at 2.0 GHz | 4 / 5.7 at 2.0 GHz, 13 at 2.44 GHz | 0.1157 mA PASS / no divide-by-4 (counts 13) |
+
+Schematic 9 passed, extracted 0 passed and 9 failed, as before this step.  The div4 layout
+tests (`tests/test_layout_periphery.py -k div`: kit and Magic DRC, LVS with sizes, guard
+ring, planted open) pass, 4 tests in 58 s on 2 cores.
+
 ### Open (for the next step)
 
-- A front-end topology change, not a sizing: e.g. one more gain stage between the
-  self-biased inverter and the clock (the divider does not care about the clock's
-  polarity), or a self-biased stage that is not loaded by a long-channel feedback pair;
-  then the flip-flops about 2x wider (above) for their own wiring.  The input load stays
-  the PHASE_LOAD inverter.
-- The feedback pair at L 1 um is worth adopting with that change (schematic ss 3.25 GHz
-  passes, see above); it also shortens the layout's g and so wiring.
-- The bench's DIV_IDD row is averaged over output periods, so it reads a finite,
-  passing value when the divider counts wrong (ff, extracted).  It is not gated on the
-  ratio; left as it is.
+- A divider layout with about a quarter of the compact layout's wiring per node
+  (previous section), then the helper front end above.  It passes every schematic point
+  without wiring and keeps the phase load at PHASE_LOAD on p1 and n1.  The C2MOS
+  divide-by-2 clocked by x/y directly draws less (97 / 138 uA at tt / ff without wiring).
+  It needs even less wiring than that: it fails ss 3.0 GHz at 0.25x.  The study script is the
+  entry point: `ringvco/divstudy.py`.
+- Superseded by the fourth step: the feedback pair at L 1 um (it belongs to the AC-coupled
+  front end, which the fourth step replaces).
+- The old note that the DIV_IDD row reads a value from a divider that counts wrong is
+  obsolete: the row now needs a divide-by-4 at 2.44 GHz (`divbench.idd_value`,
+  `tests/test_div4.py`).
