@@ -258,9 +258,27 @@ with the lowest overdrive in the ring (its source sits on the rail vr, 0.8-0.9 V
 
 For the next revision this moves the budget: area spent on the main inverters or the latch
 buys little; the feed-forward pair, and its PMOS first, is where gate area (or a larger
-overdrive at its switching moment) reduces the error. Not yet tried: a study with only the
-feed-forward devices enlarged (their gate capacitance loads the node two stages back, so
-the speed cost must be measured with the wire load of the layout).
+overdrive at its switching moment) reduces the error.
+
+Two probes of the feed-forward strength (tt, 27 C, 1.20 V, `python -m ringvco.rev3`):
+
+- **Ratio 1.2** (feed-forward W x 1.2, same L): code 7 gives 2.695 / 2.841 / 2.994 GHz at
+  Vtune 0.3 / 0.6 / 0.9 V and 0.84-0.97 mA, against 2.730 / 2.859 / 3.011 GHz for revision 2.
+  The extra gate capacitance eats the extra drive: no speed is gained.
+- **Ratio 1.5: the ring oscillates in the even mode.** p1 and n1 swing together (both
+  0.02-0.86 V, differential amplitude 0.0 mV) at every code of every CI corner; the short
+  bench fails every row by name ("no oscillation ... differential amplitude 0.0 mV").
+  The feed-forward paths skip a stage, so a dominant feed-forward makes the two 2-stage
+  loops through them the ring that oscillates, and the 0.25 latch cannot hold the
+  differential mode against it.
+
+So the feed-forward cannot be made stronger to average its mismatch. Its error can only
+come down at a constant strength: the same W/L at a larger area (longer L and wider W),
+which adds its gate capacitance to the node two stages back. By Pelgrom, feed-forward
+devices at 1.78x the area (L 0.2 um, W x 1.33) would take their share from 80 % to 45 %
+and the tt rms from 1.55 to about 1.25 deg (hand, from the table above), for about
++5-6 fF per node of gate capacitance (hand: 0.75 um^2 of feed-forward gate at roughly
+10 fF/um^2). That is the trade the next revision has to measure with the layout's wire load.
 
 ### What sets the phase error, and the trade-off study
 
