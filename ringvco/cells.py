@@ -10,7 +10,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .design import CORE as D, latch_widths
+from .design import CORE as D, ff_widths, latch_widths
 from .paths import BUILD
 from .xschem import Schematic, netlist
 
@@ -52,8 +52,9 @@ def stage():
     pmos(s, "MSRC", "vr", "vbp", "vdd", "vdd", D["wsrc"], D["lsrc"], D["ngsrc"])
     inv(s, "1", "outn", "inp", wn, wp, L)
     inv(s, "2", "outp", "inn", wn, wp, L)
-    inv(s, "3", "outn", "skp", wn * k, wp * k, L)
-    inv(s, "4", "outp", "skn", wn * k, wp * k, L)
+    lf, (wfn, wfp) = D.get("lff", L), ff_widths()  # feed-forward at its own L (design.ff_widths)
+    inv(s, "3", "outn", "skp", wfn, wfp, lf)
+    inv(s, "4", "outp", "skn", wfn, wfp, lf)
     ll, (wln, wlp) = D["llatch"], latch_widths()   # latch at its own L (design.latch_widths)
     inv(s, "5", "outn", "outp", wln, wlp, ll)
     inv(s, "6", "outp", "outn", wln, wlp, ll)

@@ -11,6 +11,9 @@ CORE = {
     # Longer still (0.18) failed the ss corner's headroom (pushing, band); docs/core_design.md
     "L": 0.15, "wn": 2.0, "wp": 3.0, "ff": 1.0, "latch": 0.25,
     "llatch": 0.13,     # latch L (minimum: least load on the phase nodes); its W scales with llatch/L
+    # feed-forward L; its W scales with lff/L so that its strength (W/L = ff x main) stays.
+    # The feed-forward pair carries ~80 % of the Monte Carlo phase variance (docs/core_design.md)
+    "lff": 0.15,
     # ---- ring current source per stage (gate vbp) feeding the shared ring rail vr, and the
     # replica reference MREF (same finger, ratio 4*wsrc/wref = 16) whose drain the OTA holds
     # at vr through cascode MC, so reference and ring sources share Vgs AND Vds
@@ -39,6 +42,12 @@ CORE = {
 def on_grid(w: float, g: float = 0.01) -> float:
     """A width on the kit device generators' 10 nm grid (what the layout can draw)."""
     return round(round(w / g) * g, 3)
+
+
+def ff_widths() -> tuple[float, float]:
+    """Feed-forward (n, p) widths: W/L = ff ratio x main W/L at L = lff, on the 10 nm grid."""
+    s = CORE["ff"] * CORE.get("lff", CORE["L"]) / CORE["L"]
+    return on_grid(CORE["wn"] * s), on_grid(CORE["wp"] * s)
 
 
 def latch_widths() -> tuple[float, float]:

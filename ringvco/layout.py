@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import env
-from .design import CORE as D, latch_widths
+from .design import CORE as D, ff_widths, latch_widths
 from .paths import BUILD, ROOT
 
 OUT = BUILD / "layout"
@@ -266,20 +266,22 @@ def stage_plan():
     ns = int(D.get("nsplit", 1))
     ll = D.get("llatch", L)
     wln, wlp = latch_widths()
+    lf = D.get("lff", L)
+    wfn, wfp = ff_widths()
 
-    def split(nm, w_n, w_p, s, gnet, dnet):
+    def split(nm, w_n, w_p, s, gnet, dnet, l=L):
         if ns == 1:
-            return [(nm, w_n, w_p, s, gnet, dnet, L)]
+            return [(nm, w_n, w_p, s, gnet, dnet, l)]
         wns = [w for nf, w in finger_split(round(w_n, 4), ns) for _ in range(nf)]
         wps = [w for nf, w in finger_split(round(w_p, 4), ns) for _ in range(nf)]
-        return [(f"{nm}_{i + 1}", a, b, s, gnet, dnet, L) for i, (a, b) in enumerate(zip(wns, wps))]
+        return [(f"{nm}_{i + 1}", a, b, s, gnet, dnet, l) for i, (a, b) in enumerate(zip(wns, wps))]
 
     left = ([("D1", wn, wp, +1, None, None, L),                      # dummy gate poly (no device)
              ("5", wln, wlp, +1, "outp", "outn", ll)]         # latch
-            + split("3", wn * k, wp * k, +1, "skp", "outn")           # feed-forward
+            + split("3", wfn, wfp, +1, "skp", "outn", lf)             # feed-forward
             + split("1", wn, wp, +1, "inp", "outn"))                  # main
     right = (split("2", wn, wp, -1, "inn", "outp")[::-1]
-             + split("4", wn * k, wp * k, -1, "skn", "outp")[::-1]
+             + split("4", wfn, wfp, -1, "skn", "outp", lf)[::-1]
              + [("6", wln, wlp, -1, "outn", "outp", ll),
                 ("D2", wn, wp, -1, None, None, L)])
     return left + right

@@ -2,6 +2,7 @@
 test time from the real generated layout (a mis-sized transistor; two poly shapes moved
 below minimum spacing).  Also: the ring's phase routing is measured equal for all nodes.
 Runtime about 40 s (DRC 15-18 s, LVS 4-8 s each)."""
+import re
 import pytest
 
 from ringvco import layout, verify
@@ -151,13 +152,15 @@ def test_dac_unit_width_drawable():
     assert not off
 
 
-def _split_netlist(txt, ns, llatch):
+def _split_netlist(txt, ns, llatch, lff):
     """The stage LVS netlist as the design lead's split stage would be: main and ff
-    inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch with the widths
-    design.latch_widths() gives for it (W/L at the latch ratio, on the 10 nm grid)."""
+    inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch and feed-forward at
+    L=lff with the widths design.latch_widths() / ff_widths() give for them (W/L kept, on the
+    10 nm grid)."""
     import re
-    from ringvco.design import latch_widths
+    from ringvco.design import ff_widths, latch_widths
     wl = dict(zip("NP", latch_widths()))
+    wf = dict(zip("NP", ff_widths()))
     out = []
     for ln in txt.splitlines():
         m = re.match(r"(M M[NP])([1-6]) (.*) w=([\d.]+)u l=([\d.]+)u (.*)$", ln.replace("MM", "M M", 1))
@@ -167,25 +170,30 @@ def _split_netlist(txt, ns, llatch):
         pre, k, nets, w, l, rest = m.groups()
         pre = pre.replace(" ", "")
         w = float(w)
-        if k in "1234":
+        if k in "12":
             out += [f"{pre}{k}_{i + 1} {nets} w={w / ns:.4g}u l={l}u {rest}" for i in range(ns)]
+        elif k in "34":
+            out += [f"{pre}{k}_{i + 1} {nets} w={wf[pre[-1]] / ns:.4g}u l={lff:g}u {rest}"
+                    for i in range(ns)]
         else:
             out.append(f"{pre}{k} {nets} w={wl[pre[-1]]:.4g}u l={llatch:g}u {rest}")
     return "\n".join(out) + "\n"
 
 
 def test_stage_follows_nsplit_llatch(stage, monkeypatch):
-    """The stage generator follows CORE['nsplit'] and CORE['llatch'] (design lead's pending
-    stage change): a check copy with nsplit=2, llatch=0.26 is LVS and finger clean against
-    the split netlist.  Runtime ~12 s."""
+    """The stage generator follows CORE['nsplit'], CORE['llatch'] and CORE['lff'] (pending
+    stage changes): a check copy with nsplit=2, llatch=0.26, lff=0.24 (feed-forward W x 1.6; L on the 10 nm grid: 0.225 was drawn as 0.23)
+    is LVS and finger clean against the split netlist.  Runtime ~12 s."""
     from ringvco.design import CORE
     monkeypatch.setitem(CORE, "nsplit", 2)
     monkeypatch.setitem(CORE, "llatch", 0.26)
+    monkeypatch.setitem(CORE, "lff", 0.24)
     r = layout.build_stage(name="stage_split")
     assert r["magic_drc"] == 0
     net = stage["tmp"] / "stage_split.spice"
     txt = stage["netlist"].read_text().replace(".subckt stage ", ".subckt stage_split ")
-    net.write_text(_split_netlist(txt, 2, 0.26))
+    net.write_text(_split_netlist(txt, 2, 0.26, 0.24))
     assert "MMN1_2 " in net.read_text() and "l=0.26u" in net.read_text()
+    assert re.search(r"^MMP3_2 .* w=2.4u l=0.24u", net.read_text(), re.M)
     v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split")
     assert v["ok"], v["verdict"]
