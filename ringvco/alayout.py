@@ -708,10 +708,13 @@ def build_core(name="vco_core", mutate=None):
         c.rect("metal1", xs_ - 0.3, oy + y1, ox + 0.3, oy + y2)
         stack(xs_, ym)
         drop(net, xs_, ym)
-    # phase outputs: labels on small metal3 shapes over the ring's track ends
+    # phase outputs: labels on small shapes over the ring's track ends (metal3 for the bus
+    # below the stages, metal5 for the bus over them)
+    lay = rg["geom"].get("pin_layer", "metal3")
     for net, y in rg["geom"]["tracks"].items():
-        c.rect("metal3", ox + 0.3, oy + y - 0.13, ox + 0.8, oy + y + 0.13)
-        c.pin(net, "metal3", ox + 0.35, oy + y - 0.1, ox + 0.55, oy + y + 0.1)
+        tx = rg["geom"].get("track_x0", {}).get(net, 0.3)
+        c.rect(lay, ox + tx, oy + y - 0.13, ox + tx + 0.5, oy + y + 0.13)
+        c.pin(net, lay, ox + tx + 0.05, oy + y - 0.1, ox + tx + 0.25, oy + y + 0.1)
     # ---- analog cells: rails and ports
     def clear(x, net):
         return all(abs(x - u) > 0.6 or un == net for u, un in used)

@@ -12,6 +12,7 @@ change in design.py therefore moves the wiring with it.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 import sys
@@ -578,15 +579,148 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
     for net, (y1, y2) in (("vss", vss), ("vr", vr), ("vdd", sg["vdd"]), ("vbp", sg["vbp"])):
         c.rect("metal1", 0.0, y1, 0.3, y2)
         c.pin(net, "metal1", 0.05, y1 + 0.02, 0.25, y2 - 0.02)
-    c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks)
+    c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks,
+                  pin_layer="metal3", plan="row")
     return c, mcr
 
 
-def build_ring(name="ring") -> dict:
+# ---------------------------------------------------------------- the ring, bus over the stages
+# Floorplan of the ring cell: "over" (since 2026-12-16, docs/layout.md "Ring: bus over the
+# stages") or "row" (the shielded bus below the stages, kept for comparison and as a fallback).
+RING_PLAN = os.environ.get("ADRO_RING_PLAN", "row")
+# Bus over the stages: metal5 tracks in two halves mirrored about the stage channel (the row of
+# phase pins), a vss shield (metal5) between every two tracks and beyond the outer ones, so
+# every track has vss on both sides at one gap; OVER_PITCH is the track-to-shield pitch.
+# Each node's three metal4 drops run from the pin row to the outermost track of its half
+# (4 nodes up, 4 down), all of one length.  Hand estimate (Magic's coefficients, metal5
+# sidewall 53.1 aF/um / (gap + 0.021 um)): 1.2 um pitch -> 0.94 um gap, 55 aF/um per side,
+# 4.5 fF per 40.3 um track; drops 3 x 9.2 um instead of 3 x 17.6 um.
+OVER_PITCH = 1.20
+OVER_UP = ("p1", "p4", "n1", "n4")        # tracks above the pin row (drops go up)
+OVER_DOWN = ("p2", "p3", "n2", "n3")      # below it (drops go down), mirrored order
+OVER_SHORT_TRACKS = True                  # tracks as long as the longest node's pin span
+OVER_STRAP_DX = -0.80                     # shield straps at x = i W + OVER_STRAP_DX (inside the ring only)
+
+
+def draw_ring_over(sg: dict, geo: dict, name="ring") -> Cell:
+    """4 stages abutted in a row (rails run through, as draw_ring).  Phase routing, identical
+    for every node: one metal5 track of the full ring width directly over the stages, a vss
+    shield (metal5) on both sides at one gap, and three metal4 drops (its source stage output
+    and the two inputs it drives), each from the pin row to the outermost track of the node's
+    half, with one via3 at the stage pin and one via4 at the track.  The two halves are
+    mirrored about the middle of the pin row, so an up drop and a down drop have one length."""
+    c = Cell(name)
+    W = sg["width"]
+    for i in range(4):
+        c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
+    ring_w = 4 * W
+    vss = sg["vss"]
+    y_lo = g(min(y for _, y in sg["inputs"].values()) - 0.15)        # bottom of the pin row
+    y_hi = g(sg["chan_top"] + 0.15)                                    # top of the pin row
+    ym = g((y_lo + y_hi) / 2)
+    p = OVER_PITCH
+    tracks = {}
+    for k, net in enumerate(OVER_UP):
+        tracks[net] = g(ym + (2 * k + 1) * p)
+    for k, net in enumerate(OVER_DOWN):
+        tracks[net] = g(ym - (2 * k + 1) * p)
+    if SHIELD_EVERY_TRACK:
+        shields = [g(ym + k * p) for k in range(-8, 9, 2)]
+    else:       # planted fault (tests): no shields between the tracks of a half
+        tracks = {net: g(ym + (k + 1) * p) for k, net in enumerate(OVER_UP)}
+        tracks.update({net: g(ym - (k + 1) * p) for k, net in enumerate(OVER_DOWN)})
+        shields = [ym, g(ym + 5 * p), g(ym - 5 * p)]
+    top, bot = max(tracks.values()), min(tracks.values())
+    # track extent: one length for all, the longest pin span of a node plus 0.3 um at each
+    # end, each track placed from its node's leftmost pin (shorter than the ring width: the
+    # wrap nodes span 3.3 stage widths, the others 1.5-2.5)
+    pin_x = {}
+    for i, conn in enumerate(ring_conn()):
+        pins = {**{k: sg["inputs"][k] for k in ("inp", "inn", "skp", "skn")}, **sg["outputs"]}
+        for port, net in conn.items():
+            pin_x.setdefault(net, []).append(g(i * W + pins[port][0]))
+    L_t = g(max(max(v) - min(v) for v in pin_x.values()) + 0.6) if OVER_SHORT_TRACKS else g(ring_w - 0.6)
+    tx0 = {net: (min(g(min(v) - 0.3), g(ring_w - 0.3 - L_t)) if OVER_SHORT_TRACKS else 0.3)
+           for net, v in pin_x.items()}
+    for net, y in tracks.items():
+        c.rect("metal5", tx0[net], y - M3W / 2, tx0[net] + L_t, y + M3W / 2)
+        c.pin(net, "metal5", tx0[net] + 0.05, y - 0.1, tx0[net] + 0.25, y + 0.1)
+    x_l, x_r = 0.0, L_t
+    # shields to vss: a metal4 strap at every stage boundary and at both ends (x = 0, W, 2W,
+    # 3W, 4W), via4 on each shield, a via stack down to the vss rail.  Every stage's pins then
+    # see the same straps at the same distances (an output drop 2.1 um from one), so no node
+    # is favoured by being near a ring end.
+    yv = g((vss[0] + vss[1]) / 2)
+    for y in shields:
+        c.rect("metal5", -0.2, y - M3W / 2, ring_w + 0.2, y + M3W / 2)
+    for i in range(5):
+        xs_ = g(i * W + OVER_STRAP_DX)
+        if not 0.0 <= xs_ <= ring_w:
+            continue
+        c.rect("metal1", xs_ - 0.2, vss[0], xs_ + 0.2, vss[1])
+        c.cut("via1", xs_, yv)
+        c.rect("metal2", xs_ - 0.2, yv - 0.2, xs_ + 0.2, yv + 0.2)       # M2/M3 minimum area
+        c.cut("via2", xs_, yv)
+        c.rect("metal3", xs_ - 0.2, yv - 0.2, xs_ + 0.2, yv + 0.2)
+        c.cut("via3", xs_, yv)
+        c.rect("metal4", xs_ - 0.15, min(shields + [yv]) - 0.15, xs_ + 0.15, max(shields) + 0.15)
+        for y in shields:
+            c.cut("via4", xs_, y)
+    # drops: up from the bottom of the pin row to the top track, or down from the top of
+    # the pin row to the bottom track
+    lengths = {}
+    for i, conn in enumerate(ring_conn()):
+        x0 = i * W
+        pins = {**{k: sg["inputs"][k] for k in ("inp", "inn", "skp", "skn")}, **sg["outputs"]}
+        for port, net in conn.items():
+            px, py = pins[port]
+            x = g(x0 + px)
+            y1, y2 = (y_lo, g(top + 0.15)) if tracks[net] > ym else (g(bot - 0.15), y_hi)
+            c.rect("metal4", x - 0.1, y1, x + 0.1, y2)
+            c.cut("via3", x, py)
+            c.cut("via4", x, tracks[net])
+            lengths.setdefault(net, []).append(round(y2 - y1, 3))
+    mcr = _ring_mcr(c, sg, geo, ring_w)
+    c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks,
+                  pin_layer="metal5", plan="over", track_x0=tx0, bottom=g(min(shields + [bot]) - 0.2))
+    return c, mcr
+
+
+def _ring_mcr(c: Cell, sg: dict, geo: dict, ring_w: float) -> Dev:
+    """Ring rail decoupling MCR right of stage 4 and the ring-level rail labels (as draw_ring)."""
+    vss = sg["vss"]
+    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+    G = geo[mcr]
+    xm = g(ring_w + 1.3 - G.diff[0])
+    ym = g(vss[1] + 0.4 - G.cols[0][1])
+    c.place(mcr, "MCR", xm, ym)
+    cols = [(C[0] + xm, C[1] + ym, C[2] + xm, C[3] + ym) for C in G.cols]
+    right = g(max(C[2] for C in cols) + 0.6)
+    c.rect("psubdiff", ring_w - 0.3 + 0.6, vss[0] + 0.05, right - 0.3, vss[1] - 0.05)
+    c.rect("psubdiffcont", ring_w + 0.4, vss[0] + 0.15, right - 0.4, vss[1] - 0.15)
+    c.rect("metal1", ring_w - 0.2, vss[0], right, vss[1])
+    for C in cols:
+        c.rect("metal1", C[0], vss[1] - 0.1, C[2], C[1] + 0.1)
+    gb = (G.gbar[0] + xm, G.gbar[1] + ym, G.gbar[2] + xm, G.gbar[3] + ym)
+    vr = sg["vr"]
+    xg = g(ring_w + 0.45)
+    c.rect("metal1", xg - PAD / 2, gb[1], gb[0] + 0.1, gb[1] + PAD)
+    c.cut("via1", xg, gb[1] + PAD / 2)
+    c.rect("metal2", xg - M2W / 2, (vr[0] + vr[1]) / 2 - 0.15, xg + M2W / 2, gb[1] + PAD / 2 + 0.15)
+    c.rect("metal1", ring_w - 0.2, vr[0], xg + PAD / 2, vr[1])
+    c.cut("via1", xg, (vr[0] + vr[1]) / 2)
+    for net, (y1, y2) in (("vss", vss), ("vr", vr), ("vdd", sg["vdd"]), ("vbp", sg["vbp"])):
+        c.rect("metal1", 0.0, y1, 0.3, y2)
+        c.pin(net, "metal1", 0.05, y1 + 0.02, 0.25, y2 - 0.02)
+    return mcr
+
+
+def build_ring(name="ring", plan=None) -> dict:
     st = build_stage()
     mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
     geo = make_geoms([mcr])
-    c, mcr = draw_ring(st["geom"], geo, name)
+    draw = draw_ring_over if (plan or RING_PLAN) == "over" else draw_ring
+    c, mcr = draw(st["geom"], geo, name)
     res = build(c, [mcr], subcells=["stage"])
     res["geom"] = c.geom
     return res

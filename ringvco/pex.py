@@ -292,14 +292,18 @@ def sim(corner_sel="ci", form="short", cell="vco_core"):
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["extract", "sim"])
+    ap.add_argument("what", choices=["extract", "sim", "ring-caps"])
     ap.add_argument("cell", nargs="?", default="vco_core")
     ap.add_argument("--corners", default="ci")
     ap.add_argument("--form", default="short")
     ap.add_argument("--c-only", action="store_true", help="extract: capacitance only (no resistors)")
     a = ap.parse_args(argv)
     try:
-        if a.what == "extract":
+        if a.what == "ring-caps":
+            plans = ["row", "over"] if a.cell in ("vco_core", "both") else [a.cell]
+            for plan in plans:
+                ring_caps(plan)
+        elif a.what == "extract":
             extract(a.cell, c_only=a.c_only)
         else:
             extract(a.cell)
@@ -309,9 +313,6 @@ def main(argv=None) -> int:
         return 1
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # ---------------------------------------------------------------- hand check of the extraction
@@ -347,3 +348,49 @@ def effective_wire_cap(text: str, node: str = "p1") -> dict:
             parts["quiet"] += v
     parts["effective"] = parts["quiet"] + parts["phase"]
     return parts
+
+
+def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
+    """Capacitance-only extraction of the ring cell alone (4 stages + phase routing + MCR,
+    flattened) in one floorplan ('row': bus below the stages; 'over': bus over the stages),
+    built as cell ring_<plan>.  Per phase node: the total wiring capacitance and the
+    effective (phase-weighted, effective_wire_cap) load, in fF.
+    -> build/pex/ring_caps_<plan>.json.  ~5 s per plan.
+
+        python -m ringvco.pex ring-caps [row|over|both]"""
+    from . import layout
+    from .layout import magicrc
+    from .measure import PHASES
+    cell = cell or f"ring_{plan}"
+    layout.build_ring(name=cell, plan=plan)
+    OUT.mkdir(parents=True, exist_ok=True)
+    tcl = OUT / f"{cell}_c_pex.tcl"
+    tcl.write_text(SCRIPT_C.format(layout=LAYOUT.resolve(), cell=cell))
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
+                       cwd=OUT, capture_output=True, text=True, env=env.sim_env(), timeout=900)
+    raw = OUT / f"{cell}_c_raw.spice"
+    if p.returncode != 0 or not raw.is_file():
+        raise PexError(f"magic C-only extraction of {cell} failed (rc={p.returncode})")
+    text = raw.read_text()
+    tot = node_caps(text, list(PHASES))
+    res = {}
+    for n in PHASES:
+        e = effective_wire_cap(text, n)
+        res[n] = {"total": round(tot[n] * 1e15, 3), "effective": round(e["effective"] * 1e15, 3),
+                  "quiet": round(e["quiet"] * 1e15, 3), "phase_weighted": round(e["phase"] * 1e15, 3),
+                  "phase_raw": round(e["phase_raw"] * 1e15, 3)}
+    t = [v["total"] for v in res.values()]
+    e = [v["effective"] for v in res.values()]
+    out = {"plan": plan, "fF": res,
+           "spread_total_rel": round((max(t) - min(t)) / (sum(t) / len(t)), 4),
+           "spread_effective_rel": round((max(e) - min(e)) / (sum(e) / len(e)), 4)}
+    (OUT / f"ring_caps_{cell.removeprefix('ring_')}.json").write_text(json.dumps(out, indent=1))
+    print(f"ring ({plan}) C-only [fF] total / effective: "
+          + ", ".join(f"{n} {res[n]['total']:.2f}/{res[n]['effective']:.2f}" for n in PHASES)
+          + f"; spread {out['spread_total_rel']*100:.1f} % / {out['spread_effective_rel']*100:.1f} %",
+          file=sys.stderr)
+    return out
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -207,7 +207,11 @@ def phase_routing(gds: Path, cell: str = "ring") -> dict:
     phase_above/below: the neighbouring track is another phase node (not a shield)."""
     import json
     out = klayout_script("phase_routing.py", gds=gds, cell=cell)
-    return json.loads(out.strip().splitlines()[-1])
+    pr = json.loads(out.strip().splitlines()[-1])
+    if not pr:      # no metal3 phase labels: the bus over the stages (metal5 tracks, via4)
+        out = klayout_script("phase_routing.py", gds=gds, cell=cell, tl=67, tv=66)
+        pr = json.loads(out.strip().splitlines()[-1])
+    return pr
 
 
 def phase_routing_matched(pr: dict) -> bool:
@@ -297,7 +301,7 @@ def main(argv=None) -> int:
                 v = next(iter(pr.values())) if pr else {}
                 print(f"Phase routing ring: {'MATCHED' if same else 'NOT MATCHED'} over {len(pr)} nodes "
                       f"(track {v.get('track_len')} um x {v.get('track_w')} um, drops {v.get('drops')} um, "
-                      f"metal3 gaps {v.get('gap_below')}/{v.get('gap_above')} um)")
+                      f"track-layer gaps {v.get('gap_below')}/{v.get('gap_above')} um)")
                 if not same:
                     for k, x in sorted(pr.items()):
                         print(f"  {k}: {x}")

@@ -50,20 +50,26 @@ def test_drc_catches_poly_spacing(stage):
     assert "Gat.b" in r["violations"], r["violations"]
 
 
-def test_ring_phase_routing_matched():
-    r = layout.build_ring()
-    pr = verify.phase_routing(r["gds"])
+@pytest.mark.parametrize("plan", ["over", "row"])
+def test_ring_phase_routing_matched(plan):
+    """Both ring floorplans (bus over the stages, the default; bus below them): every node
+    the same track, three drops of one length, and vss shields on both sides."""
+    name = "ring" if plan == layout.RING_PLAN else f"ring_{plan}"
+    r = layout.build_ring(name=name, plan=plan)
+    pr = verify.phase_routing(r["gds"], cell=name)
     assert sorted(pr) == sorted(layout.PHASES)
     assert verify.phase_routing_matched(pr), pr
     assert all(len(v["drops"]) == 3 for v in pr.values())
 
 
-def test_phase_routing_check_catches_unshielded_bus(monkeypatch):
-    """Planted fault: the bus without shields between the phase tracks (p_i beside n_i, the
-    outer tracks with a shield on one side only) must fail the matched-routing check."""
+@pytest.mark.parametrize("plan", ["over", "row"])
+def test_phase_routing_check_catches_unshielded_bus(monkeypatch, plan):
+    """Planted fault: the bus without shields between the phase tracks (row: p_i beside n_i,
+    the outer tracks with a shield on one side only; over: the four tracks of each half side
+    by side) must fail the matched-routing check."""
     monkeypatch.setattr(layout, "SHIELD_EVERY_TRACK", False)
-    r = layout.build_ring(name="ring_noshield")
-    pr = verify.phase_routing(r["gds"], cell="ring_noshield")
+    r = layout.build_ring(name=f"ring_noshield_{plan}", plan=plan)
+    pr = verify.phase_routing(r["gds"], cell=f"ring_noshield_{plan}")
     assert sorted(pr) == sorted(layout.PHASES)
     assert not verify.phase_routing_matched(pr)
     assert any(v["phase_above"] or v["phase_below"] for v in pr.values())

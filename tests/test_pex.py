@@ -91,3 +91,14 @@ def test_amux_extraction():
     devs = [l.split() for l in text.splitlines() if l[:1] in ("X", "x")]
     assert sum(d[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for d in devs if len(d) > 5) == 33
     assert pex.duplicate_caps(text) == []
+
+
+def test_ring_floorplans_caps():
+    """Ring cell alone, capacitance-only extraction of both floorplans: the bus over the
+    stages loads each phase node less than the bus below them (measured 23.8 against 29.1 fF
+    effective, docs/pex.md "Bus over the stages") and keeps the 8 totals within 2 %.
+    About 15 s (two ring builds and extractions)."""
+    row, over = pex.ring_caps("row"), pex.ring_caps("over")
+    mean = lambda o, k: sum(v[k] for v in o["fF"].values()) / 8
+    assert mean(over, "effective") < mean(row, "effective") - 4.0
+    assert over["spread_total_rel"] <= 0.02, over
