@@ -587,7 +587,7 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
 # ---------------------------------------------------------------- the ring, bus over the stages
 # Floorplan of the ring cell: "over" (since 2026-12-16, docs/layout.md "Ring: bus over the
 # stages") or "row" (the shielded bus below the stages, kept for comparison and as a fallback).
-RING_PLAN = os.environ.get("ADRO_RING_PLAN", "row")
+RING_PLAN = os.environ.get("ADRO_RING_PLAN", "over")
 # Bus over the stages: metal5 tracks in two halves mirrored about the stage channel (the row of
 # phase pins), a vss shield (metal5) between every two tracks and beyond the outer ones, so
 # every track has vss on both sides at one gap; OVER_PITCH is the track-to-shield pitch.

@@ -90,10 +90,10 @@ Every package the brief names was available; none was substituted.
 
 | row | status | where |
 |---|---|---|
-| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (`make pex-check` 22 passed, 5 failed): band at every corner (no code reaches 2400 MHz: top code 1.95 / 1.59 / 2.24 GHz at Vtune 0.6 V), fine range at ss, pushing at ss (2.1 GHz/V, at the fallback top code where the ring is supply-limited). The layout puts 29 fF of effective wiring on each phase node (shielded bus); the phase error after extraction is 0.27 deg rms | docs/core_design.md, docs/pex.md |
+| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (`make pex-check` 23 passed, 4 failed, with the ring's phase bus over the stages): band at tt and ss (top code 2.13 / 1.74 GHz at Vtune 0.6 V; ff 2.44 GHz, one code), fine range at ss, pushing at ss (2.3 GHz/V, at the fallback top code where the ring is supply-limited). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
 | CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
-| CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |
+| CORE_AREA | **FAIL**: 7109 um2 with the phase bus over the stages (limit 3000; 7838 with the shielded bus below them, 7101 before the shields) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
 | DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end (docs/div4.md) also fails after extraction; not adopted. | docs/div4.md |
@@ -104,14 +104,16 @@ Every package the brief names was available; none was substituted.
 - `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds, `make mc`; `make check` runs the 30-seed CI form, which passes), every core bench row
   after extraction and every DIV row after extraction (above). Everything else (benches, layout, DRC/LVS, register macro) has run
   by then.
-- **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The phase bus
-  now has a vss shield between every two tracks at a 0.8 um pitch. That cut the effective
-  (phase-weighted) wiring per phase node from 42.8 to 29.1 fF, still about as much as the
-  node's ~29 fF of devices. It also removed the 3.7 deg deterministic phase error: the bus's
-  outer tracks had been lighter loaded than the inner ones (0.27 deg rms after the change,
-  tt, top code). The ring reaches 1.96 GHz at the top code (tt, Vtune 0.6 V; 1.51 GHz
-  before). The 2400-2480 MHz band is not reached. The layout is DRC clean, LVS clean with
-  sizes and fingers, and the guard ring is checked (`docs/layout.md`).
+- **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The ring's
+  phase bus now runs on metal5 over the stages (two mirrored halves, a vss shield between
+  every two tracks, 9.2 um drops; branch ring2x2, `RING_PLAN = "over"`, the previous bus
+  below the stages with `ADRO_RING_PLAN=row`). That cut the effective (phase-weighted)
+  wiring per phase node from 29.1 to 23.8 fF (42.8 before the shields), C-only spread 1.3 %;
+  15.4-15.8 fF of it is inside the frozen stage cell, so no ring floorplan reaches the 15 fF
+  asked for. The ring reaches 2.13 GHz at the top code (tt, Vtune 0.6 V; 1.95 before, 1.51
+  unshielded); phase error 0.23 deg rms. The 2400-2480 MHz band is reached at ff only. The
+  layout is DRC clean, LVS clean with sizes and fingers, and the guard ring is checked
+  (`docs/layout.md`).
 - Phase noise: `make pn-short` (ringvco.pnbench) measures the white part by transient noise
   and the slow part (device flicker, bias noise) quasi-statically; a direct 2 us run with the
   bias noise alone agreed within 0.6 dB. Device flicker is gate-referred (ringvco.pngate study,
@@ -144,7 +146,8 @@ Every package the brief names was available; none was substituted.
     phase row (1.59-1.67 deg).
   - L = 0.15 um sizings miss the ss band.
   - Levers found: the replica OTA loses gain with the sources in triode (an ideal OTA lifts
-    the ss band top by 8 %); a 2 x 2 ring floorplan (estimate 12-17 fF effective per node).
+    the ss band top by 8 %); a denser ring floorplan (drawn: the bus over the stages, 23.8 fF effective per node, of which
+    15.4-15.8 fF is the stage cell's own; the 2 x 2 ring was not drawn, docs/layout.md says why).
   - Core revision 3 is not started.
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.

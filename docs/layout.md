@@ -16,8 +16,11 @@ repbias (and so vco_core) the wider MREF fingers put two stubs of one net 0.24-0
 apart, each with its own via2 (V2.b); stubs of one net closer than a via2 pitch now share
 one via2 (their metal2 is bridged, as before).
 
-The core's bounding box, guard ring included, is **7838 um2 (88.8 x 88.3 um)** (2026-12-16, with the shielded phase bus; 7101 um2 before it, docs/pex.md "Shielded phase bus"; 7255 um2 before
-the core revision). The CORE_AREA limit is 3000 um2, so the core is **2.5x over it** (see "What does not work").
+The core's bounding box, guard ring included, is **7109 um2 (88.6 x 80.3 um)** with the ring's
+phase bus over the stages (branch ring2x2, "ring, bus over the stages" below); 7838 um2
+(88.8 x 88.3 um) with the shielded bus below the stages (`ADRO_RING_PLAN=row`), 7101 um2 before
+the shields, docs/pex.md "Shielded phase bus"; 7255 um2 before the core revision. The
+CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not work").
 
 ![stage](layout_stage.png)
 ![ring](layout_ring.png)
@@ -101,7 +104,7 @@ Pins are labelled with the schematic port names: inp inn skp skn on metal3 pads,
 on metal3 tracks, vbp vr vdd vss on the metal1 rails. The rails run the full cell width, so
 abutted stages connect.
 
-### ring (4 stages abutted + MCR)
+### ring (4 stages abutted + MCR), floorplan `row`: bus below the stages
 
 The phase routing is the same for every phase node (p1..p4, n1..n4):
 - One metal3 track of the full ring width (40.32 um) in a bus below the stages. The bus has
@@ -119,6 +122,52 @@ track length and width, drop lengths, vias per drop, metal3 gaps, and whether ea
 neighbouring track is a shield); they do not just assume it. `tests/test_layout.py` plants
 the unshielded bus and the check fails. MCR (10/5 um) sits right of stage 4: gate to the vr rail (metal2), drain, source and bulk
 to the vss rail, whose substrate tap continues under it.
+
+### ring, bus over the stages (`RING_PLAN = "over"`, 2026-12-16)
+
+`ringvco/layout.py` draws the ring in one of two floorplans, chosen by `RING_PLAN`
+(environment `ADRO_RING_PLAN=over|row`; `build_ring(plan=...)`): `row` is the bus below the
+stages described above; `over` puts the phase bus on top of the same four abutted stages.
+Same stage cell, same MCR, same ports. Per phase node, identical for all eight:
+
+- One metal5 track, 34.22 um long (the longest pin span of a node, n3, plus 0.3 um at each
+  end; each track starts 0.3 um left of its node's leftmost pin). The tracks sit in two
+  halves mirrored about the middle of the stage's pin row (y = 1.04 um): p1, p4, n1, n4
+  above it, p2, p3, n2, n3 below it. All 70 half assignments were extracted (ring alone,
+  C-only, full-length tracks, straps at the stage boundaries): total spread 2.0-5.0 %,
+  effective spread 1.9-8.7 %, mean effective 23.9-25.1 fF. This one had the second-lowest
+  effective spread (2.0 %) and the lowest mean (24.6 fF) of the five best.
+- A metal5 vss shield between every two tracks, beyond the outer ones and along the middle
+  line, at a 1.2 um track-to-shield pitch (0.94 um gaps). Every track has vss on both sides
+  at the same gap; no phase track has a phase neighbour.
+- Three metal4 drops (source stage output, next stage's inp/inn, the skp/skn of the stage
+  after), each 9.2 um (17.62 um in `row`), from the pin row to the outermost track of the
+  node's half. One via3 at the stage pin, one via4 at the track.
+- The shields are tied to the vss rail by metal4 straps at x = i W - 0.8 um (i = 1..4; a
+  via stack to the metal1 rail at each). The strap position trims a p/n imbalance of the
+  stage cell: its outn track lies beside the input-pad row, so n nodes carry 0.37 fF more
+  than p nodes inside the stages; straps 1.3 um right of each outp drop give the p nodes the
+  difference back (C-only spread 2.4 % with straps at the stage boundaries, 1.4 % here).
+
+Size: the bus spans y = -8.7 ... 10.8 um over and just below the stages (20 x 41 um), instead
+of a 14.7 um bus below them. The vco_core floorplan is unchanged; its bounding box shrinks
+from 88.8 x 88.3 to 88.6 x 80.3 um (CORE_AREA 7838 -> 7109 um2, limit 3000).
+
+The matched-routing check (`layout/phase_routing.py`) measures the metal5 tracks and via4
+the same way as the metal3 ones (track length and width, drop lengths, vias per drop: now
+via3 + via4, track-layer gaps above and below, shield or phase neighbour), and requires the
+same as before: one signature for all 8 nodes and a shield on both sides of every track.
+`tests/test_layout.py` runs it on both floorplans and plants an unshielded bus in each (in
+`over`: the four tracks of a half side by side); both faults fail the check.
+
+Why not the 2 x 2 ring. With stages 1-2 above and 4-3 mirrored below a central channel,
+every node has pins in both rows (two in one row, one in the other: 2+1 for p1, p4, n1, n4,
+1+2 for the others). Equal drops then need full-span drops, and the drops of the upper and
+lower stages land at the same x (the stage's pin x set is mirror symmetric), so they collide
+or run side by side at 0.27 um across the whole bus; the bus needs 8 tracks + 9 shields
+either way, so the drops would stay about 18 um long. Estimated gain 3-4 fF, for a harder
+matching problem. The bus over the stages keeps the one-row pin set (no two pins share an x)
+and halves the drop length.
 
 ### stage: pending design keys `nsplit` and `llatch`
 
@@ -222,7 +271,7 @@ Per cell, at the current sizes:
   - MC (3 fingers of 8.67/8.66/8.67 um, L=0.13) follows, then the OTA load pair MLA/MLB. The NMOS row holds
     MIA, the tail MTL (16 um, single finger), and MIB.
 
-### vco_core (88.8 x 88.3 um, 7838 um2 with the guard ring)
+### vco_core (88.6 x 80.3 um, 7109 um2 with the guard ring; 88.8 x 88.3 um, 7838 um2 with the `row` ring)
 
 - **Floorplan**: ring and vref sit above a metal5 bus; trimdac, vtoi and repbias sit
   below it.
@@ -462,7 +511,9 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
 
 ## What does not work yet, or is only partly done
 
-- **CORE_AREA fails: 7365 um2 against a 3000 um2 limit (2.5x).** Breakdown:
+- **CORE_AREA fails: 7109 um2 against a 3000 um2 limit (2.4x)** with the ring's bus over the
+  stages (ring cell 48.7 x 31.1 um = 1512 um2; 1895 um2 with the shielded bus below the
+  stages, core 7838 um2). The breakdown below is from before the shielded bus (7365 um2):
   - The cells' own bounding boxes sum to 4449 um2: ring 1492, trimdac 897, vref 757,
     vtoi 706, repbias 597 (before the core revision: 4255, ring 1329).
   - The rest is bus, drops, the packing of five cells of unequal height into two rows,

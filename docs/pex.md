@@ -8,6 +8,12 @@ phase-node capacitances in `build/pex/phase_caps_rc.json` and, from the capacita
 extraction (`python -m ringvco.pex extract --c-only`, also run by `make pex-extract`),
 `build/pex/phase_caps_c.json`.
 
+**Update (2026-12-16, branch ring2x2): with the ring's phase bus over the stages (now the
+default) the effective wiring per phase node is 23.8 fF instead of 29.1, the top code
+reaches 2.13 / 1.74 / 2.44 GHz (tt/ss/ff), `make pex-check` gives 23 passed, 4 failed, and
+the band is still missed at tt and ss; see "Bus over the stages" at the end. The tables
+below are the earlier floorplans, kept for comparison.**
+
 **Headline: the core fails after extraction.** The layout puts about 31 fF of wiring on each
 phase node, more than the devices' own ~29 fF, and the ring runs at about 0.4 of its
 schematic frequency: at tt (27 C, 1.20 V, Vtune 0.6 V) 0.79 GHz at code 0 up to 1.49 GHz at
@@ -206,3 +212,107 @@ One-off checks on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, thr
 | pushing [GHz/V] | - | 0.03 | 0.04 |
 
 The band is still far away: 1.77 GHz at the top code against 2.40-2.48 GHz.
+
+## Bus over the stages (2026-12-16, branch ring2x2)
+
+The ring cell has a second floorplan, `over` (`ringvco/layout.py`, `RING_PLAN`; layout and
+checks in `docs/layout.md`, "ring, bus over the stages"): the eight phase tracks on metal5
+directly over the four abutted stages, in two halves mirrored about the stages' pin row,
+a metal5 vss shield between every two tracks (1.2 um pitch, 0.94 um gaps), and three 9.2 um
+metal4 drops per node. The tables above (bus below the stages, `row`) are kept for comparison.
+
+**Hand estimate before drawing** (Magic's own coefficients from the kit's extraction deck:
+sidewall coupling = k / (gap + offset); metal3 37.7 aF/um / (s - 0.045 um), about 195 aF/um
+at 0.24 um; metal5 53.1 / (s + 0.021); fringe to substrate about 30 aF/um per edge, counted
+up to 8 um away). Per node: a 40 um metal5 track with vss at 0.94 um on both sides,
+2 x 55 aF/um x 40.3 um = 4.5 fF; three 9.2 um drops at about 60 aF/um, 1.7 fF, plus about
+2 fF of drop-to-drop coupling (pins 0.94-1.73 um apart); about 0.5 fF over the stage wiring.
+About 8.5 fF effective of routing against 17.4 fF before, so 29.1 -> about 20 fF per node, not
+15. Frequency by the hand model of "Hand check" above: f_pex/f_sch = 29.5/(29.5 + 20) =
+0.60 against 0.50 for 29.1 fF, i.e. about 2.2 GHz at the tt top code against 1.95 GHz.
+The band (2.40 GHz at ss) stays out of reach.
+
+**The target of 15 fF effective per node is below what the stage cell alone puts on a
+node.** The earlier breakdown ("Where the 29.1 fF of p1 sits", docs/core_rev3_study.md)
+counted the stage only in its output role (11.7 fF). A phase node is also the main input of
+the next stage and the feed-forward input of the one after. Summing the stage cell's own
+C-only extraction over all three roles with each partner's phase (`ringvco.layout.ring_conn`,
+`pex.effective_wire_cap` weights) gives **15.4 fF effective (11.0 fF total) on each p node and
+15.6-15.8 fF (11.4 fF total) on each n node** before any ring wiring. The stage is frozen for
+this work, so no ring floorplan can reach 15 fF; the routing share is what a floorplan can
+cut: 13.7 fF (row) -> 8.4 fF (over), -39 %.
+
+Measured, capacitance-only extraction of the ring cell alone (`python -m ringvco.pex
+ring-caps both`, flattened, Magic 8.3.629; -> `build/pex/ring_caps_{row,over}.json`; ~8 s each):
+
+| C-only, ring cell alone [fF] | p1 | p2 | p3 | p4 | n1 | n2 | n3 | n4 | mean | spread |
+|---|---|---|---|---|---|---|---|---|---|---|
+| total, bus below (row) | 24.92 | 24.88 | 24.87 | 24.97 | 25.34 | 25.22 | 25.22 | 25.16 | 25.07 | 1.9 % |
+| total, bus over (over) | 19.05 | 18.96 | 18.94 | 18.89 | 19.15 | 19.02 | 18.89 | 19.07 | 19.00 | 1.4 % |
+| effective, row | 29.08 | 29.06 | 29.05 | 28.83 | 29.21 | 29.25 | 29.25 | 29.31 | 29.13 | 1.7 % |
+| effective, over | 23.91 | 23.79 | 23.78 | 23.62 | 23.92 | 23.85 | 23.64 | 23.87 | 23.80 | 1.2 % |
+
+Mean parts (effective = quiet + phase-weighted): row 11.5 + 17.6 fF, over 9.4 + 14.4 fF
+(raw coupling to other phase nodes 13.6 -> 9.6 fF). The extraction of the whole `vco_core`
+(`make pex-extract`) gives the same: C-only 18.86-19.11 fF, spread 1.3 %, effective
+23.6-23.9 fF; RC view 20.4-21.0 fF (3.2 %; 6.5 % before, the RC view's split of the lumped
+values, see "Phase-node capacitance" above).
+
+So the effective wiring per node falls by 18 % (29.1 -> 23.8 fF), the routing part by 39 %;
+**not the 2x asked for.** What was tried on the way, each a ring-level C-only extraction:
+
+| variant | mean effective [fF] | total spread |
+|---|---|---|
+| tracks the full ring width, shield straps at the left end | 24.4 | 3.4 % |
+| 0.9 / 1.6 / 2.0 um pitch (same) | 25.9 / 23.9 / 24.0 | 2.6 / 4.3 / 4.8 % |
+| straps at every stage boundary (x = 0, W .. 4W), full-width tracks, all 70 half assignments | 23.9-25.1 | 2.0-5.0 % |
+| tracks 34.2 um (longest pin span), p1 p4 n1 n4 up, straps at the boundaries | 23.7 | 2.4 % |
+| the same, straps 0.8 um left of the boundaries (adopted) | 23.8 | 1.4 % |
+
+A wider pitch trades shield coupling for drop length and gains little past 1.2 um. The
+total spread is set mostly by the stage cell: its n nodes carry 0.37 fF more than its p
+nodes (outn runs beside the input-pad row). The adopted strap position puts the vss straps
+1.3 um from every outp drop and 2.9 um from every outn drop (stage 1's outn has none: its
+strap would fall outside the ring, where vco_core drops the ring rails), which gives the p
+nodes that difference back; it is a geometric trim, measured, not a change of the matched routing
+(tracks, drops and gaps stay identical for all nodes).
+
+### Results: bus over the stages vs the shielded bus below them (`make pex`, `make pex-check`)
+
+`ADRO_RING_PLAN=over make pex` (2026-12-16, run on 3 cores, 46 min wall on a loaded machine),
+same benches and conditions as "Results" above (short form, tt = mos_tt/27 C/1.20 V,
+ss = mos_ss/res_wcs/125 C/1.08 V, ff = mos_ff/res_bcs/-40 C/1.32 V). Schematic figures from
+the table above (same schematic). Old = the shielded bus below the stages.
+
+| row (limit) | tt sch | tt pex old | tt pex **over** | ss sch | ss pex old | ss pex **over** | ff sch | ff pex old | ff pex **over** |
+|---|---|---|---|---|---|---|---|---|---|
+| CORE_BAND (>= 1 code) | 2 | 0 | **0** | 2 | 0 | **0** | 3 | 0 | **1** |
+| CORE_OVERLAP (>= 30 %) | 60.0 | 58.9 | 59.0 | 55.5 | 53.5 | 53.7 | 62.5 | 62.1 | 62.1 |
+| CORE_FINE (>= 100 MHz) | 323 | 123 | 133 | 211 | 34.2 | **37.6** | 382 | 165 | 179 |
+| CORE_KVCO_RATIO (<= 2) | 1.05 | 1.21 | 1.20 | 1.07 | 1.02 | 1.02 | 1.02 | 1.14 | 1.13 |
+| CORE_IDD (<= 1.5 mA) | 0.733 | 1.26 | 1.26 | 0.766 | 1.03 | 1.03 | 0.708 | 1.41 | 1.41 |
+| CORE_PUSH (<= 1.5 GHz/V) | 0.303 | 0.036 | 0.037 | 0.518 | 2.11 | **2.30** | 0.220 | 0.399 | 0.434 |
+| CORE_START_RAMP (<= 100 periods) | 77.5 | 72.6 | 79.9 | 65.5 | 54.9 | 57.7 | 66.3 | 69.4 | 77.7 |
+| CORE_START_EVEN (<= 100 periods) | 20.2 | 14.4 | 15.1 | 19.8 | 7.44 | 7.19 | 21.2 | 12.8 | 14.4 |
+| CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 0.271 | 0.226 | 0.0012 | 0.276 | 0.232 | 0.0048 | 0.268 | 0.223 |
+| f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 1.04 / 1.95 | 1.14 / 2.13 | 1.87 / 3.02 | 0.98 / 1.59 | 1.08 / 1.74 | 2.29 / 4.15 | 1.22 / 2.24 | 1.33 / 2.44 |
+
+`make pex-check` (`reports/spec_check_pex.md`): **23 passed, 4 failed** (22 / 5 with the bus
+below the stages): CORE_BAND at tt and ss, CORE_FINE at ss, CORE_PUSH at ss. The ff band now
+has one code (15) that contains 2440 MHz (2.35-2.53 GHz over Vtune 0.3-0.9 V), so the ff
+operating-point rows are at 2.45 GHz; at tt and ss the bench still falls back to code 15 at
+Vtune 0.6 V (2.14 / 1.74 GHz), as before. The ss pushing (2.30 GHz/V) is measured there, at a
+higher frequency than before (1.74 against 1.59 GHz), with the ring at its supply limit.
+
+The top code rises 9 % at every corner (tt 1.95 -> 2.13 GHz; the hand estimate above said
+about 2.2), the phase error after extraction falls from 0.27 to 0.23 deg rms (the 8 spacings
+44.5-45.3 deg at every corner), start-up stays well inside its limit. **The band is still
+not reached at tt and ss**: the tt top code is 11 % short of 2.40 GHz and the ss top code 28 %.
+With the stage's own 15.4-15.8 fF effective per node left, no ring floorplan closes that;
+the core needs more ring headroom (core revision 3, docs/core_rev3_study.md) or a stage
+cell with less internal coupling (its outp/outn tracks at 0.5 um: 6.6 fF effective).
+
+The new floorplan is the default (`RING_PLAN = "over"`): DRC (kit, no density, and Magic),
+LVS (with sizes and finger counts), guard ring and the matched-routing check are clean for
+`ring` and `vco_core`, and no extracted row got worse in pass/fail terms (one more passes).
+`ADRO_RING_PLAN=row` builds the previous floorplan.
