@@ -131,23 +131,30 @@ moved it by under 5 %. vbn drives 22 unit gates (about 0.6 pF at L = 1) from a d
 gm. The DAC at L = 0.7 (unit 2.17, diode 2.8, MNC 0.7: same W/L, half the gate area) starts
 in 64 periods at ss in the full form, for codes 3 to 6 alike.
 
-Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 5 ps step, all five corners,
-revision 2, 2026-12-16; `reports/spec_check_full.md`): every bench row passes at every corner.
+Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 20 ns tuning steps, 50 ns pushing
+steps held to 0.1 % settling, 5 ps step, all five corners, revision 2; rerun 2026-12-16 after the
+pushing-bench fix, `reports/spec_check_full.md`, 45 passed, 0 failed, 66 min on 2 cores of a loaded
+machine): every bench row passes at every corner.
 
 | row | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | codes covering the band | 2 | 2 | 3 | 2 | 2 |
-| overlap [%] | 60.0 | 56.7 | 62.3 | 55.3 | 64.4 |
-| fine range [MHz] | 324 | 216 | 381 | 319 | 324 |
-| KVCO max/min (7 points) | 1.24 | 1.35 | 1.16 | 1.23 | 1.27 |
-| core current [mA] | 0.733 | 0.767 | 0.709 | 0.737 | 0.727 |
-| pushing [GHz/V], 15 ns steps (transient, superseded) | 0.53 | 1.43 | 0.87 | 0.51 | 0.60 |
+| overlap [%] | 60.8 | 58.0 | 62.9 | 56.1 | 65.2 |
+| fine range [MHz] | 331 | 223 | 387 | 325 | 332 |
+| KVCO max/min (7 points) | 1.08 | 1.26 | 1.05 | 1.08 | 1.10 |
+| core current [mA] | 0.730 | 0.763 | 0.707 | 0.735 | 0.725 |
+| pushing, static [GHz/V] | 0.31 | 0.49 | 0.22 | 0.22 | 0.40 |
 | start-up, ramp [periods] | 79.3 | 64.4 | 66.3 | 76.3 | 83.0 |
 | start-up, even mode [periods] | 20.2 | 19.8 | 21.2 | 19.5 | 22.0 |
-| nominal spacing error [deg rms] | 0.002 | 0.001 | 0.001 | 0.002 | 0.001 |
+| nominal spacing error [deg rms] | 0.001 | 0.001 | 0.004 | 0.003 | 0.001 |
 
-The plots below are from the full form. Centring codes (full form) are 3 / 5 / 1 / 2 / 5 at
-tt / ss / ff / sf / fs, with Vtune 0.68 / 0.53 / 0.59 / 0.67 / 0.53 V; the op bench's frequency
+Against the first full-form run (15 ns pushing steps, 15 ns tuning steps): the pushing column
+was the bias loop's transient (0.53 / 1.43 / 0.87 / 0.51 / 0.60 GHz/V), and the 7-point KVCO
+ratio was 1.16-1.35: with 15 ns steps the upper Vtune points had not settled, which bent the
+curve. With 20 ns steps it is 1.05-1.26.
+
+The plots below are from the first full-form run. Centring codes (full form) are 3 / 5 / 1 / 2 / 5 at
+tt / ss / ff / sf / fs, with Vtune 0.67 / 0.51 / 0.58 / 0.66 / 0.52 V (rerun; 0.68 / 0.53 / 0.59 / 0.67 / 0.53 V before); the op bench's frequency
 is 2.449-2.453 GHz (the fit through the tuning points misses 2.44 GHz by up to 0.5 %). The
 band now sits in the lower trim codes (the ring current grew with the wider sources), and at
 ss the codes above 8 crowd together near 3.0 GHz (source headroom): the upper half of the
