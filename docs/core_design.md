@@ -133,7 +133,7 @@ in 64 periods at ss in the full form, for codes 3 to 6 alike.
 
 Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 20 ns tuning steps, 50 ns pushing
 steps held to 0.1 % settling, 5 ps step, all five corners, revision 2; rerun 2026-12-16 after the
-pushing-bench fix, `reports/spec_check_full.md`, 45 passed, 0 failed, 66 min on 2 cores of a loaded
+pushing-bench fix, `reports/spec_check_full.md`, 45 passed, 0 failed, 71 min (4284 s) on 2 cores of a loaded
 machine): every bench row passes at every corner.
 
 | row | tt | ss | ff | sf | fs |
