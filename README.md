@@ -107,7 +107,7 @@ Every package the brief names was available; none was substituted.
   by then.
 - **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The ring's
   phase bus now runs on metal5 over the stages (two mirrored halves, a vss shield between
-  every two tracks, 9.2 um drops; branch ring2x2, `RING_PLAN = "over"`, the previous bus
+  every two tracks, 9.2 um drops; `RING_PLAN = "over"` in ringvco/layout.py, the previous bus
   below the stages with `ADRO_RING_PLAN=row`). That cut the effective (phase-weighted)
   wiring per phase node from 29.1 to 23.8 fF (42.8 before the shields), C-only spread 1.3 %;
   15.4-15.8 fF of it is inside the frozen stage cell, so no ring floorplan reaches the 15 fF
