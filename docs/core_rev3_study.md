@@ -108,7 +108,7 @@ not fall (29.1 -> 29.4 fF). Not adopted.
 1. Floorplan: a 2 x 2 ring (stages 1-2 above and 4-3 mirrored below a central channel). This
    shortens every phase track from 4 to about 1-2 stage widths, with no p_i/n_i neighbours.
    Estimate: 12-17 fF effective per node against 43-45 today. Not drawn.
-   Update (branch ring2x2): the bus over the stages was drawn instead and is the default:
+   Update (2026-12-16): the bus over the stages was drawn instead and is the default:
    23.8 fF effective per node against 29.1 (C-only), top code 2.13 / 1.74 GHz at tt / ss.
    The stage cell alone puts 15.4-15.8 fF effective on each node once its input roles are
    counted too (the table above counts the output role only), so 12-17 fF was not reachable

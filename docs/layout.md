@@ -17,7 +17,7 @@ apart, each with its own via2 (V2.b); stubs of one net closer than a via2 pitch 
 one via2 (their metal2 is bridged, as before).
 
 The core's bounding box, guard ring included, is **7109 um2 (88.6 x 80.3 um)** with the ring's
-phase bus over the stages (branch ring2x2, "ring, bus over the stages" below); 7838 um2
+phase bus over the stages ("ring, bus over the stages" below); 7838 um2
 (88.8 x 88.3 um) with the shielded bus below the stages (`ADRO_RING_PLAN=row`), 7101 um2 before
 the shields, docs/pex.md "Shielded phase bus"; 7255 um2 before the core revision. The
 CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not work").

@@ -8,7 +8,7 @@ phase-node capacitances in `build/pex/phase_caps_rc.json` and, from the capacita
 extraction (`python -m ringvco.pex extract --c-only`, also run by `make pex-extract`),
 `build/pex/phase_caps_c.json`.
 
-**Update (2026-12-16, branch ring2x2): with the ring's phase bus over the stages (now the
+**Update (2026-12-16): with the ring's phase bus over the stages (now the
 default) the effective wiring per phase node is 23.8 fF instead of 29.1, the top code
 reaches 2.13 / 1.74 / 2.44 GHz (tt/ss/ff), `make pex-check` gives 23 passed, 4 failed, and
 the band is still missed at tt and ss; see "Bus over the stages" at the end. The tables
@@ -213,7 +213,7 @@ One-off checks on the RC extraction (tt, 27 C, 1.20 V, code 15, Vtune 0.6 V, thr
 
 The band is still far away: 1.77 GHz at the top code against 2.40-2.48 GHz.
 
-## Bus over the stages (2026-12-16, branch ring2x2)
+## Bus over the stages (2026-12-16)
 
 The ring cell has a second floorplan, `over` (`ringvco/layout.py`, `RING_PLAN`; layout and
 checks in `docs/layout.md`, "ring, bus over the stages"): the eight phase tracks on metal5
