@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 TOOLS := ngspice xschem magic klayout netgen yosys iverilog vvp
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full mc-ci pn-short pn mc check test div-sim \
-        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex buf-pex-sim div-pex-sim mux-pex-sim mux-sim div-pex mux-pex
+        layout drc lvs guard-check area-check pex pex-extract pex-check clean rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs buf-sim buf-pex buf-pex-sim div-pex-sim mux-pex-sim mux-sim div-pex mux-pex mix-sim mix-short
 MC_RUNS ?= 500
 LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
 
@@ -174,6 +174,14 @@ build/bench_detail.json: # the core's centring point (make sim), only when missi
 mux-sim: $(STAMP) setup-check build/bench_detail.json ## analog test mux: schematic + bench with the core at its centring point, CI corners -> build/results/amux.csv, checked
 	$(PY) -m ringvco.muxbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks amux --results build/results/amux.csv --report build/results/spec_check_amux.md
+
+mix-sim: netlist synth build/bench_detail.json ## mixed bench: the trim register (gate level, kit stdcells by reference) shifts codes 3 and 12 into vco_core, CI corners, vs the tuning curves -> build/results/mixbench.json, docs/mixbench.png
+	$(PY) -m ringvco.amux > /dev/null
+	$(PY) -m ringvco.mixbench --corners ci --form full --ref json --control --plot
+
+mix-short: netlist synth ## mixed bench, CI short form (tt, one frame, 10 ps step) with the planted crossed-trim fault
+	$(PY) -m ringvco.amux > /dev/null
+	$(PY) -m ringvco.mixbench --corners tt --form short --netlist syn --ref run --fault --out build/results/mixbench_short.json
 
 mux-pex-sim: layout build/bench_detail.json ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) at CI corners -> build/results/amux_pex.csv (source pex)
 	$(PY) -m ringvco.pex sim amux --corners ci
