@@ -13,9 +13,10 @@ named `<bus>_<bit>` (trim[3] -> trim_3), then vdd vss.
 
 Handled: scalar and bus ports and wires, escaped identifiers, `assign a = b;` aliases (merged),
 constants 1'b0/1'b1 (-> vss/vdd), cells without signal pins (fillers, decaps, tap cells of a
-routed netlist). Anything else (a cell the kit's SPICE file does not define, a pin the cell
-does not have, an unconnected input, two module ports shorted by an assign, a whole bus on a
-pin) raises GLSpiceError naming it: nothing is silently dropped.
+routed netlist), an output left open (a clock tree's dummy load; pin directions from the kit's
+liberty). Anything else (a cell the kit's SPICE file does not define, a pin the cell does not
+have, an unconnected input, two module ports shorted by an assign, a whole bus on a pin)
+raises GLSpiceError naming it: nothing is silently dropped.
 """
 from __future__ import annotations
 
@@ -46,6 +47,25 @@ def kit_cells(path: Path | None = None) -> dict[str, list[str]]:
     if not cells:
         raise GLSpiceError(f"{path}: no .subckt found")
     return cells
+
+
+def kit_outputs(lib: Path | None = None) -> dict[str, set[str]]:
+    """{cell: output pins} from the kit's liberty (pin directions; by reference)."""
+    lib = lib or env.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    out, cell = {}, None
+    for line in lib.read_text().splitlines():
+        m = re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line)
+        if m:
+            cell = m.group(1)
+            out.setdefault(cell, set())
+            continue
+        m = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
+        if m:
+            pin = m.group(1)
+            continue
+        if cell and re.match(r"\s*direction\s*:\s*\"?output", line):
+            out[cell].add(pin)
+    return out
 
 
 def _strip_comments(s: str) -> str:
@@ -147,6 +167,7 @@ def to_spice(vnet: Path, out: Path, top: str = "trimreg", name: str = "trimreg_g
              cells: dict | None = None) -> tuple[Path, list[str], dict]:
     """Write the subcircuit; returns (path, port list, {cell: count})."""
     cells = cells or kit_cells()
+    outputs = kit_outputs()
     n = parse(vnet, top)
     ports = [b for p in n["header"] for b in _bits(p, n["widths"])]
     port_nets = [spice_name(b) for b in ports]
@@ -200,8 +221,11 @@ def to_spice(vnet: Path, out: Path, top: str = "trimreg", name: str = "trimreg_g
                 nodes.append(POWER[p])
             elif p in pins and pins[p]:
                 nodes.append(find(bit(pins[p])))
+            elif p in outputs.get(cell, ()):
+                # an output left open (a clock tree's dummy load cell): its own floating node
+                nodes.append(f"nc_{spice_name(inst)}_{p}")
             else:
-                raise GLSpiceError(f"{vnet}: {inst} ({cell}) pin {p} unconnected")
+                raise GLSpiceError(f"{vnet}: {inst} ({cell}) input pin {p} unconnected")
         lines.append(f"X{spice_name(inst)} {' '.join(nodes)} {cell}")
         count[cell] = count.get(cell, 0) + 1
     # an output port merged into another net by an assign: tie it by name through the alias

@@ -30,7 +30,7 @@ strobe), the bias settles for t_settle.
   full  (make mix-sim): reset code measured at 25 ns, then code 3 with mux 01 (Vtune) and code 12
         with mux 10 (vbp), sclk 250 MHz, 40 ns settling each, 5 ps step (the core benches' step);
   short (CI, tests/test_mixbench.py): code 8 with the mux off (7 -> 8 flips all four trim bits),
-        shifted at sclk 1 GHz while the ring starts, 22 ns settling, 10 ps step; reference: the
+        shifted at sclk 1 GHz while the ring starts, 18 ns settling, 10 ps step; reference: the
         tuning bench at 10 ps (ref=run) or build/bench_detail.json (5 ps; the test's choice).
 sclk is 25x (full) and 100x (short) the 10 MHz of the constraint, to keep the runs short: the
 register's paths are flop -> one gate -> flop, sdi has half a period of set-up and sen t_lead
@@ -56,6 +56,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -97,7 +98,7 @@ FORMS = {
     # frequency step that does: the bias settles soonest), mux off, shifted while the ring
     # starts; 10 ps step
     "short": dict(frames=[0xC8], sclk=1e9, t_rst=0.5e-9, t_reset=1e-9, t_lead=0.5e-9,
-                  t_settle=22e-9, dt=10e-12, glitch=False, measure_reset=False),
+                  t_settle=18e-9, dt=10e-12, glitch=False, measure_reset=False),
 }
 
 
@@ -127,6 +128,22 @@ def reg_netlist(which: str = "auto") -> Path:
 
 def reg_spice(vnet: Path, out: Path = OUT / "trimreg_gl.spice") -> tuple[Path, list[str], dict]:
     return glspice.to_spice(vnet, out, top="trimreg", name="trimreg_gl")
+
+
+REG_PORTS = {"rst_n", "sclk", "sen", "sdi", "sdo", "trim_3", "trim_2", "trim_1", "trim_0",
+             "mux_sel_1", "mux_sel_0", "div4_en", "buf_en"}
+
+
+def xreg(reg: Path, supply: str = "vddd") -> str:
+    """The register's instance line, connected by port NAME (the synthesised and the routed
+    netlists list their ports in different orders): bench nets carry the port names."""
+    m = re.search(r"^\.subckt\s+trimreg_gl\s+(.*)$", Path(reg).read_text(), re.M)
+    if not m:
+        raise MixBenchError(f"{reg}: no .subckt trimreg_gl")
+    ports = m.group(1).split()
+    if set(ports[:-2]) != REG_PORTS or ports[-2:] != ["vdd", "vss"]:
+        raise MixBenchError(f"{reg}: unexpected ports {ports}")
+    return "XREG " + " ".join(ports[:-2]) + f" {supply} 0 trimreg_gl"
 
 
 # ------------------------------------------------------------------ stimulus
@@ -209,8 +226,7 @@ def deck_mix(c: C.Corner, core: Path, reg: Path, mux: Path, form: str,
     lines += [f".include {glspice.kit_spice()}", f".include {reg}", f".include {mux}",
               f"VDDD vddd 0 {c.vdd}", f"VDDM vddm 0 {c.vdd}",
               stimulus(form, c.vdd).rstrip(),
-              ("XREG rst_n sclk sen sdi sdo trim_3 trim_2 trim_1 trim_0 mux_sel_1 mux_sel_0 "
-               "div4_en buf_en vddd 0 trimreg_gl" if drive == "register" else
+              (xreg(reg) if drive == "register" else
                "* CONTROL RUN: register replaced by ideal sources on its outputs\n"
                + ideal_drive(form, c.vdd)),
               "XMUX mux_sel_0 mux_sel_1 vtune vbp vr aout vddm 0 amux",
@@ -231,8 +247,7 @@ def deck_load_check(c: C.Corner, reg: Path) -> str:
     s = (f"* kit stdcell netlist load check, corner {c.name}\n{c.lib_lines()}"
          f".include {glspice.kit_spice()}\n.include {reg}\nVDDD vddd 0 {c.vdd}\n"
          + stimulus("short", c.vdd)
-         + "XREG rst_n sclk sen sdi sdo trim_3 trim_2 trim_1 trim_0 mux_sel_1 mux_sel_0 "
-           "div4_en buf_en vddd 0 trimreg_gl\n")
+         + xreg(reg) + "\n")
     t_stop = schedule("short")["t_stop"]
     return s + (f".control\n{CONTROL_HEAD}tran 10p {t_stop:.5g}\nlinearize\n"
                 f"wrdata reg.txt v(sen) " + " ".join(f"v(trim_{k})" for k in range(4))
@@ -516,6 +531,7 @@ def main(argv=None):
     ap.add_argument("--netlist", default="auto", choices=["auto", "syn", "routed"])
     ap.add_argument("--ref", default="run", choices=["run", "json"])
     ap.add_argument("--plot", action="store_true")
+    ap.add_argument("--tag", default="mix", help="run names build/sim/<tag>_<corner>")
     ap.add_argument("--reuse", action="store_true", help="measure the last runs again, no simulation")
     ap.add_argument("--control", action="store_true",
                     help="also the control run: the same timeline, register replaced by ideal sources")
@@ -538,7 +554,7 @@ def main(argv=None):
                     print(f"{c}: frame 0x{s['frame']:02X}: trim outputs read {got} (shifted {s['code']})"
                           f" {'ok' if got == s['code'] else 'WRONG'}")
             return 0
-        res = run(C.names(a.corners), a.form, a.netlist, a.ref, reuse=a.reuse, control=a.control,
+        res = run(C.names(a.corners), a.form, a.netlist, a.ref, tag=a.tag, reuse=a.reuse, control=a.control,
                   swap=(0, 3) if a.fault else None)
     except (MixBenchError, SimError, glspice.GLSpiceError) as e:
         print(f"FAIL mixbench: {e}", file=sys.stderr)

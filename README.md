@@ -28,6 +28,7 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
+| `ringvco/glspice.py`, `ringvco/mixbench.py`, `tests/test_mixbench.py` | mixed bench: the register's gate-level netlist as kit stdcell SPICE subcircuits driving the core trim and the mux select (`make mix-sim`, `make mix-short`) |
 | `ringvco/amux.py`, `ringvco/muxbench.py`, `ringvco/amuxlayout.py`, `docs/amux.md` | analog test mux (Vtune, trim DAC output vbp, ring rail vr to the analog pad; decoded from `mux_sel`): schematic from `design.MUX`, bench with the real core and the kit pad netlist, `make mux-sim`, `tests/test_amux.py` |
 | `ringvco/buf50.py`, `ringvco/bufbench.py`, `docs/buf50.md` | 50-ohm output buffer (source-terminated CMOS driver): schematic from `design.BUF`, bench with the kit pad netlist, `make buf-sim`, `tests/test_buf50.py` |
 | `reports/spec_check.md` | the checker's last report (committed) |
@@ -45,6 +46,15 @@ by reference; under a second), `make reg-func` / `make reg-check` (writes and ch
 OpenROAD-flow-scripts (`FLOW_HOME` = its `flow/` directory): `make reg-pnr` (~1 min),
 `make reg-drc` (~25 s), `make reg-lvs` (~5 s); `make test` builds the macro and its tests
 run DRC/LVS on it with planted faults. Details and the measured times: `docs/trim_register.md`.
+
+Mixed bench (`make mix-sim`, `ringvco/mixbench.py`): the register's gate-level netlist as kit
+sg13g2_stdcell SPICE cells (by reference, `ringvco/glspice.py`) drives `vco_core`'s b0..b3 and the
+analog mux select at transistor level. From reset (code 7) it shifts in code 3, then code 12. At
+tt/ss/ff the ring lands within +0.21..+0.68 % of the tuning-curve bench (Vtune 0.6 V), and within
+0.05 % once that bench's Vtune step has settled. The frequency stays within 0.05 % while a frame
+is shifted. Each corner takes 14-26 min. `make mix-short` and `tests/test_mixbench.py` run the CI
+form: tt, code 8, and a planted crossing of trim[0]/trim[3] that must fail; 105 s on 2 cores.
+Section "Mixed bench" of `docs/trim_register.md`.
 
 ## Flow (data flows one way)
 
@@ -94,7 +104,7 @@ Every package the brief names was available; none was substituted.
 | CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7838 um2 (limit 3000; 7101 before the shielded phase bus) | docs/layout.md |
-| REG_FUNC | PASS (RTL and gate level) | docs/trim_register.md |
+| REG_FUNC | PASS (RTL and gate level). Mixed bench (no table row): the register at transistor level (kit cells) sets the core's band. Codes 7/3/12 land within +0.21..+0.68 % of the tuning curves at tt/ss/ff, and there is no frequency glitch while a frame is shifted | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
 | DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end (docs/div4.md) also fails after extraction; not adopted. | docs/div4.md |
 | MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); layout DRC/LVS clean; PASS extracted layout (pex, `make mux-pex`): 3/3 nodes, worst shift 0.009/0.143/0.009 MHz | docs/amux.md, docs/layout.md |
@@ -127,7 +137,7 @@ Every package the brief names was available; none was substituted.
   method, layout DRC/LVS/guard ring with six planted layout faults, register RTL/gate level/
   DRC/LVS with planted faults, buffer and divider rows with their planted faults, buf50/div4
   layouts (DRC, LVS, guard ring, wiring capacity, two planted faults), the analog mux rows with
-  its planted fault, and the core extraction (ports, one copy of each capacitance, equal
+  its planted fault, the mixed bench's short form (register as kit cells driving the core trim, planted crossed trim wires), and the core extraction (ports, one copy of each capacitance, equal
   phase-node load, a planted lost port). A clean clone on 2 cores (taskset -c 4,5, 2026-12-16, commit 7370060,
   with the 50 ns pushing steps and 20 ns tuning steps, the amux layout and the extraction
   tests) took 42 min 48 s wall, 67 min CPU, 100 passed, 0 failed (pytest 1090 s), while the

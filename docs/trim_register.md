@@ -10,6 +10,7 @@ sg13g2_stdcell". Spec row `REG_FUNC` (frozen; limit [1, 1]).
 | `digital/trimreg/config.mk`, `constraint.sdc`, `pdn.tcl`, `cdl.tcl` | OpenROAD-flow-scripts macro set-up, timing constraints, power grid, LVS netlist writer |
 | `ringvco/trimreg.py` | runs every step, parses every verdict, records run times, writes `REG_FUNC` |
 | `tests/test_trimreg.py` | pytest: benches, planted faults, checker read-back |
+| `ringvco/glspice.py`, `ringvco/mixbench.py`, `tests/test_mixbench.py` | gate-level netlist -> SPICE subcircuit of kit cells (by reference); mixed bench register + core + mux at transistor level (`make mix-sim`, `make mix-short`), section "Mixed bench" |
 
 ## Interface
 
@@ -141,6 +142,178 @@ kept in its own file so neither overwrites the other.
 - Pin placement is ORFS's automatic one; fix it (`IO_CONSTRAINTS`) when the tile floorplan
   is known.
 
+## Mixed bench: register drives the core trim
+
+Open item of the periphery issue ("Level and interface"): the register's outputs drive the
+core's trim switches and the mux. This bench shows it at transistor level.
+`ringvco/glspice.py` converts the gate-level netlist into a SPICE subcircuit of kit cells.
+`ringvco/mixbench.py` is the bench. `make mix-sim` runs the full form at tt/ss/ff;
+`make mix-short` and `tests/test_mixbench.py` run the CI form.
+
+### What is simulated
+
+- **Register.** `build/treg/trimreg_syn.v` (`make synth`: 52 cells, 17 `sg13g2_dfrbpq_1`)
+  becomes `build/mix/<tag>_trimreg_gl.spice`: one `X` line per cell, with the pin order read
+  from the kit's `.subckt` lines and the cells' VDD/VSS on the subcircuit's `vdd`/`vss`. The
+  deck `.include`s the kit's
+  `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` by its path;
+  nothing of it is copied. A cell the kit does not define, a missing pin or an unconnected
+  input is a named error (checked in the test with a renamed cell). The kit's cell netlist
+  loads and works in ngspice with the PSP103 OSDI models through the kit's `.spiceinit` and
+  `cornerMOSlv.lib`, as every other bench does. Check: `python -m ringvco.mixbench --check-load`
+  runs the register alone, and it outputs code 7 after reset and code 12 after a frame at tt.
+  The converter also takes the routed `6_final.v`: `--netlist routed`, or `auto` when it is
+  built and newer than the RTL, as `make gl-sim` decides. The results below use the
+  synthesised netlist.
+- **Core.** `vco_core` (`build/netlist/vco_core.spice`). Its b0..b3 are the register's
+  trim[0..3], with no inversion, through 0 V ammeters in the bench. The phase loads are those
+  of the core benches.
+- **Mux.** The analog mux (`ringvco.amux`): its s0/s1 are the register's mux_sel[0]/[1], its
+  inputs are Vtune/vbp/vr, and its output goes to a 10 Gohm meter. There is no pad model here;
+  `make mux-sim` has the pad.
+- **Bench sources (ideal).** Core VDD; the register's own VDDD at the same voltage, a separate
+  source; the mux supply; Vtune = 0.6 V; rst_n, sen, sclk and sdi as PWL with 100 ps edges.
+- **Sequence.**
+  - The DC operating point is taken with rst_n low, so the reset frame 0xC7 gives trim code 7.
+    The ring gets the core benches' kick, and rst_n is released.
+  - Each frame: sen rises; 8 sclk pulses with sdi MSB first, sdi changing on the falling sclk;
+    sen falls with sclk low (the strobe).
+  - Full form: code 7 measured at 20-25 ns, then frame 0xD3 (code 3, mux 01 = Vtune), then 0xEC
+    (code 12, mux 10 = vbp). sclk is 250 MHz, the frequency is measured 35-40 ns after each
+    strobe, and the step is 5 ps (the core benches' step).
+  - Short (CI) form: frame 0xC8 (code 8) is shifted at sclk 1 GHz while the ring starts. 7 -> 8
+    flips all four trim bits with the smallest frequency step, so the bias settles soonest.
+    The frequency is measured 13-18 ns after the strobe, with a 10 ps step.
+- **sclk speed.** The constraint is 10 MHz. At 10 MHz one frame is 800 ns: about 65 min
+  per frame per corner at the full form's measured 4.9 s per simulated ns (tt). Running the bench at 25x (full) and 100x (short) is
+  possible because every register path is flop -> one gate -> flop, sdi has half a period of
+  set-up and sen has 2 ns (full) or 0.5 ns (short) either side of the burst. The bench checks
+  that the timing held: after every strobe it reads the register's trim and mux_sel outputs
+  (v > VDD/2), and they must be the frame shifted in. They are, at tt, ss and ff. Timing at
+  10 MHz is still OpenROAD's STA (above); this bench has no register wiring parasitics.
+- **Measure.** `ringvco.measure.frequency` on v(p1) - v(n1), as in the core benches, over the
+  last 5 ns of each segment. The two halves of that window must agree within 0.3 % (the
+  tuning bench's settling limit).
+  - While sen = 1: the frequency in consecutive 2 ns windows must stay within 0.2 % of the
+    frequency before the frame. This is the shadow register's promise. 0.2 % is about 1/6 of
+    the smallest trim step next to the codes the full form uses (1.26 %, ss, code 12 -> 13).
+  - Also while sen = 1: every trim line must stay within 5 % of VDD of its rail.
+  - The mux output must read the selected node within 1 %, or 0 V when the mux is off.
+- **Reference.** The core's own tuning-curve bench (`benches.deck_tune`: ideal b0..b3,
+  Vtune 0.3 -> 0.6 -> 0.9 V in 20 ns steps) at the same code, Vtune and corner. The source is
+  `build/bench_detail.json` from `make sim` on this branch (5 ps), or the same bench run at the
+  mixed bench's step (`--ref run`).
+
+### Hand check first: what the tuning curves predict (Vtune 0.6 V, `make sim` 2026-12-16)
+
+| code | tt (27 C, 1.20 V) | ss (125 C, 1.08 V) | ff (-40 C, 1.32 V) |
+|---|---|---|---|
+| 3 | 2395.1 MHz | 2261.5 MHz | 2723.4 MHz |
+| 7 (reset) | 2875.1 MHz | 2641.0 MHz | 3238.2 MHz |
+| 8 (CI form) | 2986.3 MHz | 2713.8 MHz | 3361.4 MHz |
+| 12 | 3399.1 MHz | 2925.0 MHz | 3831.1 MHz |
+| one code step either side of these codes | 2.8-5.8 % | 1.3-5.3 % | 2.9-5.2 % |
+| smallest code step, codes 0-15 | 2.5 % | 0.95 % (codes 14-15) | 2.65 % |
+
+If the register works and the wiring is right, the mixed bench should land on these values
+within the tuning bench's own settling error. A wrong bit moves the frequency by at least one
+code step, and the planted crossing (trim[0] <-> trim[3]) moves it by several: code 12 reads
+as 5, code 8 as 1.
+
+### Results (full form, `make mix-sim`, synthesised netlist, 2026-12-16)
+
+| corner | code | f, mixed bench | f, tuning-curve bench | difference | settled (window halves) | while sen = 1: f / worst trim line |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.20 V | 7 (reset) | 2886.83 MHz | 2875.13 MHz | +11.70 MHz (+0.41 %) | 0.017 % | - |
+| | 3 (mux 01) | 2404.06 MHz | 2395.13 MHz | +8.94 MHz (+0.37 %) | 0.008 % | 0.041 % / 44.5 mV |
+| | 12 (mux 10) | 3411.06 MHz | 3399.15 MHz | +11.91 MHz (+0.35 %) | 0.009 % | 0.018 % / 45.5 mV |
+| ss, 125 C, 1.08 V | 7 (reset) | 2654.29 MHz | 2641.03 MHz | +13.27 MHz (+0.50 %) | 0.011 % | - |
+| | 3 (mux 01) | 2276.77 MHz | 2261.49 MHz | +15.28 MHz (+0.68 %) | 0.017 % | 0.040 % / 44.0 mV |
+| | 12 (mux 10) | 2933.15 MHz | 2925.00 MHz | +8.15 MHz (+0.28 %) | 0.013 % | 0.050 % / 44.5 mV |
+| ff, -40 C, 1.32 V | 7 (reset) | 3245.77 MHz | 3238.17 MHz | +7.60 MHz (+0.23 %) | 0.008 % | - |
+| | 3 (mux 01) | 2729.98 MHz | 2723.42 MHz | +6.55 MHz (+0.24 %) | 0.002 % | 0.014 % / 45.6 mV |
+| | 12 (mux 10) | 3839.02 MHz | 3831.07 MHz | +7.95 MHz (+0.21 %) | 0.002 % | 0.004 % / 47.1 mV |
+
+What the results show:
+
+- **Codes and mux.** At every corner the register's outputs read the shifted-in code, and
+  mux_sel the shifted-in select. The mux output read Vtune (0.6000 V) after the first frame
+  and vbp after the second (0.728 / 0.611 / 0.866 V at tt / ss / ff). The ring moved to the
+  band the tuning curves give for each code: every difference is +0.2 to +0.7 %, while one
+  code step is 1.3-5.8 %.
+- **The difference is the tuning bench's, not the register's.** Two runs show it.
+  - Control run (`--control`, tt): the same deck with the register replaced by ideal sources
+    on its output nets, switching 0.15 ns after each strobe. It gives 2886.83 / 2404.07 /
+    3411.05 MHz, within 0.0005 % of the register-driven run.
+  - The tuning bench reads its 0.6 V point 20 ns after a Vtune step from 0.3 V, and that point
+    has not settled. The same bench with 60 ns steps (tt) reads 2875.13 -> 2885.36 -> 2885.65
+    MHz for code 7 at 20 / 40 / 60 ns after the step; 2395.13 -> 2404.28 -> 2404.47 for code 3;
+    3399.15 -> 3410.09 -> 3410.43 for code 12. Against the settled values the mixed bench is
+    within +0.04 / -0.02 / +0.02 %. At ss the settled values (60 ns) are 2653.12 / 2277.84 /
+    2932.05 MHz for codes 7 / 3 / 12: the mixed bench is within +0.04 / -0.05 / +0.04 %. At ff
+    they are 3245.33 / 2730.06 / 3838.90 MHz: within +0.01 / -0.00 / +0.00 %.
+  - The tuning curves of `make sim` are therefore low at this point: by 0.33-0.38 % at tt,
+    0.24-0.72 % at ss and 0.20-0.24 % at ff. `docs/core_design.md` says 0.1-0.2 % at 20 ns. The core benches' 0.3 % settling
+    warning compares the two halves of the last 5 ns, which differ far less than that, so it
+    does not fire. That is the core benches' business and is left as it is here. It is
+    reported, and the tolerance below allows for it.
+- **No glitch while a frame is shifted.** With sen = 1 the ring frequency stayed within
+  0.004-0.050 % of the frequency before the frame, at every corner (limit 0.2 %). That is the
+  measurement's resolution over 2 ns (5-8 cycles), not a movement.
+  - The worst trim-line excursion is 44-47 mV, 0.1 ns after sen rises, on trim[3]. That line
+    is the Q of a shadow flip-flop (`sg13g2_dfrbpq_1`) with no output inverter. The other
+    three lines come through `sg13g2_inv_1` and move 2-15 mV. The kick is the flop's clock
+    (sen inverted) coupling to its output. At tt it is above 10 mV for 55 ps, on a 0.5/0.13
+    switch gate sitting at 0 V, far below the switch's threshold. Limit 5 % of VDD (60 / 54 / 66 mV).
+- **Settling after a strobe.** The frequency overshoots, by about 3.5 % of the step at tt
+  (plot), and settles with the replica loop's tau of about 5 ns (tt). It is within 0.1 % about
+  25 ns after the strobe, as a Vtune step is.
+- **Run times** (wall, one ngspice per corner, 5 ps, 173 ns, on a machine shared with other
+  work at load 11-12 on 8 cores): tt 841 s, ss 1463 s, ff 1532 s. The control run (core and
+  mux only) took 119 s. The register costs about 6x the core per time point: 52 cells, about
+  500 PSP transistors, against the core's 100 or so. Alone, the register at 10 ps took 13 ms
+  per time point; KLU gave no gain (2 min 13 s against 2 min 11 s).
+
+![mixed bench](mixbench.png)
+
+The plot shows the per-cycle frequency of p1 - n1 against time at tt / ss / ff. Shaded: sen
+= 1, while the frame is shifted. Orange lines: the load strobes. Red: the measuring windows.
+Dashed: the tuning-curve bench for the same code.
+
+### CI form and test (`tests/test_mixbench.py`, `make mix-short`)
+
+- **Run.** tt, reset code 7, then code 8 shifted at 1 GHz. The strobe is at 9.5 ns. The
+  frequency is measured at 22.5-27.5 ns, 13-18 ns after the strobe, with a 10 ps step. The same
+  deck also runs with the planted fault. The reference is `build/bench_detail.json`, which
+  `make test` writes before pytest; without that file the tuning bench runs at 10 ps as a third
+  job.
+- **Measured.** Code 8: 2997.56 MHz against the tuning curve's 2986.29 MHz, +0.38 %. The window
+  halves agree within 0.075 %, and the register's code reads back 8.
+- **Planted fault.** Made at test time from the real netlists: trim[0] and trim[3] crossed
+  between register and core, so the core sees code 1. The register still reads 8, but the
+  ring runs at 2090.59 MHz (-30.0 %). FAIL by name ("f 2090.6 MHz vs tuning curve 2986.3 MHz
+  (-29.99 %, limit 1 %)"; its window halves also differ by 0.43 %).
+- **Tolerance `F_TOL` = 1 %** between the mixed bench and the tuning curve.
+  - Known offsets:
+    - The tuning bench's 0.6 V point has not settled, so the mixed bench reads high by
+      +0.35-0.41 % at tt, +0.28-0.68 % at ss and +0.21-0.24 % at ff in the full form.
+    - The CI form's 10 ps step against the curves' 5 ps: -0.19 %. Measured on code 12 at tt,
+      where the mixed bench and the tuning bench both moved by that much.
+    - The CI form's own settling tail: the frequency comes down from the strobe's overshoot.
+      Against the curve, 1.5 ns windows read +0.69 % 7 ns after the strobe, +0.43 % at 14.5 ns,
+      +0.31 % at 19 ns and +0.26 % at 22 ns (a run to 31.5 ns). The 5 ns window at 13-18 ns
+      reads +0.38 %, and the one at 17-22 ns +0.29 %.
+  - The register's own drive, against ideal sources, changes nothing measurable (0.0005 %).
+  - One trim code step is at least 2.5 % at tt for any code, and 3.6-3.9 % next to code 8. So
+    1 % catches any wrong bit at tt with 2.5x margin. It leaves 2.6x margin over the CI form's
+    measured +0.38 %, and 1.5x over the largest known offset (ss, code 3).
+  - At ss above code 12 a code step falls to 0.95-1.3 % (source headroom, `docs/core_design.md`).
+    There 1 % would not resolve one LSB; the full form uses codes 3, 7 and 12.
+- **Cost.** 105 s pytest wall on 2 cores (taskset; two ngspice in parallel, 103 / 104 s each)
+  while the machine ran at load 9.5-10.4 on 8 cores. The two runs used 200 s of CPU together,
+  about 100 s each. The netlist conversion test takes under 1 s. With the measuring window at
+  17-22 ns after the strobe, the test took 111 and 119 s; the window was moved to cut that.
+
 ## Limitations (plainly)
 
 - The gate-level simulation is functional (zero delay; Icarus ignores the kit models'
@@ -149,3 +322,9 @@ kept in its own file so neither overwrites the other.
 - `sen`'s falling edge clocks the shadow register: the bench controller must keep `sclk`
   low around it (as in the protocol above). STA treats `sclk` and `sen` as asynchronous.
 - DRC is run without density (a macro; density and fill are checked on the finished tile).
+- Mixed bench: the register runs at sclk 250 MHz (full form) or 1 GHz (CI form), not 10 MHz,
+  to keep the transistor-level runs to minutes. Its timing at 10 MHz is STA's. The register has
+  no wiring parasitics and its own ideal VDDD, so supply and substrate coupling from the
+  register into the ring is not simulated. The mux drives a 10 Gohm meter without the pad.
+  A full-form corner takes 14-26 min (5 ps step; the register's ~500 transistors cost about
+  6x the core per time point).
