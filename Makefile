@@ -175,9 +175,12 @@ mux-sim: $(STAMP) setup-check build/bench_detail.json ## analog test mux: schema
 	$(PY) -m ringvco.muxbench --corners ci
 	$(PY) -m ringvco.check --source schematic --blocks amux --results build/results/amux.csv --report build/results/spec_check_amux.md
 
+# mixed bench register netlist: syn = build/treg/trimreg_syn.v; routed = ORFS 6_final.v (make reg-pnr); auto = routed when newer than the RTL
+MIX_NETLIST ?= syn
+
 mix-sim: netlist synth build/bench_detail.json ## mixed bench: the trim register (gate level, kit stdcells by reference) shifts codes 3 and 12 into vco_core, CI corners, vs the tuning curves -> build/results/mixbench.json, docs/mixbench.png
 	$(PY) -m ringvco.amux > /dev/null
-	$(PY) -m ringvco.mixbench --corners ci --form full --ref json --control --plot
+	$(PY) -m ringvco.mixbench --corners ci --form full --netlist $(MIX_NETLIST) --ref json --control --plot
 
 mix-short: netlist synth ## mixed bench, CI short form (tt, one frame, 10 ps step) with the planted crossed-trim fault
 	$(PY) -m ringvco.amux > /dev/null

@@ -161,10 +161,19 @@ core's trim switches and the mux. This bench shows it at transistor level.
   input is a named error (checked in the test with a renamed cell). The kit's cell netlist
   loads and works in ngspice with the PSP103 OSDI models through the kit's `.spiceinit` and
   `cornerMOSlv.lib`, as every other bench does. Check: `python -m ringvco.mixbench --check-load`
-  runs the register alone, and it outputs code 7 after reset and code 12 after a frame at tt.
-  The converter also takes the routed `6_final.v`: `--netlist routed`, or `auto` when it is
-  built and newer than the RTL, as `make gl-sim` decides. The results below use the
-  synthesised netlist.
+  runs the register alone at tt. It outputs code 7 after reset and code 8 after the CI frame
+  (56 s).
+- **Routed netlist.** The converter also takes the routed `6_final.v`: `--netlist routed`,
+  `make mix-sim MIX_NETLIST=routed`, or `auto` when it is built and newer than the RTL, as
+  `make gl-sim` decides. That netlist is ORFS's own synthesis: 76 cells with clock buffers, its
+  ports in another order (so the bench connects the register by port name), and three clock-tree
+  load cells with open outputs (allowed only on output pins, from the kit liberty's
+  directions).
+  - The CI form on it (tt, window 17-22 ns after the strobe) gave code 8 at 2994.98 MHz,
+    +0.29 % against the curve. The synthesised netlist gave 2994.90 MHz in the same window.
+    The planted crossing gave -29.5 % (FAIL). The ngspice run took 156 s against 104-113 s.
+  - The results below use the synthesised netlist (`make mix-sim`'s default,
+    `MIX_NETLIST=syn`).
 - **Core.** `vco_core` (`build/netlist/vco_core.spice`). Its b0..b3 are the register's
   trim[0..3], with no inversion, through 0 V ammeters in the bench. The phase loads are those
   of the core benches.
