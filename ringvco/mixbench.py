@@ -66,7 +66,7 @@ import numpy as np
 from . import corners as C
 from . import glspice
 from .benches import FORMS as TUNE_FORMS
-from .benches import KICK, LOAD, _common, deck_tune, measure_tune
+from .benches import KICK, _common, deck_tune, measure_tune
 from .measure import MeasureError, crossings, frequency
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, DOCS, RESULTS, ROOT
@@ -260,7 +260,7 @@ def _mean(t, v, a, b):
     return float(np.mean(v[m]))
 
 
-def read_code(w: dict, t0: float, t1: float, vdd: float, names=("trim_{}",)) -> int:
+def read_code(w: dict, t0: float, t1: float, vdd: float) -> int:
     code = 0
     for k in range(4):
         v = _mean(w["time"], w[f"v(trim_{k})"], t0, t1)

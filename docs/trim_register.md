@@ -274,9 +274,10 @@ What the results show:
     three lines come through `sg13g2_inv_1` and move 2-15 mV. The kick is the flop's clock
     (sen inverted) coupling to its output. At tt it is above 10 mV for 55 ps, on a 0.5/0.13
     switch gate sitting at 0 V, far below the switch's threshold. Limit 5 % of VDD (60 / 54 / 66 mV).
-- **Settling after a strobe.** The frequency overshoots, by about 3.5 % of the step at tt
-  (plot), and settles with the replica loop's tau of about 5 ns (tt). It is within 0.1 % about
-  25 ns after the strobe, as a Vtune step is.
+- **Settling after a strobe.** At tt the frequency overshoots by 5 % of the step (code 7 -> 3)
+  and by 12 % (3 -> 12). It settles with the replica loop's time constant, about 5 ns, and is
+  within 0.1 % of its final value 27-28 ns after the strobe. The measuring window (35-40 ns)
+  is past that.
 - **Run times** (wall, one ngspice per corner, 5 ps, 173 ns, on a machine shared with other
   work at load 11-12 on 8 cores): tt 841 s, ss 1463 s, ff 1532 s. The control run (core and
   mux only) took 119 s. The register costs about 6x the core per time point: 52 cells, about
