@@ -260,8 +260,8 @@ What the results show:
     3399.15 -> 3410.09 -> 3410.43 for code 12. Against the settled values the mixed bench is
     within +0.04 / -0.02 / +0.02 %. At ss the settled values (60 ns) are 2653.12 / 2277.84 /
     2932.05 MHz for codes 7 / 3 / 12: the mixed bench is within +0.04 / -0.05 / +0.04 %. At ff
-    they are 3245.33 / 2730.06 / 3838.90 MHz: within +0.01 / -0.00 / +0.00 %.
-  - The tuning curves of `make sim` are therefore low at this point: by 0.33-0.38 % at tt,
+    they are 3245.33 / 2730.06 / 3838.90 MHz: within +0.01 / -0.003 / +0.003 %.
+  - The tuning curves of `make sim` are therefore low at this point: by 0.33-0.39 % at tt,
     0.24-0.72 % at ss and 0.20-0.24 % at ff. `docs/core_design.md` says 0.1-0.2 % at 20 ns. The core benches' 0.3 % settling
     warning compares the two halves of the last 5 ns, which differ far less than that, so it
     does not fire. That is the core benches' business and is left as it is here. It is
@@ -280,9 +280,11 @@ What the results show:
   is past that.
 - **Run times** (wall, one ngspice per corner, 5 ps, 173 ns, on a machine shared with other
   work at load 11-12 on 8 cores): tt 841 s, ss 1463 s, ff 1532 s. The control run (core and
-  mux only) took 119 s. The register costs about 6x the core per time point: 52 cells, about
-  500 PSP transistors, against the core's 100 or so. Alone, the register at 10 ps took 13 ms
-  per time point; KLU gave no gain (2 min 13 s against 2 min 11 s).
+  mux only) took 119 s. The register costs about 6.5x the core per time point. It has 52 cells
+  with 682 PSP transistors (544 of them in the 17 flip-flops); the core has 88 and the bench's
+  phase loads 16. Per device the cost is the same, about 20 us per time point. Alone, the
+  register at 10 ps took 13 ms per time point, and KLU gave no gain (2 min 13 s against
+  2 min 11 s).
 
 ![mixed bench](mixbench.png)
 
@@ -336,5 +338,5 @@ Dashed: the tuning-curve bench for the same code.
   to keep the transistor-level runs to minutes. Its timing at 10 MHz is STA's. The register has
   no wiring parasitics and its own ideal VDDD, so supply and substrate coupling from the
   register into the ring is not simulated. The mux drives a 10 Gohm meter without the pad.
-  A full-form corner takes 14-26 min (5 ps step; the register's ~500 transistors cost about
-  6x the core per time point).
+  A full-form corner takes 14-26 min (5 ps step; the register's 682 transistors cost about
+  6.5x the core per time point).
