@@ -251,9 +251,10 @@ What the results show:
   band the tuning curves give for each code: every difference is +0.2 to +0.7 %, while one
   code step is 1.3-5.8 %.
 - **The difference is the tuning bench's, not the register's.** Two runs show it.
-  - Control run (`--control`, tt): the same deck with the register replaced by ideal sources
-    on its output nets, switching 0.15 ns after each strobe. It gives 2886.83 / 2404.07 /
-    3411.05 MHz, within 0.0005 % of the register-driven run.
+  - Control run (`--control`, part of `make mix-sim`): the same deck with the register
+    replaced by ideal sources on its output nets, switching 0.15 ns after each strobe. At tt it
+    gives 2886.83 / 2404.07 / 3411.05 MHz. At every corner it is within 0.001 % of the
+    register-driven run (ss code 12: 2933.13 against 2933.15 MHz).
   - The tuning bench reads its 0.6 V point 20 ns after a Vtune step from 0.3 V, and that point
     has not settled. The same bench with 60 ns steps (tt) reads 2875.13 -> 2885.36 -> 2885.65
     MHz for code 7 at 20 / 40 / 60 ns after the step; 2395.13 -> 2404.28 -> 2404.47 for code 3;
@@ -279,8 +280,10 @@ What the results show:
   within 0.1 % of its final value 27-28 ns after the strobe. The measuring window (35-40 ns)
   is past that.
 - **Run times** (wall, one ngspice per corner, 5 ps, 173 ns, on a machine shared with other
-  work at load 11-12 on 8 cores): tt 841 s, ss 1463 s, ff 1532 s. The control run (core and
-  mux only) took 119 s. The register costs about 6.5x the core per time point. It has 52 cells
+  work at load 9-12 on 8 cores): tt 841 / 1117 s, ss 1463 / 1086 s, ff 1532 / 929 s in two
+  runs. The control runs (core and mux only) took 111-167 s. `make mix-sim` took 20 min 22 s
+  wall on 3 cores: 3 corners plus 3 control runs, 48 min of CPU. Its second run reproduced
+  every figure of the table. The register costs about 6.5x the core per time point. It has 52 cells
   with 682 PSP transistors (544 of them in the 17 flip-flops); the core has 88 and the bench's
   phase loads 16. Per device the cost is the same, about 20 us per time point. Alone, the
   register at 10 ps took 13 ms per time point, and KLU gave no gain (2 min 13 s against
@@ -338,5 +341,5 @@ Dashed: the tuning-curve bench for the same code.
   to keep the transistor-level runs to minutes. Its timing at 10 MHz is STA's. The register has
   no wiring parasitics and its own ideal VDDD, so supply and substrate coupling from the
   register into the ring is not simulated. The mux drives a 10 Gohm meter without the pad.
-  A full-form corner takes 14-26 min (5 ps step; the register's 682 transistors cost about
+  A full-form corner takes 15-26 min (5 ps step; the register's 682 transistors cost about
   6.5x the core per time point).
