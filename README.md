@@ -53,7 +53,7 @@ analog mux select at transistor level. From reset (code 7) it shifts in code 3, 
 tt/ss/ff the ring lands within +0.21..+0.68 % of the tuning-curve bench (Vtune 0.6 V), and within
 0.05 % once that bench's Vtune step has settled. The frequency stays within 0.05 % while a frame
 is shifted. `make mix-sim` took 20 min on 3 cores: 3 corners plus a control run with ideal sources in place of the register, which agrees within 0.001 %. `make mix-short` and `tests/test_mixbench.py` run the CI
-form: tt, code 8, and a planted crossing of trim[0]/trim[3] that must fail; 105 s on 2 cores.
+form: tt, code 8, and a planted crossing of trim[0]/trim[3] that must fail; 81-105 s on 2 cores on a shared machine.
 Section "Mixed bench" of `docs/trim_register.md`.
 
 ## Flow (data flows one way)

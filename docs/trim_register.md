@@ -324,9 +324,9 @@ Dashed: the tuning-curve bench for the same code.
     measured +0.38 %, and 1.5x over the largest known offset (ss, code 3).
   - At ss above code 12 a code step falls to 0.95-1.3 % (source headroom, `docs/core_design.md`).
     There 1 % would not resolve one LSB; the full form uses codes 3, 7 and 12.
-- **Cost.** 105 s pytest wall on 2 cores (taskset; two ngspice in parallel, 103 / 104 s each)
-  while the machine ran at load 9.5-10.4 on 8 cores. The two runs used 200 s of CPU together,
-  about 100 s each. The netlist conversion test takes under 1 s. With the measuring window at
+- **Cost.** Pytest wall on 2 cores (taskset, two ngspice in parallel) was 105 s at machine
+  load 9.5-10.4 on 8 cores (ngspice 103 / 104 s), and 81 s at load 8 (79 / 81 s; 160 s of CPU
+  together). The netlist conversion test takes under 1 s. With the measuring window at
   17-22 ns after the strobe, the test took 111 and 119 s; the window was moved to cut that.
 
 ## Limitations (plainly)
