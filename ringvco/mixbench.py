@@ -257,7 +257,12 @@ def deck_load_check(c: C.Corner, reg: Path) -> str:
 # ------------------------------------------------------------------ measurements
 def _mean(t, v, a, b):
     m = (t >= a) & (t <= b)
-    return float(np.mean(v[m]))
+    if not m.any():
+        raise MixBenchError(f"no samples in {a*1e9:.2f}-{b*1e9:.2f} ns (run ends at {t[-1]*1e9:.2f} ns)")
+    x = float(np.mean(v[m]))
+    if not np.isfinite(x):
+        raise MixBenchError(f"non-finite mean ({x}) in {a*1e9:.2f}-{b*1e9:.2f} ns")
+    return x
 
 
 def read_code(w: dict, t0: float, t1: float, vdd: float) -> int:
@@ -276,6 +281,10 @@ def measure_mix(w: dict, form: str, vdd: float) -> list[dict]:
     (full form): the sen = 1 glitch check against the segment before."""
     t, x = w["time"], w["d1"]
     F = FORMS[form]
+    t_stop = schedule(form)["t_stop"]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise MixBenchError(f"the run ends at {t[-1]*1e9:.2f} ns, before the timeline's "
+                            f"{t_stop*1e9:.2f} ns: a truncated run is not measured")
     out = []
     for s in schedule(form)["segments"]:
         if not s["measure"]:
@@ -369,6 +378,11 @@ def verdicts(res: dict) -> list[str]:
     bad = []
     for s in res["segments"]:
         tag = f"code {s['code']}"
+        nan = [k for k in ("f", "f_ref", "df", "settle", "aout", "vbp", "glitch_f", "glitch_v")
+               if k in s and not np.isfinite(s[k])]
+        if nan:
+            # a NaN compares False against every limit below: name it instead of passing it
+            bad.append(f"{tag}: not a number: {', '.join(f'{k}={s[k]}' for k in nan)}")
         if s["code_read"] != s["code"]:
             bad.append(f"{tag}: register outputs read code {s['code_read']}, shifted in {s['code']}")
         if s["mux_read"] != (s["frame"] >> 4) & 3:
@@ -386,7 +400,10 @@ def verdicts(res: dict) -> list[str]:
                        f"shifted (limit {TRIM_TOL*res['vdd']*1e3:.0f} mV)")
         sel = (s["frame"] >> 4) & 3
         want = {0: 0.0, 1: VT, 2: s["vbp"]}.get(sel)
-        if want is not None and abs(s["aout"] - want) > 0.01 * max(want, 0.1):
+        if want is None:
+            # select 3 (vr) is not probed by deck_mix: an unchecked output is not a pass
+            bad.append(f"{tag}: mux select {sel}: the bench has no reference for its output")
+        elif abs(s["aout"] - want) > 0.01 * max(want, 0.1):
             bad.append(f"{tag}: mux output {s['aout']:.4f} V, selected node {want:.4f} V")
     return bad
 
@@ -546,14 +563,18 @@ def main(argv=None):
             cs = C.load()
             jobs = [(deck_load_check(cs[c], reg), f"mixreg_{c}", ("reg.txt",)) for c in C.names(a.corners)]
             dirs = run_many(jobs, label="reg")
+            wrong = 0
             for c in C.names(a.corners):
                 w = read_wrdata(dirs[f"mixreg_{c}"] / "reg.txt")
                 seg = schedule("short")["segments"]
                 for s in seg:
                     got = read_code(w, s["t_end"] - T_MEAS, s["t_end"], cs[c].vdd)
+                    wrong += got != s["code"]
                     print(f"{c}: frame 0x{s['frame']:02X}: trim outputs read {got} (shifted {s['code']})"
                           f" {'ok' if got == s['code'] else 'WRONG'}")
-            return 0
+            if wrong:
+                print(f"FAIL mixbench --check-load: {wrong} frame(s) read back wrong", file=sys.stderr)
+            return 1 if wrong else 0
         res = run(C.names(a.corners), a.form, a.netlist, a.ref, tag=a.tag, reuse=a.reuse, control=a.control,
                   swap=(0, 3) if a.fault else None)
     except (MixBenchError, SimError, glspice.GLSpiceError) as e:
