@@ -589,7 +589,10 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
 # ---------------------------------------------------------------- the ring, bus over the stages
 # Floorplan of the ring cell: "over" (since 2026-12-16, docs/layout.md "Ring: bus over the
 # stages") or "row" (the shielded bus below the stages, kept for comparison and as a fallback).
+RING_PLANS = ("over", "row")
 RING_PLAN = os.environ.get("ADRO_RING_PLAN", "over")
+if RING_PLAN not in RING_PLANS:
+    raise ValueError(f"ADRO_RING_PLAN={RING_PLAN!r}: the ring floorplan is one of {RING_PLANS}")
 # Bus over the stages: metal5 tracks in two halves mirrored about the stage channel (the row of
 # phase pins), a vss shield (metal5) between every two tracks and beyond the outer ones, so
 # every track has vss on both sides at one gap; OVER_PITCH is the track-to-shield pitch.
@@ -718,10 +721,13 @@ def _ring_mcr(c: Cell, sg: dict, geo: dict, ring_w: float) -> Dev:
 
 
 def build_ring(name="ring", plan=None) -> dict:
+    plan = plan or RING_PLAN
+    if plan not in RING_PLANS:
+        raise ValueError(f"ring floorplan {plan!r}: one of {RING_PLANS}")
     st = build_stage()
     mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
     geo = make_geoms([mcr])
-    draw = draw_ring_over if (plan or RING_PLAN) == "over" else draw_ring
+    draw = draw_ring_over if plan == "over" else draw_ring
     c, mcr = draw(st["geom"], geo, name)
     res = build(c, [mcr], subcells=["stage"])
     res["geom"] = c.geom

@@ -300,7 +300,10 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.what == "ring-caps":
-            plans = ["row", "over"] if a.cell in ("vco_core", "both") else [a.cell]
+            from .layout import RING_PLANS
+            plans = list(RING_PLANS) if a.cell in ("vco_core", "both") else [a.cell]
+            if not set(plans) <= set(RING_PLANS):
+                raise PexError(f"ring-caps {a.cell}: a ring floorplan ({', '.join(RING_PLANS)}) or both")
             for plan in plans:
                 ring_caps(plan)
         elif a.what == "extract":
@@ -366,13 +369,18 @@ def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
     OUT.mkdir(parents=True, exist_ok=True)
     tcl = OUT / f"{cell}_c_pex.tcl"
     tcl.write_text(SCRIPT_C.format(layout=LAYOUT.resolve(), cell=cell))
+    raw = OUT / f"{cell}_c_raw.spice"
+    raw.unlink(missing_ok=True)        # a previous run's file must not stand in for this one
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
                        cwd=OUT, capture_output=True, text=True, env=env.sim_env(), timeout=900)
-    raw = OUT / f"{cell}_c_raw.spice"
     if p.returncode != 0 or not raw.is_file():
-        raise PexError(f"magic C-only extraction of {cell} failed (rc={p.returncode})")
+        raise PexError(f"magic C-only extraction of {cell} failed (rc={p.returncode}, "
+                       f"{raw.name} {'written' if raw.is_file() else 'missing'}): {p.stderr.strip()[-300:]}")
     text = raw.read_text()
     tot = node_caps(text, list(PHASES))
+    lost = [n for n in PHASES if tot[n] <= 0]
+    if lost:
+        raise PexError(f"{raw}: no capacitance on phase node(s) {lost} (label lost in the extraction?)")
     res = {}
     for n in PHASES:
         e = effective_wire_cap(text, n)

@@ -1,0 +1,26 @@
+"""The ring floorplan is named, never guessed: a misspelt plan (argument or ADRO_RING_PLAN) is an
+error, not a silent build of the 'row' floorplan under another name. No layout is built (< 5 s)."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+from ringvco import layout, pex
+
+
+def test_unknown_plan_is_refused_before_building():
+    with pytest.raises(ValueError, match="ring floorplan 'ovr'"):
+        layout.build_ring(name="ring_ovr", plan="ovr")
+
+
+def test_ring_caps_cli_refuses_unknown_plan(capsys):
+    assert pex.main(["ring-caps", "ovr"]) == 1
+    assert "ring floorplan" in capsys.readouterr().err
+
+
+def test_env_plan_misspelt_fails_at_import():
+    env = dict(os.environ, ADRO_RING_PLAN="rows")
+    p = subprocess.run([sys.executable, "-c", "import ringvco.layout"], env=env,
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0 and "ADRO_RING_PLAN='rows'" in p.stderr
