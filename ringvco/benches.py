@@ -35,7 +35,7 @@ import numpy as np
 from . import corners as C
 from .design import BENCH_WIRE, PHASE_LOAD
 from .brief import BENCH_ROWS
-from .measure import PHASES, MeasureError, frequency, mean_current, phase_spacing, startup_periods
+from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .model import F_C, F_HI, F_LO, band_metrics
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
@@ -309,7 +309,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             tu.update(measure_op(read_wrdata(d / "op.txt"), form))
             if not tu["order_ok"]:
                 raise MeasureError(f"phase order wrong: spacings {np.round(tu['spacing'], 1).tolist()}")
-            tu["phase_rms"] = float(np.sqrt(np.mean((np.array(tu["spacing"]) - 45.0) ** 2)))
+            tu["phase_rms"] = float(np.sqrt(np.mean((np.array(tu["spacing"]) - SPACING) ** 2)))
             return tu["i_op"] * 1e3
 
         get("CORE_IDD", ("op", op_meas))
@@ -367,5 +367,5 @@ def op_point(corner: str, dut: Path, code: int, vt: float, form="short", tag="op
     m = measure_op(read_wrdata(dirs[f"{tag}_{corner}"] / "op.txt"), form)
     sp = np.array(m["spacing"])
     return dict(f=m["f_op"], i=m["i_op"], spacing=m["spacing"], order_ok=m["order_ok"],
-                phase_rms=float(np.sqrt(np.mean((sp - 45) ** 2))), push=m["push"],
+                phase_rms=float(np.sqrt(np.mean((sp - SPACING) ** 2))), push=m["push"],
                 push_error=m["push_error"])

@@ -26,7 +26,7 @@ import numpy as np
 
 from . import corners as C
 from .benches import _common  # includes the bench wire load (design.BENCH_WIRE)
-from .measure import PHASES, MeasureError, frequency, mean_current, phase_spacing, startup_periods
+from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .ngspice import CONTROL_HEAD, read_wrdata, run_many
 from .paths import BUILD, DOCS, RESULTS
 
@@ -88,7 +88,7 @@ def run(runs=30, corners=("tt", "ss"), seed0=1, dut: Path | None = None, tag="mc
             rows.append(("CORE_PHASE_RMS", c, "mc", msg))
             res[c] = dict(failures=fails)
             continue
-        err = np.array([r["spacing"] for r in per]) - 45.0
+        err = np.array([r["spacing"] for r in per]) - SPACING
         stat = dict(rms=float(np.sqrt(np.mean(err ** 2))), worst=float(np.max(np.abs(err))),
                     p99=float(np.percentile(np.abs(err), 99)),
                     f_mean=float(np.mean([r["f"] for r in per])),
@@ -127,7 +127,7 @@ def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
     fig, ax = plt.subplots(figsize=(6, 3.5))
     for c, st in res.items():
         if "runs" in st:
-            e = (np.array([r["spacing"] for r in st["runs"]]) - 45).ravel()
+            e = (np.array([r["spacing"] for r in st["runs"]]) - SPACING).ravel()
             ax.hist(e, bins=40, alpha=0.6, label=f"{c}: rms {st['rms']:.2f} deg, {len(st['runs'])} runs")
     ax.set_xlabel("phase spacing - 45 deg [deg] (all 8 spacings of every run)")
     ax.set_ylabel("count")

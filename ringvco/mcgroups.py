@@ -31,7 +31,7 @@ import numpy as np
 
 from . import corners as C
 from .mc import deck, measure
-from .measure import MeasureError
+from .measure import SPACING, MeasureError
 from .ngspice import run_many
 from .paths import BUILD
 
@@ -74,8 +74,10 @@ def restrict(netlist: str, group: str) -> str:
 
 def run(runs=40, corner="tt", groups=None, seed0=1, detail=BUILD / "bench_detail.json"):
     from .cells import build_netlist
+    if not Path(detail).is_file():
+        raise SystemExit(f"ERROR: {detail} missing (centring code and Vtune per corner): run `make sim` first")
     src = build_netlist()
-    det = json.loads(detail.read_text())
+    det = json.loads(Path(detail).read_text())
     if corner not in det:
         raise SystemExit(f"ERROR: {detail} has no centring point for {corner}: run `make sim` first")
     code, vt = det[corner]["centre"], det[corner]["vt_c"]
@@ -104,7 +106,7 @@ def run(runs=40, corner="tt", groups=None, seed0=1, detail=BUILD / "bench_detail
                 fails.append(f"seed {s}: {e}")
         if fails:
             raise SystemExit(f"ERROR mcgroups {gname}: {len(fails)} runs failed: {'; '.join(fails)[:300]}")
-        err = np.array([sp[s] for s in sorted(sp)]) - 45.0
+        err = np.array([sp[s] for s in sorted(sp)]) - SPACING
         res[gname] = dict(rms=float(np.sqrt(np.mean(err ** 2))), ci=bootstrap(err), err=err.tolist())
     parts = [g for g in groups if g != "all"]
     summary = {g: res[g]["rms"] for g in groups}

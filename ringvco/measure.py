@@ -8,6 +8,7 @@ from __future__ import annotations
 import numpy as np
 
 PHASES = ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
+SPACING = 360.0 / len(PHASES)   # ideal phase spacing [deg]: 45 for the 8 phases
 
 
 class MeasureError(RuntimeError):
