@@ -220,7 +220,7 @@ AT_F_C = ("CORE_IDD", "CORE_PUSH", "CORE_PHASE_NOM")
 def off_centre(rows: list, corner: str, source: str, tu: dict) -> list:
     """Turn the AT_F_C rows of `corner` into named FAILs when no code holds 2440 MHz; the
     figure measured at the fallback point stays in the message for diagnosis."""
-    if tu.get("centred", True):
+    if tu["centred"]:         # written by run(); a tuning result without it is an error, not a pass
         return rows
     fc = tu["f"][tu["centre"]]
     why = (f"FAILED: no trim code holds 2440 MHz (nearest, code {tu['centre']}: "

@@ -77,6 +77,9 @@ def centring(corner: str, detail: Path = BUILD / "bench_detail.json") -> tuple[i
     d = json.loads(detail.read_text())
     if corner not in d or "centre" not in d[corner] or "vt_c" not in d[corner]:
         raise MuxBenchError(f"{detail}: no centring point for corner {corner}")
+    if d[corner].get("centred") is False:
+        raise MuxBenchError(f"{detail}: no trim code holds 2440 MHz at {corner} (code {d[corner]['centre']} "
+                            f"at Vtune {d[corner]['vt_c']:g} V is only the nearest): MUX_FSHIFT is a row at 2.44 GHz")
     code, vt = int(d[corner]["centre"]), float(d[corner]["vt_c"])
     if not (0 <= code <= 15 and 0.2 <= vt <= 1.0):
         raise MuxBenchError(f"{detail}: implausible centring point {code}, {vt} at {corner}")

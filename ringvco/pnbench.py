@@ -175,6 +175,9 @@ def centring(corner: str):
     d = json.loads(p.read_text())
     if corner not in d:
         raise SimError(f"{p} has no corner {corner}: run the benches at that corner")
+    if d[corner].get("centred") is False:
+        raise SimError(f"{p}: no trim code holds 2440 MHz at {corner} (code {d[corner]['centre']} at Vtune "
+                       f"{d[corner]['vt_c']:g} V is only the nearest): CORE_PN is a row at f0 = 2.44 GHz")
     return int(d[corner]["centre"]), float(d[corner]["vt_c"])
 
 

@@ -73,3 +73,17 @@ def test_rows_at_2440_fail_without_a_centring_code():
     assert lines and all(ln["verdict"] == "FAIL" for ln in lines), lines
     # a centred corner is untouched
     assert B.off_centre(rows, "tt", "pex", dict(tu, centred=True)) == rows
+
+
+def test_benches_at_2440_refuse_an_off_centre_point(tmp_path):
+    """The mux bench (MUX_FSHIFT, at 2.44 GHz) refuses a corner whose centring point is only
+    the nearest code; a centred corner still reads."""
+    import json
+    import pytest
+    from ringvco import muxbench
+    p = tmp_path / "bench_detail.json"
+    p.write_text(json.dumps({"tt": dict(centre=15, vt_c=0.6, centred=False),
+                             "ff": dict(centre=9, vt_c=0.55, centred=True)}))
+    with pytest.raises(muxbench.MuxBenchError, match="no trim code holds 2440 MHz at tt"):
+        muxbench.centring("tt", p)
+    assert muxbench.centring("ff", p) == (9, 0.55)
