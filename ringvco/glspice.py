@@ -119,7 +119,7 @@ def parse(vnet: Path, top: str) -> dict:
     stmts = [s.strip() for s in body.split(";") if s.strip()]
     insts, aliases = [], []
     for st in stmts:
-        d = re.match(r"(input|output|inout|wire)\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$", st, re.S)
+        d = re.match(r"(input|output|inout|wire)\b\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$", st, re.S)
         if d:
             for name in d.group(5).split(","):
                 name = _ident(name)
