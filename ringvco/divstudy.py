@@ -250,6 +250,8 @@ def main(argv=None) -> int:
         if r.returncode != 0 or not raw.is_file():
             raise RuntimeError(f"magic extraction of tspc_div2 failed (rc={r.returncode})")
         caps = pex.node_caps(raw.read_text(), ["clk", "qb", "x", "y", "a", "b", "c"])
+        if not all(caps.values()):
+            raise RuntimeError(f"{raw}: no capacitance on {[k for k, v in caps.items() if not v]} (node names lost?)")
         print("tspc_div2 alone, C only [fF]: " + ", ".join(f"{k} {v * 1e15:.2f}" for k, v in caps.items()))
     elif a.what == "rows":
         freqs = sorted(set(DB.F_SWEEP + DB.F_RATIO + [DB.F_IDD]))

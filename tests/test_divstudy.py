@@ -29,9 +29,10 @@ def test_each_phase_sees_exactly_the_phase_load():
 
 
 def test_bench_wiring_scales_and_is_absent_at_zero():
+    W, FW = divstudy.WIRE, divstudy.FF_WIRE     # the study's one copy of the wiring figures
     full = divstudy.netlist(divstudy.HELPER)
-    assert re.search(r"^CWclk clk vss 10f$", full, re.M)
-    assert re.search(r"^CWx x vss 5f$", full, re.M)          # flip-flop internal node
+    assert re.search(rf"^CWclk clk vss {W['clk']:g}f$", full, re.M)
+    assert re.search(rf"^CWx x vss {FW['x']:g}f$", full, re.M)          # flip-flop internal node
     quarter = divstudy.netlist(dict(divstudy.HELPER, ws=0.25))
-    assert re.search(r"^CWclk clk vss 2.5f$", quarter, re.M)
+    assert re.search(rf"^CWclk clk vss {W['clk'] * 0.25:g}f$", quarter, re.M)
     assert not re.search(r"^CW", divstudy.netlist(dict(divstudy.HELPER, ws=0.0)), re.M)
