@@ -215,13 +215,15 @@ def phase_routing(gds: Path, cell: str = "ring") -> dict:
 
 
 def phase_routing_matched(pr: dict) -> bool:
-    """Every phase node: the same track, drops and gaps, and a shield (not another phase
-    node) on both sides of its track."""
+    """Every phase node: the same track, drops and gaps, a shield (not another phase
+    node) on both sides of its track, and at least one drop joined by vias (no drop found on
+    any node, e.g. the wrong via layer, would otherwise match trivially)."""
+    joined = all(v["drops"] and min(v["vias_per_drop"]) > 0 for v in pr.values())
     sig = {(v["track_len"], v["track_w"], tuple(v["drops"]), tuple(v["vias_per_drop"]),
             v["gap_above"], v["gap_below"]) for v in pr.values()}
     shielded = all(v.get("phase_above") is False and v.get("phase_below") is False
                    for v in pr.values())
-    return len(pr) == 8 and len(sig) == 1 and shielded
+    return len(pr) == 8 and len(sig) == 1 and shielded and joined
 
 
 def guard_check(gds: Path, cell: str = "vco_core", net: str = "vss") -> dict:

@@ -24,3 +24,15 @@ def test_env_plan_misspelt_fails_at_import():
     p = subprocess.run([sys.executable, "-c", "import ringvco.layout"], env=env,
                        capture_output=True, text=True, timeout=60)
     assert p.returncode != 0 and "ADRO_RING_PLAN='rows'" in p.stderr
+
+
+def test_matched_routing_needs_drops():
+    """The matched-routing verdict on a hand-made result: eight equal shielded nodes pass;
+    the same with no drop found on any node (a wrong via layer) must not."""
+    from ringvco import verify
+    node = dict(track_len=34.2, track_w=0.26, drops=[9.2, 9.2, 9.2], vias_per_drop=[2, 2, 2],
+                gap_above=0.94, gap_below=0.94, phase_above=False, phase_below=False)
+    pr = {p: dict(node) for p in layout.PHASES}
+    assert verify.phase_routing_matched(pr)
+    assert not verify.phase_routing_matched({p: dict(node, drops=[], vias_per_drop=[]) for p in pr})
+    assert not verify.phase_routing_matched({p: dict(node, vias_per_drop=[0, 0, 0]) for p in pr})
