@@ -207,10 +207,10 @@ core's trim switches and the mux. This bench shows it at transistor level.
     frequency before the frame. This is the shadow register's promise. 0.2 % is about 1/6 of
     the smallest trim step next to the codes the full form uses (1.26 %, ss, code 12 -> 13).
   - Also while sen = 1: every trim line must stay within 5 % of VDD of its rail.
-  - The mux output must read the selected node within 1 %, or 0 V when the mux is off.
+  - The mux output must read the selected node within 1 %, or 0 V when the mux is off; select 3 (vr) is not probed by the bench, so a frame selecting it fails by name.
 - **Reference.** The core's own tuning-curve bench (`benches.deck_tune`: ideal b0..b3,
   Vtune 0.3 -> 0.6 -> 0.9 V in 20 ns steps) at the same code, Vtune and corner. The source is
-  `build/bench_detail.json` from `make sim` on this branch (5 ps), or the same bench run at the
+  `build/bench_detail.json` from `make sim` on the same netlist (5 ps), or the same bench run at the
   mixed bench's step (`--ref run`).
 
 ### Hand check first: what the tuning curves predict (Vtune 0.6 V, `make sim` 2026-12-16)
