@@ -52,7 +52,7 @@ def stage():
     pmos(s, "MSRC", "vr", "vbp", "vdd", "vdd", D["wsrc"], D["lsrc"], D["ngsrc"])
     inv(s, "1", "outn", "inp", wn, wp, L)
     inv(s, "2", "outp", "inn", wn, wp, L)
-    lf, (wfn, wfp) = D.get("lff", L), ff_widths()  # feed-forward at its own L (design.ff_widths)
+    lf, (wfn, wfp) = D["lff"], ff_widths()  # feed-forward at its own L (design.ff_widths)
     inv(s, "3", "outn", "skp", wfn, wfp, lf)
     inv(s, "4", "outp", "skn", wfn, wfp, lf)
     ll, (wln, wlp) = D["llatch"], latch_widths()   # latch at its own L (design.latch_widths)

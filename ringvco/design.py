@@ -46,7 +46,7 @@ def on_grid(w: float, g: float = 0.01) -> float:
 
 def ff_widths() -> tuple[float, float]:
     """Feed-forward (n, p) widths: W/L = ff ratio x main W/L at L = lff, on the 10 nm grid."""
-    s = CORE["ff"] * CORE.get("lff", CORE["L"]) / CORE["L"]
+    s = CORE["ff"] * CORE["lff"] / CORE["L"]
     return on_grid(CORE["wn"] * s), on_grid(CORE["wp"] * s)
 
 

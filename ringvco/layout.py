@@ -267,7 +267,7 @@ def stage_plan():
     ns = int(D.get("nsplit", 1))
     ll = D.get("llatch", L)
     wln, wlp = latch_widths()
-    lf = D.get("lff", L)
+    lf = D["lff"]
     wfn, wfp = ff_widths()
 
     def split(nm, w_n, w_p, s, gnet, dnet, l=L):
