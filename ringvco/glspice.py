@@ -41,6 +41,8 @@ def kit_spice() -> Path:
 def kit_cells(path: Path | None = None) -> dict[str, list[str]]:
     """{cell: [pins in .subckt order]} from the kit's stdcell SPICE file."""
     path = path or kit_spice()
+    if not path.is_file():
+        raise GLSpiceError(f"kit stdcell SPICE file {path} missing (PDK_ROOT={env.pdk_root()})")
     cells = {}
     for m in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", path.read_text(), re.M | re.I):
         cells[m.group(1)] = m.group(2).split()
@@ -52,18 +54,20 @@ def kit_cells(path: Path | None = None) -> dict[str, list[str]]:
 def kit_outputs(lib: Path | None = None) -> dict[str, set[str]]:
     """{cell: output pins} from the kit's liberty (pin directions; by reference)."""
     lib = lib or env.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    out, cell = {}, None
+    if not lib.is_file():
+        raise GLSpiceError(f"kit stdcell liberty {lib} missing (pin directions are read from it)")
+    out, cell, pin = {}, None, None
     for line in lib.read_text().splitlines():
         m = re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line)
         if m:
-            cell = m.group(1)
+            cell, pin = m.group(1), None
             out.setdefault(cell, set())
             continue
         m = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
         if m:
             pin = m.group(1)
             continue
-        if cell and re.match(r"\s*direction\s*:\s*\"?output", line):
+        if cell and pin and re.match(r"\s*direction\s*:\s*\"?output", line):
             out[cell].add(pin)
     return out
 

@@ -577,7 +577,7 @@ def main(argv=None):
             return 1 if wrong else 0
         res = run(C.names(a.corners), a.form, a.netlist, a.ref, tag=a.tag, reuse=a.reuse, control=a.control,
                   swap=(0, 3) if a.fault else None)
-    except (MixBenchError, SimError, glspice.GLSpiceError) as e:
+    except (MixBenchError, SimError, glspice.GLSpiceError, glspice.env.SetupError) as e:
         print(f"FAIL mixbench: {e}", file=sys.stderr)
         return 1
     print(report(res))
