@@ -231,7 +231,10 @@ def off_centre(rows: list, corner: str, source: str, tu: dict) -> list:
 
 
 def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "schematic.csv",
-        source="schematic", tag=""):
+        source="schematic", tag="", detail: Path | None = None):
+    """detail: where the per-corner tuning curves and centring points go (default
+    build/bench_detail<tag>.json, which mc, pn, mux and mix benches read as the centring point
+    of the short form; `make sim-full` writes build/bench_detail_full.json instead)."""
     t0 = time.time()
     if dut is None:
         from .cells import build_netlist
@@ -332,7 +335,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
         if mode == "w":
             w.writerow(["id", "corner", "source", "value"])
         w.writerows(rows)
-    (BUILD / f"bench_detail{tag}.json").write_text(json.dumps(tune, indent=1))
+    (detail or BUILD / f"bench_detail{tag}.json").write_text(json.dumps(tune, indent=1))
     print(f"benches ({form}, corners {','.join(cns)}): {len(rows)} rows -> {out}; "
           f"wall time {time.time()-t0:.0f} s", file=sys.stderr)
     return rows, tune
@@ -351,7 +354,8 @@ def main(argv=None):
                     help="results file (default build/results/schematic.csv)")
     a = ap.parse_args(argv)
     set_wire(None if a.cwire is None else a.cwire * 1e-15, a.kcouple)
-    run(a.corners, a.form, out=a.out)
+    run(a.corners, a.form, out=a.out,
+        detail=BUILD / "bench_detail_full.json" if a.form == "full" else None)
     return 0
 
 
