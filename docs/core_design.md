@@ -287,6 +287,24 @@ and the tt rms from 1.55 to about 1.25 deg (hand, from the table above), for abo
 +5-6 fF per node of gate capacitance (hand: 0.75 um^2 of feed-forward gate at roughly
 10 fF/um^2). That is the trade the next revision has to measure with the layout's wire load.
 
+**Probe: feed-forward at L 0.2 um, W x 1.33 (2.67 / 4.0 um; `lff=0.2`, same strength, 1.78x the
+area).** Short form, CI corners, no wire load (`python -m ringvco.rev3 bench ffl20 --set lff=0.2`,
+20 min on 2 cores), then the Monte Carlo deck at tt (seeds 1-30, its own centring point, code 6,
+Vtune 0.508 V):
+
+- Bench rows: band 2 / 1 / 2 codes at tt / ss / ff (revision 2: 2 / 2 / 3); ss fine range
+  145 MHz (223); ss band top 2.70-2.77 GHz at code 15 (about 3.0); IDD 0.84 / 0.91 / 0.79 mA
+  (+15 %); pushing 0.33 / 1.04 / 0.15 GHz/V. **Start-up from the supply ramp FAILS at every
+  corner** ("oscillation did not settle within the run"); from the even mode 17-20 periods.
+- Monte Carlo: **17 of 30 seeds settle in a wrong mode** from the forced even-mode start:
+  all eight spacings 236-316 deg, differential amplitude 0.7-1.0 V instead of 1.65 V. The 13
+  seeds that oscillate in the wanted mode give 0.93 deg rms (revision 2: 1.42 deg over seeds
+  1-30), so the larger area does cut the error about as Pelgrom says.
+- Not adoptable as it is: the slower feed-forward (more gate capacitance at the same W/L)
+  lets a higher ring mode compete at start-up. A larger-area feed-forward needs a stronger
+  mode-selection (latch) or a start-up aid, and its cost at ss (band, fine range) has to be
+  paid back elsewhere. The key `lff` stays at the ring's L (0.15 um) in `design.CORE`.
+
 ### What sets the phase error, and the trade-off study
 
 The first explanation (revision 1 report: the kit's absolute per-instance dL of 2 nm, not
