@@ -88,6 +88,8 @@ def evaluate(rows, results, sources, corner_sel, blocks=None):
                 v, verdict, margin, note = None, "FAIL", None, ""
                 if raw is None or str(raw).strip() == "":
                     note = "no measurement"
+                elif str(raw).startswith("FAILED"):
+                    note = str(raw)          # the bench failed the measurement by name
                 else:
                     try:
                         v = float(raw)
