@@ -69,8 +69,15 @@ def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
     corner (build/bench_detail.json from `make sim`, build/bench_detail_pex.json from `make pex`)."""
     sch = json.loads((BUILD / "bench_detail.json").read_text())
     pex = json.loads((BUILD / "bench_detail_pex.json").read_text())
-    vt = FORMS[form]["vt"]
-    j = len(vt) // 2
+    vt0 = FORMS[form]["vt"][len(FORMS[form]["vt"]) // 2]      # the middle Vtune point (0.6 V)
+
+    def column(det, c):
+        """f per code at vt0, from whichever bench form wrote det (3 or 7 Vtune points)."""
+        f = np.array(det[c]["f"]) / 1e9
+        vts = [F["vt"] for F in FORMS.values() if len(F["vt"]) == f.shape[1]]
+        if not vts or vt0 not in vts[0]:
+            raise RuntimeError(f"{c}: {f.shape[1]} Vtune points match no bench form holding {vt0} V")
+        return f[:, vts[0].index(vt0)]
     cs = [c for c in sch if c in pex]
     if not cs:
         raise RuntimeError("no corner in both bench_detail.json and bench_detail_pex.json")
@@ -79,11 +86,11 @@ def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
     axs = np.atleast_1d(axs)
     for ax, c in zip(axs, cs):
         for det, lab, st in ((sch, "schematic", "o-"), (pex, "extracted (pex)", "s--")):
-            f = np.array(det[c]["f"]) / 1e9
-            ax.plot(range(len(f)), f[:, j], st, ms=3, label=lab)
+            f = column(det, c)
+            ax.plot(range(len(f)), f, st, ms=3, label=lab)
         ax.axhspan(2.40, 2.48, color="0.85", label="2400-2480 MHz")
         k = allc[c]
-        ax.set_title(f"{c}: {k.temp_c:g} C, {k.vdd:g} V, Vtune {vt[j]:g} V", fontsize=9)
+        ax.set_title(f"{c}: {k.temp_c:g} C, {k.vdd:g} V, Vtune {vt0:g} V", fontsize=9)
         ax.set_xlabel("trim code")
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("f [GHz]")
