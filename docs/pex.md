@@ -10,8 +10,9 @@ extraction (`python -m ringvco.pex extract --c-only`, also run by `make pex-extr
 
 **Update (2026-12-16): with the ring's phase bus over the stages (now the
 default) the effective wiring per phase node is 23.8 fF instead of 29.1, the top code
-reaches 2.13 / 1.74 / 2.44 GHz (tt/ss/ff), `make pex-check` gives 23 passed, 4 failed, and
-the band is still missed at tt and ss; see "Bus over the stages" at the end. The tables
+reaches 2.13 / 1.74 / 2.44 GHz (tt/ss/ff), `make pex-check` gives 18 passed, 9 failed (23 / 4
+before the rows at 2.44 GHz were made to fail where no code holds 2440 MHz), and the band is
+still missed at tt and ss; see "Bus over the stages" at the end. The tables
 below are the earlier floorplans, kept for comparison.**
 
 **Headline: the core fails after extraction.** The layout puts about 31 fF of wiring on each
@@ -303,6 +304,16 @@ has one code (15) that contains 2440 MHz (2.35-2.53 GHz over Vtune 0.3-0.9 V), s
 operating-point rows are at 2.45 GHz; at tt and ss the bench still falls back to code 15 at
 Vtune 0.6 V (2.14 / 1.74 GHz), as before. The ss pushing (2.30 GHz/V) is measured there, at a
 higher frequency than before (1.74 against 1.59 GHz), with the ring at its supply limit.
+
+Rerun on the merged tree (2026-12-16, same extraction, short form, CI corners): the benches
+now fail CORE_IDD, CORE_PUSH and CORE_PHASE_NOM by name at a corner where no trim code holds
+2440 MHz, because those rows are defined at 2.44 GHz and the fallback point is not that
+(`benches.off_centre`; planted in `tests/test_bench_settling.py`). What the fallback point reads
+stays in the message: IDD 1.26 / 1.03 mA, pushing 0.04 / 2.30 GHz/V, phase error 0.23 / 0.23
+deg at tt / ss. `make pex-check`: **18 passed, 9 failed** (CORE_BAND tt, ss; CORE_FINE ss;
+CORE_IDD, CORE_PUSH, CORE_PHASE_NOM tt, ss). Every other figure is as in the table above
+within the run-to-run spread (fine range tt 133 MHz, top codes 2.20 / 1.75 / 2.44 GHz at
+Vtune 0.9 V). 20 min on 4 cores of the loaded machine.
 
 The top code rises 9 % at every corner (tt 1.95 -> 2.13 GHz; the hand estimate above said
 about 2.2), the phase error after extraction falls from 0.27 to 0.23 deg rms (the 8 spacings
