@@ -312,8 +312,8 @@ now fail CORE_IDD, CORE_PUSH and CORE_PHASE_NOM by name at a corner where no tri
 stays in the message: IDD 1.26 / 1.03 mA, pushing 0.04 / 2.30 GHz/V, phase error 0.23 / 0.23
 deg at tt / ss. `make pex-check`: **18 passed, 9 failed** (CORE_BAND tt, ss; CORE_FINE ss;
 CORE_IDD, CORE_PUSH, CORE_PHASE_NOM tt, ss). Every other figure is as in the table above
-within the run-to-run spread (fine range tt 133 MHz, top codes 2.20 / 1.75 / 2.44 GHz at
-Vtune 0.9 V). 20 min on 4 cores of the loaded machine.
+within the run-to-run spread (fine range tt 133 MHz; code 15 spans 2.07-2.20 / 1.72-1.75 /
+2.35-2.53 GHz over Vtune 0.3-0.9 V at tt / ss / ff). 20 min on 4 cores of the loaded machine.
 
 The top code rises 9 % at every corner (tt 1.95 -> 2.13 GHz; the hand estimate above said
 about 2.2), the phase error after extraction falls from 0.27 to 0.23 deg rms (the 8 spacings
