@@ -244,7 +244,12 @@ centring point), seeds 1-24 per group, forced even-mode start, 2026-12-16, 29 mi
 | everything else (ring sources, bias, DAC, V-to-I, resistors) | 0.092 | 0.08-0.10 | 0 % |
 | sqrt of the sum of the parts' squares | 1.604 | | |
 
-The parts add up to 1.60 deg against 1.44 deg with every device on: within the two
+At ss (mos_ss_mismatch, 125 C, 1.08 V, code 5, Vtune 0.514 V, seeds 1-24, 10 min on 4 cores)
+the split is the same: all devices 1.248 deg (1.17-1.32); main NMOS 0.310 (5 %), main PMOS
+0.505 (13 %), feed-forward NMOS 0.709 (25 %), **feed-forward PMOS 1.025 (53 %)**, latch 0.263
+(4 %), bias 0.078 (0 %); parts together 1.407 deg.
+
+The parts add up to 1.60 deg against 1.44 deg (tt) with every device on: within the two
 intervals' spread (each rms of 24 x 8 spacings carries about 6 %). The all-devices figure
 agrees with the 500-seed `make mc` result (1.548 deg, code and Vtune of the short form).
 The kit's draws with `mm_ok=0` elsewhere are not the same sample as the all-devices run of
