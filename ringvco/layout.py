@@ -554,33 +554,7 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
             c.cut("via3", x, py)
             c.cut("via3", x, tracks[net])
             lengths.setdefault(net, []).append(round(drop_top - drop_bot, 3))
-    # ring rail decoupling MCR (gate vr, drain/source/bulk vss), right of stage 4
-    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
-    G = geo[mcr]
-    xm = g(ring_w + 1.3 - G.diff[0])
-    ym = g(vss[1] + 0.4 - G.cols[0][1])
-    c.place(mcr, "MCR", xm, ym)
-    cols = [(C[0] + xm, C[1] + ym, C[2] + xm, C[3] + ym) for C in G.cols]
-    right = g(max(C[2] for C in cols) + 0.6)
-    # vss rail and its substrate tap carried on under MCR
-    c.rect("psubdiff", ring_w - 0.3 + 0.6, vss[0] + 0.05, right - 0.3, vss[1] - 0.05)
-    c.rect("psubdiffcont", ring_w + 0.4, vss[0] + 0.15, right - 0.4, vss[1] - 0.15)
-    c.rect("metal1", ring_w - 0.2, vss[0], right, vss[1])
-    for C in cols:
-        c.rect("metal1", C[0], vss[1] - 0.1, C[2], C[1] + 0.1)
-    gb = (G.gbar[0] + xm, G.gbar[1] + ym, G.gbar[2] + xm, G.gbar[3] + ym)
-    # gate: metal1 bar extended left past the diffusion, via1, metal2 down to the vr rail
-    vr = sg["vr"]
-    xg = g(ring_w + 0.45)
-    c.rect("metal1", xg - PAD / 2, gb[1], gb[0] + 0.1, gb[1] + PAD)
-    c.cut("via1", xg, gb[1] + PAD / 2)
-    c.rect("metal2", xg - M2W / 2, (vr[0] + vr[1]) / 2 - 0.15, xg + M2W / 2, gb[1] + PAD / 2 + 0.15)
-    c.rect("metal1", ring_w - 0.2, vr[0], xg + PAD / 2, vr[1])
-    c.cut("via1", xg, (vr[0] + vr[1]) / 2)
-    # ring-level port labels on small shapes over the stage rails
-    for net, (y1, y2) in (("vss", vss), ("vr", vr), ("vdd", sg["vdd"]), ("vbp", sg["vbp"])):
-        c.rect("metal1", 0.0, y1, 0.3, y2)
-        c.pin(net, "metal1", 0.05, y1 + 0.02, 0.25, y2 - 0.02)
+    mcr = _ring_mcr(c, sg, geo, ring_w)     # rail decoupling MCR right of stage 4, rail labels
     c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks,
                   pin_layer="metal3", plan="row")
     return c, mcr
@@ -691,10 +665,16 @@ def draw_ring_over(sg: dict, geo: dict, name="ring") -> Cell:
     return c, mcr
 
 
+def mcr_dev() -> Dev:
+    """The ring-rail decoupling MOS capacitor MCR (gate vr; drain, source, bulk vss)."""
+    return Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+
+
 def _ring_mcr(c: Cell, sg: dict, geo: dict, ring_w: float) -> Dev:
-    """Ring rail decoupling MCR right of stage 4 and the ring-level rail labels (as draw_ring)."""
+    """Ring rail decoupling MCR right of stage 4, the vss rail and tap carried under it, its
+    gate strapped to the vr rail, and the ring-level rail labels (both floorplans)."""
     vss = sg["vss"]
-    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+    mcr = mcr_dev()
     G = geo[mcr]
     xm = g(ring_w + 1.3 - G.diff[0])
     ym = g(vss[1] + 0.4 - G.cols[0][1])
@@ -725,7 +705,7 @@ def build_ring(name="ring", plan=None) -> dict:
     if plan not in RING_PLANS:
         raise ValueError(f"ring floorplan {plan!r}: one of {RING_PLANS}")
     st = build_stage()
-    mcr = Dev("sg13_lv_nmos", wdraw(D["wcr"] / D["ngcr"]), D["lcr"], D["ngcr"], "top")
+    mcr = mcr_dev()
     geo = make_geoms([mcr])
     draw = draw_ring_over if plan == "over" else draw_ring
     c, mcr = draw(st["geom"], geo, name)
