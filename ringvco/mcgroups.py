@@ -45,6 +45,8 @@ for _g in ("main", "ff", "latch"):     # both polarities of one stage device gro
     GROUPS[_g] = GROUPS[f"{_g}_n"] | GROUPS[f"{_g}_p"]
 DEFAULT = ["all", "main_n", "main_p", "ff_n", "ff_p", "latch", "bias"]
 DEVICE = re.compile(r"^(X\S+)\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rhigh)\b", re.I)
+# any other kit device carries its own mismatch, which `restrict` could not switch off
+OTHER_KIT = re.compile(r"^X\S+\s.*\b(sg13_\w+|rppd|rsil|cap_\w*cmim)\b", re.I)
 
 
 def restrict(netlist: str, group: str) -> str:
@@ -58,6 +60,8 @@ def restrict(netlist: str, group: str) -> str:
         elif low.startswith(".ends"):
             sub = None
         m = DEVICE.match(line)
+        if not m and OTHER_KIT.match(line):
+            raise ValueError(f"mismatch of this device is not handled by the group study: {line.strip()}")
         if m and group != "all":
             name = m.group(1).upper()
             in_stage = sub == "stage" and name in STAGE_DEVICES
