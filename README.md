@@ -145,7 +145,7 @@ Every package the brief names was available; none was substituted.
   with the 50 ns pushing steps and 20 ns tuning steps, the amux layout and the extraction
   tests) took 42 min 48 s wall, 67 min CPU, 100 passed, 0 failed (pytest 1090 s), while the
   other six cores of the machine were busy with simulations. That is under the 60-minute budget,
-  with about 17 min to spare. At f9b4bca (this session's end state) a clean clone on 2 otherwise idle cores took 47 min 20 s: 102 passed, 0 failed. On 2026-12-16 (evening) a clean clone at 185c54f (phase bus over the stages, the mixed bench, the review tests) took 35 min 54 s on 2 cores (taskset -c 4,5, the other cores running simulations): 127 passed, 0 failed; pytest 770 s, the mixed-bench test 54 s of it.
+  with about 17 min to spare. At f9b4bca (this session's end state) a clean clone on 2 otherwise idle cores took 47 min 20 s: 102 passed, 0 failed. On 2026-12-16 (evening) a clean clone at 185c54f (phase bus over the stages, the mixed bench, the review tests) took 35 min 54 s on 2 cores (taskset -c 4,5, the other cores running simulations): 127 passed, 0 failed; pytest 770 s, the mixed-bench test 54 s of it. After the review mends, `git clone . /tmp/x && make test` at e70db3e on 2 cores (taskset -c 0,1): 34 min 19 s, 129 passed, 0 failed.
   `.ci/run` ends with
   `N passed, N failed`. CI does not run the phase-noise short form (it fails CORE_PN), the
   area check (it fails CORE_AREA) nor the extracted-core benches (they fail); `make check` does.
