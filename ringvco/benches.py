@@ -17,13 +17,12 @@ Benches per corner (one ngspice process per job, `nproc` in parallel):
   ramp_<c>         start-up from a plain VDD ramp (no kick), centring code, Vtune 0.6 V
   even_<c>         start-up from the forced even-mode state: every p and n held at the same
                    voltage by .ic through the operating point, then released
-Results go to build/results/schematic.csv (id,corner,source,value); a failed measurement
+Results go to build/results/schematic.csv (ringvco.results: id,corner,source,form,value); a failed measurement
 is written as 'FAILED: <reason>' so the checker fails it by name.
 """
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import re
 import sys
@@ -33,6 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import results
 from .design import BENCH_WIRE, PHASE_LOAD
 from .brief import BENCH_ROWS
 from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
@@ -48,12 +48,27 @@ from .paths import BUILD, RESULTS
 # is within 0.1 % only after ~40 ns: the static pushing |df/dVDD| therefore needs t_push;
 # measured after 15 ns it read 1.44 GHz/V at ss for a static 0.56.  Both benches check that
 # the frequency has stopped moving (measure_tune: warning; the operating point: a failed row).
+#
+# Forms (by count, never by a clock):
+#   short  every trim code, 3 Vtune points (make check)
+#   full   every trim code, 7 Vtune points (make sim-full)
+#   ci     CI: a locating run of every code (Vtune 0.6 V, LOCATE below: 15 ns at a 20 ps step,
+#          about 1/17 of a tuning run), then the short form's staircase on the WINDOW codes
+#          around the code nearest 2440 MHz; tuning at the step `dt` (tests/test_bench_forms.py
+#          holds the step's effect on f below 1 %).  CORE_BAND, CORE_FINE and CORE_KVCO_RATIO
+#          only ever involve codes within two of the centring code (a band is about 2.5 code
+#          steps wide), so they read as in the short form; CORE_OVERLAP is the worst adjacent
+#          pair of the window, not of all 16 codes.
 FORMS = {
     "short": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=20e-9, t_meas=5e-9, dt=5e-12,
                   t_op=25e-9, t_push=50e-9, t_start=50e-9),
     "full": dict(vt=[0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9], t_first=30e-9, t_step=20e-9,
                  t_meas=6e-9, dt=5e-12, t_op=30e-9, t_push=60e-9, t_start=80e-9),
+    "ci": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=20e-9, t_meas=5e-9, dt=10e-12,
+               t_op=25e-9, t_push=50e-9, t_start=50e-9, window=5),
 }
+CODES = 16
+LOCATE = dict(vt=0.6, t=15e-9, t_meas=5e-9, dt=20e-12)   # the ci form's locating runs
 SETTLE_TUNE = 0.003     # relative change between the halves of a tuning window (warning)
 SETTLE_PUSH = 0.001     # relative change between the last two t_meas windows of a VDD step
 
@@ -132,6 +147,57 @@ def deck_tune(c, dut, code, form):
     return s + (f".control\n{CONTROL_HEAD}tran {F['dt']} {t:.4g}\n"
                 f"let d1 = v(p1)-v(n1)\nlet idd = -i(vdd)\nlinearize\n"
                 f"wrdata tune.txt d1 idd\n.endc\n.end\n")
+
+
+def deck_locate(c, dut, code):
+    """The ci form's locating run: Vtune held at LOCATE['vt'], from the DC operating point and a
+    kick, frequency in the last LOCATE['t_meas'] (coarse step: only to find the code nearest
+    2440 MHz, never a reported figure)."""
+    L = LOCATE
+    s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {L['vt']}") + KICK.format(v=0.7 * c.vdd)
+    return s + (f".control\n{CONTROL_HEAD}tran {L['dt']} {L['t']:.4g}\n"
+                f"let d1 = v(p1)-v(n1)\nlinearize\nwrdata loc.txt d1\n.endc\n.end\n")
+
+
+def window(f_loc: dict, n: int) -> list[int]:
+    """The n consecutive codes around the code whose located frequency is nearest 2440 MHz
+    (shifted to stay within 0..15).  f_loc: {code: Hz or None (did not oscillate)}."""
+    ok = {k: v for k, v in f_loc.items() if v is not None}
+    if not ok:
+        raise MeasureError("no trim code oscillates in the locating runs")
+    centre = min(ok, key=lambda k: abs(ok[k] - F_C))
+    lo = min(max(centre - n // 2, 0), CODES - n)
+    return list(range(lo, lo + n))
+
+
+def codes_of(corners, dut, form, tag) -> dict[str, list[int]]:
+    """{corner: codes to tune}: every code, or (ci form) the window the locating runs find."""
+    n = FORMS[form].get("window")
+    if not n:
+        return {c.name: list(range(CODES)) for c in corners}
+    jobs = [(deck_locate(c, dut, k), f"loc{tag}_{c.name}_{k}", ("loc.txt",))
+            for c in corners for k in range(CODES)]
+    dirs, errs = run_many(jobs, label="locate", fail_fast=False)
+    out = {}
+    for c in corners:
+        f_loc = {}
+        for k in range(CODES):
+            name = f"loc{tag}_{c.name}_{k}"
+            try:
+                if name not in dirs:
+                    raise MeasureError(errs.get(name, "simulation failed"))
+                w = read_wrdata(dirs[name] / "loc.txt")
+                f_loc[k] = frequency(w["time"], w["d1"], LOCATE["t"] - LOCATE["t_meas"], LOCATE["t"])
+            except (MeasureError, SimError) as e:
+                print(f"locate {c.name} code {k}: {e}", file=sys.stderr)
+                f_loc[k] = None
+        try:
+            out[c.name] = window(f_loc, n)
+        except MeasureError as e:
+            out[c.name] = e
+        print(f"locate {c.name}: " + " ".join(f"{k}:{v/1e9:.3f}" if v else f"{k}:-" for k, v in f_loc.items())
+              + f" GHz -> codes {out[c.name]}", file=sys.stderr)
+    return out
 
 
 def _windows(form):
@@ -222,7 +288,7 @@ def off_centre(rows: list, corner: str, source: str, tu: dict) -> list:
     figure measured at the fallback point stays in the message for diagnosis."""
     if tu["centred"]:         # written by run(); a tuning result without it is an error, not a pass
         return rows
-    fc = tu["f"][tu["centre"]]
+    fc = tu["f"][tu["centre"]]     # f per code (None for a code the form did not tune)
     why = (f"FAILED: no trim code holds 2440 MHz (nearest, code {tu['centre']}: "
            f"{min(fc)/1e9:.3f}-{max(fc)/1e9:.3f} GHz); at that code, Vtune {tu['vt_c']:g} V it reads ")
     return [(rid, cn, src, why + str(v)) if (cn == corner and src == source and rid in AT_F_C
@@ -235,21 +301,24 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
     """detail: where the per-corner tuning curves and centring points go (default
     build/bench_detail<tag>.json, which mc, pn, mux and mix benches read as the centring point
     of the short form; `make sim-full` writes build/bench_detail_full.json instead)."""
-    t0 = time.time()
+    t0 = time.monotonic()
     if dut is None:
         from .cells import build_netlist
         dut = build_netlist()
     allc = C.load()
     cns = C.names(corner_sel)
     rows, detail = [], {}
-    # 1. tuning curves
+    # 1. tuning curves (every code, or the ci form's window around 2440 MHz)
+    codes = codes_of([allc[c] for c in cns], dut, form, tag)
     jobs = [(deck_tune(allc[c], dut, k, form), f"tune{tag}_{c}_{k}", ("tune.txt",))
-            for c in cns for k in range(16)]
+            for c in cns if isinstance(codes[c], list) for k in codes[c]]
     dirs, errs = run_many(jobs, label="tune", fail_fast=False)
     tune = {}
     for c in cns:
         fs, cs, problems = [], [], []
-        for k in range(16):
+        if not isinstance(codes[c], list):
+            problems.append(f"locating runs: {codes[c]}")
+        for k in codes[c] if not problems else []:
             name = f"tune{tag}_{c}_{k}"
             try:
                 if name not in dirs:
@@ -272,8 +341,9 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             continue
         f, cur = np.array(fs), np.array(cs)
         vts = FORMS[form]["vt"]
-        cover, overlap, fine, ratio, centre = band_metrics(np.array(vts), f)
-        fc = f[centre]
+        cover, overlap, fine, ratio, ic = band_metrics(np.array(vts), f)
+        centre = codes[c][ic]
+        fc = f[ic]
         centred = bool(fc[0] <= F_C <= fc[-1])
         if not centred:
             vt_c = 0.6
@@ -284,7 +354,12 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
             co = np.polyfit(vts, fc - F_C, 2)
             r = [x.real for x in np.roots(co) if abs(x.imag) < 1e-12 and vts[0] <= x.real <= vts[-1]]
             vt_c = float(r[0]) if r else float(np.interp(F_C, fc, vts))
-        tune[c] = dict(f=f.tolist(), i=cur.tolist(), centre=centre, vt_c=vt_c, centred=centred)
+        per_code = [None] * CODES
+        per_i = [None] * CODES
+        for j, k in enumerate(codes[c]):
+            per_code[k], per_i[k] = f[j].tolist(), cur[j].tolist()
+        tune[c] = dict(f=per_code, i=per_i, codes=codes[c], centre=centre, vt_c=vt_c,
+                       centred=centred, form=form)
         rows += [("CORE_BAND", c, source, cover), ("CORE_OVERLAP", c, source, f"{overlap:.4g}"),
                  ("CORE_FINE", c, source, f"{fine:.4g}"), ("CORE_KVCO_RATIO", c, source, f"{ratio:.4g}")]
     # 2. operating point (phases, current, pushing) and start-up, at the centring code
@@ -328,23 +403,19 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
         get("CORE_START_EVEN", ("even", lambda d: startup_periods(
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 0.0)))
         rows = off_centre(rows, c, source, tu)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    mode = "a" if out.is_file() and tag else "w"
-    with open(out, mode, newline="") as fh:
-        w = csv.writer(fh)
-        if mode == "w":
-            w.writerow(["id", "corner", "source", "value"])
-        w.writerows(rows)
+    results.write(out, rows, form, append=bool(tag) and out.is_file())
     (detail or BUILD / f"bench_detail{tag}.json").write_text(json.dumps(tune, indent=1))
     print(f"benches ({form}, corners {','.join(cns)}): {len(rows)} rows -> {out}; "
-          f"wall time {time.time()-t0:.0f} s", file=sys.stderr)
+          f"wall time {time.monotonic()-t0:.0f} s", file=sys.stderr)
     return rows, tune
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="ci")
-    ap.add_argument("--form", default="short", choices=list(FORMS))
+    ap.add_argument("--form", default=None, choices=list(FORMS))
+    ap.add_argument("--level", default=None, choices=("ci", "check"),
+                    help="the form the gate 'sim' runs at this level (ringvco.check)")
     ap.add_argument("--cwire", type=float, default=None,
                     help=f"bench-only wire C per phase node in fF incl. coupling "
                          f"(default design.BENCH_WIRE: {BENCH_WIRE['c_wire']*1e15:g} fF)")
@@ -353,9 +424,13 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=RESULTS / "schematic.csv",
                     help="results file (default build/results/schematic.csv)")
     a = ap.parse_args(argv)
+    if a.form and a.level:
+        ap.error("--form or --level, not both")
+    from .check import form_for
+    form = a.form or form_for("sim", a.level or "check")
     set_wire(None if a.cwire is None else a.cwire * 1e-15, a.kcouple)
-    run(a.corners, a.form, out=a.out,
-        detail=BUILD / "bench_detail_full.json" if a.form == "full" else None)
+    run(a.corners, form, out=a.out,
+        detail=BUILD / "bench_detail_full.json" if form == "full" else None)
     return 0
 
 

@@ -72,14 +72,7 @@ ROWS = [
 # derived limits (for rows whose brief figure is empty): id -> (min, max)
 DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}
 
-# Rows whose simulation method is not built yet, per source: the checker shows them as
-# PENDING (never PASS) and errors if one of them is measured.
-PENDING = {"schematic": (), "pex": (), "mc": (), "layout": (), "model": ()}
-
-# Rows the core benches of `make sim` measure (what CI's schematic check judges; CORE_PN has
-# its own bench, `make pn-short`, judged by `make check`).
+# Rows the core benches of `make sim` (and `make pex`) measure; CORE_PN has its own bench,
+# `make pn-short` (ringvco.check GATES).
 BENCH_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD", "CORE_PUSH",
               "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN")
-
-# Rows whose only evidence is still the hand model (checked against source `model`).
-MODEL_ONLY = ("CORE_PHASE_RMS", "CORE_PN", "CORE_AREA", "DIV_IDD", "BUF_SWING", "BUF_IDD")

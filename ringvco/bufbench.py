@@ -20,7 +20,6 @@ the input inverter has its own supply).  Rows to build/results/buf50.csv
 from __future__ import annotations
 
 import argparse
-import csv
 import sys
 import time
 from pathlib import Path
@@ -28,6 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import results
 from . import env
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
@@ -110,14 +110,15 @@ def run(corners: list[str], dut: Path, tag: str = "buf") -> dict:
     return out
 
 
+FORM = "short"     # the bench's one form (ringvco.results)
+
+
 def write_rows(res: dict, path: Path, source: str = "schematic"):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(["id", "corner", "source", "value"])
-        for c, m in res.items():
-            w.writerow(["BUF_SWING", c, source, f"{m['swing_mv']:.5g}"])
-            w.writerow(["BUF_IDD", c, source, f"{m['idd_ma']:.5g}"])
+    rows = []
+    for c, m in res.items():
+        rows += [("BUF_SWING", c, source, f"{m['swing_mv']:.5g}"),
+                 ("BUF_IDD", c, source, f"{m['idd_ma']:.5g}")]
+    results.write(path, rows, FORM)
 
 
 def main(argv=None):
@@ -132,7 +133,7 @@ def main(argv=None):
     else:
         from .buf50 import build_netlist
         dut = build_netlist()
-    t0 = time.time()
+    t0 = time.monotonic()
     res = run(C.names(a.corners), dut, tag="buf" if a.source == "schematic" else f"buf_{a.source}")
     for c, m in res.items():
         k = C.load()[c]
@@ -141,7 +142,7 @@ def main(argv=None):
               f"settled {m['settled']})  {m['walltime_s']:.1f} s")
     bad = [c for c, m in res.items() if not m["settled"]]
     write_rows(res, Path(a.out), a.source)
-    print(f"wrote {a.out} ({time.time()-t0:.1f} s)", file=sys.stderr)
+    print(f"wrote {a.out} ({time.monotonic()-t0:.1f} s)", file=sys.stderr)
     if bad:
         print(f"ERROR: not settled at {bad}", file=sys.stderr)
         return 1

@@ -187,4 +187,5 @@ def build_netlist(lvs: bool = False) -> Path:
 if __name__ == "__main__":
     p = build_netlist()
     print(f"wrote xschem/*.sch, *.sym; netlist {p}", file=sys.stderr)
-    print(p.read_text())
+    if "--print" in sys.argv[1:]:
+        print(p.read_text())

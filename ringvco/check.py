@@ -1,32 +1,124 @@
-"""Spec checker: hold measured results against spec/spec.csv.
+"""Spec checker: hold measured results against spec/spec.csv, with the one list of unmet
+figures, spec/unmet.csv.
 
-    python -m ringvco.check --source model [--corners ci|full|tt,ss] [--blocks core,...]
-                            [--results FILE ...] [--report reports/spec_check.md]
+    python -m ringvco.check --level ci|check [--gate NAME ...] [--report FILE]
+    python -m ringvco.check --source schematic --results FILE ... [--form F] [--blocks core]
+                            [--ids bench|ID,...] [--corners ci|full|tt,ss] [--report FILE]
+    python -m ringvco.check --unmet-only      # print spec/unmet.csv and its row count
 
-Results are CSV rows `id,corner,source,value`. For every spec row that lists the
-source, and every corner of the row within the selected set, it prints the value,
-the limit, the brief's figure beside it, the margin and PASS/FAIL. It exits 1 on
-any FAIL, on a missing/unparsable/non-finite measurement, on a spec row dropped from
-the table, on a brief figure changed in the table, and on a row without any limit.
+Every measured figure is produced by a gate (GATES below: the make target that runs the
+bench, the results file it writes, the source and the form it measures at each level).
+`--level ci` is what CI runs (`make test`), `--level check` what `make check` runs; the
+forms differ only by count (Monte Carlo runs, trim codes and time step of the extracted core).
+For every spec row a gate measures, every corner of the row and the gate's source and form,
+the value is held against the limit (the brief's figure printed beside it):
+
+  PASS                value within the limit, not listed
+  FAIL                out of the limit (or failed by name, 'FAILED: ...') and not listed
+  UNMET (listed)      out of the limit and listed in spec/unmet.csv: does not fail the run
+  FAIL (listed, passes)  listed but within the limit: the list must lose that row
+  FAIL (no measurement / unparsable / non-finite)  never excused by the list
+
+The list is always exact: a key (id, corner, source, form) of spec/unmet.csv must name a row,
+a corner and a source of the table; its limit and brief columns must equal the table's.  Rows
+of the list that no gate measures at this level are printed as such.  The model (hand
+analysis) is compared with simulation (tests/test_model_vs_ngspice.py), never with the table.
+Exit 1 on any FAIL or table error.
 """
 from __future__ import annotations
 
 import argparse
 import csv
+import io
 import math
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import brief
 from . import corners as C
+from . import results as R
 from . import spec as S
-from .paths import REPORTS, RESULTS, SPEC_CSV
+from .paths import BUILD, RESULTS, SPEC_CSV, SPEC_DIR
 
-SOURCES = ("model", "schematic", "mc", "layout", "pex")
+SOURCES = ("schematic", "mc", "layout", "pex")       # measured; 'model' is never checked here
+LEVELS = ("ci", "check")
+UNMET_CSV = SPEC_DIR / "unmet.csv"
+UNMET_COLS = ["id", "corner", "source", "form", "value", "limit", "brief", "why", "closes_with"]
+NOT_MEASURED = "not measured"          # the value of a listed row that no gate measures
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One measured set of rows: made by `make <target>`, written to build/results/<results>."""
+    target: str
+    results: str
+    source: str
+    form: dict                 # level -> form written by the bench at that level
+    ids: tuple = ()            # row ids; () = every row of `blocks` that lists `source`
+    blocks: tuple = ()
+    corners: str = "ci"        # corner set within each row's own corners
+    what: str = field(default="", compare=False)
+
+    def rows(self, table):
+        return [r for r in table if self.source in r["sources"].split()
+                and (not self.ids or r["id"] in self.ids)
+                and (not self.blocks or r["block"] in self.blocks)]
+
+
+# Forms that depend on the level (one place; the Makefile passes --level to the benches).
+MC_RUNS = {"ci": 30, "check": 500}
+CORE_FORM = {"ci": "ci", "check": "short"}      # ringvco.benches.FORMS
+MUX_FORM = {"ci": "ci", "check": "short"}       # ringvco.muxbench.FORMS
+PN_FORM = {"ci": "ci", "check": "short"}        # ringvco.pnbench.FORMS
+ONE = {"ci": "short", "check": "short"}         # benches with one form
+
+GATES = (
+    Gate("sim", "schematic.csv", "schematic", CORE_FORM, ids=brief.BENCH_ROWS,
+         what="core benches on the schematic netlist"),
+    Gate("pn-short", "schematic_pn.csv", "schematic", PN_FORM, ids=("CORE_PN",),
+         what="phase noise, short form"),
+    Gate("mc-sim", "mc.csv", "mc", {k: f"runs{n}" for k, n in MC_RUNS.items()},
+         ids=("CORE_PHASE_RMS",), what="Monte Carlo mismatch, fixed seeds"),
+    Gate("area", "layout.csv", "layout", {"ci": "gds", "check": "gds"}, ids=("CORE_AREA",),
+         what="core bounding box from the GDS (KLayout)"),
+    Gate("pex", "pex.csv", "pex", CORE_FORM, ids=brief.BENCH_ROWS + ("CORE_AREA",),
+         what="core benches on the extracted netlist; area as Magic extracted it"),
+    Gate("reg-func", "treg.csv", "schematic", {"ci": "sim", "check": "sim"}, blocks=("treg",),
+         what="trim register RTL and gate-level benches"),
+    Gate("buf-sim", "buf50.csv", "schematic", ONE, blocks=("buf50",), what="50-ohm buffer bench"),
+    Gate("buf-pex-sim", "buf50_pex.csv", "pex", ONE, blocks=("buf50",),
+         what="50-ohm buffer, extracted"),
+    Gate("div-sim", "div4.csv", "schematic", ONE, blocks=("div4",), what="divide-by-4 bench"),
+    Gate("div-pex-sim", "div4_pex.csv", "pex", ONE, blocks=("div4",),
+         what="divide-by-4, extracted"),
+    Gate("mux-sim", "amux.csv", "schematic", MUX_FORM, blocks=("amux",),
+         what="analog test mux with the core"),
+    Gate("mux-pex-sim", "amux_pex.csv", "pex", MUX_FORM, blocks=("amux",),
+         what="analog test mux, extracted, with the core"),
+)
+GATE_BY_TARGET = {g.target: g for g in GATES}
+
+
+def form_for(target: str, level: str) -> str:
+    """The form gate `target` measures at `level` (what its bench is run with)."""
+    if level not in LEVELS:
+        raise CheckError(f"level {level!r}: one of {LEVELS}")
+    return GATE_BY_TARGET[target].form[level]
+
+
+class CheckError(RuntimeError):
+    pass
 
 
 def _fmt(x):
     return "" if x is None else f"{x:g}"
+
+
+def limit_text(lo, hi) -> str:
+    """A limit as the list writes it: 'min 30', 'max 1.5', 'min 4 max 4', or '-'."""
+    parts = ([f"min {_fmt(lo)}"] if lo is not None else []) + ([f"max {_fmt(hi)}"] if hi is not None else [])
+    return " ".join(parts) or "-"
 
 
 def integrity(rows, status=""):
@@ -60,142 +152,303 @@ def integrity(rows, status=""):
     return errs
 
 
-def load_results(files):
-    res = {}
-    for f in files:
-        f = Path(f)
-        if not f.is_file():
-            raise SystemExit(f"ERROR: results file {f} does not exist")
-        with open(f, newline="") as fh:
-            rd = csv.DictReader(fh)
-            if rd.fieldnames is None or not {"id", "corner", "source", "value"} <= set(rd.fieldnames):
-                raise SystemExit(f"ERROR: {f}: header must be id,corner,source,value")
-            for r in rd:
-                res[(r["id"], r["corner"], r["source"])] = r["value"]
-    return res
-
-
-def evaluate(rows, results, sources, corner_sel, blocks=None):
-    lines = []
-    for r in rows:
-        if blocks and r["block"] not in blocks:
+# ---------------------------------------------------------------- the unmet list
+def read_unmet(path: Path | None, rows) -> tuple[dict, list[str]]:
+    """{(id, corner, source, form): row dict} and the list's own errors (unknown row, corner or
+    source, a limit or brief figure that differs from the table's, empty reason, duplicate)."""
+    if path is None:
+        return {}, []
+    path = Path(path)
+    if not path.is_file():
+        return {}, [f"{path} does not exist (an empty list is a header line)"]
+    lines = [l for l in path.read_text().splitlines() if l.strip() and not l.startswith("#")]
+    rd = csv.DictReader(lines)
+    if rd.fieldnames != UNMET_COLS:
+        return {}, [f"{path}: header {rd.fieldnames} is not {','.join(UNMET_COLS)}"]
+    table = {r["id"]: r for r in rows}
+    out, errs = {}, []
+    for n, u in enumerate(rd, 2):
+        if None in u or any(v is None for v in u.values()):
+            errs.append(f"{path.name} line {n}: {len(u)} fields, not {len(UNMET_COLS)}")
             continue
-        for src in sources:
-            if src not in r["sources"].split():
-                continue
-            for c in S.row_corners(r, corner_sel):
-                raw = results.get((r["id"], c, src))
-                v, verdict, margin, note = None, "FAIL", None, ""
-                if raw is None or str(raw).strip() == "":
-                    note = "no measurement"
-                elif str(raw).startswith("FAILED"):
-                    note = str(raw)          # the bench failed the measurement by name
-                else:
-                    try:
-                        v = float(raw)
-                    except ValueError:
-                        note = f"unparsable value {raw!r}"
-                    if v is not None and not math.isfinite(v):
-                        note, v = f"non-finite value {raw!r}", None
+        key = (u["id"], u["corner"], u["source"], u["form"])
+        r = table.get(u["id"])
+        where = f"{path.name} {','.join(key)}"
+        if r is None:
+            errs.append(f"{where}: no such row in the table")
+            continue
+        if key in out:
+            errs.append(f"{where}: listed twice")
+        if u["source"] not in r["sources"].split() or u["source"] not in SOURCES:
+            errs.append(f"{where}: source {u['source']} is not a measured source of the row "
+                        f"({r['sources']})")
+        if u["corner"] not in S.row_corners(r, C.names("full")):
+            errs.append(f"{where}: corner {u['corner']} is not a corner of the row ({r['corners']})")
+        if u["limit"] != limit_text(r["min"], r["max"]):
+            errs.append(f"{where}: limit '{u['limit']}' differs from the table's "
+                        f"'{limit_text(r['min'], r['max'])}'")
+        if u["brief"] != limit_text(r["brief_min"], r["brief_max"]):
+            errs.append(f"{where}: brief figure '{u['brief']}' differs from the table's "
+                        f"'{limit_text(r['brief_min'], r['brief_max'])}'")
+        if not u["why"].strip() or not u["closes_with"].strip() or not u["value"].strip():
+            errs.append(f"{where}: value, why and closes_with must be written")
+        out[key] = u
+    return out, errs
+
+
+def unmet_text(path: Path = UNMET_CSV) -> str:
+    """The list as CI prints it: every row, then the count."""
+    if not Path(path).is_file():
+        return f"{path}: MISSING\n"
+    lines = [l for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
+    body = list(csv.reader(lines))
+    n = max(0, len(body) - 1)
+    out = [f"spec/unmet.csv: {n} unmet figure(s) (a release is refused while any stands)"]
+    for u in body[1:]:
+        d = dict(zip(UNMET_COLS, u))
+        out.append(f"  UNMET {d.get('id', '?'):<16} {d.get('corner', '?'):>3} {d.get('source', '?'):<9} "
+                   f"{d.get('form', '?'):<8} {d.get('value', '?'):>10}  limit {d.get('limit', '?')} "
+                   f"(brief {d.get('brief', '?')}): {d.get('why', '')}")
+    return "\n".join(out) + f"\nunmet rows: {n}\n"
+
+
+# ---------------------------------------------------------------- evaluation
+def _value(raw):
+    """(number or None, note, hard): hard notes are never excused by the list."""
+    if raw is None:
+        return None, "no measurement", True
+    s = str(raw).strip()
+    if s == "":
+        return None, "no measurement (empty value)", True
+    if s.startswith("FAILED"):
+        return None, s, False          # the bench failed the measurement by name
+    try:
+        v = float(s)
+    except ValueError:
+        return None, f"unparsable value {s!r}", True
+    if not math.isfinite(v):
+        return None, f"non-finite value {s!r}", True
+    return v, "", False
+
+
+def evaluate(gates, level, table, results, unmet, corner_sel):
+    """One line per (row, corner, source, form) of every gate."""
+    lines = []
+    for g in gates:
+        form = g.form[level]
+        corners = corner_sel if g.corners == "ci" else C.names(g.corners)
+        for r in g.rows(table):
+            for c in S.row_corners(r, corners):
+                key = (r["id"], c, g.source, form)
+                raw = results.get(key)
+                v, note, hard = _value(raw)
+                if raw is None:
+                    other = sorted({k[3] for k in results if k[:3] == key[:3]})
+                    if other:
+                        note += f" of form {form} (found form {', '.join(other)}: another level's run?)"
+                margin, ok = None, False
                 if v is not None:
-                    ms = []
-                    if r["min"] is not None:
-                        ms.append(v - r["min"])
-                    if r["max"] is not None:
-                        ms.append(r["max"] - v)
+                    ms = ([v - r["min"]] if r["min"] is not None else []) + \
+                         ([r["max"] - v] if r["max"] is not None else [])
                     margin = min(ms)
-                    verdict = "PASS" if margin >= 0 else "FAIL"
-                lines.append(dict(id=r["id"], corner=c, source=src, value=v, unit=r["unit"],
-                                  min=r["min"], max=r["max"], brief_min=r["brief_min"],
-                                  brief_max=r["brief_max"], margin=margin, verdict=verdict,
-                                  note=note))
+                    ok = margin >= 0
+                listed = key in unmet
+                if ok:
+                    verdict = "FAIL" if listed else "PASS"
+                    if listed:
+                        note = "listed in spec/unmet.csv but passes: delete its row from the list"
+                elif listed and not hard:
+                    verdict = "UNMET"
+                else:
+                    verdict = "FAIL"
+                    if listed:
+                        note += " (listed, but a missing or broken measurement is never excused)"
+                lines.append(dict(id=r["id"], corner=c, source=g.source, form=form, value=v,
+                                  unit=r["unit"], min=r["min"], max=r["max"],
+                                  brief_min=r["brief_min"], brief_max=r["brief_max"],
+                                  margin=margin, verdict=verdict, note=note, gate=g.target,
+                                  raw=raw))
     return lines
 
 
-def render(lines, errs, status, sources, corner_sel):
+def unlisted_line(l) -> str:
+    """The spec/unmet.csv line a FAIL would need (value, limit and brief filled in)."""
+    buf = io.StringIO()
+    val = f"{l['value']:.4g}" if l["value"] is not None else (l["raw"] or "")[:80]
+    csv.writer(buf, lineterminator="").writerow(
+        [l["id"], l["corner"], l["source"], l["form"], val, limit_text(l["min"], l["max"]),
+         limit_text(l["brief_min"], l["brief_max"]), "<why it fails>", "<what closes it>"])
+    return buf.getvalue()
+
+
+def coverage(table, gates_all, unmet, corner_sel):
+    """Table errors for (row, source, corner) pairs no gate measures at any level and the list
+    does not hold as not measured."""
+    errs = []
+    for r in table:
+        for src in r["sources"].split():
+            if src not in SOURCES:
+                continue
+            if any(g.source == src and r in g.rows([r]) for g in gates_all):
+                continue
+            for c in S.row_corners(r, corner_sel):
+                if not any(k[:3] == (r["id"], c, src) for k in unmet):
+                    errs.append(f"{r['id']} {c} {src}: no gate measures it and spec/unmet.csv "
+                                f"does not list it")
+    return errs
+
+
+def render(lines, errs, status, level, unmet, measured_keys, title):
     def lim(a, b):
         return f"[{_fmt(a) or '-'}, {_fmt(b) or '-'}]"
-    hdr = "| id | corner | source | value | unit | limit [min,max] | brief [min,max] | margin | verdict |"
-    out = [f"# Spec check ({', '.join(sources)}; corners {', '.join(corner_sel)})", "",
-           f"Table status: {status}", "",
-           "Generated by `python -m ringvco.check`; limits from spec/spec.csv, brief figures beside them.",
-           "", hdr, "|" + "---|" * 9]
+    hdr = "| id | corner | source | form | value | unit | limit [min,max] | brief [min,max] | margin | verdict |"
+    out = [f"# {title}", "", f"Table status: {status}", "",
+           f"Generated by `python -m ringvco.check --level {level}` from the results of that run "
+           "only; limits from spec/spec.csv, the brief's figure beside each.", "",
+           hdr, "|" + "---|" * 10]
     for l in lines:
         val = f"{l['value']:.4g}" if l["value"] is not None else f"({l['note']})"
         mar = f"{l['margin']:+.3g}" if l["margin"] is not None else ""
-        out.append(f"| {l['id']} | {l['corner']} | {l['source']} | {val} | {l['unit']} | "
-                   f"{lim(l['min'], l['max'])} | {lim(l['brief_min'], l['brief_max'])} | {mar} | "
-                   f"{l['verdict']} |")
+        ver = {"UNMET": "UNMET (listed)"}.get(l["verdict"], l["verdict"])
+        if l["verdict"] == "FAIL" and l["value"] is not None and l["note"]:
+            ver += f" ({l['note']})"
+        out.append(f"| {l['id']} | {l['corner']} | {l['source']} | {l['form']} | {val} | {l['unit']} | "
+                   f"{lim(l['min'], l['max'])} | {lim(l['brief_min'], l['brief_max'])} | {mar} | {ver} |")
     npass = sum(l["verdict"] == "PASS" for l in lines)
-    npend = sum(l["verdict"] == "PENDING" for l in lines)
-    nfail = len(lines) - npass - npend + len(errs)
+    nunmet = sum(l["verdict"] == "UNMET" for l in lines)
+    nfail = sum(l["verdict"] == "FAIL" for l in lines) + len(errs)
     out += [""] + [f"- TABLE ERROR: {e}" for e in errs]
-    if npend:
-        out += ["", f"PENDING (not checked, measurement method not built yet): {npend} row/corner(s): "
-                    + ", ".join(sorted({l['id'] for l in lines if l['verdict'] == 'PENDING'}))]
-    out += ["", f"**{npass} passed, {nfail} failed**", ""]
-    return "\n".join(out), npass, nfail
+    out += ["", f"**{npass} passed, {nfail} failed, {nunmet} unmet (listed)**", "",
+            "## The unmet list (spec/unmet.csv)", "",
+            "| id | corner | source | form | listed value | limit | brief | in this run | why | closes with |",
+            "|" + "---|" * 10]
+    for k, u in unmet.items():
+        run = "measured" if k in measured_keys else NOT_MEASURED + " at this level"
+        out.append(f"| {u['id']} | {u['corner']} | {u['source']} | {u['form']} | {u['value']} | "
+                   f"{u['limit']} | {u['brief']} | {run} | {u['why']} | {u['closes_with']} |")
+    out += ["", f"{len(unmet)} row(s) in the list.", ""]
+    return "\n".join(out), npass, nfail, nunmet
+
+
+def adhoc_gate(a, results) -> Gate:
+    """A gate described on the command line (one block's bench, a planted-fault test)."""
+    if len(a.source) != 1:
+        raise CheckError("--source once without --level")
+    src = a.source[0]
+    form = a.form
+    if form is None:
+        forms = sorted({k[3] for k in results if k[2] == src})
+        if len(forms) != 1:
+            raise CheckError(f"the results hold forms {forms} for source {src}: name one with --form")
+        form = forms[0]
+    named = {"bench": brief.BENCH_ROWS}
+    ids = tuple(named[a.ids]) if a.ids in named else tuple(i for i in a.ids.split(",") if i)
+    blocks = tuple(b for b in a.blocks.split(",") if b)
+    return Gate("adhoc", "", src, {"adhoc": form}, ids=ids, blocks=blocks, corners="ci")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--source", action="append", choices=SOURCES, required=True)
+    ap.add_argument("--level", choices=LEVELS, help="every gate (or --gate ones) at this level")
+    ap.add_argument("--gate", action="append", default=[], choices=list(GATE_BY_TARGET),
+                    help="only this gate (with --level)")
+    ap.add_argument("--source", action="append", default=[], help="ad hoc: the source to check")
+    ap.add_argument("--form", default=None, help="ad hoc: the form (default: the only one in the results)")
     ap.add_argument("--corners", default="ci", help="ci | full | comma list")
-    ap.add_argument("--blocks", default="", help="comma list of blocks (default: all)")
+    ap.add_argument("--blocks", default="", help="ad hoc: comma list of blocks (default: all)")
+    ap.add_argument("--ids", default="", help="ad hoc: comma list of row ids or 'bench'")
     ap.add_argument("--results", nargs="*", default=None,
-                    help="results CSVs (default: build/results/<source>.csv)")
-    ap.add_argument("--ids", default="", help="comma list of row ids to check, 'model-only' or 'bench' (default: all)")
-    ap.add_argument("--pending", default="",
-                    help="'auto' (ringvco.brief.PENDING) or a comma list of row ids whose "
-                         "measurement method is not built yet: shown "
-                         "as PENDING (never as PASS) and listed in the report")
+                    help="results CSVs (default: each gate's build/results file)")
     ap.add_argument("--spec", default=str(SPEC_CSV))
-    ap.add_argument("--report", default=str(REPORTS / "spec_check.md"))
+    ap.add_argument("--unmet", default=str(UNMET_CSV), help="the unmet list, or 'none'")
+    ap.add_argument("--unmet-only", action="store_true", help="print the unmet list and its count")
+    ap.add_argument("--report", default=None, help="markdown report (default build/reports/spec_check_<level>.md)")
     a = ap.parse_args(argv)
+    if a.unmet_only:
+        print(unmet_text(Path(a.unmet)), end="")
+        return 0
+    if "model" in a.source:
+        print("ERROR: the model's predictions are compared with simulation "
+              "(tests/test_model_vs_ngspice.py), not held against the table", file=sys.stderr)
+        return 2
+    bad_src = [s for s in a.source if s not in SOURCES]
+    if bad_src:
+        print(f"ERROR: unknown source(s) {bad_src}; measured sources: {SOURCES}", file=sys.stderr)
+        return 2
     try:
-        status, rows = S.read(Path(a.spec))
+        status, table = S.read(Path(a.spec))
     except S.SpecError as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
     corner_sel = C.names(a.corners)
-    files = a.results if a.results is not None else [RESULTS / f"{s}.csv" for s in a.source]
-    results = load_results(files)
-    blocks = set(b for b in a.blocks.split(",") if b)
-    errs = integrity(rows, status)
-    named = {"model-only": brief.MODEL_ONLY, "bench": brief.BENCH_ROWS}
-    ids = set(named[a.ids]) if a.ids in named else set(i for i in a.ids.split(",") if i)
-    bad_ids = ids - {r["id"] for r in rows}
-    if bad_ids:
-        errs.append(f"--ids names unknown rows {sorted(bad_ids)}")
-    lines = evaluate([r for r in rows if not ids or r["id"] in ids], results, a.source,
-                     corner_sel, blocks)
-    if a.pending == "auto":
-        pending = set(x for src in a.source for x in brief.PENDING.get(src, ()))
-    else:
-        pending = set(p for p in a.pending.split(",") if p)
-    unknown = pending - {r["id"] for r in rows}
-    if unknown:
-        errs.append(f"--pending names unknown rows {sorted(unknown)}")
-    for l in lines:
-        if l["id"] in pending:
-            if l["value"] is not None:
-                errs.append(f"{l['id']}: marked pending but measured; drop it from --pending")
-            l["verdict"], l["note"] = "PENDING", "method not built yet"
-    if not lines:
-        errs.append("no spec row selected: nothing was checked")
-    md, npass, nfail = render(lines, errs, status, a.source, corner_sel)
+    errs = integrity(table, status)
+    unmet, uerrs = read_unmet(None if a.unmet == "none" else Path(a.unmet), table)
+    errs += uerrs
+    try:
+        if a.level:
+            if a.source:
+                raise CheckError("--source is for an ad hoc check, not with --level")
+            gates = [GATE_BY_TARGET[t] for t in a.gate] if a.gate else list(GATES)
+            level = a.level
+            files = a.results if a.results is not None else [RESULTS / g.results for g in gates]
+            results = R.read(files)
+            if not a.gate:
+                errs += coverage(table, GATES, unmet, corner_sel)
+            title = f"Spec check, level {level} ({'all gates' if not a.gate else ', '.join(a.gate)})"
+        else:
+            if a.results is None:
+                raise CheckError("ad hoc check: name the --results files")
+            results = R.read(a.results)
+            g = adhoc_gate(a, results)
+            gates, level = [g], "adhoc"
+            if not g.rows(table):
+                raise CheckError("no spec row selected: nothing was checked")
+            bad_ids = set(g.ids) - {r["id"] for r in table}
+            if bad_ids:
+                raise CheckError(f"--ids names unknown rows {sorted(bad_ids)}")
+            title = f"Spec check ({g.source}, form {g.form['adhoc']})"
+    except (R.ResultsError, CheckError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+    lines = evaluate(gates, level, table, results, unmet, corner_sel)
+    measured = {(l["id"], l["corner"], l["source"], l["form"]) for l in lines}
+    # listed rows of a gate run here must be lines of this run (a listed key that names a form
+    # no gate has at any level is a stale entry)
+    forms_any = {(g.source, f) for g in GATES for f in g.form.values()}
+    for k in unmet if level != "adhoc" else ():
+        gated = [g for g in GATES if g.source == k[2] and any(r["id"] == k[0] for r in g.rows(table))]
+        if k[3] == "-" and gated:
+            errs.append(f"spec/unmet.csv {','.join(k)}: gate {gated[0].target} measures it: "
+                        f"list it under that gate's form")
+        elif k[3] != "-" and (k[2], k[3]) not in forms_any:
+            errs.append(f"spec/unmet.csv {','.join(k)}: form {k[3]} is not a form any gate "
+                        f"measures for source {k[2]}")
+    md, npass, nfail, nunmet = render(lines, errs, status, level,
+                                      {k: u for k, u in unmet.items()
+                                       if level != "adhoc" or k in measured},
+                                      measured, title)
     w = max(len(l["id"]) for l in lines) if lines else 10
     for l in lines:
         val = f"{l['value']:.4g}" if l["value"] is not None else l["note"]
         mar = f"{l['margin']:+.3g}" if l["margin"] is not None else ""
-        print(f"{l['verdict']:7} {l['id']:<{w}} {l['corner']:>3} {l['source']:<9} {val:>12} {l['unit']:<8}"
-              f" limit [{_fmt(l['min'])},{_fmt(l['max'])}] brief [{_fmt(l['brief_min'])},"
-              f"{_fmt(l['brief_max'])}] margin {mar}")
+        tag = {"UNMET": "UNMET (listed)"}.get(l["verdict"], l["verdict"])
+        extra = f"  <- {l['note']}" if l["verdict"] == "FAIL" and l["value"] is not None and l["note"] else ""
+        print(f"{tag:<15} {l['id']:<{w}} {l['corner']:>3} {l['source']:<9} {l['form']:<7} {val:>12} "
+              f"{l['unit']:<8} limit [{_fmt(l['min'])},{_fmt(l['max'])}] brief "
+              f"[{_fmt(l['brief_min'])},{_fmt(l['brief_max'])}] margin {mar}{extra}")
     for e in errs:
         print(f"FAIL TABLE {e}")
-    print(f"{npass} passed, {nfail} failed")
-    Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.report).write_text(md)
+    unl = [l for l in lines if l["verdict"] == "FAIL"
+           and (l["id"], l["corner"], l["source"], l["form"]) not in unmet
+           and (l["value"] is not None or str(l["raw"] or "").startswith("FAILED"))]
+    if unl:
+        print("Not in spec/unmet.csv (a failing figure stands there, with why and what closes it):")
+        for l in unl:
+            print(f"  {unlisted_line(l)}")
+    print(f"{npass} passed, {nfail} failed, {nunmet} unmet (listed)")
+    rep = Path(a.report) if a.report else BUILD / "reports" / f"spec_check_{level}.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(md)
     return 1 if nfail else 0
 
 

@@ -22,7 +22,6 @@ frequency of the 2.0..6.0 GHz sweep (0.125 GHz steps to 4 GHz, then 0.5 GHz) bel
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import sys
 import time
@@ -31,6 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import results
 from .ngspice import CONTROL_HEAD, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
@@ -116,13 +116,16 @@ def jobs_for(corner_names, dut, freqs, tag=""):
     return jobs, meta
 
 
+FORM = "short"     # the bench's one form (ringvco.results)
+
+
 def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.csv",
         freqs=None, tag="", n=None, source="schematic"):
     dut = dut or BUILD / "netlist" / "div4.spice"
     names = C.names(corner_sel)
     cs = C.load()
     freqs = sorted(set(freqs or (F_SWEEP + F_RATIO + [F_IDD])))
-    t0 = time.time()
+    t0 = time.monotonic()
     jobs, meta = jobs_for(names, dut, freqs, tag)
     dirs = run_many(jobs, label="div4", n=n)
     res = {cn: {} for cn in names}
@@ -151,11 +154,7 @@ def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.cs
             rows.append(("DIV_IDD", cn, source, idd_value(r[F_IDD])))
         detail[cn] = dict(temp=cs[cn].temp_c, vdd=cs[cn].vdd, vr=RAIL[cn], fmax=fmax,
                           points={str(f): v for f, v in r.items()})
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["id", "corner", "source", "value"])
-        w.writerows(rows)
+    results.write(out, rows, FORM)
     (out.parent / (out.stem + "_detail.json")).write_text(json.dumps(detail, indent=1))
     for cn in names:
         dd = detail[cn]
@@ -164,7 +163,7 @@ def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.cs
             print(f"   {float(f):5.2f} GHz ratio {v['ratio']:.4f} swing {v['swing']:.2f} "
                   f"idd {v['idd']*1e6:7.1f} uA ph {v['ph_min']:.2f}..{v['ph_max']:.2f} "
                   f"{'ok' if v['ok'] else 'FAIL'}", file=sys.stderr)
-    print(f"div4 bench: {len(jobs)} runs, {time.time()-t0:.0f} s; wrote {out}", file=sys.stderr)
+    print(f"div4 bench: {len(jobs)} runs, {time.monotonic()-t0:.0f} s; wrote {out}", file=sys.stderr)
     return rows, detail
 
 

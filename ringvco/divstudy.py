@@ -237,15 +237,15 @@ def main(argv=None) -> int:
     elif a.what == "ffcaps":
         import subprocess
         from . import env, pex
-        from .layout import magicrc
+        from .layout import magic_cmd
         if not (pex.LAYOUT / "tspc_div2.mag").is_file():
             from .playout import build_tspc_div2
             build_tspc_div2()
         OUT.mkdir(parents=True, exist_ok=True)
         tcl = OUT / "tspc_div2_c.tcl"
         tcl.write_text(pex.SCRIPT_C.format(layout=pex.LAYOUT.resolve(), cell="tspc_div2"))
-        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)], cwd=OUT,
-                           capture_output=True, text=True, env=env.sim_env(), timeout=300)
+        r = subprocess.run(magic_cmd(tcl), cwd=OUT,
+                           capture_output=True, text=True, env=env.sim_env())
         raw = OUT / "tspc_div2_c_raw.spice"
         if r.returncode != 0 or not raw.is_file():
             raise RuntimeError(f"magic extraction of tspc_div2 failed (rc={r.returncode})")

@@ -56,9 +56,21 @@ def magicrc() -> Path:
     return env.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
 
+def magic_cmd(script: Path) -> list[str]:
+    """Magic in batch mode with the kit's rc file, address-space randomisation off: Magic orders
+    devices and extresist sub-nodes by pointer hashes, so with it on two extractions of the same
+    layout list the devices in different orders (measured: every device line moved), ngspice
+    then pivots differently and an operating point that converged once can hit a singular
+    matrix the next time.  With `setarch -R` the output is byte-identical run to run
+    (tests/test_pex.py)."""
+    import platform
+    return ["setarch", platform.machine(), "-R", "magic", "-dnull", "-noconsole", "-rcfile",
+            str(magicrc()), str(script)]
+
+
 def run_magic(script: Path, cwd: Path) -> str:
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                       cwd=cwd, capture_output=True, text=True, env=env.sim_env(), timeout=600)
+    p = subprocess.run(magic_cmd(script),
+                       cwd=cwd, capture_output=True, text=True, env=env.sim_env())
     if p.returncode != 0:
         raise RuntimeError(f"magic {script.name} failed rc={p.returncode}:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
     return p.stdout
@@ -245,12 +257,12 @@ def build(cell: Cell, devs: list[Dev], subcells=()) -> dict:
     for f in (OUT / f"{cell.name}.mag", OUT / f"{cell.name}.gds"):
         f.unlink(missing_ok=True)        # Magic would load and add to a stale cell
     s.write_text(cell.script(devs, subcells))
-    t0 = time.time()
+    t0 = time.monotonic()
     log = run_magic(s, OUT)
     (OUT / f"{cell.name}.magic.txt").write_text(log)
     m = re.search(r"MAGIC_DRC_COUNT (\d+)", log)
     return {"cell": cell.name, "magic_drc": int(m.group(1)) if m else -1,
-            "gds": OUT / f"{cell.name}.gds", "seconds": round(time.time() - t0, 1)}
+            "gds": OUT / f"{cell.name}.gds", "seconds": round(time.monotonic() - t0, 1)}
 
 
 # ---------------------------------------------------------------- the stage
@@ -756,7 +768,7 @@ def png(cell: str, out: Path, width_px: int = 1600) -> Path:
     lyp = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     p = subprocess.run(["klayout", "-zz", "-rd", f"gds={OUT / (cell + '.gds')}", "-rd", f"png={out}",
                         "-rd", f"lyp={lyp}", "-rd", f"w={width_px}", "-r", str(ROOT / "layout" / "png.py")],
-                       capture_output=True, text=True, env=env.sim_env(), timeout=300)
+                       capture_output=True, text=True, env=env.sim_env())
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"klayout picture of {cell} failed: {p.stderr[-1500:]}")
     return out
@@ -764,31 +776,31 @@ def png(cell: str, out: Path, width_px: int = 1600) -> Path:
 
 def write_area(gds: Path, cell: str = "vco_core") -> float:
     """Bounding-box area of the core (guard ring included) from the GDS, written as the row
-    CORE_AREA,-,layout,<um2> of build/results/layout.csv (rows id,corner,source,value, as
-    schematic.csv; other rows of the file are kept)."""
-    import csv
+    CORE_AREA,-,layout,gds,<um2> of build/results/layout.csv (ringvco.results)."""
     import json
+    from . import results
     from .paths import RESULTS
     from .verify import klayout_script
     b = json.loads(klayout_script("bbox.py", gds=gds, cell=cell).strip().splitlines()[-1])["bbox"]
     area = round((b[2] - b[0]) * (b[3] - b[1]), 1)
-    f = RESULTS / "layout.csv"
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    rows = []
-    if f.is_file():
-        with open(f, newline="") as fh:
-            rows = [r for r in csv.DictReader(fh) if r["id"] != "CORE_AREA"]
-    rows.append({"id": "CORE_AREA", "corner": "-", "source": "layout", "value": f"{area:g}"})
-    with open(f, "w", newline="") as fh:
-        w = csv.DictWriter(fh, fieldnames=["id", "corner", "source", "value"])
-        w.writeheader()
-        w.writerows(rows)
+    results.write(RESULTS / "layout.csv", [("CORE_AREA", "-", "layout", f"{area:g}")], "gds")
     return area
 
 
 def main(argv=None) -> int:
+    """python -m ringvco.layout [CELL ...] [--png]   build the cells (all by default); --png also
+                                                    draws docs/layout_<cell>.png (`make pictures`)
+       python -m ringvco.layout --area              CORE_AREA of the built vco_core GDS"""
     args = argv if argv is not None else sys.argv[1:]
-    pictures = "--no-png" not in args
+    if "--area" in args:
+        gds = OUT / "vco_core.gds"
+        if not gds.is_file():
+            print(f"ERROR: {gds} missing: run `make layout` first", file=sys.stderr)
+            return 2
+        a = write_area(gds)
+        print(f"CORE_AREA {a} um2 (bounding box incl. guard ring, KLayout) -> build/results/layout.csv")
+        return 0
+    pictures = "--png" in args
     names = [a for a in args if not a.startswith("--")] or list(CELLS)
     for n in names:
         r = CELLS[n]()
@@ -797,9 +809,6 @@ def main(argv=None) -> int:
             L = r["geom"]["drop_lengths"]
             print(f"  phase routing: track length {r['geom']['track_length']} um each; drops per node: "
                   + ", ".join(f"{k} {len(v)}x{v[0]}" for k, v in sorted(L.items())))
-        if n == "vco_core":
-            a = write_area(r["gds"])
-            print(f"  CORE_AREA {a} um2 (bounding box incl. guard ring) -> build/results/layout.csv")
         if pictures:
             print(f"  picture {png(n, ROOT / 'docs' / f'layout_{n}.png')}")
     return 0

@@ -16,7 +16,6 @@ Statistic (row CORE_PHASE_RMS): the rms over all runs and all 8 spacings of
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import sys
 import time
@@ -25,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import results
 from .benches import _common  # includes the bench wire load (design.BENCH_WIRE)
 from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .ngspice import CONTROL_HEAD, read_wrdata, run_many
@@ -53,9 +53,14 @@ def measure(d: Path) -> dict:
                 spacing=sp.tolist(), start=startup_periods(t, w["d1"], 0.0, tail=0.15))
 
 
+def form(runs: int) -> str:
+    """The results form of a Monte Carlo run set: its run count (runs30, runs500)."""
+    return f"runs{runs}"
+
+
 def run(runs=30, corners=("tt", "ss"), seed0=1, dut: Path | None = None, tag="mc",
         detail=BUILD / "bench_detail.json", write=True):
-    t0 = time.time()
+    t0 = time.monotonic()
     if dut is None:
         from .cells import build_netlist
         dut = build_netlist()
@@ -102,14 +107,9 @@ def run(runs=30, corners=("tt", "ss"), seed0=1, dut: Path | None = None, tag="mc
               f" I {stat['i_mean']*1e3:.3f} mA; even-mode start <= {stat['start_max']:.1f} periods",
               file=sys.stderr)
     if write:
-        out = RESULTS / "mc.csv"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        with open(out, "w", newline="") as fh:
-            w = csv.writer(fh)
-            w.writerow(["id", "corner", "source", "value"])
-            w.writerows(rows)
+        results.write(RESULTS / "mc.csv", rows, form(runs))
         (BUILD / f"{tag}_detail.json").write_text(json.dumps(res, indent=1))
-    print(f"mc wall time {time.time()-t0:.0f} s", file=sys.stderr)
+    print(f"mc wall time {time.monotonic()-t0:.0f} s", file=sys.stderr)
     return rows, res
 
 
@@ -140,7 +140,9 @@ def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--runs", type=int, default=30)
+    ap.add_argument("--runs", type=int, default=None,
+                    help="run count (default: the gate's count at --level, ringvco.check.MC_RUNS)")
+    ap.add_argument("--level", default="check", choices=("ci", "check"))
     ap.add_argument("--corners", default=None,
                     help="comma list (default: the corners of the CORE_PHASE_RMS row in spec/spec.csv)")
     ap.add_argument("--seed0", type=int, default=1)
@@ -151,7 +153,9 @@ def main(argv=None):
     if a.cwire is not None:
         from .benches import set_wire
         set_wire(a.cwire * 1e-15)
-    rows, res = run(a.runs, tuple(a.corners.split(",")) if a.corners else row_corners(), a.seed0)
+    from .check import MC_RUNS
+    runs = a.runs or MC_RUNS[a.level]
+    rows, res = run(runs, tuple(a.corners.split(",")) if a.corners else row_corners(), a.seed0)
     if a.plot:
         histogram(res)
     return 0

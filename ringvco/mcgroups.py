@@ -95,7 +95,7 @@ def run(runs=40, corner="tt", groups=None, seed0=1, detail=BUILD / "bench_detail
         dut.write_text(restrict(src.read_text(), gname))
         jobs += [(deck(c, dut, code, vt, s), f"mcg_{corner}_{gname}_{s}", ("mc.txt",))
                  for s in range(seed0, seed0 + runs)]
-    t0 = time.time()
+    t0 = time.monotonic()
     dirs, errs = run_many(jobs, label="mcgroups", fail_fast=False)
     res = {}
     for gname in groups:
@@ -117,7 +117,7 @@ def run(runs=40, corner="tt", groups=None, seed0=1, detail=BUILD / "bench_detail
     if "all" in res and parts:
         summary["sum_of_parts"] = float(np.sqrt(sum(res[g]["rms"] ** 2 for g in parts)))
     meta = dict(corner=corner, temp=c.temp_c, vdd=c.vdd, code=code, vtune=vt, runs=runs, seed0=seed0,
-                wall_s=round(time.time() - t0))
+                wall_s=round(time.monotonic() - t0))
     (odir / f"summary_{corner}.json").write_text(json.dumps(dict(meta=meta, summary=summary, runs=res), indent=1))
     print(f"mcgroups {corner} ({c.temp_c} C, {c.vdd} V, code {code}, Vtune {vt:.3f} V), seeds {seed0}-"
           f"{seed0 + runs - 1}, {meta['wall_s']} s:", file=sys.stderr)

@@ -343,7 +343,11 @@ def reference_json(corner: str, codes, detail: Path = BUILD / "bench_detail.json
     if corner not in det:
         raise MixBenchError(f"{detail} has no corner {corner}")
     f = det[corner]["f"]
-    i = vt_index(len(f[0]))
+    missing = [k for k in codes if f[k] is None]
+    if missing:
+        raise MixBenchError(f"{detail}: codes {missing} were not tuned at {corner} (form "
+                            f"{det[corner].get('form')}: run `make sim` at LEVEL=check)")
+    i = vt_index(len(f[codes[0]]))
     return {k: float(f[k][i]) for k in codes}
 
 
@@ -437,7 +441,7 @@ def run(corners: list[str], form: str = "full", which: str = "auto", ref: str = 
     if ref == "run":
         for c in corners:
             jobs += ref_jobs(cs[c], core, codes, tag, form)
-    t0 = time.time()
+    t0 = time.monotonic()
     if reuse:
         from .ngspice import SIM_DIR
         dirs = {name: SIM_DIR / name for _, name, _ in jobs}
@@ -464,7 +468,7 @@ def run(corners: list[str], form: str = "full", which: str = "auto", ref: str = 
                 res[c][k] = r
             else:
                 res[c] = r
-    res["_wall"] = time.time() - t0
+    res["_wall"] = time.monotonic() - t0
     return res
 
 
@@ -556,7 +560,7 @@ def main(argv=None):
     ap.add_argument("--check-load", action="store_true", help="only the register alone (kit cells)")
     ap.add_argument("--out", default=str(RESULTS / "mixbench.json"))
     a = ap.parse_args(argv)
-    t0 = time.time()
+    t0 = time.monotonic()
     try:
         if a.check_load:
             reg, _, count = reg_spice(reg_netlist(a.netlist))
@@ -585,7 +589,7 @@ def main(argv=None):
     Path(a.out).write_text(json.dumps(res, indent=1, default=str))
     if a.plot:
         print(f"plot: {plot(res, a.form)}")
-    print(f"mixbench ({a.form}, {','.join(c for c in res if not c.startswith('_'))}): wall {time.time()-t0:.0f} s")
+    print(f"mixbench ({a.form}, {','.join(c for c in res if not c.startswith('_'))}): wall {time.monotonic()-t0:.0f} s")
     ok = all(not r["fail"] for c, r in res.items() if not c.startswith("_"))
     caught = all(r["fault"]["fail"] for c, r in res.items() if not c.startswith("_") and "fault" in r)
     if not caught:

@@ -41,7 +41,6 @@ value; df/dVDD = (df/dI) * dI/dVDD.
 """
 from __future__ import annotations
 
-import csv
 import math
 import sys
 
@@ -49,6 +48,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import corners as C
+from . import results
 from . import devices as D
 from .design import DESIGN
 from .paths import RESULTS
@@ -286,10 +286,7 @@ def run(corner_names=None, verbose=True):
             rows.append((k, cn, "model", f"{p[k]:.6g}"))
     rows.append(("CORE_AREA", "-", "model", f"{area_um2():.6g}"))
     RESULTS.mkdir(parents=True, exist_ok=True)
-    with open(RESULTS / "model.csv", "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["id", "corner", "source", "value"])
-        w.writerows(rows)
+    results.write(RESULTS / "model.csv", rows, "hand")
     if verbose:
         print("Hand-analysis model of the ring VCO core. Assumptions:")
         for a in ASSUMPTIONS:

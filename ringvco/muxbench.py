@@ -34,7 +34,6 @@ Every failure (no oscillation, unsettled frequency, bad output) raises MuxBenchE
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import sys
 import time
@@ -43,6 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import results
 from . import env
 from .benches import KICK, _common
 from .measure import MeasureError, frequency
@@ -58,6 +58,11 @@ HV_DIO = {"mos_tt": ("mos_tt", "dio_tt"), "mos_ss": ("mos_ss", "dio_ss"),
 C_PADMETAL, L_BOND, C_BOARD = 0.1e-12, 1e-9, 0.5e-12
 R_METER, C_METER = 10e9, 100e-12
 DT = 5e-12
+# Forms (by count): short = every run at the 5 ps step (make check); ci = the off and on runs
+# only (the Ron/settling runs feed report figures, no table row) at a 10 ps step: MUX_FSHIFT is
+# a difference of two frequencies at the same step and MUX_SEL a DC reading, so the step's
+# common error cancels (tests/test_bench_forms.py holds the CI form against the short one).
+FORMS = {"short": dict(dt=5e-12, settle=True), "ci": dict(dt=10e-12, settle=False)}
 T_RUN = 60e-9                 # ring start from the kick and bias settling (tau ~5-10 ns), then windows
 WIN = [(44e-9, 52e-9), (52e-9, 60e-9)]   # f measured in both; must agree (settled)
 F_SETTLE_TOL = 2e-4           # window-to-window frequency agreement (0.5 MHz at 2.44 GHz)
@@ -104,7 +109,8 @@ def _sel(code: int, vdd: float) -> str:
     return f"VS0 s0 0 {vdd if code & 1 else 0}\nVS1 s1 0 {vdd if code & 2 else 0}\n"
 
 
-def deck_core(c: C.Corner, core: Path, dut: Path, code_trim: int, vt: float, sel: int) -> str:
+def deck_core(c: C.Corner, core: Path, dut: Path, code_trim: int, vt: float, sel: int,
+              dt: float = DT) -> str:
     s = _common(c, core, code_trim, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {vt:.4f}")
     s += KICK.format(v=0.7 * c.vdd)
     s += f".include {Path(dut).resolve()}\n.option rshunt=1e14\n"
@@ -116,7 +122,7 @@ def deck_core(c: C.Corner, core: Path, dut: Path, code_trim: int, vt: float, sel
     s += "XMUX s0 s1 m1 m2 m3 aout vddm 0 amux\n" + _pad(c) + _meter(cable=False)
     nodes = " ".join(f"v({n})" for n in NODES.values())
     amm = " ".join(f"i(va{k[-1]})" for k in NODES)
-    return s + (f".control\n{CONTROL_HEAD}tran {DT:g} {T_RUN:.4g}\n"
+    return s + (f".control\n{CONTROL_HEAD}tran {dt:g} {T_RUN:.4g}\n"
                 f"let d1 = v(p1)-v(n1)\nlinearize\n"
                 f"wrdata core.txt d1 {nodes} v(aout) v(pkg) {amm}\n.endc\n.end\n")
 
@@ -230,7 +236,7 @@ def measure_ron(d: Path, vnode: dict) -> dict:
 
 
 def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: bool = True,
-        off: bool = True) -> dict:
+        off: bool = True, dt: float = DT) -> dict:
     """Every run at `corners`.  settle=False skips the mux-alone runs (Ron, settling: report
     figures, no table row).  off=False (fault tests; needs settle=False) skips the off runs,
     so no frequency is measured and only MUX_SEL is produced.
@@ -241,21 +247,23 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
     res = {c: dict(code=cp[c][0], vt=cp[c][1]) for c in corners}
     if settle and not off:
         raise MuxBenchError("the Ron/settling runs need the off runs' node voltages")
-    if off:
-        jobs = [(deck_core(cs[c], core, dut, *cp[c], 0), f"{tag}_off_{c}", ("core.txt",))
-                for c in corners]
-        dirs = run_many(jobs, label=f"{tag} off")
+    off_jobs = [(deck_core(cs[c], core, dut, *cp[c], 0, dt), f"{tag}_off_{c}", ("core.txt",))
+                for c in corners] if off else []
+    if settle:      # the pad-capacitance runs need the off runs' node voltages first
+        dirs = run_many(off_jobs, label=f"{tag} off")
         for c in corners:
             res[c]["off"] = measure_core(dirs[f"{tag}_off_{c}"])
-    jobs = []
+    jobs = [] if settle else off_jobs
     for c in corners:
-        jobs += [(deck_core(cs[c], core, dut, *cp[c], CODE[k]), f"{tag}_on{k[-1]}_{c}",
+        jobs += [(deck_core(cs[c], core, dut, *cp[c], CODE[k], dt), f"{tag}_on{k[-1]}_{c}",
                   ("core.txt",)) for k in NODES]
         if settle:
             jobs.append((deck_cpad(cs[c], res[c]["off"]["node"]), f"{tag}_cpad_{c}", ()))
     dirs = run_many(jobs, label=f"{tag} on")
     for c in corners:
         r = res[c]
+        if off and not settle:
+            r["off"] = measure_core(dirs[f"{tag}_off_{c}"])
         r["on"] = {k: measure_core(dirs[f"{tag}_on{k[-1]}_{c}"], freq="off" in r) for k in NODES}
         r["err"] = {k: (r["on"][k]["pad"] - r["on"][k]["node"][k]) / r["on"][k]["node"][k]
                     for k in NODES}
@@ -277,15 +285,13 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
     return res
 
 
-def write_rows(res: dict, path: Path, source: str = "schematic"):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(["id", "corner", "source", "value"])
-        for c, r in res.items():
-            w.writerow(["MUX_SEL", c, source, str(r["mux_sel"])])
-            if "mux_fshift" in r:
-                w.writerow(["MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"])
+def write_rows(res: dict, path: Path, source: str = "schematic", form: str = "short"):
+    rows = []
+    for c, r in res.items():
+        rows.append(("MUX_SEL", c, source, str(r["mux_sel"])))
+        if "mux_fshift" in r:
+            rows.append(("MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"))
+    results.write(path, rows, form)
 
 
 def report(res: dict) -> str:
@@ -318,7 +324,15 @@ def main(argv=None):
     ap.add_argument("--core", default=None)
     ap.add_argument("--out", default=str(RESULTS / "amux.csv"))
     ap.add_argument("--source", default="schematic", help="source column of the rows (pex for an extracted netlist)")
+    ap.add_argument("--form", default=None, choices=list(FORMS))
+    ap.add_argument("--level", default=None, choices=("ci", "check"),
+                    help="the form the mux gate runs at this level (ringvco.check)")
     a = ap.parse_args(argv)
+    if a.form and a.level:
+        ap.error("--form or --level, not both")
+    from .check import form_for
+    form = a.form or form_for("mux-sim", a.level or "check")
+    F = FORMS[form]
     from .amux import build_netlist
     dut = Path(a.dut) if a.dut else build_netlist()
     if a.core:
@@ -326,18 +340,19 @@ def main(argv=None):
     else:
         from .cells import build_netlist as core_netlist
         core = core_netlist()
-    t0 = time.time()
+    t0 = time.monotonic()
     try:
         res = run(C.names(a.corners), dut, core,
-                  tag="mux" if a.source == "schematic" else f"mux_{a.source}")
+                  tag="mux" if a.source == "schematic" else f"mux_{a.source}",
+                  settle=F["settle"], dt=F["dt"])
     except (MuxBenchError, SimError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 1
     print(report(res))
-    write_rows(res, Path(a.out), a.source)
+    write_rows(res, Path(a.out), a.source, form)
     detail = "amux_detail.json" if a.source == "schematic" else f"amux_{a.source}_detail.json"
     (BUILD / detail).write_text(json.dumps(res, indent=1))
-    print(f"wrote {a.out} ({time.time()-t0:.1f} s)", file=sys.stderr)
+    print(f"wrote {a.out} ({time.monotonic()-t0:.1f} s)", file=sys.stderr)
     return 0
 
 

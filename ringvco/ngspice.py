@@ -43,7 +43,8 @@ def fatal_errors(log: str) -> list[str]:
 
 
 def workers() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
+    """ngspice processes run at once (env.jobs(): $JOBS, else nproc)."""
+    return env.jobs()
 
 
 def prepare(name: str) -> Path:
@@ -53,7 +54,7 @@ def prepare(name: str) -> Path:
     return d
 
 
-def run(deck: str, name: str, outputs: tuple[str, ...] = (), timeout: float = 3000) -> Path:
+def run(deck: str, name: str, outputs: tuple[str, ...] = ()) -> Path:
     """Write `deck` to build/sim/<name>/deck.sp, run ngspice -b, check outputs exist."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
@@ -61,12 +62,10 @@ def run(deck: str, name: str, outputs: tuple[str, ...] = (), timeout: float = 30
     for o in outputs:
         (d / o).unlink(missing_ok=True)
     (d / "deck.sp").write_text(deck)
-    t0 = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env.sim_env(),
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{name}: ngspice timed out after {timeout:.0f} s") from e
+    t0 = time.monotonic()
+    # bounded by the deck's own count (tran stop time and step), never by a clock
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env.sim_env(),
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
     bad = fatal_errors(log)
@@ -75,7 +74,7 @@ def run(deck: str, name: str, outputs: tuple[str, ...] = (), timeout: float = 30
         tail = "\n".join(l for l in log.splitlines() if FATAL.search(l))[-1500:] or log[-1500:]
         raise SimError(f"{name}: ngspice failed (rc={p.returncode}, missing outputs {missing}, "
                        f"errors {sorted(set(bad))[:4]}); log {d/'ngspice.log'}\n{tail}")
-    (d / "walltime").write_text(f"{time.time()-t0:.2f}\n")
+    (d / "walltime").write_text(f"{time.monotonic()-t0:.2f}\n")
     return d
 
 
@@ -85,7 +84,7 @@ def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
     fail_fast: raise SimError listing every failed run; otherwise return (dirs, {name: error})."""
     n = n or workers()
     out, errors, errmap = {}, [], {}
-    t0 = time.time()
+    t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=n) as ex:
         futs = {ex.submit(run, deck, name, outs): name for deck, name, outs in jobs}
         for i, f in enumerate(as_completed(futs), 1):
@@ -95,7 +94,7 @@ def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
             except SimError as e:
                 errors.append(str(e))
                 errmap[name] = str(e)
-            print(f"[{label}] {i}/{len(jobs)} done ({name}) {time.time()-t0:.0f} s", file=sys.stderr,
+            print(f"[{label}] {i}/{len(jobs)} done ({name}) {time.monotonic()-t0:.0f} s", file=sys.stderr,
                   flush=True)
     if not fail_fast:
         return out, errmap

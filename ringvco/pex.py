@@ -53,6 +53,8 @@ SCRIPT = """\
 addpath {layout}
 load {cell}
 select top cell
+units microns
+puts "ADRO_BBOX [box values]"
 flatten {cell}_flat
 load {cell}_flat
 select top cell
@@ -135,16 +137,57 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
     if stats["dev"] == 0:
         raise PexError("extracted netlist has no devices")
     # Nets with no DC path (dummy gate poly, resistor dummy strips: Magic marks their
-    # capacitances '**FLOATING') leave the operating point singular; at ss the DC solution
-    # then needed minutes of source stepping.  Each gets 1 TOhm to vss: a DC path that moves
-    # nothing at the ring's frequencies (tau = 1 TOhm x ~1 fF = 1 ms).
-    floating = sorted({t for line in out if "**FLOATING" in line
-                       for t in line.split()[1:3] if t.startswith("a_")})
+    # capacitances '**FLOATING'; found here by the netlist's own DC graph) leave the operating
+    # point singular; at ss the DC solution then needed minutes of source stepping.  Each gets
+    # 1 TOhm to vss: a DC path that moves nothing at the ring's frequencies (tau = 1 TOhm x
+    # ~1 fF = 1 ms).
+    floating = dc_floating_nodes("\n".join(out), schematic_ports)
     gnd = "vss" if "vss" in schematic_ports else "0"
     ends = max(i for i, l in enumerate(out) if l.strip() == ".ends")
     out[ends:ends] = [f"RFLOAT{i} {n} {gnd} 1e12" for i, n in enumerate(floating)]
     stats["floating"] = len(floating)
     return "\n".join(out) + "\n", stats
+
+
+RES_MODELS = ("rhigh", "rppd", "rsil")
+
+
+def dc_floating_nodes(text: str, ports: list[str]) -> list[str]:
+    """Nodes of the subcircuit body with no DC path to a port: reachable only through
+    capacitors or MOS gates.  DC edges: resistors (R elements, the kit's rhigh/rppd/rsil),
+    MOS channel and junctions (d-s, d-b, s-b).  The elements already tying a node to a port
+    (RFLOAT...) count like any resistor."""
+    adj: dict[str, set] = {}
+    nodes: set = set()
+
+    def edge(a, b):
+        adj.setdefault(a, set()).add(b)
+        adj.setdefault(b, set()).add(a)
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith(("*", ".", "+")):
+            continue
+        k = tok[0][0].upper()
+        pos = [t for t in tok[1:] if "=" not in t]
+        if k == "C" and len(pos) >= 2:
+            nodes.update(pos[:2])
+        elif k == "R" and len(pos) >= 2:
+            nodes.update(pos[:2]); edge(pos[0], pos[1])
+        elif k == "X" and len(pos) >= 4:
+            model = pos[-1]
+            term = pos[:-1]
+            nodes.update(term)
+            if model.startswith(RES_MODELS):
+                edge(term[0], term[1])
+            elif "mos" in model:
+                d, g, src, b = term[:4]
+                edge(d, src); edge(d, b); edge(src, b)
+    seen, todo = set(ports), [p for p in ports if p in adj]
+    while todo:
+        for m in adj.get(todo.pop(), ()):
+            if m not in seen:
+                seen.add(m); todo.append(m)
+    return sorted(n for n in nodes - seen if n not in ("0",))
 
 
 def _value(s: str) -> float:
@@ -198,22 +241,29 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
     if not mag.is_file():
         from . import layout
         print(f"{mag} missing: building the layout first", file=sys.stderr)
-        layout.main([cell, "--no-png"])
+        layout.main([cell])
         if not mag.is_file():
             raise PexError(f"layout {mag} was not built")
     OUT.mkdir(parents=True, exist_ok=True)
     tag = "c" if c_only else "rc"
     tcl = OUT / f"{cell}_{tag}_pex.tcl"
     tcl.write_text((SCRIPT_C if c_only else SCRIPT).format(layout=LAYOUT.resolve(), cell=cell))
-    t0 = time.time()
-    from .layout import magicrc
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
-                       cwd=OUT, capture_output=True, text=True, env=env.sim_env(), timeout=900)
+    t0 = time.monotonic()
+    from .layout import magic_cmd
+    p = subprocess.run(magic_cmd(tcl),
+                       cwd=OUT, capture_output=True, text=True, env=env.sim_env())
     (OUT / f"{cell}_pex.log").write_text(p.stdout + p.stderr)
     raw_p = OUT / f"{cell}_{tag}_raw.spice"
     if p.returncode != 0 or not raw_p.is_file():
         raise PexError(f"magic extraction of {cell} failed (rc={p.returncode}); "
                        f"log {OUT / (cell + '_pex.log')}:\n{(p.stdout + p.stderr)[-1500:]}")
+    if not c_only:
+        m = re.search(r"^ADRO_BBOX ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)\s*$", p.stdout, re.M)
+        if not m:
+            raise PexError(f"magic printed no bounding box of {cell}; log {OUT / (cell + '_pex.log')}")
+        x0, y0, x1, y1 = map(float, m.groups())
+        (OUT / f"{cell}_bbox.json").write_text(json.dumps(
+            {"bbox_um": [x0, y0, x1, y1], "area_um2": round((x1 - x0) * (y1 - y0), 1)}))
     sch = schematic_netlist(cell)
     text, st = postprocess(raw_p.read_text(), cell, _ports(sch.read_text(), cell))
     out = OUT / f"{cell}_{tag}.spice"
@@ -233,7 +283,7 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
           f"({st['c_total_f']*1e12:.3f} pF total; dropped: {st['cap_zero']} zero C, "
           f"{st['cap_dup']} duplicate distributed C; "
           f"{st['floating']} floating nets tied to vss by 1 TOhm) -> {out}; "
-          f"{time.time()-t0:.1f} s", file=sys.stderr)
+          f"{time.monotonic()-t0:.1f} s", file=sys.stderr)
     return out
 
 
@@ -257,7 +307,8 @@ def schematic_netlist(cell: str) -> Path:
 CLI_BENCH = {"buf50": "bufbench", "amux": "muxbench"}   # cell -> bench module with main(argv)
 
 
-def sim(corner_sel="ci", form="short", cell="vco_core"):
+def sim(corner_sel="ci", level="check", cell="vco_core"):
+    """The cell's bench on its extracted netlist, in the form its gate runs at `level`."""
     dut = OUT / f"{cell}_rc.spice"
     if not dut.is_file():
         dut = extract(cell)
@@ -267,8 +318,9 @@ def sim(corner_sel="ci", form="short", cell="vco_core"):
             raise PexError("build/bench_detail.json missing (make sim): the mux bench needs the core's centring point")
         import importlib
         bench = importlib.import_module(f".{CLI_BENCH[cell]}", __package__)
+        extra = ["--level", level] if cell == "amux" else []
         rc = bench.main(["--corners", corner_sel, "--dut", str(dut),
-                         "--out", str(RESULTS / f"{cell}_pex.csv"), "--source", "pex"])
+                         "--out", str(RESULTS / f"{cell}_pex.csv"), "--source", "pex", *extra])
         if rc:
             raise PexError(f"{cell} bench on the extracted netlist failed (rc={rc})")
         return
@@ -279,14 +331,15 @@ def sim(corner_sel="ci", form="short", cell="vco_core"):
         return
     if cell != "vco_core":
         raise PexError(f"no bench on the extracted netlist of {cell} yet")
-    from . import benches
-    (RESULTS / "pex.csv").unlink(missing_ok=True)
-    rows, tune = benches.run(corner_sel, form, dut=dut, out=RESULTS / "pex.csv", source="pex", tag="_pex")
-    if (BUILD / "bench_detail.json").is_file():
-        from .plots import pex_vs_schematic
-        print(f"plot {pex_vs_schematic(form)}", file=sys.stderr)
-    else:
-        print("no build/bench_detail.json (make sim): schematic-vs-pex plot not drawn", file=sys.stderr)
+    from . import benches, results
+    out = RESULTS / "pex.csv"
+    out.unlink(missing_ok=True)
+    from .check import form_for
+    form = form_for("pex", level)
+    rows, tune = benches.run(corner_sel, form, dut=dut, out=out, source="pex", tag="_pex")
+    # CORE_AREA as Magic saw the extracted cell (the layout row's KLayout box is the other view)
+    bb = json.loads((OUT / f"{cell}_bbox.json").read_text())
+    results.write(out, [("CORE_AREA", "-", "pex", f"{bb['area_um2']:g}")], form, append=True)
     return rows, tune
 
 
@@ -295,7 +348,8 @@ def main(argv=None) -> int:
     ap.add_argument("what", choices=["extract", "sim", "ring-caps"])
     ap.add_argument("cell", nargs="?", default="vco_core")
     ap.add_argument("--corners", default="ci")
-    ap.add_argument("--form", default="short")
+    ap.add_argument("--level", default="check", choices=("ci", "check"),
+                    help="sim: the form the cell's gate runs at this level (ringvco.check)")
     ap.add_argument("--c-only", action="store_true", help="extract: capacitance only (no resistors)")
     a = ap.parse_args(argv)
     try:
@@ -310,7 +364,7 @@ def main(argv=None) -> int:
             extract(a.cell, c_only=a.c_only)
         else:
             extract(a.cell)
-            sim(a.corners, a.form, a.cell)
+            sim(a.corners, a.level, a.cell)
     except PexError as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 1
@@ -362,7 +416,7 @@ def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
 
         python -m ringvco.pex ring-caps [row|over|both]"""
     from . import layout
-    from .layout import magicrc
+    from .layout import magic_cmd
     from .measure import PHASES
     cell = cell or f"ring_{plan}"
     layout.build_ring(name=cell, plan=plan)
@@ -371,8 +425,8 @@ def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
     tcl.write_text(SCRIPT_C.format(layout=LAYOUT.resolve(), cell=cell))
     raw = OUT / f"{cell}_c_raw.spice"
     raw.unlink(missing_ok=True)        # a previous run's file must not stand in for this one
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)],
-                       cwd=OUT, capture_output=True, text=True, env=env.sim_env(), timeout=900)
+    p = subprocess.run(magic_cmd(tcl),
+                       cwd=OUT, capture_output=True, text=True, env=env.sim_env())
     if p.returncode != 0 or not raw.is_file():
         raise PexError(f"magic C-only extraction of {cell} failed (rc={p.returncode}, "
                        f"{raw.name} {'written' if raw.is_file() else 'missing'}): {p.stderr.strip()[-300:]}")

@@ -21,11 +21,13 @@ def tuning(form="short", out=DOCS / "core_tuning.png"):
     axs = np.atleast_1d(axs)
     allc = C.load()
     for ax, (c, tu) in zip(axs, det.items()):
-        f = np.array(tu["f"]) / 1e9
-        for k in range(len(f)):
-            ax.plot(vt, f[k], "o-" if k == tu["centre"] else "-", lw=2 if k == tu["centre"] else 0.8,
+        for k, fk in enumerate(tu["f"]):
+            if fk is None:          # a code the bench form did not tune (ci form window)
+                continue
+            fk = np.array(fk) / 1e9
+            ax.plot(vt, fk, "o-" if k == tu["centre"] else "-", lw=2 if k == tu["centre"] else 0.8,
                     color="C3" if k == tu["centre"] else "C0")
-            ax.annotate(str(k), (vt[-1], f[k][-1]), fontsize=6)
+            ax.annotate(str(k), (vt[-1], fk[-1]), fontsize=6)
         ax.axhspan(2.40, 2.48, color="0.85")
         k = allc[c]
         ax.set_title(f"{c}: {k.mos}/{k.res}, {k.temp_c:g} C, {k.vdd:g} V\ncentring code {tu['centre']}",
@@ -60,8 +62,25 @@ def startup(out=DOCS / "core_startup.png", tag=""):
     return out
 
 
-if __name__ == "__main__":
-    print(tuning(), startup())
+def main() -> int:
+    """`make pictures`: every plot whose data the last run left in build/ (named when absent)."""
+    import sys
+    from . import mc
+    done = []
+    if (BUILD / "bench_detail.json").is_file():
+        det = json.loads((BUILD / "bench_detail.json").read_text())
+        form = next(iter(det.values())).get("form", "short")
+        done += [tuning(form), startup()]
+        if (BUILD / "bench_detail_pex.json").is_file():
+            done.append(pex_vs_schematic(form))
+    if (BUILD / "mc_detail.json").is_file():
+        done.append(mc.histogram(json.loads((BUILD / "mc_detail.json").read_text())))
+    for p in done:
+        print(f"picture {p}")
+    if not done:
+        print("no bench results in build/ (make sim, make pex, make mc-sim): no plot drawn", file=sys.stderr)
+        return 1
+    return 0
 
 
 def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
@@ -73,7 +92,8 @@ def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
 
     def column(det, c):
         """f per code at vt0, from whichever bench form wrote det (3 or 7 Vtune points)."""
-        f = np.array(det[c]["f"]) / 1e9
+        f = np.array([[np.nan] * len(next(x for x in det[c]["f"] if x)) if x is None else x
+                      for x in det[c]["f"]], dtype=float) / 1e9
         vts = [F["vt"] for F in FORMS.values() if len(F["vt"]) == f.shape[1]]
         if not vts or vt0 not in vts[0]:
             raise RuntimeError(f"{c}: {f.shape[1]} Vtune points match no bench form holding {vt0} V")
@@ -99,3 +119,7 @@ def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
     fig.savefig(out, dpi=110)
     plt.close(fig)
     return out
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

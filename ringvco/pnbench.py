@@ -63,7 +63,6 @@ ngspice has no PSS/pnoise, and a transient has no device noise.  The method:
 from __future__ import annotations
 
 import argparse
-import csv
 import json
 import re
 import sys
@@ -75,6 +74,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from . import corners as C
+from . import results
 from . import phasenoise as pn
 from .benches import KICK, _common
 from .measure import PHASES, crossings, frequency
@@ -88,7 +88,7 @@ SLOPE_TOL = 0.25            # fitted Welch slope vs -2 (white FM)
 F_FIT = (1e3, 1e9)          # .noise fit band of the devices
 F_OFF = 1e6                 # the spec offset
 F_FIT_HI = 300e6            # top of the Welch fit band (well inside the 1/f^2 region)
-NPAR = 3                    # at most this many ngspice processes
+NPAR = None                 # ngspice processes at once: None = env.jobs() ($JOBS, else nproc)
 
 FORMS = {
     # dt: transient step = trnoise NT; t_set: settle before recording; t_rec: record length;
@@ -99,12 +99,19 @@ FORMS = {
     # docs/phase_noise.md section 5; "drain": the first method, stationary drain current x
     # df/dI_DC, kept as a switch: --device-noise drain); white_noise: how the white device noise
     # is injected in the ring transient (same two choices; drain-source is the larger figure)
+    # sens_dt: step of the clean sensitivity runs (central differences +-dV: the step's own
+    # frequency error is common to both runs and cancels; tests/test_pnbench.py holds the ci
+    # form's 10 ps against 5 ps)
     "short": dict(dt=10e-12, t_set=20e-9, t_rec=100e-9, seeds=(1,), k=1.0, k_lin=(1.0, 3.0),
                   lin_corners=("tt",), t_map=2e-6, value="jitter", verify=False,
-                  device_noise="gate", white_noise="drain"),
+                  device_noise="gate", white_noise="drain", sens_dt=5e-12),
     "full": dict(dt=10e-12, t_set=20e-9, t_rec=600e-9, seeds=(1, 2), k=1.0, k_lin=(1.0, 3.0),
                  lin_corners=("tt", "ss", "ff"), t_map=4e-6, value="welch", verify=True,
-                 device_noise="gate", white_noise="drain"),
+                 device_noise="gate", white_noise="drain", sens_dt=5e-12),
+    # CI: the short form with the sensitivity runs at 10 ps (about half of its wall time)
+    "ci": dict(dt=10e-12, t_set=20e-9, t_rec=100e-9, seeds=(1,), k=1.0, k_lin=(1.0, 3.0),
+               lin_corners=("tt",), t_map=2e-6, value="jitter", verify=False,
+               device_noise="gate", white_noise="drain", sens_dt=10e-12),
 }
 
 
@@ -567,13 +574,13 @@ def sens_netlist(dut: Path, dv: float, out: Path):
     return out
 
 
-def deck_sens(c, dut, code, vt, extra="", t_set=25e-9, t_meas=10e-9):
+def deck_sens(c, dut, code, vt, extra="", t_set=25e-9, t_meas=10e-9, dt=5e-12):
     s = _common(c, dut, code, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {vt:.4f}") + KICK.format(v=0.7 * c.vdd)
-    return s + extra + (f".control\n{CONTROL_HEAD}tran 5p {t_set + t_meas:.4g} {t_set:.4g}\n"
+    return s + extra + (f".control\n{CONTROL_HEAD}tran {dt:g} {t_set + t_meas:.4g} {t_set:.4g}\n"
                         f"let d1 = v(p1)-v(n1)\nlinearize\nwrdata f.txt d1\n.endc\n.end\n")
 
 
-def sensitivities(cns, m, tag="", mode="gate"):
+def sensitivities(cns, m, tag="", mode="gate", dt=5e-12):
     """Per class, ONE device (instance x1): mode "gate": df/dVg of a DC source in series with
     its gate (+-SENS_DVG); mode "drain": df/dI of a DC current drain-source (+-SENS_DI).  And
     df/dV of the ring's vbp (+-SENS_DV).  Central differences of clean transients."""
@@ -594,15 +601,15 @@ def sensitivities(cns, m, tag="", mode="gate"):
                 name = f"pn{tag}_sens_{c}_{k}_{mode}_{'p' if sg > 0 else 'm'}"
                 if mode == "drain":
                     extra = f"ISENS {node(dv.d)} {node(dv.s)} dc {sg * SENS_DI:g}\n"
-                    jobs.append((deck_sens(allc[c], dut, code, vt, extra), name, ("f.txt",)))
+                    jobs.append((deck_sens(allc[c], dut, code, vt, extra, dt=dt), name, ("f.txt",)))
                 else:
                     nl = gate_sens_netlist(dut, dv.name, sg * SENS_DVG, BUILD / "pn" / f"{name}.spice")
-                    jobs.append((deck_sens(allc[c], nl, code, vt, t_meas=20e-9), name, ("f.txt",)))
+                    jobs.append((deck_sens(allc[c], nl, code, vt, t_meas=20e-9, dt=dt), name, ("f.txt",)))
                 keys.append((c, k, sg, name))
         for sg in (1, -1):
             nl = sens_netlist(dut, sg * SENS_DV, BUILD / "pn" / f"vco_core_sens_{c}_{sg}.spice")
             name = f"pn{tag}_sens_{c}_vbp_{'p' if sg > 0 else 'm'}"
-            jobs.append((deck_sens(allc[c], nl, code, vt), name, ("f.txt",)))
+            jobs.append((deck_sens(allc[c], nl, code, vt, dt=dt), name, ("f.txt",)))
             keys.append((c, "vbp", sg, name))
     d = run_many(jobs, label="pn sens", n=NPAR)
     fr = {}
@@ -650,14 +657,14 @@ def _dbsum(*ls):
 
 # --------------------------------------------------------------------------- driver
 def run(corner_sel="ci", form="short", out=RESULTS / "schematic_pn.csv", tag="", **over):
-    t0 = time.time()
+    t0 = time.monotonic()
     F = dict(FORMS[form], **{k: v for k, v in over.items() if v is not None})
     cns = C.names(corner_sel)
     allc = C.load()
     dut = _dut()
     m = noise_map(cns, F, verify=F["verify"], tag=tag)
-    sensitivities(cns, m, tag, F["device_noise"])
-    t_map = time.time() - t0
+    sensitivities(cns, m, tag, F["device_noise"], F["sens_dt"])
+    t_map = time.monotonic() - t0
     jobs, meta = [], {}
     for c in cns:
         ks = sorted(set([F["k"]] + (list(F["k_lin"]) if c in F["lin_corners"] else [])))
@@ -712,11 +719,8 @@ def run(corner_sel="ci", form="short", out=RESULTS / "schematic_pn.csv", tag="",
                 r["lin_spread_db"]["welch"] = max(lw) - min(lw)
         results[c] = r
     out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["id", "corner", "source", "value"])
-        w.writerows(rows)
-    summ = summary(m, results, form, time.time() - t0, t_map)
+    results.write(out, rows, form)
+    summ = summary(m, results, form, time.monotonic() - t0, t_map)
     summ.update(device_noise=F["device_noise"], white_noise=F["white_noise"])
     (RESULTS / f"pn_{form}{tag}.json").write_text(json.dumps(summ, indent=1))
     print_summary(summ)
@@ -827,18 +831,24 @@ def main(argv=None):
     global NPAR
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="ci")
-    ap.add_argument("--form", default="short", choices=list(FORMS))
+    ap.add_argument("--form", default=None, choices=list(FORMS))
+    ap.add_argument("--level", default=None, choices=("ci", "check"),
+                    help="the form the gate pn-short runs at this level (ringvco.check)")
     ap.add_argument("--map-only", action="store_true")
     ap.add_argument("--plot", action="store_true", help="only redraw docs/phase_noise.png from the json")
     ap.add_argument("--dt", type=float, help="override the form's step (= trnoise NT)")
     ap.add_argument("--t-rec", type=float, help="override the record length [s]")
-    ap.add_argument("--npar", type=int, help=f"ngspice processes (default {NPAR}; at most one per core)")
+    ap.add_argument("--npar", type=int, help="ngspice processes (default: $JOBS, else nproc)")
     ap.add_argument("--tag", default="", help="suffix of run names and of the json summary")
     ap.add_argument("--out", default=str(RESULTS / "schematic_pn.csv"))
     ap.add_argument("--device-noise", choices=DEVICE_NOISE,
                     help="device flicker: gate-referred (default) or stationary drain current (first method)")
     ap.add_argument("--white-noise", choices=DEVICE_NOISE, help="injection of the white device noise")
     a = ap.parse_args(argv)
+    if a.form and a.level:
+        ap.error("--form or --level, not both")
+    from .check import form_for
+    a.form = a.form or form_for("pn-short", a.level or "check")
     if a.npar:
         NPAR = a.npar
     if a.plot:

@@ -41,7 +41,6 @@ ORFS_RES = ORFS_WORK / "results" / "ihp-sg13g2" / TOP / "base"
 SYN_NETLIST = OUT / "trimreg_syn.v"
 TIMINGS = OUT / "timings.csv"
 PASS_RE = re.compile(r"^TB RESULT: PASS (\d+) checks", re.M)
-CORES = 2          # at most two cores for the PnR and the decks
 
 
 class StepError(RuntimeError):
@@ -62,8 +61,8 @@ def cell_models() -> list[Path]:
 
 
 def _cpus():
-    """Two CPUs of this process's affinity set (the PnR and the decks stay on them)."""
-    cpus = sorted(os.sched_getaffinity(0))[:CORES]
+    """The first env.jobs() CPUs of this process's affinity set (the PnR and the decks stay on them)."""
+    cpus = sorted(os.sched_getaffinity(0))[:env.jobs()]
     return lambda: os.sched_setaffinity(0, cpus)
 
 
@@ -150,11 +149,10 @@ def plant_netlist_fault(src: Path, dst: Path) -> str:
 
 # ---------------------------------------------------------------- place and route
 def flow_home() -> Path:
-    fh = os.environ.get("FLOW_HOME", "")
-    if not fh or not (Path(fh) / "platforms" / "ihp-sg13g2").is_dir():
-        raise StepError("FLOW_HOME must point at OpenROAD-flow-scripts' flow/ directory "
-                        "(with platforms/ihp-sg13g2)")
-    return Path(fh)
+    try:
+        return env.flow_home()
+    except env.SetupError as e:
+        raise StepError(str(e)) from None
 
 
 def pnr() -> Path:
@@ -163,7 +161,7 @@ def pnr() -> Path:
         shutil.rmtree(ORFS_WORK)
     ORFS_WORK.mkdir(parents=True)
     args = ["make", "-C", fh, f"DESIGN_CONFIG={CFG_DIR / 'config.mk'}", f"REPO={ROOT}",
-            f"WORK_HOME={ORFS_WORK}", f"NUM_CORES={CORES}", "finish"]
+            f"WORK_HOME={ORFS_WORK}", f"NUM_CORES={env.jobs()}", "finish"]
     rc, txt = _run(args, ORFS_WORK / "flow.log", limit=True)
     gds = ORFS_RES / "6_final.gds"
     if rc != 0 or not gds.is_file():
@@ -195,7 +193,7 @@ def _gds() -> Path:
 
 
 def _python_klayout() -> str:
-    return os.environ.get("PYTHON_EXE") or sys.executable
+    return env.kit_python()
 
 
 def drc(gds: Path | None = None, run_dir: Path = OUT / "drc") -> tuple[bool, str]:
@@ -247,22 +245,18 @@ def lvs(gds: Path | None = None, cdl: Path | None = None,
 # ---------------------------------------------------------------- results for the checker
 def write_result(rtl_ok: bool, gl_ok: bool, path: Path = RESULTS / "treg.csv"):
     """REG_FUNC (source schematic, corner '-'): 1 when RTL and gate-level benches pass."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["id", "corner", "source", "value"])
-        w.writerow(["REG_FUNC", "-", "schematic", 1 if (rtl_ok and gl_ok) else 0])
-    return path
+    from . import results
+    return results.write(path, [("REG_FUNC", "-", "schematic", 1 if (rtl_ok and gl_ok) else 0)], "sim")
 
 
 # ---------------------------------------------------------------- CLI
 def _step(name, fn):
-    t0 = time.time()
+    t0 = time.monotonic()
     try:
         ok, msg = fn()
     except StepError as e:
         ok, msg = False, str(e)
-    dt = time.time() - t0
+    dt = time.monotonic() - t0
     record(name, dt, "PASS" if ok else "FAIL")
     print(f"{'PASS' if ok else 'FAIL'} {name}: {msg} ({dt:.1f} s)")
     return ok

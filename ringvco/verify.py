@@ -33,13 +33,8 @@ def _kit_script(kind: str) -> Path:
 
 
 def _python() -> str:
-    """The Python that has klayout, pandas and docopt for the kit scripts ($PYTHON_EXE)."""
-    py = os.environ.get("PYTHON_EXE") or sys.executable
-    p = subprocess.run([py, "-c", "import klayout.db, pandas, docopt"], capture_output=True)
-    if p.returncode != 0:
-        raise RuntimeError(f"{py} cannot import klayout, pandas and docopt, which the kit's "
-                           "run_drc.py/run_lvs.py need: set PYTHON_EXE to a Python that has them")
-    return py
+    """The Python that has klayout, pandas and docopt for the kit scripts (env.kit_python)."""
+    return env.kit_python()
 
 
 def rdb_counts(rdb: Path) -> dict[str, int]:
@@ -51,15 +46,17 @@ def rdb_counts(rdb: Path) -> dict[str, int]:
     return dict(c)
 
 
-def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = ()) -> dict:
+def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), mp: int | None = None) -> dict:
+    """The kit's full DRC deck (no density) on one cell; mp: the deck's --mp (env.jobs())."""
     run_dir = run_dir or VDIR / cell / "drc"
     if run_dir.exists():
         for f in run_dir.glob("*"):
             f.unlink()
     run_dir.mkdir(parents=True, exist_ok=True)
-    t0 = time.time()
+    t0 = time.monotonic()
     p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
-                        f"--run_dir={run_dir}", "--no_density", *[f"--table={t}" for t in tables]],
+                        f"--run_dir={run_dir}", "--no_density", f"--mp={mp or env.jobs()}",
+                        *[f"--table={t}" for t in tables]],
                        capture_output=True, text=True, env=env.sim_env())
     (run_dir / "run.txt").write_text(p.stdout + p.stderr)
     rdbs = sorted(run_dir.glob("*.lyrdb"))
@@ -72,7 +69,7 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = ()) -
             counts[k] = counts.get(k, 0) + v
     ok = not counts and p.returncode == 0
     return {"cell": cell, "ok": ok, "violations": counts, "rc": p.returncode,
-            "seconds": round(time.time() - t0, 1), "rdb": [str(r) for r in rdbs]}
+            "seconds": round(time.monotonic() - t0, 1), "rdb": [str(r) for r in rdbs]}
 
 
 def _spice(text: str) -> dict:
@@ -166,7 +163,7 @@ def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
     for f in run_dir.glob("*"):
         if f.is_file():
             f.unlink()
-    t0 = time.time()
+    t0 = time.monotonic()
     p = subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
                         f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"],
                        capture_output=True, text=True, env=env.sim_env())
@@ -184,7 +181,7 @@ def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
         verdict += "; FINGER COUNT (ng) MISMATCH: " + "; ".join(fingers)
     elif fingers_too:
         verdict += "; finger counts (ng) match"
-    return {"cell": cell, "ok": ok, "rc": p.returncode, "seconds": round(time.time() - t0, 1),
+    return {"cell": cell, "ok": ok, "rc": p.returncode, "seconds": round(time.monotonic() - t0, 1),
             "verdict": verdict, "fingers": fingers}
 
 
@@ -194,7 +191,7 @@ def klayout_script(script: str, **params) -> str:
     for k, v in params.items():
         cmd += ["-rd", f"{k}={v}"]
     cmd += ["-r", str(ROOT / "layout" / script)]
-    p = subprocess.run(cmd, capture_output=True, text=True, env=env.sim_env(), timeout=300)
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env.sim_env())
     if p.returncode != 0:
         raise RuntimeError(f"klayout {script} failed: {p.stdout[-1500:]}{p.stderr[-1500:]}")
     return p.stdout
@@ -230,10 +227,10 @@ def guard_check(gds: Path, cell: str = "vco_core", net: str = "vss") -> dict:
     """Guard-ring check (layout/guard_check.py): a closed p+ tap ring with contacts all along
     it and a closed metal1 ring encloses the core and is on net `net`."""
     import json
-    t0 = time.time()
+    t0 = time.monotonic()
     out = klayout_script("guard_check.py", gds=gds, cell=cell, net=net).strip().splitlines()
     res = json.loads(out[-2])
-    res.update(ok=out[-1] == "GUARD OK", verdict=out[-1], seconds=round(time.time() - t0, 1))
+    res.update(ok=out[-1] == "GUARD OK", verdict=out[-1], seconds=round(time.monotonic() - t0, 1))
     return res
 
 
@@ -261,54 +258,71 @@ def _stage_netlist(cell: str) -> Path:
     return netlist(cell, lvs=True)
 
 
+def _one(what: str, cell: str, mp: int, net: Path | None = None) -> tuple[bool, list[str]]:
+    """Check one cell; (ok, the lines to print)."""
+    gds = BUILD / "layout" / f"{cell}.gds"
+    out = []
+    if what == "guard":
+        r = guard_check(gds, cell)
+        out.append(f"Guard ring {cell}: {r['verdict']} ({r['seconds']} s) "
+                   f"{ {k: v for k, v in r.items() if k not in ('ok', 'verdict', 'seconds')} }")
+    elif what == "drc":
+        r = drc(gds, cell, mp=mp)
+        v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
+        out.append(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
+        if not r["ok"] and not r["violations"]:
+            log = Path(r["rdb"][0]).parent / "run.txt" if r["rdb"] else None
+            tail = log.read_text()[-1500:] if log and log.is_file() else ""
+            out.append(f"  kit DRC exited {r['rc']} without violations; its log ends:\n{tail}")
+        n = magic_drc_count(cell)
+        out.append(f"Magic DRC {cell}: {'CLEAN' if n == 0 else 'FAIL'} ({n} error(s), drc(full) style)")
+        r["ok"] = r["ok"] and n == 0
+    else:
+        r = lvs(gds, cell, net)
+        out.append(f"LVS {cell}: {r['verdict']} ({r['seconds']} s)")
+        if cell in ("trimdac", "vco_core") and not r["ok"]:
+            from .alayout import unit_width
+            w, off = unit_width()
+            if off:
+                out.append(f"  note: the DAC unit is drawn {w} um wide (CORE['wu'] is off the kit "
+                           "generator's 10 nm grid); the kit compare flags that W")
+        if cell == "ring":
+            pr = phase_routing(gds)
+            same = phase_routing_matched(pr)
+            v = next(iter(pr.values())) if pr else {}
+            out.append(f"Phase routing ring: {'MATCHED' if same else 'NOT MATCHED'} over {len(pr)} nodes "
+                       f"(track {v.get('track_len')} um x {v.get('track_w')} um, drops {v.get('drops')} um, "
+                       f"track-layer gaps {v.get('gap_below')}/{v.get('gap_above')} um)")
+            if not same:
+                out += [f"  {k}: {x}" for k, x in sorted(pr.items())]
+            r["ok"] = r["ok"] and same
+    return bool(r["ok"]), out
+
+
 def main(argv=None) -> int:
+    """Cells are checked env.jobs() at a time (one kit deck each, --mp=1 then; a single cell
+    gets --mp=env.jobs()); results print in the order given."""
+    from concurrent.futures import ThreadPoolExecutor
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) < 2 or argv[0] not in ("drc", "lvs", "guard"):
         print(__doc__, file=sys.stderr)
         return 2
     what, cells = argv[0], argv[1:]
+    missing = [c for c in cells if not (BUILD / "layout" / f"{c}.gds").is_file()]
+    if missing:
+        print(f"{missing}: GDS missing under build/layout (run `make layout` first)", file=sys.stderr)
+        return 2
+    # the LVS netlists are written first, one xschem at a time
+    nets = {c: _stage_netlist(c) for c in cells} if what == "lvs" else {}
+    n = min(env.jobs(), len(cells))
+    mp = 1 if n > 1 else env.jobs()
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        res = list(ex.map(lambda c: _one(what, c, mp, nets.get(c)), cells))
     bad = 0
-    for cell in cells:
-        gds = BUILD / "layout" / f"{cell}.gds"
-        if not gds.is_file():
-            print(f"{cell}: {gds} missing (run `make layout` first)", file=sys.stderr)
-            return 2
-        if what == "guard":
-            r = guard_check(gds, cell)
-            print(f"Guard ring {cell}: {r['verdict']} ({r['seconds']} s) "
-                  f"{ {k: v for k, v in r.items() if k not in ('ok', 'verdict', 'seconds')} }")
-        elif what == "drc":
-            r = drc(gds, cell)
-            v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
-            print(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
-            if not r["ok"] and not r["violations"]:
-                log = Path(r["rdb"][0]).parent / "run.txt" if r["rdb"] else None
-                tail = log.read_text()[-1500:] if log and log.is_file() else ""
-                print(f"  kit DRC exited {r['rc']} without violations; its log ends:\n{tail}")
-            n = magic_drc_count(cell)
-            print(f"Magic DRC {cell}: {'CLEAN' if n == 0 else 'FAIL'} ({n} error(s), drc(full) style)")
-            r["ok"] = r["ok"] and n == 0
-        else:
-            r = lvs(gds, cell, _stage_netlist(cell))
-            print(f"LVS {cell}: {r['verdict']} ({r['seconds']} s)")
-            if cell in ("trimdac", "vco_core") and not r["ok"]:
-                from .alayout import unit_width
-                w, off = unit_width()
-                if off:
-                    print(f"  note: the DAC unit is drawn {w} um wide (CORE['wu'] is off the kit "
-                          "generator's 10 nm grid); the kit compare flags that W")
-            if cell == "ring":
-                pr = phase_routing(gds)
-                same = phase_routing_matched(pr)
-                v = next(iter(pr.values())) if pr else {}
-                print(f"Phase routing ring: {'MATCHED' if same else 'NOT MATCHED'} over {len(pr)} nodes "
-                      f"(track {v.get('track_len')} um x {v.get('track_w')} um, drops {v.get('drops')} um, "
-                      f"track-layer gaps {v.get('gap_below')}/{v.get('gap_above')} um)")
-                if not same:
-                    for k, x in sorted(pr.items()):
-                        print(f"  {k}: {x}")
-                r["ok"] = r["ok"] and same
-        bad += not r["ok"]
+    for ok, lines in res:
+        print("\n".join(lines), flush=True)
+        bad += not ok
+    print(f"{what}: {len(cells) - bad} of {len(cells)} cell(s) clean")
     return 1 if bad else 0
 
 

@@ -8,7 +8,7 @@ os.environ["PDK"] = "ihp-sg13g2"
 
 import time
 
-_T0 = time.time()
+_T0 = time.monotonic()
 
 
 _COUNTS = {}
@@ -23,5 +23,8 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
 def pytest_unconfigure(config):
     """Closing lines for CI, after pytest's own summary: wall time, then 'N passed, N failed'."""
     if _COUNTS:
-        print(f"pytest wall time: {time.time() - _T0:.0f} s")
+        print(f"pytest wall time: {time.monotonic() - _T0:.0f} s")
         print(f"{_COUNTS['passed']} passed, {_COUNTS['failed']} failed")
+        out = ROOT / "build" / "pytest_counts.txt"      # read by `python -m ringvco.timed --summary`
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(f"{_COUNTS['passed']} {_COUNTS['failed']}\n")

@@ -1,6 +1,7 @@
-"""Analog test mux (issue 6): a passing run passes the checker, and a planted fault fails.
+"""Analog test mux (issue 6): a planted fault fails the checker (the nominal run is the gate
+`make mux-sim`, which `make test` runs and checks before pytest).
 
-Both use the real core netlist at its tt centring point (build/bench_detail.json from the
+The fault run uses the real core netlist at its tt centring point (build/bench_detail.json from the
 core benches, which `make test` runs first).  Planted fault (made by script from the real
 xschem netlist at test time, ringvco.faults.stuck_shunt): the decoder's `off` line open at
 the output shunt and pulled high, so the shunt (aout to vss) stays on at every select and
@@ -23,28 +24,12 @@ def nets():
     return build_netlist(), core_netlist()
 
 
-@pytest.fixture(scope="module")
-def nominal(nets):
-    dut, core = nets
-    return muxbench.run(["tt"], dut, core, tag="t_mux", settle=False)
-
-
 def _check(tmp_path, res, name, ids=""):
     f = tmp_path / f"{name}.csv"
     muxbench.write_rows(res, f)
-    args = ["--source", "schematic", "--corners", "tt", "--blocks", "amux", "--results", str(f),
+    args = ["--source", "schematic", "--corners", "tt", "--blocks", "amux", "--results", str(f), "--unmet", "none",
             "--report", str(tmp_path / f"{name}.md")]
     return check.main(args + (["--ids", ids] if ids else []))
-
-
-def test_nominal_meets_table(nominal, tmp_path, capsys):
-    r = nominal["tt"]
-    rc = _check(tmp_path, nominal, "nominal")
-    out = capsys.readouterr().out
-    with capsys.disabled():
-        print("\n" + muxbench.report(nominal))
-    assert r["mux_sel"] == 3 and r["mux_fshift"] <= 1.0, out
-    assert rc == 0, out
 
 
 def test_stuck_shunt_fails(nets, tmp_path, capsys):

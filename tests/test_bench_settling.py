@@ -68,8 +68,8 @@ def test_rows_at_2440_fail_without_a_centring_code():
         assert got[(rid, "tt")].startswith("FAILED: no trim code holds 2440 MHz"), got[(rid, "tt")]
     assert got[("CORE_START_RAMP", "tt")] == "72.6" and got[("CORE_IDD", "ss")] == "1.0"
     _, srows = spec.read(spec.SPEC_CSV)
-    lines = check.evaluate([r for r in srows if r["id"] in B.AT_F_C],
-                           {(r, cn, s): v for r, cn, s, v in out}, ["pex"], ["tt"])
+    g = check.Gate("planted", "", "pex", {"adhoc": "short"}, ids=B.AT_F_C)
+    lines = check.evaluate([g], "adhoc", srows, {(r, cn, s, "short"): v for r, cn, s, v in out}, {}, ["tt"])
     assert lines and all(ln["verdict"] == "FAIL" for ln in lines), lines
     # a centred corner is untouched
     assert B.off_centre(rows, "tt", "pex", dict(tu, centred=True)) == rows

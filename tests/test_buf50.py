@@ -26,7 +26,7 @@ def dut():
 def _check(tmp_path, res, name):
     f = tmp_path / f"{name}.csv"
     bufbench.write_rows(res, f)
-    return check.main(["--source", "schematic", "--corners", ",".join(res), "--blocks", "buf50",
+    return check.main(["--source", "schematic", "--corners", ",".join(res), "--blocks", "buf50", "--unmet", "none",
                        "--results", str(f), "--report", str(tmp_path / f"{name}.md")])
 
 

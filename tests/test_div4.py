@@ -1,19 +1,18 @@
 """Divide-by-4 (issue 6): short bench at the CI corners (2.44 GHz and the DIV_FMAX limit
 point, 3.0 GHz), judged by the spec checker; a planted fault made by script at test time
 (flip-flop 1's feedback opened: its D input tied to VDD) must make DIV_RATIO fail."""
-import csv
 import re
 
 import pytest
 
-from ringvco import check, div4, divbench
+from ringvco import check, div4, divbench, results
 from ringvco.faults import open_feedback
 
 FREQS = [2.44, 3.0]     # IDD point, and the first sweep point above the 2.98 GHz limit
 
 
 def _check(f, tmp_path):
-    return check.main(["--source", "schematic", "--corners", "ci", "--blocks", "div4",
+    return check.main(["--source", "schematic", "--corners", "ci", "--blocks", "div4", "--unmet", "none",
                        "--results", str(f), "--report", str(tmp_path / "rep.md")])
 
 
@@ -40,11 +39,7 @@ def test_open_feedback_is_caught(dut, nominal, tmp_path, capsys):
     bad = open_feedback(dut, tmp_path / "fault.spice")
     frows, _ = divbench.run("tt", bad, tmp_path / "fault.csv", freqs=FREQS, tag="fault", n=2)
     merged = [r for r in rows if r[1] != "tt"] + list(frows)
-    f = tmp_path / "merged.csv"
-    with open(f, "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["id", "corner", "source", "value"])
-        w.writerows(merged)
+    f = results.write(tmp_path / "merged.csv", merged, divbench.FORM)
     capsys.readouterr()
     rc = _check(f, tmp_path)
     o = capsys.readouterr().out

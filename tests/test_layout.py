@@ -1,7 +1,8 @@
-"""Layout of the stage: kit DRC and LVS clean, and both checks catch planted faults made at
-test time from the real generated layout (a mis-sized transistor; two poly shapes moved
-below minimum spacing).  Also: the ring's phase routing is measured equal for all nodes.
-Runtime about 40 s (DRC 15-18 s, LVS 4-8 s each)."""
+"""Layout checks catch planted faults made at test time from the real generated layouts of the
+stage (a mis-sized transistor; two poly shapes moved below minimum spacing; a finger count) and
+of vco_core (Vtune shorted to VDD, an opened net, the guard ring deleted or untied); the ring's
+phase routing is measured equal for all nodes.  The clean kit DRC, LVS and guard-ring verdicts
+of every cell are the gates `make drc lvs guard-check`, which `make test` runs before pytest."""
 import re
 import pytest
 
@@ -17,18 +18,6 @@ def stage(tmp_path_factory):
     r["netlist"] = netlist("stage", lvs=True)
     r["tmp"] = tmp_path_factory.mktemp("layout")
     return r
-
-
-def test_stage_drc_clean(stage):
-    r = verify.drc(stage["gds"], "stage")
-    assert r["ok"], r["violations"]
-    assert stage["magic_drc"] == 0
-
-
-def test_stage_lvs_match(stage):
-    r = verify.lvs(stage["gds"], "stage", stage["netlist"])
-    assert r["ok"], r["verdict"]
-    assert r["fingers"] == []
 
 
 def test_lvs_catches_missized_device(stage):
@@ -114,17 +103,6 @@ def _plant(core, fault, **kw):
     out = verify.klayout_script("plant_fault.py", gds=core["gds"], out=bad, cell="vco_core",
                                 fault=fault, **kw)
     return bad, out
-
-
-def test_core_lvs_match(core):
-    assert core["magic_drc"] == 0
-    r = verify.lvs(core["gds"], "vco_core", core["netlist"], run_dir=core["tmp"] / "lvs")
-    assert r["ok"], r["verdict"]
-
-
-def test_core_guard_ring_ok(core):
-    r = verify.guard_check(core["gds"])
-    assert r["ok"] and r["ring"] and r["contacts"] and r["metal1"] and r["tied"], r
 
 
 @pytest.mark.parametrize("fault,kw,mark", [("short", dict(a="vtune", b="vdd"), "SHORT vtune -> vdd"),

@@ -1,8 +1,7 @@
-"""Layout of the analog test mux (amux, ringvco.amuxlayout): kit DRC (full deck, no
-density) and Magic DRC clean, kit LVS clean with pins and W/L/ng against the xschem LVS
-netlist, guard ring closed and tied to vss, and one planted fault made at test time from
-the real generated layout: the channel-2 transmission gate's NMOS MNT2 drawn 0.1 um wider
-(W 1.0 -> 1.1 um) -> LVS must fail."""
+"""Layout of the analog test mux (amux, ringvco.amuxlayout): one planted fault made at test
+time from the real generated layout (the clean kit DRC, Magic DRC, LVS with pins and W/L/ng and
+guard-ring verdicts are the gates `make drc lvs guard-check`, run before pytest): the channel-2
+transmission gate's NMOS MNT2 drawn 0.1 um wider (W 1.0 -> 1.1 um) -> LVS must fail."""
 import blocks
 import pytest
 
@@ -16,18 +15,9 @@ def mux(tmp_path_factory):
     return blocks.build(tmp_path_factory, "amux", lambda: amux().write(), amuxlayout.build_amux)
 
 
-def test_amux_drc_clean(mux):
-    blocks.assert_drc_clean(mux)
-
-
-def test_amux_lvs_match(mux):
+def test_amux_lvs_netlist_carries_the_gate_size(mux):
     txt = mux["netlist"].read_text()
     assert f"MMNT2 aout en2 in2 vss sg13_lv_nmos w={MUX['wn_tg']:g}u l={MUX['l_tg']:g}u" in txt
-    blocks.assert_lvs_match(mux)
-
-
-def test_amux_guard_ring(mux):
-    blocks.assert_guard_ring(mux)
 
 
 def test_lvs_catches_missized_transmission_gate(mux):

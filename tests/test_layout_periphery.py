@@ -1,9 +1,9 @@
-"""Layouts of the 50-ohm buffer (buf50) and the divide-by-4 (div4, with tspc_div2): kit
-DRC (full deck, no density) and Magic DRC clean, kit LVS clean with pins, W/L/ng and the
-rppd / cap_cmim sizes, guard ring closed and tied to vss, the buffer's output wiring
-sized for its current, and one planted fault per block, made at test time from the real
-generated layout (buffer output NMOS drawn wider -> LVS fails; a divider net opened ->
-LVS fails).  Runtime 126 s on 2 cores (taskset -c 0,1; the two kit DRC runs ~30 s each)."""
+"""Layouts of the 50-ohm buffer (buf50) and the divide-by-4 (div4, with tspc_div2): the
+buffer's output wiring sized for its current, and one planted fault per block, made at test
+time from the real generated layout (buffer output NMOS drawn wider -> LVS fails; a divider
+net opened -> LVS fails).  The clean verdicts (kit DRC full deck, Magic DRC, LVS with pins,
+W/L/ng and the rppd / cap_cmim sizes, guard ring) are the gates `make drc lvs guard-check`,
+which `make test` runs before pytest."""
 import blocks
 import pytest
 
@@ -23,18 +23,9 @@ def div(tmp_path_factory):
     return blocks.build(tmp_path_factory, "div4", write_div, playout.build_div4)
 
 
-def test_buf50_drc_clean(buf):
-    blocks.assert_drc_clean(buf)
-
-
-def test_buf50_lvs_match(buf):
+def test_buf50_lvs_netlist_carries_the_resistor_sizes(buf):
     txt = buf["netlist"].read_text()
     assert "rppd" in txt and f"w={BUF['rs_w']:g}e-6 l={BUF['rs_l']:g}e-6" in txt
-    blocks.assert_lvs_match(buf)
-
-
-def test_buf50_guard_ring(buf):
-    blocks.assert_guard_ring(buf)
 
 
 def test_buf50_output_wiring_carries_current(buf):
@@ -60,17 +51,8 @@ def test_lvs_catches_missized_output_device(buf):
     assert not r["ok"] and "MISMATCH" in r["verdict"], r
 
 
-def test_div4_drc_clean(div):
-    blocks.assert_drc_clean(div)
-
-
-def test_div4_lvs_match(div):
+def test_div4_lvs_netlist_carries_the_coupling_cap(div):
     assert "cap_cmim" in div["netlist"].read_text()
-    blocks.assert_lvs_match(div)
-
-
-def test_div4_guard_ring(div):
-    blocks.assert_guard_ring(div)
 
 
 def test_lvs_catches_open_net_in_divider(div):

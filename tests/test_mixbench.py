@@ -23,11 +23,11 @@ from ringvco import trimreg as T
 
 @pytest.fixture(scope="module")
 def short():
-    t0 = time.time()
+    t0 = time.monotonic()
     detail = M.BUILD / "bench_detail.json"
     ref = "json" if detail.is_file() and "tt" in M.json.loads(detail.read_text()) else "run"
     res = M.run(["tt"], form="short", which="syn", ref=ref, tag="t_mix", swap=(0, 3))
-    res["_test_wall"] = time.time() - t0
+    res["_test_wall"] = time.monotonic() - t0
     return res
 
 

@@ -57,6 +57,26 @@ def test_lost_port_fails_loudly(extracted):
         pex.postprocess(broken, "vco_core", pex._ports(sch, "vco_core"))
 
 
+def test_extraction_is_deterministic(extracted):
+    """Two extractions of the same layout give the same netlist, byte for byte (Magic runs with
+    address-space randomisation off, ringvco.layout.magic_cmd; with it on, the device order
+    changed every run and with it ngspice's pivoting and convergence)."""
+    out, text = extracted
+    assert pex.extract("vco_core").read_text() == text
+
+
+def test_no_node_without_a_dc_path(extracted):
+    """Every node of the extracted core reaches a port through resistors, MOS channels or
+    junctions (the dummies' floating nets are tied by 1 TOhm); a planted node reached only
+    through a capacitor and a gate is found."""
+    _, text = extracted
+    ports = pex._ports(text, "vco_core")
+    assert pex.dc_floating_nodes(text, ports) == []
+    assert sum(l.startswith("RFLOAT") for l in text.splitlines()) > 0
+    planted = text.replace("\n.ends", "\nCFL p1 nfloat 1f\nXFL vss nfloat vss vss sg13_lv_nmos w=1u l=0.13u\n.ends", 1)
+    assert pex.dc_floating_nodes(planted, ports) == ["nfloat"]
+
+
 def test_ngspice_singular_matrix_only_when_unresolved():
     from ringvco.ngspice import fatal_errors
     ok = "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"

@@ -177,7 +177,7 @@ def test_errors():
 # --------------------------------------------------------------------------- CLI
 def _cli(*args):
     return subprocess.run([sys.executable, "-m", "ringvco.phasenoise", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def test_cli_good_file(tmp_path):

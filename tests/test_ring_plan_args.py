@@ -22,7 +22,7 @@ def test_ring_caps_cli_refuses_unknown_plan(capsys):
 def test_env_plan_misspelt_fails_at_import():
     env = dict(os.environ, ADRO_RING_PLAN="rows")
     p = subprocess.run([sys.executable, "-c", "import ringvco.layout"], env=env,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert p.returncode != 0 and "ADRO_RING_PLAN='rows'" in p.stderr
 
 

@@ -5,6 +5,7 @@ RTL/gate level: a few seconds (Icarus + Yosys). The routed-macro checks (DRC/LVS
 planted faults) need the macro of `make reg-pnr`, which `make test` builds first
 (PnR ~80 s, DRC ~30 s, LVS ~6 s on 2 cores); a missing macro fails, it is not skipped.
 """
+import re
 import subprocess
 import sys
 
@@ -68,7 +69,7 @@ def test_planted_netlist_fault_crossed_wires(netlist):
 
 def _check(results):
     return subprocess.run([sys.executable, "-m", "ringvco.check", "--source", "schematic",
-                           "--blocks", "treg", "--results", str(results),
+                           "--blocks", "treg", "--results", str(results), "--unmet", "none",
                            "--report", str(results.with_suffix(".md"))],
                           cwd=ROOT, capture_output=True, text=True)
 
@@ -77,10 +78,10 @@ def test_reg_func_result_is_read_by_the_checker(tmp_path):
     good = T.write_result(True, True, tmp_path / "treg.csv")
     p = _check(good)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert "PASS    REG_FUNC" in p.stdout
+    assert re.search(r"^PASS\s+REG_FUNC", p.stdout, re.M), p.stdout
     bad = T.write_result(True, False, tmp_path / "treg_bad.csv")
     p = _check(bad)
-    assert p.returncode == 1 and "FAIL    REG_FUNC" in p.stdout, p.stdout
+    assert p.returncode == 1 and re.search(r"^FAIL\s+REG_FUNC", p.stdout, re.M), p.stdout
 
 
 @pytest.fixture(autouse=False)
@@ -94,12 +95,12 @@ routed = pytest.mark.usefixtures("_routed_macro")
 
 
 @routed
-def test_routed_macro_lvs_passes_and_planted_short_fails():
-    run = FAULTS / "lvs_good"
-    ok, msg = T.lvs(run_dir=run)
-    assert ok, msg
-    # planted fault: one instance's output tied to VSS in the schematic netlist
-    cdl = (run / f"{T.TOP}.cdl").read_text().splitlines()
+def test_routed_macro_planted_short_fails_lvs():
+    """The clean LVS of the routed macro is the gate `make reg-lvs` (run before pytest); its
+    schematic netlist, with one instance's output tied to VSS, must fail."""
+    good = T.OUT / "lvs" / f"{T.TOP}.cdl"
+    assert good.is_file(), f"{good} missing: run `make reg-lvs` (make test does) first"
+    cdl = good.read_text().splitlines()
     for i, line in enumerate(cdl):
         if line.startswith("X") and line.rstrip().endswith("sg13g2_inv_1"):
             f = line.split()
@@ -115,10 +116,9 @@ def test_routed_macro_lvs_passes_and_planted_short_fails():
 
 
 @routed
-def test_routed_macro_drc_passes_and_planted_width_fails():
-    ok, msg = T.drc(run_dir=FAULTS / "drc_good")
-    assert ok, msg
-    # planted fault: a 0.10 um Metal1 square (below the minimum width) in the macro's corner
+def test_routed_macro_planted_width_fails_drc():
+    """The clean DRC of the routed macro is the gate `make reg-drc`; a 0.10 um Metal1 square
+    (below the minimum width) in the macro's corner must fail."""
     bad = FAULTS / "trimreg_m1_width.gds"
     script = (f"import klayout.db as db\n"
               f"ly = db.Layout(); ly.read({str(T.ORFS_RES / '6_final.gds')!r})\n"

@@ -8,15 +8,60 @@ The customer's brief is the contract; the specification table `spec/spec.csv` st
 ## Two commands
 
 ```sh
-make         # set up (.venv from requirements.txt), check tools/kit, run everything, check the table
-make test    # the CI check (.ci/run calls exactly this); ends with "N passed, N failed"
+make         # = make check: every gate at LEVEL=check, the table check -> reports/spec_check.md
+make test    # the CI check (.ci/run installs what is missing, then calls exactly this)
 ```
 
 `make help` lists every target. Needs on PATH: ngspice, xschem, magic, klayout, netgen,
-yosys, iverilog/vvp; and `PDK_ROOT` pointing at a directory holding `ihp-sg13g2`. The Makefile sets
-`PDK=ihp-sg13g2` itself (these machines default to sky130A) and stops with a message naming
-whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
-`requirements.txt` and installed into `.venv` by `make`.
+yosys, iverilog/vvp, openroad; `PDK_ROOT` pointing at a directory holding `ihp-sg13g2`;
+`FLOW_HOME` at OpenROAD-flow-scripts' `flow/`. The Makefile sets `PDK=ihp-sg13g2` itself (these
+machines default to sky130A); `make setup-check` stops naming whatever is missing. Python: any
+`python3` >= 3.11; the packages are pinned in `requirements.txt` and installed into `.venv` by
+`make` (klayout and docopt included, so the kit's KLayout decks run with the venv's Python;
+`PYTHON_EXE` is only a fallback). `.ci/run` installs the Debian packages of any missing command
+that Debian serves (after `apt-get update`); Magic and OpenROAD have none and are named when
+missing. Every parallel runner takes its worker count from `JOBS` (the Makefile exports
+`nproc` unless you set it): ngspice processes, the kit DRC's `--mp`, cells checked at once, the
+register's place and route.
+
+## Gates, levels and the unmet list
+
+Every measured figure comes from a **gate**: a make target that runs a bench and writes
+`build/results/<file>.csv` (rows `id,corner,source,form,value`; `ringvco/results.py`). The gates
+are listed once, in `ringvco/check.py` (`GATES`); `make gates` runs them all, then the layout and
+register verification (`drc lvs guard-check reg-drc reg-lvs`: kit DRC full deck without density,
+LVS with sizes and finger counts, guard rings, for every laid-out cell). `LEVEL` picks the forms,
+by count only:
+
+| gate | `make check` (LEVEL=check) | `make test` (LEVEL=ci) |
+|---|---|---|
+| `sim` (core, schematic) | form `short`: 16 codes x 3 Vtune, 5 ps | form `ci`: locating runs (16 codes, 15 ns, 20 ps), then the 5 codes around 2440 MHz, 10 ps |
+| `pex` (core, extracted) | `short` | `ci` |
+| `pn-short` (CORE_PN) | `short` | `ci` (sensitivity runs at 10 ps) |
+| `mc-sim` (CORE_PHASE_RMS) | `runs500` | `runs30` (seeds 1-30) |
+| `mux-sim`, `mux-pex-sim` | `short` (with Ron/settling runs) | `ci` (10 ps, no Ron/settling: no row reads them) |
+| `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
+
+`tests/test_bench_forms.py` holds each CI form against its 5 ps form (figures within 1 %).
+
+**The unmet list, `spec/unmet.csv`**, is the only place a figure that misses its limit may
+stand: one row per (id, corner, source, form) with the measured value, the limit and the brief's
+figure (both must equal the table's), why it fails and what is meant to close it. Form `-` marks
+a row that no gate measures yet (value `not measured`). How the checker reads it:
+
+- `PASS`: within the limit and not listed;
+- `UNMET (listed)`: out of the limit (or failed by name) and listed: does not fail the run;
+- `FAIL`: out of the limit and not listed (the checker prints the line to add, with why and
+  what closes it to be written);
+- `FAIL ... listed ... but passes: delete its row`: a listed row that now meets its limit;
+- a missing, unparsable or non-finite result, a duplicated result and an error in the list
+  itself always fail.
+
+`make unmet` prints the list; `make test` prints it at its start and its end. Deleting a row
+fails `make test` (the CI-level row turns into a plain FAIL; a check-level row no longer matches
+the committed `reports/spec_check.md`, tests/test_checker.py), and so does a listed row that
+passes. `make release` builds `build/release/` and refuses, naming the rows, while the list
+holds one.
 
 ## Where things are
 
@@ -32,7 +77,10 @@ whatever is missing. Python: any `python3` >= 3.11; the packages are pinned in
 | `ringvco/amux.py`, `ringvco/muxbench.py`, `ringvco/amuxlayout.py`, `docs/amux.md` | analog test mux (Vtune, trim DAC output vbp, ring rail vr to the analog pad; decoded from `mux_sel`): schematic from `design.MUX`, bench with the real core and the kit pad netlist, `make mux-sim`, `tests/test_amux.py` |
 | `ringvco/div4.py`, `ringvco/divbench.py`, `ringvco/divstudy.py`, `docs/div4.md` | divide-by-4: schematic from `design.DIV`, ring-like bench, `make div-sim`, `tests/test_div4.py`; front-end study with the layout's wiring on the bench (`python -m ringvco.divstudy ...`, `tests/test_divstudy.py`) |
 | `ringvco/buf50.py`, `ringvco/bufbench.py`, `docs/buf50.md` | 50-ohm output buffer (source-terminated CMOS driver): schematic from `design.BUF`, bench with the kit pad netlist, `make buf-sim`, `tests/test_buf50.py` |
-| `reports/spec_check.md` | the checker's last report (committed) |
+| `spec/unmet.csv` | the one list of figures that do not meet their limit today (read by the checker; `make unmet`) |
+| `reports/spec_check.md` | the report of the last `make check` (LEVEL=check): every (id, corner, source, form) and the unmet list; the only committed check report |
+| `ringvco/check.py`, `ringvco/results.py` | the gates (what measures what, at which level and form), the checker and the unmet list; the results file format |
+| `ringvco/release.py`, `ringvco/timed.py` | `make release` (refused while the unmet list holds a row) and the committed-tree check; the per-part timer of `make test` |
 | `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
 | `ringvco/playout.py`, `ringvco/amuxlayout.py` | layouts of `buf50`, `div4` (with `tspc_div2`) and `amux`, same flow; `tests/test_layout_periphery.py`, `tests/test_layout_amux.py`; see `docs/layout.md` ("Periphery") |
 | `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4` and `amux`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex` (each fails on its own failing rows; `make check` runs their `-sim` halves and reports every block); `tests/test_pex.py` |
@@ -60,11 +108,13 @@ Section "Mixed bench" of `docs/trim_register.md`.
 ## Flow (data flows one way)
 
 brief (`ringvco/brief.py`) -> model (`make model`, device parameters extracted from the kit
-by ngspice at every corner) -> table (`make spec`) -> sizes (`ringvco/design.py`) -> xschem
-schematics and netlist (`make netlist`) -> benches (`make sim`, `make sim-full`) ->
-measurements (`build/results/<source>.csv`,
-rows `id,corner,source,value`; source = model | schematic | mc | layout | pex) -> checker (`make check`,
-exits non-zero on any FAIL or missing measurement) -> `reports/spec_check.md`.
+by ngspice at every corner; compared with simulation in tests/test_model_vs_ngspice.py, never
+held against the table) -> table (`make spec`) -> sizes (`ringvco/design.py`) -> xschem
+schematics and netlist (`make netlist`) -> gates (benches, layout, extraction) ->
+measurements (`build/results/*.csv`, source = schematic | mc | layout | pex, with the form) ->
+checker (`make check`, with `spec/unmet.csv`) -> `reports/spec_check.md` (one report, from that
+run's results only). Pictures come from `make pictures` only: no other target writes into the
+committed tree (`make test` checks it with `git status`).
 
 ## Specification table status
 

@@ -169,7 +169,7 @@ node (at ss, by the pad's junction leakage from IOVDD).
 | MUX_SEL (nodes within 1 %) | 3 | 3 | 3 | 3 |
 | MUX_FSHIFT (worst, MHz) | 0.018 | 0.127 | 0.004 | <= 1 |
 
-Every row passes (`build/results/spec_check_amux.md`).  The worst read error is 0.003 %
+Every row passes (`reports/spec_check.md`).  The worst read error is 0.003 %
 (ss, vbp), and the worst shift is 0.13 MHz (ss, vbp), a margin of 0.87 MHz.
 
 *Resolution of the frequency shift.*  In every run the frequency still moves between the
@@ -273,7 +273,7 @@ Extracted capacitance on the mux's nets (sum of every C on the net, Magic): in1 
 in2 (vbp) 16.1 fF, in3 (vr) 16.1 fF, aout 26.6 fF; the decoder nets 7-21 fF.  They are small against the pad (0.85 pF) and the nodes' own
 capacitance (vbp ~1.2 pF of ring-source gates).
 
-Both rows PASS on the extracted layout at every CI corner (`build/results/spec_check_amux_pex.md`: 6 passed):
+Both rows PASS on the extracted layout at every CI corner (`reports/spec_check.md`, source pex: 6 passed):
 
 | corner (T, VDD) | MUX_SEL schematic / extracted | worst read error schematic / extracted | MUX_FSHIFT schematic / extracted (limit 1 MHz) | Ron at vbp schematic / extracted | settle into pad, vbp, schematic / extracted |
 |---|---|---|---|---|---|

@@ -133,7 +133,7 @@ in 64 periods at ss in the full form, for codes 3 to 6 alike.
 
 Full form (`make sim-full`: seven Vtune points 0.3..0.9 V, 20 ns tuning steps, 50 ns pushing
 steps held to 0.1 % settling, 5 ps step, all five corners, revision 2; rerun 2026-12-16 after the
-pushing-bench fix, `reports/spec_check_full.md`, 45 passed, 0 failed, 71 min (4284 s) on 2 cores of a loaded
+pushing-bench fix, `build/reports/spec_check_full.md` (not committed; the figures are here), 45 passed, 0 failed, 71 min (4284 s) on 2 cores of a loaded
 machine): every bench row passes at every corner.
 
 | row | tt | ss | ff | sf | fs |
@@ -219,7 +219,7 @@ was optimistic: an rms from 30 x 8 spacings carries about +-9 % (one sigma), one
 
 Spur forecast from the same runs (`ringvco.spur`): worst in-band fractional spur at tt has a
 median of -37.8 dBc, a 99th percentile of -28.8 dBc and a worst case of -28.2 dBc. At ss:
--39.1 / -29.8 / -29.0 dBc. `reports/spec_check_mc.md`. The histogram below is from these
+-39.1 / -29.8 / -29.0 dBc. `reports/spec_check.md` (row CORE_PHASE_RMS, form runs500). The histogram below is from these
 500-seed runs. CI keeps 30 seeds, and at tt it passes a row that the 500-seed run fails.
 The next core revision needs the phase error down by at least 5 % at tt, and by more for
 margin: more gate area, or more Vov in the ring inverters (docs/core_rev3_study.md).

@@ -1,7 +1,7 @@
 # Parasitic extraction of the core and the buffer (post-layout re-simulation)
 
 Module `ringvco/pex.py`; `make pex` (core: extraction + the core benches, short form, tt/ss/ff
-of `spec/corners.csv`), `make pex-check` (-> `reports/spec_check_pex.md`), `make buf-pex`
+of `spec/corners.csv`), `make pex-check` (-> `reports/spec_check.md`, source pex), `make buf-pex`
 (buffer). `make check` runs both and holds the `pex` rows against the table.
 Results: `build/results/pex.csv`, `build/results/buf50_pex.csv` (rows `id,corner,pex,value`),
 phase-node capacitances in `build/pex/phase_caps_rc.json` and, from the capacitance-only
@@ -102,7 +102,7 @@ Shielded phase bus at a 0.8 um pitch (layout since 2026-12-16, "Shielded phase b
 | CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 0.271 | 0.0012 | 0.276 | 0.0048 | 0.268 |
 | f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 1.04 / 1.95 | 1.87 / 3.02 | 0.98 / 1.59 | 2.29 / 4.15 | 1.22 / 2.24 |
 
-`make pex-check`: **22 passed, 5 failed** (`reports/spec_check_pex.md`): CORE_BAND at every
+`make pex-check`: **22 passed, 5 failed** (`reports/spec_check.md`, source pex): CORE_BAND at every
 corner, CORE_FINE at ss, CORE_PUSH at ss. That was 18 passed, 9 failed with the unshielded
 bus: the phase error (3.6-3.7 deg) and the tt fine range now pass.
 
@@ -298,7 +298,7 @@ the table above (same schematic). Old = the shielded bus below the stages.
 | CORE_PHASE_NOM (<= 1.5 deg) | 0.0021 | 0.271 | 0.226 | 0.0012 | 0.276 | 0.232 | 0.0048 | 0.268 | 0.223 |
 | f at Vtune 0.6 V, code 0 / 15 [GHz] | 1.97 / 3.66 | 1.04 / 1.95 | 1.14 / 2.13 | 1.87 / 3.02 | 0.98 / 1.59 | 1.08 / 1.74 | 2.29 / 4.15 | 1.22 / 2.24 | 1.33 / 2.44 |
 
-`make pex-check` (`reports/spec_check_pex.md`): **23 passed, 4 failed** (22 / 5 with the bus
+`make pex-check` (`reports/spec_check.md`, source pex): **23 passed, 4 failed** (22 / 5 with the bus
 below the stages): CORE_BAND at tt and ss, CORE_FINE at ss, CORE_PUSH at ss. The ff band now
 has one code (15) that contains 2440 MHz (2.35-2.53 GHz over Vtune 0.3-0.9 V), so the ff
 operating-point rows are at 2.45 GHz; at tt and ss the bench still falls back to code 15 at
