@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
-from . import results
+from . import results as R
 from .design import BENCH_WIRE, PHASE_LOAD
 from .brief import BENCH_ROWS
 from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
@@ -403,7 +403,7 @@ def run(corner_sel="ci", form="short", dut: Path | None = None, out=RESULTS / "s
         get("CORE_START_EVEN", ("even", lambda d: startup_periods(
             *(lambda w: (w["time"], w["d1"]))(read_wrdata(d / "start.txt")), 0.0)))
         rows = off_centre(rows, c, source, tu)
-    results.write(out, rows, form, append=bool(tag) and out.is_file())
+    R.write(out, rows, form, append=bool(tag) and out.is_file())
     (detail or BUILD / f"bench_detail{tag}.json").write_text(json.dumps(tune, indent=1))
     print(f"benches ({form}, corners {','.join(cns)}): {len(rows)} rows -> {out}; "
           f"wall time {time.monotonic()-t0:.0f} s", file=sys.stderr)

@@ -27,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
-from . import results
+from . import results as R
 from . import env
 from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
@@ -118,7 +118,7 @@ def write_rows(res: dict, path: Path, source: str = "schematic"):
     for c, m in res.items():
         rows += [("BUF_SWING", c, source, f"{m['swing_mv']:.5g}"),
                  ("BUF_IDD", c, source, f"{m['idd_ma']:.5g}")]
-    results.write(path, rows, FORM)
+    R.write(path, rows, FORM)
 
 
 def main(argv=None):

@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
-from . import results
+from . import results as R
 from .ngspice import CONTROL_HEAD, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
@@ -154,7 +154,7 @@ def run(corner_sel="ci", dut: Path | None = None, out: Path = RESULTS / "div4.cs
             rows.append(("DIV_IDD", cn, source, idd_value(r[F_IDD])))
         detail[cn] = dict(temp=cs[cn].temp_c, vdd=cs[cn].vdd, vr=RAIL[cn], fmax=fmax,
                           points={str(f): v for f, v in r.items()})
-    results.write(out, rows, FORM)
+    R.write(out, rows, FORM)
     (out.parent / (out.stem + "_detail.json")).write_text(json.dumps(detail, indent=1))
     for cn in names:
         dd = detail[cn]

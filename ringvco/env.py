@@ -62,8 +62,11 @@ def sim_env() -> dict:
 
 def _imports(py: str) -> bool:
     import subprocess
-    return subprocess.run([py, "-c", "import " + ", ".join(KIT_PY_MODULES)],
-                          capture_output=True).returncode == 0
+    try:
+        return subprocess.run([py, "-c", "import " + ", ".join(KIT_PY_MODULES)],
+                              capture_output=True).returncode == 0
+    except OSError:             # no such interpreter
+        return False
 
 
 def kit_python() -> str:

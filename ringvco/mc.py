@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
-from . import results
+from . import results as R
 from .benches import _common  # includes the bench wire load (design.BENCH_WIRE)
 from .measure import PHASES, SPACING, MeasureError, frequency, mean_current, phase_spacing, startup_periods
 from .ngspice import CONTROL_HEAD, read_wrdata, run_many
@@ -107,7 +107,7 @@ def run(runs=30, corners=("tt", "ss"), seed0=1, dut: Path | None = None, tag="mc
               f" I {stat['i_mean']*1e3:.3f} mA; even-mode start <= {stat['start_max']:.1f} periods",
               file=sys.stderr)
     if write:
-        results.write(RESULTS / "mc.csv", rows, form(runs))
+        R.write(RESULTS / "mc.csv", rows, form(runs))
         (BUILD / f"{tag}_detail.json").write_text(json.dumps(res, indent=1))
     print(f"mc wall time {time.monotonic()-t0:.0f} s", file=sys.stderr)
     return rows, res

@@ -48,7 +48,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import corners as C
-from . import results
+from . import results as R
 from . import devices as D
 from .design import DESIGN
 from .paths import RESULTS
@@ -286,7 +286,7 @@ def run(corner_names=None, verbose=True):
             rows.append((k, cn, "model", f"{p[k]:.6g}"))
     rows.append(("CORE_AREA", "-", "model", f"{area_um2():.6g}"))
     RESULTS.mkdir(parents=True, exist_ok=True)
-    results.write(RESULTS / "model.csv", rows, "hand")
+    R.write(RESULTS / "model.csv", rows, "hand")
     if verbose:
         print("Hand-analysis model of the ring VCO core. Assumptions:")
         for a in ASSUMPTIONS:

@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
-from . import results
+from . import results as R
 from . import env
 from .benches import KICK, _common
 from .measure import MeasureError, frequency
@@ -291,7 +291,7 @@ def write_rows(res: dict, path: Path, source: str = "schematic", form: str = "sh
         rows.append(("MUX_SEL", c, source, str(r["mux_sel"])))
         if "mux_fshift" in r:
             rows.append(("MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"))
-    results.write(path, rows, form)
+    R.write(path, rows, form)
 
 
 def report(res: dict) -> str:

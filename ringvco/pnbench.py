@@ -74,7 +74,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from . import corners as C
-from . import results
+from . import results as R
 from . import phasenoise as pn
 from .benches import KICK, _common
 from .measure import PHASES, crossings, frequency
@@ -719,7 +719,7 @@ def run(corner_sel="ci", form="short", out=RESULTS / "schematic_pn.csv", tag="",
                 r["lin_spread_db"]["welch"] = max(lw) - min(lw)
         results[c] = r
     out.parent.mkdir(parents=True, exist_ok=True)
-    results.write(out, rows, form)
+    R.write(out, rows, form)
     summ = summary(m, results, form, time.monotonic() - t0, t_map)
     summ.update(device_noise=F["device_noise"], white_noise=F["white_noise"])
     (RESULTS / f"pn_{form}{tag}.json").write_text(json.dumps(summ, indent=1))

@@ -91,3 +91,32 @@ def test_gate_referred_mapping_one_device(tt_map):
         assert abs(b["diff_db"]) < P.MAP_TOL_DB, bands
     # gm from the .noise ratio is that of a conducting device (gm/Id between 2 and 30 /V)
     assert 2 < g["gm"] / max(cl["ids"]) < 30
+
+
+def test_ci_form_sensitivity_step_moves_dfdvbp_less_than_2_percent():
+    """The CI form of the phase-noise gate takes its sensitivity runs at 10 ps (FORMS['ci']
+    sens_dt).  The dominant term's sensitivity, df/dv(vbp) at tt, from the gate's own CI run
+    (build/results/pn_ci.json) against the same central difference at 5 ps: within 2 %
+    (0.17 dB of L, whose row misses its limit by about 21 dB)."""
+    import json
+    from ringvco.ngspice import read_wrdata
+    from ringvco.measure import frequency
+    from ringvco.paths import BUILD, RESULTS
+    s = RESULTS / "pn_ci.json"
+    assert s.is_file(), f"{s} missing: run the pn-short gate at LEVEL=ci (make test does) first"
+    ci = json.loads(s.read_text())["corners"]["tt"]["vbp"]["dfdv"]
+    assert P.FORMS["ci"]["sens_dt"] == 2 * P.FORMS["short"]["sens_dt"]
+    c = C.load()["tt"]
+    code, vt = P.centring("tt")
+    jobs = []
+    for sg in (1, -1):
+        nl = P.sens_netlist(P._dut(), sg * P.SENS_DV, BUILD / "pn" / f"vco_core_sens5_{sg}.spice")
+        jobs.append((P.deck_sens(c, nl, code, vt, dt=P.FORMS["short"]["sens_dt"]), f"pn_sens5_{sg}", ("f.txt",)))
+    d = run_many(jobs, label="sens 5 ps", n=2)
+    f = {}
+    for sg in (1, -1):
+        w = read_wrdata(d[f"pn_sens5_{sg}"] / "f.txt")
+        f[sg] = frequency(w["time"], w["d1"], w["time"][0], w["time"][-1])
+    fine = (f[1] - f[-1]) / (2 * P.SENS_DV)
+    print(f"df/dvbp at tt: 5 ps {fine / 1e9:.3f} GHz/V, 10 ps (CI gate) {ci / 1e9:.3f} GHz/V")
+    assert abs(ci / fine - 1) < 0.02

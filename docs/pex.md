@@ -40,7 +40,22 @@ code 15, against 1.97-3.66 GHz in the schematic. No trim code reaches 2400 MHz a
      figure) stay. `tests/test_pex.py` checks that no copy is left.
    - **Floating dummies.** 35 nets have no DC path (gate-poly dummies, resistor dummy strips).
      At ss the operating point then needed minutes of gmin and source stepping (8 min of wall
-     time per bench on the loaded machine; 2.5 s after the fix). Each gets 1 TOhm to vss.
+     time per bench on the loaded machine; 2.5 s after the fix). Each gets 1 TOhm to vss. The
+     nets are found by the netlist's own DC graph (`ringvco.pex.dc_floating_nodes`: resistors,
+     MOS channels and junctions; capacitors and gates are no DC path), not by Magic's
+     `**FLOATING` note; it finds the same 35, and after the tie none is left (tested, with a
+     planted node reached only through a capacitor and a gate).
+   - **Same netlist every run (2026-12-16).** Two extractions of the same layout listed every
+     device in a different order (Magic orders devices and extresist sub-nodes by pointer
+     hashes, which move with address-space randomisation). ngspice then orders its matrix
+     differently, pivots differently, and the DC operating point of a code whose DAC branches
+     are off (their middle nodes held only by off devices, e.g. `x_trimdac.d3`,
+     `x_trimdac.ic`) either converges directly, after gmin stepping, or not at all: a
+     `make` on 4 cores (reported in the issue) hit an unresolved "singular matrix" at ff code 11 (reported at
+     `...nsg13_lv_nmos#GP`, a PSP internal gate node) and turned the whole ff column to FAIL.
+     Magic now runs under `setarch -R` (`ringvco.layout.magic_cmd`): the raw output is
+     byte-identical run to run (`tests/test_pex.py`), so every code converges the same way on
+     every run (this netlist: gmin stepping completes at the codes that need it).
    - The ports must equal the schematic's, by name, or the run stops with the difference (a
      test plants a lost port); they are written in the schematic's order.
 4. The same benches as the schematic (`ringvco.benches.run(dut=..., source="pex")`), so every

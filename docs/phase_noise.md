@@ -128,6 +128,12 @@ confirm the white part.
   That is over the 5 min / 2 core target**: about 10-13 min on 2 cores. Options: one-sided
   sensitivities (half the 48 runs), sensitivities only for the n side, p side and vbp (3
   classes are enough: df/dI is the same for every device on a node, as measured), t_set 15 ns.
+- CI form (`make test`, LEVEL=ci, form `ci`): the short form with its 48 sensitivity runs at a
+  10 ps step instead of 5 ps (central differences: the step's own frequency error is common to
+  the + and - runs). Measured on 2 cores, 2026-12-16: the short form took 698 s in the module
+  (mapping 488 s, of it 451 s sensitivity runs; ring runs 210 s). `tests/test_pnbench.py`
+  holds the ci form's df/dv(vbp) at tt, the dominant term, against a 5 ps pair within 2 %
+  (0.17 dB of L).
 - The mapping test (`tests/test_pnbench.py`): one class at tt, 2 us, about 1 min.
 
 ## Not done / open
