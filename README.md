@@ -162,9 +162,11 @@ Every package the brief names was available; none was substituted.
 
 ## Known limitations (plainly)
 
-- `make` ends non-zero while a row fails: today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds; `make check` holds the row at `MC_RUNS`, 500 by default, through `make mc-sim`; CI runs the 30-seed form, which passes), every core bench row
-  after extraction and every DIV row after extraction (above). Everything else (benches, layout, DRC/LVS, register macro) has run
-  by then.
+- Every figure that misses its limit stands in `spec/unmet.csv` (the list `make test` prints):
+  today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt over 500 seeds, the extracted core's band,
+  fine range and its rows at 2.44 GHz at tt and ss, every DIV row after extraction, and the
+  phase noise of the extracted core, which no gate measures yet. `make check` and `make test`
+  pass while the list is exact; `make release` refuses while it holds a row.
 - **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The ring's
   phase bus now runs on metal5 over the stages (two mirrored halves, a vss shield between
   every two tracks, 9.2 um drops; `RING_PLAN = "over"` in ringvco/layout.py, the previous bus
@@ -180,25 +182,18 @@ Every package the brief names was available; none was substituted.
   bias noise alone agreed within 0.6 dB. Device flicker is gate-referred (ringvco.pngate study,
   direct transient within 0.8 dB at tt; `--device-noise drain` gives the older, ~7 dB
   pessimistic method). The full form (`make pn`, hours) has not been run.
-  CI runs the noise-mapping test, not the short form (which fails the row).
+  CI runs its `ci` form (sensitivity runs at 10 ps); the row stands in the unmet list.
 - The phase-noise fix needs a bias architecture change (no sizing closes 23 dB;
   docs/phase_noise.md, "Bias-noise remedies"). The area needs a denser floorplan and folded
   bias devices.
-- CI (`make test`): short benches at tt/ss/ff, Monte Carlo 30 seeds at tt/ss with the spur
-  forecast, the register macro (PnR), then pytest: model vs ngspice, checker planted faults,
-  the core planted fault, MC same-seed repeat and the phase row, the noise mapping, the spur
-  method, layout DRC/LVS/guard ring with six planted layout faults, register RTL/gate level/
-  DRC/LVS with planted faults, buffer and divider rows with their planted faults, buf50/div4
-  layouts (DRC, LVS, guard ring, wiring capacity, two planted faults), the analog mux rows with
-  its planted fault, the mixed bench's short form (register as kit cells driving the core trim, planted crossed trim wires), and the core extraction (ports, one copy of each capacitance, equal
-  phase-node load, a planted lost port). A clean clone on 2 cores (taskset -c 4,5, 2026-12-16, commit 7370060,
-  with the 50 ns pushing steps and 20 ns tuning steps, the amux layout and the extraction
-  tests) took 42 min 48 s wall, 67 min CPU, 100 passed, 0 failed (pytest 1090 s), while the
-  other six cores of the machine were busy with simulations. That is under the 60-minute budget,
-  with about 17 min to spare. At f9b4bca (this session's end state) a clean clone on 2 otherwise idle cores took 47 min 20 s: 102 passed, 0 failed. On 2026-12-16 (evening) a clean clone at 185c54f (phase bus over the stages, the mixed bench, the review tests) took 35 min 54 s on 2 cores (taskset -c 4,5, the other cores running simulations): 127 passed, 0 failed; pytest 770 s, the mixed-bench test 54 s of it. After the review mends, `git clone . /tmp/x && make test` at e70db3e on 2 cores (taskset -c 0,1): 34 min 19 s, 129 passed, 0 failed.
-  `.ci/run` ends with
-  `N passed, N failed`. CI does not run the phase-noise short form (it fails CORE_PN), the
-  area check (it fails CORE_AREA) nor the extracted-core benches (they fail); `make check` does.
+- CI (`make test`, LEVEL=ci; the parts and their wall times are printed at the end): set-up
+  check, model and table, every gate (core benches `ci` form, Monte Carlo 30 seeds at tt/ss with
+  the spur forecast, phase noise `ci` form, layout of every cell, kit DRC full deck without
+  density, LVS with sizes and fingers, guard rings, area, the extracted core's `ci` benches,
+  buffer/divider/mux benches and their extractions, register function, place and route, DRC and
+  LVS), the table check with the unmet list, pytest (planted faults of every kind, the list
+  and the report held against the gates, model vs ngspice, CI forms vs their 5 ps forms), and
+  the committed tree unchanged. CI_TIMES_PLACEHOLDER
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
   - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the

@@ -193,7 +193,7 @@ about 3 periods (docs/core_startup.png).
   -86 dBc/Hz by Hajimiri-Lee at 0.55 mA, only 1 dB of margin, so this row sets the current.
   Spacing is 1.0-1.3 deg rms by Pelgrom. Both are to be measured by the methods of issue 4.
 
-## Monte Carlo (`ringvco.mc`; CI: `make mc-ci`, 30 seeds; full: `make mc`, 500 seeds)
+## Monte Carlo (`ringvco.mc`; CI: `make mc-sim LEVEL=ci`, 30 seeds; `make mc`, 500 seeds)
 
 Kit `_mismatch` sections (`setseed N; reset`, one ngspice process per seed), start from the
 forced even mode, centring code and Vtune of each corner, spacing measured 25-30 ns. Row

@@ -34,15 +34,16 @@ CORE_AREA limit is 3000 um2, so the core is **2.4x over it** (see "What does not
 ## Commands
 
 ```sh
-make layout   # build/layout/<cell>.{tcl,mag,gds} + docs/layout_<cell>.png; CORE_AREA -> build/results/layout.csv  (~50 s, all cells)
-make drc      # kit run_drc.py --no_density, per cell, plus Magic drc(full); exit 1 on any violation  (~2 min, all cells)
-make lvs      # kit run_lvs.py --run_mode=deep vs xschem LVS netlist + finger-count check; exit 1 on mismatch  (~70 s)
-make guard-check   # vco_core, buf50, div4, amux: closed p+ guard ring, contacted, metal1, tied to vss  (~3 s each after layout)
-make buf-pex       # buf50: Magic RC extraction + bench at tt/ss/ff -> build/results/buf50_pex.csv (~40 s)
-.venv/bin/python -m pytest -q tests/test_layout_periphery.py   # buf50/div4 DRC, LVS, guard, planted faults
-.venv/bin/python -m pytest -q tests/test_layout_amux.py        # amux DRC, LVS, guard, planted fault
+make layout   # build/layout/<cell>.{tcl,mag,gds}  (no pictures: `make pictures` redraws docs/layout_<cell>.png)
+make area     # CORE_AREA (KLayout bounding box of vco_core, guard ring included) -> build/results/layout.csv
+make drc      # kit run_drc.py --no_density, per cell (JOBS cells at once), plus Magic drc(full); exit 1 on any violation
+make lvs      # kit run_lvs.py --run_mode=deep vs xschem LVS netlist + finger-count check; exit 1 on mismatch
+make guard-check   # vco_core, buf50, div4, amux: closed p+ guard ring, contacted, metal1, tied to vss
+make buf-pex       # buf50: Magic RC extraction + bench at tt/ss/ff -> build/results/buf50_pex.csv, checked
+.venv/bin/python -m pytest -q tests/test_layout_periphery.py   # buf50/div4 planted faults (the clean verdicts are the gates above)
+.venv/bin/python -m pytest -q tests/test_layout_amux.py        # amux planted fault
 make drc LAYOUT_CELLS=vtoi       # one cell only (default: stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux)
-.venv/bin/python -m ringvco.layout vtoi --no-png                 # one layout, no picture
+.venv/bin/python -m ringvco.layout vtoi                          # one layout (add --png for its picture)
 .venv/bin/python -m pytest -q tests/test_layout.py
 ```
 
@@ -292,8 +293,9 @@ Per cell, at the current sizes:
   stub, carried on in metal1 to the guard ring. The vss label is on the rail stub, not on
   the guard ring, so the guard check has to find a metal path to vss.
 - **N-well ties**: every n-well has its own tap under its vdd (or vr) rail.
-- **CORE_AREA**: the bounding box of the GDS, guard ring included. `make layout` writes
-  it to `build/results/layout.csv`.
+- **CORE_AREA**: the bounding box of the GDS, guard ring included. `make area` writes it to
+  `build/results/layout.csv` (source layout, KLayout); the extraction gate writes the box Magic
+  sees (source pex) as the second view of the same figure.
 
 ## Periphery: buf50 and div4 (issue 6)
 
