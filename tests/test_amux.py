@@ -35,7 +35,7 @@ def _check(tmp_path, res, name, ids=""):
 def test_stuck_shunt_fails(nets, tmp_path, capsys):
     dut, core = nets
     f = stuck_shunt(dut, tmp_path / "amux_fault.spice")
-    res = muxbench.run(["tt"], f, core, tag="t_muxf", settle=False, off=False)
+    res = muxbench.run(["tt"], f, core, tag="t_muxf", settle=False, off=False, dt=muxbench.FORMS["ci"]["dt"])
     rc = _check(tmp_path, res, "fault", ids="MUX_SEL")
     out = capsys.readouterr().out
     with capsys.disabled():

@@ -32,7 +32,7 @@ def test_half_width_stage_is_caught(nominal, tmp_path, capsys, devices, label):
     detail, res = nominal
     tu = detail["tt"]
     dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp_path / "fault.spice", devices)
-    op = benches.op_point("tt", dut, tu["centre"], tu["vt_c"], tag=f"fault_{label}")
+    op = benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"), tag=f"fault_{label}")
     print(f"fault ({label} at half width in stage x2): spacings {[round(x, 2) for x in op['spacing']]}, "
           f"rms error {op['phase_rms']:.2f} deg")
     rows = [r for r in csv.reader(open(res))]

@@ -25,7 +25,10 @@ from ringvco import trimreg as T
 def short():
     t0 = time.monotonic()
     detail = M.BUILD / "bench_detail.json"
-    ref = "json" if detail.is_file() and "tt" in M.json.loads(detail.read_text()) else "run"
+    det = M.json.loads(detail.read_text()) if detail.is_file() else {}
+    # the core gate's curves serve as the reference only in their 5 ps short form (make check);
+    # after the CI form (10 ps, a window of codes) the bench runs its own reference
+    ref = "json" if det.get("tt", {}).get("form") == "short" else "run"
     res = M.run(["tt"], form="short", which="syn", ref=ref, tag="t_mix", swap=(0, 3))
     res["_test_wall"] = time.monotonic() - t0
     return res
