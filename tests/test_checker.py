@@ -233,7 +233,8 @@ def test_makefile_measures_every_gate():
 def _report_keys(path):
     """(id, corner, source, form) -> verdict from a report written by the checker."""
     out = {}
-    for line in path.read_text().splitlines():
+    results_table = path.read_text().split("## The unmet list")[0]     # not the list appended to it
+    for line in results_table.splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(c) == 10 and c[0] not in ("id", "") and not c[0].startswith("---"):
             out[(c[0], c[1], c[2], c[3])] = c[9]
