@@ -56,9 +56,10 @@ from .paths import BUILD, RESULTS
 #          about 1/17 of a tuning run), then the short form's staircase on the WINDOW codes
 #          around the code nearest 2440 MHz; tuning at the step `dt` (tests/test_bench_forms.py
 #          holds the step's effect on f below 1 %).  CORE_BAND, CORE_FINE and CORE_KVCO_RATIO
-#          only ever involve codes within two of the centring code (a band is about 2.5 code
-#          steps wide), so they read as in the short form; CORE_OVERLAP is the worst adjacent
-#          pair of the window, not of all 16 codes.
+#          involve only the codes whose band touches 2400-2480 MHz, within two of the centring
+#          code (a band is about 2.5 code steps wide), so they use the same codes as the short
+#          form (2026-12-17, tt/ss/ff: the same band counts, fine range within 0.5 %);
+#          CORE_OVERLAP is the worst adjacent pair of the window, not of all 16 codes.
 FORMS = {
     "short": dict(vt=[0.3, 0.6, 0.9], t_first=25e-9, t_step=20e-9, t_meas=5e-9, dt=5e-12,
                   t_op=25e-9, t_push=50e-9, t_start=50e-9),

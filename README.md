@@ -147,14 +147,14 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (core and register; `make check` -> `reports/spec_check.md`)
+## Status of the table (`make check` -> `reports/spec_check.md`, 2026-12-17: 80 passed, 0 failed, 24 unmet listed)
 
 | row | status | where |
 |---|---|---|
-| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (`make pex-check` 18 passed, 9 failed, with the ring's phase bus over the stages): band at tt and ss (top code 2.13 / 1.74 GHz at Vtune 0.6 V; ff 2.44 GHz, one code), fine range at ss; IDD, pushing and nominal phase error at tt and ss fail by name because no code holds 2440 MHz there (until 2026-12-16 they were measured at the top code and passed, e.g. IDD 1.26 mA at 2.1 GHz; the 23/4 count quoted that way). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
+| CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (9 rows in `spec/unmet.csv` at each level; `make pex-check`, reports/spec_check.md): band at tt and ss (top code 2.13 / 1.74 GHz at Vtune 0.6 V; ff 2.44 GHz, one code), fine range at ss; IDD, pushing and nominal phase error at tt and ss fail by name because no code holds 2440 MHz there (until 2026-12-16 they were measured at the top code and passed, e.g. IDD 1.26 mA at 2.1 GHz; the 23/4 count quoted that way). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
 | CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail. By device group (`python -m ringvco.mcgroups`, 24 seeds each): the feed-forward inverters carry about 80 % of the variance at tt and ss (their PMOS alone about half), the main inverters 17-18 %, the latch 3-4 %, the bias nothing | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
-| CORE_AREA | **FAIL**: 7109 um2 with the phase bus over the stages (limit 3000; 7838 with the shielded bus below them, 7101 before the shields) | docs/layout.md |
+| CORE_AREA | **FAIL**: 7109 um2 (KLayout box of the GDS; Magic's box of the extracted cell 7099) with the phase bus over the stages (limit 3000; 7838 with the shielded bus below them, 7101 before the shields) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level). Mixed bench (no table row): the register at transistor level (kit cells) sets the core's band. Codes 7/3/12 land within +0.21..+0.68 % of the tuning curves at tt/ss/ff, and there is no frequency glitch while a frame is shifted | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex): 460/363/552 mVpp, 2.4/1.8/3.0 mA | docs/buf50.md |
 | DIV_RATIO, DIV_FMAX, DIV_IDD | PASS at tt/ss/ff (schematic, driven by a ring-like trapezoid): fmax 4.0/3.0/5.0 GHz (min 2.98: ss thin), 0.10/0.09/0.12 mA; layout DRC/LVS clean. **FAIL after extraction** (`make div-pex`): no division at any frequency 2.0-6.0 GHz at tt/ss/ff. The compact relayout halved the wiring (bo 7.1 fF, g 7.7 fF, input 1.8 fF), but the first front-end stage's gain is about 1 at ss with it. A third front end (docs/div4.md) also fails after extraction; not adopted. A fourth step (`ringvco/divstudy.py`, hand analysis first, the compact layout's wiring on the schematic bench): a two-phase front end (p1 and n1 each into a PHASE_LOAD inverter, cross-coupled NMOS helper) passes every DIV row only at a quarter of that wiring (ss fmax 3.0 GHz, 0.267 mA at ff); with the full wiring it stops at ss 3.0 GHz and draws 367 uA at ff. The `tspc_div2` cell alone carries about 3x that quarter on its internal nodes, so it was not laid out; design and layout unchanged. | docs/div4.md |
@@ -193,7 +193,11 @@ Every package the brief names was available; none was substituted.
   buffer/divider/mux benches and their extractions, register function, place and route, DRC and
   LVS), the table check with the unmet list, pytest (planted faults of every kind, the list
   and the report held against the gates, model vs ngspice, CI forms vs their 5 ps forms), and
-  the committed tree unchanged. CI_TIMES_PLACEHOLDER
+  the committed tree unchanged. A clean clone at af4c1ed, `HOME=$(mktemp -d) CI=true taskset -c 0,1
+  bash .ci/run` (2026-12-17, the other six cores idle): **46 min 29 s wall, 192 passed, 0 failed**
+  (25 parts and 167 pytest tests). Parts: core benches 3:29, phase noise 6:27, Monte Carlo 4:05,
+  extracted core 7:58, divider 1:44 + 2:16, mux 2:28 + 2:17, layout + DRC + LVS + guard 2:21,
+  register 1:19, pytest 8:40.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
   - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the

@@ -372,10 +372,11 @@ of this tile.
   (1.351 deg). The 30-seed CI run (1.42 / 1.24 deg) passes both. ff would fail (1.64 deg, 30
   seeds; not a corner of the row).
 - Phase noise FAILS by about 20 dB: L(1 MHz) -63.3 / -63.3 / -64.0 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
-  set by the bias chain's noise on the ring-source gate vbp. `make check` reports it; CI does
-  not run the phase-noise short form (it would fail; the mapping test runs in CI). No sizing
+  set by the bias chain's noise on the ring-source gate vbp. Both `make check` (short form) and
+  CI (`ci` form) run it; the rows stand in spec/unmet.csv. No sizing
   fixes it (docs/phase_noise.md, "Bias-noise remedies"); it needs a bias-architecture change.
-- Core area FAILS: 7838 um2 against 3000 um2 (docs/layout.md; 7101 before the shielded phase bus).
+- Core area FAILS: 7109 um2 against 3000 um2 with the phase bus over the stages (reports/spec_check.md;
+  7838 with the shielded bus below the stages, 7101 before the shields; docs/layout.md).
 - Margins at ss: pushing 0.52 GHz/V static (limit 1.5; the 1.44 GHz/V quoted before
   2026-12-16 was the bias loop's transient, see "Pushing"); two trim codes cover 2400-2480 MHz
   at ss in the 20 ns tuning bench (limit >= 1).
