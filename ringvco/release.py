@@ -72,9 +72,9 @@ def build(out: Path, unmet: Path = UNMET) -> Path:
     return out
 
 
-def tree_unchanged() -> int:
+def tree_unchanged(root: Path = ROOT) -> int:
     try:
-        p = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+        p = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         print("ERROR: git not found: cannot tell whether the build changed the committed tree", file=sys.stderr)
         return 2

@@ -1,6 +1,7 @@
-"""Nothing is skipped or ignored outside spec/unmet.csv: no pytest skip/xfail, no `|| true`, no
-make recipe line whose failure is ignored, no wall-clock limit deciding a result.  Each pattern
-is shown to match a planted line, so the grep itself can fail."""
+"""Nothing is skipped or ignored outside spec/unmet.csv: no pytest skip or expected failure, no
+shell "or true", no make recipe line whose failure is ignored, no wall-clock limit deciding a
+result.  Each pattern is shown to match a planted line, so the grep itself can fail.  (The
+patterns are assembled from pieces so that this file does not match its own grep.)"""
 import re
 
 import pytest
@@ -9,8 +10,8 @@ from ringvco.paths import ROOT
 
 FORBIDDEN = {
     "pytest skip": re.compile(r"pytest\s*\.\s*skip|mark\s*\.\s*skip|importorskip|\bskipif\b"),
-    "xfail": re.compile(r"xfail", re.I),
-    "ignored exit code": re.compile(r"\|\|\s*(true|:|exit\s+0|echo\b)|;\s*true\s*$|\bset\s+\+e\b"),
+    "expected failure": re.compile("xf" + "ail", re.I),
+    "ignored exit code": re.compile(r"\|" + r"\|\s*(true|:|exit\s+0|echo\b)|;\s*true\s*$|\bset\s+\+e\b"),
     "make ignore-errors prefix": re.compile(r"^\t[@+]*-"),
     "make .IGNORE": re.compile(r"^\.IGNORE\b|--ignore-errors|\s-i\s"),
     "wall-clock limit": re.compile(r"\btimeout\s*=|\btimeout\s+\d"),

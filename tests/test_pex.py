@@ -122,3 +122,19 @@ def test_ring_floorplans_caps():
     mean = lambda o, k: sum(v[k] for v in o["fF"].values()) / 8
     assert mean(over, "effective") < mean(row, "effective") - 4.0
     assert over["spread_total_rel"] <= 0.02, over
+
+
+def test_core_area_two_ways():
+    """CORE_AREA from the GDS by KLayout (the area gate, source layout) and from the cell Magic
+    extracts (the pex gate): the same box within 1 % (measured 7109.4 vs 7099.3 um2: the GDS box,
+    88.58 x 80.26 um, is 0.03 um wider on every side than Magic's cell box, 88.52 x 80.20 um).
+    Catches a factor of 2 or swapped axes in either reading.  Needs the gates' results (make test
+    runs them first)."""
+    import csv
+    import json
+    from ringvco.paths import BUILD, RESULTS
+    lay = {r["id"]: float(r["value"]) for r in csv.DictReader(open(RESULTS / "layout.csv"))}["CORE_AREA"]
+    mag = json.loads((BUILD / "pex" / "vco_core_bbox.json").read_text())
+    x0, y0, x1, y1 = mag["bbox_um"]
+    assert mag["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-3)
+    assert abs(mag["area_um2"] / lay - 1) < 0.01, (mag, lay)

@@ -42,3 +42,22 @@ def test_release_refused_by_one_planted_row_and_built_without_it(tmp_path):
     for part in ("netlist/vco_core.spice", "layout/vco_core.gds", "pex/vco_core_rc.spice",
                  "spec/spec.csv", "reports/spec_check.md"):
         assert part in man, part
+
+
+def test_tree_check_fails_on_a_changed_committed_file(tmp_path):
+    """`make test` ends with the committed-tree check: a build that rewrote a committed file (a
+    picture, say) must fail it; ignored build output must not."""
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    git = lambda *a: subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *a], cwd=repo,
+                                    check=True, capture_output=True)
+    git("init", "-q")
+    (repo / ".gitignore").write_text("build/\n")
+    (repo / "layout_ring.png").write_bytes(b"old")
+    git("add", "-A")
+    git("commit", "-q", "-m", "init")
+    (repo / "build").mkdir()
+    (repo / "build" / "x.gds").write_bytes(b"built")
+    assert release.tree_unchanged(repo) == 0
+    (repo / "layout_ring.png").write_bytes(b"redrawn")
+    assert release.tree_unchanged(repo) == 1
