@@ -42,7 +42,11 @@ by count only:
 | `mux-sim`, `mux-pex-sim` | `short` (with Ron/settling runs) | `ci` (10 ps, no Ron/settling: no row reads them) |
 | `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
 
-`tests/test_bench_forms.py` holds each CI form against its 5 ps form (figures within 1 %).
+`tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
+(frequency, current, node voltages within 1 %), `tests/test_pnbench.py` the phase-noise one (df/dvbp
+within 2 %). The extracted core's `ci` form uses the same window and step as the schematic one;
+its step effect was not measured on the extracted netlist itself. Measured once at all three
+corners (2026-12-17, schematic): the same band counts, fine range within 0.5 %, IDD within 0.2 %.
 
 **The unmet list, `spec/unmet.csv`**, is the only place a figure that misses its limit may
 stand: one row per (id, corner, source, form) with the measured value, the limit and the brief's
