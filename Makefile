@@ -96,7 +96,7 @@ mc: mc-sim      ## mc-sim, then CORE_PHASE_RMS against the table -> build/report
 layout: setup-check ## Magic layout of the core cells, buf50, div4 and amux -> build/layout/<cell>.{mag,gds}
 	$(TIMED) layout $(PY) -m ringvco.layout
 
-pictures: setup-check ## redraw the committed pictures: docs/layout_<cell>.png, core tuning/start-up, extracted tuning, MC histogram, phase noise
+pictures: setup-check ## redraw the committed pictures from the last run: docs/layout_<cell>.png, core tuning/start-up, extracted tuning, MC histogram (phase noise: pnbench --plot)
 	$(PY) -m ringvco.layout --png
 	$(PY) -m ringvco.plots
 
@@ -219,7 +219,7 @@ test: ## CI: every gate at LEVEL=ci, the table check, pytest; prints spec/unmet.
 	 $(PYTHON_SYS) -m ringvco.timed --summary; \
 	 exit $$rc
 
-release: ## hand-over bundle (netlists, GDS, LEF-less views, reports) -> build/release/; refused while spec/unmet.csv holds a row
+release: ## hand-over bundle (netlists, GDS and .mag, extracted netlists, table, reports, docs) -> build/release/; refused while spec/unmet.csv holds a row
 	$(PYTHON_SYS) -m ringvco.release
 
 clean:          ## remove built files (build/, .venv stays)
