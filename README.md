@@ -198,14 +198,14 @@ Every package the brief names was available; none was substituted.
   LVS), the table check with the unmet list, pytest (planted faults of every kind, the list
   and the report held against the gates, model vs ngspice, CI forms vs their 5 ps forms), and
   the committed tree unchanged. Clean clones, `HOME=$(mktemp -d) CI=true taskset -c 0,1
-  bash .ci/run`, the other six cores idle (2026-12-17): at af4c1ed **46 min 29 s, 192 passed, 0 failed**
-  (core benches 3:29, phase noise 6:27, Monte Carlo 4:05, extracted core 7:58, divider 1:44 + 2:16,
-  mux 2:28 + 2:17, layout + DRC + LVS + guard 2:21, register 1:19, pytest 8:40); at 1e59982 (two
-  tests more) **57 min 05 s, 194 passed, 0 failed**, every part 15-35 % slower on the same idle
-  cores (phase noise 7:58, extracted core 9:20, pytest 9:27). That leaves 3 minutes of the
-  60-minute budget on a slow run: the next cuts are pytest on two workers (its tests run one
-  ngspice at a time; the layout and extraction tests share build/ and would need their own
-  folders first) and shorter locating runs.
+  bash .ci/run`, the other six cores idle (2026-12-17; wall time from the first to the last line
+  of the log): at af4c1ed **44 min 21 s, 192 passed, 0 failed** (core benches 3:29, phase noise
+  6:27, Monte Carlo 4:05, extracted core 7:58, divider 1:44 + 2:16, mux 2:28 + 2:17, layout + DRC
+  + LVS + guard 2:21, register 1:19, pytest 8:40); at 1e59982 **52 min 41 s, 194 passed, 0 failed**,
+  every part 15-35 % slower on the same idle cores; at 1175d0f (the last code change) **48 min 14 s,
+  194 passed, 0 failed**. The slow run leaves about 7 minutes of the 60-minute budget: the next
+  cuts are pytest on two workers (its tests run one ngspice at a time; the layout and extraction
+  tests share build/ and would need their own folders first) and shorter locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
   - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the
