@@ -258,3 +258,28 @@ def test_committed_report_is_a_whole_check_level_run_and_the_list_holds_its_fail
     listed = {k for k in unmet if (k[2], k[3]) in check_forms}
     unmet_in_report = {k for k, v in verdicts.items() if v.startswith("UNMET")}
     assert listed == unmet_in_report, (sorted(listed - unmet_in_report), sorted(unmet_in_report - listed))
+
+
+def test_coverage_and_list_forms_can_fail(real):
+    """Planted: an empty list leaves the extracted core's phase noise (no gate measures it)
+    uncovered; a listed form no gate measures, and a '-' row for a figure a gate does measure,
+    are errors of the list."""
+    s, r, u, tmp = real
+    _, rows = spec.read(s)
+    errs = check.coverage(rows, check.GATES, {}, check.C.names("ci"))
+    assert any(e.startswith("CORE_PN tt pex: no gate measures it") for e in errs), errs
+    assert all("pex" in e for e in errs), errs          # every other pair has a gate
+    base = ["--level", "ci", "--spec", str(s), "--results", str(r), "--unmet", str(u),
+            "--report", str(tmp / "rep.md")]
+    for row, msg in ((["CORE_IDD", "ss", "schematic", "runs7", "1.7", "max 1.5", "max 1.5", "x", "y"],
+                      "form runs7 is not a form any gate measures"),
+                     (["CORE_IDD", "ss", "schematic", "-", "not measured", "max 1.5", "max 1.5", "x", "y"],
+                      "gate sim measures it")):
+        u.write_text(",".join(check.UNMET_COLS) + "\n")
+        with open(u, "a", newline="") as fh:
+            csv.writer(fh).writerow(row)
+        out = io.StringIO()
+        import contextlib
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            check.main(base)
+        assert msg in out.getvalue(), out.getvalue()[-500:]
