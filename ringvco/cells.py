@@ -10,7 +10,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .design import CORE as D, ff_widths, latch_widths
+from .design import CORE as D, CORE3 as D3, ff_widths, latch_widths
 from .paths import BUILD
 from .xschem import Schematic, netlist
 
@@ -77,6 +77,52 @@ def ring():
               dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbp="vbp",
                    outp=P[i], outn=N[i], vr="vr", vdd="vdd", vss="vss"))
     nmos(s, "MCR", "vss", "vr", "vss", "vss", D["wcr"], D["lcr"], D["ngcr"])
+    return s
+
+
+def stage3():
+    """Revision-3 stage (design.CORE3): as stage() but with its own tail MT feeding its own
+    rail vr, every PMOS bulk at vdd; main and feed-forward devices with nf fingers."""
+    s = Schematic("stage3", ports=[("inp", "in"), ("inn", "in"), ("skp", "in"), ("skn", "in"),
+                                   ("vbp", "in"), ("outp", "out"), ("outn", "out"),
+                                   ("vr", "inout"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 delay stage: main inverters (inp->outn, inn->outp), negative-skew "
+              "feed-forward inverters from two stages back (skp->outn, skn->outp), cross-coupled "
+              "latch; its own PMOS tail MT (gate vbp) feeds this stage's rail vr; PMOS bulks at vdd")
+    nf = D3["nf"]
+
+    def inv3(name, out, inp, wnf, wpf, L, ng):
+        nmos(s, f"MN{name}", out, inp, "vss", "vss", wnf * ng, L, ng)
+        pmos(s, f"MP{name}", out, inp, "vr", "vdd", wpf * ng, L, ng)
+    pmos(s, "MT", "vr", "vbp", "vdd", "vdd", D3["wt_f"] * D3["ngt"], D3["lt"], D3["ngt"])
+    inv3("1", "outn", "inp", D3["wn_f"], D3["wp_f"], D3["L"], nf)
+    inv3("2", "outp", "inn", D3["wn_f"], D3["wp_f"], D3["L"], nf)
+    inv3("3", "outn", "skp", D3["wfn_f"], D3["wfp_f"], D3["lff"], nf)
+    inv3("4", "outp", "skn", D3["wfn_f"], D3["wfp_f"], D3["lff"], nf)
+    inv3("5", "outn", "outp", D3["wln"], D3["wlp"], D3["ll"], 1)
+    inv3("6", "outp", "outn", D3["wln"], D3["wlp"], D3["ll"], 1)
+    return s
+
+
+RING3_PORTS = (["vbp"] + ["p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4"]
+               + ["vr1", "vr2", "vr3", "vr4", "vdd", "vss"])
+
+
+def ring3():
+    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
+    s = Schematic("ring3", ports=[("vbp", "in")] + [(x, "out") for x in P + N]
+                  + [(f"vr{i}", "inout") for i in range(1, 5)]
+                  + [("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 ring: 4 stage3, wrap-around crossed; a tail per stage, each stage's "
+              "rail vr<i> its own (a port, for the bias and test access); no even-mode breaker")
+
+    def src(j):
+        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
+    for i in range(4):
+        a, b = src(i - 1), src(i - 2)
+        s.add("stage3.sym", f"name=x{i+1}",
+              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbp="vbp",
+                   outp=P[i], outn=N[i], vr=f"vr{i+1}", vdd="vdd", vss="vss"))
     return s
 
 
@@ -170,7 +216,7 @@ def vco_core():
     return s
 
 
-CELLS = [stage, ring, vref, trimdac, vtoi, repbias, vco_core]
+CELLS = [stage, ring, stage3, ring3, vref, trimdac, vtoi, repbias, vco_core]
 
 
 def write_all():

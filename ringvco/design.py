@@ -134,3 +134,29 @@ MUX = {
     "w_sh": 0.5, "l_sh": 0.3,                   # output shunt to vss (on when the mux is off)
     "wn_lg": 0.5, "wp_lg": 1.0, "l_lg": 0.13,   # decoder logic (inverters, NAND2, NOR2)
 }
+
+# ---- Core revision 3, step 1 (issue 14; docs/core_design.md "Revision 3: ring"): the same
+# differential stage (main, negative-skew feed-forward from two stages back, cross-coupled
+# latch), but every stage has its OWN tail MT (gate vbp) feeding its own rail vr<i>: a stage's
+# tail sets that stage's delay.  Every PMOS has its bulk at vdd (one n-well per stage, shared
+# with the tail; the rail is not a well): -1 % of ss speed against bulk = rail, measured.
+# Finger widths are on the kit generator's 10 nm grid.  Why these sizes (schematic probes with
+# an ideal vbp, 6 fF of bench wire per node, 16 seeds; docs/core_design.md):
+#  - main and feed-forward as 2-finger devices (shared drain): +8 % at ss against 1 finger;
+#  - feed-forward and latch at L 0.15 with W scaled by 0.15/0.13 (same W/L): at L 0.13 they
+#    carry most of the Monte Carlo variance (feed-forward 68 %); L 0.18 matched better still
+#    but, with the extracted wiring, missed the ss speed (-7 %) and the current (+7 %);
+#  - feed-forward ratio 1.0: at 1.3 the ring locks into a common-mode oscillation (p_i = n_i);
+#  - latch ratio 0.3: 0.25 is 3 % faster and 12 % worse in matching, 0.4 the reverse;
+#  - tail L 0.5 (the kit's per-instance dL of 2 nm is 0.4 % of L), 12 fingers of 8 um: the
+#    ss corner needs the rail within ~0.1 V of VDD at vbp = 0.05 V.
+CORE3 = {
+    "L": 0.13,
+    "wn_f": 1.25, "wp_f": 1.90, "nf": 2,          # main inverter: finger widths, fingers
+    "lff": 0.15, "wfn_f": 1.44, "wfp_f": 2.19,    # feed-forward (ratio 1.0 at L 0.15), nf fingers
+    "ll": 0.15, "wln": 0.87, "wlp": 1.32,         # latch (ratio 0.3 at L 0.15), 1 finger
+    "wt_f": 8.0, "ngt": 12, "lt": 0.5,            # tail: 12 fingers of 8 um at L 0.5 (W 96 um)
+}
+# The range of tail-gate voltage the bias (step 2) is assumed to give: a gate driven from an
+# NMOS sink and a PMOS diode reaches within 50 mV of ground; vbp = VDD switches the tails off.
+VBP_MIN = 0.05
