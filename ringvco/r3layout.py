@@ -31,8 +31,17 @@ from __future__ import annotations
 
 import sys
 
+import re
+import shutil
+
 from .design import CORE3 as D3
 from .layout import (LIB_TCL, OUT, Cell, Dev, M2W, M3W, _bbox, _rects, build, g, run_magic, wdraw)
+from .paths import ROOT
+
+# The committed text views: stage3.mag, ring3.mag and the kit-generated device cells they use,
+# each under a name made from its parameters (Dev.key) and with every timestamp 0, so that a
+# rebuild from the sources writes the same bytes (tests/test_ring3.py).
+VIEWS = ROOT / "layout" / "ring3"
 
 NM, PM = "sg13_lv_nmos", "sg13_lv_pmos"
 CHANNEL = 1.00          # NMOS diffusion top -> PMOS diffusion bottom (NW.c + NW.d = 0.62, pSD 0.30 + 0.30)
@@ -261,12 +270,24 @@ def draw_stage3(geo, name="stage3", mutate: dict | None = None) -> Cell:
     return c
 
 
+def _fixed_stamps(paths):
+    """Every `timestamp N` line of these .mag files set to 0 (Magic writes the wall clock)."""
+    for p in paths:
+        p.write_text(re.sub(r"^timestamp \d+$", "timestamp 0", p.read_text(), flags=re.M))
+
+
 def build_stage3(name="stage3", mutate=None) -> dict:
     devs, _ = devs3(mutate)
     geo = gen_geoms(devs)
+    keys = sorted(d.key for d in devs)
+    for k in keys:                       # the device cells under their parameter names
+        shutil.copy(OUT / "geom" / f"{k}.mag", OUT / f"{k}.mag")
     c = draw_stage3(geo, name, mutate)
-    res = build(c, sorted(geo, key=lambda d: d.key))
+    c.lines[:0] = [f"set dev({k}) {k}" for k in keys]
+    res = build(c, [])
+    _fixed_stamps([OUT / f"{name}.mag"] + [OUT / f"{k}.mag" for k in keys])
     res["geom"] = c.geom
+    res["views"] = [f"{name}.mag"] + [f"{k}.mag" for k in keys]
     return res
 
 
@@ -433,16 +454,37 @@ def build_ring3(name="ring3", order=None) -> dict:
     st = build_stage3()
     c = draw_ring3(st["geom"], name, order)
     res = build(c, [], subcells=["stage3"])
+    _fixed_stamps([OUT / f"{name}.mag"] + [OUT / v for v in st["views"]])
     res["geom"] = c.geom
     res["stage"] = st["geom"]
+    res["views"] = [f"{name}.mag"] + st["views"]
     return res
+
+
+def save_views() -> list:
+    """Copy the built text views of ring3 (and stage3, and its devices) into layout/ring3/."""
+    r = build_ring3()
+    VIEWS.mkdir(parents=True, exist_ok=True)
+    for old in VIEWS.glob("*.mag"):
+        if old.name not in r["views"]:
+            old.unlink()
+    for v in r["views"]:
+        shutil.copy(OUT / v, VIEWS / v)
+    return r["views"]
 
 
 CELLS = {"stage3": build_stage3, "ring3": build_ring3}
 
 
 def main(argv=None) -> int:
-    names = [a for a in (argv if argv is not None else sys.argv[1:]) if not a.startswith("-")] or list(CELLS)
+    """python -m ringvco.r3layout [stage3] [ring3]   build the cells into build/layout
+       python -m ringvco.r3layout --views            rebuild and copy the .mag views to layout/ring3"""
+    argv = argv if argv is not None else sys.argv[1:]
+    if "--views" in argv:
+        v = save_views()
+        print(f"{len(v)} views -> {VIEWS}: {', '.join(v)}")
+        return 0
+    names = [a for a in argv if not a.startswith("-")] or list(CELLS)
     for n in names:
         r = CELLS[n]()
         print(f"{n}: {r['gds']} (magic DRC errors: {r['magic_drc']}, {r['seconds']} s)")
