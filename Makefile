@@ -23,20 +23,21 @@ JOBS ?= $(shell nproc)
 export JOBS
 # every part of a flow runs through the timer: build/ci_times.txt, "[time] part: N s"
 TIMED := $(PYTHON_SYS) -m ringvco.timed
-LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux stage3 ring3
 GUARD_CELLS := vco_core buf50 div4 amux
 REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
-MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim
+MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim \
+           ring-sim ring-pex ring-mc
 VERIFY := drc lvs guard-check reg-drc reg-lvs
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \
         layout pictures drc lvs guard-check area area-check pex-extract pex pex-check \
         rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs \
         buf-sim buf-pex-sim buf-pex div-sim div-pex-sim div-pex mux-sim mux-pex-sim mux-pex \
-        mix-sim mix-short gates check unmet test release clean
+        mix-sim mix-short ring-sim ring-pex ring-mc ring-views gates check unmet test release clean
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -183,6 +184,22 @@ mux-pex-sim: layout sim ## analog test mux: Magic RC extraction of the layout + 
 
 mux-pex: mux-pex-sim ## mux-pex-sim, then its rows against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate mux-pex-sim --report build/reports/spec_check_amux_pex.md
+
+# ---- core revision 3, step 1: the ring alone (issue 14; ringvco/ringbench.py runs the committed
+# deck sim/ring/tb_ring3.sp; ringvco/r3layout.py draws stage3 and ring3)
+ring-sim: netlist ## rev-3 ring (schematic) alone, ideal tail-gate voltage: vbp sweep, 2.44 GHz point, 3 start-ups, CI corners -> build/results/ring3.csv
+	$(TIMED) ring-sim $(PY) -m ringvco.ringbench sim --dut schematic --corners ci
+
+ring-pex: layout ## rev-3 ring: Magic RC extraction, the 8 phase-node capacitances (build/pex/ring3_caps.json), the same benches -> build/results/ring3_pex.csv
+	$(PY) -m ringvco.pex extract ring3
+	$(PY) -m ringvco.pex ring3-caps
+	$(TIMED) ring-pex $(PY) -m ringvco.ringbench sim --dut pex --corners ci
+
+ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by LEVEL, ringvco.check.RING_MC_RUNS), ramp/even/common-mode start per seed -> build/results/ring3_mc.csv
+	$(TIMED) ring-mc $(PY) -m ringvco.ringbench mc --level $(LEVEL) --corners ci
+
+ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/
+	$(PY) -m ringvco.r3layout --views
 
 # mixed bench register netlist: syn = build/treg/trimreg_syn.v; routed = ORFS 6_final.v (make reg-pnr); auto = routed when newer than the RTL
 MIX_NETLIST ?= syn

@@ -65,12 +65,45 @@ ROWS = [
     ("MUX_FSHIFT", "amux", "Ring frequency shift when the mux is switched onto a node",
      "centring code, 2.44 GHz", "MHz", NA, NA, "all", "schematic pex",
      "derived max 1 MHz: half of one 2 MHz BLE channel; the mux must not pull the loop"),
+    # ---- core revision 3, step 1 (issue 14): the ring alone, every tail gate at one ideal
+    # voltage vbp (the bias of step 2 is not in these rows), a divider-input load per phase
+    ("RING_FMAX", "ring3", "Ring frequency with every tail fully on",
+     "vbp = 0.05 V (design.VBP_MIN), no mismatch", "GHz", NA, NA, "all", "schematic pex",
+     "derived min 2.604 GHz: band top 2480 MHz + 5 % left for the bias of step 2 (issue 14)"),
+    ("RING_FMIN", "ring3", "Lowest ring frequency in the wanted mode with full swing",
+     "vbp from 0.05 V up in 0.1 V steps, every phase swinging >= VDD/2", "GHz", NA, NA, "all",
+     "schematic pex", "derived max 2.30 GHz: band bottom 2400 MHz - 4 % (issue 14)"),
+    ("RING_IDD", "ring3", "Ring current (four tails) at 2.44 GHz",
+     "vbp for 2440 MHz, no mismatch", "mA", NA, NA, "all", "schematic pex",
+     "derived max 1.3 mA: CORE_IDD's 1.5 mA less 0.2 mA for the bias (issue 14)"),
+    ("RING_PHASE_NOM", "ring3", "Ring phase-spacing error rms without mismatch",
+     "rms of the 8 (spacing - 45 deg), vbp for 2440 MHz", "deg", NA, NA, "all", "schematic pex",
+     "derived max 0.75 deg: leaves 1.06 deg rms of mismatch within RING_PHASE_RMS's 1.3 deg"),
+    ("RING_PHASE_RMS", "ring3", "Ring phase-spacing error rms in Monte Carlo, extracted ring",
+     "rms over all seeds and all 8 spacings of (spacing - 45 deg), vbp for 2440 MHz",
+     "deg", NA, NA, "all", "pex",
+     "derived max 1.3 deg: the ring's share of CORE_PHASE_RMS's 1.5 deg, so that the whole core "
+     "(500 seeds, bias included) stays under it with margin (issue 14)"),
+    ("RING_START", "ring3", "Ring start-up from a supply ramp, the even mode and a common-mode oscillation",
+     "periods until amplitude within 5 % and period within 1 % of final, wanted mode; "
+     "the most of the three starts (mismatch seed 1, or every Monte Carlo seed)", "periods",
+     NA, 100, "all", "schematic pex", "brief (start-up limit, applied to each start state)"),
     ("REG_FUNC", "treg", "Serial trim register shift-in, latch and reset tests passed (RTL and gate level)",
      "sg13g2_stdcell netlist", "pass", 1, 1, "-", "schematic", "brief"),
 ]
 
 # derived limits (for rows whose brief figure is empty): id -> (min, max)
-DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0)}
+DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0),
+           "RING_FMAX": (2.604, NA), "RING_FMIN": (NA, 2.30), "RING_IDD": (NA, 1.3),
+           "RING_PHASE_NOM": (NA, 0.75), "RING_PHASE_RMS": (NA, 1.3)}
+
+# Rows added after the table was frozen (milestone 1): each takes its limit once, with its
+# reason (written into the table's revised/reason columns when the row is first written).
+ADDED = {rid: ("added 2026-12-17 (issue 14, core revision 3 step 1): limit set once",
+               "the rev-3 ring is designed and checked alone before its bias (step 2); "
+               "this row holds it to the part of the core's budget it is given")
+         for rid in ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_PHASE_RMS",
+                     "RING_START")}
 
 # Rows the core benches of `make sim` (and `make pex`) measure; CORE_PN has its own bench,
 # `make pn-short` (ringvco.check GATES).

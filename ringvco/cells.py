@@ -232,6 +232,7 @@ def build_netlist(lvs: bool = False) -> Path:
 
 if __name__ == "__main__":
     p = build_netlist()
+    netlist("ring3")                 # the revision-3 ring alone (ringvco.ringbench)
     print(f"wrote xschem/*.sch, *.sym; netlist {p}", file=sys.stderr)
     if "--print" in sys.argv[1:]:
         print(p.read_text())

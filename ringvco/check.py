@@ -72,6 +72,8 @@ CORE_FORM = {"ci": "ci", "check": "short"}      # ringvco.benches.FORMS
 MUX_FORM = {"ci": "ci", "check": "short"}       # ringvco.muxbench.FORMS
 PN_FORM = {"ci": "ci", "check": "short"}        # ringvco.pnbench.FORMS
 ONE = {"ci": "short", "check": "short"}         # benches with one form
+RING_MC_RUNS = {"ci": 30, "check": 30}          # the revision-3 ring's Monte Carlo (issue 14)
+RING_ROWS = ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_START")
 
 GATES = (
     Gate("sim", "schematic.csv", "schematic", CORE_FORM, ids=brief.BENCH_ROWS,
@@ -96,6 +98,13 @@ GATES = (
          what="analog test mux with the core"),
     Gate("mux-pex-sim", "amux_pex.csv", "pex", MUX_FORM, blocks=("amux",),
          what="analog test mux, extracted, with the core"),
+    Gate("ring-sim", "ring3.csv", "schematic", ONE, ids=RING_ROWS,
+         what="revision-3 ring alone (schematic), ideal tail-gate voltage"),
+    Gate("ring-pex", "ring3_pex.csv", "pex", ONE, ids=RING_ROWS,
+         what="revision-3 ring alone, Magic RC extraction"),
+    Gate("ring-mc", "ring3_mc.csv", "pex", {k: f"runs{n}" for k, n in RING_MC_RUNS.items()},
+         ids=("RING_PHASE_RMS", "RING_START"),
+         what="revision-3 ring, extracted, Monte Carlo: 3 starts per seed"),
 )
 GATE_BY_TARGET = {g.target: g for g in GATES}
 

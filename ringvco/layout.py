@@ -784,6 +784,15 @@ def build_amux() -> dict:
 CELLS["amux"] = build_amux
 
 
+def _r3(name):
+    from . import r3layout
+    return r3layout.CELLS[name]()
+
+
+for _n in ("stage3", "ring3"):
+    CELLS[_n] = (lambda n=_n: _r3(n))
+
+
 def png(cell: str, out: Path, width_px: int = 1600) -> Path:
     """Picture of build/layout/<cell>.gds with the kit's layer properties (klayout -zz)."""
     lyp = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"

@@ -54,14 +54,17 @@ def prepare(name: str) -> Path:
     return d
 
 
-def run(deck: str, name: str, outputs: tuple[str, ...] = ()) -> Path:
-    """Write `deck` to build/sim/<name>/deck.sp, run ngspice -b, check outputs exist."""
+def run(deck: str, name: str, outputs: tuple[str, ...] = (), files: dict | None = None) -> Path:
+    """Write `deck` to build/sim/<name>/deck.sp (and each of `files`, {name: text}, beside it:
+    e.g. the run.inc a committed deck includes), run ngspice -b, check outputs exist."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
     d = prepare(name)
     for o in outputs:
         (d / o).unlink(missing_ok=True)
     (d / "deck.sp").write_text(deck)
+    for fn, text in (files or {}).items():
+        (d / fn).write_text(text)
     t0 = time.monotonic()
     # bounded by the deck's own count (tran stop time and step), never by a clock
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env.sim_env(),
@@ -78,15 +81,15 @@ def run(deck: str, name: str, outputs: tuple[str, ...] = ()) -> Path:
     return d
 
 
-def run_many(jobs: list[tuple[str, str, tuple[str, ...]]], label: str = "sim",
+def run_many(jobs: list[tuple], label: str = "sim",
              n: int | None = None, fail_fast: bool = True):
-    """Run (deck, name, outputs) jobs in parallel, one ngspice per core, with progress.
+    """Run (deck, name, outputs[, files]) jobs in parallel, one ngspice per core, with progress.
     fail_fast: raise SimError listing every failed run; otherwise return (dirs, {name: error})."""
     n = n or workers()
     out, errors, errmap = {}, [], {}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=n) as ex:
-        futs = {ex.submit(run, deck, name, outs): name for deck, name, outs in jobs}
+        futs = {ex.submit(run, *job): job[1] for job in jobs}
         for i, f in enumerate(as_completed(futs), 1):
             name = futs[f]
             try:

@@ -269,12 +269,13 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
     out = OUT / f"{cell}_{tag}.spice"
     out.write_text(f"* {cell}: Magic {tag.upper()} extraction of build/layout/{cell}.mag (flattened), "
                    f"ringvco.pex\n" + text)
-    if cell == "vco_core":
+    if cell in ("vco_core", "ring3"):
         from .measure import PHASES
-        caps = node_caps(text, list(PHASES) + ["vbp", "vr", "vtune"])
+        extra = ["vbp", "vr", "vtune"] if cell == "vco_core" else ["vbp", "vr1", "vr2", "vr3", "vr4"]
+        caps = node_caps(text, list(PHASES) + extra)
         ph = [caps[n] for n in PHASES]
         spread = (max(ph) - min(ph)) / (sum(ph) / len(ph))
-        (OUT / f"phase_caps_{tag}.json").write_text(json.dumps(
+        (OUT / f"phase_caps_{tag}{'' if cell == 'vco_core' else '_' + cell}.json").write_text(json.dumps(
             {"fF": {k: round(v * 1e15, 3) for k, v in caps.items()},
              "phase_spread_rel": round(spread, 4)}, indent=1))
         print("phase-node capacitance [fF]: " + ", ".join(f"{n} {caps[n]*1e15:.2f}" for n in PHASES)
@@ -296,6 +297,13 @@ def schematic_netlist(cell: str) -> Path:
             from .div4 import build_netlist
         elif cell == "amux":
             from .amux import build_netlist
+        elif cell in ("stage3", "ring3"):
+            from .cells import write_all
+            from .xschem import netlist
+
+            def build_netlist():
+                write_all()
+                netlist(cell)
         else:
             from .cells import build_netlist
         build_netlist()
@@ -345,7 +353,7 @@ def sim(corner_sel="ci", level="check", cell="vco_core"):
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["extract", "sim", "ring-caps"])
+    ap.add_argument("what", choices=["extract", "sim", "ring-caps", "ring3-caps"])
     ap.add_argument("cell", nargs="?", default="vco_core")
     ap.add_argument("--corners", default="ci")
     ap.add_argument("--level", default="check", choices=("ci", "check"),
@@ -353,7 +361,11 @@ def main(argv=None) -> int:
     ap.add_argument("--c-only", action="store_true", help="extract: capacitance only (no resistors)")
     a = ap.parse_args(argv)
     try:
-        if a.what == "ring-caps":
+        if a.what == "ring3-caps":
+            if not (LAYOUT / "ring3.mag").is_file():
+                raise PexError("build/layout/ring3.mag missing: make layout")
+            cell_caps("ring3", "ring3")
+        elif a.what == "ring-caps":
             from .layout import RING_PLANS
             plans = list(RING_PLANS) if a.cell in ("vco_core", "both") else [a.cell]
             if not set(plans) <= set(RING_PLANS):
@@ -407,19 +419,12 @@ def effective_wire_cap(text: str, node: str = "p1") -> dict:
     return parts
 
 
-def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
-    """Capacitance-only extraction of the ring cell alone (4 stages + phase routing + MCR,
-    flattened) in one floorplan ('row': bus below the stages; 'over': bus over the stages),
-    built as cell ring_<plan>.  Per phase node: the total wiring capacitance and the
-    effective (phase-weighted, effective_wire_cap) load, in fF.
-    -> build/pex/ring_caps_<plan>.json.  ~5 s per plan.
-
-        python -m ringvco.pex ring-caps [row|over|both]"""
-    from . import layout
+def cell_caps(cell: str, plan: str) -> dict:
+    """Capacitance-only extraction of the built cell build/layout/<cell>.mag (flattened): per
+    phase node the total wiring capacitance and the effective (phase-weighted,
+    effective_wire_cap) load in fF, and their spreads -> build/pex/ring_caps_<plan>.json."""
     from .layout import magic_cmd
     from .measure import PHASES
-    cell = cell or f"ring_{plan}"
-    layout.build_ring(name=cell, plan=plan)
     OUT.mkdir(parents=True, exist_ok=True)
     tcl = OUT / f"{cell}_c_pex.tcl"
     tcl.write_text(SCRIPT_C.format(layout=LAYOUT.resolve(), cell=cell))
@@ -445,13 +450,28 @@ def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
     e = [v["effective"] for v in res.values()]
     out = {"plan": plan, "fF": res,
            "spread_total_rel": round((max(t) - min(t)) / (sum(t) / len(t)), 4),
-           "spread_effective_rel": round((max(e) - min(e)) / (sum(e) / len(e)), 4)}
-    (OUT / f"ring_caps_{cell.removeprefix('ring_')}.json").write_text(json.dumps(out, indent=1))
-    print(f"ring ({plan}) C-only [fF] total / effective: "
+           "spread_effective_rel": round((max(e) - min(e)) / (sum(e) / len(e)), 4),
+           "effective_mean": round(sum(e) / len(e), 3), "effective_max": round(max(e), 3)}
+    (OUT / f"ring_caps_{plan}.json").write_text(json.dumps(out, indent=1))
+    print(f"{cell} ({plan}) C-only [fF] total / effective: "
           + ", ".join(f"{n} {res[n]['total']:.2f}/{res[n]['effective']:.2f}" for n in PHASES)
           + f"; spread {out['spread_total_rel']*100:.1f} % / {out['spread_effective_rel']*100:.1f} %",
           file=sys.stderr)
     return out
+
+
+def ring_caps(plan: str = "over", cell: str | None = None) -> dict:
+    """Capacitance-only extraction of the ring cell alone (4 stages + phase routing + MCR,
+    flattened) in one floorplan ('row': bus below the stages; 'over': bus over the stages),
+    built as cell ring_<plan>.  Per phase node: the total wiring capacitance and the
+    effective (phase-weighted, effective_wire_cap) load, in fF.
+    -> build/pex/ring_caps_<plan>.json.  ~5 s per plan.
+
+        python -m ringvco.pex ring-caps [row|over|both]"""
+    from . import layout
+    cell = cell or f"ring_{plan}"
+    layout.build_ring(name=cell, plan=plan)
+    return cell_caps(cell, plan)
 
 
 if __name__ == "__main__":

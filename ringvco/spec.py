@@ -78,7 +78,8 @@ def write(model_csv=RESULTS / "model.csv", path=SPEC_CSV):
                    brief_min=bmin, brief_max=bmax,
                    min="" if lim_min is None else f"{lim_min:g}",
                    max="" if lim_max is None else f"{lim_max:g}",
-                   revised=prev["revised"] if prev else "", reason=prev["reason"] if prev else "",
+                   revised=prev["revised"] if prev else brief.ADDED.get(rid, ("", ""))[0],
+                   reason=prev["reason"] if prev else brief.ADDED.get(rid, ("", ""))[1],
                    corners=corners, sources=sources, origin=origin)
         for c in cn:
             row[f"pred_{c}"] = preds.get((rid, c), "")
