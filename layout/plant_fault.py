@@ -1,9 +1,15 @@
-# klayout -b -rd gds=IN -rd out=OUT -rd cell=stage -rd fault=size|poly|short|open|noguard|untie
-#         [-rd x=UM -rd dy=UM] [-rd a=vtune -rd b=vdd] -r layout/plant_fault.py
+# klayout -b -rd gds=IN -rd out=OUT -rd cell=stage -rd fault=size|poly|short|open|noguard|untie|halfdev
+#         [-rd x=UM -rd dy=UM] [-rd a=vtune -rd b=vdd] [-rd sub=stage3 -rd dev=PREFIX -rd y=UM]
+#         -r layout/plant_fault.py
 # Planted faults for the layout tests, made from the real generated layout:
 #   size: the NMOS device instance at x (um) gets its own copy of its kit cell with the
 #         Activ extended by dy (um) at the bottom, under the existing gate poly end cap:
 #         the transistor is drawn wider (LVS must fail on W).
+#   halfdev: the instance of cell `sub` placed at (x, y) um in `cell` gets its own copy of
+#         `sub`, in which the device cell whose name starts with `dev` gets its own copy with
+#         the Activ (and the contacts on it) cut to the lower half of its height: every finger
+#         of that one device is drawn at half width (the brief's acceptance fault: one stage's
+#         tail at half width); the other instances keep the real cell.
 #   poly: the two leftmost top-level GatPoly shapes (the dummy gates of the N and P rows,
 #         one above the other) are moved towards each other until 0.10 um apart, below
 #         the 0.18 um GatPoly space rule (DRC must fail on Gat.b).
@@ -29,6 +35,42 @@ if fault == "size":
         shapes.insert(pya.Box(b.left, b.bottom - d, b.right, b.top))
     inst.cell_index = new.cell_index()
     print(f"MISSIZED {old.name} at x={x}: Activ +{dy} um")
+elif fault == "halfdev":
+    xd, yd = int(round(float(x) / dbu)), int(round(float(y) / dbu))
+    insts = [i for i in top.each_inst() if ly.cell(i.cell_index).name == sub
+             and i.trans.disp.x == xd and i.trans.disp.y == yd]
+    if len(insts) != 1:
+        raise ValueError(f"{len(insts)} instances of {sub} at ({x}, {y}) um in {cell}")
+    inst = insts[0]
+    old_sub = ly.cell(inst.cell_index)
+    new_sub = ly.create_cell(sub + "_HALFDEV")
+    new_sub.copy_tree(old_sub)
+    dinst = [i for i in new_sub.each_inst() if ly.cell(i.cell_index).name.startswith(dev)]
+    if len(dinst) != 1:
+        raise ValueError(f"{len(dinst)} device instances {dev}* in {sub}")
+    di = dinst[0]
+    old_dev = ly.cell(di.cell_index)
+    new_dev = ly.create_cell(old_dev.name + "_HALF")
+    new_dev.copy_tree(old_dev)
+    cont = ly.find_layer(6, 0)
+    shapes = new_dev.shapes(act)
+    boxes = [sh.bbox() for sh in shapes.each()]
+    if not boxes:
+        raise ValueError(f"{old_dev.name}: no Activ")
+    shapes.clear()
+    cut = None
+    for b in boxes:
+        ymid = b.bottom + b.height() // 2
+        shapes.insert(pya.Box(b.left, b.bottom, b.right, ymid))
+        cut = ymid if cut is None else max(cut, ymid)
+    gone = [sh for sh in new_dev.shapes(cont).each() if sh.bbox().top > cut]
+    for sh in gone:
+        new_dev.shapes(cont).erase(sh)
+    di.cell_index = new_dev.cell_index()
+    inst.cell_index = new_sub.cell_index()
+    print(f"HALFDEV {old_dev.name} in {sub} at ({x},{y}): Activ cut at y={cut * dbu:.3f} um "
+          f"(height {boxes[0].height() * dbu:.3f} -> {(cut - boxes[0].bottom) * dbu:.3f}), "
+          f"{len(gone)} contacts removed")
 elif fault == "poly":
     shapes = list(top.shapes(poly).each())
     xmin = min(s.bbox().left for s in shapes)

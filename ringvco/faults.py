@@ -1,8 +1,8 @@
 """Planted faults, made by script from the real netlist at test time.
 
 half_width(netlist, devices, instance): copies the `stage` subcircuit as `stage_fault`,
-halves the width of the named devices in the copy, and points one ring instance at it,
-so exactly one stage of the four is mis-sized.  scale_width: devices of a subcircuit at
+halves the width of the named devices in the copy (or scales it by `factor`), and points one
+ring instance at it, so exactly one stage of the four is mis-sized.  scale_width: devices of a subcircuit at
 k x width (every instance).  open_feedback: one divider flip-flop with its D input tied.
 """
 from __future__ import annotations
@@ -47,8 +47,9 @@ def _one_instance(src: Path, dst: Path, subckt: str, instance: str, edit) -> Pat
 
 
 def half_width(src: Path, dst: Path, devices=("XMN1", "XMP1", "XMN2", "XMP2"), instance="x2",
-               subckt="stage") -> Path:
-    return _one_instance(src, dst, subckt, instance, lambda b: _rewidth(b, subckt, devices, 0.5))
+               subckt="stage", factor: float = 0.5) -> Path:
+    """One instance of `subckt` with the named devices at `factor` x width (0.5: half width)."""
+    return _one_instance(src, dst, subckt, instance, lambda b: _rewidth(b, subckt, devices, factor))
 
 
 def scale_width(src: Path, dst: Path, devices, factor: float, subckt: str = "buf50") -> Path:

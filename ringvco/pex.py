@@ -288,6 +288,43 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
     return out
 
 
+SCRIPT_GDS = """\
+gds read {gds}
+load {cell}
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+extract path .
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {cell}_c_raw.spice
+quit -noprompt
+"""
+
+
+def extract_gds(gds: Path, cell: str, out_dir: Path) -> Path:
+    """Capacitance-only extraction (flattened) of `cell` read from a GDS file, e.g. a planted
+    fault made on the built GDS; post-processed as extract() does -> out_dir/<cell>_c.spice."""
+    from .layout import magic_cmd
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    tcl = out_dir / f"{cell}_gds_pex.tcl"
+    tcl.write_text(SCRIPT_GDS.format(gds=Path(gds).resolve(), cell=cell))
+    raw = out_dir / f"{cell}_c_raw.spice"
+    raw.unlink(missing_ok=True)
+    p = subprocess.run(magic_cmd(tcl), cwd=out_dir, capture_output=True, text=True, env=env.sim_env())
+    (out_dir / f"{cell}_gds_pex.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not raw.is_file():
+        raise PexError(f"magic extraction of {cell} from {gds} failed (rc={p.returncode}); "
+                       f"log {out_dir / (cell + '_gds_pex.log')}")
+    text, st = postprocess(raw.read_text(), cell, _ports(schematic_netlist(cell).read_text(), cell))
+    out = out_dir / f"{cell}_c.spice"
+    out.write_text(f"* {cell}: Magic C extraction of {gds} (flattened), ringvco.pex.extract_gds\n" + text)
+    return out
+
+
 def schematic_netlist(cell: str) -> Path:
     p = BUILD / "netlist" / f"{cell}.spice"
     if not p.is_file():
