@@ -75,6 +75,10 @@ def main() -> int:
             done.append(pex_vs_schematic(form))
     if (BUILD / "mc_detail.json").is_file():
         done.append(mc.histogram(json.loads((BUILD / "mc_detail.json").read_text())))
+    if (BUILD / "ring3_detail_schematic.json").is_file() and (BUILD / "ring3_detail_pex.json").is_file():
+        done.append(ring3_tuning())
+    if (BUILD / "ring3mc_detail.json").is_file():
+        done.append(ring3_mc())
     for p in done:
         print(f"picture {p}")
     if not done:
@@ -115,6 +119,55 @@ def pex_vs_schematic(form="short", out=DOCS / "pex_tuning.png"):
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("f [GHz]")
     axs[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+    return out
+
+
+def ring3_tuning(out=DOCS / "ring3_tuning.png"):
+    """Revision-3 ring alone: frequency against the ring current (the four tails) over the vbp
+    sweep, schematic vs extracted, per corner (build/ring3_detail_{schematic,pex}.json)."""
+    from .design import VBP_MIN
+    dets = {k: json.loads((BUILD / f"ring3_detail_{k}.json").read_text()) for k in ("schematic", "pex")}
+    cs = [c for c in dets["schematic"] if c in dets["pex"]]
+    allc = C.load()
+    fig, axs = plt.subplots(1, len(cs), figsize=(4.2 * len(cs), 3.8), sharey=True)
+    axs = np.atleast_1d(axs)
+    for ax, c in zip(axs, cs):
+        for k, st in (("schematic", "o-"), ("pex", "s--")):
+            pts = [p for p in dets[k][c]["sweep"] if p.get("full")]
+            ax.plot([p["i"] * 1e3 for p in pts], [p["f"] / 1e9 for p in pts], st, ms=3,
+                    label="extracted (RC)" if k == "pex" else k)
+            if dets[k][c].get("centred"):
+                ax.plot([dets[k][c]["i_c"] * 1e3], [2.44], "k*", ms=8)
+        ax.axhspan(2.40, 2.48, color="0.85")
+        ax.axhline(2.604, color="C3", lw=0.8, ls=":")
+        ax.axvline(1.3, color="C3", lw=0.8, ls=":")
+        k_ = allc[c]
+        ax.set_title(f"{c}: {k_.mos}, {k_.temp_c:g} C, {k_.vdd:g} V", fontsize=9)
+        ax.set_xlabel("ring current (4 tails) [mA]")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel(f"f [GHz] (vbp {VBP_MIN} V .. in 0.1 V steps)")
+    axs[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+    return out
+
+
+def ring3_mc(out=DOCS / "ring3_mc.png"):
+    """Histogram of the extracted ring's Monte Carlo spacing errors per corner."""
+    from .measure import SPACING
+    res = json.loads((BUILD / "ring3mc_detail.json").read_text())
+    fig, ax = plt.subplots(figsize=(6, 3.5))
+    for c, st in res.items():
+        if "rms" in st:
+            e = (np.array([r["spacing"] for r in st["runs"]]) - SPACING).ravel()
+            ax.hist(e, bins=30, alpha=0.5, label=f"{c}: rms {st['rms']:.2f} deg, {len(st['runs'])} seeds")
+    ax.set_xlabel("phase spacing - 45 deg [deg] (extracted ring3, all 8 spacings of every seed)")
+    ax.set_ylabel("count")
+    ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=110)
     plt.close(fig)
