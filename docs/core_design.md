@@ -389,3 +389,130 @@ of this tile.
   it: 3.7 deg rms.
 - The ss tuning curves compress at the top codes (source headroom); the codes used at 2.44 GHz
   are unaffected.
+
+## Revision 3: ring, hand analysis (ringvco.model3)
+
+`python -m ringvco.model3` prints every assumption and writes `build/model3.json`. The sizes
+come from `design.CORE3` as committed: main 2 x 1.25 / 2 x 1.90 um at L 0.13; feed-forward
+2 x 1.44 / 2 x 2.19 um at L 0.15; latch 0.87 / 1.32 um at L 0.15; tail 96 um (12 fingers) at L 0.5.
+An earlier CORE3 had the feed-forward and latch at L 0.18 (2 x 1.73 / 2 x 2.63, 1.04 / 1.58 um). Corners: tt = mos_tt, 27 C, 1.20 V;
+ss = mos_ss, 125 C, 1.08 V; ff = mos_ff, -40 C, 1.32 V. All figures below are from runs made
+on 2026-12-17.
+
+**What is modelled.** The charge and speed equations of `model.Ring`:
+I = 8 C V_R f (1 + 0.25) and t_d = C (V_R/2) / I_eff. The model adds:
+
+- kit device curves at each inverter L (the `ringvco.devices` deck);
+- the PMOS threshold shift with source-bulk bias VDD - V_R (bulks at vdd);
+- node C as the charge per swing 0..V_R of the actual devices, with each C_gd between two
+  phase nodes counted (1 - cos dphi) times;
+- the tail output curves, with the rail where 4 I_T(vbp, VDD - V_R) = I_ring(V_R).
+
+The wire C is *effective* per node: the ground part plus twice the coupling to the
+complementary node.
+
+**Wiring budget.** Each constraint, on its own, allows this much wire:
+
+- (a) ss top >= 2.604 GHz at vbp 0.05 V: up to 14.6 fF;
+- (c) tt at 2.44 GHz with ring current <= 1.3 mA: up to 17.5 fF;
+- (b) ff down to 2.40 GHz: no limit below 104 fF.
+
+**Largest wire meeting all three: 14.6 fF effective per node**, which is 10.5 fF as the
+benches' `c_wire` with k_couple 0.4. With the earlier L 0.18 sizes it would be 11.5 fF
+((a) 11.5, (c) 12.8 fF).
+
+The node budget at that wire, per corner, is below. Each column is taken at its corner's
+constraint point: tt at 2.44 GHz, ss at its top, ff at 2.40 GHz.
+
+| fF per node | tt, 27 C, 1.20 V, 2.44 GHz | ss, 125 C, 1.08 V, top | ff, -40 C, 1.32 V, 2.40 GHz |
+|---|---|---|---|
+| drain main / ff / latch | 5.51 / 4.24 / 2.81 | 5.61 / 4.39 / 2.89 | 5.43 / 4.13 / 2.75 |
+| gate next main / ff two on / other latch | 9.42 / 9.67 / 4.27 | 9.27 / 9.58 / 4.23 | 9.69 / 9.96 / 4.37 |
+| gate divider input | 2.83 | 2.68 | 3.00 |
+| devices together | 38.8 | 38.7 | 39.3 |
+| wire left (effective) | 14.6 | 14.6 | 14.6 |
+| V_R, ring current, vbp | 0.929 V, 1.211 mA, 0.638 V | 1.036 V, 1.438 mA, 0.05 V | 0.865 V, 1.120 mA, 0.807 V |
+
+At 2.44 GHz the ss ring needs 1.308 mA (vbp 0.330 V). The bias must therefore cover
+vbp 0.05-0.81 V.
+
+**Model against the schematic ring3.** Setup (the deck of tests/test_model3.py, `model3_cmp_*` runs):
+
+- ideal vbp;
+- the divider-input inverter on every phase;
+- wire as C to ground;
+- kick start, 8 ns, measured over 4-8 ns (the test runs 6 ns, measured over 3-6 ns, and gives
+  the same tt row).
+
+"at I" is the model's f at the simulated current; "at vbp" is the model's own operating point.
+
+| corner | vbp [V] | wire [fF] | sim f [GHz] / I [mA] / vr1 mean [V] | model f at I | model at vbp: f / I / V_R |
+|---|---|---|---|---|---|
+| tt | 0.55 | 0 | 4.643 / 1.871 / 1.057 | 4.565 (-1.7 %) | 4.665 / 1.932 / 1.050 |
+| tt | 0.70 | 0 | 2.138 / 0.661 / 0.840 | 2.143 (+0.2 %) | 2.154 / 0.666 / 0.812 |
+| ss | 0.05 | 0 | 3.696 / 1.421 / 1.036 | 3.562 (-3.6 %) | 3.590 / 1.438 / 1.036 |
+| ss | 0.30 | 0 | 3.499 / 1.310 / 1.014 | 3.371 (-3.7 %) | 3.408 / 1.331 / 1.013 |
+| ff | 0.75 | 0 | 4.646 / 1.864 / 1.003 | 4.789 (+3.1 %) | 4.820 / 1.882 / 0.976 |
+| ff | 0.85 | 0 | 2.193 / 0.671 / 0.808 | 2.204 (+0.5 %) | 2.210 / 0.674 / 0.786 |
+| tt | 0.638 | 14.6 | 2.420 / 1.193 / 0.953 | 2.414 (-0.3 %) | 2.445 / 1.214 / 0.930 |
+| ss | 0.05 | 14.6 | 2.718 / 1.416 / 1.036 | 2.577 (-5.2 %) | 2.604 / 1.438 / 1.036 |
+| ff | 0.807 | 14.6 | 2.333 / 1.111 / 0.894 | 2.385 (+2.3 %) | 2.405 / 1.123 / 0.865 |
+
+Agreement is within 6 % on f and 4 % on current. At ss the model is 4-5 % slow, so the ss
+wire limit is conservative: the simulated ss top at 14.6 fF is 2.718 GHz.
+
+A first version counted each C_gd once (not (1 - cos dphi)). It came out 20-22 % fast at tt,
+and it also needed 13 % less charge per period than the simulation. The Miller part of C_gd,
+about 6 fF per node (main 135 deg, latch 180 deg apart), closes both gaps.
+
+**Mismatch budget** (2.44 GHz, budget wire, deg rms over the 8 spacings):
+
+- *sch*: one dL/dW draw per instance (the schematic);
+- *ext*: one draw per finger (the extracted layout);
+- *MC*: Monte Carlo of the schematic ring3 (`python -m ringvco.model3 --mc 24`), kit
+  `_mismatch` sections, seeds 1-24, one group's mismatch at a time, 16-84 % bootstrap
+  interval in brackets.
+
+The hand rows are shown with two weightings:
+
+- *gm/Id at mid-swing* (|Vgs| = |Vds| = V_R/2, as asked);
+- *ramp*: gm/Id current-weighted over the gate range of the speed model.
+
+| group, tt (27 C, 1.20 V) | sigma_I sch | mid-swing sch / ext | ramp sch / ext | MC |
+|---|---|---|---|---|
+| tail 96/0.5 (12 f) | 0.41 % | 0.30 / 0.22 | 0.30 / 0.22 | 0.28 (0.26-0.30) |
+| main n 2.5/0.13 (2 f) | 13.0 % | 0.66 / 0.64 | 0.22 / 0.21 | 0.28 (0.26-0.29) |
+| main p 3.8/0.13 (2 f) | 6.5 % | 0.41 / 0.41 | 0.18 / 0.15 | 0.38 (0.35-0.42) |
+| ff n 2.88/0.15 (2 f) | 10.1 % | 1.68 / 1.63 | 0.39 / 0.39 | 0.54 (0.52-0.57) |
+| ff p 4.38/0.15 (2 f) | 5.5 % | 0.90 / 0.89 | 0.31 / 0.25 | 0.54 (0.50-0.57) |
+| latch n / p 0.87, 1.32/0.15 | 17.8 / 9.9 % | 0.31, 0.05 / same | 0.10, 0.02 / same | 0.40 (0.38-0.43), n and p |
+| **total tt** | | **2.10 / 2.04** | 0.65 / 0.58 | **1.16 (1.08-1.23)** |
+| total ss (125 C, 1.08 V) | | 1.49 / 1.44 | 0.51 / 0.45 | 1.17 (1.09-1.24) |
+| total ff (-40 C, 1.32 V) | | 2.62 / 2.55 | 0.84 / 0.74 | 1.23 (1.14-1.31) |
+
+The target of 1.3 deg is met in the Monte Carlo at all three corners: schematic view, 24
+seeds, about +-7 % statistical, margin 6-12 %. The hand model only brackets it. Why:
+
+- **gm/Id at mid-swing is too high.** At tt, V_R/2 = 0.46 V is below the thresholds
+  (max-gm extrapolation): NMOS 0.51 V at L 0.15 and 0.55 V at L 0.13; PMOS 0.46-0.47 V plus
+  about 40 mV of body effect. There gm/Id is 16-20 /V. The
+  delay integrates the current over the input ramp, where gm/Id is 4-6 /V (3.7-3.9 for the
+  fully-on feed-forward).
+- **The P groups weigh as much as the N groups in the MC**, although their sigma_Vt is 2.2x
+  smaller. The spacing is measured at rising crossings, which the PMOS pulls up, so the hand
+  model's 1/2 rise + 1/2 fall split probably under-weights them (not tested separately).
+- **The latch is more than an opposing current.** In the MC it carries 0.40 deg, above both
+  hand values. The hand model counts it only as an opposing current (2-9 % of I_eff); its
+  offset probably also skews the p_i/n_i crossing (not tested separately).
+- **The tail agrees** (0.30 hand, 0.28 MC). A stage's current moves its own rail. The edge
+  delay's sensitivities to the own / main-input / feed-forward-input rail are -2.07 / -0.21
+  / -0.96 at tt.
+
+Per-finger draws (the extracted view) lower the hand totals by 3 % (mid-swing) to 12 % (ramp).
+The kit's per-instance dL moves the L 0.13 NMOS current by 2 %/nm at mid-swing (0.9 %/nm
+ramp-weighted); the extracted view was not run in Monte Carlo here.
+
+**Area.** The gate area is 210 um2, 192 of it the tails. The device footprint is 520 um2
+(tails 380 um2), with per finger (L + 0.38) x (w_f + 0.36) and 0.21 um Activ space. Times a
+routing factor of 2.0, that gives 1039 um2. The drawn build/layout/ring3.gds is 30.10 x 33.32
+um = 1003 um2, a routing factor of 1.93.
