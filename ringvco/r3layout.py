@@ -302,15 +302,18 @@ def build_stage3(name="stage3", mutate=None) -> dict:
 # shield beyond each end track at the distance where it loads that track as much as the
 # missing 45-deg neighbour would (Magic's metal5 sidewall coefficient 53.1 aF/um / (gap +
 # 0.021 um)).
-R3_PITCH = 0.90            # metal5 track pitch (gap 0.64 um)
-R3_DX = 2.80               # bottom row shift: every pin x 0.45 um from every pin x of the top row
+R3_PITCH = 1.10            # metal5 track pitch (gap 0.84 um)
+R3_DX = 2.95               # bottom row shift: every pin x 0.45 um from every pin x of the top row
 M5_SIDE = (53.1, 0.021)    # Magic metal5 sidewall coupling: aF/um / (gap + 0.021 um)
 PHASE_ORDER = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
-# The track order, bottom to top: of the 16 orders that keep 45-deg neighbours (rotations and
-# reversals of PHASE_ORDER), the one with the least phase-spacing error of the RC-extracted
-# ring without mismatch (tt, vbp 0.62 V, 8 ns at 5 ps): 0.47 deg rms; the others 0.56-1.64
-# (the order with the least spread of effective wire C, 5.0 %, gave 0.74).  2026-12-17.
-R3_ORDER = ("p1", "n4", "n3", "n2", "n1", "p4", "p3", "p2")
+# The track order (bottom to top), the track pitch and the bottom row's shift were chosen among
+# the 16 orders that keep 45-deg neighbours (rotations and reversals of PHASE_ORDER), pitches 0.9
+# and 1.1 um and shifts 2.6 / 2.8 / 2.95 um (96 layouts) by the phase-spacing error of the
+# RC-extracted ring without mismatch (tt, vbp 0.64 V, 8 ns at 10 ps): 0.31 deg rms for this one
+# (0.22 / 0.30 deg at ss / ff), 0.30-1.64 deg for the others; the previous choice (pitch 0.9,
+# shift 2.8) gave 0.51.  The layout with the least spread of effective wire C (5.0 %) gave 0.74:
+# the spread of C alone does not decide it.  2026-12-17.
+R3_ORDER = ("p3", "p2", "p1", "n4", "n3", "n2", "n1", "p4")
 
 
 def end_shield_gap(pitch: float = R3_PITCH, w: float = M3W) -> float:

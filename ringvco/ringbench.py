@@ -8,7 +8,8 @@ tail-gate voltage vbp.
     python -m ringvco.ringbench --example                                 -> sim/ring/run_example.inc
 
 `sim` (form short), per corner:
-  sweep   vbp from VBP_MIN in 0.1 V steps up to vdd - 0.1 V, kick start, no mismatch: frequency,
+  sweep   vbp from VBP_MIN in 0.1 V steps up to vdd - 0.1 V, kick start, no mismatch, 12 ns
+          (the last 5 ns measured: down to 0.8 GHz): frequency,
           ring current (the four tails), swing, phase order.  RING_FMAX = f at vbp = VBP_MIN
           (every tail fully on); RING_FMIN = the lowest f of a sweep point in the wanted mode
           with every phase swinging at least vdd/2.
@@ -53,8 +54,10 @@ CENTRE_TOL = 0.005            # the op run's frequency within 0.5 % of 2440 MHz
 START_SEED = 1
 MODE_TOL = 1.0                # deg: a start reached the ramp run's mode (its 20 ps step reads
                               # spacings within 0.4 deg of 10 ps; another mode is tens of deg off)
-FORM = dict(dt=10e-12, t_sweep=8e-9, t_meas=3e-9, t_op=10e-9, t_start=10e-9, tramp=1e-9,
-            vbp_step=0.1)
+# sweep runs: a 5 ns window holds the 4 cycles a spacing needs down to 0.8 GHz (3 ns read the
+# tt point below 2.3 GHz as unmeasurable); op and start runs: 3 ns windows at 2.44 GHz
+FORM = dict(dt=10e-12, t_sweep=12e-9, t_meas_sweep=5e-9, t_meas=3e-9, t_op=10e-9, t_start=10e-9,
+            tramp=1e-9, vbp_step=0.1)
 # Monte Carlo runs, by count: the ramp run (its spacings are the statistic) at 10 ps (within
 # 0.05 deg and 0.1 % of 5 ps on this netlist), the even and common-mode starts (start-up and
 # mode only) at 20 ps; the ring starts in under 5 periods, so 7 and 6 ns (17 and 14 periods)
@@ -181,7 +184,7 @@ def sim(dut_kind: str = "schematic", corners=("tt", "ss", "ff"), out: Path | Non
             if name not in dirs:
                 raise SimError(f"{c} vbp {v}: {errs.get(name)}")
             try:
-                s = steady(wave(dirs[name]), cs[c].vdd, F["t_meas"])
+                s = steady(wave(dirs[name]), cs[c].vdd, F["t_meas_sweep"])
             except MeasureError as e:
                 s = dict(stopped=str(e))
             d["sweep"].append(dict(vbp=v, **s))
