@@ -41,6 +41,8 @@ by count only:
 | `mc-sim` (CORE_PHASE_RMS) | `runs500` | `runs30` (seeds 1-30) |
 | `mux-sim`, `mux-pex-sim` | `short` (with Ron/settling runs) | `ci` (10 ps, no Ron/settling: no row reads them) |
 | `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
+| `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (12 ns), 2.44 GHz point, 3 starts, 10 ps | the same |
+| `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
 (frequency, current, node voltages within 1 %), `tests/test_pnbench.py` the phase-noise one (df/dvbp
@@ -74,7 +76,8 @@ holds one.
 | `spec/spec.csv` | the specification table: brief figure, limit, revision/reason, corners, sources, model prediction per corner |
 | `spec/corners.csv` | the corner set (defined once, with reasons) |
 | `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `faults` (planted faults), `brief` (brief targets), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
-| `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core` |
+| `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core`; the revision-3 `stage3`, `ring3` |
+| `ringvco/r3layout.py`, `layout/ring3/`, `ringvco/ringbench.py`, `sim/ring/`, `ringvco/model3.py`, `tests/test_ring3.py`, `tests/test_model3.py` | core revision 3, step 1 (issue 14): the ring with a tail per stage. Sizes `design.CORE3`; Magic layout of `stage3` and the 2 x 2 `ring3` with the `.mag` views committed (`make ring-views`); the committed ngspice deck `sim/ring/tb_ring3.sp` with a `run.inc` per run (`sim/ring/run_example.inc` runs it by hand); benches `make ring-sim ring-pex ring-mc`; hand analysis `python -m ringvco.model3`; `docs/core_design.md` "Revision 3: ring" |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
 | `ringvco/glspice.py`, `ringvco/mixbench.py`, `tests/test_mixbench.py` | mixed bench: the register's gate-level netlist as kit stdcell SPICE subcircuits driving the core trim and the mux select (`make mix-sim`, `make mix-short`) |
@@ -122,7 +125,9 @@ committed tree (`make test` checks it with `git status`).
 
 ## Specification table status
 
-FROZEN at milestone 1 (2026-12-16). With the core benches running, every limit was compared
+FROZEN at milestone 1 (2026-12-16). Six rows were added on 2026-12-17 for the revision-3 ring
+(RING_FMAX, RING_FMIN, RING_IDD, RING_PHASE_NOM, RING_PHASE_RMS, RING_START, issue 14), each
+with its limit set once and its reason (`ringvco/brief.py` DERIVED/ADDED); no existing row moved. With the core benches running, every limit was compared
 with the hand analysis and the schematic results (`reports/model_vs_schematic.md`) and
 confirmed unchanged; the reason for each row is in its `reason` column. The limits do not
 move again. The brief's figure is always printed beside the limit. One derived row was added
@@ -153,6 +158,14 @@ Every package the brief names was available; none was substituted.
 
 ## Status of the table (`make check` -> `reports/spec_check.md`, 2026-12-17: 80 passed, 0 failed, 24 unmet listed)
 
+The committed report predates the six RING rows (added 2026-12-17, issue 14); CI checks them
+(`build/reports/spec_check_ci.md`), and so does the next `make check`. On 2026-12-17, RING rows,
+extracted ring3 (RC) at tt / ss / ff: RING_FMAX 4.19 / 2.72 / 6.14 GHz (min 2.604), RING_FMIN
+0.97 / 0.86 / 1.65 GHz (max 2.30), RING_IDD 1.17 / 1.20 / 1.13 mA (max 1.3), RING_PHASE_NOM
+0.31 / 0.22 / 0.29 deg (max 0.75), RING_START <= 2.6 periods (max 100), RING_PHASE_RMS over 30
+seeds 1.03 / 0.92 / 1.10 deg (max 1.3), every seed started from a supply ramp, the even mode and
+a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core_design.md).
+
 | row | status | where |
 |---|---|---|
 | CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (9 rows in `spec/unmet.csv` at each level; `make pex-check`, reports/spec_check.md): band at tt and ss (top code 2.13 / 1.74 GHz at Vtune 0.6 V; ff 2.44 GHz, one code), fine range at ss; IDD, pushing and nominal phase error at tt and ss fail by name because no code holds 2440 MHz there (until 2026-12-16 they were measured at the top code and passed, e.g. IDD 1.26 mA at 2.1 GHz; the 23/4 count quoted that way). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
@@ -165,6 +178,13 @@ Every package the brief names was available; none was substituted.
 | MUX_SEL, MUX_FSHIFT | PASS at tt/ss/ff (schematic, with the real core at its centring point, kit analog pad, 10 Gohm meter): 3/3 nodes within 0.003 %; worst shift 0.018/0.127/0.004 MHz (limit 1); needs a high-Z meter on vbp (10 Mohm: ~3 MHz by hand); layout DRC/LVS clean; PASS extracted layout (pex, `make mux-pex`): 3/3 nodes, worst shift 0.009/0.143/0.009 MHz | docs/amux.md, docs/layout.md |
 
 ## Known limitations (plainly)
+
+- Core revision 3, step 1 (issue 14): the ring with a tail per stage is drawn, extracted and
+  meets its RING rows at tt/ss/ff. **`vco_core` still uses the revision-2 ring and bias.**
+  The switch needs the replica re-drawn at the tail's L and ratio, the vco_core layout
+  re-routed around the 2 x 2 ring, and the phase-noise bench's bias model rewritten; it is left
+  to step 2, which replaces the bias anyway. The ring's effective wiring is 9.6 fF per node
+  against the issue's 6 fF target (the rows pass with it).
 
 - Every figure that misses its limit stands in `spec/unmet.csv` (the list `make test` prints):
   today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt over 500 seeds, the extracted core's band,

@@ -516,3 +516,139 @@ ramp-weighted); the extracted view was not run in Monte Carlo here.
 (tails 380 um2), with per finger (L + 0.38) x (w_f + 0.36) and 0.21 um Activ space. Times a
 routing factor of 2.0, that gives 1039 um2. The drawn build/layout/ring3.gds is 30.10 x 33.32
 um = 1003 um2, a routing factor of 1.93.
+
+## Revision 3: ring (issue 14): layout first, extraction, benches
+
+Core revision 3, step 1: the ring alone, with a tail per stage, drawn before its sizes were
+frozen and checked after extraction. The bias (step 2, issue 16) and the whole core (step 3,
+issue 17) are not part of it: every bench here drives the four tail gates from one ideal
+voltage `vbp`. `vco_core` still holds the revision-2 ring (see "Not done" below).
+
+**Circuit** (`ringvco/cells.py` `stage3`, `ring3`; sizes once in `design.CORE3`, the reason for
+each size beside it). The revision-2 stage (main inverters, negative-skew feed-forward from two
+stages back, cross-coupled latch), but:
+
+- each stage has its own tail MT (gate `vbp`, 12 x 8 um at L 0.5) feeding its own rail `vr<i>`, a
+  port of `ring3`, so a stage's tail sets that stage's delay;
+- every PMOS bulk is at vdd: one n-well per stage, shared with the tail (-1 % of ss speed
+  against bulk = rail, measured);
+- main and feed-forward are 2-finger devices (shared drain, +8 % at ss against one finger);
+- feed-forward and latch at L 0.15 with W scaled by 0.15/0.13.
+
+The schematic probes that chose these (ideal `vbp`, a bench wire load, 16 seeds, 2026-12-17):
+
+- L 0.13 everywhere: 1.8-1.9 deg rms, the feed-forward 68 % of the variance;
+- feed-forward ratio 1.3: the ring locks into a common-mode oscillation (p_k = n_k);
+- latch 0.25: 3 % faster and 12 % worse in matching than 0.3;
+- feed-forward and latch at L 0.18: missed the ss speed (-7 %) and the current (+7 %) once the
+  extracted wiring was known;
+- a per-stage rail decoupling capacitor: +0.5 % in speed, dropped.
+
+**Layout** (`ringvco/r3layout.py`; `docs/layout.md`, "Revision 3 ring"). The stage is drawn
+like a standard cell: NMOS and PMOS fingers aligned, one poly line per finger from the NMOS
+through a 1 um gate channel into the PMOS, the drain contact column continued in metal1 from the
+NMOS to the PMOS drain, one metal2 wire per output over its device row. So a phase node has no
+vertical metal2 gate or drain strap: the first drawing of this stage with revision 2's style
+(metal2 straps, metal3 channel tracks) put 12.4 fF per node inside the stage, this one 6.4 fF.
+The ring is 2 x 2 (stages 1 2 over 4 3, the bottom row flipped about the shared vss rail and
+shifted 2.95 um), the phase tracks on metal5 over the centre band in 45-deg order without
+shields between them (a 45-deg neighbour loads a track 0.29 x as much as a quiet one), with a vss
+shield beyond each end track placed to load it as one neighbour would. With the feed-forward and
+latch still at L 0.18, a 1 x 4 row of this stage with revision 2's shielded bus over the stages
+gave 18.1 fF effective per node and 2.23 GHz at the ss top, the 2 x 2 10.4 fF and 2.48 GHz; with
+L 0.15 and the final track order, 9.6 fF and 2.72 GHz. Ring: 30.3 x 33.3 um = 1009 um2
+(KLayout), the hand model's device footprint x 2 routing gave 1039. Kit DRC (full deck, no
+density) and Magic DRC clean; LVS with sizes and finger counts clean. The .mag views of stage3,
+ring3 and their device cells are committed in `layout/ring3/` and a rebuild writes the same
+bytes (tests/test_ring3.py).
+
+![ring3](layout_ring3.png)
+
+**Phase-node capacitance** (Magic, flattened ring3 alone, 2026-12-17; effective = to quiet nets
++ (1 - cos dphi) x to other phases, `pex.effective_wire_cap`):
+
+| node | p1 | p2 | p3 | p4 | n1 | n2 | n3 | n4 |
+|---|---|---|---|---|---|---|---|---|
+| total wiring C, C-only [fF] | 10.12 | 10.20 | 10.34 | 10.27 | 9.97 | 10.11 | 10.02 | 10.27 |
+| effective [fF] | 9.30 | 9.58 | 9.90 | 9.79 | 9.21 | 9.78 | 9.64 | 9.62 |
+| total C, RC extraction [fF] | 11.02 | 11.10 | 11.23 | 11.15 | 10.80 | 11.15 | 10.85 | 11.14 |
+
+Spread (max-min)/mean: total 3.7 %, effective 7.3 %, RC 3.9 %. Of the 9.6 fF effective mean,
+6.4 fF is inside the stage (stage3 extracted alone, output plus both input roles; about 2.4 fF of
+it is the drain contact column beside the source columns within each device) and about 3.2 fF
+the ring routing. **The issue's target of 6 fF effective wiring per node is not met (9.6 fF).**
+The hand model's budget (section above) is 14.6 fF; the rows below pass with 9.6.
+
+**Hand vs extracted.** The hand model (`ringvco.model3`) with the mean extracted effective wire
+9.6 fF per node as a capacitor to ground, against the extracted ring (RC):
+
+| | tt 27 C 1.20 V | ss 125 C 1.08 V | ff -40 C 1.32 V |
+|---|---|---|---|
+| f at vbp 0.05 V, model / extracted [GHz] | 4.57 / 4.19 | 2.88 / 2.72 | 6.85 / 6.14 |
+| ring current at 2.44 GHz, model / extracted [mA] | 1.06 / 1.17 | 1.13 / 1.20 | 1.01 / 1.13 |
+
+The model is 6-12 % fast and 6-11 % low in current: the extraction adds the wire and contact
+resistance (RC vs C-only: -3 % at the ss top), its drain areas and perimeters per finger, and
+couplings that the (1 - cos dphi) weight only approximates. Within the 20 % the team holds hand
+analysis to.
+
+**Benches** (`ringvco/ringbench.py` runs the committed ngspice deck `sim/ring/tb_ring3.sp` with
+a `run.inc` per run; `sim/ring/run_example.inc` runs it by hand). Per corner: a `vbp` sweep
+from 0.05 V in 0.1 V steps (12 ns, the last 5 ns measured), the `vbp` for 2.44 GHz by secant
+steps (within 0.5 %), three starts at that `vbp` with mismatch seed 1 (plain supply ramp, every
+phase at VDD/3, a forced common-mode oscillation p_k = n_k), and on the extracted ring a Monte
+Carlo of 30 seeds, each started the three ways (the even and common-mode starts must end in the
+ramp run's mode, spacings within 1 deg). New rows in the table, each with its limit and reason
+(`ringvco/brief.py`): RING_FMAX, RING_FMIN, RING_IDD, RING_PHASE_NOM, RING_PHASE_RMS,
+RING_START; gates `make ring-sim ring-pex ring-mc`, all in CI.
+
+| row (limit) | schematic tt / ss / ff | extracted (RC) tt / ss / ff |
+|---|---|---|
+| RING_FMAX, vbp 0.05 V (min 2.604 GHz) | 5.63 / 3.68 / 8.18 | 4.19 / **2.72** / 6.14 |
+| RING_FMIN, full swing (max 2.30 GHz) | 1.31 / 1.17 / 2.19 | 0.97 / 0.86 / 1.65 |
+| RING_IDD at 2.44 GHz (max 1.3 mA) | 0.79 / 0.80 / 0.77 | 1.17 / 1.20 / 1.13 |
+| vbp for 2.44 GHz [V] | 0.684 / 0.548 / 0.839 | 0.641 / 0.398 / 0.805 |
+| stage rails at 2.44 GHz [V] | 0.87 / 0.90 / 0.83 | 0.95 / 1.00 / 0.90 |
+| RING_PHASE_NOM (max 0.75 deg) | 0.053 / 0.001 / 0.030 | 0.31 / 0.22 / 0.29 |
+| RING_START, seed 1, worst of 3 starts (max 100) | 3.6 / 2.8 / 3.9 | 2.5 / 2.6 / 2.2 |
+| RING_PHASE_RMS, 30 seeds (max 1.3 deg) | - | **1.03 / 0.92 / 1.10** |
+| worst spacing error / 99th percentile [deg] | - | 3.16 / 2.78 / 3.40, 2.48 / 2.43 / 2.69 |
+| RING_START, 30 seeds x 3 starts (max 100) | - | 3.5 / 3.1 / 4.8 |
+| f spread, 30 seeds, sd [MHz] | - | 5.7 / 7.1 / 6.7 |
+
+Every Monte Carlo seed started in the wanted differential mode from all three states at all
+three corners. The deterministic error (0.22-0.31 deg) is the layout's: the track order, pitch
+and bottom-row shift were chosen among 96 layouts by it (0.30-1.64 deg for the others). At ss the
+ring has 4.5 % over 2.604 GHz with the tails fully on; the rail is then 1.04 V at VDD 1.08 V,
+so the bias of step 2 must regulate a tail in triode.
+
+![ring3 tuning](ring3_tuning.png)
+
+![ring3 Monte Carlo](ring3_mc.png)
+
+**The brief's acceptance fault, literally** (tests/test_ring3.py, in CI). One stage's (x2's)
+tail at half width:
+
+- schematic (the netlist's stage3 copied for x2 with MT at 48 um), tt at the nominal `vbp`
+  0.684 V: 125 deg rms. That stage barely conducts, and the ring leaves its 45-deg mode;
+- layout (stage x2 in the built GDS given its own stage3 copy, whose tail cell has every
+  finger's Activ and the contacts on it cut to the lower half, 8 -> 4 um; extracted from that
+  GDS by Magic): 24.7 deg rms at `vbp` 0.641 V.
+
+Both push the phase error past the brief's 1.5 deg and fail the table check (RING_PHASE_NOM).
+The planted GDS also fails LVS. Sensitivity: the tail at 0.9 x width (schematic, tt) gives
+4.66 deg rms. A stage's delay follows its own tail current: 10 % less current is about 10 %
+more delay, 4.5 deg of its 45.
+
+**Not done in this step.**
+
+- `vco_core` still holds the revision-2 ring and bias. Switching it to ring3 "with the bias
+  adapted as little as needed" means four things:
+  - the replica's reference re-drawn at the tail's L and ratio;
+  - a new rail for the replica to sense (`vr1`);
+  - the vco_core layout re-routed around the 2 x 2 ring;
+  - the phase-noise bench's bias-noise model (it names revision 2's ring sources) rewritten.
+  It also invalidates the committed check-level report (`make check`, 500 Monte Carlo seeds).
+  Step 2 replaces that bias anyway, so the switch is left to it.
+- The 6 fF wiring target is not met: 9.6 fF effective. The rows pass with it, with 4.5 % speed
+  margin at ss.

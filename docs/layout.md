@@ -192,6 +192,57 @@ the same change.
 The latch W is rounded to the 10 nm grid by `latch_widths()` (schematic and layout use the
 same rounded value), so any llatch is drawable.
 
+### Revision 3 ring: stage3 and ring3 (`ringvco/r3layout.py`, issue 14, 2026-12-17)
+
+`make layout` builds them with the other cells; `make ring-views` copies their text views to
+`layout/ring3/` (committed: stage3.mag, ring3.mag and the seven kit-generated device cells
+they use, each named from its parameters, e.g. `sg13_lv_pmos_w8_l0p5_nf12_bot`, with every
+timestamp 0). A rebuild writes the same bytes; tests/test_ring3.py checks it.
+
+- **stage3 (13.6 x 17.4 um).**
+  - Bottom to top: vss rail over a p-tap, the NMOS row, a 1.0 um gate channel, the PMOS row,
+    the stage's own rail vr, the vbp rail (the tail's gate bar), the 12-finger tail, and the vdd
+    rail over an n-tap.
+  - One n-well holds the PMOS row and the tail: every PMOS bulk is at vdd.
+  - Device columns: ff3 | main1 | latch5 | latch6 | main2 | ff4, mirror symmetric.
+  - The kit generator draws each device without gate contacts (`topc 0 botc 0`). This module
+    draws one poly line per finger from the NMOS to the PMOS, the bar joining a device's
+    fingers, and its one poly contact in the gate channel.
+  - The drain contact column continues in metal1 through the channel.
+  - Each output has one metal2 wire over its device row (outn over the NMOS row, outp over the
+    PMOS row, 1.7 um apart). The latch gates jog to the other wire in metal2.
+  - Input pins are metal1/metal2/metal3 pads on the poly contacts. Output pins are a via2 and a
+    metal3 pad at the latch drains.
+  - Dummy poly lines (no diffusion) sit at both row ends.
+  - vr stops 0.5 um short of the cell edges, so abutted stages keep separate rails.
+- **ring3 (30.3 x 33.3 um).**
+  - Stages 1 2 sit on top; 4 3 below, flipped about the outer edge of the vss rail so that the
+    two rows' rails abut. A diffusion strip joins their taps.
+  - The bottom row is shifted 2.95 um to the right, so no two pins of the rows share an x; the
+    builder refuses a layout where two drops would be closer than 0.45 um.
+  - The 8 phase tracks (metal5) run over the centre band at a 1.1 um pitch, each 23.6 um long
+    (the longest pin span), in the order p3 p2 p1 n4 n3 n2 n1 p4 from the bottom. Neighbours
+    are 45 deg apart.
+  - A vss shield lies beyond each end track, 2.85 um gap: one 45-deg neighbour's load by
+    Magic's metal5 sidewall coefficient.
+  - The metal4 drops run from each pin to its track. The drops of each node are padded to one
+    total length.
+  - Three metal4 shield straps with via stacks go down to the shared vss rail.
+  - vbp: the two rows' rails are joined in metal2 at the left edge; vdd likewise at the right.
+  - Port labels vr1..vr4 sit on each stage's rail.
+- **Checks.** Magic DRC (drc(full)) and the kit's KLayout deck (full, no density) are clean.
+  KLayout LVS against the xschem netlist matches with sizes and finger counts (128 extracted
+  devices: the kit deck and Magic see every finger as a device).
+- **Extraction.** `make ring-pex` runs Magic RC (flattened) and C-only extractions. Node
+  capacitances are in `docs/core_design.md`, "Revision 3: ring": 9.6 fF effective wiring per
+  node, spread 3.7 % of the total.
+- **Planted layout fault.** `layout/plant_fault.py fault=halfdev` gives one stage instance its
+  own stage3 copy. In that copy the tail cell's Activ (and the contacts on it) is cut to its
+  lower half. `pex.extract_gds` extracts the planted GDS, and the phase check and LVS both
+  fail (tests/test_ring3.py).
+
+![stage3](layout_stage3.png)
+
 ### bias cells: vref, trimdac, vtoi, repbias (`ringvco/alayout.py`)
 
 All four cells use one generator, `draw_cell`, and share one floorplan. From bottom to
