@@ -183,3 +183,44 @@ def test_ring_rows_just_past_their_limits(tmp_path, capsys, rid, value, ok):
                      "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
     assert (rc == 0) == ok and re.search(rf"^{'PASS' if ok else 'FAIL'}\s+{rid}\s+ss", out, re.M), out
+
+
+@pytest.mark.parametrize("kind", ["schematic", "pex"])
+def test_ring_rows_recomputed_independently(kind):
+    """Each RING row of the gate's results, computed a second way from its runs: the frequency
+    of the 2.44 GHz op run by the FFT peak of p1-n1 (not by crossings) and its current as the
+    charge over whole periods; RING_FMAX is the sweep's highest frequency (vbp = VBP_MIN, f falls
+    with vbp), RING_FMIN its lowest full-swing one (not the max); RING_IDD lies between the
+    currents of the op runs around 2.44 GHz; RING_PHASE_NOM from the op run's spacings;
+    RING_START the most of the three starts."""
+    det = _detail(kind)
+    res = {(r["id"], r["corner"]): r["value"] for r in csv.DictReader(open(RESULTS / ringbench.OUTS[kind]))}
+    label = f"ring3_{kind}"
+    for c in ("tt", "ss", "ff"):
+        d = det[c]
+        full = [p for p in d["sweep"] if p.get("full")]
+        assert float(res["RING_FMAX", c]) * 1e9 == pytest.approx(max(p["f"] for p in full), rel=1e-4)
+        assert d["sweep"][0]["f"] == max(p["f"] for p in full)
+        assert float(res["RING_FMIN", c]) * 1e9 == pytest.approx(min(p["f"] for p in full), rel=1e-4)
+        op = d["op"][-1]
+        w = ringbench.wave(BUILD / "sim" / f"{label}_{c}_op{len(d['op']) - 1}")
+        t, x = w["time"], w["d1"]
+        m = t >= t[-1] - 3e-9
+        dt = t[1] - t[0]
+        spec = np.abs(np.fft.rfft((x[m] - x[m].mean()) * np.hanning(m.sum()), n=1 << 16))
+        f_fft = np.fft.rfftfreq(1 << 16, dt)[np.argmax(spec)]
+        assert f_fft == pytest.approx(op["f"], rel=0.01), (c, f_fft, op["f"])
+        per = 1 / op["f"]
+        k = int(3e-9 / per)                                   # whole periods in the window
+        a = t[-1] - k * per
+        mm = t >= a
+        q = np.sum(0.5 * (w["iring"][mm][1:] + w["iring"][mm][:-1]) * np.diff(t[mm]))
+        assert q / (k * per) == pytest.approx(op["i"], rel=0.01)
+        ops = sorted(d["op"], key=lambda p: p["f"])
+        lo = max([p for p in ops if p["f"] <= 2.44e9] or [ops[0]], key=lambda p: p["f"])
+        hi = min([p for p in ops if p["f"] >= 2.44e9] or [ops[-1]], key=lambda p: p["f"])
+        i_c = float(res["RING_IDD", c]) * 1e-3
+        assert min(lo["i"], hi["i"]) * 0.99 <= i_c <= max(lo["i"], hi["i"]) * 1.01
+        assert float(res["RING_PHASE_NOM", c]) == pytest.approx(
+            float(np.sqrt(np.mean((np.array(op["sp"]) - 45.0) ** 2))), rel=1e-3)
+        assert float(res["RING_START", c]) == pytest.approx(max(d["start"].values()), rel=1e-3)
