@@ -10,6 +10,9 @@
 #         the Activ (and the contacts on it) cut to the lower half of its height: every finger
 #         of that one device is drawn at half width (the brief's acceptance fault: one stage's
 #         tail at half width); the other instances keep the real cell.
+#   polyx: the leftmost top-level GatPoly shape (stage3's dummy poly line) moved right to
+#         -rd gap=UM (default 0.10) from the nearest GatPoly: below the 0.18 um Gat.b space
+#         it must fail DRC, at 0.18 pass.
 #   poly: the two leftmost top-level GatPoly shapes (the dummy gates of the N and P rows,
 #         one above the other) are moved towards each other until 0.10 um apart, below
 #         the 0.18 um GatPoly space rule (DRC must fail on Gat.b).
@@ -71,6 +74,21 @@ elif fault == "halfdev":
     print(f"HALFDEV {old_dev.name} in {sub} at ({x},{y}): Activ cut at y={cut * dbu:.3f} um "
           f"(height {boxes[0].height() * dbu:.3f} -> {(cut - boxes[0].bottom) * dbu:.3f}), "
           f"{len(gone)} contacts removed")
+elif fault == "polyx":
+    # the leftmost top-level GatPoly shape (stage3's dummy line) moved right until it is
+    # `gap` um (default 0.10) from the nearest GatPoly of the cell (its own shapes, or a
+    # device cell's fingers), measured between facing edges
+    want = int(round(float(gap if "gap" in globals() else 0.10) / dbu))
+    shapes = list(top.shapes(poly).each())
+    dummy = min(shapes, key=lambda sh: sh.bbox().left)
+    db = dummy.bbox()
+    region = pya.Region(top.begin_shapes_rec(poly)) - pya.Region(db)
+    right = [b for b in (p_.bbox() for p_ in region.each())
+             if b.left >= db.right and b.top > db.bottom and b.bottom < db.top]
+    nearest = min(b.left for b in right)
+    mv = nearest - db.right - want
+    dummy.transform(pya.Trans(mv, 0))
+    print(f"POLYX gap {(nearest - db.right) * dbu:.3f} -> {(nearest - dummy.bbox().right) * dbu:.3f} um")
 elif fault == "poly":
     shapes = list(top.shapes(poly).each())
     xmin = min(s.bbox().left for s in shapes)

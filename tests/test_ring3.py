@@ -224,3 +224,18 @@ def test_ring_rows_recomputed_independently(kind):
         assert float(res["RING_PHASE_NOM", c]) == pytest.approx(
             float(np.sqrt(np.mean((np.array(op["sp"]) - 45.0) ** 2))), rel=1e-3)
         assert float(res["RING_START", c]) == pytest.approx(max(d["start"].values()), rel=1e-3)
+
+
+@pytest.mark.parametrize("gap,ok", [(0.17, False), (0.18, True)])
+def test_drc_catches_stage3_poly_spacing(tmp_path, gap, ok):
+    """stage3's left dummy poly moved 0.01 um under the Gat.b space (0.18 um) to the nearest
+    poly must fail the kit deck; moved to exactly 0.18 um it must pass (GatPoly table only)."""
+    r = r3layout.build_stage3()
+    bad = tmp_path / f"stage3_gap{gap}.gds"
+    out = verify.klayout_script("plant_fault.py", gds=r["gds"], out=bad, cell="stage3",
+                                fault="polyx", gap=gap)
+    assert f"-> {gap:.3f} um" in out, out
+    d = verify.drc(bad, "stage3", run_dir=tmp_path / "drc", tables=("gatpoly",), mp=1)
+    assert d["ok"] == ok, d["violations"]
+    if not ok:
+        assert "Gat.b" in d["violations"], d["violations"]
