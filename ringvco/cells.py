@@ -61,6 +61,20 @@ def stage():
     return s
 
 
+def ring_conn() -> list[dict]:
+    """Stage port -> ring net of each of the 4 stages: inputs from the stage before (main) and
+    two before (feed-forward), wrap-around crossed (p and n swap from stage 4 to stage 1)."""
+    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
+
+    def src(j):
+        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
+    out = []
+    for i in range(4):
+        a, b = src(i - 1), src(i - 2)
+        out.append(dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], outp=P[i], outn=N[i]))
+    return out
+
+
 def ring():
     P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
     s = Schematic("ring", ports=[("vbp", "in")] + [(x, "out") for x in P + N]
@@ -69,13 +83,8 @@ def ring():
               "Exactly p/n symmetric: no even-mode breaker (a one-sided breaker skewed the "
               "phases by up to 1.1 deg); mismatch and noise leave the even mode")
 
-    def src(j):
-        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
-    for i in range(4):
-        a, b = src(i - 1), src(i - 2)
-        s.add("stage.sym", f"name=x{i+1}",
-              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbp="vbp",
-                   outp=P[i], outn=N[i], vr="vr", vdd="vdd", vss="vss"))
+    for i, conn in enumerate(ring_conn()):
+        s.add("stage.sym", f"name=x{i+1}", dict(conn, vbp="vbp", vr="vr", vdd="vdd", vss="vss"))
     nmos(s, "MCR", "vss", "vr", "vss", "vss", D["wcr"], D["lcr"], D["ngcr"])
     return s
 
@@ -116,13 +125,8 @@ def ring3():
     s.comment("Revision-3 ring: 4 stage3, wrap-around crossed; a tail per stage, each stage's "
               "rail vr<i> its own (a port, for the bias and test access); no even-mode breaker")
 
-    def src(j):
-        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
-    for i in range(4):
-        a, b = src(i - 1), src(i - 2)
-        s.add("stage3.sym", f"name=x{i+1}",
-              dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], vbp="vbp",
-                   outp=P[i], outn=N[i], vr=f"vr{i+1}", vdd="vdd", vss="vss"))
+    for i, conn in enumerate(ring_conn()):
+        s.add("stage3.sym", f"name=x{i+1}", dict(conn, vbp="vbp", vr=f"vr{i+1}", vdd="vdd", vss="vss"))
     return s
 
 

@@ -200,17 +200,24 @@ def parse_geom(mag: Path) -> Geom:
     return Geom(cols, gb, diff, well)
 
 
-def make_geoms(devs: list[Dev]) -> dict[Dev, Geom]:
-    """Generate each device variant once with the kit generator and read its geometry back."""
+def generate(devs: list[Dev], script: str = "geom.tcl") -> Path:
+    """Generate each device variant once with the kit generator (one Magic run), saved as
+    build/layout/geom/<Dev.key>.mag; returns that folder."""
     gdir = OUT / "geom"
     gdir.mkdir(parents=True, exist_ok=True)
     lines = [f"source {LIB_TCL}"]
     for d in devs:
         lines += [f"set c [device {d.kind} {d.args()}]", "load $c", f"save {d.key}"]
     lines.append("quit -noprompt")
-    s = gdir / "geom.tcl"
+    s = gdir / script
     s.write_text("\n".join(lines) + "\n")
     run_magic(s, gdir)
+    return gdir
+
+
+def make_geoms(devs: list[Dev]) -> dict[Dev, Geom]:
+    """Generate each device variant once with the kit generator and read its geometry back."""
+    gdir = generate(devs)
     return {d: parse_geom(gdir / f"{d.key}.mag") for d in devs}
 
 
@@ -506,17 +513,7 @@ def build_stage(name="stage", mutate=None) -> dict:
 PHASES = ["p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"]
 
 
-def ring_conn():
-    """Stage port -> ring net, as ringvco.cells.ring() connects them."""
-    P, N = ["p1", "p2", "p3", "p4"], ["n1", "n2", "n3", "n4"]
-
-    def src(j):
-        return (P[j], N[j]) if j >= 0 else (N[j + 4], P[j + 4])
-    out = []
-    for i in range(4):
-        a, b = src(i - 1), src(i - 2)
-        out.append(dict(inp=a[0], inn=a[1], skp=b[0], skn=b[1], outp=P[i], outn=N[i]))
-    return out
+from .cells import ring_conn  # noqa: E402  (stage port -> ring net; one place)
 
 
 def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:

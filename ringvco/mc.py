@@ -120,7 +120,8 @@ def row_corners(rid="CORE_PHASE_RMS") -> tuple[str, ...]:
     return tuple(next(r for r in rows if r["id"] == rid)["corners"].split(","))
 
 
-def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
+def histogram(res: dict, out=DOCS / "core_mc_phase.png",
+              what="all 8 spacings of every run", bins=40):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -128,8 +129,8 @@ def histogram(res: dict, out=DOCS / "core_mc_phase.png"):
     for c, st in res.items():
         if "runs" in st:
             e = (np.array([r["spacing"] for r in st["runs"]]) - SPACING).ravel()
-            ax.hist(e, bins=40, alpha=0.6, label=f"{c}: rms {st['rms']:.2f} deg, {len(st['runs'])} runs")
-    ax.set_xlabel("phase spacing - 45 deg [deg] (all 8 spacings of every run)")
+            ax.hist(e, bins=bins, alpha=0.6, label=f"{c}: rms {st['rms']:.2f} deg, {len(st['runs'])} runs")
+    ax.set_xlabel(f"phase spacing - 45 deg [deg] ({what})")
     ax.set_ylabel("count")
     ax.legend(fontsize=8)
     fig.tight_layout()

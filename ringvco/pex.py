@@ -288,20 +288,8 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
     return out
 
 
-SCRIPT_GDS = """\
-gds read {gds}
-load {cell}
-select top cell
-flatten {cell}_flat
-load {cell}_flat
-select top cell
-extract path .
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o {cell}_c_raw.spice
-quit -noprompt
-"""
+# the same from a GDS file (a planted fault made on the built GDS)
+SCRIPT_GDS = "gds read {gds}\n" + SCRIPT_C.split("\n", 1)[1]
 
 
 def extract_gds(gds: Path, cell: str, out_dir: Path) -> Path:

@@ -158,20 +158,9 @@ def ring3_tuning(out=DOCS / "ring3_tuning.png"):
 
 def ring3_mc(out=DOCS / "ring3_mc.png"):
     """Histogram of the extracted ring's Monte Carlo spacing errors per corner."""
-    from .measure import SPACING
+    from .mc import histogram
     res = json.loads((BUILD / "ring3mc_detail.json").read_text())
-    fig, ax = plt.subplots(figsize=(6, 3.5))
-    for c, st in res.items():
-        if "rms" in st:
-            e = (np.array([r["spacing"] for r in st["runs"]]) - SPACING).ravel()
-            ax.hist(e, bins=30, alpha=0.5, label=f"{c}: rms {st['rms']:.2f} deg, {len(st['runs'])} seeds")
-    ax.set_xlabel("phase spacing - 45 deg [deg] (extracted ring3, all 8 spacings of every seed)")
-    ax.set_ylabel("count")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
-    return out
+    return histogram(res, out, "extracted ring3, all 8 spacings of every seed", bins=30)
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ import re
 import shutil
 
 from .design import CORE3 as D3
-from .layout import (LIB_TCL, OUT, Cell, Dev, M2W, M3W, _bbox, _rects, build, g, run_magic, wdraw)
+from .layout import (OUT, Cell, Dev, M2W, M3W, _bbox, _rects, build, g, generate, wdraw)
 from .paths import ROOT
 
 # The committed text views: stage3.mag, ring3.mag and the kit-generated device cells they use,
@@ -82,15 +82,7 @@ def gen_geoms(devs: list[Dev]) -> dict:
     """Generate each variant with the kit generator (one Magic run) and read back: contact
     columns (metal1 over each S/D contact column, left to right), poly fingers (x1, x2),
     diffusion and well boxes, the gate bar (variants with a contact row)."""
-    gdir = OUT / "geom"
-    gdir.mkdir(parents=True, exist_ok=True)
-    lines = [f"source {LIB_TCL}"]
-    for d in devs:
-        lines += [f"set c [device {d.kind} {d.args()}]", "load $c", f"save {d.key}"]
-    lines.append("quit -noprompt")
-    sc = gdir / "geom3.tcl"
-    sc.write_text("\n".join(lines) + "\n")
-    run_magic(sc, gdir)
+    gdir = generate(devs, "geom3.tcl")
     out = {}
     for d in devs:
         r = _rects((gdir / f"{d.key}.mag").read_text())
