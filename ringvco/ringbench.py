@@ -60,8 +60,8 @@ FORM = dict(dt=10e-12, t_sweep=12e-9, t_meas_sweep=5e-9, t_meas=3e-9, t_op=10e-9
             tramp=1e-9, vbp_step=0.1)
 # Monte Carlo runs, by count: the ramp run (its spacings are the statistic) at 10 ps (within
 # 0.05 deg and 0.1 % of 5 ps on this netlist), the even and common-mode starts (start-up and
-# mode only) at 20 ps; the ring starts in under 5 periods, so 7 and 6 ns (17 and 14 periods)
-MC_FORM = dict(dt=10e-12, t_ramp=7e-9, dt_start=20e-12, t_start=6e-9, t_meas=3e-9, tramp=1e-9)
+# mode only) at 20 ps; the ring starts in under 5 periods, so 6 and 5 ns (14 and 12 periods)
+MC_FORM = dict(dt=10e-12, t_ramp=6e-9, dt_start=20e-12, t_start=5e-9, t_meas=3e-9, tramp=1e-9)
 STARTS = ("ramp", "even", "cm")
 COLS = ["d1", "iring"] + [f"v({p})" for p in PHASES] + [f"v(vr{i})" for i in range(1, 5)]
 
