@@ -27,7 +27,6 @@ from .paths import BUILD, ROOT
 OUT = BUILD / "layout"
 LIB_TCL = ROOT / "layout" / "lib.tcl"
 GRID = 0.005          # Magic internal grid (um)
-UNIT = 0.005          # .mag file unit (magscale 1 2) in um
 
 # routing rules used here (kit values, with margin where noted)
 M2W = 0.26            # metal2 strap width (via1 0.19 + enclosure)
@@ -594,24 +593,21 @@ OVER_SHORT_TRACKS = True                  # tracks as long as the longest node's
 OVER_STRAP_DX = -0.80                     # shield straps at x = i W + OVER_STRAP_DX (inside the ring only)
 
 
-def draw_ring_over(sg: dict, geo: dict, name="ring", stage: str = "stage", mcr: bool = True) -> Cell:
+def draw_ring_over(sg: dict, geo: dict, name="ring") -> Cell:
     """4 stages abutted in a row (rails run through, as draw_ring).  Phase routing, identical
     for every node: one metal5 track of the full ring width directly over the stages, a vss
     shield (metal5) on both sides at one gap, and three metal4 drops (its source stage output
     and the two inputs it drives), each from the pin row to the outermost track of the node's
     half, with one via3 at the stage pin and one via4 at the track.  The two halves are
-    mirrored about the middle of the pin row, so an up drop and a down drop have one length.
-    stage: the stage cell; mcr False (revision 3: a rail per stage, ringvco.r3layout): no rail
-    decoupling, and each stage's rail labelled vr1..vr4 at the ring level."""
+    mirrored about the middle of the pin row, so an up drop and a down drop have one length."""
     c = Cell(name)
     W = sg["width"]
     for i in range(4):
-        c.tcl(f"place {stage} x{i + 1} {g(i * W)} 0")
+        c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
     ring_w = 4 * W
     vss = sg["vss"]
-    pin_ys = [y for _, y in list(sg["inputs"].values()) + list(sg["outputs"].values())]
-    y_lo = g(min(pin_ys) - 0.15)                                       # bottom of the pin row
-    y_hi = g(max(pin_ys) + 0.15)                                       # top of the pin row
+    y_lo = g(min(y for _, y in sg["inputs"].values()) - 0.15)        # bottom of the pin row
+    y_hi = g(sg["chan_top"] + 0.15)                                    # top of the pin row
     ym = g((y_lo + y_hi) / 2)
     p = OVER_PITCH
     tracks = {}
@@ -675,15 +671,7 @@ def draw_ring_over(sg: dict, geo: dict, name="ring", stage: str = "stage", mcr: 
             c.cut("via3", x, py)
             c.cut("via4", x, tracks[net])
             lengths.setdefault(net, []).append(round(y2 - y1, 3))
-    if mcr:
-        mcr = _ring_mcr(c, sg, geo, ring_w)
-    else:
-        _rail_labels(c, sg, [("vss", "vss"), ("vdd", "vdd"), ("vbp", "vbp")])
-        for i in range(4):      # each stage's own rail, labelled over its middle
-            y1, y2 = sg["vr"]
-            xm = g(i * W + W / 2)
-            c.rect("metal1", xm - 0.15, y1, xm + 0.15, y2)
-            c.pin(f"vr{i + 1}", "metal1", xm - 0.1, y1 + 0.02, xm + 0.1, y2 - 0.02)
+    mcr = _ring_mcr(c, sg, geo, ring_w)
     c.geom = dict(drop_lengths=lengths, track_length=round(x_r - x_l, 3), tracks=tracks,
                   pin_layer="metal5", plan="over", track_x0=tx0, bottom=g(min(shields + [bot]) - 0.2))
     return c, mcr
@@ -718,16 +706,10 @@ def _ring_mcr(c: Cell, sg: dict, geo: dict, ring_w: float) -> Dev:
     c.rect("metal2", xg - M2W / 2, (vr[0] + vr[1]) / 2 - 0.15, xg + M2W / 2, gb[1] + PAD / 2 + 0.15)
     c.rect("metal1", ring_w - 0.2, vr[0], xg + PAD / 2, vr[1])
     c.cut("via1", xg, (vr[0] + vr[1]) / 2)
-    _rail_labels(c, sg, [("vss", "vss"), ("vr", "vr"), ("vdd", "vdd"), ("vbp", "vbp")])
-    return mcr
-
-
-def _rail_labels(c: Cell, sg: dict, rails):
-    """Ring-level labels on the stages' rails at the ring's left end: [(net, rail key)]."""
-    for net, key in rails:
-        y1, y2 = sg[key]
+    for net, (y1, y2) in (("vss", vss), ("vr", vr), ("vdd", sg["vdd"]), ("vbp", sg["vbp"])):
         c.rect("metal1", 0.0, y1, 0.3, y2)
         c.pin(net, "metal1", 0.05, y1 + 0.02, 0.25, y2 - 0.02)
+    return mcr
 
 
 def build_ring(name="ring", plan=None) -> dict:
