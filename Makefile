@@ -23,14 +23,13 @@ JOBS ?= $(shell nproc)
 export JOBS
 # every part of a flow runs through the timer: build/ci_times.txt, "[time] part: N s"
 TIMED := $(PYTHON_SYS) -m ringvco.timed
-LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux stage3 ring3
+LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux ring3
 GUARD_CELLS := vco_core buf50 div4 amux
 REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
-MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim \
-           ring-sim ring-pex ring-mc
+MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc
 VERIFY := drc lvs guard-check reg-drc reg-lvs
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \

@@ -8,7 +8,7 @@ tail-gate voltage vbp.
     python -m ringvco.ringbench --example                                 -> sim/ring/run_example.inc
 
 `sim` (form short), per corner:
-  sweep   vbp from VBP_MIN in 0.1 V steps up to vdd - 0.1 V, kick start, no mismatch, 12 ns
+  sweep   vbp from VBP_MIN in 0.1 V steps up to vdd - 0.2 V, kick start, no mismatch, 10 ns
           (the last 5 ns measured: down to 0.8 GHz): frequency,
           ring current (the four tails), swing, phase order.  RING_FMAX = f at vbp = VBP_MIN
           (every tail fully on); RING_FMIN = the lowest f of a sweep point in the wanted mode
@@ -55,9 +55,10 @@ START_SEED = 1
 MODE_TOL = 1.0                # deg: a start reached the ramp run's mode (its 20 ps step reads
                               # spacings within 0.4 deg of 10 ps; another mode is tens of deg off)
 # sweep runs: a 5 ns window holds the 4 cycles a spacing needs down to 0.8 GHz (3 ns read the
-# tt point below 2.3 GHz as unmeasurable); op and start runs: 3 ns windows at 2.44 GHz
-FORM = dict(dt=10e-12, t_sweep=12e-9, t_meas_sweep=5e-9, t_meas=3e-9, t_op=10e-9, t_start=10e-9,
-            tramp=1e-9, vbp_step=0.1)
+# tt point below 2.3 GHz as unmeasurable), after 5 ns for the kick start to settle; vbp up to
+# vdd - 0.2 V (the tails are off above about vdd - 0.35 V); op and start runs: 3 ns windows
+FORM = dict(dt=10e-12, t_sweep=10e-9, t_meas_sweep=5e-9, t_meas=3e-9, t_op=10e-9, t_start=10e-9,
+            tramp=1e-9, vbp_step=0.1, vbp_top=0.2)
 # Monte Carlo runs, by count: the ramp run (its spacings are the statistic) at 10 ps (within
 # 0.05 deg and 0.1 % of 5 ps on this netlist), the even and common-mode starts (start-up and
 # mode only) at 20 ps; the ring starts in under 5 periods, so 6 and 5 ns (14 and 12 periods)
@@ -147,7 +148,7 @@ def start_count(w: dict, start: str, tramp: float) -> float:
 
 
 def sweep_points(c: C.Corner) -> list[float]:
-    n = int(round((c.vdd - 0.1 - VBP_MIN) / FORM["vbp_step"])) + 1
+    n = int((c.vdd - FORM["vbp_top"] - VBP_MIN) / FORM["vbp_step"] + 1e-9) + 1
     return [round(VBP_MIN + k * FORM["vbp_step"], 3) for k in range(n)]
 
 

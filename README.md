@@ -41,7 +41,7 @@ by count only:
 | `mc-sim` (CORE_PHASE_RMS) | `runs500` | `runs30` (seeds 1-30) |
 | `mux-sim`, `mux-pex-sim` | `short` (with Ron/settling runs) | `ci` (10 ps, no Ron/settling: no row reads them) |
 | `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
-| `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (12 ns), 2.44 GHz point, 3 starts, 10 ps | the same |
+| `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (10 ns, up to VDD - 0.2 V), 2.44 GHz point, 3 starts, 10 ps | the same |
 | `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt

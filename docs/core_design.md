@@ -594,7 +594,7 @@ analysis to.
 
 **Benches** (`ringvco/ringbench.py` runs the committed ngspice deck `sim/ring/tb_ring3.sp` with
 a `run.inc` per run; `sim/ring/run_example.inc` runs it by hand). Per corner: a `vbp` sweep
-from 0.05 V in 0.1 V steps (12 ns, the last 5 ns measured), the `vbp` for 2.44 GHz by secant
+from 0.05 V in 0.1 V steps up to VDD - 0.2 V (10 ns, the last 5 ns measured), the `vbp` for 2.44 GHz by secant
 steps (within 0.5 %), three starts at that `vbp` with mismatch seed 1 (plain supply ramp, every
 phase at VDD/3, a forced common-mode oscillation p_k = n_k), and on the extracted ring a Monte
 Carlo of 30 seeds, each started the three ways (the even and common-mode starts must end in the

@@ -231,6 +231,8 @@ timestamp 0). A rebuild writes the same bytes; tests/test_ring3.py checks it.
   - vbp: the two rows' rails are joined in metal2 at the left edge; vdd likewise at the right.
   - Port labels vr1..vr4 sit on each stage's rail.
 - **Checks.** Magic DRC (drc(full)) and the kit's KLayout deck (full, no density) are clean.
+  `make drc lvs` check ring3 (stage3 inside it, hierarchically); stage3 alone is checked by
+  tests/test_ring3.py with its planted poly spacing.
   KLayout LVS against the xschem netlist matches with sizes and finger counts (128 extracted
   devices: the kit deck and Magic see every finger as a device).
 - **Extraction.** `make ring-pex` runs Magic RC (flattened) and C-only extractions. Node
