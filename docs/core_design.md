@@ -556,7 +556,7 @@ shields between them (a 45-deg neighbour loads a track 0.29 x as much as a quiet
 shield beyond each end track placed to load it as one neighbour would. With the feed-forward and
 latch still at L 0.18, a 1 x 4 row of this stage with revision 2's shielded bus over the stages
 gave 18.1 fF effective per node and 2.23 GHz at the ss top, the 2 x 2 10.4 fF and 2.48 GHz; with
-L 0.15 and the final track order, 9.6 fF and 2.72 GHz. Ring: 30.3 x 33.3 um = 1009 um2
+L 0.15 and the final track order, 9.6 fF and 2.72 GHz. Ring: 30.25 x 33.32 um = 1008 um2
 (KLayout), the hand model's device footprint x 2 routing gave 1039. Kit DRC (full deck, no
 density) and Magic DRC clean; LVS with sizes and finger counts clean. The .mag views of stage3,
 ring3 and their device cells are committed in `layout/ring3/` and a rebuild writes the same

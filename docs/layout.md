@@ -199,7 +199,7 @@ same rounded value), so any llatch is drawable.
 they use, each named from its parameters, e.g. `sg13_lv_pmos_w8_l0p5_nf12_bot`, with every
 timestamp 0). A rebuild writes the same bytes; tests/test_ring3.py checks it.
 
-- **stage3 (13.6 x 17.4 um).**
+- **stage3 (13.45 x 16.66 um).**
   - Bottom to top: vss rail over a p-tap, the NMOS row, a 1.0 um gate channel, the PMOS row,
     the stage's own rail vr, the vbp rail (the tail's gate bar), the 12-finger tail, and the vdd
     rail over an n-tap.
@@ -215,7 +215,7 @@ timestamp 0). A rebuild writes the same bytes; tests/test_ring3.py checks it.
     metal3 pad at the latch drains.
   - Dummy poly lines (no diffusion) sit at both row ends.
   - vr stops 0.5 um short of the cell edges, so abutted stages keep separate rails.
-- **ring3 (30.3 x 33.3 um).**
+- **ring3 (30.25 x 33.32 um, 1008 um2).**
   - Stages 1 2 sit on top; 4 3 below, flipped about the outer edge of the vss rail so that the
     two rows' rails abut. A diffusion strip joins their taps.
   - The bottom row is shifted 2.95 um to the right, so no two pins of the rows share an x; the
