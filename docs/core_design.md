@@ -514,8 +514,8 @@ ramp-weighted); the extracted view was not run in Monte Carlo here.
 
 **Area.** The gate area is 210 um2, 192 of it the tails. The device footprint is 520 um2
 (tails 380 um2), with per finger (L + 0.38) x (w_f + 0.36) and 0.21 um Activ space. Times a
-routing factor of 2.0, that gives 1039 um2. The drawn build/layout/ring3.gds is 30.10 x 33.32
-um = 1003 um2, a routing factor of 1.93.
+routing factor of 2.0, that gives 1039 um2. The drawn build/layout/ring3.gds is 30.25 x 33.32
+um = 1008 um2, a routing factor of 1.94.
 
 ## Revision 3: ring (issue 14): layout first, extraction, benches
 
