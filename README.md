@@ -222,9 +222,11 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   of the log): at af4c1ed **44 min 21 s, 192 passed, 0 failed** (core benches 3:29, phase noise
   6:27, Monte Carlo 4:05, extracted core 7:58, divider 1:44 + 2:16, mux 2:28 + 2:17, layout + DRC
   + LVS + guard 2:21, register 1:19, pytest 8:40); at 1e59982 **52 min 41 s, 194 passed, 0 failed**,
-  every part 15-35 % slower on the same idle cores; at 1175d0f (the last code change) **48 min 14 s,
-  194 passed, 0 failed**. The slow run leaves about 7 minutes of the 60-minute budget: the next
-  cuts are pytest on two workers (its tests run one ngspice at a time; the layout and extraction
+  every part 15-35 % slower on the same idle cores; at 1175d0f **48 min 14 s,
+  194 passed, 0 failed**; at fe79dfb (issue 14: the rev-3 ring gates ring-sim 0:32, ring-pex 1:23,
+  ring-mc 3:51, ring3 in DRC/LVS, tests/test_ring3.py and test_model3.py in pytest 8:28)
+  **46 min 59 s, 223 passed, 0 failed**. The ring gates and tests add about 7 minutes: a run as slow as
+  1e59982's would take about 58 minutes, 2 under the 60-minute budget. The next cuts are pytest on two workers (its tests run one ngspice at a time; the layout and extraction
   tests share build/ and would need their own folders first) and shorter locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
