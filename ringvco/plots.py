@@ -129,6 +129,8 @@ def ring3_tuning(out=DOCS / "ring3_tuning.png"):
     """Revision-3 ring alone: frequency against the ring current (the four tails) over the vbp
     sweep, schematic vs extracted, per corner (build/ring3_detail_{schematic,pex}.json)."""
     from .design import VBP_MIN
+    from . import spec as S
+    lim = {r["id"]: r for r in S.read()[1]}          # the limits drawn, from the table
     dets = {k: json.loads((BUILD / f"ring3_detail_{k}.json").read_text()) for k in ("schematic", "pex")}
     cs = [c for c in dets["schematic"] if c in dets["pex"]]
     allc = C.load()
@@ -142,8 +144,8 @@ def ring3_tuning(out=DOCS / "ring3_tuning.png"):
             if dets[k][c].get("centred"):
                 ax.plot([dets[k][c]["i_c"] * 1e3], [2.44], "k*", ms=8)
         ax.axhspan(2.40, 2.48, color="0.85")
-        ax.axhline(2.604, color="C3", lw=0.8, ls=":")
-        ax.axvline(1.3, color="C3", lw=0.8, ls=":")
+        ax.axhline(lim["RING_FMAX"]["min"], color="C3", lw=0.8, ls=":")
+        ax.axvline(lim["RING_IDD"]["max"], color="C3", lw=0.8, ls=":")
         k_ = allc[c]
         ax.set_title(f"{c}: {k_.mos}, {k_.temp_c:g} C, {k_.vdd:g} V", fontsize=9)
         ax.set_xlabel("ring current (4 tails) [mA]")
