@@ -225,7 +225,8 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   every part 15-35 % slower on the same idle cores; at 1175d0f **48 min 14 s,
   194 passed, 0 failed**; at fe79dfb (issue 14: the rev-3 ring gates ring-sim 0:32, ring-pex 1:23,
   ring-mc 3:51, ring3 in DRC/LVS, tests/test_ring3.py and test_model3.py in pytest 8:28)
-  **46 min 59 s, 223 passed, 0 failed**. The ring gates and tests add about 7 minutes: a run 19 % slower
+  **46 min 59 s, 223 passed, 0 failed**; at f9ff1fc (README only since) **50 min 01 s, 223 passed,
+  0 failed** (every part 3-20 % slower). The ring gates and tests add about 7 minutes: a run 19 % slower
   (as 1e59982's was against af4c1ed's) would take about 56 minutes, 4 under the 60-minute budget. The next cuts are pytest on two workers (its tests run one ngspice at a time; the layout and extraction
   tests share build/ and would need their own folders first) and shorter locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
