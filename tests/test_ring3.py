@@ -168,17 +168,23 @@ def test_start_bench_names_a_ring_that_does_not_start():
         ringbench.start_count(ringbench.wave(d), "ramp", F["tramp"])
 
 
-@pytest.mark.parametrize("rid,value,ok", [
-    ("RING_FMAX", 2.604, True), ("RING_FMAX", 2.6039, False),
-    ("RING_FMIN", 2.30, True), ("RING_FMIN", 2.3001, False),
-    ("RING_IDD", 1.30, True), ("RING_IDD", 1.3001, False),
-    ("RING_PHASE_NOM", 0.75, True), ("RING_PHASE_NOM", 0.7501, False),
-    ("RING_START", 100, True), ("RING_START", 100.01, False),
-    ("RING_PHASE_RMS", 1.30, True), ("RING_PHASE_RMS", 1.3001, False)])
-def test_ring_rows_just_past_their_limits(tmp_path, capsys, rid, value, ok):
-    form = "runs30" if rid == "RING_PHASE_RMS" else "short"
+RING_STEPS = {"RING_FMAX": 1e-4, "RING_FMIN": 1e-4, "RING_IDD": 1e-4, "RING_PHASE_NOM": 1e-4,
+              "RING_PHASE_RMS": 1e-4, "RING_START": 0.01}      # one step of each value's resolution
+
+
+@pytest.mark.parametrize("rid", sorted(RING_STEPS))
+@pytest.mark.parametrize("where,ok", [("at", True), ("inside", True), ("past", False)])
+def test_ring_rows_just_past_their_limits(tmp_path, capsys, rid, where, ok):
+    """Each RING row at its limit (read from the table) and one resolution step inside passes;
+    one step past it, on the row's own side (below a min, above a max), fails."""
+    from ringvco import spec
+    row = {r["id"]: r for r in spec.read()[1]}[rid]
+    side = -1 if row["min"] is not None else +1            # which way is past the limit
+    lim = row["min"] if row["min"] is not None else row["max"]
+    value = lim + {"at": 0, "inside": -side, "past": side}[where] * RING_STEPS[rid]
+    gate = next(g for g in check.GATES if g.source == "pex" and rid in g.ids)
     f = tmp_path / "r.csv"
-    f.write_text(f"id,corner,source,form,value\n{rid},ss,pex,{form},{value}\n")
+    f.write_text(f"id,corner,source,form,value\n{rid},ss,pex,{gate.form['ci']},{value:.6g}\n")
     rc = check.main(["--source", "pex", "--corners", "ss", "--ids", rid, "--unmet", "none",
                      "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
