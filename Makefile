@@ -23,18 +23,18 @@ JOBS ?= $(shell nproc)
 export JOBS
 # every part of a flow runs through the timer: build/ci_times.txt, "[time] part: N s"
 TIMED := $(PYTHON_SYS) -m ringvco.timed
-LAYOUT_CELLS ?= stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux ring3
+LAYOUT_CELLS := stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux ring3
 GUARD_CELLS := vco_core buf50 div4 amux
 REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
 MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc
-VERIFY := drc lvs guard-check reg-drc reg-lvs
+VERIFY := drc lvs guard-check reg-drc reg-lvs reg-gl-routed
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \
         layout pictures drc lvs guard-check area area-check pex-extract pex pex-check \
-        rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs \
+        rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs reg-gl-routed \
         buf-sim buf-pex-sim buf-pex div-sim div-pex-sim div-pex mux-sim mux-pex-sim mux-pex \
         mix-sim mix-short ring-sim ring-pex ring-mc ring-views gates check unmet test release clean
 
@@ -82,7 +82,7 @@ pn-short: sim   ## phase noise, short form (LEVEL=ci: its sensitivity runs at 10
 pn: sim         ## phase noise, full form (long records, Welch + jitter, mapping check), CI corners (hours)
 	$(PY) -m ringvco.pnbench --corners ci --form full --out build/results/schematic_pn_full.csv
 
-mc-sim: sim     ## Monte Carlo mismatch at the row's corners (tt, ss), runs by LEVEL (check 500, ci 30; MC_RUNS=N overrides) -> build/results/mc.csv, spur forecast
+mc-sim: sim     ## Monte Carlo mismatch at the row's corners (tt, ss, ff), runs by LEVEL (check 500, ci 30; MC_RUNS=N overrides) -> build/results/mc.csv, spur forecast
 	$(TIMED) mc $(PY) -m ringvco.mc --level $(LEVEL) $(if $(MC_RUNS),--runs $(MC_RUNS))
 	$(TIMED) spur $(PY) -m ringvco.spur
 
@@ -134,7 +134,7 @@ rtl-sim: setup-check   ## trim register: RTL simulation of the self-checking ben
 synth: setup-check     ## trim register: Yosys onto the kit's sg13g2_stdcell -> build/treg/trimreg_syn.v
 	$(PY) -m ringvco.trimreg synth
 
-gl-sim: synth   ## trim register: the same bench on the synthesised (and, if built, routed) netlist
+gl-sim: synth   ## trim register: the same bench on the synthesised netlist
 	$(PY) -m ringvco.trimreg gl-sim
 
 reg-func: setup-check  ## trim register: rtl-sim + synth + gl-sim -> REG_FUNC in build/results/treg.csv
@@ -154,6 +154,9 @@ reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck + antenna, 
 
 reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
 	$(TIMED) reg-lvs $(PY) -m ringvco.trimreg lvs
+
+reg-gl-routed: $(REG_GDS) ## trim register: the self-checking bench on the routed netlist 6_final.v (fails when it is missing)
+	$(TIMED) reg-gl-routed $(PY) -m ringvco.trimreg gl-routed
 
 # ---- periphery: buffer, divider, analog mux (schematic and extracted)
 buf-sim: setup-check ## 50-ohm output buffer: schematic + bench at CI corners -> build/results/buf50.csv
@@ -231,8 +234,8 @@ test: ## CI: every gate at LEVEL=ci, the table check, pytest; prints spec/unmet.
 	 if [ $$rc = 0 ]; then $(TIMED) check $(PY) -m ringvco.check --level ci --report $(REPORT_ci) || rc=$$?; fi; \
 	 if [ $$rc = 0 ]; then $(TIMED) pytest $(PY) -m pytest -q -rA tests --durations=25 || rc=$$?; fi; \
 	 if [ $$rc = 0 ]; then $(TIMED) tree-unchanged $(PYTHON_SYS) -m ringvco.release --tree-unchanged || rc=$$?; fi; \
-	 $(PYTHON_SYS) -m ringvco.check --unmet-only; \
-	 $(PYTHON_SYS) -m ringvco.timed --summary; \
+	 $(PYTHON_SYS) -m ringvco.check --unmet-only || rc=$$?; \
+	 $(PYTHON_SYS) -m ringvco.timed --summary || rc=$$?; \
 	 exit $$rc
 
 release: ## hand-over bundle (netlists, GDS and .mag, extracted netlists, table, reports, docs) -> build/release/; refused while spec/unmet.csv holds a row

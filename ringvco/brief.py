@@ -36,7 +36,7 @@ ROWS = [
      "brief (start-up limit applied to the even-mode start, issue 3)"),
     ("CORE_PHASE_RMS", "core", "Phase-spacing error rms in Monte Carlo",
      "rms over all runs and all 8 spacings of (spacing - 45 deg), mismatch sections", "deg",
-     NA, 1.5, "tt,ss", "model mc", "brief"),
+     NA, 1.5, "tt,ss,ff", "model mc", "brief"),
     ("CORE_PHASE_NOM", "core", "Phase-spacing error rms without mismatch (deterministic part)",
      "rms of the 8 (spacing - 45 deg) from rising mid-level crossings, centring code, 2.44 GHz",
      "deg", NA, NA, "all", "schematic pex",

@@ -4,8 +4,8 @@
 
 rtl-sim  Icarus Verilog, RTL + self-checking bench rtl/tb_trimreg.v
 synth    Yosys onto sg13g2_stdcell (kit liberty, by reference) -> build/treg/trimreg_syn.v
-gl-sim   the same bench on the synthesised netlist (kit cell Verilog models, by reference);
-         after `pnr` also on the routed netlist 6_final.v
+gl-sim   the same bench on the synthesised netlist (kit cell Verilog models, by reference)
+gl-routed  the same bench on the routed netlist 6_final.v (after `pnr`; fails when it is missing)
 pnr      OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2 platform, kit cell views by
          reference; digital/trimreg/config.mk) -> build/treg/orfs/...
 drc      kit KLayout deck run_drc.py (full deck, density off: a macro, not a tile)
@@ -264,7 +264,7 @@ def _step(name, fn):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=["rtl-sim", "synth", "gl-sim", "pnr", "drc", "lvs", "func"])
+    ap.add_argument("step", choices=["rtl-sim", "synth", "gl-sim", "gl-routed", "pnr", "drc", "lvs", "func"])
     a = ap.parse_args(argv)
 
     def rtl_sim():
@@ -279,18 +279,21 @@ def main(argv=None):
         if not SYN_NETLIST.is_file():
             raise StepError(f"{SYN_NETLIST} missing: run `make synth` first")
         ok, msg = simulate([SYN_NETLIST], "gl", True)
-        msg = f"synthesised netlist: {msg}"
+        return ok, f"synthesised netlist: {msg}"
+
+    def gl_routed():
+        # run by an explicit order (make reg-gl-routed, after reg-pnr), never chosen by file times
         routed = ORFS_RES / "6_final.v"
-        if routed.is_file() and routed.stat().st_mtime >= RTL.stat().st_mtime:
-            ok2, msg2 = simulate([routed], "gl_routed", True)
-            ok, msg = ok and ok2, f"{msg}; routed netlist 6_final.v: {msg2}"
-        return ok, msg
+        if not routed.is_file():
+            raise StepError(f"{routed} missing: run `make reg-pnr` first")
+        ok, msg = simulate([routed], "gl_routed", True)
+        return ok, f"routed netlist 6_final.v: {msg}"
 
     def do_pnr():
         pnr()
         return True, f"{ORFS_RES.relative_to(ROOT)}/6_final.gds, {macro_summary()}"
 
-    steps = {"rtl-sim": rtl_sim, "synth": synth, "gl-sim": gl_sim, "pnr": do_pnr,
+    steps = {"rtl-sim": rtl_sim, "synth": synth, "gl-sim": gl_sim, "gl-routed": gl_routed, "pnr": do_pnr,
              "drc": lambda: drc(), "lvs": lambda: lvs()}
     if a.step == "func":
         r = _step("rtl-sim", rtl_sim)

@@ -139,9 +139,12 @@ def finger_check(gds: Path, cell: str, netlist: Path, run_dir: Path) -> list[str
     for f in run_dir.glob("*"):
         if f.is_file():
             f.unlink()
-    subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
-                    f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep",
-                    "--net_only", "--no_simplify"], capture_output=True, text=True, env=env.sim_env())
+    p = subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
+                        f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep",
+                        "--net_only", "--no_simplify"], capture_output=True, text=True, env=env.sim_env())
+    (run_dir / "run.txt").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        return [f"the unsimplified extraction run exited {p.returncode} (log {run_dir / 'run.txt'})"]
     ext = run_dir / f"{cell}_extracted.cir"
     if not ext.is_file():
         return ["no unsimplified extraction written"]
