@@ -109,3 +109,70 @@ ADDED = {rid: ("added 2026-12-17 (issue 14, core revision 3 step 1): limit set o
 # `make pn-short` (ringvco.check GATES).
 BENCH_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD", "CORE_PUSH",
               "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN")
+
+# ---- every item the statement of work asks for, built or not (one place).  Each item names
+# the evidence that it is built; an item is built when every piece of evidence is there:
+#   "path:P"       the file P exists in the repository
+#   "make:T"       T is a gate of the Makefile (in MEASURE or VERIFY, so `make gates` runs it)
+#   "test:F::N"    the test file F defines the test function N
+# An item not built stands in spec/unmet.csv (source 'sow', value 'not built') with why and what
+# closes it; a built item must not (ringvco.check.sow_errors).  The evidence of an item not built
+# names what its builder is expected to add; whoever builds it may name other evidence, in this
+# one place, as long as it shows the item is there.
+# key, requirement (statement of work), what, evidence
+ITEMS = [
+    ("SOW_MODEL", "requirement 1", "hand analysis as code: stage delay, tuning gain, current, phase noise; "
+     "writes the first table", ("path:ringvco/model.py", "path:ringvco/spec.py")),
+    ("SOW_CORE", "requirement 2", "core oscillator: 4-stage differential current-starved ring, 8 phases, "
+     "analog Vtune, 4-bit binary coarse trim", ("path:xschem/vco_core.sch", "make:sim")),
+    ("SOW_CORE_REV3", "requirement 2", "the core (vco_core) on the revision-3 ring (a tail per stage) "
+     "with its bias, in place of revision 2", ("path:xschem/vco_core3.sch",)),
+    ("SOW_PN_METHOD", "requirement 3", "phase-noise method: trnoise transients sized from .noise, "
+     "cumulative phase from edge times, Welch PSD, period jitter compared",
+     ("path:ringvco/phasenoise.py", "make:pn-short")),
+    ("SOW_BENCHES", "requirement 4", "benches: tuning curve per trim code, pushing, start-up, phase "
+     "spacing, Monte Carlo (30 runs in CI, 500 by a make target)", ("make:sim", "make:mc-sim")),
+    ("SOW_DIV4", "requirement 5", "divide-by-4 for the pads", ("path:xschem/div4.sch", "make:div-sim")),
+    ("SOW_BUF50", "requirement 5", "50-ohm output buffer", ("path:xschem/buf50.sch", "make:buf-sim")),
+    ("SOW_AMUX", "requirement 5", "analog mux bringing Vtune, the trim DAC output and the bias to one pad",
+     ("path:xschem/amux.sch", "make:mux-sim")),
+    ("SOW_TREG", "requirement 5", "serial trim register in Verilog, synthesised with Yosys onto "
+     "sg13g2_stdcell", ("path:rtl/trimreg.v", "make:reg-func", "make:reg-gl-routed")),
+    ("SOW_TILE_PADS", "requirement 5", "the tile: core and periphery with sg13g2_io pads used as peers",
+     ("path:ringvco/tile.py",)),
+    ("SOW_CORE_LAYOUT", "requirement 6", "core layout in Magic, one cell per file: symmetric ring with "
+     "dummies, matched phase routing, guard ring; DRC and LVS", ("make:drc", "make:lvs")),
+    ("SOW_GUARD_CHECK", "requirement 6", "a script that checks the guard ring is present",
+     ("path:layout/guard_check.py", "make:guard-check")),
+    ("SOW_CORE_PEX", "requirement 6", "the extracted RC netlist re-simulated (blocks)",
+     ("make:pex", "make:ring-pex")),
+    ("SOW_TILE_DRC", "requirement 6", "the tile on the kit's full DRC deck, density and fill included",
+     ("make:tile-drc",)),
+    ("SOW_TILE_LVS", "requirement 6", "the tile's LVS with pins and device sizes", ("make:tile-lvs",)),
+    ("SOW_TILE_PEX", "requirement 6", "the tile's extracted RC netlist re-simulated", ("make:tile-pex",)),
+    ("SOW_SYMBOL", "requirement 7", "hand-over view: the tile's symbol", ("path:xschem/tile.sym",)),
+    ("SOW_LEF", "requirement 7", "hand-over view: the tile's LEF", ("path:views/tile.lef",)),
+    ("SOW_VERILOGA", "requirement 7", "hand-over view: a Verilog-A behavioural model fitted to the "
+     "extracted tuning curves", ("path:views/vco_core.va",)),
+    ("SOW_DATASHEET", "requirement 7", "hand-over view: the datasheet", ("path:docs/datasheet.md",)),
+    ("SOW_MEAS_PLAN", "requirement 8", "measurement plan: per bond pad the instrument, the divided-output "
+     "reading per trim code, the jitter-to-phase-noise conversion", ("path:docs/measurement_plan.md",)),
+    ("SOW_FAULT_TAIL", "acceptance", "planted: one stage's tail at half width fails the phase-spacing row",
+     ("test:tests/test_core_faults.py::test_half_width_stage_is_caught",
+      "test:tests/test_ring3.py::test_tail_half_width_layout_fails")),
+    ("SOW_FAULT_VTUNE", "acceptance", "planted: Vtune shorted to VDD in the layout fails LVS; a net "
+     "opened fails LVS", ("test:tests/test_layout.py::test_lvs_catches_planted_short_and_open",)),
+    ("SOW_FAULT_POLY", "acceptance", "planted: a cut poly spacing fails DRC",
+     ("test:tests/test_layout.py::test_drc_catches_poly_spacing",
+      "test:tests/test_ring3.py::test_drc_catches_stage3_poly_spacing")),
+    ("SOW_FAULT_GUARD", "acceptance", "planted: a deleted guard ring fails the layout check",
+     ("test:tests/test_layout.py::test_guard_check_catches_deleted_ring",)),
+    ("SOW_P2_PHASEMUX", "phase 2", "the resynchronising phase-selection multiplexer",
+     ("path:xschem/phasemux.sch",)),
+    ("SOW_P2_DIVCTRL", "phase 2", "the divide-ratio controller", ("path:rtl/divctrl.v",)),
+    ("SOW_P2_PFD", "phase 2", "the phase-frequency detector", ("path:xschem/pfd.sch",)),
+    ("SOW_P2_CP", "phase 2", "the charge pump", ("path:xschem/cp.sch",)),
+    ("SOW_P2_LF", "phase 2", "the loop filter", ("path:xschem/loopfilter.sch",)),
+    ("SOW_P2_LOOP", "phase 2", "the closed-loop 2 MHz-channel test at transistor level",
+     ("make:pll-sim",)),
+]

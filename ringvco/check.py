@@ -31,6 +31,7 @@ import argparse
 import csv
 import io
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -39,7 +40,7 @@ from . import brief
 from . import corners as C
 from . import results as R
 from . import spec as S
-from .paths import BUILD, RESULTS, SPEC_CSV, SPEC_DIR
+from .paths import BUILD, RESULTS, ROOT, SPEC_CSV, SPEC_DIR
 
 SOURCES = ("schematic", "mc", "layout", "pex")       # measured; 'model' is never checked here
 LEVELS = ("ci", "check")
@@ -74,6 +75,21 @@ PN_FORM = {"ci": "ci", "check": "short"}        # ringvco.pnbench.FORMS
 ONE = {"ci": "short", "check": "short"}         # benches with one form
 RING_MC_RUNS = {"ci": 30, "check": 30}          # the revision-3 ring's Monte Carlo (issue 14)
 RING_ROWS = ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_START")
+
+# The corner set every gate runs at each level (one place).  The Makefile passes `--corners ci`
+# to every bench at both levels (tests/test_checker.py holds it to this); the table's other
+# corners (sf, fs) of an 'all' row are measured by no gate and stand in spec/unmet.csv as
+# not measured (form '-').
+LEVEL_CORNERS = {"ci": "ci", "check": "ci"}
+
+# Forms that a row's conditions (or the statement of work) name and that no gate runs yet:
+# (row id, source) -> form.  Each such (row, corner, source, form) is measured by a gate at some
+# level or listed in spec/unmet.csv as not measured under that form.
+NAMED_FORMS = {
+    ("CORE_KVCO_RATIO", "schematic"): "full",   # 'df/dVtune at 7 points' (the gates run 3)
+    ("CORE_KVCO_RATIO", "pex"): "full",
+    ("CORE_PN", "schematic"): "full",           # requirement 3: the long-record phase-noise form
+}
 
 GATES = (
     Gate("sim", "schematic.csv", "schematic", CORE_FORM, ids=brief.BENCH_ROWS,
@@ -130,14 +146,30 @@ def limit_text(lo, hi) -> str:
     return " ".join(parts) or "-"
 
 
+def origin_limits(rid):
+    """(min, max) of a row as first recorded (ringvco.brief): its derived limit, else the
+    brief's figure.  Milestone 1 confirmed every limit unchanged and the rows added since
+    took theirs once, so every row of the table must hold exactly this."""
+    b = next((x for x in brief.ROWS if x[0] == rid), None)
+    if b is None:
+        return None
+    dmin, dmax = brief.DERIVED.get(rid, (b[5], b[6]))
+    return S._num(dmin), S._num(dmax)
+
+
 def integrity(rows, status=""):
-    """Problems with the table itself: dropped rows, changed brief figures, no limit."""
+    """Problems with the table itself: a dropped row, a row with no recorded origin, a changed
+    brief figure, a row without a limit, and any limit that differs from its origin."""
     errs = []
     ids = {r["id"]: r for r in rows}
     if "FROZEN" in status:
         unset = [r["id"] for r in rows if not (r["revised"] or "").strip()]
         if unset:
             errs.append(f"table FROZEN but rows without a milestone record: {unset}")
+    known = {b[0] for b in brief.ROWS}
+    for r in rows:
+        if r["id"] not in known:
+            errs.append(f"{r['id']}: a row of {SPEC_CSV.name} with no recorded origin in ringvco.brief")
     for b in brief.ROWS:
         rid, bmin, bmax = b[0], S._num(b[5]), S._num(b[6])
         if rid not in ids:
@@ -151,13 +183,13 @@ def integrity(rows, status=""):
             errs.append(f"{rid}: no limit (a check that cannot fail)")
         if (r["revised"] or "").strip() and not (r["reason"] or "").strip():
             errs.append(f"{rid}: revised without a written reason")
-        # milestone 1 confirmed every limit unchanged: a confirmed row must still hold the
-        # brief's figure (or its derived limit written once in ringvco.brief)
-        if (r["revised"] or "").startswith("confirmed unchanged"):
-            dmin, dmax = brief.DERIVED.get(rid, (b[5], b[6]))
-            if r["min"] != S._num(dmin) or r["max"] != S._num(dmax):
-                errs.append(f"{rid}: limit [{r['min']},{r['max']}] differs from the frozen "
-                            f"[{S._num(dmin)},{S._num(dmax)}] confirmed at milestone 1")
+        if rid in brief.ADDED and r["revised"] != brief.ADDED[rid][0]:
+            errs.append(f"{rid}: added row's record '{r['revised']}' is not '{brief.ADDED[rid][0]}'")
+        omin, omax = origin_limits(rid)
+        if r["min"] != omin or r["max"] != omax:
+            errs.append(f"{rid}: limit [{r['min']},{r['max']}] differs from its origin "
+                        f"[{omin},{omax}] (brief figure or derived limit, ringvco.brief): "
+                        f"a limit never moves")
     return errs
 
 
@@ -183,6 +215,12 @@ def read_unmet(path: Path | None, rows) -> tuple[dict, list[str]]:
         key = (u["id"], u["corner"], u["source"], u["form"])
         r = table.get(u["id"])
         where = f"{path.name} {','.join(key)}"
+        if u["source"] == SOW:
+            errs += _sow_row_errors(u, where)
+            if key in out:
+                errs.append(f"{where}: listed twice")
+            out[key] = u
+            continue
         if r is None:
             errs.append(f"{where}: no such row in the table")
             continue
@@ -205,20 +243,131 @@ def read_unmet(path: Path | None, rows) -> tuple[dict, list[str]]:
     return out, errs
 
 
+# ---------------------------------------------------------------- items of the statement of work
+SOW = "sow"                  # the source of a list row that is an item not built
+NOT_BUILT = "not built"      # its value
+ITEM_BY_KEY = {i[0]: i for i in brief.ITEMS}
+
+
+def _sow_row_errors(u, where) -> list[str]:
+    it = ITEM_BY_KEY.get(u["id"])
+    if it is None:
+        return [f"{where}: no such item of the statement of work (ringvco.brief.ITEMS)"]
+    errs = []
+    want = dict(corner="-", form="-", value=NOT_BUILT, limit="-", brief=it[1])
+    for col, v in want.items():
+        if u[col] != v:
+            errs.append(f"{where}: {col} '{u[col]}' is not '{v}' (an item not built)")
+    if not u["why"].strip() or not u["closes_with"].strip():
+        errs.append(f"{where}: why and closes_with must be written")
+    return errs
+
+
+def makefile_gates(root: Path = ROOT) -> set[str]:
+    """The gates `make gates` runs: the Makefile's MEASURE and VERIFY lists."""
+    mk = (Path(root) / "Makefile").read_text()
+    out = set()
+    for var in ("MEASURE", "VERIFY"):
+        m = re.search(rf"^{var} := (.*)$", mk, re.M)
+        if not m:
+            raise CheckError(f"Makefile: no '{var} :=' line (the gate lists)")
+        out |= set(m.group(1).split())
+    return out
+
+
+def evidence_missing(item, root: Path = ROOT) -> list[str]:
+    """The pieces of an item's evidence that are not there (empty: the item is built)."""
+    root = Path(root)
+    gates = makefile_gates(root)
+    miss = []
+    for ev in item[3]:
+        kind, _, what = ev.partition(":")
+        if kind == "path":
+            ok = (root / what).exists()
+        elif kind == "make":
+            ok = what in gates
+        elif kind == "test":
+            f, _, name = what.partition("::")
+            ok = (root / f).is_file() and re.search(rf"^def {re.escape(name)}\(",
+                                                    (root / f).read_text(), re.M) is not None
+        else:
+            raise CheckError(f"{item[0]}: evidence '{ev}' is not path:, make: or test:")
+        if not ok:
+            miss.append(ev)
+    return miss
+
+
+def sow_errors(unmet, root: Path = ROOT) -> list[str]:
+    """Every item not built is listed; no built item is."""
+    errs = []
+    listed = {k[0] for k in unmet if k[2] == SOW}
+    for it in brief.ITEMS:
+        miss = evidence_missing(it, root)
+        if miss and it[0] not in listed:
+            errs.append(f"{it[0]} ({it[1]}: {it[2]}) is not built ({', '.join(miss)} missing) and "
+                        f"spec/unmet.csv does not list it")
+        elif not miss and it[0] in listed:
+            errs.append(f"{it[0]} is built ({', '.join(it[3])}): delete its row from spec/unmet.csv")
+    return errs
+
+
+def kind(u) -> str:
+    """What a row of the list is: an item not built, a key not measured, or a figure not met."""
+    if u.get("source") == SOW:
+        return "not built"
+    if u.get("value") == NOT_MEASURED:
+        return "not measured"
+    return "not met"
+
+
 def unmet_text(path: Path = UNMET_CSV) -> str:
-    """The list as CI prints it: every row, then the count."""
+    """The list as CI prints it: every row, then the count by kind."""
     if not Path(path).is_file():
         return f"{path}: MISSING\n"
     lines = [l for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
     body = list(csv.reader(lines))
     n = max(0, len(body) - 1)
-    out = [f"spec/unmet.csv: {n} unmet figure(s) (a release is refused while any stands)"]
+    out = [f"spec/unmet.csv: {n} row(s) (a release is refused while any stands)"]
+    count = {}
     for u in body[1:]:
         d = dict(zip(UNMET_COLS, u))
-        out.append(f"  UNMET {d.get('id', '?'):<16} {d.get('corner', '?'):>3} {d.get('source', '?'):<9} "
-                   f"{d.get('form', '?'):<8} {d.get('value', '?'):>10}  limit {d.get('limit', '?')} "
-                   f"(brief {d.get('brief', '?')}): {d.get('why', '')}")
-    return "\n".join(out) + f"\nunmet rows: {n}\n"
+        k = kind(d)
+        count[k] = count.get(k, 0) + 1
+        out.append(f"  {k.upper():<12} {d.get('id', '?'):<16} {d.get('corner', '?'):>3} "
+                   f"{d.get('source', '?'):<9} {d.get('form', '?'):<8} {d.get('value', '?'):>12}  "
+                   f"limit {d.get('limit', '?')} (brief {d.get('brief', '?')}): {d.get('why', '')}")
+    by = ", ".join(f"{count.get(k, 0)} {k}" for k in ("not met", "not measured", "not built"))
+    return "\n".join(out) + f"\nunmet rows: {n} ({by})\n"
+
+
+def unmet_only(path: Path = UNMET_CSV, spec_path: Path = SPEC_CSV) -> int:
+    """`make unmet`: print the list; exit 1 when it is missing or is not a valid list (a list
+    that cannot be read is never printed as an empty one)."""
+    print(unmet_text(path), end="")
+    try:
+        _, table = S.read(Path(spec_path))
+    except S.SpecError as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 1
+    if not Path(path).is_file():
+        print(f"ERROR: {path} does not exist (an empty list is a header line)", file=sys.stderr)
+        return 1
+    _, errs = read_unmet(Path(path), table)
+    for e in errs:
+        print(f"ERROR: {e}", file=sys.stderr)
+    return 1 if errs else 0
+
+
+def made_by() -> str:
+    """This commit and the UTC date, for the report's line naming the run."""
+    import subprocess
+    import time
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown commit"
+    except FileNotFoundError:
+        head = "unknown commit (no git)"
+    return f"the gates at commit {head}, checked {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC"
 
 
 # ---------------------------------------------------------------- evaluation
@@ -240,43 +389,55 @@ def _value(raw):
     return v, "", False
 
 
-def evaluate(gates, level, table, results, unmet, corner_sel):
-    """One line per (row, corner, source, form) of every gate."""
-    lines = []
+def gate_items(gates, level, table, corner_sel):
+    """(gate, row, corner, key) for every figure the gates measure at `level` (one place: the
+    checker's lines and the coverage of the list both come from here)."""
     for g in gates:
         form = g.form[level]
         corners = corner_sel if g.corners == "ci" else C.names(g.corners)
         for r in g.rows(table):
             for c in S.row_corners(r, corners):
-                key = (r["id"], c, g.source, form)
-                raw = results.get(key)
-                v, note, hard = _value(raw)
-                if raw is None:
-                    other = sorted({k[3] for k in results if k[:3] == key[:3]})
-                    if other:
-                        note += f" of form {form} (found form {', '.join(other)}: another level's run?)"
-                margin, ok = None, False
-                if v is not None:
-                    ms = ([v - r["min"]] if r["min"] is not None else []) + \
-                         ([r["max"] - v] if r["max"] is not None else [])
-                    margin = min(ms)
-                    ok = margin >= 0
-                listed = key in unmet
-                if ok:
-                    verdict = "FAIL" if listed else "PASS"
-                    if listed:
-                        note = "listed in spec/unmet.csv but passes: delete its row from the list"
-                elif listed and not hard:
-                    verdict = "UNMET"
-                else:
-                    verdict = "FAIL"
-                    if listed:
-                        note += " (listed, but a missing or broken measurement is never excused)"
-                lines.append(dict(id=r["id"], corner=c, source=g.source, form=form, value=v,
-                                  unit=r["unit"], min=r["min"], max=r["max"],
-                                  brief_min=r["brief_min"], brief_max=r["brief_max"],
-                                  margin=margin, verdict=verdict, note=note, gate=g.target,
-                                  raw=raw))
+                yield g, r, c, (r["id"], c, g.source, form)
+
+
+def gate_keys(table, gates=GATES, level="ci") -> set:
+    """The keys (id, corner, source, form) the gates measure at `level`, at its corners."""
+    return {k for *_, k in gate_items(gates, level, table, C.names(LEVEL_CORNERS[level]))}
+
+
+def evaluate(gates, level, table, results, unmet, corner_sel):
+    """One line per (row, corner, source, form) of every gate."""
+    lines = []
+    for g, r, c, key in gate_items(gates, level, table, corner_sel):
+        form = key[3]
+        raw = results.get(key)
+        v, note, hard = _value(raw)
+        if raw is None:
+            other = sorted({k[3] for k in results if k[:3] == key[:3]})
+            if other:
+                note += f" of form {form} (found form {', '.join(other)}: another level's run?)"
+        margin, ok = None, False
+        if v is not None:
+            ms = ([v - r["min"]] if r["min"] is not None else []) + \
+                 ([r["max"] - v] if r["max"] is not None else [])
+            margin = min(ms)
+            ok = margin >= 0
+        listed = key in unmet
+        if ok:
+            verdict = "FAIL" if listed else "PASS"
+            if listed:
+                note = "listed in spec/unmet.csv but passes: delete its row from the list"
+        elif listed and not hard:
+            verdict = "UNMET"
+        else:
+            verdict = "FAIL"
+            if listed:
+                note += " (listed, but a missing or broken measurement is never excused)"
+        lines.append(dict(id=r["id"], corner=c, source=g.source, form=form, value=v,
+                          unit=r["unit"], min=r["min"], max=r["max"],
+                          brief_min=r["brief_min"], brief_max=r["brief_max"],
+                          margin=margin, verdict=verdict, note=note, gate=g.target,
+                          raw=raw))
     return lines
 
 
@@ -290,24 +451,53 @@ def unlisted_line(l) -> str:
     return buf.getvalue()
 
 
-def coverage(table, gates_all, unmet, corner_sel):
-    """Table errors for (row, source, corner) pairs no gate measures at any level and the list
-    does not hold as not measured."""
+def coverage(table, gates_all, unmet, levels=LEVELS):
+    """Errors of the list against what the gates measure, per corner and form:
+    - every (row, corner, source) the table names (each measured source of a row, at each of
+      the row's own corners of spec/corners.csv) is measured by some gate at some level, or
+      listed as not measured (form '-');
+    - every (row, corner, source, form) of NAMED_FORMS is measured or listed under that form;
+    - a listed row is a key some gate measures at some level, or a not-measured row of the two
+      kinds above (value 'not measured'), and never a not-measured row for a key a gate measures."""
+    measured = set().union(*(gate_keys(table, gates_all, lv) for lv in levels))
+    meas3 = {k[:3] for k in measured}
     errs = []
+    full = C.names("full")
     for r in table:
         for src in r["sources"].split():
             if src not in SOURCES:
                 continue
-            if any(g.source == src and r in g.rows([r]) for g in gates_all):
+            for c in S.row_corners(r, full):
+                if (r["id"], c, src) not in meas3 and (r["id"], c, src, "-") not in unmet:
+                    errs.append(f"{r['id']} {c} {src}: no gate measures it at any level and "
+                                f"spec/unmet.csv does not list it as not measured (form -)")
+                nf = NAMED_FORMS.get((r["id"], src))
+                if nf and (r["id"], c, src, nf) not in measured and (r["id"], c, src, nf) not in unmet:
+                    errs.append(f"{r['id']} {c} {src} form {nf}: the form the row names is measured by "
+                                f"no gate and spec/unmet.csv does not list it")
+    for k, u in unmet.items():
+        if k[2] == SOW:
+            continue
+        where = f"spec/unmet.csv {','.join(k)}"
+        if k in measured:
+            continue
+        if k[3] == "-":
+            if k[:3] in meas3:
+                forms = sorted(f for (i, c, s_, f) in measured if (i, c, s_) == k[:3])
+                errs.append(f"{where}: a gate measures it (form {', '.join(forms)}): list it under "
+                            f"that form")
                 continue
-            for c in S.row_corners(r, corner_sel):
-                if not any(k[:3] == (r["id"], c, src) for k in unmet):
-                    errs.append(f"{r['id']} {c} {src}: no gate measures it and spec/unmet.csv "
-                                f"does not list it")
+        elif NAMED_FORMS.get((k[0], k[2])) != k[3]:
+            errs.append(f"{where}: no gate measures this key at any level (form {k[3]} at corner "
+                        f"{k[1]}): a stale row, or a key to list as not measured (form -)")
+            continue
+        if u["value"] != NOT_MEASURED:
+            errs.append(f"{where}: a key no gate measures has the value '{NOT_MEASURED}', not "
+                        f"'{u['value']}'")
     return errs
 
 
-def render(lines, errs, status, level, unmet, measured_keys, title):
+def render(lines, errs, status, level, unmet, measured_keys, title, made="-"):
     def lim(a, b):
         return f"[{_fmt(a) or '-'}, {_fmt(b) or '-'}]"
     hdr = "| id | corner | source | form | value | unit | limit [min,max] | brief [min,max] | margin | verdict |"
@@ -317,6 +507,7 @@ def render(lines, errs, status, level, unmet, measured_keys, title):
     out = [f"# {title}", "", f"Table status: {status}", "",
            f"Generated by `python -m ringvco.check --level {level}` from the results of that run "
            "only; limits from spec/spec.csv, the brief's figure beside each.", "",
+           f"Results made by: {made}.", "",
            f"Corners (spec/corners.csv): {cond}. Forms (ringvco/check.py GATES): `short`/`ci` bench "
            "forms, `runsN` = Monte Carlo seeds 1..N (kit mismatch sections), `gds` = drawn layout, "
            "`sim` = register simulation. Start-up benches use mismatch seed 1.", "",
@@ -338,10 +529,15 @@ def render(lines, errs, status, level, unmet, measured_keys, title):
             "| id | corner | source | form | listed value | limit | brief | in this run | why | closes with |",
             "|" + "---|" * 10]
     for k, u in unmet.items():
-        run = "measured" if k in measured_keys else NOT_MEASURED + " at this level"
+        run = ("measured" if k in measured_keys else NOT_BUILT if k[2] == SOW
+               else NOT_MEASURED + " at this level")
         out.append(f"| {u['id']} | {u['corner']} | {u['source']} | {u['form']} | {u['value']} | "
                    f"{u['limit']} | {u['brief']} | {run} | {u['why']} | {u['closes_with']} |")
-    out += ["", f"{len(unmet)} row(s) in the list.", ""]
+    kinds = {}
+    for u in unmet.values():
+        kinds[kind(u)] = kinds.get(kind(u), 0) + 1
+    out += ["", f"{len(unmet)} row(s) in the list: " +
+            ", ".join(f"{kinds.get(k, 0)} {k}" for k in ("not met", "not measured", "not built")) + ".", ""]
     return "\n".join(out), npass, nfail, nunmet
 
 
@@ -369,7 +565,12 @@ def main(argv=None):
                     help="only this gate (with --level)")
     ap.add_argument("--source", action="append", default=[], help="ad hoc: the source to check")
     ap.add_argument("--form", default=None, help="ad hoc: the form (default: the only one in the results)")
-    ap.add_argument("--corners", default="ci", help="ci | full | comma list")
+    ap.add_argument("--corners", default=None,
+                    help="ad hoc: ci | full | comma list (default ci); with --level the level's "
+                         "corners (LEVEL_CORNERS)")
+    ap.add_argument("--made-by", default=None,
+                    help="the run that made the results, written into the report (default: "
+                         "this commit and the date)")
     ap.add_argument("--blocks", default="", help="ad hoc: comma list of blocks (default: all)")
     ap.add_argument("--ids", default="", help="ad hoc: comma list of row ids or 'bench'")
     ap.add_argument("--results", nargs="*", default=None,
@@ -380,8 +581,7 @@ def main(argv=None):
     ap.add_argument("--report", default=None, help="markdown report (default build/reports/spec_check_<level>.md)")
     a = ap.parse_args(argv)
     if a.unmet_only:
-        print(unmet_text(Path(a.unmet)), end="")
-        return 0
+        return unmet_only(Path(a.unmet), Path(a.spec))
     if "model" in a.source:
         print("ERROR: the model's predictions are compared with simulation "
               "(tests/test_model_vs_ngspice.py), not held against the table", file=sys.stderr)
@@ -395,7 +595,6 @@ def main(argv=None):
     except S.SpecError as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
-    corner_sel = C.names(a.corners)
     errs = integrity(table, status)
     unmet, uerrs = read_unmet(None if a.unmet == "none" else Path(a.unmet), table)
     errs += uerrs
@@ -403,17 +602,22 @@ def main(argv=None):
         if a.level:
             if a.source:
                 raise CheckError("--source is for an ad hoc check, not with --level")
+            if a.corners is not None:
+                raise CheckError("--corners is for an ad hoc check; a level runs at its own corners "
+                                 "(LEVEL_CORNERS)")
             gates = [GATE_BY_TARGET[t] for t in a.gate] if a.gate else list(GATES)
             level = a.level
+            corner_sel = C.names(LEVEL_CORNERS[level])
             files = a.results if a.results is not None else [RESULTS / g.results for g in gates]
             results = R.read(files)
             if not a.gate:
-                errs += coverage(table, GATES, unmet, corner_sel)
+                errs += coverage(table, GATES, unmet) + sow_errors(unmet)
             title = f"Spec check, level {level} ({'all gates' if not a.gate else ', '.join(a.gate)})"
         else:
             if a.results is None:
                 raise CheckError("ad hoc check: name the --results files")
             results = R.read(a.results)
+            corner_sel = C.names(a.corners or "ci")
             g = adhoc_gate(a, results)
             gates, level = [g], "adhoc"
             if not g.rows(table):
@@ -427,21 +631,10 @@ def main(argv=None):
         return 2
     lines = evaluate(gates, level, table, results, unmet, corner_sel)
     measured = {(l["id"], l["corner"], l["source"], l["form"]) for l in lines}
-    # listed rows of a gate run here must be lines of this run (a listed key that names a form
-    # no gate has at any level is a stale entry)
-    forms_any = {(g.source, f) for g in GATES for f in g.form.values()}
-    for k in unmet if level != "adhoc" else ():
-        gated = [g for g in GATES if g.source == k[2] and any(r["id"] == k[0] for r in g.rows(table))]
-        if k[3] == "-" and gated:
-            errs.append(f"spec/unmet.csv {','.join(k)}: gate {gated[0].target} measures it: "
-                        f"list it under that gate's form")
-        elif k[3] != "-" and (k[2], k[3]) not in forms_any:
-            errs.append(f"spec/unmet.csv {','.join(k)}: form {k[3]} is not a form any gate "
-                        f"measures for source {k[2]}")
     md, npass, nfail, nunmet = render(lines, errs, status, level,
                                       {k: u for k, u in unmet.items()
                                        if level != "adhoc" or k in measured},
-                                      measured, title)
+                                      measured, title, a.made_by or made_by())
     w = max(len(l["id"]) for l in lines) if lines else 10
     for l in lines:
         val = f"{l['value']:.4g}" if l["value"] is not None else l["note"]

@@ -32,6 +32,16 @@ def pdk_root() -> Path:
     return Path(root)
 
 
+def pdk_name() -> str:
+    """The kit this project is built on.  $PDK, when set, must name it: a set-up that points
+    the tools at another kit is refused (the Makefile exports PDK itself)."""
+    v = os.environ.get("PDK", "").strip()
+    if v and v != PDK:
+        raise SetupError(f"PDK={v} names another kit: this project is built on {PDK} only "
+                         f"(the Makefile exports PDK; outside make, export it yourself)")
+    return PDK
+
+
 def kit_dir() -> Path:
     return pdk_root() / PDK
 
@@ -95,7 +105,7 @@ def flow_home() -> Path:
 def check(tools=TOOLS) -> list[str]:
     """Return a list of problems (empty when everything is present)."""
     problems = [f"tool '{t}' not found on PATH" for t in tools if shutil.which(t) is None]
-    for fn in (pdk_root, flow_home, kit_python, jobs):
+    for fn in (pdk_name, pdk_root, flow_home, kit_python, jobs):
         try:
             fn()
         except SetupError as e:

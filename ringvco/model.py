@@ -25,13 +25,15 @@ oscillation grows at sigma = (gm (0.707+latch) - g_o)/C; periods to grow from th
 node's kT/C noise to V_R/2 are ln(V_R/2 / sqrt(kT/C)) * f / sigma, plus ~3 time
 constants to settle to 5 %.
 
-Phase noise (Hajimiri-Lee ring form, white noise only, 1/f^2 region):
+Phase noise (the ring form of Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring
+oscillators"; white noise only, 1/f^2 region):
 L(df) = 8/(3 eta) * kT/P * V_DD/V_char * (f0/df)^2, eta ~ 0.75 (rise-time to delay ratio),
 V_char = V_ov/gamma with the effective overdrive V_ov = 2 Id/gm of the inverter devices at
 mid-swing (V_R/2), gamma = 2/3 (long-channel) doubled for short channel (gamma = 4/3), and
 P the power drawn by the ring from VDD.  FoM = -L + 20 log(f0/df) - 10 log(P/1 mW).
 
-Phase spacing: each spacing is one stage delay; sigma(t_d)/t_d from Pelgrom
+Phase spacing: each spacing is one stage delay; sigma(t_d)/t_d from the area law of Pelgrom,
+Duinmaijer and Welbers ("Matching properties of MOS transistors"),
 sigma_Vt = A_VT/sqrt(WL) and sigma_beta = A_beta/sqrt(WL) (kit coefficients), weighted
 by gm/Id at the operating point; the spacing rms error is 45 deg * sigma(t_d)/t_d.
 
@@ -69,8 +71,8 @@ ASSUMPTIONS = [
     "stage speed: t_d = C (V_R/2) / I_eff, I_eff = (1-latch) I_ramp + ff I_full (kit curves)",
     "node C = next main + ff + latch gate caps + own drain caps + c_load + c_wire (extracted per um)",
     "I = 16 (I_u (7+code) + Vtune/(2 R_t)); I_u = (Vgs/R_ref - (VDD-Vgs)/(4 R_c)) W_u/W_d",
-    f"phase noise: Hajimiri-Lee ring expression, eta = {ETA}, gamma = {GAMMA_SC:.2f}, white noise only",
-    "mismatch: Pelgrom with the kit's A_VT, A_beta; spacing error = 45 deg * sigma(t_d)/t_d",
+    f"phase noise: ring expression of 'Jitter and phase noise in ring oscillators', eta = {ETA}, gamma = {GAMMA_SC:.2f}, white noise only",
+    "mismatch: area law of 'Matching properties of MOS transistors' with the kit's A_VT, A_beta; spacing error = 45 deg * sigma(t_d)/t_d",
     "pushing: replica bias removes the source conductance term; residual lambda(L)/10 assumed",
     "start-up: linear growth from sqrt(kT/C) at rate sigma, +3 time constants to settle",
 ]
@@ -198,7 +200,7 @@ def predict(corner: C.Corner, dev, d=DESIGN, mm=None):
     sigma = (gm * (0.707 + d["latch"]) - go) / ring.c_node
     v0 = math.sqrt(K_B * (corner.temp_c + 273.15) / ring.c_node)
     periods = (math.log((vr / 2) / v0) + 3) * F_C / sigma if sigma > 0 else float("inf")
-    # phase noise (Hajimiri-Lee)
+    # phase noise ("Jitter and phase noise in ring oscillators")
     p_ring = i_c * corner.vdd
     # characteristic voltage: effective overdrive 2 Id/gm at mid-swing (= Vgs-Vt in square law,
     # and stays finite in moderate inversion where the ring's devices sit)

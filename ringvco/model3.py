@@ -31,7 +31,7 @@ What is computed, per corner (spec/corners.csv: tt, ss, ff):
    complementary node counted twice) with (a) ss at vbp = VBP_MIN >= 2.604 GHz, (b) ff down
    to 2.40 GHz (the current it needs and the rail; V_R must stay above the model's validity
    limit), (c) tt at 2.44 GHz with a ring current <= 1.3 mA.
-3. Mismatch: Pelgrom (A_VT, A_beta) plus the kit's per-instance dL (2 nm) and dW (4 nm) that
+3. Mismatch: the area law of "Matching properties of MOS transistors" (A_VT, A_beta) plus the kit's per-instance dL (2 nm) and dW (4 nm) that
    do not shrink with area, per device group, weighted by each device's share of I_eff; the
    schematic view (one draw per instance) and the extracted view (one draw per finger).
    gm/Id at mid-swing (the budget) and, as a lower estimate, current-weighted over the gate

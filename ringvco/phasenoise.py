@@ -204,7 +204,9 @@ def L_from_jitter(edges, offset, f0=None) -> float:
     2*(2*pi*f0*sigma_T)^2/f0; dividing by |1 - exp(-j*2*pi*f/f0)|^2 ~ (2*pi*f/f0)^2 gives
     S_phi(f) = 2*f0^3*sigma_T^2/f^2 (single-sided), so L = S_phi/2 = f0^3*sigma_T^2/f^2.
 
-    Relation to Fonseca (2015) eqs. (11)/(13): J^2 = 2*L*dF^2/Fosc^3, i.e.
+    Relation to Fonseca, "Conception et réalisation de circuits de génération de fréquence
+    en technologie FDSOI 28nm", eq. (11) (Chapitre II, section 4) and eq. (13) (Chapitre III,
+    section 5.4): J^2 = 2*L*dF^2/Fosc^3, i.e.
     L = J^2*Fosc^3/(2*dF^2). For the same jitter his L is a factor 2 (3 dB) LOWER than
     this one. J^2*f0^3/df^2 is the TWO-sided phase PSD (= L itself, since L = S_phi/2 with
     S_phi single-sided); his extra 1/2 treats it as the single-sided S_phi and halves it

@@ -2,7 +2,8 @@
 
     python -m ringvco.spur [build/mc_detail.json]
 
-Method (Fonseca 2015, ch. II sec. 5, the divider-output method of his Annex 10): the eight
+Method ("Conception et réalisation de circuits de génération de fréquence en technologie FDSOI 28nm", Chapitre II,
+section 5, Etude de génération des spurious, with its annexes 9 and 10): the eight
 phases with their measured mismatch are re-ordered in the sequence in which a phase-switching
 fractional divider selects them, repeated, and Fourier-transformed.
 

@@ -211,15 +211,71 @@ def test_every_brief_row_in_real_table():
     assert check.integrity(rows) == []
 
 
+def _limits_moved(s, rid, col, value):
+    lines = s.read_text().splitlines()
+    hit = 0
+    for i, l in enumerate(lines):
+        if l.startswith(rid + ","):
+            f = next(csv.reader([l]))
+            f[col] = value
+            buf = io.StringIO()
+            csv.writer(buf, lineterminator="").writerow(f)
+            lines[i] = buf.getvalue()
+            hit += 1
+    assert hit == 1, rid
+    s.write_text("\n".join(lines) + "\n")
+
+
+def _limit_cases():
+    """Every limit of every row of the real table, one step each way (a thousandth of the
+    value, at least 0.001), and for each row its empty side given a limit."""
+    _, rows = spec.read(SPEC_CSV)
+    out = []
+    for r in rows:
+        for col, name in ((7, "min"), (8, "max")):
+            v = r[name]
+            if v is None:
+                out.append((r["id"], col, "1", f"{name} added"))
+                continue
+            step = max(abs(v) * 1e-3, 1e-3)
+            out += [(r["id"], col, f"{v + step:g}", f"{name} +1 step"),
+                    (r["id"], col, f"{v - step:g}", f"{name} -1 step")]
+    return out
+
+
+@pytest.mark.parametrize("rid,col,value,what", _limit_cases())
+def test_every_limit_moved_one_step_fails(real, capsys, rid, col, value, what):
+    """Planted: a copy of the table with one limit moved one step (either way), or a limit added
+    where the row has none: the table check fails, naming the row (RING_IDD's max moved from
+    1.3 to 1.9 used to pass)."""
+    _limits_moved(real[0], rid, col, value)
+    _, rows = spec.read(real[0])
+    errs = check.integrity(rows)
+    assert any(e.startswith(f"{rid}: limit") for e in errs), (what, errs)
+    assert _check(real) == 1
+
+
+def test_removed_limit_fails(real):
+    _limits_moved(real[0], "RING_IDD", 8, "")
+    _, rows = spec.read(real[0])
+    assert any(e.startswith("RING_IDD: limit") for e in check.integrity(rows))
+
+
+def test_a_row_with_no_recorded_origin_fails(real):
+    s = real[0]
+    l = next(x for x in s.read_text().splitlines() if x.startswith("CORE_IDD,"))
+    s.write_text(s.read_text() + l.replace("CORE_IDD,", "NOKIT_IDD,", 1) + "\n")
+    _, rows = spec.read(s)
+    assert any("NOKIT_IDD: a row of" in e for e in check.integrity(rows))
+
+
 # ---------------------------------------------------------------- the real list, gates and Makefile
 def test_real_unmet_list_is_valid_and_complete():
     _, rows = spec.read(SPEC_CSV)
     unmet, errs = check.read_unmet(check.UNMET_CSV, rows)
     assert errs == []
-    assert check.coverage(rows, check.GATES, unmet, check.C.names("ci")) == []
-    forms = {(g.source, f) for g in check.GATES for f in g.form.values()}
-    for k in unmet:
-        assert k[3] == "-" or (k[2], k[3]) in forms, k
+    assert check.coverage(rows, check.GATES, unmet) == []
+    assert check.sow_errors(unmet) == []
 
 
 def test_makefile_measures_every_gate():
@@ -230,10 +286,32 @@ def test_makefile_measures_every_gate():
         assert re.search(rf"^{re.escape(g.target)}:", mk, re.M), g.target
 
 
+def test_makefile_runs_the_benches_at_the_levels_corners():
+    """Every bench recipe of a gate passes `--corners ci`, the corner set LEVEL_CORNERS gives both
+    levels (so the not-measured rows of the list are the table's other corners)."""
+    mk = (ROOT / "Makefile").read_text()
+    assert set(check.LEVEL_CORNERS.values()) == {"ci"}
+    for g in check.GATES:
+        body = re.search(rf"^{re.escape(g.target)}:.*\n((?:\t.*\n)+)", mk, re.M).group(1)
+        for c in re.findall(r"--corners (\S+)", body):
+            assert c == "ci", (g.target, c)
+
+
+def test_verified_cell_lists_cannot_be_set_from_outside():
+    mk = (ROOT / "Makefile").read_text()
+    for var in ("LAYOUT_CELLS", "GUARD_CELLS", "MEASURE", "VERIFY"):
+        assert re.search(rf"^{var} := ", mk, re.M), var
+        assert not re.search(rf"^{var}\s*\?=", mk, re.M), var
+
+
 def _report_keys(path):
-    """(id, corner, source, form) -> verdict from a report written by the checker."""
+    """(id, corner, source, form) -> verdict from a report written by the checker; a report
+    without its closing count line is not a report (it raises)."""
     out = {}
-    results_table = path.read_text().split("## The unmet list")[0]     # not the list appended to it
+    txt = path.read_text()
+    if not re.search(r"^\*\*\d+ passed, \d+ failed, \d+ unmet \(listed\)\*\*$", txt, re.M):
+        raise ValueError(f"{path}: no verdict line")
+    results_table = txt.split("## The unmet list")[0]     # not the list appended to it
     for line in results_table.splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(c) == 10 and c[0] not in ("id", "") and not c[0].startswith("---"):
@@ -254,32 +332,275 @@ def test_committed_report_is_a_whole_check_level_run_and_the_list_holds_its_fail
     assert "TABLE ERROR" not in txt
     _, rows = spec.read(SPEC_CSV)
     unmet, _ = check.read_unmet(check.UNMET_CSV, rows)
-    check_forms = {(g.source, g.form["check"]) for g in check.GATES}
-    listed = {k for k in unmet if (k[2], k[3]) in check_forms}
+    check_keys = check.gate_keys(rows, check.GATES, "check")
+    listed = {k for k in unmet if k in check_keys}
     unmet_in_report = {k for k, v in verdicts.items() if v.startswith("UNMET")}
     assert listed == unmet_in_report, (sorted(listed - unmet_in_report), sorted(unmet_in_report - listed))
 
 
-def test_coverage_and_list_forms_can_fail(real):
-    """Planted: an empty list leaves the extracted core's phase noise (no gate measures it)
-    uncovered; a listed form no gate measures, and a '-' row for a figure a gate does measure,
-    are errors of the list."""
+def test_committed_report_holds_exactly_the_keys_the_gates_measure_at_check_level():
+    """The committed report's rows are the keys the gates of this commit measure at LEVEL=check:
+    a row added to the table, a gate or a corner added, and the report not regenerated, fails."""
+    _, rows = spec.read(SPEC_CSV)
+    verdicts = _report_keys(ROOT / "reports" / "spec_check.md")
+    want = check.gate_keys(rows, check.GATES, "check")
+    assert set(verdicts) == want, (sorted(want - set(verdicts))[:10], sorted(set(verdicts) - want)[:10])
+
+
+def test_report_parser_refuses_a_report_without_its_verdict_line(tmp_path):
+    txt = (ROOT / "reports" / "spec_check.md").read_text()
+    bad = tmp_path / "rep.md"
+    bad.write_text(re.sub(r"^\*\*\d+ passed.*$", "", txt, flags=re.M))
+    with pytest.raises(ValueError, match="no verdict line"):
+        _report_keys(bad)
+    bad.write_text("")
+    with pytest.raises(ValueError):
+        _report_keys(bad)
+
+
+def _this_runs_results():
+    """The results this `make test` run's gates wrote (build/results); missing: the check
+    cannot run, and that is a failure."""
+    files = sorted((ROOT / "build" / "results").glob("*.csv"))
+    want = {g.results for g in check.GATES}
+    have = {f.name for f in files}
+    assert want <= have, f"gate results missing in build/results: {sorted(want - have)} (run make test)"
+    return check.R.read([ROOT / "build" / "results" / g.results for g in check.GATES])
+
+
+def test_committed_report_verdicts_agree_with_this_commits_gates():
+    """Every key of the committed check-level report whose form CI measures as well (the gates
+    with one form at both levels: area, buffer, divider, register, ring and ring Monte Carlo) is
+    re-judged from this run's results: the same verdict and the same value within 1 %.  The keys
+    of the other forms (core benches, core Monte Carlo, phase noise, mux) are held by the list
+    test above (UNMET exactly where listed); their values are not re-run here."""
+    _, rows = spec.read(SPEC_CSV)
+    unmet, _ = check.read_unmet(check.UNMET_CSV, rows)
+    rep = _report_keys(ROOT / "reports" / "spec_check.md")
+    values = {}
+    for line in (ROOT / "reports" / "spec_check.md").read_text().split("## The unmet list")[0].splitlines():
+        c = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(c) == 10 and (c[0], c[1], c[2], c[3]) in rep:
+            values[(c[0], c[1], c[2], c[3])] = c[4]
+    res = _this_runs_results()
+    same = [g for g in check.GATES if g.form["ci"] == g.form["check"]]
+    lines = check.evaluate(same, "ci", rows, res, unmet, check.C.names(check.LEVEL_CORNERS["ci"]))
+    assert lines
+    bad = []
+    for l in lines:
+        k = (l["id"], l["corner"], l["source"], l["form"])
+        want = {"UNMET": "UNMET (listed)"}.get(l["verdict"], l["verdict"])
+        if k not in rep or not rep[k].startswith(want):
+            bad.append((k, rep.get(k), want))
+        elif l["value"] is not None:
+            try:
+                v = float(values[k])
+            except ValueError:
+                bad.append((k, values[k], l["value"]))
+                continue
+            if abs(v - l["value"]) > 0.01 * abs(l["value"]) + 1e-9:
+                bad.append((k, v, l["value"]))
+    assert not bad, bad
+
+
+def test_every_not_measured_row_is_what_no_run_measured():
+    """Oracle from the data, not from ringvco.check: the (row, corner, source) keys that neither
+    this run's results (LEVEL=ci) nor the committed check-level report hold are exactly the
+    list's not-measured rows (form '-'); each named form neither holds is listed under it."""
+    _, rows = spec.read(SPEC_CSV)
+    unmet, _ = check.read_unmet(check.UNMET_CSV, rows)
+    seen = set(_this_runs_results()) | set(_report_keys(ROOT / "reports" / "spec_check.md"))
+    seen3 = {k[:3] for k in seen}
+    corners = list(csv.DictReader(open(ROOT / "spec" / "corners.csv")))
+    named = set()
+    for r in rows:
+        cs = ["-"] if r["corners"] == "-" else (
+            [c["name"] for c in corners] if r["corners"] == "all" else r["corners"].split(","))
+        for src in r["sources"].split():
+            if src != "model":
+                named |= {(r["id"], c, src) for c in cs}
+    listed_dash = {k[:3] for k in unmet if k[3] == "-" and k[2] != "sow"}
+    assert listed_dash == named - seen3, (sorted(listed_dash - (named - seen3))[:5],
+                                         sorted((named - seen3) - listed_dash)[:5])
+    for (rid, src), form in check.NAMED_FORMS.items():
+        for (i, c, s_) in named:
+            if (i, s_) == (rid, src) and (i, c, s_, form) not in seen:
+                assert (i, c, s_, form) in unmet, (i, c, s_, form)
+
+
+# ---------------------------------------------------------------- coverage on a hand-made table
+def _tiny():
+    mk = lambda rid, corners, sources: dict(id=rid, block="b", sources=sources, corners=corners,
+                                            min=0.0, max=None, brief_min=None, brief_max=None,
+                                            unit="x")
+    table = [mk("A", "all", "model schematic pex"), mk("B", "tt,ss", "mc"), mk("C", "-", "layout")]
+    gates = (check.Gate("g1", "g1.csv", "schematic", {"ci": "ci", "check": "short"}, ids=("A",)),
+             check.Gate("g2", "g2.csv", "mc", {"ci": "runs3", "check": "runs5"}, ids=("B",)))
+    return table, gates
+
+
+def _u(*keys, value=check.NOT_MEASURED):
+    return {k: dict(zip(check.UNMET_COLS, [*k, value, "-", "-", "x", "y"])) for k in keys}
+
+
+def test_coverage_oracle_on_a_hand_made_table(monkeypatch):
+    """Worked by hand: A (all corners; schematic by g1 at tt/ss/ff, pex by no gate), B (tt, ss;
+    mc by g2), C (corner-independent; layout by no gate).  Uncovered: A at sf and fs on the
+    schematic, A at all five corners extracted, C: 8 keys."""
+    monkeypatch.setattr(check, "NAMED_FORMS", {})
+    table, gates = _tiny()
+    want = {("A", "sf", "schematic"), ("A", "fs", "schematic"), ("C", "-", "layout")} | \
+           {("A", c, "pex") for c in ("tt", "ss", "ff", "sf", "fs")}
+    errs = check.coverage(table, gates, {})
+    got = {tuple(e.split(":")[0].split()) for e in errs}
+    assert got == want and len(errs) == 8, errs
+    full = _u(*[(*k, "-") for k in want])
+    assert check.coverage(table, gates, full) == []
+    # each of the 8 rows deleted in turn: that key, and only it, is an error again
+    for k in full:
+        rest = {x: v for x, v in full.items() if x != k}
+        e = check.coverage(table, gates, rest)
+        assert len(e) == 1 and e[0].startswith(" ".join(k[:3])), (k, e)
+    # a not-measured row for a key a gate measures; a gate's form at a corner no gate runs; a
+    # not-measured row with a measured value
+    for extra, msg in (((("A", "tt", "schematic", "-"),), "a gate measures it (form ci, short)"),
+                       ((("A", "sf", "schematic", "short"),), "no gate measures this key at any level"),
+                       ((("B", "ss", "mc", "runs7"),), "no gate measures this key at any level")):
+        e = check.coverage(table, gates, {**full, **_u(*extra)})
+        assert len(e) == 1 and msg in e[0], e
+    e = check.coverage(table, gates, {**{k: v for k, v in full.items() if k[0] != "C"},
+                                      **_u(("C", "-", "layout", "-"), value="7.1")})
+    assert len(e) == 1 and "has the value 'not measured'" in e[0], e
+    # a measured key may be listed (a figure not met)
+    assert check.coverage(table, gates, {**full, **_u(("B", "tt", "mc", "runs5"), value="1.7")}) == []
+
+
+def test_named_forms_on_a_hand_made_table(monkeypatch):
+    """A row whose conditions name a form no gate runs: every corner of the row under that form
+    is listed, or an error; the same key measured by a gate needs no row."""
+    monkeypatch.setattr(check, "NAMED_FORMS", {("A", "schematic"): "full"})
+    table, gates = _tiny()
+    base = _u(*[("A", c, "pex", "-") for c in ("tt", "ss", "ff", "sf", "fs")],
+              ("A", "sf", "schematic", "-"), ("A", "fs", "schematic", "-"), ("C", "-", "layout", "-"))
+    errs = check.coverage(table, gates, base)
+    assert sorted(e.split(":")[0] for e in errs) == sorted(
+        f"A {c} schematic form full" for c in ("tt", "ss", "ff", "sf", "fs")), errs
+    named = _u(*[("A", c, "schematic", "full") for c in ("tt", "ss", "ff", "sf", "fs")])
+    assert check.coverage(table, gates, {**base, **named}) == []
+    g_full = gates + (check.Gate("g3", "g3.csv", "schematic", {"ci": "full", "check": "full"}, ids=("A",)),)
+    e = check.coverage(table, g_full, base)
+    assert sorted(x.split(":")[0] for x in e) == ["A fs schematic form full", "A sf schematic form full"], e
+
+
+def test_each_kind_of_real_row_deleted_fails():
+    """The real list with one row of each kind taken out (first, middle and last of its kind):
+    a not-measured key and an item not built each become an error (a figure not met fails the
+    run itself: test_deleted_row_of_the_list_fails and the report test)."""
+    _, rows = spec.read(SPEC_CSV)
+    unmet, _ = check.read_unmet(check.UNMET_CSV, rows)
+    for kind, fn in (("not measured", lambda u: check.coverage(rows, check.GATES, u)),
+                     ("not built", check.sow_errors)):
+        keys = [k for k, u in unmet.items() if check.kind(u) == kind]
+        assert keys, kind
+        for k in (keys[0], keys[len(keys) // 2], keys[-1]):
+            rest = {x: v for x, v in unmet.items() if x != k}
+            errs = fn(rest)
+            assert len(errs) == 1 and k[0] in errs[0], (k, errs)
+
+
+# ---------------------------------------------------------------- items of the statement of work
+def _tree(tmp_path, measure="sim", verify="drc"):
+    (tmp_path / "Makefile").write_text(f"MEASURE := {measure}\nVERIFY := {verify}\n")
+    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests" / "test_x.py").write_text("def test_planted_case():\n    pass\n")
+    (tmp_path / "a.txt").write_text("x")
+    return tmp_path
+
+
+@pytest.mark.parametrize("ev,ok", [("path:a.txt", True), ("path:b.txt", False),
+                                   ("make:sim", True), ("make:drc", True), ("make:tile-drc", False),
+                                   ("test:tests/test_x.py::test_planted_case", True),
+                                   ("test:tests/test_x.py::test_planted", False),
+                                   ("test:tests/test_y.py::test_planted_case", False)])
+def test_each_kind_of_evidence(tmp_path, ev, ok):
+    root = _tree(tmp_path)
+    assert (check.evidence_missing(("X", "r", "w", (ev,)), root) == []) == ok
+
+
+def test_evidence_with_no_gate_list_cannot_be_judged(tmp_path):
+    (tmp_path / "Makefile").write_text("all:\n")
+    with pytest.raises(check.CheckError, match="MEASURE"):
+        check.evidence_missing(("X", "r", "w", ("make:sim",)), tmp_path)
+
+
+def test_items_built_and_not_built_against_the_list(tmp_path, monkeypatch):
+    root = _tree(tmp_path)
+    monkeypatch.setattr(check.brief, "ITEMS", [("SOW_A", "requirement 1", "a", ("path:a.txt",)),
+                                               ("SOW_B", "requirement 7", "b", ("path:b.txt", "make:sim"))])
+    row = lambda k: {(k, "-", "sow", "-"): {}}
+    assert check.sow_errors(row("SOW_B"), root) == []
+    e = check.sow_errors({}, root)                                 # the not-built row deleted
+    assert len(e) == 1 and e[0].startswith("SOW_B") and "path:b.txt missing" in e[0], e
+    e = check.sow_errors({**row("SOW_B"), **row("SOW_A")}, root)   # a built item listed
+    assert len(e) == 1 and "SOW_A is built" in e[0], e
+    (root / "b.txt").write_text("x")                               # SOW_B built: its row must go
+    e = check.sow_errors(row("SOW_B"), root)
+    assert len(e) == 1 and "SOW_B is built" in e[0], e
+
+
+@pytest.mark.parametrize("row,msg", [
+    (["SOW_NOKIT", "-", "sow", "-", "not built", "-", "requirement 7", "x", "y"], "no such item"),
+    (["SOW_LEF", "tt", "sow", "-", "not built", "-", "requirement 7", "x", "y"], "corner 'tt'"),
+    (["SOW_LEF", "-", "sow", "-", "half built", "-", "requirement 7", "x", "y"], "value 'half built'"),
+    (["SOW_LEF", "-", "sow", "-", "not built", "-", "requirement 6", "x", "y"], "brief 'requirement 6'"),
+    (["SOW_LEF", "-", "sow", "-", "not built", "-", "requirement 7", "", "y"], "why and closes_with"),
+])
+def test_a_wrong_item_row_is_an_error(tmp_path, row, msg):
+    u = tmp_path / "u.csv"
+    u.write_text(",".join(check.UNMET_COLS) + "\n")
+    with open(u, "a", newline="") as fh:
+        csv.writer(fh).writerow(row)
+    _, rows = spec.read(SPEC_CSV)
+    _, errs = check.read_unmet(u, rows)
+    assert any(msg in e for e in errs), errs
+
+
+# ---------------------------------------------------------------- the printed list
+def test_make_unmet_prints_every_row_and_fails_on_a_broken_list(tmp_path, capsys):
+    assert check.unmet_only(check.UNMET_CSV) == 0
+    out = capsys.readouterr().out
+    n = sum(1 for l in check.UNMET_CSV.read_text().splitlines()[1:] if l.strip() and not l.startswith(("#", "id,")))
+    assert re.search(rf"^unmet rows: {n} \(\d+ not met, \d+ not measured, \d+ not built\)$", out, re.M), out[-300:]
+    assert out.count("\n  NOT ") == n
+    assert check.unmet_only(tmp_path / "none.csv") == 1                    # missing
+    garbled = tmp_path / "g.csv"
+    garbled.write_text("id,corner,value\nCORE_IDD,tt,1\n")
+    assert check.unmet_only(garbled) == 1                                  # wrong header
+    short = tmp_path / "s.csv"
+    short.write_text(",".join(check.UNMET_COLS) + "\nCORE_IDD,tt,schematic\n")
+    assert check.unmet_only(short) == 1                                    # a row with fields missing
+
+
+def test_a_level_runs_at_its_own_corners(real, capsys):
     s, r, u, tmp = real
-    _, rows = spec.read(s)
-    errs = check.coverage(rows, check.GATES, {}, check.C.names("ci"))
-    assert any(e.startswith("CORE_PN tt pex: no gate measures it") for e in errs), errs
-    assert all("pex" in e for e in errs), errs          # every other pair has a gate
-    base = ["--level", "ci", "--spec", str(s), "--results", str(r), "--unmet", str(u),
-            "--report", str(tmp / "rep.md")]
-    for row, msg in ((["CORE_IDD", "ss", "schematic", "runs7", "1.7", "max 1.5", "max 1.5", "x", "y"],
-                      "form runs7 is not a form any gate measures"),
-                     (["CORE_IDD", "ss", "schematic", "-", "not measured", "max 1.5", "max 1.5", "x", "y"],
-                      "gate sim measures it")):
-        u.write_text(",".join(check.UNMET_COLS) + "\n")
-        with open(u, "a", newline="") as fh:
-            csv.writer(fh).writerow(row)
-        out = io.StringIO()
-        import contextlib
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
-            check.main(base)
-        assert msg in out.getvalue(), out.getvalue()[-500:]
+    assert check.main(["--level", "ci", "--corners", "full", "--spec", str(s), "--results", str(r),
+                       "--unmet", str(u)]) == 2
+    assert "a level runs at its own corners" in capsys.readouterr().err
+
+
+def test_a_missing_results_file_fails(real, capsys, tmp_path):
+    s, r, u, tmp = real
+    assert check.main(["--level", "ci", "--spec", str(s), "--results", str(tmp_path / "no.csv"),
+                       "--unmet", str(u), "--report", str(tmp / "rep.md")]) == 2
+    assert "does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text,msg", [("id,corner,value\nCORE_IDD,tt,1\n", "header"),
+                                      ("id,corner,source,form,value\nCORE_IDD,tt,schematic\n", "fields"),
+                                      ("", "header")])
+def test_a_garbled_results_file_fails(real, capsys, text, msg):
+    s, r, u, tmp = real
+    r.write_text(text)
+    assert check.main(["--level", "ci", "--spec", str(s), "--results", str(r),
+                       "--unmet", str(u), "--report", str(tmp / "rep.md")]) == 2
+    assert msg in capsys.readouterr().err

@@ -137,7 +137,7 @@ def test_dac_unit_width_drawable():
 
 
 def _split_netlist(txt, ns, llatch, lff):
-    """The stage LVS netlist as the design lead's split stage would be: main and ff
+    """The stage LVS netlist as a split stage in cells.stage() would be: main and ff
     inverters as ns parallel devices MN1_1.. of W/ns, latch at L=llatch and feed-forward at
     L=lff with the widths design.latch_widths() / ff_widths() give for them (W/L kept, on the
     10 nm grid)."""

@@ -123,7 +123,8 @@ def test_white_fm_both_methods_within_1dB(fm):
     lj = pn.L_from_jitter(fm, 1e6)
     assert abs(lw - ref) < 1.0, (lw, ref)
     assert abs(lj - ref) < 1.0, (lj, ref)
-    # Fonseca (13) would give ref - 3.01 dB: excluded by the Welch estimate
+    # eq. (13) of "Conception et réalisation de circuits de génération de fréquence en technologie FDSOI 28nm" (Chapitre III, section 5.4)
+    # would give ref - 3.01 dB: excluded by the Welch estimate
     assert abs(lw - (ref - 10 * np.log10(2))) > 2.0
 
 

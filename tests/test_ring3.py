@@ -3,7 +3,7 @@
 - The brief's acceptance fault, literally: one stage's tail device at half width, planted in the
   schematic netlist (stage x2's MT) and in the built GDS (stage x2 gets a copy of stage3 whose
   tail has every finger's Activ cut to half its height), must push the phase-spacing error past
-  the brief's 1.5 deg and fail the table check; the planted GDS must also fail LVS.  The 0.9 x
+  RING_PHASE_NOM's max 0.75 deg (and CORE_PHASE_RMS's 1.5) and fail the table check; the planted GDS must also fail LVS.  The 0.9 x
   width sensitivity is printed (docs/core_design.md, "Revision 3: ring").
 - The committed .mag views (layout/ring3/) are what a rebuild from the sources writes, byte for
   byte; the committed example run.inc is the runner's.

@@ -1,4 +1,5 @@
-"""The set-up check fails loudly when PDK_ROOT points nowhere."""
+"""The set-up check fails loudly when PDK_ROOT points nowhere, when PDK names another kit, and
+names every missing tool."""
 import os
 import subprocess
 import sys
@@ -58,3 +59,12 @@ def test_make_exports_jobs_from_nproc():
     run = lambda a: subprocess.run(a, cwd=ROOT, env=env, capture_output=True, text=True).stdout.strip()
     assert run(show) == nproc
     assert run(show + ["JOBS=3"]) == "3"
+
+
+def test_env_refuses_another_kit():
+    """A wrong-kit set-up (PDK=nokit, a kit that is not on any machine here) is refused by name,
+    run directly and through make (a command-line PDK overrides the Makefile's export)."""
+    p = _run([sys.executable, "-m", "ringvco.env"], PDK="nokit")
+    assert p.returncode == 1 and "PDK=nokit names another kit" in p.stderr, p.stderr
+    p = _run(["make", "-s", "setup-check", "PDK=nokit"])
+    assert p.returncode != 0 and "PDK=nokit names another kit" in (p.stdout + p.stderr)

@@ -184,7 +184,7 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   The switch needs the replica re-drawn at the tail's L and ratio, the vco_core layout
   re-routed around the 2 x 2 ring, and the phase-noise bench's bias model rewritten; it is left
   to step 2, which replaces the bias anyway. The ring's effective wiring is 9.6 fF per node
-  against the issue's 6 fF target (the rows pass with it).
+  against the 6 fF wiring target set for step 1 (a design target, not a row of the table; the rows pass with 9.6).
 
 - Every figure that misses its limit stands in `spec/unmet.csv` (the list `make test` prints):
   today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt over 500 seeds, the extracted core's band,

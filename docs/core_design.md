@@ -190,8 +190,8 @@ about 3 periods (docs/core_startup.png).
 - **Start-up**: the ring's linear growth (4-7 periods by hand) is not what limits start-up.
   The bias and mirror settling is (tens of periods), and the hand model has no term for it.
 - **Phase noise and phase spacing in Monte Carlo**: hand figures only so far. Phase noise is
-  -86 dBc/Hz by Hajimiri-Lee at 0.55 mA, only 1 dB of margin, so this row sets the current.
-  Spacing is 1.0-1.3 deg rms by Pelgrom. Both are to be measured by the methods of issue 4.
+  -86 dBc/Hz by the ring expression of *Jitter and phase noise in ring oscillators* at 0.55 mA, only 1 dB of margin, so this row sets the current.
+  Spacing is 1.0-1.3 deg rms by the area law of *Matching properties of MOS transistors*. Both are to be measured by the methods of issue 4.
 
 ## Monte Carlo (`ringvco.mc`; CI: `make mc-sim LEVEL=ci`, 30 seeds; `make mc`, 500 seeds)
 
@@ -259,7 +259,7 @@ so the groups are independent samples and only their variances are compared.
 **The feed-forward inverters carry 80 % of the variance, and their PMOS alone half; the
 main inverters 17 %, the latch 3 %, the bias nothing** (the ring sources feed one shared
 rail, as the planted-fault note below says). The hand expectation had been the opposite
-(Pelgrom on all inverters alike, main and feed-forward the same size). Why, qualitatively:
+(the area law on all inverters alike, main and feed-forward the same size). Why, qualitatively:
 the feed-forward input comes from two stages back, 90 deg ahead of the output. It crosses
 its threshold while the output still sits at its rail, so the feed-forward device is the
 one that starts each output transition, and it does so near threshold, where its current
@@ -286,7 +286,7 @@ Two probes of the feed-forward strength (tt, 27 C, 1.20 V, `python -m ringvco.re
 
 So the feed-forward cannot be made stronger to average its mismatch. Its error can only
 come down at a constant strength: the same W/L at a larger area (longer L and wider W),
-which adds its gate capacitance to the node two stages back. By Pelgrom, feed-forward
+which adds its gate capacitance to the node two stages back. By the area law, feed-forward
 devices at 1.78x the area (L 0.2 um, W x 1.33) would take their share from 80 % to 45 %
 and the tt rms from 1.55 to about 1.25 deg (hand, from the table above), for about
 +5-6 fF per node of gate capacitance (hand: 0.75 um^2 of feed-forward gate at roughly
@@ -304,7 +304,7 @@ Vtune 0.508 V):
 - Monte Carlo: **17 of 30 seeds settle in a wrong mode** from the forced even-mode start:
   all eight spacings 236-316 deg, differential amplitude 0.7-1.0 V instead of 1.65 V. The 13
   seeds that oscillate in the wanted mode give 0.93 deg rms (revision 2: 1.42 deg over seeds
-  1-30), so the larger area does cut the error about as Pelgrom says.
+  1-30), so the larger area does cut the error about as the area law says.
 - Not adoptable as it is: the slower feed-forward (more gate capacitance at the same W/L)
   lets a higher ring mode compete at start-up. A larger-area feed-forward needs a stronger
   mode-selection (latch) or a start-up aid, and its cost at ss (band, fine range) has to be
@@ -346,12 +346,12 @@ tt/ss/ff; its margins are thin (MC tt 5 %, ss pushing 4 %, one code covering the
 and ff fails the phase row. The way out of the trade-off is more headroom for the ring at ss: a regulator
 (pass device in triode with loop gain) instead of saturated sources, or the ring's NMOS side
 starved too so that the rail can sit higher. Both are topology changes for the next revision.
-The phase-switching divider will also want the phases calibrated (Fonseca's ch. II proposes two
-calibration schemes), given the spur forecast below.
+The phase-switching divider will also want the phases calibrated (*Conception et réalisation de circuits de génération de fréquence en technologie FDSOI 28nm*,
+Chapitre II, section 6, Etude de calibration des phases, proposes two calibration schemes), given the spur forecast below.
 
 ### Fractional-spur forecast for the phase-switching divider (`ringvco.spur`)
 
-Fonseca's divider-output method (ch. II sec. 5): the 8 measured phase positions of each
+The divider-output method of *Conception et réalisation de circuits de génération de fréquence en technologie FDSOI 28nm* (Chapitre II, section 5): the 8 measured phase positions of each
 Monte Carlo run are picked in the order a phase-switching divider with fractional step s/8
 picks them (s = 1..7), repeated, Fourier-transformed; a sideband is |X_m| (small-angle PM),
 in-band (no loop filtering). Worst spur over s of each run, 30 runs:
@@ -361,7 +361,7 @@ in-band (no loop filtering). Worst spur over s of each run, 30 runs:
 | tt | -39.8 dBc | -30.9 dBc | -30.8 dBc |
 | ss | -40.0 dBc | -32.0 dBc | -31.8 dBc |
 
-These are far above a BLE synthesiser's spur budget (Fonseca's table: < -70 dBc): uncorrected
+These are far above a BLE synthesiser's spur budget (< -70 dBc, Tableau 4 of the same thesis, Chapitre I, section 2.3.3): uncorrected
 8-phase switching with these phase errors needs either phase calibration or a loop bandwidth
 well below the spur offsets (f_ref/8 .. f_ref/2). This is a forecast for phase 2, not a row
 of this tile.
@@ -576,7 +576,7 @@ bytes (tests/test_ring3.py).
 Spread (max-min)/mean: total 3.7 %, effective 7.3 %, RC 3.9 %. Of the 9.6 fF effective mean,
 6.4 fF is inside the stage (stage3 extracted alone, output plus both input roles; about 2.4 fF of
 it is the drain contact column beside the source columns within each device) and about 3.2 fF
-the ring routing. **The issue's target of 6 fF effective wiring per node is not met (9.6 fF).**
+the ring routing. **The 6 fF effective-wiring target set for step 1 (a design target, not a row of the table) is not met (9.6 fF).**
 The hand model's budget (section above) is 14.6 fF; the rows below pass with 9.6.
 
 **Hand vs extracted.** The hand model (`ringvco.model3`) with the mean extracted effective wire
@@ -640,7 +640,7 @@ tail at half width:
   finger's Activ and the contacts on it cut to the lower half, 8 -> 4 um; extracted from that
   GDS by Magic): 24.7 deg rms at `vbp` 0.641 V.
 
-Both push the phase error past the brief's 1.5 deg and fail the table check (RING_PHASE_NOM).
+Both push the phase error past RING_PHASE_NOM's max 0.75 deg (and CORE_PHASE_RMS's 1.5) and fail the table check (RING_PHASE_NOM).
 The planted GDS also fails LVS. Sensitivity: the tail at 0.9 x width (schematic, tt) gives
 4.66 deg rms. A stage's delay follows its own tail current: 10 % less current is about 10 %
 more delay, 4.5 deg of its 45.

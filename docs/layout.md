@@ -185,7 +185,7 @@ This is assumed, not checked against a schematic: main's cells.py does not split
 test builds a check copy (nsplit=2, llatch=0.26) and checks it with LVS and the finger
 check. The reference is the current stage netlist, rewritten the same way: MN1 becomes
 MN1_1 and MN1_2 at W/2, and the latch gets L=0.26 and the widths `latch_widths()` gives
-for it (0.87/1.3 um). If the design lead splits
+for it (0.87/1.3 um). If `cells.stage()` is split
 differently, for example each split device at full W, `split()` in `stage_plan` needs
 the same change.
 
@@ -589,7 +589,7 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
   off the generator's 10 nm grid; `wu` is now 3.1 um, on the grid.
 - **No dummy transistors.** All dummies are gate-poly (stage, DAC unit rows) or poly
   strips (resistors); none has diffusion. Diffusion dummies would be real transistors, which
-  the kit LVS keeps. The design lead would have to add them to cells.py: in particular 2
+  the kit LVS keeps. They would have to be added to cells.py: in particular 2
   dummy units at each end of both DAC unit rows (4 in all), tied off (G=S=vss, D=ic or
   vss), and a latch-size dummy in the stage.
 - **Resistor dummies are poly strips without the rhigh implants.** An rhigh dummy with
@@ -610,7 +610,7 @@ The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode
 - **Dummies are gate-poly only.** The stage has dummy gate stripes at the row ends, at the
   device pitch, with no diffusion under them. A dummy transistor with all terminals on the
   rail fails the kit LVS, because the kit LVS keeps shorted devices and the schematic has
-  no dummies. True diffusion dummies need the design lead to add them to `cells.stage()`.
+  no dummies. True diffusion dummies would have to be added to `cells.stage()`.
   The latch devices (0.43/0.65 um at L=0.13) sit at the inner row ends and have no dummy of their own
   width.
 - **The stage is not perfectly p/n symmetric.** Every device pair is mirror-symmetric, but

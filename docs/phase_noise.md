@@ -98,7 +98,7 @@ i.e. records of >= 4 us, about 1 h of ngspice per run on this machine. So:
 FoM = -L(1 MHz) + 20 log(f0/1 MHz) - 10 log(P/1 mW), where P = VDD x CORE_IDD (from `make sim`).
 With the white device noise alone the FoM is 157.4/157.6/157.9 dB. That is 7-8 dB from the
 ~165 dB ring limit, a plausible figure for a current-starved ring, and it agrees with the hand
-model (Hajimiri-Lee, white only: -86 dBc/Hz at tt). The device flicker column sums the
+model (the ring expression of *Jitter and phase noise in ring oscillators*, white only: -86 dBc/Hz at tt). The device flicker column sums the
 six inverter classes (all 48 inverter transistors) plus the four MSRC.
 
 **Welch method**: not available in the short form. With 245 edges per phase (100 ns), the RBW
