@@ -203,7 +203,7 @@ ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by 
 ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/
 	$(PY) -m ringvco.r3layout --views
 
-# mixed bench register netlist: syn = build/treg/trimreg_syn.v; routed = ORFS 6_final.v (make reg-pnr); auto = routed when newer than the RTL
+# mixed bench register netlist, named explicitly: syn = build/treg/trimreg_syn.v; routed = ORFS 6_final.v (make reg-pnr first)
 MIX_NETLIST ?= syn
 
 mix-sim: netlist synth sim ## mixed bench: the trim register (gate level, kit stdcells by reference) shifts codes 3 and 12 into vco_core, CI corners, vs the tuning curves -> build/results/mixbench.json

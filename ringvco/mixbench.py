@@ -1,6 +1,6 @@
 """Mixed bench: the trim register (gate level, kit cells at transistor level) drives the core.
 
-    python -m ringvco.mixbench [--corners tt|ci|tt,ss] [--form full|short] [--netlist auto|syn|routed]
+    python -m ringvco.mixbench [--corners tt|ci|tt,ss] [--form full|short] [--netlist syn|routed]
                                [--ref run|json] [--control] [--fault] [--plot] [--reuse] [--out FILE]
     python -m ringvco.mixbench --check-load [--corners tt]   # the register alone, kit cells in ngspice
 
@@ -111,19 +111,19 @@ def code_of(frame: int) -> int:
 
 
 # ------------------------------------------------------------------ netlists
-def reg_netlist(which: str = "auto") -> Path:
-    """The register's gate-level netlist: syn (build/treg/trimreg_syn.v), routed (ORFS 6_final.v)
-    or auto (routed when built and newer than the RTL, as `make gl-sim` decides)."""
+def reg_netlist(which: str = "syn") -> Path:
+    """The register's gate-level netlist, named explicitly (never chosen by file times): syn
+    (build/treg/trimreg_syn.v, synthesised afresh from the RTL, 0.3 s) or routed (ORFS
+    6_final.v: `make reg-pnr` first; missing is an error)."""
     from . import trimreg as T
-    routed = T.ORFS_RES / "6_final.v"
-    if which == "routed" or (which == "auto" and routed.is_file()
-                             and routed.stat().st_mtime >= T.RTL.stat().st_mtime):
+    if which == "routed":
+        routed = T.ORFS_RES / "6_final.v"
         if not routed.is_file():
             raise MixBenchError(f"{routed} missing: run `make reg-pnr`")
         return routed
-    if not T.SYN_NETLIST.is_file() or T.SYN_NETLIST.stat().st_mtime < T.RTL.stat().st_mtime:
-        T.synthesize()
-    return T.SYN_NETLIST
+    if which != "syn":
+        raise MixBenchError(f"register netlist {which!r}: syn or routed")
+    return T.synthesize()
 
 
 def reg_spice(vnet: Path, out: Path = OUT / "trimreg_gl.spice") -> tuple[Path, list[str], dict]:
@@ -412,7 +412,7 @@ def verdicts(res: dict) -> list[str]:
     return bad
 
 
-def run(corners: list[str], form: str = "full", which: str = "auto", ref: str = "run",
+def run(corners: list[str], form: str = "full", which: str = "syn", ref: str = "run",
         tag: str = "mix", swap: tuple[int, int] | None = None, reuse: bool = False,
         control: bool = False) -> dict:
     """One mixed run per corner (plus, with `ref="run"`, the tuning bench for its codes; with
@@ -549,7 +549,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corners", default="tt")
     ap.add_argument("--form", default="full", choices=list(FORMS))
-    ap.add_argument("--netlist", default="auto", choices=["auto", "syn", "routed"])
+    ap.add_argument("--netlist", default="syn", choices=["syn", "routed"])
     ap.add_argument("--ref", default="run", choices=["run", "json"])
     ap.add_argument("--plot", action="store_true")
     ap.add_argument("--tag", default="mix", help="run names build/sim/<tag>_<corner>")

@@ -1,4 +1,5 @@
 """Monte Carlo runner: the same seed gives the same numbers on a rerun."""
+import json
 import re
 
 import pytest
@@ -8,15 +9,20 @@ from ringvco.paths import BUILD
 
 
 def test_same_seed_same_numbers():
-    if not (BUILD / "bench_detail.json").is_file():
-        pytest.fail("run `make sim` first")
+    """Seed 7 at tt re-run here gives the numbers the mc-sim gate of this run wrote for seed 7
+    (build/mc_detail.json, reused rather than simulated twice); seed 8 of the gate drew
+    differently."""
+    det = BUILD / "mc_detail.json"
+    if not (BUILD / "bench_detail.json").is_file() or not det.is_file():
+        pytest.fail("run `make sim mc-sim` first (make test runs the gates before pytest)")
+    gate = {r["seed"]: r for r in json.loads(det.read_text())["tt"]["runs"]}
+    assert 7 in gate and 8 in gate, sorted(gate)[:5]
     dut = BUILD / "netlist" / "vco_core.spice"
     _, a = mc.run(1, ("tt",), 7, dut=dut, tag="mcrep_a", write=False)
-    _, b = mc.run(1, ("tt",), 7, dut=dut, tag="mcrep_b", write=False)
-    ra, rb = a["tt"]["runs"][0], b["tt"]["runs"][0]
-    assert ra["spacing"] == rb["spacing"] and ra["f"] == rb["f"]
-    _, c = mc.run(1, ("tt",), 8, dut=dut, tag="mcrep_c", write=False)
-    assert c["tt"]["runs"][0]["spacing"] != ra["spacing"], "a different seed must draw differently"
+    ra = a["tt"]["runs"][0]
+    assert ra["seed"] == 7
+    assert ra["spacing"] == gate[7]["spacing"] and ra["f"] == gate[7]["f"], (ra, gate[7])
+    assert gate[8]["spacing"] != ra["spacing"], "a different seed must draw differently"
 
 
 def test_monte_carlo_catches_a_missized_stage(tmp_path, capsys):

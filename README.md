@@ -29,8 +29,9 @@ register's place and route.
 Every measured figure comes from a **gate**: a make target that runs a bench and writes
 `build/results/<file>.csv` (rows `id,corner,source,form,value`; `ringvco/results.py`). The gates
 are listed once, in `ringvco/check.py` (`GATES`); `make gates` runs them all, then the layout and
-register verification (`drc lvs guard-check reg-drc reg-lvs`: kit DRC full deck without density,
-LVS with sizes and finger counts, guard rings, for every laid-out cell). `LEVEL` picks the forms,
+register verification (`drc lvs guard-check reg-drc reg-lvs reg-gl-routed`: kit DRC full deck without density,
+LVS with sizes and finger counts, guard rings, for every laid-out cell; the register's bench on
+its routed netlist). Both levels run the gates at tt/ss/ff (`ringvco.check.LEVEL_CORNERS`). `LEVEL` picks the forms,
 by count only:
 
 | gate | `make check` (LEVEL=check) | `make test` (LEVEL=ci) |
@@ -50,24 +51,48 @@ within 2 %). The extracted core's `ci` form uses the same window and step as the
 its step effect was not measured on the extracted netlist itself. Measured once at all three
 corners (2026-12-17, schematic): the same band counts, fine range within 0.5 %, IDD within 0.2 %.
 
-**The unmet list, `spec/unmet.csv`**, is the only place a figure that misses its limit may
-stand: one row per (id, corner, source, form) with the measured value, the limit and the brief's
-figure (both must equal the table's), why it fails and what is meant to close it. Form `-` marks
-a row that no gate measures yet (value `not measured`). How the checker reads it:
+**The unmet list, `spec/unmet.csv`**, is the one list of what is not done. `make unmet` prints
+it with a count by kind; it holds three kinds of row, each with why and what closes it:
+
+- **not met**: a figure a gate measures that misses its limit, one row per (id, corner,
+  source, form) with the measured value, the limit and the brief's figure (both must equal
+  the table's);
+- **not measured** (value `not measured`): a (row, corner, source) the table names that no
+  gate measures at any level, form `-` (today the skew corners sf and fs of every `all` row:
+  both levels run tt/ss/ff, `ringvco.check.LEVEL_CORNERS`; and the extracted core's phase
+  noise), or a form the row's conditions name that no gate runs (`ringvco.check.NAMED_FORMS`:
+  the 7-point KVCO form, the phase-noise full form);
+- **not built** (source `sow`, value `not built`): an item of the statement of work that is
+  not there. Every item, built or not, is listed once in `ringvco/brief.py` (`ITEMS`) with the
+  evidence that it is built (a file, a gate of the Makefile, a test); an item whose evidence is
+  missing must be listed, a built one must not.
+
+How the checker reads it:
 
 - `PASS`: within the limit and not listed;
 - `UNMET (listed)`: out of the limit (or failed by name) and listed: does not fail the run;
 - `FAIL`: out of the limit and not listed (the checker prints the line to add, with why and
   what closes it to be written);
 - `FAIL ... listed ... but passes: delete its row`: a listed row that now meets its limit;
+- a key the table names that is neither measured nor listed, a not-measured row for a key a
+  gate does measure, an item not built and not listed, a built item still listed: each a
+  `FAIL TABLE` line;
 - a missing, unparsable or non-finite result, a duplicated result and an error in the list
-  itself always fail.
+  itself always fail; so does every limit of the table that differs from its origin
+  (`ringvco/brief.py`: the brief's figure or the derived limit recorded once).
 
-`make unmet` prints the list; `make test` prints it at its start and its end. Deleting a row
-fails `make test` (the CI-level row turns into a plain FAIL; a check-level row no longer matches
-the committed `reports/spec_check.md`, tests/test_checker.py), and so does a listed row that
-passes. `make release` builds `build/release/` and refuses, naming the rows, while the list
-holds one.
+`make unmet` prints the list (and fails when it is missing or not a valid list); `make test`
+prints it at its start and its end. Deleting a row of any kind fails `make test` (a CI-level
+figure turns into a plain FAIL, a check-level one no longer matches the committed
+`reports/spec_check.md`, a not-measured key or an item not built is a table error), and so does
+a listed row that passes or a listed item that is built. `make release` builds `build/release/`
+and refuses, naming the rows, while the list holds one.
+
+The committed report `reports/spec_check.md` is the last `make check` (LEVEL=check). Its rows
+are held to the keys the gates of the commit measure at that level, and the keys whose form CI
+runs too (area, buffer, divider, register, the ring and its Monte Carlo) to this CI run's
+verdicts and values (within 1 %) (`tests/test_checker.py`): a report not regenerated after a
+row, gate or result changes fails CI.
 
 ## Where things are
 
@@ -238,7 +263,8 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   - L = 0.15 um sizings miss the ss band.
   - Levers found: the replica OTA loses gain with the sources in triode (an ideal OTA lifts
     the ss band top by 8 %); a denser ring floorplan (drawn: the bus over the stages, 23.8 fF effective per node, of which
-    15.4-15.8 fF is the stage cell's own; the 2 x 2 ring was not drawn, docs/layout.md says why).
-  - Core revision 3 is not started.
+    15.4-15.8 fF is the stage cell's own; revision 2's 2 x 2 ring was not drawn, docs/layout.md says why).
+  - Core revision 3 took the 2 x 2 ring with a tail per stage (step 1, ring3, above); its bias and
+    the whole core on it (steps 2-3) are not built (`SOW_CORE_REV3` in spec/unmet.csv).
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.

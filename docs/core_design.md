@@ -204,7 +204,7 @@ seeds 1-30, 2026-12-16:
 |---|---|---|---|---|---|---|
 | tt, 27 C, 1.20 V | **1.42 deg** (PASS, limit 1.5, margin 5 %) | 4.06 deg | 3.56 deg | 2.420 GHz / 91 MHz | 0.72 mA | 22.9 periods |
 | ss, 125 C, 1.08 V | 1.24 deg (PASS) | 3.40 deg | 3.08 deg | 2.431 GHz / 66 MHz | 0.76 mA | 22.5 periods |
-| ff, -40 C, 1.32 V (not a row corner; run once, revision 2a) | **1.64 deg (would FAIL)** | 4.99 deg | 4.24 deg | 2.419 GHz / 76 MHz | 0.69 mA | 23.9 periods |
+| ff, -40 C, 1.32 V (a row corner since 2026-12-17; this line: run once, revision 2a) | **1.64 deg (FAIL)** | 4.99 deg | 4.24 deg | 2.419 GHz / 76 MHz | 0.69 mA | 23.9 periods |
 
 Revision 1 (L 0.13 um) gave 1.81 deg at tt (FAIL) and 1.48 deg at ss.
 
@@ -216,6 +216,7 @@ was optimistic: an rms from 30 x 8 spacings carries about +-9 % (one sigma), one
 |---|---|---|---|---|---|---|
 | tt, 27 C, 1.20 V | **1.548 deg (FAIL, limit 1.5)** | 6.73 deg | 4.01 deg | 2.415 GHz / 100 MHz | 0.718 mA | 23.3 periods |
 | ss, 125 C, 1.08 V | 1.351 deg (PASS) | 5.97 deg | 3.46 deg | 2.419 GHz / 78 MHz | 0.752 mA | 23.5 periods |
+| ff, -40 C, 1.32 V (`make check` at 76f0108, 2026-12-17, seeds 1-500) | **1.767 deg (FAIL)** | 7.58 deg | 4.57 deg | 2.415 GHz / 109 MHz | 0.696 mA | 23.8 periods |
 
 Spur forecast from the same runs (`ringvco.spur`): worst in-band fractional spur at tt has a
 median of -37.8 dBc, a 99th percentile of -28.8 dBc and a worst case of -28.2 dBc. At ss:
@@ -368,9 +369,10 @@ of this tile.
 
 ## Known limitations (plainly)
 
-- Monte Carlo phase spacing FAILS at tt over 500 seeds (1.548 deg, limit 1.5) and passes at ss
-  (1.351 deg). The 30-seed CI run (1.42 / 1.24 deg) passes both. ff would fail (1.64 deg, 30
-  seeds; not a corner of the row).
+- Monte Carlo phase spacing (CORE_PHASE_RMS, max 1.5 deg; its corners tt, ss, ff since
+  2026-12-17) FAILS at tt and ff over 500 seeds (1.548 and 1.767 deg) and passes at ss (1.352 deg)
+  (`make check`, 2026-12-17, seeds 1-500). The 30-seed CI run passes tt and ss (1.43 / 1.24 deg)
+  and fails ff (1.65 deg). The failing rows stand in spec/unmet.csv.
 - Phase noise FAILS by about 20 dB: L(1 MHz) -63.3 / -63.3 / -64.0 dBc/Hz at tt/ss/ff (docs/phase_noise.md),
   set by the bias chain's noise on the ring-source gate vbp. Both `make check` (short form) and
   CI (`ci` form) run it; the rows stand in spec/unmet.csv. No sizing

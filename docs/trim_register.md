@@ -88,7 +88,8 @@ is an error.
 |---|---|---|---|---|
 | RTL simulation | `rtl-sim` | Icarus Verilog 13.0 | PASS, 354 checks | 0.1 s |
 | synthesis | `synth` | Yosys 0.69, kit `sg13g2_stdcell_typ_1p20V_25C.lib` | 52 cells, 1092 um2 (17 `dfrbpq_1`) | 0.3 s |
-| gate-level simulation | `gl-sim` | Icarus + kit `sg13g2_stdcell.v`, `sg13g2_udp.v` | PASS, 354 checks (synthesised; and routed `6_final.v` when built) | 0.1 s |
+| gate-level simulation | `gl-sim` | Icarus + kit `sg13g2_stdcell.v`, `sg13g2_udp.v` | PASS, 354 checks (synthesised netlist) | 0.1 s |
+| routed-netlist simulation | `reg-gl-routed` (after `reg-pnr`, a verification gate of `make gates`) | Icarus, the same bench on `6_final.v` | PASS, 354 checks; fails when the routed netlist is missing | 0.1 s |
 | REG_FUNC | `reg-func`, `reg-check` | `ringvco.check` | `REG_FUNC = 1`, PASS against [1, 1] | 0.4 s |
 | place and route | `reg-pnr` | OpenROAD-flow-scripts (`$FLOW_HOME`, ihp-sg13g2 platform) | 55 x 55 um macro, 53 % utilisation, setup/hold met (worst setup slack 29.6 ns at 10 MHz), 0 routing DRC, 0 antenna | 56-82 s |
 | DRC | `reg-drc` | kit `run_drc.py`, main + extra ("maximal") rules and antenna, density off | 0 violations | 20-30 s |
@@ -97,14 +98,13 @@ is an error.
 Run times on 2 cores (affinity set to two CPUs for PnR, DRC and LVS), wall clock, the
 range of two runs; each step appends its time to `build/treg/timings.csv`.
 `pytest tests/test_trimreg.py`: 10 s with the LVS test included, plus about 50 s for the DRC
-test (good run and planted fault); without a routed macro the DRC/LVS tests are skipped and
-the rest takes about 2 s.
+test (good run and planted fault). Its DRC/LVS tests need the routed macro and fail, naming
+`make reg-pnr`, when it is missing; nothing is skipped.
 
-CI: the fast part (benches, synthesis, planted RTL and netlist faults, checker read-back)
-runs in `make test` through pytest. PnR + DRC + LVS of the macro take about 1.5-2 min on
-2 cores; they are make targets and are not wired into `make test` (they also need
-OpenROAD and `$FLOW_HOME` on the CI machine). Their pytest tests run whenever the routed
-macro exists.
+CI: `make test` runs the register's gates in order: `reg-func` (RTL, synthesis, gate level on
+the synthesised netlist), then the verification gates `reg-drc`, `reg-lvs` and
+`reg-gl-routed` (the bench on the routed netlist), each after `reg-pnr` (OpenROAD and
+`$FLOW_HOME` are needed: the set-up check names them when missing), then pytest.
 
 ## Planted faults (made by script at test time, never committed)
 
@@ -164,8 +164,8 @@ core's trim switches and the mux. This bench shows it at transistor level.
   runs the register alone at tt. It outputs code 7 after reset and code 8 after the CI frame
   (56 s).
 - **Routed netlist.** The converter also takes the routed `6_final.v`: `--netlist routed`,
-  `make mix-sim MIX_NETLIST=routed`, or `auto` when it is built and newer than the RTL, as
-  `make gl-sim` decides. That netlist is ORFS's own synthesis: 76 cells with clock buffers, its
+  `make mix-sim MIX_NETLIST=routed` (named explicitly; a missing routed netlist is an
+  error). That netlist is ORFS's own synthesis: 76 cells with clock buffers, its
   ports in another order (so the bench connects the register by port name), and three clock-tree
   load cells with open outputs (allowed only on output pins, from the kit liberty's
   directions).
