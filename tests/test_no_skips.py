@@ -57,3 +57,27 @@ def test_capturing_an_exit_code_is_not_ignoring_it(tmp_path):
     f = tmp_path / "Makefile"
     f.write_text("\trc=0; make gates || rc=$$?; exit $$rc\n")
     assert scan([f]) == []
+
+
+def _test_recipe_commands(mk: str) -> list[str]:
+    """The shell commands of the Makefile's `test:` recipe block (the one with `rc=0`)."""
+    body = re.search(r"^test:.*\n((?:\t.*\n)+)", mk, re.M).group(1)
+    block = body[body.index("rc=0;"):]
+    cmds = [c.strip().rstrip("\\").strip() for c in block.splitlines()]
+    return [c for c in cmds if c and not c.startswith("rc=0")]
+
+
+def test_every_command_of_make_test_has_its_exit_code_read():
+    """Each command in `make test`'s shell block captures its exit code into rc (the run's exit
+    status) or is the final `exit $$rc`: the unmet list print and the time summary included."""
+    cmds = _test_recipe_commands((ROOT / "Makefile").read_text())
+    assert cmds[-1] == "exit $$rc", cmds[-1]
+    loose = [c for c in cmds[:-1] if "|| rc=$$?" not in c]
+    assert not loose, loose
+
+
+def test_a_print_step_whose_exit_code_is_dropped_is_caught():
+    mk = (ROOT / "Makefile").read_text().replace(
+        "-m ringvco.check --unmet-only || rc=$$?; \\", "-m ringvco.check --unmet-only; \\")
+    cmds = _test_recipe_commands(mk)
+    assert [c for c in cmds[:-1] if "|| rc=$$?" not in c]

@@ -128,3 +128,17 @@ def test_routed_macro_planted_width_fails_drc():
     subprocess.run([T._python_klayout(), "-c", script], check=True)
     ok, msg = T.drc(gds=bad, run_dir=FAULTS / "drc_bad")
     assert not ok, f"planted DRC fault not caught: {msg}"
+
+
+def test_routed_netlist_bench_runs_by_order_and_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
+    """`make reg-gl-routed` (a verification gate of `make gates`) runs the bench on the routed
+    netlist; with no routed netlist it fails by name instead of quietly passing on the
+    synthesised one, and `gl-sim` never picks the routed one by file times."""
+    mk = (ROOT / "Makefile").read_text()
+    assert "reg-gl-routed" in re.search(r"^VERIFY := (.*)$", mk, re.M).group(1).split()
+    monkeypatch.setattr(T, "ORFS_RES", tmp_path / "none")
+    monkeypatch.setattr(T, "TIMINGS", tmp_path / "timings.csv")
+    assert T.main(["gl-routed"]) == 1
+    assert "6_final.v missing" in capsys.readouterr().out
+    src = (ROOT / "ringvco" / "trimreg.py").read_text()
+    assert "st_mtime" not in src and "st_mtime" not in (ROOT / "ringvco" / "mixbench.py").read_text()

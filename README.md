@@ -181,10 +181,15 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (`make check` -> `reports/spec_check.md`, 2026-12-17: 80 passed, 0 failed, 24 unmet listed)
+## Status of the table (`make check` -> `reports/spec_check.md`, at 76f0108, 2026-12-17: 116 passed, 0 failed, 25 unmet listed)
 
-The committed report predates the six RING rows (added 2026-12-17, issue 14); CI checks them
-(`build/reports/spec_check_ci.md`), and so does the next `make check`. On 2026-12-17, RING rows,
+The committed report is that `make check` (LEVEL=check, every gate at tt/ss/ff, core Monte Carlo
+seeds 1-500), the RING rows and CORE_PHASE_RMS at ff included. `make unmet` prints what is still
+open: 163 rows, of which 39 figures not met (at either level), 108 keys no gate measures (the
+skew corners sf and fs of every `all` row, the extracted core's phase noise, the 7-point KVCO
+form and the phase-noise full form) and 16 items of the statement of work not built (the core
+on the revision-3 ring, the tile with its pads, its DRC/LVS/extraction, symbol, LEF, Verilog-A
+model, datasheet, measurement plan, and phase 2). On 2026-12-17, RING rows,
 extracted ring3 (RC) at tt / ss / ff: RING_FMAX 4.19 / 2.72 / 6.14 GHz (min 2.604), RING_FMIN
 0.97 / 0.86 / 1.65 GHz (max 2.30), RING_IDD 1.17 / 1.20 / 1.13 mA (max 1.3), RING_PHASE_NOM
 0.31 / 0.22 / 0.29 deg (max 0.75), RING_START <= 2.6 periods (max 100), RING_PHASE_RMS over 30
@@ -194,7 +199,7 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
 | row | status | where |
 |---|---|---|
 | CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (9 rows in `spec/unmet.csv` at each level; `make pex-check`, reports/spec_check.md): band at tt and ss (top code 2.13 / 1.74 GHz at Vtune 0.6 V; ff 2.44 GHz, one code), fine range at ss; IDD, pushing and nominal phase error at tt and ss fail by name because no code holds 2440 MHz there (until 2026-12-16 they were measured at the top code and passed, e.g. IDD 1.26 mA at 2.1 GHz; the 23/4 count quoted that way). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
-| CORE_PHASE_RMS | **FAIL at tt over 500 seeds** (`make mc`): tt 1.548 deg, ss 1.351 deg (limit 1.5). The 30-seed CI run passes (1.42 / 1.24 deg); ff 1.64 deg (30 seeds) would fail. By device group (`python -m ringvco.mcgroups`, 24 seeds each): the feed-forward inverters carry about 80 % of the variance at tt and ss (their PMOS alone about half), the main inverters 17-18 %, the latch 3-4 %, the bias nothing | docs/core_design.md |
+| CORE_PHASE_RMS | **FAIL at tt and ff over 500 seeds** (`make check` at 76f0108): tt 1.548 deg, ss 1.352 deg, ff 1.768 deg (limit 1.5). The 30-seed CI run passes tt and ss (1.43 / 1.24 deg) and fails ff (1.65 deg); all three failures stand in spec/unmet.csv. By device group (`python -m ringvco.mcgroups`, 24 seeds each): the feed-forward inverters carry about 80 % of the variance at tt and ss (their PMOS alone about half), the main inverters 17-18 %, the latch 3-4 %, the bias nothing | docs/core_design.md |
 | CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7109 um2 (KLayout box of the GDS; Magic's box of the extracted cell 7099) with the phase bus over the stages (limit 3000; 7838 with the shielded bus below them, 7101 before the shields) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level). Mixed bench (no table row): the register at transistor level (kit cells) sets the core's band. Codes 7/3/12 land within +0.21..+0.68 % of the tuning curves at tt/ss/ff, and there is no frequency glitch while a frame is shifted | docs/trim_register.md |
@@ -211,11 +216,17 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   to step 2, which replaces the bias anyway. The ring's effective wiring is 9.6 fF per node
   against the 6 fF wiring target set for step 1 (a design target, not a row of the table; the rows pass with 9.6).
 
-- Every figure that misses its limit stands in `spec/unmet.csv` (the list `make test` prints):
-  today CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt over 500 seeds, the extracted core's band,
-  fine range and its rows at 2.44 GHz at tt and ss, every DIV row after extraction, and the
-  phase noise of the extracted core, which no gate measures yet. `make check` and `make test`
-  pass while the list is exact; `make release` refuses while it holds a row.
+- Every figure that misses its limit, every key no gate measures and every item of the
+  statement of work not built stands in `spec/unmet.csv` (the list `make test` prints): today
+  CORE_PN, CORE_AREA, CORE_PHASE_RMS at tt (500 seeds) and ff (30 and 500 seeds), the extracted
+  core's band, fine range and its rows at 2.44 GHz at tt and ss, every DIV row after
+  extraction; the sf/fs corners of every `all` row, the extracted core's phase noise, the
+  7-point KVCO and phase-noise full forms (not measured); the revision-3 core, the tile and its
+  views, the measurement plan and phase 2 (not built). `make check` and `make test` pass while
+  the list is exact; `make release` refuses while it holds a row. The statement of work's
+  "transistor-level write-and-read pattern test" of memories has no object here: the tile holds
+  no memory array (the trim register is a shift register with a latch; its transistor-level
+  write is the mixed bench, `make mix-short`).
 - **The core fails after parasitic extraction** (`make pex`, `docs/pex.md`). The ring's
   phase bus now runs on metal5 over the stages (two mirrored halves, a vss shield between
   every two tracks, 9.2 um drops; `RING_PLAN = "over"` in ringvco/layout.py, the previous bus
