@@ -480,6 +480,9 @@ def coverage(table, gates_all, unmet, levels=LEVELS):
             continue
         where = f"spec/unmet.csv {','.join(k)}"
         if k in measured:
+            if u["value"] == NOT_MEASURED:
+                errs.append(f"{where}: a gate measures it: write its measured value, not "
+                            f"'{NOT_MEASURED}'")
             continue
         if k[3] == "-":
             if k[:3] in meas3:
@@ -492,8 +495,8 @@ def coverage(table, gates_all, unmet, levels=LEVELS):
                         f"{k[1]}): a stale row, or a key to list as not measured (form -)")
             continue
         if u["value"] != NOT_MEASURED:
-            errs.append(f"{where}: a key no gate measures has the value '{NOT_MEASURED}', not "
-                        f"'{u['value']}'")
+            errs.append(f"{where}: a key no gate measures must have the value '{NOT_MEASURED}', "
+                        f"not '{u['value']}'")
     return errs
 
 

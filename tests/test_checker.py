@@ -470,9 +470,11 @@ def test_coverage_oracle_on_a_hand_made_table(monkeypatch):
         assert len(e) == 1 and msg in e[0], e
     e = check.coverage(table, gates, {**{k: v for k, v in full.items() if k[0] != "C"},
                                       **_u(("C", "-", "layout", "-"), value="7.1")})
-    assert len(e) == 1 and "has the value 'not measured'" in e[0], e
-    # a measured key may be listed (a figure not met)
+    assert len(e) == 1 and "must have the value 'not measured'" in e[0], e
+    # a measured key may be listed (a figure not met), with its measured value
     assert check.coverage(table, gates, {**full, **_u(("B", "tt", "mc", "runs5"), value="1.7")}) == []
+    e = check.coverage(table, gates, {**full, **_u(("B", "tt", "mc", "runs5"))})
+    assert len(e) == 1 and "write its measured value" in e[0], e
 
 
 def test_named_forms_on_a_hand_made_table(monkeypatch):
