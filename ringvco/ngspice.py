@@ -106,6 +106,27 @@ def run_many(jobs: list[tuple], label: str = "sim",
     return out
 
 
+def reused(jobs: list[tuple]) -> dict:
+    """The run folders of jobs a gate already ran in this build (a test that reuses a gate's
+    simulation instead of repeating it): each build/sim/<name> must hold the same deck and its
+    outputs, else SimError naming the run (never a silent re-use of another deck)."""
+    out, bad = {}, []
+    for job in jobs:
+        deck, name, outputs = job[0], job[1], job[2]
+        d = SIM_DIR / name
+        if not (d / "deck.sp").is_file() or (d / "deck.sp").read_text() != deck:
+            bad.append(f"{name}: no run of this deck in {d}")
+            continue
+        missing = [o for o in outputs if not (d / o).is_file() or (d / o).stat().st_size == 0]
+        if missing:
+            bad.append(f"{name}: outputs {missing} missing in {d}")
+            continue
+        out[name] = d
+    if bad:
+        raise SimError("runs to reuse not found (run the gate first):\n" + "\n".join(bad))
+    return out
+
+
 def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     """Read a file written with `set wr_singlescale; set wr_vecnames; wrdata`."""
     lines = Path(path).read_text().splitlines()

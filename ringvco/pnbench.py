@@ -78,7 +78,7 @@ from . import results as R
 from . import phasenoise as pn
 from .benches import KICK, _common
 from .measure import PHASES, crossings, frequency
-from .ngspice import CONTROL_HEAD, SimError, read_wrdata, run_many
+from .ngspice import CONTROL_HEAD, SimError, read_wrdata, reused, run_many
 from .paths import BUILD, DOCS, RESULTS
 
 K_BOLTZ = 1.380649e-23
@@ -365,17 +365,21 @@ def verify_psd(d: Path, f_nz, s_nz, nperseg=2 ** 14):
 
 
 # --------------------------------------------------------------------------- mapping
-def noise_map(cns, form="short", verify=True, tag=""):
+def noise_map(cns, form="short", verify=True, tag="", reuse=False):
     """Per corner: op bias, device classes, their .noise fits and (optionally) the trnoise
-    check.  Returns {corner: dict(bias, code, vt, classes{cls: ...}, vbp{...})}."""
+    check.  Returns {corner: dict(bias, code, vt, classes{cls: ...}, vbp{...})}.
+    reuse: read the runs a gate already made under the same names and decks
+    (ngspice.reused), simulating nothing."""
+    runner = (lambda jobs, label: reused(jobs)) if reuse else \
+        (lambda jobs, label: run_many(jobs, label=label, n=NPAR))
     F = FORMS[form] if isinstance(form, str) else form
     dut = _dut()
     devs = stage_devices(dut)
     smap = stage_map(dut)
     allc = C.load()
     cen = {c: centring(c) for c in cns}
-    dirs = run_many([(deck_clean(allc[c], dut, *cen[c]), f"pn{tag}_clean_{c}", ("clean.txt",))
-                     for c in cns], label="pn clean", n=NPAR)
+    dirs = runner([(deck_clean(allc[c], dut, *cen[c]), f"pn{tag}_clean_{c}", ("clean.txt",))
+                   for c in cns], "pn clean")
     res = {}
     jobs = []
     for c in cns:
@@ -389,7 +393,7 @@ def noise_map(cns, form="short", verify=True, tag=""):
             for j, v in enumerate(cl["v"]):
                 jobs.append((deck_noise(allc[c], cl["dev"], v), f"pn{tag}_nz_{c}_{k}_{j}", ("nz.txt",)))
         jobs.append((deck_core_noise(allc[c], dut, *cen[c]), f"pn{tag}_vbp_{c}", ("nz.txt",)))
-    nd = run_many(jobs, label="pn .noise", n=NPAR)
+    nd = runner(jobs, "pn .noise")
     vjobs = []
     for c in cns:
         for k, cl in res[c]["classes"].items():

@@ -30,16 +30,36 @@ def _check(tmp_path, res, name):
                        "--results", str(f), "--report", str(tmp_path / f"{name}.md")])
 
 
-def test_nominal_meets_table(dut, tmp_path):
-    res = bufbench.run(["tt", "ss", "ff"], dut, tag="t_buf")
-    assert all(m["settled"] for m in res.values())
-    assert _check(tmp_path, res, "nominal") == 0
+def test_nominal_meets_table(tmp_path):
+    """The control of the fault cases below: the buf-sim gate's own results of this build
+    (build/results/buf50.csv at tt/ss/ff; the gate fails by itself when a corner has not settled)
+    meet every BUF row: read, not simulated again."""
+    from ringvco.paths import RESULTS
+    f = RESULTS / "buf50.csv"
+    assert f.is_file(), f"{f} missing: run the buf-sim gate first (make test does)"
+    assert check.main(["--source", "schematic", "--corners", "ci", "--blocks", "buf50", "--unmet", "none",
+                       "--results", str(f), "--report", str(tmp_path / "nominal.md")]) == 0
+
+
+FACTORS = (0.5, 0.125)
+
+
+@pytest.fixture(scope="module")
+def faulted(dut, tmp_path_factory):
+    """Both planted widths' bench runs at tt, side by side on two cores."""
+    from concurrent.futures import ThreadPoolExecutor
+    tmp = tmp_path_factory.mktemp("buffault")
+
+    def one(factor):
+        f = scale_width(dut, tmp / f"fault{factor:g}.spice", OUT, factor)
+        return bufbench.run(["tt"], f, tag=f"t_bufx{factor:g}")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(FACTORS, ex.map(one, FACTORS)))
 
 
 @pytest.mark.parametrize("factor,fails", [(0.5, False), (0.125, True)])
-def test_output_device_fault(dut, tmp_path, capsys, factor, fails):
-    f = scale_width(dut, tmp_path / "fault.spice", OUT, factor)
-    res = bufbench.run(["tt"], f, tag=f"t_bufx{factor:g}")
+def test_output_device_fault(faulted, tmp_path, capsys, factor, fails):
+    res = faulted[factor]
     rc = _check(tmp_path, res, f"fault{factor:g}")
     out = capsys.readouterr().out
     swing_line = [l for l in out.splitlines() if "BUF_SWING" in l][0]

@@ -26,13 +26,29 @@ def nominal():
     return json.loads(det.read_text()), res
 
 
-@pytest.mark.parametrize("devices,label", [(("XMN1", "XMP1", "XMN2", "XMP2"), "main"),
-                                           (("XMN5", "XMP5", "XMN6", "XMP6"), "latch")])
-def test_half_width_stage_is_caught(nominal, tmp_path, capsys, devices, label):
-    detail, res = nominal
+FAULTS = {"main": ("XMN1", "XMP1", "XMN2", "XMP2"), "latch": ("XMN5", "XMP5", "XMN6", "XMP6")}
+
+
+@pytest.fixture(scope="module")
+def faulted(nominal, tmp_path_factory):
+    """Both planted netlists' operating-point runs, side by side on two cores."""
+    from concurrent.futures import ThreadPoolExecutor
+    detail, _ = nominal
     tu = detail["tt"]
-    dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp_path / "fault.spice", devices)
-    op = benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"), tag=f"fault_{label}")
+    tmp = tmp_path_factory.mktemp("faults")
+
+    def one(label):
+        dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp / f"fault_{label}.spice", FAULTS[label])
+        return benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"),
+                                tag=f"fault_{label}")
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(FAULTS, ex.map(one, FAULTS)))
+
+
+@pytest.mark.parametrize("label", list(FAULTS))
+def test_half_width_stage_is_caught(nominal, faulted, tmp_path, capsys, label):
+    detail, res = nominal
+    op = faulted[label]
     print(f"fault ({label} at half width in stage x2): spacings {[round(x, 2) for x in op['spacing']]}, "
           f"rms error {op['phase_rms']:.2f} deg")
     rows = [r for r in csv.reader(open(res))]

@@ -1,6 +1,7 @@
-"""Divide-by-4 (issue 6): short bench at the CI corners (2.44 GHz and the DIV_FMAX limit
-point, 3.0 GHz), judged by the spec checker; a planted fault made by script at test time
-(flip-flop 1's feedback opened: its D input tied to VDD) must make DIV_RATIO fail."""
+"""Divide-by-4 (issue 6): the div-sim gate's results at the CI corners, judged by the spec
+checker; a planted fault made by script at test time (flip-flop 1's feedback opened: its D
+input tied to VDD), run at tt at 2.44 GHz and the DIV_FMAX limit point 3.0 GHz, must make
+DIV_RATIO fail."""
 import re
 
 import pytest
@@ -22,9 +23,15 @@ def dut():
 
 
 @pytest.fixture(scope="module")
-def nominal(dut, tmp_path_factory):
-    out = tmp_path_factory.mktemp("div") / "div4.csv"
-    rows, _ = divbench.run("ci", dut, out, freqs=FREQS, tag="test", n=2)
+def nominal(dut):
+    """The div-sim gate's own results of this build (build/results/div4.csv, the whole sweep at
+    tt/ss/ff), reused rather than simulated again."""
+    import csv
+    from ringvco.paths import RESULTS
+    out = RESULTS / "div4.csv"
+    assert out.is_file(), f"{out} missing: run the div-sim gate first (make test does)"
+    rows = [(r["id"], r["corner"], r["source"], r["value"]) for r in csv.DictReader(open(out))]
+    assert {r[1] for r in rows} >= {"tt", "ss", "ff"}, rows
     return out, rows
 
 

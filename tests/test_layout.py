@@ -76,16 +76,19 @@ def test_finger_count_check_catches_ng(stage):
 
 
 # ---------------------------------------------------------------- vco_core (issue 5, part 2)
-# Runtime of this part: ~45 s (layout ~12 s, LVS with finger check ~15 s, two faulted LVS
-# ~7 s each, guard checks ~2 s each).
+# The layout is the one the layout gate of this build drew (build/layout/vco_core.gds), reused
+# rather than drawn again; two faulted LVS ~7 s each, guard checks ~2 s each.
 from ringvco import alayout
 from ringvco.design import CORE
+from ringvco.paths import BUILD
 
 
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
     write_all()
-    r = alayout.build_core()
+    gds = BUILD / "layout" / "vco_core.gds"
+    assert gds.is_file(), f"{gds} missing: run the layout gate first (make test does)"
+    r = dict(gds=gds)
     tmp = tmp_path_factory.mktemp("core")
     # the faults are judged against a netlist with the DAC unit width the layout draws
     # (the nearest 10 nm grid width; the same as CORE['wu'] while that is on the grid,

@@ -36,17 +36,32 @@ FORM = dict(P.FORMS["short"], t_map=2e-6)
 
 @pytest.fixture(scope="module")
 def tt_map():
-    """Noise map at tt (clean ring transient, crossing biases, .noise per class), shared."""
-    return P.noise_map(["tt"], FORM, verify=False, tag="_test")["tt"]
+    """Noise map at tt (clean ring transient, crossing biases, .noise per class): the pn-short
+    gate's own runs of this build, reused (same names, decks checked equal), not simulated
+    again."""
+    return P.noise_map(["tt"], FORM, verify=False, tag="", reuse=True)["tt"]
 
 
-def test_noise_vs_trnoise_one_device(tt_map):
+@pytest.fixture(scope="module")
+def tt_verify(tt_map):
+    """The two one-device trnoise transients (drain-referred and gate-referred injection) of the
+    tests below, run together on two cores."""
     form, m = FORM, tt_map
     k, cl = next((k, v) for k, v in m["classes"].items() if k.startswith("n_in_"))
+    g = cl["g"]
     c = C.load()["tt"]
     tr = P.trnoise_str(cl["sw"], cl["kf"], cl["a"], form["dt"])
+    trg = P.trnoise_str(g["sw"], g["kf"], g["a"], form["dt"])
     d = run_many([(P.deck_verify(c, cl["dev"], cl["v"][0], tr, form["t_map"], form["dt"]),
-                   "pn_test_map", ("tr.txt",))], n=1)["pn_test_map"]
+                   "pn_test_map", ("tr.txt",)),
+                  (P.deck_verify_gate(c, cl["dev"], cl["v"][g["j"]], trg, form["t_map"], form["dt"]),
+                   "pn_test_mapg", ("tr.txt",))], n=2)
+    return k, cl, d
+
+
+def test_noise_vs_trnoise_one_device(tt_verify):
+    k, cl, dirs = tt_verify
+    d = dirs["pn_test_map"]
     bands = P.verify_psd(d, cl["f"], cl["s"], nperseg=2 ** 14)
     # bands whose own statistical spread allows a 1 dB check (sigma <= 0.35 dB; the
     # 10-30 MHz band of a 2 us record has sigma ~0.7 dB and is only reported)
@@ -71,18 +86,14 @@ def test_gate_sens_netlist_one_device_one_stage(tmp_path):
     assert P._subckt(t, "stage")[1] == P._subckt(dut.read_text(), "stage")[1]
 
 
-def test_gate_referred_mapping_one_device(tt_map):
+def test_gate_referred_mapping_one_device(tt_verify):
     """Gate-referred mapping: .noise inoise (S_id/gm^2, conducting crossing) injected as a
     trnoise voltage in series with the gate of the same biased device gives the .noise drain
     density in the drain current (Welch, 2 us; bands with sigma <= 0.35 dB within 1 dB)."""
-    form, m = FORM, tt_map
-    k, cl = next((k, v) for k, v in m["classes"].items() if k.startswith("n_in_"))
+    k, cl, dirs = tt_verify
     g = cl["g"]
-    c = C.load()["tt"]
-    tr = P.trnoise_str(g["sw"], g["kf"], g["a"], form["dt"])
-    d = run_many([(P.deck_verify_gate(c, cl["dev"], cl["v"][g["j"]], tr, form["t_map"], form["dt"]),
-                   "pn_test_mapg", ("tr.txt",))], n=1)["pn_test_mapg"]
-    dn = SIM_DIR / f"pn_test_nz_tt_{k}_{g['j']}"
+    d = dirs["pn_test_mapg"]
+    dn = SIM_DIR / f"pn_nz_tt_{k}_{g['j']}"
     f_nz, s_nz = P.read_noise(dn)
     bands = P.verify_psd(d, f_nz, s_nz, nperseg=2 ** 14)
     good = [b for b in bands if b["sigma_db"] <= 0.35]
@@ -120,3 +131,21 @@ def test_ci_form_sensitivity_step_moves_dfdvbp_less_than_2_percent():
     fine = (f[1] - f[-1]) / (2 * P.SENS_DV)
     print(f"df/dvbp at tt: 5 ps {fine / 1e9:.3f} GHz/V, 10 ps (CI gate) {ci / 1e9:.3f} GHz/V")
     assert abs(ci / fine - 1) < 0.02
+
+
+def test_reuse_refuses_a_run_of_another_deck(tmp_path):
+    """Reusing a gate's runs checks the deck: a run folder whose deck differs (or is missing) is
+    a named failure, never read as the wanted run."""
+    from ringvco.ngspice import SimError, reused
+    with pytest.raises(SimError, match="no run of this deck"):
+        reused([("* a deck no gate ran\n.end\n", "pn_nokit_never_run", ("x.txt",))])
+    d = SIM_DIR / "pn_test_reuse_probe"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "deck.sp").write_text("* deck A\n.end\n")
+    (d / "x.txt").write_text("1\n")
+    assert reused([("* deck A\n.end\n", "pn_test_reuse_probe", ("x.txt",))])
+    with pytest.raises(SimError, match="no run of this deck"):
+        reused([("* deck B\n.end\n", "pn_test_reuse_probe", ("x.txt",))])
+    (d / "x.txt").write_text("")
+    with pytest.raises(SimError, match="outputs"):
+        reused([("* deck A\n.end\n", "pn_test_reuse_probe", ("x.txt",))])

@@ -100,7 +100,7 @@ row, gate or result changes fails CI.
 |---|---|
 | `spec/spec.csv` | the specification table: brief figure, limit, revision/reason, corners, sources, model prediction per corner |
 | `spec/corners.csv` | the corner set (defined once, with reasons) |
-| `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `faults` (planted faults), `brief` (brief targets), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
+| `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `faults` (planted faults), `brief` (brief targets, and every item of the statement of work with its evidence, `ITEMS`), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core`; the revision-3 `stage3`, `ring3` |
 | `ringvco/r3layout.py`, `layout/ring3/`, `ringvco/ringbench.py`, `sim/ring/`, `ringvco/model3.py`, `tests/test_ring3.py`, `tests/test_model3.py` | core revision 3, step 1 (issue 14): the ring with a tail per stage. Sizes `design.CORE3`; Magic layout of `stage3` and the 2 x 2 `ring3` with the `.mag` views committed (`make ring-views`); the committed ngspice deck `sim/ring/tb_ring3.sp` with a `run.inc` per run (`sim/ring/run_example.inc` runs it by hand); benches `make ring-sim ring-pex ring-mc`; hand analysis `python -m ringvco.model3`; `docs/core_design.md` "Revision 3: ring" |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
@@ -109,7 +109,7 @@ row, gate or result changes fails CI.
 | `ringvco/amux.py`, `ringvco/muxbench.py`, `ringvco/amuxlayout.py`, `docs/amux.md` | analog test mux (Vtune, trim DAC output vbp, ring rail vr to the analog pad; decoded from `mux_sel`): schematic from `design.MUX`, bench with the real core and the kit pad netlist, `make mux-sim`, `tests/test_amux.py` |
 | `ringvco/div4.py`, `ringvco/divbench.py`, `ringvco/divstudy.py`, `docs/div4.md` | divide-by-4: schematic from `design.DIV`, ring-like bench, `make div-sim`, `tests/test_div4.py`; front-end study with the layout's wiring on the bench (`python -m ringvco.divstudy ...`, `tests/test_divstudy.py`) |
 | `ringvco/buf50.py`, `ringvco/bufbench.py`, `docs/buf50.md` | 50-ohm output buffer (source-terminated CMOS driver): schematic from `design.BUF`, bench with the kit pad netlist, `make buf-sim`, `tests/test_buf50.py` |
-| `spec/unmet.csv` | the one list of figures that do not meet their limit today (read by the checker; `make unmet`) |
+| `spec/unmet.csv` | the one list of what is not done: figures not met, keys no gate measures, items of the statement of work not built (read by the checker; `make unmet`) |
 | `reports/spec_check.md` | the report of the last `make check` (LEVEL=check): every (id, corner, source, form) and the unmet list; the only committed check report |
 | `ringvco/check.py`, `ringvco/results.py` | the gates (what measures what, at which level and form), the checker and the unmet list; the results file format |
 | `ringvco/release.py`, `ringvco/timed.py` | `make release` (refused while the unmet list holds a row) and the committed-tree check; the per-part timer of `make test` |
