@@ -210,7 +210,8 @@ def read_unmet(path: Path | None, rows) -> tuple[dict, list[str]]:
     out, errs = {}, []
     for n, u in enumerate(rd, 2):
         if None in u or any(v is None for v in u.values()):
-            errs.append(f"{path.name} line {n}: {len(u)} fields, not {len(UNMET_COLS)}")
+            given = sum(v is not None for k, v in u.items() if k is not None) + len(u.get(None) or [])
+            errs.append(f"{path.name} line {n}: {given} fields, not {len(UNMET_COLS)}")
             continue
         key = (u["id"], u["corner"], u["source"], u["form"])
         r = table.get(u["id"])

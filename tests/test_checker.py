@@ -581,6 +581,7 @@ def test_make_unmet_prints_every_row_and_fails_on_a_broken_list(tmp_path, capsys
     short = tmp_path / "s.csv"
     short.write_text(",".join(check.UNMET_COLS) + "\nCORE_IDD,tt,schematic\n")
     assert check.unmet_only(short) == 1                                    # a row with fields missing
+    assert "s.csv line 2: 3 fields, not 9" in capsys.readouterr().err
 
 
 def test_a_level_runs_at_its_own_corners(real, capsys):

@@ -247,24 +247,31 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   docs/phase_noise.md, "Bias-noise remedies"). The area needs a denser floorplan and folded
   bias devices.
 - CI (`make test`, LEVEL=ci; the parts and their wall times are printed at the end): set-up
-  check, model and table, every gate (core benches `ci` form, Monte Carlo 30 seeds at tt/ss with
-  the spur forecast, phase noise `ci` form, layout of every cell, kit DRC full deck without
+  check, model and table, every gate (core benches `ci` form, Monte Carlo 30 seeds at tt/ss/ff
+  with the spur forecast, phase noise `ci` form, layout of every cell, kit DRC full deck without
   density, LVS with sizes and fingers, guard rings, area, the extracted core's `ci` benches,
-  buffer/divider/mux benches and their extractions, register function, place and route, DRC and
-  LVS), the table check with the unmet list, pytest (planted faults of every kind, the list
-  and the report held against the gates, model vs ngspice, CI forms vs their 5 ps forms), and
-  the committed tree unchanged. Clean clones, `HOME=$(mktemp -d) CI=true taskset -c 0,1
-  bash .ci/run`, the other six cores idle (2026-12-17; wall time from the first to the last line
-  of the log): at af4c1ed **44 min 21 s, 192 passed, 0 failed** (core benches 3:29, phase noise
-  6:27, Monte Carlo 4:05, extracted core 7:58, divider 1:44 + 2:16, mux 2:28 + 2:17, layout + DRC
-  + LVS + guard 2:21, register 1:19, pytest 8:40); at 1e59982 **52 min 41 s, 194 passed, 0 failed**,
-  every part 15-35 % slower on the same idle cores; at 1175d0f **48 min 14 s,
-  194 passed, 0 failed**; at fe79dfb (issue 14: the rev-3 ring gates ring-sim 0:32, ring-pex 1:23,
-  ring-mc 3:51, ring3 in DRC/LVS, tests/test_ring3.py and test_model3.py in pytest 8:28)
-  **46 min 59 s, 223 passed, 0 failed**; at f9ff1fc (README only since) **50 min 01 s, 223 passed,
-  0 failed** (every part 3-20 % slower). The ring gates and tests add about 7 minutes: a run 19 % slower
-  (as 1e59982's was against af4c1ed's) would take about 56 minutes, 4 under the 60-minute budget. The next cuts are pytest on two workers (its tests run one ngspice at a time; the layout and extraction
-  tests share build/ and would need their own folders first) and shorter locating runs.
+  buffer/divider/mux benches and their extractions, the ring gates, register function, place and
+  route, DRC, LVS and the routed-netlist bench), the table check with the unmet list, pytest
+  (planted faults of every kind, the list and the report held against the gates, model vs
+  ngspice, CI forms vs their 5 ps forms), and the committed tree unchanged. Clean clones,
+  `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, sum of the printed part times:
+  - at 5fdd681 (2026-12-17 11:20, the other six cores running `make check`): **47 min 42 s,
+    229 passed, 0 failed** (Monte Carlo 4:10 for tt/ss, pytest 9:26);
+  - at 6e9312f (this issue: Monte Carlo at tt/ss/ff, the new list and report tests; 2026-12-17
+    12:28, the other cores idle): **72 min 43 s, 352 passed, 0 failed**. Every part after the
+    phase-noise gate ran 50-90 % slower than in the run above: one Monte Carlo deck
+    (`mc_tt_1`) took 8.4 s in the first run and 15.1 s re-run alone on an idle core at 13:45,
+    so the machine itself was slower; the parts before it (core benches 3:12, phase noise 6:09)
+    matched the first run. At the first run's speed the added Monte Carlo corner costs about
+    2 min.
+  - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
+    repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
+    and divider gates' results as the controls of their planted faults, the layout gate's
+    vco_core, the Monte Carlo gate's seed 7), and the planted-fault pairs run two at a time:
+    about 2 min of pytest at the first run's speed. The final clean-clone run is quoted in
+    the closing note of the issue. The next cuts are pytest on two workers (the layout and
+    extraction tests share build/ and would need their own folders first) and shorter
+    locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
   - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the
