@@ -368,21 +368,18 @@ def _this_runs_results():
     return check.R.read([ROOT / "build" / "results" / g.results for g in check.GATES])
 
 
-def test_committed_report_verdicts_agree_with_this_commits_gates():
-    """Every key of the committed check-level report whose form CI measures as well (the gates
-    with one form at both levels: area, buffer, divider, register, ring and ring Monte Carlo) is
-    re-judged from this run's results: the same verdict and the same value within 1 %.  The keys
-    of the other forms (core benches, core Monte Carlo, phase noise, mux) are held by the list
-    test above (UNMET exactly where listed); their values are not re-run here."""
+def _report_disagreements(report, res):
+    """Keys of a check-level report whose form CI measures too, re-judged from this run's
+    results `res`: [(key, in the report, from this run)] where the verdict differs or the value
+    differs by more than 1 %."""
     _, rows = spec.read(SPEC_CSV)
     unmet, _ = check.read_unmet(check.UNMET_CSV, rows)
-    rep = _report_keys(ROOT / "reports" / "spec_check.md")
+    rep = _report_keys(report)
     values = {}
-    for line in (ROOT / "reports" / "spec_check.md").read_text().split("## The unmet list")[0].splitlines():
+    for line in report.read_text().split("## The unmet list")[0].splitlines():
         c = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(c) == 10 and (c[0], c[1], c[2], c[3]) in rep:
             values[(c[0], c[1], c[2], c[3])] = c[4]
-    res = _this_runs_results()
     same = [g for g in check.GATES if g.form["ci"] == g.form["check"]]
     lines = check.evaluate(same, "ci", rows, res, unmet, check.C.names(check.LEVEL_CORNERS["ci"]))
     assert lines
@@ -400,7 +397,43 @@ def test_committed_report_verdicts_agree_with_this_commits_gates():
                 continue
             if abs(v - l["value"]) > 0.01 * abs(l["value"]) + 1e-9:
                 bad.append((k, v, l["value"]))
+    return bad
+
+
+def test_committed_report_verdicts_agree_with_this_commits_gates():
+    """Every key of the committed check-level report whose form CI measures as well (the gates
+    with one form at both levels: area, buffer, divider, register, ring and ring Monte Carlo) is
+    re-judged from this run's results: the same verdict and the same value within 1 %.  The keys
+    of the other forms (core benches, core Monte Carlo, phase noise, mux) are held by the list
+    test above (UNMET exactly where listed); their values are not re-run here."""
+    bad = _report_disagreements(ROOT / "reports" / "spec_check.md", _this_runs_results())
     assert not bad, bad
+
+
+def test_one_stale_report_row_among_the_rest_is_caught(tmp_path):
+    """Planted: a copy of the committed report with one row's value moved 2 % (first, middle and
+    last of the keys CI re-judges) or one verdict turned: exactly that key disagrees."""
+    res = _this_runs_results()
+    good = (ROOT / "reports" / "spec_check.md").read_text()
+    _, rows = spec.read(SPEC_CSV)
+    same = check.gate_keys(rows, [g for g in check.GATES if g.form["ci"] == g.form["check"]], "check")
+    keyed = [i for i, l in enumerate(good.split("## The unmet list")[0].splitlines())
+             if (c := [x.strip() for x in l.strip().strip("|").split("|")]) and len(c) == 10
+             and tuple(c[:4]) in same and re.fullmatch(r"-?[\d.]+(e[-+]?\d+)?", c[4])]
+    assert len(keyed) >= 3
+    for i in (keyed[0], keyed[len(keyed) // 2], keyed[-1]):
+        for what in ("value", "verdict"):
+            lines = good.splitlines()
+            c = [x.strip() for x in lines[i].strip().strip("|").split("|")]
+            if what == "value":
+                c[4] = f"{float(c[4]) * 1.02 + (0.02 if float(c[4]) == 0 else 0):.6g}"
+            else:
+                c[9] = "FAIL" if c[9].startswith("PASS") else "PASS"
+            lines[i] = "| " + " | ".join(c) + " |"
+            rep = tmp_path / f"rep_{i}_{what}.md"
+            rep.write_text("\n".join(lines) + "\n")
+            bad = _report_disagreements(rep, res)
+            assert len(bad) == 1 and bad[0][0] == tuple(c[:4]), (what, c[:4], bad)
 
 
 def test_every_not_measured_row_is_what_no_run_measured():

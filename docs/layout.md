@@ -42,7 +42,7 @@ make guard-check   # vco_core, buf50, div4, amux: closed p+ guard ring, contacte
 make buf-pex       # buf50: Magic RC extraction + bench at tt/ss/ff -> build/results/buf50_pex.csv, checked
 .venv/bin/python -m pytest -q tests/test_layout_periphery.py   # buf50/div4 planted faults (the clean verdicts are the gates above)
 .venv/bin/python -m pytest -q tests/test_layout_amux.py        # amux planted fault
-make drc LAYOUT_CELLS=vtoi       # one cell only (default: stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux)
+.venv/bin/python -m ringvco.verify drc vtoi   # one cell only, outside the gates (make drc checks every cell of LAYOUT_CELLS, fixed in the Makefile)
 .venv/bin/python -m ringvco.layout vtoi                          # one layout (add --png for its picture)
 .venv/bin/python -m pytest -q tests/test_layout.py
 ```
