@@ -264,12 +264,18 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
     so the machine itself was slower; the parts before it (core benches 3:12, phase noise 6:09)
     matched the first run. At the first run's speed the added Monte Carlo corner costs about
     2 min.
+  - at afb9c60 (this issue, final; 2026-12-17 13:46, the other cores idle): **73 min 56 s,
+    357 passed, 0 failed**. The machine was slow again for the first gates (core benches 5:47,
+    phase noise 10:52, Monte Carlo 11:05 for three corners, extracted core 11:53, each 1.7-1.8x
+    the first run) and close to the first run's speed from the ring gates on (pytest 9:06 for
+    328 tests, against 9:26 for 201 tests in the first run). At the first run's speed the parts
+    of this run add up to about 49-50 min; **the 60-minute budget was not met on this machine
+    on this day**.
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
     vco_core, the Monte Carlo gate's seed 7), and the planted-fault pairs run two at a time:
-    about 2 min of pytest at the first run's speed. The final clean-clone run is quoted in
-    the closing note of the issue. The next cuts are pytest on two workers (the layout and
+    about 2 min of pytest at the first run's speed. The next cuts are pytest on two workers (the layout and
     extraction tests share build/ and would need their own folders first) and shorter
     locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
