@@ -202,7 +202,8 @@ def drc(gds: Path | None = None, run_dir: Path = OUT / "drc") -> tuple[bool, str
         shutil.rmtree(run_dir)
     deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     rc, txt = _run([_python_klayout(), deck, f"--path={gds}", f"--topcell={TOP}",
-                    f"--run_dir={run_dir}", "--no_density", "--antenna"], run_dir.parent / "drc.log", limit=True)
+                    f"--run_dir={run_dir}", "--no_density", "--antenna",
+                    f"--mp={env.jobs()}", "--density_thr=1"], run_dir.parent / "drc.log", limit=True)
     # verdict: the markers in every report database the deck wrote, and its exit code
     dbs = sorted(run_dir.glob("*.lyrdb"))
     n = sum(f.read_text(errors="replace").count("<item>") for f in dbs)

@@ -47,7 +47,13 @@ def rdb_counts(rdb: Path) -> dict[str, int]:
 
 
 def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), mp: int | None = None) -> dict:
-    """The kit's full DRC deck (no density) on one cell; mp: the deck's --mp (env.jobs())."""
+    """The kit's full DRC deck (no density) on one cell; mp: the deck's --mp (env.jobs()).
+
+    Each KLayout run of the deck gets one thread (--density_thr=1; the deck passes it as
+    `threads` to every rule file): left unset the deck takes os.cpu_count(), the whole
+    machine's CPUs whatever this process was given, and two decks at a time on 2 cores ran
+    16 threads. One such run ended with KLayout exit status 11 (its crash handler's signal
+    number) and no violations, on the project CI at e90e130."""
     run_dir = run_dir or VDIR / cell / "drc"
     if run_dir.exists():
         for f in run_dir.glob("*"):
@@ -56,7 +62,7 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), m
     t0 = time.monotonic()
     p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
                         f"--run_dir={run_dir}", "--no_density", f"--mp={mp or env.jobs()}",
-                        *[f"--table={t}" for t in tables]],
+                        "--density_thr=1", *[f"--table={t}" for t in tables]],
                        capture_output=True, text=True, env=env.sim_env())
     (run_dir / "run.txt").write_text(p.stdout + p.stderr)
     rdbs = sorted(run_dir.glob("*.lyrdb"))
@@ -275,8 +281,11 @@ def _one(what: str, cell: str, mp: int, net: Path | None = None) -> tuple[bool, 
         out.append(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
         if not r["ok"] and not r["violations"]:
             log = Path(r["rdb"][0]).parent / "run.txt" if r["rdb"] else None
-            tail = log.read_text()[-1500:] if log and log.is_file() else ""
-            out.append(f"  kit DRC exited {r['rc']} without violations; its log ends:\n{tail}")
+            text = log.read_text(errors="replace") if log and log.is_file() else ""
+            # KLayout's own error and crash lines come first, then the deck's traceback
+            err = [ln for ln in text.splitlines() if re.search(r"ERROR|Signal|signal|Segmentation", ln)]
+            out.append(f"  kit DRC exited {r['rc']} without violations; its error lines:\n"
+                       + "\n".join(err[:20]) + f"\n  its log ends:\n{text[-1500:]}")
         n = magic_drc_count(cell)
         out.append(f"Magic DRC {cell}: {'CLEAN' if n == 0 else 'FAIL'} ({n} error(s), drc(full) style)")
         r["ok"] = r["ok"] and n == 0

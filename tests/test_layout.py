@@ -184,3 +184,22 @@ def test_stage_follows_nsplit_llatch(stage, monkeypatch):
     assert re.search(r"^MMP3_2 .* w=2.4u l=0.24u", net.read_text(), re.M)
     v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split")
     assert v["ok"], v["verdict"]
+
+
+def test_drc_gate_gives_each_klayout_run_one_thread():
+    """The kit deck left alone runs os.cpu_count() threads per KLayout process, whatever CPUs
+    the run was given; the DRC gate (`make drc`, run by `make test` before pytest) passes one.
+    Read from the logs the gate's KLayout runs wrote, for every cell of the Makefile's list:
+    a cell with no log, or a log that names no thread count, fails here."""
+    from ringvco.paths import BUILD, ROOT
+    mk = (ROOT / "Makefile").read_text()
+    cells = re.search(r"^LAYOUT_CELLS := (.+)$", mk, re.M).group(1).split()
+    assert cells
+    for cell in cells:
+        logs = sorted((BUILD / "verify" / cell / "drc").glob(f"{cell}_{cell}_*.log"))
+        assert logs, f"{cell}: no KLayout log of the DRC gate"
+        counts = []
+        for log in logs:
+            counts += re.findall(r"[Ww]ill use (\d+) thread\(s\)", log.read_text(errors="replace"))
+        assert counts, f"{cell}: no thread count in {len(logs)} KLayout log(s)"
+        assert set(counts) == {"1"}, (cell, sorted(set(counts)))
