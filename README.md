@@ -271,6 +271,17 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
     328 tests, against 9:26 for 201 tests in the first run). At the first run's speed the parts
     of this run add up to about 49-50 min; **the 60-minute budget was not met on this machine
     on this day**.
+  - The project's CI at e90e130 (its own machine, 2 cores) ran every gate through `make drc`
+    in **19 min 44 s** and stopped there: the kit DRC deck of ring3 ended with KLayout exit
+    status 11 and no violations (the deck gave each KLayout run os.cpu_count() threads; two
+    decks ran at a time). Not reproduced here in four runs (ring3 alone three times on 6 cores,
+    all 11 cells two at a time on 2 cores once); the gate now gives each KLayout run one thread
+    (the same wall time here: ring3 30 s with 8 threads, 28 s with 1, both runs on 2 cores).
+  - at ca72d02 (that fix; 2026-12-17 15:54, the other cores idle): **97 min 44 s, 358 passed,
+    0 failed** (pytest 11:27). The machine was slower still: `mc_tt_1` took 24.6 s alone on
+    an idle core (8.4 s in the first run); the parts through `make drc` took 86 min here against
+    19 min 44 s on the project's CI machine, 4.3x. **The 60-minute budget was not met on this
+    machine**; at the project CI's speed the run would come to about 23 min, if pytest scales as the gates did.
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
