@@ -52,8 +52,8 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), m
     Each KLayout run of the deck gets one thread (--density_thr=1; the deck passes it as
     `threads` to every rule file): left unset the deck takes os.cpu_count(), the whole
     machine's CPUs whatever this process was given, and two decks at a time on 2 cores ran
-    16 threads. One such run ended with KLayout exit status 11 (its crash handler's signal
-    number) and no violations, on the project CI at e90e130."""
+    16 threads. One such run ended with KLayout exit status 11 and no violations, on the
+    project CI at e90e130 (cause not found: not reproduced here)."""
     run_dir = run_dir or VDIR / cell / "drc"
     if run_dir.exists():
         for f in run_dir.glob("*"):

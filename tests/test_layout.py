@@ -188,15 +188,18 @@ def test_stage_follows_nsplit_llatch(stage, monkeypatch):
 
 def test_drc_gate_gives_each_klayout_run_one_thread():
     """The kit deck left alone runs os.cpu_count() threads per KLayout process, whatever CPUs
-    the run was given; the DRC gate (`make drc`, run by `make test` before pytest) passes one.
-    Read from the logs the gate's KLayout runs wrote, for every cell of the Makefile's list:
-    a cell with no log, or a log that names no thread count, fails here."""
+    the run was given; the DRC gates (`make drc` and `make reg-drc`, run by `make test` before
+    pytest) pass one.  Read from the logs the gates' KLayout runs wrote, for every cell of the
+    Makefile's list and the register macro: a cell with no log, or logs that name no thread
+    count, fail here."""
     from ringvco.paths import BUILD, ROOT
+    from ringvco import trimreg
     mk = (ROOT / "Makefile").read_text()
     cells = re.search(r"^LAYOUT_CELLS := (.+)$", mk, re.M).group(1).split()
     assert cells
-    for cell in cells:
-        logs = sorted((BUILD / "verify" / cell / "drc").glob(f"{cell}_{cell}_*.log"))
+    runs = {c: sorted((BUILD / "verify" / c / "drc").glob(f"{c}_{c}_*.log")) for c in cells}
+    runs[trimreg.TOP] = sorted((trimreg.OUT / "drc").glob("*.log"))
+    for cell, logs in runs.items():
         assert logs, f"{cell}: no KLayout log of the DRC gate"
         counts = []
         for log in logs:
