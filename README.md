@@ -282,6 +282,9 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
     an idle core (8.4 s in the first run); the parts through `make drc` took 86 min here against
     19 min 44 s on the project's CI machine, 4.3x. **The 60-minute budget was not met on this
     machine**; at the project CI's speed the run would come to about 23 min, if pytest scales as the gates did.
+  - at c6a5249 (the thread-count test extended to the register; 2026-12-17 17:36, the other
+    cores idle): **75 min 27 s, 358 passed, 0 failed** (pytest 10:56), on the same slow machine;
+    the 60-minute budget was not met here either.
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
