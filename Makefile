@@ -23,7 +23,7 @@ JOBS ?= $(shell nproc)
 export JOBS
 # every part of a flow runs through the timer: build/ci_times.txt, "[time] part: N s"
 TIMED := $(PYTHON_SYS) -m ringvco.timed
-LAYOUT_CELLS := stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux ring3
+LAYOUT_CELLS := stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux stage3 ring3
 GUARD_CELLS := vco_core buf50 div4 amux
 REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
@@ -210,9 +210,9 @@ mix-sim: netlist synth sim ## mixed bench: the trim register (gate level, kit st
 	$(PY) -m ringvco.amux > /dev/null
 	$(PY) -m ringvco.mixbench --corners ci --form full --netlist $(MIX_NETLIST) --ref json --control
 
-mix-short: netlist synth ## mixed bench, CI short form (tt, one frame, 10 ps step) with the planted crossed-trim fault
+mix-short: netlist synth ## mixed bench, CI short form (tt, one frame, 10 ps step)
 	$(PY) -m ringvco.amux > /dev/null
-	$(PY) -m ringvco.mixbench --corners tt --form short --netlist syn --ref run --fault --out build/results/mixbench_short.json
+	$(PY) -m ringvco.mixbench --corners tt --form short --netlist syn --ref run --out build/results/mixbench_short.json
 
 # ---- the whole check
 gates: $(MEASURE) $(VERIFY) ## every gate at LEVEL (measurements, then layout and register verification)

@@ -15,10 +15,16 @@ proc cut {type x y} {
 }
 
 # labelled port on a layer (KLayout LVS reads the text)
-proc pin {name layer x1 y1 x2 y2} {
+# a port label; index: its port number (the position of the pin in the cell's symbol, so the
+# layout's port order is the symbol's and the schematic netlist's), next free number if ""
+proc pin {name layer x1 y1 x2 y2 {index ""}} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-    port make
+    if {$index eq ""} {
+        port make
+    } else {
+        port make $index
+    }
 }
 
 # kit device from the kit's generator; returns the generated cell name

@@ -231,7 +231,7 @@ def _place_row(insts, geo, x0, gap=0.45):
     return xs, pads, x
 
 
-def draw_cell(name, geo, rgeo, mutate=None):
+def draw_cell(name, geo, rgeo):
     n, p, res, ports, opts = PLANS[name]()
     c = Cell(name)
     stubs = []            # (net, x, y_from, side) side n: stub goes up, p: goes down
@@ -247,7 +247,7 @@ def draw_cell(name, geo, rgeo, mutate=None):
                            if C[3] - C[1] < 0.5])
     vss = (g(n_bot - 1.0), g(n_bot - 0.4))
 
-    placed = {}            # instance name -> (x, y) of its placement (tests plant faults by it)
+    placed = {}            # instance name -> (x, y) of its placement (in the drawn geometry)
 
     def n_dev(it, x, padx, y):
         G = geo[it.dev]
@@ -549,9 +549,12 @@ def draw_cell(name, geo, rgeo, mutate=None):
     if vdd:
         c.pin("vdd", "metal1", 0.05, vdd[0] + 0.02, 0.25, vdd[1] - 0.02)
     else:
-        # a cell without PMOS (trimdac) has vdd in its port list but no vdd device: an
-        # unconnected label only
-        pass
+        # a cell without PMOS (trimdac) has vdd in its port list but no vdd device: its
+        # port is a short metal3 stub one track pitch above the top track, at the left end,
+        # joined to nothing (the layout has every port of the symbol, in its order)
+        yv = g(max(track.values()) + TRACK_PITCH) if track else g(vss[1] + 1.0)
+        c.rect("metal3", 0.05, yv - 0.15, 0.65, yv + 0.15)
+        c.pin("vdd", "metal3", 0.05, yv - 0.1, 0.25, yv + 0.1)
     bottom = (rrow[-1][3] - RPITCH - 0.5) if rrow else vss[0]
     top = (trail[1] + 0.35) if trail else (y_top_tr + 0.5)
     c.geom = dict(track=track, spans=spans, m4=m4, vss=vss, vdd=vdd, right=right,
@@ -578,14 +581,14 @@ def rhigh_geom(l):
             "dev": RDev(lseg)}
 
 
-def build_cell(name, mutate=None):
+def build_cell(name):
     n, p, res, _, _ = PLANS[name]()
     devs = list(dict.fromkeys(it.dev for it in n + p))
     geo = make_geoms(devs)
     rgeo = {}
     for r in res:
         rgeo[r.l] = rhigh_geom(r.l)
-    c = draw_cell(name, geo, rgeo, mutate)
+    c = draw_cell(name, geo, rgeo)
     res_ = build(c, devs + list(dict.fromkeys(v["dev"] for v in rgeo.values())))
     if res:
         from .verify import klayout_script
@@ -644,10 +647,8 @@ def _bbox(gds, cell):
     return json.loads(klayout_script("bbox.py", gds=gds, cell=cell).strip().splitlines()[-1])["bbox"]
 
 
-def build_core(name="vco_core", mutate=None):
-    """mutate: planted faults for tests: {'no_guard': True} draws no guard ring."""
+def build_core(name="vco_core"):
     from .layout import build_stage, build_ring
-    mutate = mutate or {}
     st = build_stage()
     rg = build_ring()
     cells = {n: build_cell(n) for n in ("vref", "trimdac", "vtoi", "repbias")}
@@ -774,12 +775,11 @@ def build_core(name="vco_core", mutate=None):
     X1, X2, Y1, Y2 = min(xs1) - GUARD_GAP, max(xs2) + GUARD_GAP, min(ys1) - GUARD_GAP, max(ys2) + GUARD_GAP
     X1, X2, Y1, Y2 = g(X1), g(X2), g(Y1), g(Y2)
     gw = GUARD_W
-    if not mutate.get("no_guard"):
-        guard_ring(c, X1, Y1, X2, Y2, gw)
-        # tie to vss: the ring's vss rail stub carried on to the guard ring
-        ox, oy = offs["ring"]
-        y1, y2 = rails["vss"]
-        c.rect("metal1", X1 - 0.1, oy + y1, ox - 1.0 + 0.3, oy + y2)
+    guard_ring(c, X1, Y1, X2, Y2, gw)
+    # tie to vss: the ring's vss rail stub carried on to the guard ring
+    ox, oy = offs["ring"]
+    y1, y2 = rails["vss"]
+    c.rect("metal1", X1 - 0.1, oy + y1, ox - 1.0 + 0.3, oy + y2)
     # vss port label on the ring's vss rail stub (not on the guard ring: the guard check
     # must see the ring tied to vss through metal, not by its own label)
     ox, oy = offs["ring"]

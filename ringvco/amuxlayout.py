@@ -69,9 +69,7 @@ def plan_amux():
 alayout.PLANS["amux"] = plan_amux
 
 
-def build_amux(name="amux", mutate=None):
-    """mutate (tests): {'no_guard': True} draws no guard ring."""
-    mutate = mutate or {}
+def build_amux(name="amux"):
     n, p, _, _, _ = plan_amux()
     devs = list(dict.fromkeys(it.dev for it in n + p))
     geo = make_geoms(devs)
@@ -80,10 +78,9 @@ def build_amux(name="amux", mutate=None):
     G = c.geom
     X1, Y1 = -GUARD_GAP, G["bottom"] - GUARD_GAP
     X2, Y2 = G["right"] + GUARD_GAP, G["top"] + GUARD_GAP
-    if not mutate.get("no_guard"):
-        guard_ring(c, X1, Y1, X2, Y2)
-        y1, y2 = G["vss"]
-        c.rect("metal1", X1 - 0.1, y1, 0.1, y2)
+    guard_ring(c, X1, Y1, X2, Y2)
+    y1, y2 = G["vss"]
+    c.rect("metal1", X1 - 0.1, y1, 0.1, y2)
     c.geom = dict(G, outer=(g(X1 - GUARD_W), g(Y1 - GUARD_W), g(X2 + GUARD_W), g(Y2 + GUARD_W)))
     res = build(c, devs)
     res["geom"] = c.geom

@@ -166,7 +166,7 @@ ITEMS = [
      ("test:tests/test_layout.py::test_drc_catches_poly_spacing",
       "test:tests/test_ring3.py::test_drc_catches_stage3_poly_spacing")),
     ("SOW_FAULT_GUARD", "acceptance", "planted: a deleted guard ring fails the layout check",
-     ("test:tests/test_layout.py::test_guard_check_catches_deleted_ring",)),
+     ("test:tests/test_layout.py::test_guard_check_catches_deleted_or_untied_ring",)),
     ("SOW_P2_PHASEMUX", "phase 2", "the resynchronising phase-selection multiplexer",
      ("path:xschem/phasemux.sch",)),
     ("SOW_P2_DIVCTRL", "phase 2", "the divide-ratio controller", ("path:rtl/divctrl.v",)),

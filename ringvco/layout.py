@@ -41,7 +41,6 @@ TRACK_PITCH = 0.50    # stage channel: input pad row -> outn -> outp track pitch
 # 0.8 um pitch (0.54 um gaps): effective node C 42.8 -> 36.6 fF (shields, 0.5 um) -> 29.1 fF
 # (0.8 um), for +310 and +426 um2 of core (docs/pex.md, "Shielded phase bus").
 BUS_PITCH = 0.80
-SHIELD_EVERY_TRACK = True   # False only as a planted fault in tests/test_layout.py
 M1_AREA = 0.09        # metal1 minimum area (M1.d), um2
 WGRID = 0.01          # finger width grid of the kit generator (gate centred on 5 nm)
 
@@ -226,6 +225,7 @@ class Cell:
     name: str
     lines: list = field(default_factory=list)
     ndev: int = 0
+    symbol: str | None = None     # the xschem symbol this cell draws (default: its name)
 
     def tcl(self, s: str):
         self.lines.append(s)
@@ -239,7 +239,22 @@ class Cell:
         self.lines.append(f"cut {typ} {g(x)} {g(y)}")
 
     def pin(self, name, layer, x1, y1, x2, y2):
-        self.lines.append(f"pin {name} {layer} {g(x1)} {g(y1)} {g(x2)} {g(y2)}")
+        """A port label.  A cell with an xschem symbol numbers its ports in the symbol's pin
+        order (the order of the schematic netlist's .subckt line), so that the layout's port
+        order can be held against both (ringvco.verify.port_order); a pin that the symbol
+        does not have is an error.  A cell without a symbol numbers them as drawn."""
+        order = self.symbol_order()
+        idx = ""
+        if order is not None:
+            if name not in order:
+                raise ValueError(f"{self.name}: pin {name} is not a pin of xschem/{self.name}.sym {order}")
+            idx = f" {order.index(name) + 1}"
+        self.lines.append(f"pin {name} {layer} {g(x1)} {g(y1)} {g(x2)} {g(y2)}{idx}")
+
+    def symbol_order(self) -> list[str] | None:
+        from .xschem import XDIR, sym_pins
+        sym = XDIR / f"{self.symbol or self.name}.sym"
+        return [p for p, _, _ in sym_pins(sym.name)] if sym.is_file() else None
 
     def place(self, dev: Dev, name: str, x: float, y: float, orient: str = "0"):
         o = "" if orient == "0" else f" {orient}"
@@ -320,12 +335,10 @@ def stage_devs() -> tuple[list[Dev], Dev, Dev]:
     return uniq, src, None
 
 
-def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -> Cell:
-    """mutate: planted faults for tests, e.g. {'size': ('1', 'n', 1.5)} (device 1's NMOS
-    drawn 1.5x wide)."""
-    mutate = mutate or {}
+def draw_stage(geo: dict[Dev, Geom], name="stage") -> Cell:
+    """The stage (xschem/stage.sym) as layout cell `name`."""
     L = D["L"]
-    c = Cell(name)
+    c = Cell(name, symbol="stage")
     plan = stage_plan()
     _, src, _ = stage_devs()
     ndev = lambda w, l=L: Dev("sg13_lv_nmos", wdraw(round(w, 4)), l, 1, "top")
@@ -353,11 +366,6 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     n_geo, p_geo = {}, {}
     inputs = {}
     for (nm, w_n, w_p, s, gnet, dnet, l), x in zip(plan, xs):
-        if mutate.get("size") and mutate["size"][0] == nm:
-            if mutate["size"][1] == "n":
-                w_n *= mutate["size"][2]
-            else:
-                w_p *= mutate["size"][2]
         dn, dp = ndev(w_n, l), pdev(w_p, l)
         if dn not in geo or dp not in geo:
             geo.update(make_geoms([d for d in (dn, dp) if d not in geo]))
@@ -498,10 +506,10 @@ def draw_stage(geo: dict[Dev, Geom], name="stage", mutate: dict | None = None) -
     return c
 
 
-def build_stage(name="stage", mutate=None) -> dict:
+def build_stage(name="stage") -> dict:
     devs, _, _ = stage_devs()
     geo = make_geoms(devs)
-    c = draw_stage(geo, name, mutate)
+    c = draw_stage(geo, name)
     used = sorted({d for d in geo}, key=lambda d: d.key)
     res = build(c, used)
     res["geom"] = c.geom
@@ -523,7 +531,7 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
     output and the two inputs it drives), each drop spanning from the lowest bus track to
     the top of the stage channel, with one via3 at the bus and one via3 at the stage pin.
     Hence per node: same track length, same drop count and lengths, same layers and vias."""
-    c = Cell(name)
+    c = Cell(name, symbol="ring")
     W = sg["width"]
     for i in range(4):
         c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
@@ -535,12 +543,8 @@ def draw_ring(sg: dict, geo: dict, name="ring") -> Cell:
     # counts twice (opposite swing), and the outer tracks, with one shield neighbour, saw
     # less than the inner ones.  Shielded, every node sees the same load, and less of it.
     ytop = g(vss[0] - 0.55)
-    if SHIELD_EVERY_TRACK:
-        ys = [g(ytop - k * BUS_PITCH) for k in range(2 * len(PHASES) + 1)]
-        shields, tracks = ys[0::2], dict(zip(PHASES, ys[1::2]))
-    else:       # planted fault (tests): the pre-2026-12-16 bus, shields only at the ends
-        ys = [g(ytop - k * BUS_PITCH) for k in range(len(PHASES) + 2)]
-        shields, tracks = [ys[0], ys[-1]], dict(zip(PHASES, ys[1:-1]))
+    ys = [g(ytop - k * BUS_PITCH) for k in range(2 * len(PHASES) + 1)]
+    shields, tracks = ys[0::2], dict(zip(PHASES, ys[1::2]))
     x_l, x_r = 0.3, ring_w - 0.3
     for y in ys:
         c.rect("metal3", x_l, y - M3W / 2, x_r, y + M3W / 2)
@@ -600,7 +604,7 @@ def draw_ring_over(sg: dict, geo: dict, name="ring") -> Cell:
     and the two inputs it drives), each from the pin row to the outermost track of the node's
     half, with one via3 at the stage pin and one via4 at the track.  The two halves are
     mirrored about the middle of the pin row, so an up drop and a down drop have one length."""
-    c = Cell(name)
+    c = Cell(name, symbol="ring")
     W = sg["width"]
     for i in range(4):
         c.tcl(f"place stage x{i + 1} {g(i * W)} 0")
@@ -615,12 +619,7 @@ def draw_ring_over(sg: dict, geo: dict, name="ring") -> Cell:
         tracks[net] = g(ym + (2 * k + 1) * p)
     for k, net in enumerate(OVER_DOWN):
         tracks[net] = g(ym - (2 * k + 1) * p)
-    if SHIELD_EVERY_TRACK:
-        shields = [g(ym + k * p) for k in range(-8, 9, 2)]
-    else:       # planted fault (tests): no shields between the tracks of a half
-        tracks = {net: g(ym + (k + 1) * p) for k, net in enumerate(OVER_UP)}
-        tracks.update({net: g(ym - (k + 1) * p) for k, net in enumerate(OVER_DOWN)})
-        shields = [ym, g(ym + 5 * p), g(ym - 5 * p)]
+    shields = [g(ym + k * p) for k in range(-8, 9, 2)]
     top, bot = max(tracks.values()), min(tracks.values())
     # track extent: one length for all, the longest pin span of a node plus 0.3 um at each
     # end, each track placed from its node's leftmost pin (shorter than the ring width: the
@@ -811,8 +810,12 @@ def main(argv=None) -> int:
         return 0
     pictures = "--png" in args
     names = [a for a in args if not a.startswith("--")] or list(CELLS)
+    import json
     for n in names:
         r = CELLS[n]()
+        # the drawn geometry beside the GDS: tests that plant faults in a copy of this build
+        # read their sites from it instead of drawing the cell again
+        (OUT / f"{n}.geom.json").write_text(json.dumps(r.get("geom", {}), indent=1, default=str))
         print(f"{n}: {r['gds']} (magic DRC errors: {r['magic_drc']}, {r['seconds']} s)")
         if n == "ring":
             L = r["geom"]["drop_lengths"]

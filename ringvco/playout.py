@@ -92,16 +92,8 @@ def buf_devs():
     return st, rs
 
 
-def draw_buf50(geo, name="buf50", mutate=None):
-    """mutate (planted faults for tests): {'wno': W} draws the output NMOS with W per
-    finger instead of the design's."""
-    mutate = mutate or {}
+def draw_buf50(geo, name="buf50"):
     st, rs = buf_devs()
-    if mutate.get("wno"):
-        n0 = st[2][1]
-        st[2] = ("O", Dev(NM, wdraw(mutate["wno"]), n0.l, n0.nf, "top"), st[2][2])
-        if st[2][1] not in geo:
-            geo.update(make_geoms([st[2][1]]))
     c = Cell(name)
     m1 = lambda *r: c.rect("metal1", *r)
     m2 = lambda *r: c.rect("metal2", *r)
@@ -239,9 +231,8 @@ def draw_buf50(geo, name="buf50", mutate=None):
     # guard ring, tied to vss by the rail carried on to it in metal1
     X1, Y1 = -GUARD_GAP, vss[0] - GUARD_GAP
     X2, Y2 = right + GUARD_GAP, max(well[3], out_top) + GUARD_GAP
-    if not mutate.get("no_guard"):
-        guard_ring(c, X1, Y1, X2, Y2)
-        m1(X1 - 0.1, vss[0], 0.1, vss[1])
+    guard_ring(c, X1, Y1, X2, Y2)
+    m1(X1 - 0.1, vss[0], 0.1, vss[1])
     c.geom = dict(bus=bus, d_x=d_x, vss=vss, vdd=vdd, xr=xr, yr=yr, cuts_head=ncuts,
                   outer=(g(X1 - GUARD_W), g(Y1 - GUARD_W), g(X2 + GUARD_W), g(Y2 + GUARD_W)),
                   out_stage=[(p[2], p[3]) for p in placed if p[0] == "O"][0])
@@ -253,11 +244,11 @@ def fix_res(gds):
     klayout_script("fix_rhigh.py", gds=gds)
 
 
-def build_buf50(name="buf50", mutate=None):
+def build_buf50(name="buf50"):
     st, _ = buf_devs()
     devs = [d for _, dn, dp in st for d in (dn, dp)]
     geo = make_geoms(devs)
-    c, used = draw_buf50(geo, name, mutate)
+    c, used = draw_buf50(geo, name)
     used = list(dict.fromkeys(d for d in used if not isinstance(d, Dev) or d in geo))
     res = build(c, used)
     fix_res(res["gds"])
@@ -330,15 +321,14 @@ M4W = 0.30         # metal4 drop width
 M4_CLEAR = 2.0     # centre distance of metal4 drops of different nets (less coupling)
 
 
-def build_div4(name="div4", mutate=None):
+def build_div4(name="div4"):
     """Compact floorplan (docs/div4.md, "Layout"): div4's own devices in one row (input
     buffer, self-biased inverter + feedback pair, sharpening, inter-stage, output inverter,
     left to right, N and P of a stage in one column), the two tspc_div2 side by side right
     under it, the coupling cap right above the input buffer / self-biased inverter.  Every
     signal between the blocks is a short metal4 drop between the two tracks it joins (no
     bus, no full-width track); the rails are joined by metal1/metal2 straps left of the
-    cells.  mutate: {'no_guard': True} draws no guard ring (tests)."""
-    mutate = mutate or {}
+    cells."""
     ff = build_tspc_div2()
     fb = _bbox(ff["gds"], "tspc_div2")
     fg = ff["geom"]
@@ -447,10 +437,9 @@ def build_div4(name="div4", mutate=None):
     X2 = max(right, offs["xff2"][0] + fb[2], xg + 0.35, xc + 1.6) + GUARD_GAP
     Y1 = oy + fb[1] - GUARD_GAP
     Y2 = max(top, yc + max(plate, 1.6)) + GUARD_GAP
-    if not mutate.get("no_guard"):
-        guard_ring(c, X1, Y1, X2, Y2)
-        y1, y2 = G["vss"]
-        c.rect("metal1", X1 - 0.1, y1, xv, y2)
+    guard_ring(c, X1, Y1, X2, Y2)
+    y1, y2 = G["vss"]
+    c.rect("metal1", X1 - 0.1, y1, xv, y2)
     c.geom = dict(outer=(g(X1 - GUARD_W), g(Y1 - GUARD_W), g(X2 + GUARD_W), g(Y2 + GUARD_W)),
                   offs=offs, cap=(xc, yc), track=G["track"], drops=used)
     res = build(c, devs + [cap], subcells=["tspc_div2"])

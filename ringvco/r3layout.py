@@ -68,13 +68,12 @@ def plan3():
             ("4", nf, *ff, "skn", "outp", -1)]
 
 
-def devs3(mutate: dict | None = None):
-    """The device variants: (list, tail).  mutate {'tail': k}: the tail at k x finger width."""
-    mutate = mutate or {}
+def devs3():
+    """The device variants: (list, tail)."""
     out = []
     for nm, nf, wn, wp, l, *_ in plan3():
         out += [Dev(NM, wdraw(wn), l, nf, NOG), Dev(PM, wdraw(wp), l, nf, NOG)]
-    tail = Dev(PM, wdraw(D3["wt_f"] * mutate.get("tail", 1.0)), D3["lt"], D3["ngt"], "bot")
+    tail = Dev(PM, wdraw(D3["wt_f"]), D3["lt"], D3["ngt"], "bot")
     return list(dict.fromkeys(out + [tail])), tail
 
 
@@ -109,11 +108,10 @@ def _gate_x(G: dict, side: int) -> float:
     return g(xc - side * 0.45) if len(G["fingers"]) == 1 else g(xc - side * GATE_CONT_DX - side * 0.19)
 
 
-def draw_stage3(geo, name="stage3", mutate: dict | None = None) -> Cell:
-    """mutate: planted faults for tests, {'tail': k} draws the tail at k x finger width."""
+def draw_stage3(geo, name="stage3") -> Cell:
     c = Cell(name)
     plan = plan3()
-    _, tail = devs3(mutate)
+    _, tail = devs3()
     gn = {p[0]: geo[Dev(NM, wdraw(p[2]), p[4], p[1], NOG)] for p in plan}
     gp = {p[0]: geo[Dev(PM, wdraw(p[3]), p[4], p[1], NOG)] for p in plan}
     half = {nm: max(abs(gn[nm]["diff"][0]), abs(gp[nm]["diff"][0])) for nm in gn}
@@ -268,13 +266,13 @@ def _fixed_stamps(paths):
         p.write_text(re.sub(r"^timestamp \d+$", "timestamp 0", p.read_text(), flags=re.M))
 
 
-def build_stage3(name="stage3", mutate=None) -> dict:
-    devs, _ = devs3(mutate)
+def build_stage3(name="stage3") -> dict:
+    devs, _ = devs3()
     geo = gen_geoms(devs)
     keys = sorted(d.key for d in devs)
     for k in keys:                       # the device cells under their parameter names
         shutil.copy(OUT / "geom" / f"{k}.mag", OUT / f"{k}.mag")
-    c = draw_stage3(geo, name, mutate)
+    c = draw_stage3(geo, name)
     c.lines[:0] = [f"set dev({k}) {k}" for k in keys]
     res = build(c, [])
     _fixed_stamps([OUT / f"{name}.mag"] + [OUT / f"{k}.mag" for k in keys])

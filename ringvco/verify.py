@@ -78,6 +78,64 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), m
             "seconds": round(time.monotonic() - t0, 1), "rdb": [str(r) for r in rdbs]}
 
 
+def lvsdb_mismatches(lvsdb: Path) -> list[str]:
+    """What the kit compare found wrong, read from its LVS database (KLayout's cross
+    reference): every device pair that is not a plain match, with its class and its primary
+    parameters on both sides (W and L for a MOS), every pin pair that is not a match, and the
+    count of unmatched nets per circuit.  A missing or unreadable database is itself named."""
+    try:
+        import klayout.db as kdb
+    except ImportError as e:
+        return [f"LVS database {lvsdb.name} not read: no klayout module ({e})"]
+    if not lvsdb.is_file() or lvsdb.stat().st_size == 0:
+        return [f"no LVS database {lvsdb} written"]
+    l = kdb.LayoutVsSchematic()
+    try:
+        l.read(str(lvsdb))
+    except Exception as e:          # noqa: BLE001 (the reader raises RuntimeError)
+        return [f"LVS database {lvsdb.name} not readable: {e}"]
+    x = l.xref()
+    if x is None:
+        return [f"LVS database {lvsdb.name} holds no cross reference (no compare was run)"]
+    match = kdb.NetlistCrossReference.Match
+
+    def dev(d):
+        if d is None:
+            return "none"
+        c = d.device_class()
+        par = " ".join(f"{p.name}={d.parameter(p.name):.6g}" for p in c.parameter_definitions()
+                       if p.is_primary and p.name in ("W", "L", "R", "C", "A", "P", "AS", "AD"))
+        return f"{d.expanded_name()} ({c.name} {par})"
+
+    out = []
+    for cp in x.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        cname = (a or b).name if (a or b) else "?"
+        for dp in x.each_device_pair(cp):
+            if dp.status() != match:
+                A, B = dp.first(), dp.second()
+                diff = ""
+                if A is not None and B is not None:
+                    c = A.device_class()
+                    names = [p.name for p in c.parameter_definitions() if p.is_primary]
+                    d = [n for n in names if abs(A.parameter(n) - B.parameter(n))
+                         > 1e-9 * max(1.0, abs(A.parameter(n)), abs(B.parameter(n)))]
+                    diff = f" differs in {', '.join(d)}" if d else ""
+                out.append(f"circuit {cname}: device{diff}: layout {dev(A)} vs schematic {dev(B)} "
+                           f"[{dp.status()}]")
+        for pp in x.each_pin_pair(cp):
+            if pp.status() != match:
+                A, B = pp.first(), pp.second()
+                out.append(f"circuit {cname}: pin layout {A.name() if A else 'none'} vs schematic "
+                           f"{B.name() if B else 'none'} [{pp.status()}]")
+        n = sum(1 for q in x.each_net_pair(cp) if q.status() != match)
+        if n:
+            out.append(f"circuit {cname}: {n} net(s) not matched")
+        if cp.status() != match and not out:
+            out.append(f"circuit {cname}: {cp.status()}")
+    return out
+
+
 def _spice(text: str) -> dict:
     """{subckt: (pins, [M (d,g,s,b,model,params)], [X (nets, subckt)])}, continuations joined."""
     lines, out, cur = [], {}, None
@@ -137,6 +195,12 @@ def finger_counts(text: str, top: str) -> dict:
     return counts
 
 
+def _base(gds: Path) -> str:
+    """The kit's LVS script names its outputs (<base>.lvsdb, <base>_extracted.cir, <base>.log)
+    after the layout file's name up to its first dot."""
+    return Path(gds).name.split(".")[0]
+
+
 def finger_check(gds: Path, cell: str, netlist: Path, run_dir: Path) -> list[str]:
     """Compare the finger count of every schematic device (ng*m) with the layout's, from the
     kit's extraction without simplification (the kit compare merges parallel fingers and
@@ -151,9 +215,14 @@ def finger_check(gds: Path, cell: str, netlist: Path, run_dir: Path) -> list[str
     (run_dir / "run.txt").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         return [f"the unsimplified extraction run exited {p.returncode} (log {run_dir / 'run.txt'})"]
-    ext = run_dir / f"{cell}_extracted.cir"
+    ext = run_dir / f"{_base(gds)}_extracted.cir"
     if not ext.is_file():
-        return ["no unsimplified extraction written"]
+        return [f"no unsimplified extraction written ({ext.name})"]
+    lay_c, sch_c = _spice(ext.read_text()), _spice(netlist.read_text())
+    if cell not in lay_c:
+        return [f"the unsimplified extraction {ext.name} holds no circuit {cell}"]
+    if cell not in sch_c:
+        return [f"the schematic netlist {netlist.name} holds no .subckt {cell}"]
     lay = finger_counts(ext.read_text(), cell)
     sch = finger_counts(netlist.read_text(), cell)
     diffs = []
@@ -165,14 +234,110 @@ def finger_check(gds: Path, cell: str, netlist: Path, run_dir: Path) -> list[str
     return diffs
 
 
+# ---------------------------------------------------------------- port order
+def subckt_ports(netlist: Path, cell: str) -> list[str] | None:
+    """The ports of `.subckt <cell>` in the netlist, in order (None: no such line)."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*)$", text, re.M | re.I)
+    return [p for p in m.group(1).split() if "=" not in p] if m else None
+
+
+def mag_ports(mag: Path) -> tuple[list[str], list[int]]:
+    """The port labels of a Magic view in port-number order, and the numbers (each `port N` line follows its
+    label); two labels with one number, or a number missing, are reported by port_order."""
+    out, last = [], None
+    for ln in mag.read_text().splitlines():
+        t = ln.split()
+        if t and t[0] in ("rlabel", "flabel", "label"):
+            last = t[-1]
+        elif t and t[0] == "port" and last is not None:
+            out.append((int(t[1]), last))
+            last = None
+    return [n for _, n in sorted(out)], sorted(i for i, _ in out)
+
+
+def port_order(cell: str, netlist: Path, mag: Path, symbol: str | None = None) -> list[str]:
+    """The kit compare matches a top cell's pins by name, so a netlist whose .subckt line
+    lists its ports in another order than the cell's symbol would pass it while every bench
+    that connects the cell by position is miswired.  Here the order is held three ways: the
+    schematic netlist's .subckt line, the xschem symbol's pins (xschem/<symbol>.sym, in pin
+    order) and the layout's ports (the Magic view's port numbers, which the generators set
+    from the symbol).  Returns the differences (empty = one order)."""
+    from .xschem import XDIR, sym_pins
+    symbol = symbol or cell
+    sym_file = XDIR / f"{symbol}.sym"
+    if not sym_file.is_file():
+        return [f"no symbol xschem/{symbol}.sym: the port order cannot be checked"]
+    sym = [p for p, _, _ in sym_pins(sym_file.name)]
+    sch = subckt_ports(netlist, cell)
+    if sch is None:
+        return [f"no .subckt {cell} line in {netlist.name}"]
+    if not mag.is_file():
+        return [f"no Magic view {mag.name} beside the layout: its port order cannot be read"]
+    lay, nums = mag_ports(mag)
+    out = []
+    for what, got in (("schematic .subckt", sch), ("layout (Magic port numbers)", lay)):
+        if got != sym:
+            pos = [f"{i + 1}: {a} where the symbol has {b}"
+                   for i, (a, b) in enumerate(zip(got, sym)) if a != b]
+            extra = sorted(set(got) ^ set(sym))
+            out.append(f"{what} port order differs from xschem/{symbol}.sym at position "
+                       + ", ".join(pos or ["(none)"])
+                       + (f"; ports not in both: {extra}" if extra else ""))
+    if nums != list(range(1, len(nums) + 1)):
+        out.append(f"layout port numbers {nums} are not 1..{len(nums)} once each")
+    return out
+
+
+def _input_problems(gds: Path, cell: str, netlist: Path) -> list[str]:
+    """A missing or empty layout or netlist is named here, before any tool runs."""
+    out = []
+    gds, netlist = Path(gds), Path(netlist)
+    if not gds.is_file():
+        out.append(f"layout {gds} missing")
+    elif gds.stat().st_size == 0:
+        out.append(f"layout {gds} is empty (0 bytes)")
+    else:
+        try:
+            import klayout.db as kdb
+            ly = kdb.Layout()
+            ly.read(str(gds))
+            top = ly.cell(cell)
+            if top is None:
+                out.append(f"layout {gds.name} holds no cell {cell}")
+            elif top.bbox().empty():
+                out.append(f"layout {gds.name}: cell {cell} holds no shapes")
+        except Exception as e:          # noqa: BLE001 (the reader raises RuntimeError)
+            out.append(f"layout {gds.name} not readable: {str(e)[:200]}")
+    if not netlist.is_file():
+        out.append(f"schematic netlist {netlist} missing")
+    elif netlist.stat().st_size == 0:
+        out.append(f"schematic netlist {netlist} is empty (0 bytes)")
+    elif subckt_ports(netlist, cell) is None:
+        out.append(f"schematic netlist {netlist.name} holds no .subckt {cell}")
+    return out
+
+
 def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
-        fingers_too: bool = True) -> dict:
+        mag: Path | None = None, symbol: str | None = None) -> dict:
+    """The LVS gate of one cell: the kit deck (deep mode; its verdict read from the log, with
+    what its compare found wrong read from its database), the finger counts (finger_check)
+    and the port order against the symbol and the layout (port_order; `mag` is the cell's
+    Magic view, by default the .mag beside the GDS).  A missing or empty input is a named
+    FAIL before any tool runs."""
+    gds, netlist = Path(gds), Path(netlist)
     run_dir = run_dir or VDIR / cell / "lvs"
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*"):
         if f.is_file():
             f.unlink()
     t0 = time.monotonic()
+    res = {"cell": cell, "ok": False, "rc": None, "fingers": [], "ports": [], "details": []}
+    bad_in = _input_problems(gds, cell, netlist)
+    if bad_in:
+        res.update(verdict="NO VERDICT (input): " + "; ".join(bad_in),
+                   seconds=round(time.monotonic() - t0, 1))
+        return res
     p = subprocess.run([_python(), str(_kit_script("lvs")), f"--layout={gds}", f"--netlist={netlist}",
                         f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"],
                        capture_output=True, text=True, env=env.sim_env())
@@ -184,14 +349,25 @@ def lvs(gds: Path, cell: str, netlist: Path, run_dir: Path | None = None,
     mismatch = "Netlists don't match" in log
     ok = match and not mismatch
     verdict = "match" if ok else ("MISMATCH" if mismatch else "NO VERDICT (tool failed)")
-    fingers = finger_check(gds, cell, netlist, run_dir / "fingers") if fingers_too else []
+    if mismatch:
+        res["details"] = lvsdb_mismatches(run_dir / f"{_base(gds)}.lvsdb")
+        verdict += " [" + "; ".join(res["details"][:6]) + \
+            (f"; ... {len(res['details']) - 6} more" if len(res["details"]) > 6 else "") + "]"
+    fingers = finger_check(gds, cell, netlist, run_dir / "fingers")
     if fingers:
         ok = False
         verdict += "; FINGER COUNT (ng) MISMATCH: " + "; ".join(fingers)
-    elif fingers_too:
+    else:
         verdict += "; finger counts (ng) match"
-    return {"cell": cell, "ok": ok, "rc": p.returncode, "seconds": round(time.monotonic() - t0, 1),
-            "verdict": verdict, "fingers": fingers}
+    ports = port_order(cell, netlist, Path(mag) if mag else gds.with_suffix(".mag"), symbol)
+    if ports:
+        ok = False
+        verdict += "; PORT ORDER MISMATCH: " + "; ".join(ports)
+    else:
+        verdict += "; port order = symbol = layout"
+    res.update(ok=ok, rc=p.returncode, seconds=round(time.monotonic() - t0, 1), verdict=verdict,
+               fingers=fingers, ports=ports)
+    return res
 
 
 def klayout_script(script: str, **params) -> str:

@@ -1,12 +1,70 @@
-"""Shared set-up of a laid-out block for the layout tests: build the schematic and the layout
-and netlist it for LVS (the clean DRC/LVS/guard verdicts are the gates; the tests plant faults)."""
-from ringvco.xschem import netlist
+"""Shared set-up of the layout tests: the cells as the layout gate built them (one layout build:
+build/layout/<cell>.gds, its Magic view and the drawn geometry <cell>.geom.json) and the LVS
+netlists the LVS gate wrote (build/netlist_lvs/<cell>.spice).  `make test` runs both gates
+before pytest; a missing file fails here, it is not rebuilt.  The tests plant faults in copies
+of these files (tests/faults) and run each bug and its control through the gate's own entry
+point, two at a time."""
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+from faults import layout as fl
+
+from ringvco import verify
+from ringvco.paths import BUILD
 
 
-def build(tmp_path_factory, cell, write_schematic, build_layout):
-    write_schematic()
-    r = build_layout()
-    r["netlist"] = netlist(cell, lvs=True)
-    r["tmp"] = tmp_path_factory.mktemp(cell)
-    r["cell"] = cell
+def built(cell, tmp_path_factory=None, netlist=True):
+    gds = BUILD / "layout" / f"{cell}.gds"
+    geo = BUILD / "layout" / f"{cell}.geom.json"
+    assert gds.is_file() and geo.is_file(), f"{gds} or its geometry missing: run `make layout` (make test does)"
+    r = {"cell": cell, "gds": gds, "mag": gds.with_suffix(".mag"), "geom": json.loads(geo.read_text())}
+    if netlist:
+        net = BUILD / "netlist_lvs" / f"{cell}.spice"
+        assert net.is_file(), f"{net} missing: run `make lvs` (make test does)"
+        r["netlist"] = net
+    if tmp_path_factory is not None:
+        r["tmp"] = tmp_path_factory.mktemp(cell)
     return r
+
+
+def two_at_a_time(fn, cases):
+    """fn(case) for every case, two at a time (CI has 2 cores); results in the order given."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return list(ex.map(fn, cases))
+
+
+def lvs_pair(blk, kind, make):
+    """make(apply, folder) -> (gds, netlist) of the copy; returns {"bug": r, "control": r} of
+    the LVS gate on both (one file name in two folders)."""
+    def one(apply):
+        d = blk["tmp"] / kind / ("bug" if apply else "control")
+        gds, net = make(apply, d)
+        r = verify.lvs(gds, blk["cell"], net, run_dir=d / "lvs")
+        r["made"] = net.read_text().splitlines()[0] if net != blk["netlist"] else libname(gds)
+        return r
+    return dict(zip(("bug", "control"), two_at_a_time(one, (True, False))))
+
+
+def libname(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return dict((m.name, m.value) for m in ly.each_meta_info()).get("libname", "")
+
+
+def plant_gds(blk, fault, **kw):
+    def make(apply, d):
+        out = d / f"{blk['cell']}.gds"
+        fl.plant(blk["gds"], out, blk["cell"], fault, apply=apply, **kw)
+        return out, blk["netlist"]
+    return make
+
+
+def check_pair(res, *marks):
+    bug, ctl = res["bug"], res["control"]
+    assert ctl["ok"], f"control failed, the case is no test: {ctl['verdict']}"
+    assert ctl["made"].startswith("TEST CONTROL") or ctl["made"].startswith("* TEST CONTROL"), ctl["made"]
+    assert "DELIBERATE TEST BUG" in bug["made"], bug["made"]
+    assert not bug["ok"], bug["verdict"]
+    for m in marks:
+        assert m in bug["verdict"], (m, bug["verdict"])

@@ -1,136 +1,141 @@
-"""Layout checks catch planted faults made at test time from the real generated layouts of the
-stage (a mis-sized transistor; two poly shapes moved below minimum spacing; a finger count) and
-of vco_core (Vtune shorted to VDD, an opened net, the guard ring deleted or untied); the ring's
-phase routing is measured equal for all nodes.  The clean kit DRC, LVS and guard-ring verdicts
+"""Layout checks catch planted faults made at test time in copies of the layouts the layout gate
+drew (tests/faults): on the stage, a mis-sized transistor and a finger count (LVS with the
+finger and port checks) and two poly shapes moved below minimum spacing (the full kit DRC
+deck); on the ring, the bus without its shields (the phase-routing check); on vco_core, Vtune
+shorted to VDD and an opened net (LVS) and the guard ring deleted or untied (guard check).
+Every bug has its control, the same copy made the same way but unedited, which must pass the
+same gate; bug and control run two at a time.  The clean kit DRC, LVS and guard-ring verdicts
 of every cell are the gates `make drc lvs guard-check`, which `make test` runs before pytest."""
 import re
+
+import blocks
 import pytest
+from faults import layout as fl, netlist as fn
 
 from ringvco import layout, verify
 from ringvco.xschem import netlist
-from ringvco.cells import write_all
 
 
 @pytest.fixture(scope="module")
 def stage(tmp_path_factory):
-    write_all()
-    r = layout.build_stage()
-    r["netlist"] = netlist("stage", lvs=True)
-    r["tmp"] = tmp_path_factory.mktemp("layout")
-    return r
+    return blocks.built("stage", tmp_path_factory)
 
 
 def test_lvs_catches_missized_device(stage):
-    bad = stage["tmp"] / "stage_missized.gds"
+    """Device MN1's kit cell copied with its Activ 0.1 um longer (drawn wider): the LVS gate
+    (kit compare, fingers, port order) must fail and name W; the copy unedited must pass."""
     x1 = stage["geom"]["xs"][3]             # column of MN1/MP1 (main inverter of inp)
-    out = verify.klayout_script("plant_fault.py", gds=stage["gds"], out=bad, cell="stage",
-                                fault="size", x=x1, dy=0.1)
-    assert "MISSIZED" in out
-    r = verify.lvs(bad, "stage", stage["netlist"], run_dir=stage["tmp"] / "lvs_bad",
-                   fingers_too=False)
-    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+    res = blocks.lvs_pair(stage, "size", blocks.plant_gds(stage, "size", x=x1, dy=0.1))
+    blocks.check_pair(res, "MISMATCH", "differs in W")
+
+
+def test_finger_count_check_catches_ng(stage):
+    """The kit compare merges fingers (total W only); the finger check of the LVS gate must
+    see ng=12 -> 6 (total W kept), and the unedited copy pass."""
+    assert " ng=12 " in stage["netlist"].read_text()
+
+    def make(apply, d):
+        return stage["gds"], fn.fingers(stage["netlist"], d / "stage.spice", apply=apply)
+    res = blocks.lvs_pair(stage, "ng", make)
+    blocks.check_pair(res, "FINGER COUNT", "schematic 6 finger(s), layout 12")
+    assert "MISMATCH" not in res["bug"]["verdict"].split(";")[0], res["bug"]["verdict"]
 
 
 def test_drc_catches_poly_spacing(stage):
-    bad = stage["tmp"] / "stage_poly.gds"
-    out = verify.klayout_script("plant_fault.py", gds=stage["gds"], out=bad, cell="stage", fault="poly")
-    assert "-> 0.100 um" in out
-    r = verify.drc(bad, "stage", run_dir=stage["tmp"] / "drc_bad", tables=("gatpoly",))
-    assert not r["ok"]
-    assert "Gat.b" in r["violations"], r["violations"]
+    """Two dummy gate poly shapes moved to 0.10 um apart: the full kit DRC deck (the gate's)
+    must report Gat.b; the copy made the same way, unmoved, must be clean."""
+    def one(apply):
+        d = stage["tmp"] / "poly" / ("bug" if apply else "control")
+        out = d / "stage.gds"
+        line = fl.plant(stage["gds"], out, "stage", "poly", apply=apply)
+        r = verify.drc(out, "stage", run_dir=d / "drc", mp=1)
+        return line, r
+    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    assert "-> 0.100 um" in lb and lc.startswith("CONTROL"), (lb, lc)
+    assert ctl["ok"], ctl["violations"]
+    assert not bug["ok"] and "Gat.b" in bug["violations"], bug["violations"]
+
+
+# ---------------------------------------------------------------- ring phase routing
+@pytest.fixture(scope="module")
+def rings(tmp_path_factory):
+    """Both ring floorplans: the default one as the layout gate drew it, the other drawn
+    here once (it is not a product cell)."""
+    out = {}
+    for plan in layout.RING_PLANS:
+        if plan == layout.RING_PLAN:
+            out[plan] = blocks.built("ring", tmp_path_factory, netlist=False)
+        else:
+            r = layout.build_ring(name=f"ring_{plan}", plan=plan)
+            out[plan] = {"cell": f"ring_{plan}", "gds": r["gds"], "geom": r["geom"],
+                         "tmp": tmp_path_factory.mktemp(f"ring_{plan}")}
+    return out
 
 
 @pytest.mark.parametrize("plan", ["over", "row"])
-def test_ring_phase_routing_matched(plan):
+def test_ring_phase_routing_matched(rings, plan):
     """Both ring floorplans (bus over the stages, the default; bus below them): every node
     the same track, three drops of one length, and vss shields on both sides."""
-    name = "ring" if plan == layout.RING_PLAN else f"ring_{plan}"
-    r = layout.build_ring(name=name, plan=plan)
-    pr = verify.phase_routing(r["gds"], cell=name)
+    r = rings[plan]
+    pr = verify.phase_routing(r["gds"], cell=r["cell"])
     assert sorted(pr) == sorted(layout.PHASES)
     assert verify.phase_routing_matched(pr), pr
     assert all(len(v["drops"]) == 3 for v in pr.values())
 
 
 @pytest.mark.parametrize("plan", ["over", "row"])
-def test_phase_routing_check_catches_unshielded_bus(monkeypatch, plan):
-    """Planted fault: the bus without shields between the phase tracks (row: p_i beside n_i,
-    the outer tracks with a shield on one side only; over: the four tracks of each half side
-    by side) must fail the matched-routing check."""
-    monkeypatch.setattr(layout, "SHIELD_EVERY_TRACK", False)
-    r = layout.build_ring(name=f"ring_noshield_{plan}", plan=plan)
-    pr = verify.phase_routing(r["gds"], cell=f"ring_noshield_{plan}")
-    assert sorted(pr) == sorted(layout.PHASES)
-    assert not verify.phase_routing_matched(pr)
-    assert any(v["phase_above"] or v["phase_below"] for v in pr.values())
+def test_phase_routing_check_catches_unshielded_bus(rings, plan):
+    """The vss shields between the phase tracks removed from a copy (the outermost two
+    stay): the matched-routing check must fail, with no node shielded on both sides; the
+    copy made the same way with the shields kept must pass."""
+    r = rings[plan]
+    tl = 67 if r["geom"]["pin_layer"] == "metal5" else 30
 
-
-def test_finger_count_check_catches_ng(stage):
-    """The kit compare merges fingers (total W only); our finger check must see ng."""
-    bad = stage["tmp"] / "stage_ng6.spice"
-    txt = stage["netlist"].read_text()
-    assert " ng=12 " in txt
-    bad.write_text(txt.replace(" ng=12 ", " ng=6 "))
-    diffs = verify.finger_check(stage["gds"], "stage", bad, stage["tmp"] / "fingers_bad")
-    assert len(diffs) == 1 and "schematic 6 finger(s), layout 12" in diffs[0], diffs
+    def one(apply):
+        out = r["tmp"] / ("bug" if apply else "control") / f"{r['cell']}.gds"
+        line = fl.plant(r["gds"], out, r["cell"], "noshield", apply=apply, tl=tl)
+        return line, verify.phase_routing(out, cell=r["cell"])
+    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    assert lb.startswith("PLANTED") and lc.startswith("CONTROL"), (lb, lc)
+    assert sorted(ctl) == sorted(bug) == sorted(layout.PHASES)
+    assert verify.phase_routing_matched(ctl), ctl
+    assert not verify.phase_routing_matched(bug)
+    assert not any(v["phase_above"] is False and v["phase_below"] is False for v in bug.values()), bug
 
 
 # ---------------------------------------------------------------- vco_core (issue 5, part 2)
-# The layout is the one the layout gate of this build drew (build/layout/vco_core.gds), reused
-# rather than drawn again; two faulted LVS ~7 s each, guard checks ~2 s each.
-from ringvco import alayout
-from ringvco.design import CORE
-from ringvco.paths import BUILD
+from ringvco import alayout  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
-    write_all()
-    gds = BUILD / "layout" / "vco_core.gds"
-    assert gds.is_file(), f"{gds} missing: run the layout gate first (make test does)"
-    r = dict(gds=gds)
-    tmp = tmp_path_factory.mktemp("core")
-    # the faults are judged against a netlist with the DAC unit width the layout draws
-    # (the nearest 10 nm grid width; the same as CORE['wu'] while that is on the grid,
-    # which test_dac_unit_width_drawable holds)
-    w, _ = alayout.unit_width()
-    txt = netlist("vco_core", lvs=True).read_text()
-    drawn = tmp / "vco_core_drawn.spice"
-    drawn.write_text(txt.replace(f" w={CORE['wu']:.4g}u ", f" w={w:.4g}u "))
-    r.update(tmp=tmp, netlist=drawn)
-    return r
+    return blocks.built("vco_core", tmp_path_factory)
 
 
-def _plant(core, fault, **kw):
-    bad = core["tmp"] / f"vco_core_{fault}.gds"
-    out = verify.klayout_script("plant_fault.py", gds=core["gds"], out=bad, cell="vco_core",
-                                fault=fault, **kw)
-    return bad, out
-
-
-@pytest.mark.parametrize("fault,kw,mark", [("short", dict(a="vtune", b="vdd"), "SHORT vtune -> vdd"),
-                                           ("open", {}, "OPEN via4")])
+@pytest.mark.parametrize("fault,kw,mark", [("short", dict(a="vtune", b="vdd"), "shorted to vdd"),
+                                           ("open", {}, "via4")])
 def test_lvs_catches_planted_short_and_open(core, fault, kw, mark):
-    """Vtune shorted to VDD, and a net opened (one bus via removed): LVS must fail."""
-    bad, out = _plant(core, fault, **kw)
-    assert mark in out
-    r = verify.lvs(bad, "vco_core", core["netlist"], run_dir=core["tmp"] / f"lvs_{fault}",
-                   fingers_too=False)
-    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+    """Vtune shorted to VDD, and a net opened (one bus via removed): the LVS gate must fail;
+    the copies made the same way, unedited, must pass."""
+    res = blocks.lvs_pair(core, fault, blocks.plant_gds(core, fault, **kw))
+    assert mark in res["bug"]["made"], res["bug"]["made"]
+    blocks.check_pair(res, "MISMATCH")
 
 
-def test_guard_check_catches_deleted_ring(core):
-    bad, out = _plant(core, "noguard")
-    assert "NOGUARD" in out
-    r = verify.guard_check(bad)
-    assert not r["ok"] and not r["ring"], r
-
-
-def test_guard_check_catches_untied_ring(core):
-    bad, out = _plant(core, "untie")
-    assert "UNTIE removed 1" in out
-    r = verify.guard_check(bad)
-    assert not r["ok"] and r["ring"] and not r["tied"], r
+@pytest.mark.parametrize("fault,verdict", [("noguard", lambda r: not r["ring"]),
+                                           ("untie", lambda r: r["ring"] and not r["tied"])])
+def test_guard_check_catches_deleted_or_untied_ring(core, fault, verdict):
+    """The guard ring deleted, or its metal1 tie to vss removed: the guard check must fail
+    on the right term; the copy made the same way, unedited, must pass."""
+    def one(apply):
+        out = core["tmp"] / fault / ("bug" if apply else "control") / "vco_core.gds"
+        line = fl.plant(core["gds"], out, "vco_core", fault, apply=apply)
+        return line, verify.guard_check(out)
+    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    assert ctl["ok"], ctl
+    assert not bug["ok"] and verdict(bug), bug
+    if fault == "untie":
+        assert "1 metal1 tie" in lb, lb
 
 
 def test_dac_unit_width_drawable():
@@ -182,7 +187,7 @@ def test_stage_follows_nsplit_llatch(stage, monkeypatch):
     net.write_text(_split_netlist(txt, 2, 0.26, 0.24))
     assert "MMN1_2 " in net.read_text() and "l=0.26u" in net.read_text()
     assert re.search(r"^MMP3_2 .* w=2.4u l=0.24u", net.read_text(), re.M)
-    v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split")
+    v = verify.lvs(r["gds"], "stage_split", net, run_dir=stage["tmp"] / "lvs_split", symbol="stage")
     assert v["ok"], v["verdict"]
 
 

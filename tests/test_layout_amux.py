@@ -1,18 +1,17 @@
-"""Layout of the analog test mux (amux, ringvco.amuxlayout): one planted fault made at test
-time from the real generated layout (the clean kit DRC, Magic DRC, LVS with pins and W/L/ng and
-guard-ring verdicts are the gates `make drc lvs guard-check`, run before pytest): the channel-2
-transmission gate's NMOS MNT2 drawn 0.1 um wider (W 1.0 -> 1.1 um) -> LVS must fail."""
+"""Layout of the analog test mux (amux, ringvco.amuxlayout) as the layout gate built it: one
+planted fault in a copy of that layout (the clean kit DRC, Magic DRC, LVS with pins, W/L/ng and
+port order, and guard-ring verdicts are the gates `make drc lvs guard-check`, run before
+pytest): the channel-2 transmission gate's NMOS MNT2 drawn 0.1 um wider (W 1.0 -> 1.1 um) ->
+the LVS gate must fail; the copy made the same way, unedited, must pass."""
 import blocks
 import pytest
 
-from ringvco import amuxlayout, verify
-from ringvco.amux import amux
 from ringvco.design import MUX
 
 
 @pytest.fixture(scope="module")
 def mux(tmp_path_factory):
-    return blocks.build(tmp_path_factory, "amux", lambda: amux().write(), amuxlayout.build_amux)
+    return blocks.built("amux", tmp_path_factory)
 
 
 def test_amux_lvs_netlist_carries_the_gate_size(mux):
@@ -22,11 +21,7 @@ def test_amux_lvs_netlist_carries_the_gate_size(mux):
 
 def test_lvs_catches_missized_transmission_gate(mux):
     """MNT2 (in2 = vbp to aout) gets its own copy of its kit cell with Activ 0.1 um longer
-    under its finger: LVS must fail."""
-    bad = mux["tmp"] / "amux_missized.gds"
+    under its finger."""
     x, _ = mux["geom"]["placed"]["MNT2"]
-    out = verify.klayout_script("plant_fault.py", gds=mux["gds"], out=bad, cell="amux",
-                                fault="size", x=x, dy=0.1)
-    assert "MISSIZED" in out
-    r = verify.lvs(bad, "amux", mux["netlist"], run_dir=mux["tmp"] / "lvs_bad", fingers_too=False)
-    assert not r["ok"] and "MISMATCH" in r["verdict"], r
+    res = blocks.lvs_pair(mux, "size", blocks.plant_gds(mux, "size", x=x, dy=0.1))
+    blocks.check_pair(res, "MISMATCH", "differs in W")

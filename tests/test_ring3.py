@@ -1,10 +1,13 @@
 """Revision-3 ring (issue 14).
 
-- The brief's acceptance fault, literally: one stage's tail device at half width, planted in the
-  schematic netlist (stage x2's MT) and in the built GDS (stage x2 gets a copy of stage3 whose
-  tail has every finger's Activ cut to half its height), must push the phase-spacing error past
-  RING_PHASE_NOM's max 0.75 deg (and CORE_PHASE_RMS's 1.5) and fail the table check; the planted GDS must also fail LVS.  The 0.9 x
-  width sensitivity is printed (docs/core_design.md, "Revision 3: ring").
+- The brief's acceptance fault, literally: one stage's tail device at half width, planted in a
+  copy of the schematic netlist (stage x2's MT) and in a copy of the built GDS (stage x2 gets a
+  copy of stage3 whose tail has every finger's Activ cut to half its height), must push the
+  phase-spacing error past RING_PHASE_NOM's max 0.75 deg (and CORE_PHASE_RMS's 1.5) and fail
+  the table check; each copy's control (made the same way, the tail left at full width) must
+  pass it.  The 0.9 x width sensitivity is printed (docs/core_design.md, "Revision 3: ring").
+  LVS is not this fault's gate: an unedited copy of stage3 placed as one instance fails LVS as
+  well (docs/layout.md, "Planted faults and their controls").
 - The committed .mag views (layout/ring3/) are what a rebuild from the sources writes, byte for
   byte; the committed example run.inc is the runner's.
 - The measures can fail: a planted spacing error is read back, a wrong order and a common-mode
@@ -23,10 +26,10 @@ import pytest
 from ringvco import check, r3layout, ringbench, verify
 from ringvco import corners as C
 from ringvco import pex
-from ringvco.faults import half_width
+from faults import layout as fl
+from faults.netlist import half_width
 from ringvco.measure import MeasureError
 from ringvco.paths import BUILD, RESULTS, ROOT
-from ringvco.xschem import netlist
 
 
 def _detail(kind):
@@ -39,17 +42,19 @@ def _detail(kind):
     return det
 
 
-def _op_phase(dut, vbp, tag):
-    """Phase-spacing error rms (deg) of one tt run of netlist `dut` at tail-gate voltage vbp."""
+def _op_phases(duts: dict, vbp):
+    """Phase-spacing error of tt runs of the netlists {tag: dut} at tail-gate voltage vbp,
+    run side by side; {tag: steady-state measures}."""
     c = C.load()["tt"]
     F = ringbench.FORM
-    d = ringbench.run_many([ringbench.job(f"ring3fault_{tag}", c, dut, vbp, "kick", 0, F["dt"], F["t_op"])],
-                           label="fault")[f"ring3fault_{tag}"]
-    return ringbench.steady(ringbench.wave(d), c.vdd, F["t_meas"])
+    dirs = ringbench.run_many([ringbench.job(f"ring3fault_{t}", c, dut, vbp, "kick", 0, F["dt"], F["t_op"])
+                               for t, dut in duts.items()], label="fault")
+    return {t: ringbench.steady(ringbench.wave(dirs[f"ring3fault_{t}"]), c.vdd, F["t_meas"]) for t in duts}
 
 
-def _check_fails(tmp_path, capsys, kind, value):
-    """RING_PHASE_NOM tt of the gate's results replaced by `value`: the checker must FAIL it."""
+def _check_fails(tmp_path, capsys, kind, value, verdict="FAIL"):
+    """RING_PHASE_NOM tt of the gate's results replaced by `value`: the checker must give
+    `verdict` (FAIL for a bug, PASS for its control)."""
     src = RESULTS / ringbench.OUTS[kind]
     rows = list(csv.reader(open(src)))
     hit = 0
@@ -58,57 +63,67 @@ def _check_fails(tmp_path, capsys, kind, value):
             r[4] = f"{value:.5g}"
             hit += 1
     assert hit == 1, f"no RING_PHASE_NOM tt row in {src}"
-    f = tmp_path / f"{kind}.csv"
+    f = tmp_path / f"{kind}_{verdict}.csv"
     csv.writer(open(f, "w", newline="")).writerows(rows)
     rc = check.main(["--source", "pex" if kind == "pex" else "schematic", "--corners", "tt",
                      "--ids", "RING_PHASE_NOM", "--unmet", "none", "--results", str(f),
-                     "--report", str(tmp_path / "rep.md")])
+                     "--report", str(tmp_path / f"rep_{verdict}.md")])
     out = capsys.readouterr().out
-    assert rc == 1 and re.search(r"^FAIL\s+RING_PHASE_NOM\s+tt", out, re.M), out
+    assert rc == (1 if verdict == "FAIL" else 0), out
+    assert re.search(rf"^{verdict}\s+RING_PHASE_NOM\s+tt", out, re.M), out
 
 
 def test_tail_half_width_schematic_fails(tmp_path, capsys):
     det = _detail("schematic")
     vbp = det["tt"]["op"][-1]["vbp"]
     src = BUILD / "netlist" / "ring3.spice"
-    got = {}
-    for k in (0.5, 0.9):
-        dut = half_width(src, tmp_path / f"fault_{k}.spice", devices=("XMT",), instance="x2",
-                         subckt="stage3", factor=k)
-        got[k] = _op_phase(dut, vbp, f"sch{k}")
+    duts = {f"sch{k}": half_width(src, tmp_path / f"fault_{k}.spice", devices=("XMT",), instance="x2",
+                                  subckt="stage3", factor=k) for k in (0.5, 0.9)}
+    duts["schctl"] = half_width(src, tmp_path / "control" / "fault_0.5.spice", devices=("XMT",),
+                                instance="x2", subckt="stage3", factor=0.5, apply=False)
+    got = _op_phases(duts, vbp)
     nom = det["tt"]["op"][-1]["err_rms"]
     with capsys.disabled():
         print(f"schematic, tt, vbp {vbp:.4f} V: stage x2's tail at 0.5 x width: phase error "
-              f"{got[0.5]['err_rms']:.2f} deg rms (spacings {np.round(got[0.5]['sp'], 1).tolist()}); "
-              f"0.9 x width: {got[0.9]['err_rms']:.3f} deg; nominal {nom:.3f} deg")
-    assert got[0.5]["err_rms"] > 1.5, got[0.5]
-    assert nom < got[0.9]["err_rms"] < got[0.5]["err_rms"]
-    _check_fails(tmp_path, capsys, "schematic", got[0.5]["err_rms"])
+              f"{got['sch0.5']['err_rms']:.2f} deg rms (spacings {np.round(got['sch0.5']['sp'], 1).tolist()}); "
+              f"0.9 x width: {got['sch0.9']['err_rms']:.3f} deg; control (copy, full width) "
+              f"{got['schctl']['err_rms']:.3f} deg; nominal {nom:.3f} deg")
+    assert got["sch0.5"]["err_rms"] > 1.5, got["sch0.5"]
+    assert nom < got["sch0.9"]["err_rms"] < got["sch0.5"]["err_rms"]
+    assert got["schctl"]["err_rms"] == pytest.approx(nom, abs=0.05), (got["schctl"], nom)
+    _check_fails(tmp_path, capsys, "schematic", got["sch0.5"]["err_rms"])
+    _check_fails(tmp_path, capsys, "schematic", got["schctl"]["err_rms"], verdict="PASS")
 
 
 def test_tail_half_width_layout_fails(tmp_path, capsys):
     det = _detail("pex")
     vbp = det["tt"]["op"][-1]["vbp"]
     gds = BUILD / "layout" / "ring3.gds"
-    if not gds.is_file():
-        pytest.fail("build/layout/ring3.gds missing: run `make layout` first")
-    st = r3layout.build_stage3()["geom"]
+    geo = BUILD / "layout" / "stage3.geom.json"
+    if not gds.is_file() or not geo.is_file():
+        pytest.fail("build/layout/ring3.gds or stage3.geom.json missing: run `make layout` first")
+    st = json.loads(geo.read_text())
     x, y, _ = r3layout.ring3_place(st["width"], st["vss"][0])[1]        # stage x2
-    bad = tmp_path / "ring3_tailhalf.gds"
-    out = verify.klayout_script("plant_fault.py", gds=gds, out=bad, cell="ring3", fault="halfdev",
-                                sub="stage3", dev=r3layout.devs3()[1].key, x=x, y=y)
-    assert "HALFDEV" in out and "-> 4.000" in out, out
-    dut = pex.extract_gds(bad, "ring3", tmp_path / "pex")
-    tails = [l for l in dut.read_text().splitlines() if l.startswith("X") and " vbp " in l]
-    assert sum(" w=4u " in l and "vr2" in l for l in tails) == 12, tails
-    got = _op_phase(dut, vbp, "gds")
+    duts, lines = {}, {}
+    for apply, tag in ((True, "gds"), (False, "gdsctl")):
+        out = tmp_path / tag / "ring3.gds"
+        lines[tag] = fl.plant(gds, out, "ring3", "halfdev", apply=apply, sub="stage3",
+                              dev=r3layout.devs3()[1].key, x=x, y=y)
+        duts[tag] = pex.extract_gds(out, "ring3", tmp_path / tag / "pex")
+    assert lines["gds"].startswith("PLANTED") and "-> 4.000" in lines["gds"], lines
+    assert lines["gdsctl"].startswith("CONTROL"), lines
+    for tag, n in (("gds", 12), ("gdsctl", 0)):
+        tails = [l for l in duts[tag].read_text().splitlines() if l.startswith("X") and " vbp " in l]
+        assert sum(" w=4u " in l and "vr2" in l for l in tails) == n, (tag, tails)
+    got = _op_phases(duts, vbp)
+    nom = det["tt"]["op"][-1]["err_rms"]
     with capsys.disabled():
-        print(f"extracted planted GDS, tt, vbp {vbp:.4f} V: phase error {got['err_rms']:.2f} deg rms "
-              f"(spacings {np.round(got['sp'], 1).tolist()})")
-    assert got["err_rms"] > 1.5, got
-    _check_fails(tmp_path, capsys, "pex", got["err_rms"])
-    r = verify.lvs(bad, "ring3", netlist("ring3", lvs=True), run_dir=tmp_path / "lvs")
-    assert not r["ok"], r
+        print(f"extracted planted GDS, tt, vbp {vbp:.4f} V: phase error {got['gds']['err_rms']:.2f} deg rms "
+              f"(spacings {np.round(got['gds']['sp'], 1).tolist()}); control (copy, uncut) "
+              f"{got['gdsctl']['err_rms']:.3f} deg; extracted nominal {nom:.3f} deg")
+    assert got["gds"]["err_rms"] > 1.5, got
+    _check_fails(tmp_path, capsys, "pex", got["gds"]["err_rms"])
+    _check_fails(tmp_path, capsys, "pex", got["gdsctl"]["err_rms"], verdict="PASS")
 
 
 def test_committed_views_regenerate_byte_for_byte():
@@ -232,16 +247,21 @@ def test_ring_rows_recomputed_independently(kind):
         assert float(res["RING_START", c]) == pytest.approx(max(d["start"].values()), rel=1e-3)
 
 
-@pytest.mark.parametrize("gap,ok", [(0.17, False), (0.18, True)])
+@pytest.mark.parametrize("gap,ok", [(0.17, False), (0.18, True), (None, True)])
 def test_drc_catches_stage3_poly_spacing(tmp_path, gap, ok):
-    """stage3's left dummy poly moved 0.01 um under the Gat.b space (0.18 um) to the nearest
-    poly must fail the kit deck; moved to exactly 0.18 um it must pass (GatPoly table only)."""
-    r = r3layout.build_stage3()
-    bad = tmp_path / f"stage3_gap{gap}.gds"
-    out = verify.klayout_script("plant_fault.py", gds=r["gds"], out=bad, cell="stage3",
-                                fault="polyx", gap=gap)
-    assert f"-> {gap:.3f} um" in out, out
-    d = verify.drc(bad, "stage3", run_dir=tmp_path / "drc", tables=("gatpoly",), mp=1)
+    """stage3's left dummy poly (in a copy of the layout gate's build) moved 0.01 um under the
+    Gat.b space (0.18 um) to the nearest poly must fail the full kit DRC deck (the gate's);
+    moved to exactly 0.18 um it must pass; the control (gap None: the copy made the same way,
+    the poly left where it is) must pass."""
+    gds = BUILD / "layout" / "stage3.gds"
+    assert gds.is_file(), f"{gds} missing: run `make layout` first"
+    bad = tmp_path / "stage3.gds"
+    out = fl.plant(gds, bad, "stage3", "polyx", apply=gap is not None, gap=gap if gap is not None else 0.17)
+    if gap is not None:
+        assert f"-> {gap:.3f} um" in out, out
+    else:
+        assert out.startswith("CONTROL"), out
+    d = verify.drc(bad, "stage3", run_dir=tmp_path / "drc", mp=1)
     assert d["ok"] == ok, d["violations"]
     if not ok:
-        assert "Gat.b" in d["violations"], d["violations"]
+        assert set(d["violations"]) == {"Gat.b"}, d["violations"]

@@ -314,33 +314,33 @@ transform 1 0 590 0 -1 -474
 box 0 -474 2690 2858
 << labels >>
 rlabel metal5 1522 -790 1562 -750 0 p3
-port 1 nsew
-rlabel metal5 1139 -570 1179 -530 0 p2
-port 2 nsew
-rlabel metal5 1355 -350 1395 -310 0 p1
-port 3 nsew
-rlabel metal5 932 -130 972 -90 0 n4
 port 4 nsew
-rlabel metal5 549 90 589 130 0 n3
-port 5 nsew
-rlabel metal5 1754 310 1794 350 0 n2
-port 6 nsew
-rlabel metal5 1235 530 1275 570 0 n1
-port 7 nsew
-rlabel metal5 1658 750 1698 790 0 p4
-port 8 nsew
-rlabel metal1 110 4 150 40 0 vss
+rlabel metal5 1139 -570 1179 -530 0 p2
+port 3 nsew
+rlabel metal5 1355 -350 1395 -310 0 p1
+port 2 nsew
+rlabel metal5 932 -130 972 -90 0 n4
 port 9 nsew
-rlabel metal1 110 3146 150 3182 0 vdd
-port 10 nsew
-rlabel metal1 110 1392 150 1398 0 vbp
-port 11 nsew
-rlabel metal1 1325 1182 1365 1294 0 vr1
-port 12 nsew
-rlabel metal1 4015 1182 4055 1294 0 vr2
-port 13 nsew
-rlabel metal1 4605 -1294 4645 -1182 0 vr3
-port 14 nsew
-rlabel metal1 1915 -1294 1955 -1182 0 vr4
+rlabel metal5 549 90 589 130 0 n3
+port 8 nsew
+rlabel metal5 1754 310 1794 350 0 n2
+port 7 nsew
+rlabel metal5 1235 530 1275 570 0 n1
+port 6 nsew
+rlabel metal5 1658 750 1698 790 0 p4
+port 5 nsew
+rlabel metal1 110 4 150 40 0 vss
 port 15 nsew
+rlabel metal1 110 3146 150 3182 0 vdd
+port 14 nsew
+rlabel metal1 110 1392 150 1398 0 vbp
+port 1 nsew
+rlabel metal1 1325 1182 1365 1294 0 vr1
+port 10 nsew
+rlabel metal1 4015 1182 4055 1294 0 vr2
+port 11 nsew
+rlabel metal1 4605 -1294 4645 -1182 0 vr3
+port 12 nsew
+rlabel metal1 1915 -1294 1955 -1182 0 vr4
+port 13 nsew
 << end >>

@@ -382,23 +382,23 @@ transform 1 0 1345 0 1 1783
 box -1148 -855 1148 881
 << labels >>
 rlabel metal3 579 80 619 120 0 skp
-port 1 nsew
-rlabel metal3 962 80 1002 120 0 inp
-port 2 nsew
-rlabel metal3 1688 80 1728 120 0 inn
 port 3 nsew
+rlabel metal3 962 80 1002 120 0 inp
+port 1 nsew
+rlabel metal3 1688 80 1728 120 0 inn
+port 2 nsew
 rlabel metal3 2071 80 2111 120 0 skn
 port 4 nsew
 rlabel metal3 1265 -90 1305 -50 0 outn
-port 5 nsew
+port 7 nsew
 rlabel metal3 1385 250 1425 290 0 outp
 port 6 nsew
 rlabel metal1 10 -470 50 -358 0 vss
-port 7 nsew
+port 10 nsew
 rlabel metal1 110 708 150 820 0 vr
 port 8 nsew
 rlabel metal1 10 2672 50 2784 0 vdd
 port 9 nsew
 rlabel metal1 10 918 50 970 0 vbp
-port 10 nsew
+port 5 nsew
 << end >>

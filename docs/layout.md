@@ -238,10 +238,11 @@ timestamp 0). A rebuild writes the same bytes; tests/test_ring3.py checks it.
 - **Extraction.** `make ring-pex` runs Magic RC (flattened) and C-only extractions. Node
   capacitances are in `docs/core_design.md`, "Revision 3: ring": 9.6 fF effective wiring per
   node, spread 3.7 % of the total.
-- **Planted layout fault.** `layout/plant_fault.py fault=halfdev` gives one stage instance its
-  own stage3 copy. In that copy the tail cell's Activ (and the contacts on it) is cut to its
-  lower half. `pex.extract_gds` extracts the planted GDS, and the phase check and LVS both
-  fail (tests/test_ring3.py).
+- **Planted layout fault.** `tests/faults/plant_layout.py fault=halfdev` gives one stage
+  instance its own stage3 copy. In that copy the tail cell's Activ (and the contacts on it)
+  is cut to its lower half. `pex.extract_gds` extracts the planted GDS, and the phase check
+  fails; the control (the same copy, uncut) passes it (tests/test_ring3.py). LVS is not this
+  case's gate: the unedited copy fails LVS too ("Planted faults and their controls" below).
 
 ![stage3](layout_stage3.png)
 
@@ -532,37 +533,63 @@ The guard check (KLayout Python) passes only if four things hold:
 The finger check exists because the kit LVS merges parallel fingers and compares only
 total W and L. It costs ~3 s per cell, and `make lvs` runs it.
 
-`tests/test_layout.py` (14 tests, ~80 s on this machine after the core revision: stage part
-~30 s, nsplit check ~8 s, vco_core part ~40 s of which ~18 s is building the core; the
-times vary by +-30 % with load):
-- DRC of the stage is clean, and Magic DRC is 0.
-- LVS of the stage matches, including finger counts.
-- Planted mis-sized device: the test takes the generated GDS and gives MN1 its own copy of
-  the kit cell with Activ extended 0.1 um under the poly end cap (W 2.0 -> 2.1 um). LVS
-  reports MISMATCH.
-- Planted poly spacing: the two left dummy gate stripes are moved towards each other until
-  0.10 um apart. DRC reports Gat.b. The full deck flags exactly Gat.b:1; the test runs only
-  the gatpoly table, for time.
-- Planted ng=6 in the schematic netlist: the finger check reports 6 vs 12. The kit compare
-  alone passes this case.
-- Ring phase routing is equal for all 8 nodes.
-- The stage follows nsplit/llatch: the check copy (nsplit=2, llatch=0.26) is LVS and
-  finger clean.
-- vco_core matches, fingers included (against the LVS netlist with the DAC unit at its
-  drawn width, which equals `wu` while `wu` is on the grid), so that each fault test
-  fails only because of its fault.
-- vco_core guard check passes.
-- Planted Vtune-VDD short: a via stack from the vtune label and one from the vdd label
-  go up to TopMetal1, joined by a TopMetal1 strap. LVS reports MISMATCH.
-- Planted open net: the top-level via4 of the rightmost bus drop (a cell port's only
-  link to its bus track) is removed. LVS reports MISMATCH.
-- Planted guard ring deletion: the top-level Activ, pSD and contacts are removed, plus
-  the ring's metal1. The guard check fails: no ring.
-- Planted untied ring: the metal1 tie from the guard ring to the vss rail is removed. The
-  guard check fails: the ring's net is not vss.
-- The DAC unit width `wu` is drawable (on the 10 nm grid).
+### Planted faults and their controls
 
-The faults are made at test time by `layout/plant_fault.py` (KLayout, batch mode).
+Every planted fault is a deliberate test bug that a test makes in a COPY of the layout the
+layout gate built (or of the netlist the LVS gate compared), with the makers in
+`tests/faults/` (nothing of it in `ringvco/` or the Makefile; a test holds that). A GDS copy
+says what it is in its library name ("DELIBERATE TEST BUG: ..."), a netlist copy in its first
+line. Each bug has a control: the same copy made by the same maker the same way (the same
+cells copied under the same names, the same file name in another folder) with the edit left
+out; the control must pass the same gate that the bug must fail, and a case whose control
+fails is not a test. Bug and control run two at a time, through the gates' own entry points:
+the full kit DRC deck (`verify.drc`), the LVS gate with its finger and port-order checks
+(`verify.lvs`), the guard check, the phase-routing check.
+
+| cell | bug (in a copy) | gate | must report |
+|---|---|---|---|
+| stage | MN1's kit cell copied with Activ 0.1 um longer (W 2.0 -> 2.1 um) | LVS | MISMATCH, device differs in W |
+| stage | ng=12 -> 6 in the netlist, total W kept | LVS | finger count 6 vs 12 (the kit compare alone passes it) |
+| stage | the two dummy gate stripes moved to 0.10 um apart | full DRC deck | Gat.b |
+| stage3 | the left dummy poly moved to 0.17 um from the nearest poly (0.18 um must pass) | full DRC deck | Gat.b |
+| ring (both floorplans) | the vss shields between the phase tracks removed (outer two kept) | phase routing | not matched, no node shielded on both sides |
+| vco_core | Vtune shorted to VDD by a TopMetal1 strap; the rightmost bus via4 removed | LVS | MISMATCH |
+| vco_core | the guard ring deleted; its metal1 tie to vss removed | guard check | no ring; ring not on vss |
+| buf50, amux | one device's kit cell copied with Activ 0.1 um longer | LVS | MISMATCH, device differs in W |
+| div4 | the via4 from the coupling cap to the self-biased inverter removed | LVS | MISMATCH |
+| stage3, ring3, vco_core, buf50, div4, amux | one device's W 5 nm wider; one device's L 5 nm longer; the first two ports of the `.subckt` line swapped (`tests/test_lvs_damage.py`) | LVS | device differs in W / L; port order, both ports named |
+
+The register macro's cases (the same three damages of its CDL, a short, a Metal1 width
+fault) are in `tests/test_trimreg.py` (docs/trim_register.md).
+
+One fault of the list above was not kept as an LVS case: ring3 with one stage's tail at
+half width (stage x2 pointed at a copy of stage3). An unedited copy of stage3 placed the same
+way fails LVS too (the kit compare aligns the hierarchy by cell name), so LVS would catch the
+copy, not the width. That fault is caught by the extracted ring's phase error
+(`tests/test_ring3.py`), against its control; LVS of W is held by the 5 nm cases.
+
+## LVS tolerance
+
+Read from the kit's KLayout LVS deck (its main deck and the rule decks it includes): the
+only device-parameter tolerances it sets are 5 % on the inductors' w, s and d and 1 % on the
+diodes' A and P. It sets no W or L tolerance for `sg13_lv_nmos`/`sg13_lv_pmos` (no
+`tolerance` statement, no `EqualDeviceParameters` for the MOS classes), so KLayout compares
+the MOS W and L without a tolerance of its own. One manufacturing-grid step (5 nm) in W or in
+L of one device fails LVS for every laid-out cell (`tests/test_lvs_damage.py`;
+`test_deck_sets_no_mos_tolerance_and_docs_say_so` reads the deck and this section). The
+kit compare merges parallel fingers and compares total W and L only, so the finger count is
+checked apart (`verify.finger_check`).
+
+## Port order
+
+The kit compare matches the top cell's pins by name, so a schematic netlist whose `.subckt`
+line lists two ports in swapped places passes it, while every bench that connects the cell
+by position (the ring bench connects ring3 so) would cross them. The LVS gate therefore holds
+one port order three ways (`verify.port_order`): the schematic netlist's `.subckt` line, the
+xschem symbol's pins in pin order, and the layout's ports, which the generators number in the
+symbol's pin order (Magic `port make N`; `Cell.pin`). A difference fails LVS and names the
+positions and ports. The register macro's CDL is held against its routed layout (DEF pin
+order) in `trimreg.lvs`.
 
 ## What does not work yet, or is only partly done
 

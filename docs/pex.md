@@ -198,12 +198,11 @@ Miller-weighted load from a neighbour is (1 - cos dphi) times its coupling: 2x f
 complement, 1.71x for the 135 deg neighbour, 1x for a shield. So the inner tracks carried
 3.71 neighbour units and the outer tracks (p1, n4) 3.0.
 
-Now a vss shield runs between every two phase tracks (`ringvco/layout.py`,
-SHIELD_EVERY_TRACK). Every node has vss on both sides. The same pitch is kept, so the bus is
+Now a vss shield runs between every two phase tracks (`ringvco/layout.py`). Every node has vss on both sides. The same pitch is kept, so the bus is
 4 um taller at the 0.5 um pitch (7101 to 7411 um2); at the adopted 0.8 um pitch the core is
 7838 um2. The matched-routing check now also requires
-a shield on both sides of every track. `tests/test_layout.py` plants the old bus and the
-check fails.
+a shield on both sides of every track. `tests/test_layout.py` removes the inner shields from
+a copy of the ring's GDS and the check fails; the copy with its shields kept passes.
 
 | C-only extraction, p1 | before | shielded, 0.5 um pitch | shielded, 0.8 um pitch (adopted) |
 |---|---|---|---|
