@@ -10,7 +10,10 @@ pnr      OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2 platform, kit cell views 
          reference; digital/trimreg/config.mk) -> build/treg/orfs/...
 drc      kit KLayout deck run_drc.py (full deck, density off: a macro, not a tile)
 lvs      kit KLayout deck run_lvs.py against the routed netlist (decaps and fillers
-         included); the deck exits 0 on mismatch, so the verdict is read from its log
+         included); the deck exits 0 on mismatch, so the verdict is read from its log, with
+         the device/pin report of its LVS database on a mismatch; then the port-order check
+         (the .SUBCKT trimreg port order against the DEF pins and the RTL ports, which the
+         kit compare does not see)
 func     rtl-sim + synth + gl-sim, then writes REG_FUNC to build/results/treg.csv
 
 Every step prints one verdict line, appends its wall time to build/treg/timings.csv and
@@ -25,6 +28,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -128,25 +132,6 @@ def synthesize(rtl: Path = RTL, out: Path = SYN_NETLIST) -> Path:
     return out
 
 
-def plant_netlist_fault(src: Path, dst: Path) -> str:
-    """Planted fault: swap the D connections of the first two flip-flops whose D nets
-    differ (two wires crossed in the netlist). Returns a description."""
-    net = src.read_text()
-    flops = list(re.finditer(r"sg13g2_df\w+\s+(\S+)\s*\((.*?)\);", net, re.S))
-    pairs = [(f, re.search(r"\.D\(([^)]*)\)", f.group(2))) for f in flops]
-    pairs = [(f, d) for f, d in pairs if d]
-    for i in range(len(pairs)):
-        for j in range(i + 1, len(pairs)):
-            (fa, da), (fb, db) = pairs[i], pairs[j]
-            if da.group(1) != db.group(1):
-                a0, b0 = fa.start(2) + da.start(1), fb.start(2) + db.start(1)
-                a1, b1 = a0 + len(da.group(1)), b0 + len(db.group(1))
-                out = net[:a0] + db.group(1) + net[a1:b0] + da.group(1) + net[b1:]
-                dst.write_text(out)
-                return f"D of {fa.group(1)} ({da.group(1)}) swapped with D of {fb.group(1)} ({db.group(1)})"
-    raise StepError("no two flip-flops with different D nets")
-
-
 # ---------------------------------------------------------------- place and route
 def flow_home() -> Path:
     try:
@@ -226,13 +211,158 @@ def lvs_schematic(run_dir: Path) -> Path:
     return cdl
 
 
+# write_cdl (digital/trimreg/cdl.tcl) puts the supply ports last, in this order
+SUPPLY_PORTS = ("VSS", "VDD")
+REPORT_LINES = 8                # lines of the kit's LVS database report kept in the verdict
+_LVSDB_LOCK = threading.Lock()  # one reader of an LVS database at a time (tests run two LVS at once)
+
+
+def _joined(text: str) -> list[str]:
+    """SPICE lines with their continuation (+) lines joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def cdl_ports(text: str, top: str = TOP) -> list[str] | None:
+    """The ports of the `.SUBCKT <top>` line in file order (None when there is no such line)."""
+    for ln in _joined(text):
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == top.lower():
+            return [x for x in t[2:] if "=" not in x]
+    return None
+
+
+def def_signal_pins(text: str) -> list[str] | None:
+    """The signal pins of a DEF's PINS section in DEF order (None when there is no PINS
+    section): USE SIGNAL, or no USE at all (the DEF default); power and ground pins left out."""
+    m = re.search(r"^\s*PINS\s+\d+\s*;(.*?)^\s*END\s+PINS\b", text, re.M | re.S)
+    if not m:
+        return None
+    pins = []
+    for stmt in m.group(1).split(";"):
+        name = re.match(r"\s*-\s+(\S+)", stmt)
+        use = re.search(r"\+\s*USE\s+(\w+)", stmt)
+        if name and (use is None or use.group(1).upper() == "SIGNAL"):
+            pins.append(name.group(1).replace("\\", ""))
+    return pins
+
+
+def rtl_ports(text: str, module: str = TOP) -> list[str] | None:
+    """The ports of `module` in a Verilog source, buses expanded to name[i] (None when the
+    module or its port declarations are not found)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    m = re.search(rf"\bmodule\s+{re.escape(module)}\b(.*?)\bendmodule\b", text, re.S)
+    if not m:
+        return None
+    ports = []
+    decl = re.compile(r"\b(?:input|output|inout)\b\s*(?:wire\b|reg\b|logic\b)?\s*(?:signed\b)?\s*"
+                      r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*"
+                      r"([A-Za-z_]\w*(?:\s*,\s*(?!(?:input|output|inout)\b)[A-Za-z_]\w*)*)")
+    for d in decl.finditer(m.group(1)):
+        for name in re.split(r"\s*,\s*", d.group(3).strip()):
+            if d.group(1) is None:
+                ports.append(name)
+            else:
+                hi, lo = int(d.group(1)), int(d.group(2))
+                step = 1 if hi >= lo else -1
+                ports += [f"{name}[{i}]" for i in range(lo, hi + step, step)]
+    return ports or None
+
+
+def port_order(cdl: Path, def_file: Path | None = None, rtl: Path | None = None) -> tuple[bool, str]:
+    """The `.SUBCKT trimreg` port order of the LVS schematic held against the routed layout.
+
+    The kit compare matches the top cell's pins by name, so two ports swapped in the
+    `.SUBCKT` line pass it; an instance of the macro would then be wired to the wrong pins.
+    Expected: the DEF's signal pins in DEF order followed by VSS VDD (write_cdl's order on the
+    built macro); and the DEF's signal pins are the RTL module's ports (buses expanded)."""
+    def_file = def_file or ORFS_RES / "6_final.def"
+    rtl = rtl or RTL
+    for what, f in (("DEF", def_file), ("RTL", rtl), ("CDL", cdl)):
+        if not f.is_file() or f.stat().st_size == 0:
+            return False, f"port order FAIL: {what} {f} {'missing' if not f.is_file() else 'empty'}"
+    got = cdl_ports(cdl.read_text(errors="replace"))
+    pins = def_signal_pins(def_file.read_text(errors="replace"))
+    want_rtl = rtl_ports(rtl.read_text(errors="replace"))
+    if got is None:
+        return False, f"port order FAIL: no .SUBCKT {TOP} line in {cdl.name}"
+    if not pins:
+        return False, f"port order FAIL: no signal pin in a PINS section of {def_file.name}"
+    if not want_rtl:
+        return False, f"port order FAIL: no port of module {TOP} found in {rtl.name}"
+    problems = []
+    if set(pins) != set(want_rtl):
+        problems.append(f"DEF signal pins not RTL ports: {sorted(set(pins) - set(want_rtl)) or 'none'}, "
+                        f"RTL ports not DEF pins: {sorted(set(want_rtl) - set(pins)) or 'none'}")
+    want = pins + list(SUPPLY_PORTS)
+    if got != want:
+        diff = [f"position {i + 1}: CDL {g}, layout {w}"
+                for i, (g, w) in enumerate(zip(got, want)) if g != w]
+        if diff:
+            problems.append("; ".join(diff))
+        if len(got) != len(want):
+            problems.append(f"CDL has {len(got)} ports, layout {len(want)}: missing from the CDL "
+                            f"{[p for p in want if p not in got] or 'none'}, not in the layout "
+                            f"{[p for p in got if p not in want] or 'none'}")
+    if problems:
+        return False, "port order FAIL: " + " | ".join(problems)
+    return True, (f"port order PASS ({len(pins)} signal ports in DEF order = the RTL ports, "
+                  f"then {' '.join(SUPPLY_PORTS)})")
+
+
+def _input_problem(f: Path, what: str) -> str | None:
+    if not f.is_file():
+        return f"{what} {f} missing"
+    if f.stat().st_size == 0:
+        return f"{what} {f} empty (0 bytes)"
+    return None
+
+
+def _lvsdb_report(lvsdb: Path) -> str:
+    """The device/pin report of the kit's LVS database, parameter differences first."""
+    from . import verify
+    with _LVSDB_LOCK:
+        items = verify.lvsdb_mismatches(lvsdb)
+    items = sorted(items, key=lambda s: (" differs in " not in s, " pin " not in s))
+    if not items:
+        return f"{lvsdb.name}: no mismatching device, pin or net listed"
+    more = f" (+{len(items) - REPORT_LINES} more)" if len(items) > REPORT_LINES else ""
+    return "; ".join(items[:REPORT_LINES]) + more
+
+
 def lvs(gds: Path | None = None, cdl: Path | None = None,
-        run_dir: Path = OUT / "lvs") -> tuple[bool, str]:
-    gds = gds or _gds()
+        run_dir: Path = OUT / "lvs", def_file: Path | None = None) -> tuple[bool, str]:
+    """Kit LVS of the routed macro (deep mode) plus the port-order check (port_order).
+
+    A missing or empty GDS or CDL, or a CDL without `.SUBCKT trimreg`, fails by name before
+    the deck runs.  When the compare fails, the device/pin report read from the kit's LVS
+    database (`<GDS name up to its first dot>.lvsdb` in run_dir) is added to the verdict."""
+    if gds is None:
+        gds = ORFS_RES / "6_final.gds"
+        if not gds.is_file():
+            return False, f"GDS {gds} missing: run `make reg-pnr` first"
+    bad = _input_problem(gds, "GDS")
+    if bad:
+        return False, bad
+    if cdl is not None:
+        bad = _input_problem(cdl, "CDL") or (
+            None if cdl_ports(cdl.read_text(errors="replace")) is not None
+            else f"CDL {cdl} has no .SUBCKT {TOP} line")
+        if bad:
+            return False, bad
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cdl = cdl or lvs_schematic(run_dir)
+    if cdl is None:
+        cdl = lvs_schematic(run_dir)
+        if cdl_ports(cdl.read_text(errors="replace")) is None:
+            return False, f"CDL {cdl} has no .SUBCKT {TOP} line (log {run_dir / 'cdl.log'})"
     deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     rc, txt = _run([_python_klayout(), deck, f"--layout={gds}", f"--netlist={cdl}",
                     f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"],
@@ -240,7 +370,13 @@ def lvs(gds: Path | None = None, cdl: Path | None = None,
     m = re.search(r"Outcome\s*\|\s*Comparison mode: (PASS|FAIL)[^|]*", txt)
     verdict = m.group(0).split(":", 1)[1].strip() if m else "no outcome line"
     # the deck exits 0 on a mismatch: only its PASS outcome counts
-    return bool(m and m.group(1) == "PASS" and rc == 0), verdict
+    kit_ok = bool(m and m.group(1) == "PASS" and rc == 0)
+    if rc != 0:
+        verdict += f" (deck exit {rc}, log {run_dir / 'run.log'})"
+    if m and not kit_ok:
+        verdict += "; " + _lvsdb_report(run_dir / f"{gds.name.split('.')[0]}.lvsdb")
+    ports_ok, ports = port_order(cdl, def_file)
+    return kit_ok and ports_ok, f"{verdict}; {ports}"
 
 
 # ---------------------------------------------------------------- results for the checker

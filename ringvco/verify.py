@@ -243,17 +243,19 @@ def subckt_ports(netlist: Path, cell: str) -> list[str] | None:
 
 
 def mag_ports(mag: Path) -> tuple[list[str], list[int]]:
-    """The port labels of a Magic view in port-number order, and the numbers (each `port N` line follows its
-    label); two labels with one number, or a number missing, are reported by port_order."""
-    out, last = [], None
+    """The port labels of a Magic view in port-number order, and the numbers (each `port N`
+    line follows its label; a port drawn as several labels of one name and number counts
+    once); two names on one number, one name on two, or a number missing are reported by
+    port_order."""
+    out, last = set(), None
     for ln in mag.read_text().splitlines():
         t = ln.split()
         if t and t[0] in ("rlabel", "flabel", "label"):
             last = t[-1]
         elif t and t[0] == "port" and last is not None:
-            out.append((int(t[1]), last))
+            out.add((int(t[1]), last))
             last = None
-    return [n for _, n in sorted(out)], sorted(i for i, _ in out)
+    return [n for _, n in sorted(out)], [i for i, _ in sorted(out)]
 
 
 def port_order(cell: str, netlist: Path, mag: Path, symbol: str | None = None) -> list[str]:

@@ -83,7 +83,7 @@ def test_register_decks_missing_fail(kit, gds, tmp_path):
     net = tmp_path / "t.cdl"
     net.write_text(".subckt trimreg\n.ends\n")
     ok, msg = trimreg.lvs(gds, net, run_dir=tmp_path / "rlvs")
-    assert not ok and msg == "no outcome line", msg
+    assert not ok and msg.startswith("no outcome line"), msg
 
 
 def test_register_lvs_log_without_its_outcome_line_fails(kit, gds, tmp_path):
@@ -91,7 +91,7 @@ def test_register_lvs_log_without_its_outcome_line_fails(kit, gds, tmp_path):
     net = tmp_path / "t.cdl"
     net.write_text(".subckt trimreg\n.ends\n")
     ok, msg = trimreg.lvs(gds, net, run_dir=tmp_path / "rlvs")
-    assert not ok and msg == "no outcome line", msg
+    assert not ok and msg.startswith("no outcome line"), msg
 
 
 def test_verify_cli_fails_when_the_decks_are_missing(kit, gds, monkeypatch, capsys):

@@ -86,8 +86,8 @@ def test_ring_phase_routing_matched(rings, plan):
 @pytest.mark.parametrize("plan", ["over", "row"])
 def test_phase_routing_check_catches_unshielded_bus(rings, plan):
     """The vss shields between the phase tracks removed from a copy (the outermost two
-    stay): the matched-routing check must fail, with no node shielded on both sides; the
-    copy made the same way with the shields kept must pass."""
+    stay): the matched-routing check must fail, every node having lost a shield beside it;
+    the copy made the same way with the shields kept must pass."""
     r = rings[plan]
     tl = 67 if r["geom"]["pin_layer"] == "metal5" else 30
 
@@ -100,7 +100,10 @@ def test_phase_routing_check_catches_unshielded_bus(rings, plan):
     assert sorted(ctl) == sorted(bug) == sorted(layout.PHASES)
     assert verify.phase_routing_matched(ctl), ctl
     assert not verify.phase_routing_matched(bug)
-    assert not any(v["phase_above"] is False and v["phase_below"] is False for v in bug.values()), bug
+    # every node lost a shield beside it: a phase node, or another gap, on one side at least
+    assert all(v["phase_above"] or v["phase_below"]
+               or (v["gap_above"], v["gap_below"]) != (ctl[k]["gap_above"], ctl[k]["gap_below"])
+               for k, v in bug.items()), bug
 
 
 # ---------------------------------------------------------------- vco_core (issue 5, part 2)

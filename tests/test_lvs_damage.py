@@ -48,8 +48,28 @@ def runs(tmp_path_factory):
         r = verify.lvs(b["gds"], cell, net, run_dir=d / "lvs", mag=b["mag"])
         r["first"] = net.read_text().splitlines()[0]
         return r
+    def renamed(_):
+        """The layout unedited under another file name (the kit names its outputs after the
+        file): the gate must still pass, the finger check reading the kit's names."""
+        import shutil
+        b = cells["ring3"]
+        d = b["tmp"] / "renamed"
+        d.mkdir()
+        gds = d / "copy_of_ring3.v2.gds"
+        shutil.copy(b["gds"], gds)
+        shutil.copy(b["mag"], gds.with_suffix(".mag"))
+        return verify.lvs(gds, "ring3", b["netlist"], run_dir=d / "lvs")
     jobs = [(c, k) for c in CELLS for k in CASES]
-    return dict(zip(jobs, blocks.two_at_a_time(one, jobs)))
+    res = dict(zip(jobs + [("ring3", "renamed")],
+                   blocks.two_at_a_time(lambda j: renamed(j) if j[1] == "renamed" else one(j),
+                                        jobs + [("ring3", "renamed")])))
+    return res
+
+
+def test_layout_under_another_file_name_passes(runs):
+    r = runs["ring3", "renamed"]
+    assert r["ok"], r["verdict"]
+    assert "finger counts (ng) match" in r["verdict"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -133,3 +153,70 @@ def test_deck_sets_no_mos_tolerance_and_docs_say_so():
     doc = (ROOT / "docs" / "layout.md").read_text()
     sec = doc[doc.index("## LVS tolerance"):]
     assert "no W or L tolerance" in sec and "5 nm" in sec
+
+
+def _swap_mag_ports(src, dst, a, b, apply=True):
+    """A copy of a Magic view with the port numbers of labels a and b exchanged (a deliberate
+    test bug in its first line); apply=False: the same copy, unedited (the control)."""
+    lines = src.read_text().splitlines()
+    num, last = {}, None
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if t and t[0] in ("rlabel", "flabel"):
+            last = t[-1]
+        elif t and t[0] == "port" and last in (a, b):
+            num[last] = (i, t)
+    assert set(num) == {a, b}, num
+    if apply:
+        (ia, ta), (ib, tb) = num[a], num[b]
+        ta[1], tb[1] = tb[1], ta[1]
+        lines[ia], lines[ib] = " ".join(ta), " ".join(tb)
+    head = (f"# DELIBERATE TEST BUG: port numbers of {a} and {b} exchanged" if apply
+            else f"# TEST CONTROL: the same copy, port numbers of {a} and {b} left")
+    # a Magic view starts with its "magic" line: the header follows it as a comment line
+    dst.write_text("\n".join(lines[:1] + [head] + lines[1:]) + "\n")
+    return dst
+
+
+@pytest.mark.parametrize("apply", [True, False])
+def test_layout_port_order_is_held(tmp_path, apply):
+    """The layout side of the port-order check: ring3's Magic view with the port numbers of
+    p1 and p2 exchanged must fail it, naming both; the unedited copy must pass."""
+    b = blocks.built("ring3")
+    mag = _swap_mag_ports(b["mag"], tmp_path / "ring3.mag", "p1", "p2", apply)
+    got = verify.port_order("ring3", b["netlist"], mag)
+    if apply:
+        assert len(got) == 1 and got[0].startswith("layout (Magic port numbers)"), got
+        assert "2: p2 where the symbol has p1" in got[0] and "3: p1 where the symbol has p2" in got[0], got
+    else:
+        assert got == [], got
+
+
+@pytest.mark.parametrize("what", ["no symbol", "no view", "no subckt", "view garbled"])
+def test_port_order_cannot_run_is_a_fail(tmp_path, what):
+    """A missing symbol, a missing Magic view, a netlist without the cell's .subckt line, or a
+    view whose port numbers repeat: the check names it (never an empty, passing list)."""
+    b = blocks.built("ring3")
+    mag, net, sym = b["mag"], b["netlist"], None
+    if what == "no symbol":
+        sym = "nokit_nosuch"
+    elif what == "no view":
+        mag = tmp_path / "none.mag"
+    elif what == "no subckt":
+        net = tmp_path / "ring3.spice"
+        net.write_text(b["netlist"].read_text().replace(".subckt ring3 ", ".subckt ring3x "))
+    else:
+        mag = tmp_path / "ring3.mag"
+        mag.write_text(re.sub(r"^port 2 ", "port 1 ", b["mag"].read_text(), flags=re.M))
+    got = verify.port_order("ring3", net, mag, sym)
+    assert got, what
+    word = {"no symbol": "no symbol", "no view": "no Magic view", "no subckt": "no .subckt ring3",
+            "view garbled": "not 1..15 once each"}[what]
+    assert any(word in g for g in got), got
+
+
+def test_lvs_database_missing_or_garbled_is_named(tmp_path):
+    (tmp_path / "bad.lvsdb").write_text("garbage\n")
+    for f in (tmp_path / "none.lvsdb", tmp_path / "bad.lvsdb"):
+        got = verify.lvsdb_mismatches(f)
+        assert len(got) == 1 and re.search(r"no LVS database|not readable|holds no cross reference", got[0]), got

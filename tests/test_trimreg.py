@@ -1,17 +1,24 @@
 """Serial trim register: RTL and gate-level benches pass, planted faults are caught,
 and REG_FUNC is written so the spec checker reads it.
 
+Every planted fault is a copy made by a maker of tests/faults (first line, or for a GDS the
+library name: DELIBERATE TEST BUG); each has a control, the same copy made by the same maker
+unedited (TEST CONTROL), which must pass the gate that the bug must fail.
+
 RTL/gate level: a few seconds (Icarus + Yosys). The routed-macro checks (DRC/LVS with
-planted faults) need the macro of `make reg-pnr`, which `make test` builds first
-(PnR ~80 s, DRC ~30 s, LVS ~6 s on 2 cores); a missing macro fails, it is not skipped.
+planted faults) need the macro of `make reg-pnr` and the gate CDL of `make reg-lvs`, which
+`make test` builds first (PnR ~80 s, DRC 30-110 s per run, LVS ~7 s on 2 cores); a missing
+macro fails, it is not skipped.
 """
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import ROOT
+from faults import gds as gf, netlist as nf, verilog as vf
 from ringvco import trimreg as T
 
 FAULTS = ROOT / "build" / "treg" / "faults"
@@ -43,28 +50,38 @@ def test_gate_level_bench_passes(netlist):
     assert ok, msg
 
 
-def test_planted_rtl_fault_latch_strobe_ignored():
-    """Shadow register clocked by sclk instead of the sen load strobe: the trim would
-    move while a frame is shifted. The bench must fail."""
-    FAULTS.mkdir(parents=True, exist_ok=True)
-    src = T.RTL.read_text()
-    old = "always @(negedge sen or negedge rst_n)"
-    assert src.count(old) == 1, "fault site not found in rtl/trimreg.v"
-    bad = FAULTS / "trimreg_no_strobe.v"
-    bad.write_text(src.replace(old, "always @(posedge sclk or negedge rst_n)"))
-    ok, msg = T.simulate([bad], "fault_rtl", gate_level=False)
-    assert not ok, f"planted RTL fault not caught: {msg}"
-    assert "FAIL" in msg
+STROBE = ("always @(negedge sen or negedge rst_n)", "always @(posedge sclk or negedge rst_n)",
+          "shadow register clocked by sclk instead of the falling sen strobe")
 
 
-def test_planted_netlist_fault_crossed_wires(netlist):
-    """Two flip-flop D inputs swapped in the synthesised netlist: the bench must fail."""
-    FAULTS.mkdir(parents=True, exist_ok=True)
-    bad = FAULTS / "trimreg_syn_crossed.v"
-    what = T.plant_netlist_fault(netlist, bad)
-    assert bad.read_text() != netlist.read_text()
-    ok, msg = T.simulate([bad], "fault_gl", gate_level=True)
-    assert not ok, f"planted netlist fault ({what}) not caught: {msg}"
+@pytest.mark.parametrize("apply", [True, False], ids=["bug", "control"])
+def test_planted_rtl_fault_latch_strobe_ignored(apply):
+    """Shadow register clocked by sclk instead of the sen load strobe: the trim would move
+    while a frame is shifted, and the bench must fail; the control copy (same maker, unedited)
+    must pass it."""
+    copy = vf.replace_once(T.RTL, FAULTS / f"trimreg_no_strobe_{'bug' if apply else 'control'}.v",
+                           *STROBE, apply=apply)
+    assert copy.read_text().startswith("// DELIBERATE TEST BUG" if apply else "// TEST CONTROL")
+    ok, msg = T.simulate([copy], f"fault_rtl_{'bug' if apply else 'control'}", gate_level=False)
+    if apply:
+        assert not ok and "FAIL" in msg, f"planted RTL fault not caught: {msg}"
+    else:
+        assert ok, f"control copy of the RTL fails the bench: {msg}"
+
+
+@pytest.mark.parametrize("apply", [True, False], ids=["bug", "control"])
+def test_planted_netlist_fault_crossed_wires(netlist, apply):
+    """Two flip-flop D inputs swapped in the synthesised netlist: the gate-level bench must
+    fail; the control copy must pass it."""
+    copy, what = vf.crossed_d(netlist, FAULTS / f"trimreg_syn_crossed_{'bug' if apply else 'control'}.v",
+                              apply=apply)
+    body = copy.read_text().split("\n", 1)[1]
+    assert (body != netlist.read_text()) == apply
+    ok, msg = T.simulate([copy], f"fault_gl_{'bug' if apply else 'control'}", gate_level=True)
+    if apply:
+        assert not ok, f"planted netlist fault ({what}) not caught: {msg}"
+    else:
+        assert ok, f"control copy of the netlist ({what}, unedited) fails the bench: {msg}"
 
 
 def _check(results):
@@ -93,41 +110,141 @@ def _routed_macro():
 
 routed = pytest.mark.usefixtures("_routed_macro")
 
+GATE_CDL = T.OUT / "lvs" / f"{T.TOP}.cdl"       # the schematic of the gate `make reg-lvs`
+LVS_CASES = ("w_bug", "l_bug", "size_control", "swap_bug", "swap_control", "short_bug",
+             "short_control")
+
+
+def _instantiated_masters(text: str) -> set[str]:
+    """The masters that `.SUBCKT trimreg` of the CDL instantiates."""
+    used, inside = set(), False
+    for ln in T._joined(text):
+        t = ln.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1] == T.TOP
+        elif t[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and t[0][0] in "Xx":
+            used.add(t[-1])
+    return used
+
+
+def _size_site(text: str) -> tuple[str, str]:
+    """(subckt, device) of the first m=1 MOS device of a standard-cell master that the macro
+    instantiates, with a device line found once in the CDL (size_step's condition)."""
+    used = _instantiated_masters(text)
+    joined = "\n".join(T._joined(text)) + "\n"
+    for sub, line in nf.mos_lines(text):
+        if sub in used and sub != T.TOP and joined.count(line) == 1 \
+                and not re.search(r"\bm=(?!1\b)\S+", line, re.I):
+            return sub, line.split()[0]
+    pytest.fail(f"no m=1 MOS device with a unique line in an instantiated master of {GATE_CDL}")
+
+
+@pytest.fixture(scope="module")
+def lvs_runs():
+    """LVS damage cases and their controls on copies of the gate's CDL, each in its own
+    run_dir, two LVS runs at a time: {case: (copy, what, ok, verdict)}."""
+    assert (T.ORFS_RES / "6_final.gds").is_file(), \
+        f"routed macro {T.ORFS_RES / '6_final.gds'} not built: run `make reg-pnr` (make test does)"
+    assert GATE_CDL.is_file(), f"{GATE_CDL} missing: run `make reg-lvs` (make test does) first"
+    text = GATE_CDL.read_text()
+    sub, dev = _size_site(text)
+    d = FAULTS / "lvs_cases"
+    copies = {
+        "w_bug": nf.size_step(GATE_CDL, d / "w_bug.cdl", "w", device=dev, subckt=sub),
+        "l_bug": nf.size_step(GATE_CDL, d / "l_bug.cdl", "l", device=dev, subckt=sub),
+        "size_control": nf.size_step(GATE_CDL, d / "size_control.cdl", "w", device=dev, subckt=sub,
+                                     apply=False),
+        "swap_bug": nf.swap_ports(GATE_CDL, d / "swap_bug.cdl", T.TOP),
+        "swap_control": nf.swap_ports(GATE_CDL, d / "swap_control.cdl", T.TOP, apply=False),
+        # inv_1 pins: Y A VDD VSS; net 1 is the output Y
+        "short_bug": nf.tie_pin(GATE_CDL, d / "short_bug.cdl", "sg13g2_inv_1", 1, "VSS"),
+        "short_control": nf.tie_pin(GATE_CDL, d / "short_control.cdl", "sg13g2_inv_1", 1, "VSS",
+                                    apply=False),
+    }
+
+    def run(case):
+        copy = copies[case]
+        ok, verdict = T.lvs(cdl=copy, run_dir=d / f"run_{case}")
+        return case, (copy, copy.read_text().splitlines()[0], ok, verdict)
+
+    with ThreadPoolExecutor(2) as ex:
+        return dict(ex.map(run, LVS_CASES))
+
 
 @routed
-def test_routed_macro_planted_short_fails_lvs():
-    """The clean LVS of the routed macro is the gate `make reg-lvs` (run before pytest); its
-    schematic netlist, with one instance's output tied to VSS, must fail."""
-    good = T.OUT / "lvs" / f"{T.TOP}.cdl"
-    assert good.is_file(), f"{good} missing: run `make reg-lvs` (make test does) first"
-    cdl = good.read_text().splitlines()
-    for i, line in enumerate(cdl):
-        if line.startswith("X") and line.rstrip().endswith("sg13g2_inv_1"):
-            f = line.split()
-            f[1] = "VSS"        # inv_1 pins: Y A VDD VSS
-            cdl[i] = " ".join(f)
-            break
+@pytest.mark.parametrize("case", LVS_CASES)
+def test_routed_macro_lvs_damage_case(lvs_runs, case):
+    """Each test bug on a copy of the gate's CDL fails the register LVS (kit compare + port
+    order) and its verdict names what is wrong; each control copy (same maker, unedited)
+    passes it."""
+    copy, first, ok, verdict = lvs_runs[case]
+    if case.endswith("_control"):
+        assert first.startswith("* TEST CONTROL"), first
+        assert ok, f"control copy {copy.name} fails LVS: {verdict}"
+        assert "PASS (netlists match)" in verdict and "port order PASS" in verdict, verdict
+        return
+    assert first.startswith("* DELIBERATE TEST BUG"), first
+    assert not ok, f"planted LVS fault not caught ({first}): {verdict}"
+    if case == "w_bug":
+        assert "differs in W" in verdict, verdict
+    elif case == "l_bug":
+        assert "differs in L" in verdict, verdict
+    elif case == "swap_bug":
+        # the kit compare matches the top pins by name: only the port-order check sees it
+        assert "port order FAIL" in verdict, verdict
+        assert "position 1: CDL div4_en, layout buf_en" in verdict, verdict
+        assert "position 2: CDL buf_en, layout div4_en" in verdict, verdict
+    elif case == "short_bug":
+        assert "FAIL (netlists do not match)" in verdict, verdict
+
+
+@routed
+def test_gate_cdl_port_order_matches_the_layout():
+    """The gate's CDL (write_cdl) lists the DEF signal pins in DEF order, then VSS VDD."""
+    ok, msg = T.port_order(GATE_CDL)
+    assert ok, msg
+    pins = T.def_signal_pins((T.ORFS_RES / "6_final.def").read_text())
+    assert T.cdl_ports(GATE_CDL.read_text()) == pins + ["VSS", "VDD"]
+    assert sorted(pins) == sorted(T.rtl_ports(T.RTL.read_text()))
+
+
+@routed
+def test_lvs_without_its_inputs_fails_by_name(tmp_path):
+    """A 0-byte CDL, a CDL without `.SUBCKT trimreg` and a missing GDS each fail by name
+    before the deck runs (no run log written)."""
+    empty = tmp_path / "empty.cdl"
+    empty.write_bytes(b"")
+    ok, msg = T.lvs(cdl=empty, run_dir=tmp_path / "r1")
+    assert not ok and "CDL" in msg and "empty" in msg, msg
+    other = tmp_path / "other.cdl"
+    other.write_text(".SUBCKT trimreg_x a b\n.ENDS\n")
+    ok, msg = T.lvs(cdl=other, run_dir=tmp_path / "r2")
+    assert not ok and "no .SUBCKT trimreg line" in msg, msg
+    ok, msg = T.lvs(gds=tmp_path / "none.gds", cdl=GATE_CDL, run_dir=tmp_path / "r3")
+    assert not ok and "GDS" in msg and "missing" in msg, msg
+    for r in ("r1", "r2", "r3"):
+        assert not (tmp_path / r / "run.log").exists()
+
+
+@routed
+@pytest.mark.parametrize("apply", [True, False], ids=["bug", "control"])
+def test_routed_macro_planted_width_fails_drc(apply):
+    """A 0.10 um Metal1 square (below the minimum width), alone in the macro's corner, on a GDS
+    copy must fail the full DRC gate; the control copy (same maker, unedited) must pass it."""
+    tag = "bug" if apply else "control"
+    copy, what = gf.metal1_square(T.ORFS_RES / "6_final.gds", FAULTS / f"trimreg_m1_width_{tag}.gds",
+                                  T.TOP, apply=apply)
+    assert gf.read_libname(copy).startswith("DELIBERATE TEST BUG" if apply else "TEST CONTROL")
+    ok, msg = T.drc(gds=copy, run_dir=FAULTS / f"drc_{tag}" / "drc")
+    if apply:
+        assert not ok, f"planted DRC fault ({what}) not caught: {msg}"
+        assert "violation marker" in msg and not msg.startswith("0 "), msg
     else:
-        pytest.fail("no sg13g2_inv_1 instance in the routed netlist")
-    bad = FAULTS / "trimreg_short.cdl"
-    bad.write_text("\n".join(cdl) + "\n")
-    ok, msg = T.lvs(cdl=bad, run_dir=FAULTS / "lvs_bad")
-    assert not ok, f"planted LVS fault not caught: {msg}"
-
-
-@routed
-def test_routed_macro_planted_width_fails_drc():
-    """The clean DRC of the routed macro is the gate `make reg-drc`; a 0.10 um Metal1 square
-    (below the minimum width) in the macro's corner must fail."""
-    bad = FAULTS / "trimreg_m1_width.gds"
-    script = (f"import klayout.db as db\n"
-              f"ly = db.Layout(); ly.read({str(T.ORFS_RES / '6_final.gds')!r})\n"
-              f"top = ly.cell({T.TOP!r}); l = ly.layer(8, 0)\n"
-              f"top.shapes(l).insert(db.DBox(0.3, 0.3, 0.4, 0.4))\n"
-              f"ly.write({str(bad)!r})\n")
-    subprocess.run([T._python_klayout(), "-c", script], check=True)
-    ok, msg = T.drc(gds=bad, run_dir=FAULTS / "drc_bad")
-    assert not ok, f"planted DRC fault not caught: {msg}"
+        assert ok, f"control copy of the GDS fails DRC: {msg}"
 
 
 def test_routed_netlist_bench_runs_by_order_and_fails_without_the_netlist(tmp_path, monkeypatch, capsys):

@@ -9,4 +9,5 @@ that copy must pass the gate that the test bug must fail.
   netlist.py        SPICE netlists (sizes, ports, one instance re-pointed, gates tied)
   verilog.py        the register's gate-level netlist (two flip-flop D inputs crossed)
   plant_layout.py   GDS copies, run in KLayout batch mode (layout.plant)
+  gds.py            the register macro's GDS (a Metal1 square below the minimum width)
 """

@@ -196,7 +196,7 @@ elif fault == "noshield":
     if len(shields) < 3:
         raise ValueError(f"{len(shields)} shield tracks found on layer {TL} of {cell}")
     inner = shields[1:-1]
-    gone = [s for s in top.shapes(lt).each() if any(p.bbox().contains(s.bbox()) for p in inner)]
+    gone = [s for s in top.shapes(lt).each() if any(s.bbox().inside(p.bbox()) for p in inner)]
     if APPLY:
         for s in gone:
             top.shapes(lt).erase(s)
@@ -209,4 +209,4 @@ opt = pya.SaveLayoutOptions()
 opt.gds2_libname = ("DELIBERATE TEST BUG: " + what) if APPLY else \
     ("TEST CONTROL (the copy made the same way, left unedited) for: " + what)
 ly.write(out, opt)
-print(("PLANTED " if APPLY else "CONTROL ") + fault + ": " + what)
+print(("PLANTED " + fault + ": " + what) if APPLY else ("CONTROL " + fault + " (unedited) for: " + what))

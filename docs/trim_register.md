@@ -9,7 +9,8 @@ sg13g2_stdcell". Spec row `REG_FUNC` (frozen; limit [1, 1]).
 | `rtl/tb_trimreg.v` | self-checking bench, used unchanged for RTL, synthesised and routed netlists |
 | `digital/trimreg/config.mk`, `constraint.sdc`, `pdn.tcl`, `cdl.tcl` | OpenROAD-flow-scripts macro set-up, timing constraints, power grid, LVS netlist writer |
 | `ringvco/trimreg.py` | runs every step, parses every verdict, records run times, writes `REG_FUNC` |
-| `tests/test_trimreg.py` | pytest: benches, planted faults, checker read-back |
+| `tests/test_trimreg.py` | pytest: benches, planted faults and their controls, checker read-back |
+| `tests/faults/` | the fault makers (test code, not the product): `verilog.py` (RTL and gate-level copies), `netlist.py` (CDL copies), `gds.py` (GDS copies) |
 | `ringvco/glspice.py`, `ringvco/mixbench.py`, `tests/test_mixbench.py` | gate-level netlist -> SPICE subcircuit of kit cells (by reference); mixed bench register + core + mux at transistor level (`make mix-sim`, `make mix-short`), section "Mixed bench" |
 
 ## Interface
@@ -93,27 +94,74 @@ is an error.
 | REG_FUNC | `reg-func`, `reg-check` | `ringvco.check` | `REG_FUNC = 1`, PASS against [1, 1] | 0.4 s |
 | place and route | `reg-pnr` | OpenROAD-flow-scripts (`$FLOW_HOME`, ihp-sg13g2 platform) | 55 x 55 um macro, 53 % utilisation, setup/hold met (worst setup slack 29.6 ns at 10 MHz), 0 routing DRC, 0 antenna | 56-82 s |
 | DRC | `reg-drc` | kit `run_drc.py`, main + extra ("maximal") rules and antenna, density off | 0 violations | 20-30 s |
-| LVS | `reg-lvs` | kit `run_lvs.py --run_mode=deep` against the routed netlist (write_cdl, decaps and fillers included) + kit CDL | PASS (netlists match) | 4-6 s |
+| LVS | `reg-lvs` | kit `run_lvs.py --run_mode=deep` against the routed netlist (write_cdl, decaps and fillers included) + kit CDL | PASS (netlists match), port order PASS (13 signal ports in DEF order = the RTL ports, then VSS VDD) | 4-11 s |
 
 Run times on 2 cores (affinity set to two CPUs for PnR, DRC and LVS), wall clock, the
 range of two runs; each step appends its time to `build/treg/timings.csv`.
-`pytest tests/test_trimreg.py`: 10 s with the LVS test included, plus about 50 s for the DRC
-test (good run and planted fault). Its DRC/LVS tests need the routed macro and fail, naming
-`make reg-pnr`, when it is missing; nothing is skipped.
+`pytest tests/test_trimreg.py`: 20 tests, 235-263 s (two runs) on cores 2-3 of a shared
+machine (2026-12-17), most of it the two DRC runs of the planted Metal1 fault and its control
+(92-112 s each there; the same deck took 20-30 s on 2 cores on the 2026-12-16 runs); the seven
+LVS runs of the damage cases, two at a time, took 47 s. Its DRC/LVS tests need the
+routed macro (and the LVS cases the gate CDL of `make reg-lvs`) and fail, naming
+`make reg-pnr` / `make reg-lvs`, when they are missing; nothing is skipped.
 
 CI: `make test` runs the register's gates in order: `reg-func` (RTL, synthesis, gate level on
 the synthesised netlist), then the verification gates `reg-drc`, `reg-lvs` and
 `reg-gl-routed` (the bench on the routed netlist), each after `reg-pnr` (OpenROAD and
 `$FLOW_HOME` are needed: the set-up check names them when missing), then pytest.
 
-## Planted faults (made by script at test time, never committed)
+## Planted faults (made by the tests on copies, never committed)
 
-| fault | how | caught by |
-|---|---|---|
-| latch strobe ignored | shadow register clocked by `sclk` instead of the falling `sen` | RTL bench (outputs move while shifting) |
-| crossed wires in the netlist | D inputs of two flip-flops swapped in the synthesised netlist | gate-level bench |
-| short in the schematic netlist | one `sg13g2_inv_1` output tied to VSS in the LVS netlist | LVS FAIL (only with a routed macro) |
-| sub-minimum Metal1 | a 0.10 um Metal1 square added to the routed GDS | DRC (M1.a, M1.d) (only with a routed macro) |
+Every planted fault is a copy of a real input (the RTL, a netlist, the gate's CDL, the routed
+GDS) made at test time by a maker in `tests/faults/`, never a switch of the product
+(`ringvco/`, Makefile). The copy says what it is: its first line (a `//` or `*` comment), or
+for a GDS its library name, reads `DELIBERATE TEST BUG ...: <what changes>`. Every bug has a
+control: the same copy made by the same maker with `apply=False` (same file and cell names,
+the fault site located, nothing edited, header `TEST CONTROL ...`), run through the same gate;
+the control must pass and the bug must fail. Copies and run directories are written under
+`build/treg/faults/`.
+
+| fault | maker | gate | bug must | control |
+|---|---|---|---|---|
+| latch strobe ignored: shadow register clocked by `sclk` instead of the falling `sen` | `verilog.replace_once` on `rtl/trimreg.v` | RTL bench | FAIL (outputs move while shifting) | passes the bench |
+| crossed wires: D inputs of the first two flip-flops with different D nets swapped in the synthesised netlist | `verilog.crossed_d` | gate-level bench | FAIL | passes the bench |
+| short: the first `sg13g2_inv_1` instance's output Y tied to VSS in the CDL | `netlist.tie_pin` | `trimreg.lvs` | FAIL (netlists do not match; "2 net(s) not matched" in `trimreg`) | passes |
+| one device 5 nm wider: W of the first m=1 device of an instantiated standard-cell master (today `MN0` of `sg13g2_a21oi_1`, 0.74 -> 0.745 um) | `netlist.size_step(.., "w")` | `trimreg.lvs` | FAIL, verdict names "differs in W" with both values | one control for both size cases (`size_step`, `apply=False`): passes |
+| one device 5 nm longer: L of the same device, 0.13 -> 0.135 um | `netlist.size_step(.., "l")` | `trimreg.lvs` | FAIL, verdict names "differs in L" | (as above) |
+| two ports swapped in the `.SUBCKT trimreg` line (`buf_en`, `div4_en`, positions 1 and 2) | `netlist.swap_ports` | `trimreg.lvs` | FAIL by the port-order check only (the kit compare passes it) | passes |
+| sub-minimum Metal1: a 0.10 um Metal1 square, no Metal1 within 0.5 um, at (0.3, 0.3) um | `gds.metal1_square` (klayout.db) | `trimreg.drc` (full deck + antenna) | FAIL (3 markers: M1.a, M1.d) | passes |
+
+The LVS cases are copies of the gate's CDL (`build/treg/lvs/trimreg.cdl`, written by
+`make reg-lvs`); the sized device is taken from a master that `.SUBCKT trimreg` instantiates
+(the CDL also holds kit masters that the macro does not instantiate; a device changed there
+is in no instance of the macro). The seven LVS runs (four bugs: W, L, swap, short; three
+controls: size, swap, short) run two at a time, each in its own run directory.
+
+Inputs that are missing: `trimreg.lvs` fails by name, before the deck runs, on a missing or
+empty (0-byte) GDS or CDL and on a CDL without `.SUBCKT trimreg`; the tests hold a 0-byte CDL,
+a CDL with another subcircuit only, and a missing GDS to that.
+
+### What the register LVS checks (`make reg-lvs`, `trimreg.lvs`)
+
+1. The kit deck `run_lvs.py --run_mode=deep` (GDS against the CDL); its verdict is the
+   `Outcome` line of its log. When that says FAIL, the verdict gets the device/pin report of
+   the kit's LVS database (`<GDS name up to the first dot>.lvsdb` in the run directory, read
+   by `verify.lvsdb_mismatches`): each device pair that differs, with W and L on both
+   sides, unmatched pins, and the count of unmatched nets per circuit (the first 8 items).
+2. The port order. KLayout matches the top cell's pins by name, so two ports swapped in the
+   `.SUBCKT trimreg` line pass the kit compare, while every instance of the macro would be
+   wired to the wrong pins. The CDL's port order is held against the routed layout: the
+   expected order is the signal pins (`USE SIGNAL`) of the PINS section of `6_final.def` in
+   DEF order, followed by `VSS VDD` (on the built files the DEF lists buf_en, div4_en,
+   mux_sel[0], mux_sel[1], rst_n, sclk, sdi, sdo, sen, trim[0..3], and OpenROAD's
+   `write_cdl` writes these in the same order, then `VSS VDD`); and the set of DEF signal
+   pins must equal the ports of module `trimreg` in `rtl/trimreg.v` (buses expanded to
+   name[i]). Any difference fails LVS, naming the ports and their positions
+   (`position 1: CDL div4_en, layout buf_en; ...`). A missing DEF or RTL file fails by name.
+
+The verdict line names both, for example
+`PASS lvs: PASS (netlists match).; port order PASS (13 signal ports in DEF order = the RTL
+ports, then VSS VDD)`.
 
 ## Spec row REG_FUNC
 
