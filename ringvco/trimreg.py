@@ -185,6 +185,10 @@ def drc(gds: Path | None = None, run_dir: Path = OUT / "drc") -> tuple[bool, str
     gds = gds or _gds()
     if run_dir.exists():
         shutil.rmtree(run_dir)
+    from .verify import _gds_problems
+    bad_in = _gds_problems(Path(gds), TOP)
+    if bad_in:          # an empty macro would come out of the deck clean: named FAIL instead
+        return False, "input: " + "; ".join(bad_in)
     deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     rc, txt = _run([_python_klayout(), deck, f"--path={gds}", f"--topcell={TOP}",
                     f"--run_dir={run_dir}", "--no_density", "--antenna",

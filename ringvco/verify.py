@@ -60,6 +60,10 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), m
             f.unlink()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
+    bad_in = _gds_problems(Path(gds), cell)
+    if bad_in:         # an empty cell would come out of the deck clean: named FAIL instead
+        return {"cell": cell, "ok": False, "violations": {}, "rc": None, "input": "; ".join(bad_in),
+                "seconds": round(time.monotonic() - t0, 1), "rdb": []}
     p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
                         f"--run_dir={run_dir}", "--no_density", f"--mp={mp or env.jobs()}",
                         "--density_thr=1", *[f"--table={t}" for t in tables]],
@@ -293,8 +297,20 @@ def port_order(cell: str, netlist: Path, mag: Path, symbol: str | None = None) -
 
 def _input_problems(gds: Path, cell: str, netlist: Path) -> list[str]:
     """A missing or empty layout or netlist is named here, before any tool runs."""
-    out = []
     gds, netlist = Path(gds), Path(netlist)
+    out = _gds_problems(gds, cell)
+    if not netlist.is_file():
+        out.append(f"schematic netlist {netlist} missing")
+    elif netlist.stat().st_size == 0:
+        out.append(f"schematic netlist {netlist} is empty (0 bytes)")
+    elif subckt_ports(netlist, cell) is None:
+        out.append(f"schematic netlist {netlist.name} holds no .subckt {cell}")
+    return out
+
+
+def _gds_problems(gds: Path, cell: str) -> list[str]:
+    """A missing, empty or unreadable GDS, or one whose cell is absent or holds nothing."""
+    out = []
     if not gds.is_file():
         out.append(f"layout {gds} missing")
     elif gds.stat().st_size == 0:
@@ -311,12 +327,6 @@ def _input_problems(gds: Path, cell: str, netlist: Path) -> list[str]:
                 out.append(f"layout {gds.name}: cell {cell} holds no shapes")
         except Exception as e:          # noqa: BLE001 (the reader raises RuntimeError)
             out.append(f"layout {gds.name} not readable: {str(e)[:200]}")
-    if not netlist.is_file():
-        out.append(f"schematic netlist {netlist} missing")
-    elif netlist.stat().st_size == 0:
-        out.append(f"schematic netlist {netlist} is empty (0 bytes)")
-    elif subckt_ports(netlist, cell) is None:
-        out.append(f"schematic netlist {netlist.name} holds no .subckt {cell}")
     return out
 
 
@@ -456,8 +466,9 @@ def _one(what: str, cell: str, mp: int, net: Path | None = None) -> tuple[bool, 
     elif what == "drc":
         r = drc(gds, cell, mp=mp)
         v = ", ".join(f"{k}:{n}" for k, n in sorted(r["violations"].items())) or "none"
-        out.append(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}")
-        if not r["ok"] and not r["violations"]:
+        out.append(f"DRC {cell}: {'CLEAN' if r['ok'] else 'FAIL'} ({r['seconds']} s) violations: {v}"
+                   + (f"; input: {r['input']}" if r.get("input") else ""))
+        if not r["ok"] and not r["violations"] and not r.get("input"):
             log = Path(r["rdb"][0]).parent / "run.txt" if r["rdb"] else None
             text = log.read_text(errors="replace") if log and log.is_file() else ""
             # KLayout's own error and crash lines come first, then the deck's traceback

@@ -9,16 +9,20 @@ import pytest
 from ringvco import env, trimreg, verify
 
 
-@pytest.fixture()
-def gds(tmp_path):
-    """A one-box GDS (cell 'tiny'), made with the klayout module of the kit-deck Python."""
+def _one_box(tmp_path, cell):
+    """A one-box GDS (cell `cell`), made with the klayout module of the kit-deck Python."""
     import subprocess
-    out = tmp_path / "tiny.gds"
-    code = ("import klayout.db as db; ly = db.Layout(); c = ly.create_cell('tiny'); "
+    out = tmp_path / f"{cell}.gds"
+    code = (f"import klayout.db as db; ly = db.Layout(); c = ly.create_cell({cell!r}); "
             "c.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000)); "
             f"ly.write({str(out)!r})")
     subprocess.run([env.kit_python(), "-c", code], check=True)
     return out
+
+
+@pytest.fixture()
+def gds(tmp_path):
+    return _one_box(tmp_path, "tiny")
 
 
 @pytest.fixture()
@@ -77,7 +81,8 @@ def test_lvs_without_its_verdict_line_fails(kit, gds, tmp_path, body):
     assert r["fingers"], r
 
 
-def test_register_decks_missing_fail(kit, gds, tmp_path):
+def test_register_decks_missing_fail(kit, tmp_path):
+    gds = _one_box(tmp_path, "trimreg")
     ok, msg = trimreg.drc(gds, run_dir=tmp_path / "rdrc" / "drc")
     assert not ok and "no DRC report" in msg, msg
     net = tmp_path / "t.cdl"
@@ -108,3 +113,16 @@ def test_verify_cli_fails_when_the_decks_are_missing(kit, gds, monkeypatch, caps
     monkeypatch.setattr(verify, "_stage_netlist", lambda cell: net)
     assert verify.main(["lvs", "tiny"]) == 1
     assert "lvs: 0 of 1 cell(s) clean" in capsys.readouterr().out
+
+
+def test_register_drc_of_an_empty_macro_is_a_named_fail(tmp_path):
+    """A GDS whose trimreg cell holds nothing would come out of the deck clean: the register's
+    DRC gate names the input instead; a missing GDS likewise."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.create_cell("trimreg")
+    empty = tmp_path / "trimreg.gds"
+    ly.write(str(empty))
+    for g, word in ((empty, "holds no shapes"), (tmp_path / "none.gds", "missing")):
+        ok, msg = trimreg.drc(g, run_dir=tmp_path / "rdrc" / "drc")
+        assert not ok and msg.startswith("input:") and word in msg, msg

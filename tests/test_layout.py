@@ -56,6 +56,26 @@ def test_drc_catches_poly_spacing(stage):
     assert not bug["ok"] and "Gat.b" in bug["violations"], bug["violations"]
 
 
+@pytest.mark.parametrize("what", ["emptied", "missing", "zero bytes"])
+def test_drc_of_an_empty_or_missing_layout_is_a_named_fail(stage, what):
+    """The kit deck on a cell with nothing in it reports no violation: the DRC gate must
+    name the input as the failure instead (a missing or 0-byte GDS likewise)."""
+    import klayout.db as kdb
+    d = stage["tmp"] / f"drc_{what.replace(' ', '_')}"
+    d.mkdir()
+    gds = d / "stage.gds"
+    if what == "emptied":
+        ly = kdb.Layout()
+        ly.read(str(stage["gds"]))
+        ly.cell("stage").clear()
+        ly.write(str(gds))
+    elif what == "zero bytes":
+        gds.write_bytes(b"")
+    r = verify.drc(gds, "stage", run_dir=d / "drc", mp=1)
+    assert not r["ok"] and r["input"], r
+    assert {"emptied": "holds no shapes", "missing": "missing", "zero bytes": "empty"}[what] in r["input"], r
+
+
 # ---------------------------------------------------------------- ring phase routing
 @pytest.fixture(scope="module")
 def rings(tmp_path_factory):
