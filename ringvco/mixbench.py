@@ -1,12 +1,12 @@
 """Mixed bench: the trim register (gate level, kit cells at transistor level) drives the core.
 
     python -m ringvco.mixbench [--corners tt|ci|tt,ss] [--form full|short] [--netlist syn|routed]
-                               [--ref run|json] [--control] [--fault] [--plot] [--reuse] [--out FILE]
+                               [--ref run|json] [--control] [--plot] [--reuse] [--out FILE]
     python -m ringvco.mixbench --check-load [--corners tt]   # the register alone, kit cells in ngspice
 
 --control adds the same timeline with the register replaced by ideal sources on its outputs;
---fault adds the planted fault (trim[0] and trim[3] crossed between register and core), which
-must FAIL; --reuse measures the last runs again without simulating.
+--reuse measures the last runs again without simulating.  In Python, run() = prepare() (the
+decks) + ngspice + measure() (the measurements and verdicts of given run directories).
 
 Device under test, all transistor level, one ngspice transient per corner:
   * the trim register: its gate-level netlist (build/treg/trimreg_syn.v from `make synth`, or the
@@ -204,25 +204,20 @@ def ideal_drive(form: str, vdd: float, delay: float = 0.15e-9) -> str:
 
 
 def deck_mix(c: C.Corner, core: Path, reg: Path, mux: Path, form: str,
-             swap: tuple[int, int] | None = None, drive: str = "register") -> str:
-    """The mixed bench.  swap=(i, j): planted fault, the register's trim[i] and trim[j] wired to
-    the core's b<j> and b<i> (two wires crossed between register and core).  drive="ideal": the
-    control run, the register replaced by ideal sources on its output nets (ideal_drive)."""
+             drive: str = "register") -> str:
+    """The mixed bench: the register's trim[k] on the core's b<k> through 0 V sources VW<k>.
+    drive="ideal": the control run, the register replaced by ideal sources on its output nets
+    (ideal_drive)."""
     # the core's b0..b3 come from the register, not from the core benches' ideal sources
     core, reg, mux = (Path(p).resolve() for p in (core, reg, mux))
     s = _common(c, core, 0, f"VDD vdd 0 {c.vdd}", f"VT vtune 0 {VT}")
     lines = [l for l in s.splitlines() if not l.startswith("VB")]
     lines[0] = (f"* mixed bench, corner {c.name}: trim register (kit stdcells) -> vco_core trim, "
-                f"amux select; frames {' '.join(f'0x{f:02X}' for f in FORMS[form]['frames'])}"
-                + (f"; PLANTED FAULT trim[{swap[0]}]<->trim[{swap[1]}]" if swap else ""))
+                f"amux select; frames {' '.join(f'0x{f:02X}' for f in FORMS[form]['frames'])}")
     if sum(l.startswith("VB") for l in s.splitlines()) != 4:
         raise MixBenchError("core bench template changed: expected four VB<b> bit sources")
-    b = {k: f"trim_{k}" for k in range(4)}
-    if swap:
-        i, j = swap
-        b[i], b[j] = b[j], b[i]
     lines += [f"* the register's trim outputs on the core's trim switch gates",
-              "".join(f"VW{k} b{k} {b[k]} 0\n" for k in range(4)).rstrip()]
+              "".join(f"VW{k} b{k} trim_{k} 0\n" for k in range(4)).rstrip()]
     lines += [f".include {glspice.kit_spice()}", f".include {reg}", f".include {mux}",
               f"VDDD vddd 0 {c.vdd}", f"VDDM vddm 0 {c.vdd}",
               stimulus(form, c.vdd).rstrip(),
@@ -412,13 +407,16 @@ def verdicts(res: dict) -> list[str]:
     return bad
 
 
-def run(corners: list[str], form: str = "full", which: str = "syn", ref: str = "run",
-        tag: str = "mix", swap: tuple[int, int] | None = None, reuse: bool = False,
-        control: bool = False) -> dict:
-    """One mixed run per corner (plus, with `ref="run"`, the tuning bench for its codes; with
-    `control`, the same timeline with the register replaced by ideal sources).  `swap`: also a
-    planted-fault run per corner, two trim wires crossed (results under res[c]["fault"]).
-    reuse: measure the existing runs under build/sim/ (no simulation)."""
+VARIANTS = {"register": dict(suffix="", drive="register"),
+            "control": dict(suffix="_control", drive="ideal")}
+
+
+def prepare(corners: list[str], form: str = "full", which: str = "syn", ref: str = "run",
+            tag: str = "mix", control: bool = False) -> tuple[list, dict]:
+    """The decks of one mixed run per corner (plus, with `ref="run"`, the tuning bench for its
+    codes; with `control`, the same timeline with the register replaced by ideal sources):
+    (jobs for ngspice.run_many, plan for measure).  plan["runs"][corner][variant] names each
+    mixed run."""
     from .amux import build_netlist as mux_netlist
     from .cells import build_netlist as core_netlist
     cs = C.load()
@@ -431,51 +429,79 @@ def run(corners: list[str], form: str = "full", which: str = "syn", ref: str = "
     vnet = reg_netlist(which)
     reg, ports, count = reg_spice(vnet, OUT / f"{tag}_trimreg_gl.spice")
     codes = sorted({s["code"] for s in schedule(form)["segments"] if s["measure"]})
-    variants = {"": dict(swap=None, drive="register")}
-    if swap:
-        variants["fault"] = dict(swap=swap, drive="register")
-    if control:
-        variants["control"] = dict(swap=None, drive="ideal")
-    jobs = [(deck_mix(cs[c], core, reg, mux, form, **v), f"{tag}{'_' + k if k else ''}_{c}", ("mix.txt",))
-            for c in corners for k, v in variants.items()]
+    variants = ["register"] + (["control"] if control else [])
+    runs = {c: {k: f"{tag}{VARIANTS[k]['suffix']}_{c}" for k in variants} for c in corners}
+    jobs = [(deck_mix(cs[c], core, reg, mux, form, drive=VARIANTS[k]["drive"]), runs[c][k], ("mix.txt",))
+            for c in corners for k in variants]
     if ref == "run":
         for c in corners:
             jobs += ref_jobs(cs[c], core, codes, tag, form)
+    plan = dict(corners=list(corners), form=form, ref=ref, tag=tag, codes=codes, runs=runs,
+                netlist=str(vnet.relative_to(ROOT)), cells=count)
+    return jobs, plan
+
+
+def references(plan: dict, dirs: dict) -> dict:
+    """Per corner, the tuning-curve frequency of each measured code (code -> Hz)."""
+    out = {}
+    for c in plan["corners"]:
+        if plan["ref"] == "run":
+            out[c] = reference_run(dirs, c, plan["codes"], plan["tag"])
+        else:
+            out[c] = reference_json(c, plan["codes"])       # at the core benches' 5 ps step
+    return out
+
+
+def measure_run(plan: dict, corner: str, d: Path, f_ref: dict, variant: str = "register") -> dict:
+    """One mixed run directory `d` (its mix.txt) measured against the tuning-curve frequencies
+    `f_ref`: segments, run facts and verdicts (r["fail"], empty: pass)."""
+    c = C.load()[corner]
+    form = plan["form"]
+    segs = measure_mix(read_wrdata(Path(d) / "mix.txt"), form, c.vdd)
+    for s in segs:
+        s["f_ref"] = f_ref[s["code"]]
+        s["df"] = s["f"] / s["f_ref"] - 1
+    r = dict(segments=segs, vdd=c.vdd, temp=c.temp_c, mos=c.mos,
+             wall=float((Path(d) / "walltime").read_text()), ref=plan["ref"], form=form,
+             netlist=plan["netlist"], cells=plan["cells"], dir=str(d), variant=variant)
+    r["fail"] = verdicts(r)
+    return r
+
+
+def measure(plan: dict, dirs: dict) -> dict:
+    """Every mixed run of `plan` from its run directory (`dirs`: run name -> directory):
+    res[corner] the register run, res[corner]["control"] the control run when planned."""
+    f_ref = references(plan, dirs)
+    res = {}
+    for c in plan["corners"]:
+        for k, name in plan["runs"][c].items():
+            r = measure_run(plan, c, dirs[name], f_ref[c], k)
+            if k == "register":
+                res[c] = r
+            else:
+                res[c][k] = r
+    return res
+
+
+def run(corners: list[str], form: str = "full", which: str = "syn", ref: str = "run",
+        tag: str = "mix", reuse: bool = False, control: bool = False) -> dict:
+    """prepare, the ngspice runs (ngspice.run_many), measure.
+    reuse: measure the existing runs under build/sim/ (no simulation)."""
+    jobs, plan = prepare(corners, form, which, ref, tag, control)
     t0 = time.monotonic()
     if reuse:
         from .ngspice import SIM_DIR
         dirs = {name: SIM_DIR / name for _, name, _ in jobs}
     else:
         dirs = run_many(jobs, label=tag)
-    res = {}
-    for c in corners:
-        if ref == "run":
-            f_ref = reference_run(dirs, c, codes, tag)
-        else:
-            f_ref = reference_json(c, codes)       # at the core benches' 5 ps step
-        for k in variants:
-            d = dirs[f"{tag}{'_' + k if k else ''}_{c}"]
-            segs = measure_mix(read_wrdata(d / "mix.txt"), form, cs[c].vdd)
-            for s in segs:
-                s["f_ref"] = f_ref[s["code"]]
-                s["df"] = s["f"] / s["f_ref"] - 1
-            r = dict(segments=segs, vdd=cs[c].vdd, temp=cs[c].temp_c, mos=cs[c].mos,
-                     wall=float((d / "walltime").read_text()), ref=ref, form=form,
-                     netlist=str(vnet.relative_to(ROOT)), cells=count, dir=str(d),
-                     variant=k or "register", swap=variants[k]["swap"])
-            r["fail"] = verdicts(r)
-            if k:
-                res[c][k] = r
-            else:
-                res[c] = r
+    res = measure(plan, dirs)
     res["_wall"] = time.monotonic() - t0
     return res
 
 
 def _report_one(c: str, r: dict) -> list[str]:
-    what = {"register": "register", "fault": f"PLANTED FAULT trim[{(r['swap'] or (0, 0))[0]}]<->"
-            f"trim[{(r['swap'] or (0, 0))[1]}] between register and core",
-            "control": "CONTROL: register replaced by ideal sources"}[r["variant"]]
+    what = {"register": "register",
+            "control": "CONTROL: register replaced by ideal sources"}.get(r["variant"], r["variant"])
     lines = [f"{c} ({r['mos']}, {r['temp']:g} C, VDD {r['vdd']:g} V, Vtune {VT} V, {r['form']} form, "
              f"step {FORMS[r['form']]['dt']*1e12:g} ps; {what}; register {r['netlist']}, "
              f"{sum(r['cells'].values())} cells; ngspice {r['wall']:.0f} s; reference: tuning bench "
@@ -499,9 +525,8 @@ def report(res: dict) -> str:
         if c.startswith("_"):
             continue
         lines += _report_one(c, r)
-        for k in ("control", "fault"):
-            if k in r:
-                lines += _report_one(c, r[k])
+        if "control" in r:
+            lines += _report_one(c, r["control"])
     return "\n".join(lines)
 
 
@@ -556,7 +581,6 @@ def main(argv=None):
     ap.add_argument("--reuse", action="store_true", help="measure the last runs again, no simulation")
     ap.add_argument("--control", action="store_true",
                     help="also the control run: the same timeline, register replaced by ideal sources")
-    ap.add_argument("--fault", action="store_true", help="also the planted fault: trim[0] and trim[3] crossed")
     ap.add_argument("--check-load", action="store_true", help="only the register alone (kit cells)")
     ap.add_argument("--out", default=str(RESULTS / "mixbench.json"))
     a = ap.parse_args(argv)
@@ -579,8 +603,7 @@ def main(argv=None):
             if wrong:
                 print(f"FAIL mixbench --check-load: {wrong} frame(s) read back wrong", file=sys.stderr)
             return 1 if wrong else 0
-        res = run(C.names(a.corners), a.form, a.netlist, a.ref, tag=a.tag, reuse=a.reuse, control=a.control,
-                  swap=(0, 3) if a.fault else None)
+        res = run(C.names(a.corners), a.form, a.netlist, a.ref, tag=a.tag, reuse=a.reuse, control=a.control)
     except (MixBenchError, SimError, glspice.GLSpiceError, glspice.env.SetupError) as e:
         print(f"FAIL mixbench: {e}", file=sys.stderr)
         return 1
@@ -591,10 +614,7 @@ def main(argv=None):
         print(f"plot: {plot(res, a.form)}")
     print(f"mixbench ({a.form}, {','.join(c for c in res if not c.startswith('_'))}): wall {time.monotonic()-t0:.0f} s")
     ok = all(not r["fail"] for c, r in res.items() if not c.startswith("_"))
-    caught = all(r["fault"]["fail"] for c, r in res.items() if not c.startswith("_") and "fault" in r)
-    if not caught:
-        print("FAIL mixbench: the planted fault was not caught", file=sys.stderr)
-    return 0 if ok and caught else 1
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -196,19 +196,17 @@ def _mean(t, v, a, b):
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
-def measure_core(d: Path, freq: bool = True) -> dict:
-    """Node/pad means and ammeter currents in the last window; with freq, the ring frequency
-    in both windows (raises if the ring does not oscillate or has not settled)."""
+def measure_core(d: Path) -> dict:
+    """Node/pad means and ammeter currents in the last window; the ring frequency in both
+    windows (raises if the ring does not oscillate or has not settled)."""
     w = read_wrdata(d / "core.txt")
     t, x = w["time"], w["d1"]
-    f1 = f2 = None
-    if freq:
-        try:
-            f1, f2 = (frequency(t, x, a, b) for a, b in WIN)
-        except MeasureError as e:
-            raise MuxBenchError(f"{d.name}: ring: {e}") from e
-        if abs(f2 / f1 - 1) > F_SETTLE_TOL:
-            raise MuxBenchError(f"{d.name}: frequency not settled: {f1/1e6:.2f} then {f2/1e6:.2f} MHz")
+    try:
+        f1, f2 = (frequency(t, x, a, b) for a, b in WIN)
+    except MeasureError as e:
+        raise MuxBenchError(f"{d.name}: ring: {e}") from e
+    if abs(f2 / f1 - 1) > F_SETTLE_TOL:
+        raise MuxBenchError(f"{d.name}: frequency not settled: {f1/1e6:.2f} then {f2/1e6:.2f} MHz")
     a, b = WIN[1]
     out = dict(f=f2, f_prev=f1,
                node={k: _mean(t, w[f"v({n})"], a, b) for k, n in NODES.items()},
@@ -236,19 +234,16 @@ def measure_ron(d: Path, vnode: dict) -> dict:
 
 
 def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: bool = True,
-        off: bool = True, dt: float = DT) -> dict:
+        dt: float = DT) -> dict:
     """Every run at `corners`.  settle=False skips the mux-alone runs (Ron, settling: report
-    figures, no table row).  off=False (fault tests; needs settle=False) skips the off runs,
-    so no frequency is measured and only MUX_SEL is produced.
+    figures, no table row).
     The on runs start from the full DC operating point (pad included, no forced
     initial condition), so a pad that is not connected to its node shows it."""
     cs = C.load()
     cp = {c: centring(c) for c in corners}
     res = {c: dict(code=cp[c][0], vt=cp[c][1]) for c in corners}
-    if settle and not off:
-        raise MuxBenchError("the Ron/settling runs need the off runs' node voltages")
     off_jobs = [(deck_core(cs[c], core, dut, *cp[c], 0, dt), f"{tag}_off_{c}", ("core.txt",))
-                for c in corners] if off else []
+                for c in corners]
     if settle:      # the pad-capacitance runs need the off runs' node voltages first
         dirs = run_many(off_jobs, label=f"{tag} off")
         for c in corners:
@@ -262,16 +257,15 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
     dirs = run_many(jobs, label=f"{tag} on")
     for c in corners:
         r = res[c]
-        if off and not settle:
+        if not settle:
             r["off"] = measure_core(dirs[f"{tag}_off_{c}"])
-        r["on"] = {k: measure_core(dirs[f"{tag}_on{k[-1]}_{c}"], freq="off" in r) for k in NODES}
+        r["on"] = {k: measure_core(dirs[f"{tag}_on{k[-1]}_{c}"]) for k in NODES}
         r["err"] = {k: (r["on"][k]["pad"] - r["on"][k]["node"][k]) / r["on"][k]["node"][k]
                     for k in NODES}
         r["mux_sel"] = sum(abs(e) <= READ_TOL for e in r["err"].values())
-        if "off" in r:
-            r["fshift"] = {k: (r["on"][k]["f"] - r["off"]["f"]) / 1e6 for k in NODES}
-            r["mux_fshift"] = max(abs(x) for x in r["fshift"].values())
-        for x in [r.get("mux_fshift", 0.0), *r["err"].values()]:
+        r["fshift"] = {k: (r["on"][k]["f"] - r["off"]["f"]) / 1e6 for k in NODES}
+        r["mux_fshift"] = max(abs(x) for x in r["fshift"].values())
+        for x in [r["mux_fshift"], *r["err"].values()]:
             if not np.isfinite(x):
                 raise MuxBenchError(f"{c}: non-finite measurement")
         if settle:
@@ -289,8 +283,7 @@ def write_rows(res: dict, path: Path, source: str = "schematic", form: str = "sh
     rows = []
     for c, r in res.items():
         rows.append(("MUX_SEL", c, source, str(r["mux_sel"])))
-        if "mux_fshift" in r:
-            rows.append(("MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"))
+        rows.append(("MUX_FSHIFT", c, source, f"{r['mux_fshift']:.5g}"))
     R.write(path, rows, form)
 
 
@@ -299,17 +292,14 @@ def report(res: dict) -> str:
     lines = []
     for c, r in res.items():
         k = cs[c]
-        head = (f"{c}: {k.temp_c:g} C VDD {k.vdd:g} V, code {r['code']} Vtune {r['vt']:.4f} V; "
-                f"MUX_SEL {r['mux_sel']}/3")
-        if "off" in r:
-            head += f", f_off {r['off']['f']/1e6:.3f} MHz, MUX_FSHIFT {r['mux_fshift']:.4f} MHz"
-        lines.append(head)
+        lines.append(f"{c}: {k.temp_c:g} C VDD {k.vdd:g} V, code {r['code']} Vtune {r['vt']:.4f} V; "
+                     f"MUX_SEL {r['mux_sel']}/3, f_off {r['off']['f']/1e6:.3f} MHz, "
+                     f"MUX_FSHIFT {r['mux_fshift']:.4f} MHz")
         for key, n in NODES.items():
             on = r["on"][key]
             l = (f"   {key}={n:6s} node {on['node'][key]:.5f} V pad {on['pad']:.5f} V "
-                 f"err {r['err'][key]*100:+.4f} %  I_on {on['i_in'][key]*1e12:+.1f} pA")
-            if "off" in r:
-                l += (f"  df {r['fshift'][key]:+.4f} MHz  I_off {r['off']['i_in'][key]*1e12:+.1f} pA")
+                 f"err {r['err'][key]*100:+.4f} %  I_on {on['i_in'][key]*1e12:+.1f} pA"
+                 f"  df {r['fshift'][key]:+.4f} MHz  I_off {r['off']['i_in'][key]*1e12:+.1f} pA")
             if "ron" in r:
                 l += (f"  Ron {r['ron'][key]/1e3:.2f} kohm  Cpad {r['cpad'][key]*1e12:.3f} pF  settle"
                       f" {r['settle_pad'][key]*1e9:.2f} ns / with cable {r['settle_meter'][key]*1e6:.3f} us")

@@ -2,19 +2,22 @@
 
 The ring's stages share one current-fed rail, so a stage's own current source (MSRC) is
 not in the signal path: its size does not set that stage's delay.  The devices that do set
-a stage's delay are its main inverters; the fault halves them in stage x2 (made by script
-from the real xschem netlist).  The operating-point bench then measures the phase spacing;
-the measured row replaces the nominal one and the checker must FAIL it.
+a stage's delay are its main inverters; the fault halves them in stage x2 (a second fault:
+its latch inverters).  Each fault is made by tests/faults/netlist.py half_width on a copy of
+the real xschem netlist: stage x2 re-pointed at a copy `stage_copy` of the stage subcircuit
+whose named devices are at half width.  The operating-point bench then measures the phase
+spacing; the measured row replaces the nominal one and the checker must FAIL it.  Each fault
+has its control: the same copy made by the same maker with apply=False (x2 on an unedited
+`stage_copy`), run through the same bench and the same checker call, which must PASS it.
 """
 import csv
 import re
 import json
-import shutil
 
 import pytest
 
+from faults import netlist as nf
 from ringvco import benches, check
-from ringvco.faults import half_width
 from ringvco.paths import BUILD, RESULTS
 
 
@@ -29,28 +32,37 @@ def nominal():
 FAULTS = {"main": ("XMN1", "XMP1", "XMN2", "XMP2"), "latch": ("XMN5", "XMP5", "XMN6", "XMP6")}
 
 
+CASES = {"bug": True, "control": False}      # half_width apply=
+
+
 @pytest.fixture(scope="module")
 def faulted(nominal, tmp_path_factory):
-    """Both planted netlists' operating-point runs, side by side on two cores."""
+    """The operating-point runs of both faults and their controls, two at a time (two cores)."""
     from concurrent.futures import ThreadPoolExecutor
     detail, _ = nominal
     tu = detail["tt"]
     tmp = tmp_path_factory.mktemp("faults")
+    keys = [(label, case) for label in FAULTS for case in CASES]
 
-    def one(label):
-        dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp / f"fault_{label}.spice", FAULTS[label])
-        return benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"),
-                                tag=f"fault_{label}")
+    def one(key):
+        label, case = key
+        dut = nf.half_width(BUILD / "netlist" / "vco_core.spice", tmp / f"{label}_{case}.spice",
+                            FAULTS[label], apply=CASES[case])
+        return dut, benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"),
+                                     tag=f"halfwidth_{label}_{case}")
     with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(FAULTS, ex.map(one, FAULTS)))
+        return dict(zip(keys, ex.map(one, keys)))
 
 
+@pytest.mark.parametrize("case", list(CASES))
 @pytest.mark.parametrize("label", list(FAULTS))
-def test_half_width_stage_is_caught(nominal, faulted, tmp_path, capsys, label):
+def test_half_width_stage_fails_and_its_control_passes(nominal, faulted, tmp_path, capsys, label, case):
     detail, res = nominal
-    op = faulted[label]
-    print(f"fault ({label} at half width in stage x2): spacings {[round(x, 2) for x in op['spacing']]}, "
-          f"rms error {op['phase_rms']:.2f} deg")
+    dut, op = faulted[(label, case)]
+    first = dut.read_text().split("\n", 1)[0]
+    assert first.startswith("* DELIBERATE TEST BUG" if CASES[case] else "* TEST CONTROL"), first
+    print(f"{case} ({label} devices of stage x2, {'half' if CASES[case] else 'full'} width): spacings "
+          f"{[round(x, 2) for x in op['spacing']]}, rms error {op['phase_rms']:.2f} deg")
     rows = [r for r in csv.reader(open(res))]
     hit = 0
     for r in rows:
@@ -63,4 +75,7 @@ def test_half_width_stage_is_caught(nominal, faulted, tmp_path, capsys, label):
     rc = check.main(["--source", "schematic", "--corners", "ci", "--ids", "CORE_PHASE_NOM",
                      "--unmet", "none", "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
-    assert rc == 1 and re.search(r"^FAIL\s+CORE_PHASE_NOM\s+tt", out, re.M), out
+    if CASES[case]:
+        assert rc == 1 and re.search(r"^FAIL\s+CORE_PHASE_NOM\s+tt", out, re.M), out
+    else:
+        assert rc == 0 and re.search(r"^PASS\s+CORE_PHASE_NOM\s+tt", out, re.M), out

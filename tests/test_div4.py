@@ -1,13 +1,17 @@
 """Divide-by-4 (issue 6): the div-sim gate's results at the CI corners, judged by the spec
-checker; a planted fault made by script at test time (flip-flop 1's feedback opened: its D
-input tied to VDD), run at tt at 2.44 GHz and the DIV_FMAX limit point 3.0 GHz, must make
-DIV_RATIO fail."""
+checker; a planted fault (tests/faults/netlist.py open_feedback, on a copy of the real netlist
+made at test time: flip-flop 1's feedback opened, its D input tied to VDD), run at tt at
+2.44 GHz and the DIV_FMAX limit point 3.0 GHz, must make DIV_RATIO fail.  Its control (the same
+copy made by the same maker with apply=False: the flip-flop's copy unedited) runs through the
+same bench, points and checker call and must pass; the two run side by side."""
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from faults import netlist as nf
 from ringvco import check, div4, divbench, results
-from ringvco.faults import open_feedback
+from ringvco.ngspice import workers
 
 FREQS = [2.44, 3.0]     # IDD point, and the first sweep point above the 2.98 GHz limit
 
@@ -41,16 +45,38 @@ def test_nominal_meets_the_table(nominal, tmp_path, capsys):
     assert rc == 0, capsys.readouterr().out
 
 
-def test_open_feedback_is_caught(dut, nominal, tmp_path, capsys):
-    out, rows = nominal
-    bad = open_feedback(dut, tmp_path / "fault.spice")
-    frows, _ = divbench.run("tt", bad, tmp_path / "fault.csv", freqs=FREQS, tag="fault", n=2)
-    merged = [r for r in rows if r[1] != "tt"] + list(frows)
-    f = results.write(tmp_path / "merged.csv", merged, divbench.FORM)
+CASES = {"bug": True, "control": False}      # open_feedback apply=
+
+
+@pytest.fixture(scope="module")
+def feedback(dut, nominal, tmp_path_factory):
+    """The open-feedback test bug and its control at tt (FREQS), side by side, each merged with
+    the gate's ss and ff rows."""
+    _, rows = nominal
+    tmp = tmp_path_factory.mktemp("divfault")
+    n = max(1, workers() // 2)
+
+    def one(label):
+        f = nf.open_feedback(dut, tmp / f"div4_{label}.spice", apply=CASES[label])
+        frows, _ = divbench.run("tt", f, tmp / f"{label}.csv", freqs=FREQS, tag=f"feedback_{label}", n=n)
+        merged = [r for r in rows if r[1] != "tt"] + list(frows)
+        return f, results.write(tmp / f"merged_{label}.csv", merged, divbench.FORM)
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(CASES, ex.map(one, CASES)))
+
+
+@pytest.mark.parametrize("label", list(CASES))
+def test_open_feedback_fails_and_its_control_passes(feedback, tmp_path, capsys, label):
+    f, merged = feedback[label]
+    first = f.read_text().split("\n", 1)[0]
+    assert first.startswith("* DELIBERATE TEST BUG" if CASES[label] else "* TEST CONTROL"), first
     capsys.readouterr()
-    rc = _check(f, tmp_path)
+    rc = _check(merged, tmp_path)
     o = capsys.readouterr().out
-    assert rc == 1 and re.search(r"^FAIL\s+DIV_RATIO\s+tt", o, re.M), o
+    if CASES[label]:
+        assert rc == 1 and re.search(r"^FAIL\s+DIV_RATIO\s+tt", o, re.M), o
+    else:
+        assert rc == 0 and not re.search(r"^FAIL", o, re.M), o
 
 
 def test_idd_row_needs_a_working_divider():

@@ -1,4 +1,5 @@
-"""Monte Carlo runner: the same seed gives the same numbers on a rerun."""
+"""Monte Carlo runner: the same seed gives the same numbers on a rerun; a mis-sized stage (a
+planted fault on a copy of the netlist) fails CORE_PHASE_RMS and its control passes."""
 import json
 import re
 
@@ -25,17 +26,44 @@ def test_same_seed_same_numbers():
     assert gate[8]["spacing"] != ra["spacing"], "a different seed must draw differently"
 
 
-def test_monte_carlo_catches_a_missized_stage(tmp_path, capsys):
-    """Planted fault (brief): one stage mis-sized (its main inverters at half width; the
-    shared-rail topology has no per-stage tail, see docs/core_design.md) must push the Monte
-    Carlo phase statistic past its limit and make the checker fail CORE_PHASE_RMS."""
+CASES = {"bug": True, "control": False}      # half_width apply=
+
+
+@pytest.fixture(scope="module")
+def missized(tmp_path_factory):
+    """Three Monte Carlo seeds at tt of the mis-sized-stage test bug and of its control, side
+    by side (two threads, each an ngspice.run_many)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from faults import netlist as nf
+    tmp = tmp_path_factory.mktemp("mcfault")
+
+    def one(label):
+        dut = nf.half_width(BUILD / "netlist" / "vco_core.spice", tmp / f"{label}.spice",
+                            apply=CASES[label])
+        rows, res = mc.run(3, ("tt",), 1, dut=dut, tag=f"mchalf_{label}", write=False)
+        return dut, rows, res
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(CASES, ex.map(one, CASES)))
+
+
+@pytest.mark.parametrize("label", list(CASES))
+def test_missized_stage_fails_and_its_control_passes(missized, tmp_path, capsys, label):
+    """Planted fault (brief): one stage mis-sized (tests/faults/netlist.py half_width: stage x2
+    re-pointed at a copy `stage_copy` with its main inverters at half width; the shared-rail
+    topology has no per-stage tail, see docs/core_design.md) must push the Monte Carlo phase
+    statistic past its limit and make the checker fail CORE_PHASE_RMS.  Its control (the same
+    copy made by the same maker with apply=False: x2 on an unedited `stage_copy`) through the
+    same three seeds, statistic and checker call must pass it."""
     from ringvco import check, results
-    from ringvco.faults import half_width
-    dut = half_width(BUILD / "netlist" / "vco_core.spice", tmp_path / "fault.spice")
-    rows, res = mc.run(3, ("tt",), 1, dut=dut, tag="mcfault", write=False)
-    print(f"fault: MC spacing error rms over 3 seeds {res['tt'].get('rms')}")
+    dut, rows, res = missized[label]
+    first = dut.read_text().split("\n", 1)[0]
+    assert first.startswith("* DELIBERATE TEST BUG" if CASES[label] else "* TEST CONTROL"), first
+    print(f"{label}: MC spacing error rms over 3 seeds {res['tt'].get('rms')}")
     f = results.write(tmp_path / "mc.csv", rows, mc.form(3))
     rc = check.main(["--source", "mc", "--corners", "tt", "--ids", "CORE_PHASE_RMS", "--unmet", "none",
                      "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
-    assert rc == 1 and re.search(r"^FAIL\s+CORE_PHASE_RMS\s+tt", out, re.M), out
+    if CASES[label]:
+        assert rc == 1 and re.search(r"^FAIL\s+CORE_PHASE_RMS\s+tt", out, re.M), out
+    else:
+        assert rc == 0 and re.search(r"^PASS\s+CORE_PHASE_RMS\s+tt", out, re.M), out

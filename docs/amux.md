@@ -227,35 +227,41 @@ and so would the shift.  With 0.87 MHz of margin this was not done.
 
 ## Planted fault (`tests/test_amux.py`)
 
-Made by script from the real xschem netlist at test time (`ringvco.faults.stuck_select`).
-The decode line of channel 2 (`vbp`) is opened and pulled to its off level: the
-transmission gate's NMOS gate is tied to vss and its PMOS gate to vdd.  With select 10 the
-shunt is also off, so `aout` floats on leakage.
+Made at test time on a copy of the real xschem netlist (`tests/faults/netlist.py`,
+`stuck_shunt`; the copy's first line says that it is a deliberate test bug).  The decoder's
+`off` line is opened at the output shunt XMSH and its gate tied to vdd, so the shunt (`aout`
+to vss) is on at every select and divides each node against the selected gate's Ron.  The
+case has a control: the same copy made by the same maker with `apply=False` (the netlist
+unedited under a TEST CONTROL first line).  Both run through the same bench (the CI form at
+tt: the off run and the three on runs, without the Ron/settling runs) and the same checker
+call on MUX_SEL, side by side.
 
 Result at tt (`pytest tests/test_amux.py`):
 
-| node | node V | pad reads V | error |
-|---|---|---|---|
-| vtune | 0.7165 | 0.3488 | -51.3 % |
-| vbp | 0.6422 | 0.3249 | -49.4 % |
-| vr | 0.8160 | 0.3871 | -52.6 % |
+| node | test bug: node V | pad reads V | error | control: node V | pad reads V | error |
+|---|---|---|---|---|---|---|
+| vtune | 0.6862 | 0.3388 | -50.6 % | 0.6862 | 0.6862 | -0.0002 % |
+| vbp | 0.6426 | 0.3250 | -49.4 % | 0.7612 | 0.7612 | -0.0003 % |
+| vr | 0.8138 | 0.3862 | -52.5 % | 0.8532 | 0.8532 | -0.0000 % |
 
-MUX_SEL = 0 of 3, and the checker FAILs it.  The shunt (0.5/0.3 um, fully on) also draws
-~0.1 mA from each selected node, which pulls `vbp` down by 0.12 V.  The fault run measures
-no frequency.  The row then comes only from the pad reading, so a fault that stops the ring
-still yields a MUX_SEL value.
+The test bug gives MUX_SEL = 0 of 3, and the checker FAILs it; the control gives 3 of 3, and
+the checker PASSes it.  The shunt (0.5/0.3 um, fully on) draws 0.10-0.11 mA from each
+selected node (the ammeters), which pulls `vbp` down by 0.12 V; with `vbp` selected the ring
+then runs 2409 MHz faster than in the off run.  Every run measures the ring's frequency
+(`muxbench.measure_core`), so a fault that stopped the ring would end the bench with a
+MuxBenchError instead of a MUX_SEL row; in this one the ring settles in every run.
 
 An open transmission-gate enable (channel 2 stuck off) was the first planted fault.  With
 select 10 the shunt is off too, so the pad floats on picoamperes.  The kit pad netlist then
 stalled ngspice's time step, and the run had not finished after 12 minutes, so that fault
 was replaced.  It would fail MUX_SEL too, but the test could not afford it.
 
-A second test runs the nominal mux at tt (off run plus three on runs) and asserts that the
-checker passes it (MUX_SEL 3, MUX_FSHIFT <= 1 MHz).  Both tests run only at tt and skip the
-Ron/settling runs, to stay within the CI budget.  `pytest tests/test_amux.py` took
-260 s (nominal 153 s, fault 107 s) on the shared 8-core machine at a load average of ~24.
-That is 7 runs of 60 ns of the core, about 4 run-lengths on 2 cores.  It was not timed on
-an idle 2-core CI machine, and it may exceed the 3-minute aim there.
+Both cases run only at tt and skip the Ron/settling runs, to stay within the CI budget: 8
+runs of 60 ns of the core.  `pytest tests/test_amux.py` took 103 s on 4 cores of the shared
+8-core machine (load average ~6): the 8 ngspice runs at once, ~95 s each, ~48 s of CPU each.
+On a 2-core CI machine that is about 4 run-lengths, an estimate of ~190 s (not timed there);
+the test bug alone without its control was 2 run-lengths (3 on runs before the off run was
+part of every run, 4 runs now).
 
 ## Layout and extracted mux (`make mux-pex`)
 

@@ -77,13 +77,15 @@ steady-state Thevenin equivalent of the AC-coupled 50-ohm input at 50 % duty.
 Limits are >= 200 mVpp and <= 6 mA, so all pass with margins of +171 mVpp and +3.0 mA at
 worst.  Each run simulates 10 periods with a 2 ps step and measures the last 4.  The
 swing of the period before the window must match within 2 %, and every corner settles
-exactly.  Each corner takes ~7 s; `make buf-sim` takes ~17 s on 2 cores and
-`pytest tests/test_buf50.py` takes ~28 s.
+exactly.  Each corner takes ~7 s; `make buf-sim` takes ~17 s on 2 cores.
+`pytest tests/test_buf50.py` (three bench runs at tt, two at a time) took 22 s on 4 cores of
+the shared 8-core machine.
 
 ## Planted fault
 
-The output inverter (XMNO and XMPO) is narrowed by script in the netlist at test time
-(`ringvco.faults.scale_width`):
+The output inverter (XMNO and XMPO) is narrowed at test time on a copy of the netlist
+(`tests/faults/netlist.py`, `scale_width`; the copy's first line says that it is a deliberate
+test bug):
 
 | width | tt mVpp | ss mVpp | ff mVpp |
 |---|---|---|---|
@@ -96,6 +98,9 @@ The output inverter (XMNO and XMPO) is narrowed by script in the netlist at test
 raises R_out only from ~75 to ~130 ohm.  That margin is deliberate: it is what lets ss
 pass with +171 mV.  Quarter width fails only at ss.  The test therefore asserts that
 half width PASSES (recorded) and that **1/8 width at tt FAILS** BUF_SWING (133 mVpp).
+The 1/8-width case has a control: the same copy made by the same maker with `apply=False`
+(the netlist unedited under a TEST CONTROL first line), run through the same bench and checker
+call at tt, which must PASS (472 mVpp).
 
 ## Extracted layout (PEX)
 

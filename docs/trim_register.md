@@ -346,14 +346,15 @@ Dashed: the tuning-curve bench for the same code.
 ### CI form and test (`tests/test_mixbench.py`, `make mix-short`)
 
 - **Run.** tt, reset code 7, then code 8 shifted at 1 GHz. The strobe is at 9.5 ns. The
-  frequency is measured at 22.5-27.5 ns, 13-18 ns after the strobe, with a 10 ps step. The same
-  deck also runs with the planted fault. The reference is `build/bench_detail.json`, which
-  `make test` writes before pytest; without that file the tuning bench runs at 10 ps as a third
-  job.
+  frequency is measured at 22.5-27.5 ns, 13-18 ns after the strobe, with a 10 ps step. The
+  test also runs two copies of the same deck, made by `tests/faults/netlist.py` `cross_nets`:
+  the planted fault and its control (the same copy, unedited). The reference is the tuning
+  bench run at the same 10 ps step as a fourth job (`--ref run`, the CI form).
 - **Measured.** Code 8: 2997.56 MHz against the tuning curve's 2986.29 MHz, +0.38 %. The window
   halves agree within 0.075 %, and the register's code reads back 8.
-- **Planted fault.** Made at test time from the real netlists: trim[0] and trim[3] crossed
-  between register and core, so the core sees code 1. The register still reads 8, but the
+- **Planted fault.** A copy of the deck, headed as a deliberate test bug: trim[0] and trim[3]
+  crossed between register and core (the `VW0`/`VW3` lines), so the core sees code 1. Its
+  control, the copy unedited, gives the product deck's 2997.56 MHz and passes. The register still reads 8, but the
   ring runs at 2090.59 MHz (-30.0 %). FAIL by name ("f 2090.6 MHz vs tuning curve 2986.3 MHz
   (-29.99 %, limit 1 %)"; its window halves also differ by 0.43 %).
 - **Tolerance `F_TOL` = 1 %** between the mixed bench and the tuning curve.
