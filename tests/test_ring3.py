@@ -249,10 +249,10 @@ def test_ring_rows_recomputed_independently(kind):
 
 @pytest.mark.parametrize("gap,ok", [(0.17, False), (0.18, True), (None, True)])
 def test_drc_catches_stage3_poly_spacing(tmp_path, gap, ok):
-    """stage3's left dummy poly (in a copy of the layout gate's build) moved 0.01 um under the
-    Gat.b space (0.18 um) to the nearest poly must fail the full kit DRC deck (the gate's);
-    moved to exactly 0.18 um it must pass; the control (gap None: the copy made the same way,
-    the poly left where it is) must pass."""
+    """A copy of stage3's left dummy poly line added 0.17 um left of it (0.01 um under the
+    Gat.b space of 0.18 um), in a copy of the layout gate's build, must fail the full kit DRC
+    deck (the gate's) on Gat.b alone; added at exactly 0.18 um it must pass; the control (gap
+    None: the copy made the same way, no line added) must pass."""
     gds = BUILD / "layout" / "stage3.gds"
     assert gds.is_file(), f"{gds} missing: run `make layout` first"
     bad = tmp_path / "stage3.gds"

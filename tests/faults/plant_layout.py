@@ -14,8 +14,8 @@
 #            gets its own copy of `sub`, in which the device cell whose name starts with `dev`
 #            gets its own copy with the Activ (and the contacts on it) cut to the lower half of
 #            its height: every finger of that one device is drawn at half width.
-#   polyx    -rd gap=UM: the leftmost top-level GatPoly shape moved right to `gap` um from the
-#            nearest GatPoly (the Gat.b space is 0.18 um).
+#   polyx    -rd gap=UM: a copy of the leftmost top-level GatPoly shape (a dummy line) added
+#            `gap` um left of it (the Gat.b space is 0.18 um).
 #   poly     the two leftmost top-level GatPoly shapes (the dummy gates of the N and P rows)
 #            moved towards each other until 0.10 um apart (below Gat.b).
 #   short    -rd a=NET -rd b=NET: net a shorted to net b by via stacks from their labels up to
@@ -98,15 +98,11 @@ elif fault == "polyx":
     shapes = list(top.shapes(poly).each())
     dummy = min(shapes, key=lambda sh: sh.bbox().left)
     db = dummy.bbox()
-    region = pya.Region(top.begin_shapes_rec(poly)) - pya.Region(db)
-    right = [b for b in (p_.bbox() for p_ in region.each())
-             if b.left >= db.right and b.top > db.bottom and b.bottom < db.top]
-    nearest = min(b.left for b in right)
-    mv = nearest - db.right - want
+    new = pya.Box(db.left - want - db.width(), db.bottom, db.left - want, db.top)
     if APPLY:
-        dummy.transform(pya.Trans(mv, 0))
-    what = (f"leftmost GatPoly of {cell}: gap {(nearest - db.right) * dbu:.3f} -> "
-            f"{want * dbu:.3f} um")
+        top.shapes(poly).insert(new)
+    what = (f"a GatPoly line {db.width() * dbu:.3f} x {db.height() * dbu:.3f} um added left of the "
+            f"leftmost GatPoly of {cell}: gap -> {want * dbu:.3f} um")
 elif fault == "poly":
     shapes = list(top.shapes(poly).each())
     xmin = min(s.bbox().left for s in shapes)

@@ -551,7 +551,7 @@ the full kit DRC deck (`verify.drc`), the LVS gate with its finger and port-orde
 | stage | MN1's kit cell copied with Activ 0.1 um longer (W 2.0 -> 2.1 um) | LVS | MISMATCH, device differs in W |
 | stage | ng=12 -> 6 in the netlist, total W kept | LVS | finger count 6 vs 12 (the kit compare alone passes it) |
 | stage | the two dummy gate stripes moved to 0.10 um apart | full DRC deck | Gat.b |
-| stage3 | the left dummy poly moved to 0.17 um from the nearest poly (0.18 um must pass) | full DRC deck | Gat.b |
+| stage3 | a copy of the left dummy poly line added 0.17 um left of it (at 0.18 um it must pass) | full DRC deck | Gat.b alone |
 | ring (both floorplans) | the vss shields between the phase tracks removed (outer two kept) | phase routing | not matched, no node shielded on both sides |
 | vco_core | Vtune shorted to VDD by a TopMetal1 strap; the rightmost bus via4 removed | LVS | MISMATCH |
 | vco_core | the guard ring deleted; its metal1 tie to vss removed | guard check | no ring; ring not on vss |
