@@ -158,7 +158,7 @@ ITEMS = [
     ("SOW_MEAS_PLAN", "requirement 8", "measurement plan: per bond pad the instrument, the divided-output "
      "reading per trim code, the jitter-to-phase-noise conversion", ("path:docs/measurement_plan.md",)),
     ("SOW_FAULT_TAIL", "acceptance", "planted: one stage's tail at half width fails the phase-spacing row",
-     ("test:tests/test_core_faults.py::test_half_width_stage_is_caught",
+     ("test:tests/test_core_faults.py::test_half_width_stage_fails_and_its_control_passes",
       "test:tests/test_ring3.py::test_tail_half_width_layout_fails")),
     ("SOW_FAULT_VTUNE", "acceptance", "planted: Vtune shorted to VDD in the layout fails LVS; a net "
      "opened fails LVS", ("test:tests/test_layout.py::test_lvs_catches_planted_short_and_open",)),

@@ -464,15 +464,16 @@ every `rppd_*` cell.
   order of the nets they connect to. Schematic and extraction list xff1/xff2 in different
   orders, which had paired the wrong flip-flop's internal nets.
 
-### Tests (`tests/test_layout_periphery.py`: 9 tests, 126 s on 2 cores with `taskset -c 0,1`)
+### Tests (`tests/test_layout_periphery.py`: 4 tests, with `tests/test_layout_amux.py` 13 tests in 73 s on 2 cores, `taskset -c 0,1`, 2026-12-17, other cores loaded)
 
-| test | fault, made at test time from the generated GDS | result |
-|---|---|---|
-| buf50 output device mis-sized | MNO gets its own copy of its kit cell, with Activ 0.1 um longer under all 8 fingers (W 32 -> 32.8 um) | LVS MISMATCH |
-| div4 net opened | the rightmost top-level Via4 (the only link from CC's bottom plate, through its Metal5 tab, to g) removed | LVS MISMATCH |
+| test | fault, made at test time in a copy of the layout gate's GDS | result | control (the copy unedited) |
+|---|---|---|---|
+| buf50 output device mis-sized | MNO gets its own copy of its kit cell, with Activ 0.1 um longer under all 8 fingers (W 32 -> 32.8 um) | LVS MISMATCH, device differs in W | passes LVS |
+| div4 net opened | the rightmost top-level Via4 (the only link from CC's bottom plate, through its Metal5 tab, to g) removed | LVS MISMATCH | passes LVS |
 
-The other tests: kit DRC (full deck, no density) and Magic DRC clean, LVS + fingers clean,
-guard ring OK for both blocks, and the buffer's wiring capacity against 5 mA.
+The tests read the cells the layout gate built (no second build). The clean verdicts (kit
+DRC full deck, Magic DRC, LVS with fingers and port order, guard ring) are the gates; the
+buffer's wiring capacity against 5 mA is checked here.
 
 ### Not done / limits
 
