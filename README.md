@@ -30,8 +30,11 @@ Every measured figure comes from a **gate**: a make target that runs a bench and
 `build/results/<file>.csv` (rows `id,corner,source,form,value`; `ringvco/results.py`). The gates
 are listed once, in `ringvco/check.py` (`GATES`); `make gates` runs them all, then the layout and
 register verification (`drc lvs guard-check reg-drc reg-lvs reg-gl-routed`: kit DRC full deck without density,
-LVS with sizes and finger counts, guard rings, for every laid-out cell; the register's bench on
-its routed netlist). Both levels run the gates at tt/ss/ff (`ringvco.check.LEVEL_CORNERS`). `LEVEL` picks the forms,
+LVS with sizes, finger counts and the port order held against the symbol and the layout, guard
+rings, for every laid-out cell; the register's bench on its routed netlist). The kit's LVS deck
+sets no W or L tolerance for the MOS devices: one 5 nm grid step fails (`docs/layout.md`, "LVS
+tolerance"). Planted faults are deliberate test bugs in copies made by `tests/faults`, each with
+its control (the same copy, unedited), never a switch in the product (`tests/test_no_fault_switch.py`). Both levels run the gates at tt/ss/ff (`ringvco.check.LEVEL_CORNERS`). `LEVEL` picks the forms,
 by count only:
 
 | gate | `make check` (LEVEL=check) | `make test` (LEVEL=ci) |
