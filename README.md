@@ -288,6 +288,15 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
   - at c6a5249 (the thread-count test extended to the register; 2026-12-17 17:36, the other
     cores idle): **75 min 27 s, 358 passed, 0 failed** (pytest 10:56), on the same slow machine;
     the 60-minute budget was not met here either.
+  - at 482b78a (issue 23: planted faults as copies with controls, the LVS damage cases of seven
+    cells, stage3 in the DRC/LVS gates; 2026-12-17 21:39, the other cores idle): **89 min 13 s,
+    429 passed, 0 failed** (29 parts, pytest 400 passed in 19:48). The gates took 69 min (core
+    benches 6:48, phase noise 11:06, Monte Carlo 10:08, extracted core 11:57: the machine at
+    the speed of the slow runs above); pytest grew by about 9 min here, mostly the controls
+    (a second run of every planted case) and the 37 LVS runs of `tests/test_lvs_damage.py`
+    (3 min). **The 60-minute budget was not met on this machine**; on the project CI's machine,
+    which ran the parts through `make drc` 4.3x faster at e90e130, the run would come to about
+    21 min if the whole run scales the same way (an estimate, not a measurement).
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
