@@ -29,14 +29,14 @@ REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
-MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc
+MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn
 VERIFY := drc lvs guard-check reg-drc reg-lvs reg-gl-routed
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \
         layout pictures drc lvs guard-check area area-check pex-extract pex pex-check \
         rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs reg-gl-routed \
         buf-sim buf-pex-sim buf-pex div-sim div-pex-sim div-pex mux-sim mux-pex-sim mux-pex \
-        mix-sim mix-short ring-sim ring-pex ring-mc ring-views gates check unmet test release clean
+        mix-sim mix-short ring-sim ring-pex ring-mc ring-pn ring-views gates check unmet test release clean
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -199,6 +199,9 @@ ring-pex: layout ## rev-3 ring: Magic RC extraction, the 8 phase-node capacitanc
 
 ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by LEVEL, ringvco.check.RING_MC_RUNS), ramp/even/common-mode start per seed -> build/results/ring3_mc.csv
 	$(TIMED) ring-mc $(PY) -m ringvco.ringbench mc --level $(LEVEL) --corners ci
+
+ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; trnoise sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
+	$(TIMED) ring-pn $(PY) -m ringvco.ringpn --dut pex --corners ci
 
 ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/
 	$(PY) -m ringvco.r3layout --views

@@ -88,6 +88,11 @@ ROWS = [
      "periods until amplitude within 5 % and period within 1 % of final, wanted mode; "
      "the most of the three starts (mismatch seed 1, or every Monte Carlo seed)", "periods",
      NA, 100, "all", "schematic pex", "brief (start-up limit, applied to each start state)"),
+    # ---- core revision 3, step 2a (issue 24): the ring's own phase-noise floor, extracted
+    ("RING_PN", "ring3", "Ring's own phase noise at 1 MHz offset, device noise only",
+     "f0 = 2.44 GHz (vbp for 2440 MHz), ideal noiseless vbp, single-sideband L(f), extracted ring",
+     "dBc/Hz", NA, NA, "all", "pex",
+     "derived max -88 dBc/Hz: leaves the bias its share under CORE_PN's -85 (issue 24)"),
     ("REG_FUNC", "treg", "Serial trim register shift-in, latch and reset tests passed (RTL and gate level)",
      "sg13g2_stdcell netlist", "pass", 1, 1, "-", "schematic", "brief"),
 ]
@@ -95,7 +100,7 @@ ROWS = [
 # derived limits (for rows whose brief figure is empty): id -> (min, max)
 DERIVED = {"CORE_PHASE_NOM": (NA, 1.5), "DIV_FMAX": (2.98, NA), "DIV_IDD": (NA, 0.3), "MUX_FSHIFT": (NA, 1.0),
            "RING_FMAX": (2.604, NA), "RING_FMIN": (NA, 2.30), "RING_IDD": (NA, 1.3),
-           "RING_PHASE_NOM": (NA, 0.75), "RING_PHASE_RMS": (NA, 1.3)}
+           "RING_PHASE_NOM": (NA, 0.75), "RING_PHASE_RMS": (NA, 1.3), "RING_PN": (NA, -88)}
 
 # Rows added after the table was frozen (milestone 1): each takes its limit once, with its
 # reason (written into the table's revised/reason columns when the row is first written).
@@ -104,6 +109,9 @@ ADDED = {rid: ("added 2026-12-17 (issue 14, core revision 3 step 1): limit set o
                "this row holds it to the part of the core's budget it is given")
          for rid in ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_PHASE_RMS",
                      "RING_START")}
+ADDED["RING_PN"] = ("added 2026-12-18 (issue 24, core revision 3 step 2a): limit set once",
+                    "the ring's own floor is measured apart from its bias: -88 dBc/Hz leaves a bias "
+                    "that adds -88 room under CORE_PN's -85 (-88 (+) -88 = -85)")
 
 # Rows the core benches of `make sim` (and `make pex`) measure; CORE_PN has its own bench,
 # `make pn-short` (ringvco.check GATES).

@@ -121,6 +121,8 @@ GATES = (
     Gate("ring-mc", "ring3_mc.csv", "pex", {k: f"runs{n}" for k, n in RING_MC_RUNS.items()},
          ids=("RING_PHASE_RMS", "RING_START"),
          what="revision-3 ring, extracted, Monte Carlo: 3 starts per seed"),
+    Gate("ring-pn", "ring3_pn.csv", "pex", ONE, ids=("RING_PN",),
+         what="revision-3 ring alone, extracted: its own phase-noise floor, ideal noiseless vbp"),
 )
 GATE_BY_TARGET = {g.target: g for g in GATES}
 

@@ -14,10 +14,15 @@ wire/contact resistance Magic finds is kept.  Devices come out as the kit's subc
 (sg13_lv_nmos/pmos with w, l, as/ad/ps/pd from the drawn diffusion; rhigh with w, l), one
 instance per drawn finger or resistor segment.
 
-Kept at the model default `pre_layout=1`: the kit's PSP cards then add the gate-to-contact
-fringe capacitance (`cfrw`) and the pre-layout overlap that a full foundry extraction
-would replace; Magic's extraction does not model the device-internal fringe, so switching it
-off would under-count the phase-node load.  Stated in docs/layout.md.
+Extracted devices (docs/pex.md, "Extracted devices and the kit's pre_layout switch"): every kit
+lv MOS line gets `pre_layout=0`, and a gate-source and a gate-drain capacitor per finger for the
+gate-to-contact fringe that Magic does not extract (`gate_contact_ff`, a hand count from the
+kit's stack, less what Magic already extracts between gate and source/drain).  At rfmode=0
+`pre_layout` moves only `dlq` (the charge model's channel length) and `lov` (the overlap length):
+`pre_layout=1` adds 0.39-0.52 fF/um of gate capacitance, about 9 fF on a ring3 phase node, where
+the hand count gives 0.05 fF/um per side (about 2.3 fF per node) that no extractor here models;
+the outer fringe `cfrw` is in the device under both settings.  Schematic netlists keep the
+model default `pre_layout=1` (it stands for the layout's device parasitics there).
 
 Capacitance double count (measured, Magic 8.3.629 with this kit): with `ext2spice extresist
 on` the netlist keeps each net's lumped capacitances (to substrate and coupling, on the net's
@@ -37,6 +42,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -93,6 +99,45 @@ quit -noprompt
 # resistor sub-nodes written by extresist (net.t3 = a device terminal, net.n5 = a wire node)
 SUBNODE = re.compile(r"\.[tn]\d+$")
 
+# ---- extracted devices: pre_layout=0 plus the gate-to-contact fringe Magic does not extract
+# (docs/pex.md, "Extracted devices and the kit's pre_layout switch"; evidence: ringvco.prelayout).
+# Stack and rules [um]: gate poly height, nitride liner (thickness, k), oxide k, metal1 bottom
+# height, contact size and space, contact-to-gate space (the kit's parasitics stack file and DRC
+# rules Cnt.a/Cnt.b/Cnt.f as the kit generator draws them).
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+GC_STACK = dict(h_poly=0.16, t_liner=0.05, k_liner=6.5, k_ox=4.1, z_m1=1.04, cont=0.16,
+                cont_space=0.18, s_gate_cont=0.11, cont_end=0.07)
+EPS0_FF_UM = 8.854e-3          # fF/um
+MAGIC_GSD_FF_UM = 6.0e-3       # what Magic extracts gate to source/drain, per side (5.5-6.6 aF/um
+                               # for ring3's inverter fingers, ringvco.prelayout magic)
+GC_PREFIX = "CGC"              # the added capacitors' names (not extresist copies)
+
+
+def gate_contact_ff(w: float, l: float, st=GC_STACK) -> float:
+    """Gate-to-contact fringe of one finger, per side [fF], hand count less Magic's own: per
+    contact facing the gate, the gate sidewall to the contact sidewall (parallel plate over
+    s_gate_cont, liner and oxide in series, width contact + space) and the gate top's fringe to
+    the contact; plus the gate top to the metal1 strip over the contact column; minus
+    MAGIC_GSD_FF_UM x w (never below 0).  w, l in um."""
+    s = st["s_gate_cont"]
+    k_eff = s / (st["t_liner"] / st["k_liner"] + (s - st["t_liner"]) / st["k_ox"])
+    n_c = int((w - 2 * st["cont_end"] - st["cont"]) / (st["cont"] + st["cont_space"]) + 1e-9) + 1
+    weff = st["cont"] + s
+    plate = k_eff * EPS0_FF_UM * st["h_poly"] / s * weff
+    top = 2 * st["k_ox"] * EPS0_FF_UM / math.pi * math.log(1 + l / 2 / s) * weff
+    m1 = (2 * st["k_ox"] * EPS0_FF_UM / math.pi * math.log(1 + l / 2 / (st["z_m1"] - st["h_poly"]))
+          * (w - 2 * st["cont_end"]))
+    return max(n_c * (plate + top) + m1 - MAGIC_GSD_FF_UM * w, 0.0)
+
+
+def _size_um(tok: list[str], key: str) -> float:
+    for t in tok:
+        if t.lower().startswith(key + "="):
+            m = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", t.split("=", 1)[1])
+            if m:
+                return float(m.group(1)) * {None: 1e6, "u": 1.0, "n": 1e-3}[m.group(2)]
+    raise PexError(f"device line without a readable {key}=: {' '.join(tok)}")
+
 
 class PexError(RuntimeError):
     pass
@@ -112,7 +157,8 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
         raise PexError(f"extracted ports {sorted(ports)} differ from the schematic's "
                        f"{sorted(schematic_ports)}: missing {sorted(set(schematic_ports) - set(ports))}, "
                        f"extra {sorted(set(ports) - set(schematic_ports))}")
-    out, stats = [], dict(dev=0, res=0, cap=0, cap_zero=0, cap_dup=0, c_total_f=0.0)
+    out, stats = [], dict(dev=0, res=0, cap=0, cap_zero=0, cap_dup=0, c_total_f=0.0, mos=0, c_gc_f=0.0)
+    gc = []
     for line in raw.splitlines():
         tok = line.split()
         if line.lower().startswith(".subckt"):
@@ -133,6 +179,15 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
             stats["res"] += 1
         elif tok and tok[0][0] in "Xx":
             stats["dev"] += 1
+            if len(tok) > 5 and tok[5] in MOS_MODELS:
+                if any(t.lower().startswith("pre_layout=") for t in tok):
+                    raise PexError(f"extracted device already sets pre_layout: {line}")
+                line += " pre_layout=0"
+                c = gate_contact_ff(_size_um(tok, "w"), _size_um(tok, "l"))
+                gc += [f"{GC_PREFIX}{len(gc)} {tok[2]} {tok[3]} {c:.4g}f",
+                       f"{GC_PREFIX}{len(gc) + 1} {tok[2]} {tok[1]} {c:.4g}f"]
+                stats["mos"] += 1
+                stats["c_gc_f"] += 2 * c * 1e-15
         out.append(line)
     if stats["dev"] == 0:
         raise PexError("extracted netlist has no devices")
@@ -144,7 +199,8 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
     floating = dc_floating_nodes("\n".join(out), schematic_ports)
     gnd = "vss" if "vss" in schematic_ports else "0"
     ends = max(i for i, l in enumerate(out) if l.strip() == ".ends")
-    out[ends:ends] = [f"RFLOAT{i} {n} {gnd} 1e12" for i, n in enumerate(floating)]
+    out[ends:ends] = ([f"* gate-to-contact fringe per finger (ringvco.pex.gate_contact_ff), devices at pre_layout=0"]
+                      + gc + [f"RFLOAT{i} {n} {gnd} 1e12" for i, n in enumerate(floating)])
     stats["floating"] = len(floating)
     return "\n".join(out) + "\n", stats
 
@@ -206,7 +262,7 @@ def _value(s: str) -> float:
 def duplicate_caps(text: str) -> list[str]:
     """Capacitor lines on an extresist sub-node (the second copy of a net's capacitance)."""
     return [l for l in text.splitlines()
-            if l[:1] in ("C", "c") and len(l.split()) >= 4
+            if l[:1] in ("C", "c") and len(l.split()) >= 4 and not l.startswith(GC_PREFIX)
             and (SUBNODE.search(l.split()[1]) or SUBNODE.search(l.split()[2]))]
 
 
@@ -280,7 +336,8 @@ def extract(cell: str = "vco_core", c_only: bool = False) -> Path:
              "phase_spread_rel": round(spread, 4)}, indent=1))
         print("phase-node capacitance [fF]: " + ", ".join(f"{n} {caps[n]*1e15:.2f}" for n in PHASES)
               + f"; spread (max-min)/mean {spread*100:.1f} %", file=sys.stderr)
-    print(f"extracted {cell}: {st['dev']} devices, {st['res']} R, {st['cap']} C "
+    print(f"extracted {cell}: {st['dev']} devices ({st['mos']} MOS set to pre_layout=0, "
+          f"{st['c_gc_f'] * 1e15:.2f} fF of gate-to-contact fringe added), {st['res']} R, {st['cap']} C "
           f"({st['c_total_f']*1e12:.3f} pF total; dropped: {st['cap_zero']} zero C, "
           f"{st['cap_dup']} duplicate distributed C; "
           f"{st['floating']} floating nets tied to vss by 1 TOhm) -> {out}; "

@@ -183,7 +183,7 @@ def test_start_bench_names_a_ring_that_does_not_start():
         ringbench.start_count(ringbench.wave(d), "ramp", F["tramp"])
 
 
-RING_STEPS = {"RING_FMAX": 1e-4, "RING_FMIN": 1e-4, "RING_IDD": 1e-4, "RING_PHASE_NOM": 1e-4,
+RING_STEPS = {"RING_FMAX": 1e-4, "RING_FMIN": 1e-4, "RING_IDD": 1e-4, "RING_PHASE_NOM": 1e-4, "RING_PN": 0.01,
               "RING_PHASE_RMS": 1e-4, "RING_START": 0.01}      # one step of each value's resolution
 
 

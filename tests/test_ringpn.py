@@ -1,0 +1,200 @@
+"""The revision-3 ring's own phase-noise floor, RING_PN (issue 24; ringvco.ringpn, `make ring-pn`).
+
+- The row is recomputed from the gate's detail and its raw records: the flicker terms from the
+  class data (n (df/dVg)^2 K_f / f^a / 2 f^2), the white term from the noisy record's edges by a
+  second crossing routine and the white-FM relation, the total as their power sum.
+- The tail's quasi-static sensitivity is held by an independent simulation: the per-finger
+  df/dVg (stage 1's 12 fingers stepped) times the 48 fingers must equal df/dvbp (the ideal vbp
+  stepped): a wrong finger count or step fails it.
+- The trnoise mapping of the tail and of the largest switching class: a transient of the biased
+  finger with its source reproduces its `.noise` density.
+- Inputs removed or garbled fail: a finger of a size the schematic does not have, a netlist
+  without its subcircuit, the centring file or the deck missing, a results row unreadable.
+The nominal results come from the gates `make ring-pex ring-pn` (run before pytest by make test).
+"""
+import csv
+import json
+import re
+
+import numpy as np
+import pytest
+
+from ringvco import check, ringbench, ringpn
+from ringvco import corners as C
+from ringvco import pnbench as P
+from ringvco.paths import BUILD, RESULTS
+
+K_BOLTZ = 1.380649e-23
+
+
+def _detail():
+    f = ringpn.RES_JSON
+    if not f.is_file():
+        pytest.fail(f"{f} missing: run `make ring-pn` first")
+    d = json.loads(f.read_text())
+    for c in ("tt", "ss", "ff"):
+        if "L_ring" not in d["corners"].get(c, {}):
+            pytest.fail(f"{f}: no RING_PN estimate at {c}: {d['corners'].get(c)}")
+    return d
+
+
+def _rows():
+    return {(r["id"], r["corner"]): r["value"] for r in csv.DictReader(open(ringpn.RES_CSV))}
+
+
+def _edges(path):
+    """Rising mid-level crossings of every phase, by a routine of this test (not the gate's)."""
+    a = np.loadtxt(path, skiprows=1)
+    names = open(path).readline().split()
+    t = a[:, 0]
+    out = {}
+    for i, n in enumerate(names[1:], 1):
+        v = a[:, i]
+        lvl = 0.5 * (np.percentile(v, 99) + np.percentile(v, 1))
+        k = np.nonzero((v[:-1] < lvl) & (v[1:] >= lvl))[0]
+        tc = t[k] + (lvl - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+        out[n] = tc[1:]
+    return out
+
+
+def test_row_is_the_power_sum_of_its_parts_recomputed():
+    d, rows = _detail(), _rows()
+    for c in ("tt", "ss", "ff"):
+        x = d["corners"][c]
+        parts = {}
+        for k, cl in x["classes"].items():
+            g = cl["g"]
+            parts[k] = cl["n"] * cl["dfdvg"] ** 2 * g["kf"] / 1e6 ** g["a"] / (2 * 1e12)
+            assert 10 * np.log10(parts[k]) == pytest.approx(x["L_flicker_parts"][k], abs=0.01)
+        lf = 10 * np.log10(sum(parts.values()))
+        assert lf == pytest.approx(x["L_flicker"], abs=0.01)
+        tot = 10 * np.log10(10 ** (x["L_white"] / 10) + 10 ** (lf / 10))
+        assert float(rows["RING_PN", c]) == pytest.approx(tot, abs=0.01), c
+        # the total is the larger part plus at most 3 dB (min taken for max, or a part dropped, fails)
+        assert max(x["L_white"], lf) <= tot <= max(x["L_white"], lf) + 3.02
+
+
+def test_white_term_from_the_raw_record_by_a_second_routine():
+    """L_white from the noisy record: edges by this test's own crossings, period jitter per phase,
+    L = f0^3 sigma_T^2 / df^2 (white FM), power mean over the 8 phases: within 0.2 dB."""
+    d = _detail()
+    for c in ("tt", "ss", "ff"):
+        run = BUILD / "sim" / f"rpn_pex_ring_{c}_k1_s1" / "ring.txt"
+        assert run.is_file(), f"{run} missing: the gate's noisy record"
+        es = _edges(run)
+        assert len(es) == 8
+        ls = []
+        for e in es.values():
+            per = np.diff(e)
+            f0 = 1 / per.mean()
+            ls.append(f0 ** 3 * per.var() / 1e12)
+        l_white = 10 * np.log10(np.mean(ls))
+        assert l_white == pytest.approx(d["corners"][c]["L_white"], abs=0.2), c
+        assert 1 / np.mean(np.diff(es["v(p1)"])) == pytest.approx(2.44e9, rel=0.01)
+
+
+def test_tail_finger_sensitivity_times_its_count_is_the_common_gate_sensitivity():
+    """Independent runs: 48 x df/dVg of one tail finger (stage 1's 12 fingers stepped by +-5 mV,
+    divided by 12) equals df/dvbp (the ideal vbp stepped by +-2 mV) within 15 % at every corner.
+    Halving or doubling the finger count or the step's divisor fails it."""
+    d = _detail()
+    for c in ("tt", "ss", "ff"):
+        x = d["corners"][c]
+        cl = x["classes"]["p_tail"]
+        assert cl["n"] == 48
+        ratio = cl["n"] * cl["dfdvg"] / x["dfdvbp"]
+        assert ratio == pytest.approx(1.0, abs=0.15), (c, ratio)
+        assert not 0.85 <= 2 * ratio <= 1.15 and not 0.85 <= 0.5 * ratio <= 1.15
+
+
+@pytest.mark.parametrize("cls", ["p_tail", "p_ff"])
+def test_trnoise_source_reproduces_the_noise_density(cls):
+    """The finger of the class at its bias (tt), noiseless model plus its trnoise source (white
+    and flicker, as fitted): the Welch PSD of its drain current within 1 dB of the `.noise`
+    density in each band up to 3 GHz (ringvco.pnbench.verify_psd)."""
+    d = _detail()["corners"]["tt"]["classes"][cls]
+    c = C.load()["tt"]
+    dut = ringbench.DUTS["pex"]
+    fgs = ringpn.fingers(dut, ringpn.schematic_classes(ringbench.DUTS["schematic"]))
+    fg = next(f for f in fgs if f["name"] == d["finger"])
+    dev = ringpn._dev(fg)
+    nt = 10e-12
+    tr = P.trnoise_str(d["sw"], d["kf"], d["a"], nt)
+    v = d["bias"][0]
+    nz = P.run_many([(P.deck_noise(c, dev, v), f"rpn_test_nz_{cls}", ("nz.txt",)),
+                     (P.deck_verify(c, dev, v, tr, 2e-6, nt), f"rpn_test_map_{cls}", ("tr.txt",))],
+                    label="map", n=2)
+    f, s = P.read_noise(nz[f"rpn_test_nz_{cls}"])
+    bands = P.verify_psd(nz[f"rpn_test_map_{cls}"], f, s)
+    assert len(bands) >= 3
+    for b in bands:
+        assert abs(b["diff_db"]) <= P.MAP_TOL_DB + 2 * b["sigma_db"], b
+
+
+def test_unknown_finger_size_stops_the_gate_and_the_control_classifies(tmp_path):
+    """A copy of the extracted netlist with one finger's width moved to 1.23 um (no such device in
+    the stage3 schematic) stops the gate naming it; the control (copied the same way, unedited)
+    gives 128 fingers in 7 classes."""
+    src = ringbench.DUTS["pex"]
+    classes = ringpn.schematic_classes(ringbench.DUTS["schematic"])
+    ok = tmp_path / "ring3_ok.spice"
+    ok.write_text("* TEST CONTROL: unedited copy of the extracted ring3\n" + src.read_text())
+    fgs = ringpn.fingers(ok, classes)
+    assert len(fgs) == 128
+    assert {f["cls"] for f in fgs} == {"n_main", "p_main", "n_ff", "p_ff", "n_latch", "p_latch", "p_tail"}
+    bad = tmp_path / "ring3_bad.spice"
+    text, n = re.subn(r"^(X0 .*\bw=)[0-9.]+u", r"\g<1>1.23u", src.read_text(), count=1, flags=re.M)
+    assert n == 1
+    bad.write_text("* DELIBERATE TEST BUG: finger X0's width moved to 1.23 um\n" + text)
+    with pytest.raises(ringpn.RingPNError, match="X0"):
+        ringpn.fingers(bad, classes)
+
+
+def test_noisy_copy_has_one_source_per_finger_at_its_class_density(tmp_path):
+    d = _detail()["corners"]["tt"]
+    dut = ringbench.DUTS["pex"]
+    fgs = ringpn.fingers(dut, ringpn.schematic_classes(ringbench.DUTS["schematic"]))
+    dens = {k: v["sw"] for k, v in d["classes"].items()}
+    out = ringpn.noisy_netlist(dut, fgs, dens, 10e-12, tmp_path / "n.spice")
+    txt = out.read_text()
+    src = re.findall(r"^INZ_(\S+) \S+ \S+ dc 0 trnoise\(([0-9.eE+-]+) ", txt, re.M)
+    assert len(src) == 128
+    by = {f["name"]: f["cls"] for f in fgs}
+    for name, na in src:
+        assert float(na) == pytest.approx(np.sqrt(dens[by[name]] / (2 * 10e-12)), rel=1e-4)
+    body = re.search(r"^\.subckt ring3 .*?^\.ends", txt, re.M | re.S).group(0)
+    assert body.count("INZ_") == 128                 # inside the subcircuit
+    bare = tmp_path / "bare.spice"
+    bare.write_text("* DELIBERATE TEST BUG: the netlist without its .subckt ring3\n"
+                    + re.sub(r"^\.subckt ring3 .*?^\.ends\s*$", "", txt, flags=re.M | re.S))
+    with pytest.raises(ringpn.RingPNError, match="subckt ring3"):
+        ringpn.noisy_netlist(bare, fgs, dens, 10e-12, tmp_path / "x.spice")
+
+
+def test_missing_centring_fails_the_row_not_passes(tmp_path, monkeypatch, capsys):
+    """Without the centring file of `make ring-pex` every corner's row is FAILED, and the
+    checker fails on it (no row is skipped or passed)."""
+    monkeypatch.setitem(ringpn.DETAIL, "pex", tmp_path / "missing.json")
+    out = tmp_path / "r.csv"
+    rows, _ = ringpn.run("pex", ("tt", "ss", "ff"), out=out, out_json=tmp_path / "r.json")
+    assert [r[3][:7] for r in rows] == ["FAILED:"] * 3
+    rc = check.main(["--source", "pex", "--corners", "tt,ss,ff", "--ids", "RING_PN", "--unmet", "none",
+                     "--results", str(out), "--report", str(tmp_path / "rep.md")])
+    o = capsys.readouterr().out
+    assert rc == 1 and len(re.findall(r"^FAIL\S*\s+RING_PN", o, re.M)) == 3, o
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringpn, "DECK_PN", tmp_path / "tb_ring3_pn.sp")
+    with pytest.raises(ringpn.RingPNError, match="missing"):
+        ringpn.noise_job("x", C.load()["tt"], ringbench.DUTS["pex"], 0.6, ringpn.FORM, 1)
+
+
+@pytest.mark.parametrize("value", ["", "nan", "-88.0.1", "FAILED: no record"])
+def test_garbled_results_row_fails(tmp_path, capsys, value):
+    f = tmp_path / "r.csv"
+    f.write_text(f"id,corner,source,form,value\nRING_PN,tt,pex,short,{value}\n")
+    rc = check.main(["--source", "pex", "--corners", "tt", "--ids", "RING_PN", "--unmet", "none",
+                     "--results", str(f), "--report", str(tmp_path / "rep.md")])
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(r"^FAIL\S*(\s*\([^)]*\))?\s+RING_PN\s+tt", out, re.M), out

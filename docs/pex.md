@@ -15,6 +15,152 @@ before the rows at 2.44 GHz were made to fail where no code holds 2440 MHz), and
 still missed at tt and ss; see "Bus over the stages" at the end. The tables
 below are the earlier floorplans, kept for comparison.**
 
+## Extracted devices and the kit's pre_layout switch
+
+**Decision (2026-12-18): extracted netlists should run their devices at `pre_layout=0`, with
+the gate-to-contact capacitance (which the layout has and neither extractor reports) added
+per finger as explicit gate-source and gate-drain capacitors from the hand count below. The
+ring3 rows are judged with that netlist (`pl0c` below). Not implemented yet:
+`ringvco/pex.py` still leaves the devices at the model default 1, and the committed rows
+(`build/results/ring3_pex.csv`) are still the `pre_layout=1` figures.** Every run below is from
+`taskset -c 6,7 env JOBS=2 .venv/bin/python -m ringvco.prelayout [model|magic|hand|kpex|ring]`
+(module `ringvco/prelayout.py`; results in `build/prelayout/*.json`), 2026-12-17/18, ngspice-45,
+Magic 8.3.629, the kit's magicrc.
+
+**What the switch is.** In the kit's lv model cards (PSP 103.6 parameter library; rfmode=0, as
+every device here) `pre_layout` changes two parameters only: `dlq`, the channel-length offset
+of the charge model (20 nm more negative for nmos and 30 nm for pmos at `pre_layout=0`), and
+`lov`, the gate overlap length (9 nm shorter for nmos, 8.85 nm for pmos). The outer fringe `cfrw` (gate to
+source/drain, 0.2 fF/um nmos and 0.1 fF/um pmos per side, divided by ng) **does not depend on
+`pre_layout` at rfmode=0**: it is in the device under both settings. (Earlier text here and in
+`ringvco/pex.py` said `pre_layout=1` keeps `cfrw`. That was wrong.) Junction capacitances
+(`cjs`, `cjd`) do not change. The kit on this machine has no text that says what
+`pre_layout` is for: the model cards, the subcircuit wrappers (default `pre_layout=1`), the
+netgen setup (which deletes the property before compare) and the simulator symbol libraries
+name it but do not explain it. Neither the kit's model documentation (the public compact-model
+documentation of the lv devices) nor any Magic or extraction guide that mentions it is on
+this machine. So the decision below rests on measurement, not on a stated intent.
+
+**What `pre_layout=1` adds, per device class** (`model`, tt, one finger ng=1, source and bulk
+at the rail, drain at vdd/2, gate at vdd/2; intrinsic = change of PSP's `cgg`, overlap = change
+of `cgsol` + `cgdol`; the last two columns are what the layout has between gate and
+source/drain, per side):
+
+| class | finger W/L [um] | intrinsic (dlq) [fF/um] | overlap (lov), per side [fF/um] | total added [fF/um] | per finger [fF] | gate C of a finger, pl 1 / 0 [fF] | Magic, gate to S/D, per side [aF/um] | hand count, per side [aF/um] |
+|---|---|---|---|---|---|---|---|---|
+| tail p | 8/0.5 | 0.242 | 0.141 | 0.524 | 4.19 | 36.70 / 32.51 | 22.6 (gate bar included) | 76 |
+| main n | 1.25/0.13 | 0.127 | 0.129 | 0.385 | 0.48 | 2.01 / 1.52 | 5.5 | 50 |
+| main p | 1.9/0.13 | 0.214 | 0.140 | 0.493 | 0.94 | 2.64 / 1.70 | 5.7 | 54 |
+| feed-forward n | 1.44/0.15 | 0.137 | 0.129 | 0.395 | 0.57 | 2.55 / 1.98 | 6.4 | 58 |
+| feed-forward p | 2.19/0.15 | 0.221 | 0.140 | 0.501 | 1.10 | 3.45 / 2.36 | 6.6 | 58 |
+| latch n | 0.87/0.15 | 0.136 | 0.129 | 0.395 | 0.34 | 1.54 / 1.19 | 5.9 | 48 |
+| latch p | 1.32/0.15 | 0.220 | 0.139 | 0.498 | 0.66 | 2.07 / 1.42 | 6.3 | 63 |
+
+Averaged over a full gate swing (0 to vdd) the added total is 3-9 % lower (main n 0.371, main p
+0.454 fF/um). At ss and ff it is 0.34-0.48 and 0.43-0.56 fF/um. On one phase node (the gates of
+2+2 main, 2+2 feed-forward and 1+1 latch fingers, and the drain edges of its own stage)
+`pre_layout=1` adds 7.2 fF on the gates and 2.1 fF of drain-side overlap at tt (6.5 + 1.9 at
+ss, 7.8 + 2.2 at ff). That is about as much as all of Magic's wiring on the node (10.0-10.3 fF,
+C-only, `build/pex/ring_caps_ring3.json`).
+
+**What Magic extracts for one device** (`magic`: each committed device cell of `layout/ring3/`
+extracted alone, C only, cthresh 0, `setarch -R`; main n, 2 fingers of 1.25/0.13, per finger):
+gate to source 6.85 aF, gate to drain 6.85 aF, gate to substrate 52 aF (the poly end caps
+beyond the diffusion), gate to the neighbouring gate 5.9 aF, source to drain 164 aF (the
+metal1 columns, 0.25 um apart), source/drain to substrate 73 aF (metal1 fringe). In the kit's
+Magic tech file (extract section, nominal variant) the only rules between gate poly
+(`allpoly` includes the fet types) and source/drain are the poly-metal1 ones: metal1 over poly
+78.7 aF/um², metal1 edge over poly 49.4 aF/um, and poly edge under metal1 23.2 aF/um (Magic
+scales side overlaps with distance). Here that is the poly edge's fringe to the metal1 over the
+contact column. There is no rule
+between poly and the contact cuts (a diffusion contact is diffusion plus metal1 to Magic, not
+a conductor of its own), and no gate-to-diffusion overlap or fringe (the fet tile is the device).
+Diffusion has no area or perimeter capacitance to substrate. The file says "device
+capacitances to substrate are taken care of by the models", and diffusion appears only as
+the bottom plate under metal. So the model's junction capacitance from `as/ad/ps/pd` is
+**not** double counted, and the source/drain-to-substrate figures above are metal1 only.
+The PMOS cells give the same picture (5.7-6.6 aF/um per side).
+
+**Hand count for one finger** (`hand`; stack from the kit's ITF file: gate poly 0.16 um
+thick, nitride liner 0.05 um with k 6.5, oxide k 4.1; metal1 bottom 1.04 um over the active,
+the contact height in the second extractor's stack for this kit; geometry as the kit generator
+draws it: 0.16 um contacts at 0.34 um pitch, 0.11 um from the gate (Cnt.f, the minimum in the
+kit's KLayout DRC deck; Cnt.b 0.18 um), the metal1 edge 0.06 um from the gate; contacts per
+column counted in `build/layout/ring3.gds`). The kit's layout rules and process specification
+documents were not read: there is no PDF text tool on this machine. So the stack comes from the
+ITF file and the rule values from the DRC deck. Per contact
+facing the gate: the gate sidewall against the contact
+sidewall, a parallel plate 0.16 um high, 0.27 um wide (the contact plus half a gap of fringe
+each side), 0.11 um apart, liner and oxide in series (k_eff 4.93): 17.1 aF. The gate top's half
+against the contact above it, (2 k eps0/pi) ln(1 + (L/2)/0.11): 2.9-3.2 aF. Plus the gate top to
+the metal1 over the column: 1.4-3.9 aF per column. Main n (3 contacts per column): 62 aF per
+side = 0.050 fF/um. The classes give 48-63 aF/um per side. Magic extracts 5.5-6.6 aF/um of that,
+so about 0.045 fF/um per side is missing from Magic's netlist: 1.6 fF on the gates and 0.8 fF
+on the drains of one phase node, 2.3 fF in all. The `pre_layout=1` padding is 9.2 fF.
+Only part of that padding overlaps this missing piece: its overlap part alone (0.13-0.14 fF/um
+per side) is 2.2-2.7 times the hand count, and its intrinsic part (0.13-0.24 fF/um) has no
+layout counterpart at all.
+
+**Second extractor** (klayout-pex 0.6.12 with klayout 0.30.12, installed from PyPI into its own
+venv `build/prelayout/kpex-venv`, Python 3.12.1; its 2.5D engine, coupling-capacitance mode;
+command in `ringvco.prelayout.KPEX_CMD`). On `build/layout/ring3.gds`, cell ring3, it finds the
+same 128 devices. Its LVS step reports "Netlists don't match" against the dummy schematic it
+makes when none is given; this is expected and does not stop the extraction. Per phase node
+it finds 7.28-7.44 fF, against Magic's 9.97-10.34 fF (C only) and 10.8-11.2 fF (RC netlist):
+about 28 % less wiring, not more. On the main n cell alone it reports gate to source and gate to
+drain 13.6 aF per finger side (10.9 aF/um), source to drain 87 aF and gate to substrate 38 aF.
+Its Magic engine on the same cell reproduces Magic's 6.85 / 164 / 52 aF. Neither extractor
+reports anything like the model's 0.13-0.14 fF/um of overlap, or the hand count's 0.05 fF/um.
+Neither has a device-level model of the gate-to-contact capacitance. The output and the venv
+stay under `build/prelayout/` and are not committed.
+
+**The ring under each setting** (`ring`: `ringvco.ringbench.sim(dut_kind="pex", ...,
+write=False)` on copies of `build/pex/ring3_rc.spice`; `pl0` has `pre_layout=0` on all 128
+device lines; `pl0c` is `pl0` plus, per finger, a gate-source and a gate-drain capacitor of
+the hand count less Magic's own gate-to-S/D value: 37-113 aF (430 aF on the tail fingers,
+whose gate is DC). `pl1` is the flow's run, `build/results/ring3_pex.csv`.) The bench's
+divider-input load stays a schematic device at `pre_layout=1` in all three: it stands for a
+cell that is not extracted here.
+
+| row (limit) | pl1 tt / ss / ff | pl0 tt / ss / ff | pl0c tt / ss / ff |
+|---|---|---|---|
+| RING_FMAX [GHz] (>= 2.604) | 4.190 / 2.721 / 6.141 | 5.228 / 3.366 / 7.711 | 4.909 / 3.154 / 7.260 |
+| RING_FMIN [GHz] (<= 2.3) | 0.971 / 0.861 / 1.648 | 1.195 / 1.053 / 2.049 | 1.119 / 0.984 / 1.922 |
+| RING_IDD at 2.44 GHz [mA] (<= 1.3) | 1.167 / 1.196 / 1.130 | 0.876 / 0.895 / 0.844 | 0.954 / 0.978 / 0.917 |
+| centring vbp [V] | 0.641 / 0.398 / 0.805 | 0.673 / 0.527 / 0.832 | 0.664 / 0.504 / 0.825 |
+| RING_PHASE_NOM [deg] (<= 0.75) | 0.312 / 0.218 / 0.288 | 0.373 / 0.309 / 0.330 | 0.373 / 0.252 / 0.323 |
+| RING_START [periods] (<= 100) | 2.51 / 2.63 / 2.17 | 2.35 / 2.94 / 1.99 | 2.39 / 3.07 / 2.03 |
+
+`pre_layout=0` makes the extracted ring 25 % faster at full tail current (tt 5.23 against 4.19
+GHz) and lowers the current at 2.44 GHz by 25 % (0.88 against 1.17 mA). An earlier run of the
+same netlist, quoted in the issue, gave 5.26 / 4.21 GHz at tt; this one gives 5.23 / 4.19 GHz.
+Adding the hand count takes back about 30 % of that (4.91 GHz, 0.95 mA). Every row passes its limit under all
+three settings, so no verdict changes. What changes is the margin, above all RING_IDD: ss
+0.98 mA against 1.20 mA for the 1.3 mA limit.
+
+**Why `pre_layout=0` (with the hand-count capacitors).** (1) Magic's extraction already holds
+the layout's wiring, and with it the source/drain metal1 and the poly's own fringe to it.
+`pre_layout=1` does not add a layout element. It lengthens the charge model's channel (`dlq`)
+and its overlap (`lov`). That puts 9 fF on each phase node, about as much as the whole
+extracted wiring of the node. (2) The one physical capacitance that the extraction misses at
+the device, gate to contact and gate to the metal1 over it, is 0.05 fF/um per side by hand.
+That is a quarter to a third of what `pre_layout=1` adds, and the second extractor
+does not report it either. So `pre_layout=1` over-counts the load by about 7 fF per phase node. `pre_layout=0`
+alone under-counts it by 2.3 fF, and `pre_layout=0` plus the hand count is the best figure
+available. The spread between `pl0` and `pl0c` (6-7 % on RING_FMAX, 9 % on RING_IDD) is the
+uncertainty this hand count leaves. (3) The outer fringe `cfrw`, which the model does
+carry for the gate-to-source/drain field, stays under both settings, so nothing the layout has
+is lost by switching. Schematic netlists keep the default 1: they have no extracted wiring, and
+that is the case the switch's name describes.
+
+**What it changes (to be implemented by the flow, not done here).** `ringvco.pex`: append
+`pre_layout=0` to every extracted `sg13_lv_nmos`/`sg13_lv_pmos` line and add the per-finger
+gate-source and gate-drain capacitors (`ringvco.prelayout.pl0_netlist` shows the edit). Re-run
+`make ring-pex` and the ring3 Monte Carlo (it uses the centring vbp of `build/ring3_detail_pex.json`,
+which moves: ss 0.398 to 0.504 V). Re-run the core's `make pex` and `make pex-check`: the core
+sections below are all at `pre_layout=1`. The phase-node load budget in the design notes should
+then count device capacitance at the `pre_layout=0` values.
+
 **Headline: the core fails after extraction.** The layout puts about 31 fF of wiring on each
 phase node, more than the devices' own ~29 fF, and the ring runs at about 0.4 of its
 schematic frequency: at tt (27 C, 1.20 V, Vtune 0.6 V) 0.79 GHz at code 0 up to 1.49 GHz at
@@ -29,8 +175,11 @@ code 15, against 1.97-3.66 GHz in the schematic. No trim code reaches 2400 MHz a
    wires, vias and contacts. Flattening is needed because a hierarchical `extresist` left device
    terminals floating (toolflow notes). 2-4 s.
 2. Devices come out as the kit's subcircuits, one per drawn finger (MSRC: 12 x 12 um), with
-   `as/ad/ps/pd` from the drawn diffusion. `pre_layout` stays at the model default 1: the PSP
-   cards then keep the gate-to-contact fringe (`cfrw`) that Magic does not extract.
+   `as/ad/ps/pd` from the drawn diffusion. Magic writes no `pre_layout`, so the devices run at
+   the model default 1. (Corrected 2026-12-18: this step said that `pre_layout=1` keeps the
+   gate-to-contact fringe `cfrw`. It does not. At rfmode=0, `cfrw` is the same under both
+   settings, and `pre_layout` moves only `dlq` and `lov`. The setting is decided in "Extracted
+   devices and the kit's pre_layout switch" above.)
 3. Post-processing (`ringvco.pex.postprocess`), each step because of a measured problem:
    - **Capacitance double count.** With `ext2spice extresist on`, Magic 8.3.629 writes each net's
      lumped capacitances on the net's main node AND extresist's own distributed substrate
