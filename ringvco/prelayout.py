@@ -207,9 +207,9 @@ def magic() -> dict:
 
 
 # ---------------------------------------------------------------- hand count
-EPS0 = 8.854e-3              # fF/um
-STACK = dict(h_poly=0.16, t_liner=0.05, k_liner=6.5, k_ox=4.1, z_m1=1.04,
-             cont=0.16, cont_space=0.18, s_gate_cont=0.11, m1_enc_gate_gap=0.06)
+# one place: the stack and the constant are the product's (ringvco.pex, which adds the hand count
+# to every extracted netlist); this study prints the same count class by class
+from .pex import EPS0_FF_UM as EPS0, GC_STACK as STACK  # noqa: E402
 # from the kit's ITF file (libs.tech/parasitics/itf: GatPoly 0.160 um, nitride k 6.5, oxides
 # k 4.1, ContIntActiv area 0.0256 um^2 = 0.16 um square) and the second extractor's kit stack
 # (contact height 1.04 um, metal1 at z 1.04); contact-to-gate 0.11 um and the metal1 edge
@@ -256,11 +256,11 @@ def hand() -> dict:
         if cols:
             n_c = max(cols)
         if not n_c:
-            n_c = int((cls["w"] - 0.14 - s["cont"]) / (s["cont"] + s["cont_space"])) + 1
+            n_c = int((cls["w"] - 2 * s["cont_end"] - s["cont"]) / (s["cont"] + s["cont_space"])) + 1
         weff = s["cont"] + s_gc
         plate = k_eff * EPS0 * s["h_poly"] / s_gc * weff           # fF per contact
         top = 2 * s["k_ox"] * EPS0 / math.pi * math.log(1 + cls["l"] / 2 / s_gc) * weff
-        col_len = cls["w"] - 0.14                                   # contact column (0.07 um in)
+        col_len = cls["w"] - 2 * s["cont_end"]                                   # contact column (0.07 um in)
         m1 = 2 * s["k_ox"] * EPS0 / math.pi * math.log(1 + cls["l"] / 2 / (s["z_m1"] - s["h_poly"])) * col_len
         side = n_c * (plate + top) + m1
         res["classes"][k] = dict(w=cls["w"], l=cls["l"], contacts_per_column=n_c,
@@ -358,56 +358,38 @@ def kpex() -> dict:
 
 
 # ---------------------------------------------------------------- ring: the two settings
-def pl0_netlist(dst: Path, hand_caps: dict | None = None) -> tuple[Path, int]:
-    """A copy of the extracted ring with pre_layout=0 on every kit MOS line; with hand_caps
-    ({(kind, w, l): fF per side}), a gate-source and a gate-drain capacitor per finger."""
-    out, n, extra = [], 0, []
+def variant_netlist(dst: Path, variant: str) -> tuple[Path, int]:
+    """A copy of the flow's extracted ring (build/pex/ring3_rc.spice: pre_layout=0 plus the
+    gate-to-contact capacitors of ringvco.pex) as one of the three settings: `pl0c` unchanged,
+    `pl0` without the gate-to-contact capacitors, `pl1` without them and at the model default
+    pre_layout=1 (Magic's netlist as it was before the decision)."""
+    if variant not in ("pl1", "pl0", "pl0c"):
+        raise ValueError(f"variant {variant!r}: pl1, pl0 or pl0c")
+    from .pex import GC_PREFIX
+    out, n = [], 0
     for line in PEX_NET.read_text().splitlines():
         t = line.split()
+        if variant != "pl0c" and t and t[0].startswith(GC_PREFIX):
+            continue
         if t and t[0][:1] in "Xx" and len(t) > 5 and t[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            line += " pre_layout=0"
+            if "pre_layout=0" not in t:
+                raise RuntimeError(f"{PEX_NET}: device without pre_layout=0 (not the flow's netlist): {line}")
             n += 1
-            if hand_caps is not None:
-                w = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
-                l = float(re.search(r"\bl=([0-9.]+)u", line).group(1))
-                c = hand_caps[(t[5][8], round(w, 3), round(l, 3))]
-                extra += [f"CHG{n}S {t[2]} {t[3]} {c:.4g}f", f"CHG{n}D {t[2]} {t[1]} {c:.4g}f"]
-        if extra and line.strip() == ".ends":
-            out += extra
-            extra = []
+            if variant == "pl1":
+                line = line.replace(" pre_layout=0", "")
         out.append(line)
     dst.write_text("\n".join(out) + "\n")
     return dst, n
 
 
-def ring(variants=("pl0", "pl0c"), corners=("tt", "ss", "ff")) -> dict:
+def ring(variants=("pl1", "pl0", "pl0c"), corners=("tt", "ss", "ff")) -> dict:
     from . import ringbench
     OUT.mkdir(parents=True, exist_ok=True)
     res = dict(_stamp(), corners=list(corners), variants={})
-    ref = {}
-    import csv
-    with open(BUILD / "results" / "ring3_pex.csv", newline="") as f:
-        for r in csv.DictReader(f):
-            ref[(r["id"], r["corner"])] = r["value"]
-    det1 = json.loads((BUILD / "ring3_detail_pex.json").read_text())
-    res["variants"]["pl1"] = dict(source="build/results/ring3_pex.csv, build/ring3_detail_pex.json (the flow's run)",
-                                  rows={f"{i}_{c}": ref.get((i, c)) for i in ("RING_FMAX", "RING_IDD") for c in corners},
-                                  vbp_c={c: det1[c]["op"][-1]["vbp"] for c in corners if det1[c].get("centred")})
     for v in variants:
-        hc = None
-        if v == "pl0c":
-            h = json.loads((OUT / "hand.json").read_text()) if (OUT / "hand.json").is_file() else hand()
-            mg = json.loads((OUT / "magic.json").read_text()) if (OUT / "magic.json").is_file() else magic()
-            hc = {}
-            for k, cls in CLASSES.items():
-                # the hand count less what Magic already extracts between gate and source/drain
-                missing = h["classes"][k]["per_side_aF"] - mg["cells"][k]["g_sd_per_side_aF_um"] * cls["w"]
-                hc[(cls["kind"], round(cls["w"], 3), round(cls["l"], 3))] = max(missing, 0.0) / 1e3
-        dut, n = pl0_netlist(OUT / f"ring3_rc_{v}.spice", hc)
+        dut, n = variant_netlist(OUT / f"ring3_rc_{v}.spice", v)
         rows, det = ringbench.sim(dut_kind="pex", corners=corners, dut=dut.resolve(), tag=f"_{v}", write=False)
         res["variants"][v] = dict(netlist=str(dut.relative_to(ROOT)), devices=n,
-                                  added_caps_fF_per_side=({f"{k[0]} w{k[1]} l{k[2]}": c for k, c in hc.items()}
-                                                          if hc else None),
                                   rows={f"{r[0]}_{r[1]}": r[3] for r in rows},
                                   vbp_c={c: det[c]["op"][-1]["vbp"] for c in corners if det[c].get("centred")},
                                   sweep_f_GHz={c: [(p["vbp"], round(p.get("f", float("nan")) / 1e9, 4))

@@ -586,3 +586,269 @@ would have given -63.3 / -63.3 / -64.0 (the device flicker was 15-17 dB below th
 even then), so the CORE_PN verdict does not change: it fails by about 21-22 dB until the vbp
 noise is filtered or reduced (section "Bias-noise remedies"); after that, MSRC flicker and
 white noise leave the ring 0.3-0.8 dB short of -85.
+
+## Revision 3: noise budget
+
+Study module `ringvco/budget3.py`; the bias candidates are SPICE subcircuits in `sim/bias3/`
+(study candidates with kit devices only, not signed-off blocks). Every figure in this section
+comes from **run b3**, unless a line says otherwise:
+`JOBS=2 taskset -c 4,5 python -m ringvco.budget3 sim --corners tt,ss,ff` (2026-12-18, 93 s wall,
+corners tt 27 C 1.20 V, ss 125 C 1.08 V, ff -40 C 1.32 V; run folders `build/sim/b3_*`, result
+`build/budget3.json`). `python -m ringvco.budget3 model` prints the same table again from that
+file. "L_bias" is the quasi-static bias part of L(1 MHz), single sideband, white FM:
+`L = (df/dx)^2 S_x(1 MHz) / (2 (1 MHz)^2)`, the form of `pnbench.L_quasistatic`.
+
+The ring floor is the ring's own noise with an ideal, noiseless vbp. `build/results/ring3_pn.json`
+(RING_PN) did not exist when run b3 ran, so the floor is the issue's schematic figures: -89.6 / -86.9
+/ -89.6 dBc/Hz at tt / ss / ff. The module reads RING_PN's file once it exists and prints which
+source it used.
+
+The reference current is an ideal source in every bench. Its noise is an input figure, not a
+simulated circuit: EPS_REF = 4.77e-7 /rtHz, relative, white at 1 MHz. That is revision 2's
+reference group at vbp (34.6 nV/rtHz, B2 above) times revision 2's ring-source gm/I (13.8 /V). The
+bench injects it as a 1-Ohm resistor's thermal noise through a VCCS beside IREF, so the
+simulation carries it through the same transfer as the model does.
+
+### R3.1 The ring's quasi-static sensitivities (extracted ring3)
+
+The extracted ring `build/pex/ring3_rc.spice` runs in the committed deck `sim/ring/tb_ring3.sp`
+(its run.inc from `ringbench.run_inc`). Each corner runs at the centring vbp of
+`build/ring3_detail_pex.json`: kick start, no mismatch, 12 ns at 10 ps, f over the last 6 ns.
+Central differences give each sensitivity:
+
+- df/dI: +-5 uA DC into each of the four rails (+-20 uA in all);
+- df/dvbp: +-5 mV on vbp;
+- pushing at constant V_SG: +-50 mV on VDD with vbp moved along, which is the DC pushing of any
+  bias that holds the tail gates to VDD.
+
+gm_T is the four tails' gm from a single-device `.noise` run at (vbp, mean rail).
+
+| corner | vbp [V] | f [GHz] | I_ring [mA] | mean rail [V] | df/dI [MHz/uA] | d ln f / d ln I | df/dvbp [GHz/V] | hand: -gm_T df/dI | gm_T [mS] | pushing, constant V_SG [GHz/V] |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.6408 | 2.4402 | 1.167 | 0.949 | 1.388 | 0.664 | -14.58 | -14.50 | 10.45 | 0.45 |
+| ss | 0.3978 | 2.4434 | 1.199 | 0.995 | 0.407 | 0.200 | -1.82 | -1.80 | 4.41 | **4.03** |
+| ff | 0.8054 | 2.4381 | 1.129 | 0.898 | 1.528 | 0.708 | -18.58 | -18.58 | 12.16 | 0.22 |
+
+- **Hand check: df/dvbp = -gm_T df/dI.** It holds within 0.6 % at every corner. A change of
+  vbp and a current into the rails are the same input to the ring, so one df/dI carries every
+  bias source, whether it acts through the common gate or as a current of its own.
+- The extracted ring agrees with the issue's schematic df/dvbp (-14.8 / -1.8 / -18.5 GHz/V).
+  The allowed vbp noise for -88 dBc/Hz is therefore the issue's: 56.3 Hz/rtHz divided by
+  |df/dvbp| gives **3.9 / 31 / 3.0 nV/rtHz** (tt / ss / ff).
+- **Hand check of 2.3e-8.** `sqrt(2 (1 MHz)^2 10^(-8.8)) / 2.44 GHz = 2.31e-8 /rtHz` relative
+  tail-current noise gives -88 dBc/Hz if d ln f / d ln I = 1. The ring's value is 0.66 at tt, so
+  the relative ring-current noise allowed at tt is 2.31e-8 / 0.664 = **3.5e-8 /rtHz**.
+- **At ss the tails are in triode** (rail 0.995 V at VDD 1.08 V): d ln f / d ln I is only 0.20.
+  Current noise costs little there. Pushing is the cost: **4.03 GHz/V at constant V_SG** fails
+  CORE_PUSH (1.5 GHz/V) for every candidate below, since all of them hold V_SG.
+- **Bias allowance per corner.** With the floor above, L_total <= -85 dBc/Hz leaves
+  L_bias <= **-86.8 (tt), -89.5 (ss), -86.8 (ff)** dBc/Hz. The issue's -88 is stricter at tt and ff.
+
+### R3.2 The budget model (hand analysis as code) and its inputs
+
+Each element of a candidate is simulated alone at its terminal voltages in the candidate bench's
+DC point (`.noise` of its drain current through an H source, as `pnbench.deck_noise` does it).
+The outputs are:
+
+- the density at 1 MHz;
+- the fit S_w + K_f/f^a;
+- gm = sqrt(S_id / S_vg);
+- the gate current and the gate capacitance at 1 MHz;
+- for resistors, R from two DC points;
+- for the MIM, C at 1 MHz.
+
+The table prints these per element: I, gm/Id, W*L, gamma = S_w / (4kT gm), and the gate-referred
+flicker per area Kvg = K_f W L / gm^2. Kit figures at tt in run b3:
+
+- PMOS, L = 0.5 um (ring tail, diode): gamma 1.44-1.48 and Kvg 6.9e-10 V^2 um^2 (the fitted
+  white part includes the PSP gate-current term);
+- PMOS, L = 1 um: gamma 1.5-1.8 and Kvg 1.0e-9;
+- NMOS, L = 1 um: gamma 0.78 and Kvg 2.6e-10;
+- rhigh, 324 kOhm per 100 um segment: 5.11e-26 A^2/Hz, equal to 4kT/R, because it carries no DC
+  current beyond the nA of leakage, so it has no flicker.
+
+The model then carries each figure through the candidate's transfer by hand:
+
+- the diode node is 1/gm_D;
+- a filter is `|H|^2 = 1 / (1 + (w (R + 1/gm_D) C_vbp)^2)`, where C_vbp is the four tails' and
+  the MOS capacitor's gate capacitance, or the MIM's;
+- the resistor's noise is in series, times |H|^2;
+- gate leakage shot noise is 2 q I_g into vbp, through `(R + 1/gm_D) H`;
+- the degenerated V-to-I gives `(gm R i_R + i_d)/(1 + gm R)`;
+- the tune mirror gain is `sum gm_tail / gm_diode`;
+- the reference current noise enters as (EPS_REF I_ref)^2 at the diode node.
+
+All of this goes to the rails as `gm_T v(vbp)` or as a tune current, times df/dI. The model never
+reads the candidate's own `.noise`.
+
+The quasi-static simulation is the candidate's bench `.noise`. The output is
+`fm = df/dI (i_tune - gm_T v(vbp))` (an E and an H source, bench only), with the four ring tails
+(kit devices) as the load of vbp and their drains at the mean rail. Each bench is centred first:
+IREF is set by a DC sweep so that tails plus tune carry the ring's i_c. Vtune is 0.6 V, and the
+start switch is open.
+
+**Model against simulation (run b3), model minus simulation:** A +0.15 / +0.16 / +0.16 dB,
+B -0.16 / -0.11 / -0.11 dB, C -0.38 / -0.34 / -0.25 dB (tt / ss / ff). Every case is within
+3 dB, and within 10 % in power. Two places differ by more than 20 % in a sub-figure:
+
+- the ss leakage offset of C is 2.45 mV by hand against 2.69 mV simulated (10 %). The hand figure
+  counts only gate leakage; the rhigh body junction at 125 C is not in it;
+- gamma of the ring tail at ss (5.9) is not a channel figure. The tail is in triode there, and
+  the fit's white part also holds the drain junction and gate terms. The model uses the density
+  at 1 MHz itself, so this does not enter L.
+
+### R3.3 Candidates
+
+All candidates were simulated in run b3 (tt, ss, ff):
+
+- **A "mirror"** (`sim/bias3/b3_mirror.sp`): a plain diode MD (32u/0.5u, four of the tail's
+  8u/0.5u fingers, 1:12). The reference and a degenerated NMOS V-to-I (tune, unfiltered) draw
+  from vbp. No filter.
+- **B "filt_mos"** (`b3_filt_mos.sp` plus the tune path `b3_tune.sp`):
+  - diode MD 8u/0.5u (1:48) at vd;
+  - rhigh 4 x 100 um x 0.5 um in series (1.30 MOhm) into vbp;
+  - a thin-oxide PMOS capacitor MC, 200u/2u in 20 fingers (400 um^2 of gate, gate at vbp,
+    source, drain and well at VDD), beside the four tail gates: C_vbp 6.17 pF, pole 19.8 kHz;
+  - PMOS start switch SB (1u/0.13u) across the resistor, held open.
+  - Tune path: an NMOS V-to-I (4u/1u, rppd 3.2 kOhm) feeding a PMOS diode MTD (8u/1u), and four
+    tune tails MT1-4 (each 8u/1u) into the rails vr1..vr4, outside the filter. The tune share is
+    11.3 % at tt at Vtune 0.6 V.
+- **C "filt_mim"** (`b3_filt_mim.sp` plus `b3_tune.sp`): as B, but with a cap_cmim of
+  37 um x 37 um (2.05 pF) instead of MC, and rhigh 12 x 100 um (3.89 MOhm). C_vbp is 3.75 pF and
+  the pole 10.9 kHz.
+
+"Area" is the bias alone, and in brackets the core with ring3's 1008 um^2. The method is
+`budget3.area`:
+
+- MOS devices by `model3.footprint` x ROUTING 2.0, the CORE_AREA estimate's method;
+- the MOS capacitor x 1.2;
+- rhigh as rows of segments of at most 12 um, with the core's 1.5 um row pitch;
+- the MIM with a 0.6 um margin, either placed beside the resistor or stacked over it.
+
+The reference, the trim DAC and the period counter are not counted. The leakage offset is the
+simulated v(vd) - v(vbp) at the DC point, times df/dvbp.
+
+| | L_bias tt, model / sim [dBc/Hz] | L_bias ss / ff (sim) | with the ring floor tt / ss / ff | area [um^2] | leakage offset tt / ss / ff | start-up plan | pushing plan |
+|---|---|---|---|---|---|---|---|
+| A mirror | -67.2 / **-67.4** | -80.0 / -67.9 | -67.2 / -79.1 / -67.7 (**fails** by 18 dB) | 111 (1119) | none (no series R) | no filter: diode node tau = C/gm_D = 1.85 pF / 0.94 mS = 2.0 ns; starts like revision 2 | constant V_SG: 0.45 / **4.03** / 0.22 GHz/V (ss fails); the V-to-I is referred to VSS |
+| **B filt_mos** | -89.6 / **-89.4** | -105.9 / -88.1 | **-86.6 / -86.8 / -85.8** | **1490 (2498)** | 2.26 / 2.64 / 2.65 mV = +33 / +5 / +49 MHz | SB shorts R; 16x diode segments and reference during start (same current density, so the same vbp); a period counter drops the boost, then opens SB. Not simulated | as A below the pole; the capacitor to VDD holds V_SG above it; ss needs a replica-rail loop in front of the filter (not simulated) |
+| C filt_mim | -90.2 / **-89.8** | -107.2 / -88.0 | -86.9 / -86.9 / -85.8 | 2198 stacked (3206), 3657 side by side (4665): **over 3000** | 1.78 / 2.69 / 2.15 mV = +26 / +5 / +40 MHz | as B (the MIM has 61 % of B's C: a shorter slew) | as B |
+
+Contributions, candidate B at tt (run b3, model):
+
+| contribution | L [dBc/Hz] | relative ring-current noise [/rtHz] |
+|---|---|---|
+| rhigh R (thermal, filtered by its own pole) | -91.1 | 2.43e-8 |
+| tune diode MTD | -99.4 | 9.4e-9 |
+| reference (EPS_REF figure), through the filter | -100.3 | 8.4e-9 |
+| tune tails MT1-4 (own noise) | -104.5 | 5.2e-9 |
+| gate leakage shot noise into vbp (tails + MC, 1.75 nA) | -104.7 | 5.1e-9 |
+| tune V-to-I MV / its rppd | -105.6 / -108.8 | 4.6e-9 / 3.2e-9 |
+| diode MD, through the filter | -110.0 | 2.8e-9 |
+| open start switch SB | -143.9 | 5.6e-11 |
+| **total, model / simulation** | **-89.6 / -89.4** | |
+
+**Hand checks, candidate B at tt (by hand from the printed figures):**
+
+- **Resistor.** `4kT/(R w^2 C^2)` = 1.657e-20 / (1.297e6 x 3.948e13 x (6.17e-12)^2) = 8.5e-18
+  V^2/Hz (2.9 nV/rtHz at vbp). Times gm_T 9.77 mS that is 2.85e-11 A/rtHz, times 1.388 MHz/uA
+  gives 39.5 Hz/rtHz, so **-91.1 dBc/Hz**, as in the table. It is the 4kT/(R w^2 C^2) asymptote of
+  R >> 1/(w C).
+- **Reference through the filter.** EPS_REF x |H| (19.8 kHz / 1 MHz) x (gm/I)_T / (gm/I)_D
+  (9.44 / 9.42) x I_T / I_ring (0.887) = 8.4e-9. Times 1.388 MHz/uA x 1.167 mA that is 13.6
+  Hz/rtHz, so -100.3 dBc/Hz.
+- **Tune diode.** sqrt(1.05e-23) = 3.24 pA/rtHz, times 4 gm_t / gm_TD (4 x 176 / 208 uS = 3.39)
+  = 11.0 pA/rtHz, which is 9.4e-9 of 1.167 mA.
+- **Leakage offset.** 1.746 nA x 1.297 MOhm = 2.26 mV, and the simulation gives 2.26 mV. Times
+  -14.58 GHz/V that is +33 MHz (1.4 % of f0), a static shift inside the tune range. After SB opens
+  it builds up with RC = 8 us, slowly enough for the PLL to follow.
+- **Plain mirror A.** The reference passes at EPS_REF x (gm/I)_T / (gm/I)_D x I_ref / I_D =
+  4.77e-7 x 8.94/9.02 x 81.7/104 = 3.7e-7 (-67.4 dBc/Hz). Even with a noiseless reference, MD
+  alone gives -81.4 dBc/Hz (7.4e-8). Closing the 6.6 dB to -88 by current alone needs 4.6x MD's
+  104 uA, about 0.48 mA, beyond the 0.2-0.3 mA the ring leaves. This is the revision-2 finding
+  again: no sizing closes it within CORE_IDD.
+
+### R3.4 Choice: candidate B (filtered common tail gate, rhigh + PMOS capacitor, separate tune tails)
+
+Reasons (run b3):
+
+1. **It is the only candidate that meets both noise and area.**
+   - L_bias is -89.4 (tt), -105.9 (ss) and -88.1 (ff) dBc/Hz.
+   - With the issue's ring floor the total is -86.6 / -86.8 / -85.8 dBc/Hz against -85. That is
+     inside the per-corner allowance of R3.1 at tt and ss; at ff it is 1.3 dB inside the total,
+     while -88.1 dBc/Hz is only 0.1 dB short of the issue's -88.
+   - The bias costs 1490 um^2, so the core estimate is 2498 um^2 against 3000.
+2. **C gains only 0.4 dB at tt** for 1.78 instead of 2.26 mV of offset. It needs 3206 um^2 even
+   with the MIM stacked over its 1200 um of rhigh: 1.5 fF/um^2 against about 12 fF/um^2 of gate
+   makes it too large.
+3. **A fails by 20 dB.** Its reference figure and its diode pass unfiltered.
+4. **B's leakage offset is small.** It is 2.3-2.7 mV, +5 to +49 MHz or at most 2 % of f0, which
+   is static and inside the tune range. The resistor has no gate (rhigh). The offset is the gate
+   leakage of the tails (0.46 nA at tt) and of MC (1.29 nA) through 1.3 MOhm.
+5. **Trim adds no noise.** The 4-bit coarse trim belongs before the filter, as binary diode
+   segments (the tail's 8u/0.5u finger) or a DAC in the reference, so it is filtered like the
+   reference: -100 dBc/Hz for a source as noisy as revision 2's whole reference.
+6. **The tune path never passes the filter**, so the PLL sees no slow pole. Its noise, about
+   -97 dBc/Hz for the whole tune path at tt (V-to-I, its resistor, diode and four tails), is kept
+   in budget by its 11 % share.
+
+Current: diode 23.5 uA + V-to-I 35.8 uA at tt (50.0 + 28.2 uA at ss, 20.7 + 46.2 uA at ff), plus
+the reference. The tune tails' current is part of the ring's i_c.
+
+Open points of B that run b3 shows:
+
+- pushing at ss (4.03 GHz/V at constant V_SG; the plan is a replica-rail loop in front of the
+  filter, whose noise the same RC filters);
+- the tune share at ss is only 4.5 % (the tune tails are in triode: 13 uA each), against 16 % at
+  ff. KVCO max/min and the 0.3-0.9 V range were not examined. An NMOS V-to-I does not conduct at
+  Vtune 0.3 V;
+- the margin at ff: -85.8 dBc/Hz total, with the rhigh resistor at -90.1 dBc/Hz. Doubling R and
+  the capacitor would gain about 9 dB on that term, but costs about 1300 um^2 (686 + 610), which
+  the area does not have.
+
+### R3.4a With the RING_PN floor (written during this study)
+
+`build/results/ring3_pn.json` appeared after run b3 had started. It is the short form of the
+RING_PN gate on the extracted ring, timestamped 2026-12-18 00:07. Its floor is **-87.8 / -86.4 /
+-88.1 dBc/Hz** (tt / ss / ff), lower than the issue's schematic figures at tt and ff.
+`python -m ringvco.budget3 model` (2026-12-18, same run b3 data) reads it. With that floor:
+
+- the allowance for L_total <= -85 becomes L_bias <= -88.2 / -90.5 / -87.9 dBc/Hz;
+- B's totals are **-85.6 / -86.4 / -85.1 dBc/Hz**, and C's are -85.9 / -86.4 / -85.1;
+- A's are -67.2 / -79.0 / -67.7.
+
+B still passes -85 at every corner, but by only 0.1 dB at ff and 0.6 dB at tt. The margin now
+rests on the ring floor as much as on the bias. The choice does not change: C gains 0.3 dB at tt
+and nothing at ff, and it does not fit the area. Any further margin must come from the resistor
+term (R C^2) or from the ring.
+
+### R3.5 Not done
+
+- **No start-up transient.** B's start plan (SB, 16x boost, period counter) is a plan. The
+  estimate behind it: with the capacitor to VDD, vbp starts at VDD and must fall 0.55 V. With the
+  16x boost that is a 9 ns slew plus 7 tau of 1.8 ns, about 22 ns or 55 periods. With only SB,
+  tau = C / gm_D = 28 ns, and that fails the 100-period row. SB as drawn (1u/0.13u) was sized
+  only for its off-state; its on-resistance must stay well below 1/(16 gm_D), about 280 Ohm, so it
+  needs to be some 20x wider (an estimate, not simulated).
+- **No pushing simulation** of bias plus ring. The pushing figures are the ring's at constant
+  V_SG.
+- **The bias was simulated against DC tails.** Their drains were held at the mean rail, not in
+  the oscillating ring. L_bias is quasi-static only and was not checked by a transient with
+  noise; the quasi-static form was validated for revision 2 within 0.6 dB (B1).
+- **The reference is a figure.** It is EPS_REF, revision 2's, not a circuit. A quieter
+  reference changes only the IREF row (-100 dBc/Hz in B).
+- **Not run:** sf and fs corners, other temperatures and supplies, Monte Carlo, layout, the trim
+  switches, KVCO and the tune range.
+- **Run b3 printed the issue's schematic floor.** RING_PN's file was not present when it
+  started; R3.4a redoes the totals with RING_PN's floor. Neither floor was checked here.
+
+**Test.** `tests/test_budget3.py` checks:
+
+- B at tt: model against simulation within 3 dB;
+- a copy of the model's inputs moved to +-3.1 dB from the simulated figure must fail, and
+  +-2.9 dB must pass;
+- a `.noise` output with only its header, with garbled data, or missing must raise;
+- a missing or empty candidate netlist must raise.
+
+It simulates B at tt once (about 40 runs). 5 passed in 49 s wall on one core
+(`JOBS=1 taskset -c 4 python -m pytest tests/test_budget3.py`, 2026-12-18).
