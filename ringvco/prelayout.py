@@ -1,5 +1,5 @@
 """Study: the kit's `pre_layout` switch on the extracted devices (docs/pex.md, "Extracted devices
-and the kit's pre_layout switch").  Evidence runs only; nothing here changes the flow.
+and the kit's pre_layout switch").  Evidence runs only; the flow's setting is ringvco.pex's.
 
     python -m ringvco.prelayout [model] [magic] [hand] [kpex] [ring]   # default: all
         -> build/prelayout/{model,magic,hand,kpex,ring}.json
@@ -17,11 +17,10 @@ hand   one finger's gate-to-contact and gate-to-metal1 capacitance counted from 
        kit's ITF file: poly 0.16 um, nitride liner k 6.5, oxide k 4.1, metal1 bottom 1.04 um).
 kpex   the second extractor's (klayout-pex, own venv build/prelayout/kpex-venv) phase-node
        capacitances against Magic's, if its run folder exists (the run itself: see KPEX_CMD).
-ring   ringvco.ringbench.sim on copies of build/pex/ring3_rc.spice: `pl0` (pre_layout=0 on every
-       device line) and `pl0c` (pre_layout=0 plus the hand count's gate-to-contact capacitance
-       Magic does not extract, as explicit gate-source and gate-drain capacitors per finger).
-       The pre_layout=1 figures are the committed flow's: build/results/ring3_pex.csv,
-       build/ring3_detail_pex.json.
+ring   ringvco.ringbench.sim on three copies of the flow's build/pex/ring3_rc.spice (which since
+       the decision is `pl0c`: pre_layout=0 plus the gate-to-contact capacitors of
+       ringvco.pex.gate_contact_ff): `pl1` (those capacitors dropped, the model default
+       pre_layout=1, Magic's netlist as before), `pl0` (the capacitors dropped) and `pl0c`.
 
 Cores: run under `taskset -c 6,7` with JOBS=2 on the shared machine.
 """

@@ -138,3 +138,63 @@ def test_core_area_two_ways():
     x0, y0, x1, y1 = mag["bbox_um"]
     assert mag["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-3)
     assert abs(mag["area_um2"] / lay - 1) < 0.01, (mag, lay)
+
+
+# ---- extracted devices: pre_layout=0 plus the gate-to-contact fringe (docs/pex.md, "Extracted
+# devices and the kit's pre_layout switch")
+def test_every_extracted_mos_at_pre_layout_0_with_its_two_fringe_capacitors(extracted):
+    """Every kit MOS line of the extracted core carries pre_layout=0 once, and two CGC capacitors
+    (gate-source, gate-drain) of gate_contact_ff(w, l) hang on its own terminals; the raw Magic
+    netlist has none of either."""
+    out, text = extracted
+    mos = [l.split() for l in text.splitlines()
+           if l[:1] in ("X", "x") and len(l.split()) > 5 and l.split()[5] in pex.MOS_MODELS]
+    assert mos and all(t.count("pre_layout=0") == 1 for t in mos)
+    gc = {t[0]: t for t in (l.split() for l in text.splitlines()) if t and t[0].startswith(pex.GC_PREFIX)}
+    assert len(gc) == 2 * len(mos)
+    for i, t in enumerate(mos):
+        c = pex.gate_contact_ff(pex._size_um(t, "w"), pex._size_um(t, "l"))
+        s_, d_ = gc[f"{pex.GC_PREFIX}{2 * i}"], gc[f"{pex.GC_PREFIX}{2 * i + 1}"]
+        assert (s_[1], s_[2]) == (t[2], t[3]) and (d_[1], d_[2]) == (t[2], t[1])
+        assert pex._value(s_[3]) == pytest.approx(c * 1e-15, rel=1e-3)
+        assert pex._value(d_[3]) == pytest.approx(c * 1e-15, rel=1e-3)
+    raw = (out.parent / "vco_core_rc_raw.spice").read_text()
+    assert "pre_layout" not in raw and not re.search(rf"^{pex.GC_PREFIX}\d", raw, re.M)
+
+
+@pytest.mark.parametrize("w,l,aF", [(1.25, 0.13, 54.4), (1.9, 0.13, 91.6), (0.87, 0.15, 36.9), (8.0, 0.5, 561.6)])
+def test_gate_contact_hand_count(w, l, aF):
+    """The hand count per side, recomputed here term by term from the stack (k_eff of the liner
+    and oxide in series; per contact: gate sidewall to contact sidewall + the gate top's fringe;
+    the gate top to the metal1 over the column; less Magic's 6 aF/um), and the figure the
+    study printed (docs/pex.md table: main n 62 aF hand less 6.85 Magic, main p 103 less 10.9)."""
+    import math
+    st, e0 = pex.GC_STACK, pex.EPS0_FF_UM
+    s = st["s_gate_cont"]
+    k = s / (st["t_liner"] / st["k_liner"] + (s - st["t_liner"]) / st["k_ox"])
+    n_c = math.floor((w - 0.14 - 0.16) / 0.34 + 1e-9) + 1
+    per_c = k * e0 * 0.16 / s * (0.16 + s) + 2 * 4.1 * e0 / math.pi * math.log(1 + l / 2 / s) * (0.16 + s)
+    m1 = 2 * 4.1 * e0 / math.pi * math.log(1 + l / 2 / (1.04 - 0.16)) * (w - 0.14)
+    mine = n_c * per_c + m1 - 0.006 * w
+    assert pex.gate_contact_ff(w, l) == pytest.approx(mine, rel=1e-6)
+    assert pex.gate_contact_ff(w, l) * 1e3 == pytest.approx(aF, abs=0.6)
+    # a factor of 2 (both sides counted into one capacitor, or the Magic share added) fails
+    assert not 0.9 * aF <= 2 * pex.gate_contact_ff(w, l) * 1e3 <= 1.1 * aF
+
+
+def test_device_lines_the_post_processing_cannot_read_stop_it(extracted):
+    """A copy of Magic's raw netlist with one MOS line already at pre_layout=1, or without its
+    w=, stops the post-processing naming the line; the unedited copy (control) goes through."""
+    out, _ = extracted
+    raw = (out.parent / "vco_core_rc_raw.spice").read_text()
+    sch = pex._ports(pex.schematic_netlist("vco_core").read_text(), "vco_core")
+    pex.postprocess("* TEST CONTROL: unedited copy\n" + raw, "vco_core", sch)
+    line = next(l for l in raw.splitlines() if " sg13_lv_nmos " in l)
+    bad = raw.replace(line, line + " pre_layout=1", 1)
+    with pytest.raises(pex.PexError, match="pre_layout"):
+        pex.postprocess("* DELIBERATE TEST BUG: a device already at pre_layout=1\n" + bad, "vco_core", sch)
+    bad = raw.replace(line, re.sub(r"\bw=\S+", "", line), 1)
+    with pytest.raises(pex.PexError, match="w="):
+        pex.postprocess("* DELIBERATE TEST BUG: a device without its width\n" + bad, "vco_core", sch)
+    # a second copy on a sub-node is still caught: only the CGC names are exempt
+    assert pex.duplicate_caps("C9 p1.t3 vss 1f\nCGC0 p1.t3 n1.t2 1f\n") == ["C9 p1.t3 vss 1f"]

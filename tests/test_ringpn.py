@@ -110,8 +110,11 @@ def test_tail_finger_sensitivity_times_its_count_is_the_common_gate_sensitivity(
 @pytest.mark.parametrize("cls", ["p_tail", "p_ff"])
 def test_trnoise_source_reproduces_the_noise_density(cls):
     """The finger of the class at its bias (tt), noiseless model plus its trnoise source (white
-    and flicker, as fitted): the Welch PSD of its drain current within 1 dB of the `.noise`
-    density in each band up to 3 GHz (ringvco.pnbench.verify_psd)."""
+    and flicker, as fitted): the Welch PSD of its drain current within 1 dB (+ 2 sigma of the band
+    mean) of the `.noise` density, averaged over the class's bias points as the gate averages it,
+    in each band from 10 MHz to 3 GHz (ringvco.pnbench.verify_psd).  Above 3 GHz the tail's own
+    `.noise` rises over its white fit (+1.8 dB at 5 GHz), which a flat source does not carry:
+    docs/phase_noise.md "Revision 3: the ring's own floor" bounds what that leaves out."""
     d = _detail()["corners"]["tt"]["classes"][cls]
     c = C.load()["tt"]
     dut = ringbench.DUTS["pex"]
@@ -120,15 +123,17 @@ def test_trnoise_source_reproduces_the_noise_density(cls):
     dev = ringpn._dev(fg)
     nt = 10e-12
     tr = P.trnoise_str(d["sw"], d["kf"], d["a"], nt)
-    v = d["bias"][0]
-    nz = P.run_many([(P.deck_noise(c, dev, v), f"rpn_test_nz_{cls}", ("nz.txt",)),
-                     (P.deck_verify(c, dev, v, tr, 2e-6, nt), f"rpn_test_map_{cls}", ("tr.txt",))],
-                    label="map", n=2)
-    f, s = P.read_noise(nz[f"rpn_test_nz_{cls}"])
-    bands = P.verify_psd(nz[f"rpn_test_map_{cls}"], f, s)
-    assert len(bands) >= 3
+    jobs = [(P.deck_noise(c, dev, v), f"rpn_test_nz_{cls}_{j}", ("nz.txt",)) for j, v in enumerate(d["bias"])]
+    jobs.append((P.deck_verify(c, dev, d["bias"][0], tr, 2e-6, nt), f"rpn_test_map_{cls}", ("tr.txt",)))
+    rd = P.run_many(jobs, label="map", n=2)
+    sp = [P.read_noise(rd[f"rpn_test_nz_{cls}_{j}"]) for j in range(len(d["bias"]))]
+    f, s = sp[0][0], np.mean([x[1] for x in sp], axis=0)
+    bands = [b for b in P.verify_psd(rd[f"rpn_test_map_{cls}"], f, s) if b["band"][1] <= 3e9]
+    assert len(bands) >= 4
     for b in bands:
         assert abs(b["diff_db"]) <= P.MAP_TOL_DB + 2 * b["sigma_db"], b
+    # 1 dB + 2 sigma is under 1.5 dB from 100 MHz up: a source at half or twice the density fails
+    assert all(P.MAP_TOL_DB + 2 * b["sigma_db"] < 1.5 for b in bands if b["band"][0] >= 1e8)
 
 
 def test_unknown_finger_size_stops_the_gate_and_the_control_classifies(tmp_path):

@@ -47,6 +47,7 @@ by count only:
 | `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
 | `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (10 ns, up to VDD - 0.2 V), 2.44 GHz point, 3 starts, 10 ps | the same |
 | `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
+| `ring-pn` (RING_PN: the extracted rev-3 ring's own phase noise, ideal noiseless vbp) | `short`: `.noise` of each of 7 finger classes, 16 sensitivity runs (15 ns), one 105 ns record with 128 trnoise sources, 10 ps | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
 (frequency, current, node voltages within 1 %), `tests/test_pnbench.py` the phase-noise one (df/dvbp
@@ -106,6 +107,8 @@ row, gate or result changes fails CI.
 | `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `brief` (brief targets, and every item of the statement of work with its evidence, `ITEMS`), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core`; the revision-3 `stage3`, `ring3` |
 | `ringvco/r3layout.py`, `layout/ring3/`, `ringvco/ringbench.py`, `sim/ring/`, `ringvco/model3.py`, `tests/test_ring3.py`, `tests/test_model3.py` | core revision 3, step 1 (issue 14): the ring with a tail per stage. Sizes `design.CORE3`; Magic layout of `stage3` and the 2 x 2 `ring3` with the `.mag` views committed (`make ring-views`); the committed ngspice deck `sim/ring/tb_ring3.sp` with a `run.inc` per run (`sim/ring/run_example.inc` runs it by hand); benches `make ring-sim ring-pex ring-mc`; hand analysis `python -m ringvco.model3`; `docs/core_design.md` "Revision 3: ring" |
+| `ringvco/ringpn.py`, `sim/ring/tb_ring3_pn.sp`, `tests/test_ringpn.py`; `ringvco/budget3.py`, `sim/bias3/`, `tests/test_budget3.py` | core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor, `make ring-pn` (RING_PN; `--split C` runs the white noise one device group at a time, a study); the bias noise budget (`python -m ringvco.budget3 sim|model`): three bias candidates (study subcircuits with kit devices, not signed-off blocks), the hand model against a quasi-static simulation with the extracted ring; `docs/phase_noise.md` "Revision 3: the ring's own floor" and "Revision 3: noise budget" |
+| `ringvco/prelayout.py` | study: the kit's `pre_layout` switch on extracted devices (model capacitances per class, Magic on one device, the hand count of the gate-to-contact fringe, the second extractor, the ring under three settings); `docs/pex.md` "Extracted devices and the kit's pre_layout switch" |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
 | `rtl/`, `digital/trimreg/`, `docs/trim_register.md` | serial trim register: Verilog and self-checking bench; OpenROAD-flow-scripts macro set-up (config.mk, SDC, power grid); bit map, protocol, results and run times (`ringvco/trimreg` runs the steps) |
 | `ringvco/glspice.py`, `ringvco/mixbench.py`, `tests/test_mixbench.py` | mixed bench: the register's gate-level netlist as kit stdcell SPICE subcircuits driving the core trim and the mux select (`make mix-sim`, `make mix-short`) |
@@ -118,7 +121,7 @@ row, gate or result changes fails CI.
 | `ringvco/release.py`, `ringvco/timed.py` | `make release` (refused while the unmet list holds a row) and the committed-tree check; the per-part timer of `make test` |
 | `ringvco/layout.py`, `ringvco/verify.py`, `layout/` | Magic layout generators (sizes from `design`, devices from the kit's Magic generators; helper procs and KLayout scripts in `layout/`), kit KLayout DRC/LVS runners, guard-ring check; `make layout drc lvs guard-check`; see `docs/layout.md` |
 | `ringvco/playout.py`, `ringvco/amuxlayout.py` | layouts of `buf50`, `div4` (with `tspc_div2`) and `amux`, same flow; `tests/test_layout_periphery.py`, `tests/test_layout_amux.py`; see `docs/layout.md` ("Periphery") |
-| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4` and `amux`, post-processing (duplicate C, floating dummies, ports), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex` (each fails on its own failing rows; `make check` runs their `-sim` halves and reports every block); `tests/test_pex.py` |
+| `ringvco/pex.py`, `docs/pex.md` | Magic RC extraction (flattened) of `vco_core`, `buf50`, `div4`, `amux` and `ring3`, post-processing (duplicate C, floating dummies, ports; every MOS at `pre_layout=0` with the gate-to-contact fringe Magic does not extract added per finger), the same benches on the extracted netlist with source `pex`: `make pex`, `make pex-check`, `make buf-pex`, `make div-pex`, `make mux-pex` (each fails on its own failing rows; `make check` runs their `-sim` halves and reports every block); `tests/test_pex.py` |
 | `tests/` | pytest: model vs ngspice, checker planted faults, set-up check, layout DRC/LVS with planted faults; `tests/faults` (the planted-fault makers: deliberate test bugs in copies of netlists, Verilog and GDS, each with its unedited control), `tests/cases` (inputs we write), `tests/fixtures` (inputs from elsewhere) |
 | `xschem/`, `sim/`, `verification/`, `rtl/`, `views/`, `docs/` | schematics and benches, ngspice control scripts, PEX scripts, Verilog, hand-over views, datasheet and reports (filled by later work) |
 
@@ -154,8 +157,10 @@ committed tree (`make test` checks it with `git status`).
 ## Specification table status
 
 FROZEN at milestone 1 (2026-12-16). Six rows were added on 2026-12-17 for the revision-3 ring
-(RING_FMAX, RING_FMIN, RING_IDD, RING_PHASE_NOM, RING_PHASE_RMS, RING_START, issue 14), each
-with its limit set once and its reason (`ringvco/brief.py` DERIVED/ADDED); no existing row moved. With the core benches running, every limit was compared
+(RING_FMAX, RING_FMIN, RING_IDD, RING_PHASE_NOM, RING_PHASE_RMS, RING_START, issue 14) and one
+on 2026-12-18 (RING_PN, max -88 dBc/Hz: the ring's own floor, leaving the bias its share under
+CORE_PN's -85; issue 24), each with its limit set once and its reason (`ringvco/brief.py`
+DERIVED/ADDED); no existing row moved. With the core benches running, every limit was compared
 with the hand analysis and the schematic results (`reports/model_vs_schematic.md`) and
 confirmed unchanged; the reason for each row is in its `reason` column. The limits do not
 move again. The brief's figure is always printed beside the limit. One derived row was added

@@ -17,12 +17,18 @@ below are the earlier floorplans, kept for comparison.**
 
 ## Extracted devices and the kit's pre_layout switch
 
-**Decision (2026-12-18): extracted netlists should run their devices at `pre_layout=0`, with
-the gate-to-contact capacitance (which the layout has and neither extractor reports) added
-per finger as explicit gate-source and gate-drain capacitors from the hand count below. The
-ring3 rows are judged with that netlist (`pl0c` below). Not implemented yet:
-`ringvco/pex.py` still leaves the devices at the model default 1, and the committed rows
-(`build/results/ring3_pex.csv`) are still the `pre_layout=1` figures.** Every run below is from
+**Decision (2026-12-18): extracted netlists run their devices at `pre_layout=0`, with the
+gate-to-contact capacitance (which the layout has and neither extractor reports) added per
+finger as explicit gate-source and gate-drain capacitors from the hand count below. Every
+extracted cell's rows (ring3, vco_core, buf50, div4, amux) are judged with that netlist
+(`pl0c` below).** `ringvco/pex.py` does it in its post-processing: `pre_layout=0` on every kit
+lv MOS line and two capacitors `CGC<n>` per finger of `gate_contact_ff(w, l)`, the hand count
+less a flat 6 aF/um per side for what Magic already extracts (the inverter fingers' 5.5-6.6;
+the tail finger's own 22.6 aF/um is not used, so its two capacitors are 0.56 fF instead of the
+study's 0.43: they hang on vbp, the rails and vdd). Schematic netlists keep the model default
+`pre_layout=1`, where it stands for the layout's device parasitics. The flow's ring3 with this
+netlist (`make ring-pex`, 2026-12-18): RING_FMAX 4.909 / 3.154 / 7.260 GHz, RING_IDD 0.953 /
+0.977 / 0.916 mA at tt / ss / ff, the study's `pl0c` within 0.1 %. Every run below is from
 `taskset -c 6,7 env JOBS=2 .venv/bin/python -m ringvco.prelayout [model|magic|hand|kpex|ring]`
 (module `ringvco/prelayout.py`; results in `build/prelayout/*.json`), 2026-12-17/18, ngspice-45,
 Magic 8.3.629, the kit's magicrc.
@@ -115,12 +121,13 @@ Neither has a device-level model of the gate-to-contact capacitance. The output 
 stay under `build/prelayout/` and are not committed.
 
 **The ring under each setting** (`ring`: `ringvco.ringbench.sim(dut_kind="pex", ...,
-write=False)` on copies of `build/pex/ring3_rc.spice`; `pl0` has `pre_layout=0` on all 128
-device lines; `pl0c` is `pl0` plus, per finger, a gate-source and a gate-drain capacitor of
-the hand count less Magic's own gate-to-S/D value: 37-113 aF (430 aF on the tail fingers,
-whose gate is DC). `pl1` is the flow's run, `build/results/ring3_pex.csv`.) The bench's
-divider-input load stays a schematic device at `pre_layout=1` in all three: it stands for a
-cell that is not extracted here.
+write=False)` on copies of `build/pex/ring3_rc.spice`, run on 2026-12-18 before the flow took the
+decision: `pl1` was then the flow's run, `build/results/ring3_pex.csv`; `pl0` has `pre_layout=0` on
+all 128 device lines; `pl0c` is `pl0` plus, per finger, a gate-source and a gate-drain capacitor
+of the hand count less Magic's own gate-to-S/D value: 37-113 aF (430 aF on the tail fingers,
+whose gate is DC). Since the decision, `ringvco.prelayout ring` rebuilds the three from the
+flow's netlist, which is `pl0c`.) The bench's divider-input load stays a schematic device at
+`pre_layout=1` in all three: it stands for a cell that is not extracted here.
 
 | row (limit) | pl1 tt / ss / ff | pl0 tt / ss / ff | pl0c tt / ss / ff |
 |---|---|---|---|
@@ -153,13 +160,12 @@ carry for the gate-to-source/drain field, stays under both settings, so nothing 
 is lost by switching. Schematic netlists keep the default 1: they have no extracted wiring, and
 that is the case the switch's name describes.
 
-**What it changes (to be implemented by the flow, not done here).** `ringvco.pex`: append
-`pre_layout=0` to every extracted `sg13_lv_nmos`/`sg13_lv_pmos` line and add the per-finger
-gate-source and gate-drain capacitors (`ringvco.prelayout.pl0_netlist` shows the edit). Re-run
-`make ring-pex` and the ring3 Monte Carlo (it uses the centring vbp of `build/ring3_detail_pex.json`,
-which moves: ss 0.398 to 0.504 V). Re-run the core's `make pex` and `make pex-check`: the core
-sections below are all at `pre_layout=1`. The phase-node load budget in the design notes should
-then count device capacitance at the `pre_layout=0` values.
+**What it changed (2026-12-18).** `ringvco.pex` post-processing (above); `make ring-pex` re-centred
+the ring (ss 0.398 to 0.504 V) and the ring3 Monte Carlo and RING_PN run at the new centring;
+every extracted block's rows in the committed report (`make check`) are at the new setting. The
+core sections below were measured before it, at `pre_layout=1`; their figures are kept as they
+were measured, and the committed report holds the current ones. The revision-2 core is not
+re-analysed here: it is replaced by revision 3.
 
 **Headline: the core fails after extraction.** The layout puts about 31 fF of wiring on each
 phase node, more than the devices' own ~29 fF, and the ring runs at about 0.4 of its
@@ -175,11 +181,12 @@ code 15, against 1.97-3.66 GHz in the schematic. No trim code reaches 2400 MHz a
    wires, vias and contacts. Flattening is needed because a hierarchical `extresist` left device
    terminals floating (toolflow notes). 2-4 s.
 2. Devices come out as the kit's subcircuits, one per drawn finger (MSRC: 12 x 12 um), with
-   `as/ad/ps/pd` from the drawn diffusion. Magic writes no `pre_layout`, so the devices run at
-   the model default 1. (Corrected 2026-12-18: this step said that `pre_layout=1` keeps the
-   gate-to-contact fringe `cfrw`. It does not. At rfmode=0, `cfrw` is the same under both
-   settings, and `pre_layout` moves only `dlq` and `lov`. The setting is decided in "Extracted
-   devices and the kit's pre_layout switch" above.)
+   `as/ad/ps/pd` from the drawn diffusion. Magic writes no `pre_layout`; since 2026-12-18 the
+   post-processing sets `pre_layout=0` and adds the gate-to-contact fringe per finger ("Extracted
+   devices and the kit's pre_layout switch" above); the figures of the sections below were
+   measured before, at the model default 1. (Corrected 2026-12-18: this step said that
+   `pre_layout=1` keeps the gate-to-contact fringe `cfrw`. It does not. At rfmode=0, `cfrw` is
+   the same under both settings, and `pre_layout` moves only `dlq` and `lov`.)
 3. Post-processing (`ringvco.pex.postprocess`), each step because of a measured problem:
    - **Capacitance double count.** With `ext2spice extresist on`, Magic 8.3.629 writes each net's
      lumped capacitances on the net's main node AND extresist's own distributed substrate
