@@ -587,27 +587,146 @@ even then), so the CORE_PN verdict does not change: it fails by about 21-22 dB u
 noise is filtered or reduced (section "Bias-noise remedies"); after that, MSRC flicker and
 white noise leave the ring 0.3-0.8 dB short of -85.
 
+## Revision 3: the ring's own floor (RING_PN)
+
+**Row.** RING_PN (added 2026-12-18, limit set once: max -88 dBc/Hz at 1 MHz; reason: the ring's own
+floor measured apart from its bias, -88 leaves a bias that adds -88 room under CORE_PN's -85).
+**Gate** `make ring-pn` (`ringvco/ringpn.py`, committed deck `sim/ring/tb_ring3_pn.sp`): the
+extracted ring3 alone (Magic RC, devices at `pre_layout=0` plus the gate-to-contact fringe,
+docs/pex.md "Extracted devices and the kit's pre_layout switch"), every tail gate on one ideal,
+noiseless vbp at the centring point of `make ring-pex` (2440 MHz), the divider-input load on every
+phase (its own noise not injected: it reaches the phase node only through its gate), device
+noise only. One form at both levels (`short`), corners tt / ss / ff.
+
+**Method** (the project's method of sections 1-5, on a flat netlist: Magic writes one instance
+per drawn finger):
+1. Every finger is put in a class by model, finger W and L, named by its role in the stage3
+   schematic: main, ff (feed-forward), latch, tail; an unknown size stops the gate.
+2. A clean run (kick start, 15 ns at 10 ps) gives each class's bias: one stage-1 finger at the
+   rising and the falling mid-level crossing of the phase node it drives, every terminal at its
+   simulated voltage there; the tail at its mean voltages.
+3. `.noise` of that finger: drain-current density (mean of the two crossings) fitted
+   S_w + K_f/f^a; gate-referred density at the conducting crossing.
+4. White noise: one trnoise current source drain-source per finger (128) at its class's white
+   density; one record of 100 ns (243 periods) after 5 ns at 10 ps, noise seed 1; the rising
+   edges of the 8 phases; L_white by the period-jitter (white-FM) conversion, which needs nearly
+   uncorrelated periods (section 2): rho1 is -0.14 / -0.19 / -0.14 here. The record is too short
+   for a Welch figure at 1 MHz (3 RBW = 690 MHz); none was made, and no longer record was run.
+5. Flicker, quasi-static: df/dVg of one finger per class from +-2 mV in series with its gate
+   (the tail: +-5 mV on the gates of all 12 fingers of stage 1's tail, divided by 12), central
+   differences of clean runs; L_flicker = sum n_fingers (df/dVg)^2 K_f,g/f^a / (2 f^2).
+6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
+   ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
+
+**Results** (`make ring-pn`, 2026-12-18, JOBS=2 on two cores, 510 s; working tree of 72857c0 with
+the extracted devices at `pre_layout=0`; the committed report's `make check` gives the same form):
+
+| corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.664 | 2.443 | 0.953 | -17.05 | -88.7 | -90.9 | **-86.7 (misses by 1.3 dB)** |
+| ss | 0.504 | 2.448 | 0.980 | -6.14 | -90.2 | -89.1 | **-86.6 (misses by 1.4 dB)** |
+| ff | 0.825 | 2.440 | 0.914 | -21.10 | -88.9 | -91.1 | **-86.8 (misses by 1.2 dB)** |
+
+Flicker by class (dBc/Hz at 1 MHz, quasi-static), largest first: tt: tail -93.2, feed-forward p
+-98.0, feed-forward n -100.1, latch p -104.3, latch n -105.4, main p -110.5, main n -113.9;
+ss: feed-forward p -91.7, main p -96.9, feed-forward n -97.2, tail -99.5, the rest below -105;
+ff: tail -93.0, feed-forward p -99.1, feed-forward n -101.0, the rest below -103.
+
+White by device group (`python -m ringvco.ringpn --split tt|ss`, 2026-12-18, a study, not a gate: the same
+record with the sources of one group at a time, same seed): tt: tails -92.8, feed-forward
+-93.3, main -94.8, latch -108.2; their power sum -88.7 equals the record with every source
+(-88.7), so the groups add as independent sources. ss: feed-forward -94.8, main
+-95.4, tails -96.6, latch -106.6; power sum -90.7 against -90.2 with every source (0.5 dB: the
+groups do not add quite independently at ss, or one seed's record differs by that much).
+
+**Checks.**
+- Hand first: the ring expression of "Jitter and phase noise in ring oscillators" (the one
+  `ringvco.model` uses), L = 8/(3 eta) kT/P V_DD/V_char (f0/df)^2 with eta 0.75, P = 1.2 V x
+  0.953 mA, V_char = (2 Id/gm)/(4/3) at mid-swing of the rail (gm/Id 17.2 /V main n, 19.4 /V main p
+  at 0.475 V, tt: V_char 0.082 V) gives **-89.5 dBc/Hz** for the white part at tt, against -88.7
+  simulated: 0.8 dB (20 %). The expression counts one inverter per node; ring3 has three device
+  pairs per node and its tails (white -92.8 of the -88.7 here).
+- `tests/test_ringpn.py`: the row is the power sum of its parts recomputed from the class data;
+  the white term recomputed from the raw record by a second crossing routine (within 0.2 dB);
+  48 x the tail finger's df/dVg equals df/dvbp from separate runs within 15 % (0.96 / 0.98 /
+  0.96 at tt / ss / ff): a wrong finger count or divisor fails; the tail's and the feed-forward
+  PMOS's trnoise source reproduces its `.noise` density within 1 dB per band; an unknown finger
+  size, a netlist without its subcircuit, the centring file or the deck missing, and a garbled
+  results row fail. `tests/test_ring3.py` holds the row just inside and just past -88.
+- Linearity (`--lin tt`, an earlier run of the same gate on the `pre_layout=1` netlist,
+  2026-12-18): every white source x3 moved L_white - 20 log 3 by 0.14 dB.
+- What a flat source leaves out: the tail finger's own `.noise` rises above its white fit at
+  high frequency (+0.5 dB at 2 GHz, +1.8 dB at 5 GHz, +3.9 dB at 10 GHz, tt; the inverter
+  fingers stay flat to 30 GHz), and the trnoise source carries the flat fit. Estimate of the
+  effect at tt: the tails' white part is -92.8, of which the quasi-static share (4 rails x
+  (1.80 MHz/uA)^2 x 12 x 4.74e-24 A^2/Hz, df/dI of run b3c below) is -94.3; the rest (-98.1)
+  comes from higher bands, and +1.8 dB there moves the tails to -92.2, L_white by +0.25 dB and
+  RING_PN by about +0.2 dB (worse). Not simulated; the row misses either way.
+
+**Where the floor misses, and what ring3 would need.** RING_PN stands in `spec/unmet.csv` at tt,
+ss and ff (1.2-1.4 dB over). At tt and ff the tails set it (white -92.8 and flicker -93.2: -90.0
+together), then the feed-forward inverters (white -93.3, flicker -97.0 together: -91.8), then the
+main inverters (-94.7); at ss the feed-forward PMOS flicker (-91.7) and the white noise of all
+groups. The levers, with their costs (hand estimates from the figures above, not simulated):
+- **Current.** The white part falls as 1/P at the same swing and frequency: -1.4 dB needs 1.38x
+  the current, with every ring device 1.38x wider to hold 2.44 GHz (node C scales with it):
+  0.95 -> 1.31 mA at tt, past RING_IDD's 1.3 mA and leaving 0.19 mA of CORE_IDD's 1.5 mA for the
+  bias (candidate B of the next section draws 54-62 uA plus its reference); ring area 1008 -> about
+  1390 um2. Speed unchanged by construction.
+- **Tail area.** Tail flicker falls as 1/(W L) at the same current density: 2x the tail's gate
+  area (W 96 -> 192 um at L 0.5, or L 0.5 -> 1.0 um with W doubled for the same V_SG) takes the
+  tail flicker from -93.2 to -96.2 and the total at tt by about 0.9 dB; cost about 190 um2 of
+  gate, about 380 um2 drawn, and 2x the tail's gate capacitance on vbp (which the bias filter of
+  candidate B wants anyway). The white part of the tails does not move with area.
+- **Feed-forward PMOS** (ss): its flicker falls as 1/(W L); 2x its area adds its gate capacitance
+  to every node (2 x 2 fingers of 2.19/0.15 um: about 2.4 fF per node at `pre_layout=0`, 18 % of a
+  node), which costs about 18 % more current for the same frequency.
+- **Tails out of triode at ss.** At the centring point the ss rail sits at about 1.0 V under
+  1.08 V (|Vds| about 80 mV): there the tail is a resistor, the ring is voltage-fed, df/dvbp is
+  -6.1 GHz/V and the tail's own noise matters little (white -96.6, flicker -99.5); the cost is pushing (2.90 GHz/V at constant V_SG, R3.1 below).
+  Keeping the tails in saturation needs V_DSsat below about 80 mV at ss: gm/Id above about 25 /V,
+  i.e. 3x the tail's W at the same L (about 290 um2 of gate more) or a lower rail (less swing,
+  more phase noise).
+Any one of these alone does not close 1.4 dB at every corner; current plus tail area together
+would (about -1.4 and -0.9 dB at tt), at about 1.3 mA and +800 um2. The next issue (the bias
+built) and step 3 (the whole core) carry the decision; the row stays listed until then.
+
 ## Revision 3: noise budget
 
 Study module `ringvco/budget3.py`; the bias candidates are SPICE subcircuits in `sim/bias3/`
 (study candidates with kit devices only, not signed-off blocks). Every figure in this section
-comes from **run b3**, unless a line says otherwise:
-`JOBS=2 taskset -c 4,5 python -m ringvco.budget3 sim --corners tt,ss,ff` (2026-12-18, 93 s wall,
-corners tt 27 C 1.20 V, ss 125 C 1.08 V, ff -40 C 1.32 V; run folders `build/sim/b3_*`, result
-`build/budget3.json`). `python -m ringvco.budget3 model` prints the same table again from that
-file. "L_bias" is the quasi-static bias part of L(1 MHz), single sideband, white FM:
+comes from **run b3c**, unless a line says otherwise:
+`JOBS=2 taskset -c 4,5 python -m ringvco.budget3 sim --corners tt,ss,ff` (2026-12-18 00:37 UTC,
+108 s wall, corners tt 27 C 1.20 V, ss 125 C 1.08 V, ff -40 C 1.32 V; run folders `build/sim/b3_*`,
+result `build/budget3.json`). `python -m ringvco.budget3 model` prints the same tables again from
+that file. Run b3c is on the extracted ring3 netlist as the project now runs it: devices at
+`pre_layout=0` plus the hand-counted gate-to-contact capacitors ("Parasitic extraction of the
+core and the buffer", section "Extracted devices and the kit's pre_layout switch"). "L_bias" is
+the quasi-static bias part of L(1 MHz), single sideband, white FM:
 `L = (df/dx)^2 S_x(1 MHz) / (2 (1 MHz)^2)`, the form of `pnbench.L_quasistatic`.
 
-The ring floor is the ring's own noise with an ideal, noiseless vbp. `build/results/ring3_pn.json`
-(RING_PN) did not exist when run b3 ran, so the floor is the issue's schematic figures: -89.6 / -86.9
-/ -89.6 dBc/Hz at tt / ss / ff. The module reads RING_PN's file once it exists and prints which
-source it used.
+The ring floor is the ring's own noise with an ideal, noiseless vbp: RING_PN's result
+`build/results/ring3_pn.json` (`make ring-pn`, 2026-12-18 00:23 UTC, same netlist), **-86.7 /
+-86.6 / -86.8 dBc/Hz** at tt / ss / ff. That is above RING_PN's own limit of -88 at every corner;
+the section "Revision 3: the ring's own floor (RING_PN)" above gives its parts. Run b3c printed
+that it used this file.
 
 The reference current is an ideal source in every bench. Its noise is an input figure, not a
 simulated circuit: EPS_REF = 4.77e-7 /rtHz, relative, white at 1 MHz. That is revision 2's
 reference group at vbp (34.6 nV/rtHz, B2 above) times revision 2's ring-source gm/I (13.8 /V). The
 bench injects it as a 1-Ohm resistor's thermal noise through a VCCS beside IREF, so the
 simulation carries it through the same transfer as the model does.
+
+**Run b3, superseded.** Run b3 (2026-12-18, 93 s wall, the same command) used the same netlist
+with its devices at the kit's default `pre_layout=1`, which over-counts each phase node's load by
+about 7 fF (the section named above). There the ring drew 1.167 / 1.199 / 1.129 mA at
+2.44 GHz, df/dvbp was -14.58 / -1.82 / -18.58 GHz/V, and candidate B gave L_bias -89.4 / -105.9
+/ -88.1 dBc/Hz. Against the issue's schematic floor (-89.6 / -86.9 / -89.6) B's
+total was -86.6 / -86.8 / -85.8, and against an earlier RING_PN result (00:07 UTC, before the
+netlist change: -87.8 / -86.4 / -88.1) -85.6 / -86.4 / -85.1: a pass at every corner. None of
+those figures stands. The faster ring carries more MHz per uA (tt 1.80 against 1.39 MHz/uA), and
+at ss its tails are no longer deep in triode, so B is 1.6 dB worse at tt, 1.2 dB at ff and
+10 dB at ss; and the floor is 1.1-1.3 dB above that earlier RING_PN result at tt and ff.
 
 ### R3.1 The ring's quasi-static sensitivities (extracted ring3)
 
@@ -625,24 +744,29 @@ gm_T is the four tails' gm from a single-device `.noise` run at (vbp, mean rail)
 
 | corner | vbp [V] | f [GHz] | I_ring [mA] | mean rail [V] | df/dI [MHz/uA] | d ln f / d ln I | df/dvbp [GHz/V] | hand: -gm_T df/dI | gm_T [mS] | pushing, constant V_SG [GHz/V] |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.6408 | 2.4402 | 1.167 | 0.949 | 1.388 | 0.664 | -14.58 | -14.50 | 10.45 | 0.45 |
-| ss | 0.3978 | 2.4434 | 1.199 | 0.995 | 0.407 | 0.200 | -1.82 | -1.80 | 4.41 | **4.03** |
-| ff | 0.8054 | 2.4381 | 1.129 | 0.898 | 1.528 | 0.708 | -18.58 | -18.58 | 12.16 | 0.22 |
+| tt | 0.6642 | 2.4400 | 0.953 | 0.907 | 1.803 | 0.704 | -17.04 | -17.01 | 9.44 | 0.31 |
+| ss | 0.5040 | 2.4455 | 0.980 | 0.947 | 0.979 | 0.393 | -6.14 | -6.02 | 6.15 | **2.90** |
+| ff | 0.8248 | 2.4375 | 0.914 | 0.860 | 1.951 | 0.732 | -21.10 | -21.12 | 10.83 | 0.22 |
 
-- **Hand check: df/dvbp = -gm_T df/dI.** It holds within 0.6 % at every corner. A change of
-  vbp and a current into the rails are the same input to the ring, so one df/dI carries every
-  bias source, whether it acts through the common gate or as a current of its own.
-- The extracted ring agrees with the issue's schematic df/dvbp (-14.8 / -1.8 / -18.5 GHz/V).
-  The allowed vbp noise for -88 dBc/Hz is therefore the issue's: 56.3 Hz/rtHz divided by
-  |df/dvbp| gives **3.9 / 31 / 3.0 nV/rtHz** (tt / ss / ff).
+The vbp, current and df/dvbp agree with RING_PN's run on the same netlist (0.664 / 0.504 / 0.825
+V, 0.953 / 0.980 / 0.914 mA, -17.05 / -6.14 / -21.10 GHz/V).
+
+- **Hand check: df/dvbp = -gm_T df/dI.** It holds within 2 % at every corner (0.2 / 2.0 / 0.1 %).
+  A change of vbp and a current into the rails are the same input to the ring, so one df/dI
+  carries every bias source, whether it acts through the common gate or as a current of its own.
+- **The extracted ring is more sensitive than the issue's schematic** (df/dvbp -14.8 / -1.8 /
+  -18.5 GHz/V): by 15 % at tt, 14 % at ff and 3.4x at ss. The allowed vbp noise for -88 dBc/Hz,
+  56.3 Hz/rtHz divided by |df/dvbp|, is therefore **3.3 / 9.2 / 2.7 nV/rtHz** (tt / ss / ff),
+  against the issue's 3.8 / 31 / 3.0.
 - **Hand check of 2.3e-8.** `sqrt(2 (1 MHz)^2 10^(-8.8)) / 2.44 GHz = 2.31e-8 /rtHz` relative
-  tail-current noise gives -88 dBc/Hz if d ln f / d ln I = 1. The ring's value is 0.66 at tt, so
-  the relative ring-current noise allowed at tt is 2.31e-8 / 0.664 = **3.5e-8 /rtHz**.
-- **At ss the tails are in triode** (rail 0.995 V at VDD 1.08 V): d ln f / d ln I is only 0.20.
-  Current noise costs little there. Pushing is the cost: **4.03 GHz/V at constant V_SG** fails
-  CORE_PUSH (1.5 GHz/V) for every candidate below, since all of them hold V_SG.
-- **Bias allowance per corner.** With the floor above, L_total <= -85 dBc/Hz leaves
-  L_bias <= **-86.8 (tt), -89.5 (ss), -86.8 (ff)** dBc/Hz. The issue's -88 is stricter at tt and ff.
+  tail-current noise gives -88 dBc/Hz if d ln f / d ln I = 1. The ring's value is 0.70 at tt, so
+  the relative ring-current noise allowed at tt is 2.31e-8 / 0.704 = **3.3e-8 /rtHz**.
+- **At ss the tails are still in triode** (rail 0.947 V at VDD 1.08 V, V_SD 0.13 V), less deeply
+  than in run b3: d ln f / d ln I is 0.39. Pushing is the cost: **2.90 GHz/V at constant V_SG**
+  fails CORE_PUSH (1.5 GHz/V) for every candidate below, since all of them hold V_SG.
+- **Bias allowance per corner.** With the RING_PN floor, L_total <= -85 dBc/Hz leaves
+  L_bias <= **-90.0 (tt), -90.1 (ss), -89.6 (ff)** dBc/Hz, 1.6-2.1 dB stricter than the issue's -88.
+  Were the floor at RING_PN's limit (-88), the allowance would be -88.0 at every corner.
 
 ### R3.2 The budget model (hand analysis as code) and its inputs
 
@@ -658,12 +782,12 @@ The outputs are:
 - for the MIM, C at 1 MHz.
 
 The table prints these per element: I, gm/Id, W*L, gamma = S_w / (4kT gm), and the gate-referred
-flicker per area Kvg = K_f W L / gm^2. Kit figures at tt in run b3:
+flicker per area Kvg = K_f W L / gm^2. Kit figures at tt in run b3c:
 
-- PMOS, L = 0.5 um (ring tail, diode): gamma 1.44-1.48 and Kvg 6.9e-10 V^2 um^2 (the fitted
+- PMOS, L = 0.5 um (ring tail, diode): gamma 1.43-1.45 and Kvg 6.5-6.8e-10 V^2 um^2 (the fitted
   white part includes the PSP gate-current term);
-- PMOS, L = 1 um: gamma 1.5-1.8 and Kvg 1.0e-9;
-- NMOS, L = 1 um: gamma 0.78 and Kvg 2.6e-10;
+- PMOS, L = 1 um: gamma 1.51-1.64 and Kvg 9.7-9.9e-10;
+- NMOS, L = 1 um: gamma 0.78-0.80 and Kvg 2.6e-10;
 - rhigh, 324 kOhm per 100 um segment: 5.11e-26 A^2/Hz, equal to 4kT/R, because it carries no DC
   current beyond the nA of leakage, so it has no flicker.
 
@@ -687,19 +811,22 @@ The quasi-static simulation is the candidate's bench `.noise`. The output is
 IREF is set by a DC sweep so that tails plus tune carry the ring's i_c. Vtune is 0.6 V, and the
 start switch is open.
 
-**Model against simulation (run b3), model minus simulation:** A +0.15 / +0.16 / +0.16 dB,
-B -0.16 / -0.11 / -0.11 dB, C -0.38 / -0.34 / -0.25 dB (tt / ss / ff). Every case is within
-3 dB, and within 10 % in power. Two places differ by more than 20 % in a sub-figure:
+**Model against simulation (run b3c), model minus simulation:** A +0.15 / +0.16 / +0.16 dB,
+B -0.16 / -0.19 / -0.11 dB, C -0.34 / -0.39 / -0.23 dB (tt / ss / ff). Every case is within
+0.4 dB, 10 % in power. No sub-figure differs by more than 20 %; two need a word:
 
-- the ss leakage offset of C is 2.45 mV by hand against 2.69 mV simulated (10 %). The hand figure
-  counts only gate leakage; the rhigh body junction at 125 C is not in it;
-- gamma of the ring tail at ss (5.9) is not a channel figure. The tail is in triode there, and
-  the fit's white part also holds the drain junction and gate terms. The model uses the density
-  at 1 MHz itself, so this does not enter L.
+- the ss leakage offset of C is 1.09 mV by hand against 1.29 mV simulated (19 %; B: 1.22 against
+  1.29 mV). The hand figure counts only gate leakage. The simulated resistor current exceeds it by
+  0.052-0.053 nA in both B and C, which share the open start switch SB but differ threefold in
+  resistor. SB's off current at 125 C in its single-device run is 0.054 nA, so the difference is
+  most likely SB's leakage into vbp, not the rhigh body (run b3's text named the rhigh body);
+- gamma of the ring tail (2.40) and of the tune tails (3.78) at ss is not a channel figure. These
+  devices are in triode there, and the fit's white part also holds the drain junction and gate
+  terms. The model uses the density at 1 MHz itself, so this does not enter L.
 
 ### R3.3 Candidates
 
-All candidates were simulated in run b3 (tt, ss, ff):
+All candidates were simulated in run b3c (tt, ss, ff):
 
 - **A "mirror"** (`sim/bias3/b3_mirror.sp`): a plain diode MD (32u/0.5u, four of the tail's
   8u/0.5u fingers, 1:12). The reference and a degenerated NMOS V-to-I (tune, unfiltered) draw
@@ -708,14 +835,15 @@ All candidates were simulated in run b3 (tt, ss, ff):
   - diode MD 8u/0.5u (1:48) at vd;
   - rhigh 4 x 100 um x 0.5 um in series (1.30 MOhm) into vbp;
   - a thin-oxide PMOS capacitor MC, 200u/2u in 20 fingers (400 um^2 of gate, gate at vbp,
-    source, drain and well at VDD), beside the four tail gates: C_vbp 6.17 pF, pole 19.8 kHz;
+    source, drain and well at VDD), beside the four tail gates: C_vbp 6.03 pF (MC 4.40 pF),
+    pole 20.3 kHz;
   - PMOS start switch SB (1u/0.13u) across the resistor, held open.
   - Tune path: an NMOS V-to-I (4u/1u, rppd 3.2 kOhm) feeding a PMOS diode MTD (8u/1u), and four
     tune tails MT1-4 (each 8u/1u) into the rails vr1..vr4, outside the filter. The tune share is
-    11.3 % at tt at Vtune 0.6 V.
+    14.2 % at tt at Vtune 0.6 V (7.7 % at ss, 19.9 % at ff).
 - **C "filt_mim"** (`b3_filt_mim.sp` plus `b3_tune.sp`): as B, but with a cap_cmim of
-  37 um x 37 um (2.05 pF) instead of MC, and rhigh 12 x 100 um (3.89 MOhm). C_vbp is 3.75 pF and
-  the pole 10.9 kHz.
+  37 um x 37 um (2.06 pF) instead of MC, and rhigh 12 x 100 um (3.89 MOhm). C_vbp is 3.69 pF and
+  the pole 11.1 kHz.
 
 "Area" is the bias alone, and in brackets the core with ring3's 1008 um^2. The method is
 `budget3.area`:
@@ -726,121 +854,139 @@ All candidates were simulated in run b3 (tt, ss, ff):
 - the MIM with a 0.6 um margin, either placed beside the resistor or stacked over it.
 
 The reference, the trim DAC and the period counter are not counted. The leakage offset is the
-simulated v(vd) - v(vbp) at the DC point, times df/dvbp.
+simulated v(vd) - v(vbp) at the DC point, times df/dvbp. "With the ring floor" adds the model's
+L_bias to RING_PN's floor, as the module prints it (the simulated L_bias gives the same to 0.1 dB).
 
 | | L_bias tt, model / sim [dBc/Hz] | L_bias ss / ff (sim) | with the ring floor tt / ss / ff | area [um^2] | leakage offset tt / ss / ff | start-up plan | pushing plan |
 |---|---|---|---|---|---|---|---|
-| A mirror | -67.2 / **-67.4** | -80.0 / -67.9 | -67.2 / -79.1 / -67.7 (**fails** by 18 dB) | 111 (1119) | none (no series R) | no filter: diode node tau = C/gm_D = 1.85 pF / 0.94 mS = 2.0 ns; starts like revision 2 | constant V_SG: 0.45 / **4.03** / 0.22 GHz/V (ss fails); the V-to-I is referred to VSS |
-| **B filt_mos** | -89.6 / **-89.4** | -105.9 / -88.1 | **-86.6 / -86.8 / -85.8** | **1490 (2498)** | 2.26 / 2.64 / 2.65 mV = +33 / +5 / +49 MHz | SB shorts R; 16x diode segments and reference during start (same current density, so the same vbp); a period counter drops the boost, then opens SB. Not simulated | as A below the pole; the capacitor to VDD holds V_SG above it; ss needs a replica-rail loop in front of the filter (not simulated) |
-| C filt_mim | -90.2 / **-89.8** | -107.2 / -88.0 | -86.9 / -86.9 / -85.8 | 2198 stacked (3206), 3657 side by side (4665): **over 3000** | 1.78 / 2.69 / 2.15 mV = +26 / +5 / +40 MHz | as B (the MIM has 61 % of B's C: a shorter slew) | as B |
+| A mirror | -67.2 / **-67.4** | -72.9 / -68.5 | -67.2 / -72.6 / -68.3 (**fails** by 18 dB) | 111 (1119) | none (no series R) | no filter: diode node tau = C/gm_D = 1.79 pF / 0.83 mS = 2.2 ns; starts like revision 2 | constant V_SG: 0.31 / **2.90** / 0.22 GHz/V (ss fails); the V-to-I is referred to VSS |
+| **B filt_mos** | -88.0 / **-87.8** | -95.6 / -86.9 | **-84.3 / -86.1 / -83.9 (fails at tt and ff)** | **1490 (2498)** | 1.84 / 1.29 / 2.17 mV = +31 / +8 / +46 MHz | SB shorts R; 16x diode segments and reference during start (same current density, so the same vbp); a period counter drops the boost, then opens SB. Not simulated | as A below the pole; the capacitor to VDD holds V_SG above it; ss needs a replica-rail loop in front of the filter (not simulated) |
+| C filt_mim | -88.6 / **-88.2** | -96.8 / -86.8 | -84.5 / -86.2 / -83.9 (fails at tt and ff) | 2198 stacked (3206), 3657 side by side (4665): **over 3000** | 1.45 / 1.29 / 1.83 mV = +25 / +8 / +39 MHz | as B (the MIM has 61 % of B's C: a shorter slew) | as B |
 
-Contributions, candidate B at tt (run b3, model):
+Contributions, candidate B at tt (run b3c, model):
 
 | contribution | L [dBc/Hz] | relative ring-current noise [/rtHz] |
 |---|---|---|
-| rhigh R (thermal, filtered by its own pole) | -91.1 | 2.43e-8 |
-| tune diode MTD | -99.4 | 9.4e-9 |
-| reference (EPS_REF figure), through the filter | -100.3 | 8.4e-9 |
-| tune tails MT1-4 (own noise) | -104.5 | 5.2e-9 |
-| gate leakage shot noise into vbp (tails + MC, 1.75 nA) | -104.7 | 5.1e-9 |
-| tune V-to-I MV / its rppd | -105.6 / -108.8 | 4.6e-9 / 3.2e-9 |
-| diode MD, through the filter | -110.0 | 2.8e-9 |
-| open start switch SB | -143.9 | 5.6e-11 |
-| **total, model / simulation** | **-89.6 / -89.4** | |
+| rhigh R (thermal, filtered by its own pole) | -89.7 | 2.69e-8 |
+| tune diode MTD | -96.5 | 1.23e-8 |
+| reference (EPS_REF figure), through the filter | -99.9 | 8.4e-9 |
+| tune tails MT1-4 (own noise) | -102.1 | 6.5e-9 |
+| tune V-to-I MV / its rppd | -102.7 / -105.9 | 6.1e-9 / 4.2e-9 |
+| gate leakage shot noise into vbp (tails 0.37 + MC 1.05 nA) | -104.2 | 5.1e-9 |
+| diode MD, through the filter | -108.5 | 3.1e-9 |
+| open start switch SB | -142.8 | 6.0e-11 |
+| **total, model / simulation** | **-88.0 / -87.8** | |
 
-**Hand checks, candidate B at tt (by hand from the printed figures):**
+The whole tune path (MTD, MT1-4, MV, rppd) is -94.4 dBc/Hz at tt and -92.5 at ff, the second
+term after the resistor; everything but the resistor is -92.8 at tt and -91.2 at ff.
 
-- **Resistor.** `4kT/(R w^2 C^2)` = 1.657e-20 / (1.297e6 x 3.948e13 x (6.17e-12)^2) = 8.5e-18
-  V^2/Hz (2.9 nV/rtHz at vbp). Times gm_T 9.77 mS that is 2.85e-11 A/rtHz, times 1.388 MHz/uA
-  gives 39.5 Hz/rtHz, so **-91.1 dBc/Hz**, as in the table. It is the 4kT/(R w^2 C^2) asymptote of
-  R >> 1/(w C).
-- **Reference through the filter.** EPS_REF x |H| (19.8 kHz / 1 MHz) x (gm/I)_T / (gm/I)_D
-  (9.44 / 9.42) x I_T / I_ring (0.887) = 8.4e-9. Times 1.388 MHz/uA x 1.167 mA that is 13.6
-  Hz/rtHz, so -100.3 dBc/Hz.
-- **Tune diode.** sqrt(1.05e-23) = 3.24 pA/rtHz, times 4 gm_t / gm_TD (4 x 176 / 208 uS = 3.39)
-  = 11.0 pA/rtHz, which is 9.4e-9 of 1.167 mA.
-- **Leakage offset.** 1.746 nA x 1.297 MOhm = 2.26 mV, and the simulation gives 2.26 mV. Times
-  -14.58 GHz/V that is +33 MHz (1.4 % of f0), a static shift inside the tune range. After SB opens
-  it builds up with RC = 8 us, slowly enough for the PLL to follow.
+**Hand checks, candidate B at tt (by hand from the printed figures of run b3c):**
+
+- **Resistor.** `4kT/(R w^2 C^2)` = 1.658e-20 / (1.297e6 x 3.948e13 x (6.03e-12)^2) = 8.9e-18
+  V^2/Hz (2.98 nV/rtHz at vbp). Times the bench's gm_T 8.63 mS that is 2.58e-11 A/rtHz (2.70e-8
+  of 0.953 mA), times 1.803 MHz/uA gives 46.4 Hz/rtHz, so **-89.7 dBc/Hz**, as in the table. It
+  is the 4kT/(R w^2 C^2) asymptote of R >> 1/(w C) (26 kOhm); the 1/gm_D of 5.25 kOhm in series
+  changes it by 0.03 dB.
+- **Reference through the filter.** EPS_REF x |H| (20.27 kHz / 1 MHz) x (gm/I)_T / (gm/I)_D
+  (10.56 / 10.48) x I_T / I_ring (0.817 / 0.953) = 8.36e-9. Times 1.803 MHz/uA x 0.953 mA that
+  is 14.4 Hz/rtHz, so -99.9 dBc/Hz.
+- **Tune diode.** sqrt(1.05e-23) = 3.24 pA/rtHz, times 4 gm_t / gm_TD (4 x 189 / 208 uS = 3.63)
+  = 11.8 pA/rtHz, which is 1.23e-8 of 0.953 mA and -96.5 dBc/Hz.
+- **Leakage offset.** 1.419 nA x 1.297 MOhm = 1.84 mV, and the simulation gives 1.84 mV. Times
+  -17.04 GHz/V that is +31 MHz (1.3 % of f0), a static shift inside the tune range. After SB opens
+  it builds up with RC = 7.8 us, slowly enough for the PLL to follow.
 - **Plain mirror A.** The reference passes at EPS_REF x (gm/I)_T / (gm/I)_D x I_ref / I_D =
-  4.77e-7 x 8.94/9.02 x 81.7/104 = 3.7e-7 (-67.4 dBc/Hz). Even with a noiseless reference, MD
-  alone gives -81.4 dBc/Hz (7.4e-8). Closing the 6.6 dB to -88 by current alone needs 4.6x MD's
-  104 uA, about 0.48 mA, beyond the 0.2-0.3 mA the ring leaves. This is the revision-2 finding
-  again: no sizing closes it within CORE_IDD.
+  4.77e-7 x 9.89/9.91 x 60.9/83.3 = 3.48e-7 (-67.5 dBc/Hz). Even with a noiseless reference, MD
+  alone gives -79.9 dBc/Hz (8.3e-8). Closing the 8.1 dB to -88 by current alone needs 6.5x MD's
+  83 uA, about 0.54 mA: all that CORE_IDD (1.5 mA) leaves beside the ring's 0.95 mA, with the
+  reference figure still 20 dB over. No sizing closes it within CORE_IDD.
 
-### R3.4 Choice: candidate B (filtered common tail gate, rhigh + PMOS capacitor, separate tune tails)
+Every hand figure above agrees with the run within 1 %.
 
-Reasons (run b3):
+### R3.4 Choice: candidate B (filtered tail gate, rhigh + PMOS capacitor, own tune tails), short at tt and ff
 
-1. **It is the only candidate that meets both noise and area.**
-   - L_bias is -89.4 (tt), -105.9 (ss) and -88.1 (ff) dBc/Hz.
-   - With the issue's ring floor the total is -86.6 / -86.8 / -85.8 dBc/Hz against -85. That is
-     inside the per-corner allowance of R3.1 at tt and ss; at ff it is 1.3 dB inside the total,
-     while -88.1 dBc/Hz is only 0.1 dB short of the issue's -88.
-   - The bias costs 1490 um^2, so the core estimate is 2498 um^2 against 3000.
-2. **C gains only 0.4 dB at tt** for 1.78 instead of 2.26 mV of offset. It needs 3206 um^2 even
-   with the MIM stacked over its 1200 um of rhigh: 1.5 fF/um^2 against about 12 fF/um^2 of gate
-   makes it too large.
-3. **A fails by 20 dB.** Its reference figure and its diode pass unfiltered.
-4. **B's leakage offset is small.** It is 2.3-2.7 mV, +5 to +49 MHz or at most 2 % of f0, which
+**No candidate meets CORE_PN (-85 dBc/Hz) at tt and ff with the present ring floor.** B's total
+is -84.3 / -86.1 / -83.9 dBc/Hz: it misses by 0.7 dB at tt and 1.1 dB at ff and passes at ss by
+1.1 dB. Its L_bias (-87.8 / -95.6 / -86.9 simulated) misses the per-corner allowance of R3.1
+(-90.0 / -90.1 / -89.6) by 2.2 dB at tt and 2.8 dB at ff. C is no better where it matters
+(-84.5 / -86.2 / -83.9), and A fails by 18 dB. Even a noiseless bias would leave only 1.7-1.8 dB
+between the floor and -85 at tt and ff.
+
+B stays the pick, for these reasons (run b3c):
+
+1. **It is the best candidate that fits the area.** The bias costs 1490 um^2, so the core
+   estimate is 2498 um^2 against CORE_AREA's 3000.
+2. **C gains only 0.4 dB at tt and nothing at ff** (-86.8 against B's -86.9), for 1.45
+   instead of 1.84 mV of offset. It needs 3206 um^2 even with the MIM stacked over its 1200 um of
+   rhigh: 1.5 fF/um^2 against about 11 fF/um^2 of gate makes it too large.
+3. **A fails by 18 dB.** Its reference figure and its diode pass unfiltered.
+4. **B's leakage offset is small.** It is 1.3-2.2 mV, +8 to +46 MHz or at most 1.9 % of f0, which
    is static and inside the tune range. The resistor has no gate (rhigh). The offset is the gate
-   leakage of the tails (0.46 nA at tt) and of MC (1.29 nA) through 1.3 MOhm.
+   leakage of the tails (0.37 nA at tt) and of MC (1.05 nA) through 1.3 MOhm.
 5. **Trim adds no noise.** The 4-bit coarse trim belongs before the filter, as binary diode
    segments (the tail's 8u/0.5u finger) or a DAC in the reference, so it is filtered like the
    reference: -100 dBc/Hz for a source as noisy as revision 2's whole reference.
-6. **The tune path never passes the filter**, so the PLL sees no slow pole. Its noise, about
-   -97 dBc/Hz for the whole tune path at tt (V-to-I, its resistor, diode and four tails), is kept
-   in budget by its 11 % share.
+6. **The tune path never passes the filter**, so the PLL sees no slow pole. Its noise, -94.4
+   dBc/Hz at tt and -92.5 at ff for the whole path, is now the second term: the ring's lower
+   current raised its share to 14 % at tt and 20 % at ff.
 
-Current: diode 23.5 uA + V-to-I 35.8 uA at tt (50.0 + 28.2 uA at ss, 20.7 + 46.2 uA at ff), plus
+**What closes the gap (model scaling of run b3c's parts, not simulated).** Two levers, both
+needed or one of them large:
+
+- **The resistor term, via R C^2.** B's filtered part (resistor, reference, MD, SB, leakage) is
+  -89.1 (tt) and -88.4 (ff) dBc/Hz, the resistor -89.7 and -89.0 of it; it falls as 1/C^2, the
+  resistor as 1/(R C^2). The tune path (-94.4 / -92.5) does not pass the filter. With the present
+  floor the filtered part must come down to -92.0 at tt and -92.7 at ff, 2.9 and 4.4 dB. At ff
+  that takes C_vbp 1.68x (6.3 to 10.6 pF): MC 1.93x larger, +567 um^2, a core of about 3065
+  um^2, **65 um^2 over CORE_AREA** (tt alone: MC 1.55x, +336 um^2). Doing it with R instead
+  takes 2.8x the rhigh, +1234 um^2. The larger C also lengthens the start-up of R3.5 (about
+  41 ns, some 100 periods, with the same 16x boost).
+- **The ring floor.** It sits 1.3 dB (tt) and 1.2 dB (ff) above RING_PN's own -88; the section
+  "Revision 3: the ring's own floor (RING_PN)" discusses what sets it. At -88, B as drawn totals
+  -85.0 at tt (model, 0.02 dB short; -84.9 from the simulated L_bias) and -84.4 at ff, still
+  short; with MC 1.27x larger (+165 um^2, core about 2663 um^2) B meets -85 at all three
+  corners.
+
+So with the ring as it is, B meets CORE_PN only with more capacitance than CORE_AREA allows; with
+the ring at its RING_PN limit, a moderate MC increase closes it. Neither was simulated.
+
+Current: diode 18.2 uA + V-to-I 35.8 uA at tt (24.3 + 28.2 uA at ss, 15.8 + 46.2 uA at ff), plus
 the reference. The tune tails' current is part of the ring's i_c.
 
-Open points of B that run b3 shows:
+Open points of B that run b3c shows:
 
-- pushing at ss (4.03 GHz/V at constant V_SG; the plan is a replica-rail loop in front of the
+- the CORE_PN miss at tt and ff above;
+- pushing at ss (2.90 GHz/V at constant V_SG; the plan is a replica-rail loop in front of the
   filter, whose noise the same RC filters);
-- the tune share at ss is only 4.5 % (the tune tails are in triode: 13 uA each), against 16 % at
+- the tune share at ss is only 7.7 % (the tune tails are in triode: 19 uA each), against 20 % at
   ff. KVCO max/min and the 0.3-0.9 V range were not examined. An NMOS V-to-I does not conduct at
-  Vtune 0.3 V;
-- the margin at ff: -85.8 dBc/Hz total, with the rhigh resistor at -90.1 dBc/Hz. Doubling R and
-  the capacitor would gain about 9 dB on that term, but costs about 1300 um^2 (686 + 610), which
-  the area does not have.
-
-### R3.4a With the RING_PN floor (written during this study)
-
-`build/results/ring3_pn.json` appeared after run b3 had started. It is the short form of the
-RING_PN gate on the extracted ring, timestamped 2026-12-18 00:07. Its floor is **-87.8 / -86.4 /
--88.1 dBc/Hz** (tt / ss / ff), lower than the issue's schematic figures at tt and ff.
-`python -m ringvco.budget3 model` (2026-12-18, same run b3 data) reads it. With that floor:
-
-- the allowance for L_total <= -85 becomes L_bias <= -88.2 / -90.5 / -87.9 dBc/Hz;
-- B's totals are **-85.6 / -86.4 / -85.1 dBc/Hz**, and C's are -85.9 / -86.4 / -85.1;
-- A's are -67.2 / -79.0 / -67.7.
-
-B still passes -85 at every corner, but by only 0.1 dB at ff and 0.6 dB at tt. The margin now
-rests on the ring floor as much as on the bias. The choice does not change: C gains 0.3 dB at tt
-and nothing at ff, and it does not fit the area. Any further margin must come from the resistor
-term (R C^2) or from the ring.
+  Vtune 0.3 V.
 
 ### R3.5 Not done
 
 - **No start-up transient.** B's start plan (SB, 16x boost, period counter) is a plan. The
-  estimate behind it: with the capacitor to VDD, vbp starts at VDD and must fall 0.55 V. With the
-  16x boost that is a 9 ns slew plus 7 tau of 1.8 ns, about 22 ns or 55 periods. With only SB,
-  tau = C / gm_D = 28 ns, and that fails the 100-period row. SB as drawn (1u/0.13u) was sized
-  only for its off-state; its on-resistance must stay well below 1/(16 gm_D), about 280 Ohm, so it
-  needs to be some 20x wider (an estimate, not simulated).
+  estimate behind it: with the capacitor to VDD, vbp starts at VDD and must fall 0.52 V. With the
+  16x boost (291 uA) that is an 11 ns slew plus 7 tau of 2.0 ns, about 25 ns or 60 periods. With
+  only SB, tau = C / gm_D = 32 ns, and that fails the 100-period row. SB as drawn (1u/0.13u) was
+  sized only for its off-state; its on-resistance must stay well below 1/(16 gm_D), about 330 Ohm,
+  so it needs to be some 17x wider (an estimate, not simulated).
 - **No pushing simulation** of bias plus ring. The pushing figures are the ring's at constant
   V_SG.
 - **The bias was simulated against DC tails.** Their drains were held at the mean rail, not in
   the oscillating ring. L_bias is quasi-static only and was not checked by a transient with
   noise; the quasi-static form was validated for revision 2 within 0.6 dB (B1).
+- **The bench's four tails are schematic devices** at the kit's default `pre_layout=1`, while the
+  extracted ring runs them at `pre_layout=0` plus the hand count. By the per-finger figures of
+  the pre_layout section named at the top (36.70 against 32.51 fF, less the 0.86 fF of
+  hand-count capacitors) their gate capacitance is about 0.16 pF (2.7 % of C_vbp) too high in
+  the bench, so the filtered terms may be about 0.2 dB optimistic. An estimate, not run. DC and
+  gm are not affected.
 - **The reference is a figure.** It is EPS_REF, revision 2's, not a circuit. A quieter
   reference changes only the IREF row (-100 dBc/Hz in B).
+- **The MC and R scalings of R3.4 are model arithmetic**, not runs.
 - **Not run:** sf and fs corners, other temperatures and supplies, Monte Carlo, layout, the trim
-  switches, KVCO and the tune range.
-- **Run b3 printed the issue's schematic floor.** RING_PN's file was not present when it
-  started; R3.4a redoes the totals with RING_PN's floor. Neither floor was checked here.
+  switches, KVCO and the tune range. The ring floor is RING_PN's as it stands; it was not
+  re-derived here.
 
 **Test.** `tests/test_budget3.py` checks:
 
@@ -850,5 +996,6 @@ term (R C^2) or from the ring.
 - a `.noise` output with only its header, with garbled data, or missing must raise;
 - a missing or empty candidate netlist must raise.
 
-It simulates B at tt once (about 40 runs). 5 passed in 49 s wall on one core
-(`JOBS=1 taskset -c 4 python -m pytest tests/test_budget3.py`, 2026-12-18).
+It simulates B at tt once (about 40 runs) on the run b3c netlist. 5 passed in 72 s wall on one
+core (`JOBS=1 taskset -c 4 python -m pytest -q tests/test_budget3.py -p no:cacheprovider`,
+2026-12-18 00:39 UTC).
