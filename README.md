@@ -217,6 +217,17 @@ a common-mode oscillation within 4.8 periods. All PASS, schematic too (docs/core
 
 ## Known limitations (plainly)
 
+- Core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor is a gate
+  (`make ring-pn`, RING_PN): -86.7 / -86.6 / -86.8 dBc/Hz at tt / ss / ff against -88, listed in
+  `spec/unmet.csv` with the devices that set it (the tails' white and flicker noise at tt and ff,
+  the feed-forward PMOS flicker at ss; docs/phase_noise.md "Revision 3: the ring's own floor").
+  The bias budget (`python -m ringvco.budget3`) picked a filtered common tail gate with its own
+  tune tails (candidate B: rhigh 1.3 MOhm, a 400 um2 PMOS capacitor); its model agrees with the
+  quasi-static simulation within 0.2 dB, but with the present ring floor it leaves CORE_PN 0.7
+  and 1.1 dB short at tt and ff (docs/phase_noise.md "Revision 3: noise budget"). Extracted
+  netlists now run their devices at `pre_layout=0` with the gate-to-contact fringe added per
+  finger (docs/pex.md): the extracted ring is 17 % faster at full tail current and draws 18 %
+  less at 2.44 GHz than at the model default.
 - Core revision 3, step 1 (issue 14): the ring with a tail per stage is drawn, extracted and
   meets its RING rows at tt/ss/ff. **`vco_core` still uses the revision-2 ring and bias.**
   The switch needs the replica re-drawn at the tail's L and ratio, the vco_core layout
