@@ -61,8 +61,12 @@ FORM = dict(dt=10e-12, t_sweep=10e-9, t_meas_sweep=5e-9, t_meas=3e-9, t_op=10e-9
             tramp=1e-9, vbp_step=0.1, vbp_top=0.2)
 # Monte Carlo runs, by count: the ramp run (its spacings are the statistic) at 10 ps (within
 # 0.05 deg and 0.1 % of 5 ps on this netlist), the even and common-mode starts (start-up and
-# mode only) at 20 ps; the ring starts in under 5 periods, so 6 and 5 ns (14 and 12 periods)
-MC_FORM = dict(dt=10e-12, t_ramp=6e-9, dt_start=20e-12, t_start=5e-9, t_meas=3e-9, tramp=1e-9)
+# mode only) at 20 ps; the ring starts in under 5 periods, so 6 ns (14 periods) for all three.
+# The starts ran 5 ns until 2026-12-18: with the extracted devices at pre_layout=0, the common-mode
+# start of two ff seeds (8, 28) settles its spacings only after about 2.5 ns, and a 5 ns run's
+# last 3 ns began inside that transient (read as 1.03 deg off the ramp run's mode and as a wrong
+# phase order, though the spacings from 2.5 ns on sit within 0.5 deg of the ramp run's)
+MC_FORM = dict(dt=10e-12, t_ramp=6e-9, dt_start=20e-12, t_start=6e-9, t_meas=3e-9, tramp=1e-9)
 STARTS = ("ramp", "even", "cm")
 COLS = ["d1", "iring"] + [f"v({p})" for p in PHASES] + [f"v(vr{i})" for i in range(1, 5)]
 

@@ -187,8 +187,9 @@ def noisy_netlist(dut: Path, fgs: list[dict], dens: dict, nt: float, out: Path, 
     (study), () = every class.  Inserted before the .ends of ring3."""
     text = dut.read_text()
     m = _ring_body(text)
-    add = [f"* --- white trnoise sources, one per finger (ringvco.ringpn), K = {k:g}"]
-    for fg in fgs:
+    add = [f"* --- white trnoise sources, one per finger (ringvco.ringpn), K = {k:g}; in the order of"
+           f" canonical_order, not the netlist's (ngspice draws their samples in source order)"]
+    for fg in canonical_order(fgs):
         if only and fg["cls"] not in only:
             continue
         tr = P.trnoise_str(dens[fg["cls"]], 0.0, 1.0, nt, k)
@@ -199,6 +200,15 @@ def noisy_netlist(dut: Path, fgs: list[dict], dens: dict, nt: float, out: Path, 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
+
+
+def canonical_order(fgs: list[dict]) -> list[dict]:
+    """The fingers in an order that does not depend on how the extractor listed them: by class,
+    then the nets of their drain, gate, source and bulk (Magic's device order and sub-node
+    numbering change with the run's memory layout, e.g. with the path of the build: two clones
+    gave the same netlist in a different order).  Fingers with the same key are parallel fingers
+    of one device between the same nets, interchangeable; among them the netlist's order stays."""
+    return sorted(fgs, key=lambda fg: (fg["cls"],) + tuple(_oriented(fg)) + (base(fg["g"]), base(fg["b"])))
 
 
 # ---------------------------------------------------------------- decks
