@@ -618,14 +618,21 @@ per drawn finger):
 6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
    ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
 
-**Results** (`make ring-pn`, 2026-12-18, JOBS=2 on two cores, 510 s; working tree of 72857c0 with
-the extracted devices at `pre_layout=0`; the committed report's `make check` gives the same form):
+**Results** (the committed report's run: `make ring-pn` LEVEL=check at 20441c8, 2026-12-18 02:10
+UTC, JOBS=6, 281 s; 510 s on two cores in an earlier run of the same form):
 
 | corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.664 | 2.443 | 0.953 | -17.05 | -88.7 | -90.9 | **-86.7 (misses by 1.3 dB)** |
-| ss | 0.504 | 2.448 | 0.980 | -6.14 | -90.2 | -89.1 | **-86.6 (misses by 1.4 dB)** |
+| tt | 0.664 | 2.442 | 0.953 | -17.05 | -89.1 | -90.9 | **-86.9 (misses by 1.1 dB)** |
+| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.2 | -89.1 | **-86.6 (misses by 1.4 dB)** |
 | ff | 0.825 | 2.440 | 0.914 | -21.10 | -88.9 | -91.1 | **-86.8 (misses by 1.2 dB)** |
+
+The white sources are written in a canonical finger order (by class and nets), not in the order
+Magic lists the fingers: two extractions of the same layout in two folders listed them in
+different orders, so the same noise seed gave other draws (ff -86.5 against -86.8); in the
+canonical order the two netlists agree within 0.11 dB (ff, 2026-12-18). The draw-to-draw spread
+of one 100 ns record is about +-0.4 dB (section 4): the earlier runs in the extractor's order
+gave L_white -88.7 / -90.2 / -88.9 and -88.9 / -90.3 / -88.4.
 
 Flicker by class (dBc/Hz at 1 MHz, quasi-static), largest first: tt: tail -93.2, feed-forward p
 -98.0, feed-forward n -100.1, latch p -104.3, latch n -105.4, main p -110.5, main n -113.9;
@@ -633,9 +640,9 @@ ss: feed-forward p -91.7, main p -96.9, feed-forward n -97.2, tail -99.5, the re
 ff: tail -93.0, feed-forward p -99.1, feed-forward n -101.0, the rest below -103.
 
 White by device group (`python -m ringvco.ringpn --split tt|ss`, 2026-12-18, a study, not a gate: the same
-record with the sources of one group at a time, same seed): tt: tails -92.8, feed-forward
--93.3, main -94.8, latch -108.2; their power sum -88.7 equals the record with every source
-(-88.7), so the groups add as independent sources. ss: feed-forward -94.8, main
+record with the sources of one group at a time, same seed, run before the canonical order, so with the earlier draws): tt: tails -92.8,
+feed-forward -93.3, main -94.8, latch -108.2; their power sum -88.7 equals that run's record with
+every source (-88.7), so the groups add as independent sources. ss: feed-forward -94.8, main
 -95.4, tails -96.6, latch -106.6; power sum -90.7 against -90.2 with every source (0.5 dB: the
 groups do not add quite independently at ss, or one seed's record differs by that much).
 
@@ -643,8 +650,8 @@ groups do not add quite independently at ss, or one seed's record differs by tha
 - Hand first: the ring expression of "Jitter and phase noise in ring oscillators" (the one
   `ringvco.model` uses), L = 8/(3 eta) kT/P V_DD/V_char (f0/df)^2 with eta 0.75, P = 1.2 V x
   0.953 mA, V_char = (2 Id/gm)/(4/3) at mid-swing of the rail (gm/Id 17.2 /V main n, 19.4 /V main p
-  at 0.475 V, tt: V_char 0.082 V) gives **-89.5 dBc/Hz** for the white part at tt, against -88.7
-  simulated: 0.8 dB (20 %). The expression counts one inverter per node; ring3 has three device
+  at 0.475 V, tt: V_char 0.082 V) gives **-89.5 dBc/Hz** for the white part at tt, against -89.1
+  simulated (-88.7 in the earlier draw): 0.4-0.8 dB (10-20 %). The expression counts one inverter per node; ring3 has three device
   pairs per node and its tails (white -92.8 of the -88.7 here).
 - `tests/test_ringpn.py`: the row is the power sum of its parts recomputed from the class data;
   the white term recomputed from the raw record by a second crossing routine (within 0.2 dB);
@@ -664,7 +671,7 @@ groups do not add quite independently at ss, or one seed's record differs by tha
   RING_PN by about +0.2 dB (worse). Not simulated; the row misses either way.
 
 **Where the floor misses, and what ring3 would need.** RING_PN stands in `spec/unmet.csv` at tt,
-ss and ff (1.2-1.4 dB over). At tt and ff the tails set it (white -92.8 and flicker -93.2: -90.0
+ss and ff (1.1-1.4 dB over). At tt and ff the tails set it (white -92.8 and flicker -93.2: -90.0
 together), then the feed-forward inverters (white -93.3, flicker -97.0 together: -91.8), then the
 main inverters (-94.7); at ss the feed-forward PMOS flicker (-91.7) and the white noise of all
 groups. The levers, with their costs (hand estimates from the figures above, not simulated):
@@ -709,7 +716,9 @@ The ring floor is the ring's own noise with an ideal, noiseless vbp: RING_PN's r
 `build/results/ring3_pn.json` (`make ring-pn`, 2026-12-18 00:23 UTC, same netlist), **-86.7 /
 -86.6 / -86.8 dBc/Hz** at tt / ss / ff. That is above RING_PN's own limit of -88 at every corner;
 the section "Revision 3: the ring's own floor (RING_PN)" above gives its parts. Run b3c printed
-that it used this file.
+that it used this file. The committed report's RING_PN run (20441c8, noise sources in canonical
+order, other draws of the same seed) reads -86.9 / -86.6 / -86.8: at tt the floor is 0.2 dB
+lower, which moves B's total at tt from -84.3 to -84.4 dBc/Hz; no other figure below moves.
 
 The reference current is an ideal source in every bench. Its noise is an input figure, not a
 simulated circuit: EPS_REF = 4.77e-7 /rtHz, relative, white at 1 MHz. That is revision 2's
