@@ -158,7 +158,7 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
                        f"{sorted(schematic_ports)}: missing {sorted(set(schematic_ports) - set(ports))}, "
                        f"extra {sorted(set(ports) - set(schematic_ports))}")
     out, stats = [], dict(dev=0, res=0, cap=0, cap_zero=0, cap_dup=0, c_total_f=0.0, mos=0, c_gc_f=0.0)
-    gc = []
+    gc, caps = [], []
     for line in raw.splitlines():
         tok = line.split()
         if line.lower().startswith(".subckt"):
@@ -175,6 +175,9 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
                 continue
             stats["cap"] += 1
             stats["c_total_f"] += v
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, f"{v * 1e15:.5g}f"))
+            continue
         elif tok and tok[0][0] in "Rr":
             stats["res"] += 1
         elif tok and tok[0][0] in "Xx":
@@ -196,10 +199,18 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
     # point singular; at ss the DC solution then needed minutes of source stepping.  Each gets
     # 1 TOhm to vss: a DC path that moves nothing at the ring's frequencies (tau = 1 TOhm x
     # ~1 fF = 1 ms).
-    floating = dc_floating_nodes("\n".join(out), schematic_ports)
-    gnd = "vss" if "vss" in schematic_ports else "0"
+    caps.sort()
+    cap_lines = [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps)]
     ends = max(i for i, l in enumerate(out) if l.strip() == ".ends")
-    out[ends:ends] = ([f"* gate-to-contact fringe per finger (ringvco.pex.gate_contact_ff), devices at pre_layout=0"]
+    floating = dc_floating_nodes("\n".join(out[:ends] + cap_lines + out[ends:]), schematic_ports)
+    gnd = "vss" if "vss" in schematic_ports else "0"
+    # capacitors in one canonical order, each with its nodes sorted and 5 significant digits:
+    # Magic lists them (and orients them) differently from one build folder to another, and
+    # sums one of them differently in the 6th digit; the simulator's pivoting, and with it the
+    # draws of a transient-noise run, follows the element order (RING_PN moved 0.5 dB at ff).
+    # Measured 2026-12-18: two builds of ring3 in two folders, every other line identical.
+    out[ends:ends] = (cap_lines
+                      + [f"* gate-to-contact fringe per finger (ringvco.pex.gate_contact_ff), devices at pre_layout=0"]
                       + gc + [f"RFLOAT{i} {n} {gnd} 1e12" for i, n in enumerate(floating)])
     stats["floating"] = len(floating)
     return "\n".join(out) + "\n", stats

@@ -204,10 +204,12 @@ def noisy_netlist(dut: Path, fgs: list[dict], dens: dict, nt: float, out: Path, 
 
 def canonical_order(fgs: list[dict]) -> list[dict]:
     """The fingers in an order that does not depend on how the extractor listed them: by class,
-    then the nets of their drain, gate, source and bulk (Magic's device order and sub-node
-    numbering change with the run's memory layout, e.g. with the path of the build: two clones
-    gave the same netlist in a different order).  Fingers with the same key are parallel fingers
-    of one device between the same nets, interchangeable; among them the netlist's order stays."""
+    then the nets of their drain, gate, source and bulk.  (ngspice draws the sources' samples in
+    source order, so a reordered device list would give other draws of the same seed.  Two builds
+    in two folders listed the devices alike but the capacitors in another order, which moved the
+    draws as well: ringvco.pex now writes the capacitors in a canonical order.)  Fingers with the
+    same key are parallel fingers of one device between the same nets; among them the netlist's
+    order stays."""
     return sorted(fgs, key=lambda fg: (fg["cls"],) + tuple(_oriented(fg)) + (base(fg["g"]), base(fg["b"])))
 
 
