@@ -198,3 +198,28 @@ def test_device_lines_the_post_processing_cannot_read_stop_it(extracted):
         pex.postprocess("* DELIBERATE TEST BUG: a device without its width\n" + bad, "vco_core", sch)
     # a second copy on a sub-node is still caught: only the CGC names are exempt
     assert pex.duplicate_caps("C9 p1.t3 vss 1f\nCGC0 p1.t3 n1.t2 1f\n") == ["C9 p1.t3 vss 1f"]
+
+
+def test_capacitors_in_one_order_whatever_magic_wrote(extracted):
+    """A copy of Magic's raw netlist with its capacitor lines reversed in order and each one's two
+    nodes swapped (what a build in another folder gave) post-processes to the same netlist, byte
+    for byte; the control (the raw netlist itself) too, and a value moved in its 4th digit does not."""
+    out, _ = extracted
+    raw = (out.parent / "vco_core_rc_raw.spice").read_text()
+    sch = pex._ports(pex.schematic_netlist("vco_core").read_text(), "vco_core")
+    ref, _ = pex.postprocess(raw, "vco_core", sch)
+    lines = raw.splitlines()
+    idx = [i for i, l in enumerate(lines) if l[:1] in ("C", "c") and len(l.split()) >= 4]
+    caps = [lines[i].split() for i in idx]
+    moved = list(lines)
+    for i, t in zip(idx, reversed(caps)):
+        moved[i] = " ".join([t[0], t[2], t[1]] + t[3:])
+    again, _ = pex.postprocess("\n".join(moved) + "\n", "vco_core", sch)
+    assert again == ref
+    j = next(i for i, t in zip(idx, caps) if pex._value(t[3]) > 1e-15
+             and not pex.SUBNODE.search(t[1]) and not pex.SUBNODE.search(t[2]))
+    t = lines[j].split()
+    bumped = list(lines)
+    bumped[j] = " ".join(t[:3] + [f"{pex._value(t[3]) * 1.001 * 1e15:.6g}f"] + t[4:])
+    other, _ = pex.postprocess("\n".join(bumped) + "\n", "vco_core", sch)
+    assert other != ref

@@ -189,19 +189,20 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf with ring-mc and ring-pn re-run at 20441c8, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
+## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf with ring-mc and ring-pn re-run at 05a0389, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
 
 The committed report is one `make check` (LEVEL=check, every gate at tt/ss/ff, core Monte Carlo
 seeds 1-500) of 2026-12-18 00:09-02:04 UTC at 187ddaf; after it, the two gates whose form
-changed at 20441c8 (the ring3 Monte Carlo's start runs 5 -> 6 ns, RING_PN's noise sources in a
-canonical order) were re-run in the same build before the table check. Extracted netlists run
+changed after it (at 20441c8 and 05a0389: the ring3 Monte Carlo's start runs 5 -> 6 ns, RING_PN's
+noise sources and the extracted capacitors in a canonical order) were re-run in the same build
+with the ring3 extraction before the table check. Extracted netlists run
 their devices at `pre_layout=0` with the gate-to-contact fringe (docs/pex.md). `make unmet`
 prints what is still open: 168 rows, of which 42 figures not met (at either level), 110 keys no gate measures (the skew corners sf and fs of every `all` row, the extracted core's phase noise, the 7-point KVCO form and the phase-noise full form) and 16 items of the statement of work not built (the core on the revision-3 ring, the tile with its pads, its DRC/LVS/extraction, symbol, LEF, Verilog-A model, datasheet, measurement plan, and phase 2). RING rows, extracted ring3 (RC) at tt / ss / ff:
 RING_FMAX 4.91 / 3.15 / 7.26 GHz (min 2.604), RING_FMIN 1.12 / 0.99 / 1.92 GHz (max 2.30),
 RING_IDD 0.95 / 0.98 / 0.92 mA (max 1.3), RING_PHASE_NOM 0.35 / 0.25 / 0.31 deg (max 0.75),
 RING_START <= 3.1 periods (max 100), RING_PHASE_RMS over 30 seeds 1.11 / 0.99 / 1.18 deg (max 1.3), every
 seed started from a supply ramp, the even mode and a common-mode oscillation: PASS (schematic
-too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.9 / -86.6 / -86.8 dBc/Hz
+too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.9 / -86.6 / -86.7 dBc/Hz
 (max -88): **not met**, listed (docs/phase_noise.md "Revision 3: the ring's own floor").
 
 | row | status | where |
@@ -218,7 +219,7 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.9
 ## Known limitations (plainly)
 
 - Core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor is a gate
-  (`make ring-pn`, RING_PN): -86.9 / -86.6 / -86.8 dBc/Hz at tt / ss / ff against -88, listed in
+  (`make ring-pn`, RING_PN): -86.9 / -86.6 / -86.7 dBc/Hz at tt / ss / ff against -88, listed in
   `spec/unmet.csv` with the devices that set it (the tails' white and flicker noise at tt and ff,
   the feed-forward PMOS flicker at ss; docs/phase_noise.md "Revision 3: the ring's own floor").
   The bias budget (`python -m ringvco.budget3`) picked a filtered common tail gate with its own

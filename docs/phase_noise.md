@@ -618,21 +618,23 @@ per drawn finger):
 6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
    ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
 
-**Results** (the committed report's run: `make ring-pn` LEVEL=check at 20441c8, 2026-12-18 02:10
-UTC, JOBS=6, 281 s; 510 s on two cores in an earlier run of the same form):
+**Results** (the committed report's run: `make ring-pn` LEVEL=check at 05a0389, 2026-12-18 02:24
+UTC, JOBS=6, 309 s; 510 s on two cores in an earlier run of the same form):
 
 | corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
 |---|---|---|---|---|---|---|---|
 | tt | 0.664 | 2.442 | 0.953 | -17.05 | -89.1 | -90.9 | **-86.9 (misses by 1.1 dB)** |
-| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.2 | -89.1 | **-86.6 (misses by 1.4 dB)** |
-| ff | 0.825 | 2.440 | 0.914 | -21.10 | -88.9 | -91.1 | **-86.8 (misses by 1.2 dB)** |
+| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.3 | -89.1 | **-86.6 (misses by 1.4 dB)** |
+| ff | 0.825 | 2.440 | 0.914 | -21.10 | -88.7 | -91.1 | **-86.7 (misses by 1.3 dB)** |
 
-The white sources are written in a canonical finger order (by class and nets), not in the order
-Magic lists the fingers: two extractions of the same layout in two folders listed them in
-different orders, so the same noise seed gave other draws (ff -86.5 against -86.8); in the
-canonical order the two netlists agree within 0.11 dB (ff, 2026-12-18). The draw-to-draw spread
-of one 100 ns record is about +-0.4 dB (section 4): the earlier runs in the extractor's order
-gave L_white -88.7 / -90.2 / -88.9 and -88.9 / -90.3 / -88.4.
+Reproducibility: ngspice draws the trnoise samples in an order that follows the netlist, so the
+same seed on an electrically identical netlist in another element order gives other draws. Two
+builds of ring3 in two folders listed the capacitors in different orders (devices and resistors
+alike); RING_PN at ff read -86.5 in one and -86.8 in the other. `ringvco.pex` now writes the
+capacitors in a canonical order and the two builds give the same netlist byte for byte; the
+white sources are also written in a canonical finger order. The draw-to-draw spread of one
+100 ns record is about +-0.4 dB (section 4): the earlier runs gave L_white -88.7 / -90.2 / -88.9,
+-88.9 / -90.3 / -88.4 and -89.1 / -90.2 / -88.9.
 
 Flicker by class (dBc/Hz at 1 MHz, quasi-static), largest first: tt: tail -93.2, feed-forward p
 -98.0, feed-forward n -100.1, latch p -104.3, latch n -105.4, main p -110.5, main n -113.9;
@@ -717,8 +719,9 @@ The ring floor is the ring's own noise with an ideal, noiseless vbp: RING_PN's r
 -86.6 / -86.8 dBc/Hz** at tt / ss / ff. That is above RING_PN's own limit of -88 at every corner;
 the section "Revision 3: the ring's own floor (RING_PN)" above gives its parts. Run b3c printed
 that it used this file. The committed report's RING_PN run (20441c8, noise sources in canonical
-order, other draws of the same seed) reads -86.9 / -86.6 / -86.8: at tt the floor is 0.2 dB
-lower, which moves B's total at tt from -84.3 to -84.4 dBc/Hz; no other figure below moves.
+order, capacitors in canonical order: other draws of the same seed) reads -86.9 / -86.6 / -86.7:
+B's total moves from -84.3 to -84.4 dBc/Hz at tt and from -83.9 to -83.8 at ff; no other figure
+below moves.
 
 The reference current is an ideal source in every bench. Its noise is an input figure, not a
 simulated circuit: EPS_REF = 4.77e-7 /rtHz, relative, white at 1 MHz. That is revision 2's
