@@ -189,13 +189,14 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf with ring-mc and ring-pn re-run at 05a0389, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
+## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf, ring3 gates and the buffer and divider extractions re-run at 05a0389, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
 
 The committed report is one `make check` (LEVEL=check, every gate at tt/ss/ff, core Monte Carlo
 seeds 1-500) of 2026-12-18 00:09-02:04 UTC at 187ddaf; after it, the two gates whose form
 changed after it (at 20441c8 and 05a0389: the ring3 Monte Carlo's start runs 5 -> 6 ns, RING_PN's
 noise sources and the extracted capacitors in a canonical order) were re-run in the same build
-with the ring3 extraction before the table check. Extracted netlists run
+with the ring3 extraction, as were the extracted buffer and divider benches (their
+netlists changed order), before the table check. Extracted netlists run
 their devices at `pre_layout=0` with the gate-to-contact fringe (docs/pex.md). `make unmet`
 prints what is still open: 168 rows, of which 42 figures not met (at either level), 110 keys no gate measures (the skew corners sf and fs of every `all` row, the extracted core's phase noise, the 7-point KVCO form and the phase-noise full form) and 16 items of the statement of work not built (the core on the revision-3 ring, the tile with its pads, its DRC/LVS/extraction, symbol, LEF, Verilog-A model, datasheet, measurement plan, and phase 2). RING rows, extracted ring3 (RC) at tt / ss / ff:
 RING_FMAX 4.91 / 3.15 / 7.26 GHz (min 2.604), RING_FMIN 1.12 / 0.99 / 1.92 GHz (max 2.30),
