@@ -203,3 +203,18 @@ def test_garbled_results_row_fails(tmp_path, capsys, value):
                      "--results", str(f), "--report", str(tmp_path / "rep.md")])
     out = capsys.readouterr().out
     assert rc == 1 and re.search(r"^FAIL\S*(\s*\([^)]*\))?\s+RING_PN\s+tt", out, re.M), out
+
+
+@pytest.mark.parametrize("bad", ["tt", "ss", "ff"])
+def test_one_corner_past_the_limit_fails_alone(tmp_path, capsys, bad):
+    """RING_PN at -88.50 at two corners and -87.99 (0.01 dB past the max) at one: the checker fails
+    exactly that corner and passes the other two."""
+    f = tmp_path / "r.csv"
+    f.write_text("id,corner,source,form,value\n" + "".join(
+        f"RING_PN,{c},pex,short,{-87.99 if c == bad else -88.5}\n" for c in ("tt", "ss", "ff")))
+    rc = check.main(["--source", "pex", "--corners", "tt,ss,ff", "--ids", "RING_PN", "--unmet", "none",
+                     "--results", str(f), "--report", str(tmp_path / "rep.md")])
+    out = capsys.readouterr().out
+    assert rc == 1
+    for c in ("tt", "ss", "ff"):
+        assert re.search(rf"^{'FAIL' if c == bad else 'PASS'}\s+RING_PN\s+{c}\b", out, re.M), (c, out)
