@@ -200,7 +200,7 @@ ring-pex: layout ## rev-3 ring: Magic RC extraction, the 8 phase-node capacitanc
 ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by LEVEL, ringvco.check.RING_MC_RUNS), ramp/even/common-mode start per seed -> build/results/ring3_mc.csv
 	$(TIMED) ring-mc $(PY) -m ringvco.ringbench mc --level $(LEVEL) --corners ci
 
-ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; trnoise sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
+ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; seeded white sources sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
 	$(TIMED) ring-pn $(PY) -m ringvco.ringpn --dut pex --corners ci
 
 ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/

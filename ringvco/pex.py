@@ -206,9 +206,10 @@ def postprocess(raw: str, cell: str, schematic_ports: list[str]) -> tuple[str, d
     gnd = "vss" if "vss" in schematic_ports else "0"
     # capacitors in one canonical order, each with its nodes sorted and 5 significant digits:
     # Magic lists them (and orients them) differently from one build folder to another, and
-    # sums one of them differently in the 6th digit; the simulator's pivoting, and with it the
-    # draws of a transient-noise run, follows the element order (RING_PN moved 0.5 dB at ff).
-    # Measured 2026-12-18: two builds of ring3 in two folders, every other line identical.
+    # sums one of them differently in the 6th digit; in one order two builds give one netlist
+    # byte for byte (measured 2026-12-18: two builds of ring3 in two folders, every other line
+    # identical).  The 0.5 dB that RING_PN moved between those two builds was first put down to
+    # this order; it was trnoise's draws, which ngspice 45 does not seed (ringvco.pnbench.white_str).
     out[ends:ends] = (cap_lines
                       + [f"* gate-to-contact fringe per finger (ringvco.pex.gate_contact_ff), devices at pre_layout=0"]
                       + gc + [f"RFLOAT{i} {n} {gnd} 1e12" for i, n in enumerate(floating)])

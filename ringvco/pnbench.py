@@ -312,6 +312,18 @@ def trnoise_str(sw, kf, a, nt, k=1.0):
     return f"trnoise({na:.5g} {nt:.4g} {a:.4f} {namp:.5g})"
 
 
+def white_str(sw, nt, k=1.0):
+    """A white source of single-sided density k^2 S_w that `setseed` fixes: ngspice
+    `trrandom(2 NT 0 NA 0)`, a Gaussian of rms NA held for NT, with trnoise's NA = sqrt(S_w/(2 NT)).
+    Held or linearly interpolated, independent samples every NT give the same density 2 NA^2 NT
+    at f << 1/NT (the hold's sinc^2 is -0.14 dB at 10 GHz for NT = 10 ps).  trrandom draws from
+    the generator `setseed` seeds.  trnoise's draws are not fixed in ngspice 45 by `setseed`,
+    `set rndseed` in .spiceinit or `.option seed`: two runs of one trnoise deck give two records
+    (measured; docs/phase_noise.md section 1, "Seeds")."""
+    na = trnoise_args(sw, 0.0, 1.0, nt, k)[0]
+    return f"trrandom(2 {nt:.4g} 0 {na:.5g} 0)"
+
+
 def deck_core_noise(c, dut, code, vt):
     """.noise of the whole core at its DC operating point: v(vbp) density (bias noise)."""
     s = _common(c, dut, code, f"VDD vdd 0 {c.vdd} ac 1", f"VT vtune 0 {vt:.4f}")

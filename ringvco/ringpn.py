@@ -7,7 +7,8 @@ on one ideal NOISELESS vbp, device noise only, at the vbp for 2.44 GHz of `make 
                                                             time (tails, main, ff, latch), not a gate
 
 The project's method (docs/phase_noise.md sections 1-5: trnoise sized from `.noise`, edge times,
-jitter and Welch, quasi-static flicker from gate-referred sources), on a FLAT netlist: Magic writes
+jitter and Welch, quasi-static flicker from gate-referred sources; the white sources are trrandom
+instead of trnoise, item 4), on a FLAT netlist: Magic writes
 one device instance per drawn finger, with its nets split into resistor sub-nodes (p1.t7, ...).
 
 1. Classes.  Every sg13_lv finger of the netlist is put in a class by model, finger width and
@@ -22,8 +23,10 @@ one device instance per drawn finger, with its nets split into resistor sub-node
 3. `.noise` of that finger at each bias point (ringvco.pnbench.deck_noise): drain-current density,
    mean of the two crossings, fitted S_w + K_f/f^a; gate-referred density at the conducting
    crossing (the larger |Id|).
-4. White noise: a copy of the netlist with one trnoise current source drain-source per finger at
-   its class's white density (a stationary source: over-injects while the device is off, the
+4. White noise: a copy of the netlist with one white current source drain-source per finger at
+   its class's white density (ngspice trrandom, sized as trnoise's white part: ringvco.pnbench.
+   white_str; trrandom because `setseed` fixes its draws and not trnoise's); a stationary
+   source (over-injects while the device is off, the
    pessimistic side, docs/phase_noise.md section 1); a transient of t_set + t_rec at dt with the
    committed deck sim/ring/tb_ring3_pn.sp; the rising edges of the 8 phases; L_white(1 MHz) by
    the period-jitter (white-FM) conversion (Welch is reported where the record resolves it).
@@ -182,17 +185,17 @@ def gate_step_netlist(dut: Path, names: list[str], dv: float, out: Path) -> Path
 
 def noisy_netlist(dut: Path, fgs: list[dict], dens: dict, nt: float, out: Path, k: float = 1.0,
                   only: tuple = ()) -> Path:
-    """Copy of the netlist with one white trnoise current source drain-source per finger at its
+    """Copy of the netlist with one white current source (pnbench.white_str) drain-source per finger at its
     class's density dens[cls] [A^2/Hz] (x k in amplitude); `only`: the classes that get one
     (study), () = every class.  Inserted before the .ends of ring3."""
     text = dut.read_text()
     m = _ring_body(text)
-    add = [f"* --- white trnoise sources, one per finger (ringvco.ringpn), K = {k:g}; in the order of"
+    add = [f"* --- white noise sources (trrandom, seeded by setseed), one per finger (ringvco.ringpn), K = {k:g}; in the order of"
            f" canonical_order, not the netlist's (ngspice draws their samples in source order)"]
     for fg in canonical_order(fgs):
         if only and fg["cls"] not in only:
             continue
-        tr = P.trnoise_str(dens[fg["cls"]], 0.0, 1.0, nt, k)
+        tr = P.white_str(dens[fg["cls"]], nt, k)
         add.append(f"INZ_{fg['name']} {fg['d']} {fg['s']} dc 0 {tr}")
     body = m.group(0)
     cut = body.lower().rfind(".ends")
@@ -205,9 +208,8 @@ def noisy_netlist(dut: Path, fgs: list[dict], dens: dict, nt: float, out: Path, 
 def canonical_order(fgs: list[dict]) -> list[dict]:
     """The fingers in an order that does not depend on how the extractor listed them: by class,
     then the nets of their drain, gate, source and bulk.  (ngspice draws the sources' samples in
-    source order, so a reordered device list would give other draws of the same seed.  Two builds
-    in two folders listed the devices alike but the capacitors in another order, which moved the
-    draws as well: ringvco.pex now writes the capacitors in a canonical order.)  Fingers with the
+    source order, so a reordered device list would give other draws of the same seed; ringvco.pex
+    writes the capacitors in a canonical order too, so that two builds give one netlist.)  Fingers with the
     same key are parallel fingers of one device between the same nets; among them the netlist's
     order stays."""
     return sorted(fgs, key=lambda fg: (fg["cls"],) + tuple(_oriented(fg)) + (base(fg["g"]), base(fg["b"])))

@@ -6,8 +6,9 @@
 - The tail's quasi-static sensitivity is held by an independent simulation: the per-finger
   df/dVg (stage 1's 12 fingers stepped) times the 48 fingers must equal df/dvbp (the ideal vbp
   stepped): a wrong finger count or step fails it.
-- The trnoise mapping of the tail and of the largest switching class: a transient of the biased
-  finger with its source reproduces its `.noise` density.
+- The white source of the tail and of the largest switching class, as the gate writes it: a
+  transient of the biased finger with its source reproduces the density it was sized for, and
+  that density is the finger's `.noise` density; two runs of one seed give one record.
 - Inputs removed or garbled fail: a finger of a size the schematic does not have, a netlist
   without its subcircuit, the centring file or the deck missing, a results row unreadable.
 The nominal results come from the gates `make ring-pex ring-pn` (run before pytest by make test).
@@ -108,32 +109,49 @@ def test_tail_finger_sensitivity_times_its_count_is_the_common_gate_sensitivity(
 
 
 @pytest.mark.parametrize("cls", ["p_tail", "p_ff"])
-def test_trnoise_source_reproduces_the_noise_density(cls):
-    """The finger of the class at its bias (tt), noiseless model plus its trnoise source (white
-    and flicker, as fitted): the Welch PSD of its drain current within 1 dB (+ 2 sigma of the band
-    mean) of the `.noise` density, averaged over the class's bias points as the gate averages it,
-    in each band from 10 MHz to 3 GHz (ringvco.pnbench.verify_psd).  Above 3 GHz the tail's own
-    `.noise` rises over its white fit (+1.8 dB at 5 GHz), which a flat source does not carry:
-    docs/phase_noise.md "Revision 3: the ring's own floor" bounds what that leaves out."""
-    d = _detail()["corners"]["tt"]["classes"][cls]
+def test_white_source_reproduces_its_density_and_its_draws(cls, tmp_path):
+    """The source the gate writes for one finger of the class (its line in the gate's noisy copy
+    of the extracted ring, tt), alone on the finger at its bias with a noiseless model:
+    - two runs of the same deck give the same record byte for byte (setseed fixes trrandom's
+      draws; ngspice 45 does not fix trnoise's, docs/phase_noise.md "Revision 3: the ring's own
+      floor");
+    - the Welch PSD of the drain current is within 1 dB (+ 2 sigma of the band mean) of the white
+      density S_w it was sized for, in each band from 10 MHz to 10 GHz (ringvco.pnbench.verify_psd);
+    - that S_w (+ the fitted flicker) is the finger's own `.noise` density, averaged over the
+      class's bias points as the gate averages it, within 1 dB from 10 MHz to 2 GHz.  Above that
+      the tail's own `.noise` rises over its white fit (+1.8 dB at 5 GHz), which a flat source does
+      not carry: docs/phase_noise.md "Revision 3: the ring's own floor" bounds what that leaves out."""
+    det = _detail()["corners"]["tt"]
+    d = det["classes"][cls]
     c = C.load()["tt"]
     dut = ringbench.DUTS["pex"]
     fgs = ringpn.fingers(dut, ringpn.schematic_classes(ringbench.DUTS["schematic"]))
     fg = next(f for f in fgs if f["name"] == d["finger"])
     dev = ringpn._dev(fg)
     nt = 10e-12
-    tr = P.trnoise_str(d["sw"], d["kf"], d["a"], nt)
+    dens = {k: v["sw"] for k, v in det["classes"].items()}
+    txt = ringpn.noisy_netlist(dut, fgs, dens, nt, tmp_path / "noisy.spice").read_text()
+    m = re.search(rf"^INZ_{re.escape(fg['name'])} \S+ \S+ dc 0 (trrandom\(2 .*\))$", txt, re.M)
+    assert m, f"no trrandom source for finger {fg['name']} in the gate's noisy copy"
+    tr = m.group(1)
     jobs = [(P.deck_noise(c, dev, v), f"rpn_test_nz_{cls}_{j}", ("nz.txt",)) for j, v in enumerate(d["bias"])]
-    jobs.append((P.deck_verify(c, dev, d["bias"][0], tr, 2e-6, nt), f"rpn_test_map_{cls}", ("tr.txt",)))
+    jobs += [(P.deck_verify(c, dev, d["bias"][0], tr, 2e-6, nt), f"rpn_test_map_{cls}_{r}", ("tr.txt",))
+             for r in (1, 2)]
     rd = P.run_many(jobs, label="map", n=2)
+    rec = [(rd[f"rpn_test_map_{cls}_{r}"] / "tr.txt").read_bytes() for r in (1, 2)]
+    assert len(rec[0]) > 100_000 and rec[0] == rec[1], "two runs of one seeded deck gave two records"
     sp = [P.read_noise(rd[f"rpn_test_nz_{cls}_{j}"]) for j in range(len(d["bias"]))]
     f, s = sp[0][0], np.mean([x[1] for x in sp], axis=0)
-    bands = [b for b in P.verify_psd(rd[f"rpn_test_map_{cls}"], f, s) if b["band"][1] <= 3e9]
-    assert len(bands) >= 4
+    bands = P.verify_psd(rd[f"rpn_test_map_{cls}_1"], f, np.full_like(f, d["sw"]))
+    assert len(bands) >= 5 and bands[-1]["band"][1] >= 1e10
     for b in bands:
         assert abs(b["diff_db"]) <= P.MAP_TOL_DB + 2 * b["sigma_db"], b
     # 1 dB + 2 sigma is under 1.5 dB from 100 MHz up: a source at half or twice the density fails
     assert all(P.MAP_TOL_DB + 2 * b["sigma_db"] < 1.5 for b in bands if b["band"][0] >= 1e8)
+    sel = (f >= 1e7) & (f <= 2e9)
+    fit = d["sw"] + d["kf"] / f[sel] ** d["a"]
+    err = 10 * np.log10(s[sel] / fit)
+    assert np.max(np.abs(err)) <= P.MAP_TOL_DB, (cls, float(np.max(np.abs(err))))
 
 
 def test_unknown_finger_size_stops_the_gate_and_the_control_classifies(tmp_path):
@@ -162,10 +180,12 @@ def test_noisy_copy_has_one_source_per_finger_at_its_class_density(tmp_path):
     dens = {k: v["sw"] for k, v in d["classes"].items()}
     out = ringpn.noisy_netlist(dut, fgs, dens, 10e-12, tmp_path / "n.spice")
     txt = out.read_text()
-    src = re.findall(r"^INZ_(\S+) \S+ \S+ dc 0 trnoise\(([0-9.eE+-]+) ", txt, re.M)
+    src = re.findall(r"^INZ_(\S+) \S+ \S+ dc 0 trrandom\(2 (\S+) 0 ([0-9.eE+-]+) 0\)$", txt, re.M)
     assert len(src) == 128
+    assert "trnoise" not in txt.lower()
     by = {f["name"]: f["cls"] for f in fgs}
-    for name, na in src:
+    for name, nt, na in src:
+        assert float(nt) == pytest.approx(10e-12, rel=1e-6)
         assert float(na) == pytest.approx(np.sqrt(dens[by[name]] / (2 * 10e-12)), rel=1e-4)
     body = re.search(r"^\.subckt ring3 .*?^\.ends", txt, re.M | re.S).group(0)
     assert body.count("INZ_") == 128                 # inside the subcircuit

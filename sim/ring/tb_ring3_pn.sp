@@ -2,14 +2,15 @@
 * own phase-noise floor (RING_PN, ringvco.ringpn).  Same circuit as tb_ring3.sp: every stage's
 * tail gate on one ideal, NOISELESS voltage vbp (a bench element), the divider-input load on
 * every phase on its own supply vddl.  The ring netlist that run.inc includes is a copy of the
-* extracted ring with one trnoise current source drain-source per device finger (ringvco.ringpn
-* writes it; the sources are bench elements, they stand for the devices' own white noise).
+* extracted ring with one white current source drain-source per device finger, trrandom(2 ...)
+* (ringvco.ringpn writes it; the sources are bench elements, they stand for the devices' own white
+* noise; trrandom rather than trnoise because setseed fixes trrandom's draws, not trnoise's).
 *
 * Run by hand from a folder that holds the kit's .spiceinit and a run.inc (ringvco.ringpn writes
 * one per run: ringvco.ringbench.run_inc with seed 0, i.e. no mismatch, a kick start, plus
 *     .param nseed=<noise seed> tstart=<start of the record>
 * ), then `ngspice -b <repo>/sim/ring/tb_ring3_pn.sp` -> ring.txt: time and the eight phases,
-* from tstart to tstop at tstep (trnoise NT equals tstep).
+* from tstart to tstop at tstep (the sources' sample time NT equals tstep).
 .include run.inc
 .csparam nseed={nseed}
 .csparam tstep={tstep}

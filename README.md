@@ -47,7 +47,7 @@ by count only:
 | `area`, `reg-func`, `buf-*`, `div-*` | one form | the same |
 | `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (10 ns, up to VDD - 0.2 V), 2.44 GHz point, 3 starts, 10 ps | the same |
 | `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
-| `ring-pn` (RING_PN: the extracted rev-3 ring's own phase noise, ideal noiseless vbp) | `short`: `.noise` of each of 7 finger classes, 16 sensitivity runs (15 ns), one 105 ns record with 128 trnoise sources, 10 ps | the same |
+| `ring-pn` (RING_PN: the extracted rev-3 ring's own phase noise, ideal noiseless vbp) | `short`: `.noise` of each of 7 finger classes, 16 sensitivity runs (15 ns), one 105 ns record with 128 white sources (trrandom: `setseed` fixes its draws, not trnoise's), 10 ps | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
 (frequency, current, node voltages within 1 %), `tests/test_pnbench.py` the phase-noise one (df/dvbp
@@ -189,28 +189,31 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf, ring3 gates and the buffer and divider extractions re-run at 05a0389, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
+## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf, ring3 gates and the buffer and divider extractions re-run at 05a0389, RING_PN's lines from its seeded gate after 1045cb4, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
 
 The committed report is one `make check` (LEVEL=check, every gate at tt/ss/ff, core Monte Carlo
 seeds 1-500) of 2026-12-18 00:09-02:04 UTC at 187ddaf; after it, the two gates whose form
 changed after it (at 20441c8 and 05a0389: the ring3 Monte Carlo's start runs 5 -> 6 ns, RING_PN's
 noise sources and the extracted capacitors in a canonical order) were re-run in the same build
 with the ring3 extraction, as were the extracted buffer and divider benches (their
-netlists changed order), before the table check. Extracted netlists run
+netlists changed order), before the table check. RING_PN's three lines were then replaced by the
+seeded gate's (its white sources trrandom instead of trnoise, whose draws ngspice 45 does not fix;
+the gate's form is the same at both levels; run in a CI-level build after 1045cb4, the report's
+header says so). Extracted netlists run
 their devices at `pre_layout=0` with the gate-to-contact fringe (docs/pex.md). `make unmet`
 prints what is still open: 168 rows, of which 42 figures not met (at either level), 110 keys no gate measures (the skew corners sf and fs of every `all` row, the extracted core's phase noise, the 7-point KVCO form and the phase-noise full form) and 16 items of the statement of work not built (the core on the revision-3 ring, the tile with its pads, its DRC/LVS/extraction, symbol, LEF, Verilog-A model, datasheet, measurement plan, and phase 2). RING rows, extracted ring3 (RC) at tt / ss / ff:
 RING_FMAX 4.91 / 3.15 / 7.26 GHz (min 2.604), RING_FMIN 1.12 / 0.99 / 1.92 GHz (max 2.30),
 RING_IDD 0.95 / 0.98 / 0.92 mA (max 1.3), RING_PHASE_NOM 0.35 / 0.25 / 0.31 deg (max 0.75),
 RING_START <= 3.1 periods (max 100), RING_PHASE_RMS over 30 seeds 1.11 / 0.99 / 1.18 deg (max 1.3), every
 seed started from a supply ramp, the even mode and a common-mode oscillation: PASS (schematic
-too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.9 / -86.6 / -86.7 dBc/Hz
+too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7 / -86.7 / -87.0 dBc/Hz
 (max -88): **not met**, listed (docs/phase_noise.md "Revision 3: the ring's own floor").
 
 | row | status | where |
 |---|---|---|
 | CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD, PUSH, START_RAMP, START_EVEN, PHASE_NOM | PASS at tt/ss/ff (schematic); static pushing 0.30/0.52/0.22 GHz/V (1.5; the 1.44 quoted before 2026-12-16 was the bias loop's transient after a 15 ns step, docs/core_design.md "Pushing"). **FAIL after extraction** (9 rows in `spec/unmet.csv` at each level; `make pex-check`, reports/spec_check.md): band at tt and ss (at `pre_layout=0` the top code spans 2.27-2.42 GHz at tt and 1.88-1.92 GHz at ss over Vtune 0.3-0.9 V, 2 codes at ff; at `pre_layout=1`, before 2026-12-18: top code 2.13 / 1.74 GHz at Vtune 0.6 V), fine range at ss; IDD, pushing and nominal phase error at tt and ss fail by name because no code holds 2440 MHz there (until 2026-12-16 they were measured at the top code and passed, e.g. IDD 1.26 mA at 2.1 GHz; the 23/4 count quoted that way). The layout puts 23.8 fF of effective wiring on each phase node (29.1 with the bus below the stages: 22 passed, 5 failed, top code 1.95 / 1.59 / 2.24 GHz); 15.4-15.8 fF of it is inside the frozen stage cell. Phase error after extraction 0.23 deg rms | docs/core_design.md, docs/pex.md |
 | CORE_PHASE_RMS | **FAIL at tt and ff over 500 seeds** (`make check` at 76f0108): tt 1.548 deg, ss 1.352 deg, ff 1.768 deg (limit 1.5). The 30-seed CI run passes tt and ss (1.43 / 1.24 deg) and fails ff (1.65 deg); all three failures stand in spec/unmet.csv. By device group (`python -m ringvco.mcgroups`, 24 seeds each): the feed-forward inverters carry about 80 % of the variance at tt and ss (their PMOS alone about half), the main inverters 17-18 %, the latch 3-4 %, the bias nothing | docs/core_design.md |
-| CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7 | docs/phase_noise.md |
+| CORE_PN | **FAIL**: -63.4 / -63.4 / -64.1 dBc/Hz at tt/ss/ff (limit -85), bias-chain noise on vbp (21-22 dB over); ring alone -84.2 to -84.7. Each figure is one transient-noise draw that `setseed` does not fix (trnoise in ngspice 45): a re-run moves it within its spread | docs/phase_noise.md |
 | CORE_AREA | **FAIL**: 7109 um2 (KLayout box of the GDS; Magic's box of the extracted cell 7099) with the phase bus over the stages (limit 3000; 7838 with the shielded bus below them, 7101 before the shields) | docs/layout.md |
 | REG_FUNC | PASS (RTL and gate level). Mixed bench (no table row): the register at transistor level (kit cells) sets the core's band. Codes 7/3/12 land within +0.21..+0.68 % of the tuning curves at tt/ss/ff, and there is no frequency glitch while a frame is shifted | docs/trim_register.md |
 | BUF_SWING, BUF_IDD | PASS at tt/ss/ff (schematic): 472/371/571 mVpp, 2.4/1.8/3.0 mA; PASS extracted layout (pex, `pre_layout=0`): 459/362/551 mVpp, 2.3/1.8/2.9 mA | docs/buf50.md |
@@ -220,13 +223,13 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.9
 ## Known limitations (plainly)
 
 - Core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor is a gate
-  (`make ring-pn`, RING_PN): -86.9 / -86.6 / -86.7 dBc/Hz at tt / ss / ff against -88, listed in
+  (`make ring-pn`, RING_PN): -86.7 / -86.7 / -87.0 dBc/Hz at tt / ss / ff against -88, listed in
   `spec/unmet.csv` with the devices that set it (the tails' white and flicker noise at tt and ff,
   the feed-forward PMOS flicker at ss; docs/phase_noise.md "Revision 3: the ring's own floor").
   The bias budget (`python -m ringvco.budget3`) picked a filtered common tail gate with its own
   tune tails (candidate B: rhigh 1.3 MOhm, a 400 um2 PMOS capacitor); its model agrees with the
   quasi-static simulation within 0.2 dB, but with the present ring floor it leaves CORE_PN 0.7
-  and 1.1 dB short at tt and ff (docs/phase_noise.md "Revision 3: noise budget"). Extracted
+  and 1.0 dB short at tt and ff (docs/phase_noise.md "Revision 3: noise budget"). Extracted
   netlists now run their devices at `pre_layout=0` with the gate-to-contact fringe added per
   finger (docs/pex.md): the extracted ring is 17 % faster at full tail current and draws 18 %
   less at 2.44 GHz than at the model default.

@@ -56,6 +56,17 @@ revision 2 with the first method -63.3 / -63.3 / -64.0.
   the 10-30 MHz band (sigma ~0.7 dB for 2 us) came out at -1.01 dB, so that band is only reported.
   The flicker mapping is therefore checked mainly where flicker and white noise are comparable
   (30-100 MHz), and on a resistor.
+- **Seeds: trnoise's draws are not fixed.** `setseed` does not fix them in ngspice 45 (measured
+  2026-12-18: a resistor with a white trnoise source, two runs of one deck with `setseed 1` gave
+  two records; so did `set rndseed=1` in `.spiceinit` and `.option seed=1`, and two transients
+  after `setseed 1` in one run). trnoise draws its Gaussians from a pool that ngspice's own source
+  code (its Wallace generator and its start-up, read in a version older than 45) fills once at
+  start-up, after seeding from the process id; that 45 does the same was not traced, only the
+  behaviour was measured. `trrandom(2 NT 0 NA 0)` (a Gaussian held for NT) is drawn from the generator
+  that `setseed` seeds: the same deck gave the same record byte for byte. So every transient-noise
+  record of sections 1-5 (the revision-2 gate, its map check) is one unseeded draw, and a re-run
+  moves its figures within their statistical spread. The revision-3 ring's gate (RING_PN, below)
+  uses trrandom for its white sources.
 - Bias noise: `.noise` of v(vbp) of the whole core **at its DC operating point**. That is the
   ring's even-mode equilibrium, not the oscillating state, so this is an approximation.
   Fit `(S_w + K_f/f^a)/(1+(f/f_p)^2)` on 10 kHz-3 GHz, within 2.2 dB up to 1 GHz (the fit
@@ -607,10 +618,12 @@ per drawn finger):
    simulated voltage there; the tail at its mean voltages.
 3. `.noise` of that finger: drain-current density (mean of the two crossings) fitted
    S_w + K_f/f^a; gate-referred density at the conducting crossing.
-4. White noise: one trnoise current source drain-source per finger (128) at its class's white
-   density; one record of 100 ns (243 periods) after 5 ns at 10 ps, noise seed 1; the rising
+4. White noise: one white current source drain-source per finger (128) at its class's white
+   density, `trrandom(2 10p 0 NA 0)` with trnoise's NA = sqrt(S_w/(2 NT)) (`pnbench.white_str`;
+   trrandom because `setseed` fixes its draws and does not fix trnoise's, section 1); one record
+   of 100 ns (243 periods) after 5 ns at 10 ps, noise seed 1; the rising
    edges of the 8 phases; L_white by the period-jitter (white-FM) conversion, which needs nearly
-   uncorrelated periods (section 2): rho1 is -0.14 / -0.19 / -0.14 here. The record is too short
+   uncorrelated periods (section 2): rho1 is -0.13 / -0.14 / -0.12 here. The record is too short
    for a Welch figure at 1 MHz (3 RBW = 690 MHz); none was made, and no longer record was run.
 5. Flicker, quasi-static: df/dVg of one finger per class from +-2 mV in series with its gate
    (the tail: +-5 mV on the gates of all 12 fingers of stage 1's tail, divided by 12), central
@@ -618,62 +631,71 @@ per drawn finger):
 6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
    ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
 
-**Results** (the committed report's run: `make ring-pn` LEVEL=check at 05a0389, 2026-12-18 02:24
-UTC, JOBS=6, 309 s; 510 s on two cores in an earlier run of the same form):
+**Results** (`python -m ringvco.ringpn --dut pex --corners ci`, the gate's command, on the
+working tree that became the commit after 1045cb4, 2026-12-18 05:40 UTC, JOBS=6, 153 s; run twice,
+the results file the same byte for byte; the form is the same at both levels, and the committed
+report takes these lines from it):
 
 | corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.664 | 2.442 | 0.953 | -17.05 | -89.1 | -90.9 | **-86.9 (misses by 1.1 dB)** |
-| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.3 | -89.1 | **-86.6 (misses by 1.4 dB)** |
-| ff | 0.825 | 2.440 | 0.914 | -21.10 | -88.7 | -91.1 | **-86.7 (misses by 1.3 dB)** |
+| tt | 0.664 | 2.442 | 0.953 | -17.05 | -88.8 | -90.9 | **-86.7 (misses by 1.3 dB)** |
+| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.4 | -89.1 | **-86.7 (misses by 1.35 dB)** |
+| ff | 0.825 | 2.440 | 0.914 | -21.10 | -89.2 | -91.1 | **-87.0 (misses by 1.0 dB)** |
 
-Reproducibility: ngspice draws the trnoise samples in an order that follows the netlist, so the
-same seed on an electrically identical netlist in another element order gives other draws. Two
-builds of ring3 in two folders listed the capacitors in different orders (devices and resistors
-alike); RING_PN at ff read -86.5 in one and -86.8 in the other. `ringvco.pex` now writes the
-capacitors in a canonical order and the two builds give the same netlist byte for byte; the
-white sources are also written in a canonical finger order. The draw-to-draw spread of one
-100 ns record is about +-0.4 dB (section 4): the earlier runs gave L_white -88.7 / -90.2 / -88.9,
--88.9 / -90.3 / -88.4 and -89.1 / -90.2 / -88.9.
+Reproducibility: until this run the white sources were trnoise, whose draws ngspice 45 does
+not fix (section 1): each run was a new draw. The unseeded records gave L_white -88.7 / -90.2 /
+-88.9, -88.9 / -90.3 / -88.4, -89.1 / -90.2 / -88.9 and -89.1 / -90.3 / -88.7 (RING_PN -86.9 /
+-86.6 / -86.7 in the report before this one), about +-0.4 dB around the seeded record above. Two
+builds of ring3 in two folders had given -86.5 and -86.8 at ff; that was put down to Magic's
+capacitor order and the sources' order, and `ringvco.pex` and the gate now write both in a
+canonical order. The order was not the cause: it was the unseeded draw. The canonical order
+stays, because trrandom's draws follow the order of the sources in the netlist and one layout
+now gives one netlist. A CI run (`.ci/run`, 2026-12-18) failed on the trnoise form of the map
+check below (10-30 MHz band -2.6 dB against a 2.4 dB bound) and passed it on three re-runs;
+that check now runs the gate's own seeded source.
 
 Flicker by class (dBc/Hz at 1 MHz, quasi-static), largest first: tt: tail -93.2, feed-forward p
 -98.0, feed-forward n -100.1, latch p -104.3, latch n -105.4, main p -110.5, main n -113.9;
 ss: feed-forward p -91.7, main p -96.9, feed-forward n -97.2, tail -99.5, the rest below -105;
 ff: tail -93.0, feed-forward p -99.1, feed-forward n -101.0, the rest below -103.
 
-White by device group (`python -m ringvco.ringpn --split tt|ss`, 2026-12-18, a study, not a gate: the same
-record with the sources of one group at a time, same seed, run before the canonical order, so with the earlier draws): tt: tails -92.8,
+White by device group (`python -m ringvco.ringpn --split tt|ss`, 2026-12-18, a study, not a gate: the
+record with the sources of one group at a time, with the unseeded trnoise sources, so each group
+a draw of its own; not re-run with the seeded sources): tt: tails -92.8,
 feed-forward -93.3, main -94.8, latch -108.2; their power sum -88.7 equals that run's record with
 every source (-88.7), so the groups add as independent sources. ss: feed-forward -94.8, main
--95.4, tails -96.6, latch -106.6; power sum -90.7 against -90.2 with every source (0.5 dB: the
-groups do not add quite independently at ss, or one seed's record differs by that much).
+-95.4, tails -96.6, latch -106.6; power sum -90.7 against -90.2 with every source (0.5 dB:
+within the spread of unseeded records).
 
 **Checks.**
 - Hand first: the ring expression of "Jitter and phase noise in ring oscillators" (the one
   `ringvco.model` uses), L = 8/(3 eta) kT/P V_DD/V_char (f0/df)^2 with eta 0.75, P = 1.2 V x
   0.953 mA, V_char = (2 Id/gm)/(4/3) at mid-swing of the rail (gm/Id 17.2 /V main n, 19.4 /V main p
-  at 0.475 V, tt: V_char 0.082 V) gives **-89.5 dBc/Hz** for the white part at tt, against -89.1
-  simulated (-88.7 in the earlier draw): 0.4-0.8 dB (10-20 %). The expression counts one inverter per node; ring3 has three device
+  at 0.475 V, tt: V_char 0.082 V) gives **-89.5 dBc/Hz** for the white part at tt, against -88.8
+  simulated (the unseeded records: -88.7 to -89.1): 0.7 dB (17 %). The expression counts one inverter per node; ring3 has three device
   pairs per node and its tails (white -92.8 of the -88.7 here).
 - `tests/test_ringpn.py`: the row is the power sum of its parts recomputed from the class data;
   the white term recomputed from the raw record by a second crossing routine (within 0.2 dB);
   48 x the tail finger's df/dVg equals df/dvbp from separate runs within 15 % (0.96 / 0.98 /
-  0.96 at tt / ss / ff): a wrong finger count or divisor fails; the tail's and the feed-forward
-  PMOS's trnoise source reproduces its `.noise` density within 1 dB per band; an unknown finger
+  0.96 at tt / ss / ff): a wrong finger count or divisor fails; the source the gate writes for a
+  tail finger and a feed-forward PMOS finger, alone on that finger at its bias, gives the same
+  record in two runs and the density it was sized for within 1 dB + 2 sigma per band from 10 MHz
+  to 10 GHz (+0.24 / -0.14 / -0.23 / +0.01 / -0.08 dB in the five bands), and that density with
+  the flicker fit is the finger's `.noise` within 1 dB from 10 MHz to 2 GHz; an unknown finger
   size, a netlist without its subcircuit, the centring file or the deck missing, and a garbled
   results row fail. `tests/test_ring3.py` holds the row just inside and just past -88.
 - Linearity (`--lin tt`, an earlier run of the same gate on the `pre_layout=1` netlist,
   2026-12-18): every white source x3 moved L_white - 20 log 3 by 0.14 dB.
 - What a flat source leaves out: the tail finger's own `.noise` rises above its white fit at
   high frequency (+0.5 dB at 2 GHz, +1.8 dB at 5 GHz, +3.9 dB at 10 GHz, tt; the inverter
-  fingers stay flat to 30 GHz), and the trnoise source carries the flat fit. Estimate of the
+  fingers stay flat to 30 GHz), and the white source carries the flat fit. Estimate of the
   effect at tt: the tails' white part is -92.8, of which the quasi-static share (4 rails x
   (1.80 MHz/uA)^2 x 12 x 4.74e-24 A^2/Hz, df/dI of run b3c below) is -94.3; the rest (-98.1)
   comes from higher bands, and +1.8 dB there moves the tails to -92.2, L_white by +0.25 dB and
   RING_PN by about +0.2 dB (worse). Not simulated; the row misses either way.
 
 **Where the floor misses, and what ring3 would need.** RING_PN stands in `spec/unmet.csv` at tt,
-ss and ff (1.1-1.4 dB over). At tt and ff the tails set it (white -92.8 and flicker -93.2: -90.0
+ss and ff (1.0-1.4 dB over). At tt and ff the tails set it (white -92.8 and flicker -93.2: -90.0
 together), then the feed-forward inverters (white -93.3, flicker -97.0 together: -91.8), then the
 main inverters (-94.7); at ss the feed-forward PMOS flicker (-91.7) and the white noise of all
 groups. The levers, with their costs (hand estimates from the figures above, not simulated):
@@ -718,10 +740,10 @@ The ring floor is the ring's own noise with an ideal, noiseless vbp: RING_PN's r
 `build/results/ring3_pn.json` (`make ring-pn`, 2026-12-18 00:23 UTC, same netlist), **-86.7 /
 -86.6 / -86.8 dBc/Hz** at tt / ss / ff. That is above RING_PN's own limit of -88 at every corner;
 the section "Revision 3: the ring's own floor (RING_PN)" above gives its parts. Run b3c printed
-that it used this file. The committed report's RING_PN run (20441c8, noise sources in canonical
-order, capacitors in canonical order: other draws of the same seed) reads -86.9 / -86.6 / -86.7:
-B's total moves from -84.3 to -84.4 dBc/Hz at tt and from -83.9 to -83.8 at ff; no other figure
-below moves.
+that it used this file; that file was an unseeded trnoise draw (section "Revision 3: the ring's
+own floor", reproducibility). The gate's seeded record (-86.7 / -86.7 / -87.0) moves B's total,
+with the model's L_bias, to -84.3 / -86.1 / -84.0 dBc/Hz; every other figure of this section is
+run b3c's.
 
 The reference current is an ideal source in every bench. Its noise is an input figure, not a
 simulated circuit: EPS_REF = 4.77e-7 /rtHz, relative, white at 1 MHz. That is revision 2's
