@@ -631,9 +631,9 @@ per drawn finger):
 6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
    ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
 
-**Results** (`python -m ringvco.ringpn --dut pex --corners ci`, the gate's command, on the
-working tree that became the commit after 1045cb4, 2026-12-18 05:40 UTC, JOBS=6, 153 s; run twice,
-the results file the same byte for byte; the form is the same at both levels, and the committed
+**Results** (`python -m ringvco.ringpn --dut pex --corners ci`, the gate's command, at
+6948170 (run on its working tree before the commit), 2026-12-18 04:37 and 04:42 UTC, JOBS=6, 153 s
+each: two runs, the results file the same byte for byte; the form is the same at both levels, and the committed
 report takes these lines from it):
 
 | corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
