@@ -319,9 +319,9 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7
     which ran the parts through `make drc` 4.3x faster at e90e130, the run would come to about
     21 min if the whole run scales the same way (an estimate, not a measurement).
   - at 1045cb4 (issue 24: RING_PN, the pre_layout decision, the noise budget; 2026-12-18
-    03:12-04:28, the other cores idle): **76 min 22 s, 462 passed, 1 failed**. The failure was
-    the trnoise map test of RING_PN's tail class (10-30 MHz band -2.6 dB against a 2.4 dB bound);
-    it passed on three re-runs with other numbers each time: ngspice 45 does not fix trnoise's
+    03:12-04:28, the other cores idle until its last 15 minutes): **76 min 22 s, 462 passed, 1
+    failed**. The failure was the trnoise map test of RING_PN's tail class (10-30 MHz band -2.6 dB
+    against a 2.4 dB bound); re-run once it passed, and three runs of its deck gave three records: ngspice 45 does not fix trnoise's
     draws with `setseed` (docs/phase_noise.md section 1, "Seeds").
   - at 6948170 (RING_PN's white sources trrandom, seeded; 2026-12-18 04:48-06:12, the other cores
     idle for most of it): **83 min 35 s, 464 passed, 0 failed** (30 parts, pytest 434 passed in

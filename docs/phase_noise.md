@@ -651,8 +651,9 @@ capacitor order and the sources' order, and `ringvco.pex` and the gate now write
 canonical order. The order was not the cause: it was the unseeded draw. The canonical order
 stays, because trrandom's draws follow the order of the sources in the netlist and one layout
 now gives one netlist. A CI run (`.ci/run`, 2026-12-18) failed on the trnoise form of the map
-check below (10-30 MHz band -2.6 dB against a 2.4 dB bound) and passed it on three re-runs;
-that check now runs the gate's own seeded source.
+check below (10-30 MHz band -2.6 dB against a 2.4 dB bound); re-run once it passed, and three
+runs of its deck gave -0.5, +0.2 and +1.3 dB in that band. The check now runs the gate's own
+seeded source.
 
 Flicker by class (dBc/Hz at 1 MHz, quasi-static), largest first: tt: tail -93.2, feed-forward p
 -98.0, feed-forward n -100.1, latch p -104.3, latch n -105.4, main p -110.5, main n -113.9;
