@@ -330,6 +330,9 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7
     another folder. **The 60-minute budget was not met on this machine**; the parts through
     `make drc` took 62 min, against 19 min 44 s for the parts through `make drc` on the project
     CI's machine at e90e130 (a different commit with fewer gates, so not a like-for-like comparison).
+  - at 9c7bf15 (text only after 6948170; 2026-12-18 06:15-07:21, the other cores idle): **66 min
+    01 s, 464 passed, 0 failed**; RING_PN's results file again the same byte for byte. The
+    60-minute budget was not met on this machine.
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
