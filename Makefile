@@ -29,14 +29,14 @@ REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
-MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn
+MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn core3-sim core3-pn
 VERIFY := drc lvs guard-check reg-drc reg-lvs reg-gl-routed
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \
         layout pictures drc lvs guard-check area area-check pex-extract pex pex-check \
         rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs reg-gl-routed \
         buf-sim buf-pex-sim buf-pex div-sim div-pex-sim div-pex mux-sim mux-pex-sim mux-pex \
-        mix-sim mix-short ring-sim ring-pex ring-mc ring-pn ring-views gates check unmet test release clean
+        mix-sim mix-short ring-sim ring-pex ring-mc ring-pn ring-views core3-sim core3-pn gates check unmet test release clean
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -202,6 +202,14 @@ ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by 
 
 ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; seeded white sources sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
 	$(TIMED) ring-pn $(PY) -m ringvco.ringpn --dut pex --corners ci
+
+# ---- core revision 3, step 2b: the bias and tuning path on the extracted ring (issue 35;
+# ringvco/core3bench.py runs the committed deck sim/core3/tb_core3.sp; ringvco/core3pn.py)
+core3-sim: netlist ring-pex ## rev-3 core (extracted ring3 + bias3 schematic): 16 codes at Vtune 0.3/0.9, 7 points on the usable codes, current at 2.44 GHz, CI corners -> build/results/core3.csv, build/core3_detail.json
+	$(TIMED) core3-sim $(PY) -m ringvco.core3bench sim --corners ci
+
+core3-pn: core3-sim ring-pn ## rev-3 core: CORE_PN = RING_PN's floor (+) every bias device's noise (.noise at the centring point, df/dI from two runs), CI corners -> build/results/core3_pn.csv
+	$(TIMED) core3-pn $(PY) -m ringvco.core3pn --corners ci
 
 ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/
 	$(PY) -m ringvco.r3layout --views

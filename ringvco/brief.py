@@ -4,7 +4,8 @@ Every row here becomes a row of spec/spec.csv and is never dropped. `brief_min/m
 are the customer's figures; rows whose limit the brief does not give carry a
 derived limit and its reason in `origin` (written once, from hand analysis).
 `sources` lists which measurements the row needs: model (hand analysis),
-schematic, mc (Monte Carlo), pex (post-layout). `corners`: 'all' = every corner of
+schematic, mc (Monte Carlo), pex (post-layout), rev3 (the revision-3 core: ring3
+as extracted, driven by its bias at schematic level; issue 35). `corners`: 'all' = every corner of
 spec/corners.csv, '-' = corner-independent, or an explicit list.
 """
 from __future__ import annotations
@@ -14,17 +15,17 @@ NA = ""
 # id, block, parameter, conditions, unit, brief_min, brief_max, corners, sources, origin
 ROWS = [
     ("CORE_BAND", "core", "Trim codes whose tuning band covers 2400-2480 MHz",
-     "Vtune 0.3-0.9 V, 16 codes", "codes", 1, NA, "all", "model schematic pex", "brief"),
+     "Vtune 0.3-0.9 V, 16 codes", "codes", 1, NA, "all", "model schematic pex rev3", "brief"),
     ("CORE_OVERLAP", "core", "Adjacent trim-band overlap, worst adjacent pair",
      "overlap=(f_hi(k)-f_lo(k+1))/(f_hi(k)-f_lo(k)), Vtune 0.3-0.9 V", "%", 30, NA, "all",
-     "model schematic pex", "brief"),
+     "model schematic pex rev3", "brief"),
     ("CORE_FINE", "core", "Fine tuning range f(0.9 V)-f(0.3 V), worst usable code",
-     "codes whose band touches 2400-2480 MHz", "MHz", 100, NA, "all", "model schematic pex", "brief"),
+     "codes whose band touches 2400-2480 MHz", "MHz", 100, NA, "all", "model schematic pex rev3", "brief"),
     ("CORE_KVCO_RATIO", "core", "KVCO max/min over Vtune 0.3-0.9 V, worst usable code",
-     "df/dVtune at 7 points, codes whose band touches 2400-2480 MHz", "ratio", NA, 2, "all", "model schematic pex", "brief"),
+     "df/dVtune at 7 points, codes whose band touches 2400-2480 MHz", "ratio", NA, 2, "all", "model schematic pex rev3", "brief"),
     ("CORE_IDD", "core", "Core supply current at 2.44 GHz",
      "centring code, Vtune for 2440 MHz, incl. bias", "mA", NA, 1.5, "all",
-     "model schematic pex", "brief"),
+     "model schematic pex rev3", "brief"),
     ("CORE_PUSH", "core", "Supply pushing |df/dVDD| at 2.44 GHz",
      "VDD +-50 mV around the corner supply, centring code", "GHz/V", NA, 1.5, "all",
      "model schematic pex", "brief"),
@@ -43,7 +44,7 @@ ROWS = [
      "derived max 1.5 deg: the deterministic part cannot exceed the brief's whole rms budget; "
      "also catches a mis-sized stage without Monte Carlo"),
     ("CORE_PN", "core", "Phase noise at 1 MHz offset",
-     "f0 = 2.44 GHz, single-sideband L(f)", "dBc/Hz", NA, -85, "all", "model schematic pex",
+     "f0 = 2.44 GHz, single-sideband L(f)", "dBc/Hz", NA, -85, "all", "model schematic pex rev3",
      "brief"),
     ("CORE_AREA", "core", "Core area (ring, Vtune path, trim DAC, bias, guard ring)",
      "layout bounding box", "um2", NA, 3000, "-", "model layout pex", "brief"),

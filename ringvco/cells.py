@@ -10,11 +10,12 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .design import CORE as D, CORE3 as D3, ff_widths, latch_widths
+from .design import BIAS3 as B3, CORE as D, CORE3 as D3, ff_widths, latch_widths
 from .paths import BUILD
 from .xschem import Schematic, netlist
 
 NSYM, PSYM, RSYM = "sg13g2_pr/sg13_lv_nmos.sym", "sg13g2_pr/sg13_lv_pmos.sym", "sg13g2_pr/rhigh.sym"
+PPDSYM, MIMSYM = "sg13g2_pr/rppd.sym", "sg13g2_pr/cap_cmim.sym"
 
 
 def _f(x):
@@ -34,6 +35,16 @@ def pmos(s, name, d, g, src, b, w, l, ng=1, m=1):
 def rhigh(s, name, p, m_, w, l, body="vss"):
     s.add(RSYM, f"name={name} w={w:g}e-6 l={l:g}e-6 model=rhigh body={body} spiceprefix=X b=0 m=1",
           dict(P=p, M=m_))
+
+
+def rppd(s, name, p, m_, w, l, body="vss"):
+    s.add(PPDSYM, f"name={name} w={w:g}e-6 l={l:g}e-6 model=rppd body={body} spiceprefix=X b=0 m=1",
+          dict(P=p, M=m_))
+
+
+def cmim(s, name, top, bot, w, l):
+    s.add(MIMSYM, f"name={name} w={w:g}e-6 l={l:g}e-6 model=cap_cmim spiceprefix=X m=1",
+          dict(c0=top, c1=bot))
 
 
 def inv(s, name, out, inp, wn, wp, L, top="vr"):
@@ -220,7 +231,105 @@ def vco_core():
     return s
 
 
-CELLS = [stage, ring, stage3, ring3, vref, trimdac, vtoi, repbias, vco_core]
+# ---------------------------------------------------------------- core revision 3: the bias
+def trim3():
+    """4-bit binary current DAC of the revision-3 bias (design.BIAS3): base leg (nbase units,
+    always on) + legs of 1, 2, 4, 8 units with series NMOS switches, common cascode MCAS."""
+    s = Schematic("trim3", ports=[("vbn", "in"), ("vcas", "in"), ("b0", "in"), ("b1", "in"),
+                                  ("b2", "in"), ("b3", "in"), ("iout", "out"),
+                                  ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 coarse trim: 4-bit binary current DAC sinking from the diode node; "
+              "unit = vref's vbn mirror; base nbase units + 1, 2, 4, 8 switched units")
+    nmos(s, "MCAS", "iout", "vcas", "ic", "vss", B3["wcas"], B3["lcas"])
+    nb = B3["nbase"]
+    nmos(s, "MB", "ic", "vbn", "vss", "vss", B3["wu"] * nb, B3["lu"], nb)     # one finger per unit
+    for b in range(4):
+        m = 2 ** b
+        nmos(s, f"ML{b}", f"d{b}", "vbn", "vss", "vss", B3["wu"] * m, B3["lu"], m)
+        nmos(s, f"MSW{b}", "ic", f"b{b}", f"d{b}", "vss", B3["wsw"] * m, B3["lsw"], m)
+    return s
+
+
+def filt3():
+    """Filtered tail-gate bias: diode MD at vd, MOS pseudo-resistor (NMOS in triode, gate vdd)
+    into vbp, PMOS capacitor MC and MIM capacitor CM from vbp to vdd, start switch SB (gate enb)
+    across the resistor."""
+    s = Schematic("filt3", ports=[("vd", "inout"), ("enb", "in"), ("vbp", "out"),
+                                  ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 filter: PMOS diode MD (ring-tail fingers) -> NMOS pseudo-resistor "
+              "(triode, gate vdd) -> vbp; MC (PMOS) and CM (MIM) hold V_SG; SB shorts the "
+              "resistor while enb is low (start path, issue 36)")
+    pmos(s, "MD", "vd", "vd", "vdd", "vdd", B3["wmd_f"] * B3["nmd"], B3["lmd"], B3["nmd"])
+    n = B3["npr"]
+    for k in range(n):
+        a = "vd" if k == 0 else f"r{k}"
+        b = "vbp" if k == n - 1 else f"r{k + 1}"
+        nmos(s, f"MR{k + 1}", a, "vdd", b, "vss", B3["wpr"], B3["lpr"])
+    pmos(s, "SB", "vd", "enb", "vbp", "vdd", B3["wsb"], B3["lsb"])
+    pmos(s, "MC", "vdd", "vbp", "vdd", "vdd", B3["wmc"], B3["lmc"], B3["ngmc"])
+    cmim(s, "CM", "vbp", "vdd", B3["wmim"], B3["lmim"])
+    return s
+
+
+def tune3():
+    """Tuning path outside the filter: rail-to-rail-input symmetrical OTA (NMOS and PMOS pairs,
+    each with diode loads mirrored to the output g) forces Vtune on nx; R_t from vdd to nx; MV
+    (gate g) carries (VDD - Vtune)/R_t; MS1-4 copy it 1:1 as sinks from the ring rails."""
+    s = Schematic("tune3", ports=[("vtune", "in"), ("vbn", "in"), ("vbpr", "in"),
+                                  ("vr1", "inout"), ("vr2", "inout"), ("vr3", "inout"),
+                                  ("vr4", "inout"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 tuning path: OTA (+ = nx, - = vtune) drives g; nx = Vtune on R_t "
+              "(rppd to vdd); MV and the rail sinks MS1-4 share g: sink = (VDD - Vtune)/R_t per rail")
+    wi, wp_, li = B3["win"], B3["wip"], B3["lin"]
+    wl, wn_, ll = B3["wld"], B3["wln"], B3["lld"]
+    # NMOS pair with PMOS diode loads ha, hb
+    nmos(s, "MNA", "ha", "nx", "tn", "vss", wi, li)
+    nmos(s, "MNB", "hb", "vtune", "tn", "vss", wi, li)
+    nmos(s, "MNT", "tn", "vbn", "vss", "vss", B3["wtn"], B3["ltn"], 1, B3["mtn"])
+    pmos(s, "MHA", "ha", "ha", "vdd", "vdd", wl, ll)
+    pmos(s, "MHB", "hb", "hb", "vdd", "vdd", wl, ll)
+    pmos(s, "MHAC", "g", "ha", "vdd", "vdd", wl, ll)       # sources I(MNA) into g
+    pmos(s, "MHBC", "kk", "hb", "vdd", "vdd", wl, ll)      # I(MNB) -> NMOS diode kk
+    nmos(s, "MKK", "kk", "kk", "vss", "vss", wn_, ll)
+    nmos(s, "MKC", "g", "kk", "vss", "vss", wn_, ll)       # sinks I(MNB) from g
+    # PMOS pair with NMOS diode loads la, lb
+    pmos(s, "MPA", "la", "nx", "tp", "vdd", wp_, li)
+    pmos(s, "MPB", "lb", "vtune", "tp", "vdd", wp_, li)
+    pmos(s, "MPT", "tp", "vbpr", "vdd", "vdd", B3["wtp"], B3["ltp"], 1, B3["mtp"])
+    nmos(s, "MLA", "la", "la", "vss", "vss", wn_, ll)
+    nmos(s, "MLB", "lb", "lb", "vss", "vss", wn_, ll)
+    nmos(s, "MLAC", "g", "la", "vss", "vss", wn_, ll)      # sinks I(MPA) from g
+    nmos(s, "MLBC", "jj", "lb", "vss", "vss", wn_, ll)     # I(MPB) -> PMOS diode jj
+    pmos(s, "MJJ", "jj", "jj", "vdd", "vdd", wl, ll)
+    pmos(s, "MJC", "g", "jj", "vdd", "vdd", wl, ll)        # sources I(MPB) into g
+    # V-to-I and the rail sinks
+    rppd(s, "RT", "vdd", "nx", B3["rt_w"], B3["rt_l"])
+    nmos(s, "MV", "nx", "g", "vss", "vss", B3["wms"], B3["lms"])
+    for k in range(1, 5):
+        nmos(s, f"MS{k}", f"vr{k}", "g", "vss", "vss", B3["wms"], B3["lms"])
+    return s
+
+
+def bias3():
+    """The revision-3 bias: reference (revision 2's vref), trim3, filt3, tune3.  Ports: the tail
+    gate vbp and the four ring rails vr1..vr4 go to ring3."""
+    s = Schematic("bias3", ports=[("vtune", "in"), ("b0", "in"), ("b1", "in"), ("b2", "in"),
+                                  ("b3", "in"), ("enb", "in"), ("vbp", "out"),
+                                  ("vr1", "inout"), ("vr2", "inout"), ("vr3", "inout"),
+                                  ("vr4", "inout"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment("Revision-3 bias of ring3: reference -> 4-bit trim DAC -> diode + filter -> vbp "
+              "(the tail gates); the tune path sinks from the rails outside the filter")
+    s.add("vref.sym", "name=xref", dict(vbn="vbn", vbpr="vbpr", y="vcas", vdd="vdd", vss="vss"))
+    s.add("trim3.sym", "name=xdac", dict(vbn="vbn", vcas="vcas", b0="b0", b1="b1", b2="b2",
+                                         b3="b3", iout="vd", vdd="vdd", vss="vss"))
+    s.add("filt3.sym", "name=xfilt", dict(vd="vd", enb="enb", vbp="vbp", vdd="vdd", vss="vss"))
+    s.add("tune3.sym", "name=xtune", dict(vtune="vtune", vbn="vbn", vbpr="vbpr", vr1="vr1",
+                                          vr2="vr2", vr3="vr3", vr4="vr4", vdd="vdd", vss="vss"))
+    return s
+
+
+CELLS = [stage, ring, stage3, ring3, vref, trimdac, vtoi, repbias, vco_core,
+         trim3, filt3, tune3, bias3]
 
 
 def write_all():
@@ -237,6 +346,7 @@ def build_netlist(lvs: bool = False) -> Path:
 if __name__ == "__main__":
     p = build_netlist()
     netlist("ring3")                 # the revision-3 ring alone (ringvco.ringbench)
+    netlist("bias3")                 # the revision-3 bias (ringvco.core3bench, with ring3)
     print(f"wrote xschem/*.sch, *.sym; netlist {p}", file=sys.stderr)
     if "--print" in sys.argv[1:]:
         print(p.read_text())

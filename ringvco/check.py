@@ -42,7 +42,8 @@ from . import results as R
 from . import spec as S
 from .paths import BUILD, RESULTS, ROOT, SPEC_CSV, SPEC_DIR
 
-SOURCES = ("schematic", "mc", "layout", "pex")       # measured; 'model' is never checked here
+SOURCES = ("schematic", "mc", "layout", "pex", "rev3")   # measured; 'model' is never checked here
+# rev3: the revision-3 core (issue 35): ring3 as Magic extracts it, driven by its bias3 at schematic level
 LEVELS = ("ci", "check")
 UNMET_CSV = SPEC_DIR / "unmet.csv"
 UNMET_COLS = ["id", "corner", "source", "form", "value", "limit", "brief", "why", "closes_with"]
@@ -75,6 +76,7 @@ PN_FORM = {"ci": "ci", "check": "short"}        # ringvco.pnbench.FORMS
 ONE = {"ci": "short", "check": "short"}         # benches with one form
 RING_MC_RUNS = {"ci": 30, "check": 30}          # the revision-3 ring's Monte Carlo (issue 14)
 RING_ROWS = ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_START")
+CORE3_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD")  # core3bench.ROWS
 
 # The corner set every gate runs at each level (one place).  The Makefile passes `--corners ci`
 # to every bench at both levels (tests/test_checker.py holds it to this); the table's other
@@ -123,6 +125,10 @@ GATES = (
          what="revision-3 ring, extracted, Monte Carlo: 3 starts per seed"),
     Gate("ring-pn", "ring3_pn.csv", "pex", ONE, ids=("RING_PN",),
          what="revision-3 ring alone, extracted: its own phase-noise floor, ideal noiseless vbp"),
+    Gate("core3-sim", "core3.csv", "rev3", ONE, ids=CORE3_ROWS,
+         what="revision-3 core (extracted ring3 + bias3): 16 trim codes, 7-point KVCO, current"),
+    Gate("core3-pn", "core3_pn.csv", "rev3", ONE, ids=("CORE_PN",),
+         what="revision-3 core: RING_PN's floor (+) every bias device's noise (.noise), df/dI"),
 )
 GATE_BY_TARGET = {g.target: g for g in GATES}
 

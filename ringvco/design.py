@@ -160,3 +160,44 @@ CORE3 = {
 # The range of tail-gate voltage the bias (step 2) is assumed to give: a gate driven from an
 # NMOS sink and a PMOS diode reaches within 50 mV of ground; vbp = VDD switches the tails off.
 VBP_MIN = 0.05
+
+# ---- Core revision 3, step 2b (issue 35; docs/core_design.md "Revision 3: bias and tuning
+# path"): the bias of ring3.  Cells (ringvco.cells): the reference is revision 2's `vref`
+# (unchanged); `trim3` a 4-bit binary current DAC (revision 2's trimdac structure, its own unit
+# and base) sinking from the diode node vd; `filt3` the PMOS diode MD (two 8u/0.5u fingers of
+# the ring tail: ring tails : diode = 48 : 2), a MOS pseudo-resistor (two NMOS 0.15/40 in series,
+# gate at vdd, triode, no DC current), the PMOS capacitor MC and a MIM capacitor (stacked over the
+# bias in the layout) on vbp, and the start switch SB across the resistor (held open: enb high);
+# `tune3` the tuning path outside the filter: a rail-to-rail-input symmetrical OTA forces Vtune on
+# node nx of R_t (rppd, from vdd), the NMOS MV carries (VDD - Vtune)/R_t and the four copies MS1-4
+# (1:1 each) sink it from the ring rails vr1..vr4: the sink falls as Vtune rises (positive KVCO),
+# every sink device sits at about 0.9 V of drain (saturated at every corner: the ring tails' 0.13 V
+# of headroom at ss is never shared), and the Vtune pin is a gate (no DC input current).
+# Why these sizes (exploration runs on the extracted ring3 and the gates core3-sim / core3-pn,
+# 2026-12-18; docs/core_design.md "Revision 3: bias and tuning path"):
+#  - trim unit 2.05/0.7 (the L of vref's diode MND: the unit is a mirror of it; about 2.8 uA, 1.4 uA
+#    per tail-finger equivalent), every leg one multi-finger device, base 15 units: the centring
+#    code lands at about 2 (ff), 4 (tt) and 10 (ss) of 0..15, one code moving f by about 100 / 50 /
+#    115 MHz against a fine range of about 300 / 115 / 370 MHz (tt / ss / ff);
+#  - R_t 64 squares of rppd (about 17 kOhm, 0.5 um wide): 36 uA per rail over Vtune 0.3-0.9 V, which
+#    gives ss its 100 MHz of fine range with margin (df/dI of a rail is lowest at ss: tails in triode);
+#  - MV and MS 8/2 (L 2 um for flicker, Vov about 0.25 V): MV's drain sits at Vtune, down to 0.3 V;
+#  - OTA: input pairs 4/1 (NMOS and PMOS), tails 2 x revision 2's units, loads 4/0.5 and 1/0.5
+#    (8/1 pairs and 16/1 loads were 0.9 dB quieter in the tune term and 390 um2 larger);
+#  - filter: the pseudo-resistor (about 4.6 MOhm at tt for the pair) with MC 200 um2 of gate and the
+#    47 x 47 um MIM: C_vbp about 7 pF.  MC 400 um2 was quieter by about 1 dB and put the core 460 um2
+#    over CORE_AREA; the MIM is stacked over the whole core with its Metal5 plate on vdd (ringvco.area3)
+BIAS3 = {
+    "wu": 2.05, "lu": 0.7, "nbase": 15, "wsw": 0.5, "lsw": 0.13, "wcas": 8.0, "lcas": 0.3,
+    "wmd_f": 8.0, "lmd": 0.5, "nmd": 2,                 # diode MD: fingers of the ring tail's
+    "wpr": 0.15, "lpr": 40.0, "npr": 2,                 # pseudo-resistor: npr NMOS in series
+    "wsb": 1.0, "lsb": 0.13,                            # start switch (open in step 2b)
+    "wmc": 100.0, "lmc": 2.0, "ngmc": 10,               # PMOS capacitor MC (200 um2 of gate)
+    "wmim": 47.0, "lmim": 47.0,                         # MIM capacitor vbp-vdd (stacked over the core)
+    "win": 4.0, "wip": 4.0, "lin": 1.0,                 # OTA input pairs
+    "mtn": 2, "wtn": 2.8, "ltn": 0.7,                   # NMOS pair tail (vref's vbn unit)
+    "mtp": 2, "wtp": 4.0, "ltp": 1.0,                   # PMOS pair tail (vref's vbpr unit)
+    "wld": 4.0, "wln": 1.0, "lld": 0.5,                # PMOS / NMOS diode loads and mirrors
+    "rt_w": 0.5, "rt_l": 32.0,                          # R_t (rppd)
+    "wms": 8.0, "lms": 2.0,                             # MV and the four sinks MS1-4
+}

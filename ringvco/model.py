@@ -227,9 +227,10 @@ def device_list():
     """(cell multiplicity, kind, w, l, m) of every device, from the schematic generators."""
     import re as _re
     from . import cells
-    # instances in vco_core; the revision-3 ring (stage3, ring3) is not in vco_core yet
+    # instances in vco_core; the revision-3 ring (stage3, ring3) and its bias (trim3, filt3,
+    # tune3, bias3; ringvco.area3 estimates the revision-3 core) are not in vco_core yet
     mult = {"stage": 4, "ring": 1, "vref": 1, "trimdac": 1, "vtoi": 1, "repbias": 1, "vco_core": 1,
-            "stage3": 0, "ring3": 0}
+            "stage3": 0, "ring3": 0, "trim3": 0, "filt3": 0, "tune3": 0, "bias3": 0}
     out = []
     for gen in cells.CELLS:
         sch = gen()

@@ -28,8 +28,15 @@ one device instance per drawn finger, with its nets split into resistor sub-node
    white_str; trrandom because `setseed` fixes its draws and not trnoise's); a stationary
    source (over-injects while the device is off, the
    pessimistic side, docs/phase_noise.md section 1); a transient of t_set + t_rec at dt with the
-   committed deck sim/ring/tb_ring3_pn.sp; the rising edges of the 8 phases; L_white(1 MHz) by
-   the period-jitter (white-FM) conversion (Welch is reported where the record resolves it).
+   committed deck sim/ring/tb_ring3_pn.sp, which writes the 8 single-ended phases.  L_white(1 MHz)
+   from the DIFFERENTIAL crossings: the rising zero crossings of p_k - n_k (k = 1..4, from the
+   columns the deck writes), each pair's accumulated jitter var(N) = a + c_N N fitted over
+   N = N_MIN .. N_MAX (ringvco.jitter.white_fm: the slope is the white FM, the intercept the edge
+   noise that does not accumulate), L = f0^2 c / df^2, power mean of the 4 pairs
+   (ringvco.jitter.combine).  Beside it, not judged: L_white_se, the period-jitter (white-FM)
+   conversion of the single-ended rising edges of the 8 phases (ringvco.pnbench.analyse, the
+   measure this row used before; it counts the single-ended edges' non-accumulating noise as
+   white FM, adjacent periods anti-correlated, rho1_se), and Welch where the record resolves it.
 5. Flicker, quasi-static: df/dVg of one finger of each class, central differences of clean
    transients with +-SENS_DVG in series with its gate (the tail: +-SENS_DVG_TAIL in series with
    the gates of all fingers of stage 1's tail, divided by their count: they share one rail);
@@ -50,6 +57,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corners as C
+from . import jitter as J
 from . import pnbench as P
 from . import results as R
 from . import ringbench as RB
@@ -75,6 +83,17 @@ RAILS = ("vdd", "vss", "vbp") + tuple(f"vr{k}" for k in range(1, 5))
 # (the kick start settles within 3 periods: RING_START about 2.5; 5 ns before the record)
 FORM = dict(dt=10e-12, t_clean=15e-9, t_meas=10e-9, t_set=5e-9, t_rec=100e-9, seeds=(1,), k=1.0)
 LIN_K = 3.0              # `--lin C`: a second record with every white source x LIN_K (linearity, reported)
+# the accumulated-jitter fit of L_white (ringvco.jitter.white_fm) on the short form's record:
+# t_rec = 100 ns is about 243 periods at 2.44 GHz, about 242 periods between the differential
+# crossings of each pair.  N_MIN = 3: from 3 periods up the differential crossings' accumulated
+# jitter grows as a random walk; the intercept takes any edge noise below that.  N_MAX = 60, a
+# quarter of the record: past it an overlapping var(N) holds few independent samples and the
+# record's own mean period takes a growing share (N / 242) of the walk.  At this length the fit's
+# standard error is about 1.1 dB per pair (synthetic white-FM records of 242 periods, the docstring
+# of white_fm); the 4 pairs carry one walk, so their mean does not narrow it.  A record too short
+# for N_MAX (fewer than 2 N_MAX periods) fails the row by name (JitterError).
+N_MIN, N_MAX = 3, 60
+PAIRS = tuple((f"p{k}", f"n{k}") for k in range(1, 5))
 
 
 class RingPNError(RuntimeError):
@@ -226,6 +245,33 @@ def noise_job(name, c, dut, vbp, F, seed):
     if not DECK_PN.is_file():
         raise RingPNError(f"{DECK_PN} missing")
     return (DECK_PN.read_text(), name, ("ring.txt",), {"run.inc": inc})
+
+
+def diff_edges_of(d: Path) -> list:
+    """Rising zero crossings of p_k - n_k (k = 1..4) of a noisy record's ring.txt: 4 edge arrays."""
+    w = read_wrdata(d / "ring.txt")
+    miss = [f"v({x})" for pr in PAIRS for x in pr if f"v({x})" not in w]
+    if miss:
+        raise RingPNError(f"{d / 'ring.txt'}: no column {', '.join(miss)}")
+    return [J.diff_edges(w["time"], w[f"v({p})"], w[f"v({n})"]) for p, n in PAIRS]
+
+
+def white_of(d_list, k: float) -> dict:
+    """L_white of the noisy records d_list (seeds) at source scale k (20 log10 k removed): the
+    differential accumulated-jitter measure (judged) and the single-ended period-jitter one
+    (pnbench.analyse, reported beside).  Raises (JitterError, PhaseNoiseError, ...) when a record
+    cannot be analysed."""
+    g = 20 * np.log10(k)
+    es = [e for d in d_list for e in diff_edges_of(d)]
+    names = [f"{Path(d).name} {p}-{n}" for d in d_list for p, n in PAIRS]
+    cb = J.combine(es, F_OFF, N_MIN, N_MAX, names)
+    se = P.analyse([P.edges_of(d) for d in d_list], k)
+    pairs = [dict(L=p["L"] - g, L_err_db=p["L_err_db"], L_period=p["L_period"] - g, rho1=p["rho1"],
+                  a=p["a"], sigma_e=p["sigma_e"], chi2_dof=p["chi2_dof"], n=p["n"]) for p in cb["pairs"]]
+    return dict(L_white=cb["L"] - g, L_white_err_db=cb["L_err_db"], rho1=cb["rho1"],
+                L_white_diff_period=cb["L_period"] - g, f0=cb["f0"], n_periods=cb["n"],
+                n_min=cb["n_min"], n_max=cb["n_max"], pairs=pairs,
+                L_white_se=se["L_jitter"], rho1_se=se["rho1"], se={x: v for x, v in se.items() if x not in ("f", "L")})
 
 
 def f_of(d: Path, t_meas: float) -> float:
@@ -398,22 +444,23 @@ def run(kind="pex", corners=("tt", "ss", "ff"), out=RES_CSV, out_json=RES_JSON, 
         est = {}
         for nm, m in meta.items():
             if m[0] == "ring" and m[1] == c:
-                est.setdefault(m[3], []).append(P.edges_of(rd[nm]))
+                est.setdefault(m[3], []).append(rd[nm])
         an = {}
-        for kk, es in est.items():
+        for kk, ds in est.items():
             try:
-                an[kk] = P.analyse(es, kk)
+                an[kk] = white_of(ds, kk)
             except Exception as e:         # a record that cannot be analysed fails the row, named
                 an[kk] = dict(error=f"{type(e).__name__}: {e}")
         main = an.get(F["k"], {})
-        d["white"] = {f"k{kk:g}": {x: v for x, v in a_.items() if x not in ("f", "L")} for kk, a_ in an.items()}
-        if "L_jitter" not in main:
+        d["white"] = {f"k{kk:g}": a_ for kk, a_ in an.items()}
+        if "L_white" not in main:
             rows.append(("RING_PN", c, source, f"FAILED: no white-noise estimate: "
                                                f"{main.get('error', 'no record')}"[:200]))
             continue
-        d["L_white"] = main["L_jitter"]
-        d["f0"] = main["f0"]
-        lin = [a_["L_jitter"] for a_ in an.values() if "L_jitter" in a_]
+        for x in ("L_white", "L_white_err_db", "rho1", "L_white_se", "rho1_se", "L_white_diff_period",
+                  "n_min", "n_max", "n_periods", "f0"):
+            d[x] = main[x]
+        lin = [a_["L_white"] for a_ in an.values() if "L_white" in a_]
         if len(lin) > 1:
             d["lin_spread_db"] = float(max(lin) - min(lin))
         d["L_ring"] = P._dbsum(d["L_white"], d["L_flicker"])
@@ -438,7 +485,9 @@ def print_summary(s):
             continue
         parts = ", ".join(f"{k} {v:.1f}" for k, v in sorted(d["L_flicker_parts"].items(), key=lambda x: -x[1]))
         print(f"  {c}: vbp {d['vbp']:.4f} V, f0 {d['f0'] / 1e9:.4f} GHz, ring {d['i_ring'] * 1e3:.3f} mA: "
-              f"L(1 MHz) {d['L_ring']:.1f} dBc/Hz = white {d['L_white']:.1f} (+) flicker {d['L_flicker']:.1f} "
+              f"L(1 MHz) {d['L_ring']:.1f} dBc/Hz = white {d['L_white']:.1f} +- {d['L_white_err_db']:.1f} "
+              f"(differential, N {d['n_min']}-{d['n_max']}, rho1 {d['rho1']:.2f}; single-ended period "
+              f"jitter {d['L_white_se']:.1f}, rho1 {d['rho1_se']:.2f}) (+) flicker {d['L_flicker']:.1f} "
               f"[{parts}]; df/dvbp {d['dfdvbp'] / 1e9:.2f} GHz/V"
               + (f"; K {LIN_K:g} spread {d['lin_spread_db']:.2f} dB" if "lin_spread_db" in d else ""))
 
@@ -465,8 +514,7 @@ def split(corner="tt", kind="pex", groups=("tail", "main", "ff", "latch"), seeds
     rd = run_many(jobs, label="rpn split")
     out = {}
     for g in groups:
-        es = [P.edges_of(rd[nm]) for nm, gg in meta.items() if gg == g]
-        out[g] = P.analyse(es, 1.0)["L_jitter"]
+        out[g] = white_of([rd[nm] for nm, gg in meta.items() if gg == g], 1.0)["L_white"]
     tot = P._dbsum(*out.values())
     print(f"white L(1 MHz) by group at {corner}: " + ", ".join(f"{g} {v:.1f}" for g, v in out.items())
           + f"; power sum {tot:.1f} (all together: {d.get('L_white', float('nan')):.1f})")

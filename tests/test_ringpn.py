@@ -1,8 +1,10 @@
 """The revision-3 ring's own phase-noise floor, RING_PN (issue 24; ringvco.ringpn, `make ring-pn`).
 
 - The row is recomputed from the gate's detail and its raw records: the flicker terms from the
-  class data (n (df/dVg)^2 K_f / f^a / 2 f^2), the white term from the noisy record's edges by a
-  second crossing routine and the white-FM relation, the total as their power sum.
+  class data (n (df/dVg)^2 K_f / f^a / 2 f^2), the white term from the noisy record's
+  differential crossings (p_k - n_k) by a second crossing routine and a second accumulated-
+  jitter fit written here (not ringvco.jitter's), the total as their power sum; the single-ended
+  period-jitter figure reported beside it (L_white_se) by the old second routine.
 - The tail's quasi-static sensitivity is held by an independent simulation: the per-finger
   df/dVg (stage 1's 12 fingers stepped) times the 48 fingers must equal df/dvbp (the ideal vbp
   stepped): a wrong finger count or step fails it.
@@ -75,23 +77,100 @@ def test_row_is_the_power_sum_of_its_parts_recomputed():
         assert max(x["L_white"], lf) <= tot <= max(x["L_white"], lf) + 3.02
 
 
+def _diff_edges(path):
+    """Rising zero crossings of v(pk) - v(nk), k = 1..4, by a routine of this test."""
+    a = np.loadtxt(path, skiprows=1)
+    names = open(path).readline().split()
+    t = a[:, 0]
+    out = []
+    for k in range(1, 5):
+        v = a[:, names.index(f"v(p{k})")] - a[:, names.index(f"v(n{k})")]
+        i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+        out.append(t[i] + (0 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    return out
+
+
+def _var_cov(n1, n2, k1, k2, sw2, se2):
+    """Covariance of the overlapping mean squares of D(N1) and D(N2) (K1, K2 terms) for a random
+    walk of sw2 per period plus white edge noise se2, D_k(N) = t_{k+N} - t_k: for Gaussian terms
+    (2 / K1 K2) sum over lags d of (pairs at lag d) Cov(D_0(N1), D_d(N2))^2.  The walk's part of
+    that covariance is the overlap of the two windows (a convolution of two boxcars), the edges'
+    part +-se2 where the windows share an end; the pair count a convolution of two boxcars too."""
+    d = np.arange(-n2, n1 + 1)
+    ov = np.zeros(d.size)
+    ov[1:-1] = np.convolve(np.ones(n1), np.ones(n2))          # lags -n2+1 .. n1-1
+    e = np.zeros(d.size)
+    for lag, sgn in ((0, 1), (n1 - n2, 1), (n1, -1), (-n2, -1)):
+        e[lag + n2] += sgn
+    cnt = np.convolve(np.ones(k2), np.ones(k1))[d + k1 - 1]
+    return 2 * np.sum(cnt * (sw2 * ov + se2 * e) ** 2) / (k1 * k2)
+
+
+def _white_fm_here(e, n_min, n_max, f_off=1e6):
+    """L(f_off) of one edge record from var(N) = a + c N, fitted as the gate's docstring
+    (ringvco.ringpn item 4, ringvco.jitter.white_fm) states it, by this test's own code: mean
+    square of t_{k+N} - t_k - N T_mean over overlapping k; regressors 1 + r^2 - 2 r / K and
+    N (1 - r) (r = N / M, K = M - N + 1: the centring by the record's own mean period);
+    generalised least squares with the model covariance at the current fit (edge variance in
+    the model max(a / 2, 0.01 c)), from a = 0, c = the period variance, until it settles."""
+    m = e.size - 1
+    tm = (e[-1] - e[0]) / m
+    ns = np.arange(n_min, n_max + 1)
+    v = np.array([np.mean((e[n:] - e[:-n] - n * tm) ** 2) for n in ns])
+    r, k = ns / m, m - ns + 1
+    x = np.column_stack([1 + r ** 2 - 2 * r / k, ns * (1 - r)])
+    a, cn = 0.0, np.var(np.diff(e), ddof=1)
+    for _ in range(300):
+        se2 = max(a / 2, 0.01 * cn)
+        s = np.zeros((ns.size, ns.size))
+        for i in range(ns.size):
+            for j in range(i, ns.size):
+                s[i, j] = s[j, i] = _var_cov(int(ns[i]), int(ns[j]), int(k[i]), int(k[j]), cn, se2)
+        si_x = np.linalg.solve(s, x)
+        a2, c2 = np.linalg.solve(x.T @ si_x, si_x.T @ v)
+        done = abs(c2 - cn) < 1e-8 * cn and abs(a2 - a) < 1e-8 * cn
+        a, cn = a2, c2
+        if done:
+            break
+    else:
+        pytest.fail("the test's own fit did not settle")
+    assert cn > 0
+    return 10 * np.log10(cn / tm ** 3 / f_off ** 2)
+
+
 def test_white_term_from_the_raw_record_by_a_second_routine():
-    """L_white from the noisy record: edges by this test's own crossings, period jitter per phase,
-    L = f0^3 sigma_T^2 / df^2 (white FM), power mean over the 8 phases: within 0.2 dB."""
+    """L_white from the noisy record: differential crossings (p_k - n_k) by this test's own
+    routine, this test's own accumulated-jitter fit over the gate's N range (3 .. 60 of about
+    242 periods), L = f0^2 c / df^2, power mean over the 4 pairs: within 0.005 dB of the gate
+    (both fits iterate to one fixed point; on synthetic records they agree to 1e-6 dB).
+    L_white_se (reported beside, not judged): single-ended rising edges of the 8 phases, period
+    jitter, L = f0^3 sigma_T^2 / df^2, power mean: within 0.2 dB.  Both rho1 within 0.01."""
     d = _detail()
     for c in ("tt", "ss", "ff"):
+        x = d["corners"][c]
         run = BUILD / "sim" / f"rpn_pex_ring_{c}_k1_s1" / "ring.txt"
         assert run.is_file(), f"{run} missing: the gate's noisy record"
+        assert (x["n_min"], x["n_max"]) == (ringpn.N_MIN, ringpn.N_MAX) == (3, 60)
+        des = _diff_edges(run)
+        assert len(des) == 4 and all(230 <= e.size <= 250 for e in des), [e.size for e in des]
+        lw = [_white_fm_here(e, x["n_min"], x["n_max"]) for e in des]
+        l_white = 10 * np.log10(np.mean(10 ** (np.array(lw) / 10)))
+        assert l_white == pytest.approx(x["L_white"], abs=0.005), (c, lw)
+        rho = np.mean([np.corrcoef(np.diff(e)[:-1], np.diff(e)[1:])[0, 1] for e in des])
+        assert rho == pytest.approx(x["rho1"], abs=0.01), c
         es = _edges(run)
         assert len(es) == 8
-        ls = []
+        ls, rs = [], []
         for e in es.values():
             per = np.diff(e)
             f0 = 1 / per.mean()
             ls.append(f0 ** 3 * per.var() / 1e12)
-        l_white = 10 * np.log10(np.mean(ls))
-        assert l_white == pytest.approx(d["corners"][c]["L_white"], abs=0.2), c
+            rs.append(np.corrcoef(per[:-1], per[1:])[0, 1])
+        l_se = 10 * np.log10(np.mean(ls))
+        assert l_se == pytest.approx(x["L_white_se"], abs=0.2), c
+        assert np.mean(rs) == pytest.approx(x["rho1_se"], abs=0.01), c
         assert 1 / np.mean(np.diff(es["v(p1)"])) == pytest.approx(2.44e9, rel=0.01)
+        assert 1 / np.mean(np.diff(des[0])) == pytest.approx(2.44e9, rel=0.01)
 
 
 def test_tail_finger_sensitivity_times_its_count_is_the_common_gate_sensitivity():

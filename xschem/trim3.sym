@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 120 {}
+T {@symname} -70 -40 0 0 0.3 0.3 {}
+T {@name} -70 125 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbn dir=in}
+T {vbn} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcas dir=in}
+T {vcas} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=b0 dir=in}
+T {b0} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=b1 dir=in}
+T {b1} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=b2 dir=in}
+T {b2} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=b3 dir=in}
+T {b3} -75 94 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=iout dir=out}
+T {iout} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
+T {vdd} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
+T {vss} 75 34 0 1 0.2 0.2 {}

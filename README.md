@@ -48,6 +48,8 @@ by count only:
 | `ring-sim`, `ring-pex` (RING_*: the rev-3 ring alone, schematic / extracted) | `short`: vbp sweep (10 ns, up to VDD - 0.2 V), 2.44 GHz point, 3 starts, 10 ps | the same |
 | `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
 | `ring-pn` (RING_PN: the extracted rev-3 ring's own phase noise, ideal noiseless vbp) | `short`: `.noise` of each of 7 finger classes, 16 sensitivity runs (15 ns), one 105 ns record with 128 white sources (trrandom: `setseed` fixes its draws, not trnoise's), 10 ps | the same |
+| `core3-sim` (source `rev3`: the revision-3 core, extracted ring3 driven by its bias `bias3` at schematic level: CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD) | `short`: 16 codes at Vtune 0.3 and 0.9 V, the 7 points 0.3-0.9 V on every code whose band touches 2400-2480 MHz, the centring point; 10 ns at 10 ps each, a run that has not settled within 0.5 % fails its rows | the same |
+| `core3-pn` (CORE_PN, source `rev3`) | `short`: RING_PN's floor (+) `.noise` of every bias device at the centring point (rail current with the four tails as load, less the tails' own), df/dI from two runs; a hand model beside it | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
 (frequency, current, node voltages within 1 %), `tests/test_pnbench.py` the phase-noise one (df/dvbp
@@ -107,6 +109,7 @@ row, gate or result changes fails CI.
 | `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `brief` (brief targets, and every item of the statement of work with its evidence, `ITEMS`), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core`; the revision-3 `stage3`, `ring3` |
 | `ringvco/r3layout.py`, `layout/ring3/`, `ringvco/ringbench.py`, `sim/ring/`, `ringvco/model3.py`, `tests/test_ring3.py`, `tests/test_model3.py` | core revision 3, step 1 (issue 14): the ring with a tail per stage. Sizes `design.CORE3`; Magic layout of `stage3` and the 2 x 2 `ring3` with the `.mag` views committed (`make ring-views`); the committed ngspice deck `sim/ring/tb_ring3.sp` with a `run.inc` per run (`sim/ring/run_example.inc` runs it by hand); benches `make ring-sim ring-pex ring-mc`; hand analysis `python -m ringvco.model3`; `docs/core_design.md` "Revision 3: ring" |
+| `ringvco/core3bench.py`, `sim/core3/tb_core3.sp`, `ringvco/core3pn.py`, `ringvco/area3.py`, `ringvco/drift3.py`, `ringvco/core3tn.py`, `ringvco/jitter.py`, `tests/test_core3.py` | core revision 3, step 2b (issue 35): the bias `bias3` (xschem `trim3`, `filt3`, `tune3`, with revision 2's `vref`; sizes `design.BIAS3`) measured with the extracted ring3: `make core3-sim core3-pn` (source `rev3`); the whole-core area estimate (`python -m ringvco.area3`), the leakage offset and its drift (`python -m ringvco.drift3`, a study), one whole-core transient-noise run (`python -m ringvco.core3tn`, a study); the white-FM measure of RING_PN and CORE_PN's floor from differential crossings (`ringvco/jitter.py`); docs/core_design.md "Revision 3: bias and tuning path" |
 | `ringvco/ringpn.py`, `sim/ring/tb_ring3_pn.sp`, `tests/test_ringpn.py`; `ringvco/budget3.py`, `sim/bias3/`, `tests/test_budget3.py` | core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor, `make ring-pn` (RING_PN; `--split C` runs the white noise one device group at a time, a study); the bias noise budget (`python -m ringvco.budget3 sim|model`): three bias candidates (study subcircuits with kit devices, not signed-off blocks), the hand model against a quasi-static simulation with the extracted ring; `docs/phase_noise.md` "Revision 3: the ring's own floor" and "Revision 3: noise budget" |
 | `ringvco/prelayout.py` | study: the kit's `pre_layout` switch on extracted devices (model capacitances per class, Magic on one device, the hand count of the gate-to-contact fringe, the second extractor, the ring under three settings); `docs/pex.md` "Extracted devices and the kit's pre_layout switch" |
 | `docs/core_design.md` | core topology, sizes, results, hand analysis vs simulation, plots |
@@ -149,7 +152,7 @@ brief (`ringvco/brief.py`) -> model (`make model`, device parameters extracted f
 by ngspice at every corner; compared with simulation in tests/test_model_vs_ngspice.py, never
 held against the table) -> table (`make spec`) -> sizes (`ringvco/design.py`) -> xschem
 schematics and netlist (`make netlist`) -> gates (benches, layout, extraction) ->
-measurements (`build/results/*.csv`, source = schematic | mc | layout | pex, with the form) ->
+measurements (`build/results/*.csv`, source = schematic | mc | layout | pex | rev3, with the form) ->
 checker (`make check`, with `spec/unmet.csv`) -> `reports/spec_check.md` (one report, from that
 run's results only). Pictures come from `make pictures` only: no other target writes into the
 committed tree (`make test` checks it with `git status`).
@@ -189,7 +192,17 @@ full runs.
 
 Every package the brief names was available; none was substituted.
 
-## Status of the table (`make check` -> `reports/spec_check.md`, gates at 187ddaf, ring3 gates and the buffer and divider extractions re-run at 05a0389, RING_PN's lines from its seeded gate after 1045cb4, 2026-12-18: 116 passed, 0 failed, 28 unmet listed)
+## Status of the table (`make check` -> `reports/spec_check.md`: the check-level run at 187ddaf / 05a0389 with RING_PN's and the revision-3 core's lines from this issue's gates, 2026-12-18: 134 passed, 0 failed, 28 unmet listed)
+
+**Revision-3 core (issue 35, source `rev3`: the extracted ring3 driven by its bias bias3 at
+schematic level; `make core3-sim core3-pn`, tt / ss / ff, 2026-12-18):** CORE_BAND 2 / 2 / 2 codes,
+CORE_OVERLAP 67.6 / 65.3 / 68.6 %, CORE_FINE 299 / 116 / 375 MHz, CORE_KVCO_RATIO (7 points)
+1.27 / 1.48 / 1.29, CORE_IDD 1.30 / 1.25 / 1.34 mA, CORE_PN -85.73 / -86.64 / -85.14 dBc/Hz: every
+row PASS (CORE_PN at ff by 0.14 dB). Whole-core area by the footprint method 2921 um^2 (79 under
+CORE_AREA; the MIM stacked over the core, the period counter in the register macro:
+docs/core_design.md "Revision 3: bias and tuning path"). These lines were added to the committed
+check-level report from this issue's runs (one form at both levels), with RING_PN's, whose white
+part now comes from the differential crossings (-87.91 / -87.03 / -87.93, still listed).
 
 The committed report is one `make check` (LEVEL=check, every gate at tt/ss/ff, core Monte Carlo
 seeds 1-500) of 2026-12-18 00:09-02:04 UTC at 187ddaf; after it, the two gates whose form
@@ -206,7 +219,7 @@ RING_FMAX 4.91 / 3.15 / 7.26 GHz (min 2.604), RING_FMIN 1.12 / 0.99 / 1.92 GHz (
 RING_IDD 0.95 / 0.98 / 0.92 mA (max 1.3), RING_PHASE_NOM 0.35 / 0.25 / 0.31 deg (max 0.75),
 RING_START <= 3.1 periods (max 100), RING_PHASE_RMS over 30 seeds 1.11 / 0.99 / 1.18 deg (max 1.3), every
 seed started from a supply ramp, the even mode and a common-mode oscillation: PASS (schematic
-too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7 / -86.7 / -87.0 dBc/Hz
+too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white part from the differential crossings since issue 35) -87.91 / -87.03 / -87.93 dBc/Hz
 (max -88): **not met**, listed (docs/phase_noise.md "Revision 3: the ring's own floor").
 
 | row | status | where |
@@ -222,17 +235,16 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7
 
 ## Known limitations (plainly)
 
-- Core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor is a gate
-  (`make ring-pn`, RING_PN): -86.7 / -86.7 / -87.0 dBc/Hz at tt / ss / ff against -88, listed in
-  `spec/unmet.csv` with the devices that set it (the tails' white and flicker noise at tt and ff,
-  the feed-forward PMOS flicker at ss; docs/phase_noise.md "Revision 3: the ring's own floor").
-  The bias budget (`python -m ringvco.budget3`) picked a filtered common tail gate with its own
-  tune tails (candidate B: rhigh 1.3 MOhm, a 400 um2 PMOS capacitor); its model agrees with the
-  quasi-static simulation within 0.2 dB, but with the present ring floor it leaves CORE_PN 0.7
-  and 1.0 dB short at tt and ff (docs/phase_noise.md "Revision 3: noise budget"). Extracted
-  netlists now run their devices at `pre_layout=0` with the gate-to-contact fringe added per
-  finger (docs/pex.md): the extracted ring is 17 % faster at full tail current and draws 18 %
-  less at 2.44 GHz than at the model default.
+- Core revision 3, step 2b (issue 35): the bias (bias3) is built and, with the extracted ring3,
+  meets CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD and PN at tt/ss/ff (source `rev3`), but it is
+  not yet one core cell with the ring (issue 39), has no start path (its switch is held open;
+  issue 36) and was run without pushing, Monte Carlo or the skew corners. CORE_PN passes at ff by
+  0.14 dB, less than the ring floor's +-1.1 dB fit uncertainty. The area estimate (2921 um^2)
+  assumes the MIM stacked over the whole core and the period counter in the register macro; the
+  start path's boost is not counted. The ring's own floor (RING_PN, differential crossings):
+  -87.91 / -87.03 / -87.93 dBc/Hz against -88, listed (docs/phase_noise.md). Extracted netlists
+  run their devices at `pre_layout=0` with the gate-to-contact fringe added per finger
+  (docs/pex.md).
 - Core revision 3, step 1 (issue 14): the ring with a tail per stage is drawn, extracted and
   meets its RING rows at tt/ss/ff. **`vco_core` still uses the revision-2 ring and bias.**
   The switch needs the replica re-drawn at the tail's L and ratio, the vco_core layout
@@ -350,7 +362,8 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp) -86.7
   - Levers found: the replica OTA loses gain with the sources in triode (an ideal OTA lifts
     the ss band top by 8 %); a denser ring floorplan (drawn: the bus over the stages, 23.8 fF effective per node, of which
     15.4-15.8 fF is the stage cell's own; revision 2's 2 x 2 ring was not drawn, docs/layout.md says why).
-  - Core revision 3 took the 2 x 2 ring with a tail per stage (step 1, ring3, above); its bias and
-    the whole core on it (steps 2-3) are not built (`SOW_CORE_REV3` in spec/unmet.csv).
+  - Core revision 3 took the 2 x 2 ring with a tail per stage (step 1, ring3, above) and its bias
+    (step 2b, bias3, issue 35); the start path (step 2c) and the whole core as one cell (step 3)
+    are not built (`SOW_CORE_REV3` in spec/unmet.csv).
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.

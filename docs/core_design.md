@@ -659,3 +659,133 @@ more delay, 4.5 deg of its 45.
   Step 2 replaces that bias anyway, so the switch is left to it.
 - The 6 fF wiring target is not met: 9.6 fF effective. The rows pass with it, with 4.5 % speed
   margin at ss.
+
+## Revision 3: bias and tuning path (issue 35, step 2b)
+
+The bias of ring3, built as xschem cells generated from `design.BIAS3` (one place per size):
+`bias3` = revision 2's reference `vref` (unchanged) + `trim3` + `filt3` + `tune3`. Kit devices
+only (sg13_lv_nmos / pmos, rhigh, rppd, cap_cmim); no ideal element. It is measured with the
+extracted ring3 by two gates of source `rev3` (`make core3-sim core3-pn`, tt/ss/ff, one form at
+both levels); `vco_core` still holds revision 2 (its place is issue 39's).
+
+**What the bias must do, by hand first.**
+- The ss corner (125 C, 1.08 V) needs the ring rail at about 0.95 V for 2.44 GHz: 0.13 V of
+  headroom for the tails (a stage's delay is set by the process there, not by its width). No
+  device fits in series with the tails, and a PMOS tune source in parallel with them sits in
+  triode (candidate B's 7.7 % tune share at ss). So the tune current is **sunk** from each rail
+  by an NMOS (drain at about 0.9 V, saturated at every corner); the sink falls as Vtune rises
+  (f rises: CORE_FINE's sign).
+- Vtune 0.3-0.9 V at VDD 1.08 V is outside any single input pair's common-mode range (an NMOS
+  pair's tail runs out of headroom below about 0.45 V, a PMOS pair's above about 0.55 V), and a
+  resistive Vtune input draws DC current from the loop filter. `tune3` is a rail-to-rail
+  symmetrical OTA (an NMOS and a PMOS pair, each with diode loads mirrored to one output g, so
+  the output swings from about 0.1 V to VDD - 0.1 V whichever pair conducts) that forces Vtune
+  onto node nx of R_t (rppd, 17 kOhm, to vdd); MV (gate g) carries (VDD - Vtune)/R_t and MS1-4
+  (the same device, gate g) copy it as sinks from vr1..vr4. The loop's gain only has to hold nx
+  at Vtune, so the two pairs' gm changing with Vtune does not reach KVCO. The Vtune pin is a gate.
+  DC sweep with the rails held at 0.9 V (exploration, tt/ss/ff): sink per rail 61 -> 18 uA (tt),
+  47 -> 10 uA (ss), 79 -> 29 uA (ff) over 0.3-0.9 V, slope max/min 1.21 / 1.31 / 1.23, nx within
+  10 mV of Vtune. Two tries before it: one 5T OTA of each type with the outputs tied (nx fell
+  81 mV short of 0.9 V at ss: the NMOS OTA's output cannot go below its tail node), and the sinks
+  at L 2 with W 4 (MV's drain at 0.3 V put it in triode: ratio 2.3 at ss).
+- The filter: the PMOS diode MD (two 8u/0.5u fingers of the tail, tails : diode = 48 : 2), a MOS
+  pseudo-resistor (two NMOS 0.15/40 um in series, gate at vdd, triode, no DC current: 5.0 / 7.1 /
+  3.7 MOhm at tt / ss / ff), the PMOS capacitor MC (200 um^2 of gate) and a 47 x 47 um MIM from
+  vbp to vdd (C_vbp 7.3 / 7.8 / 7.2 pF with the tails, simulated at 1 MHz). A first wiring of the
+  pseudo-resistor had gate and source swapped (the net names in the instance line): vbp floated
+  to 0.9 V and the ring stopped; the exploration caught it before the cells were written.
+- The 4-bit trim (`trim3`): revision 2's DAC structure with its own unit (2.05/0.7, the L of
+  vref's diode; about 2.8 uA) and base (15 units), every leg one multi-finger device. A unit at
+  L 0.5 (same W/L) gave about 0.67x the current (the mirror's L no longer matched the diode's)
+  and left ss without a code at 2440 MHz; it was put back to L 0.7.
+- Start: the switch SB (1u/0.13u) across the resistor, held open (enb high); the start path, its
+  boost and the period counter are issue 36's.
+
+**Results** (`make core3-sim core3-pn` on this issue's working tree, 2026-12-18 12:12-12:22 UTC,
+JOBS=4; extracted ring3 at `pre_layout=0` with the gate-to-contact fringe; bias at schematic
+level at the kit's default `pre_layout=1`; no mismatch):
+
+| row (source rev3) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| CORE_BAND [codes] | 2 | 2 | 2 | min 1 |
+| CORE_OVERLAP [%] | 67.6 | 65.3 | 68.6 | min 30 |
+| CORE_FINE [MHz] | 299.4 | 116.2 | 374.6 | min 100 |
+| CORE_KVCO_RATIO (7 points) | 1.268 | 1.479 | 1.293 | max 2 |
+| CORE_IDD [mA] (bias, reference and ring) | 1.298 | 1.248 | 1.339 | max 1.5 |
+| CORE_PN [dBc/Hz] | -85.73 | -86.64 | -85.14 | max -85 |
+| centring code, Vtune [V] | 5, 0.493 | 10, 0.544 | 3, 0.509 | |
+| codes whose band touches 2400-2480 MHz | 3-6 | 7-13 | 1-4 | |
+| leakage offset vbp - vd at the centring point [mV] | +6.4 | +6.4 | +7.0 | |
+
+Every row passes at tt/ss/ff. KVCO falls steadily with Vtune (tt, code 5: 580 MHz/V at 0.3-0.4 V
+to 460 at 0.8-0.9 V): the sink's slope (MV's drain follows Vtune, its copies sit at 0.9 V) and the
+ring's f(I) add up; at ss the tails in triode add more (1.48). The band of one code spans 300 /
+116-157 / 375 MHz and one code moves f by about 95 / 30 / 115 MHz.
+
+**CORE_PN** (`ringvco.core3pn`, docs/phase_noise.md "Revision 3: the bias's noise"): the ring
+floor (RING_PN, -87.91 / -87.03 / -87.93) (+) the bias (-89.77 / -97.28 / -88.39: filter -93.2 /
+-103.5 / -91.0, tuning path -92.4 / -98.5 / -91.8). It passes by 0.14 dB at ff; the ring floor's
+white part carries +-1.1 dB of fit uncertainty (100 ns record). With the single-ended
+period-jitter figure for the ring's white part (the old measure, reported beside) the core reads
+-84.98 / -86.29 / -84.63.
+
+**Trades that were made (attempts).** CORE_PN at tt / ss / ff by `ringvco.core3pn` and the area by
+`python -m ringvco.area3`, 2026-12-18 between 12:05 and 12:22 UTC:
+0. The issue's lever set as first sized (MC 400 um^2, MIM 36 x 36 over the bias only, OTA with
+   8/1 pairs and 16/1 loads): 4445 um^2 with the counter inside the core, 1445 over CORE_AREA;
+   never run through the gate.
+1. MC 150 um^2, MIM 36 x 36 over the bias only, OTA 4/1 pairs and 4/0.5 loads, counter in the
+   register macro (2863 um^2): -85.33 / -86.57 / -84.58, ff over by 0.42 dB.
+2. The MIM 46 x 46 over the whole core, its Metal5 plate on vdd (2841 um^2): -85.78 / -86.62 /
+   -85.14. The same with the OTA's loads at 8/1 and 2/1: -85.93 / -86.68 / -85.28 for about
+   150 um^2 more, which leaves no area margin: not taken.
+3. MC 200 um^2 and the MIM 47 x 47 (this design, 2921 um^2): -85.94 / -86.63 / -85.38 at the
+   centring points of 2; the gate re-run on this netlist re-centred (tt code 4 -> 5, ff 2 -> 3,
+   Vtune about 0.66 -> 0.50, more sink current) and reads -85.73 / -86.64 / -85.14.
+
+**Area** (`python -m ringvco.area3`, the project's footprint method: MOS by `model3.footprint` x
+2.0, the MOS capacitor x 1.2, resistors as rows, the drawn ring3 box, the guard ring's 1.5 um gap
+and 0.8 um width around a square of the sum):
+
+| part | um^2 |
+|---|---|
+| ring3 (drawn) | 1007.9 |
+| vref / trim3 | 216.1 / 224.3 |
+| filt3: MD / pseudo-resistor / SB / MC / MIM | 38.9 / 117.8 / 3.2 / 308.3 / 0 (stacked) |
+| tune3: OTA / R_t / MV + MS1-4 | 227.5 / 52.9 / 247.7 |
+| guard ring | 476.0 |
+| **total** | **2920.7 (margin 79.3 under 3000)** |
+
+What it assumes: the MIM sits over the whole core with its bottom plate (Metal5, cap_cmim's
+MINUS) on vdd, shielding vbp from the wiring below; ring3's present Metal5 straps must become part
+of that plate or move to Metal4 in the core layout (issue 39). The period counter of issue 36 sits
+in the trim register's standard-cell macro, counting the divide-by-4 output: with it inside the
+core the total is 3516 um^2 (over). The boost of issue 36 is not designed: an allowance of 16 x
+the diode and its switch (518 um^2) would put the total at about 3480 um^2, so the boost must
+reuse the DAC (all legs on) rather than add diode fingers. The estimate is not a drawing: the
+footprint method matched ring3's drawing within 3 % (1039 against 1008), and revision 2's bias
+cells were drawn at about 3x their footprint.
+
+**Hand analysis against simulation.** The hand model of the bias noise (`core3pn.hand_model`:
+the pseudo-resistor's 4kT/R and the gate-leakage shot noise across C_vbp times gm_T^2; R_t, MV
+and the sinks' white noise) gives -86.70 / -86.87 / -86.14 dBc/Hz for the core against -85.73 /
+-86.64 / -85.14 simulated: within 1.0 dB (the test holds 3 dB). Its parts differ by more than
+20 %: the filter term 2.0 / 2.9 / 1.5 dB low (the pseudo-resistor is a distributed RC line: the
+lumped 4kT/R is not its noise at 1 MHz, and MC's and the tails' leakage are not all shot noise of
+the DC current) and the tuning term 4.2 / 4.5 / 4.1 dB low (the model leaves out the OTA, whose
+ten load and mirror devices at L 0.5 add about as much as MV, and every flicker term).
+
+**Leakage offset and drift** (`python -m ringvco.drift3`, a study, 2026-12-18 12:19 UTC, 89 s,
+this netlist): vbp sits ABOVE vd at every corner and temperature (the tails' and MC's gate
+leakage flows from their channels at vdd into vbp, through the pseudo-resistor): +5.7 / +5.7 /
++6.4 mV at tt / ss / ff, and f is 109 / 33 / 155 MHz LOWER than with the resistor shorted (df/dvbp
+x offset by hand: 104 / 30 / 150). At tt and code 4 from -40 to 125 C the pseudo-resistor goes
+from 3.7 to 7.0 MOhm and the offset from 4.0 to 11.5 mV; at every temperature three or four codes
+still reach 2440 MHz (-40 C: 4-7; 27 C: 3-6; 125 C: 3-5). The figure is static and inside the
+tune range. Not run: sf/fs, other supplies, Monte Carlo of the leakage.
+
+**Not done in this step.** The start path (SB is held open; issue 36), pushing with this bias
+(issue 36), Monte Carlo of the bias, the skew corners (listed as not measured), the bias's
+layout, the core as one cell (`vco_core` on ring3 and bias3, issue 39), the Vtune input-current
+and bandwidth rows (issue 39). The tune loop's stability was seen only as settled transients at
+fixed Vtune (every run settled within 0.5 %); no loop-gain or step simulation was run.

@@ -621,26 +621,40 @@ per drawn finger):
 4. White noise: one white current source drain-source per finger (128) at its class's white
    density, `trrandom(2 10p 0 NA 0)` with trnoise's NA = sqrt(S_w/(2 NT)) (`pnbench.white_str`;
    trrandom because `setseed` fixes its draws and does not fix trnoise's, section 1); one record
-   of 100 ns (243 periods) after 5 ns at 10 ps, noise seed 1; the rising
-   edges of the 8 phases; L_white by the period-jitter (white-FM) conversion, which needs nearly
-   uncorrelated periods (section 2): rho1 is -0.13 / -0.14 / -0.12 here. The record is too short
-   for a Welch figure at 1 MHz (3 RBW = 690 MHz); none was made, and no longer record was run.
+   of 100 ns (243 periods) after 5 ns at 10 ps, noise seed 1. Since issue 35 (2026-12-18) L_white
+   is the white-FM part of the accumulated jitter of the 4 differential zero crossings p_k - n_k
+   (`ringvco.jitter.white_fm`): var(t_{k+N} - t_k - N T) = a + c' N fitted over N = 3..60 by
+   generalised least squares with the model covariance of the overlapping variances, the
+   intercept a taking the edge noise that does not accumulate (white PM); L = f0^2 c / df^2 with
+   c = c'/T. The single-ended period-jitter figure of the rising edges (the measure before issue
+   35) is reported beside it (`L_white_se`), not judged: single-ended edges carry about 107 fs of
+   edge noise (rho1 -0.12 to -0.14 there), differential crossings show none (rho1 within +-0.015,
+   intercepts within 1.3 standard errors of zero). On a synthetic edge record with known white-FM
+   and white-PM parts (`tests/test_jitter.py`, 20000 periods) the fit recovers the white-FM L
+   within 0.3 dB with or without the white PM, and the period-jitter figure reads high by exactly
+   10 log10((s_w^2 + 2 s_e^2)/s_w^2). At 243 periods the fit's standard error is about 1.1 dB
+   (its scatter over 300 synthetic records of that length matches it; the mean reads about
+   0.2 dB low). The record is too short for a Welch figure at 1 MHz (3 RBW = 690 MHz); none was
+   made, and no longer record was run.
 5. Flicker, quasi-static: df/dVg of one finger per class from +-2 mV in series with its gate
    (the tail: +-5 mV on the gates of all 12 fingers of stage 1's tail, divided by 12), central
    differences of clean runs; L_flicker = sum n_fingers (df/dVg)^2 K_f,g/f^a / (2 f^2).
 6. RING_PN = L_white (+) L_flicker. The gate also writes df/dvbp (+-2 mV on the ideal vbp) and the
    ring current for the bias budget (`ringvco.budget3` reads `build/results/ring3_pn.json`).
 
-**Results** (`python -m ringvco.ringpn --dut pex --corners ci`, the gate's command, at
-6948170 (run on its working tree before the commit), 2026-12-18 04:37 and 04:42 UTC, JOBS=6, 153 s
-each: two runs, the results file the same byte for byte; the form is the same at both levels, and the committed
-report takes these lines from it):
+**Results** (`python -m ringvco.ringpn --dut pex --corners ci`, the gate's command, on this
+issue's working tree (issue 35), 2026-12-18 11:56-12:02 UTC, JOBS=3, 342 s; the same seeded
+records as before, so the single-ended column repeats the earlier run exactly; the form is the
+same at both levels, and the committed report takes these lines from it):
 
-| corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white | L_flicker | **RING_PN** (max -88) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.664 | 2.442 | 0.953 | -17.05 | -88.8 | -90.9 | **-86.7 (misses by 1.3 dB)** |
-| ss | 0.504 | 2.449 | 0.980 | -6.14 | -90.4 | -89.1 | **-86.7 (misses by 1.35 dB)** |
-| ff | 0.825 | 2.440 | 0.914 | -21.10 | -89.2 | -91.1 | **-87.0 (misses by 1.0 dB)** |
+| corner | vbp [V] | f0 [GHz] | ring [mA] | df/dvbp [GHz/V] | L_white (differential) | L_white_se (single-ended, reported) | L_flicker | **RING_PN** (max -88) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.664 | 2.442 | 0.953 | -17.05 | -90.96 +- 1.14 | -88.82 | -90.89 | **-87.91 (misses by 0.09 dB)** |
+| ss | 0.504 | 2.449 | 0.980 | -6.14 | -91.29 +- 1.08 | -90.36 | -89.07 | **-87.03 (misses by 0.97 dB)** |
+| ff | 0.825 | 2.440 | 0.914 | -21.10 | -90.79 +- 1.13 | -89.15 | -91.10 | **-87.93 (misses by 0.07 dB)** |
+
+With the single-ended measure the same records gave -86.72 / -86.65 / -87.01 (the run at 6948170,
+04:37 UTC). The misses at tt and ff are inside the white part's fit uncertainty.
 
 Reproducibility: until this run the white sources were trnoise, whose draws ngspice 45 does
 not fix (section 1): each run was a new draw. The unseeded records gave L_white -88.7 / -90.2 /
@@ -895,7 +909,7 @@ L_bias to RING_PN's floor, as the module prints it (the simulated L_bias gives t
 | | L_bias tt, model / sim [dBc/Hz] | L_bias ss / ff (sim) | with the ring floor tt / ss / ff | area [um^2] | leakage offset tt / ss / ff | start-up plan | pushing plan |
 |---|---|---|---|---|---|---|---|
 | A mirror | -67.2 / **-67.4** | -72.9 / -68.5 | -67.2 / -72.6 / -68.3 (**fails** by 18 dB) | 111 (1119) | none (no series R) | no filter: diode node tau = C/gm_D = 1.79 pF / 0.83 mS = 2.2 ns; starts like revision 2 | constant V_SG: 0.31 / **2.90** / 0.22 GHz/V (ss fails); the V-to-I is referred to VSS |
-| **B filt_mos** | -88.0 / **-87.8** | -95.6 / -86.9 | **-84.3 / -86.1 / -83.9 (fails at tt and ff)** | **1490 (2498)** | 1.84 / 1.29 / 2.17 mV = +31 / +8 / +46 MHz | SB shorts R; 16x diode segments and reference during start (same current density, so the same vbp); a period counter drops the boost, then opens SB. Not simulated | as A below the pole; the capacitor to VDD holds V_SG above it; ss needs a replica-rail loop in front of the filter (not simulated) |
+| **B filt_mos** | -88.0 / **-87.8** | -95.6 / -86.9 | **-84.3 / -86.1 / -83.9 (fails at tt and ff)** | **1490 (2498)** | vbp above vd by 1.84 / 1.29 / 2.17 mV: f lower by 31 / 8 / 46 MHz (sign corrected 2026-12-18, issue 35) | SB shorts R; 16x diode segments and reference during start (same current density, so the same vbp); a period counter drops the boost, then opens SB. Not simulated | as A below the pole; the capacitor to VDD holds V_SG above it; ss needs a replica-rail loop in front of the filter (not simulated) |
 | C filt_mim | -88.6 / **-88.2** | -96.8 / -86.8 | -84.5 / -86.2 / -83.9 (fails at tt and ff) | 2198 stacked (3206), 3657 side by side (4665): **over 3000** | 1.45 / 1.29 / 1.83 mV = +25 / +8 / +39 MHz | as B (the MIM has 61 % of B's C: a shorter slew) | as B |
 
 Contributions, candidate B at tt (run b3c, model):
@@ -927,8 +941,12 @@ term after the resistor; everything but the resistor is -92.8 at tt and -91.2 at
   is 14.4 Hz/rtHz, so -99.9 dBc/Hz.
 - **Tune diode.** sqrt(1.05e-23) = 3.24 pA/rtHz, times 4 gm_t / gm_TD (4 x 189 / 208 uS = 3.63)
   = 11.8 pA/rtHz, which is 1.23e-8 of 0.953 mA and -96.5 dBc/Hz.
-- **Leakage offset.** 1.419 nA x 1.297 MOhm = 1.84 mV, and the simulation gives 1.84 mV. Times
-  -17.04 GHz/V that is +31 MHz (1.3 % of f0), a static shift inside the tune range. After SB opens
+- **Leakage offset.** 1.419 nA x 1.297 MOhm = 1.84 mV, and the simulation gives 1.84 mV. The
+  gate leakage flows from the PMOS channels (at VDD) into vbp, so vbp sits ABOVE vd: the tails'
+  V_SG falls by 1.84 mV and, at -17.04 GHz/V, f falls by 31 MHz (1.3 % of f0), a static shift
+  inside the tune range. (This section first wrote "+31 MHz": the sign was wrong; corrected
+  2026-12-18, issue 35, from the simulated offset's sign and the revision-3 runs of
+  "Revision 3: leakage offset and drift" below.) After SB opens
   it builds up with RC = 7.8 us, slowly enough for the PLL to follow.
 - **Plain mirror A.** The reference passes at EPS_REF x (gm/I)_T / (gm/I)_D x I_ref / I_D =
   4.77e-7 x 9.89/9.91 x 60.9/83.3 = 3.48e-7 (-67.5 dBc/Hz). Even with a noiseless reference, MD
@@ -955,7 +973,8 @@ B stays the pick, for these reasons (run b3c):
    instead of 1.84 mV of offset. It needs 3206 um^2 even with the MIM stacked over its 1200 um of
    rhigh: 1.5 fF/um^2 against about 11 fF/um^2 of gate makes it too large.
 3. **A fails by 18 dB.** Its reference figure and its diode pass unfiltered.
-4. **B's leakage offset is small.** It is 1.3-2.2 mV, +8 to +46 MHz or at most 1.9 % of f0, which
+4. **B's leakage offset is small.** It is 1.3-2.2 mV (vbp above vd), f lower by 8 to 46 MHz or at
+   most 1.9 % of f0 (sign corrected 2026-12-18), which
    is static and inside the tune range. The resistor has no gate (rhigh). The offset is the gate
    leakage of the tails (0.37 nA at tt) and of MC (1.05 nA) through 1.3 MOhm.
 5. **Trim adds no noise.** The 4-bit coarse trim belongs before the filter, as binary diode
@@ -1034,3 +1053,48 @@ Open points of B that run b3c shows:
 It simulates B at tt once (about 40 runs) on the run b3c netlist. 5 passed in 72 s wall on one
 core (`JOBS=1 taskset -c 4 python -m pytest -q tests/test_budget3.py -p no:cacheprovider`,
 2026-12-18 00:39 UTC).
+
+## Revision 3: the bias's noise (CORE_PN, source rev3; issue 35)
+
+**Gate** `make core3-pn` (`ringvco/core3pn.py`): at the centring point of `make core3-sim` (code
+and Vtune for 2440 MHz, the extracted ring3 driven by bias3), per corner:
+- df/dI from two core runs with +-5 uA DC into each rail: 1.78 / 0.89 / 1.92 MHz/uA (tt / ss / ff);
+- `.noise` of bias3 (every device of the reference, trim DAC, filter and tuning path) with the
+  four ring tails (kit devices) as the load of vbp, the tails' drains and the tune sinks on one DC
+  source at the centring run's mean rail voltage, output its current; less the same with vbp
+  held by an ideal source and no tuning path (the tails' own noise, which RING_PN holds):
+  S_bias at 1 MHz, L_bias = 10 log10(df/dI^2 S_bias / (2 f_m^2)) (white FM, quasi-static, as
+  `pnbench.L_quasistatic`);
+- CORE_PN = RING_PN's L_ring (seeded, differential crossings) (+) L_bias.
+
+| corner | L_ring | L_bias | filter part | tuning-path part | **CORE_PN** (max -85) | with the single-ended ring white (reported) | hand model |
+|---|---|---|---|---|---|---|---|
+| tt | -87.91 | -89.77 | -93.17 | -92.42 | **-85.73** | -84.98 | -86.70 |
+| ss | -87.03 | -97.28 | -103.49 | -98.47 | **-86.64** | -86.29 | -86.87 |
+| ff | -87.93 | -88.39 | -91.01 | -91.80 | **-85.14** | -84.63 | -86.14 |
+
+Run: `python -m ringvco.core3pn --corners ci` on this issue's working tree, 2026-12-18 12:22 UTC,
+JOBS=4 (the figures are deterministic: a second run gave the same results file). The parts
+("filter": bias3's reference, DAC and filter with an ideal tuning path removed; "tuning path":
+the reference and tune3 with vbp ideal) are reported, not judged. Per device at tt (`.noise`
+contributions at 1 MHz of rail current, the same decks re-run with ngspice's per-device noise
+summary, 2026-12-18 12:27 UTC): the pseudo-resistor's two NMOS set the filter part (ff: 15.0 and
+11.5 pA/rtHz of 32.3 with the four tails' own 12.4 each), then MC (7.0: its gate-leakage shot
+noise); in the tuning path (tt) MV (10.3 pA/rtHz: its noise reaches all four sinks), R_t (5.9)
+and the OTA's load and mirror devices (up to 4.6 each). **CORE_PN passes at tt, ss and ff**; the margin at ff is 0.14 dB,
+less than the ring floor's fit uncertainty (+-1.1 dB).
+
+**Hand model** (`core3pn.hand_model`, inputs from the same bias: the pseudo-resistor's R from
++10 nA into vbp, C_vbp from the impedance at vbp at 1 MHz, gm_T from +-1 mV on an ideal vbp, the
+sinks' current): filter = gm_T^2 |Z_vbp|^2 (4kT/R + 2 q I_leak), tuning path = 16 x 4kT/R_t +
+20 x 4kT gamma (gm/Id) I_sink with gamma 1 and gm/Id 8 /V. Model minus simulation for the whole
+core: -0.97 / -0.23 / -1.00 dB (`tests/test_core3.py` holds 3 dB; copies moved 3.1 dB fail). Its
+parts differ by more than 20 %: the filter 1.5-2.9 dB low (the pseudo-resistor is a distributed
+RC line at 1 MHz, not a lumped 4kT/R), the tuning path 4.1-4.5 dB low (the OTA and every flicker
+term are left out).
+
+**Leakage offset.** vbp sits above vd by 5.7 / 5.7 / 6.4 mV (tt / ss / ff, the bias's DC point;
+6.4 / 6.4 / 7.0 mV in the gate's centring transients): f is lower by 109 / 33 / 155 MHz than with
+the resistor shorted (`python -m ringvco.drift3`; docs/core_design.md "Revision 3: bias and
+tuning path").
+
