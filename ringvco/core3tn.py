@@ -16,14 +16,22 @@ and measures what comes out:
    (ringpn.fingers, ringpn.schematic_classes, ringpn.noisy_netlist), at the class densities `sw`
    of build/results/ring3_pn.json's tt classes.  The bias devices themselves are noiseless in a
    transient.
-2. The bias's noise: ONE trrandom voltage source (bench element) driving four VCCS into vr1..vr4,
-   gain 1/4 each: a white rail current fully correlated between the four rails whose TOTAL has
-   the one-sided density S_bias of build/results/core3_pn.json at tt.  This represents the bias's
-   density AT 1 MHz as white at every frequency: the run checks the quasi-static conversion
-   (dfdi) and the addition of the two parts, not the bias's spectral shape (its flicker rise, the
-   filter's roll-off at high frequency).
+2. The bias's noise: ONE trrandom source (bench element) whose voltage v(nb) drives four VCCS
+   into vr1..vr4, gain 1/4 each: a white rail current fully correlated between the four rails
+   whose TOTAL has the one-sided density S_bias of build/results/core3_pn.json at tt.  The
+   source is a trrandom CURRENT source INB into a 1 ohm resistor RNB (v(nb) = 1 ohm x i), not a
+   trrandom voltage source: in ngspice 45 a trrandom voltage source in the deck freezes the
+   trrandom current sources (the ring's per-finger sources) after their first one or two draws
+   for the rest of the run (measured on a deck of two trrandom current sources in a subcircuit,
+   each into 1 ohm || 1 pF, and one trrandom voltage source, 200 ps at NT = 10 ps: with the
+   voltage source the current sources' nodes hold one value after 20 ps; without it, or with the
+   noise source as a current source, they change every NT); a 60 ns record (c) with the voltage
+   source ran with the ring's sources held as DC currents (rail offsets of a few mV, f0 +4 MHz).
+   This source represents the bias's density AT 1 MHz as white at every frequency: the run
+   checks the quasi-static conversion (dfdi) and the addition of the two parts, not the bias's
+   spectral shape (its flicker rise, the filter's roll-off at high frequency).
 3. Three records, same deck, same circuit (the bias source's four VCCS are present in each):
-   (a) ring sources only (bias source at 0 V), (b) bias source only (the clean extracted ring),
+   (a) ring sources only (bias source at 0 A), (b) bias source only (the clean extracted ring),
    (c) both.  Seeds: seed, seed + 1, seed + 2 (independent draws, so the three fits' errors are
    independent in the comparison).  Kick start, 10 ps step (= the sources' sample time NT),
    t_set settle then t_rec record, one thread per ngspice.
@@ -40,8 +48,8 @@ Density convention (the test checks it against ringvco.pnbench.white_str): densi
 ONE-SIDED, S1 [A^2/Hz] over f >= 0, as `.noise` prints them.  trrandom(2 NT 0 NA 0) holds a
 Gaussian of rms NA for NT; independent samples every NT have the one-sided density
 S1 = 2 NA^2 NT at f << 1/NT (two-sided S2 = S1 / 2 = NA^2 NT), so NA = sqrt(S1 / (2 NT)) =
-sqrt(S2 / NT).  The VCCS gain is in A/V: the source's NA in volts gives NA amperes of total rail
-current (4 x 1/4).
+sqrt(S2 / NT).  The bias source's NA in amperes through RNB = 1 ohm gives v(nb) of NA volts, and
+the VCCS (A/V, 4 x 1/4) give NA amperes of total rail current.
 
 A missing or garbled input (no core3_pn.json, no centring point, no tt classes) raises
 Core3TNError naming the file and the field.
@@ -63,7 +71,7 @@ from . import jitter as J
 from . import pnbench as P
 from . import ringbench as RB
 from . import ringpn as RP
-from .ngspice import SimError, read_wrdata, run_many
+from .ngspice import SimError, read_wrdata, reused, run_many
 from .paths import BUILD, RESULTS
 
 CORE_PN = RESULTS / "core3_pn.json"
@@ -77,6 +85,11 @@ F_OFF = 1e6
 FORM = dict(dt=10e-12, t_set=10e-9, t_rec=400e-9)
 N_MIN = 3
 N_MAX_RINGPN = 60                 # RING_PN's window (ringvco.ringpn.N_MAX), reported beside
+# sub-windows of N (None: the record's n_max), fitted apart, reported: a white FM gives one slope
+# in each; a conversion that falls with modulation frequency (a pole on the rails) gives a lower
+# slope at small N (N periods of 0.41 ns: N = 3 .. 20 weighs offsets of some 100 MHz, N = 80 and
+# up some MHz)
+WINDOWS = ((3, 20), (20, 80), (80, None))
 GAIN = 0.25                       # A/V of each of the four VCCS: 1/4 of the total each
 RAILS4 = ("vr1", "vr2", "vr3", "vr4")
 MODES = {"a": "ring sources only (bias source off)",
@@ -108,12 +121,18 @@ def one_sided_of(na: float, nt: float) -> float:
     return float(2 * na * na * nt)
 
 
-def bias_source_line(s_bias: float | None, nt: float) -> str:
-    """The bias noise source: a white voltage of one-sided density s_bias [V^2/Hz, read as
-    A^2/Hz of total rail current through the VCCS]; None: the source at 0 V (record a)."""
-    if s_bias is None:
-        return "VNB nb 0 dc 0"
-    return f"VNB nb 0 dc 0 trrandom(2 {nt:.4g} 0 {na_one_sided(s_bias, nt):.6g} 0)"
+RNB = 1.0                         # ohm: v(nb) = RNB x the bias source's current
+
+
+def bias_source_lines(s_bias: float | None, nt: float) -> str:
+    """The bias noise source: a white current of one-sided density s_bias [A^2/Hz] from node 0
+    into nb through RNB = 1 ohm, so v(nb) has s_bias [V^2/Hz] and the four VCCS give it as total
+    rail current; None: the source at 0 A (record a).  A current source, not a trrandom voltage
+    source: see the module docstring, item 2."""
+    src = "INB 0 nb dc 0"
+    if s_bias is not None:
+        src += f" trrandom(2 {nt:.4g} 0 {na_one_sided(s_bias, nt) / RNB:.6g} 0)"
+    return f"{src}\nRNB nb 0 {RNB:g}"
 
 
 # ---------------------------------------------------------------- deck
@@ -123,15 +142,17 @@ def deck(mode: str, s_bias: float, nt: float) -> str:
     parameters, the phase loads and the kick."""
     if mode not in MODES:
         raise Core3TNError(f"record {mode!r}: one of {sorted(MODES)}")
-    src = bias_source_line(s_bias if mode in ("b", "c") else None, nt)
+    src = bias_source_lines(s_bias if mode in ("b", "c") else None, nt)
     g = "\n".join(f"GNB{k} 0 {r} nb 0 {GAIN:g}" for k, r in enumerate(RAILS4, 1))
     return f"""* core3tn record {mode}: {MODES[mode]} (ringvco.core3tn, a study deck)
 * The revision-3 core as sim/core3/tb_core3.sp: bias3 driving the extracted ring3, the
 * divider-input load on every phase on its own supply vddl, kick start (run.inc).  Noise parts
 * (bench elements): the ring copy in run.inc carries one trrandom current source per finger
-* (records a, c); VNB is the bias's rail-current noise, white, one-sided density S_bias at 1 MHz
-* (core3_pn.json) as NA = sqrt(S_bias / (2 NT)), driving four VCCS of 1/4 each into vr1..vr4
-* (fully correlated; total = v(nb) A/V); in record a VNB is 0 V.
+* (records a, c); INB is the bias's rail-current noise, white, one-sided density S_bias at 1 MHz
+* (core3_pn.json) as NA = sqrt(S_bias / (2 NT)), into RNB = 1 ohm; v(nb) drives four VCCS of 1/4
+* each into vr1..vr4 (fully correlated; total = v(nb) A/V); in record a INB is 0 A.  (A trrandom
+* current source: a trrandom voltage source would freeze the ring's trrandom current sources in
+* ngspice 45, ringvco.core3tn docstring.)
 .include run.inc
 .csparam nseed={{nseed}}
 .csparam tstep={{tstep}}
@@ -226,10 +247,38 @@ def inputs(corner=CORNER, detail=DETAIL, core_pn=CORE_PN, ring_pn=RING_PN) -> di
 
 
 # ---------------------------------------------------------------- analysis
+def waves(d: Path) -> dict:
+    """ring.txt of a record with repeated time samples dropped: ngspice ends a record whose last
+    trrandom breakpoint falls on tstop with a few steps closer than wrdata's 9 digits print
+    (seen: five samples at 6.00000000e-08), which the edge routines refuse as a non-increasing
+    time axis.  The first sample of each printed time is kept (the values of the repeats agree
+    to 1e-8 V)."""
+    w = read_wrdata(Path(d) / "ring.txt")
+    miss = [k for k in COLS if k not in w]
+    if miss:
+        raise Core3TNError(f"{Path(d) / 'ring.txt'}: no column {', '.join(miss)}")
+    t = w["time"]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    if np.any(np.diff(t[keep]) <= 0):
+        raise Core3TNError(f"{Path(d) / 'ring.txt'}: time axis goes backwards")
+    return {k: v[keep] for k, v in w.items()}
+
+
+def se_edges(w: dict) -> dict:
+    """Rising mid-level crossings of each single-ended phase, as ringvco.pnbench.edges_of (level
+    from the 1st and 99th percentiles, the first crossing dropped)."""
+    out = {}
+    for p in B.PHASES:
+        v = w[f"v({p})"]
+        out[p] = J.crossings(w["time"], v, 0.5 * (np.percentile(v, 99) + np.percentile(v, 1)))[1:]
+    return out
+
+
 def analyse(d: Path, f_off=F_OFF) -> dict:
     """L_white of one record: the differential accumulated-jitter fit over N = N_MIN .. a quarter
     of the periods, the same over RING_PN's N = 3 .. 60, the single-ended period-jitter figure."""
-    es = RP.diff_edges_of(Path(d))
+    w = waves(d)
+    es = [J.diff_edges(w["time"], w[f"v({p})"], w[f"v({n})"]) for p, n in RP.PAIRS]
     m = min(len(e) for e in es) - 1
     n_max = m // 4
     names = [f"{p}-{n}" for p, n in RP.PAIRS]
@@ -244,9 +293,15 @@ def analyse(d: Path, f_off=F_OFF) -> dict:
     if m >= 2 * N_MAX_RINGPN:
         c60 = J.combine(es, f_off, N_MIN, N_MAX_RINGPN, names)
         out.update(L_n60=c60["L"], L_n60_err_db=c60["L_err_db"])
-    se = P.analyse([P.edges_of(Path(d))], 1.0, f_off)
+    out["windows"] = []
+    for lo, hi in WINDOWS:
+        hi = n_max if hi is None else hi
+        if hi > n_max or hi - lo + 1 < J.MIN_POINTS:
+            continue
+        cw = J.combine(es, f_off, lo, hi, names)
+        out["windows"].append(dict(n_min=lo, n_max=hi, L=cw["L"], L_err_db=cw["L_err_db"]))
+    se = P.analyse([se_edges(w)], 1.0, f_off)
     out.update(L_se_period=se["L_jitter"], rho1_se=se["rho1"])
-    w = read_wrdata(Path(d) / "ring.txt")
     out.update(vbp=float(np.mean(w["v(vbp)"])), vr=[float(np.mean(w[f"v({r})"])) for r in RAILS4])
     return out
 
@@ -286,7 +341,10 @@ def compare(rec: dict, inp: dict) -> dict:
 
 
 # ---------------------------------------------------------------- the study
-def run(t_rec=FORM["t_rec"], t_set=FORM["t_set"], seed=1, out_json=OUT_JSON, tag="", corner=CORNER):
+def run(t_rec=FORM["t_rec"], t_set=FORM["t_set"], seed=1, out_json=OUT_JSON, tag="", corner=CORNER,
+        reuse=False):
+    """The study; reuse: analyse the run folders of an earlier run of the same decks and run.inc
+    files (ngspice.reused checks the deck, this the run.inc) instead of simulating again."""
     t0 = time.monotonic()
     F = dict(FORM, t_rec=float(t_rec), t_set=float(t_set))
     inp = inputs(corner)
@@ -308,7 +366,13 @@ def run(t_rec=FORM["t_rec"], t_set=FORM["t_set"], seed=1, out_json=OUT_JSON, tag
         ring = dut if m == "b" else noisy
         jobs.append((deck(m, inp["S_bias"], F["dt"]), f"{lab}_{m}_s{seeds[m]}", ("ring.txt",),
                      {"run.inc": run_inc(c, ring, inp["code"], inp["vtune"], F, seeds[m])}))
-    dirs = run_many(jobs, label=lab)
+    if reuse:
+        dirs = reused(jobs)
+        bad = [j[1] for j in jobs if (dirs[j[1]] / "run.inc").read_text() != j[3]["run.inc"]]
+        if bad:
+            raise Core3TNError(f"runs to reuse were made with another run.inc: {bad}")
+    else:
+        dirs = run_many(jobs, label=lab)
     walls = {m: float((dirs[f"{lab}_{m}_s{seeds[m]}"] / "walltime").read_text()) for m in MODES}
     rec = {m: analyse(dirs[f"{lab}_{m}_s{seeds[m]}"]) for m in MODES}
     for m in MODES:
@@ -320,7 +384,7 @@ def run(t_rec=FORM["t_rec"], t_set=FORM["t_set"], seed=1, out_json=OUT_JSON, tag
                 bias_source=dict(S_bias=inp["S_bias"], na=na_one_sided(inp["S_bias"], F["dt"]), nt=F["dt"],
                                  gain_each=GAIN, convention="one-sided S = 2 NA^2 NT"),
                 inputs={k: v for k, v in inp.items()}, records=rec, compare=cmpd,
-                wall_s=time.monotonic() - t0)
+                wall_s=time.monotonic() - t0, reused=bool(reuse))
     if out_json is not None:
         Path(out_json).parent.mkdir(parents=True, exist_ok=True)
         Path(out_json).write_text(json.dumps(summ, indent=1, default=float))
@@ -343,11 +407,15 @@ def print_table(s: dict) -> None:
     print(f"quasi-static: L_bias {i['L_bias']:.2f}, RING_PN L_white {i['ringpn_L_white']:.2f} +- "
           f"{i['ringpn_L_white_err_db']:.2f}, L_white (+) L_bias {k['qs_white']:.2f} +- {k['qs_white_err']:.2f}; "
           f"(L_flicker {i['ringpn_L_flicker']:.2f}, L_ring {i['L_ring']:.2f}, CORE_PN {i['L_core']:.2f}) dBc/Hz")
+    for m, x in r.items():
+        if x.get("windows"):
+            print(f"({m}) by N window: " + ", ".join(f"N {w['n_min']}-{w['n_max']} {w['L']:.2f} +- {w['L_err_db']:.2f}"
+                                                   for w in x["windows"]))
     for it in k["items"]:
         print(f"  {it['name']:<24} {it['x']:8.2f} - {it['y']:8.2f} = {it['diff']:+6.2f} dB, 1 sigma "
-              f"{it['sigma']:.2f} dB ({it['n_sigma']:.1f} sigma: {'within' if it['within'] else 'OUTSIDE'}); "
+              f"{it['sigma']:.2f} dB ({it['n_sigma']:.1f} sigma: {'within 1 sigma' if it['within'] else 'beyond 1 sigma'}); "
               f"{it['what']}")
-    print(f"wall {s['wall_s']:.0f} s (ngspice per record: "
+    print(f"wall {s['wall_s']:.0f} s{' (analysis of reused run folders)' if s.get('reused') else ''} (ngspice per record: "
           + ", ".join(f"{m} {x['ngspice_wall_s']:.0f} s" for m, x in r.items()) + ")")
 
 
@@ -358,9 +426,11 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=1, help="record a's seed (b: +1, c: +2)")
     ap.add_argument("--out", type=Path, default=OUT_JSON)
     ap.add_argument("--tag", default="", help="run-folder tag (a probe run beside the study)")
+    ap.add_argument("--reuse", action="store_true", help="analyse the run folders of an earlier run "
+                    "of the same decks instead of simulating")
     a = ap.parse_args(argv)
     try:
-        run(a.t_rec, a.t_set, a.seed, a.out, a.tag)
+        run(a.t_rec, a.t_set, a.seed, a.out, a.tag, reuse=a.reuse)
     except (Core3TNError, RP.RingPNError, B.BenchError, SimError) as e:
         print(f"ERROR core3tn: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 """The study ringvco.core3tn (one transient-noise run of the whole revision-3 core): its deck
 writer, its density scaling and its input checks.  Fast, no ngspice.
 
-- The deck of each record holds exactly one bias noise source (a trrandom voltage source in
-  records b and c, 0 V in record a) and four VCCS of gain 1/4 from it into vr1..vr4, one each;
-  one thread, `setseed` before `tran`, no trnoise.
+- The deck of each record holds exactly one bias noise source (a trrandom current source into
+  a 1 ohm resistor in records b and c, 0 A in record a) and four VCCS of gain 1/4 from its node
+  into vr1..vr4, one each; no trrandom VOLTAGE source (in ngspice 45 one freezes the ring's
+  trrandom current sources, see the module); one thread, `setseed` before `tran`, no trnoise.
 - Density scaling, convention ONE-SIDED (S1 over f >= 0, as `.noise` prints it): trrandom(2 NT 0
   NA 0) has S1 = 2 NA^2 NT, two-sided S2 = S1 / 2 = NA^2 NT.  NA computed here by hand, checked
   against ringvco.pnbench.white_str (the ring's per-finger sources) and against the one-sided
@@ -26,20 +27,26 @@ S1 = 5.8e-22                      # A^2/Hz one-sided, the size of core3_pn.json'
 
 
 def _lines(text):
-    return [l.split() for l in text.splitlines() if l.strip() and not l.lstrip().startswith("*")]
+    """The element lines of a deck (comments and the .control block left out)."""
+    net = text[:text.index(".control")]
+    return [l.split() for l in net.splitlines() if l.strip() and not l.lstrip().startswith("*")]
 
 
 @pytest.mark.parametrize("mode", ["a", "b", "c"])
 def test_deck_one_bias_source_four_vccs(mode):
     d = T.deck(mode, S1, NT)
     ls = _lines(d)
-    srcs = [f for f in ls if f[0].upper().startswith("VNB")]
+    srcs = [f for f in ls if f[0].upper().startswith("INB")]
     assert len(srcs) == 1
-    node = srcs[0][1]
+    assert srcs[0][1] == "0"
+    node = srcs[0][2]
+    res = [f for f in ls if f[0].upper().startswith("R")]
+    assert len(res) == 1 and sorted(res[0][1:3]) == sorted([node, "0"]) and float(res[0][3]) == 1.0
     tr = [f for f in ls if "trrandom" in " ".join(f).lower()]
     assert len(tr) == (0 if mode == "a" else 1)
     if mode != "a":
         assert tr[0] == srcs[0]
+    assert not [f for f in ls if f[0].upper().startswith("V") and "trrandom" in " ".join(f).lower()]
     g = [f for f in ls if f[0].upper().startswith("G")]
     assert len(g) == 4
     assert sorted(f[2] for f in g) == ["vr1", "vr2", "vr3", "vr4"]
@@ -54,7 +61,7 @@ def test_deck_one_bias_source_four_vccs(mode):
 
 
 def test_deck_na_matches_density():
-    f = [l.split() for l in T.deck("c", S1, NT).splitlines() if l.startswith("VNB")][0]
+    f = [l.split() for l in T.deck("c", S1, NT).splitlines() if l.startswith("INB")][0]
     assert f[5] == "trrandom(2", f
     nt, td, na, off = float(f[6]), float(f[7]), float(f[8]), float(f[9].rstrip(")"))
     assert (nt, td, off) == (NT, 0.0, 0.0)

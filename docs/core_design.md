@@ -700,6 +700,13 @@ both levels); `vco_core` still holds revision 2 (its place is issue 39's).
   and left ss without a code at 2440 MHz; it was put back to L 0.7.
 - Start: the switch SB (1u/0.13u) across the resistor, held open (enb high); the start path, its
   boost and the period counter are issue 36's.
+- The reference is revision 2's `vref` circuit (I = Vgs/R with rhigh); its noise is simulated
+  with every other bias device in `make core3-pn` (no input figure any more): it reaches the
+  rails through the filter and is not among the leading devices.
+- The ring's current is decided here as ring3's as drawn (0.95 / 0.98 / 0.91 mA of tails at
+  2.44 GHz, tt / ss / ff, RING_IDD): resizing it (1.38x for RING_PN's -88, hand estimate) would
+  take about 380 um^2 of the 79 left under CORE_AREA and 0.35 mA of CORE_IDD's margin; ring3,
+  its layout and its RING rows are unchanged.
 
 **Results** (`make core3-sim core3-pn` on this issue's working tree, 2026-12-18 12:12-12:22 UTC,
 JOBS=4; extracted ring3 at `pre_layout=0` with the gate-to-contact fringe; bias at schematic

@@ -1098,3 +1098,32 @@ term are left out).
 the resistor shorted (`python -m ringvco.drift3`; docs/core_design.md "Revision 3: bias and
 tuning path").
 
+**One transient-noise run of the whole core at tt** (`ringvco.core3tn`, a study; run 2026-12-18
+12:28-12:42 UTC: `JOBS=3 taskset -c 5,6,7 python -m ringvco.core3tn --t-rec 400e-9 --t-set
+10e-9 --seed 1`, 13 min 15 s on 3 cores). bias3 drives the extracted ring3 at code 5 and Vtune
+0.493 V; the ring carries RING_PN's seeded white per-finger sources (128, tt densities); the
+bias's noise is one seeded white current of S_bias = 6.68e-22 A^2/Hz (its 1 MHz density, so the
+run checks the quasi-static conversion and the power addition, not the bias's spectral shape),
+split equally and fully correlated into the four rails. 400 ns after 10 ns of settling (976
+periods per differential pair), 10 ps step, seeds 1, 2, 3; L_white by `jitter.white_fm` (N 3-244):
+
+| record | L_white [dBc/Hz] | single-ended period jitter |
+|---|---|---|
+| (a) ring sources only | -90.07 +- 0.53 | -89.02 |
+| (b) bias source only | -90.66 +- 0.53 | -91.02 |
+| (c) both | -87.34 +- 0.53 | -86.72 |
+| (a) (+) (b) | -87.34 +- 0.37 | |
+
+(c) equals (a) (+) (b) (0.00 +- 0.65 dB) and CORE_PN's white part, RING_PN's L_white (+) L_bias =
+-87.31 (-0.03 +- 0.72 dB). (a) is 0.89 +- 1.26 dB above RING_PN's L_white (the ring runs at vbp
+0.646 V in the core, 0.664 V alone). (b) is 0.89 +- 0.53 dB (1.7 sigma) below the quasi-static
+L_bias of -89.77: by window of N it reads -90.61 +- 0.53 (N 3-20), -89.96 +- 1.33 (20-80),
+-91.84 +- 3.35 (80-244); a conversion that falls at offsets of some 100 MHz (the rails'
+capacitance) would put the shortfall at small N, but one seed does not separate that from
+scatter, and no second seed was run. At 1 MHz the quasi-static figure is the gate's.
+A finding of this run (ngspice 45): a trrandom VOLTAGE source in a deck freezes every trrandom
+current source after its first one or two draws (a 60 ns record built that way ran with the
+ring's sources held as DC currents; shown on a two-source deck). The bias source is therefore a
+trrandom current into 1 ohm; `tests/test_core3tn.py` fails if a trrandom voltage source
+reappears.
+
