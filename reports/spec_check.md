@@ -180,9 +180,9 @@ Corners (spec/corners.csv): tt mos_tt/res_typ, 27 C, 1.2 V; ss mos_ss/res_wcs, 1
 
 | id | corner | source | form | listed value | limit | brief | in this run | why | closes with |
 |---|---|---|---|---|---|---|---|---|---|
-| CORE_PN | tt | schematic | ci | -63.34 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
-| CORE_PN | ss | schematic | ci | -63.29 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
-| CORE_PN | ff | schematic | ci | -64.09 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
+| CORE_PN | tt | schematic | ci | -63.34 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
+| CORE_PN | ss | schematic | ci | -63.29 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
+| CORE_PN | ff | schematic | ci | -64.09 | max -85 | max -85 | not measured at this level | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
 | CORE_PN | tt | pex | - | not measured | max -85 | max -85 | not measured at this level | no phase-noise gate runs on the extracted core yet (the schematic row misses by 21 dB) | the phase-noise bench on the extracted rev-3 core (issues 25, 27) |
 | CORE_PN | ss | pex | - | not measured | max -85 | max -85 | not measured at this level | no phase-noise gate runs on the extracted core yet (the schematic row misses by 21 dB) | the phase-noise bench on the extracted rev-3 core (issues 25, 27) |
 | CORE_PN | ff | pex | - | not measured | max -85 | max -85 | not measured at this level | no phase-noise gate runs on the extracted core yet (the schematic row misses by 21 dB) | the phase-noise bench on the extracted rev-3 core (issues 25, 27) |
@@ -206,9 +206,9 @@ Corners (spec/corners.csv): tt mos_tt/res_typ, 27 C, 1.2 V; ss mos_ss/res_wcs, 1
 | DIV_IDD | tt | pex | short | FAILED: no division | max 0.3 | - | measured | the extracted divider does not divide anywhere in 2.0-6.0 GHz: its first front-end stage has a gain of about 1 with its wiring (docs/div4.md) (extracted devices at pre_layout=0 with the gate-to-contact fringe since 2026-12-18, docs/pex.md) | a divide-by-4 that divides after extraction at every corner (issue 18) |
 | DIV_IDD | ss | pex | short | FAILED: no division | max 0.3 | - | measured | the extracted divider does not divide anywhere in 2.0-6.0 GHz: its first front-end stage has a gain of about 1 with its wiring (docs/div4.md) (extracted devices at pre_layout=0 with the gate-to-contact fringe since 2026-12-18, docs/pex.md) | a divide-by-4 that divides after extraction at every corner (issue 18) |
 | DIV_IDD | ff | pex | short | FAILED: no division | max 0.3 | - | measured | the extracted divider divides at ff only at 2.0 GHz (no or partial output at 2.25-3.0 GHz) and at tt and ss nowhere: its first front-end stage has a gain of about 1 with its wiring (docs/div4.md) (extracted devices at pre_layout=0 with the gate-to-contact fringe since 2026-12-18, docs/pex.md) | a divide-by-4 that divides after extraction at every corner (issue 18) |
-| CORE_PN | tt | schematic | short | -63.31 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
-| CORE_PN | ss | schematic | short | -63.24 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
-| CORE_PN | ff | schematic | short | -64.06 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 ring alone, extracted, -86.7 / -86.7 / -87.0 at tt / ss / ff (RING_PN); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 steps 2b and 3: the chosen low-noise bias built (docs/phase_noise.md "Revision 3: noise budget", issue 25) and the whole core on ring3 (issue 27) |
+| CORE_PN | tt | schematic | short | -63.31 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
+| CORE_PN | ss | schematic | short | -63.24 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
+| CORE_PN | ff | schematic | short | -64.06 | max -85 | max -85 | measured | bias-chain noise on vbp (the ring sources' gate) sets it: quasi-static FM about -63 dBc/Hz; the revision-2 ring alone about -84.5 (docs/phase_noise.md); the revision-3 core (extracted ring3 + bias3, source rev3) meets the row at tt / ss / ff (-85.73 / -86.64 / -85.14, make core3-pn); each figure of this row is one transient-noise draw that setseed does not fix (trnoise in ngspice 45), so a re-run moves it within its spread (docs/phase_noise.md section 1) | core revision 3 step 3 (issue 39): vco_core on ring3 and its bias bias3 (built and measured in issue 35, source rev3), after which revision 2 and this gate leave the product |
 | CORE_PHASE_RMS | tt | mc | runs500 | 1.548 | max 1.5 | max 1.5 | measured | 500 seeds at tt (seeds 1-500): the feed-forward inverters carry about 80 % of the variance (their PMOS about half; docs/core_design.md); the 30-seed CI form reads 1.43 and passes | core revision 3 step 1: a tail per stage, Monte Carlo <= 1.3 deg on the extracted ring (issue 14) |
 | CORE_BAND | tt | pex | short | 0 | min 1 | min 1 | measured | the top code (15) spans 2.27-2.42 GHz over Vtune 0.3-0.9 V after extraction (make check, short form) (extracted devices at pre_layout=0 with the gate-to-contact fringe since 2026-12-18, docs/pex.md) | core revision 3 step 3: vco_core on the revision-3 ring, signed off after extraction (issue 27) |
 | CORE_BAND | ss | pex | short | 0 | min 1 | min 1 | measured | the top code (15) spans 1.88-1.92 GHz over Vtune 0.3-0.9 V after extraction (make check, short form) (extracted devices at pre_layout=0 with the gate-to-contact fringe since 2026-12-18, docs/pex.md) | core revision 3 step 3: vco_core on the revision-3 ring, signed off after extraction (issue 27) |
