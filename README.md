@@ -345,6 +345,12 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
   - at 9c7bf15 (text only after 6948170; 2026-12-18 06:15-07:21, the other cores idle): **66 min
     01 s, 464 passed, 0 failed**; RING_PN's results file again the same byte for byte. The
     60-minute budget was not met on this machine.
+  - at e76ee43 (issue 35: bias3, core3-sim, core3-pn; 2026-12-18 12:23-13:08 UTC, on all 8 cores
+    as the issue asks (`HOME=$(mktemp -d) CI=true bash .ci/run`, no taskset), with a three-core
+    study running beside it for its first 20 minutes): **45 min 06 s, 607 passed, 0 failed**
+    (32 parts, pytest 575 passed in 15:00). The new gates took 2:37 (core3-sim: 183 transient
+    runs) and 0:09 (core3-pn) of wall time on 8 cores; ring-pn 2:11. CPU time was not printed
+    (issue 37), so the run says nothing about two cores.
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
