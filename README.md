@@ -348,9 +348,13 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
   - at e76ee43 (issue 35: bias3, core3-sim, core3-pn; 2026-12-18 12:23-13:08 UTC, on all 8 cores
     as the issue asks (`HOME=$(mktemp -d) CI=true bash .ci/run`, no taskset), with a three-core
     study running beside it for its first 20 minutes): **45 min 06 s, 607 passed, 0 failed**
-    (32 parts, pytest 575 passed in 15:00). The new gates took 2:37 (core3-sim: 183 transient
+    (32 parts, pytest 575 passed in 15:00). The new gates took 2:37 (core3-sim: 174 transient
     runs) and 0:09 (core3-pn) of wall time on 8 cores; ring-pn 2:11. CPU time was not printed
     (issue 37), so the run says nothing about two cores.
+  - at e723fff (the final code of issue 35; README only after it; 2026-12-18 13:14-13:47 UTC, all
+    8 cores, nothing else running): **32 min 46 s, 607 passed, 0 failed** (pytest 575 passed in
+    11:47; core3-sim 1:55, core3-pn 0:05). Its core3 and core3_pn results are the same as the
+    e76ee43 run's. CPU time not printed (issue 37).
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
