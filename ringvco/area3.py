@@ -46,7 +46,7 @@ import sys
 from pathlib import Path
 
 from .alayout import GUARD_GAP, GUARD_W
-from .budget3 import CAP_ROUTING, MIM_ENC, RES_PITCH_EXTRA, RES_SEG
+from .budget3 import CAP_ROUTING, MIM_ENC, RES_PITCH_EXTRA, RES_SEG, res_rows
 from .model3 import ROUTING, footprint
 from .paths import BUILD, ROOT, SPEC_CSV
 
@@ -292,13 +292,6 @@ def read_devices(path: Path = NETLIST, top: str = TOP) -> list:
 def is_mos_cap(e) -> bool:
     """A MOS capacitor: drain = source = bulk (bias3 filt3's MC: vdd, vdd, vdd; gate vbp)."""
     return e.kind == "mos" and e.nodes[0] == e.nodes[2] == e.nodes[3]
-
-
-def res_rows(w: float, l: float) -> float:
-    """budget3.area's resistor rule [um2]: ceil(L / RES_SEG[0]) segments, a head of RES_SEG[1]
-    each, at the row pitch W + RES_PITCH_EXTRA."""
-    k = math.ceil(l / RES_SEG[0] - 1e-9)
-    return (l + k * RES_SEG[1]) * (w + RES_PITCH_EXTRA)
 
 
 def elem_area(e) -> tuple[str, float]:

@@ -116,6 +116,9 @@ ADDED["RING_PN"] = ("added 2026-12-18 (issue 24, core revision 3 step 2a): limit
 
 # Rows the core benches of `make sim` (and `make pex`) measure; CORE_PN has its own bench,
 # `make pn-short` (ringvco.check GATES).
+# Rows the revision-3 core's bench (`make core3-sim`, ringvco.core3bench) measures; CORE_PN has
+# its own gate there too (`make core3-pn`).
+CORE3_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD")
 BENCH_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD", "CORE_PUSH",
               "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN")
 

@@ -630,6 +630,13 @@ MIM_ENC = 0.6                   # um: margin around a MIM plate
 CAP_ROUTING = 1.2               # a MOS capacitor's few wires: its own factor instead of model3.ROUTING
 
 
+def res_rows(w: float, l: float) -> float:
+    """A resistor as rows of segments [um2]: ceil(L / RES_SEG[0]) segments, a head of RES_SEG[1]
+    each, at the row pitch W + RES_PITCH_EXTRA (ringvco.area3 uses it too)."""
+    k = math.ceil(l / RES_SEG[0] - 1e-9)
+    return (l + k * RES_SEG[1]) * (w + RES_PITCH_EXTRA)
+
+
 def area(key: str) -> dict:
     """Area estimate [um2] of candidate `key` (and its tune path): MOS devices by
     model3.footprint x model3.ROUTING (the CORE_AREA estimate's method), a MOS capacitor x
@@ -649,8 +656,7 @@ def area(key: str) -> dict:
             else:
                 mos += ROUTING * fp
         elif e.kind == "res":
-            k = math.ceil(e.l / RES_SEG[0] - 1e-9)
-            res += (e.l + k * RES_SEG[1]) * (e.w + RES_PITCH_EXTRA)
+            res += res_rows(e.w, e.l)
         else:
             mim += (e.w + 2 * MIM_ENC) * (e.l + 2 * MIM_ENC)
     side = mos + capm + res + mim

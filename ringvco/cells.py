@@ -282,26 +282,27 @@ def tune3():
               "(rppd to vdd); MV and the rail sinks MS1-4 share g: sink = (VDD - Vtune)/R_t per rail")
     wi, wp_, li = B3["win"], B3["wip"], B3["lin"]
     wl, wn_, ll = B3["wld"], B3["wln"], B3["lld"]
-    # NMOS pair with PMOS diode loads ha, hb
-    nmos(s, "MNA", "ha", "nx", "tn", "vss", wi, li)
-    nmos(s, "MNB", "hb", "vtune", "tn", "vss", wi, li)
-    nmos(s, "MNT", "tn", "vbn", "vss", "vss", B3["wtn"], B3["ltn"], 1, B3["mtn"])
-    pmos(s, "MHA", "ha", "ha", "vdd", "vdd", wl, ll)
-    pmos(s, "MHB", "hb", "hb", "vdd", "vdd", wl, ll)
-    pmos(s, "MHAC", "g", "ha", "vdd", "vdd", wl, ll)       # sources I(MNA) into g
-    pmos(s, "MHBC", "kk", "hb", "vdd", "vdd", wl, ll)      # I(MNB) -> NMOS diode kk
-    nmos(s, "MKK", "kk", "kk", "vss", "vss", wn_, ll)
-    nmos(s, "MKC", "g", "kk", "vss", "vss", wn_, ll)       # sinks I(MNB) from g
-    # PMOS pair with NMOS diode loads la, lb
-    pmos(s, "MPA", "la", "nx", "tp", "vdd", wp_, li)
-    pmos(s, "MPB", "lb", "vtune", "tp", "vdd", wp_, li)
-    pmos(s, "MPT", "tp", "vbpr", "vdd", "vdd", B3["wtp"], B3["ltp"], 1, B3["mtp"])
-    nmos(s, "MLA", "la", "la", "vss", "vss", wn_, ll)
-    nmos(s, "MLB", "lb", "lb", "vss", "vss", wn_, ll)
-    nmos(s, "MLAC", "g", "la", "vss", "vss", wn_, ll)      # sinks I(MPA) from g
-    nmos(s, "MLBC", "jj", "lb", "vss", "vss", wn_, ll)     # I(MPB) -> PMOS diode jj
-    pmos(s, "MJJ", "jj", "jj", "vdd", "vdd", wl, ll)
-    pmos(s, "MJC", "g", "jj", "vdd", "vdd", wl, ll)        # sources I(MPB) into g
+    # Two halves of one shape: an input pair (+ input nx, - input vtune) with its tail, diode loads
+    # of the other type, a copy of load A into g and a copy of load B back through a diode of the
+    # pair's type into g.  NMOS half: loads ha, hb to vdd, mirror diode kk; PMOS half: la, lb, jj.
+    halves = ((nmos, pmos, ("MNA", "MNB", "MNT", "MHA", "MHB", "MHAC", "MHBC", "MKK", "MKC"),
+               ("ha", "hb", "tn", "kk"), wi, (B3["wtn"], B3["ltn"], B3["mtn"], "vbn"), wl, wn_,
+               "vss", "vdd"),
+              (pmos, nmos, ("MPA", "MPB", "MPT", "MLA", "MLB", "MLAC", "MLBC", "MJJ", "MJC"),
+               ("la", "lb", "tp", "jj"), wp_, (B3["wtp"], B3["ltp"], B3["mtp"], "vbpr"), wn_, wl,
+               "vdd", "vss"))
+    for pair, load, names, nodes, w_pair, tail, w_load, w_back, r_p, r_l in halves:
+        n_a, n_b, n_t, d_a, d_b, d_ac, d_bc, m_d, m_c = names
+        a, b, t, m = nodes
+        pair(s, n_a, a, "nx", t, r_p, w_pair, li)
+        pair(s, n_b, b, "vtune", t, r_p, w_pair, li)
+        pair(s, n_t, t, tail[3], r_p, r_p, tail[0], tail[1], 1, tail[2])
+        load(s, d_a, a, a, r_l, r_l, w_load, ll)
+        load(s, d_b, b, b, r_l, r_l, w_load, ll)
+        load(s, d_ac, "g", a, r_l, r_l, w_load, ll)       # I(pair A) into g
+        load(s, d_bc, m, b, r_l, r_l, w_load, ll)         # I(pair B) -> diode m
+        pair(s, m_d, m, m, r_p, r_p, w_back, ll)
+        pair(s, m_c, "g", m, r_p, r_p, w_back, ll)        # I(pair B) out of g
     # V-to-I and the rail sinks
     rppd(s, "RT", "vdd", "nx", B3["rt_w"], B3["rt_l"])
     nmos(s, "MV", "nx", "g", "vss", "vss", B3["wms"], B3["lms"])

@@ -76,7 +76,7 @@ PN_FORM = {"ci": "ci", "check": "short"}        # ringvco.pnbench.FORMS
 ONE = {"ci": "short", "check": "short"}         # benches with one form
 RING_MC_RUNS = {"ci": 30, "check": 30}          # the revision-3 ring's Monte Carlo (issue 14)
 RING_ROWS = ("RING_FMAX", "RING_FMIN", "RING_IDD", "RING_PHASE_NOM", "RING_START")
-CORE3_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD")  # core3bench.ROWS
+CORE3_ROWS = brief.CORE3_ROWS
 
 # The corner set every gate runs at each level (one place).  The Makefile passes `--corners ci`
 # to every bench at both levels (tests/test_checker.py holds it to this); the table's other

@@ -48,12 +48,12 @@ SOURCE = "rev3"
 FORM_NAME = "short"
 FORM = dict(dt=10e-12, t_stop=10e-9, t_meas=4e-9, settle_tol=0.005)
 VT7 = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
-F_LO, F_HI, F_C = 2.40e9, 2.48e9, 2.44e9
+from .model import F_C, F_HI, F_LO      # the band, defined once (ringvco.model)
 CENTRE_TOL = 0.005          # the centring run within 0.5 % of 2440 MHz
 CODES = tuple(range(16))
 PHASES = ("p1", "p2", "p3", "p4", "n1", "n2", "n3", "n4")
 COLS = ["d1", "itot", "v(vbp)", "v(xb.vd)", "v(vr1)", "v(vr2)", "v(vr3)", "v(vr4)", "v(xb.xtune.nx)"]
-ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD")
+from .brief import CORE3_ROWS as ROWS  # the rows this gate writes (one place)
 
 
 class BenchError(RuntimeError):

@@ -37,6 +37,7 @@ import numpy as np
 from . import corners as C
 from . import core3bench as B
 from . import results as R
+from .design import CORE3
 from .ngspice import SimError, read_wrdata, run_many
 from .paths import BUILD, RESULTS
 
@@ -45,7 +46,7 @@ OUT_JSON = RESULTS / "core3_pn.json"
 RING_PN = RESULTS / "ring3_pn.json"
 IRAIL = 5e-6                 # A into each rail for df/dI
 F_M = 1e6
-TAIL = dict(w=96.0, l=0.5, ng=12)          # ring3's stage tail (design.CORE3: 12 x 8u / 0.5u)
+TAIL = dict(w=CORE3["wt_f"] * CORE3["ngt"], l=CORE3["lt"], ng=CORE3["ngt"])   # ring3's stage tail
 MODES = ("all", "tails", "filt", "tune")
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 I_TEST = 10e-9               # A into vbp for the pseudo-resistor's resistance (hand model input)
@@ -59,14 +60,26 @@ class PNError(RuntimeError):
     pass
 
 
+def _tails(prefix: str, drain: str, gate: str) -> str:
+    """The four ring3 tails (kit devices, TAIL) from vdd into `drain`, gates at `gate`."""
+    return "\n".join(f"X{prefix}{k} {drain} {gate} vdd vdd sg13_lv_pmos w={TAIL['w']}u l={TAIL['l']}u "
+                     f"ng={TAIL['ng']} m=1" for k in range(1, 5))
+
+
+def _supplies(c: C.Corner, code: int, vt_line: str) -> str:
+    """Vtune, the supply and the trim bits of a bias deck."""
+    b = B.bit_levels(code, c.vdd)
+    return "\n".join([vt_line, f"VDD vdd 0 {c.vdd:g}"] + [f"VB{k} b{k} 0 {b[f'b{k}']:g}" for k in range(4)])
+
+
+CONTROL = "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\n"
+
+
 def noise_deck(c: C.Corner, mode: str, code: int, vtune: float, vr: float, vbp: float,
                bias: Path = B.BIAS) -> str:
     """.noise deck of the bias with the ring's four tails as load; output = rail current."""
     if mode not in MODES:
         raise PNError(f"mode {mode!r}: one of {MODES}")
-    b = B.bit_levels(code, c.vdd)
-    tails = "\n".join(f"XTL{k} vrs vbp vdd vdd sg13_lv_pmos w={TAIL['w']}u l={TAIL['l']}u ng={TAIL['ng']} m=1"
-                      for k in range(1, 5))
     if mode == "all":
         dut = "XB vt b0 b1 b2 b3 vdd vbp vrs vrs vrs vrs vdd 0 bias3"
     else:
@@ -85,21 +98,12 @@ def noise_deck(c: C.Corner, mode: str, code: int, vtune: float, vr: float, vbp: 
 {c.lib_lines()}
 .include {bias}
 {dut}
-{tails}
+{_tails("TL", "vrs", "vbp")}
 VR vrs 0 {vr:.6f}
 H1 out 0 VR 1
-VT vt 0 dc {vtune:.6f} ac 1
-VDD vdd 0 {c.vdd:g}
-VB0 b0 0 {b['b0']:g}
-VB1 b1 0 {b['b1']:g}
-VB2 b2 0 {b['b2']:g}
-VB3 b3 0 {b['b3']:g}
+{_supplies(c, code, f"VT vt 0 dc {vtune:.6f} ac 1")}
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-op
+{CONTROL}op
 wrdata op.txt v(vbp) i(vr)
 noise v(out) VT dec 20 1e4 1e8
 setplot noise1
@@ -113,33 +117,19 @@ def model_deck(c: C.Corner, code: int, vtune: float, vr: float, vbp: float, bias
     """Inputs of the hand model, by simulation of the bias with the four tails: the impedance at
     vbp at 1 MHz (C_vbp), the pseudo-resistor's resistance (+I_TEST into vbp), vbp - vd (the leakage
     offset), gm_T of the tails (ideal vbp +-DV_GM) and the tune sinks' current."""
-    b = B.bit_levels(code, c.vdd)
-    tails = "\n".join(f"XTL{k} vrs vbp vdd vdd sg13_lv_pmos w={TAIL['w']}u l={TAIL['l']}u ng={TAIL['ng']} m=1"
-                      for k in range(1, 5))
-    tails2 = "\n".join(f"XTM{k} vrs2 vbq vdd vdd sg13_lv_pmos w={TAIL['w']}u l={TAIL['l']}u ng={TAIL['ng']} m=1"
-                       for k in range(1, 5))
     return f"""* core3pn hand-model inputs: corner {c.name}, code {code}, Vtune {vtune:.4f}, rails {vr:.4f} V
 {c.lib_lines()}
 .include {bias}
 XB vt b0 b1 b2 b3 vdd vbp vrs vrs vrs vrs vdd 0 bias3
-{tails}
+{_tails("TL", "vrs", "vbp")}
 VR vrs 0 {vr:.6f}
 IT 0 vbp dc 0 ac 1
-{tails2}
+{_tails("TM", "vrs2", "vbq")}
 VR2 vrs2 0 {vr:.6f}
 VQ vbq 0 {vbp:.6f}
-VT vt 0 {vtune:.6f}
-VDD vdd 0 {c.vdd:g}
-VB0 b0 0 {b['b0']:g}
-VB1 b1 0 {b['b1']:g}
-VB2 b2 0 {b['b2']:g}
-VB3 b3 0 {b['b3']:g}
+{_supplies(c, code, f"VT vt 0 {vtune:.6f}")}
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-op
+{CONTROL}op
 let v0 = v(vbp) - v(xb.vd)
 let ir0 = i(vr)
 let it0 = i(vr2)

@@ -183,7 +183,7 @@ VBP_MIN = 0.05
 #    gives ss its 100 MHz of fine range with margin (df/dI of a rail is lowest at ss: tails in triode);
 #  - MV and MS 8/2 (L 2 um for flicker, Vov about 0.25 V): MV's drain sits at Vtune, down to 0.3 V;
 #  - OTA: input pairs 4/1 (NMOS and PMOS), tails 2 x revision 2's units, loads 4/0.5 and 1/0.5
-#    (8/1 pairs and 16/1 loads were 0.9 dB quieter in the tune term and 390 um2 larger);
+#    (loads at 8/1 and 2/1: the tune term 0.9 dB quieter at tt for about 150 um2 more);
 #  - filter: the pseudo-resistor (about 4.6 MOhm at tt for the pair) with MC 200 um2 of gate and the
 #    47 x 47 um MIM: C_vbp about 7 pF.  MC 400 um2 was quieter by about 1 dB and put the core 460 um2
 #    over CORE_AREA; the MIM is stacked over the whole core with its Metal5 plate on vdd (ringvco.area3)

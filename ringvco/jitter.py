@@ -87,24 +87,10 @@ def diff_edges(t, vp, vn) -> np.ndarray:
 
 
 def _check(edges) -> np.ndarray:
-    try:
-        t = np.asarray(edges, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise JitterError(f"edges are not numeric: {exc}") from None
-    if t.ndim != 1:
-        raise JitterError(f"edges must be a 1-D sequence, got shape {t.shape}")
-    if t.size - 1 < MIN_PERIODS:
-        raise JitterError(f"too few edges: {t.size} ({max(t.size - 1, 0)} periods) < "
-                          f"{MIN_PERIODS} periods")
-    bad = ~np.isfinite(t)
-    if bad.any():
-        raise JitterError(f"edges contain {int(bad.sum())} NaN/inf value(s), first at index "
-                          f"{int(np.argmax(bad))}")
-    d = np.diff(t)
-    if np.any(d <= 0):
-        i = int(np.argmax(d <= 0))
-        raise JitterError(f"edges are not strictly increasing: t[{i + 1}] = {t[i + 1]!r} <= t[{i}] = {t[i]!r}")
-    return t
+    """The edge checks of ringvco.phasenoise (numeric, 1-D, finite, strictly increasing), with
+    this module's minimum of MIN_PERIODS periods and its own error class."""
+    from .phasenoise import _check_edges
+    return _check_edges(edges, MIN_PERIODS + 1, JitterError)
 
 
 # --------------------------------------------------------------------------- accumulated jitter

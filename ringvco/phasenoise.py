@@ -51,24 +51,27 @@ class PhaseNoiseError(ValueError):
 
 
 # --------------------------------------------------------------------------- helpers
-def _check_edges(edges) -> np.ndarray:
+def _check_edges(edges, min_edges: int = MIN_EDGES, err=None) -> np.ndarray:
+    """Edge times as a 1-D, finite, strictly increasing array of at least min_edges, else the
+    error class `err` (PhaseNoiseError by default; ringvco.jitter passes its own) with a reason."""
+    err = err or PhaseNoiseError
     try:
         t = np.asarray(edges, dtype=float)
     except (TypeError, ValueError) as exc:
-        raise PhaseNoiseError(f"edges are not numeric: {exc}") from None
+        raise err(f"edges are not numeric: {exc}") from None
     if t.ndim != 1:
-        raise PhaseNoiseError(f"edges must be a 1-D sequence, got shape {t.shape}")
-    if t.size < MIN_EDGES:
-        raise PhaseNoiseError(f"too few edges: {t.size} < {MIN_EDGES}")
+        raise err(f"edges must be a 1-D sequence, got shape {t.shape}")
+    if t.size < min_edges:
+        raise err(f"too few edges: {t.size} < {min_edges}")
     bad = ~np.isfinite(t)
     if bad.any():
-        raise PhaseNoiseError(f"edges contain {int(bad.sum())} NaN/inf value(s), "
-                              f"first at index {int(np.argmax(bad))}")
+        raise err(f"edges contain {int(bad.sum())} NaN/inf value(s), "
+                  f"first at index {int(np.argmax(bad))}")
     d = np.diff(t)
     if (d <= 0).any():
         i = int(np.argmax(d <= 0))
-        raise PhaseNoiseError(f"edges are not strictly increasing: t[{i + 1}]={t[i + 1]!r} "
-                              f"<= t[{i}]={t[i]!r}")
+        raise err(f"edges are not strictly increasing: t[{i + 1}]={t[i + 1]!r} "
+                  f"<= t[{i}]={t[i]!r}")
     return t
 
 

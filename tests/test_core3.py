@@ -353,3 +353,76 @@ def test_hand_model_within_3_db_of_the_simulated_core_pn():
             assert PN.agreement(moved)[c][1] is ok, (c, shift)
     with pytest.raises(PN.PNError):
         PN.agreement({"tt": {"L_core": -85.0}})
+
+
+def _fft_f(run):
+    w = np.loadtxt(run / "core.txt", skiprows=1)
+    names = (run / "core.txt").read_text().split("\n", 1)[0].split()
+    t, x = w[:, 0], w[:, names.index("d1")]
+    m = t >= t[-1] - 4e-9
+    sp = np.abs(np.fft.rfft((x[m] - x[m].mean()) * np.hanning(m.sum()), n=1 << 17))
+    return np.fft.rfftfreq(1 << 17, t[1] - t[0])[np.argmax(sp)]
+
+
+def test_every_tuning_point_recomputed_by_fft_and_the_senses_hold():
+    """Every run of the gate (band edges and 7-point curves, every corner): f by the FFT peak of
+    p1-n1 within 1 % of the gate's crossing count; f rises with Vtune on every code and with the
+    code at both band edges (a swapped sense or a factor of 2 fails)."""
+    det = _detail()
+    for c in ("tt", "ss", "ff"):
+        pts = det["corners"][c]["points"]
+        assert len(pts) >= 32
+        for p in pts:
+            run = BUILD / "sim" / f"core3_pex_{c}_c{p['code']}_v{p['vtune']:.3f}"
+            assert p["f"] > 0, (c, p["code"], p["vtune"])
+            assert _fft_f(run) == pytest.approx(p["f"], rel=0.01), (c, p["code"], p["vtune"])
+        by = {}
+        for p in pts:
+            by.setdefault(p["code"], {})[round(p["vtune"], 3)] = p["f"]
+        for k, cv in by.items():
+            f = [cv[v] for v in sorted(cv)]
+            assert all(b > a for a, b in zip(f, f[1:])), (c, k, f)
+        for v in (0.3, 0.9):
+            f = [by[k][v] for k in sorted(by)]
+            assert all(b > a for a, b in zip(f, f[1:])), (c, v, f)
+
+
+NUMERIC_GATES = ("ring-pn", "core3-sim", "core3-pn")
+
+
+def _not_numeric(files):
+    """Rows of the results files whose value is not a finite number (a crash, an unfinished run
+    or an unparsed output writes 'FAILED: ...'), and gate results missing altogether."""
+    bad = []
+    for f in files:
+        if not f.is_file():
+            bad.append((f.name, "missing"))
+            continue
+        for r in csv.DictReader(open(f)):
+            try:
+                ok = np.isfinite(float(r["value"]))
+            except ValueError:
+                ok = False
+            if not ok:
+                bad.append((f.name, r["id"], r["corner"], r["value"][:80]))
+    return bad
+
+
+def test_a_crash_never_hides_behind_a_listed_row(tmp_path):
+    """RING_PN stands on spec/unmet.csv, where the checker would take a 'FAILED: ...' value as
+    UNMET (listed).  The gates of this issue must write a number at every corner: a crashed or
+    unfinished run fails here.  Planted: a copy of each results file with one row turned into
+    FAILED (first, middle, last) and a file removed are caught."""
+    files = [RESULTS / next(g.results for g in check.GATES if g.target == t) for t in NUMERIC_GATES]
+    assert _not_numeric(files) == []
+    for f in files:
+        with open(f, newline="") as fh:
+            rows = list(csv.reader(fh))
+        for i in (1, (len(rows) + 1) // 2, len(rows) - 1):
+            cp = [list(r) for r in rows]
+            cp[i][4] = "FAILED: planted test bug (a crashed run)"
+            g = tmp_path / f"{f.stem}_{i}.csv"
+            with open(g, "w", newline="") as fh:
+                csv.writer(fh).writerows(cp)
+            assert len(_not_numeric([g])) == 1, (f.name, i)
+    assert _not_numeric([tmp_path / "gone.csv"]) == [("gone.csv", "missing")]

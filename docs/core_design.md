@@ -683,11 +683,14 @@ both levels); `vco_core` still holds revision 2 (its place is issue 39's).
   onto node nx of R_t (rppd, 17 kOhm, to vdd); MV (gate g) carries (VDD - Vtune)/R_t and MS1-4
   (the same device, gate g) copy it as sinks from vr1..vr4. The loop's gain only has to hold nx
   at Vtune, so the two pairs' gm changing with Vtune does not reach KVCO. The Vtune pin is a gate.
-  DC sweep with the rails held at 0.9 V (exploration, tt/ss/ff): sink per rail 61 -> 18 uA (tt),
-  47 -> 10 uA (ss), 79 -> 29 uA (ff) over 0.3-0.9 V, slope max/min 1.21 / 1.31 / 1.23, nx within
-  10 mV of Vtune. Two tries before it: one 5T OTA of each type with the outputs tied (nx fell
-  81 mV short of 0.9 V at ss: the NMOS OTA's output cannot go below its tail node), and the sinks
-  at L 2 with W 4 (MV's drain at 0.3 V put it in triode: ratio 2.3 at ss).
+  Exploration (scratch decks, not committed; 2026-12-18 11:45-11:55 UTC, tt/ss/ff, the rails held
+  at 0.9 V by a source, a DC sweep of Vtune; an earlier sizing: MV twice a sink, R_t 33 squares of
+  rppd, OTA loads 16/1): sink per rail 61 -> 18 uA (tt), 47 -> 10 uA (ss), 79 -> 29 uA (ff) over
+  0.3-0.9 V, slope max/min 1.21 / 1.31 / 1.23, nx within 10 mV of Vtune. The same sweep of the
+  final sizes was not run; the gate's 7-point curves include the tuning path's linearity.
+  Two tries before it, same decks: one 5T OTA of each type with the outputs tied (nx fell 81 mV
+  short of 0.9 V at ss: the NMOS OTA's output cannot go below its tail node), and the sinks at
+  L 2 with W 4 (MV's drain at 0.3 V put it in triode: ratio 2.3 at ss).
 - The filter: the PMOS diode MD (two 8u/0.5u fingers of the tail, tails : diode = 48 : 2), a MOS
   pseudo-resistor (two NMOS 0.15/40 um in series, gate at vdd, triode, no DC current: 5.0 / 7.1 /
   3.7 MOhm at tt / ss / ff), the PMOS capacitor MC (200 um^2 of gate) and a 47 x 47 um MIM from
@@ -696,7 +699,8 @@ both levels); `vco_core` still holds revision 2 (its place is issue 39's).
   to 0.9 V and the ring stopped; the exploration caught it before the cells were written.
 - The 4-bit trim (`trim3`): revision 2's DAC structure with its own unit (2.05/0.7, the L of
   vref's diode; about 2.8 uA) and base (15 units), every leg one multi-finger device. A unit at
-  L 0.5 (same W/L) gave about 0.67x the current (the mirror's L no longer matched the diode's)
+  L 0.5 (same W/L; a run of `make core3-sim`'s bench on that netlist, 2026-12-18 12:00 UTC) gave
+  about 0.67x the current (the mirror's L no longer matched the diode's)
   and left ss without a code at 2440 MHz; it was put back to L 0.7.
 - Start: the switch SB (1u/0.13u) across the resistor, held open (enb high); the start path, its
   boost and the period counter are issue 36's.
