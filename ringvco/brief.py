@@ -169,6 +169,8 @@ ITEMS = [
     ("SOW_DATASHEET", "requirement 7", "hand-over view: the datasheet", ("path:docs/datasheet.md",)),
     ("SOW_MEAS_PLAN", "requirement 8", "measurement plan: per bond pad the instrument, the divided-output "
      "reading per trim code, the jitter-to-phase-noise conversion", ("path:docs/measurement_plan.md",)),
+    ("SOW_CI_TIME", "acceptance", "CI ends within 60 minutes (on two cores: judged by its CPU time)",
+     ("test:tests/test_ci_time.py::test_ci_cpu_time_fits_two_cores_in_60_minutes",)),
     ("SOW_FAULT_TAIL", "acceptance", "planted: one stage's tail at half width fails the phase-spacing row",
      ("test:tests/test_core_faults.py::test_half_width_stage_fails_and_its_control_passes",
       "test:tests/test_ring3.py::test_tail_half_width_layout_fails")),

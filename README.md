@@ -355,6 +355,10 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
     8 cores, nothing else running): **32 min 46 s, 607 passed, 0 failed** (pytest 575 passed in
     11:47; core3-sim 1:55, core3-pn 0:05). Its core3 and core3_pn results are the same as the
     e76ee43 run's. CPU time not printed (issue 37).
+  - at 9e8b960 (issue 35 after its review; 2026-12-18 14:04-14:33 UTC, all 8 cores, nothing else
+    running, timed with bash's `time`): **28 min 36 s, 609 passed, 0 failed**; CPU time **129.8 min**
+    (user 126.1 + sys 3.6), so at least 65 min on two cores: **the 60-minute budget on two cores is
+    not met**. It stands on `spec/unmet.csv` as the statement of work's item SOW_CI_TIME (issue 37).
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's
