@@ -29,14 +29,14 @@ REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
-MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn core3-sim core3-pn
+MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn core3-sim core3-start core3-pn
 VERIFY := drc lvs guard-check reg-drc reg-lvs reg-gl-routed
 
 .PHONY: all help venv setup-check devices model spec netlist sim sim-full pn-short pn mc-sim mc-ci mc \
         layout pictures drc lvs guard-check area area-check pex-extract pex pex-check \
         rtl-sim synth gl-sim reg-func reg-check reg-pnr reg-drc reg-lvs reg-gl-routed \
         buf-sim buf-pex-sim buf-pex div-sim div-pex-sim div-pex mux-sim mux-pex-sim mux-pex \
-        mix-sim mix-short ring-sim ring-pex ring-mc ring-pn ring-views core3-sim core3-pn gates check unmet test release clean
+        mix-sim mix-short ring-sim ring-pex ring-mc ring-pn ring-views core3-sim core3-start core3-pn gates check unmet test release clean
 
 help:           ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-12s %s\n", $$1, $$2}'
@@ -207,6 +207,10 @@ ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 
 # ringvco/core3bench.py runs the committed deck sim/core3/tb_core3.sp; ringvco/core3pn.py)
 core3-sim: netlist ring-pex ## rev-3 core (extracted ring3 + bias3 schematic): 16 codes at Vtune 0.3/0.9, 7 points on the usable codes, current at 2.44 GHz, CI corners -> build/results/core3.csv, build/core3_detail.json
 	$(TIMED) core3-sim $(PY) -m ringvco.core3bench sim --corners ci
+
+core3-start: core3-sim ## rev-3 core with its start path (start3 sequencer on div4): supply-ramp and even-mode start-ups (after the hand-over and after the leakage offset), static pushing +-50 mV, a 50 mV supply step, CI corners -> build/results/core3_start.csv, build/core3_start.json
+	$(PY) -m ringvco.div4 > /dev/null
+	$(TIMED) core3-start $(PY) -m ringvco.core3start sim --corners ci
 
 core3-pn: core3-sim ring-pn ## rev-3 core: CORE_PN = RING_PN's floor (+) every bias device's noise (.noise at the centring point, df/dI from two runs), CI corners -> build/results/core3_pn.csv
 	$(TIMED) core3-pn $(PY) -m ringvco.core3pn --corners ci

@@ -20,11 +20,10 @@ Parts (each row says where its figure comes from):
       STACKED over the bias devices: it adds only what its footprint exceeds the bias's device
       area (an assumption of this estimate, see ASSUMPTIONS, not a drawn fact).
 * ring: the DRAWN bounding box of build/layout/ring3.gds (klayout.db), not an estimate.
-* period counter of the start path (issue 36, not designed): a 7-bit ripple counter and a few
-  gates of the kit's standard cells, cell areas read from the kit's Liberty file, over a
-  placement utilisation UTIL.
-* boost of the start path (issue 36, not designed): not counted in the total; an allowance
-  (16 x the diode MD plus a switch) is given as a second total.
+* the start sequencer start3 (issue 36): its kit standard cells (COUNTER_CELLS, as drawn), cell
+  areas read from the kit's Liberty file, over a placement utilisation UTIL.
+* the boost of the start path is the sink MBS in filt3, counted with filt3; the allowance of
+  issue 35 for a 16 x diode boost (not the design) is printed beside as a second total.
 * guard ring around the whole core: a square of the summed area, the core layout's guard ring
   gap and width (ringvco.alayout.GUARD_GAP, GUARD_W): (sqrt(A) + 2 (gap + width))^2 - A.
 
@@ -48,6 +47,7 @@ from pathlib import Path
 from .alayout import GUARD_GAP, GUARD_W
 from .budget3 import CAP_ROUTING, MIM_ENC, RES_PITCH_EXTRA, RES_SEG, res_rows
 from .model3 import ROUTING, footprint
+from .design import START3
 from .paths import BUILD, ROOT, SPEC_CSV
 
 NETLIST = BUILD / "netlist" / "bias3.spice"
@@ -63,15 +63,17 @@ KIT_RES = {"rhigh", "rppd", "rsil"}
 KIT_MIM = {"cap_cmim"}
 N_NODES = {"mos": 4, "res": 3, "cap": 2}
 
-# period counter (issue 36, not designed): 7-bit ripple counter + a few gates (stated counts).
+# start sequencer start3 (issue 36): its standard cells as drawn (ringvco.cells.start3: done_bit + 1
+# ripple flip-flops, the boost latch, the clock-gating NOR, the AND and two inverters).
 # Where it sits (a design decision of issue 35, docs/core_design.md "Revision 3: bias and tuning
 # path"): in the trim register's standard-cell macro, clocked by the divide-by-4 output, so it is
 # outside the core's box and not in CORE_AREA's total; the total with it inside is printed beside.
 COUNTER_PLACE = ("in the trim register's standard-cell macro (outside the core's guard ring), "
                  "counting the divide-by-4 output")
-COUNTER_CELLS = {"sg13g2_dfrbpq_1": 7, "sg13g2_inv_1": 2, "sg13g2_nand2_1": 2, "sg13g2_nor2_1": 2}
+COUNTER_CELLS = {"sg13g2_dfrbp_1": START3["done_bit"] + 2, "sg13g2_inv_1": 2, "sg13g2_and2_1": 1,
+                 "sg13g2_nor2_1": 1}
 UTIL = 0.7                       # placement utilisation of the counter's standard cells (stated)
-# boost allowance (issue 36, not designed): BOOST_X x the diode MD (same finger, same L) and a
+# issue 35's boost allowance (not the design: the boost is MBS in filt3): BOOST_X x the diode MD (same finger, same L) and a
 # series PMOS switch at the start switch SB's L with BOOST_X x SB's W, in fingers of MD's width
 BOOST_X = 16
 GUARD_SIDE = GUARD_GAP + GUARD_W  # um added per side: gap to the cells + the p+ ring's width
@@ -310,12 +312,12 @@ def elem_area(e) -> tuple[str, float]:
 
 
 _FILT = [(r"XMD", "MD (diode)"), (r"XMR\d*", "pseudo-resistor MR"), (r"XMC", "MC (PMOS capacitor)"),
-         (r"XCM", "MIM CM"), (r"XSB", "SB (start switch)")]
+         (r"XCM", "MIM CM"), (r"XSB|XSBD|XMBS|XMPD", "start path (SB, SBD, MBS, MPD)")]
 _TUNE = [(r"XRT", "R_t (rppd)"), (r"XMV|XMS\d+", "MV+MS1-4")]
 
 
 def part_of(d: Device) -> tuple[str, str]:
-    """(cell, part) of a bias device: filt3 split into MD / pseudo-resistor / MC / MIM / SB,
+    """(cell, part) of a bias device: filt3 split into MD / pseudo-resistor / MC / MIM / start path,
     tune3 into OTA / R_t / MV+MS, other cells whole.  A filt3 or tune3 device outside these
     names lands in the row "other" (shown, counted)."""
     if d.cell == "filt3":
@@ -469,12 +471,12 @@ ASSUMPTIONS = [
     "bias wiring below; the core layout (issue 39) must give the plate Metal5 to itself: ring3's present "
     "Metal5 straps must become part of that vdd plate or move to Metal4",
     "ring: the drawn bounding box of build/layout/ring3.gds (klayout.db), not an estimate",
-    f"period counter (issue 36, not designed): 7 x sg13g2_dfrbpq_1 (7-bit ripple counter) + 2 x sg13g2_inv_1, "
-    f"2 x sg13g2_nand2_1, 2 x sg13g2_nor2_1, areas from the kit Liberty (typ 1.20 V 25 C), placement "
+    "start sequencer start3 (issue 36), its cells as drawn: " + ", ".join(f"{n} x {c}" for c, n in COUNTER_CELLS.items())
+    + f", areas from the kit Liberty (typ 1.20 V 25 C), placement "
     f"utilisation {UTIL}; placed {COUNTER_PLACE}: NOT in the core's total (the total with it inside is "
     "printed beside)",
-    "start switch SB: counted as it is in filt3; the boost (issue 36, not designed) is NOT counted in the total; "
-    f"an allowance is given separately: {BOOST_X} x MD (MD's 8 um fingers, L 0.5: 32 fingers) + a series PMOS "
+    "start path in filt3 (SB, its dummy SBD, the boost sink MBS, MPD): counted as drawn; issue 35's allowance "
+    f"for a diode boost (not the design) is printed beside: {BOOST_X} x MD (MD's 8 um fingers, L 0.5: 32 fingers) + a series PMOS "
     f"switch at SB's L with {BOOST_X} x SB's W, both footprint x ROUTING",
     f"guard ring: the core as one square of the summed area, the core layout's guard ring gap {GUARD_GAP:g} um "
     f"and width {GUARD_W:g} um (ringvco.alayout.GUARD_GAP, GUARD_W; {GUARD_SIDE:g} um per side): "
@@ -550,22 +552,22 @@ def table(r: dict, out=sys.stdout) -> None:
     p(f"  {'ring ring3 (drawn)':<34} {'':>7} {g['area']:9.1f}   {g['w_um']:.2f} x {g['h_um']:.2f} um, "
       f"{g['file']} bbox{chk}")
     c = r["counter"]
-    p(f"  {'period counter (not in the core)':<34} {sum(v['n'] for v in c['cells'].values()):7d} {c['area']:9.1f}   "
+    p(f"  {'sequencer start3 (not in the core)':<34} {sum(v['n'] for v in c['cells'].values()):7d} {c['area']:9.1f}   "
       + ", ".join(f"{v['n']} x {k} {v['area']:g}" for k, v in c["cells"].items())
       + f" = {c['cell_area']:.1f} um2 / utilisation {c['util']}")
     b = r["boost"]
-    p(f"  {'boost (issue 36)':<34} {'':>7} {'0.0':>9}   NOT counted; allowance {b['area']:.1f} um2 "
+    p(f"  {'diode-boost allowance (issue 35)':<34} {'':>7} {'0.0':>9}   not the design (the boost is MBS, in filt3); allowance {b['area']:.1f} um2 "
       f"(PMOS W {b['device']['w']:g} L {b['device']['l']:g} ng {b['device']['ng']}: {b['device']['area']:.1f}; "
       f"switch W {b['switch']['w']:g} L {b['switch']['l']:g} ng {b['switch']['ng']}: {b['switch']['area']:.1f})")
     gd = r["guard"]
     p(f"  {'guard ring':<34} {'':>7} {gd['area']:9.1f}   gap {gd['gap']:g} + width {gd['width']:g} um per side "
       f"(ringvco.alayout) around a square of the summed area")
-    p(f"  {'TOTAL (boost not counted)':<34} {'':>7} {r['total']:9.1f}   limit {r['limit']:g} (spec CORE_AREA max), "
+    p(f"  {'TOTAL (start path in filt3 counted)':<34} {'':>7} {r['total']:9.1f}   limit {r['limit']:g} (spec CORE_AREA max), "
       f"margin {r['margin']:+.1f} um2 -> {'PASS' if r['within'] else 'FAIL'}")
-    p(f"  {'TOTAL with the counter in the core':<34} {'':>7} {r['total_with_counter']:9.1f}   "
+    p(f"  {'TOTAL with start3 in the core':<34} {'':>7} {r['total_with_counter']:9.1f}   "
       f"margin {r['margin_with_counter']:+.1f} um2 -> {'PASS' if r['within_with_counter'] else 'FAIL'} "
       f"(the design places it {r['counter_place']})")
-    p(f"  {'TOTAL with the boost allowance':<34} {'':>7} {r['total_with_boost']:9.1f}   guard ring "
+    p(f"  {'TOTAL with issue 35 allowance':<34} {'':>7} {r['total_with_boost']:9.1f}   guard ring "
       f"{gd['area_with_boost']:.1f}; margin {r['margin_with_boost']:+.1f} um2 -> "
       f"{'PASS' if r['within_with_boost'] else 'FAIL'}")
     p("assumptions:")

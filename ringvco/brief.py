@@ -28,12 +28,12 @@ ROWS = [
      "model schematic pex rev3", "brief"),
     ("CORE_PUSH", "core", "Supply pushing |df/dVDD| at 2.44 GHz",
      "VDD +-50 mV around the corner supply, centring code", "GHz/V", NA, 1.5, "all",
-     "model schematic pex", "brief"),
+     "model schematic pex rev3", "brief"),
     ("CORE_START_RAMP", "core", "Start-up from a plain supply ramp (no kick)",
      "periods until amplitude within 5 % and period within 1 % of final", "periods", NA, 100,
-     "all", "model schematic pex", "brief"),
+     "all", "model schematic pex rev3", "brief"),
     ("CORE_START_EVEN", "core", "Start-up from the forced even-mode state (all p=n)",
-     "same criterion as CORE_START_RAMP", "periods", NA, 100, "all", "model schematic pex",
+     "same criterion as CORE_START_RAMP", "periods", NA, 100, "all", "model schematic pex rev3",
      "brief (start-up limit applied to the even-mode start, issue 3)"),
     ("CORE_PHASE_RMS", "core", "Phase-spacing error rms in Monte Carlo",
      "rms over all runs and all 8 spacings of (spacing - 45 deg), mismatch sections", "deg",
@@ -119,6 +119,7 @@ ADDED["RING_PN"] = ("added 2026-12-18 (issue 24, core revision 3 step 2a): limit
 # Rows the revision-3 core's bench (`make core3-sim`, ringvco.core3bench) measures; CORE_PN has
 # its own gate there too (`make core3-pn`).
 CORE3_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD")
+CORE3_START_ROWS = ("CORE_PUSH", "CORE_START_RAMP", "CORE_START_EVEN")   # make core3-start
 BENCH_ROWS = ("CORE_BAND", "CORE_OVERLAP", "CORE_FINE", "CORE_KVCO_RATIO", "CORE_IDD", "CORE_PUSH",
               "CORE_PHASE_NOM", "CORE_START_RAMP", "CORE_START_EVEN")
 

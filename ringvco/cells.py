@@ -10,7 +10,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .design import BIAS3 as B3, CORE as D, CORE3 as D3, ff_widths, latch_widths
+from .design import BIAS3 as B3, CORE as D, CORE3 as D3, START3 as D_START, ff_widths, latch_widths
 from .paths import BUILD
 from .xschem import Schematic, netlist
 
@@ -252,22 +252,58 @@ def trim3():
 
 def filt3():
     """Filtered tail-gate bias: diode MD at vd, MOS pseudo-resistor (NMOS in triode, gate vdd)
-    into vbp, PMOS capacitor MC and MIM capacitor CM from vbp to vdd, start switch SB (gate enb)
-    across the resistor."""
-    s = Schematic("filt3", ports=[("vd", "inout"), ("enb", "in"), ("vbp", "out"),
-                                  ("vdd", "inout"), ("vss", "inout")])
+    into vbp, PMOS capacitor MC and MIM capacitor CM from vbp to vdd; the start path (issue 36):
+    switch SB across the resistor (NMOS, gate st) with its half-width dummy SBD on vbp (gate stb),
+    the boost sink MBS from vd (gate bst) and the power-down pull-up MPD on vbp (gate en)."""
+    s = Schematic("filt3", ports=[("vd", "inout"), ("st", "in"), ("stb", "in"), ("bst", "in"),
+                                  ("en", "in"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")])
     s.comment("Revision-3 filter: PMOS diode MD (ring-tail fingers) -> NMOS pseudo-resistor "
-              "(triode, gate vdd) -> vbp; MC (PMOS) and CM (MIM) hold V_SG; SB shorts the "
-              "resistor while enb is low (start path, issue 36)")
+              "(triode, gate vdd) -> vbp; MC (PMOS) and CM (MIM) hold V_SG. Start path: SB shorts "
+              "the resistor while st is high, SBD (half of SB, gate stb) takes back its charge, MBS "
+              "sinks the boost from vd while bst is high, MPD holds vbp at vdd while en is low")
     pmos(s, "MD", "vd", "vd", "vdd", "vdd", B3["wmd_f"] * B3["nmd"], B3["lmd"], B3["nmd"])
     n = B3["npr"]
     for k in range(n):
         a = "vd" if k == 0 else f"r{k}"
         b = "vbp" if k == n - 1 else f"r{k + 1}"
         nmos(s, f"MR{k + 1}", a, "vdd", b, "vss", B3["wpr"], B3["lpr"])
-    pmos(s, "SB", "vd", "enb", "vbp", "vdd", B3["wsb"], B3["lsb"])
+    nmos(s, "SB", "vd", "st", "vbp", "vss", B3["wsb"], B3["lsb"], B3["ngsb"])
+    nmos(s, "SBD", "vbp", "stb", "vbp", "vss", B3["wsbd"], B3["lsb"], B3["ngsbd"])
+    nmos(s, "MBS", "vd", "bst", "vss", "vss", B3["wbs"], B3["lbs"])
+    pmos(s, "MPD", "vbp", "en", "vdd", "vdd", B3["wpd"], B3["lpd"])
     pmos(s, "MC", "vdd", "vbp", "vdd", "vdd", B3["wmc"], B3["lmc"], B3["ngmc"])
     cmim(s, "CM", "vbp", "vdd", B3["wmim"], B3["lmim"])
+    return s
+
+
+STD = "sg13g2_stdcells/sg13g2_"
+
+
+def std(s, name, cell, conn):
+    """A kit standard cell by reference (its xschem symbol; supplies as properties)."""
+    s.add(f"{STD}{cell}.sym", f"name={name} VDD=vdd VSS=vss prefix=sg13g2_", conn)
+
+
+def start3():
+    """Start sequencer of the revision-3 core (issue 36; design.START3): a ripple counter of kit
+    dfrbp flip-flops on ck (the divide-by-4 output), reset while en is low.  bst (boost) is high
+    from en until bit BOOST_BIT first rises (latched by FB); st (SB closed) is high until bit
+    DONE_BIT rises, which also stops the counter's clock; stb = not st."""
+    S = D_START
+    nb, nd = S["boost_bit"], S["done_bit"]
+    s = Schematic("start3", ports=[("en", "in"), ("ck", "in"), ("st", "out"), ("stb", "out"),
+                                   ("bst", "out"), ("vdd", "inout"), ("vss", "inout")])
+    s.comment(f"Revision-3 start sequencer (kit standard cells): ripple counter q0..q{nd} on ck "
+              f"(gated off by q{nd}), reset by en low; boost until q{nb} first rises, SB closed "
+              f"until q{nd} rises")
+    std(s, "XG", "nor2_1", dict(Y="ckg", A="ck", B=f"q{nd}"))
+    for k in range(nd + 1):
+        std(s, f"XF{k}", "dfrbp_1", dict(Q=f"q{k}", Q_N=f"qn{k}", CLK="ckg" if k == 0 else f"qn{k - 1}",
+                                         D=f"qn{k}", RESET_B="en"))
+    std(s, "XFB", "dfrbp_1", dict(Q="qb", Q_N="qbn", CLK=f"q{nb}", D="vdd", RESET_B="en"))
+    std(s, "XA", "and2_1", dict(X="bst", A="qbn", B="en"))
+    std(s, "XI1", "inv_1", dict(Y="st", A=f"q{nd}"))
+    std(s, "XI2", "inv_1", dict(Y="stb", A="st"))
     return s
 
 
@@ -315,7 +351,8 @@ def bias3():
     """The revision-3 bias: reference (revision 2's vref), trim3, filt3, tune3.  Ports: the tail
     gate vbp and the four ring rails vr1..vr4 go to ring3."""
     s = Schematic("bias3", ports=[("vtune", "in"), ("b0", "in"), ("b1", "in"), ("b2", "in"),
-                                  ("b3", "in"), ("enb", "in"), ("vbp", "out"),
+                                  ("b3", "in"), ("st", "in"), ("stb", "in"), ("bst", "in"),
+                                  ("en", "in"), ("vbp", "out"),
                                   ("vr1", "inout"), ("vr2", "inout"), ("vr3", "inout"),
                                   ("vr4", "inout"), ("vdd", "inout"), ("vss", "inout")])
     s.comment("Revision-3 bias of ring3: reference -> 4-bit trim DAC -> diode + filter -> vbp "
@@ -323,14 +360,15 @@ def bias3():
     s.add("vref.sym", "name=xref", dict(vbn="vbn", vbpr="vbpr", y="vcas", vdd="vdd", vss="vss"))
     s.add("trim3.sym", "name=xdac", dict(vbn="vbn", vcas="vcas", b0="b0", b1="b1", b2="b2",
                                          b3="b3", iout="vd", vdd="vdd", vss="vss"))
-    s.add("filt3.sym", "name=xfilt", dict(vd="vd", enb="enb", vbp="vbp", vdd="vdd", vss="vss"))
+    s.add("filt3.sym", "name=xfilt", dict(vd="vd", st="st", stb="stb", bst="bst", en="en",
+                                          vbp="vbp", vdd="vdd", vss="vss"))
     s.add("tune3.sym", "name=xtune", dict(vtune="vtune", vbn="vbn", vbpr="vbpr", vr1="vr1",
                                           vr2="vr2", vr3="vr3", vr4="vr4", vdd="vdd", vss="vss"))
     return s
 
 
 CELLS = [stage, ring, stage3, ring3, vref, trimdac, vtoi, repbias, vco_core,
-         trim3, filt3, tune3, bias3]
+         trim3, filt3, tune3, bias3, start3]
 
 
 def write_all():
@@ -348,6 +386,7 @@ if __name__ == "__main__":
     p = build_netlist()
     netlist("ring3")                 # the revision-3 ring alone (ringvco.ringbench)
     netlist("bias3")                 # the revision-3 bias (ringvco.core3bench, with ring3)
+    netlist("start3")                # its start sequencer (ringvco.core3start; kit stdcells by reference)
     print(f"wrote xschem/*.sch, *.sym; netlist {p}", file=sys.stderr)
     if "--print" in sys.argv[1:]:
         print(p.read_text())

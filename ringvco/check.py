@@ -127,6 +127,8 @@ GATES = (
          what="revision-3 ring alone, extracted: its own phase-noise floor, ideal noiseless vbp"),
     Gate("core3-sim", "core3.csv", "rev3", ONE, ids=CORE3_ROWS,
          what="revision-3 core (extracted ring3 + bias3): 16 trim codes, 7-point KVCO, current"),
+    Gate("core3-start", "core3_start.csv", "rev3", ONE, ids=brief.CORE3_START_ROWS,
+         what="revision-3 core with its start path: start-ups (ramp, even), static pushing"),
     Gate("core3-pn", "core3_pn.csv", "rev3", ONE, ids=("CORE_PN",),
          what="revision-3 core: RING_PN's floor (+) every bias device's noise (.noise), df/dI"),
 )

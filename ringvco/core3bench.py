@@ -67,15 +67,21 @@ def bit_levels(code: int, vdd: float) -> dict:
 
 
 def run_inc(c: C.Corner, ring: Path, code: int, vtune: float, irail: float = 0.0,
-            tstep: float = FORM["dt"], tstop: float = FORM["t_stop"], bias: Path = BIAS) -> str:
+            tstep: float = FORM["dt"], tstop: float = FORM["t_stop"], bias: Path = BIAS,
+            dv_dc: float = 0.0, step: tuple = (0.0, 1.0)) -> str:
+    """dv_dc: the core supply VDD this far from the corner's (the divider load, the bits and en
+    stay at the corner's supply); step = (dvdd, tsw): VDD steps by dvdd at tsw (20 ps edge)."""
     b = bit_levels(code, c.vdd)
     lines = [f"* run.inc of sim/core3/tb_core3.sp (ringvco.core3bench): corner {c.name}, ring "
-             f"{Path(ring).name}, code {code}, Vtune {vtune:.4f} V, rail current {irail:g} A",
+             f"{Path(ring).name}, code {code}, Vtune {vtune:.4f} V, rail current {irail:g} A"
+             + (f", VDD {dv_dc * 1e3:+.0f} mV" if dv_dc else "")
+             + (f", VDD step {step[0] * 1e3:+.0f} mV at {step[1] * 1e9:g} ns" if step[0] else ""),
              c.lib_lines().rstrip(),
              f".include {bias}",
              f".include {ring}",
-             f".param vdd={c.vdd:g} vtune={vtune:.4f} b0={b['b0']:g} b1={b['b1']:g} b2={b['b2']:g} "
-             f"b3={b['b3']:g} irail={irail:g} tstep={tstep:g} tstop={tstop:g}",
+             f".param vdd={c.vdd + dv_dc:g} vddl={c.vdd:g} vtune={vtune:.4f} b0={b['b0']:g} "
+             f"b1={b['b1']:g} b2={b['b2']:g} b3={b['b3']:g} irail={irail:g} tstep={tstep:g} "
+             f"tstop={tstop:g} dvdd={step[0]:g} tsw={step[1]:g}",
              "* divider-input load on every phase (ringvco.design.PHASE_LOAD)"]
     for k, p in enumerate(PHASES, 1):
         lines += [f"XLN{k} lo{k} {p} 0 0 sg13_lv_nmos w={PHASE_LOAD['wn']}u l={PHASE_LOAD['l']}u ng=1 m=1",

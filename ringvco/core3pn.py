@@ -81,13 +81,13 @@ def noise_deck(c: C.Corner, mode: str, code: int, vtune: float, vr: float, vbp: 
     if mode not in MODES:
         raise PNError(f"mode {mode!r}: one of {MODES}")
     if mode == "all":
-        dut = "XB vt b0 b1 b2 b3 vdd vbp vrs vrs vrs vrs vdd 0 bias3"
+        dut = "XB vt b0 b1 b2 b3 0 vdd 0 vdd vbp vrs vrs vrs vrs vdd 0 bias3"
     else:
         parts = []
         if mode == "filt":
             parts += ["XREF vbn vbpr vcas vdd 0 vref",
                       "XDAC vbn vcas b0 b1 b2 b3 vd vdd 0 trim3",
-                      "XF vdd vd vbp vdd 0 filt3"]
+                      "XF 0 vdd 0 vdd vd vbp vdd 0 filt3"]
         else:
             parts += [f"VBPX vbp 0 {vbp:.6f}"]
         if mode == "tune":
@@ -120,7 +120,7 @@ def model_deck(c: C.Corner, code: int, vtune: float, vr: float, vbp: float, bias
     return f"""* core3pn hand-model inputs: corner {c.name}, code {code}, Vtune {vtune:.4f}, rails {vr:.4f} V
 {c.lib_lines()}
 .include {bias}
-XB vt b0 b1 b2 b3 vdd vbp vrs vrs vrs vrs vdd 0 bias3
+XB vt b0 b1 b2 b3 0 vdd 0 vdd vbp vrs vrs vrs vrs vdd 0 bias3
 {_tails("TL", "vrs", "vbp")}
 VR vrs 0 {vr:.6f}
 IT 0 vbp dc 0 ac 1

@@ -158,12 +158,12 @@ def deck(mode: str, s_bias: float, nt: float) -> str:
 .csparam tstep={{tstep}}
 .csparam tstop={{tstop}}
 .csparam tstart={{tstart}}
-XB vtune b0 b1 b2 b3 enb vbp vr1 vr2 vr3 vr4 vdd 0 bias3
+XB vtune b0 b1 b2 b3 0 en 0 en vbp vr1 vr2 vr3 vr4 vdd 0 bias3
 XR vbp p1 p2 p3 p4 n1 n2 n3 n4 vr1 vr2 vr3 vr4 vdd 0 ring3
 VDD vdd 0 {{vdd}}
 VDDL vddl 0 {{vdd}}
 VT vtune 0 {{vtune}}
-VEN enb 0 {{vdd}}
+VEN en 0 {{vdd}}
 VB0 b0 0 {{b0}}
 VB1 b1 0 {{b1}}
 VB2 b2 0 {{b2}}

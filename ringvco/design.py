@@ -191,7 +191,11 @@ BIAS3 = {
     "wu": 2.05, "lu": 0.7, "nbase": 15, "wsw": 0.5, "lsw": 0.13, "wcas": 8.0, "lcas": 0.3,
     "wmd_f": 8.0, "lmd": 0.5, "nmd": 2,                 # diode MD: fingers of the ring tail's
     "wpr": 0.15, "lpr": 40.0, "npr": 2,                 # pseudo-resistor: npr NMOS in series
-    "wsb": 1.0, "lsb": 0.13,                            # start switch (open in step 2b)
+    # start path (issue 36): SB an NMOS across the resistor (gate st), the dummy SBD half its
+    # width on the vbp side (gate stb = not st: takes back half of SB's channel charge), the
+    # boost sink MBS from vd (gate bst), the power-down pull-up MPD on vbp (gate en)
+    "wsb": 16.0, "ngsb": 4, "lsb": 0.13, "wsbd": 8.0, "ngsbd": 2,
+    "wbs": 1.0, "lbs": 0.5, "wpd": 1.0, "lpd": 0.13,
     "wmc": 100.0, "lmc": 2.0, "ngmc": 10,               # PMOS capacitor MC (200 um2 of gate)
     "wmim": 47.0, "lmim": 47.0,                         # MIM capacitor vbp-vdd (stacked over the core)
     "win": 4.0, "wip": 4.0, "lin": 1.0,                 # OTA input pairs
@@ -201,3 +205,14 @@ BIAS3 = {
     "rt_w": 0.5, "rt_l": 32.0,                          # R_t (rppd)
     "wms": 8.0, "lms": 2.0,                             # MV and the four sinks MS1-4
 }
+
+# ---- Core revision 3, step 2c (issue 36): the start sequencer `start3` (kit standard cells by
+# reference), clocked by the divide-by-4 output (div4 on phase p1: one clock edge per 4 ring
+# periods).  A ripple counter of dfrbp flip-flops, reset while en is low; the boost runs until bit
+# BOOST_BIT first rises (2**BOOST_BIT edges), the switch SB closes the resistor until bit DONE_BIT
+# rises (2**DONE_BIT edges), which also stops the counter's clock (NOR gate): the state then holds
+# until en falls.  Exploration runs (2026-12-18, extracted ring3, centring codes): SB opened after
+# 64 periods left vbp 27 / 39 mV below the diode at tt / ff (the diode had not pulled it back
+# after the boost); 256 periods lets it settle.
+START3 = {"boost_bit": 2, "done_bit": 6, "div": 4}
+

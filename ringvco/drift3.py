@@ -7,7 +7,7 @@ The core: the extracted ring build/pex/ring3_rc.spice (subckt ring3) and its bia
 by xschem, build/netlist/bias3.spice (subckt bias3), read once per run (sha256 in the JSON).
 The bias text goes into every deck with one change: the subckt is renamed bias3x and its
 internal diode node vd is brought out as one more port (nothing else changes), so that a
-bench element can reach vd.  Trim bits b0..b3 (b0 = LSB) at 0/VDD, enb = VDD (start switch
+bench element can reach vd.  Trim bits b0..b3 (b0 = LSB) at 0/VDD, en = VDD, st = bst = 0, stb = VDD (start switch
 XSB open), Vtune from an ideal source, the divider-input load (design.PHASE_LOAD inverter) on
 each of the 8 phases, kick `.ic v(p1)=0 v(n1)=0.7*VDD`, `tran 10p 12n`, f from
 measure.frequency on p1-n1 over the last 5 ns.  One ngspice thread per run.
@@ -306,8 +306,8 @@ def bias_text(raw: str, metered: bool = False) -> str:
     m = _subckt(raw, "bias3")
     ports = m.group(1).split()
     body = m.group(2)
-    if "vd" in ports or not re.search(r"^xfilt\s+\S+\s+vd\s", body, re.M | re.I):
-        raise DriftError("bias3: expected the internal node vd on xfilt's second pin")
+    if "vd" in ports or not re.search(r"^xfilt\s+(\S+\s+)+?vd\s", body, re.M | re.I):
+        raise DriftError("bias3: expected the internal node vd on xfilt's pins")
     new_head = ".subckt bias3x " + " ".join(ports + ["vd"])
     text = raw[:m.start()] + new_head + "\n" + body + ".ends" + raw[m.end():]
     if not metered:
@@ -403,7 +403,7 @@ class Study:
         return (f"* drift3 {p}\n{c.lib_lines()}\n"
                 f"{self.bias_meter if metered else self.bias_plain}\n"
                 f".include {RING}\n"
-                f"XB vt b0 b1 b2 b3 vdd vbp vr1 vr2 vr3 vr4 vdd 0 vd bias3x\n"
+                f"XB vt b0 b1 b2 b3 0 vdd 0 vdd vbp vr1 vr2 vr3 vr4 vdd 0 vd bias3x\n"
                 f"XR {ring_vbp} {' '.join(PHASES)} vr1 vr2 vr3 vr4 vdd 0 ring3\n"
                 + ("vm_ring vbp vbp_ring 0\n" if metered else "")
                 + f"VT vt 0 {p.vt}\nVDD vdd 0 {c.vdd}\nVDDL vddl 0 {c.vdd}\n{bits}\n{loads}\n")

@@ -21,7 +21,7 @@ HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
 
 
 def _sym_file(sym: str) -> Path:
-    if sym.startswith("sg13g2_pr/"):
+    if sym.startswith(("sg13g2_pr/", "sg13g2_stdcells/")):
         return env.kit_dir() / "libs.tech" / "xschem" / sym
     return XDIR / sym
 

@@ -178,11 +178,11 @@ def real():
 
 
 def test_real_netlist_structure(real):
-    assert real["devices"]["instances"] == 58    # vref 16, trim3 10 (a multi-finger device per leg), filt3 6, tune3 26
+    assert real["devices"]["instances"] == 61    # vref 16, trim3 10 (a multi-finger device per leg), filt3 9, tune3 26
     assert real["mos_caps"] == [dict(path="xfilt/XMC", nodes=["vdd", "vbp", "vdd", "vdd"])]
     parts = {(r["cell"], r["part"]) for r in real["bias"]["rows"]}
     assert {("filt3", "MD (diode)"), ("filt3", "pseudo-resistor MR"), ("filt3", "MC (PMOS capacitor)"),
-            ("filt3", "MIM CM"), ("filt3", "SB (start switch)"), ("tune3", "OTA"), ("tune3", "R_t (rppd)"),
+            ("filt3", "MIM CM"), ("filt3", "start path (SB, SBD, MBS, MPD)"), ("tune3", "OTA"), ("tune3", "R_t (rppd)"),
             ("tune3", "MV+MS1-4"), ("vref", ""), ("trim3", "")} == parts
     assert real["ring"]["area"] > 0 and real["counter"]["area"] > 0 and real["guard"]["area"] > 0
 
@@ -191,7 +191,7 @@ def test_real_estimate_is_under_core_area(real):
     assert real["within"], (
         f"revision-3 core estimate {real['total']:.1f} um2 over CORE_AREA's {real['limit']:g} um2 "
         f"(margin {real['margin']:+.1f}; bias {real['bias']['total']:.1f}, ring drawn {real['ring']['area']:.1f}, "
-        f"counter {real['counter']['area']:.1f}, guard ring {real['guard']['area']:.1f}; boost not counted)")
+        f"start3 {real['counter']['area']:.1f} (outside), guard ring {real['guard']['area']:.1f})")
 
 
 def test_counter_outside_the_core_is_reported_beside_the_total(real):

@@ -387,7 +387,7 @@ def test_every_tuning_point_recomputed_by_fft_and_the_senses_hold():
             assert all(b > a for a, b in zip(f, f[1:])), (c, v, f)
 
 
-NUMERIC_GATES = ("ring-pn", "core3-sim", "core3-pn")
+NUMERIC_GATES = ("ring-pn", "core3-sim", "core3-start", "core3-pn")
 
 
 def _not_numeric(files):

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 180 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 145 0 0 0.25 0.25 {}
+T {@name} -70 185 0 0 0.25 0.25 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vtune dir=in}
 T {vtune} -75 -6 0 0 0.2 0.2 {}
@@ -26,8 +26,17 @@ L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=b3 dir=in}
 T {b3} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=enb dir=in}
-T {enb} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=st dir=in}
+T {st} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=stb dir=in}
+T {stb} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=bst dir=in}
+T {bst} -75 134 0 0 0.2 0.2 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=en dir=in}
+T {en} -75 154 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vbp dir=out}
 T {vbp} 75 -6 0 1 0.2 0.2 {}

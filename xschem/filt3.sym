@@ -11,8 +11,17 @@ B 4 -80 -20 80 80 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
 T {@name} -70 85 0 0 0.25 0.25 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=enb dir=in}
-T {enb} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=st dir=in}
+T {st} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=stb dir=in}
+T {stb} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=bst dir=in}
+T {bst} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
+T {en} -75 54 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vd dir=inout}
 T {vd} 75 -6 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@
 .temp 27
 .include ../../build/netlist/bias3.spice
 .include ../../build/netlist/ring3.spice
-.param vdd=1.2 vtune=0.6000 b0=1.2 b1=0 b2=1.2 b3=0 irail=0 tstep=1e-11 tstop=1e-08
+.param vdd=1.2 vddl=1.2 vtune=0.6000 b0=1.2 b1=0 b2=1.2 b3=0 irail=0 tstep=1e-11 tstop=1e-08 dvdd=0 tsw=1
 * divider-input load on every phase (ringvco.design.PHASE_LOAD)
 XLN1 lo1 p1 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XLP1 lo1 p1 vddl vddl sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1

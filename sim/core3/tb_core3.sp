@@ -1,8 +1,9 @@
 * tb_core3.sp: bench of the revision-3 core: the ring3 netlist (Magic RC extraction in the
 * gates) driven by the revision-3 bias bias3 (xschem netlist: reference, 4-bit trim, filter,
 * tuning path).  Every phase carries the divider-input load on its own supply vddl.  Ideal
-* sources are bench elements: the supply, Vtune, the trim bits, enb (tied high: the start switch
-* open, issue 36 builds the start path) and, for the sensitivity runs, a DC current into the rails.
+* sources are bench elements: the supply, Vtune, the trim bits, the start path held in the state
+* its sequencer start3 leaves it in (en high, st and bst low, stb high: SB open, no boost; the
+* start itself is sim/core3/tb_start3.sp) and, for the sensitivity runs, a DC current into the rails.
 *
 * Run by hand from a folder that holds the kit's .spiceinit and a run.inc:
 *     cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
@@ -12,7 +13,8 @@
 *   - the kit corner sections and .temp
 *   - .include of the bias netlist (build/netlist/bias3.spice) and of the ring netlist
 *   - .param vdd vtune b0 b1 b2 b3 (bit levels in V) irail (DC current into each rail, A)
-*     tstep tstop
+*     tstep tstop, vddl (the divider load's and the logic inputs' supply: the corner's), dvdd and
+*     tsw (a supply step of dvdd at tsw; dvdd = 0: none)
 *   - the divider-input load on every phase (XLN<k>/XLP<k>, ringvco.design.PHASE_LOAD)
 *   - the start state as an .ic line (a kick: p1 0, n1 0.7 vdd; start-up is issue 36's bench)
 * core.txt columns: time, d1 = v(p1)-v(n1), itot = the core's supply current (bias + ring),
@@ -20,12 +22,12 @@
 .include run.inc
 .csparam tstep={tstep}
 .csparam tstop={tstop}
-XB vtune b0 b1 b2 b3 enb vbp vr1 vr2 vr3 vr4 vdd 0 bias3
+XB vtune b0 b1 b2 b3 0 en 0 en vbp vr1 vr2 vr3 vr4 vdd 0 bias3
 XR vbp p1 p2 p3 p4 n1 n2 n3 n4 vr1 vr2 vr3 vr4 vdd 0 ring3
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vdd}
+VDD vdd 0 PWL(0 {vdd} {tsw} {vdd} {tsw+20p} {vdd+dvdd})
+VDDL vddl 0 {vddl}
 VT vtune 0 {vtune}
-VEN enb 0 {vdd}
+VEN en 0 {vddl}
 VB0 b0 0 {b0}
 VB1 b1 0 {b1}
 VB2 b2 0 {b2}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 100 {}
+T {@symname} -70 -40 0 0 0.3 0.3 {}
+T {@name} -70 105 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=in}
+T {en} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=ck dir=in}
+T {ck} -75 14 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=st dir=out}
+T {st} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=stb dir=out}
+T {stb} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=bst dir=out}
+T {bst} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
+T {vdd} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
+T {vss} 75 74 0 1 0.2 0.2 {}
