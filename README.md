@@ -49,6 +49,7 @@ by count only:
 | `ring-mc` (RING_PHASE_RMS, RING_START on the extracted rev-3 ring) | `runs30`: seeds 1-30 x (ramp, even, common-mode start) | the same |
 | `ring-pn` (RING_PN: the extracted rev-3 ring's own phase noise, ideal noiseless vbp) | `short`: `.noise` of each of 7 finger classes, 16 sensitivity runs (15 ns), one 105 ns record with 128 white sources (trrandom: `setseed` fixes its draws, not trnoise's), 10 ps | the same |
 | `core3-sim` (source `rev3`: the revision-3 core, extracted ring3 driven by its bias `bias3` at schematic level: CORE_BAND, OVERLAP, FINE, KVCO_RATIO, IDD) | `short`: 16 codes at Vtune 0.3 and 0.9 V, the 7 points 0.3-0.9 V on every code whose band touches 2400-2480 MHz, the centring point; 10 ns at 10 ps each, a run that has not settled within 0.5 % fails its rows | the same |
+| `core3-start` (CORE_PUSH, CORE_START_RAMP, CORE_START_EVEN, source `rev3`) | `short`: the start path (start3 on div4) from a 1 ns supply ramp and from power-down with every phase at 0 V, 180 ns at 10 ps; counted after the hand-over and after the leakage offset (against core3-sim's centring f), the worse stands; static pushing from DC points at VDD -+50 mV; a 50 mV step reported | the same |
 | `core3-pn` (CORE_PN, source `rev3`) | `short`: RING_PN's floor (+) `.noise` of every bias device at the centring point (rail current with the four tails as load, less the tails' own), df/dI from two runs; a hand model beside it | the same |
 
 `tests/test_bench_forms.py` holds the core's and the mux's CI forms against their 5 ps forms at tt
@@ -109,6 +110,7 @@ row, gate or result changes fails CI.
 | `ringvco/` | the one Python package: `env` (set-up check), `ngspice` (runner), `devices` (kit-model extraction per corner), `design` (every device size, once), `cells` (writes the xschem schematics and symbols from `design`), `xschem` (schematic writer and netlister), `model` (hand analysis), `benches` (core benches), `measure` (waveform measurements), `brief` (brief targets, and every item of the statement of work with its evidence, `ITEMS`), `spec` (table writer), `check` (spec checker), `report`, `plots`, `mc` (Monte Carlo), `mcgroups` (Monte Carlo by device group, study), `rev3` (sizing variants under a bench wire load, study) |
 | `xschem/` | core schematics and symbols: `stage`, `ring`, `vref`, `trimdac`, `vtoi`, `repbias`, `vco_core`; the revision-3 `stage3`, `ring3` |
 | `ringvco/r3layout.py`, `layout/ring3/`, `ringvco/ringbench.py`, `sim/ring/`, `ringvco/model3.py`, `tests/test_ring3.py`, `tests/test_model3.py` | core revision 3, step 1 (issue 14): the ring with a tail per stage. Sizes `design.CORE3`; Magic layout of `stage3` and the 2 x 2 `ring3` with the `.mag` views committed (`make ring-views`); the committed ngspice deck `sim/ring/tb_ring3.sp` with a `run.inc` per run (`sim/ring/run_example.inc` runs it by hand); benches `make ring-sim ring-pex ring-mc`; hand analysis `python -m ringvco.model3`; `docs/core_design.md` "Revision 3: ring" |
+| `ringvco/core3start.py`, `sim/core3/tb_start3.sp`, `tests/test_core3start.py` | core revision 3, step 2c (issue 36): the start path in `filt3` and the sequencer `start3` (kit standard cells by reference, sizes in `design.BIAS3` / `design.START3`), the gate `core3-start`; docs/core_design.md "Revision 3: start path and pushing" |
 | `ringvco/core3bench.py`, `sim/core3/tb_core3.sp`, `ringvco/core3pn.py`, `ringvco/area3.py`, `ringvco/drift3.py`, `ringvco/core3tn.py`, `ringvco/jitter.py`, `tests/test_core3.py` | core revision 3, step 2b (issue 35): the bias `bias3` (xschem `trim3`, `filt3`, `tune3`, with revision 2's `vref`; sizes `design.BIAS3`) measured with the extracted ring3: `make core3-sim core3-pn` (source `rev3`); the whole-core area estimate (`python -m ringvco.area3`), the leakage offset and its drift (`python -m ringvco.drift3`, a study), one whole-core transient-noise run (`python -m ringvco.core3tn`, a study); the white-FM measure of RING_PN and CORE_PN's floor from differential crossings (`ringvco/jitter.py`); docs/core_design.md "Revision 3: bias and tuning path" |
 | `ringvco/ringpn.py`, `sim/ring/tb_ring3_pn.sp`, `tests/test_ringpn.py`; `ringvco/budget3.py`, `sim/bias3/`, `tests/test_budget3.py` | core revision 3, step 2a (issue 24): the extracted ring's own phase-noise floor, `make ring-pn` (RING_PN; `--split C` runs the white noise one device group at a time, a study); the bias noise budget (`python -m ringvco.budget3 sim|model`): three bias candidates (study subcircuits with kit devices, not signed-off blocks), the hand model against a quasi-static simulation with the extracted ring; `docs/phase_noise.md` "Revision 3: the ring's own floor" and "Revision 3: noise budget" |
 | `ringvco/prelayout.py` | study: the kit's `pre_layout` switch on extracted devices (model capacitances per class, Magic on one device, the hand count of the gate-to-contact fringe, the second extractor, the ring under three settings); `docs/pex.md` "Extracted devices and the kit's pre_layout switch" |

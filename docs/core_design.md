@@ -702,8 +702,8 @@ both levels); `vco_core` still holds revision 2 (its place is issue 39's).
   L 0.5 (same W/L; a run of `make core3-sim`'s bench on that netlist, 2026-12-18 12:00 UTC) gave
   about 0.67x the current (the mirror's L no longer matched the diode's)
   and left ss without a code at 2440 MHz; it was put back to L 0.7.
-- Start: the switch SB (1u/0.13u) across the resistor, held open (enb high); the start path, its
-  boost and the period counter are issue 36's.
+- Start: at this step a PMOS switch SB (1u/0.13u) across the resistor, held open; issue 36 replaced
+  it with the start path ("Revision 3: start path and pushing" below).
 - The reference is revision 2's `vref` circuit (I = Vgs/R with rhigh); its noise is simulated
   with every other bias device in `make core3-pn` (no input figure any more): it reaches the
   rails through the filter and is not among the leading devices.
@@ -800,3 +800,146 @@ tune range. Not run: sf/fs, other supplies, Monte Carlo of the leakage.
 layout, the core as one cell (`vco_core` on ring3 and bias3, issue 39), the Vtune input-current
 and bandwidth rows (issue 39). The tune loop's stability was seen only as settled transients at
 fixed Vtune (every run settled within 0.5 %); no loop-gain or step simulation was run.
+
+## Revision 3: start path and pushing (issue 36, step 2c)
+
+**What was built** (kit devices and the kit's standard cells by reference; sizes in
+`design.BIAS3` and `design.START3`, schematics written by `ringvco.cells`):
+
+- In `filt3`, around the pseudo-resistor:
+  - **SB**, the switch across the resistor, is now an NMOS, 16u/0.13u in 4 fingers, gated by `st`.
+    An NMOS conducts well at vd and vbp (0.4-0.8 V); a PMOS there has only V_SG = vd of drive.
+  - **SBD** is the dummy: half of SB's width, drain and source on vbp, gated by `stb` = not st.
+    It takes back the half of SB's channel charge that lands on vbp when SB opens.
+  - **MBS** is the boost, a 1u/0.5u NMOS sink from vd, gated by `bst`.
+  - **MPD** is the power-down pull-up, a 1u/0.13u PMOS from vdd to vbp, gated by `en`.
+- **`start3`** is the sequencer. It counts the divide-by-4 output: div4 on phase p1, whose input
+  buffer is p1's divider load, gives one clock edge per 4 ring periods.
+  - Its parts: a ripple counter of 7 `sg13g2_dfrbp_1`, a boost latch (`dfrbp`), a NOR that gates
+    the clock and an AND2; two inverters make `st` and `stb`.
+  - While en is low, every flip-flop is held reset.
+  - `bst` is high from en until bit 2 first rises (4 edges, 16 ring periods).
+  - `st` is high (SB closed) until bit 6 rises (64 edges, 256 periods). Bit 6 also stops the
+    clock, so the state holds until en falls.
+  - A counter clocked straight from a phase did not count. The std-cell flip-flops do not toggle
+    at 2.4-4.8 GHz, and an SR latch on two phase buffers swung only 0.41-1.15 V at 2.9 GHz
+    (ss, exploration runs of 2026-12-18).
+- **Pins and power-down.**
+  - en low: the sequencer is reset, SB is closed, the boost is off and MPD pulls vbp (and vd,
+    through SB) to VDD. The tails are off and the ring stops.
+  - What the core still draws with en low: the reference, the tune OTA and the trim DAC's current
+    through MD/MPD. This is 163 / 145 / 189 uA at tt / ss / ff (the even runs' operating point;
+    vbp 1.15 / 0.96 / 1.29 V).
+  - The trim bits are not gated by en. A power-down that also stops the DAC needs the register to
+    clear the bits or a gate on the DAC's reference; neither is built.
+  - en high starts the sequence: boost, hand-over, SB open.
+  - The steady-state benches (core3-sim, core3-pn and the studies) drive the pins to the state the
+    sequencer ends in: en and stb high, st and bst low.
+- **Gate `make core3-start`** (`ringvco.core3start`; decks `sim/core3/tb_start3.sp` and
+  `sim/core3/tb_core3.sp`; source `rev3`; tt/ss/ff; one form `short`):
+  - Start-up: a 1 ns supply ramp, and a start from power-down with every phase forced to 0 V.
+    Each is a 180 ns record at 10 ps.
+  - Static pushing: DC operating points at VDD -+50 mV, with the filter and its offset settled.
+  - A 50 mV VDD step.
+  - Both counts of the table's criterion are taken:
+    - after the hand-over, against the record's own final;
+    - after the leakage offset has built up, against the final period 1/f of core3-sim's
+      centring run, which is the DC operating point with SB open.
+  - The row is the worse of the two. When the second count is not reached within the record, its
+    figure is the record's length in periods. That is a lower bound, never a pass.
+
+**Results** (`make core3-start`, 2026-12-18 18:32 UTC, the working tree of this issue; the
+extracted ring3; bias3 and start3 at schematic level; centring code and Vtune from core3-sim of
+the same tree; no mismatch; sequencer times from `core3start.events` on the same runs):
+
+| | tt | ss | ff | limit |
+|---|---|---|---|---|
+| CORE_PUSH static [GHz/V] (f at -50 / +50 mV) | 0.71 (2.468 / 2.398 GHz) | **2.62** (2.283 / 2.545) | 1.14 (2.494 / 2.380) | max 1.5 |
+| pushing above the filter pole, 0.2-3 ns / 3-6 ns after a +50 mV step [GHz/V] | 0.64 / 0.31 | 3.20 / 3.03 | 0.39 / 0.31 | (reported) |
+| ramp: boost off / SB open [ns] | 20.3 / 105.4 | 35.7 / 132.8 | 11.8 / 90.3 | |
+| ramp: periods after the hand-over | 229 | 98 | 213 | max 100 |
+| ramp: f at the record's end vs the steady state | +5.74 % | +1.84 % | +8.64 % | within 1 % |
+| even: boost off / SB open [ns] | 12.2 / 132.9 | 28.5 / 127.1 | 6.4 / 126.7 | |
+| even: periods after the hand-over | 289 | 154 | 299 | max 100 |
+| even: f at the record's end vs the steady state | +3.90 % | +1.76 % | +1.76 % | within 1 % |
+| CORE_START_RAMP / _EVEN (lower bound: the record) | 437 / 438 | 437 / 438 | 437 / 438 | max 100 |
+| vbp - vd at the record's end (ramp) [mV] | -0.75 | +0.37 | -1.6 | |
+
+All six start-up figures miss, and so does pushing at ss. They stand on spec/unmet.csv, where
+each bound is written as a bound.
+
+- **Start-up: the offset.** Once SB opens, f is never within 1 % of the steady state. The
+  leakage offset (vbp 6.5 / 7.6 / 7.0 mV above the diode at the centring points, core3-sim of
+  this tree) builds over the filter's RC of about 36 us. It moves f by 4-6 % at tt and ff, as
+  the issue-35 study (`ringvco.drift3`) predicted: 109 / 33 / 155 MHz.
+- **Start-up: the hand-over.** Apart from the offset, the count after the hand-over is 98-299
+  periods. SB opens at 256 counted periods, and only then has the diode pulled vbp back
+  after the boost. Opening it at 64 periods left vbp 27 / 7 / 39 mV off.
+- **Pushing at ss.** The tails sit in triode (0.13 V of headroom) and the diode holds V_SG, so
+  the tail current follows VDD. Above the filter pole the capacitor to VDD holds V_SG, which gives
+  the same 3 GHz/V at ss.
+
+**Attempts that were made** (exploration decks with extracted ring3, the centring points of
+core3-sim, 2026-12-18 16:15-17:40 UTC; none of them kept):
+
+- Pushing:
+  1. A wide-swing replica diode: MD's drain held at the ring rails' level by a PMOS cascode whose
+     gate is one V_SG below the four rails (four PMOS level-shift diodes, one per rail, onto a
+     sink).
+     - The DC operating point is wrong for this circuit: the ring's rails are 23 mV lower at the
+       non-oscillating operating point than while it oscillates (ss).
+     - So vbp was iterated to the oscillating steady state (.ic on vbp, secant, 4 passes).
+     - Result: 2.43 GHz/V at ss, against -1.22 / -1.33 at tt / ff (worse there).
+  2. The same with the level shift at MD's current density: the rail loop's positive feedback ran
+     the core away to 4.8 GHz at tt, 3.1 GHz at ss.
+  3. A ground-referenced cascode (gate at vref's vbn, W 2 / 4 / 8 um): +3.2 to +6.1 GHz/V at ss,
+     and -2.9 to -11 at tt.
+  4. A self-biased replica inverter as the rail replica: +5.6 GHz/V at ss.
+- Start-up (boost size; the hand-over after 64 periods unless noted; f at the record's end
+  against the steady state):
+  1. MBS 2u/0.13u, with the counter clocked from the phase buffer: the counter never counted, the
+     boost never ended, and the ring ran at 4.8 / 3.1 / 7.2 GHz.
+  2. MBS 0.5u/0.5u: vbp stays above its final value. With SB closed it falls only at I_ref/C,
+     about 8 mV/ns. Counts 110 / 138 / 39; f at the end -24 / -12 / -62 %.
+  3. MBS 1u/0.5u: counts 100 / 107 / 80; f at the end +26 / +3 / +46 % (vbp 27 / 7 / 39 mV off
+     the diode when SB opened).
+  4. MBS 1u/0.5u with SB open after 256 periods (this design): the table above.
+
+**Hand analysis against simulation.**
+
+- Time constant: after the boost, vbp returns to the diode with tau = C_vbp / gm_MD.
+  - By hand: 7.2 pF over 0.47 mS gives about 15 ns. The 0.47 mS is gm = 2 I / Vov with I = 40
+    uA and Vov of about 0.17 V; it was not read from the operating point.
+  - In simulation: f's distance from its end value falls by 0.78 every 5 ns, about 20 ns (tt
+    ramp, exploration run 4).
+  - They are 30 % apart. This was not traced further.
+- The slew while SB is closed and the boost is off: I_ref / C_vbp = 56 uA / 7.2 pF = 7.7 mV/ns by
+  hand. Attempt 2 gave about 8 mV/ns, so they agree.
+- The boost's time budget: a start within 100 periods needs vbp within about 1 mV of its final
+  value within 40 ns. Through the diode alone that takes more than 4 tau, about 60 ns. Hence a
+  boost that lands on the final value: a boosted diode of matched density, the issue's 16 x MD.
+  Its area allowance (`ringvco.area3`, 780 um^2) does not fit under CORE_AREA's 34 um^2 margin.
+
+**Area** (`python -m ringvco.area3` on this tree): 2966.2 um^2, margin 33.8. The start path in
+filt3 is counted; start3 (8 dfrbp, 2 inv, and2, nor2; 640 um^2 at 0.7 utilisation) sits outside
+the core, in the trim register's macro, and is not counted.
+
+**Changes to what was there.**
+
+- bias3's `enb` pin became `st stb bst en`. The decks of core3-sim, core3-pn, core3tn and drift3
+  follow.
+- tb_core3 gained `vddl`, `dvdd` and `tsw`: the divider load stays at the corner supply and VDD
+  may step.
+- core3-sim on this netlist reads CORE_BAND 2 / 1 / 2 (ss fell from 2: the centring code moved
+  to 10 at Vtune 0.576). CORE_PN reads -85.74 / -86.64 / -85.15 (core3-pn of this tree).
+- drift3's meters do not yet include SBD and MPD; their leakage would show as its KCL residual.
+  The study was not re-run.
+
+**Not done.**
+
+- Monte Carlo of the start-up.
+- The skew corners (listed).
+- The sequencer's layout.
+- A core cell holding ring3, bias3, start3 and div4 (issue 39).
+- The supply step's slow part: it is set by the 36 us RC, and a 10 ns run shows only the part
+  above the pole.
