@@ -361,6 +361,10 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
     running, timed with bash's `time`): **28 min 36 s, 609 passed, 0 failed**; CPU time **129.8 min**
     (user 126.1 + sys 3.6), so at least 65 min on two cores: **the 60-minute budget on two cores is
     not met**. It stands on `spec/unmet.csv` as the statement of work's item SOW_CI_TIME (issue 37).
+  - at 55c92fa (issue 36: start3, core3-start; 2026-12-18 18:42-19:15 UTC, all 8 cores, nothing
+    else running, bash's `time`): **33 min 04 s, 650 passed, 0 failed** (33 parts, pytest 617
+    passed in 10:44; core3-start 3:12 of wall time); CPU time **150.7 min** (user 147.0 + sys
+    3.8): about 75 min on two cores, further from the budget than 9e8b960 (SOW_CI_TIME, issue 37).
   - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
     repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
     and divider gates' results as the controls of their planted faults, the layout gate's

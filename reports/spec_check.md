@@ -355,7 +355,7 @@ Corners (spec/corners.csv): tt mos_tt/res_typ, 27 C, 1.2 V; ss mos_ss/res_wcs, 1
 | SOW_P2_CP | - | sow | - | not built | - | phase 2 | not built | phase 2 is not started | the charge pump, schematic and bench |
 | SOW_P2_LF | - | sow | - | not built | - | phase 2 | not built | phase 2 is not started | the loop filter, schematic and bench |
 | SOW_P2_LOOP | - | sow | - | not built | - | phase 2 | not built | phase 2 is not started | a pll-sim gate: the closed loop at transistor level switching one 2 MHz channel |
-| SOW_CI_TIME | - | sow | - | not built | - | acceptance | not built | the clean-clone .ci/run at 9e8b960 (2026-12-18, 8 cores) took 28 min 36 s of wall time but 129.8 CPU-minutes (user 126.1 + sys 3.6, bash's time): at least 65 min on two cores; the gates and pytest are not yet cut to fit (no timed check exists either) | issue 37: CPU time printed per part, nothing run twice, CI's CPU time at most 90 minutes and a two-core clean-clone run within 50 minutes, held by a check |
+| SOW_CI_TIME | - | sow | - | not built | - | acceptance | not built | the clean-clone .ci/run at 55c92fa (2026-12-18, 8 cores, bash's time) took 33 min 04 s of wall time but 150.7 CPU-minutes (user 147.0 + sys 3.8; at 9e8b960 it was 129.8, before core3-start): at least 75 min on two cores; the gates and pytest are not yet cut to fit (no timed check exists either) | issue 37: CPU time printed per part, nothing run twice, CI's CPU time at most 90 minutes and a two-core clean-clone run within 50 minutes, held by a check |
 | CORE_PHASE_RMS | ff | mc | runs30 | 1.654 | max 1.5 | max 1.5 | not measured at this level | seeds 1-30 at ff (-40 C, 1.32 V) of the revision-2 core; seeds 1-500 read 1.768. The device-group study (docs/core_design.md) ran at tt and ss only, where the feed-forward inverters carry about 80 % of the variance; ff was not analysed by group | core revision 3: a tail per stage (the extracted ring3 alone reads 1.10 deg at ff over seeds 1-30, RING_PHASE_RMS), then the whole core on ring3 (issues 25, 27) |
 | CORE_PHASE_RMS | ff | mc | runs500 | 1.768 | max 1.5 | max 1.5 | measured | seeds 1-500 at ff (-40 C, 1.32 V) of the revision-2 core (make check, 2026-12-17); worst spacing error 7.58 deg, 99th percentile 4.57. ff was not analysed by device group | core revision 3: a tail per stage (the extracted ring3 alone reads 1.10 deg at ff over seeds 1-30, RING_PHASE_RMS), then the whole core on ring3 (issues 25, 27) |
 | CORE_BAND | sf | rev3 | - | not measured | min 1 | min 1 | not measured at this level | the revision-3 core's gates (make core3-sim, core3-pn) run tt/ss/ff at both levels (ringvco.check.LEVEL_CORNERS); the skew corners were not run | make check running the gates at the full corner set (sf and fs added; issue 39), this row then listed only if it fails there |
