@@ -242,7 +242,7 @@ check: setup-check ## every gate at LEVEL from fresh results, then the table che
 
 test: ## CI: every gate at LEVEL=ci, the table check, pytest; prints spec/unmet.csv at start and end, the time of each part, "N passed, N failed"
 	@$(PYTHON_SYS) -m ringvco.check --unmet-only
-	@rm -rf build/results build/ci_times.txt build/pytest_counts.txt
+	@rm -rf build/results build/ci_times.txt build/pytest_counts.txt build/pytest_cpu.txt
 	@rc=0; \
 	 $(MAKE) --no-print-directory venv setup-check spec || rc=$$?; \
 	 if [ $$rc = 0 ]; then $(MAKE) --no-print-directory gates LEVEL=ci || rc=$$?; fi; \
