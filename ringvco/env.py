@@ -47,8 +47,8 @@ def kit_dir() -> Path:
 
 
 def jobs() -> int:
-    """The worker count of every parallel runner (ngspice processes, the kit DRC's --mp, the
-    register's place and route), defined here once: $JOBS when set (the Makefile exports it),
+    """The worker count of every parallel runner (ngspice processes, cells checked at once, the
+    tests' planted bugs and their controls, the register's place and route), defined here once: $JOBS when set (the Makefile exports it),
     else the CPUs this process may run on (what `nproc` prints)."""
     v = os.environ.get("JOBS", "").strip()
     if v:

@@ -234,18 +234,21 @@ def measure_ron(d: Path, vnode: dict) -> dict:
 
 
 def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: bool = True,
-        dt: float = DT) -> dict:
+        dt: float = DT, runner=None) -> dict:
     """Every run at `corners`.  settle=False skips the mux-alone runs (Ron, settling: report
-    figures, no table row).
+    figures, no table row).  runner(jobs, label) -> {name: run folder}: ngspice.run_many by
+    default; a test that measures the gate's own runs again passes one that finds them
+    (ngspice.reused).
     The on runs start from the full DC operating point (pad included, no forced
     initial condition), so a pad that is not connected to its node shows it."""
+    runner = runner or run_many
     cs = C.load()
     cp = {c: centring(c) for c in corners}
     res = {c: dict(code=cp[c][0], vt=cp[c][1]) for c in corners}
     off_jobs = [(deck_core(cs[c], core, dut, *cp[c], 0, dt), f"{tag}_off_{c}", ("core.txt",))
                 for c in corners]
     if settle:      # the pad-capacitance runs need the off runs' node voltages first
-        dirs = run_many(off_jobs, label=f"{tag} off")
+        dirs = runner(off_jobs, label=f"{tag} off")
         for c in corners:
             res[c]["off"] = measure_core(dirs[f"{tag}_off_{c}"])
     jobs = [] if settle else off_jobs
@@ -254,7 +257,7 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
                   ("core.txt",)) for k in NODES]
         if settle:
             jobs.append((deck_cpad(cs[c], res[c]["off"]["node"]), f"{tag}_cpad_{c}", ()))
-    dirs = run_many(jobs, label=f"{tag} on")
+    dirs = runner(jobs, label=f"{tag} on")
     for c in corners:
         r = res[c]
         if not settle:
@@ -273,7 +276,7 @@ def run(corners: list[str], dut: Path, core: Path, tag: str = "mux", settle: boo
     if settle:
         jobs = [(deck_ron(cs[c], dut, res[c]["off"]["node"], res[c]["cpad"]), f"{tag}_ron_{c}",
                  ("settle.txt", "settleq.txt")) for c in corners]
-        dirs = run_many(jobs, label=f"{tag} ron")
+        dirs = runner(jobs, label=f"{tag} ron")
         for c in corners:
             res[c].update(measure_ron(dirs[f"{tag}_ron_{c}"], res[c]["off"]["node"]))
     return res

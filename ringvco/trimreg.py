@@ -185,14 +185,14 @@ def drc(gds: Path | None = None, run_dir: Path = OUT / "drc") -> tuple[bool, str
     gds = gds or _gds()
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    from .verify import _gds_problems
+    from .verify import DRC_MP, _gds_problems
     bad_in = _gds_problems(Path(gds), TOP)
     if bad_in:          # an empty macro would come out of the deck clean: named FAIL instead
         return False, "input: " + "; ".join(bad_in)
     deck = env.kit_dir() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     rc, txt = _run([_python_klayout(), deck, f"--path={gds}", f"--topcell={TOP}",
                     f"--run_dir={run_dir}", "--no_density", "--antenna",
-                    f"--mp={env.jobs()}", "--density_thr=1"], run_dir.parent / "drc.log", limit=True)
+                    f"--mp={DRC_MP}", "--density_thr=1"], run_dir.parent / "drc.log", limit=True)
     # verdict: the markers in every report database the deck wrote, and its exit code
     dbs = sorted(run_dir.glob("*.lyrdb"))
     n = sum(f.read_text(errors="replace").count("<item>") for f in dbs)

@@ -46,8 +46,16 @@ def rdb_counts(rdb: Path) -> dict[str, int]:
     return dict(c)
 
 
+# The kit deck's --mp N runs each rule table as its own KLayout run (N at a time), and every
+# run reads the layout and derives the shared layers again; --mp=1 runs the same tables in one
+# KLayout run.  On the routed register macro (2026-12-18, 8 cores, idle machine): --mp=8 took
+# 96 CPU-s and 15 s of wall time, --mp=1 21 CPU-s and 21 s, both "DRC Check Passed".  Cells are
+# run side by side instead (verify main, the tests' pairs), one deck run each.
+DRC_MP = 1
+
+
 def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), mp: int | None = None) -> dict:
-    """The kit's full DRC deck (no density) on one cell; mp: the deck's --mp (env.jobs()).
+    """The kit's full DRC deck (no density) on one cell; mp: the deck's --mp (DRC_MP).
 
     Each KLayout run of the deck gets one thread (--density_thr=1; the deck passes it as
     `threads` to every rule file): left unset the deck takes os.cpu_count(), the whole
@@ -65,7 +73,7 @@ def drc(gds: Path, cell: str, run_dir: Path | None = None, tables: tuple = (), m
         return {"cell": cell, "ok": False, "violations": {}, "rc": None, "input": "; ".join(bad_in),
                 "seconds": round(time.monotonic() - t0, 1), "rdb": []}
     p = subprocess.run([_python(), str(_kit_script("drc")), f"--path={gds}", f"--topcell={cell}",
-                        f"--run_dir={run_dir}", "--no_density", f"--mp={mp or env.jobs()}",
+                        f"--run_dir={run_dir}", "--no_density", f"--mp={mp or DRC_MP}",
                         "--density_thr=1", *[f"--table={t}" for t in tables]],
                        capture_output=True, text=True, env=env.sim_env())
     (run_dir / "run.txt").write_text(p.stdout + p.stderr)
@@ -501,8 +509,8 @@ def _one(what: str, cell: str, mp: int, net: Path | None = None) -> tuple[bool, 
 
 
 def main(argv=None) -> int:
-    """Cells are checked env.jobs() at a time (one kit deck each, --mp=1 then; a single cell
-    gets --mp=env.jobs()); results print in the order given."""
+    """Cells are checked env.jobs() at a time (one kit deck run each, --mp=DRC_MP); results
+    print in the order given."""
     from concurrent.futures import ThreadPoolExecutor
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) < 2 or argv[0] not in ("drc", "lvs", "guard"):
@@ -516,7 +524,7 @@ def main(argv=None) -> int:
     # the LVS netlists are written first, one xschem at a time
     nets = {c: _stage_netlist(c) for c in cells} if what == "lvs" else {}
     n = min(env.jobs(), len(cells))
-    mp = 1 if n > 1 else env.jobs()
+    mp = DRC_MP
     with ThreadPoolExecutor(max_workers=n) as ex:
         res = list(ex.map(lambda c: _one(what, c, mp, nets.get(c)), cells))
     bad = 0

@@ -3,13 +3,15 @@ build/layout/<cell>.gds, its Magic view and the drawn geometry <cell>.geom.json)
 netlists the LVS gate wrote (build/netlist_lvs/<cell>.spice).  `make test` runs both gates
 before pytest; a missing file fails here, it is not rebuilt.  The tests plant faults in copies
 of these files (tests/faults) and run each bug and its control through the gate's own entry
-point, two at a time."""
+point, side by side (env.jobs() at a time).  Copies that are one circuit (the same text after
+the header line a maker writes) run once: `one_run_per_circuit`."""
 import json
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from faults import layout as fl
 
-from ringvco import verify
+from ringvco import env, verify
 from ringvco.paths import BUILD
 
 
@@ -27,10 +29,37 @@ def built(cell, tmp_path_factory=None, netlist=True):
     return r
 
 
-def two_at_a_time(fn, cases):
-    """fn(case) for every case, two at a time (CI has 2 cores); results in the order given."""
-    with ThreadPoolExecutor(max_workers=2) as ex:
+def side_by_side(fn, cases):
+    """fn(case) for every case, env.jobs() at a time (JOBS; a planted bug beside its control);
+    results in the order given."""
+    cases = list(cases)
+    with ThreadPoolExecutor(max_workers=max(1, min(env.jobs(), len(cases)))) as ex:
         return list(ex.map(fn, cases))
+
+
+def body(path) -> str:
+    """A copy's text after its first line (the DELIBERATE TEST BUG / TEST CONTROL header)."""
+    return Path(path).read_text().split("\n", 1)[1]
+
+
+def first_of_circuit(copies: dict) -> dict:
+    """{key: copy path} -> {key: the first key whose copy is the same circuit}: copies with the
+    same text after their header line (controls of different makers, all left unedited) are
+    one circuit, run once."""
+    first = {}
+    out = {}
+    for k, p in copies.items():
+        out[k] = first.setdefault(body(p), k)
+    return out
+
+
+def one_run_per_circuit(copies: dict, fn, extra=()) -> dict:
+    """fn(key) once per circuit of `copies` (first_of_circuit) and once per key of `extra`, side
+    by side; returns {key: (the key that ran, its result)} for every key of both."""
+    src = first_of_circuit(copies)
+    keys = list(dict.fromkeys(src.values())) + list(extra)
+    res = dict(zip(keys, side_by_side(fn, keys)))
+    return {**{k: (src[k], res[src[k]]) for k in copies}, **{k: (k, res[k]) for k in extra}}
 
 
 def lvs_pair(blk, kind, make):
@@ -42,7 +71,7 @@ def lvs_pair(blk, kind, make):
         r = verify.lvs(gds, blk["cell"], net, run_dir=d / "lvs")
         r["made"] = net.read_text().splitlines()[0] if net != blk["netlist"] else libname(gds)
         return r
-    return dict(zip(("bug", "control"), two_at_a_time(one, (True, False))))
+    return dict(zip(("bug", "control"), side_by_side(one, (True, False))))
 
 
 def libname(gds):

@@ -12,14 +12,17 @@ MUX_SEL check: it must PASS.  (An open transmission-gate enable was tried first:
 10 the pad then floats on picoamperes, and the kit pad netlist stalled ngspice's time step for
 over ten minutes.)  Each run is the bench's CI form at tt: the off run and the three on runs;
 the Ron/settling runs (report figures, no table row) are left out here: `make mux-sim` runs
-them.  The two cases run side by side (two threads, each an ngspice.run_many).
+them.  The control is the gate's netlist (the test checks that its text after the header line
+is build/netlist/amux.spice), and the gate `make mux-sim` at LEVEL=ci ran exactly these decks at
+tt: the control is measured from the gate's run folders (ngspice.reused: same deck text, else a
+named failure), not simulated a second time.  Only the test bug runs here.
 """
-from concurrent.futures import ThreadPoolExecutor
-
+import blocks
 import pytest
 
 from faults import netlist as nf
 from ringvco import check, muxbench
+from ringvco.ngspice import reused
 from ringvco.amux import build_netlist
 from ringvco.cells import build_netlist as core_netlist
 
@@ -33,17 +36,18 @@ def nets():
 
 @pytest.fixture(scope="module")
 def shunt(nets, tmp_path_factory):
-    """The stuck-shunt test bug and its control through the bench at tt, side by side."""
+    """The stuck-shunt test bug through the bench at tt; its control measured from the gate's
+    runs of the same netlist."""
     dut, core = nets
     tmp = tmp_path_factory.mktemp("muxfault")
-
-    def one(label):
-        f = nf.stuck_shunt(dut, tmp / f"amux_{label}.spice", apply=CASES[label])
-        res = muxbench.run(["tt"], f, core, tag=f"t_mux_shunt_{label}", settle=False,
-                           dt=muxbench.FORMS["ci"]["dt"])
-        return f, res
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(CASES, ex.map(one, CASES)))
+    copies = {k: nf.stuck_shunt(dut, tmp / f"amux_{k}.spice", apply=CASES[k]) for k in CASES}
+    assert blocks.body(copies["control"]) == dut.read_text()    # the control: the gate's netlist
+    assert blocks.body(copies["bug"]) != dut.read_text()
+    dt = muxbench.FORMS["ci"]["dt"]
+    return {"bug": (copies["bug"], muxbench.run(["tt"], copies["bug"], core, tag="t_mux_shunt_bug",
+                                                settle=False, dt=dt)),
+            "control": (copies["control"], muxbench.run(["tt"], dut, core, tag="mux", settle=False, dt=dt,
+                                                         runner=lambda jobs, label: reused(jobs)))}
 
 
 def _check(tmp_path, res, name, ids=""):

@@ -59,7 +59,7 @@ def test_ci_step_moves_the_figures_less_than_1_percent(ci_detail):
     jobs = [(B.deck_tune(c, dut, tu["centre"], "short"), "form5_tune_tt", ("tune.txt",)),
             (M.deck_core(c, dut, build_netlist(), tu["centre"], tu["vt_c"], 0, M.FORMS["short"]["dt"]),
              "form5_mux_tt", ("core.txt",))]
-    d = run_many(jobs, label="forms", n=2)
+    d = run_many(jobs, label="forms")
     f5, i5, _ = B.measure_tune(d["form5_tune_tt"], "short")
     f10 = np.array(tu["f"][tu["centre"]])
     i10 = np.array(tu["i"][tu["centre"]])

@@ -11,6 +11,7 @@ TEST CONTROL line) runs through the same bench and checker call and must PASS.
 """
 import csv
 
+import blocks
 import pytest
 
 from faults import netlist as nf
@@ -49,16 +50,14 @@ CASES = {"half": (0.5, True), "eighth": (0.125, True), "control": (0.125, False)
 
 @pytest.fixture(scope="module")
 def faulted(dut, tmp_path_factory):
-    """The bench runs at tt of both planted widths and of the control, two at a time."""
-    from concurrent.futures import ThreadPoolExecutor
+    """The bench runs at tt of both planted widths and of the control, side by side."""
     tmp = tmp_path_factory.mktemp("buffault")
 
     def one(label):
         factor, apply = CASES[label]
         f = nf.scale_width(dut, tmp / f"buf50_{label}.spice", OUT, factor, apply=apply)
         return f, bufbench.run(["tt"], f, tag=f"t_bufw_{label}")
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(CASES, ex.map(one, CASES)))
+    return dict(zip(CASES, blocks.side_by_side(one, CASES)))
 
 
 @pytest.mark.parametrize("label,fails", [("half", False), ("eighth", True), ("control", False)])

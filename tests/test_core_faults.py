@@ -8,12 +8,16 @@ the real xschem netlist: stage x2 re-pointed at a copy `stage_copy` of the stage
 whose named devices are at half width.  The operating-point bench then measures the phase
 spacing; the measured row replaces the nominal one and the checker must FAIL it.  Each fault
 has its control: the same copy made by the same maker with apply=False (x2 on an unedited
-`stage_copy`), run through the same bench and the same checker call, which must PASS it.
+`stage_copy`), run through the same bench and the same checker call, which must PASS it.  The
+two controls are one circuit (the netlist with x2 on an unedited copy; only their header lines
+differ): both are made and compared, and the bench runs once on the first
+(blocks.one_run_per_circuit).
 """
 import csv
 import re
 import json
 
+import blocks
 import pytest
 
 from faults import netlist as nf
@@ -37,28 +41,30 @@ CASES = {"bug": True, "control": False}      # half_width apply=
 
 @pytest.fixture(scope="module")
 def faulted(nominal, tmp_path_factory):
-    """The operating-point runs of both faults and their controls, two at a time (two cores)."""
-    from concurrent.futures import ThreadPoolExecutor
+    """The operating-point runs of both faults and of their controls (one circuit, one run),
+    side by side: {(label, case): (copy, op, the key whose run it is)}."""
     detail, _ = nominal
     tu = detail["tt"]
     tmp = tmp_path_factory.mktemp("faults")
-    keys = [(label, case) for label in FAULTS for case in CASES]
+    copies = {(label, case): nf.half_width(BUILD / "netlist" / "vco_core.spice",
+                                           tmp / f"{label}_{case}.spice", FAULTS[label],
+                                           apply=CASES[case])
+              for label in FAULTS for case in CASES}
 
     def one(key):
         label, case = key
-        dut = nf.half_width(BUILD / "netlist" / "vco_core.spice", tmp / f"{label}_{case}.spice",
-                            FAULTS[label], apply=CASES[case])
-        return dut, benches.op_point("tt", dut, tu["centre"], tu["vt_c"], form=tu.get("form", "short"),
-                                     tag=f"halfwidth_{label}_{case}")
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(keys, ex.map(one, keys)))
+        return benches.op_point("tt", copies[key], tu["centre"], tu["vt_c"], form=tu.get("form", "short"),
+                                tag=f"halfwidth_{label}_{case}")
+    runs = blocks.one_run_per_circuit(copies, one)
+    return {k: (copies[k], op, src) for k, (src, op) in runs.items()}
 
 
 @pytest.mark.parametrize("case", list(CASES))
 @pytest.mark.parametrize("label", list(FAULTS))
 def test_half_width_stage_fails_and_its_control_passes(nominal, faulted, tmp_path, capsys, label, case):
     detail, res = nominal
-    dut, op = faulted[(label, case)]
+    dut, op, src = faulted[(label, case)]
+    assert src == (label, case) if CASES[case] else src[1] == "control", src
     first = dut.read_text().split("\n", 1)[0]
     assert first.startswith("* DELIBERATE TEST BUG" if CASES[case] else "* TEST CONTROL"), first
     print(f"{case} ({label} devices of stage x2, {'half' if CASES[case] else 'full'} width): spacings "

@@ -5,8 +5,8 @@ made at test time: flip-flop 1's feedback opened, its D input tied to VDD), run 
 copy made by the same maker with apply=False: the flip-flop's copy unedited) runs through the
 same bench, points and checker call and must pass; the two run side by side."""
 import re
-from concurrent.futures import ThreadPoolExecutor
 
+import blocks
 import pytest
 
 from faults import netlist as nf
@@ -61,8 +61,7 @@ def feedback(dut, nominal, tmp_path_factory):
         frows, _ = divbench.run("tt", f, tmp / f"{label}.csv", freqs=FREQS, tag=f"feedback_{label}", n=n)
         merged = [r for r in rows if r[1] != "tt"] + list(frows)
         return f, results.write(tmp / f"merged_{label}.csv", merged, divbench.FORM)
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(CASES, ex.map(one, CASES)))
+    return dict(zip(CASES, blocks.side_by_side(one, CASES)))
 
 
 @pytest.mark.parametrize("label", list(CASES))

@@ -50,7 +50,7 @@ def test_drc_catches_poly_spacing(stage):
         line = fl.plant(stage["gds"], out, "stage", "poly", apply=apply)
         r = verify.drc(out, "stage", run_dir=d / "drc", mp=1)
         return line, r
-    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    (lb, bug), (lc, ctl) = blocks.side_by_side(one, (True, False))
     assert "-> 0.100 um" in lb and lc.startswith("CONTROL"), (lb, lc)
     assert ctl["ok"], ctl["violations"]
     assert not bug["ok"] and "Gat.b" in bug["violations"], bug["violations"]
@@ -115,7 +115,7 @@ def test_phase_routing_check_catches_unshielded_bus(rings, plan):
         out = r["tmp"] / ("bug" if apply else "control") / f"{r['cell']}.gds"
         line = fl.plant(r["gds"], out, r["cell"], "noshield", apply=apply, tl=tl)
         return line, verify.phase_routing(out, cell=r["cell"])
-    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    (lb, bug), (lc, ctl) = blocks.side_by_side(one, (True, False))
     assert lb.startswith("PLANTED") and lc.startswith("CONTROL"), (lb, lc)
     assert sorted(ctl) == sorted(bug) == sorted(layout.PHASES)
     assert verify.phase_routing_matched(ctl), ctl
@@ -154,7 +154,7 @@ def test_guard_check_catches_deleted_or_untied_ring(core, fault, verdict):
         out = core["tmp"] / fault / ("bug" if apply else "control") / "vco_core.gds"
         line = fl.plant(core["gds"], out, "vco_core", fault, apply=apply)
         return line, verify.guard_check(out)
-    (lb, bug), (lc, ctl) = blocks.two_at_a_time(one, (True, False))
+    (lb, bug), (lc, ctl) = blocks.side_by_side(one, (True, False))
     assert ctl["ok"], ctl
     assert not bug["ok"] and verdict(bug), bug
     if fault == "untie":

@@ -9,8 +9,10 @@ Each copy runs through the LVS gate's own entry point (ringvco.verify.lvs: the k
 the finger check and the port-order check) and must fail it, with the property (W, L) or the
 swapped ports named in the verdict.  Each maker's control, the same copy made the same way
 but unedited (same file name, another folder), must pass the same gate; a case whose control
-fails is not a test.  The register macro's cases are in tests/test_trimreg.py.  The runs go
-two at a time, all from one module fixture."""
+fails is not a test.  The two makers' controls of a cell are one circuit (the netlist unedited,
+only their header lines differ): both are made and compared, and the gate runs once on the
+first (blocks.one_run_per_circuit).  The register macro's cases are in tests/test_trimreg.py.
+The runs go side by side (env.jobs() at a time), all from one module fixture."""
 import re
 
 import blocks
@@ -40,14 +42,6 @@ def _make(cell, src, kind, d):
 def runs(tmp_path_factory):
     cells = {c: blocks.built(c, tmp_path_factory) for c in CELLS}
 
-    def one(job):
-        cell, kind = job
-        b = cells[cell]
-        d = b["tmp"] / kind
-        net = _make(cell, b["netlist"], kind, d)
-        r = verify.lvs(b["gds"], cell, net, run_dir=d / "lvs", mag=b["mag"])
-        r["first"] = net.read_text().splitlines()[0]
-        return r
     def renamed(_):
         """The layout unedited under another file name (the kit names its outputs after the
         file): the gate must still pass, the finger check reading the kit's names."""
@@ -59,10 +53,19 @@ def runs(tmp_path_factory):
         shutil.copy(b["gds"], gds)
         shutil.copy(b["mag"], gds.with_suffix(".mag"))
         return verify.lvs(gds, "ring3", b["netlist"], run_dir=d / "lvs")
-    jobs = [(c, k) for c in CELLS for k in CASES]
-    res = dict(zip(jobs + [("ring3", "renamed")],
-                   blocks.two_at_a_time(lambda j: renamed(j) if j[1] == "renamed" else one(j),
-                                        jobs + [("ring3", "renamed")])))
+    copies = {(c, k): _make(c, cells[c]["netlist"], k, cells[c]["tmp"] / k) for c in CELLS for k in CASES}
+
+    def one(job):
+        if job == ("ring3", "renamed"):
+            return renamed(job)
+        cell, kind = job
+        b, net = cells[cell], copies[job]
+        return verify.lvs(b["gds"], cell, net, run_dir=b["tmp"] / kind / "lvs", mag=b["mag"])
+    runs = blocks.one_run_per_circuit(copies, one, extra=[("ring3", "renamed")])
+    res = {}
+    for job, (src, r) in runs.items():
+        res[job] = dict(r, first=copies[job].read_text().splitlines()[0] if job in copies else "",
+                        run_of=src)
     return res
 
 
@@ -75,7 +78,9 @@ def test_layout_under_another_file_name_passes(runs):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("kind", ["size_control", "ports_control"])
 def test_control_copy_passes_lvs(runs, cell, kind):
+    """Each maker's control passes; the two are one circuit (the LVS gate ran on the first)."""
     r = runs[cell, kind]
+    assert r["run_of"] in ((cell, "size_control"), (cell, kind)), r["run_of"]
     assert r["first"].startswith("* TEST CONTROL"), r["first"]
     assert r["ok"], r["verdict"]
     assert "port order = symbol = layout" in r["verdict"] and "finger counts (ng) match" in r["verdict"]
@@ -87,6 +92,7 @@ def test_one_grid_step_fails_lvs(runs, cell, kind, prop):
     """One device's W (L) 5 nm larger: the kit compare must fail and the verdict must name the
     device pair that differs in that property."""
     r = runs[cell, kind]
+    assert r["run_of"] == (cell, kind), r["run_of"]          # a bug is never taken for another copy
     assert r["first"].startswith("* DELIBERATE TEST BUG") and f"{prop} " in r["first"], r["first"]
     assert not r["ok"], r["verdict"]
     assert "MISMATCH" in r["verdict"], r["verdict"]
@@ -98,6 +104,7 @@ def test_swapped_ports_fail_lvs(runs, cell):
     """The first two ports of the .subckt line swapped: the kit compare matches top-level pins
     by name and passes; the port-order check must fail and name both ports."""
     r = runs[cell, "ports"]
+    assert r["run_of"] == (cell, "ports"), r["run_of"]
     m = re.search(r"ports (\S+) and (\S+) swapped", r["first"])
     assert m and r["first"].startswith("* DELIBERATE TEST BUG"), r["first"]
     assert not r["ok"], r["verdict"]

@@ -32,8 +32,9 @@ CASES = {"bug": True, "control": False}      # half_width apply=
 @pytest.fixture(scope="module")
 def missized(tmp_path_factory):
     """Three Monte Carlo seeds at tt of the mis-sized-stage test bug and of its control, side
-    by side (two threads, each an ngspice.run_many)."""
-    from concurrent.futures import ThreadPoolExecutor
+    by side.  (The control is x2 on an unedited `stage_copy`, not the gate's netlist text, so
+    it runs here rather than being read from the gate's runs.)"""
+    import blocks
     from faults import netlist as nf
     tmp = tmp_path_factory.mktemp("mcfault")
 
@@ -42,8 +43,7 @@ def missized(tmp_path_factory):
                             apply=CASES[label])
         rows, res = mc.run(3, ("tt",), 1, dut=dut, tag=f"mchalf_{label}", write=False)
         return dut, rows, res
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        return dict(zip(CASES, ex.map(one, CASES)))
+    return dict(zip(CASES, blocks.side_by_side(one, CASES)))
 
 
 @pytest.mark.parametrize("label", list(CASES))

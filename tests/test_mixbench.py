@@ -10,10 +10,12 @@ writes, nothing committed): the 0 V sources VW0 and VW3 exchange their register 
 register's trim[0] drives the core's b3 and trim[3] its b0.  The register still shifts in and
 outputs code 8, but the core sees 0001 = 1: the frequency check must fail it.  Its control is
 the same deck copied by the same maker with apply=False (the deck unedited under a TEST CONTROL
-title line), measured by the same mixbench.measure_run and verdicts: it must pass.
+title line), measured by the same mixbench.measure_run and verdicts: it must pass.  The control
+is the deck itself (the test checks that its text after the title line is the deck's), so the
+deck's run is the control's run: it is measured a second time, not simulated a second time.
 
-Cost: three mixed-bench ngspice runs (the deck, the test bug, the control) and, when the
-reference is run here, the tuning bench, all in one ngspice.run_many (one ngspice per core).
+Cost: two mixed-bench ngspice runs (the deck, the test bug) and, when the reference is run
+here, the tuning bench, all in one ngspice.run_many (one ngspice per core).
 The netlist conversion test takes under a second.
 """
 import re
@@ -47,10 +49,12 @@ def short(tmp_path_factory):
     copies = {}
     for label, apply in CASES.items():
         copies[label] = nf.cross_nets(deck, tmp / f"mix_cross_{label}.cir", "VW0", "VW3", 2, apply=apply)
-    names = {"bug": "t_mixcross_tt", "control": "t_mixcross_control_tt"}
-    # the three mixed runs first, then the reference
+    # the control is the deck, unedited: its run is the deck's (one circuit, run once)
+    assert copies["control"].read_text().split("\n", 1)[1] == deck.read_text()
+    names = {"bug": "t_mixcross_tt", "control": plan["runs"]["tt"]["register"]}
+    # the two mixed runs first, then the reference
     mix = [j for j in jobs if j[1] == plan["runs"]["tt"]["register"]]
-    jobs = mix + [(copies[k].read_text(), names[k], ("mix.txt",)) for k in CASES] \
+    jobs = mix + [(copies["bug"].read_text(), names["bug"], ("mix.txt",))] \
         + [j for j in jobs if j not in mix]
     dirs = run_many(jobs, label="t_mix")
     res = M.measure(plan, dirs)

@@ -32,11 +32,11 @@ def _name(cn, vbp, cw):
 @pytest.fixture(scope="module")
 def sims():
     allc = C.load()
-    par = M3.extract(sorted({c for c, _, _ in CASES}), n=2)
+    par = M3.extract(sorted({c for c, _, _ in CASES}))
     dut = M3.ring3_netlist()
     jobs = [(M3.ring3_deck(allc[cn], dut, vbp, T_STOP, DT, cw), _name(cn, vbp, cw), ("ring.txt",))
             for cn, vbp, cw in CASES]
-    dirs = run_many(jobs, label="model3 test", n=2)
+    dirs = run_many(jobs, label="model3 test")
     out = {}
     for cn, vbp, cw in CASES:
         w = read_wrdata(dirs[_name(cn, vbp, cw)] / "ring.txt")

@@ -55,7 +55,7 @@ def tt_verify(tt_map):
     d = run_many([(P.deck_verify(c, cl["dev"], cl["v"][0], tr, form["t_map"], form["dt"]),
                    "pn_test_map", ("tr.txt",)),
                   (P.deck_verify_gate(c, cl["dev"], cl["v"][g["j"]], trg, form["t_map"], form["dt"]),
-                   "pn_test_mapg", ("tr.txt",))], n=2)
+                   "pn_test_mapg", ("tr.txt",))])
     return k, cl, d
 
 
@@ -123,7 +123,7 @@ def test_ci_form_sensitivity_step_moves_dfdvbp_less_than_2_percent():
     for sg in (1, -1):
         nl = P.sens_netlist(P._dut(), sg * P.SENS_DV, BUILD / "pn" / f"vco_core_sens5_{sg}.spice")
         jobs.append((P.deck_sens(c, nl, code, vt, dt=P.FORMS["short"]["sens_dt"]), f"pn_sens5_{sg}", ("f.txt",)))
-    d = run_many(jobs, label="sens 5 ps", n=2)
+    d = run_many(jobs, label="sens 5 ps")
     f = {}
     for sg in (1, -1):
         w = read_wrdata(d[f"pn_sens5_{sg}"] / "f.txt")

@@ -247,21 +247,38 @@ def test_ring_rows_recomputed_independently(kind):
         assert float(res["RING_START", c]) == pytest.approx(max(d["start"].values()), rel=1e-3)
 
 
-@pytest.mark.parametrize("gap,ok", [(0.17, False), (0.18, True), (None, True)])
-def test_drc_catches_stage3_poly_spacing(tmp_path, gap, ok):
+GAPS = ((0.17, False), (0.18, True), (None, True))
+
+
+@pytest.fixture(scope="module")
+def stage3_poly(tmp_path_factory):
+    """The three stage3 poly-spacing copies through the DRC gate, side by side:
+    {gap: (plant line, DRC result)}."""
+    import blocks
+    gds = BUILD / "layout" / "stage3.gds"
+    assert gds.is_file(), f"{gds} missing: run `make layout` first"
+    tmp = tmp_path_factory.mktemp("stage3poly")
+
+    def one(gap):
+        d = tmp / str(gap)
+        bad = d / "stage3.gds"
+        out = fl.plant(gds, bad, "stage3", "polyx", apply=gap is not None, gap=gap if gap is not None else 0.17)
+        return out, verify.drc(bad, "stage3", run_dir=d / "drc", mp=1)
+    gaps = [g for g, _ in GAPS]
+    return dict(zip(gaps, blocks.side_by_side(one, gaps)))
+
+
+@pytest.mark.parametrize("gap,ok", GAPS)
+def test_drc_catches_stage3_poly_spacing(stage3_poly, gap, ok):
     """A copy of stage3's left dummy poly line added 0.17 um left of it (0.01 um under the
     Gat.b space of 0.18 um), in a copy of the layout gate's build, must fail the full kit DRC
     deck (the gate's) on Gat.b alone; added at exactly 0.18 um it must pass; the control (gap
-    None: the copy made the same way, no line added) must pass."""
-    gds = BUILD / "layout" / "stage3.gds"
-    assert gds.is_file(), f"{gds} missing: run `make layout` first"
-    bad = tmp_path / "stage3.gds"
-    out = fl.plant(gds, bad, "stage3", "polyx", apply=gap is not None, gap=gap if gap is not None else 0.17)
+    None: the copy made the same way, no line added) must pass.  The three run side by side."""
+    out, d = stage3_poly[gap]
     if gap is not None:
         assert f"-> {gap:.3f} um" in out, out
     else:
         assert out.startswith("CONTROL"), out
-    d = verify.drc(bad, "stage3", run_dir=tmp_path / "drc", mp=1)
     assert d["ok"] == ok, d["violations"]
     if not ok:
         assert set(d["violations"]) == {"Gat.b"}, d["violations"]

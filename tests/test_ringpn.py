@@ -216,7 +216,7 @@ def test_white_source_reproduces_its_density_and_its_draws(cls, tmp_path):
     jobs = [(P.deck_noise(c, dev, v), f"rpn_test_nz_{cls}_{j}", ("nz.txt",)) for j, v in enumerate(d["bias"])]
     jobs += [(P.deck_verify(c, dev, d["bias"][0], tr, 2e-6, nt), f"rpn_test_map_{cls}_{r}", ("tr.txt",))
              for r in (1, 2)]
-    rd = P.run_many(jobs, label="map", n=2)
+    rd = P.run_many(jobs, label="map")
     rec = [(rd[f"rpn_test_map_{cls}_{r}"] / "tr.txt").read_bytes() for r in (1, 2)]
     assert len(rec[0]) > 100_000 and rec[0] == rec[1], "two runs of one seeded deck gave two records"
     sp = [P.read_noise(rd[f"rpn_test_nz_{cls}_{j}"]) for j in range(len(d["bias"]))]

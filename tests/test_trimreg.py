@@ -3,18 +3,19 @@ and REG_FUNC is written so the spec checker reads it.
 
 Every planted fault is a copy made by a maker of tests/faults (first line, or for a GDS the
 library name: DELIBERATE TEST BUG); each has a control, the same copy made by the same maker
-unedited (TEST CONTROL), which must pass the gate that the bug must fail.
+unedited (TEST CONTROL), which must pass the gate that the bug must fail.  Controls that are
+one circuit (the three LVS makers' unedited CDL copies) run once (blocks.one_run_per_circuit);
+bugs and controls run side by side (env.jobs() at a time).
 
 RTL/gate level: a few seconds (Icarus + Yosys). The routed-macro checks (DRC/LVS with
 planted faults) need the macro of `make reg-pnr` and the gate CDL of `make reg-lvs`, which
-`make test` builds first (PnR ~80 s, DRC 30-110 s per run, LVS ~7 s on 2 cores); a missing
-macro fails, it is not skipped.
+`make test` builds first; a missing macro fails, it is not skipped.
 """
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
+import blocks
 import pytest
 
 from conftest import ROOT
@@ -167,12 +168,11 @@ def lvs_runs():
     }
 
     def run(case):
-        copy = copies[case]
-        ok, verdict = T.lvs(cdl=copy, run_dir=d / f"run_{case}")
-        return case, (copy, copy.read_text().splitlines()[0], ok, verdict)
+        return T.lvs(cdl=copies[case], run_dir=d / f"run_{case}")
 
-    with ThreadPoolExecutor(2) as ex:
-        return dict(ex.map(run, LVS_CASES))
+    runs = blocks.one_run_per_circuit({k: copies[k] for k in LVS_CASES}, run)
+    return {k: (copies[k], copies[k].read_text().splitlines()[0], ok, verdict, src)
+            for k, (src, (ok, verdict)) in runs.items()}
 
 
 @routed
@@ -181,7 +181,8 @@ def test_routed_macro_lvs_damage_case(lvs_runs, case):
     """Each test bug on a copy of the gate's CDL fails the register LVS (kit compare + port
     order) and its verdict names what is wrong; each control copy (same maker, unedited)
     passes it."""
-    copy, first, ok, verdict = lvs_runs[case]
+    copy, first, ok, verdict, src = lvs_runs[case]
+    assert src == case if not case.endswith("_control") else src.endswith("_control"), src
     if case.endswith("_control"):
         assert first.startswith("* TEST CONTROL"), first
         assert ok, f"control copy {copy.name} fails LVS: {verdict}"
@@ -230,16 +231,26 @@ def test_lvs_without_its_inputs_fails_by_name(tmp_path):
         assert not (tmp_path / r / "run.log").exists()
 
 
+@pytest.fixture(scope="module")
+def drc_runs():
+    """The planted Metal1 width and its control through the register DRC gate, side by side."""
+    gds = T.ORFS_RES / "6_final.gds"
+    assert gds.is_file(), f"routed macro {gds} not built: run `make reg-pnr` (make test does)"
+
+    def one(apply):
+        tag = "bug" if apply else "control"
+        copy, what = gf.metal1_square(gds, FAULTS / f"trimreg_m1_width_{tag}.gds", T.TOP, apply=apply)
+        return copy, what, T.drc(gds=copy, run_dir=FAULTS / f"drc_{tag}" / "drc")
+    return dict(zip((True, False), blocks.side_by_side(one, (True, False))))
+
+
 @routed
 @pytest.mark.parametrize("apply", [True, False], ids=["bug", "control"])
-def test_routed_macro_planted_width_fails_drc(apply):
+def test_routed_macro_planted_width_fails_drc(drc_runs, apply):
     """A 0.10 um Metal1 square (below the minimum width), alone in the macro's corner, on a GDS
     copy must fail the full DRC gate; the control copy (same maker, unedited) must pass it."""
-    tag = "bug" if apply else "control"
-    copy, what = gf.metal1_square(T.ORFS_RES / "6_final.gds", FAULTS / f"trimreg_m1_width_{tag}.gds",
-                                  T.TOP, apply=apply)
+    copy, what, (ok, msg) = drc_runs[apply]
     assert gf.read_libname(copy).startswith("DELIBERATE TEST BUG" if apply else "TEST CONTROL")
-    ok, msg = T.drc(gds=copy, run_dir=FAULTS / f"drc_{tag}" / "drc")
     if apply:
         assert not ok, f"planted DRC fault ({what}) not caught: {msg}"
         assert "violation marker" in msg and not msg.startswith("0 "), msg

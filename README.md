@@ -21,8 +21,10 @@ machines default to sky130A); `make setup-check` stops naming whatever is missin
 `PYTHON_EXE` is only a fallback). `.ci/run` installs the Debian packages of any missing command
 that Debian serves (after `apt-get update`); Magic and OpenROAD have none and are named when
 missing. Every parallel runner takes its worker count from `JOBS` (the Makefile exports
-`nproc` unless you set it): ngspice processes, the kit DRC's `--mp`, cells checked at once, the
-register's place and route.
+`nproc` unless you set it): ngspice processes, cells checked at once, the tests' planted bugs and
+their controls, the register's place and route. The kit DRC deck runs with `--mp=1` everywhere:
+its `--mp N` runs each rule table as a separate KLayout run that reads the layout again
+(`ringvco/verify.py` `DRC_MP`, with the run that measured it).
 
 ## Gates, levels and the unmet list
 
