@@ -23,6 +23,14 @@ import sys
 import time
 from pathlib import Path
 
+# The statement of work's acceptance list: CI "ends within 60 minutes"; a machine of this kind
+# may have two cores.  The budget CI is held to (printed, not a test: a benchmark), set once:
+# at most 90 CPU-minutes on this machine class, and a clean-clone run pinned to two cores
+# (taskset -c 0,1) within 50 minutes, which leaves 10 minutes of the 60 for a slower machine.
+SOW_MINUTES = 60
+BUDGET_CPU_MIN = 90
+BUDGET_TWO_CORE_MIN = 50
+
 ROOT = Path(__file__).resolve().parent.parent
 TIMES = ROOT / "build" / "ci_times.txt"
 PYTEST_COUNTS = ROOT / "build" / "pytest_counts.txt"
@@ -72,6 +80,19 @@ def read_times(path: Path | None = None) -> list[tuple[str, float, float, int]]:
     return parts
 
 
+def budget_lines(cpu_s: float, two_core_s: float, wall_s: float) -> list[str]:
+    """The budget verdicts (printed; the statement of work's CI-time item on spec/unmet.csv
+    holds the state): CPU time, and the two-core wall time (measured when this run had two
+    CPUs, else the estimate)."""
+    cores = len(os.sched_getaffinity(0))
+    two = wall_s if cores <= 2 else two_core_s
+    how = "measured (this run had two CPUs)" if cores <= 2 else "estimated from this run"
+    return [f"budget: CPU {cpu_s / 60:.1f} min, limit {BUDGET_CPU_MIN}: "
+            f"{'within' if cpu_s / 60 <= BUDGET_CPU_MIN else 'OVER'}",
+            f"budget: two-core wall {two / 60:.1f} min ({how}), limit {BUDGET_TWO_CORE_MIN} "
+            f"(statement of work: {SOW_MINUTES}): {'within' if two / 60 <= BUDGET_TWO_CORE_MIN else 'OVER'}"]
+
+
 def summary() -> int:
     parts = read_times()
     tw = sum(w for _, w, _, _ in parts)
@@ -85,6 +106,8 @@ def summary() -> int:
               f"{'' if rc == 0 else f'  FAILED (rc {rc})'}")
     print(f"  {'total':<14} {_mmss(tw):>7} {_mmss(tc):>7} {_mmss(t2):>7}")
     print(f"CPU time: {tc / 60:.1f} CPU-minutes; two-core wall time implied: {t2 / 60:.1f} min")
+    for line in budget_lines(tc, t2, tw):
+        print(line)
     if PYTEST_CPU.is_file():
         rows = []
         for line in PYTEST_CPU.read_text().splitlines():

@@ -4,7 +4,7 @@ finger and port checks) and two poly shapes moved below minimum spacing (the ful
 deck); on the ring, the bus without its shields (the phase-routing check); on vco_core, Vtune
 shorted to VDD and an opened net (LVS) and the guard ring deleted or untied (guard check).
 Every bug has its control, the same copy made the same way but unedited, which must pass the
-same gate; bug and control run two at a time.  The clean kit DRC, LVS and guard-ring verdicts
+same gate; bug and control run side by side (env.jobs() at a time).  The clean kit DRC, LVS and guard-ring verdicts
 of every cell are the gates `make drc lvs guard-check`, which `make test` runs before pytest."""
 import re
 

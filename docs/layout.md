@@ -543,7 +543,7 @@ says what it is in its library name ("DELIBERATE TEST BUG: ..."), a netlist copy
 line. Each bug has a control: the same copy made by the same maker the same way (the same
 cells copied under the same names, the same file name in another folder) with the edit left
 out; the control must pass the same gate that the bug must fail, and a case whose control
-fails is not a test. Bug and control run two at a time, through the gates' own entry points:
+fails is not a test. Bug and control run side by side (`JOBS` at a time), through the gates' own entry points:
 the full kit DRC deck (`verify.drc`), the LVS gate with its finger and port-order checks
 (`verify.lvs`), the guard check, the phase-routing check.
 

@@ -134,8 +134,11 @@ the control must pass and the bug must fail. Copies and run directories are writ
 The LVS cases are copies of the gate's CDL (`build/treg/lvs/trimreg.cdl`, written by
 `make reg-lvs`); the sized device is taken from a master that `.SUBCKT trimreg` instantiates
 (the CDL also holds kit masters that the macro does not instantiate; a device changed there
-is in no instance of the macro). The seven LVS runs (four bugs: W, L, swap, short; three
-controls: size, swap, short) run two at a time, each in its own run directory.
+is in no instance of the macro). The seven LVS copies (four bugs: W, L, swap, short; three
+controls: size, swap, short) are made; the three controls are one circuit (the CDL unedited
+under three header lines), so the LVS gate runs five times, side by side (`JOBS` at a time),
+each run in its own run directory. The planted Metal1 fault and its control run side by side
+too, with the kit DRC deck at `--mp=1` (`ringvco/verify.py` `DRC_MP`).
 
 Inputs that are missing: `trimreg.lvs` fails by name, before the deck runs, on a missing or
 empty (0-byte) GDS or CDL and on a CDL without `.SUBCKT trimreg`; the tests hold a 0-byte CDL,
