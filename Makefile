@@ -6,6 +6,14 @@
 #   LEVEL=ci     (`make test`): the codes around 2440 MHz, Monte Carlo 30 runs, shorter
 #                 extracted-core and mux forms (ringvco/benches.py, ringvco/muxbench.py)
 # A figure that does not meet its limit stands in spec/unmet.csv, nowhere else.
+#
+# Stamps: a gate that passed leaves build/results/.stamp/<gate>.<LEVEL>, touched by the last line
+# of its recipe.  It depends on every ringvco/*.py, the decks under sim/, spec/corners.csv and
+# spec/spec.csv, the netlist stamp, the layout stamp (layout gates), rtl/ and digital/trimreg/
+# (register gates) and the stamps of the gates whose results it reads: a gate is remade only when
+# one of these changed, and a result made at one LEVEL is not taken for the other (a recipe first
+# removes its gate's stamps of both levels: the results files are the same).  `make check` and
+# `make test` start from rm -rf build/results: every gate runs once.
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 export PDK := ihp-sg13g2
@@ -27,6 +35,21 @@ LAYOUT_CELLS := stage ring vref trimdac vtoi repbias vco_core buf50 div4 amux st
 GUARD_CELLS := vco_core buf50 div4 amux
 REPORT_check := reports/spec_check.md
 REPORT_ci := build/reports/spec_check_ci.md
+
+# stamps (see above); netlist, layout and the set-up check have one each, not one per level
+STAMPS := build/results/.stamp
+ENV_OK := $(STAMPS)/setup-check
+PY_SRC := $(wildcard ringvco/*.py)
+DECKS := $(wildcard sim/*/*.sp sim/*/*.inc)
+SPEC_IN := spec/corners.csv spec/spec.csv
+# what the netlist reads: ringvco.cells and its imports (the xschem/ files it reads, it writes)
+NETLIST_IN := $(addprefix ringvco/,__init__.py cells.py design.py xschem.py env.py paths.py)
+LAYOUT_IN := $(wildcard layout/*.py layout/*.tcl layout/ring3/*.mag)
+REG_IN := $(wildcard rtl/*.v digital/trimreg/*)
+GATE_IN := $(PY_SRC) $(DECKS) $(SPEC_IN) $(STAMPS)/netlist
+# first and last line of a stamped recipe: a failed or cut run leaves no stamp
+stamp_clear = @mkdir -p $(STAMPS) && rm -f $@ $(STAMPS)/$(firstword $(subst ., ,$(notdir $@))).*
+stamp_set = @touch $@
 
 # the gates: measurements (ringvco.check GATES), then layout and register verification
 MEASURE := sim pn-short mc-sim area pex reg-func buf-sim buf-pex-sim div-sim div-pex-sim mux-sim mux-pex-sim ring-sim ring-pex ring-mc ring-pn core3-sim core3-start core3-pn
@@ -55,6 +78,12 @@ venv: $(STAMP)  ## create .venv from the pinned requirements.txt (numpy ... and 
 setup-check: $(STAMP) ## check tools, $PDK_ROOT/ihp-sg13g2, FLOW_HOME, the kit-deck Python, JOBS (stops naming what is missing)
 	@$(PY) -m ringvco.env
 
+# the same check as a file: an order-only prerequisite of the stamps (a new check remakes no gate)
+$(ENV_OK): $(STAMP)
+	$(stamp_clear)
+	@$(PY) -m ringvco.env
+	$(stamp_set)
+
 devices: setup-check   ## extract device parameters per corner from the kit models
 	$(PY) -m ringvco.devices
 
@@ -64,27 +93,41 @@ model: setup-check     ## hand analysis: prints assumptions, writes build/result
 spec: model     ## (re)write spec/spec.csv (brief figures, frozen limits, model predictions)
 	$(TIMED) spec $(PY) -m ringvco.spec
 
-netlist: setup-check   ## write xschem schematics from ringvco.design and netlist them
+netlist: $(STAMPS)/netlist ## write xschem schematics from ringvco.design and netlist them
+$(STAMPS)/netlist: $(NETLIST_IN) $(STAMP) | $(ENV_OK)
+	$(stamp_clear)
 	$(TIMED) netlist $(PY) -m ringvco.cells
+	$(stamp_set)
 
 # ---- core benches
-sim: netlist    ## core benches at the CI corners, form by LEVEL -> build/results/schematic.csv, build/bench_detail.json
+sim: $(STAMPS)/sim.$(LEVEL) ## core benches at the CI corners, form by LEVEL -> build/results/schematic.csv, build/bench_detail.json
+$(STAMPS)/sim.$(LEVEL): $(GATE_IN)
+	$(stamp_clear)
 	$(TIMED) sim $(PY) -m ringvco.benches --corners ci --level $(LEVEL)
+	$(stamp_set)
 
 sim-full: netlist       ## core benches, full form (7 Vtune points), every corner -> build/results/schematic_full.csv, build/reports/spec_check_full.md
 	$(PY) -m ringvco.benches --corners full --form full --out build/results/schematic_full.csv
 	$(PY) -m ringvco.check --source schematic --form full --corners full --ids bench \
 	  --results build/results/schematic_full.csv --report build/reports/spec_check_full.md
 
-pn-short: sim   ## phase noise, short form (LEVEL=ci: its sensitivity runs at 10 ps), CI corners -> build/results/schematic_pn.csv
+pn-short: $(STAMPS)/pn-short.$(LEVEL) ## phase noise, short form (LEVEL=ci: its sensitivity runs at 10 ps), CI corners -> build/results/schematic_pn.csv
+$(STAMPS)/pn-short.$(LEVEL): $(GATE_IN) $(STAMPS)/sim.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) pn-short $(PY) -m ringvco.pnbench --corners ci --level $(LEVEL)
+	$(stamp_set)
 
 pn: sim         ## phase noise, full form (long records, Welch + jitter, mapping check), CI corners (hours)
 	$(PY) -m ringvco.pnbench --corners ci --form full --out build/results/schematic_pn_full.csv
 
-mc-sim: sim     ## Monte Carlo mismatch at the row's corners (tt, ss, ff), runs by LEVEL (check 500, ci 30; MC_RUNS=N overrides) -> build/results/mc.csv, spur forecast
+# a run count set by hand (MC_RUNS) is another form: its own stamp
+MC_STAMP := $(STAMPS)/mc-sim.$(LEVEL)$(if $(MC_RUNS),.runs$(MC_RUNS))
+mc-sim: $(MC_STAMP) ## Monte Carlo mismatch at the row's corners (tt, ss, ff), runs by LEVEL (check 500, ci 30; MC_RUNS=N overrides) -> build/results/mc.csv, spur forecast
+$(MC_STAMP): $(GATE_IN) $(STAMPS)/sim.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) mc $(PY) -m ringvco.mc --level $(LEVEL) $(if $(MC_RUNS),--runs $(MC_RUNS))
 	$(TIMED) spur $(PY) -m ringvco.spur
+	$(stamp_set)
 
 mc-ci: ## mc-sim at LEVEL=ci (30 fixed seeds)
 	$(MAKE) mc-sim LEVEL=ci
@@ -93,24 +136,39 @@ mc: mc-sim      ## mc-sim, then CORE_PHASE_RMS against the table -> build/report
 	$(PY) -m ringvco.check --level $(LEVEL) --gate mc-sim --report build/reports/spec_check_mc.md
 
 # ---- layout (Magic), verification (kit KLayout decks), area, extraction
-layout: setup-check ## Magic layout of the core cells, buf50, div4 and amux -> build/layout/<cell>.{mag,gds}
+layout: $(STAMPS)/layout ## Magic layout of the core cells, buf50, div4 and amux -> build/layout/<cell>.{mag,gds}
+$(STAMPS)/layout: $(PY_SRC) $(LAYOUT_IN) $(STAMPS)/netlist
+	$(stamp_clear)
 	$(TIMED) layout $(PY) -m ringvco.layout
+	$(stamp_set)
 
 pictures: setup-check ## redraw the committed pictures from the last run: docs/layout_<cell>.png, core tuning/start-up, extracted tuning, MC histogram (phase noise: pnbench --plot)
 	$(PY) -m ringvco.layout --png
 	$(PY) -m ringvco.plots
 
-drc: layout     ## KLayout DRC (kit deck, full, no density) of each layout cell + Magic DRC; fails on any violation
+drc: $(STAMPS)/drc.$(LEVEL) ## KLayout DRC (kit deck, full, no density) of each layout cell + Magic DRC; fails on any violation
+$(STAMPS)/drc.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) drc $(PY) -m ringvco.verify drc $(LAYOUT_CELLS)
+	$(stamp_set)
 
-lvs: layout     ## KLayout LVS (kit deck, deep) vs the xschem LVS netlist, plus finger counts; fails on mismatch
+lvs: $(STAMPS)/lvs.$(LEVEL) ## KLayout LVS (kit deck, deep) vs the xschem LVS netlist, plus finger counts; fails on mismatch
+$(STAMPS)/lvs.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) lvs $(PY) -m ringvco.verify lvs $(LAYOUT_CELLS)
+	$(stamp_set)
 
-guard-check: layout ## vco_core, buf50, div4, amux: closed p+ guard ring (contacts, metal1) around the block, tied to vss
+guard-check: $(STAMPS)/guard-check.$(LEVEL) ## vco_core, buf50, div4, amux: closed p+ guard ring (contacts, metal1) around the block, tied to vss
+$(STAMPS)/guard-check.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) guard $(PY) -m ringvco.verify guard $(GUARD_CELLS)
+	$(stamp_set)
 
-area: layout    ## CORE_AREA of the drawn core (KLayout bounding box) -> build/results/layout.csv
+area: $(STAMPS)/area.$(LEVEL) ## CORE_AREA of the drawn core (KLayout bounding box) -> build/results/layout.csv
+$(STAMPS)/area.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) area $(PY) -m ringvco.layout --area
+	$(stamp_set)
 
 area-check: area ## area, then CORE_AREA against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate area --report build/reports/spec_check_area.md
@@ -119,8 +177,11 @@ pex-extract: layout ## Magic RC extraction of vco_core (flattened) -> build/pex/
 	$(PY) -m ringvco.pex extract vco_core
 	$(PY) -m ringvco.pex extract vco_core --c-only
 
-pex: layout ## extracted core: Magic RC extraction, then the core benches on it (form by LEVEL) -> build/results/pex.csv
+pex: $(STAMPS)/pex.$(LEVEL) ## extracted core: Magic RC extraction, then the core benches on it (form by LEVEL) -> build/results/pex.csv
+$(STAMPS)/pex.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) pex $(PY) -m ringvco.pex sim vco_core --corners ci --level $(LEVEL)
+	$(stamp_set)
 
 pex-check: pex  ## pex, then its rows against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate pex --report build/reports/spec_check_pex.md
@@ -137,8 +198,11 @@ synth: setup-check     ## trim register: Yosys onto the kit's sg13g2_stdcell -> 
 gl-sim: synth   ## trim register: the same bench on the synthesised netlist
 	$(PY) -m ringvco.trimreg gl-sim
 
-reg-func: setup-check  ## trim register: rtl-sim + synth + gl-sim -> REG_FUNC in build/results/treg.csv
+reg-func: $(STAMPS)/reg-func.$(LEVEL) ## trim register: rtl-sim + synth + gl-sim -> REG_FUNC in build/results/treg.csv
+$(STAMPS)/reg-func.$(LEVEL): $(GATE_IN) $(REG_IN)
+	$(stamp_clear)
 	$(TIMED) reg-func $(PY) -m ringvco.trimreg func
+	$(stamp_set)
 
 reg-check: reg-func     ## trim register: REG_FUNC against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate reg-func --report build/reports/spec_check_treg.md
@@ -149,71 +213,119 @@ $(REG_GDS): rtl/trimreg.v $(wildcard digital/trimreg/*) | $(STAMP)
 reg-pnr: $(REG_GDS)     ## trim register: place and route with OpenROAD-flow-scripts (FLOW_HOME) -> build/treg/orfs
 	@echo "routed macro: $(REG_GDS)"
 
-reg-drc: $(REG_GDS)     ## trim register: kit KLayout DRC (full deck + antenna, no density) on the routed GDS
+reg-drc: $(STAMPS)/reg-drc.$(LEVEL) ## trim register: kit KLayout DRC (full deck + antenna, no density) on the routed GDS
+$(STAMPS)/reg-drc.$(LEVEL): $(GATE_IN) $(REG_IN) $(REG_GDS)
+	$(stamp_clear)
 	$(TIMED) reg-drc $(PY) -m ringvco.trimreg drc
+	$(stamp_set)
 
-reg-lvs: $(REG_GDS)     ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
+reg-lvs: $(STAMPS)/reg-lvs.$(LEVEL) ## trim register: kit KLayout LVS of the routed GDS vs its netlist (verdict parsed)
+$(STAMPS)/reg-lvs.$(LEVEL): $(GATE_IN) $(REG_IN) $(REG_GDS)
+	$(stamp_clear)
 	$(TIMED) reg-lvs $(PY) -m ringvco.trimreg lvs
+	$(stamp_set)
 
-reg-gl-routed: $(REG_GDS) ## trim register: the self-checking bench on the routed netlist 6_final.v (fails when it is missing)
+reg-gl-routed: $(STAMPS)/reg-gl-routed.$(LEVEL) ## trim register: the self-checking bench on the routed netlist 6_final.v (fails when it is missing)
+$(STAMPS)/reg-gl-routed.$(LEVEL): $(GATE_IN) $(REG_IN) $(REG_GDS)
+	$(stamp_clear)
 	$(TIMED) reg-gl-routed $(PY) -m ringvco.trimreg gl-routed
+	$(stamp_set)
 
 # ---- periphery: buffer, divider, analog mux (schematic and extracted)
-buf-sim: setup-check ## 50-ohm output buffer: schematic + bench at CI corners -> build/results/buf50.csv
+buf-sim: $(STAMPS)/buf-sim.$(LEVEL) ## 50-ohm output buffer: schematic + bench at CI corners -> build/results/buf50.csv
+$(STAMPS)/buf-sim.$(LEVEL): $(GATE_IN)
+	$(stamp_clear)
 	$(TIMED) buf-sim $(PY) -m ringvco.bufbench --corners ci
+	$(stamp_set)
 
-buf-pex-sim: layout ## 50-ohm buffer: Magic RC extraction of the layout + bench at CI corners -> build/results/buf50_pex.csv
+buf-pex-sim: $(STAMPS)/buf-pex-sim.$(LEVEL) ## 50-ohm buffer: Magic RC extraction of the layout + bench at CI corners -> build/results/buf50_pex.csv
+$(STAMPS)/buf-pex-sim.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) buf-pex $(PY) -m ringvco.pex sim buf50 --corners ci
+	$(stamp_set)
 
 buf-pex: buf-pex-sim ## buf-pex-sim, then its rows against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate buf-pex-sim --report build/reports/spec_check_buf50_pex.md
 
-div-sim: setup-check ## divide-by-4: schematic, bench at CI corners -> build/results/div4.csv
+div-sim: $(STAMPS)/div-sim.$(LEVEL) ## divide-by-4: schematic, bench at CI corners -> build/results/div4.csv
+$(STAMPS)/div-sim.$(LEVEL): $(GATE_IN)
+	$(stamp_clear)
 	$(PY) -m ringvco.div4 > /dev/null
 	$(TIMED) div-sim $(PY) -m ringvco.divbench --corners ci
+	$(stamp_set)
 
-div-pex-sim: layout ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv
+div-pex-sim: $(STAMPS)/div-pex-sim.$(LEVEL) ## divide-by-4: Magic RC extraction of the layout (flattened, with tspc_div2) + bench at CI corners -> build/results/div4_pex.csv
+$(STAMPS)/div-pex-sim.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(TIMED) div-pex $(PY) -m ringvco.pex sim div4 --corners ci
+	$(stamp_set)
 
 div-pex: div-pex-sim ## div-pex-sim, then its rows against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate div-pex-sim --report build/reports/spec_check_div4_pex.md
 
-mux-sim: sim ## analog test mux: schematic + bench with the core at its centring point, CI corners, form by LEVEL -> build/results/amux.csv
+mux-sim: $(STAMPS)/mux-sim.$(LEVEL) ## analog test mux: schematic + bench with the core at its centring point, CI corners, form by LEVEL -> build/results/amux.csv
+$(STAMPS)/mux-sim.$(LEVEL): $(GATE_IN) $(STAMPS)/sim.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) mux-sim $(PY) -m ringvco.muxbench --corners ci --level $(LEVEL)
+	$(stamp_set)
 
-mux-pex-sim: layout sim ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) -> build/results/amux_pex.csv
+mux-pex-sim: $(STAMPS)/mux-pex-sim.$(LEVEL) ## analog test mux: Magic RC extraction of the layout + its bench (core at its centring point) -> build/results/amux_pex.csv
+$(STAMPS)/mux-pex-sim.$(LEVEL): $(GATE_IN) $(STAMPS)/layout $(STAMPS)/sim.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) mux-pex $(PY) -m ringvco.pex sim amux --corners ci --level $(LEVEL)
+	$(stamp_set)
 
 mux-pex: mux-pex-sim ## mux-pex-sim, then its rows against the table
 	$(PY) -m ringvco.check --level $(LEVEL) --gate mux-pex-sim --report build/reports/spec_check_amux_pex.md
 
 # ---- core revision 3, step 1: the ring alone (issue 14; ringvco/ringbench.py runs the committed
 # deck sim/ring/tb_ring3.sp; ringvco/r3layout.py draws stage3 and ring3)
-ring-sim: netlist ## rev-3 ring (schematic) alone, ideal tail-gate voltage: vbp sweep, 2.44 GHz point, 3 start-ups, CI corners -> build/results/ring3.csv
+ring-sim: $(STAMPS)/ring-sim.$(LEVEL) ## rev-3 ring (schematic) alone, ideal tail-gate voltage: vbp sweep, 2.44 GHz point, 3 start-ups, CI corners -> build/results/ring3.csv
+$(STAMPS)/ring-sim.$(LEVEL): $(GATE_IN)
+	$(stamp_clear)
 	$(TIMED) ring-sim $(PY) -m ringvco.ringbench sim --dut schematic --corners ci
+	$(stamp_set)
 
-ring-pex: layout ## rev-3 ring: Magic RC extraction, the 8 phase-node capacitances (build/pex/ring3_caps.json), the same benches -> build/results/ring3_pex.csv
+ring-pex: $(STAMPS)/ring-pex.$(LEVEL) ## rev-3 ring: Magic RC extraction, the 8 phase-node capacitances (build/pex/ring3_caps.json), the same benches -> build/results/ring3_pex.csv
+$(STAMPS)/ring-pex.$(LEVEL): $(GATE_IN) $(STAMPS)/layout
+	$(stamp_clear)
 	$(PY) -m ringvco.pex extract ring3
 	$(PY) -m ringvco.pex ring3-caps
 	$(TIMED) ring-pex $(PY) -m ringvco.ringbench sim --dut pex --corners ci
+	$(stamp_set)
 
-ring-mc: ring-pex ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by LEVEL, ringvco.check.RING_MC_RUNS), ramp/even/common-mode start per seed -> build/results/ring3_mc.csv
+ring-mc: $(STAMPS)/ring-mc.$(LEVEL) ## rev-3 ring, extracted: Monte Carlo at CI corners (seeds by LEVEL, ringvco.check.RING_MC_RUNS), ramp/even/common-mode start per seed -> build/results/ring3_mc.csv
+$(STAMPS)/ring-mc.$(LEVEL): $(GATE_IN) $(STAMPS)/ring-pex.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) ring-mc $(PY) -m ringvco.ringbench mc --level $(LEVEL) --corners ci
+	$(stamp_set)
 
-ring-pn: ring-pex ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; seeded white sources sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
+ring-pn: $(STAMPS)/ring-pn.$(LEVEL) ## rev-3 ring, extracted, alone: its own phase-noise floor at 2.44 GHz (ideal noiseless vbp; seeded white sources sized from .noise, jitter, quasi-static flicker), CI corners -> build/results/ring3_pn.csv
+$(STAMPS)/ring-pn.$(LEVEL): $(GATE_IN) $(STAMPS)/ring-pex.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) ring-pn $(PY) -m ringvco.ringpn --dut pex --corners ci
+	$(stamp_set)
 
 # ---- core revision 3, step 2b: the bias and tuning path on the extracted ring (issue 35;
 # ringvco/core3bench.py runs the committed deck sim/core3/tb_core3.sp; ringvco/core3pn.py)
-core3-sim: netlist ring-pex ## rev-3 core (extracted ring3 + bias3 schematic): 16 codes at Vtune 0.3/0.9, 7 points on the usable codes, current at 2.44 GHz, CI corners -> build/results/core3.csv, build/core3_detail.json
+core3-sim: $(STAMPS)/core3-sim.$(LEVEL) ## rev-3 core (extracted ring3 + bias3 schematic): 16 codes at Vtune 0.3/0.9, 7 points on the usable codes, current at 2.44 GHz, CI corners -> build/results/core3.csv, build/core3_detail.json
+$(STAMPS)/core3-sim.$(LEVEL): $(GATE_IN) $(STAMPS)/ring-pex.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) core3-sim $(PY) -m ringvco.core3bench sim --corners ci
+	$(stamp_set)
 
-core3-start: core3-sim ## rev-3 core with its start path (start3 sequencer on div4): supply-ramp and even-mode start-ups (after the hand-over and after the leakage offset), static pushing +-50 mV, a 50 mV supply step, CI corners -> build/results/core3_start.csv, build/core3_start.json
+core3-start: $(STAMPS)/core3-start.$(LEVEL) ## rev-3 core with its start path (start3 sequencer on div4): supply-ramp and even-mode start-ups (after the hand-over and after the leakage offset), static pushing +-50 mV, a 50 mV supply step, CI corners -> build/results/core3_start.csv, build/core3_start.json
+$(STAMPS)/core3-start.$(LEVEL): $(GATE_IN) $(STAMPS)/core3-sim.$(LEVEL)
+	$(stamp_clear)
 	$(PY) -m ringvco.div4 > /dev/null
 	$(TIMED) core3-start $(PY) -m ringvco.core3start sim --corners ci
+	$(stamp_set)
 
-core3-pn: core3-sim ring-pn ## rev-3 core: CORE_PN = RING_PN's floor (+) every bias device's noise (.noise at the centring point, df/dI from two runs), CI corners -> build/results/core3_pn.csv
+core3-pn: $(STAMPS)/core3-pn.$(LEVEL) ## rev-3 core: CORE_PN = RING_PN's floor (+) every bias device's noise (.noise at the centring point, df/dI from two runs), CI corners -> build/results/core3_pn.csv
+$(STAMPS)/core3-pn.$(LEVEL): $(GATE_IN) $(STAMPS)/core3-sim.$(LEVEL) $(STAMPS)/ring-pn.$(LEVEL)
+	$(stamp_clear)
 	$(TIMED) core3-pn $(PY) -m ringvco.core3pn --corners ci
+	$(stamp_set)
 
 ring-views: setup-check ## rebuild stage3/ring3 and copy their .mag text views (and device cells) to layout/ring3/
 	$(PY) -m ringvco.r3layout --views

@@ -60,6 +60,14 @@ within 2 %). The extracted core's `ci` form uses the same window and step as the
 its step effect was not measured on the extracted netlist itself. Measured once at all three
 corners (2026-12-17, schematic): the same band counts, fine range within 0.5 %, IDD within 0.2 %.
 
+Each gate is a file target: when it passes it leaves a stamp `build/results/.stamp/<gate>.<LEVEL>`,
+and it is remade only when an input is newer: any `ringvco/*.py`, a deck under `sim/`,
+`spec/corners.csv` or `spec/spec.csv`, the netlist (itself remade only for `ringvco/cells.py` and
+what it imports), the layout (layout gates), `rtl/` and `digital/trimreg/` (register gates), or
+the results of a gate it reads. So `make mc-sim` after `make sim` runs the Monte Carlo alone, and
+a result of one level is not taken for the other. `make check` and `make test` remove
+`build/results` first: every gate runs once. `tests/test_make_deps.py` holds the graph.
+
 **The unmet list, `spec/unmet.csv`**, is the one list of what is not done. `make unmet` prints
 it with a count by kind; it holds three kinds of row, each with why and what closes it:
 
