@@ -294,94 +294,6 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
 - The phase-noise fix needs a bias architecture change (no sizing closes 23 dB;
   docs/phase_noise.md, "Bias-noise remedies"). The area needs a denser floorplan and folded
   bias devices.
-- CI (`make test`, LEVEL=ci; the parts and their wall times are printed at the end): set-up
-  check, model and table, every gate (core benches `ci` form, Monte Carlo 30 seeds at tt/ss/ff
-  with the spur forecast, phase noise `ci` form, layout of every cell, kit DRC full deck without
-  density, LVS with sizes and fingers, guard rings, area, the extracted core's `ci` benches,
-  buffer/divider/mux benches and their extractions, the ring gates, register function, place and
-  route, DRC, LVS and the routed-netlist bench), the table check with the unmet list, pytest
-  (planted faults of every kind, the list and the report held against the gates, model vs
-  ngspice, CI forms vs their 5 ps forms), and the committed tree unchanged. Clean clones,
-  `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, sum of the printed part times:
-  - at 5fdd681 (2026-12-17 11:20, the other six cores running `make check`): **47 min 42 s,
-    229 passed, 0 failed** (Monte Carlo 4:10 for tt/ss, pytest 9:26);
-  - at 6e9312f (this issue: Monte Carlo at tt/ss/ff, the new list and report tests; 2026-12-17
-    12:28, the other cores idle): **72 min 43 s, 352 passed, 0 failed**. Every part after the
-    phase-noise gate ran 50-90 % slower than in the run above: one Monte Carlo deck
-    (`mc_tt_1`) took 8.4 s in the first run and 15.1 s re-run alone on an idle core at 13:45,
-    so the machine itself was slower; the parts before it (core benches 3:12, phase noise 6:09)
-    matched the first run. At the first run's speed the added Monte Carlo corner costs about
-    2 min.
-  - at afb9c60 (this issue, final; 2026-12-17 13:46, the other cores idle): **73 min 56 s,
-    357 passed, 0 failed**. The machine was slow again for the first gates (core benches 5:47,
-    phase noise 10:52, Monte Carlo 11:05 for three corners, extracted core 11:53, each 1.7-1.8x
-    the first run) and close to the first run's speed from the ring gates on (pytest 9:06 for
-    328 tests, against 9:26 for 201 tests in the first run). At the first run's speed the parts
-    of this run add up to about 49-50 min; **the 60-minute budget was not met on this machine
-    on this day**.
-  - The project's CI at e90e130 (its own machine, 2 cores) ran every gate through `make drc`
-    in **19 min 44 s** and stopped there: the kit DRC deck of ring3 ended with KLayout exit
-    status 11 and no violations (the deck gave each KLayout run os.cpu_count() threads; two
-    decks ran at a time). Not reproduced here in four runs (ring3 alone three times on 6 cores,
-    all 11 cells two at a time on 2 cores once); the gate now gives each KLayout run one thread
-    (the same wall time here: ring3 30 s with 8 threads, 28 s with 1, both runs on 2 cores).
-  - at ca72d02 (that fix; 2026-12-17 15:54, the other cores idle): **97 min 44 s, 358 passed,
-    0 failed** (pytest 11:27). The machine was slower still: `mc_tt_1` took 24.6 s alone on
-    an idle core (8.4 s in the first run); the parts through `make drc` took 86 min here against
-    19 min 44 s on the project's CI machine, 4.3x. **The 60-minute budget was not met on this
-    machine**; at the project CI's speed the run would come to about 23 min, if pytest scales as the gates did.
-  - at c6a5249 (the thread-count test extended to the register; 2026-12-17 17:36, the other
-    cores idle): **75 min 27 s, 358 passed, 0 failed** (pytest 10:56), on the same slow machine;
-    the 60-minute budget was not met here either.
-  - at 482b78a (issue 23: planted faults as copies with controls, the LVS damage cases of seven
-    cells, stage3 in the DRC/LVS gates; 2026-12-17 21:39, the other cores idle): **89 min 13 s,
-    429 passed, 0 failed** (29 parts, pytest 400 passed in 19:48). The gates took 69 min (core
-    benches 6:48, phase noise 11:06, Monte Carlo 10:08, extracted core 11:57: the machine at
-    the speed of the slow runs above); pytest grew by about 9 min here, mostly the controls
-    (a second run of every planted case) and the 37 LVS runs of `tests/test_lvs_damage.py`
-    (3 min). **The 60-minute budget was not met on this machine**; on the project CI's machine,
-    which ran the parts through `make drc` 4.3x faster at e90e130, the run would come to about
-    21 min if the whole run scales the same way (an estimate, not a measurement).
-  - at 1045cb4 (issue 24: RING_PN, the pre_layout decision, the noise budget; 2026-12-18
-    03:12-04:28, the other cores idle until its last 15 minutes): **76 min 22 s, 462 passed, 1
-    failed**. The failure was the trnoise map test of RING_PN's tail class (10-30 MHz band -2.6 dB
-    against a 2.4 dB bound); re-run once it passed, and three runs of its deck gave three records: ngspice 45 does not fix trnoise's
-    draws with `setseed` (docs/phase_noise.md section 1, "Seeds").
-  - at 6948170 (RING_PN's white sources trrandom, seeded; 2026-12-18 04:48-06:12, the other cores
-    idle for most of it): **83 min 35 s, 464 passed, 0 failed** (30 parts, pytest 434 passed in
-    17:47; core benches 4:14, phase noise 9:12, Monte Carlo 9:05, extracted core 10:18, ring-pn
-    7:12). Its RING_PN results file is the same byte for byte as the two runs on 6 cores in
-    another folder. **The 60-minute budget was not met on this machine**; the parts through
-    `make drc` took 62 min, against 19 min 44 s for the parts through `make drc` on the project
-    CI's machine at e90e130 (a different commit with fewer gates, so not a like-for-like comparison).
-  - at 9c7bf15 (text only after 6948170; 2026-12-18 06:15-07:21, the other cores idle): **66 min
-    01 s, 464 passed, 0 failed**; RING_PN's results file again the same byte for byte. The
-    60-minute budget was not met on this machine.
-  - at e76ee43 (issue 35: bias3, core3-sim, core3-pn; 2026-12-18 12:23-13:08 UTC, on all 8 cores
-    as the issue asks (`HOME=$(mktemp -d) CI=true bash .ci/run`, no taskset), with a three-core
-    study running beside it for its first 20 minutes): **45 min 06 s, 607 passed, 0 failed**
-    (32 parts, pytest 575 passed in 15:00). The new gates took 2:37 (core3-sim: 174 transient
-    runs) and 0:09 (core3-pn) of wall time on 8 cores; ring-pn 2:11. CPU time was not printed
-    (issue 37), so the run says nothing about two cores.
-  - at e723fff (the final code of issue 35; README only after it; 2026-12-18 13:14-13:47 UTC, all
-    8 cores, nothing else running): **32 min 46 s, 607 passed, 0 failed** (pytest 575 passed in
-    11:47; core3-sim 1:55, core3-pn 0:05). Its core3 and core3_pn results are the same as the
-    e76ee43 run's. CPU time not printed (issue 37).
-  - at 9e8b960 (issue 35 after its review; 2026-12-18 14:04-14:33 UTC, all 8 cores, nothing else
-    running, timed with bash's `time`): **28 min 36 s, 609 passed, 0 failed**; CPU time **129.8 min**
-    (user 126.1 + sys 3.6), so at least 65 min on two cores: **the 60-minute budget on two cores is
-    not met**. It stands on `spec/unmet.csv` as the statement of work's item SOW_CI_TIME (issue 37).
-  - at 55c92fa (issue 36: start3, core3-start; 2026-12-18 18:42-19:15 UTC, all 8 cores, nothing
-    else running, bash's `time`): **33 min 04 s, 650 passed, 0 failed** (33 parts, pytest 617
-    passed in 10:44; core3-start 3:12 of wall time); CPU time **150.7 min** (user 147.0 + sys
-    3.8): about 75 min on two cores, further from the budget than 9e8b960 (SOW_CI_TIME, issue 37).
-  - Room made since (by count, no gate dropped): tests reuse the gates' runs instead of
-    repeating them (the phase-noise gate's noise map with its decks checked equal, the buffer
-    and divider gates' results as the controls of their planted faults, the layout gate's
-    vco_core, the Monte Carlo gate's seed 7), and the planted-fault pairs run two at a time:
-    about 2 min of pytest at the first run's speed. The next cuts are pytest on two workers (the layout and
-    extraction tests share build/ and would need their own folders first) and shorter
-    locating runs.
 - What that means for the design (`docs/core_rev3_study.md`, second pass). The benches take
   a bench-only wire load (`--cwire FF`, `design.BENCH_WIRE`, default 0).
   - The pushing bench had read the replica loop's transient (15 ns steps). Settled, the
@@ -393,7 +305,9 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
     the ss band top by 8 %); a denser ring floorplan (drawn: the bus over the stages, 23.8 fF effective per node, of which
     15.4-15.8 fF is the stage cell's own; revision 2's 2 x 2 ring was not drawn, docs/layout.md says why).
   - Core revision 3 took the 2 x 2 ring with a tail per stage (step 1, ring3, above) and its bias
-    (step 2b, bias3, issue 35); the start path (step 2c) and the whole core as one cell (step 3)
-    are not built (`SOW_CORE_REV3` in spec/unmet.csv).
+    (step 2b, bias3, issue 35) and its start path (step 2c, start3, issue 36); the whole core as
+    one cell (step 3) is not built (`SOW_CORE_REV3` in spec/unmet.csv).
 - The hand model puts the trim bands about 0.5 GHz high and does not predict the pushing
   residual or the bias-limited start-up; `docs/core_design.md` says why.
+- CI does not yet end within the statement of work's 60 minutes on two cores: see "CI time"
+  below (SOW_CI_TIME on `spec/unmet.csv`).
