@@ -292,7 +292,8 @@ def test_makefile_runs_the_benches_at_the_levels_corners():
     mk = (ROOT / "Makefile").read_text()
     assert set(check.LEVEL_CORNERS.values()) == {"ci"}
     for g in check.GATES:
-        body = re.search(rf"^{re.escape(g.target)}:.*\n((?:\t.*\n)+)", mk, re.M).group(1)
+        # the gate's line, the rule of its stamp, then the recipe
+        body = re.search(rf"^{re.escape(g.target)}:.*\n(?:\S.*\n)?((?:\t.*\n)+)", mk, re.M).group(1)
         for c in re.findall(r"--corners (\S+)", body):
             assert c == "ci", (g.target, c)
 
