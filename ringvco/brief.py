@@ -170,8 +170,10 @@ ITEMS = [
     ("SOW_DATASHEET", "requirement 7", "hand-over view: the datasheet", ("path:docs/datasheet.md",)),
     ("SOW_MEAS_PLAN", "requirement 8", "measurement plan: per bond pad the instrument, the divided-output "
      "reading per trim code, the jitter-to-phase-noise conversion", ("path:docs/measurement_plan.md",)),
+    # built when a recorded clean-clone run meets the budget of ringvco.timed (at most 90 CPU-min,
+    # at most 50 min pinned to two cores): that record's test is written then (no test times CI)
     ("SOW_CI_TIME", "acceptance", "CI ends within 60 minutes (on two cores: judged by its CPU time)",
-     ("test:tests/test_ci_time.py::test_ci_cpu_time_fits_two_cores_in_60_minutes",)),
+     ("test:tests/test_timed.py::test_recorded_two_core_run_within_the_budget",)),
     ("SOW_FAULT_TAIL", "acceptance", "planted: one stage's tail at half width fails the phase-spacing row",
      ("test:tests/test_core_faults.py::test_half_width_stage_fails_and_its_control_passes",
       "test:tests/test_ring3.py::test_tail_half_width_layout_fails")),

@@ -311,3 +311,70 @@ too, docs/core_design.md). RING_PN (the ring's own phase noise, ideal vbp; white
   residual or the bias-limited start-up; `docs/core_design.md` says why.
 - CI does not yet end within the statement of work's 60 minutes on two cores: see "CI time"
   below (SOW_CI_TIME on `spec/unmet.csv`).
+
+## CI time
+
+The statement of work asks CI to end within 60 minutes; a machine of this kind may have two
+cores. `make test` runs set-up, model and table, every gate at LEVEL=ci, the table check, pytest
+and the committed-tree check; `ringvco/timed.py` times each part and prints, per part and in
+total, the wall time, the CPU time (user + system of every process under the part) and the
+two-core wall time they imply, max(wall, CPU / 2) (an estimate; a run pinned to two cores
+measures it), then the budget verdicts: at most **90 CPU-minutes** and at most **50 minutes on
+two cores** (`timed.BUDGET_*`, which leaves 10 of the statement of work's 60 for a slower
+machine). pytest's part lists its 15 tests with the most CPU time. This is a benchmark, printed:
+no test times itself; SOW_CI_TIME on `spec/unmet.csv` holds the state.
+
+Clean-clone runs (`HOME=$(mktemp -d) CI=true bash .ci/run`, bash's `time` around it):
+
+| head | date (UTC) | cores, load | wall | CPU-min | two-core | result |
+|---|---|---|---|---|---|---|
+| fd3caba (the timer only) | 2026-12-18 20:58-21:31 | 8, nothing else running | 32:27 | 146.4 (gates 118.9, pytest 27.5) | 73.7 est. | 650 passed, 0 failed |
+| 64854c5 (this issue, before a test's fix) | 2026-12-18 22:32-23:23 | 4 (`taskset -c 2-5`), two other runs on the other cores | 50:22 | 155.0 | 78.5 est. | 772 passed, 1 failed |
+| 64854c5 (the same) | 2026-12-18 22:32 to 12-19 00:00 | **2** (`taskset -c 0,1`), the 4-core run and a 2-core gate run beside it for its first 50 min | **86:48** | 161.5 (gates 137.7, pytest 23.8) | **86:48 measured** | 772 passed, 1 failed |
+
+The one failure of both 64854c5 runs is `tests/test_checker.py::test_makefile_runs_the_benches_at_the_levels_corners`,
+which read a gate's recipe from the line after the gate's name, where the stamp rule now stands;
+fixed in 1d7fa08 (one regular expression). On two cores every part took 10-30 % more CPU time
+than on 8 (core3-start 22:38 against 17:40 CPU-min): the two-core figure is the measured one.
+
+Per part at fd3caba (CPU-min): the revision-2 core's gates `sim` 5.9, `pn-short` 11.3, `mc-sim`
+12.5, `pex` 13.2 and the mux on that core (`mux-sim` 4.0, `mux-pex-sim` 4.5): 51.4; the
+revision-3 ring (`ring-sim` 1.1, `ring-pex` 2.7, `ring-mc` 8.1, `ring-pn` 9.6): 21.4; the
+revision-3 core (`core3-sim` 12.8, `core3-start` 17.7, `core3-pn` 0.5): 31.0; buffer and divider
+7.0; layout, DRC, LVS, guard, area and the register 8.0; pytest 27.5.
+
+What issue 37 did (no gate, planted case or check dropped or shortened; pytest collects every
+one of the 617 test ids of c84de2d, and 124 more):
+- **Nothing twice in make**: each gate is a file target with its stamp (above); no target is
+  always remade, so `make mc-sim` after `make sim` runs the Monte Carlo alone.
+- **Controls that are one circuit run once** (`tests/blocks.py` `one_run_per_circuit`: the same
+  text after the header line): the two makers' LVS controls of each of six cells
+  (`tests/test_lvs_damage.py`, 6 LVS runs fewer), the register's three LVS controls (2 fewer),
+  the core fault's two controls (1 operating-point run fewer); the mixed bench's control is its
+  deck, measured from the deck's run (one 48 CPU-s run fewer); the mux fault's control is the
+  gate's netlist, measured from `make mux-sim`'s own runs of the same decks (`ngspice.reused`:
+  the deck text must match, else a named failure; 4 runs, 80 CPU-s, fewer).
+- **Side by side within JOBS**: every planted bug beside its control (`blocks.side_by_side`,
+  `env.jobs()` at a time), the register's DRC pair and the three stage3 DRC cases included.
+- **The kit DRC deck at `--mp=1`** (`verify.DRC_MP`): its `--mp N` runs each rule table as a
+  separate KLayout run that reads the layout again; on the routed register macro 96 against 21
+  CPU-s (three runs per CI: the gate, the planted fault and its control).
+- pytest's CPU time fell from 27.5 to 19.0 (6 cores, the same build re-tested, 2026-12-18 21:42-21:51; 23.8 in the two-core run) CPU-min.
+
+Why the budget is not met (three attempts, analysis): what remains is distinct simulation.
+The per-run inventory of the fd3caba build (`build/sim/*/walltime`, 579 gate runs, 114 CPU-min)
+has no run that another gate repeats: the largest are the six start-up runs of `core3-start`
+(180 ns with the start path's standard cells, 170 s each), the 174 `core3-sim` runs (4.5 s
+each), the 90 Monte Carlo runs of the revision-2 core (8.4 s each) and the 270 of the ring
+(1.8 s each). Attempts to make the same work cheaper: (1) the reuse above; (2) ngspice options:
+the KLU solver took 7.5 % off a `core3-start` deck and 10 % off a `core3-sim` deck but changes
+the results at the rounding level and the kit's `.spiceinit` says it "still do not work
+correctly for every simulation", so it is not used; saving only the vectors a deck writes
+gave no gain (24.3 s against 25.7 s on the extracted revision-2 tuning deck; the device models,
+not the storage, take the time); (3) the DRC deck's `--mp=1`, kept. CPU time depends on the
+machine's load: one extracted-core deck took 4.2 s alone on an idle machine and 4.2 s among
+eight in a CI run, but while three runs shared the machine (the 4-core and two-core runs above)
+most parts took 10-25 % more CPU time than in the 8-core runs. The budget needs revision 2's gates gone: core revision 3 step 3 (issue
+39) moves the mux, the mixed bench and the Monte Carlo onto the revision-3 core and retires the
+four revision-2 gates (51 CPU-min of gates and about 5 of pytest at fd3caba), which by this
+inventory leaves about 80 CPU-min before the revision-3 Monte Carlo it adds.
