@@ -331,11 +331,20 @@ Clean-clone runs (`HOME=$(mktemp -d) CI=true bash .ci/run`, bash's `time` around
 | fd3caba (the timer only) | 2026-12-18 20:58-21:31 | 8, nothing else running | 32:27 | 146.4 (gates 118.9, pytest 27.5) | 73.7 est. | 650 passed, 0 failed |
 | 64854c5 (this issue, before a test's fix) | 2026-12-18 22:32-23:23 | 4 (`taskset -c 2-5`), two other runs on the other cores | 50:22 | 155.0 | 78.5 est. | 772 passed, 1 failed |
 | 64854c5 (the same) | 2026-12-18 22:32 to 12-19 00:00 | **2** (`taskset -c 0,1`), the 4-core run and a 2-core gate run beside it for its first 50 min | **86:48** | 161.5 (gates 137.7, pytest 23.8) | **86:48 measured** | 772 passed, 1 failed |
+| f3cf333 (this issue, final code) | 2026-12-19 00:01-00:39 | 8, nothing else running; the machine slower (below) | 37:55 | 173.9 (gates 149.0, pytest 24.9) | 88.1 est. | **774 passed, 0 failed** |
+
+The machine's speed moved during these runs: one extracted-core deck took 4.15 s of CPU alone at
+21:32 and 4.5-4.7 s alone right after the f3cf333 run, and in that run parts this issue did not
+touch took 28-52 % more CPU than at fd3caba (`core3-start` 22:42 against 17:40, `mux-sim` 6:07
+against 4:02), so its total says nothing about the cuts. The cuts are counted in runs removed
+(below) and in the parts changed: `reg-drc` 1:38 to 0:37 CPU-min, and pytest 27.5 to 19.0
+CPU-min measured one hour apart on the fd3caba build.
 
 The one failure of both 64854c5 runs is `tests/test_checker.py::test_makefile_runs_the_benches_at_the_levels_corners`,
 which read a gate's recipe from the line after the gate's name, where the stamp rule now stands;
 fixed in 1d7fa08 (one regular expression). On two cores every part took 10-30 % more CPU time
-than on 8 (core3-start 22:38 against 17:40 CPU-min): the two-core figure is the measured one.
+than on 8 (core3-start 22:38 against 17:40 CPU-min; cause not found): the two-core figure is
+the measured one.
 
 Per part at fd3caba (CPU-min): the revision-2 core's gates `sim` 5.9, `pn-short` 11.3, `mc-sim`
 12.5, `pex` 13.2 and the mux on that core (`mux-sim` 4.0, `mux-pex-sim` 4.5): 51.4; the
@@ -359,22 +368,29 @@ one of the 617 test ids of c84de2d, and 124 more):
 - **The kit DRC deck at `--mp=1`** (`verify.DRC_MP`): its `--mp N` runs each rule table as a
   separate KLayout run that reads the layout again; on the routed register macro 96 against 21
   CPU-s (three runs per CI: the gate, the planted fault and its control).
-- pytest's CPU time fell from 27.5 to 19.0 (6 cores, the same build re-tested, 2026-12-18 21:42-21:51; 23.8 in the two-core run) CPU-min.
+- pytest's CPU time fell from 27.5 to 19.0 CPU-min (6 cores, the fd3caba build re-tested,
+  2026-12-18 21:42-21:51; 23.8 in the two-core run).
 
 Why the budget is not met (three attempts, analysis): what remains is distinct simulation.
-The per-run inventory of the fd3caba build (`build/sim/*/walltime`, 579 gate runs, 114 CPU-min)
-has no run that another gate repeats: the largest are the six start-up runs of `core3-start`
-(180 ns with the start path's standard cells, 170 s each), the 174 `core3-sim` runs (4.5 s
-each), the 90 Monte Carlo runs of the revision-2 core (8.4 s each) and the 270 of the ring
+In the two-core run's build, the 1243 ngspice run folders (gates and pytest) hashed by their
+deck and `run.inc` (the run folder's own path taken out) hold no gate run that another run
+repeats, except where a test repeats one on purpose (seed 7 of the Monte Carlo and one noise-map
+deck twice: reproducibility) and four `.noise`/`.op` runs of under a second. The largest gate
+runs at fd3caba (`build/sim/*/walltime`, 579 gate runs, 114 CPU-min) are the six start-up runs of
+`core3-start` (180 ns with the start path's standard cells, 170 s each), the 174 `core3-sim` runs
+(4.5 s each), the 90 Monte Carlo runs of the revision-2 core (8.4 s each) and the 270 of the ring
 (1.8 s each). Attempts to make the same work cheaper: (1) the reuse above; (2) ngspice options:
-the KLU solver took 7.5 % off a `core3-start` deck and 10 % off a `core3-sim` deck but changes
-the results at the rounding level and the kit's `.spiceinit` says it "still do not work
-correctly for every simulation", so it is not used; saving only the vectors a deck writes
-gave no gain (24.3 s against 25.7 s on the extracted revision-2 tuning deck; the device models,
-not the storage, take the time); (3) the DRC deck's `--mp=1`, kept. CPU time depends on the
-machine's load: one extracted-core deck took 4.2 s alone on an idle machine and 4.2 s among
-eight in a CI run, but while three runs shared the machine (the 4-core and two-core runs above)
-most parts took 10-25 % more CPU time than in the 8-core runs. The budget needs revision 2's gates gone: core revision 3 step 3 (issue
-39) moves the mux, the mixed bench and the Monte Carlo onto the revision-3 core and retires the
-four revision-2 gates (51 CPU-min of gates and about 5 of pytest at fd3caba), which by this
-inventory leaves about 80 CPU-min before the revision-3 Monte Carlo it adds.
+the KLU solver took 7.5 % off a `core3-start` deck and 10 % off a `core3-sim` deck but moves
+the waveforms within the simulator's tolerances (up to 76 uV on the differential phase voltage
+of a 10 ns `core3-sim` record), and the kit's `.spiceinit` says it "still do not work
+correctly for every simulation", so it is not used; saving only the vectors a deck writes made
+the extracted revision-2 tuning deck no faster (25.7 s with it, 24.3 s without: the device
+models take the time, not the storage); (3) the DRC deck's `--mp=1`, kept. No part gets under a
+proportional share (90 of 146.4, 61 % of its fd3caba CPU time) without dropping work; pytest
+came to 69 %. One extracted-core deck took 4.2 s of CPU alone on an idle machine and 4.2 s among
+eight in a CI run; in the two-core run the same parts took 10-30 % more.
+
+The budget needs revision 2's gates gone: core revision 3 step 3 (issue 39) moves the mux, the
+mixed bench and the Monte Carlo onto the revision-3 core and retires the four revision-2 gates
+(51 CPU-min of gates and about 5 of pytest at fd3caba), which by this inventory leaves about
+80 CPU-min before the revision-3 Monte Carlo it adds (an estimate, not a run).
