@@ -332,11 +332,14 @@ Clean-clone runs (`HOME=$(mktemp -d) CI=true bash .ci/run`, bash's `time` around
 | 64854c5 (this issue, before a test's fix) | 2026-12-18 22:32-23:23 | 4 (`taskset -c 2-5`), two other runs on the other cores | 50:22 | 155.0 | 78.5 est. | 772 passed, 1 failed |
 | 64854c5 (the same) | 2026-12-18 22:32 to 12-19 00:00 | **2** (`taskset -c 0,1`), the 4-core run and a 2-core gate run beside it for its first 50 min | **86:48** | 161.5 (gates 137.7, pytest 23.8) | **86:48 measured** | 772 passed, 1 failed |
 | f3cf333 (this issue, final code) | 2026-12-19 00:01-00:39 | 8, nothing else running; the machine slower (below) | 37:55 | 173.9 (gates 149.0, pytest 24.9) | 88.1 est. | **774 passed, 0 failed** |
+| 4be0191 (f3cf333 + text) | 2026-12-19 00:41-01:13 | 8, nothing else running | 31:32 | 147.2 (gates 126.1, pytest 21.1) | 74.4 est. | **774 passed, 0 failed** |
 
 The machine's speed moved during these runs: one extracted-core deck took 4.15 s of CPU alone at
 21:32 and 4.5-4.7 s alone right after the f3cf333 run, and in that run parts this issue did not
 touch took 28-52 % more CPU than at fd3caba (`core3-start` 22:42 against 17:40, `mux-sim` 6:07
-against 4:02), so its total says nothing about the cuts. The cuts are counted in runs removed
+against 4:02), so its total says nothing about the cuts. In the 4be0191 run, half an hour later,
+the parts it did not touch were 1-14 % slower than at fd3caba (`sim` 6:04 against 5:53,
+`core3-start` 20:07 against 17:40) and pytest took 21.1 CPU-min against 27.5. The cuts are counted in runs removed
 (below) and in the parts changed: `reg-drc` 1:38 to 0:37 CPU-min, and pytest 27.5 to 19.0
 CPU-min measured one hour apart on the fd3caba build.
 
