@@ -170,8 +170,8 @@ ITEMS = [
     ("SOW_DATASHEET", "requirement 7", "hand-over view: the datasheet", ("path:docs/datasheet.md",)),
     ("SOW_MEAS_PLAN", "requirement 8", "measurement plan: per bond pad the instrument, the divided-output "
      "reading per trim code, the jitter-to-phase-noise conversion", ("path:docs/measurement_plan.md",)),
-    # built when a recorded clean-clone run meets the budget of ringvco.timed (at most 90 CPU-min,
-    # at most 50 min pinned to two cores): that record's test is written then (no test times CI)
+    # built when a recorded clean-clone run meets the budget (ringvco.timed BUDGET_*, defined
+    # there once): that record's test is written then (no test times CI)
     ("SOW_CI_TIME", "acceptance", "CI ends within 60 minutes (on two cores: judged by its CPU time)",
      ("test:tests/test_timed.py::test_recorded_two_core_run_within_the_budget",)),
     ("SOW_FAULT_TAIL", "acceptance", "planted: one stage's tail at half width fails the phase-spacing row",
